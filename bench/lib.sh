@@ -1,0 +1,46 @@
+# Shared bench helpers, sourced by the bench scripts
+
+set -euo pipefail
+
+ROOT=${ROOT:-$(pwd)}
+RUN=${SIGNOFF_DIR:?SIGNOFF_DIR is not set; run the bench through signoff}
+VDD=${SIGNOFF_VDD:?}
+CORNER=${SIGNOFF_CORNER:?}
+
+# Write the run folder's ngspice start-up file
+write_spiceinit() {
+    cat > "$RUN/.spiceinit" <<'INIT'
+set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+INIT
+}
+
+# Run one deck in the run folder; fail on any ngspice error
+run_deck() {
+    local deck=$1 log=${1%.sp}.log
+    write_spiceinit
+    if ! (cd "$RUN" && ngspice -b "$deck" > "$log" 2>&1); then
+        echo "bench: ngspice failed on $deck, see $RUN/$log" >&2
+        tail -20 "$RUN/$log" >&2
+        exit 1
+    fi
+    if grep -qiE '^error|fatal|failed!|singular matrix|timestep too small' "$RUN/$log"; then
+        echo "bench: ngspice reported an error on $deck, see $RUN/$log" >&2
+        grep -iE '^error|fatal|failed!|singular matrix|timestep too small' "$RUN/$log" | head -10 >&2
+        exit 1
+    fi
+}
+
+# Read one value that a deck echoed as "key: value"; fail if it is missing
+read_value() {
+    local log=$1 key=$2 value
+    value=$(awk -v k="$key:" '$1 == k { v = $2 } END { if (v != "") print v }' "$RUN/$log")
+    if [ -z "$value" ]; then
+        echo "bench: no value for $key in $RUN/$log" >&2
+        exit 1
+    fi
+    echo "$value"
+}

@@ -1,0 +1,233 @@
+#!/usr/bin/env bash
+# Locked loop run at 1 GHz
+
+source bench/lib.sh
+
+MEAS=${MEAS:-build/cmake/meas/bosun-meas}
+COSIM=$ROOT/build/cosim/bosun_cosim.so
+N=20
+TREF=20e-9
+CYCLES=50
+LEAD_PS=300
+# blocks to run as behavioural models while the loop is brought up (none in sign-off)
+BEHAVIOURAL=${LOOP_BEHAVIOURAL:-}
+
+for need in "$MEAS" "$COSIM"; do
+    [ -e "$need" ] || { echo "loop: $need is missing; run make first" >&2; exit 1; }
+done
+HALF=$(awk -v v="$VDD" 'BEGIN{print v/2}')
+cpu_start=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
+tick=$(getconf CLK_TCK)
+
+# Find the codes for 1 GHz at this corner
+if [[ " $BEHAVIOURAL " == *" dco "* ]]; then
+    coarse=13; fine=13; kick_ps=8
+else
+    echo "loop: searching the DCO codes for 1 GHz" >&2
+    codes=$(bash bench/dco_codes.sh 1000)
+    coarse=$(awk '$1 == "coarse:" {print $2}' <<< "$codes")
+    fine=$(awk '$1 == "fine:" {print $2}' <<< "$codes")
+    kick_ps=$(awk '$1 == "kick_ps:" {print $2}' <<< "$codes")
+    [ -n "$coarse" ] && [ -n "$fine" ] && [ -n "$kick_ps" ] || { echo "loop: no codes for 1 GHz" >&2; exit 1; }
+fi
+
+# Pick the kick units that bring K nearest 10 ps
+units=$(awk -v k="$kick_ps" 'BEGIN { u = int(10 / k + 0.5); if (u < 1) u = 1; if (u > 4) u = 4; print u }')
+echo "loop: coarse $coarse, fine $fine, kick unit $kick_ps ps, K = $units units" >&2
+
+# Write the warm-start register sequence
+# REF runs six 2 ns cycles first: two release the logic's reset synchroniser and four carry one register
+# write each. The DCO then starts at a known instant, and the 50 MHz stream can be placed freely against
+# the feedback edge.
+python3 - "$RUN/regs.txt" "$coarse" "$fine" "$units" "$N" <<'PY'
+import sys
+path, coarse, fine, units, n = sys.argv[1], int(sys.argv[2]), int(sys.argv[3]), int(sys.argv[4]), int(sys.argv[5])
+writes = [(2, coarse), (3, fine << 8), (4, units * 0x1111), (0, 1 | 2 | (n << 2))]
+def row(t, rst, we, addr, data):
+    bits = [rst, we] + [(addr >> i) & 1 for i in range(4)] + [(data >> i) & 1 for i in range(16)]
+    return f"{t:.4e} " + " ".join(f"{b}s" for b in bits)
+lines = [row(0, 0, 0, 0, 0), row(0.5e-9, 1, 0, 0, 0)]
+for k, (addr, data) in enumerate(writes):
+    lines.append(row(5.5e-9 + 2e-9 * k, 1, 1, addr, data))
+lines.append(row(5.5e-9 + 2e-9 * len(writes), 1, 0, 0, 0))
+open(path, "w").write("\n".join(lines) + "\n")
+PY
+
+# List the d_cosim pins
+# d_cosim takes each vector most significant bit first, and the 63-bit output arrives as a low word
+# (bits 31..0) followed by a high word (bits 62..32).
+inputs=(ref_d rst_n slow_d fast_d disagree_d mismatch_d fb_a_d fb_b_d reg_we)
+for i in 0 1 2 3; do inputs+=("reg_addr$i"); done
+for i in $(seq 0 15); do inputs+=("reg_wdata$i"); done
+outputs=(en_d)
+for i in $(seq 0 5); do outputs+=("coarse_d$i"); done
+for i in $(seq 0 14); do outputs+=("fine_therm_d$i"); done
+for i in $(seq 0 3); do outputs+=("fine_bin_d$i"); done
+for i in $(seq 0 5); do outputs+=("kick_slow_d$i"); done
+for i in $(seq 0 5); do outputs+=("kick_fast_d$i"); done
+for i in $(seq 0 4); do outputs+=("n_d$i"); done
+outputs+=(arm_d clear_d lock_d cal_fail_d)
+for i in $(seq 0 15); do outputs+=("rdata_d$i"); done
+[ ${#inputs[@]} -eq 29 ] && [ ${#outputs[@]} -eq 63 ] || { echo "loop: wrong co-simulation vector widths" >&2; exit 1; }
+cosim_in=""
+for ((i = 28; i >= 0; i--)); do cosim_in+=" ${inputs[i]}"; done
+cosim_out=""
+for ((i = 31; i >= 0; i--)); do cosim_out+=" ${outputs[i]}"; done
+for ((i = 62; i >= 32; i--)); do cosim_out+=" ${outputs[i]}"; done
+
+# Build the loop deck
+deck_body() {
+    local stop=$1 ref_pwl=$2
+    cat <<EOF
+bosun-clock locked loop, $CORNER
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+EOF
+    for block in $BEHAVIOURAL; do echo ".include $ROOT/bench/behav/$block.spice"; done
+    local analog=$RUN/bosun_analog.spice
+    cp "$ROOT/ip/bosun_analog.spice" "$analog"
+    for block in $BEHAVIOURAL; do sed -i -E "s/ ($block)\$/ \1_behav/" "$analog"; done
+    echo ".include $analog"
+    cat <<EOF
+
+* supplies: the IP, and the bench's own drivers apart
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* REF through the reference source's 50 ohm
+vref ref_src 0 pwl($ref_pwl)
+rref ref_src ref_pin 50
+
+* IP
+xip vdd vss ref_pin en_n
++ $(printf 'coarse_n%d ' $(seq 0 5))
++ $(printf 'fine_therm_n%d ' $(seq 0 14))
++ $(printf 'fine_bin_n%d ' $(seq 0 3))
++ $(printf 'kick_slow_n%d ' $(seq 0 5))
++ $(printf 'kick_fast_n%d ' $(seq 0 5))
++ $(printf 'n_n%d ' $(seq 0 4)) arm_n
++ slow fast disagree refb fb_a fb_b dco_out clk_out bosun_analog
+
+* spine root: 1 mm of met4/met5 and the first spine buffer's input
+cspine clk_out 0 250f
+* logic inputs, one standard-cell input each
+clogic_slow slow 0 3f
+clogic_fast fast 0 3f
+clogic_dis disagree 0 3f
+clogic_ref refb 0 3f
+clogic_fba fb_a 0 3f
+clogic_fbb fb_b 0 3f
+
+* logic, co-simulated; its outputs reach the bit drivers inverted
+aregs [rst_n reg_we $(printf 'reg_addr%d ' $(seq 0 3)) $(printf 'reg_wdata%d ' $(seq 0 15))] regsource
+.model regsource d_source input_file="$RUN/regs.txt"
+ain [refb slow fast disagree fb_a fb_b] [ref_d slow_d fast_d disagree_d fb_a_d fb_b_d] sense
+.model sense adc_bridge in_low=$HALF in_high=$HALF rise_delay=1e-12 fall_delay=1e-12
+amismatch mismatch_d lowsource
+.model lowsource d_pulldown
+acosim [$cosim_in] [$cosim_out] logic
+* a sky130hd flop's clock-to-output stands in for the logic's own delay
+.model logic d_cosim simulation="$COSIM" delay=400e-12
+aout [en_d $(printf 'coarse_d%d ' $(seq 0 5))
++ $(printf 'fine_therm_d%d ' $(seq 0 14))
++ $(printf 'fine_bin_d%d ' $(seq 0 3))
++ $(printf 'kick_slow_d%d ' $(seq 0 5))
++ $(printf 'kick_fast_d%d ' $(seq 0 5))
++ $(printf 'n_d%d ' $(seq 0 4)) arm_d]
++ [en_n $(printf 'coarse_n%d ' $(seq 0 5))
++ $(printf 'fine_therm_n%d ' $(seq 0 14))
++ $(printf 'fine_bin_n%d ' $(seq 0 3))
++ $(printf 'kick_slow_n%d ' $(seq 0 5))
++ $(printf 'kick_fast_n%d ' $(seq 0 5))
++ $(printf 'n_n%d ' $(seq 0 4)) arm_n] flop_out
+* a standard-cell flop output, inverted: high level for a 0
+.model flop_out dac_bridge out_low=$VDD out_high=0 out_undef=$HALF t_rise=80p t_fall=80p
+alock [lock_d] [lock] lock_view
+.model lock_view dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
+
+.save v(refb) v(fb_a) v(fb_b) v(dco_out) v(lock) v(slow) v(fast) v(disagree) i(vdd)
+.options method=trap
+.control
+tran 1p $stop 0 $TMAX
+EOF
+}
+
+# Place REF against the first feedback edge after the DCO has settled
+TMAX=${LOOP_TMAX:-5p}
+burst_pwl() {
+    # six 2 ns cycles: rising at 1, 3, 5, 7, 9, 11 ns, falling 1 ns later
+    local s="0 0"
+    for k in 0 1 2 3 4 5; do
+        local r=$((1 + 2 * k))
+        s="$s ${r}n 0 ${r}.1n {vdd} $((r + 1))n {vdd} $((r + 1)).1n 0"
+    done
+    echo "$s"
+}
+stream_pwl() {
+    local t0=$1
+    awk -v t0="$t0" -v tref="$TREF" -v n="$((CYCLES + 2))" 'BEGIN {
+        for (k = 0; k < n; k++) {
+            r = t0 + k * tref
+            printf " %.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0", r - 50e-12, r + 50e-12, r + tref / 2 - 50e-12, r + tref / 2 + 50e-12
+        }
+    }'
+}
+
+echo "loop: calibration run" >&2
+CAL_STOP=52n
+{
+    deck_body "$CAL_STOP" "$(burst_pwl)"
+    cat <<EOF
+set wr_singlescale
+set wr_vecnames
+wrdata $RUN/cal.txt v(refb) v(fb_a) v(fb_b)
+quit
+.endc
+.end
+EOF
+} > "$RUN/cal.sp"
+run_deck cal.sp
+
+# refb lags ref_pin by the buffer; fb_a's first rising edge after 26 ns is the target
+half=$HALF
+fb_edge=$("$MEAS" edges "$RUN/cal.txt" "v(fb_a)" --level "$half" --slope rising --from 30e-9 | awk '$1 == "rising_0:" {print $2}')
+ref_delay=$("$MEAS" edges "$RUN/cal.txt" "v(refb)" --level "$half" --slope rising --from 0.5e-9 | awk '$1 == "rising_0:" {print $2 - 1.05e-9}')
+[ -n "$fb_edge" ] && [ -n "$ref_delay" ] || { echo "loop: calibration found no feedback or REF edge" >&2; exit 1; }
+t0=$(awk -v f="$fb_edge" -v d="$ref_delay" -v l="$LEAD_PS" 'BEGIN { printf "%.6e", f + l * 1e-12 - d }')
+stop=$(awk -v t0="$t0" -v tref="$TREF" -v c="$CYCLES" 'BEGIN { printf "%.6e", t0 + c * tref + tref / 2 }')
+echo "loop: first feedback edge $fb_edge s, REF buffer delay $ref_delay s, REF stream from $t0 s" >&2
+
+echo "loop: locked run, $CYCLES REF cycles" >&2
+window_from=$(awk -v t0="$t0" -v tref="$TREF" -v c="$CYCLES" 'BEGIN { printf "%.6e", t0 + (c - 16) * tref - tref / 4 }')
+{
+    deck_body "$stop" "$(burst_pwl) $(stream_pwl "$t0")"
+    cat <<EOF
+meas tran supply_current avg i(vdd) from=$window_from to=$stop
+echo "supply_current: \$&supply_current"
+set wr_singlescale
+set wr_vecnames
+wrdata $RUN/loop.txt v(refb) v(fb_a) v(fb_b) v(dco_out) v(lock) v(slow) v(fast) v(disagree)
+quit
+.endc
+.end
+EOF
+} > "$RUN/loop.sp"
+run_deck loop.sp
+
+# Figures
+lock_out=$("$MEAS" lock "$RUN/loop.txt" "v(refb)" "v(fb_a)" "v(fb_b)" --level "$half" \
+    --from "$t0" --cycles 16 --tolerance 100e-12 --ps)
+tie_out=$("$MEAS" tie "$RUN/loop.txt" "v(dco_out)" --level "$half" --period "$(awk -v t="$TREF" -v n="$N" 'BEGIN{print t / n}')" \
+    --from "$window_from" --to "$stop" --ps)
+held=$(awk '$1 == "lock_held:" {print $2}' <<< "$lock_out")
+flag_low=$(awk -v from="$t0" 'NR > 1 && $1 >= from && $6 < 0.5 { n++ } END { print n + 0 }' "$RUN/loop.txt")
+dj=$(awk '$1 == "tie_pp_ps:" {print $2}' <<< "$tie_out")
+current=$(read_value loop.log supply_current)
+[ -n "$held" ] && [ -n "$dj" ] || { echo "loop: a figure could not be measured" >&2; echo "$lock_out $tie_out" >&2; exit 1; }
+[ "$flag_low" -eq 0 ] || held=0
+cpu_end=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
+
+echo "lock_held = $held"
+echo "dj_pp_ps = $dj"
+awk -v i="$current" -v v="$VDD" 'BEGIN { printf "analog_power_mw = %.3f\n", -i * v * 1e3 }'
+awk -v a="$cpu_start" -v b="$cpu_end" -v t="$tick" 'BEGIN { printf "loop_cpu_min = %.2f\n", (b - a) / t / 60 }'

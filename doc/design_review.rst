@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work began. Each fault below was shown by a
+worked case, and the plan was changed to carry its fix. A second reading of the revised plan found five
+more cases (rows 11 to 15), again by working the rules by hand with no simulation. No limit of the
+specification was eased by any fix.
+
+The status column says what covers each row today. "Pending" means that the part or run that covers it is
+not built yet, and the row's key stands in ``signoff/pending`` until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 16 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - Gear hunting. Leaving an 8K high gear leaves about 4K of residual phase, because codes apply at
+       REF's falling edge, and that is exactly the run of four that re-enters high gear. The locked run
+       from 300 ps then shows 130 to 290 ps of output TIE, and most cold starts never lock.
+     - Blocks DJ, strike phase, cold start
+     - Acquisition steps down 8K, 4K, 2K, K (integral 16, 4, 2, 1) after eight passed decisions with no
+       run of four. In lock, a run of eight enters a 4K boost with the low-gear integral step, ended by
+       the first opposite decision. Gears freeze while the dividers disagree.
+     - Logic test ``tb/pi_tb.sv`` (gear ladder, boost and its end, cycle by cycle); loop bench
+       ``dj_pp_ps`` at every corner; model cold start (pending)
+     - Logic and typical loop run done; corners and model pending
+   * - 2
+     - High gear re-entered during the bandwidth measurement. A 50 ps tone at 5 MHz gives four
+       same-sign decisions in each half period, so high gear tracks the tone.
+     - Blocks loop bandwidth
+     - Boost in lock only after a run of eight, which a 50 ps tone gives only below f_ref/16.
+     - Model ``bandwidth_mhz`` at every corner; logic bench tone case
+     - Boost rule built and tested; bandwidth run pending
+   * - 3
+     - Bandwidth formula and kick size. The -3 dB point is about 2√2·K·f_ref/(π²·A), 0.29 MHz per ps of
+       kick at 50 ps, and a fixed kick capacitance gives 1.4 times more picoseconds at ss.
+     - Blocks loop bandwidth at ss
+     - K of 8 to 13 ps at every corner from a table of kick units indexed by ``coarse[5:4]``; fine LSB
+       8 ps at tt and at most 12 ps at ss.
+     - DCO bench prints ``fine_lsb_ps`` and ``kick_unit_ps`` at each corner; model bandwidth
+     - DCO figures done; bandwidth pending
+   * - 4
+     - An 8-bit fine port cannot drive 15 thermometer lines and 4 binary lines. Read as 8 lines it gives
+       79 LSB of range against a 77.5 LSB coarse step, an overlap of 0.02 against 0.333.
+     - Blocks band overlap
+     - Ports ``fine_therm[14:0]`` and ``fine_bin[3:0]`` decoded in the logic; kick halves
+       ``kick_slow[5:0]`` and ``kick_fast[5:0]``.
+     - DCO bench ``overlap_min``; co-simulation vector widths in ``tb/cosim_smoke.sh``
+     - Done
+   * - 5
+     - Resynchronisation triggered by the detectors is not bounded by 10 cycles, because the healthy
+       detector can agree with the struck one for a few cycles after the strike.
+     - Blocks strike resynchronisation
+     - The dividers trigger it through a compare block. Eight mismatching REF cycles raise ``arm``, and
+       the restart follows at the next REF rising edge.
+     - Loop bench ``resync_cycles``; model strike sweep; compare-block bench
+     - Pending (compare block, resynchronisation logic and strike not built)
+   * - 6
+     - ``strike_wrong_sign`` judged from the 50 % crossings counts every decision inside the detectors'
+       common offset as wrong, with no upset at all.
+     - Blocks the strike row falsely
+     - Judge divider B's error from its own switching point at that corner, with a 2 ps band.
+     - Loop bench wrong-sign count over the pre-strike cycles, which must be 0
+     - Pending (strike not built)
+   * - 7
+     - The restart captures the wrong DCO edge when REF reaches the capture flop inside its aperture,
+       and both dividers then restart one DCO period early.
+     - Blocks strike phase
+     - REF at the capture flop at least 200 ps from both adjacent DCO edges at 1 GHz at every corner.
+     - Divider bench ``capture_margin_ps`` (row ``restart_margin``) at every corner
+     - Done
+   * - 8
+     - Band search counts with fine at mid code, so a DCO that meets its range rows with fine at 0 or
+       255 can fail calibration.
+     - Blocks cold start
+     - At a coarse rail, recount with fine at the matching extreme before raising ``cal_fail``.
+     - Logic bench top band at exactly 1000 MHz; model cold start at N = 10 and 20
+     - Pending (band search not built)
+   * - 9
+     - A TSPC divide-by-2 output rises two stages after the clock and falls one stage after it, so its
+       duty error alone is 2.2 to 3.7 % at 500 MHz.
+     - Blocks spine duty
+     - The output buffer's first stage is skewed to cancel it. Duty budget 0.8 % for divider and buffer.
+     - Spine bench ``duty_error_pct`` with mismatch; divide-by-2 duty check at each corner
+     - Divide-by-2 duty check run; spine bench pending
+   * - 10
+     - The CI time table left out the pair bench, the divider bench and the fault reruns, about 330
+       CPU-minutes against the 120-minute limit on two cores.
+     - Blocks landing on a small machine
+     - Pair measured as divider delay plus detector offset; the loop bench measures only what its
+       scenario needs; the loop deck's cost is measured first.
+     - CI prints each bench's CPU time; ``loop_cpu_min`` at every corner
+     - Loop cost measured; pair bench pending
+   * - 11
+     - After a write of N = 18 in lock, the dividers slip 2 ns per REF cycle. The detectors' pattern
+       repeats every nine cycles with runs of at most seven, the integral averages out, and lock stays
+       set with the DCO 10 % off. A warm start with codes 10 % off behaves the same.
+     - Wrong frequency with lock set
+     - Keep the 64-cycle edge count running in lock, discarding windows with a divider mismatch. Clear
+       lock and restart the band search unless it reads 64 ± 1, and restart it on every write to N.
+     - Logic bench case with N written in lock; model case with warm-start codes 10 % off
+     - Pending (band search and lock detector not built)
+   * - 12
+     - Band search can end 400 ps per REF cycle fast at typical. With a 30 % high time the detectors
+       read early for 6 ns of slip and late for 14 ns, so the 8K kick and a 4 ps integral step cannot
+       pull the error in and the loop runs away.
+     - Blocks cold start
+     - After band search, binary-search the fine code (restart both dividers, wait 8 to 16 cycles, read
+       the detectors' sign), and start acquisition once the error is below the 8K kick. The model must
+       carry the divider's duty cycle.
+     - Model cold start at every modulus and corner, with the divider's measured duty
+     - Pending (band search and model not built)
+   * - 13
+     - A locked loop whose die cools by 5 % reaches the integral rail, moves one band and re-centres the
+       integral, which leaves it 2 % fast. Drifting back causes another move, and the third move raises
+       ``cal_fail`` on a working loop.
+     - False calibration failure
+     - In lock, change band before the rail is reached, shift the fine code by one coarse step's
+       equivalent instead of re-centring, keep lock set, and reset the move count once lock has held.
+     - Model run with a temperature or supply ramp during lock
+     - Pending (band moves and model not built)
+   * - 14
+     - The mismatch flag must be read and cleared at every REF falling edge, but ``compare`` has no REF.
+       A level ``clear`` held for a REF cycle hides every other mismatch, so eight in a row are never
+       counted.
+     - Resynchronisation never armed
+     - ``clear`` is a toggle that the logic inverts at every REF falling edge. ``compare`` synchronises it
+       to the DCO clock and clears the flag for one DCO cycle after each change.
+     - Compare-block bench; loop strike run
+     - Pending (compare block not built)
+   * - 15
+     - The loop is slew-limited, so its measured bandwidth grows as the tone shrinks. At 20 ps the
+       plan's own formula gives about 9 MHz, yet the 50 ps measurement reports 3.8 MHz and passes.
+     - Bandwidth row passes falsely
+     - Measure jitter transfer from 10 to 50 ps peak and hold the largest bandwidth to 5 MHz. Reduce
+       the low-gear kick until it passes, keeping the larger acquisition and boost kicks.
+     - Model ``bandwidth_mhz`` as the worst over amplitudes
+     - Pending (model not built)

@@ -1,0 +1,85 @@
+* bosun-clock loop, analog part
+
+* Every logic output reaches the analog blocks through one bit driver (an inverter), so the
+* logic side feeds the inverted bits (_n). The spine root load sits outside, in the testbench.
+
+.subckt bosun_analog vdd vss ref_pin en_n
++ coarse_n0 coarse_n1 coarse_n2 coarse_n3 coarse_n4 coarse_n5
++ fine_therm_n0 fine_therm_n1 fine_therm_n2 fine_therm_n3 fine_therm_n4 fine_therm_n5 fine_therm_n6 fine_therm_n7
++ fine_therm_n8 fine_therm_n9 fine_therm_n10 fine_therm_n11 fine_therm_n12 fine_therm_n13 fine_therm_n14
++ fine_bin_n0 fine_bin_n1 fine_bin_n2 fine_bin_n3
++ kick_slow_n0 kick_slow_n1 kick_slow_n2 kick_slow_n3 kick_slow_n4 kick_slow_n5
++ kick_fast_n0 kick_fast_n1 kick_fast_n2 kick_fast_n3 kick_fast_n4 kick_fast_n5
++ n_n0 n_n1 n_n2 n_n3 n_n4 arm_n
++ slow fast disagree refb fb_a fb_b dco_out clk_out
+
+* bit drivers
+xdrv_en vdd vss en_n en bitdrv
+xdrv_coarse0 vdd vss coarse_n0 coarse0 bitdrv
+xdrv_coarse1 vdd vss coarse_n1 coarse1 bitdrv
+xdrv_coarse2 vdd vss coarse_n2 coarse2 bitdrv
+xdrv_coarse3 vdd vss coarse_n3 coarse3 bitdrv
+xdrv_coarse4 vdd vss coarse_n4 coarse4 bitdrv
+xdrv_coarse5 vdd vss coarse_n5 coarse5 bitdrv
+xdrv_fine_therm0 vdd vss fine_therm_n0 fine_therm0 bitdrv
+xdrv_fine_therm1 vdd vss fine_therm_n1 fine_therm1 bitdrv
+xdrv_fine_therm2 vdd vss fine_therm_n2 fine_therm2 bitdrv
+xdrv_fine_therm3 vdd vss fine_therm_n3 fine_therm3 bitdrv
+xdrv_fine_therm4 vdd vss fine_therm_n4 fine_therm4 bitdrv
+xdrv_fine_therm5 vdd vss fine_therm_n5 fine_therm5 bitdrv
+xdrv_fine_therm6 vdd vss fine_therm_n6 fine_therm6 bitdrv
+xdrv_fine_therm7 vdd vss fine_therm_n7 fine_therm7 bitdrv
+xdrv_fine_therm8 vdd vss fine_therm_n8 fine_therm8 bitdrv
+xdrv_fine_therm9 vdd vss fine_therm_n9 fine_therm9 bitdrv
+xdrv_fine_therm10 vdd vss fine_therm_n10 fine_therm10 bitdrv
+xdrv_fine_therm11 vdd vss fine_therm_n11 fine_therm11 bitdrv
+xdrv_fine_therm12 vdd vss fine_therm_n12 fine_therm12 bitdrv
+xdrv_fine_therm13 vdd vss fine_therm_n13 fine_therm13 bitdrv
+xdrv_fine_therm14 vdd vss fine_therm_n14 fine_therm14 bitdrv
+xdrv_fine_bin0 vdd vss fine_bin_n0 fine_bin0 bitdrv
+xdrv_fine_bin1 vdd vss fine_bin_n1 fine_bin1 bitdrv
+xdrv_fine_bin2 vdd vss fine_bin_n2 fine_bin2 bitdrv
+xdrv_fine_bin3 vdd vss fine_bin_n3 fine_bin3 bitdrv
+xdrv_kick_slow0 vdd vss kick_slow_n0 kick_slow0 bitdrv
+xdrv_kick_slow1 vdd vss kick_slow_n1 kick_slow1 bitdrv
+xdrv_kick_slow2 vdd vss kick_slow_n2 kick_slow2 bitdrv
+xdrv_kick_slow3 vdd vss kick_slow_n3 kick_slow3 bitdrv
+xdrv_kick_slow4 vdd vss kick_slow_n4 kick_slow4 bitdrv
+xdrv_kick_slow5 vdd vss kick_slow_n5 kick_slow5 bitdrv
+xdrv_kick_fast0 vdd vss kick_fast_n0 kick_fast0 bitdrv
+xdrv_kick_fast1 vdd vss kick_fast_n1 kick_fast1 bitdrv
+xdrv_kick_fast2 vdd vss kick_fast_n2 kick_fast2 bitdrv
+xdrv_kick_fast3 vdd vss kick_fast_n3 kick_fast3 bitdrv
+xdrv_kick_fast4 vdd vss kick_fast_n4 kick_fast4 bitdrv
+xdrv_kick_fast5 vdd vss kick_fast_n5 kick_fast5 bitdrv
+xdrv_n0 vdd vss n_n0 n0 bitdrv
+xdrv_n1 vdd vss n_n1 n1 bitdrv
+xdrv_n2 vdd vss n_n2 n2 bitdrv
+xdrv_n3 vdd vss n_n3 n3 bitdrv
+xdrv_n4 vdd vss n_n4 n4 bitdrv
+xdrv_arm vdd vss arm_n arm bitdrv
+
+* reference buffer
+xrefbuf vdd vss ref_pin refb refbuf
+
+* oscillator
+xdco vdd vss en coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
++ fine_therm0 fine_therm1 fine_therm2 fine_therm3 fine_therm4 fine_therm5 fine_therm6 fine_therm7 fine_therm8 fine_therm9 fine_therm10 fine_therm11 fine_therm12 fine_therm13 fine_therm14
++ fine_bin0 fine_bin1 fine_bin2 fine_bin3 kick_slow0 kick_slow1 kick_slow2 kick_slow3 kick_slow4 kick_slow5
++ kick_fast0 kick_fast1 kick_fast2 kick_fast3 kick_fast4 kick_fast5 dco_out dco
+
+* feedback dividers, one for each detector
+xdiva vdd vss dco_out refb arm n0 n1 n2 n3 n4 fb_a divider
+xdivb vdd vss dco_out refb arm n0 n1 n2 n3 n4 fb_b divider
+
+* bang-bang detectors and the sampler
+xinva vdd vss fb_a fbb_a fbinv
+xinvb vdd vss fb_b fbb_b fbinv
+xdeta vdd vss refb fb_a fbb_a early_a late_a detector
+xdetb vdd vss refb fb_b fbb_b early_b late_b detector
+xsampler vdd vss early_a late_a early_b late_b slow fast disagree sampler
+
+* output path
+xdiv2 vdd vss dco_out half halfb div2
+xoutbuf vdd vss half clk_out outbuf
+.ends bosun_analog
