@@ -1,0 +1,258 @@
+// bosun-meas command-line tool
+
+#include "meas.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <limits>
+#include <map>
+
+namespace {
+
+using bosun::Error;
+using bosun::Slope;
+
+const char* usage =
+    "usage: bosun-meas COMMAND FILE COLUMN... --level V [options]\n"
+    "  edges  FILE COLUMN --level V [--slope rising|falling|both] [--from T] [--to T]\n"
+    "  period FILE COLUMN --level V [--from T] [--to T]\n"
+    "  duty   FILE COLUMN --level V [--from T] [--to T]\n"
+    "  tie    FILE COLUMN --level V --period T [--slope rising|falling] [--from T] [--to T]\n"
+    "  lock   FILE REF FEEDBACK_A FEEDBACK_B --level V --cycles M --tolerance T [--from T] [--to T]\n"
+    "  phase  FILE REF FEEDBACK --level V --out TABLE [--from T] [--to T]\n"
+    "Numbers take the SPICE scale suffixes f p n u m. --ps prints times in picoseconds.\n";
+
+struct Usage : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct Arguments {
+    std::string command;
+    std::vector<std::string> positional;
+    std::map<std::string, std::string> options;
+    bool picoseconds = false;
+};
+
+Arguments parse(int argc, char** argv) {
+    Arguments args;
+    if (argc < 2)
+        throw Usage("no command");
+    args.command = argv[1];
+    for (int i = 2; i < argc; ++i) {
+        std::string word = argv[i];
+        if (word == "--ps")
+            args.picoseconds = true;
+        else if (word.rfind("--", 0) == 0) {
+            if (i + 1 >= argc)
+                throw Usage("option " + word + " needs a value");
+            args.options[word.substr(2)] = argv[++i];
+        } else
+            args.positional.push_back(word);
+    }
+    return args;
+}
+
+double number(const std::string& text) {
+    static const std::map<std::string, double> scale = {
+        {"", 1.0}, {"f", 1e-15}, {"p", 1e-12}, {"n", 1e-9}, {"u", 1e-6}, {"m", 1e-3}};
+    char* end = nullptr;
+    double value = std::strtod(text.c_str(), &end);
+    auto factor = scale.find(end);
+    if (end == text.c_str() || factor == scale.end() || !std::isfinite(value))
+        throw Usage("'" + text + "' is not a number");
+    return value * factor->second;
+}
+
+double option(const Arguments& args, const std::string& name) {
+    auto found = args.options.find(name);
+    if (found == args.options.end())
+        throw Usage(args.command + " needs --" + name);
+    return number(found->second);
+}
+
+double option(const Arguments& args, const std::string& name, double otherwise) {
+    return args.options.count(name) ? option(args, name) : otherwise;
+}
+
+Slope slope(const Arguments& args) {
+    auto found = args.options.find("slope");
+    if (found == args.options.end() || found->second == "rising")
+        return Slope::rising;
+    if (found->second == "falling")
+        return Slope::falling;
+    if (found->second == "both")
+        return Slope::both;
+    throw Usage("slope must be rising, falling or both");
+}
+
+class Printer {
+public:
+    explicit Printer(bool picoseconds) : picoseconds_(picoseconds) {}
+
+    void value(const std::string& key, double number) const {
+        std::printf("%s: %.6g\n", key.c_str(), number);
+    }
+    void count(const std::string& key, std::size_t number) const {
+        std::printf("%s: %zu\n", key.c_str(), number);
+    }
+    void text(const std::string& key, const std::string& word) const {
+        std::printf("%s: %s\n", key.c_str(), word.c_str());
+    }
+    void time(const std::string& key, double seconds) const {
+        if (picoseconds_)
+            value(key + "_ps", seconds * 1e12);
+        else
+            value(key, seconds);
+    }
+
+private:
+    bool picoseconds_;
+};
+
+struct Command {
+    std::size_t columns;
+    std::vector<std::string> options;
+};
+
+const std::map<std::string, Command> commands = {
+    {"edges", {1, {"level", "slope", "from", "to"}}},
+    {"period", {1, {"level", "from", "to"}}},
+    {"duty", {1, {"level", "from", "to"}}},
+    {"tie", {1, {"level", "period", "slope", "from", "to"}}},
+    {"lock", {3, {"level", "cycles", "tolerance", "from", "to"}}},
+    {"phase", {2, {"level", "out", "from", "to"}}},
+};
+
+int run(const Arguments& args) {
+    const Printer out(args.picoseconds);
+    const double whole = std::numeric_limits<double>::infinity();
+    const std::string& command = args.command;
+
+    // Check the command line before reading anything
+    auto known = commands.find(command);
+    if (known == commands.end())
+        throw Usage("unknown command " + command);
+    if (args.positional.size() != known->second.columns + 1)
+        throw Usage(command + " takes a file and " + std::to_string(known->second.columns) +
+                    " column name" + (known->second.columns > 1 ? "s" : ""));
+    for (const auto& entry : args.options)
+        if (std::find(known->second.options.begin(), known->second.options.end(), entry.first) ==
+            known->second.options.end())
+            throw Usage(command + " has no option --" + entry.first);
+    const double level = option(args, "level");
+    const double from = option(args, "from", -whole);
+    const double to = option(args, "to", whole);
+    const Slope kind = slope(args);
+
+    // Read the table and find the columns
+    const auto table = bosun::read_table(args.positional[0]);
+    std::vector<const std::vector<double>*> values;
+    std::string signals;
+    for (std::size_t i = 1; i < args.positional.size(); ++i) {
+        values.push_back(&table.column(args.positional[i]));
+        signals += (i > 1 ? ", " : "") + args.positional[i];
+    }
+    auto edges = [&](std::size_t signal, Slope which, double start, double stop) {
+        return bosun::edges(table.time(), *values[signal], level, which, start, stop);
+    };
+
+    // Name the file and signals in every measurement error
+    try {
+        if (command == "edges") {
+            auto rising = kind == Slope::falling ? std::vector<double>{}
+                                                 : edges(0, Slope::rising, from, to);
+            auto falling = kind == Slope::rising ? std::vector<double>{}
+                                                 : edges(0, Slope::falling, from, to);
+            if (kind != Slope::falling)
+                out.count("rising_edges", rising.size());
+            if (kind != Slope::rising)
+                out.count("falling_edges", falling.size());
+            std::size_t r = 0, f = 0;
+            while (r < rising.size() || f < falling.size()) {
+                if (f == falling.size() || (r < rising.size() && rising[r] < falling[f])) {
+                    out.time("rising_" + std::to_string(r), rising[r]);
+                    ++r;
+                } else {
+                    out.time("falling_" + std::to_string(f), falling[f]);
+                    ++f;
+                }
+            }
+        } else if (command == "period") {
+            auto result = bosun::period(edges(0, Slope::rising, from, to));
+            out.time("period_mean", result.mean);
+            out.time("period_min", result.min);
+            out.time("period_max", result.max);
+            out.count("periods", result.count);
+        } else if (command == "duty") {
+            auto result = bosun::duty(edges(0, Slope::rising, from, to),
+                                      edges(0, Slope::falling, from, to));
+            out.value("duty_mean", result.mean);
+            out.value("duty_min", result.min);
+            out.value("duty_max", result.max);
+            out.count("cycles", result.count);
+        } else if (command == "tie") {
+            if (kind == Slope::both)
+                throw Usage("tie takes rising or falling edges, not both");
+            auto result = bosun::tie(edges(0, kind, from, to), option(args, "period"));
+            out.time("tie_pp", result.pp);
+            out.time("tie_rms", result.rms);
+            out.count("edges", result.error.size());
+        } else if (command == "lock") {
+            const double cycles = option(args, "cycles");
+            if (!(cycles >= 1) || cycles != std::floor(cycles))
+                throw Usage("--cycles must be a whole number of at least 1");
+
+            // Count REF cycles from the first REF edge of the trace. Feedback edges come from
+            // the whole trace, so one just outside the window is still the nearest.
+            auto all = edges(0, Slope::rising, -whole, whole);
+            auto first = std::lower_bound(all.begin(), all.end(), from);
+            auto last = std::upper_bound(all.begin(), all.end(), to);
+            std::vector<double> ref(first, last);
+            auto result = bosun::lock(ref, edges(1, Slope::rising, -whole, whole),
+                                      edges(2, Slope::rising, -whole, whole),
+                                      static_cast<std::size_t>(cycles), option(args, "tolerance"));
+            out.count("lock_held", result.held ? 1 : 0);
+            out.time("worst_offset", result.worst);
+            out.text("worst_signal", args.positional[2 + result.signal]);
+            out.count("worst_cycle", (first - all.begin()) + result.cycle);
+            out.time("worst_ref_time", ref[result.cycle]);
+            out.count("cycles", static_cast<std::size_t>(cycles));
+        } else if (command == "phase") {
+            auto path = args.options.find("out");
+            if (path == args.options.end())
+                throw Usage("phase needs --out");
+            auto points = bosun::phase(edges(0, Slope::rising, from, to),
+                                       edges(1, Slope::rising, -whole, whole));
+            std::ofstream file(path->second);
+            file << "time offset\n";
+            char row[64];
+            for (const auto& point : points) {
+                std::snprintf(row, sizeof row, "%.10e %.10e\n", point.ref, point.offset);
+                file << row;
+            }
+            if (!file.flush())
+                throw Error("cannot write " + path->second);
+            out.count("cycles", points.size());
+        }
+    } catch (const Error& error) {
+        throw Error(table.file + ": " + command + " of " + signals + ": " + error.what());
+    }
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    try {
+        return run(parse(argc, argv));
+    } catch (const Usage& error) {
+        std::fprintf(stderr, "bosun-meas: %s\n%s", error.what(), usage);
+        return 2;
+    } catch (const Error& error) {
+        std::fprintf(stderr, "bosun-meas: %s\n", error.what());
+        return 1;
+    }
+}

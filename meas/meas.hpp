@@ -1,0 +1,64 @@
+// Waveform measurements
+#pragma once
+
+#include <cstddef>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace bosun {
+
+struct Error : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// Table written by ngspice wrdata with wr_singlescale and wr_vecnames
+struct Table {
+    std::string file;
+    std::vector<std::string> names;
+    std::vector<std::vector<double>> columns;
+
+    const std::vector<double>& time() const { return columns.front(); }
+    const std::vector<double>& column(const std::string& name) const;
+};
+
+Table read_table(const std::string& path);
+
+enum class Slope { rising, falling, both };
+
+std::vector<double> edges(const std::vector<double>& time, const std::vector<double>& value,
+                          double level, Slope slope, double from, double to);
+
+struct Spread {
+    double mean, min, max;
+    std::size_t count;
+};
+
+Spread period(const std::vector<double>& rising);
+Spread duty(const std::vector<double>& rising, const std::vector<double>& falling);
+
+struct Tie {
+    std::vector<double> error;
+    double pp, rms;
+};
+
+Tie tie(const std::vector<double>& edges, double period);
+
+// Offsets are feedback minus REF. Signal 0 is the first feedback and 1 the second.
+struct Lock {
+    bool held;
+    double worst;
+    int signal;
+    std::size_t cycle;
+};
+
+Lock lock(const std::vector<double>& ref, const std::vector<double>& first,
+          const std::vector<double>& second, std::size_t cycles, double tolerance);
+
+struct PhasePoint {
+    double ref, offset;
+};
+
+std::vector<PhasePoint> phase(const std::vector<double>& ref, const std::vector<double>& feedback);
+
+}  // namespace bosun

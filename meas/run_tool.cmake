@@ -1,0 +1,26 @@
+# Run bosun-meas once and check its exit status and output
+
+string(REPLACE "|" ";" words "${WORDS}")
+string(REPLACE "\\n" "\n" pattern "${PATTERN}")
+list(JOIN words " " shown)
+message(STATUS "running bosun-meas ${shown}")
+execute_process(COMMAND ${TOOL} ${words}
+                RESULT_VARIABLE status OUTPUT_VARIABLE output ERROR_VARIABLE error)
+message(STATUS "exit ${status}\n${output}${error}")
+
+if(EXPECT STREQUAL "pass")
+    if(NOT status EQUAL 0)
+        message(FATAL_ERROR "expected success, got exit ${status}")
+    endif()
+    if(NOT output MATCHES "${pattern}")
+        message(FATAL_ERROR "output does not match: ${pattern}")
+    endif()
+else()
+    if(status EQUAL 0)
+        message(FATAL_ERROR "expected failure, got exit 0")
+    endif()
+    if(NOT error MATCHES "${pattern}")
+        message(FATAL_ERROR "error does not match: ${pattern}")
+    endif()
+endif()
+message(STATUS "ok")
