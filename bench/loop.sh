@@ -36,8 +36,8 @@ units=$(awk -v k="$kick_ps" 'BEGIN { u = int(10 / k + 0.5); if (u < 1) u = 1; if
 echo "loop: coarse $coarse, fine $fine, kick unit $kick_ps ps, K = $units units" >&2
 
 # Write the warm-start register sequence
-# REF runs six 2 ns cycles first: two release the logic's reset synchroniser and four carry one register
-# write each. The DCO then starts at a known instant, and the 50 MHz stream can be placed freely against
+# REF runs seven 2 ns cycles first: the first falling edge sees reset, the next two release the logic's
+# reset synchroniser and four carry one register write each. The DCO then starts at a known instant, and the 50 MHz stream can be placed freely against
 # the feedback edge.
 python3 - "$RUN/regs.txt" "$coarse" "$fine" "$units" "$N" <<'PY'
 import sys
@@ -46,10 +46,10 @@ writes = [(2, coarse), (3, fine << 8), (4, units * 0x1111), (0, 1 | 2 | (n << 2)
 def row(t, rst, we, addr, data):
     bits = [rst, we] + [(addr >> i) & 1 for i in range(4)] + [(data >> i) & 1 for i in range(16)]
     return f"{t:.4e} " + " ".join(f"{b}s" for b in bits)
-lines = [row(0, 0, 0, 0, 0), row(0.5e-9, 1, 0, 0, 0)]
+lines = [row(0, 0, 0, 0, 0), row(2.5e-9, 1, 0, 0, 0)]
 for k, (addr, data) in enumerate(writes):
-    lines.append(row(5.5e-9 + 2e-9 * k, 1, 1, addr, data))
-lines.append(row(5.5e-9 + 2e-9 * len(writes), 1, 0, 0, 0))
+    lines.append(row(7.5e-9 + 2e-9 * k, 1, 1, addr, data))
+lines.append(row(7.5e-9 + 2e-9 * len(writes), 1, 0, 0, 0))
 open(path, "w").write("\n".join(lines) + "\n")
 PY
 
@@ -155,9 +155,9 @@ EOF
 # Place REF against the first feedback edge after the DCO has settled
 TMAX=${LOOP_TMAX:-5p}
 burst_pwl() {
-    # six 2 ns cycles: rising at 1, 3, 5, 7, 9, 11 ns, falling 1 ns later
+    # seven 2 ns cycles: rising at 1, 3, ... 13 ns, falling 1 ns later
     local s="0 0"
-    for k in 0 1 2 3 4 5; do
+    for k in 0 1 2 3 4 5 6; do
         local r=$((1 + 2 * k))
         s="$s ${r}n 0 ${r}.1n {vdd} $((r + 1))n {vdd} $((r + 1)).1n 0"
     done
@@ -174,7 +174,7 @@ stream_pwl() {
 }
 
 echo "loop: calibration run" >&2
-CAL_STOP=52n
+CAL_STOP=58n
 {
     deck_body "$CAL_STOP" "$(burst_pwl)"
     cat <<EOF
@@ -190,7 +190,7 @@ run_deck cal.sp
 
 # refb lags ref_pin by the buffer; fb_a's first rising edge after 26 ns is the target
 half=$HALF
-fb_edge=$("$MEAS" edges "$RUN/cal.txt" "v(fb_a)" --level "$half" --slope rising --from 30e-9 | awk '$1 == "rising_0:" {print $2}')
+fb_edge=$("$MEAS" edges "$RUN/cal.txt" "v(fb_a)" --level "$half" --slope rising --from 36e-9 | awk '$1 == "rising_0:" {print $2}')
 ref_delay=$("$MEAS" edges "$RUN/cal.txt" "v(refb)" --level "$half" --slope rising --from 0.5e-9 | awk '$1 == "rising_0:" {print $2 - 1.05e-9}')
 [ -n "$fb_edge" ] && [ -n "$ref_delay" ] || { echo "loop: calibration found no feedback or REF edge" >&2; exit 1; }
 t0=$(awk -v f="$fb_edge" -v d="$ref_delay" -v l="$LEAD_PS" 'BEGIN { printf "%.6e", f + l * 1e-12 - d }')

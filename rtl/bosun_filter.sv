@@ -1,0 +1,90 @@
+// Proportional-integral filter and fine-code modulator
+
+module bosun_filter (
+  input  logic        ref_clk,
+  input  logic        reset_n,
+  input  logic        enable,
+  input  logic        decision_slow,
+  input  logic        decision_fast,
+  input  logic [3:0]  kick_units,
+  input  logic [1:0]  kick_shift,
+  input  logic [7:0]  step,
+  input  logic [2:0]  step_shift,
+  input  logic        integral_write,
+  input  logic [15:0] write_data,
+  output logic [15:0] integral,
+  output logic        at_rail,
+  output logic [14:0] fine_therm,
+  output logic [3:0]  fine_bin,
+  output logic [5:0]  kick_slow,
+  output logic [5:0]  kick_fast
+);
+
+  localparam logic [15:0] INTEGRAL_RESET = 16'h8000;
+  localparam logic [15:0] INTEGRAL_TOP = 16'hffff;
+  localparam logic [5:0]  KICK_HALF = 6'd63;
+
+  logic [7:0]  fraction_sum;
+  logic        pass_slow;
+  logic        pass_fast;
+  logic [6:0]  kick_wide;
+  logic [5:0]  kick_size;
+  logic [16:0] step_wide;
+  logic [16:0] raised;
+  logic [16:0] lowered;
+  logic [15:0] integral_next;
+  logic [8:0]  fraction_next;
+  logic        carry;
+  logic [7:0]  fine_code;
+
+  function automatic logic [14:0] thermometer(input logic [3:0] level);
+    for (int i = 0; i < 15; i++)
+      thermometer[i] = int'(level) > i;
+  endfunction
+
+  assign pass_slow = enable && decision_slow && !decision_fast;
+  assign pass_fast = enable && decision_fast && !decision_slow;
+
+  // Scale the kick, clipped to one kick half
+  assign kick_wide = {3'b000, kick_units} << kick_shift;
+  assign kick_size = kick_wide > {1'b0, KICK_HALF} ? KICK_HALF : kick_wide[5:0];
+
+  // Integrate with saturation
+  assign step_wide = {9'd0, step} << step_shift;
+  assign raised = {1'b0, integral} + step_wide;
+  assign lowered = {1'b0, integral} - step_wide;
+
+  // A register write replaces the decision of its cycle.
+  assign integral_next = integral_write ? write_data
+                       : pass_slow ? (raised[16] ? INTEGRAL_TOP : raised[15:0])
+                       : pass_fast ? (lowered[16] ? 16'h0000 : lowered[15:0])
+                       : integral;
+
+  assign at_rail = integral == 16'h0000 || integral == INTEGRAL_TOP;
+
+  // Dither the fine LSB from the fraction
+  assign fraction_next = {1'b0, fraction_sum} + {1'b0, integral_next[7:0]};
+  assign carry = enable && fraction_next[8];
+  assign fine_code = carry && integral_next[15:8] != 8'hff ? integral_next[15:8] + 8'd1
+                                                          : integral_next[15:8];
+
+  // Register the codes at REF fall
+  always_ff @(negedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      integral <= INTEGRAL_RESET;
+      fraction_sum <= 8'd0;
+      fine_therm <= thermometer(INTEGRAL_RESET[15:12]);
+      fine_bin <= INTEGRAL_RESET[11:8];
+      kick_slow <= 6'd0;
+      kick_fast <= KICK_HALF;
+    end else begin
+      integral <= integral_next;
+      fraction_sum <= enable ? fraction_next[7:0] : 8'd0;
+      fine_therm <= thermometer(fine_code[7:4]);
+      fine_bin <= fine_code[3:0];
+      kick_slow <= pass_slow ? kick_size : 6'd0;
+      kick_fast <= pass_fast ? KICK_HALF - kick_size : KICK_HALF;
+    end
+  end
+
+endmodule
