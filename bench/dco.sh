@@ -1,0 +1,169 @@
+#!/usr/bin/env bash
+# DCO band sweep
+
+source bench/lib.sh
+source bench/dco_lib.sh
+
+DECK=dco_sweep.sp
+LOG=dco_sweep.log
+cpu_start=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
+
+# Write the deck
+{
+    dco_circuit "DCO band sweep at $CORNER"
+    dco_control_begin 1e-9
+
+    # probe the top code once to size the runs
+    dco_measure
+
+    # sweep every coarse code at both ends of the fine bank
+    echo "let period_fine0 = vector(64)"
+    echo "let period_fine255 = vector(64)"
+    for fine in 0 255; do
+        echo "let fine = $fine"
+        if [ "$fine" = 255 ]; then echo "let tp = period_fine0[0]*1.2"; fi
+        echo "let k = 0"
+        echo "while k lt 64"
+        echo "let code = k"
+        dco_measure
+        echo "let const.period_fine$fine[k] = per"
+        echo "echo \"sweep: \$&k $fine \$&per\""
+        echo "let k = k + 1"
+        echo "end"
+    done
+
+    # pick the band that holds 1 GHz nearest its middle
+    cat <<'DECK'
+let best = -1
+let best_distance = 1e9
+let k = 0
+while k lt 64
+let f_max = 1/period_fine0[k]
+let f_min = 1/period_fine255[k]
+if f_max ge 1e9
+if f_min le 1e9
+let distance = abs(1e9 - (f_max + f_min)/2)/(f_max - f_min)
+if distance lt best_distance
+let best_distance = distance
+let best = k
+end
+end
+end
+let k = k + 1
+end
+echo "code_1g: $&best"
+if best lt 0
+echo "no band holds 1 GHz"
+quit 1
+end
+let code = best
+DECK
+
+    # measure the fine gain from a 128-LSB step in the middle of the bank
+    echo "let fine = 64"
+    echo "let tp = 1.2e-9"
+    dco_measure
+    echo "let period_64 = per"
+    echo "let fine = 192"
+    dco_measure
+    echo "let period_192 = per"
+    echo "let lsb = (period_192 - period_64)/128"
+    echo 'echo "fine_lsb_s: $&lsb"'
+
+    # find the fine code for 1 GHz and refine it once from the measured period
+    echo "let fine = floor(64 + (1e-9 - period_64)/lsb + 0.5)"
+    echo "let fine = fine*(fine ge 0) - (fine gt 255)*(fine - 255)"
+    echo "let tp = period_192*1.1"
+    dco_measure
+    echo "let fine = floor(fine + (1e-9 - per)/lsb + 0.5)"
+    echo "let fine = fine*(fine ge 0) - (fine gt 255)*(fine - 255)"
+    dco_measure
+    echo "let period_1g = per"
+    echo 'echo "fine_1g: $&fine"'
+    echo 'echo "period_1g_s: $&per"'
+    echo 'echo "power_1g_w: $&pwr"'
+
+    # measure the kick gain with all 63 slow units on
+    echo "let kick_slow = 63"
+    dco_measure
+    echo "let kick_slow = 0"
+    echo 'echo "period_slow_s: $&per"'
+
+    # check the largest kick carry, 31 to 32 units, at 400 steps a cycle to resolve a fraction of a unit
+    # The 32-unit line's own ripple makes this the carry most at risk (see bitdrv).
+    for units in 31 32; do
+        echo "let kick_slow = $units"
+        dco_measure 400
+        echo "echo \"carry_$units: \$&per\""
+    done
+    echo "let kick_slow = 0"
+    echo 'echo "start_max_s: $&t_start_max"'
+    dco_control_end
+} > "$RUN/$DECK"
+
+echo "dco: sweeping 64 coarse codes at fine 0 and 255 at $CORNER" >&2
+run_deck "$DECK"
+
+# Collect the sweep and check it
+awk '$1 == "sweep:" { print $2 + 0, $3, $4 }' "$RUN/$LOG" > "$RUN/dco_sweep.txt"
+rows=$(wc -l < "$RUN/dco_sweep.txt")
+if [ "$rows" -ne 128 ]; then
+    echo "dco: the sweep gave $rows of 128 periods" >&2
+    exit 1
+fi
+awk 'BEGIN { print "code,fine,f_mhz" } { printf "%d,%d,%.3f\n", $1, $2, 1e-6 / $3 }' \
+    "$RUN/dco_sweep.txt" > "$RUN/dco_sweep.csv"
+
+code_1g=$(read_value "$LOG" code_1g)
+fine_1g=$(read_value "$LOG" fine_1g)
+lsb_s=$(read_value "$LOG" fine_lsb_s)
+period_1g=$(read_value "$LOG" period_1g_s)
+power_w=$(read_value "$LOG" power_1g_w)
+period_slow=$(read_value "$LOG" period_slow_s)
+start_max=$(read_value "$LOG" start_max_s)
+carry_31=$(read_value "$LOG" carry_31)
+carry_32=$(read_value "$LOG" carry_32)
+
+# Print the band figures and check monotonicity
+awk -v code_1g="$code_1g" -v fine_1g="$fine_1g" -v lsb="$lsb_s" -v p1g="$period_1g" \
+    -v pw="$power_w" -v ps="$period_slow" -v c31="$carry_31" -v c32="$carry_32" -v start="$start_max" '
+    { f[$1, $2] = 1e-6 / $3 }
+    END {
+        bad = 0
+        for (k = 0; k < 64; k++) {
+            if (f[k, 255] >= f[k, 0]) { printf "dco: fine bank not slower at code %d\n", k > "/dev/stderr"; bad = 1 }
+            if (k > 0 && f[k, 0] >= f[k - 1, 0]) { printf "dco: code %d not slower than %d at fine 0\n", k, k - 1 > "/dev/stderr"; bad = 1 }
+            if (k > 0 && f[k, 255] >= f[k - 1, 255]) { printf "dco: code %d not slower than %d at fine 255\n", k, k - 1 > "/dev/stderr"; bad = 1 }
+        }
+        steps = ""
+        for (k = 0; k < 63; k++) {
+            s = (f[k, 0] - f[k, 255]) / (f[k, 0] - f[k + 1, 0])
+            if (steps == "" || s < steps) { steps = s; narrow = k }
+        }
+        printf "dco: fine range at least %.2f coarse steps (code %d)\n", steps, narrow > "/dev/stderr"
+        overlap = ""
+        for (k = 0; k < 63; k++) {
+            if (f[k + 1, 255] > 1000 || f[k + 1, 0] < 500) continue
+            o = (f[k + 1, 0] - f[k, 255]) / (f[k, 0] - f[k, 255])
+            if (overlap == "" || o < overlap) { overlap = o; worst = k }
+        }
+        if (overlap == "") { print "dco: no band reaches into 500-1000 MHz" > "/dev/stderr"; exit 1 }
+        if (code_1g < 0) exit 1
+        printf "dco: least overlap between codes %d and %d; 1 GHz at code %d fine %d (%.2f MHz)\n", \
+            worst, worst + 1, code_1g, fine_1g, 1e-6 / p1g > "/dev/stderr"
+        printf "dco: start-up within %.2f ns of en\n", start * 1e9 > "/dev/stderr"
+        printf "f_low_mhz = %.2f\n", f[63, 255]
+        printf "f_high_mhz = %.2f\n", f[0, 0]
+        printf "overlap_min = %.4f\n", overlap
+        printf "fine_lsb_ps = %.3f\n", 20 * lsb * 1e12
+        printf "kick_unit_ps = %.3f\n", 20 * (ps - p1g) / 63 * 1e12
+        printf "code_1g = %d\n", code_1g
+        printf "fine_1g = %d\n", fine_1g
+        printf "power_1g_mw = %.3f\n", pw * 1e3
+        printf "dco: kick carry 31 to 32 adds %.3f ps a period\n", (c32 - c31) * 1e12 > "/dev/stderr"
+        if (c32 <= c31) { print "dco: kick code 32 is not slower than 31" > "/dev/stderr"; bad = 1 }
+        if (bad) exit 2
+    }' "$RUN/dco_sweep.txt" || { echo "dco: the DCO is not monotonic or misses 1 GHz" >&2; exit 1; }
+
+cpu_end=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
+echo "dco: $(( (cpu_end - cpu_start) / $(getconf CLK_TCK) )) CPU-s at $CORNER" >&2

@@ -1,0 +1,131 @@
+# DCO deck helpers, sourced by bench/dco.sh and bench/dco_codes.sh after bench/lib.sh
+
+DCO_CONTROLS=()
+for bit in 0 1 2 3 4 5; do DCO_CONTROLS+=("coarse$bit"); done
+for bit in $(seq 0 14); do DCO_CONTROLS+=("fine_therm$bit"); done
+for bit in 0 1 2 3; do DCO_CONTROLS+=("fine_bin$bit"); done
+for bit in 0 1 2 3 4 5; do DCO_CONTROLS+=("kick_slow$bit"); done
+for bit in 0 1 2 3 4 5; do DCO_CONTROLS+=("kick_fast$bit"); done
+
+# Source resistance of a control line: the on-resistance of bitdrv's PMOS at ss
+DCO_CONTROL_OHMS=150
+
+# Settle cycles skipped and cycles measured in each run
+DCO_SKIP=3
+DCO_CYCLES=10
+
+# Write the circuit: the DCO, its control sources and the next stages on its output
+dco_circuit() {
+    local title=$1 name
+    cat <<DECK
+* $title
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.options method=trap
+
+* supplies; the DCO has its own so that its power can be read
+Vsupply vdd 0 {vdd}
+Vdco vdd_dco 0 {vdd}
+
+* enable from a logic-like source, 50 ps edges through 1 kohm
+Ven en_source 0 pulse(0 {vdd} 100p 50p 50p 1 2)
+Ren en_source en 1k
+
+* control lines held at DC levels through the driver's resistance
+DECK
+    for name in "${DCO_CONTROLS[@]}"; do
+        echo "V$name ${name}_source 0 0"
+        echo "R$name ${name}_source $name $DCO_CONTROL_OHMS"
+    done
+    cat <<DECK
+
+Xdco vdd_dco 0 en ${DCO_CONTROLS[*]} out dco
+
+* next stages: two divider clock inputs, the compare block and the divide-by-2, taken as four
+* TSPC clock inputs of 1 um NMOS and 2 um PMOS each, built as two inverters of twice that gate
+XLP1 load1 out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.435 as=0.435 pd=3.435 ps=3.435
+XLN1 load1 out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.2175 as=0.2175 pd=1.935 ps=1.935
+XLP2 load2 out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.435 as=0.435 pd=3.435 ps=3.435
+XLN2 load2 out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.2175 as=0.2175 pd=1.935 ps=1.935
+CL1 load1 0 4f
+CL2 load2 0 4f
+
+DECK
+}
+
+# Start the control block; codes live in the const plot so they survive each run's plot
+dco_control_begin() {
+    cat <<DECK
+.control
+set num_threads=1
+option numdgt=10
+setplot const
+let vdd_level = $VDD
+let code = 0
+let fine = 0
+let kick_slow = 0
+let kick_fast = 63
+let tp = ${1:-1e-9}
+let per = 0
+let pwr = 0
+let t_start = 0
+let t_start_max = 0
+DECK
+}
+
+dco_control_end() {
+    printf '.endc\n.end\n'
+}
+
+# Emit the lines that drive every control source from the vectors code, fine, kick_slow, kick_fast
+dco_apply_codes() {
+    local bit
+    echo "let therm = floor(fine/16)"
+    for bit in 0 1 2 3 4 5; do
+        echo "let level = (floor(code/$((1 << bit))) - 2*floor(code/$((2 << bit))))*vdd_level"
+        echo "alter Vcoarse$bit dc = \$&level"
+    done
+    for bit in $(seq 0 14); do
+        echo "let level = (therm gt $bit)*vdd_level"
+        echo "alter Vfine_therm$bit dc = \$&level"
+    done
+    for bit in 0 1 2 3; do
+        echo "let level = (floor(fine/$((1 << bit))) - 2*floor(fine/$((2 << bit))))*vdd_level"
+        echo "alter Vfine_bin$bit dc = \$&level"
+    done
+    for bit in 0 1 2 3 4 5; do
+        echo "let level = (floor(kick_slow/$((1 << bit))) - 2*floor(kick_slow/$((2 << bit))))*vdd_level"
+        echo "alter Vkick_slow$bit dc = \$&level"
+        echo "let level = (floor(kick_fast/$((1 << bit))) - 2*floor(kick_fast/$((2 << bit))))*vdd_level"
+        echo "alter Vkick_fast$bit dc = \$&level"
+    done
+}
+
+# Emit one run: start from en, skip the settle cycles, measure the mean period (and DCO power)
+# into const.per and const.pwr, at 50 time steps a cycle unless told otherwise. The run length
+# follows the last period (tp), so runs must go from fast to slow codes or reset tp first. A failed
+# measure leaves its vector undefined and ngspice reports an error, which run_deck turns into a
+# bench failure.
+dco_measure() {
+    local steps=${1:-50} half first last
+    half=$(awk -v v="$VDD" 'BEGIN { print v / 2 }')
+    first=$((DCO_SKIP + 1))
+    last=$((DCO_SKIP + 1 + DCO_CYCLES))
+    dco_apply_codes
+    cat <<DECK
+let tstop = 1e-10 + $((last + 4))*tp
+let tmax = tp/$steps
+save out vdco#branch
+tran \$&tmax \$&tstop 0 \$&tmax
+meas tran t_first when v(out)=$half rise=1
+meas tran t_a when v(out)=$half rise=$first
+meas tran t_b when v(out)=$half rise=$last
+meas tran i_dco avg vdco#branch from=t_a to=t_b
+let const.per = (t_b - t_a)/$DCO_CYCLES
+let const.pwr = -i_dco*vdd_level
+let const.t_start = t_first - 1e-10
+let const.t_start_max = const.t_start_max + (const.t_start gt const.t_start_max)*(const.t_start - const.t_start_max)
+let const.tp = const.per
+destroy all
+DECK
+}

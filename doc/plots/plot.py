@@ -1,0 +1,58 @@
+# Datasheet plots from the last bench runs
+
+import glob
+import os
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+DATA = sys.argv[1] if len(sys.argv) > 1 else "build/plots"
+OUT = "doc/plots"
+CORNERS = ["tt_25C_1v80", "ss_125C_1v71", "ff_m55C_1v89"]
+
+
+def read_table(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+        rows = [list(map(float, line.split())) for line in handle if line.strip()]
+    return names, rows
+
+
+# Plot the lock transient at typical
+def lock_transient():
+    folder = DATA
+    plt.figure(figsize=(6, 3.2))
+    for name, label in (("phase_a.txt", "divider A"), ("phase_b.txt", "divider B")):
+        _, rows = read_table(os.path.join(folder, name))
+        plt.plot(range(len(rows)), [row[1] * 1e12 for row in rows], marker=".", label=label)
+    plt.axhline(0, color="grey", linewidth=0.5)
+    plt.xlabel("REF cycle")
+    plt.ylabel("feedback edge - REF (ps)")
+    plt.title("Locked run at 1 GHz, tt 25 C 1.80 V (schematic)")
+    plt.legend()
+    plt.tight_layout()
+    plt.savefig(f"{OUT}/lock_transient_tt.png", dpi=90)
+
+
+# Plot the DCO tuning curves at the three corners
+def tuning_curves():
+    plt.figure(figsize=(6, 3.6))
+    for corner, colour in zip(CORNERS, ("C0", "C3", "C2")):
+        _, rows = read_table(f"{DATA}/sweep_{corner}.txt")
+        codes = [int(row[0]) for row in rows]
+        plt.plot(codes, [row[1] for row in rows], color=colour, label=f"{corner}, fine 0")
+        plt.plot(codes, [row[2] for row in rows], color=colour, linestyle="--", label=f"{corner}, fine 255")
+    plt.axhspan(500, 1000, color="grey", alpha=0.15)
+    plt.xlabel("coarse code")
+    plt.ylabel("frequency (MHz)")
+    plt.title("DCO tuning curves (schematic)")
+    plt.legend(fontsize=7)
+    plt.tight_layout()
+    plt.savefig(f"{OUT}/dco_tuning.png", dpi=90)
+
+
+lock_transient()
+tuning_curves()
+print("plots: wrote", " ".join(sorted(glob.glob(f"{OUT}/*.png"))))

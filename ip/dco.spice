@@ -1,0 +1,114 @@
+* Ring DCO
+
+.subckt dco vdd vss en coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
++ fine_therm0 fine_therm1 fine_therm2 fine_therm3 fine_therm4 fine_therm5 fine_therm6 fine_therm7
++ fine_therm8 fine_therm9 fine_therm10 fine_therm11 fine_therm12 fine_therm13 fine_therm14
++ fine_bin0 fine_bin1 fine_bin2 fine_bin3
++ kick_slow0 kick_slow1 kick_slow2 kick_slow3 kick_slow4 kick_slow5
++ kick_fast0 kick_fast1 kick_fast2 kick_fast3 kick_fast4 kick_fast5 out
+
+* enable and header
+XENP en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two gates only
+XENN en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives two gates only
+XHDR vring en_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=8 ad=0.8156 as=0.8156 pd=5.951 ps=5.951 $ 40 um drops about 0.1 V at 1 GHz, a light starve
+XDIS ring2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: holds ring2 and out low while disabled, so the buffer draws no crowbar current and start-up begins from one state
+
+* ring
+XRP1 ring2 ring1 vring vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=8 ad=0.3262 as=0.3262 pd=2.576 ps=2.576 $ 16 um at L = 0.15: at 0.3 f_high at ss falls under 1 GHz; ron_pfet is 4.4 x ron_nfet (delay.csv)
+XRN1 ring2 ring1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 m=4 ad=0.3625 as=0.3625 pd=2.862 ps=2.862 $ 8 um at L = 0.3 for flicker noise; sets the capacitance per stage and so the LSB in ps
+XRP2 ring3 ring2 vring vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=8 ad=0.3262 as=0.3262 pd=2.576 ps=2.576 $ as stage 1
+XRN2 ring3 ring2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 m=4 ad=0.3625 as=0.3625 pd=2.862 ps=2.862 $ as stage 1
+XRP3 ring1 ring3 vring vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=8 ad=0.3262 as=0.3262 pd=2.576 ps=2.576 $ as stage 1
+XRN3 ring1 ring3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 m=4 ad=0.3625 as=0.3625 pd=2.862 ps=2.862 $ as stage 1
+CW1 ring1 vss 15f $ wire load estimate
+CW2 ring2 vss 15f $ wire load estimate
+CW3 ring3 vss 15f $ wire load estimate
+
+* coarse bank on ring1
+XC1_0 ring1 bank1_0 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit of 10.6 fF at tt; 63 units per stage set the range
+XS1_0 bank1_0 coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ one switch per unit keeps the steps equal; ron x unit is 30 ps at ss (ron_nfet, 0.15)
+XC1_1 ring1 bank1_1 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=2 $ 2 units
+XS1_1 bank1_1 coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=2 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 2 unit switches
+XC1_2 ring1 bank1_2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=4 $ 4 units
+XS1_2 bank1_2 coarse2 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=4 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 4 unit switches
+XC1_3 ring1 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=8 $ 8 units
+XS1_3 bank1_3 coarse3 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=8 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 8 unit switches
+XC1_4 ring1 bank1_4 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=16 $ 16 units
+XS1_4 bank1_4 coarse4 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=16 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 16 unit switches
+XC1_5 ring1 bank1_5 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=32 $ 32 units
+XS1_5 bank1_5 coarse5 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=32 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 32 unit switches
+
+* coarse bank on ring2
+XC2_0 ring2 bank2_0 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ 1 unit
+XS2_0 bank2_0 coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 1 unit switch
+XC2_1 ring2 bank2_1 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=2 $ 2 units
+XS2_1 bank2_1 coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=2 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 2 unit switches
+XC2_2 ring2 bank2_2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=4 $ 4 units
+XS2_2 bank2_2 coarse2 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=4 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 4 unit switches
+XC2_3 ring2 bank2_3 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=8 $ 8 units
+XS2_3 bank2_3 coarse3 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=8 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 8 unit switches
+XC2_4 ring2 bank2_4 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=16 $ 16 units
+XS2_4 bank2_4 coarse4 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=16 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 16 unit switches
+XC2_5 ring2 bank2_5 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=32 $ 32 units
+XS2_5 bank2_5 coarse5 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=32 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 32 unit switches
+
+* coarse bank on ring3
+XC3_0 ring3 bank3_0 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ 1 unit
+XS3_0 bank3_0 coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 1 unit switch
+XC3_1 ring3 bank3_1 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=2 $ 2 units
+XS3_1 bank3_1 coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=2 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 2 unit switches
+XC3_2 ring3 bank3_2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=4 $ 4 units
+XS3_2 bank3_2 coarse2 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=4 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 4 unit switches
+XC3_3 ring3 bank3_3 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=8 $ 8 units
+XS3_3 bank3_3 coarse3 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=8 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 8 unit switches
+XC3_4 ring3 bank3_4 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=16 $ 16 units
+XS3_4 bank3_4 coarse4 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=16 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 16 unit switches
+XC3_5 ring3 bank3_5 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=32 $ 32 units
+XS3_5 bank3_5 coarse5 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=32 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 32 unit switches
+
+* fine and kick banks on ring1
+* A unit is a PMOS gate on the ring node with source and drain on its control line. A high line lets
+* the channel form while the node is low, a low line keeps it depleted. The banks sit on one stage only
+* so that one minimum device is one LSB and the banks take 31 devices instead of 93.
+* Each line also carries its units' channel charge, so its driver must stay under about 250 ohm or the
+* 32-unit kick bits fall below the 31 units beneath them.
+XFT0 fine_therm0 ring1 fine_therm0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB; the 0.42/0.25 unit gives 8.7 ps per REF cycle at 1 GHz at tt, 11.2 at ss
+XFT1 fine_therm1 ring1 fine_therm1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
+XFT2 fine_therm2 ring1 fine_therm2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
+XFT3 fine_therm3 ring1 fine_therm3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
+XFT4 fine_therm4 ring1 fine_therm4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
+XFT5 fine_therm5 ring1 fine_therm5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
+XFT6 fine_therm6 ring1 fine_therm6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
+XFT7 fine_therm7 ring1 fine_therm7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
+XFT8 fine_therm8 ring1 fine_therm8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
+XFT9 fine_therm9 ring1 fine_therm9 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
+XFT10 fine_therm10 ring1 fine_therm10 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
+XFT11 fine_therm11 ring1 fine_therm11 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
+XFT12 fine_therm12 ring1 fine_therm12 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
+XFT13 fine_therm13 ring1 fine_therm13 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
+XFT14 fine_therm14 ring1 fine_therm14 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
+XFB0 fine_bin0 ring1 fine_bin0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 LSB
+XFB1 fine_bin1 ring1 fine_bin1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=2 ad=0.09135 as=0.09135 pd=1.065 ps=1.065 $ 2 LSB
+XFB2 fine_bin2 ring1 fine_bin2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=4 ad=0.07612 as=0.07612 pd=0.8875 ps=0.8875 $ 4 LSB
+XFB3 fine_bin3 ring1 fine_bin3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=8 ad=0.06851 as=0.06851 pd=0.7987 ps=0.7987 $ 8 LSB
+XKS0 kick_slow0 ring1 kick_slow0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit, equal to the fine LSB
+XKS1 kick_slow1 ring1 kick_slow1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=2 ad=0.09135 as=0.09135 pd=1.065 ps=1.065 $ 2 units, equal to the fine LSB
+XKS2 kick_slow2 ring1 kick_slow2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=4 ad=0.07612 as=0.07612 pd=0.8875 ps=0.8875 $ 4 units, equal to the fine LSB
+XKS3 kick_slow3 ring1 kick_slow3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=8 ad=0.06851 as=0.06851 pd=0.7987 ps=0.7987 $ 8 units, equal to the fine LSB
+XKS4 kick_slow4 ring1 kick_slow4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 units, equal to the fine LSB
+XKS5 kick_slow5 ring1 kick_slow5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=32 ad=0.0628 as=0.0628 pd=0.7322 ps=0.7322 $ 32 units, equal to the fine LSB
+XKF0 kick_fast0 ring1 kick_fast0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit, on at hold
+XKF1 kick_fast1 ring1 kick_fast1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=2 ad=0.09135 as=0.09135 pd=1.065 ps=1.065 $ 2 units, on at hold
+XKF2 kick_fast2 ring1 kick_fast2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=4 ad=0.07612 as=0.07612 pd=0.8875 ps=0.8875 $ 4 units, on at hold
+XKF3 kick_fast3 ring1 kick_fast3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=8 ad=0.06851 as=0.06851 pd=0.7987 ps=0.7987 $ 8 units, on at hold
+XKF4 kick_fast4 ring1 kick_fast4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 units, on at hold
+XKF5 kick_fast5 ring1 kick_fast5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=32 ad=0.0628 as=0.0628 pd=0.7322 ps=0.7322 $ 32 units, on at hold
+
+* output buffer
+XB1P buf ring2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ small load on the ring node
+XB1N buf ring2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ small load on the ring node
+XB2P out buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 ad=0.87 as=0.87 pd=6.435 ps=6.435 $ 60-110 ps edges (10-90 %) into 30 fF of wire and four clock inputs
+XB2N out buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 ad=0.435 as=0.435 pd=3.435 ps=3.435 $ 60-110 ps edges (10-90 %) into 30 fF of wire and four clock inputs
+CWO out vss 30f $ wire load estimate
+
+.ends dco

@@ -28,3 +28,27 @@ Each entry gives the symptom, its cause and the fix, in the order met.
 - The logic's outputs read 0 before the first REF falling edge. Verilator is two-state and sees no edge on
   an `rst_n` that is low from time 0, so the testbenches hold reset across a REF falling edge.
 - Verilator rejected a port named `ref`, a SystemVerilog keyword. The RTL calls it `ref_clk`.
+
+## DCO
+
+- With both ring devices at L = 0.3 um, f_high at ss was 979 MHz. The ring PMOS is now at L = 0.15 um and
+  the NMOS stays at 0.3 um for its flicker noise.
+- Coarse steps alternated in size by 15 to 25 % and the fine range fell to 1.72 coarse steps at ss. Each bit
+  was one wide switch and one MIM, and the switch's junction perimeter does not scale with width. The
+  binary bits are now built from identical unit cells.
+- The kick carry went the wrong way: 32 kick units were weaker than 31 (-0.15 ps a period with a 400 ohm
+  driver). Each control line carries its units' channel charge, so the line's ripple grows with the units
+  times the driver's resistance, and a MIM decoupling capacitor on the lines did not help. The bit
+  driver's PMOS is now 28 um (150 ohm at ss), and the DCO bench checks the 31 to 32 carry.
+- Carry checks at 50 steps a cycle gave wrong signs, because the period noise of the integration (0.1 to
+  0.2 ps) is close to the 0.44 ps LSB. Carry checks run at 400 steps a cycle.
+- Kit devices with `nf` failed with "u0 negative". The kit picks its model bin by total W while BSIM4
+  divides W by nf inside the bin. Fingers are written with `m`.
+- With `en` low the ring froze at mid-rail and the output buffer drew 26 uA. A small NMOS now pulls ring2
+  low while disabled, which also cut the worst start-up at ss from 4.1 ns to 1.3 ns.
+
+- The first closed loop with the transistor DCO ran at 987 MHz on codes that the DCO bench had measured as
+  1000 MHz, and slipped 250 ps per REF cycle. The bench drove the control lines through 2 kohm, while the
+  loop's bit drivers have about 150 ohm. The fine and kick loads couple the ring into their control lines,
+  so the line's source resistance sets part of the load. The bench now drives every line through the bit
+  driver's resistance.
