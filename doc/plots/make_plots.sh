@@ -9,7 +9,7 @@ mkdir -p "$data"
 for corner in tt_25C_1v80 ss_125C_1v71 ff_m55C_1v89; do
     echo "plots: DCO bench at $corner" >&2
     signoff sim signoff/bosun.toml dco --corner "$corner" > /dev/null
-    cp build/signoff/bosun.sim.dco/spec/dco/$corner/sweep.txt "$data/sweep_$corner.txt"
+    cp build/signoff/bosun.sim.dco/spec/dco/$corner/dco_sweep.csv "$data/dco_sweep_$corner.csv"
 done
 echo "plots: loop bench at tt_25C_1v80" >&2
 signoff sim signoff/bosun.toml loop --corner tt_25C_1v80 > /dev/null

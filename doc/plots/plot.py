@@ -40,10 +40,13 @@ def lock_transient():
 def tuning_curves():
     plt.figure(figsize=(6, 3.6))
     for corner, colour in zip(CORNERS, ("C0", "C3", "C2")):
-        _, rows = read_table(f"{DATA}/sweep_{corner}.txt")
-        codes = [int(row[0]) for row in rows]
-        plt.plot(codes, [row[1] for row in rows], color=colour, label=f"{corner}, fine 0")
-        plt.plot(codes, [row[2] for row in rows], color=colour, linestyle="--", label=f"{corner}, fine 255")
+        with open(f"{DATA}/dco_sweep_{corner}.csv") as handle:
+            handle.readline()
+            rows = [line.strip().split(",") for line in handle if line.strip()]
+        for fine, style in (("0", "-"), ("255", "--")):
+            points = sorted((int(row[0]), float(row[2])) for row in rows if row[1] == fine)
+            plt.plot([p[0] for p in points], [p[1] for p in points], color=colour, linestyle=style,
+                     label=f"{corner}, fine {fine}")
     plt.axhspan(500, 1000, color="grey", alpha=0.15)
     plt.xlabel("coarse code")
     plt.ylabel("frequency (MHz)")
