@@ -219,6 +219,8 @@ lock_out=$("$MEAS" lock "$RUN/loop.txt" "v(refb)" "v(fb_a)" "v(fb_b)" --level "$
     --from "$t0" --cycles 16 --tolerance 100e-12 --ps)
 tie_out=$("$MEAS" tie "$RUN/loop.txt" "v(dco_out)" --level "$half" --period "$(awk -v t="$TREF" -v n="$N" 'BEGIN{print t / n}')" \
     --from "$window_from" --to "$stop" --ps)
+"$MEAS" phase "$RUN/loop.txt" "v(refb)" "v(fb_a)" --level "$half" --from "$t0" --out "$RUN/phase_a.txt" > /dev/null
+"$MEAS" phase "$RUN/loop.txt" "v(refb)" "v(fb_b)" --level "$half" --from "$t0" --out "$RUN/phase_b.txt" > /dev/null
 held=$(awk '$1 == "lock_held:" {print $2}' <<< "$lock_out")
 flag_low=$(awk -v from="$t0" 'NR > 1 && $1 >= from && $6 < 0.5 { n++ } END { print n + 0 }' "$RUN/loop.txt")
 dj=$(awk '$1 == "tie_pp_ps:" {print $2}' <<< "$tie_out")
@@ -231,3 +233,4 @@ echo "lock_held = $held"
 echo "dj_pp_ps = $dj"
 awk -v i="$current" -v v="$VDD" 'BEGIN { printf "analog_power_mw = %.3f\n", -i * v * 1e3 }'
 awk -v a="$cpu_start" -v b="$cpu_end" -v t="$tick" 'BEGIN { printf "loop_cpu_min = %.2f\n", (b - a) / t / 60 }'
+echo "loop: $(( (${cpu_end%.*} - ${cpu_start%.*}) / tick )) CPU-s at $CORNER" >&2

@@ -52,3 +52,16 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   loop's bit drivers have about 150 ohm. The fine and kick loads couple the ring into their control lines,
   so the line's source resistance sets part of the load. The bench now drives every line through the bit
   driver's resistance.
+
+## Output path
+
+- The first divide-by-2 and output buffer gave 51.0 to 52.5 % duty at 500 MHz, because the balanced
+  first stage did not take back the divide-by-2's extra stage on the falling edge. A first stage of 3.5 um
+  PMOS against 0.7 um NMOS gives 49.8 to 50.2 % at the three corners.
+
+## Loop deck
+
+- The locked run's `dj_pp_ps` moved from 33.5 ps (10 ps steps) to 68.7 ps (20 ps) and 50.9 ps (5 ps) at
+  typical, with the dividers still behavioural. The simulated DCO period shifts by about 0.1 % with the
+  step, and the bang-bang loop's decision sequence, and so its last 16 cycles, follow that shift. The
+  sign-off run uses the finest step that its CPU budget allows, and the step is printed with the figure.
