@@ -146,14 +146,16 @@ alock [lock_d] [lock] lock_view
 .model lock_view dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
 
 .save v(refb) v(fb_a) v(fb_b) v(dco_out) v(lock) v(slow) v(fast) v(disagree) i(vdd)
-.options method=trap
+* KLU cuts the run by a third against the default sparse solver at this size
+.options method=trap klu
 .control
 tran 1p $stop 0 $TMAX
 EOF
 }
 
 # Place REF against the first feedback edge after the DCO has settled
-TMAX=${LOOP_TMAX:-5p}
+# 100 steps a DCO cycle; 200 doubles the CPU time (see doc/failures.md for the step's effect on dj_pp_ps)
+TMAX=${LOOP_TMAX:-10p}
 burst_pwl() {
     # seven 2 ns cycles: rising at 1, 3, ... 13 ns, falling 1 ns later
     local s="0 0"

@@ -1,0 +1,49 @@
+* Bang-bang phase detector
+
+.subckt detector vdd vss clk in inb early late
+
+* input delay
+* The always-on gates delay the pair's inputs by about the latch's own sampling delay, so the
+* decision switches where v(in) = v(inb) at clk's 50 % crossing. Without them the latch
+* decides as if sampling 28 ps after that crossing at tt, and 40 ps at ss.
+XG1 in_delayed vdd in vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ width sets the switching point, 3 um puts it within 2 ps of zero at all three corners
+XG2 in_delayed vss in vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a wider PMOS moves ss 7 ps against ff
+XG3 inb_delayed vdd inb vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to XG1
+XG4 inb_delayed vss inb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XG2
+
+* StrongARM latch
+XT tail clk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 134 ohm (ron_nfet 0.15), the tail is fully on within the clk edge
+XI1 drain_in in_delayed tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair current against node load sets the integration window
+XI2 drain_inb inb_delayed tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XI1
+XS drain_in vdd drain_inb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps the low side discharging once the inputs swap after a decision
+XN1 out_in out_inb drain_in vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small latch keeps the outputs light
+XN2 out_inb out_in drain_inb vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matched to XN1
+XP1 out_in out_inb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, restores the high side only
+XP2 out_inb out_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XP1
+XR1 out_in clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge, 10 ns to recover, minimum
+XR2 out_inb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge, minimum
+XR3 drain_in clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge clears the last decision, minimum
+XR4 drain_inb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge, minimum
+
+* NAND set-reset latch
+XA1 early out_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the latch output
+XA2 early late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XA3 early late stack_early vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0525 pd=1.42 ps=0.67 $ minimum, the 1 ns budget allows it
+XA4 stack_early out_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0525 as=0.1218 pd=0.67 ps=1.42 $ at the bottom, so out_in sees the same load whatever the last decision
+XB1 late out_inb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of XA1
+XB2 late early vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of XA2
+XB3 late early stack_late vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0525 pd=1.42 ps=0.67 $ mirror of XA3
+XB4 stack_late out_inb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0525 as=0.1218 pd=0.67 ps=1.42 $ mirror of XA4
+
+* wire load estimates
+Cw1 in_delayed vss 1f
+Cw2 inb_delayed vss 1f
+Cw3 tail vss 1f
+Cw4 drain_in vss 1f
+Cw5 drain_inb vss 1f
+Cw6 out_in vss 1f
+Cw7 out_inb vss 1f
+Cw8 early vss 3f
+Cw9 late vss 3f
+
+.ends detector
