@@ -29,7 +29,7 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        the first opposite decision. Gears freeze while the dividers disagree.
      - Logic test ``tb/pi_tb.sv`` (gear ladder, boost and its end, cycle by cycle); loop bench
        ``dj_pp_ps`` at every corner; model cold start (pending)
-     - Logic and typical loop run done; corners and model pending
+     - Logic test and loop bench at three corners run; strike and model pending
    * - 2
      - High gear re-entered during the bandwidth measurement. A 50 ps tone at 5 MHz gives four
        same-sign decisions in each half period, so high gear tracks the tone.
@@ -60,7 +60,8 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - The dividers trigger it through a compare block. Eight mismatching REF cycles raise ``arm``, and
        the restart follows at the next REF rising edge.
      - Loop bench ``resync_cycles``; model strike sweep; compare-block bench
-     - Pending (compare block, resynchronisation logic and strike not built)
+     - Pending (compare block, resynchronisation logic and strike not built). The divider's restart
+       on ``arm`` is built and benched.
    * - 6
      - ``strike_wrong_sign`` judged from the 50 % crossings counts every decision inside the detectors'
        common offset as wrong, with no upset at all.
@@ -73,8 +74,9 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        and both dividers then restart one DCO period early.
      - Blocks strike phase
      - REF at the capture flop at least 200 ps from both adjacent DCO edges at 1 GHz at every corner.
-     - Divider bench ``capture_margin_ps`` (row ``restart_margin``) at every corner
-     - Done
+     - Divider bench ``capture_margin_ps`` (row ``restart_margin``) and ``restart_shift_cycles`` at
+       every corner
+     - Done: 372 to 407 ps of margin, no output shift after a restart in lock
    * - 8
      - Band search counts with fine at mid code, so a DCO that meets its range rows with fine at 0 or
        255 can fail calibration.
@@ -88,7 +90,8 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - Blocks spine duty
      - The output buffer's first stage is skewed to cancel it. Duty budget 0.8 % for divider and buffer.
      - Spine bench ``duty_error_pct`` with mismatch; divide-by-2 duty check at each corner
-     - Divide-by-2 duty check run; spine bench pending
+     - Divide-by-2 and output buffer give 49.8 to 50.2 % duty at 500 MHz at the three corners in a
+       stand-alone deck, run once outside CI; spine bench pending
    * - 10
      - The CI time table left out the pair bench, the divider bench and the fault reruns, about 330
        CPU-minutes against the 120-minute limit on two cores.
@@ -96,7 +99,7 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - Pair measured as divider delay plus detector offset; the loop bench measures only what its
        scenario needs; the loop deck's cost is measured first.
      - CI prints each bench's CPU time; ``loop_cpu_min`` at every corner
-     - Loop cost measured; pair bench pending
+     - Loop cost measured and over its 15 CPU-minute budget (see the README); pair bench pending
    * - 11
      - After a write of N = 18 in lock, the dividers slip 2 ns per REF cycle. The detectors' pattern
        repeats every nine cycles with runs of at most seven, the integral averages out, and lock stays

@@ -27,7 +27,34 @@ no layout) unless its source says otherwise. Nothing is drawn or extracted yet. 
 project's sign-off benches, named by `bench@corner`, from `signoff run signoff/bosun.toml` on this
 commit (the run that CI repeats).
 
-RESULTS_TABLE
+| Row (specification limit) | tt 25 °C 1.80 V | ss 125 °C 1.71 V | ff −55 °C 1.89 V | Run | Source |
+|---|---|---|---|---|---|
+| DCO lowest frequency, code 63 fine 255 (≤ 500 MHz) | 298.3 | 205.1 | 437.2 | `dco` | schematic |
+| DCO highest frequency, code 0 fine 0 (≥ 1000 MHz) | 1824.8 | 1450.3 | 2298.7 | `dco` | schematic |
+| Least band overlap (≥ 0.333 band) | 0.589 | 0.559 | 0.662 | `dco` | schematic |
+| Fine LSB, ps per REF cycle at 1 GHz (plan: about 8 at tt, ≤ 12 at ss) | 8.71 | 11.22 | 6.89 | `dco` | schematic |
+| Kick unit, ps per REF cycle at 1 GHz | 8.70 | 11.33 | 6.91 | `dco` | schematic |
+| DCO power at 1 GHz, mW | 2.44 | 1.82 | 3.25 | `dco` | schematic |
+| Divider miscounts, N = 10 to 20 at the DCO's top (0) | 0 | 0 | 2, see below | `divider` | schematic |
+| Restart capture margin at 1 GHz (≥ 200 ps) | 391.5 | 371.9 | 406.7 | `divider` | schematic |
+| Detector wrong decisions, 5 ps and more (0) | 0 | 0 | 0 | `detector` | schematic |
+| Detector decision delay (≤ 1 ns) | 0.377 | 0.548 | 0.264 | `detector` | schematic |
+| Locked run holds lock (1) | 1 | 0, see below | 0, see below | `loop` | schematic |
+| Deterministic jitter, last 16 REF cycles (≤ 80 ps) | 27.4 | 98.1 | 57.5 | `loop` | schematic |
+| Analog power at 1 GHz (≤ 14 mW with the logic, tt) | 4.03 | 3.30 | 4.98 | `loop` | schematic |
+| Loop deck CPU time, minutes (plan budget 15) | 35.3 | 33.8 | 38.6 | `loop` | measured |
+
+The DCO, divider and detector figures come from `signoff run` on a clean clone of this commit. At ff the
+divider bench counted two output periods of two DCO cycles just after it switched the modulus to 20 while
+the dividers were counting, so the row `divider_counts` stands in `signoff/pending` at that corner. The
+loop figures come from the same run. At ff the loop pulls the 300 ps error in with a 6.9 ps kick, which
+takes 17 same-sign decisions, so the run-of-16 rule clears `lock` although the edges end within 52 ps. At
+ss the loop settles with the feedback edges 80 to 130 ps ahead of REF at their 50 % crossings, which is
+the detector pair's switching point there, and its limit cycle wanders 98 ps. Both stand in
+`signoff/pending`. The loop deck at 100 steps a DCO cycle costs about three times its plan budget of 15
+CPU-minutes a corner, mostly in the two dividers' 340 transistors, and that cut is the next piece of work.
+The same run at typical with 200 steps a cycle (and behavioural dividers) gave a different limit-cycle
+trajectory: `dj_pp_ps` was 33.5 ps at 10 ps steps, 50.9 ps at 5 ps and 68.7 ps at 20 ps.
 
 Rows not yet met or not yet built are listed in `signoff/pending`, which CI prints. No random jitter or
 phase noise figure exists yet: the locked run is noiseless, and its jitter is deterministic jitter only.

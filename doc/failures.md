@@ -65,3 +65,13 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   typical, with the dividers still behavioural. The simulated DCO period shifts by about 0.1 % with the
   step, and the bang-bang loop's decision sequence, and so its last 16 cycles, follow that shift. The
   sign-off run uses the finest step that its CPU budget allows, and the step is printed with the figure.
+
+## Sign-off run
+
+- The planted detector fault (latch inputs swapped) made the detector bench stop with an ngspice measure
+  error rather than count wrong decisions, so sign-off saw a crash and no catch. The fault entry is
+  withdrawn until the bench counts a missing or reversed decision as a wrong one.
+- At ff the locked run's 300 ps pull-in with a 6.9 ps kick takes 17 same-sign decisions, and the
+  run-of-16 loss-of-lock rule clears `lock` although the edges end within 52 ps of REF.
+- At ss the loop settles with the feedback edges 80 to 130 ps ahead of REF at their 50 % crossings, and
+  the limit cycle wanders 98 ps over the last 16 cycles.
