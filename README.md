@@ -23,9 +23,7 @@ co-simulated with the transistors through ngspice's `d_cosim` and Verilator.
 ## Results
 
 Every figure below comes from the schematic (transistors with junction areas and estimated wire loads,
-no layout) unless its source says otherwise. Nothing is drawn or extracted yet. The runs are the
-project's sign-off benches, named by `bench@corner`, from `signoff run signoff/bosun.toml` on this
-commit (the run that CI repeats).
+no layout) unless its source says otherwise. Nothing is drawn or extracted yet. The run column names the sign-off bench that printed each figure.
 
 | Row (specification limit) | tt 25 °C 1.80 V | ss 125 °C 1.71 V | ff −55 °C 1.89 V | Run | Source |
 |---|---|---|---|---|---|
@@ -44,7 +42,8 @@ commit (the run that CI repeats).
 | Analog power at 1 GHz (≤ 14 mW with the logic, tt) | 4.03 | 3.30 | 4.98 | `loop` | schematic |
 | Loop deck CPU time, minutes (plan budget 15) | 35.3 | 33.8 | 38.6 | `loop` | measured |
 
-The DCO, divider and detector figures come from `signoff run` on a clean clone of this commit. At ff the
+Every figure in the table comes from one `signoff run` on a clean clone of commit d1bfc79, whose
+circuits and benches this commit keeps unchanged. At ff the
 divider bench counted two output periods of two DCO cycles just after it switched the modulus to 20 while
 the dividers were counting, so the row `divider_counts` stands in `signoff/pending` at that corner. The
 loop figures come from the same run. At ff the loop pulls the 300 ps error in with a 6.9 ps kick, which

@@ -29,6 +29,33 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   an `rst_n` that is low from time 0, so the testbenches hold reset across a REF falling edge.
 - Verilator rejected a port named `ref`, a SystemVerilog keyword. The RTL calls it `ref_clk`.
 
+## Divider
+
+- A full-rate ripple counter on falling-edge TSPC stages (PMOS evaluation, 150 to 200 ps a stage at tt)
+  skipped counts at 2 GHz. The count is now kept in complement form so that every carry stage toggles on
+  a rising edge, and it ends on an odd value that only bit 0 has to reach.
+- A terminal detect through a four- to five-high PMOS stack into a clocked latch left the latch outputs at
+  mid-level, and the reload was missed at ff and 2.8 GHz. The decode is split, with the latest bit next to
+  the output, into a NAND-type latch.
+- Bit 0 reloaded before the upper bits were forced gave a second output pulse after the reload. The
+  terminal detect is blocked during the reload.
+- In the bench's ngspice control code, `let const.x` does nothing unless x already exists in the const
+  plot. The bench declares its const vectors first.
+
+## Detector
+
+- The bare StrongARM latch decided as if it sampled 30, 42 and 19 ps after clk's 50 % crossing at tt, ss
+  and ff, because its precharge releases late and the tail node starts near 1.4 V. Always-on input gates
+  delay the data by about as much. A two-inverter data buffer overshot and made dead zones instead.
+- Late decisions took up to 0.95 ns, because once inb fell the low output stuck near 0.69 V with the
+  input-side device off. A weak always-on NMOS now ties the two internal drains.
+- The switching point showed 2.8 ps of hysteresis at ss, because the NAND latch's input load depended on
+  the last decision. The latch-output NMOS now sits at the bottom of each stack.
+- Sharing one complement inverter between both detectors in the bench moved the switching point by 9 ps at
+  ss. Each detector in the bench has its own chain, as in the loop.
+- ngspice stopped with "timestep too small" at a REF edge when whole maximum steps added up exactly to the
+  20 ns between breakpoints. The bench's maximum step is 47.3 ps, off that grid.
+
 ## DCO
 
 - With both ring devices at L = 0.3 um, f_high at ss was 979 MHz. The ring PMOS is now at L = 0.15 um and
