@@ -113,6 +113,8 @@ EOF
 
     # Vectors made before the first run live in the constant plot, so they outlast every run
     echo "let common = 0"
+    echo "let previous_a = 0"
+    echo "let previous_b = 0"
     echo "let pass = 1"
     echo "let error = 1"
 
@@ -166,7 +168,7 @@ EOF
     done
     cat <<EOF
   echo "trim: pass \$&pass, worst phase error \$&error s"
-  if error lt 0.1p
+  if error lt 0.2p
     break
   end
   let pass = pass + 1
@@ -179,7 +181,10 @@ EOF
 
 # Write the checks of every case
 # Each output must be on its side from 1.5 ns after clk to the next REF edge, through the
-# precharge phase. The first case starts from an unknown latch state, so it has no delay.
+# precharge phase, and a decided output must not cross back after its first crossing. A case
+# is timed when it and the case before were right, because only then do both outputs cross.
+# A wrong case counts as undecided for the whole cycle. The first case starts from an unknown
+# latch state, so it is not timed.
 for ((k = 1; k <= COUNT; k++)); do
     if [ "${PHASES[k-1]}" -gt 0 ]; then
         decided=early other=late passed=slow blocked=fast
@@ -201,34 +206,40 @@ meas tran high_d max v(disagree) from=\$&settled to=\$&finish
 let bad_a = (low_a lt half) + (high_a gt half)
 let bad_b = (low_b lt half) + (high_b gt half)
 let bad_s = (low_s lt half) + (high_s gt half) + (high_d gt half)
-let wrong = wrong + (bad_a gt 0) + (bad_b gt 0) + (bad_s gt 0)
 let delay_a = 0
 let delay_b = 0
 EOF
     if [ $k -gt 1 ]; then
-        cat <<EOF
-let start = clock$k
-meas tran set_a when v(${decided}_a)=\$&half rise=1 td=\$&start
-meas tran clear_a when v(${other}_a)=\$&half fall=1 td=\$&start
-meas tran set_b when v(${decided}_b)=\$&half rise=1 td=\$&start
-meas tran clear_b when v(${other}_b)=\$&half fall=1 td=\$&start
-let delay_a = set_a - clock$k
-if clear_a - clock$k gt delay_a
-  let delay_a = clear_a - clock$k
+        for side in a b; do
+            cat <<EOF
+let timed = (bad_$side eq 0) * (previous_$side eq 0)
+if timed gt 0
+  let start = clock$k
+  meas tran set_$side when v(${decided}_$side)=\$&half rise=1 td=\$&start
+  meas tran clear_$side when v(${other}_$side)=\$&half fall=1 td=\$&start
+  let after_set = set_$side + 5p
+  let after_clear = clear_$side + 5p
+  meas tran dip_$side min v(${decided}_$side) from=\$&after_set to=\$&settled
+  meas tran bump_$side max v(${other}_$side) from=\$&after_clear to=\$&settled
+  let bad_$side = bad_$side + (dip_$side lt half) + (bump_$side gt half)
+  let delay_$side = set_$side - clock$k
+  if clear_$side - clock$k gt delay_$side
+    let delay_$side = clear_$side - clock$k
+  end
 end
-let delay_b = set_b - clock$k
-if clear_b - clock$k gt delay_b
-  let delay_b = clear_b - clock$k
+if bad_$side gt 0
+  let delay_$side = finish - clock$k
 end
-if delay_a gt worst
-  let worst = delay_a
-end
-if delay_b gt worst
-  let worst = delay_b
+if delay_$side gt worst
+  let worst = delay_$side
 end
 EOF
+        done
     fi
     cat <<EOF
+let wrong = wrong + (bad_a gt 0) + (bad_b gt 0) + (bad_s gt 0)
+let previous_a = bad_a
+let previous_b = bad_b
 let phase_ps = phase$k * 1e12
 let delay_a_ps = delay_a * 1e12
 let delay_b_ps = delay_b * 1e12

@@ -8,10 +8,8 @@ MEAS=${MEAS:-build/cmake/meas/bosun-meas}
 DECK=divider.sp
 LOG=divider.log
 MODULI=(10 11 12 13 14 15 16 17 18 19 20)
-# whole output periods counted for each modulus and divider, and the span given to each modulus
-# in its own output periods: the first is cut by the switch
+# whole output periods counted for each modulus and divider after its restart
 PERIODS=2
-SPAN=3.2
 HALF=$(awk -v v="$VDD" 'BEGIN { print v / 2 }')
 
 [ -e "$MEAS" ] || { echo "divider: $MEAS is missing; run make first" >&2; exit 1; }
@@ -27,8 +25,8 @@ fine_1g=$(awk '$1 == "fine:" { print $2 }' <<< "$codes")
 echo "divider: 1 GHz at coarse $coarse_1g, fine $fine_1g" >&2
 
 # Emit a PWL source for modulus bit $1, with a 100 ps step at each switch time tsw1..tsw10
-# Bits that rise switch first and bits that fall 300 ps later, so that the modulus passes only
-# through values above the new one and no count ends early while it changes.
+# Bits that rise switch first and bits that fall 300 ps later, so that the modulus only passes
+# through values above the new one while it changes.
 n_source() {
     local bit=$1 k value previous delay
     previous=$(( (MODULI[0] >> bit) & 1 ))
@@ -40,6 +38,24 @@ n_source() {
         previous=$value
     done
     printf ')\n'
+}
+
+# Emit the REF source: one rising edge at each of tref1..tref12, high for thigh
+ref_source() {
+    local k
+    printf 'Vref ref_source 0 pwl(0 0'
+    for k in $(seq 1 12); do
+        printf '\n+ {tref%d} 0 {tref%d+100p} {vdd} {tref%d+thigh} {vdd} {tref%d+thigh+100p} 0' $k $k $k $k
+    done
+    printf ')\n'
+}
+
+# Emit the lines that move REF edges $1..12 far past the end of any run
+ref_idle() {
+    local k
+    for k in $(seq "$1" 12); do
+        echo "alterparam tref$k = $k"
+    done
 }
 
 # Write the circuit
@@ -57,7 +73,8 @@ XN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} p
 .ends
 
 .param tsw1=1 tsw2=2 tsw3=3 tsw4=4 tsw5=5 tsw6=6 tsw7=7 tsw8=8 tsw9=9 tsw10=10
-.param tref1=1 tref2=2
+.param tref1=1 tref2=2 tref3=3 tref4=4 tref5=5 tref6=6 tref7=7 tref8=8 tref9=9 tref10=10
+.param tref11=11 tref12=12 thigh=10n
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -79,17 +96,16 @@ Xdco vdd vss en ${DCO_CONTROLS[*]} dco_out dco
 Xclock_compare vdd vss dco_out clock_compare load_inverter wn=1 wp=2
 Xclock_half vdd vss dco_out clock_half load_inverter wn=1 wp=2
 
-* modulus lines from logic-like sources through 1 kohm, 100 ps steps
+* modulus lines from logic-like sources through 1 kohm
 EOF
     for bit in 0 1 2 3 4; do
         n_source $bit
         echo "Rn$bit n${bit}_source n$bit 1k"
     done
+    echo
+    echo "* REF pin, 100 ps edges through 50 ohm"
+    ref_source
     cat <<EOF
-
-* REF pin, 100 ps edges through 50 ohm, two edges placed by the control section
-Vref ref_source 0 pwl(0 0 {tref1} 0 {tref1+100p} {vdd} {tref1+10n} {vdd} {tref1+10.1n} 0
-+ {tref2} 0 {tref2+100p} {vdd} {tref2+10n} {vdd} {tref2+10.1n} 0)
 Rref ref_source ref_pin 50
 Xrefbuf vdd vss ref_pin refb refbuf
 
@@ -120,6 +136,7 @@ EOF
 } > "$RUN/$DECK"
 
 # Write the control section
+# A reset reloads the circuit and its sources, so the code levels and arm are set after each one.
 {
     cat <<EOF
 
@@ -144,24 +161,28 @@ EOF
     dco_apply_codes
     cat <<EOF
 save dco_out
-tran 20p 8n
+tran 20p 12n
 meas tran top_a when v(dco_out)=\$&half rise=3
-meas tran top_b when v(dco_out)=\$&half rise=9
-let const.top = (top_b - top_a)/6
+meas tran top_b when v(dco_out)=\$&half rise=13
+let const.top = (top_b - top_a)/10
 destroy all
 echo "top_period_s: \$&top"
+
+* one span for each modulus: the modulus switches, REF restarts both dividers 1 ns later, and
+* the span holds the first edge and PERIODS whole periods after the restart
+let t = 1.5n
+alterparam tref1 = 2.5n
 EOF
-    # REF's only edge restarts both dividers just after the DCO has started, so the first span
-    # begins from a known count
-    echo "let t = 5n"
     for ((k = 1; k < ${#MODULI[@]}; k++)); do
-        echo "let t = t + $SPAN*${MODULI[k-1]}*top"
+        echo "let t = t + 3*${MODULI[k-1]}*top + 2.5n"
         echo "alterparam tsw$k = \$&t"
+        echo "let edge = t + 1n"
+        echo "alterparam tref$((k + 1)) = \$&edge"
     done
     cat <<EOF
-let tstop = t + $SPAN*${MODULI[-1]}*top
+let tstop = t + 3*${MODULI[-1]}*top + 2.5n
 echo "count_stop_s: \$&tstop"
-alterparam tref1 = 2.5n
+alterparam thigh = 3n
 reset
 EOF
     dco_apply_codes
@@ -171,19 +192,18 @@ save dco_out fb_a fb_b
 tran 20p \$&tstop
 wrdata count.txt v(dco_out) v(fb_a) v(fb_b)
 destroy all
-EOF
-    for ((k = 1; k < ${#MODULI[@]}; k++)); do
-        echo "let t = ${k}*500p"
-        echo "alterparam tsw$k = \$&t"
-    done
-    cat <<EOF
 
 * DCO at 1 GHz, modulus 20, arm high; REF's first edge restarts both dividers
-* A reset reloads the circuit and its sources, so the levels are set again after each one.
 let code = $coarse_1g
 let fine = $fine_1g
-alterparam tref1 = 3n
-alterparam tref2 = 1
+EOF
+    for ((k = 1; k < ${#MODULI[@]}; k++)); do
+        echo "alterparam tsw$k = $((k * 500))p"
+    done
+    echo "alterparam tref1 = 3n"
+    ref_idle 2
+    cat <<EOF
+alterparam thigh = 10n
 reset
 EOF
     dco_apply_codes
@@ -223,6 +243,7 @@ echo "divider: every modulus 10-20 at the DCO's top code, then a restart at 1 GH
 run_deck "$DECK"
 top_period=$(read_value "$LOG" top_period_s)
 period_1g=$(read_value "$LOG" period_1g_s)
+count_stop=$(read_value "$LOG" count_stop_s)
 echo "divider: top period $top_period s, 1 GHz period $period_1g s" >&2
 
 # Read the edges
@@ -231,9 +252,7 @@ edges() {
     "$MEAS" edges "$RUN/$file" "$column" --level "$HALF" --slope "$slope" |
         awk '$1 ~ /^(rising|falling)_[0-9]+:$/ { print $2 }'
 }
-for file in count restart; do
-    edges $file.txt "v(dco_out)" rising > "$RUN/${file}_dco.txt"
-done
+edges count.txt "v(dco_out)" rising > "$RUN/count_dco.txt"
 for side in a b; do
     edges count.txt "v(fb_$side)" rising > "$RUN/count_rise_$side.txt"
     edges count.txt "v(fb_$side)" falling > "$RUN/count_fall_$side.txt"
@@ -243,13 +262,12 @@ done
 edges restart.txt "v(refb)" rising > "$RUN/restart_ref.txt"
 
 # Count DCO periods in every output period
-# The period that a modulus switch falls into is skipped. Each DCO period is counted from the DCO
-# rising edge behind one output edge to the one behind the next, and each divider must show at
-# least PERIODS whole periods of the new modulus in each span, or the missing ones count as errors.
-count_stop=$(read_value "$LOG" count_stop_s)
+# Each span starts 2.5 ns after its switch, when both dividers have restarted. A period is
+# counted from the DCO edge behind one output edge to the one behind the next, and each divider
+# must show PERIODS whole periods in each span, or the missing ones count as errors.
 for side in a b; do
     awk -v side=$side -v periods=$PERIODS -v moduli="${MODULI[*]}" -v top="$top_period" \
-        -v stop="$count_stop" -v span="$SPAN" '
+        -v stop="$count_stop" '
         FILENAME ~ /_dco/ { dco[++ndco] = $1; next }
         FILENAME ~ /_rise_/ { rise[++nrise] = $1; next }
         FILENAME ~ /_fall_/ { fall[++nfall] = $1; next }
@@ -261,13 +279,13 @@ for side in a b; do
         }
         END {
             count = split(moduli, n, " ")
-            start = 5e-9
+            switch = 1.5e-9
             errors = 0
             for (k = 1; k <= count; k++) {
-                finish = (k < count) ? start + span * n[k] * top : stop
+                finish = (k < count) ? switch + 3 * n[k] * top + 2.5e-9 : stop
                 m = 0
                 for (i = 1; i <= nrise; i++)
-                    if (rise[i] > start && rise[i] < finish)
+                    if (rise[i] > switch + 2.5e-9 && rise[i] < finish)
                         edge[++m] = rise[i]
                 good = 0
                 for (j = 1; j < m; j++) {
@@ -289,7 +307,7 @@ for side in a b; do
                     errors += periods - good
                     printf "divider: %s, N = %d, %d whole periods of %d\n", side, n[k], good, periods > "/dev/stderr"
                 }
-                start = finish
+                switch = finish
             }
             printf "errors: %d\n", errors
             if (duty_min != "") printf "duty_min: %.3f\nduty_max: %.3f\n", duty_min, duty_max
@@ -325,6 +343,7 @@ restart=$(awk -v period="$period_1g" -v n=20 '
         if (early < 0 || late < 0) return -1
         return (t - early < late - t) ? t - early : late - t
     }
+    function cycles(dt) { return (dt < 0) ? -int(-dt / period + 0.5) : int(dt / period + 0.5) }
     END {
         if (nref < 2) { print "fail: REF edges missing"; exit }
         first_a = after(a, na, ref[1]); first_b = after(b, nb, ref[1])
@@ -332,12 +351,11 @@ restart=$(awk -v period="$period_1g" -v n=20 '
         if (first_a < 0 || first_b < 0 || next_a < 0 || next_b < 0) { print "fail: output edges missing"; exit }
         ma = margin(ca, nca, ref[2]); mb = margin(cb, ncb, ref[2])
         if (ma < 0 || mb < 0) { print "fail: clock edges missing"; exit }
-        shift_a = int((next_a - first_a) / period + 0.5 * ((next_a > first_a) ? 1 : -1)) - n
-        offset_b = (next_b - next_a) / period
-        offset_b = int(offset_b + 0.5 * ((offset_b > 0) ? 1 : -1))
-        shift = (shift_a < 0) ? -shift_a : shift_a
-        if (offset_b > shift) shift = offset_b
-        if (-offset_b > shift) shift = -offset_b
+        shift = cycles(next_a - first_a) - n
+        if (shift < 0) shift = -shift
+        offset = cycles(next_b - next_a)
+        if (offset < 0) offset = -offset
+        if (offset > shift) shift = offset
         printf "margin_ps: %.1f\nshift: %d\nref_to_a_ps: %.1f\n", 1e12 * ((ma < mb) ? ma : mb), shift, 1e12 * (ref[2] - first_a)
     }' "$RUN/restart_ref.txt" "$RUN/restart_out_a.txt" "$RUN/restart_out_b.txt" \
        "$RUN/restart_clock_a.txt" "$RUN/restart_clock_b.txt")

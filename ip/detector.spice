@@ -5,17 +5,17 @@
 * input delay
 * The always-on gates delay the pair's inputs by about the latch's own sampling delay, so the
 * decision switches where v(in) = v(inb) at clk's 50 % crossing. Without them the latch
-* decides as if sampling 28 ps after that crossing at tt, and 40 ps at ss.
-XG1 in_delayed vdd in vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ width sets the switching point, 3 um puts it within 2 ps of zero at all three corners
-XG2 in_delayed vss in vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a wider PMOS moves ss 7 ps against ff
-XG3 inb_delayed vdd inb vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to XG1
+* switches as if it sampled 30 ps after that crossing at tt (42 ps at ss, 19 ps at ff).
+XG1 in_delayed vdd in vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ width sets the switching point, 5 um centres it over -55 to 125 C and 1.71 to 1.89 V
+XG2 in_delayed vss in vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a wider PMOS pulls the ss switching point 5 ps away from ff
+XG3 inb_delayed vdd inb vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched to XG1
 XG4 inb_delayed vss inb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XG2
 
 * StrongARM latch
 XT tail clk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 134 ohm (ron_nfet 0.15), the tail is fully on within the clk edge
 XI1 drain_in in_delayed tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair current against node load sets the integration window
 XI2 drain_inb inb_delayed tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XI1
-XS drain_in vdd drain_inb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps the low side discharging once the inputs swap after a decision
+XS drain_in vdd drain_inb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps the low side discharging once the inputs swap after a decision, L = 0.2 keeps it weak during the sample
 XN1 out_in out_inb drain_in vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small latch keeps the outputs light
 XN2 out_inb out_in drain_inb vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matched to XN1
 XP1 out_in out_inb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, restores the high side only

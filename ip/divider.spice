@@ -23,7 +23,7 @@ xn0blk s0u fb s0y vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.4872 
 xn0set s0b f s0v vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 $ loads a 1 for odd moduli
 xn0par s0v n0 s0y vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 $ loads a 1 for odd moduli
 xn0ck s0y ck vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ evaluate foot
-xp0q b0 s0b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ b0 carries about 15 fF and sets the terminal edge
+xp0q b0 s0b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ b0 carries about 15 fF and sets the terminal edge
 xn0qck b0 ck s0z vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.2436 pd=3.94 ps=1.97 $ output latch
 xn0q s0z s0b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.4872 pd=1.97 ps=3.94 $ output latch
 
@@ -113,12 +113,12 @@ xnma m f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 xnmb m mupb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor
 xnmc m b4 mx vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.0928 pd=1.86 ps=0.93 $ nor
 xnmd mx n4 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.0928 as=0.1856 pd=0.93 ps=1.86 $ nor
-xpb0i b0n b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ the terminal edge
-xnb0i b0n b0 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ the terminal edge
-xpr2m r2u m vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ latch data
-xpr2o r2u b0n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ latch data
-xpr2r r2u restartb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ latch data, a restart drops a pending output edge
-xpr2ck r2b ck r2u vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ latch clock, open while ck is low
+xpb0i b0n b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ the terminal edge
+xnb0i b0n b0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ the terminal edge
+xpr2m r2u m vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ latch data
+xpr2o r2u b0n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ latch data
+xpr2r r2u restartb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ latch data, a restart drops a pending output edge
+xpr2ck r2b ck r2u vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ latch clock, open while ck is low; 2.52 um brings r2b back within half a period at ss and -55 C
 xnr2ck r2b ckb r2w vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.3654 pd=5.62 ps=2.81 $ latch clock
 xnr2o r2w b0n r2x vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.3654 as=0.3654 pd=2.81 ps=2.81 $ b0n settles last; 2.52 um stacks pull r2b down in about one FO4
 xnr2m r2x m r2y vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.3654 as=0.3654 pd=2.81 ps=2.81 $ latch data
@@ -131,14 +131,14 @@ xpr3a r3v r2b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.3654 
 xpr3ck r3 ckb r3v vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1827 pd=3.1 ps=1.55 $ latch clock, open while ck is high
 xnr3ck r3 ck r3w vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 $ latch clock
 xnr3a r3w r2b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 $ latch data
-xpfd fu r3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.4872 pd=1.97 ps=3.94 $ latch data
-xpfr fv restart fu vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.2436 pd=1.97 ps=1.97 $ latch data, a restart opens the window half a cycle after capture
-xpfl fl ck fv vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.2436 pd=3.94 ps=1.97 $ latch clock, open while ck is low
+xpfd fu r3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.3654 as=0.7308 pd=2.81 ps=5.62 $ latch data
+xpfr fv restart fu vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.3654 as=0.3654 pd=2.81 ps=2.81 $ latch data, a restart opens the window half a cycle after capture
+xpfl fl ck fv vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.3654 pd=5.62 ps=2.81 $ latch clock, open while ck is low; the 2.52 um stack closes the window within half a period at ss and -55 C
 xnfl fl ckb fw vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ latch clock
 xnfd fw r3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ latch data
 xnfr fw restart vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ latch data
-xpf f fl vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ about 18 fF of force gates within a quarter period at 2.76 GHz
-xnf f fl vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ about 18 fF of force gates
+xpf f fl vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ about 18 fF of force gates within a quarter period at 2.76 GHz
+xnf f fl vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ about 18 fF of force gates
 xpfb fb f vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ about 12 fF of force gates
 xnfb fb f vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ about 12 fF of force gates
 
