@@ -4,7 +4,7 @@ BUILD := build
 CMAKE_BUILD := $(BUILD)/cmake
 CORNER ?= tt_25C_1v80
 
-.PHONY: all meas test test-meas loop signoff plots clean
+.PHONY: all meas test test-meas loop signoff crossings plots clean
 
 all: meas cosim
 
@@ -27,6 +27,11 @@ loop: all
 
 signoff: all
 	signoff run signoff/bosun.toml
+
+# The DCO, divider and detector benches at the crossing corners, outside CI
+CROSSINGS := ss_m55C_1v71,ff_125C_1v71,ss_125C_1v71_rc_low,ff_m55C_1v89_rc_high
+crossings: all
+	signoff sim bench/crossings.toml dco divider detector --corner $(CROSSINGS) -j 4 --out $(BUILD)/crossings
 
 plots: all
 	bash doc/plots/make_plots.sh

@@ -52,7 +52,9 @@ XRN root_load root 0 0 sky130_fd_pr__nfet_01v8 w=5.3 l=0.15 ad=1.537 as=1.537 pd
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+* Steps cut at a breakpoint can be far shorter than a femtosecond, and ten digits print them as equal times,
+* which the edge reader refuses.
+option numdgt=15
 save root half
 tran 2p 60n 0 2p
 wrdata $corner.txt v(root) v(half)

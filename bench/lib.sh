@@ -14,7 +14,7 @@ set num_threads=1
 set ngbehavior=hsa
 set ng_nomodcheck
 set norefvalue
-set numdgt=10
+set numdgt=15
 INIT
 }
 

@@ -41,6 +41,19 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   terminal detect is blocked during the reload.
 - In the bench's ngspice control code, `let const.x` does nothing unless x already exists in the const
   plot. The bench declares its const vectors first.
+- At ff the divider bench counted two output periods of two DCO cycles right after it switched the
+  modulus to 20 while both dividers were counting. A modulus change in mid-count can leave the count
+  past the new terminal, which is no fault of the divider. The bench now restarts both dividers through
+  REF and `arm` 1 ns after each switch and counts whole periods after the restart.
+- The two 170-device dividers took about three quarters of the loop deck's device-load time. ngspice
+  evaluates a device on every Newton iteration unless bypass finds its terminals unmoved, and the
+  dividers' clocked and dynamic nodes never are. The divider was redrawn with 132 devices: only bit 0
+  and the window flop run at the DCO rate, bits 1 to 4 ripple, and the capture clock is gated by
+  `arm`. In a stand-alone deck at 1 GHz it costs 0.64 of the old divider per simulated nanosecond.
+- A first version of that divider missed 30 % duty at ff, 125 °C and 1.71 V, because its count-8
+  decode glitched on the 3 to 4 carry. The output now falls from decodes that the carry cannot glitch.
+- A ratioed terminal decode was about 17 % cheaper to simulate but miscounted N = 16 and 17, and drew
+  about 0.2 mW of static current. It was not kept.
 
 ## Detector
 
@@ -92,13 +105,31 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   typical, with the dividers still behavioural. The simulated DCO period shifts by about 0.1 % with the
   step, and the bang-bang loop's decision sequence, and so its last 16 cycles, follow that shift. The
   sign-off run uses the finest step that its CPU budget allows, and the step is printed with the figure.
+- The first all-transistor loop deck took 34 to 39 CPU-minutes a corner against a budget of 15, about 3.6
+  Newton iterations at each of 100 timepoints a DCO cycle, with the device evaluations 90 % of it. Bypass
+  (about 20 % less, moving the simulated DCO period by 0.2 ps a cycle and `dj_pp_ps` at tt from 26.7 to
+  29.0 ps with the 170-device divider) and the leaner divider (19 % less in two 120 ns loop decks run side
+  by side) bring the bench to 24 to 27 CPU-minutes. A looser `reltol` (2e-3, about 8 % less) and 80
+  timepoints a cycle (about 12 % less) were measured in 120 ns decks and not taken. Each moves the
+  simulated period by 0.25 to 0.45 ps a cycle, about one fine LSB's worth, and both together would still
+  leave the bench near 20 CPU-minutes.
 
 ## Sign-off run
 
 - The planted detector fault (latch inputs swapped) made the detector bench stop with an ngspice measure
-  error rather than count wrong decisions, so sign-off saw a crash and no catch. The fault entry is
-  withdrawn until the bench counts a missing or reversed decision as a wrong one.
-- At ff the locked run's 300 ps pull-in with a 6.9 ps kick takes 17 same-sign decisions, and the
-  run-of-16 loss-of-lock rule clears `lock` although the edges end within 52 ps of REF.
-- At ss the loop settles with the feedback edges 80 to 130 ps ahead of REF at their 50 % crossings, and
-  the limit cycle wanders 98 ps over the last 16 cycles.
+  error rather than count wrong decisions, so sign-off saw a crash and no catch. A reversed output never
+  crosses where the bench waited for it. The bench now times a case only when that case and the one
+  before were right, counts an output that crosses back after deciding, and counts an undecided case as
+  wrong. The patched detector now gives 27 wrong decisions at each corner.
+- At ff the first locked run's 300 ps pull-in with a 6.9 ps kick took 17 same-sign decisions, and the
+  run-of-16 loss-of-lock rule cleared `lock` although the edges ended within 52 ps of REF. The run with
+  the 132-device divider and bypass follows another trajectory and holds lock at ff, which shows how
+  little margin the rule has rather than a repair.
+- At ss the loop keeps the feedback edges 47 to 166 ps ahead of REF at their 50 % crossings over the
+  last 16 cycles, so `lock_held` is 0 and the output wanders 137 ps.
+- A bench script that was edited while `signoff` ran it stopped with a bash syntax error after its
+  ngspice run, because bash reads a script as it goes. Benches are edited only between runs.
+- At ss with low resistors and capacitors the divider bench stopped on a waveform row whose time equalled
+  the row before. ngspice had cut its step far below a femtosecond at a breakpoint, and ten printed
+  digits could not tell the times apart. The benches now print waveforms with 15 digits, and the edge
+  reader still refuses a repeated time.
