@@ -13,6 +13,7 @@ DECK=detector.sp
 LOG=detector.log
 
 echo "detector: $COUNT REF cycles at $CORNER" >&2
+cpu_start=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
 
 # Write the circuit
 {
@@ -284,3 +285,6 @@ if ! awk -v w="$worst" 'BEGIN { exit !(w > 0) }'; then
 fi
 echo "wrong_decisions = $(awk -v w="$wrong" 'BEGIN { printf "%d", w }')"
 echo "decision_ns = $(awk -v w="$worst" 'BEGIN { printf "%.4f", w * 1e9 }')"
+
+cpu_end=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
+echo "detector: $(( (cpu_end - cpu_start) / $(getconf CLK_TCK) )) CPU-s at $CORNER" >&2

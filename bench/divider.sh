@@ -370,7 +370,7 @@ shift_cycles=$(awk '$1 == "shift:" { print $2 }' <<< "$restart")
 echo "divider: REF against divider A's edge $(awk '$1 == "ref_to_a_ps:" { print $2 }' <<< "$restart") ps" >&2
 
 cpu_end=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
-echo "divider: CPU $(( (cpu_end - cpu_start) / tick )) s at $CORNER" >&2
+echo "divider: $(( (cpu_end - cpu_start) / tick )) CPU-s at $CORNER" >&2
 
 echo "count_errors = $((errors_a + errors_b))"
 echo "duty_min_pct = $duty_min"
