@@ -14,6 +14,15 @@ DCO_CONTROL_OHMS=150
 DCO_SKIP=3
 DCO_CYCLES=10
 
+# Emit a DC source for every DCO control line, behind the bit driver's resistance
+dco_control_sources() {
+    local name
+    for name in "${DCO_CONTROLS[@]}"; do
+        echo "V$name ${name}_source 0 0"
+        echo "R$name ${name}_source $name $DCO_CONTROL_OHMS"
+    done
+}
+
 # Write the circuit: the DCO, its control sources and the next stages on its output
 dco_circuit() {
     local title=$1 name
@@ -33,10 +42,7 @@ Ren en_source en 1k
 
 * control lines held at DC levels through the driver's resistance
 DECK
-    for name in "${DCO_CONTROLS[@]}"; do
-        echo "V$name ${name}_source 0 0"
-        echo "R$name ${name}_source $name $DCO_CONTROL_OHMS"
-    done
+    dco_control_sources
     cat <<DECK
 
 Xdco vdd_dco 0 en ${DCO_CONTROLS[*]} out dco

@@ -85,10 +85,7 @@ Ren en_source en 1k
 
 * DCO control lines at DC levels through the bit driver's resistance
 EOF
-    for name in "${DCO_CONTROLS[@]}"; do
-        echo "V$name ${name}_source 0 0"
-        echo "R$name ${name}_source $name $DCO_CONTROL_OHMS"
-    done
+    dco_control_sources
     cat <<EOF
 Xdco vdd vss en ${DCO_CONTROLS[*]} dco_out dco
 
@@ -109,9 +106,7 @@ EOF
 Rref ref_source ref_pin 50
 Xrefbuf vdd vss ref_pin refb refbuf
 
-* other REF loads: both detectors' clock inputs and the logic's
-Xref_detector_a vdd vss refb ref_load_a load_inverter wn=6 wp=1.68
-Xref_detector_b vdd vss refb ref_load_b load_inverter wn=6 wp=1.68
+* the logic's REF input; the detectors below load REF themselves
 Xref_logic vdd vss refb ref_load_logic load_inverter wn=0.65 wp=1
 
 * arm from a logic-like source through 1 kohm
@@ -124,12 +119,9 @@ EOF
     for side in a b; do
         cat <<EOF
 
-* divider $side output: detector input switch, complement inverter, compare input
-XGn_$side fb_$side vdd detector_$side vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XGp_$side fb_$side vss detector_$side vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cdetector_$side detector_$side 0 3f
-Xfbinv_$side vdd vss fb_$side fbb_$side load_inverter wn=0.65 wp=1.3
-Cfbb_$side fbb_$side 0 3f
+* divider $side output: its complement inverter and detector, as in the loop, and the compare input
+Xfbinv_$side vdd vss fb_$side fbb_$side fbinv
+Xdetector_$side vdd vss refb fb_$side fbb_$side early_$side late_$side detector
 Xcompare_$side vdd vss fb_$side compare_$side load_inverter
 EOF
     done
