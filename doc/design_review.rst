@@ -76,7 +76,8 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - REF at the capture flop at least 200 ps from both adjacent DCO edges at 1 GHz at every corner.
      - Divider bench ``capture_margin_ps`` (row ``restart_margin``) and ``restart_shift_cycles`` at
        every corner
-     - Done: 372 to 407 ps of margin, no output shift after a restart in lock
+     - Done: 338 to 424 ps of margin at the three corners and 339 to 424 ps at the four crossings, no
+       output shift after a restart in lock
    * - 8
      - Band search counts with fine at mid code, so a DCO that meets its range rows with fine at 0 or
        255 can fail calibration.
@@ -99,7 +100,9 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - Pair measured as divider delay plus detector offset; the loop bench measures only what its
        scenario needs; the loop deck's cost is measured first.
      - CI prints each bench's CPU time; ``loop_cpu_min`` at every corner
-     - Loop cost measured and over its 15 CPU-minute budget (see the README); pair bench pending
+     - Loop bench cut from 34 to 39 CPU-minutes a corner to 17 to 20 (bypass, 132-device divider),
+       still over its 15 CPU-minute budget and listed as ``loop_cpu``; the whole CI run took 24 minutes
+       and about 75 CPU-minutes on 8 cores; pair bench pending
    * - 11
      - After a write of N = 18 in lock, the dividers slip 2 ns per REF cycle. The detectors' pattern
        repeats every nine cycles with runs of at most seven, the integral averages out, and lock stays

@@ -54,6 +54,10 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   decode glitched on the 3 to 4 carry. The output now falls from decodes that the carry cannot glitch.
 - A ratioed terminal decode was about 17 % cheaper to simulate but miscounted N = 16 and 17, and drew
   about 0.2 mW of static current. It was not kept.
+- The divider bench loaded each output with stand-in gates sized for the first detector and complement
+  inverter, which had since grown to a 5 um input gate and a 2 um inverter. With the real `fbinv` and
+  `detector` on each output the restart capture margin reads 20 to 31 ps less (338 ps at ss), so the
+  bench now instantiates them.
 
 ## Detector
 
@@ -109,10 +113,10 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   Newton iterations at each of 100 timepoints a DCO cycle, with the device evaluations 90 % of it. Bypass
   (about 20 % less, moving the simulated DCO period by 0.2 ps a cycle and `dj_pp_ps` at tt from 26.7 to
   29.0 ps with the 170-device divider) and the leaner divider (19 % less in two 120 ns loop decks run side
-  by side) bring the bench to 24 to 27 CPU-minutes. A looser `reltol` (2e-3, about 8 % less) and 80
+  by side) bring the bench to 17 to 20 CPU-minutes in CI. A looser `reltol` (2e-3, about 8 % less) and 80
   timepoints a cycle (about 12 % less) were measured in 120 ns decks and not taken. Each moves the
-  simulated period by 0.25 to 0.45 ps a cycle, about one fine LSB's worth, and both together would still
-  leave the bench near 20 CPU-minutes.
+  simulated period by 0.25 to 0.45 ps a cycle, about one fine LSB's worth, and both together would leave
+  the bench at about 15 to 16 CPU-minutes.
 
 ## Sign-off run
 
