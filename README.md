@@ -58,10 +58,11 @@ rows stand in `signoff/pending`.
 
 The loop bench costs 17 to 20 CPU-minutes a corner against the plan's 15, down from 34 to 39. Bypass
 (`.options bypass=1`) and a leaner divider (132 devices instead of 170, with only bit 0 and the window
-flop at the DCO rate) made that cut, and `doc/failures.md` records what else was measured. Most of the
-remaining time is spent evaluating the dividers' devices on every Newton iteration. The run uses 100
-steps a DCO cycle, and `dj_pp_ps` depends on the step through the bang-bang loop's decision sequence: at
-typical, with behavioural dividers, it read 33.5 ps at 10 ps steps, 50.9 ps at 5 ps and 68.7 ps at 20 ps.
+flop at the DCO rate) made that cut, and `doc/failures.md` records what else was measured. The two
+dividers still take about 70 % of the deck's CPU time, measured on a 120 ns piece of the deck against the
+same piece with both dividers replaced by resistors. The run uses 100 steps a DCO cycle, and `dj_pp_ps`
+depends on the step through the bang-bang loop's decision sequence: at typical, with behavioural
+dividers, it read 33.5 ps at 10 ps steps, 50.9 ps at 5 ps and 68.7 ps at 20 ps.
 
 No random jitter or phase noise figure exists yet: the locked run is noiseless, and its jitter is
 deterministic jitter only. Rows not yet met or not yet built are listed in `signoff/pending`, which CI
