@@ -135,9 +135,6 @@ EOF
 .control
 set wr_singlescale
 set wr_vecnames
-* Steps cut at a breakpoint can be far shorter than a femtosecond, and ten digits print them as equal times,
-* which the edge reader refuses.
-option numdgt=15
 setplot const
 let vdd_level = $VDD
 let half = $HALF

@@ -8,6 +8,8 @@ VDD=${SIGNOFF_VDD:?}
 CORNER=${SIGNOFF_CORNER:?}
 
 # Write the run folder's ngspice start-up file
+# Waveforms print with 15 digits, because steps cut at a breakpoint can be far shorter than a
+# femtosecond and ten digits print them as equal times, which the edge reader refuses.
 write_spiceinit() {
     cat > "$RUN/.spiceinit" <<'INIT'
 set num_threads=1

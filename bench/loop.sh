@@ -7,7 +7,7 @@ MEAS=${MEAS:-build/cmake/meas/bosun-meas}
 COSIM=$ROOT/build/cosim/bosun_cosim.so
 N=20
 TREF=20e-9
-CYCLES=${LOOP_CYCLES:-50}
+CYCLES=50
 LEAD_PS=300
 # blocks to run as behavioural models while the loop is brought up (none in sign-off)
 BEHAVIOURAL=${LOOP_BEHAVIOURAL:-}
