@@ -47,7 +47,8 @@ sign-off bench that printed each figure.
 Every figure in the table comes from one `.ci/run` on a clean clone of commit b607a51 with an empty
 `HOME`, which ended in SIGNOFF OPEN for both configurations (every failing row is listed in
 `signoff/pending`) and took 24 minutes on 8 cores, about 75 CPU-minutes in all. The planted detector
-fault was caught in the same run. Later commits change only documents and plots.
+fault was caught in the same run. A later clean-clone run of 88c9244, whose bench changes only set
+the waveform digits once, printed the same figures.
 
 At ss the loop does not hold lock: over the last 16 cycles both feedback edges wander 47 to 166 ps ahead of
 REF at their 50 % crossings, against the 100 ps window, and the output wanders 137 ps. The design review
