@@ -3,10 +3,15 @@
 module bosun_cosim (
   input  logic [28:0] digital_in,
   output logic [31:0] digital_out_low,
-  output logic [30:0] digital_out_high
+  output logic [20:0] digital_out_high
 );
 
-  logic [62:0] digital_out;
+  logic [52:0] digital_out;
+
+  // The register read port stays out of the co-simulation, which never reads it.
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [15:0] reg_rdata;
+  /* verilator lint_on UNUSEDSIGNAL */
 
   bosun_logic logic_core (
     .ref_clk    (digital_in[0]),
@@ -20,24 +25,26 @@ module bosun_cosim (
     .reg_we     (digital_in[8]),
     .reg_addr   (digital_in[12:9]),
     .reg_wdata  (digital_in[28:13]),
+    .reg_rdata  (reg_rdata),
     .dco_en     (digital_out[0]),
     .coarse     (digital_out[6:1]),
     .fine_therm (digital_out[21:7]),
     .fine_bin   (digital_out[25:22]),
     .kick_slow  (digital_out[31:26]),
     .kick_fast  (digital_out[37:32]),
-    .n          (digital_out[42:38]),
-    .arm        (digital_out[43]),
-    .clear      (digital_out[44]),
-    .lock       (digital_out[45]),
-    .cal_fail   (digital_out[46]),
-    .reg_rdata  (digital_out[62:47])
+    .n_a        (digital_out[42:38]),
+    .n_b        (digital_out[47:43]),
+    .arm_a      (digital_out[48]),
+    .arm_b      (digital_out[49]),
+    .clear      (digital_out[50]),
+    .lock       (digital_out[51]),
+    .cal_fail   (digital_out[52])
   );
 
   // Split the outputs at 32 bits
   // The d_cosim shim reads output bits with a 32-bit shift, so a wider port
   // returns wrong values from bit 31 up.
   assign digital_out_low = digital_out[31:0];
-  assign digital_out_high = digital_out[62:32];
+  assign digital_out_high = digital_out[52:32];
 
 endmodule

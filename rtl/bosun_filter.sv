@@ -3,17 +3,16 @@
 module bosun_filter (
   input  logic        ref_clk,
   input  logic        reset_n,
-  input  logic        enable,
+  input  logic        track,
   input  logic        decision_slow,
   input  logic        decision_fast,
   input  logic [3:0]  kick_units,
   input  logic [1:0]  kick_shift,
   input  logic [7:0]  step,
   input  logic [2:0]  step_shift,
-  input  logic        integral_write,
-  input  logic [15:0] write_data,
+  input  logic        load,
+  input  logic [15:0] load_value,
   output logic [15:0] integral,
-  output logic        at_rail,
   output logic [14:0] fine_therm,
   output logic [3:0]  fine_bin,
   output logic [5:0]  kick_slow,
@@ -37,13 +36,14 @@ module bosun_filter (
   logic        carry;
   logic [7:0]  fine_code;
 
+  // Compare rather than convert, so that an unknown level stays unknown in simulation
   function automatic logic [14:0] thermometer(input logic [3:0] level);
     for (int i = 0; i < 15; i++)
-      thermometer[i] = int'(level) > i;
+      thermometer[i] = level > 4'(i);
   endfunction
 
-  assign pass_slow = enable && decision_slow && !decision_fast;
-  assign pass_fast = enable && decision_fast && !decision_slow;
+  assign pass_slow = track && decision_slow && !decision_fast;
+  assign pass_fast = track && decision_fast && !decision_slow;
 
   // Scale the kick, clipped to one kick half
   assign kick_wide = {3'b000, kick_units} << kick_shift;
@@ -54,17 +54,15 @@ module bosun_filter (
   assign raised = {1'b0, integral} + step_wide;
   assign lowered = {1'b0, integral} - step_wide;
 
-  // A register write replaces the decision of its cycle.
-  assign integral_next = integral_write ? write_data
+  // A load replaces the decision of its cycle.
+  assign integral_next = load ? load_value
                        : pass_slow ? (raised[16] ? INTEGRAL_TOP : raised[15:0])
                        : pass_fast ? (lowered[16] ? 16'h0000 : lowered[15:0])
                        : integral;
 
-  assign at_rail = integral == 16'h0000 || integral == INTEGRAL_TOP;
-
   // Dither the fine LSB from the fraction
   assign fraction_next = {1'b0, fraction_sum} + {1'b0, integral_next[7:0]};
-  assign carry = enable && fraction_next[8];
+  assign carry = track && fraction_next[8];
   assign fine_code = carry && integral_next[15:8] != 8'hff ? integral_next[15:8] + 8'd1
                                                           : integral_next[15:8];
 
@@ -79,7 +77,7 @@ module bosun_filter (
       kick_fast <= KICK_HALF;
     end else begin
       integral <= integral_next;
-      fraction_sum <= enable ? fraction_next[7:0] : 8'd0;
+      fraction_sum <= track ? fraction_next[7:0] : 8'd0;
       fine_therm <= thermometer(fine_code[7:4]);
       fine_bin <= fine_code[3:0];
       kick_slow <= pass_slow ? kick_size : 6'd0;

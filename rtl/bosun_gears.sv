@@ -3,17 +3,19 @@
 module bosun_gears (
   input  logic       ref_clk,
   input  logic       reset_n,
-  input  logic       enable,
-  input  logic       start,
-  input  logic       start_warm,
+  input  logic       active,
+  input  logic       enter_warm,
   input  logic       decision_slow,
   input  logic       decision_fast,
   input  logic       mismatch,
-  input  logic       at_rail,
+  input  logic       moving,
+  input  logic       pinned,
+  input  logic       coarse_rail,
   output logic [1:0] kick_shift,
   output logic [2:0] step_shift,
   output logic       lock,
-  output logic       lock_lost
+  output logic       low_gear,
+  output logic       pinned_loss
 );
 
   typedef enum logic [2:0] {
@@ -25,21 +27,21 @@ module bosun_gears (
     BOOST
   } gear_t;
 
-  localparam logic [4:0] RUN_LIMIT = 5'd16;
-  localparam logic [4:0] RAIL_LIMIT = 5'd16;
+  localparam logic [3:0] RUN_TOP = 4'd8;
 
   gear_t      gear;
   logic       run_slow;
-  logic [4:0] run_length;
-  logic [2:0] pass_count;
+  logic [3:0] run_length;
+  logic [2:0] cycle_count;
   logic [4:0] lock_count;
-  logic [4:0] rail_count;
+  logic [3:0] boost_count;
+  logic [4:0] frame_count;
+  logic [4:0] pinned_count;
 
   logic       passed;
   logic       same_sign;
-  logic [4:0] run_next;
-  logic [4:0] rail_next;
-  logic       lose;
+  logic [3:0] run_next;
+  logic       boost_loss;
   gear_t      gear_down;
 
   // Track the run of same-sign passed decisions
@@ -49,29 +51,38 @@ module bosun_gears (
   always_comb begin
     if (!passed)
       run_next = run_length;
-    else if (!same_sign)
-      run_next = 5'd1;
-    else if (run_length == RUN_LIMIT)
-      run_next = RUN_LIMIT;
+    else if (!same_sign || run_length == 4'd0)
+      run_next = 4'd1;
+    else if (run_length == RUN_TOP)
+      run_next = RUN_TOP;
     else
-      run_next = run_length + 5'd1;
+      run_next = run_length + 4'd1;
   end
 
-  // Count cycles with the integral at a rail
-  assign rail_next = !at_rail ? 5'd0 : rail_count == RAIL_LIMIT ? RAIL_LIMIT : rail_count + 5'd1;
+  // Find the two losses that the gears judge
+  // The 16th passed decision of one boost, or a fine code pinned for 16 cycles of a 32-cycle
+  // frame away from the coarse rails. The pinned loss sends the sequencer back to band search.
+  assign boost_loss = active && !mismatch && !moving && gear == BOOST && passed && same_sign
+                      && boost_count == 4'd15;
+  assign pinned_loss = active && !mismatch && !moving && lock && !coarse_rail && pinned
+                       && pinned_count == 5'd15;
 
-  assign lose = (passed && run_next == RUN_LIMIT) || rail_next == RAIL_LIMIT;
-  assign lock_lost = enable && !mismatch && lose && lock;
+  assign low_gear = gear == LOW_GEAR;
 
   // Scale kick and integral step by gear
   always_comb begin
-    case (gear)
-      ACQUIRE_8K: begin kick_shift = 2'd3; step_shift = 3'd4; end
-      ACQUIRE_4K: begin kick_shift = 2'd2; step_shift = 3'd2; end
-      ACQUIRE_2K: begin kick_shift = 2'd1; step_shift = 3'd1; end
-      BOOST:      begin kick_shift = 2'd2; step_shift = 3'd0; end
-      default:    begin kick_shift = 2'd0; step_shift = 3'd0; end
-    endcase
+    if (moving) begin
+      kick_shift = 2'd1;
+      step_shift = 3'd1;
+    end else begin
+      case (gear)
+        ACQUIRE_8K: begin kick_shift = 2'd3; step_shift = 3'd4; end
+        ACQUIRE_4K: begin kick_shift = 2'd2; step_shift = 3'd2; end
+        ACQUIRE_2K: begin kick_shift = 2'd1; step_shift = 3'd1; end
+        BOOST:      begin kick_shift = 2'd2; step_shift = 3'd0; end
+        default:    begin kick_shift = 2'd0; step_shift = 3'd0; end
+      endcase
+    end
   end
 
   // Pick the next gear down the ladder
@@ -85,60 +96,74 @@ module bosun_gears (
   end
 
   // Step through the gears
-  // Every counter and the lock flag hold while the dividers disagree, because
-  // the decisions of those cycles may come from an upset divider.
+  // Every counter and the lock flag hold while the dividers disagree, because the decisions
+  // of those cycles may come from an upset divider.
   always_ff @(negedge ref_clk or negedge reset_n) begin
     if (!reset_n) begin
       gear <= ACQUIRE_8K;
       lock <= 1'b0;
       run_slow <= 1'b0;
-      run_length <= 5'd0;
-      pass_count <= 3'd0;
+      run_length <= 4'd0;
+      cycle_count <= 3'd0;
       lock_count <= 5'd0;
-      rail_count <= 5'd0;
-    end else if (!enable) begin
-      if (start && start_warm) begin
+      boost_count <= 4'd0;
+      frame_count <= 5'd0;
+      pinned_count <= 5'd0;
+    end else if (!active) begin
+      if (enter_warm)
         gear <= LOW_GEAR;
-        lock <= 1'b1;
-      end else begin
+      else
         gear <= ACQUIRE_8K;
-        lock <= 1'b0;
-      end
-      run_length <= 5'd0;
-      pass_count <= 3'd0;
+      lock <= enter_warm;
+      run_length <= 4'd0;
+      cycle_count <= 3'd0;
       lock_count <= 5'd0;
-      rail_count <= 5'd0;
+      boost_count <= 4'd0;
+      frame_count <= 5'd0;
+      pinned_count <= 5'd0;
+    end else if (moving) begin
+      if (!mismatch) begin
+        run_length <= 4'd0;
+        frame_count <= 5'd0;
+        pinned_count <= 5'd0;
+      end
     end else if (!mismatch) begin
       run_length <= run_next;
       if (passed)
         run_slow <= decision_slow;
-      rail_count <= rail_next;
 
-      if (lose) begin
+      frame_count <= frame_count + 5'd1;
+      if (frame_count == 5'd31)
+        pinned_count <= 5'd0;
+      else if (pinned)
+        pinned_count <= pinned_count + 5'd1;
+
+      if (pinned_loss) begin
+        lock <= 1'b0;
+      end else if (boost_loss) begin
         gear <= ACQUIRE_8K;
         lock <= 1'b0;
-        pass_count <= 3'd0;
+        cycle_count <= 3'd0;
         lock_count <= 5'd0;
-        rail_count <= 5'd0;
+        boost_count <= 4'd0;
       end else begin
         case (gear)
           ACQUIRE_8K, ACQUIRE_4K, ACQUIRE_2K, ACQUIRE_1K: begin
-            if (passed) begin
-              if (run_next >= 5'd4) begin
-                pass_count <= 3'd0;
-              end else if (pass_count == 3'd7) begin
-                pass_count <= 3'd0;
-                lock_count <= 5'd0;
-                gear <= gear_down;
-              end else begin
-                pass_count <= pass_count + 3'd1;
-              end
+            if (passed && run_next >= 4'd4) begin
+              cycle_count <= 3'd0;
+            end else if (cycle_count == 3'd7) begin
+              cycle_count <= 3'd0;
+              lock_count <= 5'd0;
+              gear <= gear_down;
+            end else begin
+              cycle_count <= cycle_count + 3'd1;
             end
           end
 
           LOW_GEAR: begin
-            if (passed && run_next >= 5'd8) begin
+            if (passed && run_next == RUN_TOP) begin
               gear <= BOOST;
+              boost_count <= 4'd0;
               lock_count <= 5'd0;
             end else if (lock_count == 5'd31) begin
               lock <= 1'b1;
@@ -150,6 +175,8 @@ module bosun_gears (
           default: begin
             if (passed && !same_sign)
               gear <= LOW_GEAR;
+            else if (passed)
+              boost_count <= boost_count + 4'd1;
           end
         endcase
       end

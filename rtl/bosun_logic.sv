@@ -3,9 +3,9 @@
 module bosun_logic (
   input  logic        ref_clk,
   input  logic        rst_n,
-  /* verilator lint_off UNUSEDSIGNAL */
-  // No logic here reads the divider outputs, which stay in the port list of the IP.
   input  logic        fb_a,
+  /* verilator lint_off UNUSEDSIGNAL */
+  // Only divider A is counted; divider B stays in the port list of the IP.
   input  logic        fb_b,
   /* verilator lint_on UNUSEDSIGNAL */
   input  logic        slow,
@@ -22,8 +22,10 @@ module bosun_logic (
   output logic [3:0]  fine_bin,
   output logic [5:0]  kick_slow,
   output logic [5:0]  kick_fast,
-  output logic [4:0]  n,
-  output logic        arm,
+  output logic [4:0]  n_a,
+  output logic [4:0]  n_b,
+  output logic        arm_a,
+  output logic        arm_b,
   output logic        clear,
   output logic        lock,
   output logic        cal_fail
@@ -31,18 +33,47 @@ module bosun_logic (
 
   logic [1:0]  reset_sync;
   logic        reset_n;
-  logic        enable;
-  logic        start;
-  logic        start_warm;
-  logic [15:0] kick_table;
-  logic [3:0]  kick_units;
-  logic [7:0]  step;
+
+  logic        control_write;
+  logic        band_write;
   logic        integral_write;
-  logic [15:0] integral;
-  logic        at_rail;
+  logic        step_write;
+  logic [31:0] kick_table;
+  logic [7:0]  step;
+  logic [3:0]  resync_threshold;
+  logic [3:0]  kick_units;
+
+  logic        count_start;
+  logic        count_busy;
+  logic        count_done;
+  logic [6:0]  count_edges;
+
+  logic        sequencer_load;
+  logic [15:0] sequencer_value;
+  logic        restart;
+  logic        running;
+  logic        enter_warm;
+  logic [2:0]  state_code;
+
   logic [1:0]  kick_shift;
   logic [2:0]  step_shift;
-  logic        lock_lost;
+  logic        low_gear;
+  logic        pinned_loss;
+  logic        pinned;
+  logic        coarse_rail;
+
+  logic        move_up;
+  logic        move_down;
+  logic [15:0] move_integral;
+  logic        moving;
+  logic [1:0]  move_count;
+  logic        move_fail;
+  logic [15:0] band_step;
+
+  logic        integral_load;
+  logic [15:0] integral_value;
+  logic [15:0] integral;
+  logic        resync;
 
   // Release reset at REF fall
   always_ff @(negedge ref_clk or negedge rst_n) begin
@@ -54,73 +85,157 @@ module bosun_logic (
 
   assign reset_n = reset_sync[1];
 
-  assign dco_en = enable;
-  assign arm = 1'b0;
-  assign clear = 1'b0;
-  assign cal_fail = 1'b0;
+  // Select the kick units of the band group
+  assign kick_units = kick_table[4 * coarse[5:3] +: 4];
 
-  // Select the kick units of the band
-  assign kick_units = coarse[5:4] == 2'd0 ? kick_table[3:0]
-                    : coarse[5:4] == 2'd1 ? kick_table[7:4]
-                    : coarse[5:4] == 2'd2 ? kick_table[11:8]
-                    : kick_table[15:12];
+  // Pin the fine code at its ends
+  assign pinned = integral[15:8] == 8'h00 || integral[15:8] == 8'hff;
+  assign coarse_rail = coarse == 6'd0 || coarse == 6'd63;
+
+  // Load the integral from a register write, the sequencer or a band move, in that order
+  assign integral_load = integral_write || sequencer_load || move_up || move_down;
+  assign integral_value = integral_write ? reg_wdata
+                        : sequencer_load ? sequencer_value
+                        : move_integral;
 
   bosun_regs registers (
+    .ref_clk          (ref_clk),
+    .reset_n          (reset_n),
+    .reg_we           (reg_we),
+    .reg_addr         (reg_addr),
+    .reg_wdata        (reg_wdata),
+    .disagree         (disagree),
+    .enabled          (dco_en),
+    .lock             (lock),
+    .cal_fail         (cal_fail),
+    .resync           (resync),
+    .move_count       (move_count),
+    .state_code       (state_code),
+    .coarse           (coarse),
+    .integral         (integral),
+    .band_step        (band_step),
+    .reg_rdata        (reg_rdata),
+    .control_write    (control_write),
+    .band_write       (band_write),
+    .integral_write   (integral_write),
+    .step_write       (step_write),
+    .n_a              (n_a),
+    .n_b              (n_b),
+    .kick_table       (kick_table),
+    .step             (step),
+    .resync_threshold (resync_threshold)
+  );
+
+  bosun_counter counter (
+    .ref_clk (ref_clk),
+    .reset_n (reset_n),
+    .fb_a    (fb_a),
+    .start   (count_start),
+    .busy    (count_busy),
+    .done    (count_done),
+    .edges   (count_edges)
+  );
+
+  bosun_sequencer sequencer (
     .ref_clk        (ref_clk),
     .reset_n        (reset_n),
-    .reg_we         (reg_we),
-    .reg_addr       (reg_addr),
-    .reg_wdata      (reg_wdata),
-    .disagree       (disagree),
+    .control_write  (control_write),
+    .control_enable (reg_wdata[0]),
+    .control_warm   (reg_wdata[1]),
+    .band_write     (band_write),
+    .band_data      (reg_wdata[5:0]),
+    .decision_slow  (slow),
+    .decision_fast  (fast),
+    .mismatch       (mismatch),
     .lock           (lock),
-    .lock_lost      (lock_lost),
-    .cal_fail       (cal_fail),
-    .integral       (integral),
-    .reg_rdata      (reg_rdata),
-    .enable         (enable),
-    .start          (start),
-    .start_warm     (start_warm),
-    .modulus        (n),
+    .moving         (moving),
+    .pinned_loss    (pinned_loss),
+    .move_up        (move_up),
+    .move_down      (move_down),
+    .move_fail      (move_fail),
+    .count_busy     (count_busy),
+    .count_done     (count_done),
+    .count_edges    (count_edges),
+    .count_start    (count_start),
     .coarse         (coarse),
-    .kick_table     (kick_table),
-    .step           (step),
-    .integral_write (integral_write)
+    .integral_load  (sequencer_load),
+    .integral_value (sequencer_value),
+    .restart        (restart),
+    .dco_en         (dco_en),
+    .running        (running),
+    .enter_warm     (enter_warm),
+    .cal_fail       (cal_fail),
+    .state_code     (state_code)
   );
 
   bosun_gears gears (
     .ref_clk       (ref_clk),
     .reset_n       (reset_n),
-    .enable        (enable),
-    .start         (start),
-    .start_warm    (start_warm),
+    .active        (running),
+    .enter_warm    (enter_warm),
     .decision_slow (slow),
     .decision_fast (fast),
     .mismatch      (mismatch),
-    .at_rail       (at_rail),
+    .moving        (moving),
+    .pinned        (pinned),
+    .coarse_rail   (coarse_rail),
     .kick_shift    (kick_shift),
     .step_shift    (step_shift),
     .lock          (lock),
-    .lock_lost     (lock_lost)
+    .low_gear      (low_gear),
+    .pinned_loss   (pinned_loss)
+  );
+
+  bosun_mover mover (
+    .ref_clk       (ref_clk),
+    .reset_n       (reset_n),
+    .active        (running),
+    .lock          (lock),
+    .low_gear      (low_gear),
+    .mismatch      (mismatch),
+    .coarse        (coarse),
+    .integral      (integral),
+    .step_write    (step_write),
+    .step_data     (reg_wdata),
+    .move_up       (move_up),
+    .move_down     (move_down),
+    .move_integral (move_integral),
+    .moving        (moving),
+    .move_count    (move_count),
+    .move_fail     (move_fail),
+    .band_step     (band_step)
   );
 
   bosun_filter filter (
-    .ref_clk        (ref_clk),
-    .reset_n        (reset_n),
-    .enable         (enable),
-    .decision_slow  (slow),
-    .decision_fast  (fast),
-    .kick_units     (kick_units),
-    .kick_shift     (kick_shift),
-    .step           (step),
-    .step_shift     (step_shift),
-    .integral_write (integral_write),
-    .write_data     (reg_wdata),
-    .integral       (integral),
-    .at_rail        (at_rail),
-    .fine_therm     (fine_therm),
-    .fine_bin       (fine_bin),
-    .kick_slow      (kick_slow),
-    .kick_fast      (kick_fast)
+    .ref_clk       (ref_clk),
+    .reset_n       (reset_n),
+    .track         (running),
+    .decision_slow (slow),
+    .decision_fast (fast),
+    .kick_units    (kick_units),
+    .kick_shift    (kick_shift),
+    .step          (step),
+    .step_shift    (step_shift),
+    .load          (integral_load),
+    .load_value    (integral_value),
+    .integral      (integral),
+    .fine_therm    (fine_therm),
+    .fine_bin      (fine_bin),
+    .kick_slow     (kick_slow),
+    .kick_fast     (kick_fast)
+  );
+
+  bosun_resync resynchroniser (
+    .ref_clk   (ref_clk),
+    .reset_n   (reset_n),
+    .enabled   (dco_en),
+    .mismatch  (mismatch),
+    .threshold (resync_threshold),
+    .restart   (restart),
+    .clear     (clear),
+    .arm_a     (arm_a),
+    .arm_b     (arm_b),
+    .resync    (resync)
   );
 
 endmodule

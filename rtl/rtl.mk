@@ -1,44 +1,47 @@
 # Loop logic build and tests
 
 BUILD ?= build
-RTL_SOURCES := rtl/bosun_logic.sv rtl/bosun_regs.sv rtl/bosun_gears.sv rtl/bosun_filter.sv
+RTL_SOURCES := rtl/bosun_logic.sv rtl/bosun_regs.sv rtl/bosun_sequencer.sv rtl/bosun_counter.sv \
+    rtl/bosun_gears.sv rtl/bosun_mover.sv rtl/bosun_filter.sv rtl/bosun_resync.sv
+RTL_HEADERS := rtl/bosun_kick_table.svh
 COSIM_SOURCES := rtl/bosun_cosim.sv $(RTL_SOURCES)
 COSIM_DIR := $(BUILD)/cosim
 COSIM_LIB := $(COSIM_DIR)/bosun_cosim.so
 PI_TB_DIR := $(BUILD)/pi_tb
 PI_ICARUS_DIR := $(BUILD)/pi_tb_icarus
+RESET_DIR := $(BUILD)/reset_tb
 
 .PHONY: cosim lint-rtl test-rtl test-pi test-pi-icarus test-cosim
 
 cosim: $(COSIM_LIB)
 
 lint-rtl:
-	verilator --lint-only -Wall --top-module bosun_cosim $(COSIM_SOURCES)
+	verilator --lint-only -Wall -Irtl --top-module bosun_cosim $(COSIM_SOURCES)
 
 # Build the d_cosim library with vlnggen
 # vlnggen names its output after the first .v file it is given. With .sv sources it
 # writes .so and _obj_dir, so the library is renamed. Its exit status does not show a
 # failed Verilator run, so the library itself is checked. d_cosim takes its pins in
 # the order of the generated header, so that order is checked too.
-$(COSIM_LIB): $(COSIM_SOURCES) rtl/rtl.mk
+$(COSIM_LIB): $(COSIM_SOURCES) $(RTL_HEADERS) rtl/rtl.mk
 	rm -rf $(COSIM_DIR)
 	mkdir -p $(COSIM_DIR)/home
-	cd $(COSIM_DIR) && HOME=$(abspath $(COSIM_DIR)/home) ngspice vlnggen -- -Wall \
+	cd $(COSIM_DIR) && HOME=$(abspath $(COSIM_DIR)/home) ngspice vlnggen -- -Wall -I$(abspath rtl) \
 	    --top-module bosun_cosim $(abspath $(COSIM_SOURCES)) > vlnggen.log 2>&1 \
 	    || { tail -30 vlnggen.log; exit 1; }
 	@test -f $(COSIM_DIR)/.so || { tail -30 $(COSIM_DIR)/vlnggen.log; \
 	    echo "cosim: no library built, see $(COSIM_DIR)/vlnggen.log"; exit 1; }
 	@cat $(COSIM_DIR)/_obj_dir/inputs.h $(COSIM_DIR)/_obj_dir/outputs.h | grep VL_DATA \
-	    | tr -d ' \n' | grep -qx 'VL_DATA(,digital_in,28,0)VL_DATA(,digital_out_low,31,0)VL_DATA(,digital_out_high,30,0)' \
+	    | tr -d ' \n' | grep -qx 'VL_DATA(,digital_in,28,0)VL_DATA(,digital_out_low,31,0)VL_DATA(,digital_out_high,20,0)' \
 	    || { echo "cosim: unexpected port order in $(COSIM_DIR)/_obj_dir"; exit 1; }
 	mv $(COSIM_DIR)/.so $(COSIM_LIB)
 	@echo "cosim: built $(COSIM_LIB)"
 
 # Build and run the logic testbench in Verilator
-$(PI_TB_DIR)/pi_tb: tb/pi_tb.sv $(COSIM_SOURCES) rtl/rtl.mk
+$(PI_TB_DIR)/pi_tb: tb/pi_tb.sv $(COSIM_SOURCES) $(RTL_HEADERS) rtl/rtl.mk
 	rm -rf $(PI_TB_DIR)
 	mkdir -p $(PI_TB_DIR)
-	verilator --binary --timing -Wall -j 2 --Mdir $(PI_TB_DIR) --top-module pi_tb -o pi_tb \
+	verilator --binary --timing -Wall -Irtl -j 2 --Mdir $(PI_TB_DIR) --top-module pi_tb -o pi_tb \
 	    tb/pi_tb.sv $(COSIM_SOURCES) > $(PI_TB_DIR)/verilator.log 2>&1 \
 	    || { tail -30 $(PI_TB_DIR)/verilator.log; exit 1; }
 
@@ -48,9 +51,9 @@ test-pi: $(PI_TB_DIR)/pi_tb
 # Run the same testbench in Icarus, which also shows unknown outputs
 # The RTL carries no timescale and inherits the testbench's on purpose, so that
 # warning is turned off.
-test-pi-icarus: tb/pi_tb.sv $(COSIM_SOURCES)
+test-pi-icarus: tb/pi_tb.sv $(COSIM_SOURCES) $(RTL_HEADERS)
 	mkdir -p $(PI_ICARUS_DIR)
-	iverilog -g2012 -Wall -Wno-timescale -s pi_tb -o $(PI_ICARUS_DIR)/pi_tb.vvp \
+	iverilog -g2012 -Wall -Wno-timescale -Irtl -s pi_tb -o $(PI_ICARUS_DIR)/pi_tb.vvp \
 	    tb/pi_tb.sv $(COSIM_SOURCES)
 	vvp -n $(PI_ICARUS_DIR)/pi_tb.vvp
 

@@ -26,16 +26,16 @@ for i in $(seq 0 14); do outputs+=("fine_therm$i"); done
 for i in $(seq 0 3); do outputs+=("fine_bin$i"); done
 for i in $(seq 0 5); do outputs+=("kick_slow$i"); done
 for i in $(seq 0 5); do outputs+=("kick_fast$i"); done
-for i in $(seq 0 4); do outputs+=("n$i"); done
-outputs+=(arm clear lock cal_fail)
-for i in $(seq 0 15); do outputs+=("reg_rdata$i"); done
+for i in $(seq 0 4); do outputs+=("n_a$i"); done
+for i in $(seq 0 4); do outputs+=("n_b$i"); done
+outputs+=(arm_a arm_b clear lock cal_fail)
 
 # List d_cosim pins, most significant bit of each vector first
 cosim_in=""
 for ((i = 28; i >= 0; i--)); do cosim_in+=" d_${inputs[i]}"; done
 cosim_out=""
 for ((i = 31; i >= 0; i--)); do cosim_out+=" d_${outputs[i]}"; done
-for ((i = 62; i >= 32; i--)); do cosim_out+=" d_${outputs[i]}"; done
+for ((i = 52; i >= 32; i--)); do cosim_out+=" d_${outputs[i]}"; done
 
 source_pins=""
 for ((i = 1; i <= 28; i++)); do source_pins+=" d_${inputs[i]}"; done
@@ -47,30 +47,36 @@ for name in "${outputs[@]}"; do
 done
 
 # Write the input vectors
-# A row holds edge, rst_n, slow, fast, disagree, mismatch, reg_we, reg_addr and reg_wdata.
-# It is applied 2 ns after REF rises and captured at REF fall number edge, at 20 ns times edge.
+# A row holds edge, rst_n, slow, fast, disagree, mismatch, fb_a, fb_b, reg_we, reg_addr and
+# reg_wdata. It is applied 2 ns after REF rises and captured at REF fall number edge, at 20 ns
+# times edge. Divider A stays low through the cold start, so every count reads 0 and the
+# search ends in cal_fail.
 stimulus=(
-    "1 0 0 0 0 0 0 0 0x0000"
-    "3 1 0 0 0 0 0 0 0x0000"
-    "5 1 0 0 0 0 1 4 0x4321"
-    "6 1 0 0 0 0 1 2 0x002a"
-    "7 1 0 0 0 0 1 3 0x6480"
-    "8 1 0 0 0 0 1 0 0x0053"
-    "9 1 0 0 0 0 0 3 0x0000"
-    "10 1 1 0 0 0 0 3 0x0000"
-    "11 1 0 1 0 0 0 3 0x0000"
-    "12 1 0 0 1 0 0 3 0x0000"
-    "14 1 0 0 1 0 0 1 0x0000"
-    "15 1 0 0 0 0 1 0 0x0037"
-    "16 0 0 0 0 0 0 0 0x0000"
+    "1 0 0 0 0 0 0 0 0 0 0x0000"
+    "3 1 0 0 0 0 0 0 0 0 0x0000"
+    "5 1 0 0 0 0 0 0 1 5 0x8765"
+    "6 1 0 0 0 0 0 0 1 2 0x002a"
+    "7 1 0 0 0 0 0 0 1 3 0x6480"
+    "8 1 0 0 0 0 0 0 1 0 0x0053"
+    "9 1 0 0 0 0 0 0 0 3 0x0000"
+    "10 1 1 0 0 1 1 1 0 3 0x0000"
+    "11 1 0 1 0 1 0 0 0 3 0x0000"
+    "12 1 0 0 1 1 0 0 0 3 0x0000"
+    "13 1 0 0 0 1 0 0 0 3 0x0000"
+    "18 1 0 0 0 0 0 0 1 0 0x0037"
+    "19 1 0 0 0 0 0 0 0 0 0x0000"
+    "20 1 0 0 0 0 0 0 1 0 0x0050"
+    "22 1 0 0 0 0 0 0 1 0 0x0051"
+    "23 1 0 0 0 0 0 0 0 0 0x0000"
+    "720 0 0 0 0 0 0 0 0 0 0x0000"
 )
 {
     for row in "${stimulus[@]}"; do
-        read -r edge rst slow fast disagree mismatch we addr data <<< "$row"
+        read -r edge rst slow fast disagree mismatch fb_a fb_b we addr data <<< "$row"
         time=$(( PERIOD * edge - 8 ))
         [ "$edge" -eq 1 ] && time=0
         line="${time}ns"
-        for bit in $rst $slow $fast $disagree $mismatch 0 0 $we; do line+=" ${bit}s"; done
+        for bit in $rst $slow $fast $disagree $mismatch $fb_a $fb_b $we; do line+=" ${bit}s"; done
         for ((i = 0; i < 4; i++)); do line+=" $(( (addr >> i) & 1 ))s"; done
         for ((i = 0; i < 16; i++)); do line+=" $(( (data >> i) & 1 ))s"; done
         echo "$line"
@@ -78,20 +84,34 @@ stimulus=(
 } > "$RUN/inputs.txt"
 
 # List the expected outputs
-# A row holds edge, dco_en, coarse, fine code, kick_slow, kick_fast, n, lock and reg_rdata,
-# checked 6 ns after that REF fall, or at the time in ns after an @.
+# A row holds edge, dco_en, coarse, fine code, kick_slow, kick_fast, n (both dividers), lock,
+# arm (both dividers), clear and cal_fail, checked 6 ns after that REF fall. clear toggles at
+# every fall from the fifth, once the reset synchroniser has let go. arm rises at the eighth
+# consecutive fall with mismatch high (falls 10 to 17) and at no other. A write of N at fall
+# 18 drops lock at fall 19 and restarts the search at mid band. The cold start from fall 22
+# waits for the frequency window left running in lock, which ends at fall 89, and then
+# spends 82 cycles on each count: coarse 8 is under trial at fall 300, and the recount at
+# coarse 0 and fine 0 raises cal_fail near fall 665.
 checks=(
-    "2 0 32 128 0 63 20 0 0x0050"
-    "8 1 42 100 0 63 20 1 0x0053"
-    "9 1 42 100 0 63 20 1 0x6480"
-    "10 1 42 101 3 63 20 1 0x6488"
-    "11 1 42 100 0 60 20 1 0x6480"
-    "12 1 42 101 0 63 20 1 0x6480"
-    "13 1 42 100 0 63 20 1 0x6480"
-    "14 1 42 101 0 63 20 1 0x0301"
-    "15 1 42 100 0 63 13 1 0x0037"
-    "@318 0 32 128 0 63 20 0 0x0050"
+    "2 0 32 128 0 63 20 0 0 0 0"
+    "8 1 42 100 0 63 20 1 0 0 0"
+    "9 1 42 100 0 63 20 1 0 1 0"
+    "10 1 42 101 6 63 20 1 0 0 0"
+    "11 1 42 100 0 57 20 1 0 1 0"
+    "12 1 42 101 0 63 20 1 0 0 0"
+    "16 1 42 101 0 63 20 1 0 0 0"
+    "17 1 42 100 0 63 20 1 1 1 0"
+    "18 1 32 128 0 63 13 1 0 0 0"
+    "19 1 32 128 0 63 13 0 0 1 0"
+    "21 0 32 128 0 63 20 0 0 1 0"
+    "22 1 32 128 0 63 20 0 0 0 0"
+    "300 1 8 128 0 63 20 0 0 0 0"
+    "700 1 0 0 0 63 20 0 0 0 1"
+    "721 0 32 128 0 63 20 0 0 0 0"
 )
+vectors=(en_code coarse_code therm_code bin_code slow_code fast_code n_a_code n_b_code lock_code arm_a_code
+         arm_b_code clear_code fail_code)
+names=(dco_en coarse fine_therm fine_bin kick_slow kick_fast n_a n_b lock arm_a arm_b clear cal_fail)
 
 bus() {
     local prefix=$1 width=$2 expression="" i
@@ -122,23 +142,26 @@ aout [$dac_in ] [$dac_out ] out_dac
 
 .control
 set num_threads=1
-tran 50p 330n
+tran 50p 14500n
 let coarse_code = $(bus coarse 6)
 let therm_code = $(bus fine_therm 15)
 let bin_code = $(bus fine_bin 4)
 let slow_code = $(bus kick_slow 6)
 let fast_code = $(bus kick_fast 6)
-let n_code = $(bus n 5)
-let rdata_code = $(bus reg_rdata 16)
+let n_a_code = $(bus n_a 5)
+let n_b_code = $(bus n_b 5)
 let en_code = v(dco_en)/$VDD
 let lock_code = v(lock)/$VDD
-let zero_code = (v(arm) + v(clear) + v(cal_fail))/$VDD
+let arm_a_code = v(arm_a)/$VDD
+let arm_b_code = v(arm_b)/$VDD
+let clear_code = v(clear)/$VDD
+let fail_code = v(cal_fail)/$VDD
 EOF
     index=0
     for row in "${checks[@]}"; do
         read -r edge _ <<< "$row"
-        if [[ $edge == @* ]]; then at=${edge#@}; else at=$(( PERIOD * edge + 6 )); fi
-        for vector in en_code coarse_code therm_code bin_code slow_code fast_code n_code lock_code rdata_code zero_code; do
+        at=$(( PERIOD * edge + 6 ))
+        for vector in "${vectors[@]}"; do
             echo "meas tran c${index}_$vector find $vector at=${at}n"
         done
         index=$(( index + 1 ))
@@ -159,11 +182,10 @@ passed=0
 failed=0
 index=0
 for row in "${checks[@]}"; do
-    read -r edge en coarse fine kick_slow kick_fast modulus lock rdata <<< "$row"
+    read -r edge en coarse fine kick_slow kick_fast modulus lock arm clear fail <<< "$row"
     therm=$(( (1 << (fine >> 4)) - 1 ))
-    expected=("$en" "$coarse" "$therm" "$(( fine & 15 ))" "$kick_slow" "$kick_fast" "$modulus" "$lock" "$(( rdata ))" 0)
-    names=(dco_en coarse fine_therm fine_bin kick_slow kick_fast n lock reg_rdata arm_clear_cal_fail)
-    vectors=(en_code coarse_code therm_code bin_code slow_code fast_code n_code lock_code rdata_code zero_code)
+    expected=("$en" "$coarse" "$therm" "$(( fine & 15 ))" "$kick_slow" "$kick_fast" "$modulus" "$modulus"
+              "$lock" "$arm" "$arm" "$clear" "$fail")
     for k in "${!vectors[@]}"; do
         key="c${index}_${vectors[k]}"
         value=$(awk -v k="$key" '$1 == k && $2 == "=" { v = $3 } END { print v }' "$RUN/smoke.log")

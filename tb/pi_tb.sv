@@ -11,23 +11,41 @@ module pi_tb;
   localparam int G1 = 3;
   localparam int LOW = 4;
   localparam int BOOST = 5;
+  localparam int MOVE = 6;
 
   localparam logic [3:0] CONTROL = 4'd0;
   localparam logic [3:0] STATUS = 4'd1;
   localparam logic [3:0] BAND = 4'd2;
   localparam logic [3:0] INTEGRAL = 4'd3;
-  localparam logic [3:0] KICK_TABLE = 4'd4;
-  localparam logic [3:0] STEP = 4'd5;
-  localparam logic [3:0] RESYNC = 4'd6;
+  localparam logic [3:0] KICK_LOW = 4'd4;
+  localparam logic [3:0] KICK_HIGH = 4'd5;
+  localparam logic [3:0] STEP = 4'd6;
+  localparam logic [3:0] RESYNC = 4'd7;
+  localparam logic [3:0] BAND_STEP = 4'd8;
 
   localparam logic [15:0] CONTROL_RESET = 16'h0050;
+  localparam logic [15:0] WARM_START = 16'h0053;
+  localparam logic [15:0] COLD_START = 16'h0051;
+
+  // Sequencer states in STATUS[7:5]
+  localparam int SEARCH = 2;
+  localparam int LOOP = 6;
+  localparam int FAILED = 7;
+
+  // Feedback sources for fb_a
+  localparam int FB_OFF = 0;
+  localparam int FB_REF = 1;
+  localparam int FB_PERIOD = 2;
+  localparam int FB_DCO = 3;
+
+  `include "bosun_kick_table.svh"
 
   logic        ref_clk;
   logic        rst_n = 1'b1;
   logic        fb_a = 1'b0;
   logic        fb_b = 1'b0;
-  logic        slow = 1'b0;
-  logic        fast = 1'b0;
+  logic        slow;
+  logic        fast;
   logic        disagree = 1'b0;
   logic        mismatch = 1'b0;
   logic        reg_we = 1'b0;
@@ -41,24 +59,35 @@ module pi_tb;
   logic [3:0]  fine_bin;
   logic [5:0]  kick_slow;
   logic [5:0]  kick_fast;
-  logic [4:0]  n;
-  logic        arm;
+  logic [4:0]  n_a;
+  logic [4:0]  n_b;
+  logic        arm_a;
+  logic        arm_b;
   logic        clear;
   logic        lock;
   logic        cal_fail;
 
   logic [28:0] packed_in;
   logic [31:0] packed_low;
-  logic [30:0] packed_high;
+  logic [20:0] packed_high;
 
-  int passed = 0;
-  int failed = 0;
-  int wrapper_cycles = 0;
-  int wrapper_errors = 0;
-  bit comparing = 1'b0;
-  int kick_units = 1;
-  int step_size = 8;
-  int last_sign = 0;
+  int  passed = 0;
+  int  failed = 0;
+  int  wrapper_cycles = 0;
+  int  wrapper_errors = 0;
+  bit  comparing = 1'b0;
+  int  kick_units = 1;
+  int  step_size = 8;
+  int  last_sign = 0;
+  int  arm_spacing[8];
+
+  // Feedback and detector models
+  int  fb_mode = FB_OFF;
+  real fb_period = 20.0;
+  real dco_base = 610.0;
+  real dco_coarse_step = 30.0;
+  real dco_fine_step = 0.3;
+  int  fine_target = -1;
 
   initial begin
     ref_clk = 1'b0;
@@ -84,8 +113,10 @@ module pi_tb;
     .fine_bin   (fine_bin),
     .kick_slow  (kick_slow),
     .kick_fast  (kick_fast),
-    .n          (n),
-    .arm        (arm),
+    .n_a        (n_a),
+    .n_b        (n_b),
+    .arm_a      (arm_a),
+    .arm_b      (arm_b),
     .clear      (clear),
     .lock       (lock),
     .cal_fail   (cal_fail)
@@ -101,22 +132,151 @@ module pi_tb;
     .digital_out_high (packed_high)
   );
 
+  function automatic int fine_code();
+    return $countones(fine_therm) * 16 + int'(fine_bin);
+  endfunction
+
+  // Model the DCO period in ps from its codes, higher codes slower
+  function automatic real dco_period();
+    return dco_base + dco_coarse_step * real'(int'(coarse)) + dco_fine_step * real'(fine_code());
+  endfunction
+
+  // Drive divider A from the selected source
+  // FB_REF rises 1 ns before each REF rise, FB_PERIOD runs at fb_period, FB_DCO at N DCO
+  // periods. Each high phase lasts 40 % of the period.
+  initial begin
+    real period;
+    #3.3;
+    forever begin
+      if (fb_mode == FB_OFF) begin
+        fb_a = 1'b0;
+        #1;
+      end else if (fb_mode == FB_REF) begin
+        @(negedge ref_clk);
+        #9;
+        fb_a = 1'b1;
+        #8;
+        fb_a = 1'b0;
+      end else begin
+        period = fb_mode == FB_PERIOD ? fb_period : real'(int'(n_a)) * dco_period() / 1000.0;
+        fb_a = 1'b1;
+        /* verilator lint_off ZERODLY */
+        #(0.4 * period);
+        fb_a = 1'b0;
+        #(0.6 * period);
+        /* verilator lint_on ZERODLY */
+      end
+    end
+  end
+
+  // Answer like the detectors while a fine target is set: slow while the code is below it
+  initial begin
+    forever begin
+      @(posedge ref_clk);
+      if (fine_target >= 0) begin
+        #1;
+        slow = fine_code() < fine_target;
+        fast = fine_code() > fine_target;
+      end
+    end
+  end
+
+  task automatic check(input bit ok, input string what);
+    if (ok) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("pi_tb: FAIL at %0t ns: %s", $time, what);
+    end
+  endtask
+
+  // Compare four-state values, so that an unknown bit fails
+  // Icarus can report a concatenation of nets as unknown in $isunknown, so unknown bits are
+  // found by a reduction XOR instead.
+  task automatic check_value(input string what, input logic [31:0] got, input logic [31:0] expected);
+    check(got === expected, $sformatf("%s is %0d (%h), expected %0d", what, got, got, expected));
+  endtask
+
+  task automatic check_fine(input string what, input int expected);
+    bit known;
+    int code;
+    known = (^{fine_therm, fine_bin}) !== 1'bx;
+    code = fine_code();
+    check(known && code == expected,
+          $sformatf("%s, fine code is %0d, expected %0d", what, code, expected));
+  endtask
+
+  // Compare the wrapper with the core after every edge
+  task automatic compare_wrapper();
+    if (!comparing)
+      return;
+    wrapper_cycles++;
+    if ({packed_high, packed_low} !== {cal_fail, lock, clear, arm_b, arm_a, n_b, n_a, kick_fast,
+                                       kick_slow, fine_bin, fine_therm, coarse, dco_en})
+      wrapper_errors++;
+  endtask
+
+  // Let one REF fall pass, then settle
+  task automatic tick();
+    @(negedge ref_clk);
+    #1;
+    compare_wrapper();
+  endtask
+
+  task automatic ticks(input int count);
+    for (int i = 0; i < count; i++)
+      tick();
+  endtask
+
+  task automatic read(input logic [3:0] address, output logic [15:0] value);
+    reg_addr = address;
+    #1;
+    value = reg_rdata;
+  endtask
+
+  task automatic write(input logic [3:0] address, input logic [15:0] data);
+    reg_we = 1'b1;
+    reg_addr = address;
+    reg_wdata = data;
+    tick();
+    reg_we = 1'b0;
+    reg_wdata = 16'd0;
+  endtask
+
+  task automatic check_register(input logic [3:0] address, input logic [15:0] expected,
+                                input string what);
+    logic [15:0] value;
+    read(address, value);
+    check_value(what, {16'd0, value}, {16'd0, expected});
+  endtask
+
+  task automatic read_state(output logic [2:0] state);
+    reg_addr = STATUS;
+    #1;
+    state = reg_rdata[7:5];
+  endtask
+
+  task automatic check_state(input int expected, input string what);
+    logic [2:0] state;
+    read_state(state);
+    check_value({what, ", sequencer state"}, {29'd0, state}, expected);
+  endtask
+
   function automatic int kick_multiple(input int gear);
     case (gear)
-      G8:      return 8;
-      G4:      return 4;
-      G2:      return 2;
-      BOOST:   return 4;
-      default: return 1;
+      G8:          return 8;
+      G4, BOOST:   return 4;
+      G2, MOVE:    return 2;
+      default:     return 1;
     endcase
   endfunction
 
   function automatic int step_multiple(input int gear);
     case (gear)
-      G8:      return 16;
-      G4:      return 4;
-      G2:      return 2;
-      default: return 1;
+      G8:       return 16;
+      G4:       return 4;
+      G2, MOVE: return 2;
+      default:  return 1;
     endcase
   endfunction
 
@@ -127,7 +287,8 @@ module pi_tb;
       G2:      return "2K";
       G1:      return "1K";
       LOW:     return "low gear";
-      default: return "boost";
+      BOOST:   return "boost";
+      default: return "band move";
     endcase
   endfunction
 
@@ -144,65 +305,10 @@ module pi_tb;
     endcase
   endfunction
 
-  function automatic int fine_code();
-    return $countones(fine_therm) * 16 + int'(fine_bin);
-  endfunction
-
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("pi_tb: FAIL at %0t ns: %s", $time, what);
-    end
-  endtask
-
-  task automatic check_value(input string what, input int got, input int expected);
-    check(got == expected, $sformatf("%s is %0d, expected %0d", what, got, expected));
-  endtask
-
-  // Compare the wrapper with the core after every edge
-  task automatic compare_wrapper();
-    if (!comparing)
-      return;
-    wrapper_cycles++;
-    if ({packed_high, packed_low} !== {reg_rdata, cal_fail, lock, clear, arm, n, kick_fast,
-                                       kick_slow, fine_bin, fine_therm, coarse, dco_en})
-      wrapper_errors++;
-  endtask
-
-  // Let one REF fall pass, then settle
-  task automatic tick();
-    @(negedge ref_clk);
-    #1;
-    compare_wrapper();
-  endtask
-
-  task automatic read(input logic [3:0] address, output int value);
-    reg_addr = address;
-    #1;
-    value = int'(reg_rdata);
-  endtask
-
-  task automatic write(input logic [3:0] address, input logic [15:0] data);
-    reg_we = 1'b1;
-    reg_addr = address;
-    reg_wdata = data;
-    tick();
-    reg_we = 1'b0;
-    reg_wdata = 16'd0;
-  endtask
-
-  task automatic check_register(input logic [3:0] address, input int expected, input string what);
-    int value;
-    read(address, value);
-    check_value(what, value, expected);
-  endtask
-
   // Apply one decision (+1 slow, -1 fast, 0 hold) and check kick and integral
   task automatic decide(input int sign, input int gear, input string what);
-    int start_value;
-    int end_value;
+    logic [15:0] start_value;
+    logic [15:0] end_value;
     int kick;
     int expected;
     read(INTEGRAL, start_value);
@@ -215,25 +321,26 @@ module pi_tb;
     kick = kick_multiple(gear) * kick_units;
     if (kick > 63)
       kick = 63;
-    expected = start_value + sign * step_multiple(gear) * step_size;
+    expected = int'(start_value) + sign * step_multiple(gear) * step_size;
     if (expected < 0)
       expected = 0;
     if (expected > 65535)
       expected = 65535;
 
-    check_value($sformatf("%s, %s, kick_slow", what, gear_name(gear)), int'(kick_slow),
+    check_value($sformatf("%s, %s, kick_slow", what, gear_name(gear)), {26'd0, kick_slow},
                 sign > 0 ? kick : 0);
-    check_value($sformatf("%s, %s, kick_fast", what, gear_name(gear)), int'(kick_fast),
+    check_value($sformatf("%s, %s, kick_fast", what, gear_name(gear)), {26'd0, kick_fast},
                 sign < 0 ? 63 - kick : 63);
     read(INTEGRAL, end_value);
-    check_value($sformatf("%s, %s, integral", what, gear_name(gear)), end_value, expected);
+    check_value($sformatf("%s, %s, integral", what, gear_name(gear)), {16'd0, end_value},
+                expected);
     if (sign != 0)
       last_sign = sign;
   endtask
 
-  task automatic hold(input int count, input string what);
+  task automatic hold(input int count, input int gear, input string what);
     for (int i = 0; i < count; i++)
-      decide(0, LOW, what);
+      decide(0, gear, what);
   endtask
 
   task automatic alternate(input int count, input int gear, input string what);
@@ -252,48 +359,93 @@ module pi_tb;
       decide(-sign, gear, "run break");
   endtask
 
-  // Disable, load codes and restart the loop
-  task automatic restart(input bit warm, input logic [5:0] band, input logic [15:0] integral,
-                         input logic [15:0] units, input logic [7:0] step);
+  // Disable, load codes and start warm in lock
+  task automatic warm_start(input logic [5:0] band, input logic [15:0] integral,
+                            input logic [15:0] units, input logic [7:0] step);
     write(CONTROL, CONTROL_RESET);
     write(BAND, {10'd0, band});
     write(INTEGRAL, integral);
-    write(KICK_TABLE, units);
+    write(KICK_LOW, units);
+    write(KICK_HIGH, units);
     write(STEP, {8'd0, step});
-    write(CONTROL, CONTROL_RESET | {14'd0, warm, 1'b1});
-    kick_units = int'(units[4 * band[5:4] +: 4]);
+    write(STATUS, 16'h0102);
+    write(CONTROL, WARM_START);
+    kick_units = int'(units[4 * band[4:3] +: 4]);
     step_size = int'(step);
     last_sign = 0;
   endtask
 
+  // Reach 8K acquisition from a warm start through a boost that lasts 16 passed decisions
+  // The run of 24 carries on into acquisition, so the next decision of its sign restarts the
+  // step-down count.
+  task automatic acquire(input logic [5:0] band, input logic [15:0] units, input logic [7:0] step);
+    warm_start(band, 16'h8000, units, step);
+    same(8, 1, LOW, "run into boost");
+    same(16, 1, BOOST, "boost to loss");
+    check_value("boost of sixteen, lock", {31'd0, lock}, 0);
+  endtask
+
   task automatic check_reset_values(input string what);
-    check(!$isunknown({reg_rdata, dco_en, coarse, fine_therm, fine_bin, kick_slow, kick_fast, n,
-                       arm, clear, lock, cal_fail}), {what, ", no unknown output"});
-    check_value({what, ", dco_en"}, int'(dco_en), 0);
-    check_value({what, ", coarse"}, int'(coarse), 32);
-    check_value({what, ", fine_therm"}, int'(fine_therm), 'h00ff);
-    check_value({what, ", fine_bin"}, int'(fine_bin), 0);
-    check_value({what, ", kick_slow"}, int'(kick_slow), 0);
-    check_value({what, ", kick_fast"}, int'(kick_fast), 63);
-    check_value({what, ", n"}, int'(n), 20);
-    check_value({what, ", arm"}, int'(arm), 0);
-    check_value({what, ", clear"}, int'(clear), 0);
-    check_value({what, ", lock"}, int'(lock), 0);
-    check_value({what, ", cal_fail"}, int'(cal_fail), 0);
-    check_register(CONTROL, 'h0050, {what, ", CONTROL"});
-    check_register(STATUS, 0, {what, ", STATUS"});
-    check_register(BAND, 32, {what, ", BAND"});
-    check_register(INTEGRAL, 'h8000, {what, ", INTEGRAL"});
-    check_register(KICK_TABLE, 'h1111, {what, ", KICK_TABLE"});
-    check_register(STEP, 8, {what, ", STEP"});
-    check_register(RESYNC, 8, {what, ", RESYNC"});
-    for (int address = 7; address < 16; address++)
-      check_register(4'(address), 0, $sformatf("%s, register %0d", what, address));
+    check((^{reg_rdata, dco_en, coarse, fine_therm, fine_bin, kick_slow, kick_fast, n_a, n_b, arm_a,
+             arm_b, clear, lock, cal_fail}) !== 1'bx, {what, ", no unknown output"});
+    check_value({what, ", dco_en"}, {31'd0, dco_en}, 0);
+    check_value({what, ", coarse"}, {26'd0, coarse}, 32);
+    check_value({what, ", fine_therm"}, {17'd0, fine_therm}, 'h00ff);
+    check_value({what, ", fine_bin"}, {28'd0, fine_bin}, 0);
+    check_value({what, ", kick_slow"}, {26'd0, kick_slow}, 0);
+    check_value({what, ", kick_fast"}, {26'd0, kick_fast}, 63);
+    check_value({what, ", n_a"}, {27'd0, n_a}, 20);
+    check_value({what, ", n_b"}, {27'd0, n_b}, 20);
+    check_value({what, ", arm_a"}, {31'd0, arm_a}, 0);
+    check_value({what, ", arm_b"}, {31'd0, arm_b}, 0);
+    check_value({what, ", clear"}, {31'd0, clear}, 0);
+    check_value({what, ", lock"}, {31'd0, lock}, 0);
+    check_value({what, ", cal_fail"}, {31'd0, cal_fail}, 0);
+    check_register(CONTROL, 16'h0050, {what, ", CONTROL"});
+    check_register(STATUS, 16'h0000, {what, ", STATUS"});
+    check_register(BAND, 16'd32, {what, ", BAND"});
+    check_register(INTEGRAL, 16'h8000, {what, ", INTEGRAL"});
+    check_register(KICK_LOW, KICK_TABLE_RESET[15:0], {what, ", KICK_LOW"});
+    check_register(KICK_HIGH, KICK_TABLE_RESET[31:16], {what, ", KICK_HIGH"});
+    check_register(STEP, 16'd8, {what, ", STEP"});
+    check_register(RESYNC, 16'd8, {what, ", RESYNC"});
+    check_register(BAND_STEP, 16'h5000, {what, ", BAND_STEP"});
+    for (int address = 9; address < 16; address++)
+      check_register(4'(address), 16'd0, $sformatf("%s, register %0d", what, address));
+  endtask
+
+  // Run a cold start until the loop closes or fails, counting cycles and arm spacing
+  task automatic cold_start(input int limit, output int cycles, output int arms);
+    logic [2:0] state;
+    int last_arm;
+    write(CONTROL, CONTROL_RESET);
+    write(STATUS, 16'h0102);
+    write(CONTROL, COLD_START);
+    cycles = 0;
+    arms = 0;
+    last_arm = 0;
+    for (int i = 0; i < 8; i++)
+      arm_spacing[i] = 0;
+    do begin
+      tick();
+      cycles++;
+      if (arm_a === 1'b1) begin
+        if (arms < 8)
+          arm_spacing[arms] = cycles - last_arm;
+        last_arm = cycles;
+        arms++;
+      end
+      read_state(state);
+    end while (state !== 3'(LOOP) && state !== 3'(FAILED) && cycles < limit);
   endtask
 
   initial begin
-    int value;
+    logic [15:0] value;
     int sum;
+    int cycles;
+    int arms;
+    slow = 1'b0;
+    fast = 1'b0;
 
     // Check reset values
     // Reset is asserted after two REF edges so that it is an edge in a two-state
@@ -308,118 +460,150 @@ module pi_tb;
     rst_n = 1'b1;
     tick();
     tick();
-    check_value("vector width in", $bits(packed_in), 29);
-    check_value("vector width out", $bits(packed_low) + $bits(packed_high), 63);
+
+    // Toggle clear at every REF fall
+    $display("pi_tb: clear toggle");
+    for (int i = 0; i < 6; i++) begin
+      value[0] = clear;
+      tick();
+      check(clear === !value[0], $sformatf("clear toggles at fall %0d", i + 1));
+    end
 
     // Decode every fine code while the loop is disabled
     $display("pi_tb: fine decode");
     for (int code = 0; code < 256; code++) begin
       write(INTEGRAL, 16'(code * 256 + (code % 3 == 0 ? 255 : 0)));
-      check_value($sformatf("fine %0d, fine_therm", code), int'(fine_therm),
+      check_value($sformatf("fine %0d, fine_therm", code), {17'd0, fine_therm},
                   (1 << (code / 16)) - 1);
-      check_value($sformatf("fine %0d, fine_bin", code), int'(fine_bin), code % 16);
+      check_value($sformatf("fine %0d, fine_bin", code), {28'd0, fine_bin}, code % 16);
     end
 
     // Write and read back every register
     $display("pi_tb: register access");
     write(BAND, 16'hffff);
-    check_register(BAND, 'h003f, "BAND");
-    check_value("BAND, coarse", int'(coarse), 63);
-    write(KICK_TABLE, 16'h9a5c);
-    check_register(KICK_TABLE, 'h9a5c, "KICK_TABLE");
+    check_register(BAND, 16'h003f, "BAND");
+    check_value("BAND, coarse", {26'd0, coarse}, 63);
+    write(KICK_LOW, 16'h9a5c);
+    check_register(KICK_LOW, 16'h9a5c, "KICK_LOW");
+    write(KICK_HIGH, 16'h1e87);
+    check_register(KICK_HIGH, 16'h1e87, "KICK_HIGH");
     write(STEP, 16'hff37);
-    check_register(STEP, 'h0037, "STEP");
-    write(RESYNC, 16'hfff5);
-    check_register(RESYNC, 'h0005, "RESYNC");
-    write(CONTROL, 16'hffae);
-    check_register(CONTROL, 'h002e, "CONTROL");
-    check_value("CONTROL, n", int'(n), 11);
-    check_value("CONTROL, dco_en", int'(dco_en), 0);
+    check_register(STEP, 16'h0037, "STEP");
+    write(RESYNC, 16'h00f5);
+    check_register(RESYNC, 16'h0005, "RESYNC");
+    write(BAND, 16'h0011);
+    write(BAND_STEP, 16'h4a80);
+    check_register(BAND_STEP, 16'h4a80, "BAND_STEP of group 2");
+    write(BAND, 16'h0009);
+    check_register(BAND_STEP, 16'h5000, "BAND_STEP of group 1");
+    write(CONTROL, 16'hffac);
+    check_register(CONTROL, 16'h002c, "CONTROL");
+    check_value("CONTROL, n_a", {27'd0, n_a}, 11);
+    check_value("CONTROL, n_b", {27'd0, n_b}, 11);
+    check_value("CONTROL, dco_en", {31'd0, dco_en}, 0);
     write(STATUS, 16'hfffd);
-    check_register(STATUS, 0, "STATUS");
-    for (int address = 7; address < 16; address++) begin
+    check_register(STATUS, 16'h0000, "STATUS");
+    for (int address = 9; address < 16; address++) begin
       write(4'(address), 16'hffff);
-      check_register(4'(address), 0, $sformatf("register %0d", address));
+      check_register(4'(address), 16'd0, $sformatf("register %0d", address));
     end
     write(CONTROL, CONTROL_RESET);
     write(STEP, 16'h0008);
     write(RESYNC, 16'h0008);
+    write(BAND, 16'h0011);
+    write(BAND_STEP, 16'h5000);
+    fb_mode = FB_REF;
 
     // Start warm from the band and integral registers
     $display("pi_tb: warm start");
     write(BAND, 16'h002a);
     write(INTEGRAL, 16'h5a40);
-    write(KICK_TABLE, 16'h4321);
-    check_value("before warm start, dco_en", int'(dco_en), 0);
-    check_value("before warm start, lock", int'(lock), 0);
-    write(CONTROL, 16'h0053);
-    check_value("warm start, dco_en", int'(dco_en), 1);
-    check_value("warm start, lock", int'(lock), 1);
-    check_value("warm start, coarse", int'(coarse), 42);
-    check_value("warm start, n", int'(n), 20);
-    check_register(STATUS, 1, "warm start, STATUS");
-    check_register(INTEGRAL, 'h5a40, "warm start, INTEGRAL");
-    kick_units = 3;
+    write(KICK_LOW, 16'h4321);
+    write(KICK_HIGH, 16'h8765);
+    check_value("before warm start, dco_en", {31'd0, dco_en}, 0);
+    check_value("before warm start, lock", {31'd0, lock}, 0);
+    write(CONTROL, WARM_START);
+    check_value("warm start, dco_en", {31'd0, dco_en}, 1);
+    check_value("warm start, lock", {31'd0, lock}, 1);
+    check_value("warm start, coarse", {26'd0, coarse}, 42);
+    check_value("warm start, n_a", {27'd0, n_a}, 20);
+    check_value("warm start, n_b", {27'd0, n_b}, 20);
+    check_register(STATUS, 16'h00c1, "warm start, STATUS");
+    check_register(INTEGRAL, 16'h5a40, "warm start, INTEGRAL");
+    kick_units = 6;
     step_size = 8;
     last_sign = 0;
     for (int i = 1; i <= 8; i++) begin
-      hold(1, "warm start hold");
-      check_value($sformatf("warm start hold %0d, fine code", i), fine_code(), i % 4 == 0 ? 91 : 90);
+      hold(1, LOW, "warm start hold");
+      check_fine($sformatf("warm start hold %0d", i), i % 4 == 0 ? 91 : 90);
     end
     alternate(4, LOW, "warm start pass");
     fresh_run(1, LOW);
     same(8, 1, LOW, "warm start run to eight");
     decide(1, BOOST, "warm start boost");
     decide(-1, BOOST, "warm start boost ended");
-    write(CONTROL, 16'h0037);
-    check_value("modulus 13, n", int'(n), 13);
-    check_value("modulus 13, lock", int'(lock), 1);
-    check_value("modulus 13, dco_en", int'(dco_en), 1);
-    write(CONTROL, 16'h0053);
-    check_value("modulus 20, n", int'(n), 20);
+    check_value("warm start, arm_a", {31'd0, arm_a}, 0);
 
-    // Show each decision on the kick bank in every band quarter
+    // Drop lock and search again when N is written in lock
+    $display("pi_tb: write of N in lock");
+    check_value("before N write, lock", {31'd0, lock}, 1);
+    write(CONTROL, 16'h0037);
+    check_value("N write, n_a", {27'd0, n_a}, 13);
+    check_value("N write, n_b", {27'd0, n_b}, 13);
+    tick();
+    check_value("after N write, lock", {31'd0, lock}, 0);
+    check_value("after N write, coarse", {26'd0, coarse}, 32);
+    tick();
+    check_register(STATUS, 16'h0042, "after N write, STATUS");
+    write(CONTROL, CONTROL_RESET);
+    check_value("after disable, dco_en", {31'd0, dco_en}, 0);
+
+    // Show each decision on the kick bank in every band group
     $display("pi_tb: kick outputs");
-    for (int quarter = 0; quarter < 4; quarter++) begin
-      write(BAND, 16'(quarter * 16 + 5));
-      kick_units = quarter + 1;
-      decide(1, LOW, $sformatf("quarter %0d slow", quarter));
-      decide(-1, LOW, $sformatf("quarter %0d fast", quarter));
-      decide(0, LOW, $sformatf("quarter %0d hold", quarter));
+    warm_start(6'd42, 16'h8000, 16'h4321, 8'd8);
+    write(KICK_HIGH, 16'h8765);
+    for (int group = 0; group < 8; group++) begin
+      write(BAND, 16'(group * 8 + 3));
+      kick_units = group + 1;
+      decide(1, LOW, $sformatf("group %0d slow", group));
+      decide(-1, LOW, $sformatf("group %0d fast", group));
+      decide(0, LOW, $sformatf("group %0d hold", group));
       read(INTEGRAL, value);
       slow = 1'b1;
       fast = 1'b1;
       tick();
       slow = 1'b0;
       fast = 1'b0;
-      check_value($sformatf("quarter %0d both, kick_slow", quarter), int'(kick_slow), 0);
-      check_value($sformatf("quarter %0d both, kick_fast", quarter), int'(kick_fast), 63);
-      check_register(INTEGRAL, value, $sformatf("quarter %0d both, INTEGRAL", quarter));
+      check_value($sformatf("group %0d both, kick_slow", group), {26'd0, kick_slow}, 0);
+      check_value($sformatf("group %0d both, kick_fast", group), {26'd0, kick_fast}, 63);
+      check_register(INTEGRAL, value, $sformatf("group %0d both, INTEGRAL", group));
     end
 
-    // Saturate the integral at both rails
+    // Saturate the integral at both rails, at the coarse rails where no band move is made
     $display("pi_tb: saturation");
-    restart(1'b1, 6'd0, 16'hfffc, 16'h0002, 8'd8);
+    warm_start(6'd63, 16'hfffc, 16'h2222, 8'd8);
     decide(1, LOW, "top rail");
-    check_value("top rail, fine code", fine_code(), 255);
+    check_fine("top rail", 255);
     for (int i = 0; i < 3; i++) begin
       decide(0, LOW, "top rail hold");
-      check_value("top rail hold, fine code", fine_code(), 255);
+      check_fine("top rail hold", 255);
     end
     decide(-1, LOW, "off top rail");
-    write(INTEGRAL, 16'h0004);
+    warm_start(6'd0, 16'h0004, 16'h2222, 8'd8);
     decide(-1, LOW, "bottom rail");
-    check_value("bottom rail, fine code", fine_code(), 0);
+    check_fine("bottom rail", 0);
     decide(1, LOW, "off bottom rail");
-    restart(1'b0, 6'd0, 16'hf800, 16'h000f, 8'hff);
+    acquire(6'd63, 16'hffff, 8'hff);
+    write(INTEGRAL, 16'hf800);
     decide(1, G8, "top rail in 8K");
+    check_value("8K clipped to the kick half", {26'd0, kick_slow}, 63);
     decide(-1, G8, "off top rail in 8K");
     write(INTEGRAL, 16'h0800);
     decide(-1, G8, "bottom rail in 8K");
 
     // Average the fine code over 256 holds
     $display("pi_tb: delta-sigma average");
-    restart(1'b1, 6'd0, 16'h6400, 16'h0002, 8'd8);
+    warm_start(6'd63, 16'h6400, 16'h2222, 8'd8);
     for (int k = 0; k < 8; k++) begin
       logic [7:0] whole;
       logic [7:0] fraction;
@@ -440,55 +624,51 @@ module pi_tb;
       check_value($sformatf("integral %02x.%02x, codes off the two nearest", whole, fraction),
                   stray, 0);
     end
-    check_value("after dithering, lock", int'(lock), 1);
+    check_value("after dithering, lock", {31'd0, lock}, 1);
 
-    // Step down the acquisition gears
+    // Step down the acquisition gears, holds counting
     $display("pi_tb: gear ladder");
-    restart(1'b0, 6'd0, 16'h8000, 16'h0002, 8'd4);
-    check_value("acquisition start, lock", int'(lock), 0);
+    acquire(6'd20, 16'h2222, 8'd4);
     decide(1, G8, "8K pass 1");
     decide(-1, G8, "8K pass 2");
     decide(1, G8, "8K pass 3");
-    hold(1, "8K hold");
+    hold(1, G8, "8K hold");
     decide(1, G8, "8K pass 4, run 2");
-    hold(1, "8K hold");
+    hold(1, G8, "8K hold");
     decide(1, G8, "8K pass 5, run 3");
     decide(1, G8, "8K run 4 restarts the count");
-    alternate(7, G8, "8K counted pass");
-    decide(1, G8, "8K eighth counted pass");
-    for (int i = 0; i < 7; i++) begin
-      decide(last_sign > 0 ? -1 : 1, G4, $sformatf("4K counted pass %0d", i + 1));
-      hold(2, "4K hold");
-    end
-    decide(last_sign > 0 ? -1 : 1, G4, "4K eighth counted pass");
+    alternate(3, G8, "8K counted pass");
+    hold(4, G8, "8K counted hold");
+    decide(last_sign > 0 ? -1 : 1, G8, "8K eighth counted cycle");
+    hold(8, G4, "4K counted hold");
     same(3, -1, G2, "2K run of three, minus");
     same(3, 1, G2, "2K run of three, plus");
-    decide(-1, G2, "2K pass 7");
-    decide(1, G2, "2K eighth pass");
+    decide(-1, G2, "2K cycle 7");
+    decide(1, G2, "2K eighth cycle");
     alternate(2, G1, "1K pass");
     same(5, last_sign > 0 ? -1 : 1, G1, "1K run of five restarts the count");
     alternate(7, G1, "1K counted pass");
     decide(last_sign > 0 ? -1 : 1, G1, "1K eighth counted pass");
-    hold(5, "low gear hold");
+    hold(5, LOW, "low gear hold");
     fresh_run(1, LOW);
     same(8, 1, LOW, "low gear run to eight");
-    check_value("boost before lock, lock", int'(lock), 0);
+    check_value("boost before lock, lock", {31'd0, lock}, 0);
     decide(-1, BOOST, "boost before lock ended");
     for (int i = 1; i < 32; i++) begin
       if (i % 3 == 0)
         decide(last_sign > 0 ? -1 : 1, LOW, $sformatf("low gear cycle %0d", i));
       else
-        hold(1, $sformatf("low gear cycle %0d", i));
-      check_value($sformatf("low gear cycle %0d, lock", i), int'(lock), 0);
+        hold(1, LOW, $sformatf("low gear cycle %0d", i));
+      check_value($sformatf("low gear cycle %0d, lock", i), {31'd0, lock}, 0);
     end
-    hold(1, "low gear cycle 32");
-    check_value("low gear cycle 32, lock", int'(lock), 1);
+    hold(1, LOW, "low gear cycle 32");
+    check_value("low gear cycle 32, lock", {31'd0, lock}, 1);
 
     // Boost on a run of eight
     $display("pi_tb: boost");
     fresh_run(1, LOW);
     same(4, 1, LOW, "run to eight");
-    hold(1, "run to eight, hold");
+    hold(1, LOW, "run to eight, hold");
     same(4, 1, LOW, "run to eight, after hold");
     same(2, 1, BOOST, "boost");
     decide(-1, BOOST, "boost ended by an opposite decision");
@@ -496,7 +676,7 @@ module pi_tb;
     decide(-1, LOW, "after boost");
     same(7, 1, LOW, "run of seven");
     decide(-1, LOW, "run of seven ended");
-    check_value("after boost, lock", int'(lock), 1);
+    check_value("after boost, lock", {31'd0, lock}, 1);
 
     // Square decision patterns of period 10 and 16
     $display("pi_tb: square decision patterns");
@@ -510,51 +690,34 @@ module pi_tb;
       same(7, half % 2 == 0 ? 1 : -1, LOW, $sformatf("period 16, half %0d", half));
     end
     decide(1, BOOST, "period 16 ended");
-    check_value("square patterns, lock", int'(lock), 1);
+    check_value("square patterns, lock", {31'd0, lock}, 1);
 
-    // Lose lock on a run of sixteen
-    $display("pi_tb: loss of lock on a run");
-    fresh_run(1, LOW);
-    same(8, 1, LOW, "run to sixteen");
-    same(7, 1, BOOST, "run to sixteen, boost");
-    check_value("run of fifteen, lock", int'(lock), 1);
-    check_register(STATUS, 1, "run of fifteen, STATUS");
-    decide(1, BOOST, "run of sixteen");
-    check_value("run of sixteen, lock", int'(lock), 0);
-    check_register(STATUS, 2, "run of sixteen, STATUS");
-    decide(1, G8, "after loss of lock");
+    // Lose lock when a boost lasts sixteen passed decisions
+    $display("pi_tb: loss of lock on a long boost");
+    write(STATUS, 16'h0002);
+    fresh_run(-1, LOW);
+    same(8, -1, LOW, "run into boost");
+    same(8, -1, BOOST, "boost");
+    hold(3, BOOST, "boost hold");
+    same(7, -1, BOOST, "boost");
+    check_value("boost of fifteen, lock", {31'd0, lock}, 1);
+    check_register(STATUS, 16'h00c1, "boost of fifteen, STATUS");
+    decide(-1, BOOST, "boost of sixteen");
+    check_value("boost of sixteen, lock", {31'd0, lock}, 0);
+    tick();
+    check_register(STATUS, 16'h00c2, "boost of sixteen, STATUS");
     decide(-1, G8, "after loss of lock");
+    decide(1, G8, "after loss of lock");
     write(STATUS, 16'h0100);
-    check_register(STATUS, 2, "sticky loss kept, STATUS");
+    check_register(STATUS, 16'h00c2, "sticky loss kept, STATUS");
     write(STATUS, 16'h0002);
-    check_register(STATUS, 0, "sticky loss cleared, STATUS");
-    same(20, -1, G8, "long run without lock");
-    check_register(STATUS, 0, "long run without lock, STATUS");
-
-    // Lose lock with the integral at a rail
-    $display("pi_tb: loss of lock at a rail");
-    restart(1'b1, 6'd0, 16'h8000, 16'h0002, 8'd8);
-    write(INTEGRAL, 16'hffff);
-    hold(15, "top rail");
-    check_value("top rail 15 cycles, lock", int'(lock), 1);
-    hold(1, "top rail");
-    check_value("top rail 16 cycles, lock", int'(lock), 0);
-    check_register(STATUS, 2, "top rail 16 cycles, STATUS");
-    write(STATUS, 16'h0002);
-    restart(1'b1, 6'd0, 16'h8000, 16'h0002, 8'd8);
-    write(INTEGRAL, 16'h0000);
-    hold(10, "bottom rail");
-    write(INTEGRAL, 16'h0100);
-    write(INTEGRAL, 16'h0000);
-    hold(15, "bottom rail again");
-    check_value("bottom rail restarted, 15 cycles, lock", int'(lock), 1);
-    hold(1, "bottom rail again");
-    check_value("bottom rail restarted, 16 cycles, lock", int'(lock), 0);
-    write(STATUS, 16'h0002);
+    check_register(STATUS, 16'h00c0, "sticky loss cleared, STATUS");
+    same(30, 1, G8, "long run without lock");
+    check_register(STATUS, 16'h00c0, "long run without lock, STATUS");
 
     // Freeze gears, runs and lock while the dividers disagree
     $display("pi_tb: freeze on mismatch");
-    restart(1'b0, 6'd0, 16'h8000, 16'h0002, 8'd4);
+    acquire(6'd20, 16'h2222, 8'd4);
     alternate(7, G8, "8K before mismatch");
     mismatch = 1'b1;
     same(5, last_sign, G8, "8K during mismatch");
@@ -563,64 +726,318 @@ module pi_tb;
     decide(last_sign > 0 ? -1 : 1, G8, "8K eighth counted pass after mismatch");
     decide(last_sign > 0 ? -1 : 1, G4, "4K after mismatch");
 
-    restart(1'b1, 6'd0, 16'h4000, 16'h0002, 8'd8);
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd8);
     mismatch = 1'b1;
-    same(20, 1, LOW, "run of twenty during mismatch");
-    check_value("run of twenty during mismatch, lock", int'(lock), 1);
+    same(30, 1, LOW, "run of thirty during mismatch");
+    check_value("run of thirty during mismatch, lock", {31'd0, lock}, 1);
     mismatch = 1'b0;
     decide(1, LOW, "run of one after mismatch");
-    check_value("after mismatch, lock", int'(lock), 1);
+    check_value("after mismatch, lock", {31'd0, lock}, 1);
 
-    write(INTEGRAL, 16'hffff);
-    mismatch = 1'b1;
-    hold(30, "top rail during mismatch");
-    mismatch = 1'b0;
-    check_value("top rail during mismatch, lock", int'(lock), 1);
-    hold(15, "top rail after mismatch");
-    check_value("top rail 15 cycles after mismatch, lock", int'(lock), 1);
-    hold(1, "top rail after mismatch");
-    check_value("top rail 16 cycles after mismatch, lock", int'(lock), 0);
-    write(STATUS, 16'h0002);
-
-    restart(1'b0, 6'd0, 16'h8000, 16'h0002, 8'd4);
+    acquire(6'd20, 16'h2222, 8'd4);
     alternate(8, G8, "ladder 8K");
     alternate(8, G4, "ladder 4K");
     alternate(8, G2, "ladder 2K");
     alternate(8, G1, "ladder 1K");
-    hold(10, "low gear before mismatch");
+    hold(10, LOW, "low gear before mismatch");
     mismatch = 1'b1;
-    hold(40, "low gear during mismatch");
-    check_value("low gear during mismatch, lock", int'(lock), 0);
+    hold(40, LOW, "low gear during mismatch");
+    check_value("low gear during mismatch, lock", {31'd0, lock}, 0);
     mismatch = 1'b0;
-    hold(21, "low gear after mismatch");
-    check_value("low gear cycle 31 counted, lock", int'(lock), 0);
-    hold(1, "low gear after mismatch");
-    check_value("low gear cycle 32 counted, lock", int'(lock), 1);
+    hold(21, LOW, "low gear after mismatch");
+    check_value("low gear cycle 31 counted, lock", {31'd0, lock}, 0);
+    hold(1, LOW, "low gear after mismatch");
+    check_value("low gear cycle 32 counted, lock", {31'd0, lock}, 1);
 
     // Count disagreeing cycles
     $display("pi_tb: disagreement count");
-    write(STATUS, 16'h0100);
+    write(STATUS, 16'h0102);
     disagree = 1'b1;
-    hold(3, "disagree");
+    hold(3, LOW, "disagree");
     disagree = 1'b0;
-    check_register(STATUS, 'h0301, "three disagreements, STATUS");
+    check_register(STATUS, 16'h03c1, "three disagreements, STATUS");
     disagree = 1'b1;
-    hold(300, "disagree");
+    hold(300, LOW, "disagree");
     disagree = 1'b0;
-    check_register(STATUS, 'hff01, "saturated count, STATUS");
+    check_register(STATUS, 16'hffc1, "saturated count, STATUS");
     write(STATUS, 16'h0002);
-    check_register(STATUS, 'hff01, "count kept, STATUS");
+    check_register(STATUS, 16'hffc1, "count kept, STATUS");
     write(STATUS, 16'h0100);
-    check_register(STATUS, 'h0001, "cleared count, STATUS");
+    check_register(STATUS, 16'h00c1, "cleared count, STATUS");
     write(CONTROL, CONTROL_RESET);
     disagree = 1'b1;
-    hold(5, "disagree while disabled");
+    hold(5, LOW, "disagree while disabled");
     disagree = 1'b0;
-    check_register(STATUS, 'h0000, "disagree while disabled, STATUS");
+    check_register(STATUS, 16'h0000, "disagree while disabled, STATUS");
+
+    // Arm both dividers after eight mismatching cycles, not after seven
+    $display("pi_tb: resynchronisation");
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd8);
+    write(RESYNC, 16'h0108);
+    mismatch = 1'b1;
+    for (int i = 1; i <= 7; i++) begin
+      tick();
+      check_value($sformatf("mismatch %0d of 7, arm_a", i), {31'd0, arm_a}, 0);
+      check_value($sformatf("mismatch %0d of 7, arm_b", i), {31'd0, arm_b}, 0);
+    end
+    mismatch = 1'b0;
+    tick();
+    check_value("after seven, arm_a", {31'd0, arm_a}, 0);
+    check_value("after seven, arm_b", {31'd0, arm_b}, 0);
+    check_register(RESYNC, 16'h0008, "after seven, RESYNC");
+    mismatch = 1'b1;
+    for (int i = 1; i <= 8; i++) begin
+      tick();
+      check_value($sformatf("mismatch %0d of 8, arm_a", i), {31'd0, arm_a}, {31'd0, i == 8});
+      check_value($sformatf("mismatch %0d of 8, arm_b", i), {31'd0, arm_b}, {31'd0, i == 8});
+    end
+    mismatch = 1'b0;
+    tick();
+    check_value("after eight, arm_a", {31'd0, arm_a}, 0);
+    check_value("after eight, arm_b", {31'd0, arm_b}, 0);
+    check_register(RESYNC, 16'h0108, "after eight, RESYNC");
+    check_value("after eight, lock", {31'd0, lock}, 1);
+    write(RESYNC, 16'h0003);
+    mismatch = 1'b1;
+    ticks(2);
+    check_value("threshold 3, two mismatches, arm_a", {31'd0, arm_a}, 0);
+    tick();
+    check_value("threshold 3, three mismatches, arm_a", {31'd0, arm_a}, 1);
+    ticks(3);
+    check_value("threshold 3, six mismatches, arm_b", {31'd0, arm_b}, 1);
+    mismatch = 1'b0;
+    check_register(RESYNC, 16'h0303, "threshold 3, RESYNC");
+    write(RESYNC, 16'h0108);
+    write(CONTROL, CONTROL_RESET);
+    mismatch = 1'b1;
+    for (int i = 1; i <= 10; i++) begin
+      tick();
+      check_value($sformatf("disabled, mismatch %0d, arm_a", i), {31'd0, arm_a}, 0);
+    end
+    mismatch = 1'b0;
+
+    // Check the frequency count in lock
+    $display("pi_tb: frequency count in lock");
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd8);
+    for (int i = 0; i < 300; i++) begin
+      tick();
+      if (lock !== 1'b1) begin
+        check(1'b0, $sformatf("count at the reference rate, lock lost at cycle %0d", i));
+        break;
+      end
+    end
+    check_value("count at the reference rate, lock", {31'd0, lock}, 1);
+    fb_mode = FB_PERIOD;
+    fb_period = 21.5;
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd8);
+    cycles = 0;
+    while (lock === 1'b1 && cycles < 300) begin
+      tick();
+      cycles++;
+    end
+    // A window left running by the previous start may delay the first one.
+    check(cycles >= 130 && cycles <= 220,
+          $sformatf("count 7 %% low, lock lost after %0d cycles, expected the second window", cycles));
+    tick();
+    check_state(SEARCH, "count 7 % low");
+    check_register(STATUS, 16'h0042, "count 7 % low, STATUS");
+    write(CONTROL, CONTROL_RESET);
+    fb_period = 20.0 * 65.0 / 64.0;
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd8);
+    ticks(300);
+    check_value("count 63, lock", {31'd0, lock}, 1);
+    fb_period = 20.0 * 64.0 / 66.5;
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd8);
+    for (int i = 0; i < 300; i++) begin
+      mismatch = i % 40 == 20;
+      tick();
+    end
+    mismatch = 1'b0;
+    check_value("count 66 with a mismatch in every window, lock", {31'd0, lock}, 1);
+    ticks(150);
+    check_value("count 66 without mismatch, lock", {31'd0, lock}, 0);
+    write(CONTROL, CONTROL_RESET);
+
+    // Search the band on divider A's edges, then the fine code on the detectors' sign
+    $display("pi_tb: band and fine search");
+    fb_mode = FB_DCO;
+    dco_base = 610.0;
+    dco_coarse_step = 30.0;
+    fine_target = 200;
+    write(BAND, 16'd5);
+    write(INTEGRAL, 16'h1234);
+    cold_start(2000, cycles, arms);
+    check_state(LOOP, "search to band 11");
+    check_value("search to band 11, coarse", {26'd0, coarse}, 11);
+    check(fine_code() >= 198 && fine_code() <= 202,
+          $sformatf("search to band 11, fine code %0d within 2 of 200", fine_code()));
+    check_value("search to band 11, cal_fail", {31'd0, cal_fail}, 0);
+    check_value("search to band 11, restarts", arms, 7);
+    check_value("search to band 11, cycles to the second restart", arm_spacing[1], 5);
+    check_value("search to band 11, cycles to the third restart", arm_spacing[2], 5);
+    check_value("search to band 11, cycles to the fourth restart", arm_spacing[3], 9);
+    check_value("search to band 11, cycles to the fifth restart", arm_spacing[4], 17);
+    check_value("search to band 11, cycles to the sixth restart", arm_spacing[5], 17);
+    check_value("search to band 11, cycles to the seventh restart", arm_spacing[6], 17);
+    check(cycles < 600, $sformatf("search to band 11 took %0d cycles", cycles));
+    $display("pi_tb: band and fine search in %0d REF cycles", cycles);
+    fine_target = -1;
+    slow = 1'b0;
+    fast = 1'b0;
+    kick_units = 2;
+    step_size = 8;
+    last_sign = 0;
+    tick();
+    decide(1, G8, "first decision after the search");
+    check_value("first decision after the search, lock", {31'd0, lock}, 0);
+
+    // Search with the needed code below mid range
+    fine_target = 40;
+    cold_start(2000, cycles, arms);
+    check_state(LOOP, "search to fine 40");
+    check(fine_code() >= 38 && fine_code() <= 42,
+          $sformatf("search to fine 40, fine code %0d within 2", fine_code()));
+
+    // Recount at fine 0 before failing at coarse 0
+    $display("pi_tb: rail recount");
+    fine_target = 0;
+    dco_base = 1000.0;
+    cold_start(2000, cycles, arms);
+    check_state(LOOP, "top band at exactly the reference");
+    check_value("top band at exactly the reference, coarse", {26'd0, coarse}, 0);
+    check_value("top band at exactly the reference, cal_fail", {31'd0, cal_fail}, 0);
+    check(fine_code() <= 2, $sformatf("top band at exactly the reference, fine code %0d", fine_code()));
+    dco_base = 1040.0;
+    cold_start(2000, cycles, arms);
+    check_state(FAILED, "top band 4 % short");
+    check_value("top band 4 % short, cal_fail", {31'd0, cal_fail}, 1);
+    check_value("top band 4 % short, coarse", {26'd0, coarse}, 0);
+    check_value("top band 4 % short, lock", {31'd0, lock}, 0);
+    check_register(STATUS, 16'h00e4, "top band 4 % short, STATUS");
+    fine_target = 255;
+    dco_coarse_step = 5.0;
+    dco_base = 608.5;
+    cold_start(2000, cycles, arms);
+    check_state(LOOP, "bottom band at exactly the reference");
+    check_value("bottom band at exactly the reference, coarse", {26'd0, coarse}, 63);
+    check_value("bottom band at exactly the reference, cal_fail", {31'd0, cal_fail}, 0);
+    dco_base = 570.0;
+    cold_start(2000, cycles, arms);
+    check_state(FAILED, "bottom band 4 % long");
+    check_value("bottom band 4 % long, cal_fail", {31'd0, cal_fail}, 1);
+    fine_target = -1;
+    slow = 1'b0;
+    fast = 1'b0;
+    write(CONTROL, CONTROL_RESET);
+    check_value("after disable, cal_fail", {31'd0, cal_fail}, 1);
+    fb_mode = FB_REF;
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd8);
+    check_value("new start, cal_fail", {31'd0, cal_fail}, 0);
+
+    // Move the band before the fine code reaches its end
+    $display("pi_tb: band moves");
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd8);
+    write(INTEGRAL, 16'hd600);
+    check_value("fine 214, coarse", {26'd0, coarse}, 20);
+    write(INTEGRAL, 16'hd700);
+    check_value("fine 215, coarse", {26'd0, coarse}, 20);
+    tick();
+    check_value("fine 215, moved up, coarse", {26'd0, coarse}, 21);
+    check_register(INTEGRAL, 16'h8700, "fine 215, moved up, INTEGRAL");
+    check_value("moved up, lock", {31'd0, lock}, 1);
+    check_register(STATUS, 16'h00c9, "moved up, STATUS");
+    fresh_run(1, MOVE);
+    same(10, 1, MOVE, "run of ten in a move");
+    alternate(40, MOVE, "move");
+    hold(14, MOVE, "move");
+    check_value("after the move, lock", {31'd0, lock}, 1);
+    decide(1, LOW, "after the move");
+    check_register(BAND_STEP, 16'h4f60, "settled step");
+    write(INTEGRAL, 16'h2800);
+    check_value("fine 40, coarse", {26'd0, coarse}, 21);
+    write(INTEGRAL, 16'h2700);
+    tick();
+    check_value("fine 39, moved down, coarse", {26'd0, coarse}, 20);
+    check_register(INTEGRAL, 16'h7660, "fine 39, moved down, INTEGRAL");
+    hold(64, MOVE, "second move");
+    write(INTEGRAL, 16'hd800);
+    tick();
+    check_value("third move, coarse", {26'd0, coarse}, 21);
+    check_value("third move, cal_fail", {31'd0, cal_fail}, 1);
+    check_value("third move, lock", {31'd0, lock}, 1);
+    check_register(STATUS, 16'h00dd, "third move, STATUS");
+
+    // Forget moves after 1024 locked cycles
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd8);
+    write(INTEGRAL, 16'hd800);
+    tick();
+    check_register(STATUS, 16'h00c9, "one move, STATUS");
+    hold(64, MOVE, "move");
+    write(INTEGRAL, 16'h8000);
+    ticks(1020);
+    check_register(STATUS, 16'h00c9, "1021 cycles after the move, STATUS");
+    ticks(4);
+    check_register(STATUS, 16'h00c1, "1025 cycles after the move, STATUS");
+
+    // Block a reverse move until the fine code crosses mid range
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd8);
+    write(BAND_STEP, 16'h6e00);
+    write(INTEGRAL, 16'hc800);
+    tick();
+    check_value("step 110, moved up, coarse", {26'd0, coarse}, 21);
+    check_register(INTEGRAL, 16'h5a00, "step 110, moved up, INTEGRAL");
+    hold(64, MOVE, "move");
+    check_register(BAND_STEP, 16'h6e00, "settled step 110");
+    write(INTEGRAL, 16'h2000);
+    ticks(3);
+    check_value("reverse before mid range, coarse", {26'd0, coarse}, 21);
+    write(INTEGRAL, 16'h8100);
+    write(INTEGRAL, 16'h2000);
+    tick();
+    check_value("reverse after mid range, coarse", {26'd0, coarse}, 20);
+
+    // Drop lock on a pinned fine code away from the coarse rails
+    $display("pi_tb: pinned fine code");
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd8);
+    write(BAND_STEP, 16'h6e00);
+    write(INTEGRAL, 16'hc800);
+    ticks(66);
+    write(INTEGRAL, 16'h0000);
+    cycles = 0;
+    while (lock === 1'b1 && cycles < 100) begin
+      slow = cycles % 2 == 1;
+      fast = cycles % 2 == 0;
+      tick();
+      cycles++;
+    end
+    slow = 1'b0;
+    fast = 1'b0;
+    check(cycles >= 16 && cycles <= 32,
+          $sformatf("pinned at 0 in band 21, lock lost after %0d cycles", cycles));
+    check_state(SEARCH, "pinned at 0 in band 21");
+    write(CONTROL, CONTROL_RESET);
+
+    // Keep lock at the coarse rails with the fine code pinned and the count right
+    warm_start(6'd63, 16'hff00, 16'h2222, 8'd8);
+    for (int i = 0; i < 200; i++)
+      decide(i % 4 == 3 ? -1 : 1, LOW, "pinned at 255 in band 63");
+    check_value("pinned at 255 in band 63, lock", {31'd0, lock}, 1);
+    check_value("pinned at 255 in band 63, coarse", {26'd0, coarse}, 63);
+    warm_start(6'd0, 16'h0000, 16'h2222, 8'd8);
+    for (int i = 0; i < 200; i++)
+      decide(i % 4 == 3 ? 1 : -1, LOW, "pinned at 0 in band 0");
+    check_value("pinned at 0 in band 0, lock", {31'd0, lock}, 1);
+    fb_mode = FB_PERIOD;
+    fb_period = 21.5;
+    warm_start(6'd63, 16'hff00, 16'h2222, 8'd8);
+    ticks(160);
+    check_value("pinned at 255 in band 63 with a count error, lock", {31'd0, lock}, 0);
+    fb_mode = FB_REF;
+    write(CONTROL, CONTROL_RESET);
 
     // Reset in the middle of a cycle
     $display("pi_tb: asynchronous reset");
-    restart(1'b1, 6'h3f, 16'h1234, 16'h4321, 8'd8);
+    warm_start(6'h3f, 16'h9234, 16'h4321, 8'd8);
     decide(1, LOW, "before reset");
     #4 rst_n = 1'b0;
     #1;
@@ -628,11 +1045,11 @@ module pi_tb;
     tick();
     #4 rst_n = 1'b1;
     write(BAND, 16'h0011);
-    check_register(BAND, 32, "write one cycle after reset, BAND");
+    check_register(BAND, 16'd32, "write one cycle after reset, BAND");
     write(BAND, 16'h0011);
-    check_register(BAND, 32, "write two cycles after reset, BAND");
+    check_register(BAND, 16'd32, "write two cycles after reset, BAND");
     write(BAND, 16'h0011);
-    check_register(BAND, 17, "write three cycles after reset, BAND");
+    check_register(BAND, 16'd17, "write three cycles after reset, BAND");
 
     check_value("wrapper mismatches", wrapper_errors, 0);
     $display("pi_tb: wrapper compared on %0d cycles", wrapper_cycles);

@@ -1,0 +1,279 @@
+// Start-up sequencer and frequency check
+
+module bosun_sequencer (
+  input  logic        ref_clk,
+  input  logic        reset_n,
+  input  logic        control_write,
+  input  logic        control_enable,
+  input  logic        control_warm,
+  input  logic        band_write,
+  input  logic [5:0]  band_data,
+  input  logic        decision_slow,
+  input  logic        decision_fast,
+  input  logic        mismatch,
+  input  logic        lock,
+  input  logic        moving,
+  input  logic        pinned_loss,
+  input  logic        move_up,
+  input  logic        move_down,
+  input  logic        move_fail,
+  input  logic        count_busy,
+  input  logic        count_done,
+  input  logic [6:0]  count_edges,
+  output logic        count_start,
+  output logic [5:0]  coarse,
+  output logic        integral_load,
+  output logic [15:0] integral_value,
+  output logic        restart,
+  output logic        dco_en,
+  output logic        running,
+  output logic        enter_warm,
+  output logic        cal_fail,
+  output logic [2:0]  state_code
+);
+
+  typedef enum logic [2:0] {
+    OFF,
+    WAKE,
+    SEARCH,
+    RECOUNT,
+    FINE,
+    SETTLE,
+    LOOP,
+    FAILED
+  } state_t;
+
+  localparam logic [5:0]  COARSE_MID = 6'd32;
+  localparam logic [15:0] INTEGRAL_MID = 16'h8000;
+  localparam logic [4:0]  WAKE_LAST = 5'd9;
+  localparam logic [6:0]  TARGET = 7'd64;
+
+  state_t      state;
+  state_t      state_next;
+  logic [4:0]  timer;
+  logic [4:0]  timer_next;
+  logic [2:0]  bit_index;
+  logic [2:0]  bit_next;
+  logic [6:0]  offset;
+  logic [6:0]  offset_next;
+  logic [7:0]  fine;
+  logic [7:0]  fine_next;
+  logic [5:0]  coarse_next;
+  logic        measuring;
+  logic        measuring_next;
+  logic        clean;
+  logic        clean_next;
+  logic        first_window;
+  logic        first_next;
+  logic        fail;
+
+  logic        too_fast;
+  logic [5:0]  trial;
+  logic        count_error;
+  logic        passed_slow;
+  logic        passed_fast;
+
+  assign dco_en = state != OFF;
+  assign running = state == LOOP;
+  assign state_code = state;
+
+  assign passed_slow = decision_slow && !decision_fast;
+  assign passed_fast = decision_fast && !decision_slow;
+
+  // Judge a count: above 64 edges the band is too fast and a higher code is needed
+  assign too_fast = count_edges > TARGET;
+  assign count_error = count_edges < TARGET - 7'd1 || count_edges > TARGET + 7'd1;
+
+  // Keep or clear the bit under trial, then try the next one
+  always_comb begin
+    trial = too_fast ? coarse : coarse & ~(6'd1 << bit_index);
+    if (bit_index != 3'd0)
+      trial = trial | (6'd1 << (bit_index - 3'd1));
+  end
+
+  // Wait longer as the fine search narrows: W times the bound stays under 4 ns
+  function automatic logic [4:0] wait_cycles(input logic [6:0] size);
+    if (size >= 7'd32)
+      return 5'd4;
+    else if (size == 7'd16)
+      return 5'd8;
+    else
+      return 5'd16;
+  endfunction
+
+  always_comb begin
+    state_next = state;
+    timer_next = timer;
+    bit_next = bit_index;
+    offset_next = offset;
+    fine_next = fine;
+    coarse_next = coarse;
+    measuring_next = measuring;
+    clean_next = clean;
+    first_next = first_window;
+    count_start = 1'b0;
+    integral_load = 1'b0;
+    integral_value = INTEGRAL_MID;
+    restart = 1'b0;
+    enter_warm = 1'b0;
+    fail = 1'b0;
+
+    if (control_write && !control_enable) begin
+      state_next = OFF;
+    end else if (control_write && state == OFF) begin
+      // Start warm in lock from the registers, or cold from mid band
+      if (control_warm) begin
+        state_next = LOOP;
+        enter_warm = 1'b1;
+        measuring_next = 1'b0;
+        first_next = 1'b1;
+      end else begin
+        state_next = WAKE;
+        timer_next = 5'd0;
+        coarse_next = COARSE_MID;
+        integral_load = 1'b1;
+      end
+    end else if (control_write || pinned_loss || (state == LOOP && measuring && count_done
+                                                   && clean && count_error)) begin
+      // Search again after a write of N or a loss of frequency
+      state_next = SEARCH;
+      coarse_next = COARSE_MID;
+      integral_load = 1'b1;
+      bit_next = 3'd5;
+      measuring_next = 1'b0;
+    end else begin
+      case (state)
+        WAKE: begin
+          if (timer == WAKE_LAST) begin
+            state_next = SEARCH;
+            bit_next = 3'd5;
+            measuring_next = 1'b0;
+          end else begin
+            timer_next = timer + 5'd1;
+          end
+        end
+
+        SEARCH, RECOUNT: begin
+          if (!measuring) begin
+            if (!count_busy) begin
+              count_start = 1'b1;
+              measuring_next = 1'b1;
+            end
+          end else if (count_done) begin
+            measuring_next = 1'b0;
+            if (state == RECOUNT) begin
+              // Fail only if the fine extreme cannot reach the reference either
+              fail = coarse == 6'd63 ? count_edges > TARGET + 7'd1 : count_edges < TARGET - 7'd1;
+            end else if (bit_index != 3'd0) begin
+              coarse_next = trial;
+              bit_next = bit_index - 3'd1;
+            end else begin
+              coarse_next = trial;
+              if (trial == 6'd63 || trial == 6'd0) begin
+                state_next = RECOUNT;
+                integral_load = 1'b1;
+                integral_value = trial == 6'd63 ? 16'hff00 : 16'h0000;
+              end
+            end
+
+            if (fail) begin
+              state_next = FAILED;
+            end else if (state == RECOUNT || (bit_index == 3'd0 && trial != 6'd63
+                                                && trial != 6'd0)) begin
+              // Restart both dividers and begin the fine search at mid code
+              state_next = FINE;
+              fine_next = 8'd128;
+              offset_next = 7'd64;
+              timer_next = wait_cycles(7'd64);
+              integral_load = 1'b1;
+              integral_value = INTEGRAL_MID;
+              restart = 1'b1;
+            end
+          end
+        end
+
+        FINE: begin
+          if (timer != 5'd0) begin
+            timer_next = timer - 5'd1;
+          end else begin
+            // Step the fine code on the detectors' sign and restart the dividers
+            if (passed_slow)
+              fine_next = fine + {1'b0, offset};
+            else if (passed_fast)
+              fine_next = fine - {1'b0, offset};
+            integral_load = 1'b1;
+            integral_value = {fine_next, 8'h00};
+            restart = 1'b1;
+            offset_next = offset >> 1;
+            timer_next = wait_cycles(offset >> 1);
+            if (offset == 7'd2)
+              state_next = SETTLE;
+          end
+        end
+
+        SETTLE: begin
+          // Skip the decision of the restart edge itself
+          state_next = LOOP;
+          measuring_next = 1'b0;
+          first_next = 1'b1;
+        end
+
+        LOOP: begin
+          if (move_up)
+            coarse_next = coarse + 6'd1;
+          else if (move_down)
+            coarse_next = coarse - 6'd1;
+
+          // Keep a frequency count running, judged only over a clean window in lock
+          if (!measuring) begin
+            if (!count_busy) begin
+              count_start = 1'b1;
+              measuring_next = 1'b1;
+              clean_next = !first_window && lock && !moving && !mismatch;
+              first_next = 1'b0;
+            end
+          end else begin
+            clean_next = clean && lock && !moving && !mismatch;
+            if (count_done)
+              measuring_next = 1'b0;
+          end
+        end
+
+        default: ;
+      endcase
+    end
+
+    if (band_write)
+      coarse_next = band_data;
+  end
+
+  always_ff @(negedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      state <= OFF;
+      timer <= 5'd0;
+      bit_index <= 3'd5;
+      offset <= 7'd64;
+      fine <= 8'd128;
+      coarse <= COARSE_MID;
+      measuring <= 1'b0;
+      clean <= 1'b0;
+      first_window <= 1'b0;
+      cal_fail <= 1'b0;
+    end else begin
+      state <= state_next;
+      timer <= timer_next;
+      bit_index <= bit_next;
+      offset <= offset_next;
+      fine <= fine_next;
+      coarse <= coarse_next;
+      measuring <= measuring_next;
+      clean <= clean_next;
+      first_window <= first_next;
+      if (control_write && control_enable && state == OFF)
+        cal_fail <= 1'b0;
+      else if (fail || move_fail)
+        cal_fail <= 1'b1;
+    end
+  end
+
+endmodule
