@@ -11,7 +11,7 @@ PI_TB_DIR := $(BUILD)/pi_tb
 PI_ICARUS_DIR := $(BUILD)/pi_tb_icarus
 RESET_DIR := $(BUILD)/reset_tb
 
-.PHONY: cosim lint-rtl test-rtl test-pi test-pi-icarus test-cosim
+.PHONY: cosim lint-rtl test-rtl test-pi test-pi-icarus test-cosim test-reset
 
 cosim: $(COSIM_LIB)
 
@@ -60,4 +60,9 @@ test-pi-icarus: tb/pi_tb.sv $(COSIM_SOURCES) $(RTL_HEADERS)
 test-cosim: $(COSIM_LIB)
 	bash tb/cosim_smoke.sh
 
-test-rtl: lint-rtl test-pi test-pi-icarus test-cosim
+# Release reset between REF edges in Icarus and count unknown outputs
+test-reset: tb/reset_tb.sv $(RTL_SOURCES) $(RTL_HEADERS)
+	SIGNOFF_DIR=$(abspath $(RESET_DIR)) bash bench/reset.sh | tee $(RESET_DIR).out
+	@grep -qx 'unknown_outputs = 0' $(RESET_DIR).out || { echo "reset: unknown outputs after reset"; exit 1; }
+
+test-rtl: lint-rtl test-pi test-pi-icarus test-cosim test-reset

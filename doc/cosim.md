@@ -1,8 +1,66 @@
 # Loop logic and its co-simulation
 
-The loop logic (`rtl/bosun_logic.sv`) is clocked on the falling edge of REF. At each falling edge it takes the sampler's decision, updates the integral and the gear, and registers new codes for the DCO, so every output changes just after REF falls and stays put through the next sampling edge. A cycle with `slow` alone or `fast` alone is a passed decision, and `slow` means that the DCO is too fast. A cycle with neither or both is a hold.
+The loop logic (`rtl/bosun_logic.sv`) calibrates the DCO from a cold start, closes the loop and keeps it locked. Every register is clocked on the falling edge of REF except the edge counter of divider A, which runs on divider A's own rising edge. At each falling edge the logic takes the sampler's decision, updates the integral and the gear, and registers new codes for the DCO, so every output changes just after REF falls and stays put through the next sampling edge. A cycle with `slow` alone or `fast` alone is a passed decision, and `slow` means that the DCO is too fast. A cycle with neither or both is a hold.
 
 In the RTL the REF input is named `ref_clk`, because `ref` is a SystemVerilog keyword.
+
+| Input | Use |
+|---|---|
+| `ref_clk`, `rst_n` | REF and the asynchronous reset |
+| `fb_a` | divider A's output, counted during band search and in lock |
+| `fb_b` | divider B's output, not read by the logic |
+| `slow`, `fast` | the sampler's decision |
+| `disagree` | counted for status only |
+| `mismatch` | the compare block's flag |
+| `reg_we`, `reg_addr[3:0]`, `reg_wdata[15:0]` | register writes |
+
+| Output | Use |
+|---|---|
+| `dco_en`, `coarse[5:0]`, `fine_therm[14:0]`, `fine_bin[3:0]`, `kick_slow[5:0]`, `kick_fast[5:0]` | DCO codes |
+| `n_a[4:0]`, `arm_a` | divider A's modulus and restart |
+| `n_b[4:0]`, `arm_b` | divider B's modulus and restart |
+| `clear` | toggles at every falling edge to clear the compare block's flag |
+| `lock`, `cal_fail` | status |
+| `reg_rdata[15:0]` | read-back of the register at `reg_addr` |
+
+Each divider has its own modulus and arm flops, so one upset flop moves only one divider. Divider B's copies are stored inverted, because Yosys merges identical flops even when their variables carry a keep attribute.
+
+## Start-up
+
+Writing CONTROL with enable set while the loop is disabled starts it. `dco_en` is high from that edge until enable is cleared.
+
+| State (STATUS[7:5]) | Action | Length |
+|---|---|---|
+| 0 off | DCO disabled, kick at hold, codes from BAND and INTEGRAL | |
+| 1 wake | DCO enabled at coarse 32 and fine 128 | 10 cycles |
+| 2 band search | six counts of divider A at fine 128 | about 70 cycles a count |
+| 3 recount | one count at the matching fine extreme, after a search that ended at coarse 0 or 63 | about 70 cycles |
+| 4 fine search | six steps of restart, wait and decision | 70 cycles |
+| 5 settle | skips the decision of the last restart edge | 1 cycle |
+| 6 loop | acquisition gears, then lock | |
+| 7 failed | calibration failed, `cal_fail` high, DCO left running at the last codes | |
+
+A cold start runs from state 1 to state 6. With a live divider, wake, band search and fine search take about 510 REF cycles (10.2 µs). A warm start goes straight to the loop state in low gear with `lock` set, from the coarse code in BAND and the integral in INTEGRAL, so you write those two first while the loop is disabled. K then comes from the kick table. Clearing enable returns to the off state from any state, and the gear returns to 8K and `lock` clears at the following edge.
+
+A write to CONTROL with enable set while the loop is running is a write of N. It moves both moduli at once, clears `lock` at the next edge, and restarts the band search at mid band. A loss of frequency in lock does the same.
+
+`cal_fail` is set by a failed search or by a third band move (below), and cleared only by the next start or by reset.
+
+### Band search
+
+Each count holds a window open for 64 REF cycles and counts the rising edges of divider A inside it. The window flag passes into divider A's domain through two flops at both ends, so the two ends see the same latency, and the count is read once the flag has come back low through two flops on REF. A divider that never answers reads 0, and one that stops during a window is read after 16 further cycles. The search is a successive approximation over the coarse code from the top bit down. A bit is kept when its count is above 64 (the band is too fast, and higher codes are slower).
+
+If the search ends at coarse 63, the slowest band was too fast at fine 128, so the logic counts again at fine 255 and fails if the count is above 65. If it ends at coarse 0, it counts again at fine 0 and fails if the count is below 63. A band whose fine extreme lands exactly on the reference therefore passes.
+
+### Fine search
+
+The fine search starts at fine 128 with a step of 64. At each step both dividers are restarted (`arm_a` and `arm_b` for one cycle), the logic waits W cycles, and it reads the decision of the Wth REF rising edge after the restart. A slow decision raises the fine code by the step and a fast one lowers it. A hold leaves it. The step then halves. The wait grows as the step shrinks, so that W times the remaining error stays under 4 ns, well inside the shorter half period of the divider output.
+
+| Step | 64 | 32 | 16 | 8 | 4 | 2 |
+|---|---|---|---|---|---|---|
+| W (REF cycles) | 4 | 4 | 8 | 16 | 16 | 16 |
+
+After the last step the dividers are restarted once more at the final code, which lies within 2 LSB of the target, and acquisition starts at 8K.
 
 ## Filter
 
@@ -14,9 +72,11 @@ Each cycle the kick bank shows that cycle's decision only.
 | fast (−1) | 0 | 63 − kick size |
 | hold | 0 | 63 |
 
-The kick size is the gear's multiple of K, clipped to 63. K is the entry of KICK_TABLE selected by `coarse[5:4]`.
+The kick size is the gear's multiple of K, clipped to 63. K is the entry of the kick table selected by `coarse[5:3]`. The reset values come from `KICK_TABLE_RESET` in `rtl/bosun_kick_table.svh` and are the same at every corner.
 
-The integral has 8 integer and 8 fractional bits. A slow decision adds the gear's step and a fast one subtracts it, and the result saturates at 0x0000 and 0xFFFF. The integral is at a rail while it holds either value. While the loop is enabled, a first-order delta-sigma modulator adds the fraction into an 8-bit accumulator at every falling edge, and the fine code is the integer part plus the carry, clipped to 255. Over any 256 holds the fine code therefore averages the integral exactly. The fine code leaves as `fine_therm[i] = (code[7:4] > i)` and `fine_bin = code[3:0]`. While the loop is disabled the accumulator is cleared and the fine code is the integer part.
+The integral has 8 integer and 8 fractional bits. A slow decision adds the gear's step and a fast one subtracts it, and the result saturates at 0x0000 and 0xFFFF. While the loop runs, a first-order delta-sigma modulator adds the fraction into an 8-bit accumulator at every falling edge, and the fine code is the integer part plus the carry, clipped to 255. Over any 256 holds the fine code therefore averages the integral exactly. The fine code leaves as `fine_therm[i] = (code[7:4] > i)` and `fine_bin = code[3:0]`. Outside the loop state the accumulator is cleared, the kick is at hold and the fine code is the integer part.
+
+A register write to INTEGRAL, a sequencer load or a band move replaces the decision of its cycle.
 
 ## Gears and lock
 
@@ -24,36 +84,56 @@ S is the STEP register, whose reset value 8 is 1/32 of a fine LSB.
 
 | Gear | Kick | Integral step | Next gear |
 |---|---|---|---|
-| Acquisition 8K | 8K | 16 S | 4K after eight counted passes |
-| Acquisition 4K | 4K | 4 S | 2K after eight counted passes |
-| Acquisition 2K | 2K | 2 S | 1K after eight counted passes |
-| Acquisition 1K | K | S | low gear after eight counted passes |
+| Acquisition 8K | 8K | 16 S | 4K after eight counted cycles |
+| Acquisition 4K | 4K | 4 S | 2K after eight counted cycles |
+| Acquisition 2K | 2K | 2 S | 1K after eight counted cycles |
+| Acquisition 1K | K | S | low gear after eight counted cycles |
 | Low gear | K | S | boost on a run of eight |
 | Boost | 4K | S | low gear on the first passed decision of the other sign |
+| Band move | 2K | 2 S | low gear after 64 cycles |
 
-A run is the number of consecutive same-sign passed decisions, and holds neither extend nor break it. In acquisition a passed decision counts unless it makes a run of four or more, which clears the count instead. Lock is set after 32 cycles in low gear. Entering boost restarts that count, and cycles in boost do not add to it.
+A run is the number of consecutive same-sign passed decisions, and holds neither extend nor break it. In acquisition every cycle counts, passed or hold, unless it is a passed decision that makes a run of four or more, which clears the count instead. A run carries across gear changes. Lock is set after 32 cycles in low gear. Entering boost restarts that count, and cycles in boost do not add to it.
 
-A passed decision that makes a run of 16, or a 16th consecutive cycle with the integral at a rail, is a loss of lock. It clears `lock`, returns the loop to acquisition at 8K, and sets the sticky flag in STATUS if lock was set.
+A decision is handled in the gear in force at the start of its cycle, and a gear change applies from the next decision. The eighth counted cycle is still kicked in the old gear, and the decision that ends a boost still gets the 4K kick.
 
-A decision is handled in the gear in force at the start of its cycle, and a gear change applies from the next decision. The eighth counted pass is still kicked in the old gear, and the decision that ends a boost still gets the 4K kick.
+Lock is lost in four ways:
 
-While `mismatch` is high the gear, the run, the pass, lock and rail counts, and `lock` all hold. Decisions still kick and integrate in the held gear.
+| Loss | Then |
+|---|---|
+| the 16th passed decision of one boost (a run of 24) | acquisition at 8K |
+| a clean frequency count in lock outside 64 ± 1 | band search |
+| a fine code pinned (integral below 0x0100 or from 0xFF00) on 16 cycles of a 32-cycle frame, away from coarse 0 and 63 | band search |
+| a write of N | band search |
 
-## Start and reset
+While `mismatch` is high the gear, the run and every count of the gears, the move timer and `lock` all hold. Decisions still kick and integrate in the held gear.
 
-Writing CONTROL with enable set while the loop is disabled starts the loop, and `dco_en` follows the enable bit. Without warm start the loop begins in acquisition at 8K with `lock` clear. With warm start it begins in low gear with `lock` set, from the coarse code and integral already held in BAND and INTEGRAL, so you write those two first while the loop is disabled. Clearing enable stops the loop and returns the kick to hold. The gear returns to 8K and `lock` clears at the following edge.
+### Frequency count in lock
+
+In the loop state the edge counter runs back to back windows of 64 REF cycles. A window is judged only if `lock` was set, no band move was under way and `mismatch` stayed low for the whole window, and the first window after a start is never judged. At coarse 0 and 63 the pinned rule is off, so there a pinned fine code drops lock only through the count.
+
+### Band moves
+
+In lock and in low gear, the coarse code moves one band when the fine code comes within half a band step of either end. A fine code at or above 255 − s/2 moves to the next slower band and lowers the integral by s. A fine code at or below s/2 moves to the next faster band and raises it by s. No move is made from coarse 63 up or from coarse 0 down. The logic keeps a step s for each group of eight bands, stored at the lower band of its boundary, with a reset value of 80 LSB (0x5000). The BAND_STEP register reads and writes the entry of the group that holds the current band.
+
+A move is a short re-acquisition with lock held. For 64 cycles the gear is 2K with a step of 2 S, and the boost and every loss of lock are paused. At the end, the difference between the integral before the move and the settled integral becomes the group's step, if it lies between 16 and 192 LSB.
+
+After a move to a slower band, no move back is made until the fine code has reached 128 or more, and after a move to a faster band, until it has fallen below 128. Moves are counted in STATUS. The count clears after 1024 cycles in lock without a move, and a third move within that time raises `cal_fail`. The move is still made, and the loop keeps running.
+
+## Resynchronisation
+
+`clear` inverts at every falling edge of REF once the logic is out of reset. The logic counts consecutive falling edges with `mismatch` high while the DCO is enabled. At the edge where the count reaches the threshold in RESYNC (reset value 8), `arm_a` and `arm_b` rise together for one cycle, the count restarts and the resynchronisation count in RESYNC adds one. A threshold of 0 acts as 1. The sequencer's restarts use the same two arm flops.
+
+## Reset
 
 `rst_n` low resets every register at once. Its release is synchronised to REF, so the logic leaves reset at the second falling edge after `rst_n` rises, and writes at those two edges are ignored.
 
 | Output | Value in reset |
 |---|---|
-| `dco_en`, `arm`, `clear`, `lock`, `cal_fail` | 0 |
+| `dco_en`, `arm_a`, `arm_b`, `clear`, `lock`, `cal_fail` | 0 |
 | `coarse` | 32 |
 | `fine_therm`, `fine_bin` | 0x00FF, 0 (fine code 128) |
 | `kick_slow`, `kick_fast` | 0, 63 |
-| `n` | 20 |
-
-`arm`, `clear` and `cal_fail` are held low, and no logic reads RESYNC, `fb_a` or `fb_b`.
+| `n_a`, `n_b` | 20 |
 
 ## Registers
 
@@ -61,20 +141,22 @@ A write (`reg_we`, `reg_addr`, `reg_wdata`) is captured at the falling edge of R
 
 | Address | Register | Bits | Reset | Access |
 |---|---|---|---|---|
-| 0 | CONTROL | [0] enable, [1] warm start, [6:2] N (drives `n`) | 0x0050 | read and write |
-| 1 | STATUS | [0] lock, [1] sticky loss of lock, [2] `cal_fail`, [15:8] disagreement count | 0x0000 | read, and write 1 to bit 1 to clear the sticky flag or to bit 8 to clear the count |
+| 0 | CONTROL | [0] enable, [1] warm start, [6:2] N (drives `n_a` and `n_b`) | 0x0050 | read and write |
+| 1 | STATUS | [0] lock, [1] sticky loss of lock, [2] `cal_fail`, [4:3] band-move count, [7:5] sequencer state, [15:8] disagreement count | 0x0000 | read; write 1 to bit 1 to clear the sticky flag, or to bit 8 to clear the disagreement count |
 | 2 | BAND | [5:0] coarse code | 0x0020 | read and write |
-| 3 | INTEGRAL | [15:0] integral, 8.8 | 0x8000 | read and write, a write replaces that cycle's decision |
-| 4 | KICK_TABLE | [3:0], [7:4], [11:8], [15:12] kick units K for `coarse[5:4]` = 0 to 3 | 0x1111 | read and write |
-| 5 | STEP | [7:0] low-gear integral step S, 8.8 | 0x0008 | read and write |
-| 6 | RESYNC | [3:0] resynchronisation threshold | 0x0008 | read and write |
-| 7 to 15 | none | | 0x0000 | reads 0 |
+| 3 | INTEGRAL | [15:0] integral, 8.8 | 0x8000 | read and write |
+| 4 | KICK_LOW | [4i+3:4i] K in kick units for `coarse[5:3]` = i, i = 0 to 3 | `KICK_TABLE_RESET[15:0]` | read and write |
+| 5 | KICK_HIGH | the same for i = 4 to 7 | `KICK_TABLE_RESET[31:16]` | read and write |
+| 6 | STEP | [7:0] low-gear integral step S, 8.8 | 0x0008 | read and write |
+| 7 | RESYNC | [3:0] resynchronisation threshold, [15:8] resynchronisation count | 0x0008 | read and write; write 1 to bit 8 to clear the count |
+| 8 | BAND_STEP | [15:0] band step of the current group, 8.8 LSB | 0x5000 | read and write |
+| 9 to 15 | none | | 0x0000 | reads 0 |
 
-The disagreement count adds one for each cycle with `disagree` high while the loop is enabled, and saturates at 255.
+The sticky flag is set whenever `lock` falls while the DCO stays enabled, so disabling the loop does not set it. The disagreement count adds one for each cycle with `disagree` high while the DCO is enabled, and the resynchronisation count adds one for each arming by `mismatch`. Both saturate at 255. A write to BAND or INTEGRAL takes effect in any state and overrides the sequencer for that cycle.
 
 ## Co-simulation
 
-In ngspice the logic runs inside `d_cosim` as the Verilator model of `rtl/bosun_cosim.sv`, which has one input vector and two output vectors. The outputs are split at 32 bits because the d_cosim shim reads each output bit with a 32-bit shift, so bits 31 and up of a wider port come out wrong. Verilator keeps the declared order of ports of the same width class, and `make cosim` checks the order in the generated header.
+In ngspice the logic runs inside `d_cosim` as the Verilator model of `rtl/bosun_cosim.sv`, which has one 29-bit input vector and two output vectors. The outputs are split at 32 bits because the d_cosim shim reads each output bit with a 32-bit shift, so bits 31 and up of a wider port come out wrong. `reg_rdata` is left out. Verilator keeps the declared order of ports of the same width class, and `make cosim` checks the order in the generated header.
 
 d_cosim takes each vector's pins most significant bit first, in the order `digital_in`, then `digital_out_low`, then `digital_out_high`. The position column below is the index in the d_cosim input or output pin list.
 
@@ -96,13 +178,14 @@ d_cosim takes each vector's pins most significant bit first, in the order `digit
 | `fine_therm[14:0]` | `digital_out_low[21:7]` | outputs 10 to 24, `fine_therm14` first |
 | `fine_bin[3:0]` | `digital_out_low[25:22]` | outputs 6 to 9, `fine_bin3` first |
 | `kick_slow[5:0]` | `digital_out_low[31:26]` | outputs 0 to 5, `kick_slow5` first |
-| `kick_fast[5:0]` | `digital_out_high[5:0]` | outputs 57 to 62, `kick_fast5` first |
-| `n[4:0]` | `digital_out_high[10:6]` | outputs 52 to 56, `n4` first |
-| `arm` | `digital_out_high[11]` | output 51 |
-| `clear` | `digital_out_high[12]` | output 50 |
-| `lock` | `digital_out_high[13]` | output 49 |
-| `cal_fail` | `digital_out_high[14]` | output 48 |
-| `reg_rdata[15:0]` | `digital_out_high[30:15]` | outputs 32 to 47, `reg_rdata15` first |
+| `kick_fast[5:0]` | `digital_out_high[5:0]` | outputs 47 to 52, `kick_fast5` first |
+| `n_a[4:0]` | `digital_out_high[10:6]` | outputs 42 to 46, `n_a4` first |
+| `n_b[4:0]` | `digital_out_high[15:11]` | outputs 37 to 41, `n_b4` first |
+| `arm_a` | `digital_out_high[16]` | output 36 |
+| `arm_b` | `digital_out_high[17]` | output 35 |
+| `clear` | `digital_out_high[18]` | output 34 |
+| `lock` | `digital_out_high[19]` | output 33 |
+| `cal_fail` | `digital_out_high[20]` | output 32 |
 
 `tb/cosim_smoke.sh` writes a complete deck and is the reference for the syntax. Its elements, with the pin lists shortened, are:
 
@@ -111,7 +194,7 @@ aref [ref] [d_ref] ref_adc
 .model ref_adc adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
 astimulus [d_rst_n d_slow ... d_reg_wdata15] stimulus
 .model stimulus d_source input_file="inputs.txt"
-alogic [d_reg_wdata15 ... d_rst_n d_ref] [d_kick_slow5 ... d_dco_en d_reg_rdata15 ... d_kick_fast0] logic
+alogic [d_reg_wdata15 ... d_rst_n d_ref] [d_kick_slow5 ... d_dco_en d_cal_fail ... d_kick_fast0] logic
 .model logic d_cosim simulation="/absolute/path/build/cosim/bosun_cosim.so"
 aout [d_dco_en d_coarse0 ...] [dco_en coarse0 ...] out_dac
 .model out_dac dac_bridge out_low=0 out_high=1.8 out_undef=0.9 input_load=1e-15 t_rise=100p t_fall=100p
@@ -121,7 +204,8 @@ Each row of the d_source file is a time and one state per pin, for example `92ns
 
 Note the following when you write a deck:
 - Verilator is two-state and starts with every register at 0, and an `rst_n` that is low from time 0 is no edge. The reset therefore takes effect at the first falling edge of REF, and the outputs are 0 until then.
-- A warm start needs reset at the first falling edge, `rst_n` released before the second, writes to BAND, INTEGRAL and CONTROL at the fourth, fifth and sixth, and the loop acts from the seventh.
+- A warm start needs reset at the first falling edge, `rst_n` released before the second, writes to BAND, INTEGRAL and CONTROL (enable, warm start and N) at the fourth, fifth and sixth, and the loop acts from the seventh. K comes from the kick table's reset values.
+- `fb_a` must reach the logic for the frequency count. If it stays low in lock, the second window after a warm start reads 0 and drops lock, about 160 cycles after the start.
 - The shim keeps the previous outputs in a static table, so load the library in one d_cosim instance per ngspice process.
 
 ## Building and testing
@@ -130,6 +214,8 @@ Note the following when you write a deck:
 |---|---|
 | `make cosim` | builds `build/cosim/bosun_cosim.so` with ngspice's `vlnggen` and Verilator `-Wall` |
 | `make lint-rtl` | lints the RTL with Verilator `-Wall` |
-| `make test-rtl` | lints, runs `tb/pi_tb.sv` in Verilator and in Icarus, and runs `tb/cosim_smoke.sh` |
+| `make test-rtl` | lints, runs `tb/pi_tb.sv` in Verilator and in Icarus, runs `tb/cosim_smoke.sh` and the reset test |
 
-`tb/pi_tb.sv` checks the outputs cycle by cycle against the rules above, with the co-simulation wrapper running beside the core and compared at every edge. `tb/cosim_smoke.sh` resets the library in ngspice, makes a warm start through the register port, applies a few decisions, and checks the codes, kick, lock and read-back through the dac bridges. Both print a final `N passed, N failed` line and exit non-zero on any failure.
+`tb/pi_tb.sv` checks the outputs cycle by cycle against the rules above, with the co-simulation wrapper running beside the core and compared at every edge. It drives `fb_a` from the reference rate, from a fixed period, or from a DCO model whose period follows the coarse and fine codes, and during the fine search it answers like the detectors around a target fine code. `tb/cosim_smoke.sh` resets the library in ngspice, makes a warm start through the register port, applies decisions with `mismatch`, `fb_a` and `fb_b` high, arms the dividers after eight mismatching cycles, writes N in lock, and lets a cold start fail with divider A silent. Both print a final `N passed, N failed` line and exit non-zero on any failure.
+
+`bench/reset.sh` runs `tb/reset_tb.sv` in Icarus. It releases `rst_n` at six points between REF edges, starts the loop cold, warm or not at all, and samples every output bit twice a cycle for 400 cycles after each release. It prints `unknown_outputs`, the number of X or Z bit samples, and fails if the simulation does not run or if the count saw no unknown output before the first reset.
