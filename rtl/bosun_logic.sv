@@ -54,6 +54,9 @@ module bosun_logic (
   logic        running;
   logic        enter_warm;
   logic [2:0]  state_code;
+  logic        step_learn;
+  logic [2:0]  step_group;
+  logic [15:0] step_value;
 
   logic [1:0]  kick_shift;
   logic [2:0]  step_shift;
@@ -165,6 +168,9 @@ module bosun_logic (
     .running        (running),
     .enter_warm     (enter_warm),
     .cal_fail       (cal_fail),
+    .step_learn     (step_learn),
+    .step_group     (step_group),
+    .step_value     (step_value),
     .state_code     (state_code)
   );
 
@@ -197,6 +203,9 @@ module bosun_logic (
     .integral      (integral),
     .step_write    (step_write),
     .step_data     (reg_wdata),
+    .step_learn    (step_learn),
+    .step_group    (step_group),
+    .step_value    (step_value),
     .move_up       (move_up),
     .move_down     (move_down),
     .move_integral (move_integral),

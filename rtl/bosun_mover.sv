@@ -11,6 +11,9 @@ module bosun_mover (
   input  logic [15:0] integral,
   input  logic        step_write,
   input  logic [15:0] step_data,
+  input  logic        step_learn,
+  input  logic [2:0]  step_group,
+  input  logic [15:0] step_value,
   output logic        move_up,
   output logic        move_down,
   output logic [15:0] move_integral,
@@ -82,6 +85,9 @@ module bosun_mover (
       step_index <= 3'd0;
       integral_before <= 16'h0000;
     end else begin
+      // Take a step measured by the fine search, if it is plausible, or a register write
+      if (step_learn && step_value >= STEP_LOW && step_value < STEP_HIGH)
+        steps[step_group] <= step_value;
       if (step_write)
         steps[coarse[5:3]] <= step_data;
 

@@ -29,6 +29,9 @@ module bosun_sequencer (
   output logic        running,
   output logic        enter_warm,
   output logic        cal_fail,
+  output logic        step_learn,
+  output logic [2:0]  step_group,
+  output logic [15:0] step_value,
   output logic [2:0]  state_code
 );
 
@@ -59,6 +62,12 @@ module bosun_sequencer (
   logic [7:0]  fine;
   logic [7:0]  fine_next;
   logic [5:0]  coarse_next;
+  logic        neighbour;
+  logic        neighbour_next;
+  logic [7:0]  first_fine;
+  logic [7:0]  first_fine_next;
+  logic [5:0]  first_coarse;
+  logic [5:0]  first_coarse_next;
   logic        measuring;
   logic        measuring_next;
   logic        clean;
@@ -72,6 +81,7 @@ module bosun_sequencer (
   logic        count_error;
   logic        passed_slow;
   logic        passed_fast;
+  logic [7:0]  stepped;
 
   assign dco_en = state != OFF;
   assign running = state == LOOP;
@@ -91,6 +101,11 @@ module bosun_sequencer (
       trial = trial | (6'd1 << (bit_index - 3'd1));
   end
 
+  // Measure a fine code's distance from mid range
+  function automatic logic [7:0] off_mid(input logic [7:0] code);
+    return code >= 8'd128 ? code - 8'd128 : 8'd128 - code;
+  endfunction
+
   // Wait longer as the fine search narrows: W times the bound stays under 4 ns
   function automatic logic [4:0] wait_cycles(input logic [6:0] size);
     if (size >= 7'd32)
@@ -109,6 +124,9 @@ module bosun_sequencer (
     fine_next = fine;
     coarse_next = coarse;
     measuring_next = measuring;
+    neighbour_next = neighbour;
+    first_fine_next = first_fine;
+    first_coarse_next = first_coarse;
     clean_next = clean;
     first_next = first_window;
     count_start = 1'b0;
@@ -117,6 +135,10 @@ module bosun_sequencer (
     restart = 1'b0;
     enter_warm = 1'b0;
     fail = 1'b0;
+    step_learn = 1'b0;
+    step_group = first_coarse[5:3];
+    step_value = 16'h0000;
+    stepped = fine;
 
     if (control_write && !control_enable) begin
       state_next = OFF;
@@ -182,6 +204,7 @@ module bosun_sequencer (
                                                 && trial != 6'd0)) begin
               // Restart both dividers and begin the fine search at mid code
               state_next = FINE;
+              neighbour_next = 1'b0;
               fine_next = 8'd128;
               offset_next = 7'd64;
               timer_next = wait_cycles(7'd64);
@@ -198,16 +221,41 @@ module bosun_sequencer (
           end else begin
             // Step the fine code on the detectors' sign and restart the dividers
             if (passed_slow)
-              fine_next = fine + {1'b0, offset};
+              stepped = fine + {1'b0, offset};
             else if (passed_fast)
-              fine_next = fine - {1'b0, offset};
+              stepped = fine - {1'b0, offset};
+            fine_next = stepped;
+            offset_next = offset >> 1;
+            timer_next = wait_cycles(offset >> 1);
+
+            // Search the next slower band too, unless this is the slowest
+            // The count's quantisation can leave the search one band too fast, with the
+            // target beyond fine 255. Of the two bands, the one with its fine code nearer mid
+            // range is kept, and the difference of the two codes is the band step.
+            if (offset == 7'd2 && !neighbour && coarse != 6'd63) begin
+              neighbour_next = 1'b1;
+              first_fine_next = stepped;
+              first_coarse_next = coarse;
+              coarse_next = coarse + 6'd1;
+              fine_next = 8'd128;
+              offset_next = 7'd64;
+              timer_next = wait_cycles(7'd64);
+            end else if (offset == 7'd2) begin
+              state_next = SETTLE;
+              neighbour_next = 1'b0;
+              if (neighbour) begin
+                step_learn = first_fine < 8'd254 && stepped > 8'd2 && first_fine > stepped;
+                step_value = {first_fine - stepped, 8'h00};
+                if (off_mid(first_fine) <= off_mid(stepped)) begin
+                  coarse_next = first_coarse;
+                  fine_next = first_fine;
+                end
+              end
+            end
+
             integral_load = 1'b1;
             integral_value = {fine_next, 8'h00};
             restart = 1'b1;
-            offset_next = offset >> 1;
-            timer_next = wait_cycles(offset >> 1);
-            if (offset == 7'd2)
-              state_next = SETTLE;
           end
         end
 
@@ -256,6 +304,9 @@ module bosun_sequencer (
       fine <= 8'd128;
       coarse <= COARSE_MID;
       measuring <= 1'b0;
+      neighbour <= 1'b0;
+      first_fine <= 8'd128;
+      first_coarse <= COARSE_MID;
       clean <= 1'b0;
       first_window <= 1'b0;
       cal_fail <= 1'b0;
@@ -267,6 +318,9 @@ module bosun_sequencer (
       fine <= fine_next;
       coarse <= coarse_next;
       measuring <= measuring_next;
+      neighbour <= neighbour_next;
+      first_fine <= first_fine_next;
+      first_coarse <= first_coarse_next;
       clean <= clean_next;
       first_window <= first_next;
       if (control_write && control_enable && state == OFF)

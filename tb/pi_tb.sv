@@ -79,7 +79,8 @@ module pi_tb;
   int  kick_units = 1;
   int  step_size = 8;
   int  last_sign = 0;
-  int  arm_spacing[8];
+  int  arm_spacing[16];
+  int  search_band = -1;
 
   // Feedback and detector models
   int  fb_mode = FB_OFF;
@@ -87,7 +88,7 @@ module pi_tb;
   real dco_base = 610.0;
   real dco_coarse_step = 30.0;
   real dco_fine_step = 0.3;
-  int  fine_target = -1;
+  bit  detecting = 1'b0;
 
   initial begin
     ref_clk = 1'b0;
@@ -169,14 +170,14 @@ module pi_tb;
     end
   end
 
-  // Answer like the detectors while a fine target is set: slow while the code is below it
+  // Answer like the detectors from the DCO model: slow while N DCO periods are short of REF
   initial begin
     forever begin
       @(posedge ref_clk);
-      if (fine_target >= 0) begin
+      if (detecting) begin
         #1;
-        slow = fine_code() < fine_target;
-        fast = fine_code() > fine_target;
+        slow = real'(int'(n_a)) * dco_period() < 20000.0;
+        fast = real'(int'(n_a)) * dco_period() > 20000.0;
       end
     end
   end
@@ -424,14 +425,17 @@ module pi_tb;
     cycles = 0;
     arms = 0;
     last_arm = 0;
-    for (int i = 0; i < 8; i++)
+    for (int i = 0; i < 16; i++)
       arm_spacing[i] = 0;
+    search_band = -1;
     do begin
       tick();
       cycles++;
       if (arm_a === 1'b1) begin
-        if (arms < 8)
+        if (arms < 16)
           arm_spacing[arms] = cycles - last_arm;
+        if (arms == 0)
+          search_band = int'(coarse);
         last_arm = cycles;
         arms++;
       end
@@ -858,30 +862,37 @@ module pi_tb;
     check_value("count 66 without mismatch, lock", {31'd0, lock}, 0);
     write(CONTROL, CONTROL_RESET);
 
-    // Search the band on divider A's edges, then the fine code on the detectors' sign
+    // Search the band on divider A's edges, then the fine code in two bands on the detectors' sign
+    // The DCO model has a band step of 100 fine LSB and a fine range of 2.55 band steps.
     $display("pi_tb: band and fine search");
     fb_mode = FB_DCO;
+    detecting = 1'b1;
     dco_base = 610.0;
     dco_coarse_step = 30.0;
-    fine_target = 200;
     write(BAND, 16'd5);
     write(INTEGRAL, 16'h1234);
     cold_start(2000, cycles, arms);
-    check_state(LOOP, "search to band 11");
-    check_value("search to band 11, coarse", {26'd0, coarse}, 11);
-    check(fine_code() >= 198 && fine_code() <= 202,
-          $sformatf("search to band 11, fine code %0d within 2 of 200", fine_code()));
-    check_value("search to band 11, cal_fail", {31'd0, cal_fail}, 0);
-    check_value("search to band 11, restarts", arms, 7);
-    check_value("search to band 11, cycles to the second restart", arm_spacing[1], 5);
-    check_value("search to band 11, cycles to the third restart", arm_spacing[2], 5);
-    check_value("search to band 11, cycles to the fourth restart", arm_spacing[3], 9);
-    check_value("search to band 11, cycles to the fifth restart", arm_spacing[4], 17);
-    check_value("search to band 11, cycles to the sixth restart", arm_spacing[5], 17);
-    check_value("search to band 11, cycles to the seventh restart", arm_spacing[6], 17);
-    check(cycles < 600, $sformatf("search to band 11 took %0d cycles", cycles));
+    check_state(LOOP, "fine 200 in band 11");
+    check_value("fine 200 in band 11, band found by the count", search_band, 11);
+    check_value("fine 200 in band 11, band kept", {26'd0, coarse}, 12);
+    check(fine_code() >= 98 && fine_code() <= 102,
+          $sformatf("fine 200 in band 11, fine code %0d within 2 of 100", fine_code()));
+    check_value("fine 200 in band 11, cal_fail", {31'd0, cal_fail}, 0);
+    check_value("fine 200 in band 11, restarts", arms, 13);
+    for (int i = 0; i < 2; i++) begin
+      check_value($sformatf("search %0d, cycles to the second restart", i + 1), arm_spacing[6 * i + 1], 5);
+      check_value($sformatf("search %0d, cycles to the third restart", i + 1), arm_spacing[6 * i + 2], 5);
+      check_value($sformatf("search %0d, cycles to the fourth restart", i + 1), arm_spacing[6 * i + 3], 9);
+      check_value($sformatf("search %0d, cycles to the fifth restart", i + 1), arm_spacing[6 * i + 4], 17);
+      check_value($sformatf("search %0d, cycles to the sixth restart", i + 1), arm_spacing[6 * i + 5], 17);
+      check_value($sformatf("search %0d, cycles to the seventh restart", i + 1), arm_spacing[6 * i + 6], 17);
+    end
+    read(BAND_STEP, value);
+    check(value >= 16'h6000 && value <= 16'h6800,
+          $sformatf("fine 200 in band 11, learned band step %04x within 4 LSB of 100", value));
+    check(cycles < 700, $sformatf("fine 200 in band 11, search took %0d cycles", cycles));
     $display("pi_tb: band and fine search in %0d REF cycles", cycles);
-    fine_target = -1;
+    detecting = 1'b0;
     slow = 1'b0;
     fast = 1'b0;
     kick_units = 2;
@@ -891,16 +902,18 @@ module pi_tb;
     decide(1, G8, "first decision after the search");
     check_value("first decision after the search, lock", {31'd0, lock}, 0);
 
-    // Search with the needed code below mid range
-    fine_target = 40;
+    // Keep the band whose fine code is nearer mid range when the count ends a band too fast
+    detecting = 1'b1;
+    dco_base = 619.0;
     cold_start(2000, cycles, arms);
-    check_state(LOOP, "search to fine 40");
-    check(fine_code() >= 38 && fine_code() <= 42,
-          $sformatf("search to fine 40, fine code %0d within 2", fine_code()));
+    $display("pi_tb: count ended in band %0d with fine 270 needed there", search_band);
+    check_value("fine 270 in band 10, band found by the count", search_band, 10);
+    check_value("fine 270 in band 10, band kept", {26'd0, coarse}, 11);
+    check(fine_code() >= 168 && fine_code() <= 172,
+          $sformatf("fine 270 in band 10, fine code %0d within 2 of 170", fine_code()));
 
     // Recount at fine 0 before failing at coarse 0
     $display("pi_tb: rail recount");
-    fine_target = 0;
     dco_base = 1000.0;
     cold_start(2000, cycles, arms);
     check_state(LOOP, "top band at exactly the reference");
@@ -914,18 +927,19 @@ module pi_tb;
     check_value("top band 4 % short, coarse", {26'd0, coarse}, 0);
     check_value("top band 4 % short, lock", {31'd0, lock}, 0);
     check_register(STATUS, 16'h00e4, "top band 4 % short, STATUS");
-    fine_target = 255;
     dco_coarse_step = 5.0;
     dco_base = 608.5;
     cold_start(2000, cycles, arms);
     check_state(LOOP, "bottom band at exactly the reference");
     check_value("bottom band at exactly the reference, coarse", {26'd0, coarse}, 63);
     check_value("bottom band at exactly the reference, cal_fail", {31'd0, cal_fail}, 0);
+    check(fine_code() >= 253, $sformatf("bottom band at exactly the reference, fine code %0d", fine_code()));
+    check_value("bottom band at exactly the reference, restarts", arms, 7);
     dco_base = 570.0;
     cold_start(2000, cycles, arms);
     check_state(FAILED, "bottom band 4 % long");
     check_value("bottom band 4 % long, cal_fail", {31'd0, cal_fail}, 1);
-    fine_target = -1;
+    detecting = 1'b0;
     slow = 1'b0;
     fast = 1'b0;
     write(CONTROL, CONTROL_RESET);

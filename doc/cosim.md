@@ -35,12 +35,12 @@ Writing CONTROL with enable set while the loop is disabled starts it. `dco_en` i
 | 1 wake | DCO enabled at coarse 32 and fine 128 | 10 cycles |
 | 2 band search | six counts of divider A at fine 128 | about 70 cycles a count |
 | 3 recount | one count at the matching fine extreme, after a search that ended at coarse 0 or 63 | about 70 cycles |
-| 4 fine search | six steps of restart, wait and decision | 70 cycles |
+| 4 fine search | six steps of restart, wait and decision, in the band found and in the next slower one | 140 cycles |
 | 5 settle | skips the decision of the last restart edge | 1 cycle |
 | 6 loop | acquisition gears, then lock | |
 | 7 failed | calibration failed, `cal_fail` high, DCO left running at the last codes | |
 
-A cold start runs from state 1 to state 6. With a live divider, wake, band search and fine search take about 510 REF cycles (10.2 µs). A warm start goes straight to the loop state in low gear with `lock` set, from the coarse code in BAND and the integral in INTEGRAL, so you write those two first while the loop is disabled. K then comes from the kick table. Clearing enable returns to the off state from any state, and the gear returns to 8K and `lock` clears at the following edge.
+A cold start runs from state 1 to state 6. With a live divider, wake, band search and both fine searches take about 580 REF cycles (11.6 µs). A warm start goes straight to the loop state in low gear with `lock` set, from the coarse code in BAND and the integral in INTEGRAL, so you write those two first while the loop is disabled. K then comes from the kick table. Clearing enable returns to the off state from any state, and the gear returns to 8K and `lock` clears at the following edge.
 
 A write to CONTROL with enable set while the loop is running is a write of N. It moves both moduli at once, clears `lock` at the next edge, and restarts the band search at mid band. A loss of frequency in lock does the same.
 
@@ -60,7 +60,9 @@ The fine search starts at fine 128 with a step of 64. At each step both dividers
 |---|---|---|---|---|---|---|
 | W (REF cycles) | 4 | 4 | 8 | 16 | 16 | 16 |
 
-After the last step the dividers are restarted once more at the final code, which lies within 2 LSB of the target, and acquisition starts at 8K.
+The count compares within one edge, about 1.6 %, so the band search can judge a band that is up to 1.6 % fast to be slow and end one band too fast, where the target may lie beyond fine 255. The fine search is therefore run a second time in the next slower band (unless the search ended at coarse 63). Of the two bands, the one whose final fine code is nearer 128 is kept, the first on a tie. If neither code reached an end of the search range (2 and 254), their difference becomes the band step of that boundary (see Band moves).
+
+After the last step the dividers are restarted once more at the kept band and fine code, which lies within 2 LSB of the target, and acquisition starts at 8K.
 
 ## Filter
 
@@ -113,9 +115,9 @@ In the loop state the edge counter runs back to back windows of 64 REF cycles. A
 
 ### Band moves
 
-In lock and in low gear, the coarse code moves one band when the fine code comes within half a band step of either end. A fine code at or above 255 − s/2 moves to the next slower band and lowers the integral by s. A fine code at or below s/2 moves to the next faster band and raises it by s. No move is made from coarse 63 up or from coarse 0 down. The logic keeps a step s for each group of eight bands, stored at the lower band of its boundary, with a reset value of 80 LSB (0x5000). The BAND_STEP register reads and writes the entry of the group that holds the current band.
+In lock and in low gear, the coarse code moves one band when the fine code comes within half a band step of either end. A fine code at or above 255 − s/2 moves to the next slower band and lowers the integral by s. A fine code at or below s/2 moves to the next faster band and raises it by s. No move is made from coarse 63 up or from coarse 0 down. The logic keeps a step s for each group of eight bands, stored at the lower band of its boundary, with a reset value of 80 LSB (0x5000). The fine search measures the step of the boundary it straddles, so the first move after a cold start uses a step known to about 4 LSB. The BAND_STEP register reads and writes the entry of the group that holds the current band.
 
-A move is a short re-acquisition with lock held. For 64 cycles the gear is 2K with a step of 2 S, and the boost and every loss of lock are paused. At the end, the difference between the integral before the move and the settled integral becomes the group's step, if it lies between 16 and 192 LSB.
+A move is a short re-acquisition with lock held. For 64 cycles the gear is 2K with a step of 2 S, and the boost and every loss of lock are paused. At the end, the difference between the integral before the move and the settled integral becomes the group's step. A measured step is kept only if it lies between 16 and 192 LSB.
 
 After a move to a slower band, no move back is made until the fine code has reached 128 or more, and after a move to a faster band, until it has fallen below 128. Moves are counted in STATUS. The count clears after 1024 cycles in lock without a move, and a third move within that time raises `cal_fail`. The move is still made, and the loop keeps running.
 
@@ -216,6 +218,6 @@ Note the following when you write a deck:
 | `make lint-rtl` | lints the RTL with Verilator `-Wall` |
 | `make test-rtl` | lints, runs `tb/pi_tb.sv` in Verilator and in Icarus, runs `tb/cosim_smoke.sh` and the reset test |
 
-`tb/pi_tb.sv` checks the outputs cycle by cycle against the rules above, with the co-simulation wrapper running beside the core and compared at every edge. It drives `fb_a` from the reference rate, from a fixed period, or from a DCO model whose period follows the coarse and fine codes, and during the fine search it answers like the detectors around a target fine code. `tb/cosim_smoke.sh` resets the library in ngspice, makes a warm start through the register port, applies decisions with `mismatch`, `fb_a` and `fb_b` high, arms the dividers after eight mismatching cycles, writes N in lock, and lets a cold start fail with divider A silent. Both print a final `N passed, N failed` line and exit non-zero on any failure.
+`tb/pi_tb.sv` checks the outputs cycle by cycle against the rules above, with the co-simulation wrapper running beside the core and compared at every edge. It drives `fb_a` from the reference rate, from a fixed period, or from a DCO model whose period follows the coarse and fine codes (band step 100 LSB, fine range 2.55 band steps), and during the searches it answers like the detectors from the same model. `tb/cosim_smoke.sh` resets the library in ngspice, makes a warm start through the register port, applies decisions with `mismatch`, `fb_a` and `fb_b` high, arms the dividers after eight mismatching cycles, writes N in lock, and lets a cold start fail with divider A silent. Both print a final `N passed, N failed` line and exit non-zero on any failure.
 
 `bench/reset.sh` runs `tb/reset_tb.sv` in Icarus. It releases `rst_n` at six points between REF edges, starts the loop cold, warm or not at all, and samples every output bit twice a cycle for 400 cycles after each release. It prints `unknown_outputs`, the number of X or Z bit samples, and fails if the simulation does not run or if the count saw no unknown output before the first reset.
