@@ -26,7 +26,9 @@ module bosun_counter (
 
   // Count divider A's rising edges in its own domain
   // The window opens and closes through the same two-flop synchroniser, so both ends move
-  // by the same latency and the count spans 64 REF cycles to within one edge.
+  // by the same latency and the count spans 64 REF cycles to within one edge. Reset is
+  // released on REF, but every flop here holds its reset value until the window flag
+  // arrives, so a release close to a divider edge is harmless.
   always_ff @(posedge fb_a or negedge reset_n) begin
     if (!reset_n) begin
       run_sync <= 3'b000;

@@ -137,6 +137,10 @@ After a move to a slower band, no move back is made until the fine code has reac
 | `kick_slow`, `kick_fast` | 0, 63 |
 | `n_a`, `n_b` | 20 |
 
+## Clocks
+
+The logic has two clocks: REF, on its falling edge, and divider A's output, on its rising edge, which clocks only the edge counter. The two are asynchronous. The window flag enters divider A's domain through two flops and returns through two flops on REF, and the 7-bit count is read on REF only after the returning flag has fallen, when the count no longer changes. A timing run must therefore treat every path between the two domains as asynchronous. Reset reaches the counter's flops asynchronously as well, which is safe because they hold their reset values until a window opens.
+
 ## Registers
 
 A write (`reg_we`, `reg_addr`, `reg_wdata`) is captured at the falling edge of REF. `reg_rdata` follows `reg_addr` combinationally.
