@@ -4,17 +4,23 @@ BUILD := build
 CMAKE_BUILD := $(BUILD)/cmake
 CORNER ?= tt_25C_1v80
 
-.PHONY: all meas test test-meas loop signoff crossings plots clean
+.PHONY: all meas model test test-meas test-model loop model-bench signoff crossings plots clean
 
 all: meas cosim
 
-# C++ measurements (and the loop model later)
+# C++ measurements and the loop model around the Verilated logic
 meas:
 	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(CMAKE_BUILD) -j 4
 
+model: meas
+
+# Every CTest test: the measurements and the model
 test-meas: meas
 	cd $(CMAKE_BUILD) && ctest --output-on-failure
+
+test-model: meas
+	cd $(CMAKE_BUILD) && ctest --output-on-failure -R '^model\.'
 
 include rtl/rtl.mk
 
@@ -24,6 +30,10 @@ test: test-rtl test-meas
 # The locked run at 1 GHz, typical corner
 loop: all
 	signoff sim signoff/bosun.toml loop --corner $(CORNER)
+
+# The model bench at one corner: block fits, then the model's runs
+model-bench: all
+	signoff sim signoff/bosun.toml model --corner $(CORNER) --out $(BUILD)/model/$(CORNER)
 
 signoff: all
 	signoff run signoff/bosun.toml

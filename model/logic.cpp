@@ -1,0 +1,81 @@
+// Verilated loop logic
+
+#include "logic.hpp"
+
+#include "Vbosun_logic.h"
+#include "verilated.h"
+
+#include <bitset>
+
+namespace bosun::model {
+
+namespace {
+
+// Pick each divider's own control nets where the logic has them
+template <class Core>
+auto modulus_a(const Core& core, int) -> decltype(int(core.n_a)) { return core.n_a; }
+template <class Core>
+int modulus_a(const Core& core, long) { return core.n; }
+template <class Core>
+auto modulus_b(const Core& core, int) -> decltype(int(core.n_b)) { return core.n_b; }
+template <class Core>
+int modulus_b(const Core& core, long) { return core.n; }
+template <class Core>
+auto arm_a(const Core& core, int) -> decltype(bool(core.arm_a)) { return core.arm_a; }
+template <class Core>
+bool arm_a(const Core& core, long) { return core.arm; }
+template <class Core>
+auto arm_b(const Core& core, int) -> decltype(bool(core.arm_b)) { return core.arm_b; }
+template <class Core>
+bool arm_b(const Core& core, long) { return core.arm; }
+
+}  // namespace
+
+bool Codes::operator==(const Codes& other) const {
+    return enable == other.enable && coarse == other.coarse && fine == other.fine &&
+           kick_slow == other.kick_slow && kick_fast == other.kick_fast && n_a == other.n_a &&
+           n_b == other.n_b && arm_a == other.arm_a && arm_b == other.arm_b && clear == other.clear &&
+           lock == other.lock && cal_fail == other.cal_fail && reg_rdata == other.reg_rdata;
+}
+
+Logic::Logic() : context(std::make_unique<VerilatedContext>()) {
+    core = std::make_unique<Vbosun_logic>(context.get(), "bosun_logic");
+}
+
+Logic::~Logic() {
+    core->final();
+}
+
+Codes Logic::evaluate(const LogicInputs& inputs) {
+    core->ref_clk = inputs.ref;
+    core->rst_n = inputs.rst_n;
+    core->fb_a = inputs.fb_a;
+    core->fb_b = inputs.fb_b;
+    core->slow = inputs.slow;
+    core->fast = inputs.fast;
+    core->disagree = inputs.disagree;
+    core->mismatch = inputs.mismatch;
+    core->reg_we = inputs.reg_we;
+    core->reg_addr = inputs.reg_addr & 0xf;
+    core->reg_wdata = inputs.reg_wdata & 0xffff;
+    core->eval();
+
+    // Count the thermometer segments, each 16 LSB of load
+    Codes codes;
+    codes.enable = core->dco_en;
+    codes.coarse = core->coarse;
+    codes.fine = 16 * static_cast<int>(std::bitset<15>(core->fine_therm).count()) + core->fine_bin;
+    codes.kick_slow = core->kick_slow;
+    codes.kick_fast = core->kick_fast;
+    codes.n_a = modulus_a(*core, 0);
+    codes.n_b = modulus_b(*core, 0);
+    codes.arm_a = arm_a(*core, 0);
+    codes.arm_b = arm_b(*core, 0);
+    codes.clear = core->clear;
+    codes.lock = core->lock;
+    codes.cal_fail = core->cal_fail;
+    codes.reg_rdata = core->reg_rdata;
+    return codes;
+}
+
+}  // namespace bosun::model

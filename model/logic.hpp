@@ -1,0 +1,45 @@
+// Verilated loop logic
+#pragma once
+
+#include <memory>
+
+class Vbosun_logic;
+class VerilatedContext;
+
+namespace bosun::model {
+
+struct LogicInputs {
+    bool ref = false, rst_n = true;
+    bool fb_a = false, fb_b = false;
+    bool slow = false, fast = false, disagree = false, mismatch = false;
+    bool reg_we = false;
+    int reg_addr = 0, reg_wdata = 0;
+};
+
+// Outputs decoded to codes; today's logic drives one modulus and one arm for both dividers
+struct Codes {
+    bool enable = false;
+    int coarse = 0, fine = 0, kick_slow = 0, kick_fast = 63;
+    int n_a = 20, n_b = 20;
+    bool arm_a = false, arm_b = false, clear = false, lock = false, cal_fail = false;
+    int reg_rdata = 0;
+
+    bool operator==(const Codes& other) const;
+    bool operator!=(const Codes& other) const { return !(*this == other); }
+};
+
+class Logic {
+public:
+    Logic();
+    ~Logic();
+    Logic(const Logic&) = delete;
+    Logic& operator=(const Logic&) = delete;
+
+    Codes evaluate(const LogicInputs& inputs);
+
+private:
+    std::unique_ptr<VerilatedContext> context;
+    std::unique_ptr<Vbosun_logic> core;
+};
+
+}  // namespace bosun::model

@@ -1,0 +1,162 @@
+// Loop model parameters
+
+#include "parameters.hpp"
+
+#include <cmath>
+#include <fstream>
+#include <set>
+#include <sstream>
+#include <vector>
+
+namespace bosun::model {
+
+double Parameters::kick_unit_at(int coarse) const {
+    // The kick and fine banks load the same ring nodes, so the kick unit is scaled from the band
+    // where it was measured by each band's fine range.
+    const Band& here = bands.at(coarse);
+    const Band& measured = bands.at(kick_band);
+    return kick_unit * (here.fine255 - here.fine0) / (measured.fine255 - measured.fine0);
+}
+
+double Parameters::period(int coarse, int fine, int kick_slow, int kick_fast) const {
+    const Band& band = bands.at(coarse);
+    double kick = kick_slow - (63 - kick_fast);
+    return band.fine0 + (band.fine255 - band.fine0) * fine / 255.0 + kick_unit_at(coarse) * kick;
+}
+
+int Parameters::high_cycles(int modulus) const {
+    auto found = divider_high.find(modulus);
+    if (found == divider_high.end())
+        throw Error("no divider high time for modulus " + std::to_string(modulus));
+    return found->second;
+}
+
+namespace {
+
+double number(const std::string& where, const std::string& text) {
+    std::size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used != text.size() || !std::isfinite(value))
+        throw Error(where + ": '" + text + "' is not a number");
+    return value;
+}
+
+int whole(const std::string& where, const std::string& text) {
+    double value = number(where, text);
+    if (value != std::floor(value))
+        throw Error(where + ": '" + text + "' is not a whole number");
+    return static_cast<int>(value);
+}
+
+}  // namespace
+
+Parameters read_parameters(const std::string& path) {
+    std::ifstream file(path);
+    if (!file)
+        throw Error(path + ": cannot open file");
+
+    Parameters result;
+    std::set<std::string> seen;
+    std::set<int> bands_seen;
+    std::string line;
+    int number_of_line = 0;
+
+    // Read key and value lines; a band or divider line carries its index first
+    while (std::getline(file, line)) {
+        ++number_of_line;
+        std::string where = path + ":" + std::to_string(number_of_line);
+        auto hash = line.find('#');
+        if (hash != std::string::npos)
+            line.erase(hash);
+        std::istringstream words(line);
+        std::vector<std::string> fields;
+        for (std::string word; words >> word;)
+            fields.push_back(word);
+        if (fields.empty())
+            continue;
+        if (fields.size() == 3 && fields[1] == "=")
+            fields.erase(fields.begin() + 1);
+        const std::string& key = fields[0];
+
+        auto expect = [&](std::size_t count) {
+            if (fields.size() != count)
+                throw Error(where + ": " + key + " needs " + std::to_string(count - 1) +
+                            " values, found " + std::to_string(fields.size() - 1));
+        };
+
+        if (key == "band") {
+            expect(4);
+            int code = whole(where, fields[1]);
+            if (code < 0 || code > 63)
+                throw Error(where + ": band code " + fields[1] + " is out of 0..63");
+            if (!bands_seen.insert(code).second)
+                throw Error(where + ": band " + fields[1] + " given twice");
+            result.bands[code] = {number(where, fields[2]), number(where, fields[3])};
+            if (!(result.bands[code].fine0 > 0) || !(result.bands[code].fine255 > result.bands[code].fine0))
+                throw Error(where + ": band " + fields[1] + " needs 0 < period at fine 0 < period at fine 255");
+            continue;
+        }
+        if (key == "divider_high") {
+            expect(3);
+            int modulus = whole(where, fields[1]);
+            int cycles = whole(where, fields[2]);
+            if (cycles < 1 || cycles >= modulus)
+                throw Error(where + ": divider high time of " + fields[2] + " cycles at modulus " + fields[1]);
+            if (!result.divider_high.emplace(modulus, cycles).second)
+                throw Error(where + ": modulus " + fields[1] + " given twice");
+            continue;
+        }
+
+        expect(2);
+        if (!seen.insert(key).second)
+            throw Error(where + ": " + key + " given twice");
+        const std::string& value = fields[1];
+        if (key == "corner")
+            result.corner = value;
+        else if (key == "ref_period_s")
+            result.ref_period = number(where, value);
+        else if (key == "logic_delay_s")
+            result.logic_delay = number(where, value);
+        else if (key == "kick_unit_s")
+            result.kick_unit = number(where, value);
+        else if (key == "kick_band")
+            result.kick_band = whole(where, value);
+        else if (key == "start_delay_s")
+            result.start_delay = number(where, value);
+        else if (key == "divider_rise_delay_s")
+            result.divider_rise_delay = number(where, value);
+        else if (key == "divider_fall_delay_s")
+            result.divider_fall_delay = number(where, value);
+        else if (key == "switch_a_s")
+            result.switch_a = number(where, value);
+        else if (key == "switch_b_s")
+            result.switch_b = number(where, value);
+        else
+            throw Error(where + ": unknown key '" + key + "'");
+    }
+
+    // Check that nothing is missing
+    for (const char* key : {"corner", "ref_period_s", "logic_delay_s", "kick_unit_s", "kick_band",
+                            "start_delay_s", "divider_rise_delay_s", "divider_fall_delay_s",
+                            "switch_a_s", "switch_b_s"})
+        if (!seen.count(key))
+            throw Error(path + ": no " + key);
+    if (bands_seen.size() != 64)
+        throw Error(path + ": " + std::to_string(bands_seen.size()) + " of 64 bands");
+    for (int modulus = 10; modulus <= 20; ++modulus)
+        if (!result.divider_high.count(modulus))
+            throw Error(path + ": no divider high time for modulus " + std::to_string(modulus));
+    if (result.kick_band < 0 || result.kick_band > 63)
+        throw Error(path + ": kick_band is out of 0..63");
+    if (!(result.ref_period > 0) || !(result.kick_unit > 0) || !(result.start_delay >= 0) ||
+        !(result.logic_delay >= 0) || !(result.divider_rise_delay > 0) || !(result.divider_fall_delay > 0))
+        throw Error(path + ": a period, delay or kick unit is not positive");
+    return result;
+}
+
+}  // namespace bosun::model

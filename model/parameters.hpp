@@ -1,0 +1,45 @@
+// Loop model parameters
+#pragma once
+
+#include <array>
+#include <map>
+#include <stdexcept>
+#include <string>
+
+namespace bosun::model {
+
+struct Error : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// Periods in seconds, one DCO period each
+struct Band {
+    double fine0, fine255;
+};
+
+struct Parameters {
+    std::string corner;
+    double ref_period = 0;
+    double logic_delay = 0;
+
+    std::array<Band, 64> bands{};
+    double kick_unit = 0;
+    int kick_band = -1;
+    double start_delay = 0;
+
+    double divider_rise_delay = 0;
+    double divider_fall_delay = 0;
+    std::map<int, int> divider_high;
+
+    double switch_a = 0;
+    double switch_b = 0;
+
+    // DCO period at a code, linear in the fine code, the kick counted from hold
+    double period(int coarse, int fine, int kick_slow, int kick_fast) const;
+    double kick_unit_at(int coarse) const;
+    int high_cycles(int modulus) const;
+};
+
+Parameters read_parameters(const std::string& path);
+
+}  // namespace bosun::model

@@ -1,0 +1,69 @@
+// Loop model start-ups
+
+#include "scenarios.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+namespace bosun::model {
+
+Setting setting_for(const Parameters& parameters, double frequency) {
+    double period = 1 / frequency;
+    Setting best{-1, 0};
+    double best_distance = 1e9;
+    for (int code = 0; code < 64; ++code) {
+        const Band& band = parameters.bands[code];
+        if (period < band.fine0 || period > band.fine255)
+            continue;
+        double fine = 255 * (period - band.fine0) / (band.fine255 - band.fine0);
+        double distance = std::fabs(fine - 127.5);
+        if (distance < best_distance) {
+            best_distance = distance;
+            best = {code, fine};
+        }
+    }
+    if (best.coarse < 0)
+        throw Error("no band holds " + std::to_string(frequency * 1e-6) + " MHz");
+    return best;
+}
+
+double warm_start(Loop& loop, int modulus, double residual, double lag) {
+    const Parameters& parameters = loop.parameters();
+    Setting setting = setting_for(parameters, modulus / parameters.ref_period);
+    int integral = static_cast<int>(std::lround((setting.fine + residual) * 256));
+    return warm_start_at(loop, modulus, setting.coarse, std::clamp(integral, 0, 0xffff), lag);
+}
+
+double warm_start_at(Loop& loop, int modulus, int coarse, int integral, double lag) {
+    const Parameters& parameters = loop.parameters();
+
+    // Write the registers during a burst of short REF cycles; the last write enables the loop,
+    // which then first acts at the stream's first falling edge
+    const double burst_period = 2e-9;
+    loop.reference_burst(1e-9, 6, burst_period);
+    loop.write(Registers::band, coarse);
+    loop.write(Registers::integral, integral);
+    loop.write(Registers::control, Registers::control_word(true, true, modulus));
+
+    // Let the dividers run, then place REF against the next feedback edge
+    double period = loop.dco_period();
+    loop.run_until(1e-9 + 6 * burst_period + parameters.start_delay + parameters.logic_delay +
+                   3 * modulus * 1.2e-9);
+    const auto& edges = loop.trace().fb_a_rises;
+    if (!loop.dco_running() || edges.empty())
+        throw Error("warm start: the DCO or divider A did not start");
+    period = loop.dco_period();
+    double edge = edges.back();
+    while (edge - parameters.ref_period < loop.now() + 1e-9)
+        edge += modulus * period;
+    double first = edge + lag;
+    loop.reference_stream(first);
+    return first;
+}
+
+void cold_start(Loop& loop, int modulus, double first_rise) {
+    loop.reference_stream(first_rise);
+    loop.write(Registers::control, Registers::control_word(true, false, modulus));
+}
+
+}  // namespace bosun::model

@@ -1,0 +1,291 @@
+// Tests of the loop model and its measurements
+
+#include "analysis.hpp"
+#include "scenarios.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <map>
+#include <string>
+
+using namespace bosun::model;
+
+namespace {
+
+const double pi = std::acos(-1.0);
+const double ps = 1e-12;
+const std::string cases = "tests/cases/model/";
+int failures = 0;
+
+void check(const std::string& what, bool good) {
+    std::printf("  %-64s %s\n", what.c_str(), good ? "ok" : "FAILED");
+    if (!good)
+        ++failures;
+}
+
+void near(const std::string& what, double got, double want, double tolerance) {
+    bool good = std::fabs(got - want) <= tolerance;
+    std::printf("  %-64s %s", what.c_str(), good ? "ok" : "FAILED");
+    if (!good) {
+        std::printf(" (got %.9g, want %.9g)", got, want);
+        ++failures;
+    }
+    std::printf("\n");
+}
+
+void fails(const std::string& what, const std::function<void()>& action, const std::string& message) {
+    try {
+        action();
+        check(what + " (no error raised)", false);
+    } catch (const Error& error) {
+        bool good = std::string(error.what()).find(message) != std::string::npos;
+        check(what, good);
+        if (!good)
+            std::printf("    message was: %s\n", error.what());
+    }
+}
+
+Parameters known() {
+    return read_parameters(cases + "known.txt");
+}
+
+// Parameter file
+
+void test_parameters() {
+    Parameters p = known();
+    check("corner read", p.corner == "synthetic");
+    near("band 28 at fine 0", p.bands[28].fine0, 0.98e-9, 1e-18);
+    near("band 28 at fine 255", p.bands[28].fine255, 1.02e-9, 1e-18);
+    check("high time at N = 15", p.high_cycles(15) == 7);
+    near("switching point of loop B", p.switch_b, 10 * ps, 1e-18);
+
+    fails("missing file", [] { read_parameters(cases + "no_such_file.txt"); }, "cannot open file");
+    fails("empty file", [] { read_parameters(cases + "empty.txt"); }, "no corner");
+    fails("band missing", [] { read_parameters(cases + "missing_band.txt"); }, "63 of 64 bands");
+    fails("garbled number", [] { read_parameters(cases + "garbled_number.txt"); },
+          "garbled_number.txt:6: '0.5e-1x' is not a number");
+    fails("file cut in a band row", [] { read_parameters(cases + "cut_mid_row.txt"); },
+          "cut_mid_row.txt:30: band needs 3 values, found 2");
+    fails("modulus missing", [] { read_parameters(cases + "missing_modulus.txt"); },
+          "no divider high time for modulus 15");
+    fails("key missing", [] { read_parameters(cases + "missing_key.txt"); }, "no switch_b_s");
+    fails("band repeated", [] { read_parameters(cases + "repeated_band.txt"); }, "band 5 given twice");
+}
+
+// DCO period from the band table, and the edges of a running model
+
+void test_dco() {
+    Parameters p = known();
+    near("period at fine 0, hold", p.period(28, 0, 0, 63), 0.98e-9, 1e-18);
+    near("period at fine 255, hold", p.period(28, 255, 0, 63), 1.02e-9, 1e-18);
+    near("period at fine 51", p.period(28, 51, 0, 63), 0.988e-9, 1e-18);
+    near("slow kick of 4 units", p.period(28, 0, 4, 63) - p.period(28, 0, 0, 63), 2 * ps, 1e-18);
+    near("fast kick of 4 units", p.period(28, 0, 0, 59) - p.period(28, 0, 0, 63), -2 * ps, 1e-18);
+    near("kick unit scaled by the band's fine range", p.kick_unit_at(0), 0.5 * ps, 1e-18);
+
+    Setting setting = setting_for(p, 1e9);
+    check("1 GHz in band 28", setting.coarse == 28);
+    near("1 GHz at fine 127.5", setting.fine, 127.5, 1e-6);
+    fails("no band at 2 GHz", [&] { setting_for(p, 2e9); }, "no band holds");
+
+    // Warm start: the edges before REF's stream follow the preset codes
+    Loop loop(p, {}, true);
+    double first = warm_start(loop, 20, 0, 0);
+    const auto& edges = loop.trace().dco_edges;
+    check("DCO runs before the stream", edges.size() > 40);
+    const Codes& codes = loop.codes();
+    check("preset band applied", codes.coarse == 28 && codes.kick_slow == 0 && codes.kick_fast == 63);
+    double expected = p.period(28, codes.fine, 0, 63);
+    near("DCO period at the applied fine code", edges[20] - edges[19], expected, 1e-18);
+    check("stream starts after the divider's edges", first > loop.trace().fb_a_rises.back());
+}
+
+// Divider counts and delay
+
+void test_divider() {
+    Parameters p = known();
+    Loop loop(p, {}, true);
+    warm_start(loop, 20, 0, 0);
+    const auto& rises = loop.trace().fb_a_rises;
+    const auto& edges = loop.trace().dco_edges;
+    check("divider A has rising edges", rises.size() >= 2);
+    double period = p.period(28, loop.codes().fine, 0, 63);
+    near("one output period of 20 DCO periods", rises[1] - rises[0], 20 * period, 1e-15);
+    double behind = 0;
+    for (double edge : edges)
+        if (edge < rises[1])
+            behind = edge;
+    near("output edge one rise delay after its DCO edge", rises[1] - behind, 250 * ps, 1e-15);
+    near("divider B follows divider A", loop.trace().fb_b_rises[1], rises[1], 1e-18);
+}
+
+// Tone gain
+
+void test_gain() {
+    const double frequency = 1e6, step = 20e-9;
+    std::vector<double> times, input, output, doubled;
+    for (int k = 0; k < 1000; ++k) {
+        double t = k * step;
+        times.push_back(t);
+        input.push_back(20 * ps * std::sin(2 * pi * frequency * t));
+        output.push_back(5 * ps + 10 * ps * std::sin(2 * pi * frequency * t - 0.3));
+        doubled.push_back(40 * ps * std::sin(2 * pi * frequency * t));
+    }
+    near("half gain with a delay and an offset", tone_gain(times, input, output, frequency), 0.5, 1e-9);
+    near("gain of two", tone_gain(times, input, doubled, frequency), 2, 1e-9);
+    auto short_output = output;
+    short_output.pop_back();
+    fails("fewer outputs than times", [&] { tone_gain(times, input, short_output, frequency); }, "as many");
+    fails("under two tone periods", [&] { tone_gain(times, input, output, 0.05e6); }, "fewer than two");
+    std::vector<double> silent(times.size(), 0.0);
+    fails("no tone in the input", [&] { tone_gain(times, silent, output, frequency); }, "carries no tone");
+}
+
+// Bandwidth and the largest of several
+
+void test_bandwidth() {
+    near("fall between 3 and 4 MHz", bandwidth({1e6, 2e6, 3e6, 4e6, 5e6}, {1, 1, 0.9, 0.5, 0.2}),
+         3e6 * std::pow(4.0 / 3, (0.9 - 1 / std::sqrt(2.0)) / 0.4), 1);
+    near("last fall taken after a dip", bandwidth({1e6, 2e6, 3e6, 4e6}, {1, 0.6, 1.2, 0.5}),
+         3e6 * std::pow(4.0 / 3, (1.2 - 1 / std::sqrt(2.0)) / 0.7), 1);
+    fails("gain still high at the top tone", [] { bandwidth({1e6, 2e6}, {1, 0.9}); }, "above -3 dB");
+    fails("gain low at the first tone", [] { bandwidth({1e6, 2e6}, {0.5, 0.2}); }, "below -3 dB");
+    fails("frequencies out of order", [] { bandwidth({2e6, 1e6}, {1, 0.2}); }, "must rise");
+    fails("one gain", [] { bandwidth({1e6}, {1}); }, "at least two");
+
+    Worst first = largest({7.5, 3.25});
+    Worst second = largest({3.25, 7.5});
+    check("largest first of two", first.value == 7.5 && first.index == 0);
+    check("largest second of two", second.value == 7.5 && second.index == 1);
+    fails("no values", [] { largest({}); }, "no values");
+    fails("not a number", [] { largest({1, std::nan("")}); }, "not finite");
+}
+
+// Recovery after a step
+
+void test_recovery() {
+    std::vector<PhaseSample> errors;
+    const double values[] = {5, 1000, 500, 100, 40, -30, 20, 60, 10, -45, 5, 0};
+    for (int k = 0; k < 12; ++k)
+        errors.push_back({k * 1e-6, values[k] * ps});
+    near("inside from the ninth sample", recovery_time(errors, 1e-6, 0, 50 * ps), 7e-6, 1e-15);
+    near("centre moved by 20 ps", recovery_time(errors, 1e-6, 20 * ps, 50 * ps), 9e-6, 1e-15);
+    near("mean of the first two", mean_error(errors, 0, 2e-6), 502.5 * ps, 1e-18);
+    errors.push_back({12e-6, 70 * ps});
+    fails("outside at the end", [&] { recovery_time(errors, 1e-6, 0, 50 * ps); }, "still outside");
+    fails("no samples after the step", [&] { recovery_time(errors, 20e-6, 0, 50 * ps); }, "fewer than two");
+
+    std::vector<double> ref{0, 20e-9, 40e-9, 60e-9};
+    std::vector<double> feedback{-5e-12, 40.03e-9, 60e-9 - 12e-12};
+    auto phase = phase_errors(ref, feedback, 2e-12, 20e-9);
+    check("three REF edges with feedback", phase.size() == 3);
+    near("feedback 5 ps ahead", phase[0].error, -7 * ps, 1e-18);
+    near("feedback 30 ps behind", phase[1].error, 28 * ps, 1e-18);
+}
+
+// Worst DJ window
+
+void test_window() {
+    const double period = 1e-9;
+    auto grid = [&](double first_shift, double second_shift) {
+        std::vector<double> edges;
+        for (int k = 0; k < 400; ++k)
+            edges.push_back(k * period + (k == 50 ? first_shift : 0) + (k == 300 ? second_shift : 0));
+        return edges;
+    };
+    Worst early = worst_window_pp(grid(30 * ps, -20 * ps), period, 21, 20);
+    Worst late = worst_window_pp(grid(-20 * ps, 30 * ps), period, 21, 20);
+    near("larger shift first", early.value, 30 * ps, 1e-15);
+    check("its window holds edge 50", early.index <= 50 && early.index + 21 > 50);
+    near("larger shift second", late.value, 30 * ps, 1e-15);
+    check("its window holds edge 300", late.index <= 300 && late.index + 21 > 300);
+    auto gap = grid(0, 0);
+    gap.erase(gap.begin() + 100);
+    fails("edge missing", [&] { worst_window_pp(gap, period, 21, 20); }, "edge missing");
+    fails("shorter than a window", [&] { worst_window_pp({0, 1e-9}, period, 21, 20); }, "fewer edges");
+}
+
+// Spur
+
+void test_spur() {
+    const double period = 1e-9;
+    auto modulated = [&](double first_dbc, double first_offset, double second_dbc, double second_offset) {
+        std::vector<double> edges;
+        for (int k = 0; k < 40000; ++k) {
+            double t = k * period;
+            // a sideband of beta / 2 from a phase tone of peak beta
+            double a = 2 * std::pow(10, first_dbc / 20) / (2 * pi / period);
+            double b = 2 * std::pow(10, second_dbc / 20) / (2 * pi / period);
+            edges.push_back(t + a * std::sin(2 * pi * first_offset * t) + b * std::sin(2 * pi * second_offset * t));
+        }
+        return edges;
+    };
+    Spur one = largest_spur(modulated(-40, 2.5e6, -80, 7e6), period, 300e3);
+    near("-40 dBc line", one.dbc, -40, 0.05);
+    near("at 2.5 MHz", one.offset, 2.5e6, 100e3);
+    Spur two = largest_spur(modulated(-60, 1.25e6, -45, 6.25e6), period, 300e3);
+    near("larger line second", two.dbc, -45, 0.05);
+    near("at 6.25 MHz", two.offset, 6.25e6, 100e3);
+    Spur three = largest_spur(modulated(-45, 1.25e6, -60, 6.25e6), period, 300e3);
+    near("larger line first", three.dbc, -45, 0.05);
+    near("at 1.25 MHz", three.offset, 1.25e6, 100e3);
+    fails("too few edges", [] { largest_spur({0, 1e-9, 2e-9}, 1e-9, 300e3); }, "fewer than 256");
+    auto gap = modulated(-40, 2.5e6, -80, 7e6);
+    gap.erase(gap.begin() + 1000);
+    fails("edge missing", [&] { largest_spur(gap, period, 300e3); }, "edge missing");
+}
+
+// Lock time, and a locked model
+
+void test_lock() {
+    near("last rise of lock", lock_time({{1e-6, true}, {2e-6, false}, {3e-6, true}}, 0), 3e-6, 1e-18);
+    near("rise counted from the start", lock_time({{5e-6, true}}, 1e-6), 4e-6, 1e-18);
+    fails("lock low at the end", [] { lock_time({{1e-6, true}, {2e-6, false}}, 0); }, "not set");
+    fails("lock never set", [] { lock_time({}, 0); }, "not set");
+    check("two losses after the start", lock_losses({{1e-6, true}, {2e-6, false}, {3e-6, true}, {4e-6, false}}, 0) == 2);
+    check("one loss after 3 us", lock_losses({{1e-6, true}, {2e-6, false}, {3e-6, true}, {4e-6, false}}, 3e-6) == 1);
+
+    // The warm-started model holds lock with its feedback edge near REF
+    Parameters p = known();
+    Loop loop(p);
+    double first = warm_start(loop, 20, 0, 300 * ps);
+    loop.run_until(first + 300 * p.ref_period);
+    auto errors = phase_errors(loop.trace().ref_rises, loop.trace().fb_a_rises, p.switch_a, p.ref_period);
+    check("lock held from a 300 ps start", loop.codes().lock && lock_losses(loop.trace().lock, first) == 0);
+    near("first phase error", errors.front().error, -300 * ps - p.switch_a, 1e-15);
+    double worst = 0;
+    for (std::size_t k = errors.size() - 16; k < errors.size(); ++k)
+        worst = std::max(worst, std::fabs(errors[k].error));
+    check("last 16 phase errors within 50 ps", worst < 50 * ps);
+    std::printf("    worst of the last 16: %.1f ps\n", worst / ps);
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    const std::map<std::string, std::function<void()>> groups{
+        {"parameters", test_parameters}, {"dco", test_dco},   {"divider", test_divider},
+        {"gain", test_gain},             {"bandwidth", test_bandwidth}, {"recovery", test_recovery},
+        {"window", test_window},         {"spur", test_spur}, {"lock", test_lock}};
+    for (int i = 1; i < argc; ++i)
+        if (!groups.count(argv[i])) {
+            std::printf("unknown group %s\n", argv[i]);
+            return 2;
+        }
+    for (const auto& [name, test] : groups) {
+        bool wanted = argc == 1;
+        for (int i = 1; i < argc; ++i)
+            wanted = wanted || name == argv[i];
+        if (!wanted)
+            continue;
+        std::printf("%s\n", name.c_str());
+        try {
+            test();
+        } catch (const std::exception& error) {
+            check(std::string("unexpected error: ") + error.what(), false);
+        }
+    }
+    std::printf("%d failed\n", failures);
+    return failures == 0 ? 0 : 1;
+}

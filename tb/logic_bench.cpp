@@ -1,0 +1,247 @@
+// Loop logic bench around the model
+
+#include "analysis.hpp"
+#include "scenarios.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <ctime>
+#include <functional>
+#include <string>
+#include <vector>
+
+using namespace bosun::model;
+
+namespace {
+
+const double ps = 1e-12, us = 1e-6;
+
+struct Case {
+    std::string name;
+    std::function<std::string(const Parameters&)> run;
+};
+
+// Every period of every band times a factor
+Parameters scaled(const Parameters& parameters, double factor) {
+    Parameters result = parameters;
+    for (Band& band : result.bands) {
+        band.fine0 *= factor;
+        band.fine255 *= factor;
+    }
+    return result;
+}
+
+// Largest phase error of divider A over the last `cycles` REF edges
+double last_error(const Loop& loop, int cycles) {
+    auto errors = phase_errors(loop.trace().ref_rises, loop.trace().fb_a_rises, loop.parameters().switch_a,
+                               loop.parameters().ref_period);
+    if (errors.size() < static_cast<std::size_t>(cycles))
+        return 1;
+    double worst = 0;
+    for (std::size_t k = errors.size() - cycles; k < errors.size(); ++k)
+        worst = std::max(worst, std::fabs(errors[k].error));
+    return worst;
+}
+
+std::string describe(const Loop& loop) {
+    char text[160];
+    std::snprintf(text, sizeof text, "lock %d, cal_fail %d, coarse %d, fine %d, last 16 phase errors within %.0f ps",
+                  int(loop.codes().lock), int(loop.codes().cal_fail), loop.codes().coarse, loop.codes().fine,
+                  last_error(loop, 16) / ps);
+    return text;
+}
+
+// Cold start: lock within 20 us with the feedback on REF
+std::string cold(const Parameters& parameters, int modulus) {
+    Loop loop(parameters);
+    cold_start(loop, modulus, 5e-9);
+    loop.run_until(20 * us);
+    std::string state = describe(loop);
+    if (!loop.codes().lock || loop.codes().cal_fail || last_error(loop, 16) > 100 * ps)
+        return "no lock in 20 us: " + state;
+    if (lock_losses(loop.trace().lock, 0) > 0)
+        return "lock fell after it was set: " + state;
+    return "";
+}
+
+// Top band at exactly 1000 MHz: the search must recount at fine 0 and lock at code 0
+std::string top_band(const Parameters& parameters) {
+    Parameters top = scaled(parameters, 1e-9 / parameters.bands[0].fine0);
+    Loop loop(top);
+    cold_start(loop, 20, 5e-9);
+    loop.run_until(20 * us);
+    std::string state = describe(loop);
+    if (loop.codes().cal_fail)
+        return "cal_fail raised: " + state;
+    if (!loop.codes().lock || loop.codes().coarse != 0 || last_error(loop, 16) > 100 * ps)
+        return "no lock at code 0 in 20 us: " + state;
+    return "";
+}
+
+// A DCO whose range stops at 980 MHz cannot reach N = 20
+std::string out_of_range(const Parameters& parameters) {
+    Parameters slow = scaled(parameters, 1 / 0.98e9 / parameters.bands[0].fine0);
+    Loop loop(slow);
+    cold_start(loop, 20, 5e-9);
+    loop.run_until(20 * us);
+    std::string state = describe(loop);
+    if (!loop.codes().cal_fail)
+        return "cal_fail not raised: " + state;
+    if (loop.codes().lock)
+        return "lock set: " + state;
+    return "";
+}
+
+// N written in lock: lock must fall and the loop relock at the new modulus
+std::string modulus_write(const Parameters& parameters) {
+    Loop loop(parameters);
+    cold_start(loop, 20, 5e-9);
+    loop.run_until(20 * us);
+    if (!loop.codes().lock)
+        return "no lock at N = 20 before the write: " + describe(loop);
+    double written = loop.now();
+    loop.write(Registers::control, Registers::control_word(true, false, 18));
+    loop.run_until(written + 2 * us);
+    if (lock_losses(loop.trace().lock, written) == 0)
+        return "lock did not fall within 2 us of the write: " + describe(loop);
+    loop.run_until(written + 22 * us);
+    std::string state = describe(loop);
+    if (!loop.codes().lock || loop.codes().cal_fail || last_error(loop, 16) > 100 * ps)
+        return "no relock at N = 18 within 20 us: " + state;
+    return "";
+}
+
+// Slow drift in lock: bands move, lock holds, no cal_fail
+std::string drift(const Parameters& parameters) {
+    Loop loop(parameters);
+    double first = warm_start(loop, 20, 0, parameters.switch_a);
+    loop.run_until(first + 200 * parameters.ref_period);
+    Setting setting = setting_for(parameters, 1e9);
+    const Band& band = parameters.bands[setting.coarse];
+    double range = (band.fine255 - band.fine0) / band.fine0;
+
+    // Slow the DCO by 1.5 times its fine range over 2 ms, stepped every microsecond
+    double start = loop.now();
+    const int steps = 2000;
+    for (int k = 1; k <= steps; ++k) {
+        loop.scale_periods(1 + 1.5 * range * k / steps);
+        loop.run_until(start + k * us);
+    }
+    loop.run_until(loop.now() + 20 * us);
+    std::string state = describe(loop) + ", " + std::to_string(loop.trace().coarse.size()) + " band moves";
+    if (loop.codes().cal_fail)
+        return "cal_fail raised: " + state;
+    if (loop.trace().coarse.empty())
+        return "no band move: " + state;
+    if (!loop.codes().lock || lock_losses(loop.trace().lock, first) > 0)
+        return "lock fell: " + state;
+    if (last_error(loop, 16) > 100 * ps)
+        return "feedback off REF at the end: " + state;
+    return "";
+}
+
+// Passed decisions at the rail: the target needs fine 256.5 in the preset band, so the loop
+// must move one band slower before the rail and keep lock
+std::string rail(const Parameters& parameters) {
+    Setting setting = setting_for(parameters, 1e9);
+    const Band& band = parameters.bands[setting.coarse];
+    double needed = band.fine0 + (band.fine255 - band.fine0) * 256.5 / 255;
+    Parameters shifted = scaled(parameters, 1e-9 / needed);
+    Loop loop(shifted);
+    double first = warm_start_at(loop, 20, setting.coarse, 255 * 256, shifted.switch_a);
+    loop.run_until(first + 20 * us);
+    std::string state = describe(loop);
+    if (loop.codes().cal_fail)
+        return "cal_fail raised: " + state;
+    if (loop.codes().coarse != setting.coarse + 1)
+        return "no move to band " + std::to_string(setting.coarse + 1) + ": " + state;
+    if (!loop.codes().lock || last_error(loop, 16) > 100 * ps)
+        return "no lock after the move: " + state;
+    return "";
+}
+
+// Divider B upset by three counts in lock: both dividers restart within 10 REF cycles on the
+// same DCO edge, and the output phase keeps its place
+std::string upset(const Parameters& parameters) {
+    Loop loop(parameters);
+    double first = warm_start(loop, 20, 0, parameters.switch_a);
+    loop.run_until(first + 300 * parameters.ref_period + parameters.ref_period / 4);
+    auto before = phase_errors(loop.trace().ref_rises, loop.trace().fb_a_rises, parameters.switch_a,
+                               parameters.ref_period);
+    double struck = loop.now();
+    double mean = mean_error(before, struck - 5 * parameters.ref_period, struck);
+    loop.shift_divider(1, 3);
+    loop.run_until(struck + 40 * parameters.ref_period);
+
+    const Trace& trace = loop.trace();
+    char text[200];
+    std::snprintf(text, sizeof text, "%zu restarts of A, %zu of B, %s", trace.restarts_a.size(),
+                  trace.restarts_b.size(), describe(loop).c_str());
+    std::string state = text;
+    if (trace.restarts_a.size() != 1 || trace.restarts_b.size() != 1)
+        return "not one restart of each divider: " + state;
+    if (trace.restarts_a[0] != trace.restarts_b[0])
+        return "dividers restarted on different DCO edges: " + state;
+    if (trace.restarts_a[0] - struck > 10 * parameters.ref_period)
+        return "restart more than 10 REF cycles after the upset: " + state;
+    if (trace.fb_a_rises.back() != trace.fb_b_rises.back())
+        return "dividers still apart: " + state;
+    if (lock_losses(trace.lock, first) > 0)
+        return "lock fell: " + state;
+    auto after = phase_errors(trace.ref_rises, trace.fb_a_rises, parameters.switch_a, parameters.ref_period);
+    for (const PhaseSample& sample : after)
+        if (sample.time > struck && std::fabs(sample.error - mean) > 100 * ps)
+            return "phase moved by more than 100 ps: " + state;
+    return "";
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: logic-bench PARAMETERS\n");
+        return 2;
+    }
+    Parameters parameters;
+    try {
+        parameters = read_parameters(argv[1]);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "logic-bench: %s\n", error.what());
+        return 1;
+    }
+
+    const std::vector<Case> cases{
+        {"cold start at N = 10", [](const Parameters& p) { return cold(p, 10); }},
+        {"cold start at N = 15", [](const Parameters& p) { return cold(p, 15); }},
+        {"cold start at N = 20", [](const Parameters& p) { return cold(p, 20); }},
+        {"top band at exactly 1000 MHz", top_band},
+        {"DCO range misses the target", out_of_range},
+        {"N written in lock", modulus_write},
+        {"drift in lock", drift},
+        {"passed decisions at the rail", rail},
+        {"divider upset", upset},
+    };
+
+    int failures = 0;
+    std::vector<std::string> missed;
+    for (const Case& test : cases) {
+        std::clock_t start = std::clock();
+        std::string problem;
+        try {
+            problem = test.run(parameters);
+        } catch (const std::exception& error) {
+            problem = std::string("error: ") + error.what();
+        }
+        double seconds = double(std::clock() - start) / CLOCKS_PER_SEC;
+        std::fprintf(stderr, "logic-bench: %-32s %s (%.2f CPU-s)\n", test.name.c_str(),
+                     problem.empty() ? "ok" : ("FAILED, " + problem).c_str(), seconds);
+        if (!problem.empty()) {
+            ++failures;
+            missed.push_back(test.name);
+        }
+    }
+    for (const std::string& name : missed)
+        std::fprintf(stderr, "logic-bench: missed: %s\n", name.c_str());
+    std::printf("failures = %d\n", failures);
+    return 0;
+}

@@ -1,0 +1,35 @@
+#!/usr/bin/env bash
+# Write the synthetic parameter set of the model tests
+set -euo pipefail
+cd "$(dirname "$0")"
+
+{
+    echo "# Synthetic loop model parameters with round figures, written by make_known.sh"
+    echo "corner = synthetic"
+    echo "ref_period_s = 20e-9"
+    echo "logic_delay_s = 400e-12"
+    echo "start_delay_s = 200e-12"
+    echo "kick_unit_s = 0.5e-12"
+    echo "kick_band = 28"
+    echo "divider_rise_delay_s = 250e-12"
+    echo "divider_fall_delay_s = 200e-12"
+    echo "switch_a_s = 10e-12"
+    echo "switch_b_s = 10e-12"
+    # bands 10 ps apart at fine 0, each 40 ps wide
+    for code in $(seq 0 63); do
+        awk -v c="$code" 'BEGIN { printf "band %d %.4e %.4e\n", c, 0.7e-9 + c * 10e-12, 0.74e-9 + c * 10e-12 }'
+    done
+    # high for half the modulus, rounded down
+    for modulus in $(seq 10 20); do
+        echo "divider_high $modulus $((modulus / 2))"
+    done
+} > known.txt
+
+# Inputs that must fail
+grep -v '^band 17 ' known.txt > missing_band.txt
+sed 's/^kick_unit_s = 0.5e-12/kick_unit_s = 0.5e-1x/' known.txt > garbled_number.txt
+head -30 known.txt | sed '$ s/ [^ ]*$//' > cut_mid_row.txt
+grep -v '^divider_high 15 ' known.txt > missing_modulus.txt
+grep -v '^switch_b_s' known.txt > missing_key.txt
+{ cat known.txt; echo "band 5 1e-9 1.1e-9"; } > repeated_band.txt
+: > empty.txt
