@@ -76,13 +76,13 @@ EOF
     for side in a b; do
         cat <<EOF
 
-* loop $side: divider output stage (a NAND2 with 2 um devices), its wire, compare input, complement
+* loop $side: divider output stage (a NAND2 with 2 um devices), its wire, compare input, split
 Rfeedback_$side feedback_source stage_in_$side 1k
 Xstage_$side vdd vss stage_in_$side in_$side load_inverter wn=1 wp=2
 Cwire_$side in_$side 0 10f
 Xcompare_$side vdd vss in_$side compare_load_$side load_inverter
-Xfbinv_$side vdd vss in_$side inb_$side fbinv
-Xdetector_$side vdd vss clk in_$side inb_$side early_$side late_$side detector
+Xsplit_$side vdd vss in_$side true_$side complement_$side fbsplit
+Xdetector_$side vdd vss clk true_$side complement_$side early_$side late_$side detector
 EOF
     done
 
@@ -97,9 +97,9 @@ EOF
 } > "$RUN/$DECK"
 
 # Write the trim loop
-# The phase is taken at the detector pins, clk's 50 % crossing against the instant
-# v(in_a) = v(inb_a). A short run over the first two cases gives the common delay of the
-# feedback path, then full runs trim each case until it is on target.
+# The phase is taken as the loop takes it, clk's 50 % crossing against the divider output's
+# (in_a). A short run over the first two cases gives the common delay of the feedback path,
+# then full runs trim each case until it is on target.
 {
     cat <<EOF
 
@@ -118,6 +118,18 @@ EOF
     echo "let previous_b = 0"
     echo "let pass = 1"
     echo "let error = 1"
+    echo "let low = 0"
+    echo "let high = 0"
+    echo "let low_set = 0"
+    echo "let high_set = 0"
+    echo "let middle = 0"
+    echo "let phase = 0"
+    echo "let probes = 0"
+    echo "let undecided = 0"
+    echo "let switch_point = 0"
+    echo "let stage = 0"
+    echo "let found = 0"
+    echo "let top = 0"
 
     # Keep the largest step off the REF grid: steps that add up exactly to the distance between
     # two breakpoints stop 1e-23 s short of the second one, and ngspice aborts the run.
@@ -125,13 +137,12 @@ EOF
 
 * common delay from the first two cases
 tran 1p 45n 0 47.3p
-let crossing = v(in_a) - v(inb_a)
 EOF
     for k in 1 2; do
         cat <<EOF
 let start = nominal$k - 5n
 meas tran clock_edge when v(clk)=\$&half rise=1 td=\$&start
-meas tran feedback_edge when crossing=0 rise=1 td=\$&start
+meas tran feedback_edge when v(in_a)=\$&half rise=1 td=\$&start
 let common = common + (clock_edge - feedback_edge - target$k) / 2
 EOF
     done
@@ -151,14 +162,13 @@ EOF
     cat <<EOF
   reset
   tran 1p 185n 0 47.3p
-  let crossing = v(in_a) - v(inb_a)
   let error = 0
 EOF
     for ((k = 1; k <= COUNT; k++)); do
         cat <<EOF
   let start = nominal$k - 5n
   meas tran clock_edge when v(clk)=\$&half rise=1 td=\$&start
-  meas tran feedback_edge when crossing=0 rise=1 td=\$&start
+  meas tran feedback_edge when v(in_a)=\$&half rise=1 td=\$&start
   let clock$k = clock_edge
   let phase$k = clock_edge - feedback_edge
   let shift$k = shift$k + phase$k - target$k
@@ -251,6 +261,110 @@ cat >> "$RUN/$DECK" <<EOF
 
 echo "wrong_count: \$&wrong"
 echo "worst_delay_s: \$&worst"
+EOF
+
+# Write the switching-point search
+# The first REF edge is run alone, its feedback edge moved by d1, first to 40 and -40 ps of phase,
+# and to 150 and -150 ps if the decision does not flip between those. Each run measures the phase
+# it got (REF 50 % against the divider output's 50 %) and the decisions 1.2 ns after REF. The
+# bracket around the flip is halved in the set phase until it is under 0.5 ps, and the middle of
+# the two phases measured at its ends is the switching point. The detector's kickback moves the
+# divider output's crossing by up to about 0.6 ps with the decision, so the measured ends may be
+# wider apart than the set ones, and the bench fails if they are 1 ps apart or more. The search
+# takes either sense of the flip, so that a reversed detector still gets its switching point and
+# is caught by the wrong decisions. Both loops see the same edges, so loop B must decide as loop A
+# does in every run.
+cat >> "$RUN/$DECK" <<EOF
+
+* switching point
+let stage = 0
+let found = 0
+let probes = 0
+while probes lt 24
+  let middle = (low_set + high_set) / 2
+  if stage eq 0
+    let middle = 40p
+  end
+  if stage eq 1
+    let middle = -40p
+  end
+  if stage eq 2
+    let middle = 150p
+  end
+  if stage eq 3
+    let middle = -150p
+  end
+  let offset = shift1 - middle
+  alterparam d1 = \$&offset
+  reset
+  tran 1p 6.5n 0 47.3p
+  meas tran clock_edge when v(clk)=\$&half rise=1
+  meas tran feedback_edge when v(in_a)=\$&half rise=1
+  meas tran early_a_level find v(early_a) at=6.4n
+  meas tran late_a_level find v(late_a) at=6.4n
+  meas tran early_b_level find v(early_b) at=6.4n
+  meas tran late_b_level find v(late_b) at=6.4n
+  let phase = clock_edge - feedback_edge
+  let decision = early_a_level gt late_a_level
+  let decision_b = early_b_level gt late_b_level
+  let unclear = (abs(early_a_level - late_a_level) lt half) + (abs(early_b_level - late_b_level) lt half)
+  let undecided = undecided + ((unclear + (decision ne decision_b)) gt 0)
+  let probes = probes + 1
+  if stage eq 4
+    if decision eq top
+      let high_set = middle
+      let high = phase
+    else
+      let low_set = middle
+      let low = phase
+    end
+    if high_set - low_set lt 0.5p
+      let found = 1
+      break
+    end
+  end
+  if stage eq 3
+    if decision eq top
+      break
+    end
+    let high_set = -40p
+    let high = low
+    let low_set = middle
+    let low = phase
+    let stage = 4
+  end
+  if stage eq 2
+    let stage = 3
+    if decision ne top
+      let low_set = 40p
+      let low = high
+      let high_set = middle
+      let high = phase
+      let top = decision
+      let stage = 4
+    end
+  end
+  if stage eq 1
+    let low_set = middle
+    let low = phase
+    let stage = 2
+    if decision ne top
+      let stage = 4
+    end
+  end
+  if stage eq 0
+    let high_set = middle
+    let high = phase
+    let top = decision
+    let stage = 1
+  end
+end
+let undecided = undecided + (found eq 0)
+let switch_point = (low + high) / 2
+let width = high - low
+echo "search: \$&probes runs, bracket \$&width s"
+echo "switch_s: \$&switch_point"
+echo "undecided: \$&undecided"
 .endc
 .end
 EOF
@@ -285,6 +399,22 @@ if ! awk -v w="$worst" 'BEGIN { exit !(w > 0) }'; then
 fi
 echo "wrong_decisions = $(awk -v w="$wrong" 'BEGIN { printf "%d", w }')"
 echo "decision_ns = $(awk -v w="$worst" 'BEGIN { printf "%.4f", w * 1e9 }')"
+
+# Print the switching point, positive when the feedback edge leads REF
+# A flip outside -150 to 150 ps, or a run left undecided, fails the bench.
+grep '^search:' "$RUN/$LOG" >&2
+undecided=$(read_value "$LOG" undecided)
+switch_point=$(read_value "$LOG" switch_s)
+width=$(awk '$1 == "search:" { print $5 }' "$RUN/$LOG")
+if ! awk -v u="$undecided" 'BEGIN { exit !(u == 0) }'; then
+    echo "detector: $undecided search runs unclear, split between the loops, or with no flip in range" >&2
+    exit 1
+fi
+if ! awk -v w="$width" 'BEGIN { exit !(w != "" && w > 0 && w < 1e-12) }'; then
+    echo "detector: switching point not bracketed within 1 ps" >&2
+    exit 1
+fi
+echo "switch_ps = $(awk -v s="$switch_point" 'BEGIN { printf "%.2f", s * 1e12 }')"
 
 cpu_end=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
 echo "detector: $(( (cpu_end - cpu_start) / $(getconf CLK_TCK) )) CPU-s at $CORNER" >&2

@@ -2,19 +2,13 @@
 
 .subckt detector vdd vss clk in inb early late
 
-* input delay
-* The always-on gates delay the pair's inputs by about the latch's own sampling delay, so the
-* decision switches where v(in) = v(inb) at clk's 50 % crossing. Without them the latch
-* switches as if it sampled 30 ps after that crossing at tt (42 ps at ss, 19 ps at ff).
-XG1 in_delayed vdd in vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ width sets the switching point, 5 um centres it over -55 to 125 C and 1.71 to 1.89 V
-XG2 in_delayed vss in vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a wider PMOS pulls the ss switching point 5 ps away from ff
-XG3 inb_delayed vdd inb vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched to XG1
-XG4 inb_delayed vss inb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XG2
-
 * StrongARM latch
+* The pair is driven straight from the true and complement split, whose own delay (about 40 ps at
+* tt) stands in for the latch's sampling delay, so the decision switches near the divider output's
+* 50 % crossing at clk's 50 % crossing.
 XT tail clk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 134 ohm (ron_nfet 0.15), the tail is fully on within the clk edge
-XI1 drain_in in_delayed tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair current against node load sets the integration window
-XI2 drain_inb inb_delayed tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XI1
+XI1 drain_in in tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair current against node load sets the integration window
+XI2 drain_inb inb tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XI1
 XS drain_in vdd drain_inb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps the low side discharging once the inputs swap after a decision, L = 0.2 keeps it weak during the sample
 XN1 out_in out_inb drain_in vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small latch keeps the outputs light
 XN2 out_inb out_in drain_inb vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matched to XN1
@@ -36,14 +30,12 @@ XB3 late early stack_late vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 XB4 stack_late out_inb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0525 as=0.1218 pd=0.67 ps=1.42 $ mirror of XA4
 
 * wire load estimates
-Cw1 in_delayed vss 1f
-Cw2 inb_delayed vss 1f
-Cw3 tail vss 1f
-Cw4 drain_in vss 1f
-Cw5 drain_inb vss 1f
-Cw6 out_in vss 1f
-Cw7 out_inb vss 1f
-Cw8 early vss 3f
-Cw9 late vss 3f
+Cw1 tail vss 1f
+Cw2 drain_in vss 1f
+Cw3 drain_inb vss 1f
+Cw4 out_in vss 1f
+Cw5 out_inb vss 1f
+Cw6 early vss 3f
+Cw7 late vss 3f
 
 .ends detector
