@@ -191,13 +191,11 @@ int cold(const Parameters& parameters, double pair_offset) {
             times.push_back(time);
         }
     if (!searched) {
-        std::fprintf(stderr, "model: the logic never moved the coarse code, so it has no band search\n");
-        std::printf("band_search = 0\n");
-        return 0;
+        std::fprintf(stderr, "model: the logic never moved the coarse code in a cold start\n");
+        return 1;
     }
     Worst worst = largest(times);
     std::fprintf(stderr, "model: slowest cold start at N = %d\n", 10 + int(worst.index / 4));
-    std::printf("band_search = 1\n");
     std::printf("cold_lock_us = %.3f\n", worst.value / us);
     return 0;
 }

@@ -120,6 +120,44 @@ void test_divider() {
     near("divider B follows divider A", loop.trace().fb_b_rises[1], rises[1], 1e-18);
 }
 
+// Restart of both dividers after an upset of divider B
+
+void test_restart() {
+    Parameters p = known();
+    Loop loop(p, {}, true);
+    double first = warm_start(loop, 20, 0, p.switch_a);
+    loop.run_until(first + 300 * p.ref_period + p.ref_period / 4);
+    double struck = loop.now();
+    loop.shift_divider(1, 3);
+    loop.run_until(struck + 40 * p.ref_period);
+
+    const Trace& trace = loop.trace();
+    check("one restart of each divider", trace.restarts_a.size() == 1 && trace.restarts_b.size() == 1);
+    if (trace.restarts_a.empty() || trace.restarts_b.empty())
+        return;
+    check("both on the same DCO edge", trace.restarts_a[0] == trace.restarts_b[0]);
+    check("within 10 REF cycles of the upset", trace.restarts_a[0] - struck < 10 * p.ref_period);
+
+    // The next output edge comes N - 1 DCO cycles after the capturing edge
+    double capture = trace.restarts_a[0];
+    double rise = 0;
+    for (double edge : trace.fb_a_rises)
+        if (edge > capture) {
+            rise = edge;
+            break;
+        }
+    int cycles = 0;
+    double behind = 0;
+    for (double edge : trace.dco_edges)
+        if (edge > capture && edge < rise) {
+            ++cycles;
+            behind = edge;
+        }
+    check("19 DCO cycles from capture to the next output edge", cycles == 19);
+    near("output edge one rise delay after its DCO edge", rise - behind, 250 * ps, 1e-15);
+    check("dividers together again", trace.fb_a_rises.back() == trace.fb_b_rises.back());
+}
+
 // Tone gain
 
 void test_gain() {
@@ -266,7 +304,7 @@ void test_lock() {
 int main(int argc, char** argv) {
     const std::map<std::string, std::function<void()>> groups{
         {"parameters", test_parameters}, {"dco", test_dco},   {"divider", test_divider},
-        {"gain", test_gain},             {"bandwidth", test_bandwidth}, {"recovery", test_recovery},
+        {"restart", test_restart},       {"gain", test_gain},             {"bandwidth", test_bandwidth}, {"recovery", test_recovery},
         {"window", test_window},         {"spur", test_spur}, {"lock", test_lock}};
     for (int i = 1; i < argc; ++i)
         if (!groups.count(argv[i])) {
