@@ -6,7 +6,27 @@ source bench/dco_lib.sh
 
 DECK=dco_sweep.sp
 LOG=dco_sweep.log
+TABLE=rtl/bosun_kick_table.svh
 cpu_start=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
+
+# Read the kick table's reset values
+table_hex=$(sed -n "s/^ *localparam logic \[31:0\] KICK_TABLE_RESET = 32'h\([0-9A-Fa-f_]*\);.*$/\1/p" \
+    "$ROOT/$TABLE" 2>/dev/null | tr -d _) || true
+if ! [[ "$table_hex" =~ ^[0-9A-Fa-f]{8}$ ]]; then
+    echo "dco: no 32-bit KICK_TABLE_RESET in $TABLE" >&2
+    exit 1
+fi
+table_units=()
+for entry in 0 1 2 3 4 5 6 7; do
+    units=$(( (16#$table_hex >> (4 * entry)) & 15 ))
+    # 8K must fit in a 63-unit kick half
+    if [ "$units" -lt 1 ] || [ "$units" -gt 7 ]; then
+        echo "dco: kick table entry $entry is $units units, outside 1 to 7" >&2
+        exit 1
+    fi
+    table_units+=("$units")
+done
+echo "dco: kick table ${table_units[*]} units for coarse[5:3] = 0 to 7" >&2
 
 # Write the deck
 {
@@ -123,10 +143,16 @@ period_slow=$(read_value "$LOG" period_slow_s)
 start_max=$(read_value "$LOG" start_max_s)
 carry_31=$(read_value "$LOG" carry_31)
 carry_32=$(read_value "$LOG" carry_32)
+if ! [[ "$code_1g" =~ ^[0-9]+$ ]] || [ "$code_1g" -gt 63 ]; then
+    echo "dco: code_1g $code_1g is not a coarse code" >&2
+    exit 1
+fi
+k_table_units=${table_units[$(( code_1g / 8 ))]}
 
 # Print the band figures and check monotonicity
 awk -v code_1g="$code_1g" -v fine_1g="$fine_1g" -v lsb="$lsb_s" -v p1g="$period_1g" \
-    -v pw="$power_w" -v ps="$period_slow" -v c31="$carry_31" -v c32="$carry_32" -v start="$start_max" '
+    -v pw="$power_w" -v ps="$period_slow" -v c31="$carry_31" -v c32="$carry_32" -v start="$start_max" \
+    -v k_units="$k_table_units" '
     { f[$1, $2] = 1e-6 / $3 }
     END {
         bad = 0
@@ -156,14 +182,23 @@ awk -v code_1g="$code_1g" -v fine_1g="$fine_1g" -v lsb="$lsb_s" -v p1g="$period_
         printf "f_high_mhz = %.2f\n", f[0, 0]
         printf "overlap_min = %.4f\n", overlap
         printf "fine_lsb_ps = %.3f\n", 20 * lsb * 1e12
-        printf "kick_unit_ps = %.3f\n", 20 * (ps - p1g) / 63 * 1e12
+        unit = 20 * (ps - p1g) / 63 * 1e12
+        printf "kick_unit_ps = %.3f\n", unit
         printf "code_1g = %d\n", code_1g
         printf "fine_1g = %d\n", fine_1g
         printf "power_1g_mw = %.3f\n", pw * 1e3
+        printf "k_table_units = %d\n", k_units
+        printf "k_table_ps = %.3f\n", k_units * unit
+        printf "dco: kick table entry %d gives %d units, %.2f ps per REF cycle at 1 GHz\n", \
+            int(code_1g / 8), k_units, k_units * unit > "/dev/stderr"
+        if (unit > 5) { print "dco: kick unit above 5 ps per REF cycle" > "/dev/stderr"; bad = 1 }
+        if (k_units * unit < 8 || k_units * unit > 13) {
+            print "dco: the kick table gives K outside 8 to 13 ps per REF cycle at 1 GHz" > "/dev/stderr"; bad = 1
+        }
         printf "dco: kick carry 31 to 32 adds %.3f ps a period\n", (c32 - c31) * 1e12 > "/dev/stderr"
         if (c32 <= c31) { print "dco: kick code 32 is not slower than 31" > "/dev/stderr"; bad = 1 }
         if (bad) exit 2
-    }' "$RUN/dco_sweep.txt" || { echo "dco: the DCO is not monotonic or misses 1 GHz" >&2; exit 1; }
+    }' "$RUN/dco_sweep.txt" || { echo "dco: the DCO fails a check above" >&2; exit 1; }
 
 cpu_end=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
 echo "dco: $(( (cpu_end - cpu_start) / $(getconf CLK_TCK) )) CPU-s at $CORNER" >&2

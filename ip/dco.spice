@@ -66,13 +66,11 @@ XS3_4 bank3_4 coarse4 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=16 ad=0.12
 XC3_5 ring3 bank3_5 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=32 $ 32 units
 XS3_5 bank3_5 coarse5 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=32 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 32 unit switches
 
-* fine and kick banks on ring1
+* fine bank on ring1
 * A unit is a PMOS gate on the ring node with source and drain on its control line. A high line lets
-* the channel form while the node is low, a low line keeps it depleted. The banks sit on one stage only
-* so that one minimum device is one LSB and the banks take 31 devices instead of 93.
-* Each line also carries its units' channel charge, so its driver must stay under about 250 ohm or the
-* 32-unit kick bits fall below the 31 units beneath them.
-XFT0 fine_therm0 ring1 fine_therm0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB; the 0.42/0.25 unit gives 8.7 ps per REF cycle at 1 GHz at tt, 11.2 at ss
+* the channel form while the node is low, a low line keeps it depleted. The fine and kick banks sit on
+* one stage only, which keeps them to a third of the devices.
+XFT0 fine_therm0 ring1 fine_therm0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB; the 0.42/0.25 unit gives 8.3 ps per REF cycle at 1 GHz at tt, 10.1 at ss
 XFT1 fine_therm1 ring1 fine_therm1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
 XFT2 fine_therm2 ring1 fine_therm2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
 XFT3 fine_therm3 ring1 fine_therm3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
@@ -91,18 +89,39 @@ XFB0 fine_bin0 ring1 fine_bin0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12
 XFB1 fine_bin1 ring1 fine_bin1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=2 ad=0.09135 as=0.09135 pd=1.065 ps=1.065 $ 2 LSB
 XFB2 fine_bin2 ring1 fine_bin2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=4 ad=0.07612 as=0.07612 pd=0.8875 ps=0.8875 $ 4 LSB
 XFB3 fine_bin3 ring1 fine_bin3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=8 ad=0.06851 as=0.06851 pd=0.7987 ps=0.7987 $ 8 LSB
-XKS0 kick_slow0 ring1 kick_slow0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit, equal to the fine LSB
-XKS1 kick_slow1 ring1 kick_slow1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=2 ad=0.09135 as=0.09135 pd=1.065 ps=1.065 $ 2 units, equal to the fine LSB
-XKS2 kick_slow2 ring1 kick_slow2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=4 ad=0.07612 as=0.07612 pd=0.8875 ps=0.8875 $ 4 units, equal to the fine LSB
-XKS3 kick_slow3 ring1 kick_slow3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=8 ad=0.06851 as=0.06851 pd=0.7987 ps=0.7987 $ 8 units, equal to the fine LSB
-XKS4 kick_slow4 ring1 kick_slow4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 units, equal to the fine LSB
-XKS5 kick_slow5 ring1 kick_slow5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=32 ad=0.0628 as=0.0628 pd=0.7322 ps=0.7322 $ 32 units, equal to the fine LSB
-XKF0 kick_fast0 ring1 kick_fast0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit, on at hold
-XKF1 kick_fast1 ring1 kick_fast1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=2 ad=0.09135 as=0.09135 pd=1.065 ps=1.065 $ 2 units, on at hold
-XKF2 kick_fast2 ring1 kick_fast2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=4 ad=0.07612 as=0.07612 pd=0.8875 ps=0.8875 $ 4 units, on at hold
-XKF3 kick_fast3 ring1 kick_fast3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=8 ad=0.06851 as=0.06851 pd=0.7987 ps=0.7987 $ 8 units, on at hold
-XKF4 kick_fast4 ring1 kick_fast4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 units, on at hold
-XKF5 kick_fast5 ring1 kick_fast5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=32 ad=0.0628 as=0.0628 pd=0.7322 ps=0.7322 $ 32 units, on at hold
+
+* kick bank on ring1
+* Even a minimum PMOS gate is 7.3 ps per REF cycle at 1 GHz at ss, so a kick unit is the difference of a
+* PMOS gate and a minimum NMOS gate on the same line. The NMOS channel forms while the line is low and the
+* node high, so raising the line adds the PMOS load and removes the NMOS load.
+* Each line carries both devices' channel charge through its driver (150 ohm at ss), which takes most of
+* a unit off the 32-unit bits, so half of their PMOS are drawn 5 nm longer to keep code 32 above 31.
+XKSP0 kick_slow0 ring1 kick_slow0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.20 less the NMOS below leaves about 3.6 ps per REF cycle at 1 GHz at ss
+XKSN0 kick_slow0 ring1 kick_slow0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum NMOS, the smallest load that forms while the line is low
+XKSP1 kick_slow1 ring1 kick_slow1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=2 ad=0.09135 as=0.09135 pd=1.065 ps=1.065 $ 2 units
+XKSN1 kick_slow1 ring1 kick_slow1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.09135 as=0.09135 pd=1.065 ps=1.065 $ as the PMOS above
+XKSP2 kick_slow2 ring1 kick_slow2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=4 ad=0.07612 as=0.07612 pd=0.8875 ps=0.8875 $ 4 units
+XKSN2 kick_slow2 ring1 kick_slow2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.07612 as=0.07612 pd=0.8875 ps=0.8875 $ as the PMOS above
+XKSP3 kick_slow3 ring1 kick_slow3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=8 ad=0.06851 as=0.06851 pd=0.7987 ps=0.7987 $ 8 units
+XKSN3 kick_slow3 ring1 kick_slow3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.06851 as=0.06851 pd=0.7987 ps=0.7987 $ as the PMOS above
+XKSP4 kick_slow4 ring1 kick_slow4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 units
+XKSN4 kick_slow4 ring1 kick_slow4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ as the PMOS above
+XKSP5A kick_slow5 ring1 kick_slow5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 32 units, in two groups of 16
+XKSP5B kick_slow5 ring1 kick_slow5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.205 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 5 nm longer to make up the charge lost in the line's driver
+XKSN5 kick_slow5 ring1 kick_slow5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.0628 as=0.0628 pd=0.7322 ps=0.7322 $ pairs with both groups above
+XKFP0 kick_fast0 ring1 kick_fast0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit, on at hold
+XKFN0 kick_fast0 ring1 kick_fast0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the PMOS above
+XKFP1 kick_fast1 ring1 kick_fast1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=2 ad=0.09135 as=0.09135 pd=1.065 ps=1.065 $ 2 units, on at hold
+XKFN1 kick_fast1 ring1 kick_fast1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.09135 as=0.09135 pd=1.065 ps=1.065 $ as the PMOS above
+XKFP2 kick_fast2 ring1 kick_fast2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=4 ad=0.07612 as=0.07612 pd=0.8875 ps=0.8875 $ 4 units, on at hold
+XKFN2 kick_fast2 ring1 kick_fast2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.07612 as=0.07612 pd=0.8875 ps=0.8875 $ as the PMOS above
+XKFP3 kick_fast3 ring1 kick_fast3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=8 ad=0.06851 as=0.06851 pd=0.7987 ps=0.7987 $ 8 units, on at hold
+XKFN3 kick_fast3 ring1 kick_fast3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.06851 as=0.06851 pd=0.7987 ps=0.7987 $ as the PMOS above
+XKFP4 kick_fast4 ring1 kick_fast4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 units, on at hold
+XKFN4 kick_fast4 ring1 kick_fast4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ as the PMOS above
+XKFP5A kick_fast5 ring1 kick_fast5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 32 units, on at hold, in two groups of 16
+XKFP5B kick_fast5 ring1 kick_fast5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.205 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 5 nm longer to make up the charge lost in the line's driver
+XKFN5 kick_fast5 ring1 kick_fast5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.0628 as=0.0628 pd=0.7322 ps=0.7322 $ pairs with both groups above
 
 * output buffer
 XB1P buf ring2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ small load on the ring node
