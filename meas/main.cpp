@@ -23,6 +23,8 @@ const char* usage =
     "  tie    FILE COLUMN --level V --period T [--slope rising|falling] [--from T] [--to T]\n"
     "  lock   FILE REF FEEDBACK_A FEEDBACK_B --level V --cycles M --tolerance T [--from T] [--to T]\n"
     "  phase  FILE REF FEEDBACK --level V --out TABLE [--from T] [--to T]\n"
+    "  strike FILE REF FEEDBACK_B DCO LOCK SLOW FAST MISMATCH ARM_A ARM_B --level V --strike T\n"
+    "         --dco-period T --switch-b T [--dither T] [--margin-b T]\n"
     "Numbers take the SPICE scale suffixes f p n u m. --ps prints times in picoseconds.\n";
 
 struct Usage : std::runtime_error {
@@ -124,6 +126,7 @@ const std::map<std::string, Command> commands = {
     {"tie", {1, {"level", "period", "slope", "from", "to"}}},
     {"lock", {3, {"level", "cycles", "tolerance", "from", "to"}}},
     {"phase", {2, {"level", "out", "from", "to"}}},
+    {"strike", {9, {"level", "strike", "dco-period", "switch-b", "dither", "margin-b"}}},
 };
 
 int run(const Arguments& args) {
@@ -236,6 +239,34 @@ int run(const Arguments& args) {
             if (!file.flush())
                 throw Error("cannot write " + path->second);
             out.count("cycles", points.size());
+        } else if (command == "strike") {
+            const auto& v = values;
+            bosun::StrikeTrace trace{table.time(), *v[0], *v[1], *v[2], *v[3], *v[4],
+                                     *v[5], *v[6], *v[7], *v[8]};
+            bosun::StrikeSettings settings{level,
+                                           option(args, "strike"),
+                                           option(args, "dco-period"),
+                                           option(args, "switch-b"),
+                                           option(args, "dither", 13e-12),
+                                           option(args, "margin-b", 2e-12)};
+            auto result = bosun::strike(trace, settings);
+            out.count("strike_cycle", result.cycle);
+            out.time("strike_ref_time", result.ref);
+            out.count("decisions_after_strike", result.decisions);
+            out.count("strike_wrong_sign", result.wrong_sign);
+            out.count("strike_wrong_by_b", result.wrong_by_b);
+            out.count("strike_wrong_by_grid", result.wrong_by_grid);
+            out.count("prestrike_wrong_sign", result.prestrike_wrong_sign);
+            out.time("strike_phase", std::fabs(result.phase));
+            out.time("strike_phase_time", result.phase_time);
+            out.count("strike_unlocked_cycles", result.unlocked_cycles);
+            out.count("resync_cycles", result.resync_cycles);
+            if (!result.mismatch)
+                out.text("resync_note", "no mismatch after the strike");
+            else if (!result.restarted)
+                out.text("resync_note", "no restart seen after the mismatch");
+            else
+                out.count("restart_cycle", result.restart_cycle);
         }
     } catch (const Error& error) {
         throw Error(table.file + ": " + command + " of " + signals + ": " + error.what());

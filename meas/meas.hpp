@@ -61,4 +61,44 @@ struct PhasePoint {
 
 std::vector<PhasePoint> phase(const std::vector<double>& ref, const std::vector<double>& feedback);
 
+// Signals of the locked run around a strike, all on the table's time axis
+struct StrikeTrace {
+    const std::vector<double>& time;
+    const std::vector<double>& ref;
+    const std::vector<double>& feedback_b;
+    const std::vector<double>& dco;
+    const std::vector<double>& lock;
+    const std::vector<double>& slow;
+    const std::vector<double>& fast;
+    const std::vector<double>& mismatch;
+    const std::vector<double>& arm_a;
+    const std::vector<double>& arm_b;
+};
+
+struct StrikeSettings {
+    double level, strike, dco_period, switch_b, dither, margin_b;
+};
+
+// Decision +1 slows the DCO down, -1 speeds it up and 0 holds
+struct StrikeCycle {
+    std::size_t index;
+    double ref;
+    int decision;
+    double b_error, dco_phase;
+    bool locked, wrong_by_b, wrong_by_grid;
+};
+
+struct Strike {
+    std::size_t cycle;
+    double ref;
+    std::vector<StrikeCycle> cycles;
+    std::size_t decisions, wrong_sign, wrong_by_b, wrong_by_grid, prestrike_wrong_sign;
+    double phase, phase_time;
+    std::size_t unlocked_cycles;
+    bool mismatch, restarted;
+    std::size_t restart_cycle, resync_cycles;
+};
+
+Strike strike(const StrikeTrace& trace, const StrikeSettings& settings);
+
 }  // namespace bosun

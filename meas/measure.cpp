@@ -1,4 +1,4 @@
-// Edge, period, duty, TIE, lock and phase measurements
+// Edge, period, duty, TIE, lock, phase and strike measurements
 
 #include "meas.hpp"
 
@@ -37,6 +37,26 @@ double nearest(const std::vector<double>& edges, double t) {
     double late = *after - t;
     double early = *(after - 1) - t;
     return -early <= late ? early : late;
+}
+
+// Index of the edge nearest to t, of a list that is not empty
+std::size_t nearest_index(const std::vector<double>& edges, double t) {
+    auto after = std::lower_bound(edges.begin(), edges.end(), t);
+    if (after == edges.begin())
+        return 0;
+    if (after == edges.end() || t - *(after - 1) <= *after - t)
+        return after - 1 - edges.begin();
+    return after - edges.begin();
+}
+
+// Value at t, linear between samples
+double value_at(const std::vector<double>& time, const std::vector<double>& value, double t) {
+    if (t < time.front() || t > time.back())
+        throw Error("no sample at " + show(t) + " s");
+    std::size_t i = std::lower_bound(time.begin(), time.end(), t) - time.begin();
+    if (time[i] == t)
+        return value[i];
+    return value[i - 1] + (value[i] - value[i - 1]) * (t - time[i - 1]) / (time[i] - time[i - 1]);
 }
 
 }  // namespace
@@ -155,6 +175,143 @@ std::vector<PhasePoint> phase(const std::vector<double>& ref, const std::vector<
     for (double t : ref)
         points.push_back({t, nearest(feedback, t)});
     return points;
+}
+
+Strike strike(const StrikeTrace& trace, const StrikeSettings& settings) {
+    const double all = INFINITY;
+    const double level = settings.level;
+    if (!(settings.dco_period > 0))
+        throw Error("DCO period must be positive");
+    if (!(settings.dither >= 0) || !(settings.margin_b >= 0))
+        throw Error("dither and B's margin must not be negative");
+    auto find = [&](const std::vector<double>& value, Slope slope, double from) {
+        return edges(trace.time, value, level, slope, from, all);
+    };
+
+    // Number the REF cycles and find the first one at or after the strike
+    auto ref = find(trace.ref, Slope::rising, -all);
+    auto ref_falling = find(trace.ref, Slope::falling, -all);
+    const std::size_t s = std::lower_bound(ref.begin(), ref.end(), settings.strike) - ref.begin();
+    if (s < 5)
+        throw Error("fewer than five REF cycles before the strike (found " + std::to_string(s) + ")");
+    if (s + 1 >= ref.size())
+        throw Error("no complete REF cycle after the strike at " + show(settings.strike) + " s");
+    const std::size_t last = ref.size() - 2;
+
+    auto feedback = find(trace.feedback_b, Slope::rising, -all);
+    if (feedback.empty())
+        throw Error("feedback B has no rising edges");
+
+    // Phase the DCO edges against the grid from one DCO period before cycle s-5
+    auto dco_all = find(trace.dco, Slope::rising, -all);
+    std::vector<double> dco(std::lower_bound(dco_all.begin(), dco_all.end(),
+                                             ref[s - 5] - settings.dco_period),
+                            dco_all.end());
+    std::vector<double> phase;
+    for (std::size_t j = 0; j < dco.size(); ++j)
+        phase.push_back(dco[j] - j * settings.dco_period);
+
+    // Zero the phase at its mean over the five cycles before the strike
+    double mean = 0.0;
+    std::size_t window = 0;
+    for (std::size_t j = 0; j < dco.size(); ++j)
+        if (dco[j] >= ref[s - 5] && dco[j] < ref[s]) {
+            mean += phase[j];
+            ++window;
+        }
+    if (window == 0)
+        throw Error("DCO has no rising edge in the five REF cycles before the strike");
+    mean /= window;
+    for (double& value : phase)
+        value -= mean;
+
+    Strike result{};
+    result.cycle = s;
+    result.ref = ref[s];
+
+    // Judge every decision from cycle s-5 to the last complete cycle
+    for (std::size_t k = s - 5; k <= last; ++k) {
+        StrikeCycle cycle{};
+        cycle.index = k;
+        cycle.ref = ref[k];
+
+        // Read the sampler at the REF falling edge of the cycle
+        auto fall = std::upper_bound(ref_falling.begin(), ref_falling.end(), ref[k]);
+        if (fall == ref_falling.end() || *fall >= ref[k + 1])
+            throw Error("REF has no falling edge in the cycle from " + show(ref[k]) + " s");
+        bool slow = value_at(trace.time, trace.slow, *fall) >= level;
+        bool fast = value_at(trace.time, trace.fast, *fall) >= level;
+        cycle.decision = slow && !fast ? 1 : fast && !slow ? -1 : 0;
+
+        // Measure B's error and the DCO phase at the REF edge
+        cycle.b_error = nearest(feedback, ref[k]) - settings.switch_b;
+        std::size_t j = nearest_index(dco, ref[k]);
+        if (std::fabs(dco[j] - ref[k]) > settings.dco_period)
+            throw Error("no DCO edge within one DCO period of the REF edge at " + show(ref[k]) +
+                        " s");
+        cycle.dco_phase = phase[j];
+        cycle.locked = value_at(trace.time, trace.lock, ref[k]) >= 0.5;
+
+        // A late B edge or a late DCO edge makes a slow-down wrong, and early ones a speed-up
+        cycle.wrong_by_b = (cycle.decision > 0 && cycle.b_error > settings.margin_b) ||
+                           (cycle.decision < 0 && cycle.b_error < -settings.margin_b);
+        cycle.wrong_by_grid = (cycle.decision > 0 && cycle.dco_phase > settings.dither) ||
+                              (cycle.decision < 0 && cycle.dco_phase < -settings.dither);
+        bool wrong = cycle.wrong_by_b || cycle.wrong_by_grid;
+
+        if (k < s) {
+            result.prestrike_wrong_sign += wrong;
+        } else {
+            result.decisions += cycle.decision != 0;
+            result.wrong_sign += wrong;
+            result.wrong_by_b += cycle.wrong_by_b;
+            result.wrong_by_grid += cycle.wrong_by_grid;
+            result.unlocked_cycles += !cycle.locked;
+        }
+        result.cycles.push_back(cycle);
+    }
+
+    // Find the largest DCO phase after the strike
+    bool seen = false;
+    for (std::size_t j = 0; j < dco.size(); ++j)
+        if (dco[j] > settings.strike && (!seen || std::fabs(phase[j]) > std::fabs(result.phase))) {
+            result.phase = phase[j];
+            result.phase_time = dco[j];
+            seen = true;
+        }
+    if (!seen)
+        throw Error("DCO has no rising edge after the strike");
+
+    // Find when the dividers first disagree after the strike
+    double mismatch = all;
+    if (value_at(trace.time, trace.mismatch, settings.strike) >= level)
+        mismatch = settings.strike;
+    else {
+        auto rise = find(trace.mismatch, Slope::rising, settings.strike);
+        if (!rise.empty())
+            mismatch = rise.front();
+    }
+    result.mismatch = mismatch < all;
+    if (!result.mismatch)
+        return result;
+
+    // Find the first time both arms are high, then the REF edge that restarts the dividers.
+    // Arms already high when the mismatch starts belong to an earlier restart, so only a rise
+    // counts.
+    std::vector<double> both(trace.time.size());
+    for (std::size_t i = 0; i < both.size(); ++i)
+        both[i] = std::min(trace.arm_a[i], trace.arm_b[i]);
+    auto armed = find(both, Slope::rising, mismatch);
+    auto restart = armed.empty() ? ref.end() : std::lower_bound(ref.begin(), ref.end(), armed.front());
+    result.restarted = restart != ref.end();
+    if (result.restarted) {
+        result.restart_cycle = restart - ref.begin();
+        result.resync_cycles = result.restart_cycle - s;
+    } else {
+        // Count one cycle past the end of the file, more than any restart inside it could give
+        result.resync_cycles = ref.size() - s + 1;
+    }
+    return result;
 }
 
 }  // namespace bosun

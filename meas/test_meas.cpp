@@ -2,11 +2,14 @@
 
 #include "meas.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <functional>
 #include <map>
+#include <set>
+#include <sstream>
 
 using namespace bosun;
 
@@ -322,13 +325,365 @@ void test_phase() {
     fails("no REF edges", [&] { phase({}, ref); }, "REF has no edges");
 }
 
+
+// Piecewise-linear signal through its corners, flat beyond them
+using Corners = std::vector<std::pair<double, double>>;
+
+double at(const Corners& corners, double t) {
+    if (t <= corners.front().first)
+        return corners.front().second;
+    for (std::size_t i = 1; i < corners.size(); ++i)
+        if (t <= corners[i].first) {
+            auto [t0, v0] = corners[i - 1];
+            auto [t1, v1] = corners[i];
+            return v0 + (v1 - v0) * (t - t0) / (t1 - t0);
+        }
+    return corners.back().second;
+}
+
+// Corner times sit on a 10 fs grid, so that rows written to a file never share a time
+double on_grid(double t) { return std::round(t / 1e-14) * 1e-14; }
+
+// Signal that is high over the given intervals, with its 50 % crossings at their ends
+Corners intervals(const std::vector<std::pair<double, double>>& high, double top, double ramp) {
+    Corners corners{{0.0, 0.0}};
+    for (auto [rise, fall] : high) {
+        corners.push_back({on_grid(rise - ramp / 2), 0.0});
+        corners.push_back({on_grid(rise + ramp / 2), top});
+        corners.push_back({on_grid(fall - ramp / 2), top});
+        corners.push_back({on_grid(fall + ramp / 2), 0.0});
+    }
+    return corners;
+}
+
+// Locked run around a strike, small enough to write out: REF at 500 MHz with rising edges at
+// 1 ns + k * 2 ns, a 2 GHz DCO whose edge 4k+1 is due at REF edge k, and the strike before REF edge 6
+const double strike_ref_period = 2 * ns;
+const double strike_dco_period = 0.5 * ns;
+const double strike_switch_b = 30 * ps;
+const double strike_time = 11.5 * ns;
+const double strike_end = 25 * ns;
+const std::size_t strike_ref_edges = 12;
+
+double ref_edge(std::size_t k) { return 1 * ns + k * strike_ref_period; }
+
+// Decisions: 1 SLOW high, -1 FAST high, 0 both low, 2 both high
+struct StrikeCase {
+    std::vector<int> decision{1, 1, -1, 0, 1, -1, 1, 1, -1, 1, 2, -1};
+    std::vector<double> b_error{10 * ps, -5 * ps, 5 * ps, 0, 5 * ps, 3 * ps,
+                                -1 * ps, -6 * ps, -4 * ps, 6 * ps, 0, -10 * ps};
+    std::map<std::size_t, double> dco_after{{6, 10 * ps}, {7, 40 * ps}, {8, -30 * ps},
+                                            {9, -55 * ps}, {10, 50 * ps}};
+    double dco_stop = INFINITY;
+    bool feedback = true;
+    std::vector<std::pair<double, double>> lock_low{{6.5 * ns, 7.5 * ns}, {16.5 * ns, 19.5 * ns},
+                                                    {22.5 * ns, 30 * ns}};
+    std::vector<std::pair<double, double>> mismatch{{4.2 * ns, 4.6 * ns}, {13.7 * ns, 21.5 * ns}};
+    std::vector<std::pair<double, double>> arm_a{{5.1 * ns, 5.9 * ns}, {18.1 * ns, 21.5 * ns}};
+    std::vector<std::pair<double, double>> arm_b{{5.1 * ns, 5.9 * ns}, {20.1 * ns, 21.5 * ns}};
+
+    // Shift of DCO edge j: 0 before the averaging window except -80 ps at 2 ns, 20 +/- 5 ps
+    // inside it, then 20 ps plus the phase chosen for the REF cycle the edge belongs to
+    double dco_shift(std::size_t j) const {
+        if (j < 5)
+            return j == 3 ? -80 * ps : 0.0;
+        if (j < 25)
+            return 20 * ps + (j % 2 ? -5 * ps : 5 * ps);
+        auto found = dco_after.find((j - 1) / 4);
+        return 20 * ps + (found == dco_after.end() ? 0.0 : found->second);
+    }
+};
+
+const std::vector<std::string> strike_names = {"time",    "v(refb)",   "v(fb_b)",  "v(dco_out)",
+                                               "v(lock)", "v(slow)",   "v(fast)",  "v(mismatch)",
+                                               "v(arm_a)", "v(arm_b)", "v(quiet)"};
+
+struct StrikeWaves {
+    std::vector<std::vector<double>> columns;
+
+    StrikeTrace trace() const {
+        const auto& c = columns;
+        return {c[0], c[1], c[2], c[3], c[4], c[5], c[6], c[7], c[8], c[9]};
+    }
+};
+
+StrikeWaves build(const StrikeCase& run) {
+    std::vector<Corners> signals;
+
+    // Clocks
+    std::vector<std::pair<double, double>> ref, feedback, dco, slow, fast;
+    for (std::size_t k = 0; k < strike_ref_edges; ++k) {
+        ref.push_back({ref_edge(k), ref_edge(k) + strike_ref_period / 2});
+        double b = ref_edge(k) + strike_switch_b + run.b_error[k];
+        if (run.feedback)
+            feedback.push_back({b, b + strike_ref_period / 2});
+    }
+    for (std::size_t j = 0; 0.5 * ns + (j + 1) * strike_dco_period < strike_end; ++j) {
+        double due = 0.5 * ns + j * strike_dco_period;
+        if (due >= run.dco_stop)
+            break;
+        double rise = due + run.dco_shift(j);
+        dco.push_back({rise, rise + strike_dco_period / 2});
+    }
+    signals.push_back(intervals(ref, vdd, 40 * ps));
+    signals.push_back(intervals(feedback, vdd, 40 * ps));
+    signals.push_back(intervals(dco, vdd, 20 * ps));
+    signals.push_back(intervals(run.lock_low, 1.0, 10 * ps));
+    for (auto& corner : signals.back())
+        corner.second = 1.0 - corner.second;
+
+    // Sampler outputs, set 300 ps after each REF rising edge
+    auto hold = [](std::vector<std::pair<double, double>>& high, double from, double to) {
+        if (!high.empty() && high.back().second == from)
+            high.back().second = to;
+        else
+            high.push_back({from, to});
+    };
+    for (std::size_t k = 0; k < strike_ref_edges; ++k) {
+        int d = run.decision[k];
+        double from = ref_edge(k) + 0.3 * ns;
+        double to = k + 1 < strike_ref_edges ? from + strike_ref_period : 30 * ns;
+        if (d == 1 || d == 2)
+            hold(slow, from, to);
+        if (d == -1 || d == 2)
+            hold(fast, from, to);
+    }
+    signals.push_back(intervals(slow, vdd, 40 * ps));
+    signals.push_back(intervals(fast, vdd, 40 * ps));
+
+    // Flags
+    signals.push_back(intervals(run.mismatch, vdd, 80 * ps));
+    signals.push_back(intervals(run.arm_a, vdd, 80 * ps));
+    signals.push_back(intervals(run.arm_b, vdd, 80 * ps));
+    signals.push_back(intervals({{1.5 * ns, 2.0 * ns}}, vdd, 80 * ps));
+
+    // Sample every signal at every corner of any of them
+    std::set<long long> grid{0, std::llround(strike_end / 1e-14)};
+    for (const auto& corners : signals)
+        for (auto corner : corners)
+            if (corner.first > 0 && corner.first < strike_end)
+                grid.insert(std::llround(corner.first / 1e-14));
+    StrikeWaves waves;
+    waves.columns.resize(strike_names.size());
+    for (long long step : grid) {
+        double t = step * 1e-14;
+        waves.columns[0].push_back(t);
+        for (std::size_t i = 0; i < signals.size(); ++i)
+            waves.columns[i + 1].push_back(at(signals[i], t));
+    }
+    return waves;
+}
+
+std::string table_text(const StrikeWaves& waves) {
+    std::string text;
+    for (const auto& name : strike_names)
+        text += (text.empty() ? "" : " ") + name;
+    text += "\n";
+    char field[32];
+    for (std::size_t row = 0; row < waves.columns[0].size(); ++row) {
+        for (std::size_t i = 0; i < waves.columns.size(); ++i) {
+            std::snprintf(field, sizeof field, i == 0 ? "%.9e" : " %.6e", waves.columns[i][row]);
+            text += field;
+        }
+        text += "\n";
+    }
+    return text;
+}
+
+// The tool's strike inputs: the base case, the same cut off in row 200, and a letter O for a
+// zero in the DCO field of row 150
+std::map<std::string, std::string> strike_files() {
+    std::string good = table_text(build(StrikeCase{}));
+    std::vector<std::string> lines;
+    std::istringstream in(good);
+    for (std::string line; std::getline(in, line);)
+        lines.push_back(line);
+
+    std::string cut, garbled;
+    for (std::size_t i = 0; i < 199; ++i)
+        cut += lines[i] + "\n";
+    cut += lines[199].substr(0, lines[199].size() / 2);
+    for (std::size_t i = 0; i < lines.size(); ++i) {
+        std::string line = lines[i];
+        if (i == 149) {
+            std::size_t field = 0;
+            for (int skip = 0; skip < 3; ++skip)
+                field = line.find(' ', field) + 1;
+            line[field + 2] = 'O';
+        }
+        garbled += line + "\n";
+    }
+    return {{"strike.txt", good}, {"strike_cut.txt", cut}, {"strike_garbled.txt", garbled}};
+}
+
+const StrikeSettings strike_settings{vdd / 2, strike_time, strike_dco_period, strike_switch_b,
+                                     13 * ps, 2 * ps};
+
+void test_strike() {
+    auto base = strike(build(StrikeCase{}).trace(), strike_settings);
+
+    // Per-cycle readings
+    check("strike cycle is REF edge 6", base.cycle == 6);
+    near("strike cycle starts at 13 ns", base.ref, 13 * ns, 1e-16);
+    check("cycles 1 to 10 judged", base.cycles.size() == 10 && base.cycles.front().index == 1 &&
+                                        base.cycles.back().index == 10);
+    auto cycle = [&](std::size_t k) { return base.cycles.at(k - 1); };
+    check("cycle 6: SLOW alone reads +1", cycle(6).decision == 1);
+    check("cycle 8: FAST alone reads -1", cycle(8).decision == -1);
+    check("cycle 3: neither reads hold", cycle(3).decision == 0);
+    check("cycle 10: both read hold", cycle(10).decision == 0);
+    near("cycle 9: B 6 ps late", cycle(9).b_error, 6 * ps, 1e-16);
+    near("cycle 8: B 4 ps early", cycle(8).b_error, -4 * ps, 1e-16);
+    near("cycle 1: DCO 5 ps early against the window mean", cycle(1).dco_phase, -5 * ps, 1e-16);
+    near("cycle 7: DCO 40 ps late", cycle(7).dco_phase, 40 * ps, 1e-16);
+    near("cycle 9: DCO 55 ps early", cycle(9).dco_phase, -55 * ps, 1e-16);
+    check("cycle 7: slow-down with the DCO late is wrong by the grid",
+          cycle(7).wrong_by_grid && !cycle(7).wrong_by_b);
+    check("cycle 8: speed-up with both early is wrong both ways",
+          cycle(8).wrong_by_grid && cycle(8).wrong_by_b);
+    check("cycle 9: slow-down with B late is wrong by B", cycle(9).wrong_by_b && !cycle(9).wrong_by_grid);
+    check("cycle 10: hold is never wrong", !cycle(10).wrong_by_b && !cycle(10).wrong_by_grid);
+
+    // Figures, with cycle 0 and the incomplete cycle 11 left out
+    check("four decisions passed after the strike", base.decisions == 4);
+    check("three wrong decisions, cycle 8 counted once", base.wrong_sign == 3);
+    check("two wrong by B", base.wrong_by_b == 2);
+    check("two wrong by the grid", base.wrong_by_grid == 2);
+    check("one wrong before the strike (cycle 4)", base.prestrike_wrong_sign == 1);
+    near("worst phase -55 ps", base.phase, -55 * ps, 1e-16);
+    check("worst phase on an edge of cycle 9", base.phase_time > 18.9 * ns && base.phase_time < 20.6 * ns);
+    check("two cycles unlocked (8 and 9)", base.unlocked_cycles == 2);
+    check("mismatch seen", base.mismatch);
+    check("restart at REF edge 10", base.restarted && base.restart_cycle == 10);
+    check("resynchronised in 4 cycles", base.resync_cycles == 4);
+
+    // Worst phase late first then early, and early first then late
+    StrikeCase late_first;
+    late_first.dco_after = {{7, 60 * ps}, {9, -45 * ps}};
+    auto late = strike(build(late_first).trace(), strike_settings);
+    near("late first: worst +60 ps", late.phase, 60 * ps, 1e-16);
+    check("late first: on an edge of cycle 7", late.phase_time > 14.9 * ns && late.phase_time < 16.6 * ns);
+    StrikeCase early_first;
+    early_first.dco_after = {{7, -60 * ps}, {9, 45 * ps}};
+    auto early = strike(build(early_first).trace(), strike_settings);
+    near("early first: worst -60 ps", early.phase, -60 * ps, 1e-16);
+    check("early first: on an edge of cycle 7", early.phase_time > 14.9 * ns && early.phase_time < 16.6 * ns);
+
+    // B's margin: 3 ps is beyond 2 ps and 1.5 ps is not, in either direction
+    StrikeCase margin;
+    margin.decision = {0, 0, 0, 0, 0, 0, 1, 1, -1, -1, 0, 0};
+    margin.b_error = {0, 0, 0, 0, 0, 0, 3 * ps, 1.5 * ps, -3 * ps, -1.5 * ps, 0, 0};
+    margin.dco_after = {};
+    auto by_b = strike(build(margin).trace(), strike_settings);
+    check("margin: 3 ps late and 3 ps early are wrong", by_b.cycles[5].wrong_by_b && by_b.cycles[7].wrong_by_b);
+    check("margin: 1.5 ps either way is not", !by_b.cycles[6].wrong_by_b && !by_b.cycles[8].wrong_by_b);
+    check("margin: two wrong in all", by_b.wrong_sign == 2 && by_b.wrong_by_grid == 0);
+    auto wide_margin = strike_settings;
+    wide_margin.margin_b = 4 * ps;
+    check("margin of 4 ps passes them all", strike(build(margin).trace(), wide_margin).wrong_sign == 0);
+
+    // Dither: 20 ps is beyond 13 ps and 10 ps is not, in either direction
+    StrikeCase dither = margin;
+    dither.b_error.assign(12, 0.0);
+    dither.dco_after = {{6, 20 * ps}, {7, 10 * ps}, {8, -20 * ps}, {9, -10 * ps}};
+    auto by_grid = strike(build(dither).trace(), strike_settings);
+    check("dither: 20 ps late and 20 ps early are wrong",
+          by_grid.cycles[5].wrong_by_grid && by_grid.cycles[7].wrong_by_grid);
+    check("dither: 10 ps either way is not", !by_grid.cycles[6].wrong_by_grid && !by_grid.cycles[8].wrong_by_grid);
+    check("dither: two wrong in all", by_grid.wrong_sign == 2 && by_grid.wrong_by_b == 0);
+    auto wide_dither = strike_settings;
+    wide_dither.dither = 25 * ps;
+    check("dither of 25 ps passes them all", strike(build(dither).trace(), wide_dither).wrong_sign == 0);
+
+    // Lock low in the strike cycle and the last complete one, not in the incomplete one
+    StrikeCase ends;
+    ends.lock_low = {{12.5 * ns, 14 * ns}, {20.5 * ns, 21.5 * ns}, {22.5 * ns, 30 * ns}};
+    check("lock low at REF edges 6 and 10 counts 2",
+          strike(build(ends).trace(), strike_settings).unlocked_cycles == 2);
+    StrikeCase locked;
+    locked.lock_low = {};
+    check("lock high throughout counts 0", strike(build(locked).trace(), strike_settings).unlocked_cycles == 0);
+
+    // Restart from the arms, in either order, one cycle later, and held from before
+    StrikeCase swapped;
+    std::swap(swapped.arm_a, swapped.arm_b);
+    auto arms_swapped = strike(build(swapped).trace(), strike_settings);
+    check("B armed first: still 4 cycles", arms_swapped.restarted && arms_swapped.resync_cycles == 4);
+    StrikeCase later;
+    later.arm_b = {{5.1 * ns, 5.9 * ns}, {22.1 * ns, 22.5 * ns}};
+    later.arm_a = {{5.1 * ns, 5.9 * ns}, {18.1 * ns, 22.5 * ns}};
+    check("both armed in cycle 10: 5 cycles", strike(build(later).trace(), strike_settings).resync_cycles == 5);
+    StrikeCase held;
+    held.arm_a = {{5.1 * ns, 21.5 * ns}};
+    held.arm_b = {{5.1 * ns, 21.5 * ns}};
+    auto never = strike(build(held).trace(), strike_settings);
+    check("arms high from before the strike: no restart", !never.restarted && never.mismatch);
+    check("no restart counts past the file: 12 - 6 + 1", never.resync_cycles == 7);
+    StrikeCase early_flag;
+    early_flag.mismatch = {{11 * ns, 21.5 * ns}};
+    auto flagged = strike(build(early_flag).trace(), strike_settings);
+    check("mismatch already high at the strike", flagged.mismatch && flagged.resync_cycles == 4);
+    StrikeCase quiet;
+    quiet.mismatch = {{4.2 * ns, 4.6 * ns}};
+    auto calm = strike(build(quiet).trace(), strike_settings);
+    check("no mismatch after the strike: 0 cycles", !calm.mismatch && !calm.restarted && calm.resync_cycles == 0);
+
+    // Figures that can't be measured
+    auto moved = [](double when) {
+        auto settings = strike_settings;
+        settings.strike = when;
+        return settings;
+    };
+    auto waves = build(StrikeCase{});
+    fails("strike at REF edge 4", [&] { strike(waves.trace(), moved(8.5 * ns)); },
+          "fewer than five REF cycles before the strike (found 4)");
+    fails("strike in the last REF cycle", [&] { strike(waves.trace(), moved(22.5 * ns)); },
+          "no complete REF cycle after the strike");
+    fails("strike after the last REF edge", [&] { strike(waves.trace(), moved(24 * ns)); },
+          "no complete REF cycle after the strike");
+    StrikeCase stopped;
+    stopped.dco_stop = 0;
+    fails("DCO never starts", [&] { strike(build(stopped).trace(), strike_settings); },
+          "DCO has no rising edge in the five REF cycles before the strike");
+    stopped.dco_stop = 16 * ns;
+    fails("DCO stops after the strike", [&] { strike(build(stopped).trace(), strike_settings); },
+          "no DCO edge within one DCO period of the REF edge at 1.7e-08 s");
+    StrikeCase silent;
+    silent.feedback = false;
+    fails("feedback B never rises", [&] { strike(build(silent).trace(), strike_settings); },
+          "feedback B has no rising edges");
+    auto no_period = strike_settings;
+    no_period.dco_period = 0;
+    fails("zero DCO period", [&] { strike(waves.trace(), no_period); }, "DCO period must be positive");
+
+    // Check the tool's inputs against their generator
+    for (const auto& [name, text] : strike_files()) {
+        std::ifstream in(std::string(MEAS_CASES) + "/" + name, std::ios::binary);
+        std::ostringstream stored;
+        stored << in.rdbuf();
+        check(name + " matches meas_tests write-strike", in && stored.str() == text);
+    }
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
     const std::map<std::string, void (*)()> groups = {
         {"table", test_table}, {"edges", test_edges}, {"period", test_period}, {"duty", test_duty},
-        {"tie", test_tie},     {"lock", test_lock},   {"phase", test_phase}};
+        {"tie", test_tie},     {"lock", test_lock},   {"phase", test_phase},   {"strike", test_strike}};
     std::vector<std::string> chosen(argv + 1, argv + argc);
+
+    // Write the tool's strike inputs into a folder
+    if (chosen.size() == 2 && chosen[0] == "write-strike") {
+        for (const auto& [name, text] : strike_files()) {
+            std::ofstream out(chosen[1] + "/" + name, std::ios::binary);
+            out << text;
+            std::printf("wrote %s/%s\n", chosen[1].c_str(), name.c_str());
+            if (!out.flush())
+                return 1;
+        }
+        return 0;
+    }
     if (chosen.empty())
         for (const auto& group : groups)
             chosen.push_back(group.first);
