@@ -78,9 +78,9 @@ std::string top_band(const Parameters& parameters) {
     return "";
 }
 
-// A DCO whose range stops at 980 MHz cannot reach N = 20
-std::string out_of_range(const Parameters& parameters) {
-    Parameters slow = scaled(parameters, 1 / 0.98e9 / parameters.bands[0].fine0);
+// A DCO whose range stops short of 1000 MHz cannot reach N = 20
+std::string out_of_range(const Parameters& parameters, double top) {
+    Parameters slow = scaled(parameters, 1 / top / parameters.bands[0].fine0);
     Loop loop(slow);
     cold_start(loop, 20, 5e-9);
     loop.run_until(20 * us);
@@ -111,13 +111,22 @@ std::string modulus_write(const Parameters& parameters) {
     return "";
 }
 
-// Slow drift in lock: bands move, lock holds, no cal_fail
-std::string drift(const Parameters& parameters) {
+// Slow drift in lock: bands move, lock holds, no cal_fail. After a warm start the logic has
+// learned no band step, after a cold start it has.
+std::string drift(const Parameters& parameters, bool cold) {
     Loop loop(parameters);
-    double first = warm_start(loop, 20, 0, parameters.switch_a);
-    loop.run_until(first + 200 * parameters.ref_period);
-    Setting setting = setting_for(parameters, 1e9);
-    const Band& band = parameters.bands[setting.coarse];
+    double first = 0;
+    if (cold) {
+        cold_start(loop, 20, 5e-9);
+        loop.run_until(20 * us);
+        if (!loop.codes().lock)
+            return "no lock before the drift: " + describe(loop);
+        first = loop.now();
+    } else {
+        first = warm_start(loop, 20, 0, parameters.switch_a);
+        loop.run_until(first + 200 * parameters.ref_period);
+    }
+    const Band& band = parameters.bands[loop.codes().coarse];
     double range = (band.fine255 - band.fine0) / band.fine0;
 
     // Slow the DCO by 1.5 times its fine range over 2 ms, stepped every microsecond
@@ -215,9 +224,11 @@ int main(int argc, char** argv) {
         {"cold start at N = 15", [](const Parameters& p) { return cold(p, 15); }},
         {"cold start at N = 20", [](const Parameters& p) { return cold(p, 20); }},
         {"top band at exactly 1000 MHz", top_band},
-        {"DCO range misses the target", out_of_range},
+        {"DCO range stops at 980 MHz", [](const Parameters& p) { return out_of_range(p, 980e6); }},
+        {"DCO range stops at 950 MHz", [](const Parameters& p) { return out_of_range(p, 950e6); }},
         {"N written in lock", modulus_write},
-        {"drift in lock", drift},
+        {"drift in lock after a warm start", [](const Parameters& p) { return drift(p, false); }},
+        {"drift in lock after a cold start", [](const Parameters& p) { return drift(p, true); }},
         {"passed decisions at the rail", rail},
         {"divider upset", upset},
     };

@@ -1,0 +1,52 @@
+# Loop model
+
+The loop model is an event-driven simulation of the whole PLL in which the logic is the RTL itself, compiled by Verilator from `rtl/` into `libbosun_logic_model.a`. Everything else is a few equations whose figures come from the block benches at one corner. You use it for the runs that are far too long for ngspice: cold start, phase step, jitter transfer, spurs and long locked runs.
+
+## Equations
+
+The DCO period at coarse code c, fine code F and kick codes (slow, fast) is
+
+    T = T0(c) + (T255(c) - T0(c)) * F / 255 + u(c) * (slow - (63 - fast))
+
+where T0 and T255 are the band's measured periods at fine 0 and 255 and u(c) is the kick unit. The kick unit is measured in the band of 1 GHz and scaled to the other bands by their fine range, because the kick and fine banks load the same ring nodes. The fine code is the number of thermometer segments times 16 plus the binary bits. A code change moves the next edge so that the phase already run up is kept. The DCO gives its first edge a start-up delay after `dco_en` is applied.
+
+Each divider counts DCO rising edges. Its output rises one rise delay after the edge that completes N counts and falls one fall delay after the edge that ends its high time, both measured at 1 GHz. The modulus is taken when a count completes. A divider restarts when its own `arm` was high at two successive DCO edges and REF has risen since the last REF fall: the capturing edge counts as the first, so the next output edge follows N - 1 DCO cycles later.
+
+Each detector samples its divider's output level at REF's rising edge plus its switching point (feedback 50 % against REF 50 %, positive when the feedback is late), so a high level means early. The sampler passes slow when both are early, fast when both are late, and otherwise holds with `disagree`. The compare block looks at both divider outputs on every DCO edge and holds a mismatch until it sees `clear` change, after which its flag is cleared for that cycle.
+
+The logic is evaluated at both REF edges and at every divider output edge. Its outputs reach the DCO, the dividers and the compare block one logic delay later (400 ps, a sky130hd flop's clock-to-output). Writes to its registers are applied one at a time at REF falling edges, from the fourth edge after reset.
+
+Random jitter is not simulated from device noise. The seeded noise (a Gaussian period error per DCO cycle and a Gaussian sampling error per detector) is an estimate that only keeps the bang-bang decisions from locking onto a noiseless tone, and the figures that use it say so.
+
+## Parameter file
+
+`bench/model.sh` writes `model_parameters.txt` in its run folder. Every key must be present once, and a missing, repeated or garbled line stops the model.
+
+| Line | Meaning |
+|---|---|
+| `corner = NAME` | corner of the block runs |
+| `ref_period_s = 20e-9` | REF period |
+| `logic_delay_s = S` | logic output delay |
+| `start_delay_s = S` | DCO start-up after `dco_en` |
+| `kick_unit_s = S` | kick unit in seconds a DCO period, in band `kick_band` |
+| `kick_band = C` | band where the kick unit was measured |
+| `band C T0 T255` | periods at fine 0 and 255, all 64 bands |
+| `divider_rise_delay_s`, `divider_fall_delay_s` | divider output delays after a DCO rising edge |
+| `divider_high N H` | output high for H DCO cycles at modulus N, N = 10 to 20 |
+| `switch_a_s`, `switch_b_s` | switching point of each loop |
+
+## Runs
+
+`build/cmake/model/bosun-model RUN PARAMETERS` prints its figures as `name = value` and its progress, with the CPU time of every case, on standard error.
+
+| Run | Case | Figures |
+|---|---|---|
+| `step` | warm start at N = 20, 300 cycles, then a 1 ns delay of the DCO | `step_recovery_us`: time until the phase error stays within 50 ps of its mean before the step |
+| `transfer` | REF phase tones of 10, 20, 30 and 50 ps peak at 0.5 to 16.7 MHz, noise on | `bandwidth_mhz`: largest -3 dB point over the amplitudes |
+| `locked` | 2100 locked cycles at N = 20 | `dj_worst_window_ps` over every 16-cycle window, `spur_dbc` above 300 kHz offset |
+| `residual` | warm starts with the integral preset -0.5 to +0.5 LSB off, REF 300 ps behind the feedback, 50 cycles | `residual_lock_kept` of `residual_cases` |
+| `cold` | cold start at every N from four power-up counts of the dividers, 40 us | `cold_lock_us`, the slowest; `--pair-offset PS` moves loop B's switching point |
+
+The logic bench (`tb/logic_bench.sh`) builds the model from the tree's own `rtl/` and closes the loops around it with `tests/cases/model/typical.txt`, so a change in the RTL always reaches it. It prints one line for each case and `failures = N`.
+
+`make test-model` runs the model's tests: known answers for the DCO period, divider counts and restart, tone gain, bandwidth, recovery, worst window and spur, unequal worst cases in both orders, and parameter files that are missing, cut or garbled, which must fail.
