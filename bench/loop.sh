@@ -21,41 +21,40 @@ tick=$(getconf CLK_TCK)
 
 # Find the codes for 1 GHz at this corner
 if [[ " $BEHAVIOURAL " == *" dco "* ]]; then
-    coarse=13; fine=13; kick_ps=8
+    coarse=13; fine=13; lsb_ps=8
 else
     echo "loop: searching the DCO codes for 1 GHz" >&2
     codes=$(bash bench/dco_codes.sh 1000)
     coarse=$(awk '$1 == "coarse:" {print $2}' <<< "$codes")
     fine=$(awk '$1 == "fine:" {print $2}' <<< "$codes")
-    kick_ps=$(awk '$1 == "kick_ps:" {print $2}' <<< "$codes")
-    [ -n "$coarse" ] && [ -n "$fine" ] && [ -n "$kick_ps" ] || { echo "loop: no codes for 1 GHz" >&2; exit 1; }
+    lsb_ps=$(awk '$1 == "lsb_ps:" {print $2}' <<< "$codes")
+    [ -n "$coarse" ] && [ -n "$fine" ] && [ -n "$lsb_ps" ] || { echo "loop: no codes for 1 GHz" >&2; exit 1; }
 fi
-
-# Pick the kick units that bring K nearest 10 ps
-units=$(awk -v k="$kick_ps" 'BEGIN { u = int(10 / k + 0.5); if (u < 1) u = 1; if (u > 4) u = 4; print u }')
-echo "loop: coarse $coarse, fine $fine, kick unit $kick_ps ps, K = $units units" >&2
+echo "loop: coarse $coarse, fine $fine, fine LSB $lsb_ps ps a REF cycle; K from the logic's reset table" >&2
 
 # Write the warm-start register sequence
 # REF runs seven 2 ns cycles first: the first falling edge sees reset, the next two release the logic's
-# reset synchroniser and four carry one register write each. The DCO then starts at a known instant, and the 50 MHz stream can be placed freely against
-# the feedback edge.
-python3 - "$RUN/regs.txt" "$coarse" "$fine" "$units" "$N" <<'PY'
+# reset synchroniser, one is idle, and three carry BAND, INTEGRAL and CONTROL. The DCO then starts
+# at a known instant, and the 50 MHz stream can be placed freely against the feedback edge.
+write_regs() {
+    python3 - "$RUN/regs.txt" "$coarse" "$1" "$N" <<'PY'
 import sys
-path, coarse, fine, units, n = sys.argv[1], int(sys.argv[2]), int(sys.argv[3]), int(sys.argv[4]), int(sys.argv[5])
-writes = [(2, coarse), (3, fine << 8), (4, units * 0x1111), (0, 1 | 2 | (n << 2))]
+path, coarse, integral, n = sys.argv[1], int(sys.argv[2]), int(sys.argv[3]), int(sys.argv[4])
+writes = [(2, coarse), (3, integral), (0, 1 | 2 | (n << 2))]
 def row(t, rst, we, addr, data):
     bits = [rst, we] + [(addr >> i) & 1 for i in range(4)] + [(data >> i) & 1 for i in range(16)]
     return f"{t:.4e} " + " ".join(f"{b}s" for b in bits)
 lines = [row(0, 0, 0, 0, 0), row(2.5e-9, 1, 0, 0, 0)]
 for k, (addr, data) in enumerate(writes):
-    lines.append(row(7.5e-9 + 2e-9 * k, 1, 1, addr, data))
-lines.append(row(7.5e-9 + 2e-9 * len(writes), 1, 0, 0, 0))
+    lines.append(row(9.5e-9 + 2e-9 * k, 1, 1, addr, data))
+lines.append(row(9.5e-9 + 2e-9 * len(writes), 1, 0, 0, 0))
 open(path, "w").write("\n".join(lines) + "\n")
 PY
+}
 
 # List the d_cosim pins
-# d_cosim takes each vector most significant bit first, and the 63-bit output arrives as a low word
-# (bits 31..0) followed by a high word (bits 62..32).
+# d_cosim takes each vector most significant bit first, and the 53-bit output arrives as a low word
+# (bits 31..0) followed by a high word (bits 52..32).
 inputs=(ref_d rst_n slow_d fast_d disagree_d mismatch_d fb_a_d fb_b_d reg_we)
 for i in 0 1 2 3; do inputs+=("reg_addr$i"); done
 for i in $(seq 0 15); do inputs+=("reg_wdata$i"); done
@@ -65,15 +64,15 @@ for i in $(seq 0 14); do outputs+=("fine_therm_d$i"); done
 for i in $(seq 0 3); do outputs+=("fine_bin_d$i"); done
 for i in $(seq 0 5); do outputs+=("kick_slow_d$i"); done
 for i in $(seq 0 5); do outputs+=("kick_fast_d$i"); done
-for i in $(seq 0 4); do outputs+=("n_d$i"); done
-outputs+=(arm_d clear_d lock_d cal_fail_d)
-for i in $(seq 0 15); do outputs+=("rdata_d$i"); done
-[ ${#inputs[@]} -eq 29 ] && [ ${#outputs[@]} -eq 63 ] || { echo "loop: wrong co-simulation vector widths" >&2; exit 1; }
+for i in $(seq 0 4); do outputs+=("n_a_d$i"); done
+for i in $(seq 0 4); do outputs+=("n_b_d$i"); done
+outputs+=(arm_a_d arm_b_d clear_d lock_d cal_fail_d)
+[ ${#inputs[@]} -eq 29 ] && [ ${#outputs[@]} -eq 53 ] || { echo "loop: wrong co-simulation vector widths" >&2; exit 1; }
 cosim_in=""
 for ((i = 28; i >= 0; i--)); do cosim_in+=" ${inputs[i]}"; done
 cosim_out=""
 for ((i = 31; i >= 0; i--)); do cosim_out+=" ${outputs[i]}"; done
-for ((i = 62; i >= 32; i--)); do cosim_out+=" ${outputs[i]}"; done
+for ((i = 52; i >= 32; i--)); do cosim_out+=" ${outputs[i]}"; done
 
 # Build the loop deck
 deck_body() {
@@ -105,7 +104,7 @@ xip vdd vss ref_pin en_n
 + $(printf 'fine_bin_n%d ' $(seq 0 3))
 + $(printf 'kick_slow_n%d ' $(seq 0 5))
 + $(printf 'kick_fast_n%d ' $(seq 0 5))
-+ $(printf 'n_n%d ' $(seq 0 4)) arm_n
++ $(printf 'n_a_n%d ' $(seq 0 4)) arm_a_n $(printf 'n_b_n%d ' $(seq 0 4)) arm_b_n
 + slow fast disagree refb fb_a fb_b dco_out clk_out bosun_analog
 
 * spine root: 1 mm of met4/met5 and the first spine buffer's input
@@ -133,13 +132,13 @@ aout [en_d $(printf 'coarse_d%d ' $(seq 0 5))
 + $(printf 'fine_bin_d%d ' $(seq 0 3))
 + $(printf 'kick_slow_d%d ' $(seq 0 5))
 + $(printf 'kick_fast_d%d ' $(seq 0 5))
-+ $(printf 'n_d%d ' $(seq 0 4)) arm_d]
++ $(printf 'n_a_d%d ' $(seq 0 4)) arm_a_d $(printf 'n_b_d%d ' $(seq 0 4)) arm_b_d]
 + [en_n $(printf 'coarse_n%d ' $(seq 0 5))
 + $(printf 'fine_therm_n%d ' $(seq 0 14))
 + $(printf 'fine_bin_n%d ' $(seq 0 3))
 + $(printf 'kick_slow_n%d ' $(seq 0 5))
 + $(printf 'kick_fast_n%d ' $(seq 0 5))
-+ $(printf 'n_n%d ' $(seq 0 4)) arm_n] flop_out
++ $(printf 'n_a_n%d ' $(seq 0 4)) arm_a_n $(printf 'n_b_n%d ' $(seq 0 4)) arm_b_n] flop_out
 * a standard-cell flop output, inverted: high level for a 0
 .model flop_out dac_bridge out_low=$VDD out_high=0 out_undef=$HALF t_rise=80p t_fall=80p
 alock [lock_d] [lock] lock_view
@@ -155,7 +154,7 @@ tran 1p $stop 0 $TMAX
 EOF
 }
 
-# Place REF against the first feedback edge after the DCO has settled
+# REF's burst and stream
 # 100 steps a DCO cycle; 200 doubles the CPU time (see doc/failures.md for the step's effect on dj_pp_ps)
 TMAX=${LOOP_TMAX:-10p}
 burst_pwl() {
@@ -177,23 +176,47 @@ stream_pwl() {
     }'
 }
 
-echo "loop: calibration run" >&2
-CAL_STOP=58n
-{
-    deck_body "$CAL_STOP" "$(burst_pwl)"
-    cat <<EOF
+# Run the deck with REF's burst alone, so the loop is open and the DCO holds its preset codes
+calibration_run() {
+    local name=$1 stop=$2
+    {
+        deck_body "$stop" "$(burst_pwl)"
+        cat <<EOF
 set wr_singlescale
 set wr_vecnames
-wrdata $RUN/cal.txt v(refb) v(fb_a) v(fb_b)
+wrdata $RUN/$name.txt v(refb) v(fb_a) v(fb_b) v(dco_out)
 quit
 .endc
 .end
 EOF
-} > "$RUN/cal.sp"
-run_deck cal.sp
-
-# refb lags ref_pin by the buffer; fb_a's first rising edge after 26 ns is the target
+    } > "$RUN/$name.sp"
+    run_deck "$name.sp"
+}
 half=$HALF
+dco_period() {
+    "$MEAS" period "$RUN/$1.txt" "v(dco_out)" --level "$half" --from 25e-9 | awk '$1 == "period_mean:" {print $2}'
+}
+
+# Find the locked codes in the deck's own conditions
+# The DCO-only search runs without the dividers, detectors, bit drivers and this deck's step, which
+# moves its frequency by about one kick. The integral takes the rest as a fraction of a fine LSB.
+echo "loop: calibration run at fine $fine" >&2
+write_regs $((fine * 256))
+calibration_run cal_codes 45n
+period=$(dco_period cal_codes)
+[ -n "$period" ] || { echo "loop: no DCO period in the calibration run" >&2; exit 1; }
+integral=$(awk -v f="$fine" -v p="$period" -v t="$TREF" -v n="$N" -v l="$lsb_ps" 'BEGIN {
+    code = f + (t / n - p) / (l * 1e-12 / n)
+    v = int(code * 256 + 0.5)
+    if (v < 0 || v > 65535) exit 1
+    print v
+}') || { echo "loop: the locked code falls outside the fine range" >&2; exit 1; }
+echo "loop: DCO period $period s at fine $fine; integral preset to $integral/256" >&2
+write_regs "$integral"
+
+# Place REF against the first feedback edge after the DCO has settled
+echo "loop: calibration run at the preset integral" >&2
+calibration_run cal 58n
 fb_edge=$("$MEAS" edges "$RUN/cal.txt" "v(fb_a)" --level "$half" --slope rising --from 36e-9 | awk '$1 == "rising_0:" {print $2}')
 ref_delay=$("$MEAS" edges "$RUN/cal.txt" "v(refb)" --level "$half" --slope rising --from 0.5e-9 | awk '$1 == "rising_0:" {print $2 - 1.05e-9}')
 [ -n "$fb_edge" ] && [ -n "$ref_delay" ] || { echo "loop: calibration found no feedback or REF edge" >&2; exit 1; }

@@ -10,7 +10,7 @@
 + fine_bin_n0 fine_bin_n1 fine_bin_n2 fine_bin_n3
 + kick_slow_n0 kick_slow_n1 kick_slow_n2 kick_slow_n3 kick_slow_n4 kick_slow_n5
 + kick_fast_n0 kick_fast_n1 kick_fast_n2 kick_fast_n3 kick_fast_n4 kick_fast_n5
-+ n_n0 n_n1 n_n2 n_n3 n_n4 arm_n
++ n_a_n0 n_a_n1 n_a_n2 n_a_n3 n_a_n4 arm_a_n n_b_n0 n_b_n1 n_b_n2 n_b_n3 n_b_n4 arm_b_n
 + slow fast disagree refb fb_a fb_b dco_out clk_out
 
 * bit drivers
@@ -52,12 +52,19 @@ xdrv_kick_fast2 vdd vss kick_fast_n2 kick_fast2 bitdrv
 xdrv_kick_fast3 vdd vss kick_fast_n3 kick_fast3 bitdrv
 xdrv_kick_fast4 vdd vss kick_fast_n4 kick_fast4 bitdrv
 xdrv_kick_fast5 vdd vss kick_fast_n5 kick_fast5 bitdrv
-xdrv_n0 vdd vss n_n0 n0 bitdrv
-xdrv_n1 vdd vss n_n1 n1 bitdrv
-xdrv_n2 vdd vss n_n2 n2 bitdrv
-xdrv_n3 vdd vss n_n3 n3 bitdrv
-xdrv_n4 vdd vss n_n4 n4 bitdrv
-xdrv_arm vdd vss arm_n arm bitdrv
+* each divider's modulus and arm come from its own flops and drivers, so one upset moves one divider
+xdrv_n_a0 vdd vss n_a_n0 n_a0 bitdrv
+xdrv_n_a1 vdd vss n_a_n1 n_a1 bitdrv
+xdrv_n_a2 vdd vss n_a_n2 n_a2 bitdrv
+xdrv_n_a3 vdd vss n_a_n3 n_a3 bitdrv
+xdrv_n_a4 vdd vss n_a_n4 n_a4 bitdrv
+xdrv_arm_a vdd vss arm_a_n arm_a bitdrv
+xdrv_n_b0 vdd vss n_b_n0 n_b0 bitdrv
+xdrv_n_b1 vdd vss n_b_n1 n_b1 bitdrv
+xdrv_n_b2 vdd vss n_b_n2 n_b2 bitdrv
+xdrv_n_b3 vdd vss n_b_n3 n_b3 bitdrv
+xdrv_n_b4 vdd vss n_b_n4 n_b4 bitdrv
+xdrv_arm_b vdd vss arm_b_n arm_b bitdrv
 
 * reference buffer
 xrefbuf vdd vss ref_pin refb refbuf
@@ -69,14 +76,14 @@ xdco vdd vss en coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
 + kick_fast0 kick_fast1 kick_fast2 kick_fast3 kick_fast4 kick_fast5 dco_out dco
 
 * feedback dividers, one for each detector
-xdiva vdd vss dco_out refb arm n0 n1 n2 n3 n4 fb_a divider
-xdivb vdd vss dco_out refb arm n0 n1 n2 n3 n4 fb_b divider
+xdiva vdd vss dco_out refb arm_a n_a0 n_a1 n_a2 n_a3 n_a4 fb_a divider
+xdivb vdd vss dco_out refb arm_b n_b0 n_b1 n_b2 n_b3 n_b4 fb_b divider
 
 * bang-bang detectors and the sampler
-xinva vdd vss fb_a fbb_a fbinv
-xinvb vdd vss fb_b fbb_b fbinv
-xdeta vdd vss refb fb_a fbb_a early_a late_a detector
-xdetb vdd vss refb fb_b fbb_b early_b late_b detector
+xsplita vdd vss fb_a fbt_a fbb_a fbsplit
+xsplitb vdd vss fb_b fbt_b fbb_b fbsplit
+xdeta vdd vss refb fbt_a fbb_a early_a late_a detector
+xdetb vdd vss refb fbt_b fbb_b early_b late_b detector
 xsampler vdd vss early_a late_a early_b late_b slow fast disagree sampler
 
 * output path

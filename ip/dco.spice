@@ -12,6 +12,7 @@ XENP en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XENN en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives two gates only
 XHDR vring en_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=8 ad=0.8156 as=0.8156 pd=5.951 ps=5.951 $ 40 um drops about 0.1 V at 1 GHz, a light starve
 XDIS ring2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: holds ring2 and out low while disabled, so the buffer draws no crowbar current and start-up begins from one state
+XVDIS vring en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drains the ring supply while disabled, so every ring node and coarse bottom plate start at 0 V; a unit left charged across its MIM bleeds off through its open switch for microseconds and pulls the frequency
 
 * ring
 XRP1 ring2 ring1 vring vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=8 ad=0.3262 as=0.3262 pd=2.576 ps=2.576 $ 16 um at L = 0.15: at 0.3 f_high at ss falls under 1 GHz; ron_pfet is 4.4 x ron_nfet (delay.csv)
