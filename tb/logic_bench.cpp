@@ -204,6 +204,62 @@ std::string upset(const Parameters& parameters) {
     return "";
 }
 
+// A 50 ps reference tone at 5 MHz in lock must not enter the boost, which only a tone below
+// f_ref/16 may do
+std::string tone_boost(const Parameters& parameters) {
+    Noise noise{1, 0, 0, 50 * ps, 5e6};
+    Loop loop(parameters, noise);
+    double first = warm_start(loop, 20, 0, parameters.switch_a);
+    double from = first + 100 * parameters.ref_period;
+    loop.run_until(from + 1000 * parameters.ref_period);
+    int smallest = 64, largest = 0;
+    for (const auto& [time, kick] : loop.trace().kicks)
+        if (time > first && kick != 0) {
+            smallest = std::min(smallest, std::abs(kick));
+            if (time > from)
+                largest = std::max(largest, std::abs(kick));
+        }
+    std::string state = describe(loop) + ", kicks of " + std::to_string(smallest) + " to " +
+                        std::to_string(largest) + " units";
+    if (largest >= 4 * smallest)
+        return "boost entered: " + state;
+    if (!loop.codes().lock || lock_losses(loop.trace().lock, first) > 0)
+        return "lock fell: " + state;
+    return "";
+}
+
+// Cold start with the divider high for 30 % or 70 % of its period at every modulus, where the
+// fine search reads the detectors' sign on the shorter half period
+std::string duty(const Parameters& parameters, double fraction, int modulus) {
+    Parameters changed = parameters;
+    for (auto& [n, high] : changed.divider_high)
+        high = static_cast<int>(std::lround(fraction * n));
+    Loop loop(changed);
+    cold_start(loop, modulus, 5e-9);
+    loop.run_until(20 * us);
+    std::string state = describe(loop);
+    if (!loop.codes().lock || loop.codes().cal_fail || last_error(loop, 16) > 100 * ps)
+        return "no lock in 20 us: " + state;
+    return "";
+}
+
+// Warm start with codes 10 % fast: the frequency count in lock must clear lock and the loop
+// must find its band again
+std::string wrong_warm_start(const Parameters& parameters) {
+    Setting setting = setting_for(parameters, 1e9);
+    Parameters fast = scaled(parameters, 1 / 1.1);
+    Loop loop(fast);
+    double first = warm_start_at(loop, 20, setting.coarse, static_cast<int>(setting.fine * 256), 0);
+    loop.run_until(first + 5 * us);
+    if (lock_losses(loop.trace().lock, first) == 0)
+        return "lock held 10 % off for 5 us: " + describe(loop);
+    loop.run_until(first + 25 * us);
+    std::string state = describe(loop);
+    if (!loop.codes().lock || loop.codes().cal_fail || last_error(loop, 16) > 100 * ps)
+        return "no relock within 20 us: " + state;
+    return "";
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -231,6 +287,12 @@ int main(int argc, char** argv) {
         {"drift in lock after a cold start", [](const Parameters& p) { return drift(p, true); }},
         {"passed decisions at the rail", rail},
         {"divider upset", upset},
+        {"50 ps tone at 5 MHz in lock", tone_boost},
+        {"30 % divider duty at N = 20", [](const Parameters& p) { return duty(p, 0.3, 20); }},
+        {"70 % divider duty at N = 20", [](const Parameters& p) { return duty(p, 0.7, 20); }},
+        {"30 % divider duty at N = 10", [](const Parameters& p) { return duty(p, 0.3, 10); }},
+        {"70 % divider duty at N = 10", [](const Parameters& p) { return duty(p, 0.7, 10); }},
+        {"warm start 10 % off", wrong_warm_start},
     };
 
     int failures = 0;
