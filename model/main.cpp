@@ -200,9 +200,40 @@ int cold(const Parameters& parameters, double pair_offset) {
     return 0;
 }
 
+// The transistor loop's scenario: warm start at given codes, REF `lag` behind the feedback
+int warm(const Parameters& parameters, int coarse, int integral, double lag, int cycles) {
+    Timer timer;
+    Loop loop(parameters);
+    double first = warm_start_at(loop, 20, coarse, integral, lag);
+    loop.run_until(first + (cycles - 0.5) * parameters.ref_period);
+    auto errors = errors_a(loop);
+    if (errors.size() < 21)
+        throw Error("fewer than 21 REF cycles with a feedback edge");
+    for (std::size_t k = 0; k < errors.size(); ++k)
+        std::fprintf(stderr, "model: cycle %zu phase error %.2f ps\n", k, errors[k].error / ps);
+
+    // Settle within 30 ps of the mean of cycles 15 to 19; peak to peak over the last 16 cycles
+    double strike = errors[20].time;
+    double centre = mean_error(errors, errors[15].time, strike);
+    std::vector<PhaseSample> before(errors.begin(), errors.begin() + 20);
+    double settle = recovery_time(before, errors[0].time, centre, 30 * ps);
+    double low = 1, high = -1;
+    for (std::size_t k = errors.size() - 16; k < errors.size(); ++k) {
+        low = std::min(low, errors[k].error);
+        high = std::max(high, errors[k].error);
+    }
+    std::fprintf(stderr, "model: warm start at coarse %d, integral 0x%04x, %d cycles (%.2f CPU-s)\n", coarse,
+                 integral, cycles, timer.seconds());
+    std::printf("settle_cycles = %.0f\n", settle / parameters.ref_period);
+    std::printf("pp_phase_ps = %.2f\n", (high - low) / ps);
+    std::printf("lock_losses = %d\n", lock_losses(loop.trace().lock, first));
+    return 0;
+}
+
 int usage() {
     std::fprintf(stderr,
-                 "usage: bosun-model step|transfer|locked|residual|cold PARAMETERS [--seed S] [--pair-offset PS]\n");
+                 "usage: bosun-model step|transfer|locked|residual|cold PARAMETERS [--seed S] [--pair-offset PS]\n"
+                 "       bosun-model warm PARAMETERS --coarse C --integral I [--lag PS] [--cycles N]\n");
     return 2;
 }
 
@@ -213,15 +244,30 @@ int main(int argc, char** argv) {
         return usage();
     std::string command = argv[1];
     unsigned long seed = 1;
-    double pair_offset = 0;
-    for (int i = 3; i < argc; ++i) {
-        std::string option = argv[i];
-        if (option == "--seed" && i + 1 < argc)
-            seed = std::stoul(argv[++i]);
-        else if (option == "--pair-offset" && i + 1 < argc)
-            pair_offset = std::stod(argv[++i]) * ps;
-        else
-            return usage();
+    double pair_offset = 0, lag = 300 * ps;
+    int coarse = -1, integral = -1, cycles = 50;
+    try {
+        for (int i = 3; i < argc; ++i) {
+            std::string option = argv[i];
+            if (i + 1 >= argc)
+                return usage();
+            if (option == "--seed")
+                seed = std::stoul(argv[++i]);
+            else if (option == "--pair-offset")
+                pair_offset = std::stod(argv[++i]) * ps;
+            else if (option == "--lag")
+                lag = std::stod(argv[++i]) * ps;
+            else if (option == "--coarse")
+                coarse = std::stoi(argv[++i]);
+            else if (option == "--integral")
+                integral = std::stoi(argv[++i], nullptr, 0);
+            else if (option == "--cycles")
+                cycles = std::stoi(argv[++i]);
+            else
+                return usage();
+        }
+    } catch (const std::exception&) {
+        return usage();
     }
     try {
         Parameters parameters = read_parameters(argv[2]);
@@ -235,6 +281,11 @@ int main(int argc, char** argv) {
             return residual(parameters);
         if (command == "cold")
             return cold(parameters, pair_offset);
+        if (command == "warm") {
+            if (coarse < 0 || coarse > 63 || integral < 0 || integral > 0xffff || cycles < 21)
+                return usage();
+            return warm(parameters, coarse, integral, lag, cycles);
+        }
         return usage();
     } catch (const std::exception& error) {
         std::fprintf(stderr, "bosun-model: %s\n", error.what());
