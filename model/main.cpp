@@ -217,15 +217,10 @@ int warm(const Parameters& parameters, int coarse, int integral, double lag, int
     double centre = mean_error(errors, errors[15].time, strike);
     std::vector<PhaseSample> before(errors.begin(), errors.begin() + 20);
     double settle = recovery_time(before, errors[0].time, centre, 30 * ps);
-    double low = 1, high = -1;
-    for (std::size_t k = errors.size() - 16; k < errors.size(); ++k) {
-        low = std::min(low, errors[k].error);
-        high = std::max(high, errors[k].error);
-    }
     std::fprintf(stderr, "model: warm start at coarse %d, integral 0x%04x, %d cycles (%.2f CPU-s)\n", coarse,
                  integral, cycles, timer.seconds());
     std::printf("settle_cycles = %.0f\n", settle / parameters.ref_period);
-    std::printf("pp_phase_ps = %.2f\n", (high - low) / ps);
+    std::printf("pp_phase_ps = %.2f\n", last_peak_to_peak(errors, 16) / ps);
     std::printf("lock_losses = %d\n", lock_losses(loop.trace().lock, first));
     return 0;
 }

@@ -210,6 +210,9 @@ void test_recovery() {
     near("inside from the ninth sample", recovery_time(errors, 1e-6, 0, 50 * ps), 7e-6, 1e-15);
     near("centre moved by 20 ps", recovery_time(errors, 1e-6, 20 * ps, 50 * ps), 9e-6, 1e-15);
     near("mean of the first two", mean_error(errors, 0, 2e-6), 502.5 * ps, 1e-18);
+    near("peak to peak of the last four", last_peak_to_peak(errors, 4), 55 * ps, 1e-18);
+    near("peak to peak of the last two", last_peak_to_peak(errors, 2), 5 * ps, 1e-18);
+    fails("more samples than there are", [&] { last_peak_to_peak(errors, 13); }, "fewer than 13");
     errors.push_back({12e-6, 70 * ps});
     fails("outside at the end", [&] { recovery_time(errors, 1e-6, 0, 50 * ps); }, "still outside");
     fails("no samples after the step", [&] { recovery_time(errors, 20e-6, 0, 50 * ps); }, "fewer than two");
