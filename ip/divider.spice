@@ -143,25 +143,53 @@ xnhold hold out hu vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654
 xnholdf hu f vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ f holds out until the force has cleared bit 3
 xnholdb hu b3 hv vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1827 pd=3.1 ps=1.55 $ latch
 xnholdo hv oddb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.3654 pd=1.55 ps=3.1 $ latch
-xpset out termb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ out: 10 fF wire, detector, fbinv and compare inputs, about 18 fF in one FO4
+xpset out termb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ out: 10 fF wire, the split ahead of the detector and the compare input, about 18 fF in one FO4
 xpkeep out hold vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ holds out for the rest of the pulse
 xnset out termb ou vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.3654 pd=5.62 ps=2.81 $ out, as pset
 xnkeep ou hold vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.3654 as=0.7308 pd=2.81 ps=5.62 $ out, as pset
 
-* Restart: while arm is high, the first rising edge of ck that sees ref high raises force until c2
+* Restart: while armed is high, the first rising edge of ck that sees ref high raises force until c2
 * follows half a period later. The counter edge in between loads the count that the window would
 * leave, so the next output edge falls n - 1 periods after the capturing edge. In lock the window
 * is already open at that edge and nothing moves.
+
+* arm filter
+* armed rises on the second rising edge of ck with arm high and falls as soon as arm falls. ck runs
+* only while arm is high, so the filter is still while arm is low. A pulse on arm shorter than a DCO
+* period gives ck at most one edge of the DCO plus the edge that arm's own fall makes, and on that
+* edge arm has already cut off the second stage, so armed stays low.
+* arm must fall while ref is low, as the logic does at REF's falling edge. If arm fell with ref and
+* armed high, the edge of ck that its fall makes would capture, and pc1off would cut the restart
+* pulse short.
+xparmb armb arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; unclocked, so a falling arm clears the first sample at once
+xnarmb armb arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xpg1pre g1b ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum on ck; the filter sets no timing of its own
+xng1a g1b armb g1y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ minimum
+xng1ck g1y ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ minimum on ck
+xpg1q g1n g1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; about 3 fF, settles in under 100 ps at ss
+xng1qck g1n ck g1z vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ minimum on ck
+xng1q g1z g1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ minimum
+xpg2d g2x g1n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ minimum
+xpg2ck g2a ck g2x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ minimum on ck
+xng2d g2a g1n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xpg2pre g2b ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum on ck
+xpg2clr g2b arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears armed while arm is low, when ck no longer precharges g2b
+xng2a g2b g2a g2y vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.0928 pd=1.86 ps=0.93 $ three in series pull about 3 fF down within a quarter period at 1 GHz at ss
+xng2ck g2y ck g2v vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.0928 as=0.0928 pd=0.93 ps=0.93 $ as ng2a
+xng2arm g2v arm vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.0928 as=0.1856 pd=0.93 ps=1.86 $ as ng2a; no evaluation on the edge of ck that arm's fall makes
+xpg2q armed g2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ armed drives the capture nand, about 4 fF
+xng2qck armed ck g2z vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ minimum on ck
+xng2q g2z g2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ minimum
 
 * restart capture
 * pc1off clears the capture whenever arm is low. Without it, arm falling within half a period of a
 * capture would stop ck with the restart pulse still high and hold the counter in its load state.
 xpc1r c1p ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ first stage nand
-xpc1m c1p arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ first stage nand
+xpc1m c1p armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ first stage nand
 xpc1ck c1a ck c1p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ first stage clock
 xpc1off c1a arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds the capture clear while arm is low
 xnc1r c1a ref c1s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 $ first stage nand
-xnc1m c1s arm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 $ first stage nand
+xnc1m c1s armed vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 $ first stage nand
 xpc1pre c1b ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ precharge
 xnc1a c1b c1a c1y vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 $ evaluate
 xnc1ck c1y ck vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 $ evaluate foot
@@ -193,5 +221,11 @@ cwseven seven vss 2f $ wire estimate
 cwoddb oddb vss 2f $ wire estimate
 cwc1n c1n vss 2f $ wire estimate
 cwc2 c2 vss 2f $ wire estimate
+cwarmb armb vss 2f $ wire estimate
+cwg1b g1b vss 2f $ wire estimate
+cwg1n g1n vss 2f $ wire estimate
+cwg2a g2a vss 2f $ wire estimate
+cwg2b g2b vss 2f $ wire estimate
+cwarmed armed vss 2f $ wire estimate
 cwout out vss 10f $ wire estimate
 .ends divider
