@@ -58,6 +58,33 @@ ref_idle() {
     done
 }
 
+# Emit a logic-like source V$1 that starts high and toggles at each of its parameters t$1_1..t$1_$2
+# with 50 ps edges; parameters left at their defaults (1 s and later) keep it high through any run
+toggle_source() {
+    local name=$1 count=$2 k level=1
+    printf 'V%s %s_source 0 pwl(0 {vdd}' "$name" "$name"
+    for k in $(seq 1 "$count"); do
+        printf '\n+ {t%s_%d} {%d*vdd} {t%s_%d+50p} {%d*vdd}' "$name" $k $level "$name" $k $((1 - level))
+        level=$((1 - level))
+    done
+    printf ')\n.param'
+    for k in $(seq 1 "$count"); do
+        printf ' t%s_%d=%d' "$name" $k $k
+    done
+    printf '\n'
+}
+
+# Emit the compare block's clear: low at first and inverted 500 ps after each REF fall at the source
+clear_source() {
+    local k level=0
+    printf 'Vclear clear_source 0 pwl(0 0'
+    for k in $(seq 1 12); do
+        printf '\n+ {tref%d+thigh+500p} {%d*vdd} {tref%d+thigh+580p} {%d*vdd}' $k $level $k $((1 - level))
+        level=$((1 - level))
+    done
+    printf ')\n'
+}
+
 # Write the circuit
 {
     cat <<EOF
@@ -89,15 +116,15 @@ EOF
     cat <<EOF
 Xdco vdd vss en ${DCO_CONTROLS[*]} dco_out dco
 
-* the DCO's other loads: compare and divide-by-2 clock inputs
-Xclock_compare vdd vss dco_out clock_compare load_inverter wn=1 wp=2
+* the DCO's other load: the divide-by-2 clock input
 Xclock_half vdd vss dco_out clock_half load_inverter wn=1 wp=2
 
-* modulus lines from logic-like sources through 1 kohm
+* modulus lines from logic-like sources, through 1 kohm into each divider's own lines
 EOF
     for bit in 0 1 2 3 4; do
         n_source $bit
-        echo "Rn$bit n${bit}_source n$bit 1k"
+        echo "Rn_a$bit n${bit}_source n_a$bit 1k"
+        echo "Rn_b$bit n${bit}_source n_b$bit 1k"
     done
     echo
     echo "* REF pin, 100 ps edges through 50 ohm"
@@ -109,26 +136,40 @@ Xrefbuf vdd vss ref_pin refb refbuf
 * the logic's REF input; the detectors below load REF themselves
 Xref_logic vdd vss refb ref_load_logic load_inverter wn=0.65 wp=1
 
-* arm from a logic-like source through 1 kohm
-Varm arm_source 0 0
-Rarm arm_source arm 1k
+* each divider's arm from its own logic-like source through 1 kohm
+EOF
+    toggle_source arm_a 7
+    toggle_source arm_b 5
+    cat <<EOF
+Rarm_a arm_a_source arm_a 1k
+Rarm_b arm_b_source arm_b 1k
 
-Xdiva vdd vss dco_out refb arm n0 n1 n2 n3 n4 fb_a divider
-Xdivb vdd vss dco_out refb arm n0 n1 n2 n3 n4 fb_b divider
+Xdiva vdd vss dco_out refb arm_a n_a0 n_a1 n_a2 n_a3 n_a4 fb_a divider
+Xdivb vdd vss dco_out refb arm_b n_b0 n_b1 n_b2 n_b3 n_b4 fb_b divider
 EOF
     for side in a b; do
         cat <<EOF
 
-* divider $side output: its complement inverter and detector, as in the loop, and the compare input
-Xfbinv_$side vdd vss fb_$side fbb_$side fbinv
-Xdetector_$side vdd vss refb fb_$side fbb_$side early_$side late_$side detector
-Xcompare_$side vdd vss fb_$side compare_$side load_inverter
+* divider $side output: its true and complement split and detector, as in the loop
+Xfbsplit_$side vdd vss fb_$side fbt_$side fbb_$side fbsplit
+Xdetector_$side vdd vss refb fbt_$side fbb_$side early_$side late_$side detector
 EOF
     done
+    cat <<EOF
+
+* compare block on both outputs, clear from a logic-like source through 1 kohm, and the logic's input
+EOF
+    clear_source
+    cat <<EOF
+Rclear clear_source clear 1k
+Xcompare vdd vss dco_out fb_a fb_b clear mismatch compare
+Xmismatch_logic vdd vss mismatch mismatch_load_logic load_inverter
+EOF
 } > "$RUN/$DECK"
 
 # Write the control section
-# A reset reloads the circuit and its sources, so the code levels and arm are set after each one.
+# A reset reloads the circuit and its sources, so the code levels are set after each one. Both arms
+# stay high until the resynchronisation run sets their toggle times.
 {
     cat <<EOF
 
@@ -144,8 +185,9 @@ let top = 0
 let ref_delay = 0
 let out_edge = 0
 let period = 0
+let ck_edge = 0
 
-* DCO at its top code, REF idle, arm low
+* DCO at its top code, REF idle, both arms high
 let code = 0
 let fine = 0
 EOF
@@ -178,13 +220,12 @@ reset
 EOF
     dco_apply_codes
     cat <<EOF
-alter Varm dc = $VDD
 save dco_out fb_a fb_b
 tran 20p \$&tstop
 wrdata count.txt v(dco_out) v(fb_a) v(fb_b)
 destroy all
 
-* DCO at 1 GHz, modulus 20, arm high; REF's first edge restarts both dividers
+* DCO at 1 GHz, modulus 20, arms high; REF's first edge restarts both dividers
 let code = $coarse_1g
 let fine = $fine_1g
 EOF
@@ -199,42 +240,88 @@ reset
 EOF
     dco_apply_codes
     cat <<EOF
-alter Varm dc = $VDD
-save dco_out fb_a refb
+save dco_out fb_a refb xdiva.ck
 tran 20p 27n
 meas tran ref_edge when v(refb)=\$&half rise=1
 meas tran out_edge when v(fb_a)=\$&half rise=1 td=10n
 meas tran lock_a when v(dco_out)=\$&half rise=4
 meas tran lock_b when v(dco_out)=\$&half rise=14
+meas tran ck_edge when v(xdiva.ck)=\$&half rise=1 td=10n
 let const.ref_delay = ref_edge - 3.05n
 let const.out_edge = out_edge
 let const.period = (lock_b - lock_a)/10
+let const.ck_edge = ck_edge
 destroy all
 echo "period_1g_s: \$&period"
 
-* REF's second edge at the detectors on divider A's output edge, as in lock
-let t = out_edge - ref_delay - 50p
-alterparam tref2 = \$&t
-let tstop = out_edge + 21*period
+* resynchronisation run, REF edges at the source
+* 1 restarts both dividers; 2 reaches the detectors on divider A's output edge, as in lock, with both
+* arms high; 3 brings a 300 ps pulse on arm_a 4 ns later; 4 comes one DCO period late with only
+* arm_b high; 5 is back in place, and arm_a rises 5.5 ns after it and is held until REF falls; 6
+* restarts both with both arms high; 7 ends the run. Each arm pulse rises 200 ps before a rising
+* edge of the capture clock as the run before measured it, so that a short pulse takes exactly one
+* clean sample. A pulse that rises closer to that edge only leaves a runt on the clock.
+let r2 = out_edge - ref_delay - 50p
+let r3 = r2 + 20*period
+let r4 = r3 + 21*period
+let r5 = r2 + 60*period
+let r6 = r2 + 80*period
+let r7 = r2 + 100*period
+alterparam tref2 = \$&r2
+alterparam tref3 = \$&r3
+alterparam tref4 = \$&r4
+alterparam tref5 = \$&r5
+alterparam tref6 = \$&r6
+alterparam tref7 = \$&r7
+EOF
+    ref_idle 8
+    cat <<EOF
+let glitch = ck_edge + ceil((r3 + ref_delay + 4n - ck_edge)/period)*period - 225p
+let held = ck_edge + ceil((r5 + ref_delay + 5.5n - ck_edge)/period)*period - 225p
+let t = r2 + 10.5n
+alterparam tarm_a_1 = \$&t
+alterparam tarm_b_1 = \$&t
+alterparam tarm_a_2 = \$&glitch
+let t = glitch + 300p
+alterparam tarm_a_3 = \$&t
+alterparam tarm_a_4 = \$&held
+let t = r3 + 10.5n
+alterparam tarm_b_2 = \$&t
+let t = r4 + 10.5n
+alterparam tarm_b_3 = \$&t
+let t = r5 + 10.5n
+alterparam tarm_a_5 = \$&t
+alterparam tarm_b_4 = \$&t
+let t = r5 + 12.5n
+alterparam tarm_a_6 = \$&t
+let t = r6 + 10.5n
+alterparam tarm_a_7 = \$&t
+alterparam tarm_b_5 = \$&t
+let tstop = r7 + 11.5n
 reset
 EOF
     dco_apply_codes
     cat <<EOF
-alter Varm dc = $VDD
-save dco_out fb_a fb_b refb xdiva.ck xdivb.ck
+save dco_out fb_a fb_b refb mismatch xdiva.ck xdivb.ck xcompare.ck
 tran 20p \$&tstop
-wrdata restart.txt v(dco_out) v(fb_a) v(fb_b) v(refb) v(xdiva.ck) v(xdivb.ck)
-echo "restart_stop_s: \$&tstop"
+wrdata resync.txt v(dco_out) v(fb_a) v(fb_b) v(refb) v(mismatch) v(xdiva.ck) v(xdivb.ck) v(xcompare.ck)
+let glitch_mid = glitch + 25p
+let held_mid = held + 25p
+echo "glitch_s: \$&glitch_mid"
+echo "held_s: \$&held_mid"
+echo "resync_stop_s: \$&tstop"
 .endc
 .end
 EOF
 } >> "$RUN/$DECK"
 
-echo "divider: every modulus 10-20 at the DCO's top code, then a restart at 1 GHz" >&2
+echo "divider: every modulus 10-20 at the DCO's top code, then restarts, arm pulses and compare at 1 GHz" >&2
 run_deck "$DECK"
 top_period=$(read_value "$LOG" top_period_s)
 period_1g=$(read_value "$LOG" period_1g_s)
 count_stop=$(read_value "$LOG" count_stop_s)
+glitch=$(read_value "$LOG" glitch_s)
+held=$(read_value "$LOG" held_s)
 echo "divider: top period $top_period s, 1 GHz period $period_1g s" >&2
 
 # Read the edges
@@ -247,10 +334,13 @@ edges count.txt "v(dco_out)" rising > "$RUN/count_dco.txt"
 for side in a b; do
     edges count.txt "v(fb_$side)" rising > "$RUN/count_rise_$side.txt"
     edges count.txt "v(fb_$side)" falling > "$RUN/count_fall_$side.txt"
-    edges restart.txt "v(fb_$side)" rising > "$RUN/restart_out_$side.txt"
-    edges restart.txt "v(xdiv$side.ck)" rising > "$RUN/restart_clock_$side.txt"
+    edges resync.txt "v(fb_$side)" rising > "$RUN/restart_out_$side.txt"
+    edges resync.txt "v(fb_$side)" falling > "$RUN/resync_fall_$side.txt"
+    edges resync.txt "v(xdiv$side.ck)" rising > "$RUN/restart_clock_$side.txt"
 done
-edges restart.txt "v(refb)" rising > "$RUN/restart_ref.txt"
+edges resync.txt "v(refb)" rising > "$RUN/restart_ref.txt"
+edges resync.txt "v(refb)" falling > "$RUN/resync_ref_fall.txt"
+edges resync.txt "v(xcompare.ck)" rising > "$RUN/resync_compare_clock.txt"
 
 # Count DCO periods in every output period
 # Each span starts 2.5 ns after its switch, when both dividers have restarted. A period is
@@ -358,6 +448,124 @@ margin=$(awk '$1 == "margin_ps:" { print $2 }' <<< "$restart")
 shift_cycles=$(awk '$1 == "shift:" { print $2 }' <<< "$restart")
 echo "divider: REF against divider A's edge $(awk '$1 == "ref_to_a_ps:" { print $2 }' <<< "$restart") ps" >&2
 
+# Read the mismatch flag where the logic reads it, at each REF fall
+column=$(awk 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(mismatch)") print i; exit }' "$RUN/resync.txt")
+[ -n "$column" ] || { echo "divider: no mismatch column in resync.txt" >&2; exit 1; }
+awk -v column="$column" '
+    FILENAME ~ /_ref_fall/ { read[++nread] = $1; next }
+    FNR > 1 && k <= nread { while (k <= nread && $1 >= read[k]) { print read[k], $column; k++ } }
+    BEGIN { k = 1 }' "$RUN/resync_ref_fall.txt" "$RUN/resync.txt" > "$RUN/resync_flag.txt"
+
+# Judge the compare block and the arm filter
+# Each read at a REF fall covers the mismatches since the clear pulse that followed the REF fall
+# before. A read must be low if the outputs agreed from 1.5 ns before that earlier fall, and high
+# if they differed for at least 0.9 DCO period between the end of the clear pulse (three periods
+# after the earlier fall, 600 ps of logic and source delay included) and 1.5 ns before the read.
+# Other reads are not judged. An arm pulse restarted divider A if A's edges after it leave the
+# places that A's own edges before it set, up to the next time A is armed.
+resync=$(awk -v period="$period_1g" -v n=20 -v half="$HALF" -v glitch="$glitch" -v held="$held" '
+    FILENAME ~ /restart_ref/ { ref[++nref] = $1; next }
+    FILENAME ~ /_ref_fall/ { fall[++nfall] = $1; next }
+    FILENAME ~ /_flag/ { flag[++nflag] = ($2 > half); next }
+    FILENAME ~ /_out_a/ { ev[++nev] = $1; evside[nev] = "a"; evlevel[nev] = 1; next }
+    FILENAME ~ /_out_b/ { ev[++nev] = $1; evside[nev] = "b"; evlevel[nev] = 1; next }
+    FILENAME ~ /_fall_a/ { ev[++nev] = $1; evside[nev] = "a"; evlevel[nev] = 0; next }
+    FILENAME ~ /_fall_b/ { ev[++nev] = $1; evside[nev] = "b"; evlevel[nev] = 0; next }
+    FILENAME ~ /compare_clock/ { ck[++nck] = $1; next }
+    function sort_events(   i, j, t, s, l) {
+        for (i = 2; i <= nev; i++) {
+            t = ev[i]; s = evside[i]; l = evlevel[i]
+            for (j = i - 1; j >= 1 && ev[j] > t; j--) {
+                ev[j + 1] = ev[j]; evside[j + 1] = evside[j]; evlevel[j + 1] = evlevel[j]
+            }
+            ev[j + 1] = t; evside[j + 1] = s; evlevel[j + 1] = l
+        }
+    }
+    function overlap(from, to, longest,   i, a, b) {
+        longest = 0
+        for (i = 1; i <= nmis; i++) {
+            a = (mis_start[i] > from) ? mis_start[i] : from
+            b = (mis_end[i] < to) ? mis_end[i] : to
+            if (b - a > longest) longest = b - a
+        }
+        return longest
+    }
+    function restarted(from, to,   i, m, last_rise, next_fall, nexp, nobs, expect, seen, r) {
+        last_rise = -1
+        for (i = 1; i <= nev; i++)
+            if (evside[i] == "a" && evlevel[i] == 1 && ev[i] < from) last_rise = ev[i]
+        next_fall = -1
+        for (i = 1; i <= nev; i++)
+            if (evside[i] == "a" && evlevel[i] == 0 && ev[i] > last_rise) { next_fall = ev[i]; break }
+        if (last_rise < 0 || next_fall < 0) return -1
+        nexp = 0
+        for (m = 0; m <= 4; m++) {
+            if (last_rise + m * n * period > from && last_rise + m * n * period < to) expect[++nexp] = last_rise + m * n * period
+            if (next_fall + m * n * period > from && next_fall + m * n * period < to) expect[++nexp] = next_fall + m * n * period
+        }
+        nobs = 0
+        for (i = 1; i <= nev; i++)
+            if (evside[i] == "a" && ev[i] > from && ev[i] < to) seen[++nobs] = ev[i]
+        if (nobs != nexp) return 1
+        for (i = 1; i <= nobs; i++) {
+            r = seen[i] - expect[i]
+            if (r < 0) r = -r
+            if (r > period / 2) return 1
+        }
+        return 0
+    }
+    END {
+        if (nref < 7 || nfall < 7 || nflag < 7 || nck < 10) { print "fail: REF, flag or compare clock edges missing"; exit }
+        sort_events()
+        level["a"] = -1; level["b"] = -1; nmis = 0; open_at = -1
+        for (i = 1; i <= nev; i++) {
+            level[evside[i]] = evlevel[i]
+            differ = (level["a"] >= 0 && level["b"] >= 0 && level["a"] != level["b"])
+            if (differ && open_at < 0) open_at = ev[i]
+            if (!differ && open_at >= 0) {
+                if (ev[i] - open_at > 100e-12) { mis_start[++nmis] = open_at; mis_end[nmis] = ev[i] }
+                open_at = -1
+            }
+        }
+        if (open_at >= 0) { mis_start[++nmis] = open_at; mis_end[nmis] = 1 }
+        false_flags = 0; missed = 0; agree = 0; differ_reads = 0
+        for (k = 2; k <= 7; k++) {
+            if (overlap(fall[k - 1] - 1.5e-9, fall[k]) == 0) {
+                agree++
+                if (flag[k]) { false_flags++; printf "divider: flag set at REF fall %d with the outputs in agreement\n", k > "/dev/stderr" }
+            } else if (overlap(fall[k - 1] + 600e-12 + 3 * period, fall[k] - 1.5e-9) >= 0.9 * period) {
+                differ_reads++
+                if (!flag[k]) { missed++; printf "divider: mismatch before REF fall %d not flagged\n", k > "/dev/stderr" }
+            }
+        }
+        if (agree < 3 || differ_reads < 2) { printf "fail: %d agreeing and %d differing reads, the run needs 3 and 2\n", agree, differ_reads; exit }
+        glitch_restarts = restarted(glitch, held)
+        held_restarts = restarted(held, ref[6] + period / 2)
+        if (glitch_restarts < 0 || held_restarts < 0) { print "fail: divider A edges missing around an arm pulse"; exit }
+        worst = -1
+        for (i = 1; i <= nev; i++) {
+            if (ev[i] < ref[2] - period) continue
+            for (j = 1; j <= nck; j++) {
+                d = ev[i] - ck[j]; if (d < 0) d = -d
+                if (worst < 0 || d < worst) worst = d
+            }
+        }
+        printf "false: %d\nmissed: %d\nreads: %d %d\nglitch: %d\nheld: %d\ncompare_margin_ps: %.1f\n", false_flags, missed, agree, differ_reads, glitch_restarts, held_restarts, 1e12 * worst
+    }' "$RUN/restart_ref.txt" "$RUN/resync_ref_fall.txt" "$RUN/resync_flag.txt" \
+       "$RUN/restart_out_a.txt" "$RUN/restart_out_b.txt" "$RUN/resync_fall_a.txt" "$RUN/resync_fall_b.txt" \
+       "$RUN/resync_compare_clock.txt")
+if grep -q '^fail' <<< "$resync"; then
+    echo "divider: resynchronisation run incomplete ($resync)" >&2
+    exit 1
+fi
+mismatch_false=$(awk '$1 == "false:" { print $2 }' <<< "$resync")
+mismatch_missed=$(awk '$1 == "missed:" { print $2 }' <<< "$resync")
+glitch_restarts=$(awk '$1 == "glitch:" { print $2 }' <<< "$resync")
+held_restarts=$(awk '$1 == "held:" { print $2 }' <<< "$resync")
+compare_margin=$(awk '$1 == "compare_margin_ps:" { print $2 }' <<< "$resync")
+echo "divider: $(awk '$1 == "reads:" { print $2 " agreeing and " $3 " differing" }' <<< "$resync") flag reads judged" >&2
+echo "divider: divider output edges at least $compare_margin ps from the compare block's sampling clock" >&2
+
 cpu_end=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
 echo "divider: $(( (cpu_end - cpu_start) / tick )) CPU-s at $CORNER" >&2
 
@@ -366,3 +574,14 @@ echo "duty_min_pct = $duty_min"
 echo "duty_max_pct = $duty_max"
 echo "capture_margin_ps = $margin"
 echo "restart_shift_cycles = $shift_cycles"
+echo "mismatch_false = $mismatch_false"
+echo "mismatch_missed = $mismatch_missed"
+echo "glitch_restarts = $glitch_restarts"
+echo "held_restarts = $held_restarts"
+echo "compare_margin_ps = $compare_margin"
+
+# Fail on a filter or compare fault that no row reads
+if [ "$mismatch_false" != 0 ] || [ "$mismatch_missed" != 0 ] || [ "$glitch_restarts" != 0 ] || [ "$held_restarts" != 1 ]; then
+    echo "divider: the arm filter or the compare block failed its checks" >&2
+    exit 1
+fi
