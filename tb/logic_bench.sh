@@ -21,4 +21,4 @@ echo "logic: running the cases with $PARAMETERS" >&2
 "$BUILD/model/logic-bench" "$PARAMETERS"
 
 cpu_end=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
-echo "logic: $(( (cpu_end - cpu_start) / $(getconf CLK_TCK) )) CPU-s" >&2
+echo "logic: $(( (cpu_end - cpu_start) / $(getconf CLK_TCK) )) CPU-s at ${SIGNOFF_CORNER:-no corner}" >&2
