@@ -293,6 +293,7 @@ model_run step step
 model_run transfer transfer --seed 1
 model_run locked locked
 model_run residual residual
+model_run strike strike
 model_run cold cold
 # the pair's switching points 15 ps apart, as the acquisition must tolerate
 model_run cold_offset cold --pair-offset 15
@@ -303,6 +304,9 @@ spur=$(figure model_locked.out spur_dbc)
 dj=$(figure model_locked.out dj_worst_window_ps)
 kept=$(figure model_residual.out residual_lock_kept)
 cases=$(figure model_residual.out residual_cases)
+resync=$(figure model_strike.out strike_resync_cycles)
+strike_phase=$(figure model_strike.out strike_phase_ps)
+strike_losses=$(figure model_strike.out strike_lock_losses)
 cold=$(figure model_cold.out cold_lock_us)
 cold_offset=$(figure model_cold_offset.out cold_lock_us)
 
@@ -311,6 +315,7 @@ echo "model: $(( (cpu_end - cpu_start) / tick )) CPU-s at $CORNER" >&2
 echo "model: worst DJ over every 16-cycle window of 2100 locked cycles $dj ps; lock kept for $kept of $cases preset residuals" >&2
 
 echo "model: slowest cold start with the switching points 15 ps apart $cold_offset us" >&2
+echo "model: divider A upsets: restart within $resync REF cycles, DCO phase within $strike_phase ps, $strike_losses losses of lock" >&2
 
 echo "cold_lock_us = $cold"
 echo "step_recovery_us = $step"

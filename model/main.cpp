@@ -200,6 +200,45 @@ int cold(const Parameters& parameters, double pair_offset) {
     return 0;
 }
 
+// Divider A upset in lock by whole counts in both directions, at four REF cycles of the limit
+// cycle and four points of each; divider B and the DCO phase are judged against REF
+int strike(const Parameters& parameters) {
+    Timer timer;
+    std::vector<double> resyncs, phases;
+    int losses = 0, cases = 0;
+    for (int shift : {-3, -1, 1, 3})
+        for (int cycle = 0; cycle < 4; ++cycle)
+            for (int point = 0; point < 4; ++point) {
+                Loop loop(parameters);
+                double first = warm_start(loop, 20, 0, parameters.switch_a);
+                loop.run_until(first + (300 + cycle + 0.1 + 0.25 * point) * parameters.ref_period);
+                double struck = loop.now();
+                loop.shift_divider(0, shift);
+                loop.run_until(struck + 40 * parameters.ref_period);
+
+                const Trace& trace = loop.trace();
+                if (trace.restarts_a.empty() || trace.restarts_b.empty())
+                    throw Error("no restart after an upset of " + std::to_string(shift) + " counts");
+                resyncs.push_back((trace.restarts_a.front() - struck) / parameters.ref_period);
+                auto errors = phase_errors(trace.ref_rises, trace.fb_b_rises, parameters.switch_b, parameters.ref_period);
+                double centre = mean_error(errors, struck - 5 * parameters.ref_period, struck);
+                std::vector<double> deviations;
+                for (const PhaseSample& sample : errors)
+                    if (sample.time > struck)
+                        deviations.push_back(std::fabs(sample.error - centre));
+                phases.push_back(largest(deviations).value);
+                losses += lock_losses(trace.lock, first);
+                ++cases;
+            }
+    Worst resync = largest(resyncs);
+    Worst phase = largest(phases);
+    std::fprintf(stderr, "model: %d divider upsets of -3, -1, +1 and +3 counts (%.2f CPU-s)\n", cases, timer.seconds());
+    std::printf("strike_resync_cycles = %.2f\n", resync.value);
+    std::printf("strike_phase_ps = %.2f\n", phase.value / ps);
+    std::printf("strike_lock_losses = %d\n", losses);
+    return 0;
+}
+
 // The transistor loop's scenario: warm start at given codes, REF `lag` behind the feedback
 int warm(const Parameters& parameters, int coarse, int integral, double lag, int cycles) {
     Timer timer;
@@ -227,7 +266,7 @@ int warm(const Parameters& parameters, int coarse, int integral, double lag, int
 
 int usage() {
     std::fprintf(stderr,
-                 "usage: bosun-model step|transfer|locked|residual|cold PARAMETERS [--seed S] [--pair-offset PS]\n"
+                 "usage: bosun-model step|transfer|locked|residual|strike|cold PARAMETERS [--seed S] [--pair-offset PS]\n"
                  "       bosun-model warm PARAMETERS --coarse C --integral I [--lag PS] [--cycles N]\n");
     return 2;
 }
@@ -274,6 +313,8 @@ int main(int argc, char** argv) {
             return locked(parameters);
         if (command == "residual")
             return residual(parameters);
+        if (command == "strike")
+            return strike(parameters);
         if (command == "cold")
             return cold(parameters, pair_offset);
         if (command == "warm") {

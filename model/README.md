@@ -45,6 +45,7 @@ Random jitter is not simulated from device noise. The seeded noise (a Gaussian p
 | `transfer` | REF phase tones of 10, 20, 30 and 50 ps peak at 0.5 to 16.7 MHz, noise on | `bandwidth_mhz`: largest -3 dB point over the amplitudes |
 | `locked` | 2100 locked cycles at N = 20 | `dj_worst_window_ps` over every 16-cycle window, `spur_dbc` above 300 kHz offset |
 | `residual` | warm starts with the integral preset -0.5 to +0.5 LSB off, REF 300 ps behind the feedback, 50 cycles | `residual_lock_kept` of `residual_cases` |
+| `strike` | divider A upset by -3, -1, +1 and +3 counts in lock, at four points of four successive REF cycles | `strike_resync_cycles` (upset to restart), `strike_phase_ps` (divider B against REF, from its mean over five cycles before), `strike_lock_losses` |
 | `cold` | cold start at every N from four power-up counts of the dividers, 40 us | `cold_lock_us`, the slowest; `--pair-offset PS` moves loop B's switching point |
 | `warm` | the transistor loop's run: warm start at `--coarse` and `--integral` (8.8), REF `--lag` ps (300) behind the feedback, `--cycles` (50) | `settle_cycles` (within 30 ps of the mean of cycles 15 to 19), `pp_phase_ps` over the last 16 cycles, `lock_losses` |
 
