@@ -25,6 +25,7 @@ const char* usage =
     "  phase  FILE REF FEEDBACK --level V --out TABLE [--from T] [--to T]\n"
     "  strike FILE REF FEEDBACK_B DCO LOCK SLOW FAST MISMATCH ARM_A ARM_B --level V --strike T\n"
     "         --dco-period T --switch-b T [--dither T] [--margin-b T]\n"
+    "  switch FILE REF FEEDBACK EARLY LATE --level V [--from T] [--to T]\n"
     "Numbers take the SPICE scale suffixes f p n u m. --ps prints times in picoseconds.\n";
 
 struct Usage : std::runtime_error {
@@ -127,6 +128,7 @@ const std::map<std::string, Command> commands = {
     {"lock", {3, {"level", "cycles", "tolerance", "from", "to"}}},
     {"phase", {2, {"level", "out", "from", "to"}}},
     {"strike", {9, {"level", "strike", "dco-period", "switch-b", "dither", "margin-b"}}},
+    {"switch", {4, {"level", "from", "to"}}},
 };
 
 int run(const Arguments& args) {
@@ -267,6 +269,17 @@ int run(const Arguments& args) {
                 out.text("resync_note", "no restart seen after the mismatch");
             else
                 out.count("restart_cycle", result.restart_cycle);
+        } else if (command == "switch") {
+            const auto& v = values;
+            bosun::SwitchTrace trace{table.time(), *v[0], *v[1], *v[2], *v[3]};
+            auto result = bosun::switch_point(bosun::switch_cycles(trace, level, from, to));
+            out.time("switch_point", result.point);
+            out.time("switch_bracket", result.bracket);
+            out.count("early_cycles", result.early);
+            out.count("late_cycles", result.late);
+            out.count("undecided_cycles", result.undecided);
+            out.count("inconsistent_cycles", result.inconsistent);
+            out.count("switch_gaps", result.gaps);
         }
     } catch (const Error& error) {
         throw Error(table.file + ": " + command + " of " + signals + ": " + error.what());

@@ -101,4 +101,29 @@ struct Strike {
 
 Strike strike(const StrikeTrace& trace, const StrikeSettings& settings);
 
+// Detector outputs beside its REF and feedback, all on the table's time axis
+struct SwitchTrace {
+    const std::vector<double>& time;
+    const std::vector<double>& ref;
+    const std::vector<double>& feedback;
+    const std::vector<double>& early;
+    const std::vector<double>& late;
+};
+
+// Decision +1 reads early, -1 late and 0 undecided. The phase is feedback minus REF.
+struct SwitchCycle {
+    double ref, phase;
+    int decision;
+};
+
+std::vector<SwitchCycle> switch_cycles(const SwitchTrace& trace, double level, double from,
+                                       double to);
+
+struct SwitchPoint {
+    double point, bracket;
+    std::size_t early, late, undecided, inconsistent, gaps;
+};
+
+SwitchPoint switch_point(const std::vector<SwitchCycle>& cycles);
+
 }  // namespace bosun

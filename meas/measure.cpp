@@ -1,4 +1,4 @@
-// Edge, period, duty, TIE, lock, phase and strike measurements
+// Edge, period, duty, TIE, lock, phase, strike and switching-point measurements
 
 #include "meas.hpp"
 
@@ -311,6 +311,99 @@ Strike strike(const StrikeTrace& trace, const StrikeSettings& settings) {
         // Count one cycle past the end of the file, more than any restart inside it could give
         result.resync_cycles = ref.size() - s + 1;
     }
+    return result;
+}
+
+std::vector<SwitchCycle> switch_cycles(const SwitchTrace& trace, double level, double from,
+                                       double to) {
+    const double all = INFINITY;
+    auto ref = edges(trace.time, trace.ref, level, Slope::rising, -all, all);
+    auto ref_falling = edges(trace.time, trace.ref, level, Slope::falling, -all, all);
+    auto feedback = edges(trace.time, trace.feedback, level, Slope::rising, -all, all);
+    if (feedback.empty())
+        throw Error("feedback has no rising edges");
+
+    // Take every REF cycle that starts in the window and ends in the file
+    std::vector<SwitchCycle> cycles;
+    for (std::size_t k = 0; k + 1 < ref.size(); ++k) {
+        if (ref[k] < from || ref[k] > to)
+            continue;
+
+        // Read the detector at the REF falling edge of the cycle
+        auto fall = std::upper_bound(ref_falling.begin(), ref_falling.end(), ref[k]);
+        if (fall == ref_falling.end() || *fall >= ref[k + 1])
+            throw Error("REF has no falling edge in the cycle from " + show(ref[k]) + " s");
+        bool early = value_at(trace.time, trace.early, *fall) >= level;
+        bool late = value_at(trace.time, trace.late, *fall) >= level;
+        int decision = early && !late ? 1 : late && !early ? -1 : 0;
+
+        cycles.push_back({ref[k], nearest(feedback, ref[k]), decision});
+    }
+    if (cycles.empty())
+        throw Error("no complete REF cycle starts in the window");
+    return cycles;
+}
+
+// The switching point is the middle of the gap between adjacent decided phases that leaves the
+// fewest decisions on the wrong side (early ones above it, late ones below it). Of equal counts
+// the widest gap is taken, then the lowest. The gaps below and above every phase bracket
+// nothing, so a best count found only there fails.
+SwitchPoint switch_point(const std::vector<SwitchCycle>& cycles) {
+    SwitchPoint result{};
+    std::vector<double> phases;
+    for (const auto& cycle : cycles) {
+        result.early += cycle.decision > 0;
+        result.late += cycle.decision < 0;
+        result.undecided += cycle.decision == 0;
+        if (cycle.decision != 0)
+            phases.push_back(cycle.phase);
+    }
+    const std::string counts = std::to_string(result.early) + " early, " +
+                               std::to_string(result.late) + " late, " +
+                               std::to_string(result.undecided) + " undecided";
+    if (result.early == 0 || result.late == 0)
+        throw Error(std::string("no ") + (result.early == 0 ? "early" : "late") +
+                    " decision in the window (" + counts + "), so no switching point is bracketed");
+
+    // Tally the decisions at each distinct phase
+    std::sort(phases.begin(), phases.end());
+    phases.erase(std::unique(phases.begin(), phases.end()), phases.end());
+    const std::size_t n = phases.size();
+    std::vector<std::size_t> early_at(n), late_at(n);
+    for (const auto& cycle : cycles) {
+        if (cycle.decision == 0)
+            continue;
+        std::size_t i = std::lower_bound(phases.begin(), phases.end(), cycle.phase) - phases.begin();
+        early_at[i] += cycle.decision > 0;
+        late_at[i] += cycle.decision < 0;
+    }
+
+    // Count the wrong side of every gap. Gap i lies below phase i and gap n above them all.
+    std::vector<std::size_t> wrong(n + 1);
+    wrong[0] = result.early;
+    for (std::size_t i = 0; i < n; ++i)
+        wrong[i + 1] = wrong[i] - early_at[i] + late_at[i];
+    result.inconsistent = *std::min_element(wrong.begin(), wrong.end());
+
+    // Pick the widest bounded gap with the fewest
+    bool found = false;
+    for (std::size_t i = 0; i <= n; ++i) {
+        if (wrong[i] != result.inconsistent)
+            continue;
+        ++result.gaps;
+        if (i == 0 || i == n)
+            continue;
+        double width = phases[i] - phases[i - 1];
+        if (!found || width > result.bracket) {
+            result.point = (phases[i - 1] + phases[i]) / 2;
+            result.bracket = width;
+            found = true;
+        }
+    }
+    if (!found)
+        throw Error("every gap between the phases leaves more decisions on the wrong side than " +
+                    std::to_string(result.inconsistent) + " beyond them (" + counts +
+                    "), so no switching point is bracketed");
     return result;
 }
 

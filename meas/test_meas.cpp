@@ -356,6 +356,71 @@ Corners intervals(const std::vector<std::pair<double, double>>& high, double top
     return corners;
 }
 
+// Columns of every signal sampled at every corner of any of them, time first
+std::vector<std::vector<double>> sample(const std::vector<Corners>& signals, double end) {
+    std::set<long long> grid{0, std::llround(end / 1e-14)};
+    for (const auto& corners : signals)
+        for (auto corner : corners)
+            if (corner.first > 0 && corner.first < end)
+                grid.insert(std::llround(corner.first / 1e-14));
+    std::vector<std::vector<double>> columns(signals.size() + 1);
+    for (long long step : grid) {
+        double t = step * 1e-14;
+        columns[0].push_back(t);
+        for (std::size_t i = 0; i < signals.size(); ++i)
+            columns[i + 1].push_back(at(signals[i], t));
+    }
+    return columns;
+}
+
+// Table in the form ngspice wrdata writes it
+std::string table_text(const std::vector<std::string>& names,
+                       const std::vector<std::vector<double>>& columns) {
+    std::string text;
+    for (const auto& name : names)
+        text += (text.empty() ? "" : " ") + name;
+    text += "\n";
+    char field[32];
+    for (std::size_t row = 0; row < columns[0].size(); ++row) {
+        for (std::size_t i = 0; i < columns.size(); ++i) {
+            std::snprintf(field, sizeof field, i == 0 ? "%.9e" : " %.6e", columns[i][row]);
+            text += field;
+        }
+        text += "\n";
+    }
+    return text;
+}
+
+std::vector<std::string> lines_of(const std::string& text) {
+    std::vector<std::string> lines;
+    std::istringstream in(text);
+    for (std::string line; std::getline(in, line);)
+        lines.push_back(line);
+    return lines;
+}
+
+// Table text that ends halfway through the given line, counted from 1
+std::string cut_text(const std::string& text, std::size_t line) {
+    auto lines = lines_of(text);
+    std::string cut;
+    for (std::size_t i = 0; i + 1 < line; ++i)
+        cut += lines[i] + "\n";
+    return cut + lines[line - 1].substr(0, lines[line - 1].size() / 2);
+}
+
+// Table text with a letter O for the first decimal of one field, both counted from 1
+std::string garbled_text(const std::string& text, std::size_t line, std::size_t field) {
+    auto lines = lines_of(text);
+    std::size_t start = 0;
+    for (std::size_t skip = 1; skip < field; ++skip)
+        start = lines[line - 1].find(' ', start) + 1;
+    lines[line - 1][start + 2] = 'O';
+    std::string garbled;
+    for (const auto& each : lines)
+        garbled += each + "\n";
+    return garbled;
+}
+
 // Locked run around a strike, small enough to write out: REF at 500 MHz with rising edges at
 // 1 ns + k * 2 ns, a 2 GHz DCO whose edge 4k+1 is due at REF edge k, and the strike before REF edge 6
 const double strike_ref_period = 2 * ns;
@@ -457,63 +522,16 @@ StrikeWaves build(const StrikeCase& run) {
     signals.push_back(intervals(run.arm_b, vdd, 80 * ps));
     signals.push_back(intervals({{1.5 * ns, 2.0 * ns}}, vdd, 80 * ps));
 
-    // Sample every signal at every corner of any of them
-    std::set<long long> grid{0, std::llround(strike_end / 1e-14)};
-    for (const auto& corners : signals)
-        for (auto corner : corners)
-            if (corner.first > 0 && corner.first < strike_end)
-                grid.insert(std::llround(corner.first / 1e-14));
-    StrikeWaves waves;
-    waves.columns.resize(strike_names.size());
-    for (long long step : grid) {
-        double t = step * 1e-14;
-        waves.columns[0].push_back(t);
-        for (std::size_t i = 0; i < signals.size(); ++i)
-            waves.columns[i + 1].push_back(at(signals[i], t));
-    }
-    return waves;
+    return {sample(signals, strike_end)};
 }
 
-std::string table_text(const StrikeWaves& waves) {
-    std::string text;
-    for (const auto& name : strike_names)
-        text += (text.empty() ? "" : " ") + name;
-    text += "\n";
-    char field[32];
-    for (std::size_t row = 0; row < waves.columns[0].size(); ++row) {
-        for (std::size_t i = 0; i < waves.columns.size(); ++i) {
-            std::snprintf(field, sizeof field, i == 0 ? "%.9e" : " %.6e", waves.columns[i][row]);
-            text += field;
-        }
-        text += "\n";
-    }
-    return text;
-}
-
-// The tool's strike inputs: the base case, the same cut off in row 200, and a letter O for a
-// zero in the DCO field of row 150
+// The tool's strike inputs: the base case, the same cut off in row 200, and a letter O in the
+// DCO field of row 150
 std::map<std::string, std::string> strike_files() {
-    std::string good = table_text(build(StrikeCase{}));
-    std::vector<std::string> lines;
-    std::istringstream in(good);
-    for (std::string line; std::getline(in, line);)
-        lines.push_back(line);
-
-    std::string cut, garbled;
-    for (std::size_t i = 0; i < 199; ++i)
-        cut += lines[i] + "\n";
-    cut += lines[199].substr(0, lines[199].size() / 2);
-    for (std::size_t i = 0; i < lines.size(); ++i) {
-        std::string line = lines[i];
-        if (i == 149) {
-            std::size_t field = 0;
-            for (int skip = 0; skip < 3; ++skip)
-                field = line.find(' ', field) + 1;
-            line[field + 2] = 'O';
-        }
-        garbled += line + "\n";
-    }
-    return {{"strike.txt", good}, {"strike_cut.txt", cut}, {"strike_garbled.txt", garbled}};
+    std::string good = table_text(strike_names, build(StrikeCase{}).columns);
+    return {{"strike.txt", good},
+            {"strike_cut.txt", cut_text(good, 200)},
+            {"strike_garbled.txt", garbled_text(good, 150, 4)}};
 }
 
 const StrikeSettings strike_settings{vdd / 2, strike_time, strike_dco_period, strike_switch_b,
@@ -665,17 +683,219 @@ void test_strike() {
     }
 }
 
+// Settled run of one detector: REF at 500 MHz with rising edges at 1 ns + k * 2 ns and falling
+// edges 1 ns later, the feedback's rising edge at its phase from each REF edge, and the detector's
+// outputs set 300 ps after each REF edge and held for the cycle
+const double switch_ref_period = 2 * ns;
+const double switch_end = 29 * ns;
+
+// Decisions: 1 EARLY high, -1 LATE high, 0 both low, 2 both high. The last REF edge at 27 ns has
+// no cycle after it, and its early decision at 40 ps would be wrong if it were read.
+struct SwitchCase {
+    std::vector<double> phase{-12 * ps, 14 * ps, -3 * ps, 9 * ps,  5 * ps,   22 * ps, 7 * ps,
+                              -8 * ps,  11 * ps, 2 * ps,  16 * ps, -20 * ps, 30 * ps, 40 * ps};
+    std::vector<int> decision{1, -1, 1, -1, 1, -1, 2, 1, -1, 1, -1, 1, 0, 1};
+    bool feedback = true;
+};
+
+// One consistent run in time order, early phases first or last, and an undecided REF edge
+// that ends it
+SwitchCase ordered(bool early_first) {
+    SwitchCase run;
+    run.phase = {-20 * ps, -12 * ps, -8 * ps, -3 * ps, 2 * ps, 5 * ps,
+                 9 * ps,   11 * ps,  14 * ps, 16 * ps, 22 * ps};
+    run.decision = {1, 1, 1, 1, 1, 1, -1, -1, -1, -1, -1};
+    if (!early_first) {
+        std::reverse(run.phase.begin(), run.phase.end());
+        std::reverse(run.decision.begin(), run.decision.end());
+    }
+    run.phase.push_back(0.0);
+    run.decision.push_back(0);
+    return run;
+}
+
+const std::vector<std::string> switch_names = {"time",    "v(refb)",    "v(fb_b)",    "early_b",
+                                               "late_b",  "early_flip", "late_flip",  "quiet"};
+
+struct SwitchWaves {
+    std::vector<std::vector<double>> columns;
+
+    SwitchTrace trace() const {
+        const auto& c = columns;
+        return {c[0], c[1], c[2], c[3], c[4]};
+    }
+};
+
+// The flipped outputs read late at -8 ps, so one decision lies on the wrong side
+SwitchWaves build(const SwitchCase& run) {
+    std::vector<std::pair<double, double>> ref, feedback;
+    std::vector<std::pair<double, double>> early, late, early_flip, late_flip;
+    auto hold = [](std::vector<std::pair<double, double>>& high, double from, double to) {
+        if (!high.empty() && high.back().second == from)
+            high.back().second = to;
+        else
+            high.push_back({from, to});
+    };
+
+    // Clocks and outputs, cycle by cycle
+    for (std::size_t k = 0; k < run.phase.size(); ++k) {
+        double edge = 1 * ns + k * switch_ref_period;
+        ref.push_back({edge, edge + switch_ref_period / 2});
+        if (run.feedback)
+            feedback.push_back({edge + run.phase[k], edge + run.phase[k] + switch_ref_period / 2});
+
+        int d = run.decision[k];
+        int flipped = run.phase[k] == -8 * ps ? -1 : d;
+        double from = edge + 0.3 * ns;
+        double to = k + 1 < run.phase.size() ? from + switch_ref_period : switch_end + 1 * ns;
+        if (d == 1 || d == 2)
+            hold(early, from, to);
+        if (d == -1 || d == 2)
+            hold(late, from, to);
+        if (flipped == 1 || flipped == 2)
+            hold(early_flip, from, to);
+        if (flipped == -1 || flipped == 2)
+            hold(late_flip, from, to);
+    }
+
+    std::vector<Corners> signals;
+    for (const auto* high : {&ref, &feedback, &early, &late, &early_flip, &late_flip})
+        signals.push_back(intervals(*high, vdd, 40 * ps));
+    signals.push_back(intervals({}, vdd, 40 * ps));
+    return {sample(signals, switch_end)};
+}
+
+// The tool's switching-point inputs: the base case, the same cut off in line 100, and a letter O
+// in the EARLY field of line 80
+std::map<std::string, std::string> switch_files() {
+    std::string good = table_text(switch_names, build(SwitchCase{}).columns);
+    return {{"switch.txt", good},
+            {"switch_cut.txt", cut_text(good, 100)},
+            {"switch_garbled.txt", garbled_text(good, 80, 4)}};
+}
+
+SwitchPoint switch_of(const SwitchCase& run, double from = -INFINITY, double to = INFINITY) {
+    return switch_point(switch_cycles(build(run).trace(), vdd / 2, from, to));
+}
+
+// Decided cycles straight from their phases in ps, 1 early and -1 late
+std::vector<SwitchCycle> decided(const std::vector<std::pair<double, int>>& list) {
+    std::vector<SwitchCycle> cycles;
+    for (auto [phase, decision] : list)
+        cycles.push_back({0.0, phase * ps, decision});
+    return cycles;
+}
+
+void test_switch() {
+    auto waves = build(SwitchCase{});
+    auto cycles = switch_cycles(waves.trace(), vdd / 2, -INFINITY, INFINITY);
+
+    // Per-cycle readings
+    check("13 complete cycles, the last REF edge left out", cycles.size() == 13);
+    near("cycle 0 starts at 1 ns", cycles[0].ref, 1 * ns, 1e-16);
+    near("cycle 0: feedback 12 ps early", cycles[0].phase, -12 * ps, 1e-16);
+    near("cycle 5: feedback 22 ps late", cycles[5].phase, 22 * ps, 1e-16);
+    check("cycle 0: EARLY alone reads early", cycles[0].decision == 1);
+    check("cycle 1: LATE alone reads late", cycles[1].decision == -1);
+    check("cycle 6: both high is undecided", cycles[6].decision == 0);
+    check("cycle 12: both low is undecided", cycles[12].decision == 0);
+
+    // Switching point between 5 ps early-side and 9 ps late-side phases
+    auto base = switch_point(cycles);
+    near("switching point 7 ps", base.point, 7 * ps, 1e-15);
+    near("bracket 4 ps", base.bracket, 4 * ps, 1e-15);
+    check("6 early, 5 late, 2 undecided", base.early == 6 && base.late == 5 && base.undecided == 2);
+    check("no decision on the wrong side", base.inconsistent == 0);
+    check("one gap reaches the fewest", base.gaps == 1);
+
+    // Swapped outputs and swapped clocks put every decision on the wrong side
+    const auto& c = waves.columns;
+    fails("EARLY and LATE swapped",
+          [&] { switch_point(switch_cycles({c[0], c[1], c[2], c[4], c[3]}, vdd / 2, -INFINITY, INFINITY)); },
+          "every gap between the phases leaves more decisions on the wrong side than 5 beyond them");
+    fails("REF and feedback swapped",
+          [&] { switch_point(switch_cycles({c[0], c[2], c[1], c[3], c[4]}, vdd / 2, -INFINITY, INFINITY)); },
+          "no switching point is bracketed");
+
+    // One decision on the wrong side, a late one among the early phases and then the reverse
+    auto flipped = switch_point(switch_cycles({c[0], c[1], c[2], c[5], c[6]}, vdd / 2, -INFINITY, INFINITY));
+    near("late at -8 ps: still 7 ps", flipped.point, 7 * ps, 1e-15);
+    check("late at -8 ps: one inconsistent", flipped.inconsistent == 1 && flipped.gaps == 1);
+    check("late at -8 ps: 5 early, 6 late", flipped.early == 5 && flipped.late == 6);
+    SwitchCase early_high;
+    early_high.decision[10] = 1;
+    auto high = switch_of(early_high);
+    near("early at 16 ps: still 7 ps", high.point, 7 * ps, 1e-15);
+    check("early at 16 ps: one inconsistent", high.inconsistent == 1 && high.gaps == 1);
+
+    // Early phases first in time, then last
+    auto early_first = switch_of(ordered(true));
+    near("early first: 7 ps", early_first.point, 7 * ps, 1e-15);
+    check("early first: 6 early, 5 late, 0 inconsistent",
+          early_first.early == 6 && early_first.late == 5 && early_first.inconsistent == 0);
+    auto early_last = switch_of(ordered(false));
+    near("early last: 7 ps", early_last.point, 7 * ps, 1e-15);
+    near("early last: bracket 4 ps", early_last.bracket, 4 * ps, 1e-15);
+
+    // A window from REF edge 6 to 11 holds 2 ps early and 11 ps late as the nearest pair
+    auto window = switch_of(SwitchCase{}, 12.5 * ns, 23.5 * ns);
+    near("window: 6.5 ps", window.point, 6.5 * ps, 1e-15);
+    near("window: bracket 9 ps", window.bracket, 9 * ps, 1e-15);
+    check("window: 3 early, 2 late, 1 undecided",
+          window.early == 3 && window.late == 2 && window.undecided == 1);
+
+    // Ties: the widest gap whatever its place, then the lowest of equal widths
+    auto wide_low = switch_point(decided({{0, 1}, {10, -1}, {20, 1}, {24, -1}}));
+    near("wide gap below: 5 ps", wide_low.point, 5 * ps, 1e-15);
+    check("wide gap below: one inconsistent in two gaps", wide_low.inconsistent == 1 && wide_low.gaps == 2);
+    auto wide_high = switch_point(decided({{0, 1}, {4, -1}, {14, 1}, {24, -1}}));
+    near("wide gap above: 19 ps", wide_high.point, 19 * ps, 1e-15);
+    near("wide gap above: bracket 10 ps", wide_high.bracket, 10 * ps, 1e-15);
+    near("equal gaps: the lower", switch_point(decided({{-16, 1}, {-8, -1}, {8, 1}, {16, -1}})).point,
+         -12 * ps, 1e-15);
+    auto shared = switch_point(decided({{-10, 1}, {0, 1}, {0, -1}, {10, -1}}));
+    check("early and late at one phase: one inconsistent", shared.inconsistent == 1);
+    near("early and late at one phase: the gap below it", shared.point, -5 * ps, 1e-15);
+
+    // Figures that can't be measured
+    fails("only early decisions", [] { switch_of(SwitchCase{}, 0, 2 * ns); },
+          "no late decision in the window (1 early, 0 late, 0 undecided)");
+    fails("only late decisions", [] { switch_point(decided({{3, -1}, {4, -1}})); },
+          "no early decision");
+    fails("nothing decided", [] { switch_point(decided({{3, 0}})); }, "no early decision");
+    fails("early above late", [] { switch_point(decided({{10, 1}, {0, -1}})); },
+          "than 1 beyond them");
+    fails("early and late at one phase only", [] { switch_point(decided({{5, 1}, {5, -1}})); },
+          "no switching point is bracketed");
+    fails("window after the last complete cycle", [] { switch_of(SwitchCase{}, 26 * ns, 30 * ns); },
+          "no complete REF cycle starts in the window");
+    SwitchCase silent;
+    silent.feedback = false;
+    fails("feedback never rises", [&] { switch_of(silent); }, "feedback has no rising edges");
+
+    // Check the tool's inputs against their generator
+    for (const auto& [name, text] : switch_files()) {
+        std::ifstream in(std::string(MEAS_CASES) + "/" + name, std::ios::binary);
+        std::ostringstream stored;
+        stored << in.rdbuf();
+        check(name + " matches meas_tests write-switch", in && stored.str() == text);
+    }
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
     const std::map<std::string, void (*)()> groups = {
         {"table", test_table}, {"edges", test_edges}, {"period", test_period}, {"duty", test_duty},
-        {"tie", test_tie},     {"lock", test_lock},   {"phase", test_phase},   {"strike", test_strike}};
+        {"tie", test_tie},     {"lock", test_lock},   {"phase", test_phase},   {"strike", test_strike},
+        {"switch", test_switch}};
+    const std::map<std::string, std::map<std::string, std::string> (*)()> writers = {
+        {"write-strike", strike_files}, {"write-switch", switch_files}};
     std::vector<std::string> chosen(argv + 1, argv + argc);
 
-    // Write the tool's strike inputs into a folder
-    if (chosen.size() == 2 && chosen[0] == "write-strike") {
-        for (const auto& [name, text] : strike_files()) {
+    // Write the tool's generated inputs into a folder
+    if (chosen.size() == 2 && writers.count(chosen[0])) {
+        for (const auto& [name, text] : writers.at(chosen[0])()) {
             std::ofstream out(chosen[1] + "/" + name, std::ios::binary);
             out << text;
             std::printf("wrote %s/%s\n", chosen[1].c_str(), name.c_str());
@@ -695,7 +915,13 @@ int main(int argc, char** argv) {
             return 2;
         }
         std::printf("%s\n", name.c_str());
-        group->second();
+
+        // Count an error that escapes a check as a failure and go on with the next group
+        try {
+            group->second();
+        } catch (const Error& error) {
+            check(std::string("unexpected error: ") + error.what(), false);
+        }
     }
     std::printf("%d check%s failed\n", failures, failures == 1 ? "" : "s");
     return failures == 0 ? 0 : 1;

@@ -1,3 +1,10 @@
 # Measurement test inputs
 
-The inputs of the measurement tool's tests are written by hand, except `strike.txt`, `strike_cut.txt` and `strike_garbled.txt`. These three hold the synthetic strike run of the measurement tests and are written by `meas_tests write-strike tests/cases/meas`, run from the project root after `make meas`. The `meas.strike` test fails when they no longer match that run, so you regenerate them whenever you change it.
+The inputs of the measurement tool's tests are written by hand, except the synthetic runs that the measurement tests generate. Each is written by `meas_tests`, run from the project root after `make meas`, and its test group fails when the stored files no longer match the run, so you regenerate them whenever you change it.
+
+| Files | Run | Written by | Checked by |
+|---|---|---|---|
+| `strike.txt`, `strike_cut.txt`, `strike_garbled.txt` | locked run around a strike | `build/cmake/meas/meas_tests write-strike tests/cases/meas` | `meas.strike` |
+| `switch.txt`, `switch_cut.txt`, `switch_garbled.txt` | settled run of one detector | `build/cmake/meas/meas_tests write-switch tests/cases/meas` | `meas.switch` |
+
+In each run the `_cut` file ends halfway through a row and the `_garbled` file has a letter O in one number. In `switch.txt` the detector decides early at feedback phases from -20 ps to 5 ps and late from 9 ps to 22 ps, so its switching point is 7 ps with a 4 ps bracket. The `early_flip` and `late_flip` columns read late at -8 ps, which puts one decision on the wrong side, and `quiet` stays low throughout.
