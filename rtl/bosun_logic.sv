@@ -151,6 +151,7 @@ module bosun_logic (
     .decision_fast  (fast),
     .mismatch       (mismatch),
     .lock           (lock),
+    .fine_code      (integral[15:8]),
     .moving         (moving),
     .pinned_loss    (pinned_loss),
     .move_up        (move_up),

@@ -12,6 +12,7 @@ module bosun_sequencer (
   input  logic        decision_fast,
   input  logic        mismatch,
   input  logic        lock,
+  input  logic [7:0]  fine_code,
   input  logic        moving,
   input  logic        pinned_loss,
   input  logic        move_up,
@@ -50,6 +51,8 @@ module bosun_sequencer (
   localparam logic [15:0] INTEGRAL_MID = 16'h8000;
   localparam logic [4:0]  WAKE_LAST = 5'd9;
   localparam logic [6:0]  TARGET = 7'd64;
+  localparam logic [7:0]  FINE_LOW = 8'd10;
+  localparam logic [7:0]  FINE_HIGH = 8'd246;
 
   state_t      state;
   state_t      state_next;
@@ -75,6 +78,8 @@ module bosun_sequencer (
   logic        first_window;
   logic        first_next;
   logic        fail;
+  logic [7:0]  acquire_count;
+  logic        hopeless;
 
   logic        too_fast;
   logic [5:0]  trial;
@@ -86,6 +91,13 @@ module bosun_sequencer (
   assign dco_en = state != OFF;
   assign running = state == LOOP;
   assign state_code = state;
+
+  // Fail an acquisition held at a coarse rail's fine extreme for 256 cycles without lock
+  // The count cannot tell a band 2 % short of the reference from one that reaches it, so the
+  // rail recount can pass a DCO whose range stops short, and only the loop itself shows it.
+  assign hopeless = state == LOOP && !lock && acquire_count == 8'd255
+                    && ((coarse == 6'd0 && fine_code == 8'd0)
+                        || (coarse == 6'd63 && fine_code == 8'd255));
 
   assign passed_slow = decision_slow && !decision_fast;
   assign passed_fast = decision_fast && !decision_slow;
@@ -228,11 +240,14 @@ module bosun_sequencer (
             offset_next = offset >> 1;
             timer_next = wait_cycles(offset >> 1);
 
-            // Search the next slower band too, unless this is the slowest
-            // The count's quantisation can leave the search one band too fast, with the
-            // target beyond fine 255. Of the two bands, the one with its fine code nearer mid
-            // range is kept, and the difference of the two codes is the band step.
-            if (offset == 7'd2 && !neighbour && coarse != 6'd63) begin
+            // Search the next slower band too, if the target may lie nearer its mid range
+            // The count's quantisation can leave the search one band too fast, with the target
+            // beyond fine 255. A first code at or below mid range keeps its band, because the
+            // slower band would hold the target a whole step lower or not at all, and there its
+            // search reads the wrong sign. Otherwise the band whose code is nearer mid range is
+            // kept, the first on a tie, and a difference of two codes inside the range is the
+            // band step.
+            if (offset == 7'd2 && !neighbour && coarse != 6'd63 && stepped > 8'd128) begin
               neighbour_next = 1'b1;
               first_fine_next = stepped;
               first_coarse_next = coarse;
@@ -244,9 +259,9 @@ module bosun_sequencer (
               state_next = SETTLE;
               neighbour_next = 1'b0;
               if (neighbour) begin
-                step_learn = first_fine < 8'd254 && stepped > 8'd2 && first_fine > stepped;
+                step_learn = first_fine < FINE_HIGH && stepped > FINE_LOW && first_fine > stepped;
                 step_value = {first_fine - stepped, 8'h00};
-                if (off_mid(first_fine) <= off_mid(stepped)) begin
+                if (stepped <= FINE_LOW || off_mid(first_fine) <= off_mid(stepped)) begin
                   coarse_next = first_coarse;
                   fine_next = first_fine;
                 end
@@ -267,6 +282,11 @@ module bosun_sequencer (
         end
 
         LOOP: begin
+          if (hopeless) begin
+            state_next = FAILED;
+            fail = 1'b1;
+          end
+
           if (move_up)
             coarse_next = coarse + 6'd1;
           else if (move_down)
@@ -310,6 +330,7 @@ module bosun_sequencer (
       clean <= 1'b0;
       first_window <= 1'b0;
       cal_fail <= 1'b0;
+      acquire_count <= 8'd0;
     end else begin
       state <= state_next;
       timer <= timer_next;
@@ -323,6 +344,13 @@ module bosun_sequencer (
       first_coarse <= first_coarse_next;
       clean <= clean_next;
       first_window <= first_next;
+
+      // Count the cycles of acquisition in the loop state
+      if (state_next != LOOP || lock)
+        acquire_count <= 8'd0;
+      else if (acquire_count != 8'd255)
+        acquire_count <= acquire_count + 8'd1;
+
       if (control_write && control_enable && state == OFF)
         cal_fail <= 1'b0;
       else if (fail || move_fail)
