@@ -69,6 +69,10 @@ module bosun_logic (
   logic        move_down;
   logic [15:0] move_integral;
   logic        moving;
+  logic [1:0]  move_kick_shift;
+  logic [2:0]  move_step_shift;
+  logic [1:0]  filter_kick_shift;
+  logic [2:0]  filter_step_shift;
   logic [1:0]  move_count;
   logic        move_fail;
   logic [15:0] band_step;
@@ -90,6 +94,10 @@ module bosun_logic (
 
   // Select the kick units of the band group
   assign kick_units = kick_table[4 * coarse[5:3] +: 4];
+
+  // Take the gear of a band move from the mover
+  assign filter_kick_shift = moving ? move_kick_shift : kick_shift;
+  assign filter_step_shift = moving ? move_step_shift : step_shift;
 
   // Pin the fine code at its ends
   assign pinned = integral[15:8] == 8'h00 || integral[15:8] == 8'hff;
@@ -194,26 +202,30 @@ module bosun_logic (
   );
 
   bosun_mover mover (
-    .ref_clk       (ref_clk),
-    .reset_n       (reset_n),
-    .active        (running),
-    .lock          (lock),
-    .low_gear      (low_gear),
-    .mismatch      (mismatch),
-    .coarse        (coarse),
-    .integral      (integral),
-    .step_write    (step_write),
-    .step_data     (reg_wdata),
-    .step_learn    (step_learn),
-    .step_group    (step_group),
-    .step_value    (step_value),
-    .move_up       (move_up),
-    .move_down     (move_down),
-    .move_integral (move_integral),
-    .moving        (moving),
-    .move_count    (move_count),
-    .move_fail     (move_fail),
-    .band_step     (band_step)
+    .ref_clk         (ref_clk),
+    .reset_n         (reset_n),
+    .active          (running),
+    .lock            (lock),
+    .low_gear        (low_gear),
+    .mismatch        (mismatch),
+    .decision_slow   (slow),
+    .decision_fast   (fast),
+    .coarse          (coarse),
+    .integral        (integral),
+    .step_write      (step_write),
+    .step_data       (reg_wdata),
+    .step_learn      (step_learn),
+    .step_group      (step_group),
+    .step_value      (step_value),
+    .move_up         (move_up),
+    .move_down       (move_down),
+    .move_integral   (move_integral),
+    .moving          (moving),
+    .move_kick_shift (move_kick_shift),
+    .move_step_shift (move_step_shift),
+    .move_count      (move_count),
+    .move_fail       (move_fail),
+    .band_step       (band_step)
   );
 
   bosun_filter filter (
@@ -223,9 +235,9 @@ module bosun_logic (
     .decision_slow (slow),
     .decision_fast (fast),
     .kick_units    (kick_units),
-    .kick_shift    (kick_shift),
+    .kick_shift    (filter_kick_shift),
     .step          (step),
-    .step_shift    (step_shift),
+    .step_shift    (filter_step_shift),
     .load          (integral_load),
     .load_value    (integral_value),
     .integral      (integral),

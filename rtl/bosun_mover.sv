@@ -7,6 +7,8 @@ module bosun_mover (
   input  logic        lock,
   input  logic        low_gear,
   input  logic        mismatch,
+  input  logic        decision_slow,
+  input  logic        decision_fast,
   input  logic [5:0]  coarse,
   input  logic [15:0] integral,
   input  logic        step_write,
@@ -18,12 +20,14 @@ module bosun_mover (
   output logic        move_down,
   output logic [15:0] move_integral,
   output logic        moving,
+  output logic [1:0]  move_kick_shift,
+  output logic [2:0]  move_step_shift,
   output logic [1:0]  move_count,
   output logic        move_fail,
   output logic [15:0] band_step
 );
 
-  localparam logic [15:0] STEP_RESET = 16'h5000;
+  localparam logic [2:0]  STAGE_LAST = 3'd3;
   localparam logic [15:0] STEP_LOW = 16'h1000;
   localparam logic [15:0] STEP_HIGH = 16'hc000;
   localparam logic [7:0]  FINE_MID = 8'd128;
@@ -37,7 +41,14 @@ module bosun_mover (
   logic        allowed;
   logic [16:0] lowered;
   logic [16:0] raised;
-  logic [5:0]  move_timer;
+  logic [7:0]  move_timer;
+  logic [2:0]  stage;
+  logic [2:0]  stage_count;
+  logic [2:0]  run_length;
+  logic        run_slow;
+  logic        passed;
+  logic        run_four;
+  logic        stage_done;
   logic [9:0]  held_count;
   logic        block_up;
   logic        block_down;
@@ -45,6 +56,22 @@ module bosun_mover (
   logic [2:0]  step_index;
   logic [15:0] integral_before;
   logic [15:0] settled_step;
+
+  // Start each group from its typical step
+  // The values are the mean band steps of the tt, ss and ff model fits in fine LSB of the slower
+  // band. They span 76 to 120 LSB over bands and corners, so a reset value is within 15 LSB.
+  function automatic logic [15:0] step_reset(input int group);
+    case (group)
+      0:       return 16'h6f00;
+      1:       return 16'h6400;
+      2:       return 16'h5e00;
+      3:       return 16'h5b00;
+      4:       return 16'h5800;
+      5:       return 16'h5700;
+      6:       return 16'h5600;
+      default: return 16'h5500;
+    endcase
+  endfunction
 
   // Look up the steps of the boundaries above and below the band
   // A step is kept for each group of eight bands, at the lower band of its boundary.
@@ -71,12 +98,34 @@ module bosun_mover (
 
   assign move_fail = (move_up || move_down) && move_count == 2'd2;
 
+  // Re-acquire on a ladder of gears after the shift
+  // A reset or learned step can be 30 LSB off, over 200 ps per REF cycle. The first stage
+  // integrates 2 LSB a decision, which takes that out before the phase passes 2 ns, and the
+  // later stages scale kick and step down to the 2K gear, whose settled integral gives the step.
+  always_comb begin
+    case (stage)
+      3'd0:    begin move_kick_shift = 2'd3; move_step_shift = 3'd6; end
+      3'd1:    begin move_kick_shift = 2'd3; move_step_shift = 3'd4; end
+      3'd2:    begin move_kick_shift = 2'd2; move_step_shift = 3'd2; end
+      default: begin move_kick_shift = 2'd1; move_step_shift = 3'd1; end
+    endcase
+  end
+
+  // Step down after eight counted cycles without a run of four, as acquisition does
+  assign passed = decision_slow ^ decision_fast;
+  assign run_four = passed && decision_slow == run_slow && run_length >= 3'd3;
+  assign stage_done = !run_four && stage_count == 3'd7;
+
   always_ff @(negedge ref_clk or negedge reset_n) begin
     if (!reset_n) begin
       for (int i = 0; i < 8; i++)
-        steps[i] <= STEP_RESET;
+        steps[i] <= step_reset(i);
       moving <= 1'b0;
-      move_timer <= 6'd0;
+      move_timer <= 8'd0;
+      stage <= 3'd0;
+      stage_count <= 3'd0;
+      run_length <= 3'd0;
+      run_slow <= 1'b0;
       move_count <= 2'd0;
       held_count <= 10'd0;
       block_up <= 1'b0;
@@ -93,14 +142,18 @@ module bosun_mover (
 
       if (!active) begin
         moving <= 1'b0;
-        move_timer <= 6'd0;
+        move_timer <= 8'd0;
+        stage <= 3'd0;
         move_count <= 2'd0;
         held_count <= 10'd0;
         block_up <= 1'b0;
         block_down <= 1'b0;
       end else if (move_up || move_down) begin
         moving <= 1'b1;
-        move_timer <= 6'd0;
+        move_timer <= 8'd0;
+        stage <= 3'd0;
+        stage_count <= 3'd0;
+        run_length <= 3'd0;
         held_count <= 10'd0;
         if (move_count != 2'd3)
           move_count <= move_count + 2'd1;
@@ -110,13 +163,29 @@ module bosun_mover (
         step_index <= move_up ? coarse[5:3] : group_below;
         integral_before <= integral;
       end else begin
-        // Re-acquire for 64 cycles, then keep the settled step if it is plausible
+        // Walk the ladder, then keep the settled step if it is plausible
+        // A move that has not reached the last stage's end in 256 cycles ends without learning.
         if (moving && !mismatch) begin
-          move_timer <= move_timer + 6'd1;
-          if (move_timer == 6'd63) begin
+          move_timer <= move_timer + 8'd1;
+          if (passed) begin
+            run_slow <= decision_slow;
+            run_length <= decision_slow != run_slow || run_length == 3'd0 ? 3'd1
+                        : run_length == 3'd7 ? 3'd7 : run_length + 3'd1;
+          end
+
+          if (run_four)
+            stage_count <= 3'd0;
+          else
+            stage_count <= stage_count + 3'd1;
+
+          if (stage_done && stage == STAGE_LAST) begin
             moving <= 1'b0;
             if (!step_write && settled_step >= STEP_LOW && settled_step < STEP_HIGH)
               steps[step_index] <= settled_step;
+          end else if (move_timer == 8'd255) begin
+            moving <= 1'b0;
+          end else if (stage_done) begin
+            stage <= stage + 3'd1;
           end
         end
 
