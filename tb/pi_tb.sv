@@ -12,6 +12,9 @@ module pi_tb;
   localparam int LOW = 4;
   localparam int BOOST = 5;
   localparam int MOVE = 6;
+  localparam int MOVE_PULL = 7;
+  localparam int MOVE_8K = 8;
+  localparam int MOVE_4K = 9;
 
   localparam logic [3:0] CONTROL = 4'd0;
   localparam logic [3:0] STATUS = 4'd1;
@@ -81,6 +84,10 @@ module pi_tb;
   int  last_sign = 0;
   int  arm_spacing[16];
   int  search_band = -1;
+  logic [15:0] settled_step;
+  logic [7:0]  half_step;
+  logic [15:0] step_resets[8] = '{16'h6f00, 16'h6400, 16'h5e00, 16'h5b00, 16'h5800, 16'h5700,
+                                  16'h5600, 16'h5500};
 
   // Feedback and detector models
   int  fb_mode = FB_OFF;
@@ -265,8 +272,8 @@ module pi_tb;
 
   function automatic int kick_multiple(input int gear);
     case (gear)
-      G8:          return 8;
-      G4, BOOST:   return 4;
+      G8, MOVE_PULL, MOVE_8K: return 8;
+      G4, BOOST, MOVE_4K:     return 4;
       G2, MOVE:    return 2;
       default:     return 1;
     endcase
@@ -274,8 +281,9 @@ module pi_tb;
 
   function automatic int step_multiple(input int gear);
     case (gear)
-      G8:       return 16;
-      G4:       return 4;
+      MOVE_PULL: return 64;
+      G8, MOVE_8K: return 16;
+      G4, MOVE_4K: return 4;
       G2, MOVE: return 2;
       default:  return 1;
     endcase
@@ -289,7 +297,10 @@ module pi_tb;
       G1:      return "1K";
       LOW:     return "low gear";
       BOOST:   return "boost";
-      default: return "band move";
+      MOVE_PULL: return "band move at 8K and 64 S";
+      MOVE_8K: return "band move at 8K";
+      MOVE_4K: return "band move at 4K";
+      default: return "band move at 2K";
     endcase
   endfunction
 
@@ -360,6 +371,14 @@ module pi_tb;
       decide(-sign, gear, "run break");
   endtask
 
+  // Hold through the four stages of a band move, eight cycles each
+  task automatic hold_move(input string what);
+    hold(8, MOVE_PULL, what);
+    hold(8, MOVE_8K, what);
+    hold(8, MOVE_4K, what);
+    hold(8, MOVE, what);
+  endtask
+
   // Disable, load codes and start warm in lock
   task automatic warm_start(input logic [5:0] band, input logic [15:0] integral,
                             input logic [15:0] units, input logic [7:0] step);
@@ -410,7 +429,7 @@ module pi_tb;
     check_register(KICK_HIGH, KICK_TABLE_RESET[31:16], {what, ", KICK_HIGH"});
     check_register(STEP, 16'd8, {what, ", STEP"});
     check_register(RESYNC, 16'd8, {what, ", RESYNC"});
-    check_register(BAND_STEP, 16'h5000, {what, ", BAND_STEP"});
+    check_register(BAND_STEP, 16'h5800, {what, ", BAND_STEP"});
     for (int address = 9; address < 16; address++)
       check_register(4'(address), 16'd0, $sformatf("%s, register %0d", what, address));
   endtask
@@ -448,6 +467,7 @@ module pi_tb;
     int sum;
     int cycles;
     int arms;
+    logic [2:0] state;
     slow = 1'b0;
     fast = 1'b0;
 
@@ -464,6 +484,14 @@ module pi_tb;
     rst_n = 1'b1;
     tick();
     tick();
+
+    // Read the band step of every group after reset
+    for (int group = 0; group < 8; group++) begin
+      write(BAND, 16'(8 * group + 7));
+      check_register(BAND_STEP, step_resets[group],
+                     $sformatf("reset BAND_STEP of group %0d", group));
+    end
+    write(BAND, 16'd32);
 
     // Toggle clear at every REF fall
     $display("pi_tb: clear toggle");
@@ -499,7 +527,7 @@ module pi_tb;
     write(BAND_STEP, 16'h4a80);
     check_register(BAND_STEP, 16'h4a80, "BAND_STEP of group 2");
     write(BAND, 16'h0009);
-    check_register(BAND_STEP, 16'h5000, "BAND_STEP of group 1");
+    check_register(BAND_STEP, 16'h6400, "BAND_STEP of group 1");
     write(CONTROL, 16'hffac);
     check_register(CONTROL, 16'h002c, "CONTROL");
     check_value("CONTROL, n_a", {27'd0, n_a}, 11);
@@ -920,6 +948,28 @@ module pi_tb;
     check_value("top band at exactly the reference, coarse", {26'd0, coarse}, 0);
     check_value("top band at exactly the reference, cal_fail", {31'd0, cal_fail}, 0);
     check(fine_code() <= 2, $sformatf("top band at exactly the reference, fine code %0d", fine_code()));
+    check_value("top band at exactly the reference, one fine search, restarts", arms, 7);
+    ticks(300);
+    check_state(LOOP, "top band at exactly the reference, 300 cycles later");
+    check_value("top band at exactly the reference, lock", {31'd0, lock}, 1);
+    check_value("top band at exactly the reference, cal_fail after 300 cycles", {31'd0, cal_fail}, 0);
+
+    // Fail an acquisition pinned at the top band's fine 0 after the recount has passed
+    $display("pi_tb: hopeless acquisition");
+    dco_base = 1015.0;
+    cold_start(2000, cycles, arms);
+    check_state(LOOP, "top band 1.5 % short, after the search");
+    check_value("top band 1.5 % short, coarse", {26'd0, coarse}, 0);
+    cycles = 0;
+    do begin
+      tick();
+      cycles++;
+      read_state(state);
+    end while (state !== 3'(FAILED) && cycles < 400);
+    check(cycles >= 255 && cycles <= 300,
+          $sformatf("top band 1.5 %% short, failed %0d cycles into acquisition", cycles));
+    check_value("top band 1.5 % short, cal_fail", {31'd0, cal_fail}, 1);
+    check_value("top band 1.5 % short, lock", {31'd0, lock}, 0);
     dco_base = 1040.0;
     cold_start(2000, cycles, arms);
     check_state(FAILED, "top band 4 % short");
@@ -951,6 +1001,7 @@ module pi_tb;
     // Move the band before the fine code reaches its end
     $display("pi_tb: band moves");
     warm_start(6'd20, 16'h8000, 16'h2222, 8'd8);
+    write(BAND_STEP, 16'h5000);
     write(INTEGRAL, 16'hd600);
     check_value("fine 214, coarse", {26'd0, coarse}, 20);
     write(INTEGRAL, 16'hd700);
@@ -960,21 +1011,31 @@ module pi_tb;
     check_register(INTEGRAL, 16'h8700, "fine 215, moved up, INTEGRAL");
     check_value("moved up, lock", {31'd0, lock}, 1);
     check_register(STATUS, 16'h00c9, "moved up, STATUS");
-    fresh_run(1, MOVE);
-    same(10, 1, MOVE, "run of ten in a move");
-    alternate(40, MOVE, "move");
-    hold(14, MOVE, "move");
+    fresh_run(1, MOVE_PULL);
+    same(10, 1, MOVE_PULL, "run of ten in a move");
+    alternate(8, MOVE_PULL, "move at 8K and 64 S");
+    fresh_run(1, MOVE_8K);
+    same(3, 1, MOVE_8K, "run of three in a move");
+    decide(1, MOVE_8K, "run of four in a move");
+    alternate(8, MOVE_8K, "move at 8K");
+    alternate(8, MOVE_4K, "move at 4K");
+    alternate(4, MOVE, "move at 2K");
+    hold(4, MOVE, "move at 2K");
     check_value("after the move, lock", {31'd0, lock}, 1);
+    read(INTEGRAL, value);
+    settled_step = 16'hd700 - value;
     decide(1, LOW, "after the move");
-    check_register(BAND_STEP, 16'h4f60, "settled step");
-    write(INTEGRAL, 16'h2800);
-    check_value("fine 40, coarse", {26'd0, coarse}, 21);
-    write(INTEGRAL, 16'h2700);
+    check_register(BAND_STEP, settled_step, "settled step");
+    check(settled_step != 16'h5000, "settled step differs from the shift");
+    half_step = {1'b0, settled_step[15:9]};
+    write(INTEGRAL, {half_step + 8'd1, 8'h00});
+    check_value("half a step and one above, coarse", {26'd0, coarse}, 21);
+    write(INTEGRAL, {half_step, 8'h00});
     tick();
-    check_value("fine 39, moved down, coarse", {26'd0, coarse}, 20);
-    check_register(INTEGRAL, 16'h7660, "fine 39, moved down, INTEGRAL");
-    hold(64, MOVE, "second move");
-    write(INTEGRAL, 16'hd800);
+    check_value("half a step, moved down, coarse", {26'd0, coarse}, 20);
+    check_register(INTEGRAL, {half_step, 8'h00} + settled_step, "half a step, moved down, INTEGRAL");
+    hold_move("second move");
+    write(INTEGRAL, {8'd255 - half_step, 8'h00});
     tick();
     check_value("third move, coarse", {26'd0, coarse}, 21);
     check_value("third move, cal_fail", {31'd0, cal_fail}, 1);
@@ -983,10 +1044,11 @@ module pi_tb;
 
     // Forget moves after 1024 locked cycles
     warm_start(6'd20, 16'h8000, 16'h2222, 8'd8);
+    write(BAND_STEP, 16'h5000);
     write(INTEGRAL, 16'hd800);
     tick();
     check_register(STATUS, 16'h00c9, "one move, STATUS");
-    hold(64, MOVE, "move");
+    hold_move("move");
     write(INTEGRAL, 16'h8000);
     ticks(1020);
     check_register(STATUS, 16'h00c9, "1021 cycles after the move, STATUS");
@@ -1000,7 +1062,7 @@ module pi_tb;
     tick();
     check_value("step 110, moved up, coarse", {26'd0, coarse}, 21);
     check_register(INTEGRAL, 16'h5a00, "step 110, moved up, INTEGRAL");
-    hold(64, MOVE, "move");
+    hold_move("move");
     check_register(BAND_STEP, 16'h6e00, "settled step 110");
     write(INTEGRAL, 16'h2000);
     ticks(3);
@@ -1009,6 +1071,20 @@ module pi_tb;
     write(INTEGRAL, 16'h2000);
     tick();
     check_value("reverse after mid range, coarse", {26'd0, coarse}, 20);
+
+    // End a move that never settles after 256 cycles and keep the old step
+    $display("pi_tb: unsettled band move");
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd8);
+    write(BAND_STEP, 16'h6e00);
+    write(INTEGRAL, 16'hc800);
+    tick();
+    check_value("unsettled move, coarse", {26'd0, coarse}, 21);
+    same(256, 1, MOVE_PULL, "unsettled move");
+    check_value("unsettled move, coarse after 256 cycles", {26'd0, coarse}, 21);
+    check_register(BAND_STEP, 16'h6e00, "unsettled move, step kept");
+    tick();
+    check_value("after the unsettled move, next move", {26'd0, coarse}, 22);
+    write(CONTROL, CONTROL_RESET);
 
     // Drop lock on a pinned fine code away from the coarse rails
     $display("pi_tb: pinned fine code");
@@ -1041,6 +1117,10 @@ module pi_tb;
     for (int i = 0; i < 200; i++)
       decide(i % 4 == 3 ? 1 : -1, LOW, "pinned at 0 in band 0");
     check_value("pinned at 0 in band 0, lock", {31'd0, lock}, 1);
+
+    // Let the count of the last run end, so that the first window opens with the warm start
+    write(CONTROL, CONTROL_RESET);
+    ticks(80);
     fb_mode = FB_PERIOD;
     fb_period = 21.5;
     warm_start(6'd63, 16'hff00, 16'h2222, 8'd8);
