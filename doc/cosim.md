@@ -35,16 +35,18 @@ Writing CONTROL with enable set while the loop is disabled starts it. `dco_en` i
 | 1 wake | DCO enabled at coarse 32 and fine 128 | 10 cycles |
 | 2 band search | six counts of divider A at fine 128 | about 70 cycles a count |
 | 3 recount | one count at the matching fine extreme, after a search that ended at coarse 0 or 63 | about 70 cycles |
-| 4 fine search | six steps of restart, wait and decision, in the band found and in the next slower one | 140 cycles |
+| 4 fine search | six steps of restart, wait and decision, in the band found and, if its code ends above 128, in the next slower one | 70 or 140 cycles |
 | 5 settle | skips the decision of the last restart edge | 1 cycle |
 | 6 loop | acquisition gears, then lock | |
 | 7 failed | calibration failed, `cal_fail` high, DCO left running at the last codes | |
 
-A cold start runs from state 1 to state 6. With a live divider, wake, band search and both fine searches take about 580 REF cycles (11.6 µs). A warm start goes straight to the loop state in low gear with `lock` set, from the coarse code in BAND and the integral in INTEGRAL, so you write those two first while the loop is disabled. K then comes from the kick table. Clearing enable returns to the off state from any state, and the gear returns to 8K and `lock` clears at the following edge.
+A cold start runs from state 1 to state 6. With a live divider, wake, band search and both fine searches take about 580 REF cycles (11.6 µs), and about 70 cycles less when one fine search is enough. A warm start goes straight to the loop state in low gear with `lock` set, from the coarse code in BAND and the integral in INTEGRAL, so you write those two first while the loop is disabled. K then comes from the kick table. Clearing enable returns to the off state from any state, and the gear returns to 8K and `lock` clears at the following edge.
 
 A write to CONTROL with enable set while the loop is running is a write of N. It moves both moduli at once, clears `lock` at the next edge, and restarts the band search at mid band. A loss of frequency in lock does the same.
 
-`cal_fail` is set by a failed search or by a third band move (below), and cleared only by the next start or by reset.
+`cal_fail` is set by a failed rail recount, by an acquisition that cannot reach the reference at a coarse rail, or by a third band move (below). It is cleared only by the next start or by reset.
+
+The rail recount resolves one edge in 64, so a top band up to about 1.6 % short of the reference can pass it. The loop then stays in acquisition with the fine code pinned at the rail's extreme. If the loop state has run 256 cycles without `lock` and the fine code is then at 0 in band 0 or at 255 in band 63, the sequencer moves to the failed state and raises `cal_fail`. A band that reaches the reference locks well within that time, so this rule never fires on it.
 
 ### Band search
 
@@ -60,7 +62,9 @@ The fine search starts at fine 128 with a step of 64. At each step both dividers
 |---|---|---|---|---|---|---|
 | W (REF cycles) | 4 | 4 | 8 | 16 | 16 | 16 |
 
-The count compares within one edge, about 1.6 %, so the band search can judge a band that is up to 1.6 % fast to be slow and end one band too fast, where the target may lie beyond fine 255. The fine search is therefore run a second time in the next slower band (unless the search ended at coarse 63). Of the two bands, the one whose final fine code is nearer 128 is kept, the first on a tie. If neither code reached an end of the search range (2 and 254), their difference becomes the band step of that boundary (see Band moves).
+The count compares within one edge, about 1.6 %, so the band search can judge a band that is up to 1.6 % fast to be slow and end one band too fast, where the target may lie beyond fine 255. The fine search is therefore run a second time in the next slower band when the first code ends above 128 (and the search did not end at coarse 63). A first code at or below 128 keeps its band at once, because the slower band would hold the target a whole step lower or not at all, and a search there reads the wrong sign.
+
+After two searches, the band whose final fine code is nearer 128 is kept, the first on a tie. The first band is also kept when the second code ends at 10 or below. If both codes lie inside 10 to 246, their difference becomes the band step of that boundary (see Band moves).
 
 After the last step the dividers are restarted once more at the kept band and fine code, which lies within 2 LSB of the target, and acquisition starts at 8K.
 
@@ -92,7 +96,7 @@ S is the STEP register, whose reset value 8 is 1/32 of a fine LSB.
 | Acquisition 1K | K | S | low gear after eight counted cycles |
 | Low gear | K | S | boost on a run of eight |
 | Boost | 4K | S | low gear on the first passed decision of the other sign |
-| Band move | 2K | 2 S | low gear after 64 cycles |
+| Band move | 8K to 2K | 64 S to 2 S | low gear after four stages (see Band moves) |
 
 A run is the number of consecutive same-sign passed decisions, and holds neither extend nor break it. In acquisition every cycle counts, passed or hold, unless it is a passed decision that makes a run of four or more, which clears the count instead. A run carries across gear changes. Lock is set after 32 cycles in low gear. Entering boost restarts that count, and cycles in boost do not add to it.
 
@@ -115,9 +119,23 @@ In the loop state the edge counter runs back to back windows of 64 REF cycles. A
 
 ### Band moves
 
-In lock and in low gear, the coarse code moves one band when the fine code comes within half a band step of either end. A fine code at or above 255 − s/2 moves to the next slower band and lowers the integral by s. A fine code at or below s/2 moves to the next faster band and raises it by s. No move is made from coarse 63 up or from coarse 0 down. The logic keeps a step s for each group of eight bands, stored at the lower band of its boundary, with a reset value of 80 LSB (0x5000). The fine search measures the step of the boundary it straddles, so the first move after a cold start uses a step known to about 4 LSB. The BAND_STEP register reads and writes the entry of the group that holds the current band.
+In lock and in low gear, the coarse code moves one band when the fine code comes within half a band step of either end. A fine code at or above 255 − s/2 moves to the next slower band and lowers the integral by s. A fine code at or below s/2 moves to the next faster band and raises it by s. No move is made from coarse 63 up or from coarse 0 down. The logic keeps a step s for each group of eight bands, stored at the lower band of its boundary. The reset values below are the mean band steps of the model fits at tt, ss and ff. Measured steps span 76 to 120 LSB over bands and corners, so a reset value can be about 15 LSB off. The fine search measures the step of the boundary it straddles when both of its codes lie inside the range. The BAND_STEP register reads and writes the entry of the group that holds the current band.
 
-A move is a short re-acquisition with lock held. For 64 cycles the gear is 2K with a step of 2 S, and the boost and every loss of lock are paused. At the end, the difference between the integral before the move and the settled integral becomes the group's step. A measured step is kept only if it lies between 16 and 192 LSB.
+| Group (bands) | 0 (0–7) | 1 (8–15) | 2 (16–23) | 3 (24–31) | 4 (32–39) | 5 (40–47) | 6 (48–55) | 7 (56–63) |
+|---|---|---|---|---|---|---|---|---|
+| Reset step, LSB | 111 | 100 | 94 | 91 | 88 | 87 | 86 | 85 |
+| BAND_STEP reset | 0x6F00 | 0x6400 | 0x5E00 | 0x5B00 | 0x5800 | 0x5700 | 0x5600 | 0x5500 |
+
+A move is a short re-acquisition with lock held. The step used for the shift can be 30 LSB off, which leaves the DCO over 200 ps per REF cycle off, so the move climbs down a ladder of its own gears. Each stage ends after eight counted cycles without a run of four passed decisions of one sign, as in acquisition, and a decision is handled in the stage in force at the start of its cycle.
+
+| Stage | Kick | Integral step |
+|---|---|---|
+| 1 | 8K | 64 S (2 LSB) |
+| 2 | 8K | 16 S |
+| 3 | 4K | 4 S |
+| 4 | 2K | 2 S |
+
+At 2 LSB a decision the first stage takes out a 30 LSB error in about 15 decisions. During the whole move the boost and every loss of lock are paused. When the fourth stage ends, the difference between the integral before the move and the settled integral becomes the group's step, if it lies between 16 and 192 LSB. A move that has not finished its fourth stage 256 cycles after the shift ends there, and its step is not kept.
 
 After a move to a slower band, no move back is made until the fine code has reached 128 or more, and after a move to a faster band, until it has fallen below 128. Moves are counted in STATUS. The count clears after 1024 cycles in lock without a move, and a third move within that time raises `cal_fail`. The move is still made, and the loop keeps running.
 
@@ -155,7 +173,7 @@ A write (`reg_we`, `reg_addr`, `reg_wdata`) is captured at the falling edge of R
 | 5 | KICK_HIGH | the same for i = 4 to 7 | `KICK_TABLE_RESET[31:16]` | read and write |
 | 6 | STEP | [7:0] low-gear integral step S, 8.8 | 0x0008 | read and write |
 | 7 | RESYNC | [3:0] resynchronisation threshold, [15:8] resynchronisation count | 0x0008 | read and write; write 1 to bit 8 to clear the count |
-| 8 | BAND_STEP | [15:0] band step of the current group, 8.8 LSB | 0x5000 | read and write |
+| 8 | BAND_STEP | [15:0] band step of the current group, 8.8 LSB | by group, 0x5800 at band 32 (see Band moves) | read and write |
 | 9 to 15 | none | | 0x0000 | reads 0 |
 
 The sticky flag is set whenever `lock` falls while the DCO stays enabled, so disabling the loop does not set it. The disagreement count adds one for each cycle with `disagree` high while the DCO is enabled, and the resynchronisation count adds one for each arming by `mismatch`. Both saturate at 255. A write to BAND or INTEGRAL takes effect in any state and overrides the sequencer for that cycle.
