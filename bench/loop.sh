@@ -9,6 +9,7 @@ N=20
 TREF=20e-9
 CYCLES=50
 LEAD_PS=300
+STRIKE_CYCLE=20
 # blocks to run as behavioural models while the loop is brought up (none in sign-off)
 BEHAVIOURAL=${LOOP_BEHAVIOURAL:-}
 
@@ -76,7 +77,7 @@ for ((i = 52; i >= 32; i--)); do cosim_out+=" ${outputs[i]}"; done
 
 # Build the loop deck
 deck_body() {
-    local stop=$1 ref_pwl=$2
+    local stop=$1 ref_pwl=$2 EXTRA=${3:-}
     cat <<EOF
 bosun-clock locked loop, $CORNER
 .include $SIGNOFF_HEADER
@@ -105,7 +106,7 @@ xip vdd vss ref_pin en_n
 + $(printf 'kick_slow_n%d ' $(seq 0 5))
 + $(printf 'kick_fast_n%d ' $(seq 0 5))
 + $(printf 'n_a_n%d ' $(seq 0 4)) arm_a_n $(printf 'n_b_n%d ' $(seq 0 4)) arm_b_n
-+ slow fast disagree refb fb_a fb_b dco_out clk_out bosun_analog
++ clear_n slow fast disagree mismatch refb fb_a fb_b dco_out clk_out bosun_analog
 
 * spine root: 1 mm of met4/met5 and the first spine buffer's input
 cspine clk_out 0 250f
@@ -116,14 +117,13 @@ clogic_dis disagree 0 3f
 clogic_ref refb 0 3f
 clogic_fba fb_a 0 3f
 clogic_fbb fb_b 0 3f
+clogic_mismatch mismatch 0 3f
 
 * logic, co-simulated; its outputs reach the bit drivers inverted
 aregs [rst_n reg_we $(printf 'reg_addr%d ' $(seq 0 3)) $(printf 'reg_wdata%d ' $(seq 0 15))] regsource
 .model regsource d_source input_file="$RUN/regs.txt"
-ain [refb slow fast disagree fb_a fb_b] [ref_d slow_d fast_d disagree_d fb_a_d fb_b_d] sense
+ain [refb slow fast disagree mismatch fb_a fb_b] [ref_d slow_d fast_d disagree_d mismatch_d fb_a_d fb_b_d] sense
 .model sense adc_bridge in_low=$HALF in_high=$HALF rise_delay=1e-12 fall_delay=1e-12
-amismatch mismatch_d lowsource
-.model lowsource d_pulldown
 acosim [$cosim_in] [$cosim_out] logic
 * a sky130hd flop's clock-to-output stands in for the logic's own delay
 .model logic d_cosim simulation="$COSIM" delay=400e-12
@@ -132,19 +132,20 @@ aout [en_d $(printf 'coarse_d%d ' $(seq 0 5))
 + $(printf 'fine_bin_d%d ' $(seq 0 3))
 + $(printf 'kick_slow_d%d ' $(seq 0 5))
 + $(printf 'kick_fast_d%d ' $(seq 0 5))
-+ $(printf 'n_a_d%d ' $(seq 0 4)) arm_a_d $(printf 'n_b_d%d ' $(seq 0 4)) arm_b_d]
++ $(printf 'n_a_d%d ' $(seq 0 4)) arm_a_d $(printf 'n_b_d%d ' $(seq 0 4)) arm_b_d clear_d]
 + [en_n $(printf 'coarse_n%d ' $(seq 0 5))
 + $(printf 'fine_therm_n%d ' $(seq 0 14))
 + $(printf 'fine_bin_n%d ' $(seq 0 3))
 + $(printf 'kick_slow_n%d ' $(seq 0 5))
 + $(printf 'kick_fast_n%d ' $(seq 0 5))
-+ $(printf 'n_a_n%d ' $(seq 0 4)) arm_a_n $(printf 'n_b_n%d ' $(seq 0 4)) arm_b_n] flop_out
++ $(printf 'n_a_n%d ' $(seq 0 4)) arm_a_n $(printf 'n_b_n%d ' $(seq 0 4)) arm_b_n clear_n] flop_out
 * a standard-cell flop output, inverted: high level for a 0
 .model flop_out dac_bridge out_low=$VDD out_high=0 out_undef=$HALF t_rise=80p t_fall=80p
 alock [lock_d] [lock] lock_view
 .model lock_view dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
 
-.save v(refb) v(fb_a) v(fb_b) v(dco_out) v(lock) v(slow) v(fast) v(disagree) i(vdd)
+.save v(refb) v(fb_a) v(fb_b) v(dco_out) v(lock) v(slow) v(fast) v(disagree) v(mismatch) v(xip.arm_a) v(xip.arm_b) v(xip.early_b) v(xip.late_b) i(vdd)
+$EXTRA
 * KLU cuts the run by a fifth against the default sparse solver at this size. Bypass skips a
 * device whose terminals have not moved since its last evaluation within a timepoint, which
 * spares the static bit drivers and bank switches for another 15 to 25 %.
@@ -194,46 +195,77 @@ EOF
 }
 half=$HALF
 dco_period() {
-    "$MEAS" period "$RUN/$1.txt" "v(dco_out)" --level "$half" --from 25e-9 | awk '$1 == "period_mean:" {print $2}'
+    "$MEAS" period "$RUN/$1.txt" "v(dco_out)" --level "$half" --from 30e-9 | awk '$1 == "period_mean:" {print $2}'
 }
 
 # Find the locked codes in the deck's own conditions
 # The DCO-only search runs without the dividers, detectors, bit drivers and this deck's step, which
-# moves its frequency by about one kick. The integral takes the rest as a fraction of a fine LSB.
+# moves its frequency by about one kick. Two open-loop runs of this deck at neighbouring fine codes
+# give the period and the local fine step, and the integral takes the rest as a fraction of an LSB.
+# Each period is read from 30 ns, 16 ns after the DCO starts, once its start-up has settled.
 echo "loop: calibration run at fine $fine" >&2
 write_regs $((fine * 256))
 calibration_run cal_codes 45n
-period=$(dco_period cal_codes)
-[ -n "$period" ] || { echo "loop: no DCO period in the calibration run" >&2; exit 1; }
-integral=$(awk -v f="$fine" -v p="$period" -v t="$TREF" -v n="$N" -v l="$lsb_ps" 'BEGIN {
+period_first=$(dco_period cal_codes)
+[ -n "$period_first" ] || { echo "loop: no DCO period in the first calibration run" >&2; exit 1; }
+second=$(awk -v f="$fine" -v p="$period_first" -v t="$TREF" -v n="$N" -v l="$lsb_ps" 'BEGIN {
     code = f + (t / n - p) / (l * 1e-12 / n)
-    v = int(code * 256 + 0.5)
-    if (v < 0 || v > 65535) exit 1
-    print v
+    next_code = int(code + 0.5)
+    if (next_code == f) next_code = code > f ? f + 1 : f - 1
+    if (next_code < 0 || next_code > 255) exit 1
+    print next_code
 }') || { echo "loop: the locked code falls outside the fine range" >&2; exit 1; }
-echo "loop: DCO period $period s at fine $fine; integral preset to $integral/256" >&2
-write_regs "$integral"
 
 # Place REF against the first feedback edge after the DCO has settled
-echo "loop: calibration run at the preset integral" >&2
+echo "loop: calibration run at fine $second" >&2
+write_regs $((second * 256))
 calibration_run cal 58n
-fb_edge=$("$MEAS" edges "$RUN/cal.txt" "v(fb_a)" --level "$half" --slope rising --from 36e-9 | awk '$1 == "rising_0:" {print $2}')
+period_second=$(dco_period cal)
+[ -n "$period_second" ] || { echo "loop: no DCO period in the second calibration run" >&2; exit 1; }
+read -r integral idle step_s < <(awk -v a="$fine" -v pa="$period_first" -v b="$second" -v pb="$period_second" \
+    -v t="$TREF" -v n="$N" 'BEGIN {
+    step = (pb - pa) / (b - a)
+    if (step <= 0) exit 1
+    code = b + (t / n - pb) / step
+    v = int(code * 256 + 0.5)
+    if (v < 0 || v > 65535) exit 1
+    print v, int(v / 256), step
+}') || { echo "loop: the fine step is not positive or the code leaves the fine range" >&2; exit 1; }
+echo "loop: DCO period $period_first s at fine $fine and $period_second s at fine $second; integral preset to $integral/256" >&2
+write_regs "$integral"
+
+# The locked run's DCO idles at the integral's whole part until REF's stream starts, so the feedback
+# edge moves from where the second run saw it by that code's step over every period since the start.
+fb_seen=$("$MEAS" edges "$RUN/cal.txt" "v(fb_a)" --level "$half" --slope rising --from 36e-9 | awk '$1 == "rising_0:" {print $2}')
 ref_delay=$("$MEAS" edges "$RUN/cal.txt" "v(refb)" --level "$half" --slope rising --from 0.5e-9 | awk '$1 == "rising_0:" {print $2 - 1.05e-9}')
-[ -n "$fb_edge" ] && [ -n "$ref_delay" ] || { echo "loop: calibration found no feedback or REF edge" >&2; exit 1; }
+dco_start=$("$MEAS" edges "$RUN/cal.txt" "v(dco_out)" --level "$half" --slope rising --from 0.5e-9 | awk '$1 == "rising_0:" {print $2}')
+[ -n "$fb_seen" ] && [ -n "$ref_delay" ] && [ -n "$dco_start" ] || { echo "loop: calibration found no feedback, REF or DCO edge" >&2; exit 1; }
+fb_edge=$(awk -v f="$fb_seen" -v s="$dco_start" -v p="$period_second" -v d="$((idle - second))" -v st="$step_s" \
+    'BEGIN { printf "%.6e", f + (f - s) / p * d * st }')
 t0=$(awk -v f="$fb_edge" -v d="$ref_delay" -v l="$LEAD_PS" 'BEGIN { printf "%.6e", f + l * 1e-12 - d }')
 stop=$(awk -v t0="$t0" -v tref="$TREF" -v c="$CYCLES" 'BEGIN { printf "%.6e", t0 + c * tref + tref / 2 }')
 echo "loop: first feedback edge $fb_edge s, REF buffer delay $ref_delay s, REF stream from $t0 s" >&2
 
-echo "loop: locked run, $CYCLES REF cycles" >&2
+# Strike one TSPC flip-flop of divider A: bit 0's precharged node, mid-cycle in REF cycle 20
+# A double exponential of 10 ps rise and 90 ps fall carries 16.25 mA x 80 ps = 1.3 pC to ground.
+t_strike=$(awk -v t0="$t0" -v tref="$TREF" -v k="$STRIKE_CYCLE" 'BEGIN { printf "%.6e", t0 + k * tref + 5e-9 }')
+strike="* ion strike, a stimulus outside the IP
+istrike xip.xdiva.s0b 0 exp(0 16.25m $t_strike 10p $t_strike 90p)"
+
+echo "loop: locked run, $CYCLES REF cycles, strike at $t_strike s" >&2
 window_from=$(awk -v t0="$t0" -v tref="$TREF" -v c="$CYCLES" 'BEGIN { printf "%.6e", t0 + (c - 16) * tref - tref / 4 }')
 {
-    deck_body "$stop" "$(burst_pwl) $(stream_pwl "$t0")"
+    deck_body "$stop" "$(burst_pwl) $(stream_pwl "$t0")" "$strike"
     cat <<EOF
+let arm_a = v(xip.arm_a)
+let arm_b = v(xip.arm_b)
+let early_b = v(xip.early_b)
+let late_b = v(xip.late_b)
 meas tran supply_current avg i(vdd) from=$window_from to=$stop
 echo "supply_current: \$&supply_current"
 set wr_singlescale
 set wr_vecnames
-wrdata $RUN/loop.txt v(refb) v(fb_a) v(fb_b) v(dco_out) v(lock) v(slow) v(fast) v(disagree)
+wrdata $RUN/loop.txt v(refb) v(fb_a) v(fb_b) v(dco_out) v(lock) v(slow) v(fast) v(disagree) v(mismatch) arm_a arm_b early_b late_b
 quit
 .endc
 .end
@@ -248,6 +280,17 @@ tie_out=$("$MEAS" tie "$RUN/loop.txt" "v(dco_out)" --level "$half" --period "$(a
     --from "$window_from" --to "$stop" --ps)
 "$MEAS" phase "$RUN/loop.txt" "v(refb)" "v(fb_a)" --level "$half" --from "$t0" --out "$RUN/phase_a.txt" > /dev/null
 "$MEAS" phase "$RUN/loop.txt" "v(refb)" "v(fb_b)" --level "$half" --from "$t0" --out "$RUN/phase_b.txt" > /dev/null
+# Find divider B's own switching point from its detector's decisions over the settled run
+# Divider B is not struck, so every one of its cycles shows where its detector flips in this deck.
+settled_from=$(awk -v t0="$t0" -v tref="$TREF" 'BEGIN { printf "%.6e", t0 + 15 * tref - tref / 4 }')
+switch_out=$("$MEAS" switch "$RUN/loop.txt" "v(refb)" "v(fb_b)" early_b late_b --level "$half" --from "$settled_from" --ps) \
+    || { echo "loop: divider B's switching point could not be found" >&2; exit 1; }
+echo "$switch_out" | sed 's/^/loop: divider B /' >&2
+switch_b=$(awk '$1 == "switch_point_ps:" {print $2}' <<< "$switch_out")
+strike_out=$("$MEAS" strike "$RUN/loop.txt" "v(refb)" "v(fb_b)" "v(dco_out)" "v(lock)" "v(slow)" "v(fast)" "v(mismatch)" arm_a arm_b \
+    --level "$half" --strike "$t_strike" --dco-period "$(awk -v t="$TREF" -v n="$N" 'BEGIN{print t / n}')" \
+    --switch-b "${switch_b}p" --ps) || { echo "loop: the strike could not be measured" >&2; exit 1; }
+echo "$strike_out" | sed 's/^/loop: strike /' >&2
 held=$(awk '$1 == "lock_held:" {print $2}' <<< "$lock_out")
 flag_low=$(awk -v from="$t0" 'NR > 1 && $1 >= from && $6 < 0.5 { n++ } END { print n + 0 }' "$RUN/loop.txt")
 dj=$(awk '$1 == "tie_pp_ps:" {print $2}' <<< "$tie_out")
@@ -258,6 +301,11 @@ cpu_end=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
 
 echo "lock_held = $held"
 echo "dj_pp_ps = $dj"
+for figure in strike_unlocked_cycles strike_wrong_sign resync_cycles strike_phase_ps prestrike_wrong_sign; do
+    value=$(awk -v f="$figure:" '$1 == f {print $2}' <<< "$strike_out")
+    [ -n "$value" ] || { echo "loop: no $figure from the strike measurement" >&2; exit 1; }
+    echo "$figure = $value"
+done
 awk -v i="$current" -v v="$VDD" 'BEGIN { printf "analog_power_mw = %.3f\n", -i * v * 1e3 }'
 awk -v a="$cpu_start" -v b="$cpu_end" -v t="$tick" 'BEGIN { printf "loop_cpu_min = %.2f\n", (b - a) / t / 60 }'
 echo "loop: $(( (${cpu_end%.*} - ${cpu_start%.*}) / tick )) CPU-s at $CORNER" >&2

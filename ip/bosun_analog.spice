@@ -11,7 +11,7 @@
 + kick_slow_n0 kick_slow_n1 kick_slow_n2 kick_slow_n3 kick_slow_n4 kick_slow_n5
 + kick_fast_n0 kick_fast_n1 kick_fast_n2 kick_fast_n3 kick_fast_n4 kick_fast_n5
 + n_a_n0 n_a_n1 n_a_n2 n_a_n3 n_a_n4 arm_a_n n_b_n0 n_b_n1 n_b_n2 n_b_n3 n_b_n4 arm_b_n
-+ slow fast disagree refb fb_a fb_b dco_out clk_out
++ clear_n slow fast disagree mismatch refb fb_a fb_b dco_out clk_out
 
 * bit drivers
 xdrv_en vdd vss en_n en bitdrv
@@ -65,6 +65,7 @@ xdrv_n_b2 vdd vss n_b_n2 n_b2 bitdrv
 xdrv_n_b3 vdd vss n_b_n3 n_b3 bitdrv
 xdrv_n_b4 vdd vss n_b_n4 n_b4 bitdrv
 xdrv_arm_b vdd vss arm_b_n arm_b bitdrv
+xdrv_clear vdd vss clear_n clear bitdrv
 
 * reference buffer
 xrefbuf vdd vss ref_pin refb refbuf
@@ -78,6 +79,9 @@ xdco vdd vss en coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
 * feedback dividers, one for each detector
 xdiva vdd vss dco_out refb arm_a n_a0 n_a1 n_a2 n_a3 n_a4 fb_a divider
 xdivb vdd vss dco_out refb arm_b n_b0 n_b1 n_b2 n_b3 n_b4 fb_b divider
+
+* divider compare, read by the logic for resynchronisation
+xcompare vdd vss dco_out fb_a fb_b clear mismatch compare
 
 * bang-bang detectors and the sampler
 xsplita vdd vss fb_a fbt_a fbb_a fbsplit

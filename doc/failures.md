@@ -137,3 +137,54 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   the row before. ngspice had cut its step far below a femtosecond at a breakpoint, and ten printed
   digits could not tell the times apart. The benches now print waveforms with 15 digits, and the edge
   reader still refuses a repeated time.
+- The first locked run's wander at ss came from the DCO, not the loop. Left open for 1 µs, the deck's DCO at ss sped
+  up by 1.4 ps a period over the run and was still drifting at the end. While disabled, the DCO had left
+  its ring supply at a leakage level of 0.36 V, so the third stage's coarse units were charged across
+  their MIMs at enable. Those bottom plates then bled off through the open switches over microseconds,
+  and their shrinking swing below ground sped the ring up. The DCO now drains its ring supply while
+  disabled, and the same open run holds its period within 0.09 ps over 250 ns. Found in open-loop runs
+  of the loop deck at ss (300 ns and 1 µs, with and without the bottom plates preset).
+- The warm start's codes came from a DCO-only run, which differs from the loop deck in its loads,
+  drivers and time step. The loop bench now measures the period in an open-loop run of its own deck and
+  presets the integral with its fraction, which moved the preset by 0.45 LSB at ss.
+
+## Kick and detector inputs
+
+- Resizing alone could not bring the kick unit under 5 ps a REF cycle at ss: the minimum PMOS gate load
+  gave 7.28 ps and the smallest thick-oxide one 5.78 ps. Each kick unit is now a PMOS gate load less a
+  minimum NMOS gate load on the same line, 3.6 ps at ss.
+- With that unit, kick code 32 was only 0.010 ps a period slower than 31 at ss, because bit 5's line
+  charge through its 150 ohm driver removed most of a unit. Half of bit 5's PMOS loads are drawn 5 nm
+  longer, and the carry is now 0.160 ps a period at every corner.
+- A fast true and complement split crossed 18 to 26 ps after the divider's 50 % point while the latch
+  decides about 38 ps after its clock's, so the feedback lagged REF by 12 to 18 ps at the flip (tt). The
+  split is sized so that its own delay equals the latch's, and the detector's input gates are gone.
+- The switching-point search stalled at a 0.6 ps bracket at ss and −55 °C, because kickback through the
+  split moves the divider output's crossing with the decision. The search now bisects on the set phase
+  and reports the middle of the measured ends.
+- With the latch-swap fault, the switching-point search aborted the detector bench instead of letting it
+  report wrong decisions, because it assumed one sense of flip. It now accepts either.
+
+## Dividers and compare
+
+- The compare block missed a one-cycle divider mismatch at ss: a divider output falls 900 ps after its
+  launching edge at 1 GHz, and the first sample came 114 ps after the edge behind a slow XNOR. Two more
+  clock stages move the sample to about 235 ps, and a wider XNOR leaves about 120 ps of setup at ss.
+- A held `arm` that fell while REF was high cut a restart short, because arm's own fall makes a capture
+  clock edge while the filter is still set. `arm` falls only at REF's falling edge, as the logic drives
+  it, and the divider bench holds it until then. A glitch longer than a DCO period that ends while REF is
+  high during a restart could still restart a divider; the single-event sweep covers it.
+
+## Logic
+
+- Yosys merged the duplicated modulus flops of the two dividers. `read_slang` puts `keep` on the
+  variable, not on the flop cell, so `opt_merge` still merged them. Divider B's copies are stored
+  inverted.
+- Icarus reported an unknown output although every bit printed as known: `$isunknown` on a
+  concatenation of nets. The checks now use a reduction XOR compared with `1'bx`, and the reset test
+  counts bits one output at a time.
+- The band search ended one band too fast, where the target needed fine code 270, because a 64-edge
+  count reads within one edge. The fine search now runs again in the next slower band and keeps the band
+  whose code is nearer mid range.
+- `int'()` in the filter's thermometer function would have shown an unknown level as a known fine code
+  in Icarus. It is now a comparison.
