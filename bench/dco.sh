@@ -19,9 +19,9 @@ fi
 table_units=()
 for entry in 0 1 2 3 4 5 6 7; do
     units=$(( (16#$table_hex >> (4 * entry)) & 15 ))
-    # 8K must fit in a 63-unit kick half
-    if [ "$units" -lt 1 ] || [ "$units" -gt 7 ]; then
-        echo "dco: kick table entry $entry is $units units, outside 1 to 7" >&2
+    # The 12K boost must fit in a 63-unit kick half
+    if [ "$units" -lt 1 ] || [ "$units" -gt 5 ]; then
+        echo "dco: kick table entry $entry is $units units, outside 1 to 5" >&2
         exit 1
     fi
     table_units+=("$units")
@@ -192,8 +192,10 @@ awk -v code_1g="$code_1g" -v fine_1g="$fine_1g" -v lsb="$lsb_s" -v p1g="$period_
         printf "dco: kick table entry %d gives %d units, %.2f ps per REF cycle at 1 GHz\n", \
             int(code_1g / 8), k_units, k_units * unit > "/dev/stderr"
         if (unit > 5) { print "dco: kick unit above 5 ps per REF cycle" > "/dev/stderr"; bad = 1 }
-        if (k_units * unit < 8 || k_units * unit > 13) {
-            print "dco: the kick table gives K outside 8 to 13 ps per REF cycle at 1 GHz" > "/dev/stderr"; bad = 1
+        # Above 4 ps the 10 ps tone takes the loop bandwidth past 5 MHz. Below 2 ps the 200K that
+        # a boost pulls in before lock is lost falls under 400 ps, too close to the 300 ps start.
+        if (k_units * unit < 2 || k_units * unit > 4) {
+            print "dco: the kick table gives K outside 2 to 4 ps per REF cycle at 1 GHz" > "/dev/stderr"; bad = 1
         }
         printf "dco: kick carry 31 to 32 adds %.3f ps a period\n", (c32 - c31) * 1e12 > "/dev/stderr"
         if (c32 <= c31) { print "dco: kick code 32 is not slower than 31" > "/dev/stderr"; bad = 1 }

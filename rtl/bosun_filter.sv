@@ -26,7 +26,7 @@ module bosun_filter (
   logic [7:0]  fraction_sum;
   logic        pass_slow;
   logic        pass_fast;
-  logic [6:0]  kick_wide;
+  logic [8:0]  kick_wide;
   logic [5:0]  kick_size;
   logic [16:0] step_wide;
   logic [16:0] raised;
@@ -45,9 +45,16 @@ module bosun_filter (
   assign pass_slow = track && decision_slow && !decision_fast;
   assign pass_fast = track && decision_fast && !decision_slow;
 
-  // Scale the kick, clipped to one kick half
-  assign kick_wide = {3'b000, kick_units} << kick_shift;
-  assign kick_size = kick_wide > {1'b0, KICK_HALF} ? KICK_HALF : kick_wide[5:0];
+  // Scale the kick by the gear's code, clipped to one kick half
+  always_comb begin
+    case (kick_shift)
+      2'd0:    kick_wide = {5'd0, kick_units};
+      2'd1:    kick_wide = {3'd0, kick_units, 2'b00};
+      2'd2:    kick_wide = {2'd0, kick_units, 3'b000} + {3'd0, kick_units, 2'b00};
+      default: kick_wide = {kick_units, 5'b00000};
+    endcase
+  end
+  assign kick_size = kick_wide > {3'd0, KICK_HALF} ? KICK_HALF : kick_wide[5:0];
 
   // Integrate with saturation
   assign step_wide = {9'd0, step} << step_shift;

@@ -19,9 +19,9 @@ module bosun_gears (
 );
 
   typedef enum logic [2:0] {
-    ACQUIRE_8K,
+    ACQUIRE_32K,
+    ACQUIRE_12K,
     ACQUIRE_4K,
-    ACQUIRE_2K,
     ACQUIRE_1K,
     LOW_GEAR,
     BOOST
@@ -70,17 +70,19 @@ module bosun_gears (
   assign low_gear = gear == LOW_GEAR;
 
   // Scale kick and integral step by gear
+  // The kick code selects 1, 4, 12 or 32 times K in the filter. The boost and the band move
+  // share the 12K code with the second acquisition gear, and both integrate at twice S.
   always_comb begin
     if (moving) begin
-      kick_shift = 2'd1;
+      kick_shift = 2'd2;
       step_shift = 3'd1;
     end else begin
       case (gear)
-        ACQUIRE_8K: begin kick_shift = 2'd3; step_shift = 3'd4; end
-        ACQUIRE_4K: begin kick_shift = 2'd2; step_shift = 3'd2; end
-        ACQUIRE_2K: begin kick_shift = 2'd1; step_shift = 3'd1; end
-        BOOST:      begin kick_shift = 2'd2; step_shift = 3'd0; end
-        default:    begin kick_shift = 2'd0; step_shift = 3'd0; end
+        ACQUIRE_32K: begin kick_shift = 2'd3; step_shift = 3'd4; end
+        ACQUIRE_12K: begin kick_shift = 2'd2; step_shift = 3'd2; end
+        ACQUIRE_4K:  begin kick_shift = 2'd1; step_shift = 3'd1; end
+        BOOST:       begin kick_shift = 2'd2; step_shift = 3'd1; end
+        default:     begin kick_shift = 2'd0; step_shift = 3'd0; end
       endcase
     end
   end
@@ -88,10 +90,10 @@ module bosun_gears (
   // Pick the next gear down the ladder
   always_comb begin
     case (gear)
-      ACQUIRE_8K: gear_down = ACQUIRE_4K;
-      ACQUIRE_4K: gear_down = ACQUIRE_2K;
-      ACQUIRE_2K: gear_down = ACQUIRE_1K;
-      default:    gear_down = LOW_GEAR;
+      ACQUIRE_32K: gear_down = ACQUIRE_12K;
+      ACQUIRE_12K: gear_down = ACQUIRE_4K;
+      ACQUIRE_4K:  gear_down = ACQUIRE_1K;
+      default:     gear_down = LOW_GEAR;
     endcase
   end
 
@@ -100,7 +102,7 @@ module bosun_gears (
   // of those cycles may come from an upset divider.
   always_ff @(negedge ref_clk or negedge reset_n) begin
     if (!reset_n) begin
-      gear <= ACQUIRE_8K;
+      gear <= ACQUIRE_32K;
       lock <= 1'b0;
       run_slow <= 1'b0;
       run_length <= 4'd0;
@@ -113,7 +115,7 @@ module bosun_gears (
       if (enter_warm)
         gear <= LOW_GEAR;
       else
-        gear <= ACQUIRE_8K;
+        gear <= ACQUIRE_32K;
       lock <= enter_warm;
       run_length <= 4'd0;
       cycle_count <= 3'd0;
@@ -141,14 +143,14 @@ module bosun_gears (
       if (pinned_loss) begin
         lock <= 1'b0;
       end else if (boost_loss) begin
-        gear <= ACQUIRE_8K;
+        gear <= ACQUIRE_32K;
         lock <= 1'b0;
         cycle_count <= 3'd0;
         lock_count <= 5'd0;
         boost_count <= 4'd0;
       end else begin
         case (gear)
-          ACQUIRE_8K, ACQUIRE_4K, ACQUIRE_2K, ACQUIRE_1K: begin
+          ACQUIRE_32K, ACQUIRE_12K, ACQUIRE_4K, ACQUIRE_1K: begin
             if (passed && run_next >= 4'd4) begin
               cycle_count <= 3'd0;
             end else if (cycle_count == 3'd7) begin

@@ -265,27 +265,27 @@ module pi_tb;
 
   function automatic int kick_multiple(input int gear);
     case (gear)
-      G8:          return 8;
-      G4, BOOST:   return 4;
-      G2, MOVE:    return 2;
-      default:     return 1;
+      G8:              return 32;
+      G4, BOOST, MOVE: return 12;
+      G2:              return 4;
+      default:         return 1;
     endcase
   endfunction
 
   function automatic int step_multiple(input int gear);
     case (gear)
-      G8:       return 16;
-      G4:       return 4;
-      G2, MOVE: return 2;
-      default:  return 1;
+      G8:              return 16;
+      G4:              return 4;
+      G2, MOVE, BOOST: return 2;
+      default:         return 1;
     endcase
   endfunction
 
   function automatic string gear_name(input int gear);
     case (gear)
-      G8:      return "8K";
-      G4:      return "4K";
-      G2:      return "2K";
+      G8:      return "32K";
+      G4:      return "12K";
+      G2:      return "4K";
       G1:      return "1K";
       LOW:     return "low gear";
       BOOST:   return "boost";
@@ -376,7 +376,7 @@ module pi_tb;
     last_sign = 0;
   endtask
 
-  // Reach 8K acquisition from a warm start through a boost that lasts 16 passed decisions
+  // Reach 32K acquisition from a warm start through a boost that lasts 16 passed decisions
   // The run of 24 carries on into acquisition, so the next decision of its sign restarts the
   // step-down count.
   task automatic acquire(input logic [5:0] band, input logic [15:0] units, input logic [7:0] step);
@@ -599,11 +599,11 @@ module pi_tb;
     decide(1, LOW, "off bottom rail");
     acquire(6'd63, 16'hffff, 8'hff);
     write(INTEGRAL, 16'hf800);
-    decide(1, G8, "top rail in 8K");
-    check_value("8K clipped to the kick half", {26'd0, kick_slow}, 63);
-    decide(-1, G8, "off top rail in 8K");
+    decide(1, G8, "top rail in 32K");
+    check_value("32K clipped to the kick half", {26'd0, kick_slow}, 63);
+    decide(-1, G8, "off top rail in 32K");
     write(INTEGRAL, 16'h0800);
-    decide(-1, G8, "bottom rail in 8K");
+    decide(-1, G8, "bottom rail in 32K");
 
     // Average the fine code over 256 holds
     $display("pi_tb: delta-sigma average");
@@ -633,22 +633,22 @@ module pi_tb;
     // Step down the acquisition gears, holds counting
     $display("pi_tb: gear ladder");
     acquire(6'd20, 16'h2222, 8'd4);
-    decide(1, G8, "8K pass 1");
-    decide(-1, G8, "8K pass 2");
-    decide(1, G8, "8K pass 3");
-    hold(1, G8, "8K hold");
-    decide(1, G8, "8K pass 4, run 2");
-    hold(1, G8, "8K hold");
-    decide(1, G8, "8K pass 5, run 3");
-    decide(1, G8, "8K run 4 restarts the count");
-    alternate(3, G8, "8K counted pass");
-    hold(4, G8, "8K counted hold");
-    decide(last_sign > 0 ? -1 : 1, G8, "8K eighth counted cycle");
-    hold(8, G4, "4K counted hold");
-    same(3, -1, G2, "2K run of three, minus");
-    same(3, 1, G2, "2K run of three, plus");
-    decide(-1, G2, "2K cycle 7");
-    decide(1, G2, "2K eighth cycle");
+    decide(1, G8, "32K pass 1");
+    decide(-1, G8, "32K pass 2");
+    decide(1, G8, "32K pass 3");
+    hold(1, G8, "32K hold");
+    decide(1, G8, "32K pass 4, run 2");
+    hold(1, G8, "32K hold");
+    decide(1, G8, "32K pass 5, run 3");
+    decide(1, G8, "32K run 4 restarts the count");
+    alternate(3, G8, "32K counted pass");
+    hold(4, G8, "32K counted hold");
+    decide(last_sign > 0 ? -1 : 1, G8, "32K eighth counted cycle");
+    hold(8, G4, "12K counted hold");
+    same(3, -1, G2, "4K run of three, minus");
+    same(3, 1, G2, "4K run of three, plus");
+    decide(-1, G2, "4K cycle 7");
+    decide(1, G2, "4K eighth cycle");
     alternate(2, G1, "1K pass");
     same(5, last_sign > 0 ? -1 : 1, G1, "1K run of five restarts the count");
     alternate(7, G1, "1K counted pass");
@@ -722,13 +722,13 @@ module pi_tb;
     // Freeze gears, runs and lock while the dividers disagree
     $display("pi_tb: freeze on mismatch");
     acquire(6'd20, 16'h2222, 8'd4);
-    alternate(7, G8, "8K before mismatch");
+    alternate(7, G8, "32K before mismatch");
     mismatch = 1'b1;
-    same(5, last_sign, G8, "8K during mismatch");
-    alternate(3, G8, "8K during mismatch");
+    same(5, last_sign, G8, "32K during mismatch");
+    alternate(3, G8, "32K during mismatch");
     mismatch = 1'b0;
-    decide(last_sign > 0 ? -1 : 1, G8, "8K eighth counted pass after mismatch");
-    decide(last_sign > 0 ? -1 : 1, G4, "4K after mismatch");
+    decide(last_sign > 0 ? -1 : 1, G8, "32K eighth counted pass after mismatch");
+    decide(last_sign > 0 ? -1 : 1, G4, "12K after mismatch");
 
     warm_start(6'd20, 16'h8000, 16'h2222, 8'd8);
     mismatch = 1'b1;
@@ -739,9 +739,9 @@ module pi_tb;
     check_value("after mismatch, lock", {31'd0, lock}, 1);
 
     acquire(6'd20, 16'h2222, 8'd4);
-    alternate(8, G8, "ladder 8K");
-    alternate(8, G4, "ladder 4K");
-    alternate(8, G2, "ladder 2K");
+    alternate(8, G8, "ladder 32K");
+    alternate(8, G4, "ladder 12K");
+    alternate(8, G2, "ladder 4K");
     alternate(8, G1, "ladder 1K");
     hold(10, LOW, "low gear before mismatch");
     mismatch = 1'b1;

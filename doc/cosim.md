@@ -40,7 +40,7 @@ Writing CONTROL with enable set while the loop is disabled starts it. `dco_en` i
 | 6 loop | acquisition gears, then lock | |
 | 7 failed | calibration failed, `cal_fail` high, DCO left running at the last codes | |
 
-A cold start runs from state 1 to state 6. With a live divider, wake, band search and both fine searches take about 580 REF cycles (11.6 µs). A warm start goes straight to the loop state in low gear with `lock` set, from the coarse code in BAND and the integral in INTEGRAL, so you write those two first while the loop is disabled. K then comes from the kick table. Clearing enable returns to the off state from any state, and the gear returns to 8K and `lock` clears at the following edge.
+A cold start runs from state 1 to state 6. With a live divider, wake, band search and both fine searches take about 580 REF cycles (11.6 µs). A warm start goes straight to the loop state in low gear with `lock` set, from the coarse code in BAND and the integral in INTEGRAL, so you write those two first while the loop is disabled. K then comes from the kick table. Clearing enable returns to the off state from any state, and the gear returns to 32K and `lock` clears at the following edge.
 
 A write to CONTROL with enable set while the loop is running is a write of N. It moves both moduli at once, clears `lock` at the next edge, and restarts the band search at mid band. A loss of frequency in lock does the same.
 
@@ -62,7 +62,7 @@ The fine search starts at fine 128 with a step of 64. At each step both dividers
 
 The count compares within one edge, about 1.6 %, so the band search can judge a band that is up to 1.6 % fast to be slow and end one band too fast, where the target may lie beyond fine 255. The fine search is therefore run a second time in the next slower band (unless the search ended at coarse 63). Of the two bands, the one whose final fine code is nearer 128 is kept, the first on a tie. If neither code reached an end of the search range (2 and 254), their difference becomes the band step of that boundary (see Band moves).
 
-After the last step the dividers are restarted once more at the kept band and fine code, which lies within 2 LSB of the target, and acquisition starts at 8K.
+After the last step the dividers are restarted once more at the kept band and fine code, which lies within 2 LSB of the target, and acquisition starts at 32K.
 
 ## Filter
 
@@ -86,23 +86,25 @@ S is the STEP register, whose reset value 8 is 1/32 of a fine LSB.
 
 | Gear | Kick | Integral step | Next gear |
 |---|---|---|---|
-| Acquisition 8K | 8K | 16 S | 4K after eight counted cycles |
-| Acquisition 4K | 4K | 4 S | 2K after eight counted cycles |
-| Acquisition 2K | 2K | 2 S | 1K after eight counted cycles |
+| Acquisition 32K | 32K | 16 S | 12K after eight counted cycles |
+| Acquisition 12K | 12K | 4 S | 4K after eight counted cycles |
+| Acquisition 4K | 4K | 2 S | 1K after eight counted cycles |
 | Acquisition 1K | K | S | low gear after eight counted cycles |
 | Low gear | K | S | boost on a run of eight |
-| Boost | 4K | S | low gear on the first passed decision of the other sign |
-| Band move | 2K | 2 S | low gear after 64 cycles |
+| Boost | 12K | 2 S | low gear on the first passed decision of the other sign |
+| Band move | 12K | 2 S | low gear after 64 cycles |
+
+Only the low gear's K sets the loop bandwidth, because the model's widest -3 dB point comes from the smallest (10 ps) tone, which the low gear tracks. The table therefore gives K of 2 to 4 ps per REF cycle at 1 GHz, one kick unit at every corner. The other gears keep kicks of 12 to 63 units: the acquisition ladder pulls in the error left by the fine search, the band move re-acquires after its integral shift, and the boost pulls in 8K + 16 × 12K = 200K (at least 400 ps) before a long boost drops lock, so a 300 ps start keeps lock. Kicks above 63 units are clipped, so 32K is 63 units from a K of 2 units up.
 
 A run is the number of consecutive same-sign passed decisions, and holds neither extend nor break it. In acquisition every cycle counts, passed or hold, unless it is a passed decision that makes a run of four or more, which clears the count instead. A run carries across gear changes. Lock is set after 32 cycles in low gear. Entering boost restarts that count, and cycles in boost do not add to it.
 
-A decision is handled in the gear in force at the start of its cycle, and a gear change applies from the next decision. The eighth counted cycle is still kicked in the old gear, and the decision that ends a boost still gets the 4K kick.
+A decision is handled in the gear in force at the start of its cycle, and a gear change applies from the next decision. The eighth counted cycle is still kicked in the old gear, and the decision that ends a boost still gets the 12K kick.
 
 Lock is lost in four ways:
 
 | Loss | Then |
 |---|---|
-| the 16th passed decision of one boost (a run of 24) | acquisition at 8K |
+| the 16th passed decision of one boost (a run of 24) | acquisition at 32K |
 | a clean frequency count in lock outside 64 ± 1 | band search |
 | a fine code pinned (integral below 0x0100 or from 0xFF00) on 16 cycles of a 32-cycle frame, away from coarse 0 and 63 | band search |
 | a write of N | band search |
@@ -117,7 +119,7 @@ In the loop state the edge counter runs back to back windows of 64 REF cycles. A
 
 In lock and in low gear, the coarse code moves one band when the fine code comes within half a band step of either end. A fine code at or above 255 − s/2 moves to the next slower band and lowers the integral by s. A fine code at or below s/2 moves to the next faster band and raises it by s. No move is made from coarse 63 up or from coarse 0 down. The logic keeps a step s for each group of eight bands, stored at the lower band of its boundary, with a reset value of 80 LSB (0x5000). The fine search measures the step of the boundary it straddles, so the first move after a cold start uses a step known to about 4 LSB. The BAND_STEP register reads and writes the entry of the group that holds the current band.
 
-A move is a short re-acquisition with lock held. For 64 cycles the gear is 2K with a step of 2 S, and the boost and every loss of lock are paused. At the end, the difference between the integral before the move and the settled integral becomes the group's step. A measured step is kept only if it lies between 16 and 192 LSB.
+A move is a short re-acquisition with lock held. For 64 cycles the gear is 12K with a step of 2 S, and the boost and every loss of lock are paused. At the end, the difference between the integral before the move and the settled integral becomes the group's step. A measured step is kept only if it lies between 16 and 192 LSB.
 
 After a move to a slower band, no move back is made until the fine code has reached 128 or more, and after a move to a faster band, until it has fallen below 128. Moves are counted in STATUS. The count clears after 1024 cycles in lock without a move, and a third move within that time raises `cal_fail`. The move is still made, and the loop keeps running.
 
