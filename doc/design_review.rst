@@ -26,7 +26,8 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - Blocks DJ, strike phase, cold start
      - Acquisition steps down 8K, 4K, 2K, K (integral 16, 4, 2, 1) after eight passed decisions with no
        run of four. In lock, a run of eight enters a 4K boost with the low-gear integral step, ended by
-       the first opposite decision. Gears freeze while the dividers disagree.
+       the first opposite decision. Gears freeze while the dividers disagree. Row 15 later resized
+       the kicks of every gear.
      - Logic test ``tb/pi_tb.sv`` (gear ladder, boost and its end, cycle by cycle); loop bench
        ``dj_pp_ps`` at every corner; model cold start (pending)
      - Logic test and loop bench at three corners run; strike and model pending
@@ -36,15 +37,16 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - Blocks loop bandwidth
      - Boost in lock only after a run of eight, which a 50 ps tone gives only below f_ref/16.
      - Model ``bandwidth_mhz`` at every corner; logic bench tone case
-     - Boost rule built and tested; bandwidth run pending
+     - Model bandwidth under 5 MHz at every corner (row 15); the logic bench's tone case enters no
+       boost
    * - 3
      - Bandwidth formula and kick size. The -3 dB point is about 2√2·K·f_ref/(π²·A), 0.29 MHz per ps of
        kick at 50 ps, and a fixed kick capacitance gives 1.4 times more picoseconds at ss.
      - Blocks loop bandwidth at ss
-     - K of 8 to 13 ps at every corner from a table of kick units indexed by ``coarse[5:4]``; fine LSB
-       8 ps at tt and at most 12 ps at ss.
+     - K from a table of kick units indexed by ``coarse[5:3]``, the same at every corner; fine LSB
+       8 ps at tt and at most 12 ps at ss. Row 15 later set K to 2 to 4 ps.
      - DCO bench prints ``fine_lsb_ps`` and ``kick_unit_ps`` at each corner; model bandwidth
-     - DCO figures done; bandwidth pending
+     - DCO figures done; model bandwidth under 5 MHz at every corner with one kick unit (row 15)
    * - 4
      - An 8-bit fine port cannot drive 15 thermometer lines and 4 binary lines. Read as 8 lines it gives
        79 LSB of range against a 77.5 LSB coarse step, an overlap of 0.02 against 0.333.
@@ -145,6 +147,11 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        plan's own formula gives about 9 MHz, yet the 50 ps measurement reports 3.8 MHz and passes.
      - Bandwidth row passes falsely
      - Measure jitter transfer from 10 to 50 ps peak and hold the largest bandwidth to 5 MHz. Reduce
-       the low-gear kick until it passes, keeping the larger acquisition and boost kicks.
-     - Model ``bandwidth_mhz`` as the worst over amplitudes
-     - Pending (model not built)
+       the low-gear kick until it passes, keeping the larger acquisition and boost kicks. The kick
+       table now gives one kick unit at the band of 1 GHz (K of 2.5 to 3.6 ps), the acquisition steps
+       down 32K, 12K, 4K, K, and the boost and band move are 12K at twice the low-gear integral step,
+       so a boost still pulls in 200K before lock is lost.
+     - Model ``bandwidth_mhz`` as the worst over amplitudes; model residual sweep from the 300 ps
+       start; DCO bench ``k_table_ps`` held to 2 to 4 ps
+     - Model (fitted to schematic block runs) at 4.1, 4.9 and 4.0 MHz at tt, ss and ff, each set by
+       the 10 ps tone, with lock kept for 11 of 11 residuals at every corner
