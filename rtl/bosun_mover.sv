@@ -101,7 +101,7 @@ module bosun_mover (
   // Re-acquire on a ladder of gears after the shift
   // A reset or learned step can be 30 LSB off, over 200 ps per REF cycle. The first stage
   // integrates 2 LSB a decision, which takes that out before the phase passes 2 ns, and the
-  // later stages scale kick and step down to the 2K gear, whose settled integral gives the step.
+  // later stages scale kick and step down to the 4K gear, whose settled integral gives the step.
   always_comb begin
     case (stage)
       3'd0:    begin move_kick_shift = 2'd3; move_step_shift = 3'd6; end

@@ -40,7 +40,7 @@ Writing CONTROL with enable set while the loop is disabled starts it. `dco_en` i
 | 6 loop | acquisition gears, then lock | |
 | 7 failed | calibration failed, `cal_fail` high, DCO left running at the last codes | |
 
-A cold start runs from state 1 to state 6. With a live divider, wake, band search and both fine searches take about 580 REF cycles (11.6 µs), and about 70 cycles less when one fine search is enough. A warm start goes straight to the loop state in low gear with `lock` set, from the coarse code in BAND and the integral in INTEGRAL, so you write those two first while the loop is disabled. K then comes from the kick table. Clearing enable returns to the off state from any state, and the gear returns to 8K and `lock` clears at the following edge.
+A cold start runs from state 1 to state 6. With a live divider, wake, band search and both fine searches take about 580 REF cycles (11.6 µs), and about 70 cycles less when one fine search is enough. A warm start goes straight to the loop state in low gear with `lock` set, from the coarse code in BAND and the integral in INTEGRAL, so you write those two first while the loop is disabled. K then comes from the kick table. Clearing enable returns to the off state from any state, and the gear returns to 32K and `lock` clears at the following edge.
 
 A write to CONTROL with enable set while the loop is running is a write of N. It moves both moduli at once, clears `lock` at the next edge, and restarts the band search at mid band. A loss of frequency in lock does the same.
 
@@ -66,7 +66,7 @@ The count compares within one edge, about 1.6 %, so the band search can judge a 
 
 After two searches, the band whose final fine code is nearer 128 is kept, the first on a tie. The first band is also kept when the second code ends at 10 or below. If both codes lie inside 10 to 246, their difference becomes the band step of that boundary (see Band moves).
 
-After the last step the dividers are restarted once more at the kept band and fine code, which lies within 2 LSB of the target, and acquisition starts at 8K.
+After the last step the dividers are restarted once more at the kept band and fine code, which lies within 2 LSB of the target, and acquisition starts at 32K.
 
 ## Filter
 
@@ -90,23 +90,25 @@ S is the STEP register, whose reset value 8 is 1/32 of a fine LSB.
 
 | Gear | Kick | Integral step | Next gear |
 |---|---|---|---|
-| Acquisition 8K | 8K | 16 S | 4K after eight counted cycles |
-| Acquisition 4K | 4K | 4 S | 2K after eight counted cycles |
-| Acquisition 2K | 2K | 2 S | 1K after eight counted cycles |
+| Acquisition 32K | 32K | 16 S | 12K after eight counted cycles |
+| Acquisition 12K | 12K | 4 S | 4K after eight counted cycles |
+| Acquisition 4K | 4K | 2 S | 1K after eight counted cycles |
 | Acquisition 1K | K | S | low gear after eight counted cycles |
 | Low gear | K | S | boost on a run of eight |
-| Boost | 4K | S | low gear on the first passed decision of the other sign |
-| Band move | 8K to 2K | 64 S to 2 S | low gear after four stages (see Band moves) |
+| Boost | 12K | 2 S | low gear on the first passed decision of the other sign |
+| Band move | 32K to 4K | 64 S to 2 S | low gear after four stages (see Band moves) |
+
+Only the low gear's K sets the loop bandwidth, because the model's widest -3 dB point comes from the smallest (10 ps) tone, which the low gear tracks. The table therefore gives K of 2 to 4 ps per REF cycle at 1 GHz, one kick unit at every corner. The other gears keep kicks of 12 to 63 units: the acquisition ladder pulls in the error left by the fine search, the band move re-acquires after its integral shift, and the boost pulls in 8K + 16 × 12K = 200K (at least 400 ps) before a long boost drops lock, so a 300 ps start keeps lock. Kicks above 63 units are clipped, so 32K is 63 units from a K of 2 units up.
 
 A run is the number of consecutive same-sign passed decisions, and holds neither extend nor break it. In acquisition every cycle counts, passed or hold, unless it is a passed decision that makes a run of four or more, which clears the count instead. A run carries across gear changes. Lock is set after 32 cycles in low gear. Entering boost restarts that count, and cycles in boost do not add to it.
 
-A decision is handled in the gear in force at the start of its cycle, and a gear change applies from the next decision. The eighth counted cycle is still kicked in the old gear, and the decision that ends a boost still gets the 4K kick.
+A decision is handled in the gear in force at the start of its cycle, and a gear change applies from the next decision. The eighth counted cycle is still kicked in the old gear, and the decision that ends a boost still gets the 12K kick.
 
 Lock is lost in four ways:
 
 | Loss | Then |
 |---|---|
-| the 16th passed decision of one boost (a run of 24) | acquisition at 8K |
+| the 16th passed decision of one boost (a run of 24) | acquisition at 32K |
 | a clean frequency count in lock outside 64 ± 1 | band search |
 | a fine code pinned (integral below 0x0100 or from 0xFF00) on 16 cycles of a 32-cycle frame, away from coarse 0 and 63 | band search |
 | a write of N | band search |
@@ -130,10 +132,10 @@ A move is a short re-acquisition with lock held. The step used for the shift can
 
 | Stage | Kick | Integral step |
 |---|---|---|
-| 1 | 8K | 64 S (2 LSB) |
-| 2 | 8K | 16 S |
-| 3 | 4K | 4 S |
-| 4 | 2K | 2 S |
+| 1 | 32K | 64 S (2 LSB) |
+| 2 | 32K | 16 S |
+| 3 | 12K | 4 S |
+| 4 | 4K | 2 S |
 
 At 2 LSB a decision the first stage takes out a 30 LSB error in about 15 decisions. During the whole move the boost and every loss of lock are paused. When the fourth stage ends, the difference between the integral before the move and the settled integral becomes the group's step, if it lies between 16 and 192 LSB. A move that has not finished its fourth stage 256 cycles after the shift ends there, and its step is not kept.
 
