@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed against the specification before design work began. Each fault below was shown by a
 worked case, and the plan was changed to carry its fix. A second reading of the revised plan found five
-more cases (rows 11 to 15), again by working the rules by hand with no simulation. No limit of the
-specification was eased by any fix.
+more cases (rows 11 to 15), again by working the rules by hand with no simulation. The review of the
+first loop on transistors read its netlists, RTL and waveforms and ran short decks and a phase-only
+model around the RTL (rows 16 to 24), and a reading of those repairs found rows 26 to 30. Row 25 belongs
+to the drawn DCO, and row 27 is folded into row 18. No limit of the specification was eased by any fix.
 
 The status column says what covers each row today. "Pending" means that the part or run that covers it is
 not built yet, and the row's key stands in ``signoff/pending`` until it is.
@@ -113,7 +115,7 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - Keep the 64-cycle edge count running in lock, discarding windows with a divider mismatch. Clear
        lock and restart the band search unless it reads 64 ± 1, and restart it on every write to N.
      - Logic bench case with N written in lock; model case with warm-start codes 10 % off
-     - Pending (band search and lock detector not built)
+     - Fixed: ``pi_tb`` N-write and count cases; both logic bench cases drop and regain lock (model)
    * - 12
      - Band search can end 400 ps per REF cycle fast at typical. With a 30 % high time the detectors
        read early for 6 ns of slip and late for 14 ns, so the 8K kick and a 4 ps integral step cannot
@@ -123,7 +125,8 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        the detectors' sign), and start acquisition once the error is below the 8K kick. The model must
        carry the divider's duty cycle.
      - Model cold start at every modulus and corner, with the divider's measured duty
-     - Pending (band search and model not built)
+     - Fine search built; the logic bench's cold starts at N = 10, 15 and 20 and its 30 % and 70 %
+       duty cases pass (model); the model's slowest cold starts stand in ``signoff/pending``
    * - 13
      - A locked loop whose die cools by 5 % reaches the integral rail, moves one band and re-centres the
        integral, which leaves it 2 % fast. Drifting back causes another move, and the third move raises
@@ -132,7 +135,8 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - In lock, change band before the rail is reached, shift the fine code by one coarse step's
        equivalent instead of re-centring, keep lock set, and reset the move count once lock has held.
      - Model run with a temperature or supply ramp during lock
-     - Pending (band moves and model not built)
+     - Fixed: the logic bench's drift cases after a warm and a cold start move band with lock held and
+       no ``cal_fail`` (model)
    * - 14
      - The mismatch flag must be read and cleared at every REF falling edge, but ``compare`` has no REF.
        A level ``clear`` held for a REF cycle hides every other mismatch, so eight in a row are never
@@ -141,7 +145,9 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - ``clear`` is a toggle that the logic inverts at every REF falling edge. ``compare`` synchronises it
        to the DCO clock and clears the flag for one DCO cycle after each change.
      - Compare-block bench; loop strike run
-     - Pending (compare block not built)
+     - Fixed: the divider bench toggles ``clear`` at every REF fall and sees no false and no missed
+       flag at three corners; in the locked run the struck divider is restarted 7 REF cycles after the
+       strike
    * - 15
      - The loop is slew-limited, so its measured bandwidth grows as the tone shrinks. At 20 ps the
        plan's own formula gives about 9 MHz, yet the 50 ps measurement reports 3.8 MHz and passes.
@@ -155,3 +161,116 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        start; DCO bench ``k_table_ps`` held to 2 to 4 ps
      - Model (fitted to schematic block runs) at 4.1, 4.9 and 4.0 MHz at tt, ss and ff, each set by
        the 10 ps tone, with lock kept for 11 of 11 residuals at every corner
+   * - 16
+     - One bit driver drove ``arm`` and each ``n`` bit for both dividers. A 1.3 pC strike on the ``arm``
+       driver's drain 4 ns after REF rises (ss, short deck) lifted ``arm`` to 2.8 V for 300 ps, both
+       dividers restarted on the same edge four DCO cycles late, and no compare block could see it.
+     - Defeats the double loop
+     - Each divider has its own ``n`` and ``arm`` flops in the logic, its own bit drivers and nets in the
+       IP, and restarts only when its ``arm`` is high at two successive samples of its gated DCO clock.
+     - ``bench/strike_arm.sh`` at ss (1.3 pC on divider A's ``arm`` line and on ``n_a4``); divider
+       bench glitch case at three corners
+     - Passed at ss: ``arm_a`` peaked at 2.77 V for 329 ps and neither divider restarted or miscounted;
+       ``n_a4`` dipped to −0.97 V for 160 ps with no upset. A 300 ps ``arm`` pulse restarts nothing at
+       three corners. Both nets still join the single-event sweep (pending)
+   * - 17
+     - The complement inverter delayed ``inb`` by 101, 71 and 49 ps (ss, tt, ff), so the detector
+       switched with the divider output 58, 42 and 31 ps ahead of REF at the 50 % crossings, while its
+       bench reported 2 ps from the ``in``/``inb`` crossing.
+     - Uses most of the lock window at ss
+     - A delay-matched split (``fbsplit``: an inverter beside an always-on transmission gate) whose delay
+       replaces the detector's input gates. The detector and pair benches measure REF 50 % against the
+       divider output's 50 %.
+     - Detector bench ``switch_ps`` at three corners; pair bench ``offset_ps`` with 10 samples at tt;
+       loop bench phase table
+     - Fixed: ``switch_ps`` −1.29, −2.52 and +1.24 ps (tt, ss, ff), pair offset at most 8.78 ps. The ss
+       and tt locked runs now settle about 0 ps from REF with ±15 ps of limit cycle
+   * - 18
+     - The kick unit was 6.9, 8.7 and 11.3 ps at ff, tt and ss, a spread of 1.64 against 13/8, so no
+       whole number of units gave 8 to 13 ps at ff, and the loop bench chose K per corner.
+     - Breaks the no-trim rows
+     - Each kick unit is a 0.42/0.20 PMOS gate load less a minimum NMOS gate load on the same line, 3.6,
+       2.9 and 2.5 ps at ss, tt and ff. K comes from a fixed table indexed by ``coarse[5:3]``, the same
+       at every corner, and the loop bench no longer writes it. Row 15 then set the table to one unit
+       at the band of 1 GHz.
+     - DCO bench ``kick_unit_ps`` and ``k_table_ps`` at three corners
+     - Fixed in the schematic
+   * - 19
+     - The 300 ps pull-in had one decision of margin: at ff the run of 16 cleared lock, and a sweep of
+       the preset residual lost lock for 4 of 11 presets at tt and 10 of 11 at ff.
+     - Breaks ``lock_corners``
+     - Loss of lock from a boost that lasts 16 passed decisions, or from the 64-cycle frequency count.
+     - Model sweep of the residual from −0.5 to +0.5 LSB at three corners; ``pi_tb`` boost cases
+     - Fixed: 11 of 11 presets keep lock at every corner (model); the old rule's loss at tt is reproduced
+   * - 20
+     - The warm start was about one kick off at ss: the phase stayed 87 to 91 ps off over 8 slow
+       decisions, because the DCO ran faster than the codes a DCO-only run had measured.
+     - Breaks DJ and ``lock_corners`` at ss
+     - Two causes were found. The DCO left its ring supply at a leakage level while disabled, so the
+       third stage's coarse units started charged across their MIMs and bled off through their open
+       switches for microseconds, speeding the DCO by about 5 ps a period at ss. The DCO now drains its
+       ring supply while disabled. The loop bench then finds the locked codes in its own deck, with the
+       loop open, and presets the integral with its fraction.
+     - Open-loop runs of the loop deck at ss (300 ns and 1 µs); loop bench at three corners
+     - Fixed: the open-loop period at ss drifts 0.09 ps over 250 ns instead of 0.8 ps; ss locks with
+       35.8 ps of DJ
+   * - 21
+     - The rail rule almost never fired, so a loop needing fine code 256 limit-cycled with lock set or
+       stayed in acquisition.
+     - Breaks DJ and cold start
+     - Band moves start half a band step from either end of the fine range; a pinned fine code at coarse
+       0 or 63 counts toward loss of lock only with a frequency-count error.
+     - ``pi_tb`` pinned-code cases with passed decisions at the rail; logic bench rail case
+     - Fixed in the logic; the logic bench's rail case passes
+   * - 22
+     - Acquisition stalled between the two detectors' switching points, because holds neither counted
+       nor broke a run.
+     - Breaks ``cold_start_lock``
+     - Holds count toward the step down in acquisition.
+     - ``pi_tb`` gear ladder; model cold start with loop B's switching point 15 ps away
+     - Logic fixed; see the cold-start row in ``signoff/pending`` for the model's figures
+   * - 23
+     - Tests that could not fail: ``int'()`` hid X in Icarus, a bench checked its own vector widths,
+       the smoke test never drove several inputs high, and case 11 was written in as correct.
+     - False confidence
+     - Checks compare with ``===`` or a reduction XOR, the width self-test is gone, the smoke test drives
+       ``mismatch``, ``fb_a`` and ``fb_b`` high and checks behaviour, and case 11 expects lock to fall.
+     - ``pi_tb`` in Verilator and Icarus, smoke test, reset test
+     - Fixed
+   * - 24
+     - ``dj_pp_ps`` moved from 33.5 to 68.7 ps with the time step, so one run says little about margin.
+     - Hides DJ margin
+     - The model gives the worst DJ over every 16-cycle window of a long locked run.
+     - Model bench at three corners
+     - Done: 39.6, 34.4 and 35.7 ps (tt, ss, ff; model, noise off)
+   * - 26
+     - Fine search read the wrong sign when the phase built over its wait passed the divider's shorter
+       half period.
+     - Breaks ``cold_start_lock``
+     - The wait grows as the error bound shrinks (W = 4, 4, 8, 16, 16, 16).
+     - ``pi_tb`` restart spacing; logic bench residual of one band step at 30 % and 70 % duty
+     - Fixed: the duty cases pass
+   * - 28
+     - A band move in lock needs the band step to about one LSB, and a shift 4 LSB wrong outlasts the
+       boost.
+     - Breaks DJ and lock after moves
+     - A move is a short re-acquisition with lock held, and the settled integral difference is kept as
+       that band's step.
+     - Logic bench drift cases; model drift run
+     - Open: see the logic bench row in ``signoff/pending``
+   * - 29
+     - Moves bounced when the fine range was under three band steps, and at coarse 0 or 63 a pinned fine
+       code dropped lock after every relock.
+     - False ``cal_fail``
+     - Move at half a step from an end, no reverse move before mid range, no move beyond the coarse
+       ends.
+     - ``pi_tb`` move cases; logic bench top band at exactly 1000 MHz
+     - Open: see the logic bench row in ``signoff/pending``
+   * - 30
+     - Wrong sign against a REF-aligned grid counts every healthy speed-up decision, because the loop
+       locks the switching point, not the DCO edge, to REF.
+     - Breaks ``strike_wrong_sign`` falsely
+     - The grid is zeroed at the DCO's mean over the five pre-strike cycles and counts only beyond the
+       ±13 ps dither; the pre-strike count is printed.
+     - ``bosun-meas strike`` tests; loop bench at three corners
+     - Built and tested on synthetic runs; loop figures below
