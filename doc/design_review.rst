@@ -183,8 +183,8 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        divider output's 50 %.
      - Detector bench ``switch_ps`` at three corners; pair bench ``offset_ps`` with 10 samples at tt;
        loop bench phase table
-     - Fixed: ``switch_ps`` −1.29, −2.52 and +1.24 ps (tt, ss, ff), pair offset at most 8.78 ps. The ss
-       and tt locked runs now settle about 0 ps from REF with ±15 ps of limit cycle
+     - Fixed: ``switch_ps`` −1.29, −2.52 and +1.24 ps (tt, ss, ff), pair offset at most 8.78 ps over 10
+       samples; the locked runs hold both feedback edges within 100 ps of REF at every corner
    * - 18
      - The kick unit was 6.9, 8.7 and 11.3 ps at ff, tt and ss, a spread of 1.64 against 13/8, so no
        whole number of units gave 8 to 13 ps at ff, and the loop bench chose K per corner.
@@ -212,8 +212,9 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        ring supply while disabled. The loop bench then finds the locked codes in its own deck, with the
        loop open, and presets the integral with its fraction.
      - Open-loop runs of the loop deck at ss (300 ns and 1 µs); loop bench at three corners
-     - Fixed: the open-loop period at ss drifts 0.09 ps over 250 ns instead of 0.8 ps; ss locks with
-       35.8 ps of DJ
+     - Fixed: the open-loop period at ss drifts 0.09 ps over 250 ns instead of 0.8 ps; the locked run
+       holds lock at every corner. At ff the preset still leaves the DCO about one kick unit fast, which
+       slows the pull-in with the small K of row 15 (see ``strike_phase`` in ``signoff/pending``)
    * - 21
      - The rail rule almost never fired, so a loop needing fine code 256 limit-cycled with lock set or
        stayed in acquisition.
@@ -228,7 +229,7 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - Breaks ``cold_start_lock``
      - Holds count toward the step down in acquisition.
      - ``pi_tb`` gear ladder; model cold start with loop B's switching point 15 ps away
-     - Logic fixed; see the cold-start row in ``signoff/pending`` for the model's figures
+     - Fixed: the model's slowest cold starts are 16.0, 16.1 and 19.3 µs at tt, ss and ff
    * - 23
      - Tests that could not fail: ``int'()`` hid X in Icarus, a bench checked its own vector widths,
        the smoke test never drove several inputs high, and case 11 was written in as correct.
@@ -242,7 +243,8 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - Hides DJ margin
      - The model gives the worst DJ over every 16-cycle window of a long locked run.
      - Model bench at three corners
-     - Done: 39.6, 34.4 and 35.7 ps (tt, ss, ff; model, noise off)
+     - Done: 16.5, 20.8 and 12.8 ps (tt, ss, ff; model, noise off). On transistors the last 16 cycles
+       of the locked run still carry the slow settling of the small K
    * - 26
      - Fine search read the wrong sign when the phase built over its wait passed the divider's shorter
        half period.
@@ -257,7 +259,8 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - A move is a short re-acquisition with lock held, and the settled integral difference is kept as
        that band's step.
      - Logic bench drift cases; model drift run
-     - Open: see the logic bench row in ``signoff/pending``
+     - Fixed: a move runs its own ladder of four gears with lock held, and each group of bands has its
+       own reset step; the logic bench's drift cases after a warm and a cold start pass (model)
    * - 29
      - Moves bounced when the fine range was under three band steps, and at coarse 0 or 63 a pinned fine
        code dropped lock after every relock.
@@ -265,7 +268,8 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - Move at half a step from an end, no reverse move before mid range, no move beyond the coarse
        ends.
      - ``pi_tb`` move cases; logic bench top band at exactly 1000 MHz
-     - Open: see the logic bench row in ``signoff/pending``
+     - Fixed: the top band at exactly 1000 MHz locks at coarse 0, and a fine range of 2.55 steps moves
+       without bouncing (``pi_tb``)
    * - 30
      - Wrong sign against a REF-aligned grid counts every healthy speed-up decision, because the loop
        locks the switching point, not the DCO edge, to REF.
@@ -273,4 +277,6 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - The grid is zeroed at the DCO's mean over the five pre-strike cycles and counts only beyond the
        ±13 ps dither; the pre-strike count is printed.
      - ``bosun-meas strike`` tests; loop bench at three corners
-     - Built and tested on synthetic runs; loop figures below
+     - Built and tested on synthetic runs. The loop bench counts 9, 1 and 20 at ss, tt and ff, all
+       against the grid and none against divider B's own switching point, because the loop is still
+       settling from its 300 ps start when the strike comes; listed in ``signoff/pending``

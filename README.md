@@ -9,97 +9,121 @@ loop filter is a proportional-integral filter with gear shifting, written in Sys
 co-simulated with the transistors through ngspice's `d_cosim` and Verilator.
 
 ```
- REF 50 MHz ─► refbuf ─┬──────────────┬─────────────────────────┐
-                       ▼              ▼                         ▼
-                   detector A     detector B             logic (SV, REF falling edge)
-                    ▲  └──► sampler ◄──┘  slow, fast, ──► PI filter, gears, delta-sigma,
-                    │                     disagree        kick table, warm start, registers
-                 divider A          divider B                    │ coarse, fine, kick
-                    ▲                   ▲                        ▼ (bit drivers)
-                    └───────── DCO out ─┴─────────────────────── DCO
+ REF 50 MHz ─► refbuf ─┬──────────────┬───────────────────────────┐
+                       ▼              ▼                           ▼
+                   detector A     detector B               logic (SV, REF falling edge)
+                    ▲  └──► sampler ◄──┘  slow, fast, ──►  sequencer, band and fine search,
+                 split A            split B  disagree       PI filter, gears, band moves,
+                    ▲                   ▲                   resynchronisation, registers
+                 divider A ─► compare ◄─ divider B  mismatch ──►  │
+                    ▲  ◄── arm_a, n_a    arm_b, n_b ──►  ▲        │ coarse, fine, kick, clear
+                    └───────── DCO out ─────────────────┴─────── DCO (bit drivers)
                                  └──► divide-by-2 ──► output buffer ──► spine root
 ```
-
 ## Results
 
 Every figure below comes from the schematic (transistors with junction areas and estimated wire loads,
-no layout) unless its source says otherwise. Nothing is drawn or extracted yet. The run column names the
-sign-off bench that printed each figure.
+no layout) or from the C++ loop model fitted at each corner to schematic block runs, as its source
+column says. Nothing is drawn or extracted yet. The run column names the sign-off bench that printed each
+figure.
 
 | Row (specification limit) | tt 25 °C 1.80 V | ss 125 °C 1.71 V | ff −55 °C 1.89 V | Run | Source |
 |---|---|---|---|---|---|
-| DCO lowest frequency, code 63 fine 255 (≤ 500 MHz) | 298.3 | 205.1 | 437.2 | `dco` | schematic |
-| DCO highest frequency, code 0 fine 0 (≥ 1000 MHz) | 1824.8 | 1450.3 | 2298.7 | `dco` | schematic |
-| Least band overlap (≥ 0.333 band) | 0.589 | 0.559 | 0.662 | `dco` | schematic |
-| Fine LSB, ps per REF cycle at 1 GHz (plan: about 8 at tt, ≤ 12 at ss) | 8.71 | 11.22 | 6.89 | `dco` | schematic |
-| Kick unit, ps per REF cycle at 1 GHz | 8.70 | 11.33 | 6.91 | `dco` | schematic |
-| DCO power at 1 GHz, mW | 2.44 | 1.82 | 3.25 | `dco` | schematic |
+| DCO lowest frequency, code 63 fine 255 (≤ 500 MHz) | 293.3 | 202.2 | 428.7 | `dco` | schematic |
+| DCO highest frequency, code 0 fine 0 (≥ 1000 MHz) | 1705.2 | 1363.5 | 2142.6 | `dco` | schematic |
+| Least band overlap (≥ 0.333 band) | 0.562 | 0.5188 | 0.6487 | `dco` | schematic |
+| Fine LSB, ps per REF cycle at 1 GHz (plan: about 8 at tt, ≤ 12 at ss) | 8.26 | 10.12 | 6.70 | `dco` | schematic |
+| Kick unit, ps per REF cycle at 1 GHz (plan: ≤ 5 at ss) | 2.87 | 3.60 | 2.50 | `dco` | schematic |
+| Low-gear K from the kick table at the band of 1 GHz, ps | 2.87 | 3.60 | 2.50 | `dco` | schematic |
 | Divider miscounts, N = 10 to 20 at the DCO's top (0) | 0 | 0 | 0 | `divider` | schematic |
-| Divider output high time, % of period (plan: 30 to 70) | 33.7 to 67.3 | 33.9 to 67.7 | 33.6 to 67.1 | `divider` | schematic |
-| Restart capture margin at 1 GHz (≥ 200 ps) | 385.6 | 337.7 | 423.8 | `divider` | schematic |
+| Restart capture margin at 1 GHz (≥ 200 ps) | 422.8 | 381.6 | 462.6 | `divider` | schematic |
 | Detector wrong decisions, 5 ps and more (0) | 0 | 0 | 0 | `detector` | schematic |
-| Detector decision delay (≤ 1 ns) | 0.374 | 0.567 | 0.259 | `detector` | schematic |
-| Locked run holds lock (1) | 1 | 0, see below | 1 | `loop` | schematic |
-| Deterministic jitter, last 16 REF cycles (≤ 80 ps) | 27.0 | 137.3, see below | 50.8 | `loop` | schematic |
-| Analog power at 1 GHz (≤ 14 mW with the logic, tt) | 3.84 | 3.12 | 4.77 | `loop` | schematic |
-| Loop bench CPU time, minutes (plan budget 15) | 18.9 | 17.3 | 20.1 | `loop` | measured |
+| Detector decision delay (≤ 1 ns) | 0.3987 | 0.5705 | 0.2798 | `detector` | schematic |
+| Detector switching point, feedback 50 % before REF 50 %, ps | -1.29 | -2.52 | 1.24 | `detector` | schematic |
+| Pair switching-point difference, worst of 10 mismatch samples (≤ 10 ps) | 8.78 | not run | not run | `pair` (typical only) | schematic |
+| Locked run holds lock (1) | 1 | 1 | 1 | `loop` | schematic |
+| Deterministic jitter, last 16 REF cycles (≤ 80 ps) | 71.75 | 18.93 | 60.59 | `loop` | schematic |
+| REF cycles without lock after the strike (0) | 0 | 0 | 0 | `loop` | schematic |
+| Wrong-sign decisions after the strike (0) | 1 | 9 | 20 | `loop` | schematic |
+| Strike to the dividers' joint restart, REF cycles (≤ 10) | 7 | 7 | 7 | `loop` | schematic |
+| Output edge from its pre-strike mean after the strike (≤ 100 ps) | 55.18 | 38.62 | 131.3 | `loop` | schematic |
+| Analog power at 1 GHz (≤ 14 mW with the logic, tt) | 3.96 | 3.23 | 4.89 | `loop` | schematic |
+| Cold-start lock, worst of N = 10 to 20 and start phases (≤ 20 µs) | 15.96 | 16.14 | 19.27 | `model` | model |
+| Recovery from a 1 ns phase step to 50 ps (≤ 3 µs) | 0.74 | 0.98 | 0.78 | `model` | model |
+| Loop bandwidth, largest over 10 to 50 ps tones (≤ 5 MHz) | 4.10 | 4.86 | 4.01 | `model` | model |
+| Largest spur (stretch, ≤ −35 dBc) | -47.14 | -35.94 | -43.62 | `model` | model |
+| Loop bench CPU time, minutes (plan budget 15) | 26.79 | 24.75 | 29.57 | `loop` | measured |
 
-Every figure in the table comes from one `.ci/run` on a clean clone of commit b607a51 with an empty
-`HOME`, which ended in SIGNOFF OPEN for both configurations (every failing row is listed in
-`signoff/pending`) and took 24 minutes on 8 cores, about 75 CPU-minutes in all. The planted detector
-fault was caught in the same run. A later clean-clone run of 88c9244, whose bench changes only set
-the waveform digits once, printed the same figures.
+The logic bench closes the loops around the model at typical and misses none of its 17 cases
+(`logic.failures` 0), and the Icarus reset test finds 0 unknown output bits. Every figure in the table and in the text below comes from one `.ci/run` on a clean clone of commit
+08b1b78 with an empty `HOME`, which ended in SIGNOFF OPEN for both configurations (every failing row is
+listed in `signoff/pending`) and took 43 minutes on 8 cores, about 150 CPU-minutes in all, against the
+30 minutes the project aims at. The three planted faults (the detector's latch inputs swapped, divider
+B's arm read uninverted in the logic, the kick bank's NMOS loads grounded in the DCO) were caught in the
+same run, the last through the model's bandwidth.
 
-At ss the loop does not hold lock: over the last 16 cycles both feedback edges wander 47 to 166 ps ahead of
-REF at their 50 % crossings, against the 100 ps window, and the output wanders 137 ps. The design review
-traces this to a warm start about one kick off (the codes come from a DCO-only run, not from the loop
-deck's own conditions) and to where the detector pair switches. At ff the loop holds lock in this run,
-although an earlier trajectory at ff lost it to the run-of-16 rule, so the rule's margin is thin. Both ss
-rows stand in `signoff/pending`.
+The DCO once ran faster through the whole locked run at ss, by up to 1.4 ps a period over 1 µs, because
+it left its ring supply at a leakage level while disabled and the third stage's coarse units started
+charged across their MIMs. The DCO now drains its ring supply while disabled, and the loop bench finds the
+warm start's codes in open-loop runs of its own deck. With the delay-matched split in front of each
+detector, the feedback edges now settle within a few picoseconds of REF at every corner instead of 80 to
+130 ps ahead at ss.
 
-The loop bench costs 17 to 20 CPU-minutes a corner against the plan's 15, down from 34 to 39. Bypass
-(`.options bypass=1`) and a leaner divider (132 devices instead of 170, with only bit 0 and the window
-flop at the DCO rate) made that cut, and `doc/failures.md` records what else was measured. The two
-dividers still take about 70 % of the deck's CPU time, measured on a 120 ns piece of the deck against the
-same piece with both dividers replaced by resistors. The run uses 100 steps a DCO cycle, and `dj_pp_ps`
-depends on the step through the bang-bang loop's decision sequence: at typical, with behavioural
-dividers, it read 33.5 ps at 10 ps steps, 50.9 ps at 5 ps and 68.7 ps at 20 ps.
+The loop bandwidth sets the low-gear kick. The loop is slew-limited, so its widest −3 dB point comes from
+the smallest (10 ps) tone, and a K of 10 to 11.5 ps gave 11 to 13 MHz in the model. The kick table now
+gives one kick unit at the band of 1 GHz (2.5 to 3.6 ps), and the acquisition, boost and band-move gears
+use 4, 12 and 32 times K. On transistors this small K settles slowly from the 300 ps start: at ff the
+warm start leaves the DCO about one kick unit fast, so the loop gains only once a run of eight enters the
+boost, and the strike at cycle 20 lands before the edges reach REF. The strike's wrong-sign count and the
+ff strike phase are therefore missed and listed in `signoff/pending`. Every wrong-sign decision counted
+is against the DCO's pre-strike grid, and none is against divider B's own switching point. With the
+earlier table (K of 10 to 11.5 ps), an earlier run of the loop deck with that table met every strike row
+at ss and tt and missed only the wrong-sign count at ff (10).
 
-No random jitter or phase noise figure exists yet: the locked run is noiseless, and its jitter is
-deterministic jitter only. Rows not yet met or not yet built are listed in `signoff/pending`, which CI
-prints.
+The strike is a 1.3 pC double-exponential current (10 ps rise, 90 ps fall) on the precharged node of
+divider A's bit-0 flip-flop, 5 ns into REF cycle 20. The compare block flags the mismatch, the logic
+raises both dividers' `arm` after eight mismatching REF cycles, and both dividers restart on the same DCO
+edge 7 REF cycles after the strike at every corner, with `lock` high throughout.
+
+The deterministic jitter comes from a noiseless run and is not random jitter. No random jitter or phase
+noise figure exists yet. The model bench's bandwidth runs use seeded estimates of 0.5 ps rms a DCO period
+and 1 ps at each detector, which are not yet taken from device noise.
+
+The loop bench costs 25 to 30 CPU-minutes a corner in that run, against the plan's 15, and is listed as
+`loop_cpu`. The deck now also carries the compare block, the divider's arm
+filter and two open-loop calibration runs. The two dividers take about 70 % of the deck's CPU time.
 
 ![DCO tuning curves at the three corners](doc/plots/dco_tuning.png)
 
 ![Locked run at typical, feedback edge against REF for each divider](doc/plots/lock_transient_tt.png)
 
-The two plots are drawn by `doc/plots/plot.py` from the DCO sweeps and the typical locked run of the
-same CI run.
+The two plots are drawn by `doc/plots/plot.py` from an earlier CI run (commit b607a51), before the
+kick bank, the DCO's disabled state, the split and the kick table changed; they show the circuit of that
+commit and are kept until they are redrawn.
 
 ### Crossing corners
 
 The DCO, divider and detector benches were run once at the crossings of the specification's ranges,
-outside CI, on the circuits and benches of the table above, with `signoff sim bench/crossings.toml`
-(the divider at all four corners, the DCO and detector at the two passives-against-transistors corners).
-The DCO and detector at slow and cold, and fast and hot at low supply, were run with `signoff sim --at`
-on the ss and ff corners, which gives the same two corners. `make crossings` repeats the whole set.
-Every row holds at all four.
+outside CI, on the circuits of commit 3c6258a, with `make crossings` (`signoff sim bench/crossings.toml`).
 
 | Figure | ss −55 °C 1.71 V | ff 125 °C 1.71 V | ss 125 °C 1.71 V, low R and C | ff −55 °C 1.89 V, high R and C |
 |---|---|---|---|---|
-| DCO lowest frequency, MHz | 198.7 | 356.5 | 282.0 | 317.7 |
-| DCO highest frequency, MHz | 1434.9 | 1853.3 | 1453.8 | 2294.9 |
-| Least band overlap, band | 0.486 | 0.646 | 0.668 | 0.506 |
-| Fine LSB, ps per REF cycle at 1 GHz | 10.44 | 8.13 | 10.60 | 6.94 |
+| DCO lowest frequency, MHz | 195.8 | 350.0 | 276.7 | 313.0 |
+| DCO highest frequency, MHz | 1325.2 | 1756.8 | 1366.3 | 2139.3 |
+| Least band overlap, band | 0.468 | 0.608 | 0.634 | 0.489 |
+| Fine LSB, ps per REF cycle at 1 GHz | 10.03 | 7.47 | 9.69 | 6.71 |
+| K from the kick table, ps per REF cycle at 1 GHz | 4.34 | 2.38 | 3.31 | 2.43 |
 | Divider miscounts | 0 | 0 | 0 | 0 |
-| Divider output high time, % | 33.7 to 67.5 | 33.6 to 67.2 | 33.9 to 67.7 | 33.6 to 67.1 |
-| Restart capture margin, ps | 354.9 | 384.4 | 339.2 | 423.7 |
+| Divider output high time, % | 33.6 to 67.2 | 33.6 to 67.1 | 33.8 to 67.6 | 33.4 to 66.8 |
+| Restart capture margin, ps | 415.3 | 416.7 | 382.1 | 458.5 |
 | Detector wrong decisions | 0 | 0 | 0 | 0 |
-| Detector decision delay, ns | 0.780 | 0.330 | 0.567 | 0.259 |
+| Detector decision delay, ns | 0.667 | 0.343 | 0.571 | 0.280 |
+| Detector switching point, ps | 2.01 | −0.18 | −2.52 | 1.24 |
 
-Note that the DCO's top at ss and −55 °C (1435 MHz) sits just under the 1.45 GHz that the plan asks of
-the schematic at ss as margin for layout. The divide-by-2 and output buffer deck has not been run at these
-corners.
+Every row of the specification holds at all four. At ss and −55 °C the DCO bench stops on its own kick
+check: one kick unit there is 4.34 ps per REF cycle, above the 4 ps that the model's bandwidth allows, so
+the loop bandwidth at that crossing is likely above 5 MHz. It is listed under `crossings` in
+`signoff/pending`, with the divide-by-2 and output buffer deck, which has not been run at these corners.
 
 ## Using it
 
@@ -112,8 +136,8 @@ deck's CPU time:
 
     make loop
 
-Run the project's own tests (the C++ measurements under CTest, the logic testbench in Verilator and
-Icarus, and the co-simulation smoke test in ngspice):
+Run the project's own tests (the C++ measurements and the model under CTest, the logic testbench in
+Verilator and Icarus, the reset test and the co-simulation smoke test in ngspice):
 
     make test
 
@@ -129,20 +153,37 @@ plots are redrawn by `make plots`, which reruns the DCO bench at three corners a
 ## How the locked run works
 
 The loop bench (`bench/loop.sh`) first finds the DCO codes for 1 GHz at its corner with a short DCO run
-(`bench/dco_codes.sh`), and picks the number of kick units that brings K nearest 10 ps. The deck then
-holds the logic in reset across one REF edge and writes the warm-start registers (band, integral, kick
-table, control) on six short REF cycles, so that the DCO starts at a known instant. A calibration run
-finds the first feedback edge after the DCO has settled, and the 50 MHz stream is then placed so that REF
-reaches the detectors 300 ps after it. The locked run lasts 50 REF cycles, with every analog block as
-transistors and the logic in `d_cosim`. Every logic output reaches the analog blocks through a kit
-inverter (`bitdrv`). The deck runs with trapezoidal integration at a 10 ps maximum step (100 steps a DCO
-cycle), the KLU solver and device bypass.
+(`bench/dco_codes.sh`). The deck then holds the logic in reset across one REF edge and writes the
+warm-start registers (band, integral, control) on short REF cycles, so that the DCO starts at a known
+instant. Two open-loop runs of the same deck, with REF stopped after those writes, measure the DCO's
+period at two neighbouring fine codes, and the integral is preset with its fraction from them. The second
+run also finds the first feedback edge, and the 50 MHz stream is placed so that REF reaches the detectors
+300 ps after it. K comes from the logic's kick table, which is the same at every corner. The locked run
+lasts 50 REF cycles, with every analog block as transistors and the logic in `d_cosim`, and a 1.3 pC
+strike on divider A in cycle 20. Every logic output reaches the analog blocks through a kit inverter
+(`bitdrv`), each divider through its own. The deck runs with trapezoidal integration at a 10 ps maximum
+step (100 steps a DCO cycle), the KLU solver and device bypass.
 
 `lock_held` is 1 when both feedback edges stay within 100 ps of REF at the detectors over the last 16
 cycles and the logic's `lock` stays high throughout. `dj_pp_ps` is the peak-to-peak time-interval error of
-the DCO's rising edges against an ideal 1 ns grid over the same 16 cycles. `analog_power_mw` is the IP's
-supply power over those cycles, bit drivers and output buffer (into the estimated spine root load)
-included, logic excluded.
+the DCO's rising edges against an ideal 1 ns grid over the same 16 cycles. The strike figures come from
+`bosun-meas strike`. Divider B's own switching point, against which its error is judged, is found by
+`bosun-meas switch` from detector B's decisions over the settled run, because the detector bench's figure
+differs from the one inside the deck by a few picoseconds. `analog_power_mw` is the IP's supply power over
+the last 16 cycles, bit drivers and output buffer (into the estimated spine root load) included, logic
+excluded.
+
+## The model and the logic bench
+
+The C++ loop model (`model/`, guide in `model/README.md`) wraps the same RTL through Verilator. The model
+bench (`bench/model.sh`) measures the DCO's band table, kick unit and start-up, the divider's delay and
+duty and each detector's switching point at its corner, writes them to a parameter file in its run
+folder, and runs cold starts over N = 10 to 20, a 1 ns phase step, jitter transfer over 10 to 50 ps tones
+and the locked spectrum. The logic bench (`tb/logic_bench.cpp`) runs the loops closed around the model
+with a typical parameter set (`tests/cases/model/typical.txt`, copied from a model bench run by
+`tests/cases/model/make_typical.sh`): cold starts, the top band at exactly 1000 MHz, DCOs that miss the
+target, N written in lock, drift with band moves, decisions at the rail, divider upsets and both duty
+extremes. The logic's registers and sequences are described in `doc/cosim.md`.
 
 ## Layout of the repository
 
@@ -151,8 +192,9 @@ included, logic excluded.
 | `ip/` | One hand-written SPICE subcircuit per block, and `bosun_analog.spice`, the loop's analog top level |
 | `rtl/` | The loop logic in SystemVerilog and its co-simulation wrapper |
 | `bench/` | The sign-off benches (bash and ngspice), and `behav/`, the behavioural blocks used to bring the loop up |
-| `meas/` | C++ measurements (edges, period, duty, TIE, lock figure, phase) and their tests |
-| `tb/` | Logic testbench and co-simulation smoke test |
+| `meas/` | C++ measurements (edges, period, duty, TIE, lock figure, phase, strike figures, switching point) and their tests |
+| `model/` | The C++ loop model around the Verilated logic, and its tests |
+| `tb/` | Logic testbench, logic bench around the model, reset test and co-simulation smoke test |
 | `tools/` | The generator of the kit's gm/ID and delay tables |
 | `doc/` | Design review table, failure notes, co-simulation notes, kit tables, plots |
 | `signoff/` | The sign-off configurations (`bosun.toml`, and `dco.toml` for the drawn DCO), the locked limits and the pending list |

@@ -188,3 +188,34 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   whose code is nearer mid range.
 - `int'()` in the filter's thermometer function would have shown an unknown level as a known fine code
   in Icarus. It is now a comparison.
+- The second fine search in the next slower band was kept although the target lay below that band's fine
+  0, so a top band at exactly 1000 MHz ended in band 1 and never locked. The second search now runs only
+  when the first code ends above 128, and the first band is kept when the second code ends at 10 or
+  below.
+- A DCO whose range stopped at 980 MHz never raised `cal_fail`: 62.7 counts lies inside the recount's
+  window of one edge, and nothing ended a hopeless acquisition. `cal_fail` now rises after 256 loop
+  cycles without lock with the fine code at the rail's extreme.
+- Lock fell about 90 REF cycles after a band move in both drift cases and in the slow ss cold starts. The
+  move's 64 cycles at 2K integrated at most 4 LSB, while the step could be 20 to 30 LSB off. A move now
+  runs its own ladder of four gears with lock held, and each group of eight bands has its own reset step.
+- A pi_tb case at coarse 63 found `lock` still set after 160 cycles, because the edge counter was still
+  busy with a window from the case before. The test now disables the loop and waits before its warm
+  start. A count in flight at a warm start delays the first judged window by up to 64 cycles.
+
+## Loop gain
+
+- The model's bandwidth was 11.2 to 12.9 MHz at the three corners, each set by the 10 ps tone, because
+  the slew-limited loop follows any tone whose slope per REF cycle stays under a K of about 11 ps. The
+  kick table now gives one unit at the band of 1 GHz. Keeping the old multiples with that K lost lock
+  from the 300 ps start (a 4K or 8K boost), left ss cold starts unlocked after 40 us (8K at the top of
+  the acquisition ladder), or let the 10 ps tone enter a 16K boost. The ladder is 32K, 12K, 4K, K, with a
+  12K boost at twice the low-gear integral step.
+- With that K the transistor run settles slowly. At ff the warm start leaves the DCO about 2.5 ps per REF
+  cycle fast, one kick unit, and the loop gains only once a run of eight enters the boost, so the strike
+  at cycle 20 lands before the edges reach REF (strike phase 131 ps). At ss the boost's integral steps
+  leave the DCO slow and the feedback 25 to 30 ps late at the strike. The wrong-sign count against the
+  pre-strike grid then counts healthy decisions of a loop that is still settling.
+- The detector bench's switching point differs from the one inside the loop deck by about 4 ps at tt,
+  more than the 2 ps margin of the strike's wrong-sign test, so healthy decisions counted as wrong. The
+  loop bench now finds divider B's switching point from detector B's own decisions over the settled run.
+- The kick table's 2 to 4 ps check fails at the ss −55 °C crossing, where one unit is 4.34 ps.
