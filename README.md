@@ -66,8 +66,8 @@ The DCO once ran faster through the whole locked run at ss, by up to 1.4 ps a pe
 it left its ring supply at a leakage level while disabled and the third stage's coarse units started
 charged across their MIMs. The DCO now drains its ring supply while disabled, and the loop bench finds the
 warm start's codes in open-loop runs of its own deck. With the delay-matched split in front of each
-detector, the feedback edges now settle within a few picoseconds of REF at every corner instead of 80 to
-130 ps ahead at ss.
+detector, the loop locks the feedback edges near REF instead of 80 to 130 ps ahead at ss, and both edges
+stay within 100 ps of REF over the last 16 cycles at every corner.
 
 The loop bandwidth sets the low-gear kick. The loop is slew-limited, so its widest −3 dB point comes from
 the smallest (10 ps) tone, and a K of 10 to 11.5 ps gave 11 to 13 MHz in the model. The kick table now
@@ -75,7 +75,9 @@ gives one kick unit at the band of 1 GHz (2.5 to 3.6 ps), and the acquisition, b
 use 4, 12 and 32 times K. On transistors this small K settles slowly from the 300 ps start: at ff the
 warm start leaves the DCO about one kick unit fast, so the loop gains only once a run of eight enters the
 boost, and the strike at cycle 20 lands before the edges reach REF. The strike's wrong-sign count and the
-ff strike phase are therefore missed and listed in `signoff/pending`. Every wrong-sign decision counted
+ff strike phase are therefore missed and listed in `signoff/pending`, and the deterministic jitter at tt
+(71.8 ps) and ff (60.6 ps) still carries that settling, against 18.9 ps at ss and 13 to 21 ps in the
+model's worst 16-cycle window. Every wrong-sign decision counted
 is against the DCO's pre-strike grid, and none is against divider B's own switching point. With the
 earlier table (K of 10 to 11.5 ps), an earlier run of the loop deck with that table met every strike row
 at ss and tt and missed only the wrong-sign count at ff (10).
@@ -90,8 +92,9 @@ noise figure exists yet. The model bench's bandwidth runs use seeded estimates o
 and 1 ps at each detector, which are not yet taken from device noise.
 
 The loop bench costs 25 to 30 CPU-minutes a corner in that run, against the plan's 15, and is listed as
-`loop_cpu`. The deck now also carries the compare block, the divider's arm
-filter and two open-loop calibration runs. The two dividers take about 70 % of the deck's CPU time.
+`loop_cpu`. The deck now also carries the compare block, the divider's arm filter and two open-loop
+calibration runs. In a measurement on the earlier deck, the two dividers took about 70 % of its CPU
+time.
 
 ![DCO tuning curves at the three corners](doc/plots/dco_tuning.png)
 
