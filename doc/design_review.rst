@@ -31,8 +31,9 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        the first opposite decision. Gears freeze while the dividers disagree. Row 15 later resized
        the kicks of every gear.
      - Logic test ``tb/pi_tb.sv`` (gear ladder, boost and its end, cycle by cycle); loop bench
-       ``dj_pp_ps`` at every corner; model cold start (pending)
-     - Logic test and loop bench at three corners run; strike and model pending
+       ``dj_pp_ps`` at every corner; model cold start
+     - Logic test, loop bench and model at three corners run; DJ and cold start met, two strike rows
+       open in ``signoff/pending``
    * - 2
      - High gear re-entered during the bandwidth measurement. A 50 ps tone at 5 MHz gives four
        same-sign decisions in each half period, so high gear tracks the tone.
