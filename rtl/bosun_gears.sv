@@ -70,21 +70,17 @@ module bosun_gears (
   assign low_gear = gear == LOW_GEAR;
 
   // Scale kick and integral step by gear
-  // The kick code selects 1, 4, 12 or 32 times K in the filter. The boost and the band move
-  // share the 12K code with the second acquisition gear, and both integrate at twice S.
+  // The kick code selects 1, 4, 12 or 32 times K in the filter. The boost shares the 12K code with
+  // the second acquisition gear and integrates at twice S. During a band move the filter takes the
+  // mover's ladder instead.
   always_comb begin
-    if (moving) begin
-      kick_shift = 2'd2;
-      step_shift = 3'd1;
-    end else begin
-      case (gear)
-        ACQUIRE_32K: begin kick_shift = 2'd3; step_shift = 3'd4; end
-        ACQUIRE_12K: begin kick_shift = 2'd2; step_shift = 3'd2; end
-        ACQUIRE_4K:  begin kick_shift = 2'd1; step_shift = 3'd1; end
-        BOOST:       begin kick_shift = 2'd2; step_shift = 3'd1; end
-        default:     begin kick_shift = 2'd0; step_shift = 3'd0; end
-      endcase
-    end
+    case (gear)
+      ACQUIRE_32K: begin kick_shift = 2'd3; step_shift = 3'd4; end
+      ACQUIRE_12K: begin kick_shift = 2'd2; step_shift = 3'd2; end
+      ACQUIRE_4K:  begin kick_shift = 2'd1; step_shift = 3'd1; end
+      BOOST:       begin kick_shift = 2'd2; step_shift = 3'd1; end
+      default:     begin kick_shift = 2'd0; step_shift = 3'd0; end
+    endcase
   end
 
   // Pick the next gear down the ladder
