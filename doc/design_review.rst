@@ -156,8 +156,9 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - Measure jitter transfer from 10 to 50 ps peak and hold the largest bandwidth to 5 MHz. Reduce
        the low-gear kick until it passes, keeping the larger acquisition and boost kicks. The kick
        table now gives one kick unit at the band of 1 GHz (K of 2.5 to 3.6 ps), the acquisition steps
-       down 32K, 12K, 4K, K, and the boost and band move are 12K at twice the low-gear integral step,
-       so a boost still pulls in 200K before lock is lost.
+       down 32K, 12K, 4K, K, and the boost is 12K, so a boost still pulls in 200K before lock is lost.
+       With that K the integral step in lock is a quarter of the step before lock (1/128 LSB), because
+       at 1/32 LSB an error over about 30 ps made the loop ring for hundreds of cycles.
      - Model ``bandwidth_mhz`` as the worst over amplitudes; model residual sweep from the 300 ps
        start; DCO bench ``k_table_ps`` held to 2 to 4 ps
      - Model (fitted to schematic block runs) at 4.1, 4.9 and 4.0 MHz at tt, ss and ff, each set by

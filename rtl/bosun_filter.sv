@@ -9,7 +9,7 @@ module bosun_filter (
   input  logic [3:0]  kick_units,
   input  logic [1:0]  kick_shift,
   input  logic [7:0]  step,
-  input  logic [2:0]  step_shift,
+  input  logic [3:0]  step_shift,
   input  logic        load,
   input  logic [15:0] load_value,
   output logic [15:0] integral,

@@ -12,7 +12,7 @@ module bosun_gears (
   input  logic       pinned,
   input  logic       coarse_rail,
   output logic [1:0] kick_shift,
-  output logic [2:0] step_shift,
+  output logic [3:0] step_shift,
   output logic       lock,
   output logic       low_gear,
   output logic       pinned_loss
@@ -70,16 +70,22 @@ module bosun_gears (
   assign low_gear = gear == LOW_GEAR;
 
   // Scale kick and integral step by gear
-  // The kick code selects 1, 4, 12 or 32 times K in the filter. The boost shares the 12K code with
-  // the second acquisition gear and integrates at twice S. During a band move the filter takes the
-  // mover's ladder instead.
+  // The kick code selects 1, 4, 12 or 32 times K in the filter, and the step shift 1 to 64 times the
+  // step register's S. In lock the low gear and the boost integrate at S, a quarter of the step
+  // that the K gear of acquisition and the low gear before lock use: a bang-bang loop whose
+  // integral gains more than one K while the proportional kick pulls a phase error E back rings
+  // for hundreds of cycles once E passes K*K/S, which at S of 1/32 LSB is only 30 ps at tt. At
+  // 1/128 LSB it is 120 to 160 ps, above a boost's overshoot. Acquisition keeps its steps, so cold
+  // start is unchanged. The boost shares the 12K code with the second acquisition gear. During a
+  // band move the filter takes the mover's ladder instead.
   always_comb begin
     case (gear)
-      ACQUIRE_32K: begin kick_shift = 2'd3; step_shift = 3'd4; end
-      ACQUIRE_12K: begin kick_shift = 2'd2; step_shift = 3'd2; end
-      ACQUIRE_4K:  begin kick_shift = 2'd1; step_shift = 3'd1; end
-      BOOST:       begin kick_shift = 2'd2; step_shift = 3'd1; end
-      default:     begin kick_shift = 2'd0; step_shift = 3'd0; end
+      ACQUIRE_32K: begin kick_shift = 2'd3; step_shift = 4'd6; end
+      ACQUIRE_12K: begin kick_shift = 2'd2; step_shift = 4'd4; end
+      ACQUIRE_4K:  begin kick_shift = 2'd1; step_shift = 4'd3; end
+      BOOST:       begin kick_shift = 2'd2; step_shift = 4'd0; end
+      ACQUIRE_1K:  begin kick_shift = 2'd0; step_shift = 4'd2; end
+      default:     begin kick_shift = 2'd0; step_shift = lock ? 4'd0 : 4'd2; end
     endcase
   end
 
@@ -108,8 +114,10 @@ module bosun_gears (
       frame_count <= 5'd0;
       pinned_count <= 5'd0;
     end else if (!active) begin
+      // A warm start begins in the boost, so that a phase error left by the start is pulled in
+      // at 12K from the first decision; a start in phase leaves it at the first opposite decision.
       if (enter_warm)
-        gear <= LOW_GEAR;
+        gear <= BOOST;
       else
         gear <= ACQUIRE_32K;
       lock <= enter_warm;
@@ -171,7 +179,8 @@ module bosun_gears (
           end
 
           default: begin
-            if (passed && !same_sign)
+            // The first passed decision of a warm start sets the boost's sign.
+            if (passed && !same_sign && run_length != 4'd0)
               gear <= LOW_GEAR;
             else if (passed)
               boost_count <= boost_count + 4'd1;

@@ -59,7 +59,7 @@ module bosun_logic (
   logic [15:0] step_value;
 
   logic [1:0]  kick_shift;
-  logic [2:0]  step_shift;
+  logic [3:0]  step_shift;
   logic        low_gear;
   logic        pinned_loss;
   logic        pinned;
@@ -70,9 +70,9 @@ module bosun_logic (
   logic [15:0] move_integral;
   logic        moving;
   logic [1:0]  move_kick_shift;
-  logic [2:0]  move_step_shift;
+  logic [3:0]  move_step_shift;
   logic [1:0]  filter_kick_shift;
-  logic [2:0]  filter_step_shift;
+  logic [3:0]  filter_step_shift;
   logic [1:0]  move_count;
   logic        move_fail;
   logic [15:0] band_step;

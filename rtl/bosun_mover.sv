@@ -21,7 +21,7 @@ module bosun_mover (
   output logic [15:0] move_integral,
   output logic        moving,
   output logic [1:0]  move_kick_shift,
-  output logic [2:0]  move_step_shift,
+  output logic [3:0]  move_step_shift,
   output logic [1:0]  move_count,
   output logic        move_fail,
   output logic [15:0] band_step
@@ -102,12 +102,13 @@ module bosun_mover (
   // A reset or learned step can be 30 LSB off, over 200 ps per REF cycle. The first stage
   // integrates 2 LSB a decision, which takes that out before the phase passes 2 ns, and the
   // later stages scale kick and step down to the 4K gear, whose settled integral gives the step.
+  // The step shifts count in the lock step S (1/128 LSB at reset): 256S is 2 LSB.
   always_comb begin
     case (stage)
-      3'd0:    begin move_kick_shift = 2'd3; move_step_shift = 3'd6; end
-      3'd1:    begin move_kick_shift = 2'd3; move_step_shift = 3'd4; end
-      3'd2:    begin move_kick_shift = 2'd2; move_step_shift = 3'd2; end
-      default: begin move_kick_shift = 2'd1; move_step_shift = 3'd1; end
+      3'd0:    begin move_kick_shift = 2'd3; move_step_shift = 4'd8; end
+      3'd1:    begin move_kick_shift = 2'd3; move_step_shift = 4'd6; end
+      3'd2:    begin move_kick_shift = 2'd2; move_step_shift = 4'd4; end
+      default: begin move_kick_shift = 2'd1; move_step_shift = 4'd3; end
     endcase
   end
 

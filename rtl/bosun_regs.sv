@@ -77,7 +77,7 @@ module bosun_regs (
       modulus_b_n <= ~N_RESET;
       kick_low <= KICK_TABLE_RESET[15:0];
       kick_high <= KICK_TABLE_RESET[31:16];
-      step <= 8'd8;
+      step <= 8'd2;  // S, the integral step in lock: 2/256 = 1/128 LSB
       resync_threshold <= 4'd8;
     end else if (reg_we) begin
       case (reg_addr)

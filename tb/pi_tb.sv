@@ -80,7 +80,7 @@ module pi_tb;
   int  wrapper_errors = 0;
   bit  comparing = 1'b0;
   int  kick_units = 1;
-  int  step_size = 8;
+  int  step_size = 2;
   int  last_sign = 0;
   int  arm_spacing[16];
   int  search_band = -1;
@@ -279,12 +279,15 @@ module pi_tb;
     endcase
   endfunction
 
-  function automatic int step_multiple(input int gear);
+  // Integral step of a gear in units of the STEP register's S; the low gear takes 4S until lock
+  function automatic int step_multiple(input int gear, input bit locked);
     case (gear)
-      MOVE_PULL:              return 64;
-      G8, MOVE_8K:            return 16;
-      G4, MOVE_4K:            return 4;
-      G2, MOVE, BOOST:        return 2;
+      MOVE_PULL:              return 256;
+      G8, MOVE_8K:            return 64;
+      G4, MOVE_4K:            return 16;
+      G2, MOVE:               return 8;
+      G1:                     return 4;
+      LOW:                    return locked ? 1 : 4;
       default:                return 1;
     endcase
   endfunction
@@ -323,7 +326,9 @@ module pi_tb;
     logic [15:0] end_value;
     int kick;
     int expected;
+    bit locked;
     read(INTEGRAL, start_value);
+    locked = lock;
     slow = sign > 0;
     fast = sign < 0;
     tick();
@@ -333,7 +338,7 @@ module pi_tb;
     kick = kick_multiple(gear) * kick_units;
     if (kick > 63)
       kick = 63;
-    expected = int'(start_value) + sign * step_multiple(gear) * step_size;
+    expected = int'(start_value) + sign * step_multiple(gear, locked) * step_size;
     if (expected < 0)
       expected = 0;
     if (expected > 65535)
@@ -379,9 +384,9 @@ module pi_tb;
     hold(8, MOVE, what);
   endtask
 
-  // Disable, load codes and start warm in lock
-  task automatic warm_start(input logic [5:0] band, input logic [15:0] integral,
-                            input logic [15:0] units, input logic [7:0] step);
+  // Disable, load codes and start warm in lock, in the boost
+  task automatic warm_start_boost(input logic [5:0] band, input logic [15:0] integral,
+                                  input logic [15:0] units, input logic [7:0] step);
     write(CONTROL, CONTROL_RESET);
     write(BAND, {10'd0, band});
     write(INTEGRAL, integral);
@@ -395,11 +400,23 @@ module pi_tb;
     last_sign = 0;
   endtask
 
+  // Start warm and leave the boost for the low gear with two opposite decisions, the first away
+  // from the integral's nearer rail so that the integral ends where it was loaded
+  task automatic warm_start(input logic [5:0] band, input logic [15:0] integral,
+                            input logic [15:0] units, input logic [7:0] step);
+    int first;
+    warm_start_boost(band, integral, units, step);
+    first = integral[15] ? -1 : 1;
+    decide(first, BOOST, "warm start boost");
+    decide(-first, BOOST, "warm start boost ended");
+  endtask
+
   // Reach 32K acquisition from a warm start through a boost that lasts 16 passed decisions
   // The run of 24 carries on into acquisition, so the next decision of its sign restarts the
   // step-down count.
   task automatic acquire(input logic [5:0] band, input logic [15:0] units, input logic [7:0] step);
     warm_start(band, 16'h8000, units, step);
+    fresh_run(1, LOW);
     same(8, 1, LOW, "run into boost");
     same(16, 1, BOOST, "boost to loss");
     check_value("boost of sixteen, lock", {31'd0, lock}, 0);
@@ -427,7 +444,7 @@ module pi_tb;
     check_register(INTEGRAL, 16'h8000, {what, ", INTEGRAL"});
     check_register(KICK_LOW, KICK_TABLE_RESET[15:0], {what, ", KICK_LOW"});
     check_register(KICK_HIGH, KICK_TABLE_RESET[31:16], {what, ", KICK_HIGH"});
-    check_register(STEP, 16'd8, {what, ", STEP"});
+    check_register(STEP, 16'd2, {what, ", STEP"});
     check_register(RESYNC, 16'd8, {what, ", RESYNC"});
     check_register(BAND_STEP, 16'h5800, {what, ", BAND_STEP"});
     for (int address = 9; address < 16; address++)
@@ -540,7 +557,7 @@ module pi_tb;
       check_register(4'(address), 16'd0, $sformatf("register %0d", address));
     end
     write(CONTROL, CONTROL_RESET);
-    write(STEP, 16'h0008);
+    write(STEP, 16'h0002);
     write(RESYNC, 16'h0008);
     write(BAND, 16'h0011);
     write(BAND_STEP, 16'h5000);
@@ -563,17 +580,21 @@ module pi_tb;
     check_register(STATUS, 16'h00c1, "warm start, STATUS");
     check_register(INTEGRAL, 16'h5a40, "warm start, INTEGRAL");
     kick_units = 6;
-    step_size = 8;
+    step_size = 2;
     last_sign = 0;
+    // A warm start begins in the boost: holds keep it, the first passed decision sets its sign
+    // and the first of the other sign ends it
     for (int i = 1; i <= 8; i++) begin
-      hold(1, LOW, "warm start hold");
+      hold(1, BOOST, "warm start hold");
       check_fine($sformatf("warm start hold %0d", i), i % 4 == 0 ? 91 : 90);
     end
+    same(3, -1, BOOST, "warm start boost");
+    decide(1, BOOST, "warm start boost ended");
     alternate(4, LOW, "warm start pass");
     fresh_run(1, LOW);
     same(8, 1, LOW, "warm start run to eight");
-    decide(1, BOOST, "warm start boost");
-    decide(-1, BOOST, "warm start boost ended");
+    decide(1, BOOST, "boost in lock");
+    decide(-1, BOOST, "boost in lock ended");
     check_value("warm start, arm_a", {31'd0, arm_a}, 0);
 
     // Drop lock and search again when N is written in lock
@@ -592,7 +613,7 @@ module pi_tb;
 
     // Show each decision on the kick bank in every band group
     $display("pi_tb: kick outputs");
-    warm_start(6'd42, 16'h8000, 16'h4321, 8'd8);
+    warm_start(6'd42, 16'h8000, 16'h4321, 8'd2);
     write(KICK_HIGH, 16'h8765);
     for (int group = 0; group < 8; group++) begin
       write(BAND, 16'(group * 8 + 3));
@@ -613,7 +634,7 @@ module pi_tb;
 
     // Saturate the integral at both rails, at the coarse rails where no band move is made
     $display("pi_tb: saturation");
-    warm_start(6'd63, 16'hfffc, 16'h2222, 8'd8);
+    warm_start(6'd63, 16'hfffc, 16'h2222, 8'd2);
     decide(1, LOW, "top rail");
     check_fine("top rail", 255);
     for (int i = 0; i < 3; i++) begin
@@ -621,7 +642,7 @@ module pi_tb;
       check_fine("top rail hold", 255);
     end
     decide(-1, LOW, "off top rail");
-    warm_start(6'd0, 16'h0004, 16'h2222, 8'd8);
+    warm_start(6'd0, 16'h0004, 16'h2222, 8'd2);
     decide(-1, LOW, "bottom rail");
     check_fine("bottom rail", 0);
     decide(1, LOW, "off bottom rail");
@@ -635,7 +656,7 @@ module pi_tb;
 
     // Average the fine code over 256 holds
     $display("pi_tb: delta-sigma average");
-    warm_start(6'd63, 16'h6400, 16'h2222, 8'd8);
+    warm_start(6'd63, 16'h6400, 16'h2222, 8'd2);
     for (int k = 0; k < 8; k++) begin
       logic [7:0] whole;
       logic [7:0] fraction;
@@ -695,6 +716,8 @@ module pi_tb;
     end
     hold(1, LOW, "low gear cycle 32");
     check_value("low gear cycle 32, lock", {31'd0, lock}, 1);
+    // In lock the low gear integrates at S, a quarter of its step before lock
+    alternate(2, LOW, "low gear in lock");
 
     // Boost on a run of eight
     $display("pi_tb: boost");
@@ -758,7 +781,7 @@ module pi_tb;
     decide(last_sign > 0 ? -1 : 1, G8, "32K eighth counted pass after mismatch");
     decide(last_sign > 0 ? -1 : 1, G4, "12K after mismatch");
 
-    warm_start(6'd20, 16'h8000, 16'h2222, 8'd8);
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd2);
     mismatch = 1'b1;
     same(30, 1, LOW, "run of thirty during mismatch");
     check_value("run of thirty during mismatch, lock", {31'd0, lock}, 1);
@@ -804,7 +827,7 @@ module pi_tb;
 
     // Arm both dividers after eight mismatching cycles, not after seven
     $display("pi_tb: resynchronisation");
-    warm_start(6'd20, 16'h8000, 16'h2222, 8'd8);
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd2);
     write(RESYNC, 16'h0108);
     mismatch = 1'b1;
     for (int i = 1; i <= 7; i++) begin
@@ -850,7 +873,7 @@ module pi_tb;
 
     // Check the frequency count in lock
     $display("pi_tb: frequency count in lock");
-    warm_start(6'd20, 16'h8000, 16'h2222, 8'd8);
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd2);
     for (int i = 0; i < 300; i++) begin
       tick();
       if (lock !== 1'b1) begin
@@ -861,7 +884,7 @@ module pi_tb;
     check_value("count at the reference rate, lock", {31'd0, lock}, 1);
     fb_mode = FB_PERIOD;
     fb_period = 21.5;
-    warm_start(6'd20, 16'h8000, 16'h2222, 8'd8);
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd2);
     cycles = 0;
     while (lock === 1'b1 && cycles < 300) begin
       tick();
@@ -875,11 +898,11 @@ module pi_tb;
     check_register(STATUS, 16'h0042, "count 7 % low, STATUS");
     write(CONTROL, CONTROL_RESET);
     fb_period = 20.0 * 65.0 / 64.0;
-    warm_start(6'd20, 16'h8000, 16'h2222, 8'd8);
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd2);
     ticks(300);
     check_value("count 63, lock", {31'd0, lock}, 1);
     fb_period = 20.0 * 64.0 / 66.5;
-    warm_start(6'd20, 16'h8000, 16'h2222, 8'd8);
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd2);
     for (int i = 0; i < 300; i++) begin
       mismatch = i % 40 == 20;
       tick();
@@ -924,7 +947,7 @@ module pi_tb;
     slow = 1'b0;
     fast = 1'b0;
     kick_units = 2;
-    step_size = 8;
+    step_size = 2;
     last_sign = 0;
     tick();
     decide(1, G8, "first decision after the search");
@@ -995,12 +1018,12 @@ module pi_tb;
     write(CONTROL, CONTROL_RESET);
     check_value("after disable, cal_fail", {31'd0, cal_fail}, 1);
     fb_mode = FB_REF;
-    warm_start(6'd20, 16'h8000, 16'h2222, 8'd8);
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd2);
     check_value("new start, cal_fail", {31'd0, cal_fail}, 0);
 
     // Move the band before the fine code reaches its end
     $display("pi_tb: band moves");
-    warm_start(6'd20, 16'h8000, 16'h2222, 8'd8);
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd2);
     write(BAND_STEP, 16'h5000);
     write(INTEGRAL, 16'hd600);
     check_value("fine 214, coarse", {26'd0, coarse}, 20);
@@ -1043,7 +1066,7 @@ module pi_tb;
     check_register(STATUS, 16'h00dd, "third move, STATUS");
 
     // Forget moves after 1024 locked cycles
-    warm_start(6'd20, 16'h8000, 16'h2222, 8'd8);
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd2);
     write(BAND_STEP, 16'h5000);
     write(INTEGRAL, 16'hd800);
     tick();
@@ -1056,7 +1079,7 @@ module pi_tb;
     check_register(STATUS, 16'h00c1, "1025 cycles after the move, STATUS");
 
     // Block a reverse move until the fine code crosses mid range
-    warm_start(6'd20, 16'h8000, 16'h2222, 8'd8);
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd2);
     write(BAND_STEP, 16'h6e00);
     write(INTEGRAL, 16'hc800);
     tick();
@@ -1074,7 +1097,7 @@ module pi_tb;
 
     // End a move that never settles after 256 cycles and keep the old step
     $display("pi_tb: unsettled band move");
-    warm_start(6'd20, 16'h8000, 16'h2222, 8'd8);
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd2);
     write(BAND_STEP, 16'h6e00);
     write(INTEGRAL, 16'hc800);
     tick();
@@ -1088,7 +1111,7 @@ module pi_tb;
 
     // Drop lock on a pinned fine code away from the coarse rails
     $display("pi_tb: pinned fine code");
-    warm_start(6'd20, 16'h8000, 16'h2222, 8'd8);
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd2);
     write(BAND_STEP, 16'h6e00);
     write(INTEGRAL, 16'hc800);
     ticks(66);
@@ -1108,12 +1131,12 @@ module pi_tb;
     write(CONTROL, CONTROL_RESET);
 
     // Keep lock at the coarse rails with the fine code pinned and the count right
-    warm_start(6'd63, 16'hff00, 16'h2222, 8'd8);
+    warm_start(6'd63, 16'hff00, 16'h2222, 8'd2);
     for (int i = 0; i < 200; i++)
       decide(i % 4 == 3 ? -1 : 1, LOW, "pinned at 255 in band 63");
     check_value("pinned at 255 in band 63, lock", {31'd0, lock}, 1);
     check_value("pinned at 255 in band 63, coarse", {26'd0, coarse}, 63);
-    warm_start(6'd0, 16'h0000, 16'h2222, 8'd8);
+    warm_start(6'd0, 16'h0000, 16'h2222, 8'd2);
     for (int i = 0; i < 200; i++)
       decide(i % 4 == 3 ? 1 : -1, LOW, "pinned at 0 in band 0");
     check_value("pinned at 0 in band 0, lock", {31'd0, lock}, 1);
@@ -1123,7 +1146,7 @@ module pi_tb;
     ticks(80);
     fb_mode = FB_PERIOD;
     fb_period = 21.5;
-    warm_start(6'd63, 16'hff00, 16'h2222, 8'd8);
+    warm_start(6'd63, 16'hff00, 16'h2222, 8'd2);
     ticks(160);
     check_value("pinned at 255 in band 63 with a count error, lock", {31'd0, lock}, 0);
     fb_mode = FB_REF;
@@ -1131,7 +1154,7 @@ module pi_tb;
 
     // Reset in the middle of a cycle
     $display("pi_tb: asynchronous reset");
-    warm_start(6'h3f, 16'h9234, 16'h4321, 8'd8);
+    warm_start(6'h3f, 16'h9234, 16'h4321, 8'd2);
     decide(1, LOW, "before reset");
     #4 rst_n = 1'b0;
     #1;

@@ -40,7 +40,7 @@ Writing CONTROL with enable set while the loop is disabled starts it. `dco_en` i
 | 6 loop | acquisition gears, then lock | |
 | 7 failed | calibration failed, `cal_fail` high, DCO left running at the last codes | |
 
-A cold start runs from state 1 to state 6. With a live divider, wake, band search and both fine searches take about 580 REF cycles (11.6 µs), and about 70 cycles less when one fine search is enough. A warm start goes straight to the loop state in low gear with `lock` set, from the coarse code in BAND and the integral in INTEGRAL, so you write those two first while the loop is disabled. K then comes from the kick table. Clearing enable returns to the off state from any state, and the gear returns to 32K and `lock` clears at the following edge.
+A cold start runs from state 1 to state 6. With a live divider, wake, band search and both fine searches take about 580 REF cycles (11.6 µs), and about 70 cycles less when one fine search is enough. A warm start goes straight to the loop state in the boost with `lock` set, from the coarse code in BAND and the integral in INTEGRAL, so you write those two first while the loop is disabled. K then comes from the kick table. Clearing enable returns to the off state from any state, and the gear returns to 32K and `lock` clears at the following edge.
 
 A write to CONTROL with enable set while the loop is running is a write of N. It moves both moduli at once, clears `lock` at the next edge, and restarts the band search at mid band. A loss of frequency in lock does the same.
 
@@ -86,19 +86,24 @@ A register write to INTEGRAL, a sequencer load or a band move replaces the decis
 
 ## Gears and lock
 
-S is the STEP register, whose reset value 8 is 1/32 of a fine LSB.
+S is the STEP register, whose reset value 2 is 1/128 of a fine LSB.
 
 | Gear | Kick | Integral step | Next gear |
 |---|---|---|---|
-| Acquisition 32K | 32K | 16 S | 12K after eight counted cycles |
-| Acquisition 12K | 12K | 4 S | 4K after eight counted cycles |
-| Acquisition 4K | 4K | 2 S | 1K after eight counted cycles |
-| Acquisition 1K | K | S | low gear after eight counted cycles |
-| Low gear | K | S | boost on a run of eight |
-| Boost | 12K | 2 S | low gear on the first passed decision of the other sign |
-| Band move | 32K to 4K | 64 S to 2 S | low gear after four stages (see Band moves) |
+| Acquisition 32K | 32K | 64 S | 12K after eight counted cycles |
+| Acquisition 12K | 12K | 16 S | 4K after eight counted cycles |
+| Acquisition 4K | 4K | 8 S | 1K after eight counted cycles |
+| Acquisition 1K | K | 4 S | low gear after eight counted cycles |
+| Low gear, before lock | K | 4 S | boost on a run of eight |
+| Low gear, in lock | K | S | boost on a run of eight |
+| Boost | 12K | S | low gear on the first passed decision of the other sign |
+| Band move | 32K to 4K | 256 S to 8 S | low gear after four stages (see Band moves) |
+
+The integral step in lock is a quarter of the step before lock. While the kick pulls a phase error E back at K a cycle, the integral speeds or slows the DCO by E S / K a cycle (S taken in ps a REF cycle), and once that passes K the loop rings at its own slew limit for hundreds of cycles. With K of 2.5 to 3.6 ps and S of 1/32 LSB that happened from E of about 30 ps, which a boost's overshoot or a 50 ps tone reaches. At 1/128 LSB the bound is 120 to 160 ps. Acquisition and the low gear before lock keep the larger step, so cold start is not slowed.
 
 Only the low gear's K sets the loop bandwidth, because the model's widest -3 dB point comes from the smallest (10 ps) tone, which the low gear tracks. The table therefore gives K of 2 to 4 ps per REF cycle at 1 GHz, one kick unit at every corner. The other gears keep kicks of 12 to 63 units: the acquisition ladder pulls in the error left by the fine search, the band move re-acquires after its integral shift, and the boost pulls in 8K + 16 × 12K = 200K (at least 400 ps) before a long boost drops lock, so a 300 ps start keeps lock. Kicks above 63 units are clipped, so 32K is 63 units from a K of 2 units up.
+
+A warm start begins in the boost, so that the phase error left by the start is pulled in at 12K from the first decision rather than after a run of eight. Its first passed decision sets the sign of the boost, and a start in phase leaves the boost at the first decision of the other sign, with at most one 12K kick of overshoot.
 
 A run is the number of consecutive same-sign passed decisions, and holds neither extend nor break it. In acquisition every cycle counts, passed or hold, unless it is a passed decision that makes a run of four or more, which clears the count instead. A run carries across gear changes. Lock is set after 32 cycles in low gear. Entering boost restarts that count, and cycles in boost do not add to it.
 
@@ -132,10 +137,10 @@ A move is a short re-acquisition with lock held. The step used for the shift can
 
 | Stage | Kick | Integral step |
 |---|---|---|
-| 1 | 32K | 64 S (2 LSB) |
-| 2 | 32K | 16 S |
-| 3 | 12K | 4 S |
-| 4 | 4K | 2 S |
+| 1 | 32K | 256 S (2 LSB) |
+| 2 | 32K | 64 S |
+| 3 | 12K | 16 S |
+| 4 | 4K | 8 S |
 
 At 2 LSB a decision the first stage takes out a 30 LSB error in about 15 decisions. During the whole move the boost and every loss of lock are paused. When the fourth stage ends, the difference between the integral before the move and the settled integral becomes the group's step, if it lies between 16 and 192 LSB. A move that has not finished its fourth stage 256 cycles after the shift ends there, and its step is not kept.
 
@@ -173,7 +178,7 @@ A write (`reg_we`, `reg_addr`, `reg_wdata`) is captured at the falling edge of R
 | 3 | INTEGRAL | [15:0] integral, 8.8 | 0x8000 | read and write |
 | 4 | KICK_LOW | [4i+3:4i] K in kick units for `coarse[5:3]` = i, i = 0 to 3 | `KICK_TABLE_RESET[15:0]` | read and write |
 | 5 | KICK_HIGH | the same for i = 4 to 7 | `KICK_TABLE_RESET[31:16]` | read and write |
-| 6 | STEP | [7:0] low-gear integral step S, 8.8 | 0x0008 | read and write |
+| 6 | STEP | [7:0] integral step in lock S, 8.8 | 0x0002 | read and write |
 | 7 | RESYNC | [3:0] resynchronisation threshold, [15:8] resynchronisation count | 0x0008 | read and write; write 1 to bit 8 to clear the count |
 | 8 | BAND_STEP | [15:0] band step of the current group, 8.8 LSB | by group, 0x5800 at band 32 (see Band moves) | read and write |
 | 9 to 15 | none | | 0x0000 | reads 0 |
