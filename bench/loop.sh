@@ -146,10 +146,10 @@ alock [lock_d] [lock] lock_view
 
 .save v(refb) v(fb_a) v(fb_b) v(dco_out) v(lock) v(slow) v(fast) v(disagree) v(mismatch) v(xip.arm_a) v(xip.arm_b) v(xip.early_b) v(xip.late_b) i(vdd)
 $EXTRA
-* KLU cuts the run by a fifth against the default sparse solver at this size. Bypass skips a
-* device whose terminals have not moved since its last evaluation within a timepoint, which
-* spares the static bit drivers and bank switches for another 15 to 25 %.
-.options method=trap klu bypass=1
+* KLU cuts the run by a fifth against the default sparse solver at this size. Device bypass is
+* off: at ff -55 C it left the DCO 1.7 ps a period fast and drifting by 0.4 ps over 100 ns, because
+* it skips the slow charging of the coarse units' floating bottom plates.
+.options method=trap klu bypass=0
 .control
 tran 1p $stop 0 $TMAX
 EOF
