@@ -9,15 +9,19 @@ CORNER=${SIGNOFF_CORNER:?}
 
 # Write the run folder's ngspice start-up file
 # Waveforms print with 15 digits, because steps cut at a breakpoint can be far shorter than a
-# femtosecond and ten digits print them as equal times, which the edge reader refuses.
+# femtosecond and ten digits print them as equal times, which the edge reader refuses. The file is
+# written under another name and renamed, so that a run started beside it in the same folder never
+# reads it half written.
 write_spiceinit() {
-    cat > "$RUN/.spiceinit" <<'INIT'
+    local fresh=$RUN/.spiceinit.$BASHPID
+    cat > "$fresh" <<'INIT'
 set num_threads=1
 set ngbehavior=hsa
 set ng_nomodcheck
 set norefvalue
 set numdgt=15
 INIT
+    mv -f "$fresh" "$RUN/.spiceinit"
 }
 
 # Run one deck in the run folder; fail on any ngspice error

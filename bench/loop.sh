@@ -2,8 +2,10 @@
 # Locked loop run at 1 GHz
 
 source bench/lib.sh
+source bench/model_lib.sh
 
 MEAS=${MEAS:-build/cmake/meas/bosun-meas}
+MODEL=${MODEL:-build/cmake/model/bosun-model}
 COSIM=$ROOT/build/cosim/bosun_cosim.so
 N=20
 TREF=20e-9
@@ -13,7 +15,7 @@ STRIKE_CYCLE=20
 # blocks to run as behavioural models while the loop is brought up (none in sign-off)
 BEHAVIOURAL=${LOOP_BEHAVIOURAL:-}
 
-for need in "$MEAS" "$COSIM"; do
+for need in "$MEAS" "$MODEL" "$COSIM"; do
     [ -e "$need" ] || { echo "loop: $need is missing; run make first" >&2; exit 1; }
 done
 HALF=$(awk -v v="$VDD" 'BEGIN{print v/2}')
@@ -252,6 +254,16 @@ t_strike=$(awk -v t0="$t0" -v tref="$TREF" -v k="$STRIKE_CYCLE" 'BEGIN { printf 
 strike="* ion strike, a stimulus outside the IP
 istrike xip.xdiva.s0b 0 exp(0 16.25m $t_strike 10p $t_strike 90p)"
 
+# Start the model's block runs beside the locked deck
+# They get their own process group, so that the trap can stop them and their ngspice if the
+# bench ends early.
+echo "loop: model block runs started in the background" >&2
+set -m
+model_parameters loop 2> "$RUN/model_blocks.log" &
+blocks=$!
+set +m
+trap 'kill -- -"$blocks" 2> /dev/null || true' EXIT
+
 echo "loop: locked run, $CYCLES REF cycles, strike at $t_strike s" >&2
 window_from=$(awk -v t0="$t0" -v tref="$TREF" -v c="$CYCLES" 'BEGIN { printf "%.6e", t0 + (c - 16) * tref - tref / 4 }')
 {
@@ -297,6 +309,46 @@ dj=$(awk '$1 == "tie_pp_ps:" {print $2}' <<< "$tie_out")
 current=$(read_value loop.log supply_current)
 [ -n "$held" ] && [ -n "$dj" ] || { echo "loop: a figure could not be measured" >&2; echo "$lock_out $tie_out" >&2; exit 1; }
 [ "$flag_low" -eq 0 ] || held=0
+
+# Wait for the block runs
+if ! wait "$blocks"; then
+    cat "$RUN/model_blocks.log" >&2
+    echo "loop: the model's block runs failed" >&2
+    exit 1
+fi
+trap - EXIT
+cat "$RUN/model_blocks.log" >&2
+
+# Measure the transistors' settling and locked peak to peak on divider A
+dco_period=$(awk -v t="$TREF" -v n="$N" 'BEGIN { print t / n }')
+settle_out=$("$MEAS" settle "$RUN/phase_a.txt" --strike-cycle "$STRIKE_CYCLE" --band 30p --last 16 \
+    --dco-period "$dco_period" --ps) || { echo "loop: divider A's settling could not be measured" >&2; exit 1; }
+echo "$settle_out" | sed 's/^/loop: transistors /' >&2
+transistor_settle=$(awk '$1 == "settle_cycles:" {print $2}' <<< "$settle_out")
+transistor_pp=$(awk '$1 == "pp_ps:" {print $2}' <<< "$settle_out")
+divider_shift=$(awk '$1 == "divider_shift:" {print $2}' <<< "$settle_out")
+
+# Run the model on the same scenario, with divider A moved as the strike moved it here
+if ! "$MODEL" loop "$RUN/model_parameters.txt" --lag "$LEAD_PS" --cycles "$CYCLES" --strike-cycle "$STRIKE_CYCLE" \
+    --shift "$divider_shift" > "$RUN/model_loop.out" 2> "$RUN/model_loop.log"; then
+    cat "$RUN/model_loop.log" >&2
+    echo "loop: the model's run failed" >&2
+    exit 1
+fi
+grep -v ' phase error ' "$RUN/model_loop.log" | sed 's/^model: /loop: model /' >&2
+model_settle=$(awk '$1 == "settle_cycles" && $2 == "=" {print $3}' "$RUN/model_loop.out")
+model_pp=$(awk '$1 == "pp_phase_ps" && $2 == "=" {print $3}' "$RUN/model_loop.out")
+
+# Compare each figure with the transistors'
+mismatch() {
+    awk -v m="$1" -v t="$2" 'BEGIN { if (m == "" || !(t > 0)) exit 1; d = m - t; printf "%.1f", 100 * (d < 0 ? -d : d) / t }'
+}
+settle_mismatch=$(mismatch "$model_settle" "$transistor_settle") \
+    || { echo "loop: no settling comparison (model '$model_settle', transistors '$transistor_settle' cycles)" >&2; exit 1; }
+pp_mismatch=$(mismatch "$model_pp" "$transistor_pp") \
+    || { echo "loop: no peak-to-peak comparison (model '$model_pp', transistors '$transistor_pp' ps)" >&2; exit 1; }
+echo "loop: settled at cycle $model_settle in the model and $transistor_settle in the transistors" >&2
+echo "loop: locked peak to peak $model_pp ps in the model and $transistor_pp ps in the transistors" >&2
 cpu_end=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
 
 echo "lock_held = $held"
@@ -307,5 +359,7 @@ for figure in strike_unlocked_cycles strike_wrong_sign resync_cycles strike_phas
     echo "$figure = $value"
 done
 awk -v i="$current" -v v="$VDD" 'BEGIN { printf "analog_power_mw = %.3f\n", -i * v * 1e3 }'
+echo "settle_mismatch_pct = $settle_mismatch"
+echo "pp_mismatch_pct = $pp_mismatch"
 awk -v a="$cpu_start" -v b="$cpu_end" -v t="$tick" 'BEGIN { printf "loop_cpu_min = %.2f\n", (b - a) / t / 60 }'
 echo "loop: $(( (${cpu_end%.*} - ${cpu_start%.*}) / tick )) CPU-s at $CORNER" >&2

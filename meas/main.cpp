@@ -23,6 +23,7 @@ const char* usage =
     "  tie    FILE COLUMN --level V --period T [--slope rising|falling] [--from T] [--to T]\n"
     "  lock   FILE REF FEEDBACK_A FEEDBACK_B --level V --cycles M --tolerance T [--from T] [--to T]\n"
     "  phase  FILE REF FEEDBACK --level V --out TABLE [--from T] [--to T]\n"
+    "  settle PHASE_TABLE --strike-cycle K --band T --last M --dco-period T\n"
     "  strike FILE REF FEEDBACK_B DCO LOCK SLOW FAST MISMATCH ARM_A ARM_B --level V --strike T\n"
     "         --dco-period T --switch-b T [--dither T] [--margin-b T]\n"
     "  switch FILE REF FEEDBACK EARLY LATE --level V [--from T] [--to T]\n"
@@ -80,6 +81,13 @@ double option(const Arguments& args, const std::string& name, double otherwise) 
     return args.options.count(name) ? option(args, name) : otherwise;
 }
 
+std::size_t count_option(const Arguments& args, const std::string& name) {
+    double value = option(args, name);
+    if (!(value >= 0) || value != std::floor(value) || value > 1e9)
+        throw Usage("--" + name + " must be a whole number");
+    return static_cast<std::size_t>(value);
+}
+
 Slope slope(const Arguments& args) {
     auto found = args.options.find("slope");
     if (found == args.options.end() || found->second == "rising")
@@ -127,6 +135,7 @@ const std::map<std::string, Command> commands = {
     {"tie", {1, {"level", "period", "slope", "from", "to"}}},
     {"lock", {3, {"level", "cycles", "tolerance", "from", "to"}}},
     {"phase", {2, {"level", "out", "from", "to"}}},
+    {"settle", {0, {"strike-cycle", "band", "last", "dco-period"}}},
     {"strike", {9, {"level", "strike", "dco-period", "switch-b", "dither", "margin-b"}}},
     {"switch", {4, {"level", "from", "to"}}},
 };
@@ -140,14 +149,15 @@ int run(const Arguments& args) {
     auto known = commands.find(command);
     if (known == commands.end())
         throw Usage("unknown command " + command);
+    const auto& allowed = known->second.options;
     if (args.positional.size() != known->second.columns + 1)
         throw Usage(command + " takes a file and " + std::to_string(known->second.columns) +
-                    " column name" + (known->second.columns > 1 ? "s" : ""));
+                    " column name" + (known->second.columns != 1 ? "s" : ""));
     for (const auto& entry : args.options)
-        if (std::find(known->second.options.begin(), known->second.options.end(), entry.first) ==
-            known->second.options.end())
+        if (std::find(allowed.begin(), allowed.end(), entry.first) == allowed.end())
             throw Usage(command + " has no option --" + entry.first);
-    const double level = option(args, "level");
+    const bool levelled = std::find(allowed.begin(), allowed.end(), "level") != allowed.end();
+    const double level = levelled ? option(args, "level") : 0.0;
     const double from = option(args, "from", -whole);
     const double to = option(args, "to", whole);
     const Slope kind = slope(args);
@@ -241,6 +251,23 @@ int run(const Arguments& args) {
             if (!file.flush())
                 throw Error("cannot write " + path->second);
             out.count("cycles", points.size());
+        } else if (command == "settle") {
+            bosun::SettleSettings settings{count_option(args, "strike-cycle"), option(args, "band"),
+                                           count_option(args, "last"), option(args, "dco-period")};
+            const auto& time = table.time();
+            const auto& offset = table.column("offset");
+            std::vector<bosun::PhasePoint> points;
+            for (std::size_t i = 0; i < time.size(); ++i)
+                points.push_back({time[i], offset[i]});
+            auto result = bosun::settle(points, settings);
+            out.count("settle_cycles", result.settle_cycle);
+            out.count("settled_before_strike", result.settled ? 1 : 0);
+            out.time("prestrike_mean", result.centre);
+            out.time("pp", result.pp);
+            out.value("divider_shift", result.shift);
+            out.count("upset_cycles", result.upset_cycles);
+            out.count("missing_cycles", result.missing_cycles);
+            out.count("cycles", points.size());
         } else if (command == "strike") {
             const auto& v = values;
             bosun::StrikeTrace trace{table.time(), *v[0], *v[1], *v[2], *v[3], *v[4],
@@ -282,7 +309,8 @@ int run(const Arguments& args) {
             out.count("switch_gaps", result.gaps);
         }
     } catch (const Error& error) {
-        throw Error(table.file + ": " + command + " of " + signals + ": " + error.what());
+        throw Error(table.file + ": " + command + (signals.empty() ? "" : " of " + signals) + ": " +
+                    error.what());
     }
     return 0;
 }

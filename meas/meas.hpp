@@ -61,6 +61,27 @@ struct PhasePoint {
 
 std::vector<PhasePoint> phase(const std::vector<double>& ref, const std::vector<double>& feedback);
 
+// One point a REF cycle from cycle 0; the strike falls inside cycle strike_cycle
+struct SettleSettings {
+    std::size_t strike_cycle;
+    double band;
+    std::size_t last;
+    double dco_period;
+};
+
+// A cycle is upset when its offset is half a DCO period or more off the pre-strike mean, and
+// has no edge when the nearest feedback edge is half a REF period or more away. The shift is
+// the first upset after the strike in whole DCO periods, positive late.
+struct Settle {
+    double ref_period, centre, pp;
+    std::size_t settle_cycle;
+    bool settled;
+    int shift;
+    std::size_t upset_cycles, missing_cycles;
+};
+
+Settle settle(const std::vector<PhasePoint>& points, const SettleSettings& settings);
+
 // Signals of the locked run around a strike, all on the table's time axis
 struct StrikeTrace {
     const std::vector<double>& time;

@@ -1,4 +1,4 @@
-// Edge, period, duty, TIE, lock, phase, strike and switching-point measurements
+// Edge, period, duty, TIE, lock, phase, settling, strike and switching-point measurements
 
 #include "meas.hpp"
 
@@ -175,6 +175,78 @@ std::vector<PhasePoint> phase(const std::vector<double>& ref, const std::vector<
     for (double t : ref)
         points.push_back({t, nearest(feedback, t)});
     return points;
+}
+
+Settle settle(const std::vector<PhasePoint>& points, const SettleSettings& settings) {
+    const std::size_t s = settings.strike_cycle, last = settings.last, n = points.size();
+    if (!(settings.band > 0) || !(settings.dco_period > 0))
+        throw Error("band and DCO period must be positive");
+    if (s < 5)
+        throw Error("fewer than five cycles before the strike (found " + std::to_string(s) + ")");
+    if (last < 2)
+        throw Error("peak to peak needs at least two cycles");
+    if (n < s + 1 + last)
+        throw Error("fewer cycles than the strike's and the last " + std::to_string(last) +
+                    " after it (found " + std::to_string(n) + ", need " + std::to_string(s + 1 + last) + ")");
+
+    // Take the median gap as the REF period and check every row against it
+    std::vector<double> gaps;
+    for (std::size_t k = 1; k < n; ++k)
+        gaps.push_back(points[k].ref - points[k - 1].ref);
+    std::nth_element(gaps.begin(), gaps.begin() + gaps.size() / 2, gaps.end());
+    Settle result{};
+    result.ref_period = gaps[gaps.size() / 2];
+    for (std::size_t k = 1; k < n; ++k) {
+        double gap = points[k].ref - points[k - 1].ref;
+        if (std::fabs(gap - result.ref_period) > 0.01 * result.ref_period)
+            throw Error("cycle " + std::to_string(k) + " starts " + show(gap) +
+                        " s after the one before, not one REF period of " + show(result.ref_period) + " s");
+    }
+    auto has_edge = [&](std::size_t k) { return std::fabs(points[k].offset) < result.ref_period / 2; };
+    auto periods_off = [&](std::size_t k) { return (points[k].offset - result.centre) / settings.dco_period; };
+
+    // Centre on the five cycles before the strike
+    for (std::size_t k = 0; k < s; ++k)
+        if (!has_edge(k))
+            throw Error("cycle " + std::to_string(k) + " before the strike has no feedback edge");
+    for (std::size_t k = s - 5; k < s; ++k)
+        result.centre += points[k].offset / 5;
+
+    // Settle after the last cycle outside the band before the strike
+    for (std::size_t k = 0; k < s; ++k)
+        if (std::fabs(points[k].offset - result.centre) > settings.band)
+            result.settle_cycle = k + 1;
+    result.settled = result.settle_cycle < s;
+
+    // Count the upsets from the strike on
+    bool shifted = false;
+    for (std::size_t k = s; k < n; ++k) {
+        if (!has_edge(k)) {
+            ++result.missing_cycles;
+            continue;
+        }
+        double off = periods_off(k);
+        if (std::fabs(off) < 0.5)
+            continue;
+        ++result.upset_cycles;
+        if (!shifted)
+            result.shift = static_cast<int>(std::lround(off));
+        shifted = true;
+    }
+
+    // Take the peak to peak over the last cycles, which must all be clean
+    double low = INFINITY, high = -INFINITY;
+    for (std::size_t k = n - last; k < n; ++k) {
+        const std::string which = "cycle " + std::to_string(k) + " is one of the last " + std::to_string(last);
+        if (!has_edge(k))
+            throw Error(which + " but has no feedback edge");
+        if (std::fabs(periods_off(k)) >= 0.5)
+            throw Error(which + " but is " + show(periods_off(k)) + " DCO periods off the pre-strike mean");
+        low = std::min(low, points[k].offset);
+        high = std::max(high, points[k].offset);
+    }
+    result.pp = high - low;
+    return result;
 }
 
 Strike strike(const StrikeTrace& trace, const StrikeSettings& settings) {

@@ -326,6 +326,58 @@ void test_phase() {
 }
 
 
+// One phase point for each REF cycle of 20 ns, from offsets in ps
+std::vector<PhasePoint> cycles_of(const std::vector<double>& offsets) {
+    std::vector<PhasePoint> points;
+    for (std::size_t k = 0; k < offsets.size(); ++k)
+        points.push_back({10 * ns + k * 20 * ns, offsets[k] * ps});
+    return points;
+}
+
+void test_settle() {
+    // Settling from 300 ps early, the strike in cycle 6, divider one count late for three
+    // cycles, then a restart cycle without an edge
+    const std::vector<double> run{-300, -45, 0, -20, 10, 5, 12, 1005, 1010, 1012, -19000, 3, -7, 11, -2};
+    const SettleSettings settings{6, 30 * ps, 4, 1 * ns};
+    Settle result = settle(cycles_of(run), settings);
+    near("REF period from the rows", result.ref_period, 20 * ns, 1e-18);
+    near("pre-strike mean of cycles 1 to 5", result.centre, -10 * ps, 1e-16);
+    check("settled at cycle 2", result.settle_cycle == 2 && result.settled);
+    near("peak to peak over the last 4", result.pp, 18 * ps, 1e-16);
+    check("shift of one count late", result.shift == 1);
+    check("three upset cycles", result.upset_cycles == 3);
+    check("one cycle without an edge", result.missing_cycles == 1);
+
+    // A band that the last cycle before the strike leaves gives the strike cycle
+    Settle tight = settle(cycles_of(run), {6, 5 * ps, 4, 1 * ns});
+    check("not settled in a 5 ps band", tight.settle_cycle == 6 && !tight.settled);
+
+    // Early upsets, and none at all
+    std::vector<double> early = run;
+    for (std::size_t k = 7; k < 10; ++k)
+        early[k] -= 3000;
+    check("shift of two counts early", settle(cycles_of(early), settings).shift == -2);
+    std::vector<double> quiet = run;
+    quiet[7] = quiet[8] = quiet[9] = quiet[10] = 0;
+    Settle calm = settle(cycles_of(quiet), settings);
+    check("no upset, no shift", calm.shift == 0 && calm.upset_cycles == 0 && calm.missing_cycles == 0);
+
+    fails("upset among the last cycles", [&] { settle(cycles_of(run), {6, 30 * ps, 6, 1 * ns}); },
+          "cycle 9 is one of the last 6 but is 1.022 DCO periods off the pre-strike mean");
+    fails("no edge among the last cycles", [&] { settle(cycles_of(run), {6, 30 * ps, 5, 1 * ns}); },
+          "cycle 10 is one of the last 5 but has no feedback edge");
+    fails("no edge before the strike", [&] { settle(cycles_of(run), {11, 30 * ps, 2, 1 * ns}); },
+          "cycle 10 before the strike has no feedback edge");
+    fails("strike too early", [&] { settle(cycles_of(run), {4, 30 * ps, 4, 1 * ns}); },
+          "fewer than five cycles before the strike (found 4)");
+    fails("too few cycles after the strike", [&] { settle(cycles_of(run), {6, 30 * ps, 9, 1 * ns}); },
+          "found 15, need 16");
+    auto gap = cycles_of(run);
+    gap.erase(gap.begin() + 3);
+    fails("a row left out", [&] { settle(gap, settings); }, "cycle 3 starts 4e-08 s after the one before");
+    fails("band of zero", [&] { settle(cycles_of(run), {6, 0, 4, 1 * ns}); }, "must be positive");
+}
+
 // Piecewise-linear signal through its corners, flat beyond them
 using Corners = std::vector<std::pair<double, double>>;
 
@@ -888,7 +940,7 @@ int main(int argc, char** argv) {
     const std::map<std::string, void (*)()> groups = {
         {"table", test_table}, {"edges", test_edges}, {"period", test_period}, {"duty", test_duty},
         {"tie", test_tie},     {"lock", test_lock},   {"phase", test_phase},   {"strike", test_strike},
-        {"switch", test_switch}};
+        {"switch", test_switch}, {"settle", test_settle}};
     const std::map<std::string, std::map<std::string, std::string> (*)()> writers = {
         {"write-strike", strike_files}, {"write-switch", switch_files}};
     std::vector<std::string> chosen(argv + 1, argv + argc);

@@ -72,17 +72,6 @@ double mean_error(const std::vector<PhaseSample>& errors, double from, double to
     return sum / count;
 }
 
-double last_peak_to_peak(const std::vector<PhaseSample>& errors, std::size_t count) {
-    if (count < 2 || errors.size() < count)
-        throw Error("fewer than " + std::to_string(std::max<std::size_t>(count, 2)) + " phase samples");
-    double low = errors[errors.size() - count].error, high = low;
-    for (std::size_t k = errors.size() - count; k < errors.size(); ++k) {
-        low = std::min(low, errors[k].error);
-        high = std::max(high, errors[k].error);
-    }
-    return high - low;
-}
-
 double recovery_time(const std::vector<PhaseSample>& errors, double from, double centre, double tolerance) {
     double settled = -1;
     std::size_t after = 0;

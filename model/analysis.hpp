@@ -19,9 +19,6 @@ std::vector<PhaseSample> phase_errors(const std::vector<double>& ref, const std:
 
 double mean_error(const std::vector<PhaseSample>& errors, double from, double to);
 
-// Peak-to-peak error over the last `count` samples
-double last_peak_to_peak(const std::vector<PhaseSample>& errors, std::size_t count);
-
 // Time from `from` until the error, taken from `centre`, stays within the tolerance
 double recovery_time(const std::vector<PhaseSample>& errors, double from, double centre, double tolerance);
 

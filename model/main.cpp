@@ -239,27 +239,37 @@ int strike(const Parameters& parameters) {
     return 0;
 }
 
-// The transistor loop's scenario: warm start at given codes, REF `lag` behind the feedback
-int warm(const Parameters& parameters, int coarse, int integral, double lag, int cycles) {
+// The loop bench's scenario: a warm start at the model's own codes for 1 GHz unless codes are
+// given, REF `lag` behind the feedback, and divider A upset in the strike cycle
+struct BenchOptions {
+    int coarse = -1, integral = -1;
+    double lag = 300 * ps;
+    int cycles = 50, strike_cycle = 20, shift = 0;
+};
+
+int bench(const Parameters& parameters, const BenchOptions& options) {
     Timer timer;
     Loop loop(parameters);
-    double first = warm_start_at(loop, 20, coarse, integral, lag);
-    loop.run_until(first + (cycles - 0.5) * parameters.ref_period);
-    auto errors = errors_a(loop);
-    if (errors.size() < 21)
-        throw Error("fewer than 21 REF cycles with a feedback edge");
-    for (std::size_t k = 0; k < errors.size(); ++k)
-        std::fprintf(stderr, "model: cycle %zu phase error %.2f ps\n", k, errors[k].error / ps);
+    double first = options.coarse < 0 ? warm_start(loop, 20, 0, options.lag)
+                                      : warm_start_at(loop, 20, options.coarse, options.integral, options.lag);
+    int coarse = loop.codes().coarse;
+    auto points = bench_run(loop, first, options.cycles, options.strike_cycle, options.shift);
+    for (std::size_t k = 0; k < points.size(); ++k)
+        std::fprintf(stderr, "model: cycle %zu phase error %.2f ps\n", k, points[k].offset / ps);
 
-    // Settle within 30 ps of the mean of cycles 15 to 19; peak to peak over the last 16 cycles
-    double strike = errors[20].time;
-    double centre = mean_error(errors, errors[15].time, strike);
-    std::vector<PhaseSample> before(errors.begin(), errors.begin() + 20);
-    double settle = recovery_time(before, errors[0].time, centre, 30 * ps);
-    std::fprintf(stderr, "model: warm start at coarse %d, integral 0x%04x, %d cycles (%.2f CPU-s)\n", coarse,
-                 integral, cycles, timer.seconds());
-    std::printf("settle_cycles = %.0f\n", settle / parameters.ref_period);
-    std::printf("pp_phase_ps = %.2f\n", last_peak_to_peak(errors, 16) / ps);
+    // Measure exactly as the transistor run's phase file is measured
+    bosun::SettleSettings settings{std::size_t(options.strike_cycle), 30 * ps, 16, parameters.ref_period / 20};
+    bosun::Settle settle = bosun::settle(points, settings);
+    std::fprintf(stderr, "model: warm start in band %d, REF %.0f ps behind, divider A moved %+d DCO periods in cycle %d (%.2f CPU-s)\n",
+                 coarse, options.lag / ps, options.shift, options.strike_cycle, timer.seconds());
+    std::fprintf(stderr, "model: pre-strike mean %.2f ps, %s; %zu upset cycles and %zu without an edge after the strike\n",
+                 settle.centre / ps, settle.settled ? "settled before the strike" : "not settled before the strike",
+                 settle.upset_cycles, settle.missing_cycles);
+    if (settle.shift != options.shift)
+        throw Error("divider A moved " + std::to_string(settle.shift) + " DCO periods, not " +
+                    std::to_string(options.shift));
+    std::printf("settle_cycles = %zu\n", settle.settle_cycle);
+    std::printf("pp_phase_ps = %.2f\n", settle.pp / ps);
     std::printf("lock_losses = %d\n", lock_losses(loop.trace().lock, first));
     return 0;
 }
@@ -267,7 +277,8 @@ int warm(const Parameters& parameters, int coarse, int integral, double lag, int
 int usage() {
     std::fprintf(stderr,
                  "usage: bosun-model step|transfer|locked|residual|strike|cold PARAMETERS [--seed S] [--pair-offset PS]\n"
-                 "       bosun-model warm PARAMETERS --coarse C --integral I [--lag PS] [--cycles N]\n");
+                 "       bosun-model loop PARAMETERS [--coarse C --integral I] [--lag PS] [--cycles N]\n"
+                 "                        [--strike-cycle K] [--shift COUNTS]\n");
     return 2;
 }
 
@@ -278,8 +289,8 @@ int main(int argc, char** argv) {
         return usage();
     std::string command = argv[1];
     unsigned long seed = 1;
-    double pair_offset = 0, lag = 300 * ps;
-    int coarse = -1, integral = -1, cycles = 50;
+    double pair_offset = 0;
+    BenchOptions options;
     try {
         for (int i = 3; i < argc; ++i) {
             std::string option = argv[i];
@@ -290,13 +301,17 @@ int main(int argc, char** argv) {
             else if (option == "--pair-offset")
                 pair_offset = std::stod(argv[++i]) * ps;
             else if (option == "--lag")
-                lag = std::stod(argv[++i]) * ps;
+                options.lag = std::stod(argv[++i]) * ps;
             else if (option == "--coarse")
-                coarse = std::stoi(argv[++i]);
+                options.coarse = std::stoi(argv[++i]);
             else if (option == "--integral")
-                integral = std::stoi(argv[++i], nullptr, 0);
+                options.integral = std::stoi(argv[++i], nullptr, 0);
             else if (option == "--cycles")
-                cycles = std::stoi(argv[++i]);
+                options.cycles = std::stoi(argv[++i]);
+            else if (option == "--strike-cycle")
+                options.strike_cycle = std::stoi(argv[++i]);
+            else if (option == "--shift")
+                options.shift = std::stoi(argv[++i]);
             else
                 return usage();
         }
@@ -317,10 +332,13 @@ int main(int argc, char** argv) {
             return strike(parameters);
         if (command == "cold")
             return cold(parameters, pair_offset);
-        if (command == "warm") {
-            if (coarse < 0 || coarse > 63 || integral < 0 || integral > 0xffff || cycles < 21)
+        if (command == "loop") {
+            bool own_codes = options.coarse < 0 && options.integral < 0;
+            bool given_codes = options.coarse >= 0 && options.coarse <= 63 && options.integral >= 0 &&
+                               options.integral <= 0xffff;
+            if (!(own_codes || given_codes) || options.strike_cycle < 5 || options.cycles < options.strike_cycle + 16)
                 return usage();
-            return warm(parameters, coarse, integral, lag, cycles);
+            return bench(parameters, options);
         }
         return usage();
     } catch (const std::exception& error) {

@@ -61,6 +61,23 @@ double warm_start_at(Loop& loop, int modulus, int coarse, int integral, double l
     return first;
 }
 
+std::vector<bosun::PhasePoint> bench_run(Loop& loop, double first, int cycles, int strike_cycle, int shift) {
+    const Parameters& parameters = loop.parameters();
+    if (strike_cycle < 0 || strike_cycle >= cycles)
+        throw Error("the strike cycle must fall inside the run");
+
+    // Upset divider A; a count ahead brings its output a DCO period early
+    loop.run_until(first + strike_cycle * parameters.ref_period + 5e-9);
+    if (shift != 0)
+        loop.shift_divider(0, -shift);
+    loop.run_until(first + (cycles + 0.5) * parameters.ref_period);
+
+    auto points = bosun::phase(loop.trace().ref_rises, loop.trace().fb_a_rises);
+    for (auto& point : points)
+        point.offset -= parameters.switch_a;
+    return points;
+}
+
 void cold_start(Loop& loop, int modulus, double first_rise) {
     loop.reference_stream(first_rise);
     loop.write(Registers::control, Registers::control_word(true, false, modulus));

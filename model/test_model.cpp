@@ -210,9 +210,6 @@ void test_recovery() {
     near("inside from the ninth sample", recovery_time(errors, 1e-6, 0, 50 * ps), 7e-6, 1e-15);
     near("centre moved by 20 ps", recovery_time(errors, 1e-6, 20 * ps, 50 * ps), 9e-6, 1e-15);
     near("mean of the first two", mean_error(errors, 0, 2e-6), 502.5 * ps, 1e-18);
-    near("peak to peak of the last four", last_peak_to_peak(errors, 4), 55 * ps, 1e-18);
-    near("peak to peak of the last two", last_peak_to_peak(errors, 2), 5 * ps, 1e-18);
-    fails("more samples than there are", [&] { last_peak_to_peak(errors, 13); }, "fewer than 13");
     errors.push_back({12e-6, 70 * ps});
     fails("outside at the end", [&] { recovery_time(errors, 1e-6, 0, 50 * ps); }, "still outside");
     fails("no samples after the step", [&] { recovery_time(errors, 20e-6, 0, 50 * ps); }, "fewer than two");
@@ -302,13 +299,41 @@ void test_lock() {
     std::printf("    worst of the last 16: %.1f ps\n", worst / ps);
 }
 
+// The loop bench's scenario, with divider A upset either way
+
+void test_bench() {
+    Parameters p = known();
+    const double dco_period = p.ref_period / 20;
+    for (int shift : {0, 1, -1}) {
+        Loop loop(p);
+        double first = warm_start(loop, 20, 0, 300 * ps);
+        auto points = bench_run(loop, first, 50, 20, shift);
+        bosun::Settle settle = bosun::settle(points, {20, 30 * ps, 16, dco_period});
+        std::string name = "shift " + std::to_string(shift) + ": ";
+        check(name + "one point for each REF cycle 0 to 50", points.size() == 51);
+        near(name + "first phase error", points.front().offset, -300 * ps - p.switch_a, 1e-15);
+        check(name + "settled before the strike", settle.settled && settle.settle_cycle > 0);
+        check(name + "shift read back from the phase", settle.shift == shift);
+        near(name + "cycle 21 moved by the shift", points[21].offset - settle.centre, shift * dco_period, 100 * ps);
+        check(name + (shift == 0 ? "no upset cycle" : "upset cycles after the strike"),
+              (settle.upset_cycles > 0) == (shift != 0));
+        check(name + "last 16 cycles within 50 ps peak to peak", settle.pp < 50 * ps);
+        std::printf("    settled at cycle %zu, peak to peak %.1f ps\n", settle.settle_cycle, settle.pp / ps);
+    }
+    fails("strike after the run", [&] {
+        Loop loop(p);
+        bench_run(loop, warm_start(loop, 20, 0, 300 * ps), 20, 20, 1);
+    }, "strike cycle must fall inside the run");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
     const std::map<std::string, std::function<void()>> groups{
         {"parameters", test_parameters}, {"dco", test_dco},   {"divider", test_divider},
         {"restart", test_restart},       {"gain", test_gain},             {"bandwidth", test_bandwidth}, {"recovery", test_recovery},
-        {"window", test_window},         {"spur", test_spur}, {"lock", test_lock}};
+        {"window", test_window},         {"spur", test_spur}, {"lock", test_lock},
+        {"bench", test_bench}};
     for (int i = 1; i < argc; ++i)
         if (!groups.count(argv[i])) {
             std::printf("unknown group %s\n", argv[i]);

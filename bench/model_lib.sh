@@ -1,0 +1,266 @@
+# Loop model parameters from block runs at the corner
+
+source bench/dco_lib.sh
+
+# Run the DCO, divider and detector decks and write $RUN/model_parameters.txt
+# Messages go to standard error under the tag given as $1. Every file this writes starts with
+# model_, so a bench can run it in the background beside its own decks in the same folder.
+model_parameters() {
+    local tag=$1
+    local tref=20e-9
+    # the logic's own delay, a sky130hd flop's clock-to-output as in the loop deck
+    local logic_delay=400e-12
+    local moduli=(10 11 12 13 14 15 16 17 18 19 20)
+    # six cycles a band are enough for the table and keep the sweep within its CPU share
+    local DCO_CYCLES=6
+    local half cpu_start cpu_blocks tick fine rows kick_band kick_hold kick_slow kick_fast start_max
+    local fine_1g span_start stop bit k value previous slope switching bracket
+    # the shell that runs this, which is a subshell when it runs in the background
+    local shell=$BASHPID
+    half=$(awk -v v="$VDD" 'BEGIN { print v / 2 }')
+    cpu_start=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$shell/stat)
+    tick=$(getconf CLK_TCK)
+
+    # Write the DCO deck: every band at both fine ends, then the kick and start-up in the band of 1 GHz
+    {
+        dco_circuit "DCO bands for the loop model at $CORNER"
+        dco_control_begin 1e-9
+        dco_measure
+        echo "let period_fine0 = vector(64)"
+        echo "let period_fine255 = vector(64)"
+        for fine in 0 255; do
+            echo "let fine = $fine"
+            if [ "$fine" = 255 ]; then echo "let tp = period_fine0[0]*1.2"; fi
+            echo "let k = 0"
+            echo "while k lt 64"
+            echo "let code = k"
+            dco_measure
+            echo "let const.period_fine$fine[k] = per"
+            echo "echo \"sweep: \$&k $fine \$&per\""
+            echo "let k = k + 1"
+            echo "end"
+        done
+        cat <<'DECK'
+let best = -1
+let best_distance = 1e9
+let k = 0
+while k lt 64
+let f_max = 1/period_fine0[k]
+let f_min = 1/period_fine255[k]
+if f_max ge 1e9
+if f_min le 1e9
+let distance = abs(1e9 - (f_max + f_min)/2)/(f_max - f_min)
+if distance lt best_distance
+let best_distance = distance
+let best = k
+end
+end
+end
+let k = k + 1
+end
+echo "kick_band: $&best"
+if best lt 0
+echo "no band holds 1 GHz"
+quit 1
+end
+let code = best
+let fine = 128
+let tp = 1.2e-9
+DECK
+        dco_measure
+        echo 'echo "kick_hold_s: $&per"'
+        echo "let kick_slow = 63"
+        dco_measure
+        echo 'echo "kick_slow_s: $&per"'
+        echo "let kick_slow = 0"
+        echo "let kick_fast = 0"
+        dco_measure
+        echo 'echo "kick_fast_s: $&per"'
+        echo "let kick_fast = 63"
+        echo 'echo "start_max_s: $&t_start_max"'
+        dco_control_end
+    } > "$RUN/model_dco.sp"
+
+    echo "$tag: sweeping 64 DCO bands at fine 0 and 255 at $CORNER" >&2
+    run_deck model_dco.sp
+    awk '$1 == "sweep:" { print $2 + 0, $3, $4 }' "$RUN/model_dco.log" > "$RUN/model_bands.txt"
+    rows=$(wc -l < "$RUN/model_bands.txt")
+    [ "$rows" -eq 128 ] || { echo "$tag: the sweep gave $rows of 128 periods" >&2; exit 1; }
+    kick_band=$(read_value model_dco.log kick_band)
+    kick_hold=$(read_value model_dco.log kick_hold_s)
+    kick_slow=$(read_value model_dco.log kick_slow_s)
+    kick_fast=$(read_value model_dco.log kick_fast_s)
+    start_max=$(read_value model_dco.log start_max_s)
+    kick_band=$(awk -v b="$kick_band" 'BEGIN { printf "%d", b }')
+
+    # Find the fine code for 1 GHz in that band from the two ends
+    fine_1g=$(awk -v band="$kick_band" '$1 == band && $2 == 0 { p0 = $3 } $1 == band && $2 == 255 { p1 = $3 }
+        END { f = int(255 * (1e-9 - p0) / (p1 - p0) + 0.5); if (f < 0 || f > 255) exit 1; print f }' "$RUN/model_bands.txt") \
+        || { echo "$tag: band $kick_band does not hold 1 GHz" >&2; exit 1; }
+    echo "$tag: 1 GHz in band $kick_band near fine $fine_1g; kick $(awk -v h="$kick_hold" -v s="$kick_slow" -v f="$kick_fast" \
+        'BEGIN { printf "%.3f ps slow and %.3f ps fast per DCO period over 63 units", (s - h) * 1e12, (h - f) * 1e12 }')" >&2
+
+    # Spans of 2N + 6 ns at 1 GHz, each ending with one whole output period at its modulus
+    span_start=(4)
+    for ((k = 1; k <= ${#moduli[@]}; k++)); do
+        span_start+=($(( span_start[k - 1] + 2 * moduli[k - 1] + 6 )))
+    done
+    stop=${span_start[${#moduli[@]}]}
+
+    # Write the divider deck: the DCO near 1 GHz drives divider A as in the loop
+    {
+        cat <<EOF
+* divider timing for the loop model at $CORNER
+.include "$SIGNOFF_HEADER"
+.include "$SIGNOFF_NETLIST"
+.options method=trap bypass=1 klu
+
+.subckt load_inverter vdd vss a y wn=0.42 wp=0.84
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* DCO enable from a logic-like source, 50 ps edges through 1 kohm
+Ven en_source 0 pulse(0 {vdd} 100p 50p 50p 1 2)
+Ren en_source en 1k
+
+* DCO control lines at DC levels through the bit driver's resistance
+EOF
+        dco_control_sources
+        cat <<EOF
+Xdco vdd vss en ${DCO_CONTROLS[*]} dco_out dco
+
+* the DCO's other loads: compare and divide-by-2 clock inputs
+Xclock_compare vdd vss dco_out clock_compare load_inverter wn=1 wp=2
+Xclock_half vdd vss dco_out clock_half load_inverter wn=1 wp=2
+
+* modulus lines from logic-like sources through 1 kohm
+EOF
+        for bit in 0 1 2 3 4; do
+            previous=$(( (moduli[0] >> bit) & 1 ))
+            printf 'Vn%s n%s_source 0 pwl(0 {%s*vdd}' "$bit" "$bit" "$previous"
+            for ((k = 1; k < ${#moduli[@]}; k++)); do
+                value=$(( (moduli[k] >> bit) & 1 ))
+                printf ' %sn {%s*vdd} %sn {%s*vdd}' "${span_start[k]}" "$previous" "$(awk -v t="${span_start[k]}" 'BEGIN { print t + 0.1 }')" "$value"
+                previous=$value
+            done
+            printf ')\n'
+            echo "Rn$bit n${bit}_source n$bit 1k"
+        done
+        cat <<EOF
+
+* REF pin held low through 50 ohm and arm low through 1 kohm, so the dividers only count
+Vref ref_source 0 0
+Rref ref_source ref_pin 50
+Xrefbuf vdd vss ref_pin refb refbuf
+Varm arm_source 0 0
+Rarm arm_source arm 1k
+
+* Divider A is simulated. Divider B only loads the DCO here, through its clock input inverter
+* (1.68 um PMOS and 0.84 um NMOS), which saves a third of the run.
+Xdiva vdd vss dco_out refb arm n0 n1 n2 n3 n4 fb_a divider
+Xclock_divider_b vdd vss dco_out clock_divider_b load_inverter wn=0.84 wp=1.68
+
+* divider A's output: its true and complement split and detector, and the compare input
+Xfbsplit_a vdd vss fb_a fbt_a fbb_a fbsplit
+Xdetector_a vdd vss refb fbt_a fbb_a early_a late_a detector
+Xcompare_a vdd vss fb_a compare_a load_inverter
+
+.control
+set wr_singlescale
+set wr_vecnames
+setplot const
+let vdd_level = $VDD
+let kick_slow = 0
+let kick_fast = 63
+let code = $kick_band
+let fine = $fine_1g
+EOF
+        dco_apply_codes
+        cat <<EOF
+save dco_out fb_a
+tran 20p ${stop}n
+wrdata model_divider.txt v(dco_out) v(fb_a)
+.endc
+.end
+EOF
+    } > "$RUN/model_divider.sp"
+
+    echo "$tag: divider A at 1 GHz through every modulus, ${stop} ns" >&2
+    run_deck model_divider.sp
+    for slope in rising falling; do
+        "$MEAS" edges "$RUN/model_divider.txt" "v(fb_a)" --level "$half" --slope $slope |
+            awk '$1 ~ /_[0-9]+:$/ { print $2 }' > "$RUN/model_fb_$slope.txt"
+    done
+    "$MEAS" edges "$RUN/model_divider.txt" "v(dco_out)" --level "$half" --slope rising |
+        awk '$1 ~ /_[0-9]+:$/ { print $2 }' > "$RUN/model_dco_edges.txt"
+
+    # Take the last whole output period of each span: its DCO count, high time and delays
+    # A delay is taken from the last DCO rising edge before the output edge.
+    awk -v tag="$tag" -v starts="${span_start[*]}" -v moduli="${moduli[*]}" '
+        FILENAME ~ /dco_edges/ { dco[++ndco] = $1; next }
+        FILENAME ~ /rising/ { rise[++nrise] = $1; next }
+        FILENAME ~ /falling/ { fall[++nfall] = $1; next }
+        function behind(t,   i, last) {
+            last = 0
+            for (i = 1; i <= ndco && dco[i] < t; i++) last = i
+            return last
+        }
+        END {
+            count = split(moduli, n, " "); split(starts, s, " ")
+            bad = 0
+            for (k = 1; k <= count; k++) {
+                stop = s[k + 1] * 1e-9
+                last = 0
+                for (i = 1; i <= nrise; i++) if (rise[i] < stop) last = i
+                if (last < 2 || rise[last - 1] < s[k] * 1e-9) { printf "%s: N = %d, no whole output period\n", tag, n[k] > "/dev/stderr"; bad = 1; continue }
+                first_edge = behind(rise[last - 1]); last_edge = behind(rise[last])
+                high = -1
+                for (i = 1; i <= nfall; i++) if (fall[i] > rise[last - 1] && fall[i] < rise[last]) { high = fall[i]; break }
+                if (high < 0 || first_edge == 0) { printf "%s: N = %d, no falling edge\n", tag, n[k] > "/dev/stderr"; bad = 1; continue }
+                if (last_edge - first_edge != n[k]) { printf "%s: N = %d, a period of %d DCO periods\n", tag, n[k], last_edge - first_edge > "/dev/stderr"; bad = 1; continue }
+                fall_edge = behind(high)
+                printf "divider_high %d %d\n", n[k], fall_edge - first_edge
+                rise_delay += (rise[last - 1] - dco[first_edge]) / count
+                fall_delay += (high - dco[fall_edge]) / count
+            }
+            if (bad) exit 1
+            printf "divider_rise_delay_s = %.6e\ndivider_fall_delay_s = %.6e\n", rise_delay, fall_delay
+        }' "$RUN/model_dco_edges.txt" "$RUN/model_fb_rising.txt" "$RUN/model_fb_falling.txt" > "$RUN/model_divider.result" \
+        || { echo "$tag: the divider run is incomplete" >&2; exit 1; }
+
+    # Find the detector's switching point, REF 50 % against the feedback 50 %
+    {
+        echo ".include \"$SIGNOFF_HEADER\""
+        echo ".include \"$SIGNOFF_NETLIST\""
+    } > "$RUN/model_cells.inc"
+    cp bench/model_detector.sp "$RUN/model_detector.sp"
+    echo "$tag: bisecting the detector's switching point" >&2
+    run_deck model_detector.sp
+    switching=$(read_value model_detector.log switch_s)
+    bracket=$(read_value model_detector.log bracket_s)
+    awk -v b="$bracket" 'BEGIN { exit !(b > 0 && b < 1e-12) }' \
+        || { echo "$tag: the switching point search ended with a bracket of $bracket s" >&2; exit 1; }
+
+    cpu_blocks=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$shell/stat)
+    echo "$tag: block runs $(( (cpu_blocks - cpu_start) / tick )) CPU-s at $CORNER" >&2
+
+    # Write the parameter file
+    {
+        echo "# Loop model parameters from the block runs at $CORNER (schematic)"
+        echo "corner = $CORNER"
+        echo "ref_period_s = $tref"
+        echo "logic_delay_s = $logic_delay"
+        echo "start_delay_s = $start_max"
+        awk -v s="$kick_slow" -v f="$kick_fast" 'BEGIN { printf "kick_unit_s = %.6e\n", (s - f) / 126 }'
+        echo "kick_band = $kick_band"
+        awk '{ p[$1, $2] = $3 } END { for (k = 0; k < 64; k++) printf "band %d %.6e %.6e\n", k, p[k, 0], p[k, 255] }' "$RUN/model_bands.txt"
+        cat "$RUN/model_divider.result"
+        echo "switch_a_s = $switching"
+        echo "switch_b_s = $switching"
+    } > "$RUN/model_parameters.txt"
+    awk '/divider_high|delay|switch/' "$RUN/model_parameters.txt" | sed "s/^/$tag: /" >&2
+}

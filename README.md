@@ -176,6 +176,17 @@ differs from the one inside the deck by a few picoseconds. `analog_power_mw` is 
 the last 16 cycles, bit drivers and output buffer (into the estimated spine root load) included, logic
 excluded.
 
+The bench also runs the model on the same scenario. While the locked deck runs, the model's block runs
+(`bench/model_lib.sh`, shared with the model bench) measure the DCO bands, kick unit, start-up, divider
+timing and detector switching point at the corner in the background. The model then warm starts at its
+own codes for 1 GHz with REF 300 ps behind the feedback, and divider A is moved 5 ns into cycle 20 by as
+many DCO periods as the strike moved it in the transistor run. `bosun-meas settle` measures divider A's
+phase against REF in both runs. A run has settled at the first cycle after which its phase error stays
+within 30 ps of the mean over cycles 15 to 19 until the strike, and its locked peak-to-peak is taken over
+the last 16 cycles. A cycle that lies a whole DCO period off that mean, or has no feedback edge, is a
+divider upset and never counts as phase error. `settle_mismatch_pct` and `pp_mismatch_pct` are
+100 × |model − transistors| / transistors, and both runs' figures are printed on standard error.
+
 ## The model and the logic bench
 
 The C++ loop model (`model/`, guide in `model/README.md`) wraps the same RTL through Verilator. The model
@@ -195,7 +206,7 @@ extremes. The logic's registers and sequences are described in `doc/cosim.md`.
 | `ip/` | One hand-written SPICE subcircuit per block, and `bosun_analog.spice`, the loop's analog top level |
 | `rtl/` | The loop logic in SystemVerilog and its co-simulation wrapper |
 | `bench/` | The sign-off benches (bash and ngspice), and `behav/`, the behavioural blocks used to bring the loop up |
-| `meas/` | C++ measurements (edges, period, duty, TIE, lock figure, phase, strike figures, switching point) and their tests |
+| `meas/` | C++ measurements (edges, period, duty, TIE, lock figure, phase, settling, strike figures, switching point) and their tests |
 | `model/` | The C++ loop model around the Verilated logic, and its tests |
 | `tb/` | Logic testbench, logic bench around the model, reset test and co-simulation smoke test |
 | `tools/` | The generator of the kit's gm/ID and delay tables |

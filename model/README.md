@@ -20,7 +20,7 @@ Random jitter is not simulated from device noise. The seeded noise (a Gaussian p
 
 ## Parameter file
 
-`bench/model.sh` writes `model_parameters.txt` in its run folder. Every key must be present once, and a missing, repeated or garbled line stops the model.
+The block runs of `bench/model_lib.sh` write `model_parameters.txt` in the run folder of the model bench and of the loop bench. Every key must be present once, and a missing, repeated or garbled line stops the model.
 
 | Line | Meaning |
 |---|---|
@@ -47,8 +47,8 @@ Random jitter is not simulated from device noise. The seeded noise (a Gaussian p
 | `residual` | warm starts with the integral preset -0.5 to +0.5 LSB off, REF 300 ps behind the feedback, 50 cycles | `residual_lock_kept` of `residual_cases` |
 | `strike` | divider A upset by -3, -1, +1 and +3 counts in lock, at four points of four successive REF cycles | `strike_resync_cycles` (upset to restart), `strike_phase_ps` (divider B against REF, from its mean over five cycles before), `strike_lock_losses` |
 | `cold` | cold start at every N from four power-up counts of the dividers, 40 us | `cold_lock_us`, the slowest; `--pair-offset PS` moves loop B's switching point |
-| `warm` | the transistor loop's run: warm start at `--coarse` and `--integral` (8.8), REF `--lag` ps (300) behind the feedback, `--cycles` (50) | `settle_cycles` (within 30 ps of the mean of cycles 15 to 19), `pp_phase_ps` over the last 16 cycles, `lock_losses` |
+| `loop` | the loop bench's run: warm start at the model's own codes for 1 GHz (or `--coarse` and `--integral`, 8.8), REF `--lag` ps (300) behind the feedback, divider A moved `--shift` DCO periods (0, positive late) 5 ns into REF cycle `--strike-cycle` (20), REF cycles 0 to `--cycles` (50) | `settle_cycles` and `pp_phase_ps` as `bosun-meas settle` measures them, `lock_losses`; the phase error of every cycle on standard error |
 
 The logic bench (`tb/logic_bench.sh`) builds the model from the tree's own `rtl/` and closes the loops around it with `tests/cases/model/typical.txt`, so a change in the RTL always reaches it. It prints one line for each case and `failures = N`.
 
-`make test-model` runs the model's tests: known answers for the DCO period, divider counts and restart, tone gain, bandwidth, recovery, worst window and spur, unequal worst cases in both orders, and parameter files that are missing, cut or garbled, which must fail.
+`make test-model` runs the model's tests: known answers for the DCO period, divider counts and restart, tone gain, bandwidth, recovery, worst window and spur, unequal worst cases in both orders, the loop bench's run with divider A moved one count either way, which must read back as that shift, and parameter files that are missing, cut or garbled, which must fail.
