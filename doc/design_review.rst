@@ -32,8 +32,8 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        the kicks of every gear.
      - Logic test ``tb/pi_tb.sv`` (gear ladder, boost and its end, cycle by cycle); loop bench
        ``dj_pp_ps`` at every corner; model cold start
-     - Logic test, loop bench and model at three corners run; DJ and cold start met, two strike rows
-       open in ``signoff/pending``
+     - Logic test, loop bench and model at three corners run; DJ, cold start and every strike row
+       met
    * - 2
      - High gear re-entered during the bandwidth measurement. A 50 ps tone at 5 MHz gives four
        same-sign decisions in each half period, so high gear tracks the tone.
@@ -215,8 +215,11 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        loop open, and presets the integral with its fraction.
      - Open-loop runs of the loop deck at ss (300 ns and 1 µs); loop bench at three corners
      - Fixed: the open-loop period at ss drifts 0.09 ps over 250 ns instead of 0.8 ps; the locked run
-       holds lock at every corner. At ff the preset still leaves the DCO about one kick unit fast, which
-       slows the pull-in with the small K of row 15 (see ``strike_phase`` in ``signoff/pending``)
+       holds lock at every corner. The remaining ff error, about 0.8 LSB, came from device bypass in the
+       loop deck, which integrated the coarse units' floating bottom plates wrongly and left the DCO
+       1.7 ps a period fast and drifting. With bypass off the preset lands within one LSB of the
+       DCO-only search, and a warm start now begins in the boost, so the edges reach REF by cycle 8 to
+       12 at every corner
    * - 21
      - The rail rule almost never fired, so a loop needing fine code 256 limit-cycled with lock set or
        stayed in acquisition.
@@ -245,8 +248,8 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - Hides DJ margin
      - The model gives the worst DJ over every 16-cycle window of a long locked run.
      - Model bench at three corners
-     - Done: 16.5, 20.8 and 12.8 ps (tt, ss, ff; model, noise off). On transistors the last 16 cycles
-       of the locked run still carry the slow settling of the small K
+     - Done: 15.2, 20.8 and 11.6 ps (tt, ss, ff; model, noise off). On transistors the last 16 cycles
+       give 16.8, 14.4 and 12.5 ps (loop bench, signoff sim runs of commit bf0d36e)
    * - 26
      - Fine search read the wrong sign when the phase built over its wait passed the divider's shorter
        half period.
@@ -279,6 +282,6 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - The grid is zeroed at the DCO's mean over the five pre-strike cycles and counts only beyond the
        ±13 ps dither; the pre-strike count is printed.
      - ``bosun-meas strike`` tests; loop bench at three corners
-     - Built and tested on synthetic runs. The loop bench counts 9, 1 and 20 at ss, tt and ff, all
-       against the grid and none against divider B's own switching point, because the loop is still
-       settling from its 300 ps start when the strike comes; listed in ``signoff/pending``
+     - Built and tested on synthetic runs. The loop bench counts 0 at every corner, with 0 before the
+       strike (signoff sim runs of commit bf0d36e). An earlier deck counted 9, 1 and 20 at ss, tt and
+       ff while the loop was still settling from its 300 ps start

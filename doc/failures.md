@@ -117,6 +117,13 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   timepoints a cycle (about 12 % less) were measured in 120 ns decks and not taken. Each moves the
   simulated period by 0.25 to 0.45 ps a cycle, about one fine LSB's worth, and both together would leave
   the bench at about 15 to 16 CPU-minutes.
+- At ff −55 °C the loop deck's DCO ran 1.7 ps a period faster than with bypass off and kept speeding up
+  by 0.4 ps over the first 100 ns after it was enabled. The open coarse units' bottom plates float and
+  charge slowly, and bypass skipped them while they did, so their charge was integrated wrongly. A
+  120 ns piece of the deck with bypass off held its period within 0.012 ps from 20 ns on, as the
+  DCO-only deck does. The two calibration runs, which read the period from 30 to 58 ns, had preset the
+  integral about 0.8 LSB slow of what the run needed, and the DCO-only code search and the deck
+  differed by five fine codes. The loop deck now runs without bypass, at about 30 % more CPU time.
 
 ## Sign-off run
 
@@ -219,3 +226,10 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   more than the 2 ps margin of the strike's wrong-sign test, so healthy decisions counted as wrong. The
   loop bench now finds divider B's switching point from detector B's own decisions over the settled run.
 - The kick table's 2 to 4 ps check fails at the ss −55 °C crossing, where one unit is 4.34 ps.
+- A warm start began in low gear, so the 300 ps start cost eight decisions at K before a run of eight
+  entered the boost, and the edges reached REF at cycle 15 to 23. A warm start now begins in the boost.
+- With K of 2.5 to 3.6 ps and an integral step of 1/32 LSB in lock, a phase error of more than about
+  30 ps made the loop ring for hundreds of cycles. While K pulls the error back, the integral gains
+  more than K, and a boost follows every few tens of cycles. A 50 ps tone at 5 MHz after a warm start in
+  the boost did this in the logic bench for 250 cycles. The integral step in lock is now a quarter of
+  the step before lock, and the boost integrates at it too.
