@@ -249,7 +249,7 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - The model gives the worst DJ over every 16-cycle window of a long locked run.
      - Model bench at three corners
      - Done: 15.2, 20.8 and 11.6 ps (tt, ss, ff; model, noise off). On transistors the last 16 cycles
-       give 16.8, 14.4 and 12.5 ps (loop bench, signoff sim runs of commit bf0d36e)
+       give 16.8, 14.4 and 12.5 ps (loop bench, clean-clone CI run of 6b0ddbd)
    * - 26
      - Fine search read the wrong sign when the phase built over its wait passed the divider's shorter
        half period.
@@ -283,5 +283,5 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        ±13 ps dither; the pre-strike count is printed.
      - ``bosun-meas strike`` tests; loop bench at three corners
      - Built and tested on synthetic runs. The loop bench counts 0 at every corner, with 0 before the
-       strike (signoff sim runs of commit bf0d36e). An earlier deck counted 9, 1 and 20 at ss, tt and
+       strike (clean-clone CI run of 6b0ddbd). An earlier deck counted 9, 1 and 20 at ss, tt and
        ff while the loop was still settling from its 300 ps start

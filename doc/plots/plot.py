@@ -24,10 +24,14 @@ def read_table(path):
 def lock_transient():
     folder = DATA
     plt.figure(figsize=(6, 3.2))
+    # Leave out divider A's upset cycles, a whole DCO period or more off, so the pull-in stays readable
     for name, label in (("phase_a.txt", "divider A"), ("phase_b.txt", "divider B")):
         _, rows = read_table(os.path.join(folder, name))
-        plt.plot(range(len(rows)), [row[1] * 1e12 for row in rows], marker=".", label=label)
+        points = [(k, row[1] * 1e12) for k, row in enumerate(rows) if abs(row[1]) < 500e-12]
+        plt.plot([k for k, _ in points], [value for _, value in points], marker=".", linestyle="none",
+                 label=label)
     plt.axhline(0, color="grey", linewidth=0.5)
+    plt.ylim(-350, 100)
     plt.xlabel("REF cycle")
     plt.ylabel("feedback edge - REF (ps)")
     plt.title("Locked run at 1 GHz, tt 25 C 1.80 V (schematic)")

@@ -42,67 +42,69 @@ figure.
 | Detector switching point, feedback 50 % before REF 50 %, ps | -1.29 | -2.52 | 1.24 | `detector` | schematic |
 | Pair switching-point difference, worst of 10 mismatch samples (≤ 10 ps) | 8.78 | not run | not run | `pair` (typical only) | schematic |
 | Locked run holds lock (1) | 1 | 1 | 1 | `loop` | schematic |
-| Deterministic jitter, last 16 REF cycles (≤ 80 ps) | 71.75 | 18.93 | 60.59 | `loop` | schematic |
+| Deterministic jitter, last 16 REF cycles (≤ 80 ps) | 16.79 | 14.35 | 12.49 | `loop` | schematic |
 | REF cycles without lock after the strike (0) | 0 | 0 | 0 | `loop` | schematic |
-| Wrong-sign decisions after the strike (0) | 1 | 9 | 20 | `loop` | schematic |
+| Wrong-sign decisions after the strike (0) | 0 | 0 | 0 | `loop` | schematic |
 | Strike to the dividers' joint restart, REF cycles (≤ 10) | 7 | 7 | 7 | `loop` | schematic |
-| Output edge from its pre-strike mean after the strike (≤ 100 ps) | 55.18 | 38.62 | 131.3 | `loop` | schematic |
-| Analog power at 1 GHz (≤ 14 mW with the logic, tt) | 3.96 | 3.23 | 4.89 | `loop` | schematic |
-| Cold-start lock, worst of N = 10 to 20 and start phases (≤ 20 µs) | 15.96 | 16.14 | 19.27 | `model` | model |
-| Recovery from a 1 ns phase step to 50 ps (≤ 3 µs) | 0.74 | 0.98 | 0.78 | `model` | model |
-| Loop bandwidth, largest over 10 to 50 ps tones (≤ 5 MHz) | 4.10 | 4.86 | 4.01 | `model` | model |
-| Largest spur (stretch, ≤ −35 dBc) | -47.14 | -35.94 | -43.62 | `model` | model |
-| Loop bench CPU time, minutes (plan budget 15) | 26.79 | 24.75 | 29.57 | `loop` | measured |
+| Output edge from its pre-strike mean after the strike (≤ 100 ps) | 9.20 | 9.43 | 9.48 | `loop` | schematic |
+| Analog power at 1 GHz (≤ 14 mW with the logic, tt) | 3.96 | 3.23 | 4.90 | `loop` | schematic |
+| Model against transistors, settling from the 300 ps start (≤ 20 %) | 0.0 | 30.0 | 9.1 | `loop` | model and schematic |
+| Model against transistors, locked peak to peak (≤ 20 %) | 13.1 | 59.2 | 2.7 | `loop` | model and schematic |
+| Cold-start lock, worst of N = 10 to 20 and start phases (≤ 20 µs) | 15.96 | 16.14 | 19.28 | `model` | model |
+| Recovery from a 1 ns phase step to 50 ps (≤ 3 µs) | 0.78 | 0.86 | 0.84 | `model` | model |
+| Loop bandwidth, largest over 10 to 50 ps tones (≤ 5 MHz) | 4.47 | 4.84 | 4.05 | `model` | model |
+| Largest spur (stretch, ≤ −35 dBc) | -46.65 | -34.67 | -48.42 | `model` | model |
+| Loop bench CPU time, minutes (plan budget 15) | 53.13 | 48.09 | 59.65 | `loop` | measured |
 
 The logic bench closes the loops around the model at typical and misses none of its 17 cases
-(`logic.failures` 0), and the Icarus reset test finds 0 unknown output bits. Every figure in the table and in the text below comes from one `.ci/run` on a clean clone of commit
-08b1b78 with an empty `HOME`, which ended in SIGNOFF OPEN for both configurations (every failing row is
-listed in `signoff/pending`) and took 43 minutes on 8 cores, about 150 CPU-minutes in all, against the
-30 minutes the project aims at. The three planted faults (the detector's latch inputs swapped, divider
-B's arm read uninverted in the logic, the kick bank's NMOS loads grounded in the DCO) were caught in the
-same run, the last through the model's bandwidth.
-
-The DCO once ran faster through the whole locked run at ss, by up to 1.4 ps a period over 1 µs, because
-it left its ring supply at a leakage level while disabled and the third stage's coarse units started
-charged across their MIMs. The DCO now drains its ring supply while disabled, and the loop bench finds the
-warm start's codes in open-loop runs of its own deck. With the delay-matched split in front of each
-detector, the loop locks the feedback edges near REF instead of 80 to 130 ps ahead at ss, and both edges
-stay within 100 ps of REF over the last 16 cycles at every corner.
+(`logic.failures` 0), and the Icarus reset test finds 0 unknown output bits. Every figure in the table and
+in the text below comes from one `.ci/run` on a clean clone of commit 6b0ddbd with an empty `HOME`, which
+ended in SIGNOFF OPEN for both configurations (every failing row is listed in `signoff/pending`) and took
+74 minutes on 8 cores, with 243 CPU-minutes of benches. That is over the 30 minutes the project aims at,
+and over the 200 CPU-minutes that keep CI within two hours on a 2-core machine. The loop bench alone took
+161 CPU-minutes. The three planted faults (the detector's latch inputs swapped, divider B's arm read
+uninverted in the logic, the kick bank's NMOS loads grounded in the DCO) were caught in the same run, the
+last through the model's bandwidth (7.3 to 9.5 MHz).
 
 The loop bandwidth sets the low-gear kick. The loop is slew-limited, so its widest −3 dB point comes from
-the smallest (10 ps) tone, and a K of 10 to 11.5 ps gave 11 to 13 MHz in the model. The kick table now
-gives one kick unit at the band of 1 GHz (2.5 to 3.6 ps), and the acquisition, boost and band-move gears
-use 4, 12 and 32 times K. On transistors this small K settles slowly from the 300 ps start: at ff the
-warm start leaves the DCO about one kick unit fast, so the loop gains only once a run of eight enters the
-boost, and the strike at cycle 20 lands before the edges reach REF. The strike's wrong-sign count and the
-ff strike phase are therefore missed and listed in `signoff/pending`, and the deterministic jitter at tt
-(71.8 ps) and ff (60.6 ps) still carries that settling, against 18.9 ps at ss and 13 to 21 ps in the
-model's worst 16-cycle window. Every wrong-sign decision counted
-is against the DCO's pre-strike grid, and none is against divider B's own switching point. With the
-earlier table (K of 10 to 11.5 ps), an earlier run of the loop deck with that table met every strike row
-at ss and tt and missed only the wrong-sign count at ff (10).
+the smallest (10 ps) tone, and a K of 10 to 11.5 ps gave 11 to 13 MHz in the model. The kick table gives
+one kick unit at the band of 1 GHz (2.5 to 3.6 ps), and the acquisition, boost and band-move gears use 4,
+12 and 32 times K. A warm start begins in the boost, so the 300 ps start is pulled in at 12K from the first
+decision and the edges reach REF at cycle 8 to 12. In lock the integral steps 1/128 LSB, a quarter of its
+step before lock, because with this K a larger step made the loop ring for hundreds of cycles after any
+error of more than about 30 ps.
+
+The loop deck runs without device bypass. At ff −55 °C, bypass left the DCO 1.7 ps a period fast and
+drifting by 0.4 ps over the first 100 ns, because it skipped the slow charging of the coarse units'
+floating bottom plates. The warm start's preset was then 0.8 LSB off and the loop was still pulling in when
+the strike came. Without bypass the preset lands within one fine code of the DCO-only search, and the
+locked run settles by cycle 12 at every corner. This costs about 30 % more CPU time (listed as
+`loop_cpu`).
 
 The strike is a 1.3 pC double-exponential current (10 ps rise, 90 ps fall) on the precharged node of
-divider A's bit-0 flip-flop, 5 ns into REF cycle 20. The compare block flags the mismatch, the logic
-raises both dividers' `arm` after eight mismatching REF cycles, and both dividers restart on the same DCO
-edge 7 REF cycles after the strike at every corner, with `lock` high throughout.
+divider A's bit-0 flip-flop, 5 ns into REF cycle 20. It moves divider A one DCO period late. The compare
+block flags the mismatch, the logic raises both dividers' `arm` after eight mismatching REF cycles, and
+both dividers restart on the same DCO edge 7 REF cycles after the strike at every corner, with `lock`
+high throughout. No passed decision after the strike has the wrong sign, and none before it.
+
+The loop bench runs the model on its own scenario. The model's pull-in follows the transistors' to within
+8 ps at tt and ss and 14 ps at ff, and the two agreement rows are met at tt and ff. At ss the
+model's boost overshoots by 23 ps where the transistors' does by 26 to 28 ps, so the two leave the 30 ps
+settling band three cycles apart (7 against 10), and the model's locked dither swings about 7 ps each side
+where the transistors' swings about 5 ps (17.0 against 10.7 ps peak to peak). Both ss figures are listed in
+`signoff/pending`.
 
 The deterministic jitter comes from a noiseless run and is not random jitter. No random jitter or phase
 noise figure exists yet. The model bench's bandwidth runs use seeded estimates of 0.5 ps rms a DCO period
 and 1 ps at each detector, which are not yet taken from device noise.
 
-The loop bench costs 25 to 30 CPU-minutes a corner in that run, against the plan's 15, and is listed as
-`loop_cpu`. The deck now also carries the compare block, the divider's arm filter and two open-loop
-calibration runs. In a measurement on the earlier deck, the two dividers took about 70 % of its CPU
-time.
-
 ![DCO tuning curves at the three corners](doc/plots/dco_tuning.png)
 
 ![Locked run at typical, feedback edge against REF for each divider](doc/plots/lock_transient_tt.png)
 
-The two plots are drawn by `doc/plots/plot.py` from an earlier CI run (commit b607a51), before the
-kick bank, the DCO's disabled state, the split and the kick table changed; they show the circuit of that
-commit and are kept until they are redrawn.
+The two plots are drawn by `doc/plots/plot.py` from the same CI run of commit 6b0ddbd (the DCO bench's
+sweeps and the locked run's phase at tt). Divider A's seven upset cycles after the strike and its restart
+lie a whole DCO period or more off and are left out of the second plot.
 
 ### Crossing corners
 
@@ -161,11 +163,13 @@ warm-start registers (band, integral, control) on short REF cycles, so that the 
 instant. Two open-loop runs of the same deck, with REF stopped after those writes, measure the DCO's
 period at two neighbouring fine codes, and the integral is preset with its fraction from them. The second
 run also finds the first feedback edge, and the 50 MHz stream is placed so that REF reaches the detectors
-300 ps after it. K comes from the logic's kick table, which is the same at every corner. The locked run
+300 ps after it. K comes from the logic's kick table, which is the same at every corner, and the warm
+start begins in the boost. The locked run
 lasts 50 REF cycles, with every analog block as transistors and the logic in `d_cosim`, and a 1.3 pC
 strike on divider A in cycle 20. Every logic output reaches the analog blocks through a kit inverter
 (`bitdrv`), each divider through its own. The deck runs with trapezoidal integration at a 10 ps maximum
-step (100 steps a DCO cycle), the KLU solver and device bypass.
+step (100 steps a DCO cycle) and the KLU solver, without device bypass, which at ff −55 °C left the DCO
+1.7 ps a period fast and drifting (`doc/failures.md`).
 
 `lock_held` is 1 when both feedback edges stay within 100 ps of REF at the detectors over the last 16
 cycles and the logic's `lock` stays high throughout. `dj_pp_ps` is the peak-to-peak time-interval error of
