@@ -36,48 +36,8 @@ echo "dco: kick table ${table_units[*]} units for coarse[5:3] = 0 to 7" >&2
     # probe the top code once to size the runs
     dco_measure
 
-    # sweep every coarse code at both ends of the fine bank
-    echo "let period_fine0 = vector(64)"
-    echo "let period_fine255 = vector(64)"
-    for fine in 0 255; do
-        echo "let fine = $fine"
-        if [ "$fine" = 255 ]; then echo "let tp = period_fine0[0]*1.2"; fi
-        echo "let k = 0"
-        echo "while k lt 64"
-        echo "let code = k"
-        dco_measure
-        echo "let const.period_fine$fine[k] = per"
-        echo "echo \"sweep: \$&k $fine \$&per\""
-        echo "let k = k + 1"
-        echo "end"
-    done
-
-    # pick the band that holds 1 GHz nearest its middle
-    cat <<'DECK'
-let best = -1
-let best_distance = 1e9
-let k = 0
-while k lt 64
-let f_max = 1/period_fine0[k]
-let f_min = 1/period_fine255[k]
-if f_max ge 1e9
-if f_min le 1e9
-let distance = abs(1e9 - (f_max + f_min)/2)/(f_max - f_min)
-if distance lt best_distance
-let best_distance = distance
-let best = k
-end
-end
-end
-let k = k + 1
-end
-echo "code_1g: $&best"
-if best lt 0
-echo "no band holds 1 GHz"
-quit 1
-end
-let code = best
-DECK
+    # sweep every coarse code at both ends of the fine bank, and pick the band that holds 1 GHz
+    dco_sweep_bands code_1g
 
     # measure the fine gain from a 128-LSB step in the middle of the bank
     echo "let fine = 64"

@@ -1,4 +1,4 @@
-# DCO deck helpers, sourced by bench/dco.sh and bench/dco_codes.sh after bench/lib.sh
+# DCO deck helpers, sourced after bench/lib.sh
 
 DCO_CONTROLS=()
 for bit in 0 1 2 3 4 5; do DCO_CONTROLS+=("coarse$bit"); done
@@ -133,5 +133,68 @@ let const.t_start = t_first - 1e-10
 let const.t_start_max = const.t_start_max + (const.t_start gt const.t_start_max)*(const.t_start - const.t_start_max)
 let const.tp = const.per
 destroy all
+DECK
+}
+
+# Emit the supplies and the DCO driven as in the IP, its output on dco_out
+dco_driven() {
+    cat <<DECK
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* DCO enable from a logic-like source, 50 ps edges through 1 kohm
+Ven en_source 0 pulse(0 {vdd} 100p 50p 50p 1 2)
+Ren en_source en 1k
+
+* DCO control lines at DC levels through the bit driver's resistance
+DECK
+    dco_control_sources
+    echo "Xdco vdd vss en ${DCO_CONTROLS[*]} dco_out dco"
+}
+
+# Emit a sweep of every coarse code at both fine ends, then set code to the band that holds 1 GHz
+# nearest its middle and print it under the label $1; the deck quits if no band holds 1 GHz
+dco_sweep_bands() {
+    local label=$1 fine
+    echo "let period_fine0 = vector(64)"
+    echo "let period_fine255 = vector(64)"
+    for fine in 0 255; do
+        echo "let fine = $fine"
+        if [ "$fine" = 255 ]; then echo "let tp = period_fine0[0]*1.2"; fi
+        echo "let k = 0"
+        echo "while k lt 64"
+        echo "let code = k"
+        dco_measure
+        echo "let const.period_fine$fine[k] = per"
+        echo "echo \"sweep: \$&k $fine \$&per\""
+        echo "let k = k + 1"
+        echo "end"
+    done
+    cat <<'DECK'
+let best = -1
+let best_distance = 1e9
+let k = 0
+while k lt 64
+let f_max = 1/period_fine0[k]
+let f_min = 1/period_fine255[k]
+if f_max ge 1e9
+if f_min le 1e9
+let distance = abs(1e9 - (f_max + f_min)/2)/(f_max - f_min)
+if distance lt best_distance
+let best_distance = distance
+let best = k
+end
+end
+end
+let k = k + 1
+end
+DECK
+    echo "echo \"$label: \$&best\""
+    cat <<'DECK'
+if best lt 0
+echo "no band holds 1 GHz"
+quit 1
+end
+let code = best
 DECK
 }

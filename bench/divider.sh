@@ -91,30 +91,19 @@ clear_source() {
 * divider testbench at $CORNER
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
-* The KLU solver and device bypass halve the run time here and move the DCO period by under 0.01 %.
+* The KLU solver and device bypass halve the run time here. Bypass moves the DCO period (by 1.7 ps
+* at ff -55 C in the loop deck), which the counts and capture margins measured here do not depend on.
 .options method=trap bypass=1 klu
 
-.subckt load_inverter vdd vss a y wn=0.42 wp=0.84
-XP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-.ends
+.include "$ROOT/bench/load_inverter.spice"
 
 .param tsw1=1 tsw2=2 tsw3=3 tsw4=4 tsw5=5 tsw6=6 tsw7=7 tsw8=8 tsw9=9 tsw10=10
 .param tref1=1 tref2=2 tref3=3 tref4=4 tref5=5 tref6=6 tref7=7 tref8=8 tref9=9 tref10=10
 .param tref11=11 tref12=12 thigh=10n
 
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-
-* DCO enable from a logic-like source, 50 ps edges through 1 kohm
-Ven en_source 0 pulse(0 {vdd} 100p 50p 50p 1 2)
-Ren en_source en 1k
-
-* DCO control lines at DC levels through the bit driver's resistance
 EOF
-    dco_control_sources
+    dco_driven
     cat <<EOF
-Xdco vdd vss en ${DCO_CONTROLS[*]} dco_out dco
 
 * the DCO's other load: the divide-by-2 clock input
 Xclock_half vdd vss dco_out clock_half load_inverter wn=1 wp=2

@@ -26,44 +26,8 @@ model_parameters() {
         dco_circuit "DCO bands for the loop model at $CORNER"
         dco_control_begin 1e-9
         dco_measure
-        echo "let period_fine0 = vector(64)"
-        echo "let period_fine255 = vector(64)"
-        for fine in 0 255; do
-            echo "let fine = $fine"
-            if [ "$fine" = 255 ]; then echo "let tp = period_fine0[0]*1.2"; fi
-            echo "let k = 0"
-            echo "while k lt 64"
-            echo "let code = k"
-            dco_measure
-            echo "let const.period_fine$fine[k] = per"
-            echo "echo \"sweep: \$&k $fine \$&per\""
-            echo "let k = k + 1"
-            echo "end"
-        done
+        dco_sweep_bands kick_band
         cat <<'DECK'
-let best = -1
-let best_distance = 1e9
-let k = 0
-while k lt 64
-let f_max = 1/period_fine0[k]
-let f_min = 1/period_fine255[k]
-if f_max ge 1e9
-if f_min le 1e9
-let distance = abs(1e9 - (f_max + f_min)/2)/(f_max - f_min)
-if distance lt best_distance
-let best_distance = distance
-let best = k
-end
-end
-end
-let k = k + 1
-end
-echo "kick_band: $&best"
-if best lt 0
-echo "no band holds 1 GHz"
-quit 1
-end
-let code = best
 let fine = 128
 let tp = 1.2e-9
 DECK
@@ -115,23 +79,11 @@ DECK
 .include "$SIGNOFF_NETLIST"
 .options method=trap bypass=1 klu
 
-.subckt load_inverter vdd vss a y wn=0.42 wp=0.84
-XP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-.ends
+.include "$ROOT/bench/load_inverter.spice"
 
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-
-* DCO enable from a logic-like source, 50 ps edges through 1 kohm
-Ven en_source 0 pulse(0 {vdd} 100p 50p 50p 1 2)
-Ren en_source en 1k
-
-* DCO control lines at DC levels through the bit driver's resistance
 EOF
-        dco_control_sources
+        dco_driven
         cat <<EOF
-Xdco vdd vss en ${DCO_CONTROLS[*]} dco_out dco
 
 * the DCO's other loads: compare and divide-by-2 clock inputs
 Xclock_compare vdd vss dco_out clock_compare load_inverter wn=1 wp=2
@@ -236,6 +188,7 @@ EOF
     {
         echo ".include \"$SIGNOFF_HEADER\""
         echo ".include \"$SIGNOFF_NETLIST\""
+        echo ".include \"$ROOT/bench/load_inverter.spice\""
     } > "$RUN/model_cells.inc"
     cp bench/model_detector.sp "$RUN/model_detector.sp"
     echo "$tag: bisecting the detector's switching point" >&2

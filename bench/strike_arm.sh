@@ -72,16 +72,9 @@ clear_source() {
 
 .param arm_charge=0 n_charge=0
 
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-
-* DCO at 1 GHz, enable and control lines from logic-like sources
-Ven en_source 0 pulse(0 {vdd} 100p 50p 50p 1 2)
-Ren en_source en 1k
 EOF
-    dco_control_sources
+    dco_driven
     cat <<EOF
-Xdco vdd vss en ${DCO_CONTROLS[*]} dco_out dco
 Cclock_half dco_out 0 3f
 
 * REF pin, 100 ps edges through 50 ohm
