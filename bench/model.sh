@@ -35,32 +35,38 @@ model_run() {
     fi
     cat "$RUN/model_$output.log" >&2
 }
+
+# Run every case at every modulus; each run's figure is the worst of its cases
+model_start=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
 model_run step step
-model_run transfer transfer --seed 1
-model_run locked locked
+model_run transfer transfer --seeds 3
+model_run locked locked --seeds 3
 model_run residual residual
 model_run strike strike
-model_run cold cold
-# the pair's switching points 15 ps apart, as the acquisition must tolerate
-model_run cold_offset cold --pair-offset 15
+
+# Offset loop B's switching point by up to 15 ps either way. The 10 ps case is the
+# specification's pair offset limit, because the pair bench's own figure is not available here.
+model_run cold cold --seeds 3 --pair-offset 0 --pair-offset 10 --pair-offset -10 --pair-offset 15 --pair-offset -15
+model_end=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
 
 step=$(figure model_step.out step_recovery_us)
 bandwidth=$(figure model_transfer.out bandwidth_mhz)
 spur=$(figure model_locked.out spur_dbc)
 dj=$(figure model_locked.out dj_worst_window_ps)
+rms=$(figure model_locked.out locked_rms_phase_ps)
+boosts=$(figure model_locked.out locked_boosts)
+locked_losses=$(figure model_locked.out locked_losses)
 kept=$(figure model_residual.out residual_lock_kept)
 cases=$(figure model_residual.out residual_cases)
 resync=$(figure model_strike.out strike_resync_cycles)
 strike_phase=$(figure model_strike.out strike_phase_ps)
 strike_losses=$(figure model_strike.out strike_lock_losses)
 cold=$(figure model_cold.out cold_lock_us)
-cold_offset=$(figure model_cold_offset.out cold_lock_us)
 
 cpu_end=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
-echo "model: $(( (cpu_end - cpu_start) / tick )) CPU-s at $CORNER" >&2
-echo "model: worst DJ over every 16-cycle window of 2100 locked cycles $dj ps; lock kept for $kept of $cases preset residuals" >&2
-
-echo "model: slowest cold start with the switching points 15 ps apart $cold_offset us" >&2
+echo "model: model runs $(( (model_end - model_start) / tick )) CPU-s, bench $(( (cpu_end - cpu_start) / tick )) CPU-s at $CORNER" >&2
+echo "model: worst DJ over every 16-cycle window of 2100 noiseless locked cycles $dj ps; lock kept for $kept of $cases preset residuals" >&2
+echo "model: locked with device noise, worst rms phase error $rms ps, up to $boosts boosts, $locked_losses runs that lost lock" >&2
 echo "model: divider A upsets: restart within $resync REF cycles, DCO phase within $strike_phase ps, $strike_losses losses of lock" >&2
 
 echo "cold_lock_us = $cold"

@@ -3,10 +3,12 @@
 #include "analysis.hpp"
 #include "scenarios.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <ctime>
+#include <iterator>
 #include <string>
 #include <vector>
 
@@ -16,14 +18,17 @@ namespace {
 
 const double ps = 1e-12, us = 1e-6;
 
-// Random jitter is not simulated here; these rms figures are estimates that only keep the
-// loop's bang-bang decisions from lining up with a noiseless tone
-const double dco_jitter_estimate = 0.5 * ps;
-const double detector_jitter_estimate = 1 * ps;
-
 struct Timer {
     std::clock_t start = std::clock();
     double seconds() const { return double(std::clock() - start) / CLOCKS_PER_SEC; }
+};
+
+// Moduli, noise seeds and pair offsets that a run covers
+struct Cases {
+    std::vector<int> moduli;
+    unsigned long first_seed = 1;
+    int seeds = 3;
+    std::vector<double> pair_offsets;
 };
 
 std::vector<PhaseSample> errors_a(const Loop& loop) {
@@ -31,210 +36,344 @@ std::vector<PhaseSample> errors_a(const Loop& loop) {
                         loop.parameters().ref_period);
 }
 
-// Recover from a 1 ns output phase step in lock
-int step(const Parameters& parameters) {
-    Timer timer;
-    Loop loop(parameters);
-    double first = warm_start(loop, 20, 0, parameters.switch_a);
-    loop.run_until(first + 300 * parameters.ref_period);
-    double step_time = loop.now();
-    loop.delay_output(1e-9);
-    const double span = 10 * us;
-    loop.run_until(step_time + span);
+// Give every run of a case its own fixed seed
+unsigned long case_seed(unsigned long seed, int modulus, int index) {
+    return seed * 1000003UL + modulus * 1000UL + index;
+}
 
-    auto errors = errors_a(loop);
-    double centre = mean_error(errors, step_time - 100 * parameters.ref_period, step_time);
-    double recovery;
-    try {
-        recovery = recovery_time(errors, step_time, centre, 50 * ps);
-    } catch (const Error& error) {
-        std::fprintf(stderr, "model: step: %s; the run length stands as the figure\n", error.what());
-        recovery = span;
+// Read the low-gear K of a locked run from its smallest kick, in seconds per REF cycle
+double low_gear_k(const Loop& loop, int modulus, double from) {
+    int units = 0;
+    for (const auto& [time, kick] : loop.trace().kicks)
+        if (time >= from && kick != 0 && (units == 0 || std::abs(kick) < units))
+            units = std::abs(kick);
+    return units * modulus * loop.parameters().kick_unit_at(loop.codes().coarse);
+}
+
+// Count entries into a kick larger than the low gear's after `from`
+int boosts(const Loop& loop, double from) {
+    int smallest = 0;
+    for (const auto& [time, kick] : loop.trace().kicks)
+        if (time >= from && kick != 0 && (smallest == 0 || std::abs(kick) < smallest))
+            smallest = std::abs(kick);
+    int count = 0;
+    bool boosted = false;
+    for (const auto& [time, kick] : loop.trace().kicks) {
+        if (time < from)
+            continue;
+        bool large = std::abs(kick) > smallest;
+        count += large && !boosted;
+        boosted = large;
     }
-    std::fprintf(stderr, "model: step of 1 ns at N = 20 from a locked phase of %.1f ps: %.3f us (%.2f CPU-s)\n",
-                 centre / ps, recovery / us, timer.seconds());
-    std::printf("step_recovery_us = %.3f\n", recovery / us);
+    return count;
+}
+
+// Recover from a 1 ns output phase step in lock
+int step(const Parameters& parameters, const Cases& cases) {
+    const double span = 10 * us;
+    std::vector<double> recoveries;
+    for (int modulus : cases.moduli) {
+        Timer timer;
+        Loop loop(parameters);
+        double first = warm_start(loop, modulus, 0, parameters.switch_a);
+        loop.run_until(first + 300 * parameters.ref_period);
+        double step_time = loop.now();
+        loop.delay_output(1e-9);
+        loop.run_until(step_time + span);
+
+        auto errors = errors_a(loop);
+        double centre = mean_error(errors, step_time - 100 * parameters.ref_period, step_time);
+        double recovery;
+        try {
+            recovery = recovery_time(errors, step_time, centre, 50 * ps);
+        } catch (const Error& error) {
+            std::fprintf(stderr, "model: step at N = %d: %s; the run length stands as the figure\n", modulus,
+                         error.what());
+            recovery = span;
+        }
+        std::fprintf(stderr, "model: step of 1 ns at N = %d from a locked phase of %.1f ps: %.3f us (%.2f CPU-s)\n",
+                     modulus, centre / ps, recovery / us, timer.seconds());
+        recoveries.push_back(recovery);
+    }
+    Worst worst = largest(recoveries);
+    std::fprintf(stderr, "model: slowest step recovery at N = %d\n", cases.moduli[worst.index]);
+    std::printf("step_recovery_us = %.3f\n", worst.value / us);
     return 0;
 }
 
-// Jitter transfer over reference tones
-int transfer(const Parameters& parameters, unsigned long seed) {
+// Jitter transfer over reference tones, with device noise, at each modulus and seed
+int transfer(const Parameters& parameters, const Cases& cases) {
     const std::vector<double> amplitudes{10 * ps, 20 * ps, 30 * ps, 50 * ps};
     const std::vector<int> divisions{100, 64, 50, 40, 32, 25, 20, 16, 12, 10, 8, 6, 5, 4, 3};
     std::vector<double> bandwidths;
-    for (double amplitude : amplitudes) {
-        Timer timer;
-        std::vector<double> frequencies, gains;
-        for (auto division = divisions.begin(); division != divisions.end(); ++division) {
-            double frequency = 1 / (*division * parameters.ref_period);
-            Noise noise{seed++, dco_jitter_estimate, detector_jitter_estimate, amplitude, frequency};
-            Loop loop(parameters, noise);
-            double first = warm_start(loop, 20, 0, parameters.switch_a);
-            double from = first + 200 * parameters.ref_period;
-            int periods = (1000 + *division - 1) / *division;
-            loop.run_until(from + (periods * *division + 1) * parameters.ref_period);
+    std::vector<std::string> names;
+    for (int modulus : cases.moduli)
+        for (int run = 0; run < cases.seeds; ++run) {
+            unsigned long seed = cases.first_seed + run;
+            Timer timer;
+            std::vector<double> widest;
+            double k_low = 0;
+            for (std::size_t a = 0; a < amplitudes.size(); ++a) {
+                double amplitude = amplitudes[a];
+                std::vector<double> frequencies, gains;
+                for (std::size_t d = 0; d < divisions.size(); ++d) {
+                    int division = divisions[d];
+                    double frequency = 1 / (division * parameters.ref_period);
+                    Noise noise = measured_noise(parameters, case_seed(seed, modulus, int(a * 100 + d)));
+                    noise.tone_amplitude = amplitude;
+                    noise.tone_frequency = frequency;
+                    Loop loop(parameters, noise);
+                    double first = warm_start(loop, modulus, 0, parameters.switch_a);
+                    double from = first + 200 * parameters.ref_period;
+                    int periods = (1000 + division - 1) / division;
+                    loop.run_until(from + (periods * division + 1) * parameters.ref_period);
+                    if (k_low == 0)
+                        k_low = low_gear_k(loop, modulus, from);
 
-            // Output phase against the unmodulated REF grid
-            const Trace& trace = loop.trace();
-            auto errors = errors_a(loop);
-            std::vector<double> times, input, output;
-            std::size_t k = 0;
-            for (const PhaseSample& sample : errors) {
-                while (trace.ref_rises[k] < sample.time)
-                    ++k;
-                if (sample.time < from)
-                    continue;
-                double phase = trace.ref_phase[k];
-                times.push_back(sample.time - phase);
-                input.push_back(phase);
-                output.push_back(sample.error + phase);
+                    // Output phase against the unmodulated REF grid
+                    const Trace& trace = loop.trace();
+                    auto errors = errors_a(loop);
+                    std::vector<double> times, input, output;
+                    std::size_t k = 0;
+                    for (const PhaseSample& sample : errors) {
+                        while (trace.ref_rises[k] < sample.time)
+                            ++k;
+                        if (sample.time < from)
+                            continue;
+                        double phase = trace.ref_phase[k];
+                        times.push_back(sample.time - phase);
+                        input.push_back(phase);
+                        output.push_back(sample.error + phase);
+                    }
+                    frequencies.push_back(frequency);
+                    gains.push_back(tone_gain(times, input, output, frequency));
+                }
+                std::string shown;
+                for (std::size_t i = 0; i < gains.size(); ++i) {
+                    char text[48];
+                    std::snprintf(text, sizeof text, " %.2f:%.2f", frequencies[i] * 1e-6, gains[i]);
+                    shown += text;
+                }
+                std::fprintf(stderr, "model: N = %d seed %lu tone %.0f ps, MHz:gain%s\n", modulus, seed,
+                             amplitude / ps, shown.c_str());
+                try {
+                    widest.push_back(bandwidth(frequencies, gains));
+                } catch (const Error& error) {
+                    std::fprintf(stderr, "model: N = %d seed %lu tone %.0f ps: %s\n", modulus, seed, amplitude / ps,
+                                 error.what());
+                    return 1;
+                }
             }
-            frequencies.push_back(frequency);
-            gains.push_back(tone_gain(times, input, output, frequency));
+            Worst worst = largest(widest);
+            std::fprintf(stderr, "model: transfer N = %d seed %lu, K %.2f ps: %.3f MHz with the %.0f ps tone (%.2f CPU-s)\n",
+                         modulus, seed, k_low / ps, worst.value * 1e-6, amplitudes[worst.index] / ps,
+                         timer.seconds());
+            bandwidths.push_back(worst.value);
+            names.push_back("N = " + std::to_string(modulus) + " seed " + std::to_string(seed));
         }
-        std::string shown;
-        for (std::size_t i = 0; i < gains.size(); ++i) {
-            char text[48];
-            std::snprintf(text, sizeof text, " %.2f:%.2f", frequencies[i] * 1e-6, gains[i]);
-            shown += text;
-        }
-        std::fprintf(stderr, "model: tone %.0f ps, MHz:gain%s\n", amplitude / ps, shown.c_str());
-        double corner;
-        try {
-            corner = bandwidth(frequencies, gains);
-        } catch (const Error& error) {
-            std::fprintf(stderr, "model: tone %.0f ps: %s\n", amplitude / ps, error.what());
-            return 1;
-        }
-        std::fprintf(stderr, "model: tone %.0f ps: -3 dB at %.3f MHz (%.2f CPU-s)\n", amplitude / ps,
-                     corner * 1e-6, timer.seconds());
-        bandwidths.push_back(corner);
-    }
     Worst worst = largest(bandwidths);
-    std::fprintf(stderr, "model: widest bandwidth with the %.0f ps tone\n", amplitudes[worst.index] / ps);
+    std::fprintf(stderr, "model: widest bandwidth at %s\n", names[worst.index].c_str());
     std::printf("bandwidth_mhz = %.3f\n", worst.value * 1e-6);
     return 0;
 }
 
-// Long locked run: worst DJ window and the largest spur
-int locked(const Parameters& parameters) {
-    Timer timer;
-    Loop loop(parameters, {}, true);
-    double first = warm_start(loop, 20, 0, parameters.switch_a);
-    double from = first + 200 * parameters.ref_period;
-    loop.run_until(from + 2100 * parameters.ref_period);
+// Long locked runs: worst DJ window and largest spur without noise, then the phase error and
+// boosts with device noise
+int locked(const Parameters& parameters, const Cases& cases) {
+    const int cycles = 2100;
+    std::vector<double> windows, spurs, deviations;
+    int most_boosts = 0, losses = 0;
+    for (int modulus : cases.moduli) {
+        for (int run = -1; run < cases.seeds; ++run) {
+            Timer timer;
+            bool noisy = run >= 0;
+            unsigned long seed = cases.first_seed + run;
+            Loop loop(parameters, noisy ? measured_noise(parameters, case_seed(seed, modulus, 0)) : Noise{}, !noisy);
+            double first = warm_start(loop, modulus, 0, parameters.switch_a);
+            double from = first + 200 * parameters.ref_period;
+            loop.run_until(from + cycles * parameters.ref_period);
+            bool held = loop.codes().lock && lock_losses(loop.trace().lock, first) == 0;
+            losses += !held;
 
-    std::vector<double> edges;
-    for (double edge : loop.trace().dco_edges)
-        if (edge >= from)
-            edges.push_back(edge);
-    double period = parameters.ref_period / 20;
-    Worst dj = worst_window_pp(edges, period, 16 * 20 + 1, 20);
-    Spur spur = largest_spur(edges, period, 300e3);
-    bool held = loop.codes().lock && lock_losses(loop.trace().lock, first) == 0;
-    std::fprintf(stderr, "model: locked run of 2100 REF cycles at N = 20, lock %s (%.2f CPU-s)\n",
-                 held ? "held" : "lost", timer.seconds());
-    std::fprintf(stderr, "model: largest spur at %.3f MHz offset\n", spur.offset * 1e-6);
-    std::printf("dj_worst_window_ps = %.2f\n", dj.value / ps);
-    std::printf("spur_dbc = %.2f\n", spur.dbc);
+            if (!noisy) {
+                std::vector<double> edges;
+                for (double edge : loop.trace().dco_edges)
+                    if (edge >= from)
+                        edges.push_back(edge);
+                double period = parameters.ref_period / modulus;
+                Worst dj = worst_window_pp(edges, period, 16 * modulus + 1, modulus);
+                Spur spur = largest_spur(edges, period, 300e3);
+                std::fprintf(stderr, "model: locked N = %d without noise: lock %s, worst 16-cycle window %.2f ps, "
+                             "largest spur %.2f dBc at %.3f MHz (%.2f CPU-s)\n",
+                             modulus, held ? "held" : "lost", dj.value / ps, spur.dbc, spur.offset * 1e-6,
+                             timer.seconds());
+                windows.push_back(dj.value);
+                spurs.push_back(spur.dbc);
+                continue;
+            }
+
+            auto errors = errors_a(loop);
+            double sum = 0, square = 0;
+            int count = 0;
+            for (const PhaseSample& sample : errors)
+                if (sample.time >= from) {
+                    sum += sample.error;
+                    square += sample.error * sample.error;
+                    ++count;
+                }
+            if (count < cycles / 2)
+                throw Error("locked run at N = " + std::to_string(modulus) + " has " + std::to_string(count) +
+                            " phase samples");
+            double mean = sum / count;
+            double rms = std::sqrt(std::max(0.0, square / count - mean * mean));
+            int boosted = boosts(loop, from);
+            std::fprintf(stderr, "model: locked N = %d seed %lu with device noise: lock %s, rms phase error %.2f ps, "
+                         "%d boosts (%.2f CPU-s)\n",
+                         modulus, seed, held ? "held" : "lost", rms / ps, boosted, timer.seconds());
+            deviations.push_back(rms);
+            most_boosts = std::max(most_boosts, boosted);
+        }
+    }
+    std::printf("dj_worst_window_ps = %.2f\n", largest(windows).value / ps);
+    std::printf("spur_dbc = %.2f\n", largest(spurs).value);
+    if (!deviations.empty()) {
+        std::printf("locked_rms_phase_ps = %.2f\n", largest(deviations).value / ps);
+        std::printf("locked_boosts = %d\n", most_boosts);
+    }
+    std::printf("locked_losses = %d\n", losses);
     return 0;
 }
 
 // Lock kept from a 300 ps start for preset residuals of -0.5 to +0.5 LSB
-int residual(const Parameters& parameters) {
-    int kept = 0, cases = 0;
-    for (int tenth = -5; tenth <= 5; ++tenth) {
-        Timer timer;
-        Loop loop(parameters);
-        double first = warm_start(loop, 20, tenth / 10.0, 300 * ps);
-        loop.run_until(first + 50 * parameters.ref_period);
-        bool held = loop.codes().lock && lock_losses(loop.trace().lock, first) == 0;
-        auto errors = errors_a(loop);
-        double last = errors.empty() ? 0 : errors.back().error;
-        std::fprintf(stderr, "model: residual %+.1f LSB: lock %s, last phase error %.1f ps (%.2f CPU-s)\n",
-                     tenth / 10.0, held ? "kept" : "lost", last / ps, timer.seconds());
-        kept += held;
-        ++cases;
-    }
+int residual(const Parameters& parameters, const Cases& cases) {
+    int kept = 0, total = 0;
+    for (int modulus : cases.moduli)
+        for (int tenth = -5; tenth <= 5; ++tenth) {
+            Timer timer;
+            Loop loop(parameters);
+            double first = warm_start(loop, modulus, tenth / 10.0, 300 * ps);
+            loop.run_until(first + 50 * parameters.ref_period);
+            bool held = loop.codes().lock && lock_losses(loop.trace().lock, first) == 0;
+            auto errors = errors_a(loop);
+            double last = errors.empty() ? 0 : errors.back().error;
+            std::fprintf(stderr, "model: residual N = %d, %+.1f LSB: lock %s, last phase error %.1f ps (%.2f CPU-s)\n",
+                         modulus, tenth / 10.0, held ? "kept" : "lost", last / ps, timer.seconds());
+            kept += held;
+            ++total;
+        }
     std::printf("residual_lock_kept = %d\n", kept);
-    std::printf("residual_cases = %d\n", cases);
+    std::printf("residual_cases = %d\n", total);
     return 0;
 }
 
-// Cold start over every modulus, from several power-up counts of the two dividers
-int cold(const Parameters& parameters, double pair_offset) {
+// Cold start over every modulus, power-up count of each divider, pair offset and noise seed
+int cold(const Parameters& parameters, const Cases& cases) {
     const double span = 40 * us;
     std::vector<double> times;
+    std::vector<std::string> names;
     bool searched = false;
-    for (int modulus = 10; modulus <= 20; ++modulus)
-        for (int start = 0; start < 4; ++start) {
-            const int count_a[] = {0, modulus / 4, modulus / 2, 0};
-            const int count_b[] = {0, modulus / 4, modulus / 2, modulus / 2};
-            Timer timer;
-            Parameters offset = parameters;
-            offset.switch_b += pair_offset;
-            Loop loop(offset);
-            loop.preset_divider(0, count_a[start]);
-            loop.preset_divider(1, count_b[start]);
-            cold_start(loop, modulus, 5e-9);
-            loop.run_until(span);
-            searched = searched || !loop.trace().coarse.empty();
-            double time;
-            try {
-                time = lock_time(loop.trace().lock, 0);
-            } catch (const Error&) {
-                time = span;
+    for (int modulus : cases.moduli) {
+        const int counts[] = {0, modulus / 4, modulus / 2, 3 * modulus / 4};
+        for (double pair_offset : cases.pair_offsets)
+            for (int run = -1; run < cases.seeds; ++run) {
+                Timer timer;
+                bool noisy = run >= 0;
+                unsigned long seed = cases.first_seed + run;
+                Parameters offset = parameters;
+                offset.switch_b += pair_offset;
+                std::string shown, label = noisy ? "seed " + std::to_string(seed) : "no noise";
+                double slowest = 0;
+                for (int count_a : counts)
+                    for (int count_b : counts) {
+                        Noise noise = noisy ? measured_noise(parameters, case_seed(seed, modulus, count_a * 32 + count_b))
+                                            : Noise{};
+                        Loop loop(offset, noise);
+                        loop.preset_divider(0, count_a);
+                        loop.preset_divider(1, count_b);
+                        cold_start(loop, modulus, 5e-9);
+                        loop.run_until(span);
+                        searched = searched || !loop.trace().coarse.empty();
+                        double time;
+                        try {
+                            time = lock_time(loop.trace().lock, 0);
+                        } catch (const Error&) {
+                            time = span;
+                        }
+                        char name[128];
+                        std::snprintf(name, sizeof name, "N = %d, divider counts %d and %d, pair offset %.1f ps, %s",
+                                      modulus, count_a, count_b, pair_offset / ps, label.c_str());
+                        if (time >= span)
+                            std::fprintf(stderr, "model: cold start %s: no lock in %.0f us, coarse %d, cal_fail %d\n",
+                                         name, span / us, loop.codes().coarse, int(loop.codes().cal_fail));
+                        char text[16];
+                        std::snprintf(text, sizeof text, " %.2f", time / us);
+                        shown += text;
+                        times.push_back(time);
+                        names.push_back(name);
+                        slowest = std::max(slowest, time);
+                    }
+                std::fprintf(stderr, "model: cold start N = %d, pair offset %.1f ps, %s, lock in us for %zu power-up "
+                             "counts:%s; slowest %.2f us (%.2f CPU-s)\n",
+                             modulus, pair_offset / ps, label.c_str(), std::size(counts) * std::size(counts),
+                             shown.c_str(), slowest / us, timer.seconds());
             }
-            std::fprintf(stderr, "model: cold start N = %d, divider counts %d and %d: %s %.2f us, coarse %d, cal_fail %d (%.2f CPU-s)\n",
-                         modulus, count_a[start], count_b[start], time < span ? "lock at" : "no lock in", time / us,
-                         loop.codes().coarse, int(loop.codes().cal_fail), timer.seconds());
-            times.push_back(time);
-        }
+    }
     if (!searched) {
         std::fprintf(stderr, "model: the logic never moved the coarse code in a cold start\n");
         return 1;
     }
     Worst worst = largest(times);
-    std::fprintf(stderr, "model: slowest cold start at N = %d\n", 10 + int(worst.index / 4));
+    std::fprintf(stderr, "model: slowest cold start at %s\n", names[worst.index].c_str());
     std::printf("cold_lock_us = %.3f\n", worst.value / us);
     return 0;
 }
 
 // Divider A upset in lock by whole counts in both directions, at four REF cycles of the limit
 // cycle and four points of each; divider B and the DCO phase are judged against REF
-int strike(const Parameters& parameters) {
-    Timer timer;
+int strike(const Parameters& parameters, const Cases& cases) {
     std::vector<double> resyncs, phases;
-    int losses = 0, cases = 0;
-    for (int shift : {-3, -1, 1, 3})
-        for (int cycle = 0; cycle < 4; ++cycle)
-            for (int point = 0; point < 4; ++point) {
-                Loop loop(parameters);
-                double first = warm_start(loop, 20, 0, parameters.switch_a);
-                loop.run_until(first + (300 + cycle + 0.1 + 0.25 * point) * parameters.ref_period);
-                double struck = loop.now();
-                loop.shift_divider(0, shift);
-                loop.run_until(struck + 40 * parameters.ref_period);
+    int losses = 0, total = 0;
+    for (int modulus : cases.moduli) {
+        Timer timer;
+        std::vector<double> resync_here, phase_here;
+        int losses_here = 0;
+        for (int shift : {-3, -1, 1, 3})
+            for (int cycle = 0; cycle < 4; ++cycle)
+                for (int point = 0; point < 4; ++point) {
+                    Loop loop(parameters);
+                    double first = warm_start(loop, modulus, 0, parameters.switch_a);
+                    loop.run_until(first + (300 + cycle + 0.1 + 0.25 * point) * parameters.ref_period);
+                    double struck = loop.now();
+                    loop.shift_divider(0, shift);
+                    loop.run_until(struck + 40 * parameters.ref_period);
 
-                const Trace& trace = loop.trace();
-                if (trace.restarts_a.empty() || trace.restarts_b.empty())
-                    throw Error("no restart after an upset of " + std::to_string(shift) + " counts");
-                resyncs.push_back((trace.restarts_a.front() - struck) / parameters.ref_period);
-                auto errors = phase_errors(trace.ref_rises, trace.fb_b_rises, parameters.switch_b, parameters.ref_period);
-                double centre = mean_error(errors, struck - 5 * parameters.ref_period, struck);
-                std::vector<double> deviations;
-                for (const PhaseSample& sample : errors)
-                    if (sample.time > struck)
-                        deviations.push_back(std::fabs(sample.error - centre));
-                phases.push_back(largest(deviations).value);
-                losses += lock_losses(trace.lock, first);
-                ++cases;
-            }
-    Worst resync = largest(resyncs);
-    Worst phase = largest(phases);
-    std::fprintf(stderr, "model: %d divider upsets of -3, -1, +1 and +3 counts (%.2f CPU-s)\n", cases, timer.seconds());
-    std::printf("strike_resync_cycles = %.2f\n", resync.value);
-    std::printf("strike_phase_ps = %.2f\n", phase.value / ps);
+                    const Trace& trace = loop.trace();
+                    if (trace.restarts_a.empty() || trace.restarts_b.empty())
+                        throw Error("no restart after an upset of " + std::to_string(shift) + " counts at N = " +
+                                    std::to_string(modulus));
+                    resync_here.push_back((trace.restarts_a.front() - struck) / parameters.ref_period);
+                    auto errors = phase_errors(trace.ref_rises, trace.fb_b_rises, parameters.switch_b,
+                                               parameters.ref_period);
+                    double centre = mean_error(errors, struck - 5 * parameters.ref_period, struck);
+                    std::vector<double> deviations;
+                    for (const PhaseSample& sample : errors)
+                        if (sample.time > struck)
+                            deviations.push_back(std::fabs(sample.error - centre));
+                    phase_here.push_back(largest(deviations).value);
+                    losses_here += lock_losses(trace.lock, first);
+                    ++total;
+                }
+        double resync = largest(resync_here).value, phase = largest(phase_here).value;
+        std::fprintf(stderr, "model: 64 divider upsets at N = %d: restart within %.2f REF cycles, divider B within "
+                     "%.2f ps, %d losses of lock (%.2f CPU-s)\n",
+                     modulus, resync, phase / ps, losses_here, timer.seconds());
+        resyncs.push_back(resync);
+        phases.push_back(phase);
+        losses += losses_here;
+    }
+    std::fprintf(stderr, "model: %d divider upsets of -3, -1, +1 and +3 counts in all\n", total);
+    std::printf("strike_resync_cycles = %.2f\n", largest(resyncs).value);
+    std::printf("strike_phase_ps = %.2f\n", largest(phases).value / ps);
     std::printf("strike_lock_losses = %d\n", losses);
     return 0;
 }
@@ -276,7 +415,8 @@ int bench(const Parameters& parameters, const BenchOptions& options) {
 
 int usage() {
     std::fprintf(stderr,
-                 "usage: bosun-model step|transfer|locked|residual|strike|cold PARAMETERS [--seed S] [--pair-offset PS]\n"
+                 "usage: bosun-model step|transfer|locked|residual|strike|cold PARAMETERS [--modulus N]...\n"
+                 "                        [--seeds K] [--seed S] [--pair-offset PS]...\n"
                  "       bosun-model loop PARAMETERS [--coarse C --integral I] [--lag PS] [--cycles N]\n"
                  "                        [--strike-cycle K] [--shift COUNTS]\n");
     return 2;
@@ -288,18 +428,24 @@ int main(int argc, char** argv) {
     if (argc < 3)
         return usage();
     std::string command = argv[1];
-    unsigned long seed = 1;
-    double pair_offset = 0;
+    Cases cases;
     BenchOptions options;
     try {
         for (int i = 3; i < argc; ++i) {
             std::string option = argv[i];
             if (i + 1 >= argc)
                 return usage();
-            if (option == "--seed")
-                seed = std::stoul(argv[++i]);
+            if (option == "--modulus") {
+                int modulus = std::stoi(argv[++i]);
+                if (modulus < 10 || modulus > 20)
+                    return usage();
+                cases.moduli.push_back(modulus);
+            } else if (option == "--seeds")
+                cases.seeds = std::stoi(argv[++i]);
+            else if (option == "--seed")
+                cases.first_seed = std::stoul(argv[++i]);
             else if (option == "--pair-offset")
-                pair_offset = std::stod(argv[++i]) * ps;
+                cases.pair_offsets.push_back(std::stod(argv[++i]) * ps);
             else if (option == "--lag")
                 options.lag = std::stod(argv[++i]) * ps;
             else if (option == "--coarse")
@@ -318,20 +464,32 @@ int main(int argc, char** argv) {
     } catch (const std::exception&) {
         return usage();
     }
+
+    // Cover every modulus and no pair offset unless told otherwise
+    if (cases.moduli.empty())
+        for (int modulus = 10; modulus <= 20; ++modulus)
+            cases.moduli.push_back(modulus);
+    if (cases.pair_offsets.empty())
+        cases.pair_offsets.push_back(0);
+    if (cases.seeds < 0 || (command == "transfer" && cases.seeds < 1))
+        return usage();
+
     try {
         Parameters parameters = read_parameters(argv[2]);
+        if (cases.seeds > 0 && (command == "transfer" || command == "locked" || command == "cold"))
+            measured_noise(parameters, 0);
         if (command == "step")
-            return step(parameters);
+            return step(parameters, cases);
         if (command == "transfer")
-            return transfer(parameters, seed);
+            return transfer(parameters, cases);
         if (command == "locked")
-            return locked(parameters);
+            return locked(parameters, cases);
         if (command == "residual")
-            return residual(parameters);
+            return residual(parameters, cases);
         if (command == "strike")
-            return strike(parameters);
+            return strike(parameters, cases);
         if (command == "cold")
-            return cold(parameters, pair_offset);
+            return cold(parameters, cases);
         if (command == "loop") {
             bool own_codes = options.coarse < 0 && options.integral < 0;
             bool given_codes = options.coarse >= 0 && options.coarse <= 63 && options.integral >= 0 &&

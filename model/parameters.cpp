@@ -136,6 +136,12 @@ Parameters read_parameters(const std::string& path) {
             result.switch_a = number(where, value);
         else if (key == "switch_b_s")
             result.switch_b = number(where, value);
+        else if (key == "dco_period_jitter_s" || key == "detector_noise_s") {
+            double rms = number(where, value);
+            if (!(rms > 0))
+                throw Error(where + ": " + key + " must be positive");
+            (key == "detector_noise_s" ? result.detector_noise : result.dco_period_jitter) = rms;
+        }
         else
             throw Error(where + ": unknown key '" + key + "'");
     }
@@ -156,6 +162,8 @@ Parameters read_parameters(const std::string& path) {
     if (!(result.ref_period > 0) || !(result.kick_unit > 0) || !(result.start_delay >= 0) ||
         !(result.logic_delay >= 0) || !(result.divider_rise_delay > 0) || !(result.divider_fall_delay > 0))
         throw Error(path + ": a period, delay or kick unit is not positive");
+    if (seen.count("dco_period_jitter_s") != seen.count("detector_noise_s"))
+        throw Error(path + ": dco_period_jitter_s and detector_noise_s must be given together");
     return result;
 }
 

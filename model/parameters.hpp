@@ -34,6 +34,11 @@ struct Parameters {
     double switch_a = 0;
     double switch_b = 0;
 
+    // Device noise, rms; zero when the file carries no noise figures
+    double dco_period_jitter = 0;
+    double detector_noise = 0;
+    bool noise_measured() const { return dco_period_jitter > 0 && detector_noise > 0; }
+
     // DCO period at a code, linear in the fine code, the kick counted from hold
     double period(int coarse, int fine, int kick_slow, int kick_fast) const;
     double kick_unit_at(int coarse) const;

@@ -7,6 +7,17 @@
 
 namespace bosun::model {
 
+Noise measured_noise(const Parameters& parameters, unsigned long seed) {
+    if (!parameters.noise_measured())
+        throw Error("the parameter file has no dco_period_jitter_s and detector_noise_s, which every run "
+                    "with noise needs");
+    Noise noise;
+    noise.seed = seed;
+    noise.dco_jitter = parameters.dco_period_jitter;
+    noise.detector_jitter = parameters.detector_noise;
+    return noise;
+}
+
 Setting setting_for(const Parameters& parameters, double frequency) {
     double period = 1 / frequency;
     Setting best{-1, 0};
@@ -45,14 +56,16 @@ double warm_start_at(Loop& loop, int modulus, int coarse, int integral, double l
     loop.write(Registers::integral, integral);
     loop.write(Registers::control, Registers::control_word(true, true, modulus));
 
-    // Let the dividers run, then place REF against the next feedback edge
-    double period = loop.dco_period();
-    loop.run_until(1e-9 + 6 * burst_period + parameters.start_delay + parameters.logic_delay +
-                   3 * modulus * 1.2e-9);
+    // Let divider A rise twice, then place REF against the next feedback edge. The dividers
+    // power up at N = 20, so the first output takes 20 periods, which is 40 ns at 500 MHz.
+    loop.run_until(1e-9 + 6 * burst_period + parameters.start_delay + parameters.logic_delay);
     const auto& edges = loop.trace().fb_a_rises;
-    if (!loop.dco_running() || edges.empty())
+    const double give_up = loop.now() + 2e-6;
+    while (edges.size() < 2 && loop.now() < give_up)
+        loop.run_until(loop.now() + 5e-9);
+    if (!loop.dco_running() || edges.size() < 2)
         throw Error("warm start: the DCO or divider A did not start");
-    period = loop.dco_period();
+    double period = loop.dco_period();
     double edge = edges.back();
     while (edge - parameters.ref_period < loop.now() + 1e-9)
         edge += modulus * period;

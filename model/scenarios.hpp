@@ -13,6 +13,9 @@ struct Setting {
     double fine;
 };
 
+// Device noise of the parameter file under a seed; fails when the file has none
+Noise measured_noise(const Parameters& parameters, unsigned long seed);
+
 // Band that holds the frequency nearest its middle, and the exact fine code there
 Setting setting_for(const Parameters& parameters, double frequency);
 

@@ -71,6 +71,18 @@ void test_parameters() {
           "no divider high time for modulus 15");
     fails("key missing", [] { read_parameters(cases + "missing_key.txt"); }, "no switch_b_s");
     fails("band repeated", [] { read_parameters(cases + "repeated_band.txt"); }, "band 5 given twice");
+
+    // Noise figures
+    check("no noise in the synthetic set", !p.noise_measured());
+    fails("run with noise on a set without it", [&] { measured_noise(p, 1); }, "no dco_period_jitter_s");
+    Parameters noisy = read_parameters(cases + "known_noise.txt");
+    Noise noise = measured_noise(noisy, 7);
+    near("DCO period jitter read", noise.dco_jitter, 0.5 * ps, 1e-18);
+    near("detector noise read", noise.detector_jitter, 1 * ps, 1e-18);
+    check("seed passed on", noise.seed == 7);
+    fails("one noise figure alone", [] { read_parameters(cases + "noise_one_key.txt"); }, "must be given together");
+    fails("zero period jitter", [] { read_parameters(cases + "noise_zero.txt"); },
+          "dco_period_jitter_s must be positive");
 }
 
 // DCO period from the band table, and the edges of a running model
@@ -99,6 +111,29 @@ void test_dco() {
     double expected = p.period(28, codes.fine, 0, 63);
     near("DCO period at the applied fine code", edges[20] - edges[19], expected, 1e-18);
     check("stream starts after the divider's edges", first > loop.trace().fb_a_rises.back());
+}
+
+// Warm starts at both ends of the modulus range
+
+void test_modulus() {
+    Parameters p = read_parameters(cases + "typical.txt");
+    for (int modulus : {10, 20}) {
+        std::string name = "N = " + std::to_string(modulus) + ": ";
+        Loop loop(p, {}, true);
+        double first = warm_start(loop, modulus, 0, 300 * ps);
+        const auto& rises = loop.trace().fb_a_rises;
+        double period = p.period(loop.codes().coarse, loop.codes().fine, 0, 63);
+        near(name + "output period of N DCO periods", rises[rises.size() - 1] - rises[rises.size() - 2],
+             modulus * period, 1e-15);
+        near(name + "DCO within 1 % of N x 50 MHz", period * modulus / p.ref_period, 1, 0.01);
+        loop.run_until(first + 300 * p.ref_period);
+        check(name + "lock held from a 300 ps start", loop.codes().lock && lock_losses(loop.trace().lock, first) == 0);
+        auto errors = phase_errors(loop.trace().ref_rises, loop.trace().fb_a_rises, p.switch_a, p.ref_period);
+        double worst = 0;
+        for (std::size_t k = errors.size() - 16; k < errors.size(); ++k)
+            worst = std::max(worst, std::fabs(errors[k].error));
+        check(name + "last 16 phase errors within 50 ps", worst < 50 * ps);
+    }
 }
 
 // Divider counts and delay
@@ -330,7 +365,7 @@ void test_bench() {
 
 int main(int argc, char** argv) {
     const std::map<std::string, std::function<void()>> groups{
-        {"parameters", test_parameters}, {"dco", test_dco},   {"divider", test_divider},
+        {"parameters", test_parameters}, {"dco", test_dco},   {"divider", test_divider}, {"modulus", test_modulus},
         {"restart", test_restart},       {"gain", test_gain},             {"bandwidth", test_bandwidth}, {"recovery", test_recovery},
         {"window", test_window},         {"spur", test_spur}, {"lock", test_lock},
         {"bench", test_bench}};

@@ -33,3 +33,8 @@ grep -v '^divider_high 15 ' known.txt > missing_modulus.txt
 grep -v '^switch_b_s' known.txt > missing_key.txt
 { cat known.txt; echo "band 5 1e-9 1.1e-9"; } > repeated_band.txt
 : > empty.txt
+
+# Noise figures: both read, one alone or a zero must fail
+{ cat known.txt; echo "dco_period_jitter_s = 0.5e-12"; echo "detector_noise_s = 1e-12"; } > known_noise.txt
+{ cat known.txt; echo "dco_period_jitter_s = 0.5e-12"; } > noise_one_key.txt
+{ cat known.txt; echo "dco_period_jitter_s = 0"; echo "detector_noise_s = 1e-12"; } > noise_zero.txt

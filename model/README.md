@@ -16,7 +16,7 @@ Each detector samples its divider's output level at REF's rising edge plus its s
 
 The logic is evaluated at both REF edges and at every divider output edge. Its outputs reach the DCO, the dividers and the compare block one logic delay later (400 ps, a sky130hd flop's clock-to-output). Writes to its registers are applied one at a time at REF falling edges, from the fourth edge after reset.
 
-Random jitter is not simulated from device noise. The seeded noise (a Gaussian period error per DCO cycle and a Gaussian sampling error per detector) is an estimate that only keeps the bang-bang decisions from locking onto a noiseless tone, and the figures that use it say so.
+Device noise enters as a Gaussian error on every DCO period and a Gaussian error on every detector's sampling instant, each with its own fixed seed. Both rms figures are read from the parameter file, where the noise runs write them from device noise. A run with noise fails when the file has no noise figures, because it never falls back on an assumed value.
 
 ## Parameter file
 
@@ -34,21 +34,33 @@ The block runs of `bench/model_lib.sh` write `model_parameters.txt` in the run f
 | `divider_rise_delay_s`, `divider_fall_delay_s` | divider output delays after a DCO rising edge |
 | `divider_high N H` | output high for H DCO cycles at modulus N, N = 10 to 20 |
 | `switch_a_s`, `switch_b_s` | switching point of each loop |
+| `dco_period_jitter_s` | white period jitter of the DCO, rms per period (optional, needed by every run with noise) |
+| `detector_noise_s` | input-referred timing noise of a detector, rms per decision (optional, given with the other) |
 
 ## Runs
 
-`build/cmake/model/bosun-model RUN PARAMETERS` prints its figures as `name = value` and its progress, with the CPU time of every case, on standard error.
+`build/cmake/model/bosun-model RUN PARAMETERS` prints its figures as `name = value` and its progress, with the figure and CPU time of every case, on standard error. Every run except `loop` covers N = 10 to 20 unless `--modulus N` names the moduli (the option can be repeated), and its figure is the worst over all its cases. A warm start takes the band that holds N × 50 MHz nearest its middle, so K per REF cycle (units × N × kick unit) differs from one modulus to the next, and the transfer run logs it. `--seeds K` sets the number of fixed noise seeds (3 by default, counted from `--seed S`), and `--seeds 0` leaves only the noiseless cases.
 
-| Run | Case | Figures |
+| Run | Case at each modulus | Figures |
 |---|---|---|
-| `step` | warm start at N = 20, 300 cycles, then a 1 ns delay of the DCO | `step_recovery_us`: time until the phase error stays within 50 ps of its mean before the step |
-| `transfer` | REF phase tones of 10, 20, 30 and 50 ps peak at 0.5 to 16.7 MHz, noise on | `bandwidth_mhz`: largest -3 dB point over the amplitudes |
-| `locked` | 2100 locked cycles at N = 20 | `dj_worst_window_ps` over every 16-cycle window, `spur_dbc` above 300 kHz offset |
+| `step` | warm start, 300 cycles, then a 1 ns delay of the DCO, no noise | `step_recovery_us`: time until the phase error stays within 50 ps of its mean before the step |
+| `transfer` | REF phase tones of 10, 20, 30 and 50 ps peak at 0.5 to 16.7 MHz, device noise, each seed | `bandwidth_mhz`: largest -3 dB point over the amplitudes, moduli and seeds |
+| `locked` | 2100 locked cycles without noise, and with device noise for each seed | `dj_worst_window_ps` over every 16-cycle window and `spur_dbc` above 300 kHz offset, both without noise; `locked_rms_phase_ps` and `locked_boosts` with noise; `locked_losses` of all runs |
 | `residual` | warm starts with the integral preset -0.5 to +0.5 LSB off, REF 300 ps behind the feedback, 50 cycles | `residual_lock_kept` of `residual_cases` |
 | `strike` | divider A upset by -3, -1, +1 and +3 counts in lock, at four points of four successive REF cycles | `strike_resync_cycles` (upset to restart), `strike_phase_ps` (divider B against REF, from its mean over five cycles before), `strike_lock_losses` |
-| `cold` | cold start at every N from four power-up counts of the dividers, 40 us | `cold_lock_us`, the slowest; `--pair-offset PS` moves loop B's switching point |
-| `loop` | the loop bench's run: warm start at the model's own codes for 1 GHz (or `--coarse` and `--integral`, 8.8), REF `--lag` ps (300) behind the feedback, divider A moved `--shift` DCO periods (0, positive late) 5 ns into REF cycle `--strike-cycle` (20), REF cycles 0 to `--cycles` (50) | `settle_cycles` and `pp_phase_ps` as `bosun-meas settle` measures them, `lock_losses`; the phase error of every cycle on standard error |
+| `cold` | cold start from 16 power-up counts (each divider at 0, N/4, N/2 and 3N/4), 40 us, at each `--pair-offset PS` of loop B's switching point (repeatable, 0 by default), without noise and with device noise for each seed | `cold_lock_us`, the slowest; a run without lock counts as 40 us |
+| `loop` | the loop bench's run at N = 20: warm start at the model's own codes for 1 GHz (or `--coarse` and `--integral`, 8.8), REF `--lag` ps (300) behind the feedback, divider A moved `--shift` DCO periods (0, positive late) 5 ns into REF cycle `--strike-cycle` (20), REF cycles 0 to `--cycles` (50) | `settle_cycles` and `pp_phase_ps` as `bosun-meas settle` measures them, `lock_losses`; the phase error of every cycle on standard error |
+
+The model bench runs `cold` with loop B's switching point offset by 0, ±10 and ±15 ps. The 10 ps case is the specification's limit for the pair offset, which bounds every pair bench result that passes, because the model bench cannot read the pair bench's own figure.
 
 The logic bench (`tb/logic_bench.sh`) builds the model from the tree's own `rtl/` and closes the loops around it with `tests/cases/model/typical.txt`, so a change in the RTL always reaches it. It prints one line for each case and `failures = N`.
 
-`make test-model` runs the model's tests: known answers for the DCO period, divider counts and restart, tone gain, bandwidth, recovery, worst window and spur, unequal worst cases in both orders, the loop bench's run with divider A moved one count either way, which must read back as that shift, and parameter files that are missing, cut or garbled, which must fail.
+`make test-model` runs the model's tests: known answers for the DCO period, divider counts and restart, tone gain, bandwidth, recovery, worst window and spur, unequal worst cases in both orders, warm starts at N = 10 and 20, the loop bench's run with divider A moved one count either way, which must read back as that shift, and parameter files that are missing, cut or garbled, or carry one noise figure without the other, which must fail. They also run `bosun-model` itself and record three figures, which must lie in a sane range while the rows are judged by the model bench:
+
+| Test | Run | Range |
+|---|---|---|
+| `model.run.transfer_n12` | `transfer` at N = 12 on `typical_assumed_noise.txt` | 2 to 8 MHz |
+| `model.run.cold_ff_offset_15` | `cold` on `ff_m55C_1v89.txt`, pair offset 15 ps, no noise | 5 to 40 us |
+| `model.run.cold_tt_n12_offset` | `cold` at N = 12 on `typical.txt`, pair offset 8.78 ps, no noise | 5 to 40 us |
+
+A run with noise on `typical.txt`, which has no noise figures, must fail. `ff_m55C_1v89.txt` is copied from a model bench run by `tests/cases/model/make_corner.sh`. `typical_assumed_noise.txt` is written by `make_assumed_noise.sh` and carries assumed noise figures (0.5 ps rms a DCO period, 1 ps rms a decision), not measured ones.
