@@ -1,6 +1,7 @@
 // bosun-meas command-line tool
 
 #include "meas.hpp"
+#include "noise.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -27,6 +28,8 @@ const char* usage =
     "  strike FILE REF FEEDBACK_B DCO LOCK SLOW FAST MISMATCH ARM_A ARM_B --level V --strike T\n"
     "         --dco-period T --switch-b T [--dither T] [--margin-b T]\n"
     "  switch FILE REF FEEDBACK EARLY LATE --level V [--from T] [--to T]\n"
+    "  isf KICKED REFERENCE KICKS --level V --out TABLE [--states FILE]\n"
+    "  phase-noise ISF_TABLE CAPACITANCES FOLDER --vdd V --period T [--top F] [--spectrum FILE]\n"
     "Numbers take the SPICE scale suffixes f p n u m. --ps prints times in picoseconds.\n";
 
 struct Usage : std::runtime_error {
@@ -140,10 +143,141 @@ const std::map<std::string, Command> commands = {
     {"switch", {4, {"level", "from", "to"}}},
 };
 
+// Impulse sensitivity from a kicked and a reference run, and phase noise from it and .noise
+int run_noise(const Arguments& args, const Printer& out) {
+    const std::string& command = args.command;
+    const std::vector<std::string> allowed = command == "isf"
+        ? std::vector<std::string>{"level", "out", "states"}
+        : std::vector<std::string>{"vdd", "period", "top", "spectrum"};
+    if (args.positional.size() != 3)
+        throw Usage(command + " takes three files");
+    for (const auto& entry : args.options)
+        if (std::find(allowed.begin(), allowed.end(), entry.first) == allowed.end())
+            throw Usage(command + " has no option --" + entry.first);
+    auto path = [&](const std::string& name) {
+        auto found = args.options.find(name);
+        if (found == args.options.end())
+            throw Usage(command + " needs --" + name);
+        return found->second;
+    };
+    auto write = [](std::ofstream& file, const std::string& name) {
+        if (!file.flush())
+            throw Error("cannot write " + name);
+    };
+
+    if (command == "isf") {
+        const double level = option(args, "level");
+        const std::string table_path = path("out");
+        const auto kicked = bosun::read_table(args.positional[0]);
+        const auto reference = bosun::read_table(args.positional[1]);
+        const std::string signal = reference.names[1];
+        std::vector<bosun::Kick> kicks;
+        for (const auto& row : bosun::read_rows(args.positional[2], 4, false))
+            kicks.push_back({static_cast<std::size_t>(row[0]), static_cast<int>(row[1]), row[2], row[3]});
+        const double whole = std::numeric_limits<double>::infinity();
+        auto rising = [&](const bosun::Table& table) {
+            return bosun::edges(table.time(), table.column(signal), level, Slope::rising, -whole, whole);
+        };
+        bosun::Isf result;
+        try {
+            result = bosun::impulse_sensitivity(rising(kicked), rising(reference), kicks);
+        } catch (const Error& error) {
+            throw Error(kicked.file + ", " + reference.file + ": isf of " + signal + ": " + error.what());
+        }
+
+        // Write one row a kick
+        std::ofstream file(table_path);
+        file << "index node time theta shift sensitivity\n";
+        char row[160];
+        for (const auto& kick : result.kicks) {
+            std::snprintf(row, sizeof row, "%zu %d %.9e %.6f %.6e %.6e\n", kick.index, kick.node, kick.time,
+                          kick.theta, kick.shift, kick.sensitivity);
+            file << row;
+        }
+        write(file, table_path);
+
+        // Write the reference's other signals at each kick, linearly interpolated
+        if (args.options.count("states")) {
+            const std::string states_path = path("states");
+            std::ofstream states(states_path);
+            const auto& time = reference.time();
+            for (const auto& kick : result.kicks) {
+                auto after = std::upper_bound(time.begin(), time.end(), kick.time);
+                if (after == time.begin() || after == time.end())
+                    throw Error(reference.file + ": kick " + std::to_string(kick.index) + " lies outside the run");
+                std::size_t i = after - time.begin();
+                double weight = (kick.time - time[i - 1]) / (time[i] - time[i - 1]);
+                states << kick.index << ' ' << kick.node;
+                for (std::size_t c = 2; c < reference.columns.size(); ++c) {
+                    const auto& v = reference.columns[c];
+                    std::snprintf(row, sizeof row, " %.6f", v[i - 1] + weight * (v[i] - v[i - 1]));
+                    states << row;
+                }
+                states << '\n';
+            }
+            write(states, states_path);
+        }
+        out.value("period", result.period);
+        out.value("floor", result.floor);
+        out.count("kicks", result.kicks.size());
+        return 0;
+    }
+
+    // Pair each kick with its capacitance and the noise spectrum of its state
+    const double top = option(args, "top", 100e6);
+    std::map<std::size_t, double> capacitance;
+    for (const auto& row : bosun::read_rows(args.positional[1], 2, false))
+        capacitance[static_cast<std::size_t>(row[0])] = row[1];
+    std::vector<bosun::KickNoise> kicks;
+    for (const auto& row : bosun::read_rows(args.positional[0], 6, true)) {
+        auto index = static_cast<std::size_t>(row[0]);
+        if (!capacitance.count(index))
+            throw Error(args.positional[1] + ": no capacitance for kick " + std::to_string(index));
+        std::string spectrum = args.positional[2] + "/noise_state_" + std::to_string(index) + ".txt";
+        std::vector<double> frequency, density;
+        for (const auto& point : bosun::read_rows(spectrum, 2, true)) {
+            frequency.push_back(point[0]);
+            density.push_back(point[1] * point[1]);
+        }
+        bosun::NoiseFit fit;
+        try {
+            fit = bosun::fit_noise(frequency, density, top);
+        } catch (const Error& error) {
+            throw Error(spectrum + ": " + error.what());
+        }
+        kicks.push_back({static_cast<int>(row[1]), row[3], row[5], capacitance[index], fit});
+    }
+    auto result = bosun::phase_noise(kicks, option(args, "period"), option(args, "vdd"));
+    if (args.options.count("spectrum")) {
+        const std::string spectrum_path = path("spectrum");
+        std::ofstream file(spectrum_path);
+        file << "frequency phase_noise_dbc_hz\n";
+        char row[80];
+        for (int step = 0; step <= 45; ++step) {
+            double frequency = 1e3 * std::pow(10.0, step / 10.0);
+            std::snprintf(row, sizeof row, "%.6e %.4f\n", frequency, result.at(frequency));
+            file << row;
+        }
+        write(file, spectrum_path);
+    }
+    out.value("gamma_rms", result.gamma_rms);
+    out.value("gamma_dc", result.gamma_dc);
+    out.value("period_jitter", result.period_jitter);
+    out.value("white_fm", result.white);
+    out.value("flicker_fm", result.flicker);
+    out.value("flicker_corner_hz", result.corner);
+    out.value("phase_noise_100k", result.at(100e3));
+    out.value("phase_noise_1m", result.at(1e6));
+    out.value("phase_noise_10m", result.at(10e6));
+    return 0;
+}
+
 int run(const Arguments& args) {
     const Printer out(args.picoseconds);
     const double whole = std::numeric_limits<double>::infinity();
     const std::string& command = args.command;
+    if (command == "isf" || command == "phase-noise")
+        return run_noise(args, out);
 
     // Check the command line before reading anything
     auto known = commands.find(command);
