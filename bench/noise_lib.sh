@@ -5,7 +5,7 @@ source bench/dco_lib.sh
 MEAS=${MEAS:-build/cmake/meas/bosun-meas}
 
 # Kicks in the impulse-sensitivity run: phases a node, DCO periods between kicks, charge a kick
-NOISE_PHASES=12
+NOISE_PHASES=16
 NOISE_SPACING=4
 NOISE_CHARGE=5e-15
 NOISE_FIRST_KICK=8e-9
@@ -14,8 +14,8 @@ NOISE_FIRST_KICK=8e-9
 NOISE_PERIOD=1e-9
 
 # Emit the three kick sources, each a train of 20 ps triangles on one ring node
-# Every kick is 1/36 of a measured period later in the cycle than the one before, so each node
-# gets twelve evenly spaced phases. With a scale of 0 the sources keep their breakpoints and inject nothing,
+# Every kick is a third of a phase step later in the cycle than the one before, so each node gets
+# NOISE_PHASES phases spread over the cycle. With a scale of 0 the sources keep their breakpoints and inject nothing,
 # which gives the reference run the same time steps as the kicked one.
 noise_kick_sources() {
     local scale=$1
@@ -178,4 +178,49 @@ noise_parameters() {
     local cpu_end
     cpu_end=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$shell/stat)
     echo "$tag: noise runs $(( (cpu_end - cpu_start) / tick )) CPU-s at $CORNER" >&2
+}
+
+# Run the detector decks and write the detector's timing noise to noise_detector.result
+# The input-referred noise is averaged over the pair's integration window, whose power response
+# is taken as 1 / (1 + (pi f T)^2) (the same noise bandwidth as a T-long boxcar), from 10 kHz up,
+# where the loop stops tracking. The REF buffer's own noise is left out, because it moves both
+# detectors' sampling edges alike.
+noise_detector() {
+    local tag=$1 crossing window slope
+    {
+        echo ".include \"$SIGNOFF_HEADER\""
+        echo ".include \"$SIGNOFF_NETLIST\""
+        echo ".include \"$ROOT/bench/load_inverter.spice\""
+    } > "$RUN/noise_cells.inc"
+
+    # Find the input-referred noise at the split's crossing
+    cp bench/detector_noise.sp "$RUN/noise_detector.sp"
+    run_deck noise_detector.sp
+    crossing=$(read_value noise_detector.log crossing_v)
+    [ -s "$RUN/noise_detector_input.txt" ] || { echo "$tag: no detector noise spectrum" >&2; exit 1; }
+
+    # Measure the integration window and the feedback edge's slope at that level
+    echo ".param level=$crossing" > "$RUN/noise_level.inc"
+    cp bench/detector_edge.sp "$RUN/noise_detector_edge.sp"
+    run_deck noise_detector_edge.sp
+    window=$(read_value noise_detector_edge.log window_s)
+    slope=$(read_value noise_detector_edge.log slope_v_s)
+
+    # Integrate the noise over the window's response and refer it to time
+    awk -v window="$window" -v slope="$slope" -v crossing="$crossing" '
+        NR == 1 { next }
+        NF != 2 || $1 + 0 <= 0 { bad = 1; next }
+        {
+            f = $1; s = $2 * $2 / (1 + (3.14159265358979 * f * window)^2)
+            if (n > 0) total += (f - f_last) * (s + s_last) / 2
+            f_last = f; s_last = s; n++
+        }
+        END {
+            if (bad || n < 20 || !(window > 0) || !(slope > 0)) exit 1
+            sigma = sqrt(total)
+            printf "detector_noise: %.6e\n", sigma / slope
+            printf "input_noise_v: %.6e\ncrossing_v: %s\nwindow_s: %s\nslope_v_s: %s\n", sigma, crossing, window, slope
+        }' "$RUN/noise_detector_input.txt" > "$RUN/noise_detector.result" \
+        || { echo "$tag: the detector noise spectrum or edge is unusable (window $window s, slope $slope V/s)" >&2; exit 1; }
+    awk '{ printf "'"$tag"': detector %s %s\n", $1, $2 }' "$RUN/noise_detector.result" >&2
 }
