@@ -3,6 +3,7 @@
 
 source bench/lib.sh
 source bench/model_lib.sh
+source bench/noise_lib.sh
 
 MEAS=${MEAS:-build/cmake/meas/bosun-meas}
 MODEL=${MODEL:-build/cmake/model/bosun-model}
@@ -14,6 +15,7 @@ cpu_start=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
 tick=$(getconf CLK_TCK)
 
 model_parameters model
+noise_parameters model
 PARAMETERS=$RUN/model_parameters.txt
 
 # Read one figure that a model run printed as "key = value"; fail if it is missing
@@ -43,6 +45,8 @@ model_run strike strike
 model_run cold cold
 # the pair's switching points 15 ps apart, as the acquisition must tolerate
 model_run cold_offset cold --pair-offset 15
+model_run jitter jitter --seed 1 --flicker-corner "$(read_value noise_dco.result flicker_corner_hz)" \
+    --spectra "$RUN/model_jitter_spectra.txt"
 
 step=$(figure model_step.out step_recovery_us)
 bandwidth=$(figure model_transfer.out bandwidth_mhz)
@@ -55,6 +59,7 @@ strike_phase=$(figure model_strike.out strike_phase_ps)
 strike_losses=$(figure model_strike.out strike_lock_losses)
 cold=$(figure model_cold.out cold_lock_us)
 cold_offset=$(figure model_cold_offset.out cold_lock_us)
+rj=$(figure model_jitter.out rj_ps)
 
 cpu_end=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
 echo "model: $(( (cpu_end - cpu_start) / tick )) CPU-s at $CORNER" >&2
@@ -67,3 +72,4 @@ echo "cold_lock_us = $cold"
 echo "step_recovery_us = $step"
 echo "bandwidth_mhz = $bandwidth"
 echo "spur_dbc = $spur"
+echo "rj_ps = $rj"

@@ -78,7 +78,7 @@ noise_dco_deck() {
     {
         # the enable is held high, because a pulse source sits at its first value in an op
         dco_circuit "DCO noise at states of the cycle at $CORNER" |
-            sed 's/^Ven en_source 0 pulse.*/Ven en_source 0 {vdd}/; s/^.options method=trap/.options method=trap/'
+            sed 's/^Ven en_source 0 pulse.*/Ven en_source 0 {vdd}/'
         cat <<'DECK'
 * ring nodes held by sources at a state of the cycle; each sensed through a noiseless 1 ohm
 * transresistance, so v(sense) reads the node's noise current in A per root hertz

@@ -76,7 +76,7 @@ Isf impulse_sensitivity(const std::vector<double>& kicked, const std::vector<dou
     Isf result{};
     auto first = std::lower_bound(reference.begin(), reference.end(), kicks.front().time);
     auto last = std::lower_bound(reference.begin(), reference.end(), kicks.back().time);
-    if (first == reference.begin() || last == reference.end() || last - first < 2)
+    if (first == reference.begin() || last == reference.end() || last - first < 1)
         throw Error("the reference edges do not span the kicks");
     result.period = (*last - *first) / double(last - first);
     const double period = result.period;

@@ -1,6 +1,7 @@
 // Tests of the waveform measurements
 
 #include "meas.hpp"
+#include "noise.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -936,11 +937,105 @@ void test_switch() {
 
 }  // namespace
 
+// Kicks of known shift on an ideal 1 ns clock
+void test_isf() {
+    std::vector<double> reference, kicked;
+    for (int k = 0; k <= 60; ++k) {
+        double edge = 0.2 * ns + k * ns;
+        reference.push_back(edge);
+        kicked.push_back(edge + (edge > 10.25 * ns ? 2 * ps : 0) + (edge > 20.5 * ns ? -1 * ps : 0));
+    }
+    std::vector<Kick> kicks{{0, 1, 10.45 * ns, 5e-15}, {1, 2, 20.7 * ns, 5e-15}};
+    auto result = impulse_sensitivity(kicked, reference, kicks);
+    near("period", result.period, 1 * ns, 1e-18);
+    near("floor before the first kick", result.floor, 0, 1e-18);
+    near("first kick delays by 2 ps", result.kicks[0].shift, 2 * ps, 1e-18);
+    near("second kick advances by 1 ps", result.kicks[1].shift, -1 * ps, 1e-18);
+    near("a delay is a negative sensitivity", result.kicks[0].sensitivity, -2 * pi * 2 * ps / (ns * 5e-15), 1e6);
+    near("an advance is a positive sensitivity", result.kicks[1].sensitivity, 2 * pi * ps / (ns * 5e-15), 1e6);
+    near("first kick a quarter into the cycle", result.kicks[0].theta, pi / 2, 1e-9);
+    near("second kick half into the cycle", result.kicks[1].theta, pi, 1e-9);
+
+    // A missing edge, kicks out of order, and kicks too close to measure must fail
+    auto short_run = kicked;
+    short_run.pop_back();
+    fails("edge missing in the kicked run", [&] { impulse_sensitivity(short_run, reference, kicks); },
+          "the kicked run has 60 rising edges and the reference 61");
+    auto reversed = kicks;
+    std::swap(reversed[0], reversed[1]);
+    fails("kicks out of order", [&] { impulse_sensitivity(kicked, reference, reversed); }, "is not later");
+    std::vector<Kick> close{{0, 1, 10.45 * ns, 5e-15}, {1, 2, 11.45 * ns, 5e-15}};
+    fails("kicks closer than two periods", [&] { impulse_sensitivity(kicked, reference, close); }, "no edge between");
+}
+
+// White and flicker parts of a synthetic density, and densities that can't be fitted
+void test_noise_fit() {
+    std::vector<double> frequency, density;
+    for (int step = 0; step <= 30; ++step) {
+        frequency.push_back(1e3 * std::pow(10.0, step / 5.0));
+        density.push_back(1e-24 + 1e-18 / frequency.back());
+    }
+    auto fit = fit_noise(frequency, density, 100e6);
+    near("white part", fit.white, 1e-24, 1e-27);
+    near("flicker part", fit.flicker, 1e-18, 1e-21);
+    fails("too few points", [&] { fit_noise(frequency, density, 2e3); }, "fewer than three");
+    density[4] = 0;
+    fails("a zero density", [&] { fit_noise(frequency, density, 100e6); }, "not positive");
+}
+
+// Phase noise of one node with a known sensitivity, and kick sets that must fail
+void test_phase_noise() {
+    auto kick = [](double theta, double h, double white, double flicker) {
+        return KickNoise{1, theta, h, 100e-15, NoiseFit{white, flicker}};
+    };
+    std::vector<KickNoise> alternating{kick(0, 1e12, 1e-24, 0), kick(pi / 2, -1e12, 1e-24, 0),
+                                       kick(pi, 1e12, 1e-24, 0), kick(3 * pi / 2, -1e12, 1e-24, 0)};
+    auto result = phase_noise(alternating, 1 * ns, 1.8);
+    near("white FM of mean(h^2 S)", result.white, 1.0, 1e-12);
+    near("no flicker FM", result.flicker, 0, 1e-12);
+    near("gamma rms is h C vdd", result.gamma_rms, 0.18, 1e-12);
+    near("gamma dc cancels", result.gamma_dc, 0, 1e-12);
+    near("period jitter", result.period_jitter, std::sqrt(0.5e-9) / (2 * pi * 1e9), 1e-20);
+    near("L(1 MHz)", result.at(1e6), 10 * std::log10(1 / std::pow(2 * pi * 1e6, 2) / 2), 1e-9);
+
+    // A second node of the same kind doubles the white FM
+    auto both = alternating;
+    for (auto each : alternating) {
+        each.node = 2;
+        both.push_back(each);
+    }
+    near("two nodes add", phase_noise(both, 1 * ns, 1.8).white, 2.0, 1e-12);
+
+    // A kick at a phase already taken carries almost no weight
+    auto crowded = alternating;
+    crowded.push_back(kick(pi + 1e-9, 1e12, 1e-24, 0));
+    near("crowded phases are weighted by spacing", phase_noise(crowded, 1 * ns, 1.8).white, 1.0, 1e-6);
+
+    // A flicker source seen through a dc sensitivity sets the corner
+    std::vector<KickNoise> steady{kick(0, 1e12, 1e-24, 1e-20), kick(pi / 2, 1e12, 1e-24, 1e-20),
+                                  kick(pi, 1e12, 1e-24, 1e-20), kick(3 * pi / 2, 1e12, 1e-24, 1e-20)};
+    auto flicker = phase_noise(steady, 1 * ns, 1.8);
+    near("flicker FM of mean(h sqrt(F))^2", flicker.flicker, 1e4, 1e-6);
+    near("flicker corner", flicker.corner, 1e4, 1e-6);
+    near("gamma dc", flicker.gamma_dc, 0.18, 1e-12);
+
+    auto few = alternating;
+    few.pop_back();
+    fails("a node with three kicks", [&] { phase_noise(few, 1 * ns, 1.8); }, "fewer than four kicks");
+    auto open = alternating;
+    open[0].capacitance = 0;
+    fails("no capacitance", [&] { phase_noise(open, 1 * ns, 1.8); }, "capacitance is not positive");
+    auto outside = alternating;
+    outside[0].theta = 7;
+    fails("a phase outside the cycle", [&] { phase_noise(outside, 1 * ns, 1.8); }, "outside 0 to 2 pi");
+}
+
 int main(int argc, char** argv) {
     const std::map<std::string, void (*)()> groups = {
         {"table", test_table}, {"edges", test_edges}, {"period", test_period}, {"duty", test_duty},
         {"tie", test_tie},     {"lock", test_lock},   {"phase", test_phase},   {"strike", test_strike},
-        {"switch", test_switch}, {"settle", test_settle}};
+        {"switch", test_switch}, {"settle", test_settle}, {"isf", test_isf},
+        {"noise_fit", test_noise_fit}, {"phase_noise", test_phase_noise}};
     const std::map<std::string, std::map<std::string, std::string> (*)()> writers = {
         {"write-strike", strike_files}, {"write-switch", switch_files}};
     std::vector<std::string> chosen(argv + 1, argv + argc);

@@ -1,6 +1,7 @@
 // Loop model runs
 
 #include "analysis.hpp"
+#include "jitter.hpp"
 #include "scenarios.hpp"
 
 #include <cmath>
@@ -277,6 +278,7 @@ int bench(const Parameters& parameters, const BenchOptions& options) {
 int usage() {
     std::fprintf(stderr,
                  "usage: bosun-model step|transfer|locked|residual|strike|cold PARAMETERS [--seed S] [--pair-offset PS]\n"
+                 "       bosun-model jitter PARAMETERS [--seed S] [--flicker-corner HZ] [--spectra FILE]\n"
                  "       bosun-model loop PARAMETERS [--coarse C --integral I] [--lag PS] [--cycles N]\n"
                  "                        [--strike-cycle K] [--shift COUNTS]\n");
     return 2;
@@ -285,6 +287,8 @@ int usage() {
 }  // namespace
 
 int main(int argc, char** argv) {
+    if (argc >= 2 && std::string(argv[1]) == "jitter")
+        return jitter_command(argc, argv);
     if (argc < 3)
         return usage();
     std::string command = argv[1];
