@@ -1,0 +1,48 @@
+# Random jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the loop's random jitter is an estimate. The DCO's phase noise comes from its impulse sensitivity function, found by charge kicks in a transient, and from device noise found by `.noise` at frozen states of the cycle. The detectors' timing noise comes from `.noise` at the bias point of a decision. The loop model then carries both through the locked loop with seeded noise. Every figure here is such an estimate from the schematic, and none of it is a measured or simulated random jitter.
+
+## DCO
+
+The DCO is set to its codes for 1 GHz (found as `bench/dco_codes.sh` does) and driven and loaded as in the DCO bench. One transient of about 200 DCO periods places 48 triangular current pulses of 5 fC and 20 ps on the three ring nodes, 16 phases a node, each kick 4 + 1/48 periods after the one before. A second transient carries the same sources at zero amplitude, so that both runs take the same time steps and the edge difference before the first kick is exactly zero. The kicks are a stimulus and not part of the IP.
+
+Each kick's phase shift is the change in the output's rising edge against the reference run, averaged from 1.5 periods after the kick to just before the next. Its sensitivity h is the phase advance per coulomb, and Γ = h × C × VDD, where C is the node's capacitance at that state (from an `ac` run at 1 GHz). A run with 2.5 fC kicks gave the same sensitivities to within 3 % where they are large, so the kicks are small enough.
+
+For the noise, the three ring nodes are held by sources at their voltages at each kick, and `.noise` gives the short-circuit noise current of the kicked node, read through a noiseless 1 Ω transresistance. Each spectrum is fitted as S(f) = W + F/f up to 100 MHz. The ring's one-sided phase spectrum is then
+
+S_φ(f) = Σ_nodes [mean(h² W) + mean(h √F)² / f] / (2πf)²
+
+with each mean taken over the cycle and each kick weighted by half the phase to its neighbours on the same node. This is the cyclostationary form of Hajimiri and Lee (A General Theory of Phase Noise in Electrical Oscillators, section on cyclostationary noise sources). The white part gives the period jitter σ_T² = mean-sum × T / (2ω₀²), and the ratio of the two parts is the corner of the 1/f³ region.
+
+## Detectors
+
+The detector deck holds REF high (the latch evaluating) and the divider output at the level where the true and complement split cross. Both pair drains are held at 85 % of VDD, halfway down the 30 % fall that starts the latch, and the latch outputs are held at VDD. `.noise` then gives the differential drain current's noise referred to the divider output. The input-referred density is averaged over the pair's integration window T with a power response of 1 / (1 + (πfT)²), from 10 kHz up. T is the time from REF's 50 % crossing until the faster drain has fallen to 70 % of VDD, and the timing noise is the resulting voltage divided by the slope of the feedback edge at the split's crossing, both from a transient of the same circuit. The REF buffer's own noise is left out, because it moves both detectors' sampling edges alike. The resistors that stand for sources outside the IP are noiseless.
+
+## Loop
+
+`bosun-model jitter PARAMETERS --seed S --flicker-corner HZ --spectra FILE` runs four locked runs at N = 20 from a warm start, each of 1000 settling REF cycles and then 2^20 DCO periods (about 1 ms). The DCO gets the white period jitter on every period and, when a corner is given, flicker FM on every REF cycle. Each detector gets its timing noise on every decision. The runs have all noise, the DCO's alone, the detectors' alone and none. The output's time error against an ideal 1 ns grid is taken at every DCO edge, its spectrum found by Welch's method (Hann windows of 2^18 edges, half overlap), and integrated from 10 kHz to 25 MHz. Each run's figure includes the loop's own limit cycle, which is the figure of the run without noise.
+
+The model bench (`bench/model.sh`) runs the decks through `noise_parameters` in `bench/noise_lib.sh` at its corner, appends `dco_period_jitter_s` and `detector_noise_s` to the model's parameter file, and prints `rj_ps`. The DCO's figures, the detector's and the phase noise at 100 kHz, 1 MHz and 10 MHz are logged on standard error. The decks take 70 to 90 CPU-seconds a corner.
+
+## Results
+
+| Figure | tt 25 °C 1.80 V |
+|---|---|
+| Γ rms | 1.262 |
+| Γ dc | 0.105 |
+| White period jitter, rms a DCO period | 0.178 ps |
+| Corner of the 1/f³ region | 1.16 MHz |
+| L(100 kHz), free-running | −74.0 dBc/Hz |
+| L(1 MHz), free-running | −101.6 dBc/Hz |
+| L(10 MHz), free-running | −124.5 dBc/Hz |
+| Detector timing noise, rms a decision | 0.065 ps |
+| Random jitter, 10 kHz to 25 MHz, all noise (`rj_ps`) | 2.99 ps |
+| DCO noise alone | 3.01 ps |
+| Detector noise alone | 2.55 ps |
+| Without noise (limit cycle) | 2.54 ps |
+
+At typical the loop's own dither dominates. The DCO adds about 1.6 ps in quadrature and the detectors about 0.2 ps, and no run boosts. The specification's limit is 15 ps rms at typical.
+
+![Phase noise by source at typical](plots/phase_noise_tt.png)
+
+The plot is drawn by `doc/plots/phase_noise.py` from the spectra of the model bench at typical. `bash doc/plots/make_phase_noise.sh` reruns that bench and redraws it.
