@@ -15,8 +15,8 @@ NOISE_PERIOD=1e-9
 
 # Emit the three kick sources, each a train of 20 ps triangles on one ring node
 # Every kick is a third of a phase step later in the cycle than the one before, so each node gets
-# NOISE_PHASES phases spread over the cycle. With a scale of 0 the sources keep their breakpoints and inject nothing,
-# which gives the reference run the same time steps as the kicked one.
+# NOISE_PHASES phases spread over the cycle. With a scale of 0 the sources keep their breakpoints
+# and inject nothing, which gives the reference run the same time steps as the kicked one.
 noise_kick_sources() {
     local scale=$1
     awk -v phases="$NOISE_PHASES" -v spacing="$NOISE_SPACING" -v q="$NOISE_CHARGE" -v t0="$NOISE_FIRST_KICK" \
@@ -57,6 +57,7 @@ noise_isf_deck() {
         echo "let code = $coarse"
         echo "let fine = $fine"
         dco_apply_codes
+        # A kick moves the edges by a few picoseconds, so the tolerance is ten times the default
         cat <<DECK
 option reltol=1e-4
 save out xdco.ring1 xdco.ring2 xdco.ring3
@@ -65,7 +66,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=15
 wrdata noise_isf_$name.txt v(out) v(xdco.ring1) v(xdco.ring2) v(xdco.ring3)
-echo "isf_run: done"
 DECK
         dco_control_end
     } > "$RUN/noise_isf_$name.sp"
@@ -158,6 +158,8 @@ noise_parameters() {
         [ -s "$RUN/noise_state_$index.txt" ] || { echo "$tag: no noise spectrum for state $index" >&2; exit 1; }
     done
     awk '$1 == "capacitance:" { print $2, $3 }' "$RUN/noise_dco.log" > "$RUN/noise_capacitance.txt"
+    [ "$(wc -l < "$RUN/noise_capacitance.txt")" -eq "$(wc -l < "$RUN/noise_states.txt")" ] \
+        || { echo "$tag: a node capacitance is missing" >&2; exit 1; }
 
     # Combine sensitivity and noise into phase noise and period jitter
     "$MEAS" phase-noise "$RUN/noise_isf.txt" "$RUN/noise_capacitance.txt" "$RUN" --vdd "$VDD" \
