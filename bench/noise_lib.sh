@@ -163,7 +163,8 @@ noise_parameters() {
 
     # Combine sensitivity and noise into phase noise and period jitter
     "$MEAS" phase-noise "$RUN/noise_isf.txt" "$RUN/noise_capacitance.txt" "$RUN" --vdd "$VDD" \
-        --period "$(read_value noise_isf.result period)" --spectrum "$RUN/noise_dco_phase.txt" > "$RUN/noise_dco.result" \
+        --period "$(read_value noise_isf.result period)" --spectrum "$RUN/noise_dco_phase.txt" \
+        --kicks "$RUN/noise_gamma.txt" > "$RUN/noise_dco.result" \
         || { echo "$tag: the phase noise estimate failed" >&2; exit 1; }
     sed "s/^/$tag: DCO /" "$RUN/noise_dco.result" >&2
 

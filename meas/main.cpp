@@ -30,6 +30,7 @@ const char* usage =
     "  switch FILE REF FEEDBACK EARLY LATE --level V [--from T] [--to T]\n"
     "  isf KICKED REFERENCE KICKS --level V --out TABLE [--states FILE]\n"
     "  phase-noise ISF_TABLE CAPACITANCES FOLDER --vdd V --period T [--top F] [--spectrum FILE]\n"
+    "              [--kicks FILE]\n"
     "Numbers take the SPICE scale suffixes f p n u m. --ps prints times in picoseconds.\n";
 
 struct Usage : std::runtime_error {
@@ -148,7 +149,7 @@ int run_noise(const Arguments& args, const Printer& out) {
     const std::string& command = args.command;
     const std::vector<std::string> allowed = command == "isf"
         ? std::vector<std::string>{"level", "out", "states"}
-        : std::vector<std::string>{"vdd", "period", "top", "spectrum"};
+        : std::vector<std::string>{"vdd", "period", "top", "spectrum", "kicks"};
     if (args.positional.size() != 3)
         throw Usage(command + " takes three files");
     for (const auto& entry : args.options)
@@ -247,7 +248,23 @@ int run_noise(const Arguments& args, const Printer& out) {
         }
         kicks.push_back({static_cast<int>(row[1]), row[3], row[5], capacitance[index], fit});
     }
-    auto result = bosun::phase_noise(kicks, option(args, "period"), option(args, "vdd"));
+    const double vdd = option(args, "vdd");
+    auto result = bosun::phase_noise(kicks, option(args, "period"), vdd);
+
+    // Write each kick's gamma and its node's white and flicker noise
+    if (args.options.count("kicks")) {
+        const std::string kicks_path = path("kicks");
+        std::ofstream file(kicks_path);
+        file << "node theta gamma capacitance white_a2_hz flicker_a2\n";
+        char row[160];
+        for (const auto& kick : kicks) {
+            std::snprintf(row, sizeof row, "%d %.6f %.6f %.6e %.6e %.6e\n", kick.node, kick.theta,
+                          kick.sensitivity * kick.capacitance * vdd, kick.capacitance, kick.noise.white,
+                          kick.noise.flicker);
+            file << row;
+        }
+        write(file, kicks_path);
+    }
     if (args.options.count("spectrum")) {
         const std::string spectrum_path = path("spectrum");
         std::ofstream file(spectrum_path);

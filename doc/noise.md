@@ -12,7 +12,7 @@ For the noise, the three ring nodes are held by sources at their voltages at eac
 
 S_φ(f) = Σ_nodes [mean(h² W) + mean(h √F)² / f] / (2πf)²
 
-with each mean taken over the cycle and each kick weighted by half the phase to its neighbours on the same node. This is the cyclostationary form of Hajimiri and Lee (A General Theory of Phase Noise in Electrical Oscillators, section on cyclostationary noise sources). The white part gives the period jitter σ_T² = mean-sum × T / (2ω₀²), and the ratio of the two parts is the corner of the 1/f³ region.
+with each mean taken over the cycle and each kick weighted by half the phase to its neighbours on the same node. This is the cyclostationary form of Hajimiri and Lee (A General Theory of Phase Noise in Electrical Oscillators, section on cyclostationary noise sources). The white part gives the period jitter σ_T² = mean-sum × T / (2ω₀²), and the ratio of the two parts is the corner of the 1/f³ region. The run folder keeps each kick's Γ(θ), its node's capacitance and the fitted noise in `noise_gamma.txt`. At typical the flicker noise at the largest states comes from the ring's own NMOS, whose gate is passing through its transition while its drain is still high.
 
 ## Detectors
 
