@@ -1,18 +1,18 @@
 # Random jitter estimate
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so the loop's random jitter is an estimate. The DCO's phase noise comes from its impulse sensitivity function, found by charge kicks in a transient, and from device noise found by `.noise` at frozen states of the cycle. The detectors' timing noise comes from `.noise` at the bias point of a decision. The loop model then carries both through the locked loop with seeded noise. Every figure here is such an estimate from the schematic, and none of it is a measured or simulated random jitter.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the loop's random jitter is an estimate. The DCO's phase noise comes from its impulse sensitivity function, found by charge kicks in a transient, and from device noise found by `.noise` at frozen states of the cycle. The detectors' timing noise comes from `.noise` at the bias point of a decision. The loop model then carries both through the locked loop with seeded noise. Every figure here is such an estimate, made on the schematic and carried through the model.
 
 ## DCO
 
 The DCO is set to its codes for 1 GHz (found as `bench/dco_codes.sh` does) and driven and loaded as in the DCO bench. One transient of about 200 DCO periods places 48 triangular current pulses of 5 fC and 20 ps on the three ring nodes, 16 phases a node, each kick 4 + 1/48 periods after the one before. A second transient carries the same sources at zero amplitude, so that both runs take the same time steps and the edge difference before the first kick is exactly zero. The kicks are a stimulus and not part of the IP.
 
-Each kick's phase shift is the change in the output's rising edge against the reference run, averaged from 1.5 periods after the kick to just before the next. Its sensitivity h is the phase advance per coulomb, and Γ = h × C × VDD, where C is the node's capacitance at that state (from an `ac` run at 1 GHz). A run with 2.5 fC kicks gave the same sensitivities to within 3 % where they are large, so the kicks are small enough.
+Each kick's phase shift is the change in the output's rising edge against the reference run, averaged from 1.5 periods after the kick to just before the next. Its sensitivity h is the phase advance per coulomb, and Γ = h × C × VDD, where C is the node's capacitance at that state (from an `ac` run at 1 GHz). One run at typical with 2.5 fC kicks gave the same sensitivities to within 3 % where they are large, so the kicks are small enough.
 
 For the noise, the three ring nodes are held by sources at their voltages at each kick, and `.noise` gives the short-circuit noise current of the kicked node, read through a noiseless 1 Ω transresistance. Each spectrum is fitted as S(f) = W + F/f up to 100 MHz. The ring's one-sided phase spectrum is then
 
-S_φ(f) = Σ_nodes [mean(h² W) + mean(h √F)² / f] / (2πf)²
+S_φ(f) = (A + B / f) / (2πf)², where A = Σ_nodes mean(h² W) and B = Σ_nodes mean(h √F)²
 
-with each mean taken over the cycle and each kick weighted by half the phase to its neighbours on the same node. This is the cyclostationary form of Hajimiri and Lee (A General Theory of Phase Noise in Electrical Oscillators, section on cyclostationary noise sources). The white part gives the period jitter σ_T² = mean-sum × T / (2ω₀²), and the ratio of the two parts is the corner of the 1/f³ region. The run folder keeps each kick's Γ(θ), its node's capacitance and the fitted noise in `noise_gamma.txt`. At typical the flicker noise at the largest states comes from the ring's own NMOS, whose gate is passing through its transition while its drain is still high.
+with each mean taken over the cycle and each kick weighted by half the phase to its neighbours on the same node. This is the cyclostationary form of Hajimiri and Lee (A General Theory of Phase Noise in Electrical Oscillators, section on cyclostationary noise sources). The white part gives the period jitter σ_T² = A T / (2ω₀²), and B / A is the corner of the 1/f³ region. The run folder keeps each kick's Γ(θ), its node's capacitance and the fitted noise in `noise_gamma.txt`. At the state with the most flicker noise at typical, nearly all of it comes from the ring NMOS that drives the kicked node, whose gate is passing through its transition while its drain is still high.
 
 ## Detectors
 
