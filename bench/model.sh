@@ -3,6 +3,7 @@
 
 source bench/lib.sh
 source bench/model_lib.sh
+source bench/noise_lib.sh
 
 MEAS=${MEAS:-build/cmake/meas/bosun-meas}
 MODEL=${MODEL:-build/cmake/model/bosun-model}
@@ -14,6 +15,7 @@ cpu_start=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
 tick=$(getconf CLK_TCK)
 
 model_parameters model
+noise_parameters model
 PARAMETERS=$RUN/model_parameters.txt
 
 # Read one figure that a model run printed as "key = value"; fail if it is missing
@@ -47,6 +49,8 @@ model_run strike strike
 # Offset loop B's switching point by up to 15 ps either way. The 10 ps case is the
 # specification's pair offset limit, because the pair bench's own figure is not available here.
 model_run cold cold --seeds 3 --pair-offset 0 --pair-offset 10 --pair-offset -10 --pair-offset 15 --pair-offset -15
+model_run jitter jitter --seed 1 --flicker-corner "$(read_value noise_dco.result flicker_corner_hz)" \
+    --spectra "$RUN/model_jitter_spectra.txt"
 model_end=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
 
 step=$(figure model_step.out step_recovery_us)
@@ -62,6 +66,7 @@ resync=$(figure model_strike.out strike_resync_cycles)
 strike_phase=$(figure model_strike.out strike_phase_ps)
 strike_losses=$(figure model_strike.out strike_lock_losses)
 cold=$(figure model_cold.out cold_lock_us)
+rj=$(figure model_jitter.out rj_ps)
 
 cpu_end=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
 echo "model: model runs $(( (model_end - model_start) / tick )) CPU-s, bench $(( (cpu_end - cpu_start) / tick )) CPU-s at $CORNER" >&2
@@ -73,3 +78,4 @@ echo "cold_lock_us = $cold"
 echo "step_recovery_us = $step"
 echo "bandwidth_mhz = $bandwidth"
 echo "spur_dbc = $spur"
+echo "rj_ps = $rj"

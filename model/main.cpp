@@ -1,6 +1,7 @@
 // Loop model runs
 
 #include "analysis.hpp"
+#include "jitter.hpp"
 #include "scenarios.hpp"
 
 #include <algorithm>
@@ -417,6 +418,7 @@ int usage() {
     std::fprintf(stderr,
                  "usage: bosun-model step|transfer|locked|residual|strike|cold PARAMETERS [--modulus N]...\n"
                  "                        [--seeds K] [--seed S] [--pair-offset PS]...\n"
+                 "       bosun-model jitter PARAMETERS [--seed S] [--flicker-corner HZ] [--spectra FILE]\n"
                  "       bosun-model loop PARAMETERS [--coarse C --integral I] [--lag PS] [--cycles N]\n"
                  "                        [--strike-cycle K] [--shift COUNTS]\n");
     return 2;
@@ -425,6 +427,8 @@ int usage() {
 }  // namespace
 
 int main(int argc, char** argv) {
+    if (argc >= 2 && std::string(argv[1]) == "jitter")
+        return jitter_command(argc, argv);
     if (argc < 3)
         return usage();
     std::string command = argv[1];
