@@ -26,46 +26,68 @@ CW2 ring2 vss 15f $ wire load estimate
 CW3 ring3 vss 15f $ wire load estimate
 
 * coarse bank on ring1
+* Each bank node has a minimum PMOS to its ring node, gated by the same coarse line. An off unit's
+* bottom plate then follows the ring with no charge on its MIM, as it does after enable, instead of
+* floating behind an open switch and drifting for microseconds after a code change. The PMOS conducts
+* while the ring node is high, and an on unit's plate is held at vss with its PMOS off.
 XC1_0 ring1 bank1_0 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit of 10.6 fF at tt; 63 units per stage set the range
 XS1_0 bank1_0 coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ one switch per unit keeps the steps equal; ron x unit is 30 ps at ss (ron_nfet, 0.15)
+XT1_0 bank1_0 coarse0 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: 10 kohm at ss (ron_pfet, 0.15) brings 32 units to the ring level in about 4 ns; off while its unit is on
 XC1_1 ring1 bank1_1 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=2 $ 2 units
 XS1_1 bank1_1 coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=2 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 2 unit switches
+XT1_1 bank1_1 coarse1 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0; one device per bank node, not per unit, keeps its 0.5 fF of junction off the ring
 XC1_2 ring1 bank1_2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=4 $ 4 units
 XS1_2 bank1_2 coarse2 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=4 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 4 unit switches
+XT1_2 bank1_2 coarse2 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0; one device per bank node, not per unit, keeps its 0.5 fF of junction off the ring
 XC1_3 ring1 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=8 $ 8 units
 XS1_3 bank1_3 coarse3 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=8 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 8 unit switches
+XT1_3 bank1_3 coarse3 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0; one device per bank node, not per unit, keeps its 0.5 fF of junction off the ring
 XC1_4 ring1 bank1_4 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=16 $ 16 units
 XS1_4 bank1_4 coarse4 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=16 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 16 unit switches
+XT1_4 bank1_4 coarse4 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0; one device per bank node, not per unit, keeps its 0.5 fF of junction off the ring
 XC1_5 ring1 bank1_5 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=32 $ 32 units
 XS1_5 bank1_5 coarse5 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=32 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 32 unit switches
+XT1_5 bank1_5 coarse5 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0; one device per bank node, not per unit, keeps its 0.5 fF of junction off the ring
 
 * coarse bank on ring2
 XC2_0 ring2 bank2_0 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ 1 unit
 XS2_0 bank2_0 coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 1 unit switch
+XT2_0 bank2_0 coarse0 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
 XC2_1 ring2 bank2_1 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=2 $ 2 units
 XS2_1 bank2_1 coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=2 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 2 unit switches
+XT2_1 bank2_1 coarse1 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
 XC2_2 ring2 bank2_2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=4 $ 4 units
 XS2_2 bank2_2 coarse2 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=4 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 4 unit switches
+XT2_2 bank2_2 coarse2 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
 XC2_3 ring2 bank2_3 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=8 $ 8 units
 XS2_3 bank2_3 coarse3 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=8 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 8 unit switches
+XT2_3 bank2_3 coarse3 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
 XC2_4 ring2 bank2_4 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=16 $ 16 units
 XS2_4 bank2_4 coarse4 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=16 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 16 unit switches
+XT2_4 bank2_4 coarse4 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
 XC2_5 ring2 bank2_5 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=32 $ 32 units
 XS2_5 bank2_5 coarse5 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=32 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 32 unit switches
+XT2_5 bank2_5 coarse5 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
 
 * coarse bank on ring3
 XC3_0 ring3 bank3_0 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ 1 unit
 XS3_0 bank3_0 coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 1 unit switch
+XT3_0 bank3_0 coarse0 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
 XC3_1 ring3 bank3_1 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=2 $ 2 units
 XS3_1 bank3_1 coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=2 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 2 unit switches
+XT3_1 bank3_1 coarse1 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
 XC3_2 ring3 bank3_2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=4 $ 4 units
 XS3_2 bank3_2 coarse2 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=4 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 4 unit switches
+XT3_2 bank3_2 coarse2 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
 XC3_3 ring3 bank3_3 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=8 $ 8 units
 XS3_3 bank3_3 coarse3 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=8 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 8 unit switches
+XT3_3 bank3_3 coarse3 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
 XC3_4 ring3 bank3_4 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=16 $ 16 units
 XS3_4 bank3_4 coarse4 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=16 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 16 unit switches
+XT3_4 bank3_4 coarse4 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
 XC3_5 ring3 bank3_5 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=32 $ 32 units
 XS3_5 bank3_5 coarse5 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=32 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 32 unit switches
+XT3_5 bank3_5 coarse5 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
 
 * fine bank on ring1
 * A unit is a PMOS gate on the ring node with source and drain on its control line. A high line lets
