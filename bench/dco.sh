@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# DCO band sweep
+# DCO band sweep and code change
 
 source bench/lib.sh
 source bench/dco_lib.sh
@@ -161,6 +161,119 @@ awk -v code_1g="$code_1g" -v fine_1g="$fine_1g" -v lsb="$lsb_s" -v p1g="$period_
         if (c32 <= c31) { print "dco: kick code 32 is not slower than 31" > "/dev/stderr"; bad = 1 }
         if (bad) exit 2
     }' "$RUN/dco_sweep.txt" || { echo "dco: the DCO fails a check above" >&2; exit 1; }
+
+# Write one code change deck: a fresh segment at code $1, then a step to code $2 at CARRY_AT
+# Each window averages 10 periods. The fresh window opens 200 ns after en and the last one 200 ns
+# after the change, so that both codes have had the same time to settle. The periods are printed
+# in full, because echo keeps only six digits.
+carry_deck() {
+    local from=$1 to=$2 half window label
+    half=$(awk -v v="$VDD" 'BEGIN { print v / 2 }')
+    dco_carry_circuit "DCO coarse change $from to $to at $CORNER" "$from" "$to" "$CARRY_AT"
+    cat <<DECK
+.control
+set num_threads=1
+option numdgt=10
+DECK
+    carry_levels
+    cat <<DECK
+save out
+tran $CARRY_STEP $CARRY_STOP 0 $CARRY_STEP
+DECK
+    for window in fresh:200.1e-9 after_20:$(carry_time 20e-9) after_50:$(carry_time 50e-9) \
+        after_100:$(carry_time 100e-9) after_200:$(carry_time 200e-9); do
+        label=${window%%:*}
+        echo "meas tran ${label}_a when v(out)=$half rise=1 td=${window#*:}"
+        echo "meas tran ${label}_b when v(out)=$half rise=11 td=${window#*:}"
+        echo "let carry_$label = (${label}_b - ${label}_a)/10"
+        echo "print carry_$label"
+    done
+    echo "let carry_fresh_end = fresh_b"
+    echo "print carry_fresh_end"
+    printf '.endc\n.end\n'
+}
+
+# Emit the DC levels of the fine and kick lines: fine 128, kick at hold
+carry_levels() {
+    local bit level
+    for bit in $(seq 0 14); do
+        level=0
+        if [ "$bit" -lt 8 ]; then level=$VDD; fi
+        echo "alter Vfine_therm$bit dc = $level"
+    done
+    for bit in 0 1 2 3; do echo "alter Vfine_bin$bit dc = 0"; done
+    for bit in 0 1 2 3 4 5; do
+        echo "alter Vkick_slow$bit dc = 0"
+        echo "alter Vkick_fast$bit dc = $VDD"
+    done
+}
+
+carry_time() {
+    awk -v t="$CARRY_AT" -v d="$1" 'BEGIN { printf "%.6e", t + d }'
+}
+
+# Read one period that a carry deck printed as "carry_label = value"; fail if it is missing
+carry_value() {
+    local log=$1 key=$2 value
+    value=$(awk -v k="$key" '$1 == k && $2 == "=" { v = $3 } END { if (v != "") print v }' "$RUN/$log")
+    if [ -z "$value" ]; then
+        echo "dco: no value for $key in $RUN/$log" >&2
+        exit 1
+    fi
+    echo "$value"
+}
+
+# Step the coarse code across its largest carry in both directions
+# The step is a hundredth of the faster band's period at fine 0, and the run ends 12 slow periods
+# after the last window opens.
+read -r CARRY_STEP CARRY_STOP < <(awk '$1 == 31 || $1 == 32 {
+        if ($2 == 0 && (fast == "" || $3 < fast)) fast = $3
+        if ($2 == 255 && $3 > slow) slow = $3
+    }
+    END { printf "%.4e %.6e\n", fast / 100, 440e-9 + 12 * slow }' "$RUN/dco_sweep.txt")
+CARRY_AT=240e-9
+for pair in 31:32 32:31; do
+    from=${pair%:*}
+    to=${pair#*:}
+    carry_deck "$from" "$to" > "$RUN/dco_carry_$from.sp"
+done
+echo "dco: stepping coarse 31 to 32 and 32 to 31 at fine 128 at $CORNER" >&2
+run_deck dco_carry_31.sp
+run_deck dco_carry_32.sp
+
+# Compare each code 200 ns after the change with its own fresh start
+carry_values=()
+for from in 31 32; do
+    fresh_end=$(carry_value "dco_carry_$from.log" carry_fresh_end)
+    if ! awk -v e="$fresh_end" -v t="$CARRY_AT" 'BEGIN { exit !(e < t) }'; then
+        echo "dco: the fresh window at code $from runs past the change" >&2
+        exit 1
+    fi
+    for label in fresh after_20 after_50 after_100 after_200; do
+        carry_values+=("$(carry_value "dco_carry_$from.log" "carry_$label")")
+    done
+done
+printf '%s\n' "${carry_values[@]}" | awk '
+    { period[NR] = $1 }
+    END {
+        if (NR != 10) { print "dco: the code change runs gave " NR " of 10 periods" > "/dev/stderr"; exit 1 }
+        for (i = 1; i <= NR; i++) if (period[i] <= 0) { print "dco: a code change period is not positive" > "/dev/stderr"; exit 1 }
+        split("31 32", code)
+        worst = 0
+        for (run = 1; run <= 2; run++) {
+            other = 3 - run
+            fresh = period[5 * other - 4]
+            line = ""
+            for (i = 2; i <= 5; i++) line = line sprintf(" %+.3f", (period[5 * run - 5 + i] - fresh) * 1e12)
+            printf "dco: coarse %s to %s, period against a fresh start at %s 20, 50, 100, 200 ns after the change (ps):%s\n", \
+                code[run], code[other], code[other], line > "/dev/stderr"
+            error = period[5 * run] - fresh
+            if (error < 0) error = -error
+            if (error > worst) worst = error
+        }
+        printf "carry_settle_ps = %.4f\n", worst * 1e12
+        if (worst * 1e12 > 0.1) { print "dco: the period 200 ns after a coarse change is more than 0.1 ps from a fresh start" > "/dev/stderr"; exit 1 }
+    }' || { echo "dco: the code change check fails" >&2; exit 1; }
 
 cpu_end=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
 echo "dco: $(( (cpu_end - cpu_start) / $(getconf CLK_TCK) )) CPU-s at $CORNER" >&2

@@ -46,6 +46,13 @@ DECK
     cat <<DECK
 
 Xdco vdd_dco 0 en ${DCO_CONTROLS[*]} out dco
+DECK
+    dco_loads
+}
+
+# Emit the DCO's next stages on out
+dco_loads() {
+    cat <<DECK
 
 * next stages: two divider clock inputs, the compare block and the divide-by-2, taken as four
 * TSPC clock inputs of 1 um NMOS and 2 um PMOS each, built as two inverters of twice that gate
@@ -57,6 +64,46 @@ CL1 load1 0 4f
 CL2 load2 0 4f
 
 DECK
+}
+
+# Write the circuit of a coarse code change: fine and kick lines at DC as in dco_circuit, the six
+# coarse lines driven by bitdrv from logic-like inputs that step from code $2 to code $3 at $4 seconds
+dco_carry_circuit() {
+    local title=$1 from=$2 to=$3 at=$4 bit name before after edge_end
+    edge_end=$(awk -v t="$at" 'BEGIN { printf "%.6e", t + 50e-12 }')
+    cat <<DECK
+* $title
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.options method=trap
+
+* supplies; the DCO has its own so that its power can be read
+Vsupply vdd 0 {vdd}
+Vdco vdd_dco 0 {vdd}
+
+* enable from a logic-like source, 50 ps edges through 1 kohm
+Ven en_source 0 pulse(0 {vdd} 100p 50p 50p 1 2)
+Ren en_source en 1k
+
+* fine and kick lines held at DC levels through the driver's resistance
+DECK
+    for name in "${DCO_CONTROLS[@]}"; do
+        case $name in coarse*) continue ;; esac
+        echo "V$name ${name}_source 0 0"
+        echo "R$name ${name}_source $name $DCO_CONTROL_OHMS"
+    done
+    echo
+    echo "* coarse lines through their bit drivers, which invert"
+    for bit in 0 1 2 3 4 5; do
+        before=$(( 1 - (from >> bit & 1) ))
+        after=$(( 1 - (to >> bit & 1) ))
+        echo "Vcoarse_in$bit coarse_in${bit}_source 0 pwl(0 {$before*vdd} $at {$before*vdd} $edge_end {$after*vdd})"
+        echo "Rcoarse_in$bit coarse_in${bit}_source coarse_in$bit 1k"
+        echo "Xcoarse_driver$bit vdd 0 coarse_in$bit coarse$bit bitdrv"
+    done
+    echo
+    echo "Xdco vdd_dco 0 en ${DCO_CONTROLS[*]} out dco"
+    dco_loads
 }
 
 # Start the control block; codes live in the const plot so they survive each run's plot
