@@ -132,18 +132,18 @@ XKSN4 kick_slow4 ring1 kick_slow4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16
 XKSP5A kick_slow5 ring1 kick_slow5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 32 units, in two groups of 16
 XKSP5B kick_slow5 ring1 kick_slow5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.205 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 5 nm longer to make up the charge lost in the line's driver
 XKSN5 kick_slow5 ring1 kick_slow5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.0628 as=0.0628 pd=0.7322 ps=0.7322 $ pairs with both groups above
-XKFP0 kick_fast0 ring1 kick_fast0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit, on at hold
+XKFP0 kick_fast0 ring1 kick_fast0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit, on at hold; 5 nm shorter than the slow half, which leaves the two units within 2 % of each other at every corner
 XKFN0 kick_fast0 ring1 kick_fast0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the PMOS above
-XKFP1 kick_fast1 ring1 kick_fast1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=2 ad=0.09135 as=0.09135 pd=1.065 ps=1.065 $ 2 units, on at hold
+XKFP1 kick_fast1 ring1 kick_fast1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 m=2 ad=0.09135 as=0.09135 pd=1.065 ps=1.065 $ 2 units, on at hold
 XKFN1 kick_fast1 ring1 kick_fast1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.09135 as=0.09135 pd=1.065 ps=1.065 $ as the PMOS above
-XKFP2 kick_fast2 ring1 kick_fast2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=4 ad=0.07612 as=0.07612 pd=0.8875 ps=0.8875 $ 4 units, on at hold
+XKFP2 kick_fast2 ring1 kick_fast2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 m=4 ad=0.07612 as=0.07612 pd=0.8875 ps=0.8875 $ 4 units, on at hold
 XKFN2 kick_fast2 ring1 kick_fast2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.07612 as=0.07612 pd=0.8875 ps=0.8875 $ as the PMOS above
-XKFP3 kick_fast3 ring1 kick_fast3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=8 ad=0.06851 as=0.06851 pd=0.7987 ps=0.7987 $ 8 units, on at hold
+XKFP3 kick_fast3 ring1 kick_fast3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 m=8 ad=0.06851 as=0.06851 pd=0.7987 ps=0.7987 $ 8 units, on at hold
 XKFN3 kick_fast3 ring1 kick_fast3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.06851 as=0.06851 pd=0.7987 ps=0.7987 $ as the PMOS above
-XKFP4 kick_fast4 ring1 kick_fast4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 units, on at hold
+XKFP4 kick_fast4 ring1 kick_fast4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 units, on at hold
 XKFN4 kick_fast4 ring1 kick_fast4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ as the PMOS above
-XKFP5A kick_fast5 ring1 kick_fast5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 32 units, on at hold, in two groups of 16
-XKFP5B kick_fast5 ring1 kick_fast5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.205 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 5 nm longer to make up the charge lost in the line's driver
+XKFP5A kick_fast5 ring1 kick_fast5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 32 units, on at hold, in two groups of 16
+XKFP5B kick_fast5 ring1 kick_fast5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 5 nm longer to make up the charge lost in the line's driver
 XKFN5 kick_fast5 ring1 kick_fast5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.0628 as=0.0628 pd=0.7322 ps=0.7322 $ pairs with both groups above
 
 * output buffer
