@@ -162,89 +162,79 @@ awk -v code_1g="$code_1g" -v fine_1g="$fine_1g" -v lsb="$lsb_s" -v p1g="$period_
         if (bad) exit 2
     }' "$RUN/dco_sweep.txt" || { echo "dco: the DCO fails a check above" >&2; exit 1; }
 
-# Find every band whose fine range holds 50 x N MHz for N = 10 to 20
-awk '{ f[$1, $2] = 1e-6 / $3 }
+# Find every band whose fine range holds 50 x N MHz for N = 10 to 20, and the fine code for it
+# The fine code is interpolated in period between the band's ends, which is within a few codes.
+awk '{ period[$1, $2] = $3 }
     END {
-        for (n = 10; n <= 20; n++)
+        for (n = 10; n <= 20; n++) {
+            target = 1e-6 / (50 * n)
             for (k = 0; k < 64; k++)
-                if (f[k, 0] >= 50 * n && f[k, 255] <= 50 * n) print n, k
+                if (period[k, 0] <= target && period[k, 255] >= target)
+                    printf "%d %d %d %.6e\n", n, k, int(255 * (target - period[k, 0]) / (period[k, 255] - period[k, 0]) + 0.5), target
+        }
     }' "$RUN/dco_sweep.txt" > "$RUN/dco_kick_cases.txt"
 if [ ! -s "$RUN/dco_kick_cases.txt" ]; then
     echo "dco: no band holds any of 500 to 1000 MHz" >&2
     exit 1
 fi
 
-# Measure the kick in the fastest and slowest of those bands in each group of eight
-# The three runs of a band share one time step. A step that follows each run's own period moves
-# the period by a few tenths of a picosecond, which made the fast half look 10 % larger.
-kick_bands=$(awk '{ g = int($2 / 8); if (!(g in low) || $2 < low[g]) low[g] = $2; if ($2 > high[g]) high[g] = $2 }
-    END { for (g in low) { print low[g]; if (high[g] != low[g]) print high[g] } }' "$RUN/dco_kick_cases.txt" | sort -n)
+# Measure both kick halves at every case
+# The three runs of a case share one time step. A step that follows each run's own period moves
+# the period by a few tenths of a picosecond, which made the fast half look up to 10 % larger. Six
+# cycles a run are enough for 63 units.
+cases=$(wc -l < "$RUN/dco_kick_cases.txt")
 {
     dco_circuit "DCO kick units at $CORNER"
     dco_control_begin
-    echo "let fine = 128"
-    for band in $kick_bands; do
-        step_period=$(awk -v k="$band" '$1 == k && $2 == 255 { print 1.1 * $3 }' "$RUN/dco_sweep.txt")
+    DCO_CYCLES=6
+    while read -r n band fine target; do
         echo "let code = $band"
-        echo "let tp = $step_period"
-        echo "let kick_slow = 0"
-        echo "let kick_fast = 63"
-        dco_measure
-        echo "let period_hold = per"
-        echo "let tp = $step_period"
-        echo "let kick_slow = 63"
-        dco_measure
-        echo "let slow_unit = (per - period_hold)/63"
-        echo "let tp = $step_period"
-        echo "let kick_slow = 0"
-        echo "let kick_fast = 0"
-        dco_measure
-        echo "let fast_unit = (period_hold - per)/63"
-        echo "echo \"kick_band: $band \$&period_hold \$&slow_unit \$&fast_unit\""
-    done
+        echo "let fine = $fine"
+        for run in hold slow fast; do
+            echo "let tp = $(awk -v t="$target" 'BEGIN { print 1.1 * t }')"
+            case $run in
+                hold) echo "let kick_slow = 0"; echo "let kick_fast = 63" ;;
+                slow) echo "let kick_slow = 63" ;;
+                fast) echo "let kick_slow = 0"; echo "let kick_fast = 0" ;;
+            esac
+            dco_measure
+            echo "let period_$run = per"
+        done
+        echo "let slow_unit = (period_slow - period_hold)/63"
+        echo "let fast_unit = (period_hold - period_fast)/63"
+        echo "echo \"kick_case: $n $band $fine \$&period_hold \$&slow_unit \$&fast_unit\""
+    done < "$RUN/dco_kick_cases.txt"
+    DCO_CYCLES=10
     dco_control_end
 } > "$RUN/dco_kick.sp"
-echo "dco: measuring both kick halves in bands $(echo $kick_bands) at fine 128 at $CORNER" >&2
+echo "dco: measuring both kick halves at $cases pairs of N and band at $CORNER" >&2
 run_deck dco_kick.sp
-awk '$1 == "kick_band:" { print $2 + 0, $3, $4, $5 }' "$RUN/dco_kick.log" > "$RUN/dco_kick_bands.txt"
 
-# Print K = units x N x kick per DCO period for every case, interpolating within a group
+# Print K = units x N x kick per DCO period for every case
 {
     printf '%s\n' "${table_units[@]}" | awk '{ print "units", NR - 1, $1 }'
-    awk '{ print "band", $0 }' "$RUN/dco_kick_bands.txt"
-    awk '{ print "case", $0 }' "$RUN/dco_kick_cases.txt"
-    echo "expect $(echo $kick_bands | wc -w)"
+    awk '$1 == "kick_case:" { print "case", $2, $3, $4, $5, $6, $7 }' "$RUN/dco_kick.log"
+    echo "expect $cases"
 } | awk '
     $1 == "units" { units[$2] = $3 }
-    $1 == "band" { bands++; order[bands] = $2; measured[$2] = 1; slow[$2] = $4; fast[$2] = $5 }
-    $1 == "case" { cases++; n[cases] = $2; k[cases] = $3 }
+    $1 == "case" { count++; n[count] = $2; band[count] = $3; fine[count] = $4; slow[count] = $6; fast[count] = $7 }
     $1 == "expect" { expected = $2 }
     END {
-        if (bands != expected) { printf "dco: the kick deck measured %d of %d bands\n", bands, expected > "/dev/stderr"; exit 1 }
-        for (i = 1; i <= bands; i++) {
-            b = order[i]
-            if (slow[b] <= 0 || fast[b] <= 0) { printf "dco: a kick half is not positive at band %d\n", b > "/dev/stderr"; exit 1 }
-            printf "dco: kick per DCO period at band %d: slow %.4f ps, fast %.4f ps\n", b, slow[b] * 1e12, fast[b] * 1e12 > "/dev/stderr"
-        }
-        print "dco: K from the kick table, ps per REF cycle (N, band, units, slow half, fast half)" > "/dev/stderr"
+        if (count != expected) { printf "dco: the kick deck measured %d of %d cases\n", count, expected > "/dev/stderr"; exit 1 }
+        print "dco: K from the kick table, ps per REF cycle" > "/dev/stderr"
+        print "dco:    N  band  fine  units  slow ps/period  fast ps/period  K slow  K fast" > "/dev/stderr"
         outside = 0
-        for (i = 1; i <= cases; i++) {
-            band = k[i]; group = int(band / 8)
-            below = -1; above = -1
-            for (j = 1; j <= bands; j++) {
-                b = order[j] + 0
-                if (int(b / 8) != group) continue
-                if (b <= band && (below < 0 || b > below)) below = b
-                if (b >= band && (above < 0 || b < above)) above = b
+        for (i = 1; i <= count; i++) {
+            group = int(band[i] / 8)
+            if (!(group in units) || slow[i] <= 0 || fast[i] <= 0) {
+                printf "dco: no K for N = %d at band %d\n", n[i], band[i] > "/dev/stderr"; exit 1
             }
-            if (below < 0 || above < 0) { printf "dco: no kick measured around band %d\n", band > "/dev/stderr"; exit 1 }
-            w = (above == below) ? 0 : (band - below) / (above - below)
-            s = units[group] * n[i] * (slow[below] + w * (slow[above] - slow[below])) * 1e12
-            f = units[group] * n[i] * (fast[below] + w * (fast[above] - fast[below])) * 1e12
-            if (!(group in units) || s <= 0 || f <= 0) { printf "dco: no K for N = %d at band %d\n", n[i], band > "/dev/stderr"; exit 1 }
+            s = units[group] * n[i] * slow[i] * 1e12
+            f = units[group] * n[i] * fast[i] * 1e12
             flag = (s < 2 || s > 3.5 || f < 2 || f > 3.5) ? "  outside 2 to 3.5" : ""
             if (flag != "") outside++
-            printf "dco:   N %2d  band %2d  %d units  %.2f  %.2f%s\n", n[i], band, units[group], s, f, flag > "/dev/stderr"
+            printf "dco:   %2d    %2d   %3d    %d       %.4f          %.4f       %.2f    %.2f%s\n", \
+                n[i], band[i], fine[i], units[group], slow[i] * 1e12, fast[i] * 1e12, s, f, flag > "/dev/stderr"
             low = (s < f) ? s : f; high = (s > f) ? s : f
             if (i == 1 || low < k_min) k_min = low
             if (i == 1 || high > k_max) k_max = high
