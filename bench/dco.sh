@@ -245,7 +245,8 @@ run_deck dco_kick.sp
 # Write one code change deck: a fresh segment at code $1, then a step to code $2 at CARRY_AT
 # Each window averages 10 periods. The fresh window opens 200 ns after en and the last one 200 ns
 # after the change, so that both codes have had the same time to settle. The periods are printed
-# in full, because echo keeps only six digits.
+# in full, because echo keeps only six digits. meas keeps an edge time to 0.1 ps, so a window
+# resolves 0.01 ps.
 carry_deck() {
     local from=$1 to=$2 half window label
     half=$(awk -v v="$VDD" 'BEGIN { print v / 2 }')
@@ -288,6 +289,7 @@ carry_levels() {
     done
 }
 
+# Print CARRY_AT plus an offset in seconds
 carry_time() {
     awk -v t="$CARRY_AT" -v d="$1" 'BEGIN { printf "%.6e", t + d }'
 }
