@@ -24,10 +24,19 @@ module bosun_gears (
     ACQUIRE_4K,
     ACQUIRE_1K,
     LOW_GEAR,
-    BOOST
+    BOOST_4K,
+    BOOST_12K
   } gear_t;
 
   localparam logic [3:0] RUN_TOP = 4'd8;
+
+  // Three holds in a row end a boost and clear the run in every gear. A hold means the phase
+  // sits between the two switching points, so a boost parked there ends within 60 ns, and the
+  // lone passed decisions that a parked phase gives every few cycles no longer add up to runs
+  // that stall acquisition or start boosts. The 300 ps warm start gives no hold until it is
+  // within 30 ps of REF. One or two holds are too few, because they end boosts near a switching
+  // point that the residual frequency error still needs.
+  localparam logic [2:0] HOLD_RUN = 3'd3;
 
   gear_t      gear;
   logic       run_slow;
@@ -35,6 +44,7 @@ module bosun_gears (
   logic [2:0] cycle_count;
   logic [4:0] lock_count;
   logic [3:0] boost_count;
+  logic [2:0] hold_count;
   logic [4:0] frame_count;
   logic [4:0] pinned_count;
 
@@ -42,14 +52,19 @@ module bosun_gears (
   logic       same_sign;
   logic [3:0] run_next;
   logic       boost_loss;
+  logic       boosting;
+  logic       hold_end;
   gear_t      gear_down;
 
   // Track the run of same-sign passed decisions
   assign passed = decision_slow ^ decision_fast;
   assign same_sign = decision_slow == run_slow;
+  assign hold_end = !passed && hold_count == HOLD_RUN - 3'd1;
 
   always_comb begin
-    if (!passed)
+    if (hold_end)
+      run_next = 4'd0;
+    else if (!passed)
       run_next = run_length;
     else if (!same_sign || run_length == 4'd0)
       run_next = 4'd1;
@@ -62,7 +77,8 @@ module bosun_gears (
   // Find the two losses that the gears judge
   // The 16th passed decision of one boost, or a fine code pinned for 16 cycles of a 32-cycle
   // frame away from the coarse rails. The pinned loss sends the sequencer back to band search.
-  assign boost_loss = active && !mismatch && !moving && gear == BOOST && passed && same_sign
+  assign boosting = gear == BOOST_4K || gear == BOOST_12K;
+  assign boost_loss = active && !mismatch && !moving && boosting && passed && same_sign
                       && boost_count == 4'd15;
   assign pinned_loss = active && !mismatch && !moving && lock && !coarse_rail && pinned
                        && pinned_count == 5'd15;
@@ -76,14 +92,15 @@ module bosun_gears (
   // integral gains more than one K while the proportional kick pulls a phase error E back rings
   // for hundreds of cycles once E passes K*K/S, which at S of 1/32 LSB is only 30 ps at tt. At
   // 1/128 LSB it is 120 to 160 ps, above a boost's overshoot. Acquisition keeps its steps, so cold
-  // start is unchanged. The boost shares the 12K code with the second acquisition gear. During a
+  // start is unchanged. The two boost gears share the 4K and 12K codes with acquisition. During a
   // band move the filter takes the mover's ladder instead.
   always_comb begin
     case (gear)
       ACQUIRE_32K: begin kick_shift = 2'd3; step_shift = 4'd6; end
       ACQUIRE_12K: begin kick_shift = 2'd2; step_shift = 4'd4; end
       ACQUIRE_4K:  begin kick_shift = 2'd1; step_shift = 4'd3; end
-      BOOST:       begin kick_shift = 2'd2; step_shift = 4'd0; end
+      BOOST_4K:    begin kick_shift = 2'd1; step_shift = 4'd0; end
+      BOOST_12K:   begin kick_shift = 2'd2; step_shift = 4'd0; end
       ACQUIRE_1K:  begin kick_shift = 2'd0; step_shift = 4'd2; end
       default:     begin kick_shift = 2'd0; step_shift = lock ? 4'd0 : 4'd2; end
     endcase
@@ -111,13 +128,15 @@ module bosun_gears (
       cycle_count <= 3'd0;
       lock_count <= 5'd0;
       boost_count <= 4'd0;
+      hold_count <= 3'd0;
       frame_count <= 5'd0;
       pinned_count <= 5'd0;
     end else if (!active) begin
-      // A warm start begins in the boost, so that a phase error left by the start is pulled in
-      // at 12K from the first decision; a start in phase leaves it at the first opposite decision.
+      // Start a warm start's boost at 12K, not at 4K like a boost from low gear. The 300 ps
+      // start must arrive within the 16 passed decisions a boost may last. From 4K the loop
+      // lost lock at ff even with an exact preset, and at tt with the preset 0.2 LSB low.
       if (enter_warm)
-        gear <= BOOST;
+        gear <= BOOST_12K;
       else
         gear <= ACQUIRE_32K;
       lock <= enter_warm;
@@ -125,18 +144,24 @@ module bosun_gears (
       cycle_count <= 3'd0;
       lock_count <= 5'd0;
       boost_count <= 4'd0;
+      hold_count <= 3'd0;
       frame_count <= 5'd0;
       pinned_count <= 5'd0;
     end else if (moving) begin
       if (!mismatch) begin
         run_length <= 4'd0;
+        hold_count <= 3'd0;
         frame_count <= 5'd0;
         pinned_count <= 5'd0;
       end
     end else if (!mismatch) begin
       run_length <= run_next;
-      if (passed)
+      if (passed) begin
         run_slow <= decision_slow;
+        hold_count <= 3'd0;
+      end else if (hold_count != HOLD_RUN) begin
+        hold_count <= hold_count + 3'd1;
+      end
 
       frame_count <= frame_count + 5'd1;
       if (frame_count == 5'd31)
@@ -168,7 +193,7 @@ module bosun_gears (
 
           LOW_GEAR: begin
             if (passed && run_next == RUN_TOP) begin
-              gear <= BOOST;
+              gear <= BOOST_4K;
               boost_count <= 4'd0;
               lock_count <= 5'd0;
             end else if (lock_count == 5'd31) begin
@@ -180,10 +205,16 @@ module bosun_gears (
 
           default: begin
             // The first passed decision of a warm start sets the boost's sign.
-            if (passed && !same_sign && run_length != 4'd0)
+            if (passed && !same_sign && run_length != 4'd0) begin
               gear <= LOW_GEAR;
-            else if (passed)
+            end else if (passed) begin
+              // Step up to 12K after eight boosted decisions of the boost's sign
               boost_count <= boost_count + 4'd1;
+              if (boost_count == 4'd7)
+                gear <= BOOST_12K;
+            end else if (hold_end) begin
+              gear <= LOW_GEAR;
+            end
           end
         endcase
       end

@@ -51,9 +51,14 @@ std::string describe(const Loop& loop) {
     return text;
 }
 
-// Cold start: lock within 20 us with the feedback on REF
-std::string cold(const Parameters& parameters, int modulus) {
-    Loop loop(parameters);
+// Cold start: lock within 20 us with the feedback on REF, from the dividers' power-up counts
+// and with loop B's switching point moved by `offset` from loop A's
+std::string cold(const Parameters& parameters, int modulus, double offset = 0, int count = 0) {
+    Parameters pair = parameters;
+    pair.switch_b += offset;
+    Loop loop(pair);
+    loop.preset_divider(0, count);
+    loop.preset_divider(1, count);
     cold_start(loop, modulus, 5e-9);
     loop.run_until(20 * us);
     std::string state = describe(loop);
@@ -61,6 +66,41 @@ std::string cold(const Parameters& parameters, int modulus) {
         return "no lock in 20 us: " + state;
     if (lock_losses(loop.trace().lock, 0) > 0)
         return "lock fell after it was set: " + state;
+    return "";
+}
+
+// The same from both dividers at 0, a quarter and a half of N
+std::string cold_counts(const Parameters& parameters, int modulus, double offset) {
+    for (int count : {0, modulus / 4, modulus / 2}) {
+        std::string problem = cold(parameters, modulus, offset, count);
+        if (!problem.empty())
+            return "dividers from " + std::to_string(count) + ", " + problem;
+    }
+    return "";
+}
+
+// Warm start 300 ps off with the switching points apart and the preset up to half an LSB off:
+// the boost must bring the phase within 30 ps of REF by cycle 16 and keep lock, whatever
+// holds the pair gives on the way
+std::string warm_pair(const Parameters& parameters, double offset) {
+    Parameters pair = parameters;
+    pair.switch_b += offset;
+    for (double residual : {-0.5, -0.25, 0.0, 0.25, 0.5}) {
+        Loop loop(pair);
+        double first = warm_start(loop, 20, residual, 300 * ps);
+        auto points = bench_run(loop, first, 50, 20, 0);
+        int arrival = -1;
+        for (std::size_t k = 0; k < points.size() && arrival < 0; ++k)
+            if (std::fabs(points[k].offset) <= 30 * ps)
+                arrival = static_cast<int>(k);
+        char text[40];
+        std::snprintf(text, sizeof text, "preset %+.2f LSB off, ", residual);
+        std::string state = text + describe(loop) + ", within 30 ps at cycle " + std::to_string(arrival);
+        if (arrival < 0 || arrival > 16)
+            return "not within 30 ps by cycle 16: " + state;
+        if (!loop.codes().lock || lock_losses(loop.trace().lock, first) > 0)
+            return "lock fell: " + state;
+    }
     return "";
 }
 
@@ -279,6 +319,11 @@ int main(int argc, char** argv) {
         {"cold start at N = 10", [](const Parameters& p) { return cold(p, 10); }},
         {"cold start at N = 15", [](const Parameters& p) { return cold(p, 15); }},
         {"cold start at N = 20", [](const Parameters& p) { return cold(p, 20); }},
+        {"cold start at N = 12, pair 8.78 ps apart", [](const Parameters& p) { return cold_counts(p, 12, 8.78 * ps); }},
+        {"cold start at N = 12, pair 15 ps apart", [](const Parameters& p) { return cold_counts(p, 12, 15 * ps); }},
+        {"cold start at N = 20, pair 15 ps apart", [](const Parameters& p) { return cold_counts(p, 20, 15 * ps); }},
+        {"warm start 300 ps off, pair 15 ps apart", [](const Parameters& p) { return warm_pair(p, 15 * ps); }},
+        {"warm start 300 ps off, pair -15 ps apart", [](const Parameters& p) { return warm_pair(p, -15 * ps); }},
         {"top band at exactly 1000 MHz", top_band},
         {"DCO range stops at 980 MHz", [](const Parameters& p) { return out_of_range(p, 980e6); }},
         {"DCO range stops at 950 MHz", [](const Parameters& p) { return out_of_range(p, 950e6); }},
@@ -306,7 +351,7 @@ int main(int argc, char** argv) {
             problem = std::string("error: ") + error.what();
         }
         double seconds = double(std::clock() - start) / CLOCKS_PER_SEC;
-        std::fprintf(stderr, "logic-bench: %-32s %s (%.2f CPU-s)\n", test.name.c_str(),
+        std::fprintf(stderr, "logic-bench: %-42s %s (%.2f CPU-s)\n", test.name.c_str(),
                      problem.empty() ? "ok" : ("FAILED, " + problem).c_str(), seconds);
         if (!problem.empty()) {
             ++failures;

@@ -15,6 +15,7 @@ module pi_tb;
   localparam int MOVE_PULL = 7;
   localparam int MOVE_8K = 8;
   localparam int MOVE_4K = 9;
+  localparam int BOOST_4K = 10;
 
   localparam logic [3:0] CONTROL = 4'd0;
   localparam logic [3:0] STATUS = 4'd1;
@@ -96,10 +97,17 @@ module pi_tb;
   real dco_coarse_step = 30.0;
   real dco_fine_step = 0.3;
   bit  detecting = 1'b0;
+  int  ref_rises;
+  int  fb_align_rise = 0;
 
   initial begin
     ref_clk = 1'b0;
     forever #10 ref_clk = ~ref_clk;
+  end
+
+  initial begin
+    ref_rises = 0;
+    forever @(posedge ref_clk) ref_rises++;
   end
 
   bosun_logic dut (
@@ -151,7 +159,9 @@ module pi_tb;
 
   // Drive divider A from the selected source
   // FB_REF rises 1 ns before each REF rise, FB_PERIOD runs at fb_period, FB_DCO at N DCO
-  // periods. Each high phase lasts 40 % of the period.
+  // periods. Each high phase lasts 40 % of the period. A cold start realigns the source 17 ns
+  // after a REF rise, so that the band search's counts do not depend on the cases run before.
+  // With that phase the count in the fine-270 case ends one band too fast, as the case needs.
   initial begin
     real period;
     #3.3;
@@ -166,6 +176,11 @@ module pi_tb;
         #8;
         fb_a = 1'b0;
       end else begin
+        if (fb_align_rise != 0) begin
+          wait (ref_rises >= fb_align_rise);
+          #17;
+          fb_align_rise = 0;
+        end
         period = fb_mode == FB_PERIOD ? fb_period : real'(int'(n_a)) * dco_period() / 1000.0;
         fb_a = 1'b1;
         /* verilator lint_off ZERODLY */
@@ -274,7 +289,7 @@ module pi_tb;
     case (gear)
       G8, MOVE_PULL, MOVE_8K: return 32;
       G4, BOOST, MOVE_4K:     return 12;
-      G2, MOVE:               return 4;
+      G2, MOVE, BOOST_4K:     return 4;
       default:                return 1;
     endcase
   endfunction
@@ -299,7 +314,8 @@ module pi_tb;
       G2:      return "4K";
       G1:      return "1K";
       LOW:     return "low gear";
-      BOOST:   return "boost";
+      BOOST:   return "boost at 12K";
+      BOOST_4K: return "boost at 4K";
       MOVE_PULL: return "band move at 8K and 64 S";
       MOVE_8K: return "band move at 8K";
       MOVE_4K: return "band move at 4K";
@@ -418,7 +434,8 @@ module pi_tb;
     warm_start(band, 16'h8000, units, step);
     fresh_run(1, LOW);
     same(8, 1, LOW, "run into boost");
-    same(16, 1, BOOST, "boost to loss");
+    same(8, 1, BOOST_4K, "boost to loss");
+    same(8, 1, BOOST, "boost to loss");
     check_value("boost of sixteen, lock", {31'd0, lock}, 0);
   endtask
 
@@ -456,8 +473,10 @@ module pi_tb;
     logic [2:0] state;
     int last_arm;
     write(CONTROL, CONTROL_RESET);
+    ticks(80);
     write(STATUS, 16'h0102);
     write(CONTROL, COLD_START);
+    fb_align_rise = ref_rises + 3;
     cycles = 0;
     arms = 0;
     last_arm = 0;
@@ -582,19 +601,17 @@ module pi_tb;
     kick_units = 6;
     step_size = 2;
     last_sign = 0;
-    // A warm start begins in the boost: holds keep it, the first passed decision sets its sign
-    // and the first of the other sign ends it
+    // Leave the warm start's boost after three holds, as a start in phase does
     for (int i = 1; i <= 8; i++) begin
-      hold(1, BOOST, "warm start hold");
+      hold(1, i <= 3 ? BOOST : LOW, "warm start hold");
       check_fine($sformatf("warm start hold %0d", i), i % 4 == 0 ? 91 : 90);
     end
-    same(3, -1, BOOST, "warm start boost");
-    decide(1, BOOST, "warm start boost ended");
+    decide(-1, LOW, "warm start in phase, first pass");
     alternate(4, LOW, "warm start pass");
     fresh_run(1, LOW);
     same(8, 1, LOW, "warm start run to eight");
-    decide(1, BOOST, "boost in lock");
-    decide(-1, BOOST, "boost in lock ended");
+    decide(1, BOOST_4K, "boost in lock");
+    decide(-1, BOOST_4K, "boost in lock ended");
     check_value("warm start, arm_a", {31'd0, arm_a}, 0);
 
     // Drop lock and search again when N is written in lock
@@ -706,7 +723,7 @@ module pi_tb;
     fresh_run(1, LOW);
     same(8, 1, LOW, "low gear run to eight");
     check_value("boost before lock, lock", {31'd0, lock}, 0);
-    decide(-1, BOOST, "boost before lock ended");
+    decide(-1, BOOST_4K, "boost before lock ended");
     for (int i = 1; i < 32; i++) begin
       if (i % 3 == 0)
         decide(last_sign > 0 ? -1 : 1, LOW, $sformatf("low gear cycle %0d", i));
@@ -725,8 +742,8 @@ module pi_tb;
     same(4, 1, LOW, "run to eight");
     hold(1, LOW, "run to eight, hold");
     same(4, 1, LOW, "run to eight, after hold");
-    same(2, 1, BOOST, "boost");
-    decide(-1, BOOST, "boost ended by an opposite decision");
+    same(2, 1, BOOST_4K, "boost");
+    decide(-1, BOOST_4K, "boost ended by an opposite decision");
     decide(1, LOW, "after boost");
     decide(-1, LOW, "after boost");
     same(7, 1, LOW, "run of seven");
@@ -741,10 +758,10 @@ module pi_tb;
     fresh_run(1, LOW);
     same(8, 1, LOW, "period 16, half 0");
     for (int half = 1; half < 6; half++) begin
-      decide(half % 2 == 0 ? 1 : -1, BOOST, $sformatf("period 16, half %0d start", half));
+      decide(half % 2 == 0 ? 1 : -1, BOOST_4K, $sformatf("period 16, half %0d start", half));
       same(7, half % 2 == 0 ? 1 : -1, LOW, $sformatf("period 16, half %0d", half));
     end
-    decide(1, BOOST, "period 16 ended");
+    decide(1, BOOST_4K, "period 16 ended");
     check_value("square patterns, lock", {31'd0, lock}, 1);
 
     // Lose lock when a boost lasts sixteen passed decisions
@@ -752,8 +769,8 @@ module pi_tb;
     write(STATUS, 16'h0002);
     fresh_run(-1, LOW);
     same(8, -1, LOW, "run into boost");
-    same(8, -1, BOOST, "boost");
-    hold(3, BOOST, "boost hold");
+    same(8, -1, BOOST_4K, "boost");
+    hold(2, BOOST, "boost hold");
     same(7, -1, BOOST, "boost");
     check_value("boost of fifteen, lock", {31'd0, lock}, 1);
     check_register(STATUS, 16'h00c1, "boost of fifteen, STATUS");
@@ -769,6 +786,95 @@ module pi_tb;
     check_register(STATUS, 16'h00c0, "sticky loss cleared, STATUS");
     same(30, 1, G8, "long run without lock");
     check_register(STATUS, 16'h00c0, "long run without lock, STATUS");
+
+    // Start every boost at 4K and step it to 12K after eight boosted decisions of its sign
+    $display("pi_tb: boost ladder");
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd2);
+    fresh_run(1, LOW);
+    same(8, 1, LOW, "ladder, run into boost");
+    same(4, 1, BOOST_4K, "ladder at 4K");
+    hold(2, BOOST_4K, "ladder hold");
+    same(4, 1, BOOST_4K, "ladder at 4K after holds");
+    same(2, 1, BOOST, "ladder at 12K");
+    decide(-1, BOOST, "12K boost ended by an opposite decision");
+    decide(-1, LOW, "after the 12K boost");
+    check_value("after the ladder, lock", {31'd0, lock}, 1);
+
+    // Keep the warm start's boost at 12K and drop lock at its 16th passed decision
+    $display("pi_tb: warm start boost at 12K");
+    warm_start_boost(6'd20, 16'h8000, 16'h2222, 8'd2);
+    same(10, -1, BOOST, "warm start boost");
+    decide(1, BOOST, "warm start boost ended");
+    decide(1, LOW, "after the warm start boost");
+    warm_start_boost(6'd20, 16'h8000, 16'h2222, 8'd2);
+    same(15, -1, BOOST, "long warm start boost");
+    check_value("warm start boost of fifteen, lock", {31'd0, lock}, 1);
+    decide(-1, BOOST, "warm start boost of sixteen");
+    check_value("warm start boost of sixteen, lock", {31'd0, lock}, 0);
+    decide(-1, G8, "after the warm start boost of sixteen");
+
+    // End a boost on three holds in a row, and start the next run afresh
+    $display("pi_tb: boost ended by holds");
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd2);
+    fresh_run(1, LOW);
+    same(8, 1, LOW, "run into boost");
+    decide(1, BOOST_4K, "boost");
+    hold(2, BOOST_4K, "two holds in the boost");
+    decide(1, BOOST_4K, "boost after two holds");
+    hold(2, BOOST_4K, "two more holds in the boost");
+    decide(1, BOOST_4K, "boost after two more holds");
+    hold(3, BOOST_4K, "three holds in the boost");
+    same(7, 1, LOW, "new run after the holds");
+    check_value("new run of seven, lock", {31'd0, lock}, 1);
+    decide(1, LOW, "new run of eight");
+    decide(1, BOOST_4K, "boost on the new run");
+    hold(3, BOOST_4K, "three holds in the boost");
+    decide(-1, LOW, "after the boost ended by holds");
+    check_value("after the boost ended by holds, lock", {31'd0, lock}, 1);
+
+    // Clear a run in low gear on three holds, and keep it through two
+    fresh_run(1, LOW);
+    same(5, 1, LOW, "run of five");
+    hold(2, LOW, "two holds in the run");
+    same(3, 1, LOW, "run of eight across two holds");
+    decide(1, BOOST_4K, "boost after two holds");
+    decide(-1, BOOST_4K, "boost ended");
+    same(5, -1, LOW, "run of five");
+    hold(3, LOW, "three holds in the run");
+    same(7, -1, LOW, "new run of seven after three holds");
+    decide(-1, LOW, "new run of eight");
+    decide(-1, BOOST_4K, "boost on the new run");
+    decide(1, BOOST_4K, "boost ended");
+
+    // Hold the count of holds while the dividers disagree
+    fresh_run(1, LOW);
+    same(8, 1, LOW, "run into boost before mismatch");
+    hold(1, BOOST_4K, "boost hold before mismatch");
+    mismatch = 1'b1;
+    hold(10, BOOST_4K, "boost hold during mismatch");
+    mismatch = 1'b0;
+    hold(1, BOOST_4K, "boost hold after mismatch");
+    decide(1, BOOST_4K, "boost kept through the mismatch");
+    hold(3, BOOST_4K, "three holds after mismatch");
+    decide(1, LOW, "after the boost ended by holds");
+
+    // Count holds toward lock once holds have ended a boost before lock
+    $display("pi_tb: holds count toward lock");
+    acquire(6'd20, 16'h2222, 8'd4);
+    alternate(8, G8, "ladder 32K");
+    alternate(8, G4, "ladder 12K");
+    alternate(8, G2, "ladder 4K");
+    alternate(8, G1, "ladder 1K");
+    fresh_run(1, LOW);
+    same(8, 1, LOW, "run into boost before lock");
+    decide(1, BOOST_4K, "boost before lock");
+    hold(3, BOOST_4K, "holds in the boost before lock");
+    for (int i = 1; i < 32; i++) begin
+      hold(1, LOW, $sformatf("hold %0d in low gear", i));
+      check_value($sformatf("hold %0d in low gear, lock", i), {31'd0, lock}, 0);
+    end
+    hold(1, LOW, "hold 32 in low gear");
+    check_value("hold 32 in low gear, lock", {31'd0, lock}, 1);
 
     // Freeze gears, runs and lock while the dividers disagree
     $display("pi_tb: freeze on mismatch");
