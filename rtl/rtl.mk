@@ -11,7 +11,7 @@ PI_TB_DIR := $(BUILD)/pi_tb
 PI_ICARUS_DIR := $(BUILD)/pi_tb_icarus
 RESET_DIR := $(BUILD)/reset_tb
 
-.PHONY: cosim lint-rtl test-rtl test-pi test-pi-icarus test-cosim test-reset
+.PHONY: cosim lint-rtl test-rtl test-pi test-pi-icarus test-cosim test-reset synth-rtl
 
 cosim: $(COSIM_LIB)
 
@@ -66,3 +66,13 @@ test-reset: tb/reset_tb.sv $(RTL_SOURCES) $(RTL_HEADERS)
 	@grep -qx 'unknown_outputs = 0' $(RESET_DIR).out || { echo "reset: unknown outputs after reset"; exit 1; }
 
 test-rtl: lint-rtl test-pi test-pi-icarus test-cosim test-reset
+
+# Synthesize the logic with Yosys and fail on latches or check problems
+SYNTH_DIR := $(BUILD)/synth
+synth-rtl: $(RTL_SOURCES) $(RTL_HEADERS)
+	mkdir -p $(SYNTH_DIR)
+	yosys -l $(SYNTH_DIR)/yosys.log -p "read_slang -Irtl $(RTL_SOURCES) --top bosun_logic; \
+	    synth -top bosun_logic; check -assert; select -assert-none t:\$$_DLATCH* t:\$$dlatch*; \
+	    tee -o $(SYNTH_DIR)/stat.txt stat" > /dev/null \
+	    || { tail -20 $(SYNTH_DIR)/yosys.log; echo "synth: failed, see $(SYNTH_DIR)/yosys.log"; exit 1; }
+	@echo "synth: bosun_logic latch-free, $$(awk '/cells$$/ { print $$1; exit }' $(SYNTH_DIR)/stat.txt) cells"

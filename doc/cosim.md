@@ -40,7 +40,7 @@ Writing CONTROL with enable set while the loop is disabled starts it. `dco_en` i
 | 6 loop | acquisition gears, then lock | |
 | 7 failed | calibration failed, `cal_fail` high, DCO left running at the last codes | |
 
-A cold start runs from state 1 to state 6. With a live divider, wake, band search and both fine searches take about 580 REF cycles (11.6 µs), and about 70 cycles less when one fine search is enough. A warm start goes straight to the loop state in the boost with `lock` set, from the coarse code in BAND and the integral in INTEGRAL, so you write those two first while the loop is disabled. K then comes from the kick table. Clearing enable returns to the off state from any state, and the gear returns to 32K and `lock` clears at the following edge.
+A cold start runs from state 1 to state 6. With a live divider, wake, band search and both fine searches take about 580 REF cycles (11.6 µs), and about 70 cycles less when one fine search is enough. A warm start goes straight to the loop state in the 12K boost with `lock` set, from the coarse code in BAND and the integral in INTEGRAL, so you write those two first while the loop is disabled. K then comes from the kick table. Clearing enable returns to the off state from any state, and the gear returns to 32K and `lock` clears at the following edge.
 
 A write to CONTROL with enable set while the loop is running is a write of N. It moves both moduli at once, clears `lock` at the next edge, and restarts the band search at mid band. A loss of frequency in lock does the same.
 
@@ -94,20 +94,25 @@ S is the STEP register, whose reset value 2 is 1/128 of a fine LSB.
 | Acquisition 12K | 12K | 16 S | 4K after eight counted cycles |
 | Acquisition 4K | 4K | 8 S | 1K after eight counted cycles |
 | Acquisition 1K | K | 4 S | low gear after eight counted cycles |
-| Low gear, before lock | K | 4 S | boost on a run of eight |
-| Low gear, in lock | K | S | boost on a run of eight |
-| Boost | 12K | S | low gear on the first passed decision of the other sign |
+| Low gear, before lock | K | 4 S | boost at 4K on a run of eight |
+| Low gear, in lock | K | S | boost at 4K on a run of eight |
+| Boost at 4K | 4K | S | boost at 12K after eight boosted decisions, low gear as at 12K |
+| Boost at 12K | 12K | S | low gear on the first passed decision of the other sign or on three holds in a row |
 | Band move | 32K to 4K | 256 S to 8 S | low gear after four stages (see Band moves) |
 
 The integral step in lock is a quarter of the step before lock. While the kick pulls a phase error E back at K a cycle, the integral speeds or slows the DCO by E S / K a cycle (S taken in ps a REF cycle), and once that passes K the loop rings at its own slew limit for hundreds of cycles. With K of 2.5 to 3.6 ps and S of 1/32 LSB that happened from E of about 30 ps, which a boost's overshoot or a 50 ps tone reaches. At 1/128 LSB the bound is 120 to 160 ps. Acquisition and the low gear before lock keep the larger step, so cold start is not slowed.
 
-Only the low gear's K sets the loop bandwidth, because the model's widest -3 dB point comes from the smallest (10 ps) tone, which the low gear tracks. The table therefore gives K of 2 to 4 ps per REF cycle at 1 GHz, one kick unit at every corner. The other gears keep kicks of 12 to 63 units: the acquisition ladder pulls in the error left by the fine search, the band move re-acquires after its integral shift, and the boost pulls in 8K + 16 × 12K = 200K (at least 400 ps) before a long boost drops lock, so a 300 ps start keeps lock. Kicks above 63 units are clipped, so 32K is 63 units from a K of 2 units up.
+Only the low gear's K sets the loop bandwidth, because the model's widest -3 dB point comes from the smallest (10 ps) tone, which the low gear tracks. The table therefore gives K of 2 to 4 ps per REF cycle at 1 GHz, one kick unit at every corner. The other gears keep kicks of 4 to 63 units: the acquisition ladder pulls in the error left by the fine search, the band move re-acquires after its integral shift, and the boost catches a phase that low gear cannot follow. Kicks above 63 units are clipped, so 32K is 63 units from a K of 2 units up.
 
-A warm start begins in the boost, so that the phase error left by the start is pulled in at 12K from the first decision rather than after a run of eight. Its first passed decision sets the sign of the boost, and a start in phase leaves the boost at the first decision of the other sign, with at most one 12K kick of overshoot.
+A boost from low gear starts at 4K and steps up to 12K after eight boosted decisions of its sign. Holds between them do not count. A boost set off by noise or a small frequency step then overshoots by 4K at most, and a large one still meets 12K before the boost's 16th passed decision drops lock. A boost from low gear pulls in 8K + 8 × 4K + 8 × 12K = 136K (at least 340 ps) before that loss.
 
-A run is the number of consecutive same-sign passed decisions, and holds neither extend nor break it. In acquisition every cycle counts, passed or hold, unless it is a passed decision that makes a run of four or more, which clears the count instead. A run carries across gear changes. Lock is set after 32 cycles in low gear. Entering boost restarts that count, and cycles in boost do not add to it.
+A warm start begins in the boost at 12K, so that the phase error left by the start is pulled in from the first decision. It does not climb the 4K ladder, because the locked run's 300 ps start must arrive within the boost's 16 passed decisions at every corner with the integral preset up to half an LSB off. With K of 2.5 ps (ff) to 3.6 ps (ss), 16 × 12K is 480 to 690 ps. In the model the warm start at 12K is within 30 ps of REF from cycle 12 at tt, 7 at ss and 10 at ff and keeps lock for every preset from -0.5 to +0.5 LSB. Starting it at 4K, the model lost lock at ff even with an exact preset, and at tt with the preset 0.2 LSB or more low. The first passed decision of a warm start sets the sign of its boost.
 
-A decision is handled in the gear in force at the start of its cycle, and a gear change applies from the next decision. The eighth counted cycle is still kicked in the old gear, and the decision that ends a boost still gets the 12K kick.
+A run is the number of consecutive same-sign passed decisions. A single hold or two neither extends nor breaks it, but three holds in a row clear it in every gear. In acquisition every cycle counts, passed or hold, unless it is a passed decision that makes a run of four or more, which clears the count instead. A run carries across gear changes. Lock is set after 32 cycles in low gear, and holds count toward them. Entering boost restarts that count, and cycles in boost do not add to it.
+
+Three holds in a row also end a boost, in either of its gears. A hold means the phase sits between the two switching points (or within the detectors' noise of one), which is where the boost should leave it. Without this rule a boost whose overshoot parked the phase between switching points 8.78 ps apart saw nothing but holds, never ended, and kept `lock` low for 9 µs. Three is the shortest run that does not end boosts early: the 300 ps warm start gives no hold until it is within 30 ps of REF, while with one or two holds the model ended boosts near a switching point that the residual frequency error still needed, and the later excursions grew. Clearing the run on the same three holds matters in acquisition too, because a phase parked between the switching points gives a lone passed decision of one sign every three to five cycles, and those made runs of four that held the acquisition ladder for microseconds.
+
+A decision is handled in the gear in force at the start of its cycle, and a gear change applies from the next decision. The eighth counted cycle is still kicked in the old gear, the ninth boosted decision is the first at 12K, and the decision that ends a boost still gets that boost's kick.
 
 Lock is lost in four ways:
 
@@ -118,7 +123,7 @@ Lock is lost in four ways:
 | a fine code pinned (integral below 0x0100 or from 0xFF00) on 16 cycles of a 32-cycle frame, away from coarse 0 and 63 | band search |
 | a write of N | band search |
 
-While `mismatch` is high the gear, the run and every count of the gears, the move timer and `lock` all hold. Decisions still kick and integrate in the held gear.
+While `mismatch` is high the gear, the run and every count of the gears (the count of holds among them), the move timer and `lock` all hold. Decisions still kick and integrate in the held gear.
 
 ### Frequency count in lock
 
@@ -246,7 +251,8 @@ Note the following when you write a deck:
 | `make cosim` | builds `build/cosim/bosun_cosim.so` with ngspice's `vlnggen` and Verilator `-Wall` |
 | `make lint-rtl` | lints the RTL with Verilator `-Wall` |
 | `make test-rtl` | lints, runs `tb/pi_tb.sv` in Verilator and in Icarus, runs `tb/cosim_smoke.sh` and the reset test |
+| `make synth-rtl` | synthesizes `bosun_logic` with Yosys (`read_slang`, generic `synth`) and fails on any latch or on a `check` problem |
 
-`tb/pi_tb.sv` checks the outputs cycle by cycle against the rules above, with the co-simulation wrapper running beside the core and compared at every edge. It drives `fb_a` from the reference rate, from a fixed period, or from a DCO model whose period follows the coarse and fine codes (band step 100 LSB, fine range 2.55 band steps), and during the searches it answers like the detectors from the same model. `tb/cosim_smoke.sh` resets the library in ngspice, makes a warm start through the register port, applies decisions with `mismatch`, `fb_a` and `fb_b` high, arms the dividers after eight mismatching cycles, writes N in lock, and lets a cold start fail with divider A silent. Both print a final `N passed, N failed` line and exit non-zero on any failure.
+`tb/pi_tb.sv` checks the outputs cycle by cycle against the rules above, with the co-simulation wrapper running beside the core and compared at every edge. It drives `fb_a` from the reference rate, from a fixed period, or from a DCO model whose period follows the coarse and fine codes (band step 100 LSB, fine range 2.55 band steps), and during the searches it answers like the detectors from the same model. Each cold start waits for the frequency window left running and realigns that model to REF, so the band search's counts do not depend on the cases run before. `tb/cosim_smoke.sh` resets the library in ngspice, makes a warm start through the register port, applies decisions with `mismatch`, `fb_a` and `fb_b` high, arms the dividers after eight mismatching cycles, writes N in lock, and lets a cold start fail with divider A silent. Both print a final `N passed, N failed` line and exit non-zero on any failure.
 
 `bench/reset.sh` runs `tb/reset_tb.sv` in Icarus. It releases `rst_n` at six points between REF edges, starts the loop cold, warm or not at all, and samples every output bit twice a cycle for 400 cycles after each release. It prints `unknown_outputs`, the number of X or Z bit samples, and fails if the simulation does not run or if the count saw no unknown output before the first reset.
