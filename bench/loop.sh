@@ -254,15 +254,9 @@ t_strike=$(awk -v t0="$t0" -v tref="$TREF" -v k="$STRIKE_CYCLE" 'BEGIN { printf 
 strike="* ion strike, a stimulus outside the IP
 istrike xip.xdiva.s0b 0 exp(0 16.25m $t_strike 10p $t_strike 90p)"
 
-# Start the model's block runs beside the locked deck
-# They get their own process group, so that the trap can stop them and their ngspice if the
-# bench ends early.
-echo "loop: model block runs started in the background" >&2
-set -m
-model_parameters loop 2> "$RUN/model_blocks.log" &
-blocks=$!
-set +m
-trap 'kill -- -"$blocks" 2> /dev/null || true' EXIT
+# Measure the blocks for the model's run of this scenario
+# They run before the deck rather than beside it, because they now take about a minute.
+model_parameters loop scenario
 
 echo "loop: locked run, $CYCLES REF cycles, strike at $t_strike s" >&2
 window_from=$(awk -v t0="$t0" -v tref="$TREF" -v c="$CYCLES" 'BEGIN { printf "%.6e", t0 + (c - 16) * tref - tref / 4 }')
@@ -309,15 +303,6 @@ dj=$(awk '$1 == "tie_pp_ps:" {print $2}' <<< "$tie_out")
 current=$(read_value loop.log supply_current)
 [ -n "$held" ] && [ -n "$dj" ] || { echo "loop: a figure could not be measured" >&2; echo "$lock_out $tie_out" >&2; exit 1; }
 [ "$flag_low" -eq 0 ] || held=0
-
-# Wait for the block runs
-if ! wait "$blocks"; then
-    cat "$RUN/model_blocks.log" >&2
-    echo "loop: the model's block runs failed" >&2
-    exit 1
-fi
-trap - EXIT
-cat "$RUN/model_blocks.log" >&2
 
 # Measure the transistors' settling and locked peak to peak on divider A
 dco_period=$(awk -v t="$TREF" -v n="$N" 'BEGIN { print t / n }')

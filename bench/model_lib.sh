@@ -2,15 +2,84 @@
 
 source bench/dco_lib.sh
 
+# Emit a sweep of the bands around 1 GHz at both fine ends, then set code to the one that holds
+# 1 GHz nearest its middle and print it under the label $1, as dco_sweep_bands does over all 64
+dco_sweep_near() {
+    local label=$1 fine
+    cat <<'DECK'
+let fine = 128
+let low = 0
+let high = 63
+while high - low gt 1
+let code = floor((low + high)/2)
+let tp = 3e-9
+DECK
+    dco_measure
+    cat <<'DECK'
+if per lt 1e-9
+let low = code
+else
+let high = code
+end
+end
+let first = low - 1 + (low eq 0)
+let last = high + 1 - (high eq 63)
+let period_fine0 = vector(64)
+let period_fine255 = vector(64)
+DECK
+    for fine in 0 255; do
+        echo "let fine = $fine"
+        echo "let tp = 1.2e-9"
+        echo "let k = first"
+        echo "while k le last"
+        echo "let code = k"
+        dco_measure
+        echo "let const.period_fine$fine[k] = per"
+        echo "echo \"sweep: \$&k $fine \$&per\""
+        echo "let k = k + 1"
+        echo "end"
+    done
+    cat <<'DECK'
+let best = -1
+let best_distance = 1e9
+let k = first
+while k le last
+let f_max = 1/period_fine0[k]
+let f_min = 1/period_fine255[k]
+if f_max ge 1e9
+if f_min le 1e9
+let distance = abs(1e9 - (f_max + f_min)/2)/(f_max - f_min)
+if distance lt best_distance
+let best_distance = distance
+let best = k
+end
+end
+end
+let k = k + 1
+end
+DECK
+    echo "echo \"$label: \$&best\""
+    cat <<'DECK'
+if best lt 0
+echo "no band holds 1 GHz"
+quit 1
+end
+let code = best
+DECK
+}
+
 # Run the DCO, divider and detector decks and write $RUN/model_parameters.txt
-# Messages go to standard error under the tag given as $1. Every file this writes starts with
-# model_, so a bench can run it in the background beside its own decks in the same folder.
+# Messages go to standard error under the tag given as $1. With "scenario" as $2 the runs cover only
+# the locked run at 1 GHz: the bands next to it, the divider at N = 20 and the detector. Every file
+# this writes starts with model_, so a bench can run it beside its own decks in the same folder.
 model_parameters() {
-    local tag=$1
+    local tag=$1 scope=${2:-full}
     local tref=20e-9
     # the logic's own delay, a sky130hd flop's clock-to-output as in the loop deck
     local logic_delay=400e-12
     local moduli=(10 11 12 13 14 15 16 17 18 19 20)
+    [ "$scope" = full ] || [ "$scope" = scenario ] || { echo "$tag: unknown scope $scope" >&2; exit 1; }
+    [ "$scope" = full ] || moduli=(20)
     # six cycles a band are enough for the table and keep the sweep within its CPU share
     local DCO_CYCLES=6
     local half cpu_start cpu_blocks tick fine rows kick_band kick_hold kick_slow kick_fast start_max
@@ -21,12 +90,12 @@ model_parameters() {
     cpu_start=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$shell/stat)
     tick=$(getconf CLK_TCK)
 
-    # Write the DCO deck: every band at both fine ends, then the kick and start-up in the band of 1 GHz
+    # Write the DCO deck: the bands at both fine ends, then the kick and start-up in the band of 1 GHz
     {
         dco_circuit "DCO bands for the loop model at $CORNER"
         dco_control_begin 1e-9
         dco_measure
-        dco_sweep_bands kick_band
+        if [ "$scope" = full ]; then dco_sweep_bands kick_band; else dco_sweep_near kick_band; fi
         cat <<'DECK'
 let fine = 128
 let tp = 1.2e-9
@@ -45,11 +114,24 @@ DECK
         dco_control_end
     } > "$RUN/model_dco.sp"
 
-    echo "$tag: sweeping 64 DCO bands at fine 0 and 255 at $CORNER" >&2
+    if [ "$scope" = full ]; then
+        echo "$tag: sweeping 64 DCO bands at fine 0 and 255 at $CORNER" >&2
+    else
+        echo "$tag: sweeping the DCO bands next to 1 GHz at fine 0 and 255 at $CORNER" >&2
+    fi
     run_deck model_dco.sp
     awk '$1 == "sweep:" { print $2 + 0, $3, $4 }' "$RUN/model_dco.log" > "$RUN/model_bands.txt"
-    rows=$(wc -l < "$RUN/model_bands.txt")
-    [ "$rows" -eq 128 ] || { echo "$tag: the sweep gave $rows of 128 periods" >&2; exit 1; }
+
+    # Check that every swept band has both ends, and all 64 in a full sweep
+    # A window is three or four bands, fewer only at a coarse rail.
+    rows=$(awk '{ ends[$1] += ($2 == 0) + 2 * ($2 == 255) } END { for (b in ends) if (ends[b] == 3) n++; print n + 0 }' "$RUN/model_bands.txt")
+    if [ "$scope" = full ]; then
+        [ "$rows" -eq 64 ] && [ "$(wc -l < "$RUN/model_bands.txt")" -eq 128 ] \
+            || { echo "$tag: the sweep gave $rows of 64 bands" >&2; exit 1; }
+    else
+        [ "$rows" -ge 2 ] && [ "$(wc -l < "$RUN/model_bands.txt")" -eq $((2 * rows)) ] \
+            || { echo "$tag: the sweep gave $rows whole bands near 1 GHz" >&2; exit 1; }
+    fi
     kick_band=$(read_value model_dco.log kick_band)
     kick_hold=$(read_value model_dco.log kick_hold_s)
     kick_slow=$(read_value model_dco.log kick_slow_s)
@@ -204,13 +286,14 @@ EOF
     # Write the parameter file
     {
         echo "# Loop model parameters from the block runs at $CORNER (schematic)"
+        [ "$scope" = full ] || echo "# Only the bands next to 1 GHz and N = 20, for the loop bench's locked run"
         echo "corner = $CORNER"
         echo "ref_period_s = $tref"
         echo "logic_delay_s = $logic_delay"
         echo "start_delay_s = $start_max"
         awk -v s="$kick_slow" -v f="$kick_fast" 'BEGIN { printf "kick_unit_s = %.6e\n", (s - f) / 126 }'
         echo "kick_band = $kick_band"
-        awk '{ p[$1, $2] = $3 } END { for (k = 0; k < 64; k++) printf "band %d %.6e %.6e\n", k, p[k, 0], p[k, 255] }' "$RUN/model_bands.txt"
+        awk '{ p[$1, $2] = $3 } END { for (k = 0; k < 64; k++) if ((k, 0) in p) printf "band %d %.6e %.6e\n", k, p[k, 0], p[k, 255] }' "$RUN/model_bands.txt"
         cat "$RUN/model_divider.result"
         echo "switch_a_s = $switching"
         echo "switch_b_s = $switching"

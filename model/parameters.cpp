@@ -10,18 +10,25 @@
 
 namespace bosun::model {
 
+const Band& Parameters::band(int coarse) const {
+    const Band& found = bands.at(coarse);
+    if (!(found.fine255 > 0))
+        throw Error("band " + std::to_string(coarse) + " is not in the parameter file");
+    return found;
+}
+
 double Parameters::kick_unit_at(int coarse) const {
     // The kick and fine banks load the same ring nodes, so the kick unit is scaled from the band
     // where it was measured by each band's fine range.
-    const Band& here = bands.at(coarse);
-    const Band& measured = bands.at(kick_band);
+    const Band& here = band(coarse);
+    const Band& measured = band(kick_band);
     return kick_unit * (here.fine255 - here.fine0) / (measured.fine255 - measured.fine0);
 }
 
 double Parameters::period(int coarse, int fine, int kick_slow, int kick_fast) const {
-    const Band& band = bands.at(coarse);
+    const Band& here = band(coarse);
     double kick = kick_slow - (63 - kick_fast);
-    return band.fine0 + (band.fine255 - band.fine0) * fine / 255.0 + kick_unit_at(coarse) * kick;
+    return here.fine0 + (here.fine255 - here.fine0) * fine / 255.0 + kick_unit_at(coarse) * kick;
 }
 
 int Parameters::high_cycles(int modulus) const {
@@ -146,13 +153,15 @@ Parameters read_parameters(const std::string& path) {
                             "switch_a_s", "switch_b_s"})
         if (!seen.count(key))
             throw Error(path + ": no " + key);
-    if (bands_seen.size() != 64)
-        throw Error(path + ": " + std::to_string(bands_seen.size()) + " of 64 bands");
-    for (int modulus = 10; modulus <= 20; ++modulus)
-        if (!result.divider_high.count(modulus))
-            throw Error(path + ": no divider high time for modulus " + std::to_string(modulus));
+    // Accept a partial band or modulus table; a run that needs a missing one fails there
+    if (bands_seen.empty())
+        throw Error(path + ": no band");
+    if (result.divider_high.empty())
+        throw Error(path + ": no divider high time");
     if (result.kick_band < 0 || result.kick_band > 63)
         throw Error(path + ": kick_band is out of 0..63");
+    if (!bands_seen.count(result.kick_band))
+        throw Error(path + ": no band " + std::to_string(result.kick_band) + ", where the kick unit was measured");
     if (!(result.ref_period > 0) || !(result.kick_unit > 0) || !(result.start_delay >= 0) ||
         !(result.logic_delay >= 0) || !(result.divider_rise_delay > 0) || !(result.divider_fall_delay > 0))
         throw Error(path + ": a period, delay or kick unit is not positive");

@@ -34,6 +34,9 @@ struct Parameters {
     double switch_a = 0;
     double switch_b = 0;
 
+    // A band that the file lacks stays all zero, and using it throws
+    const Band& band(int coarse) const;
+
     // DCO period at a code, linear in the fine code, the kick counted from hold
     double period(int coarse, int fine, int kick_slow, int kick_fast) const;
     double kick_unit_at(int coarse) const;

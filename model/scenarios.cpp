@@ -46,13 +46,12 @@ double warm_start_at(Loop& loop, int modulus, int coarse, int integral, double l
     loop.write(Registers::control, Registers::control_word(true, true, modulus));
 
     // Let the dividers run, then place REF against the next feedback edge
-    double period = loop.dco_period();
     loop.run_until(1e-9 + 6 * burst_period + parameters.start_delay + parameters.logic_delay +
                    3 * modulus * 1.2e-9);
     const auto& edges = loop.trace().fb_a_rises;
     if (!loop.dco_running() || edges.empty())
         throw Error("warm start: the DCO or divider A did not start");
-    period = loop.dco_period();
+    double period = loop.dco_period();
     double edge = edges.back();
     while (edge - parameters.ref_period < loop.now() + 1e-9)
         edge += modulus * period;

@@ -62,15 +62,46 @@ void test_parameters() {
 
     fails("missing file", [] { read_parameters(cases + "no_such_file.txt"); }, "cannot open file");
     fails("empty file", [] { read_parameters(cases + "empty.txt"); }, "no corner");
-    fails("band missing", [] { read_parameters(cases + "missing_band.txt"); }, "63 of 64 bands");
+    fails("band missing, then used", [] { read_parameters(cases + "missing_band.txt").period(17, 0, 0, 63); },
+          "band 17 is not in the parameter file");
     fails("garbled number", [] { read_parameters(cases + "garbled_number.txt"); },
           "garbled_number.txt:6: '0.5e-1x' is not a number");
     fails("file cut in a band row", [] { read_parameters(cases + "cut_mid_row.txt"); },
           "cut_mid_row.txt:30: band needs 3 values, found 2");
-    fails("modulus missing", [] { read_parameters(cases + "missing_modulus.txt"); },
+    fails("modulus missing, then used", [] { read_parameters(cases + "missing_modulus.txt").high_cycles(15); },
           "no divider high time for modulus 15");
     fails("key missing", [] { read_parameters(cases + "missing_key.txt"); }, "no switch_b_s");
     fails("band repeated", [] { read_parameters(cases + "repeated_band.txt"); }, "band 5 given twice");
+}
+
+// Partial band and modulus table, as the loop bench writes it
+
+void test_partial() {
+    Parameters p = read_parameters(cases + "partial.txt");
+    near("band 29 at fine 255", p.band(29).fine255, 1.03e-9, 1e-18);
+    near("kick unit in band 27", p.kick_unit_at(27), 0.5 * ps, 1e-18);
+    check("high time at N = 20", p.high_cycles(20) == 10);
+    fails("band 30 used", [&] { p.period(30, 0, 0, 63); }, "band 30 is not in the parameter file");
+    fails("kick unit in band 26", [&] { p.kick_unit_at(26); }, "band 26 is not in the parameter file");
+    fails("N = 10 used", [&] { p.high_cycles(10); }, "no divider high time for modulus 10");
+
+    Setting setting = setting_for(p, 1e9);
+    check("1 GHz still in band 28", setting.coarse == 28);
+    fails("no band at 500 MHz", [&] { setting_for(p, 500e6); }, "no band holds");
+
+    // Run the locked scenario on it, and a warm start at N = 10 that needs what it lacks
+    Loop loop(p);
+    double first = warm_start(loop, 20, 0, 300 * ps);
+    auto points = bench_run(loop, first, 50, 20, 1);
+    check("locked scenario runs on bands 27 to 29", points.size() == 51);
+    fails("warm start at N = 10", [&] {
+        Loop other(p);
+        warm_start(other, 10, 0, 300 * ps);
+    }, "no band holds");
+
+    fails("kick band missing", [] { read_parameters(cases + "partial_no_kick_band.txt"); },
+          "no band 28, where the kick unit was measured");
+    fails("no band at all", [] { read_parameters(cases + "partial_no_band.txt"); }, ": no band");
 }
 
 // DCO period from the band table, and the edges of a running model
@@ -330,7 +361,7 @@ void test_bench() {
 
 int main(int argc, char** argv) {
     const std::map<std::string, std::function<void()>> groups{
-        {"parameters", test_parameters}, {"dco", test_dco},   {"divider", test_divider},
+        {"parameters", test_parameters}, {"partial", test_partial}, {"dco", test_dco},   {"divider", test_divider},
         {"restart", test_restart},       {"gain", test_gain},             {"bandwidth", test_bandwidth}, {"recovery", test_recovery},
         {"window", test_window},         {"spur", test_spur}, {"lock", test_lock},
         {"bench", test_bench}};
