@@ -202,47 +202,32 @@ dco_period() {
 
 # Find the locked codes in the deck's own conditions
 # The DCO-only search runs without the dividers, detectors, bit drivers and this deck's step, which
-# moves its frequency by about one kick. Two open-loop runs of this deck at neighbouring fine codes
-# give the period and the local fine step, and the integral takes the rest as a fraction of an LSB.
-# Each period is read from 30 ns, 16 ns after the DCO starts, once its start-up has settled.
+# moves its frequency by about one kick. One open-loop run of this deck at the search's fine code
+# gives the period, and the integral takes the rest at the search's fine step, with its fraction.
+# The period is read from 30 ns, 16 ns after the DCO starts, once its start-up has settled.
 echo "loop: calibration run at fine $fine" >&2
 write_regs $((fine * 256))
-calibration_run cal_codes 45n
-period_first=$(dco_period cal_codes)
-[ -n "$period_first" ] || { echo "loop: no DCO period in the first calibration run" >&2; exit 1; }
-second=$(awk -v f="$fine" -v p="$period_first" -v t="$TREF" -v n="$N" -v l="$lsb_ps" 'BEGIN {
-    code = f + (t / n - p) / (l * 1e-12 / n)
-    next_code = int(code + 0.5)
-    if (next_code == f) next_code = code > f ? f + 1 : f - 1
-    if (next_code < 0 || next_code > 255) exit 1
-    print next_code
-}') || { echo "loop: the locked code falls outside the fine range" >&2; exit 1; }
-
-# Place REF against the first feedback edge after the DCO has settled
-echo "loop: calibration run at fine $second" >&2
-write_regs $((second * 256))
 calibration_run cal 58n
-period_second=$(dco_period cal)
-[ -n "$period_second" ] || { echo "loop: no DCO period in the second calibration run" >&2; exit 1; }
-read -r integral idle step_s < <(awk -v a="$fine" -v pa="$period_first" -v b="$second" -v pb="$period_second" \
-    -v t="$TREF" -v n="$N" 'BEGIN {
-    step = (pb - pa) / (b - a)
+period_cal=$(dco_period cal)
+[ -n "$period_cal" ] || { echo "loop: no DCO period in the calibration run" >&2; exit 1; }
+read -r integral idle step_s < <(awk -v f="$fine" -v p="$period_cal" -v t="$TREF" -v n="$N" -v l="$lsb_ps" 'BEGIN {
+    step = l * 1e-12 / n
     if (step <= 0) exit 1
-    code = b + (t / n - pb) / step
-    v = int(code * 256 + 0.5)
+    v = int((f + (t / n - p) / step) * 256 + 0.5)
     if (v < 0 || v > 65535) exit 1
     print v, int(v / 256), step
 }') || { echo "loop: the fine step is not positive or the code leaves the fine range" >&2; exit 1; }
-echo "loop: DCO period $period_first s at fine $fine and $period_second s at fine $second; integral preset to $integral/256" >&2
+echo "loop: DCO period $period_cal s at fine $fine; integral preset to $integral/256" >&2
 write_regs "$integral"
 
+# Place REF against the first feedback edge after the DCO has settled
 # The locked run's DCO idles at the integral's whole part until REF's stream starts, so the feedback
-# edge moves from where the second run saw it by that code's step over every period since the start.
+# edge moves from where the calibration run saw it by that code's step over every period since the start.
 fb_seen=$("$MEAS" edges "$RUN/cal.txt" "v(fb_a)" --level "$half" --slope rising --from 36e-9 | awk '$1 == "rising_0:" {print $2}')
 ref_delay=$("$MEAS" edges "$RUN/cal.txt" "v(refb)" --level "$half" --slope rising --from 0.5e-9 | awk '$1 == "rising_0:" {print $2 - 1.05e-9}')
 dco_start=$("$MEAS" edges "$RUN/cal.txt" "v(dco_out)" --level "$half" --slope rising --from 0.5e-9 | awk '$1 == "rising_0:" {print $2}')
 [ -n "$fb_seen" ] && [ -n "$ref_delay" ] && [ -n "$dco_start" ] || { echo "loop: calibration found no feedback, REF or DCO edge" >&2; exit 1; }
-fb_edge=$(awk -v f="$fb_seen" -v s="$dco_start" -v p="$period_second" -v d="$((idle - second))" -v st="$step_s" \
+fb_edge=$(awk -v f="$fb_seen" -v s="$dco_start" -v p="$period_cal" -v d="$((idle - fine))" -v st="$step_s" \
     'BEGIN { printf "%.6e", f + (f - s) / p * d * st }')
 t0=$(awk -v f="$fb_edge" -v d="$ref_delay" -v l="$LEAD_PS" 'BEGIN { printf "%.6e", f + l * 1e-12 - d }')
 stop=$(awk -v t0="$t0" -v tref="$TREF" -v c="$CYCLES" 'BEGIN { printf "%.6e", t0 + c * tref + tref / 2 }')
