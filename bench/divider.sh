@@ -291,9 +291,9 @@ reset
 EOF
     dco_apply_codes
     cat <<EOF
-save dco_out fb_a fb_b refb mismatch xdiva.ck xdivb.ck xcompare.ck
+save dco_out fb_a fb_b refb mismatch xdiva.ck xdivb.ck xcompare.equal xcompare.equal_d
 tran 20p \$&tstop
-wrdata resync.txt v(dco_out) v(fb_a) v(fb_b) v(refb) v(mismatch) v(xdiva.ck) v(xdivb.ck) v(xcompare.ck)
+wrdata resync.txt v(dco_out) v(fb_a) v(fb_b) v(refb) v(mismatch) v(xdiva.ck) v(xdivb.ck) v(xcompare.equal) v(xcompare.equal_d)
 let glitch_mid = glitch + 25p
 let held_mid = held + 25p
 echo "glitch_s: \$&glitch_mid"
@@ -329,7 +329,8 @@ for side in a b; do
 done
 edges resync.txt "v(refb)" rising > "$RUN/restart_ref.txt"
 edges resync.txt "v(refb)" falling > "$RUN/resync_ref_fall.txt"
-edges resync.txt "v(xcompare.ck)" rising > "$RUN/resync_compare_clock.txt"
+edges resync.txt "v(xcompare.equal)" falling > "$RUN/resync_compare_equal.txt"
+edges resync.txt "v(xcompare.equal_d)" falling > "$RUN/resync_compare_delayed.txt"
 
 # Count DCO periods in every output period
 # Each span starts 2.5 ns after its switch, when both dividers have restarted. A period is
@@ -451,7 +452,9 @@ awk -v column="$column" '
 # if they differed for at least 0.9 DCO period between the end of the clear pulse (three periods
 # after the earlier fall, 600 ps of logic and source delay included) and 1.5 ns before the read.
 # Other reads are not judged. An arm pulse restarted divider A if A's edges after it leave the
-# places that A's own edges before it set, up to the next time A is armed.
+# places that A's own edges before it set, up to the next time A is armed. The compare block's
+# margin is its filter delay, from a fall of equal to the fall of its delayed copy, less the
+# longest skew, a difference of the outputs shorter than half a DCO period.
 resync=$(awk -v period="$period_1g" -v n=20 -v half="$HALF" -v glitch="$glitch" -v held="$held" '
     FILENAME ~ /restart_ref/ { ref[++nref] = $1; next }
     FILENAME ~ /_ref_fall/ { fall[++nfall] = $1; next }
@@ -460,7 +463,8 @@ resync=$(awk -v period="$period_1g" -v n=20 -v half="$HALF" -v glitch="$glitch" 
     FILENAME ~ /_out_b/ { ev[++nev] = $1; evside[nev] = "b"; evlevel[nev] = 1; next }
     FILENAME ~ /_fall_a/ { ev[++nev] = $1; evside[nev] = "a"; evlevel[nev] = 0; next }
     FILENAME ~ /_fall_b/ { ev[++nev] = $1; evside[nev] = "b"; evlevel[nev] = 0; next }
-    FILENAME ~ /compare_clock/ { ck[++nck] = $1; next }
+    FILENAME ~ /compare_equal/ { eq[++neq] = $1; next }
+    FILENAME ~ /compare_delayed/ { eqd[++neqd] = $1; next }
     function sort_events(   i, j, t, s, l) {
         for (i = 2; i <= nev; i++) {
             t = ev[i]; s = evside[i]; l = evlevel[i]
@@ -504,7 +508,7 @@ resync=$(awk -v period="$period_1g" -v n=20 -v half="$HALF" -v glitch="$glitch" 
         return 0
     }
     END {
-        if (nref < 7 || nfall < 7 || nflag < 7 || nck < 10) { print "fail: REF, flag or compare clock edges missing"; exit }
+        if (nref < 7 || nfall < 7 || nflag < 7 || neq < 1 || neqd < 1) { print "fail: REF, flag or compare filter edges missing"; exit }
         sort_events()
         level["a"] = -1; level["b"] = -1; nmis = 0; open_at = -1
         for (i = 1; i <= nev; i++) {
@@ -517,6 +521,16 @@ resync=$(awk -v period="$period_1g" -v n=20 -v half="$HALF" -v glitch="$glitch" 
             }
         }
         if (open_at >= 0) { mis_start[++nmis] = open_at; mis_end[nmis] = 1 }
+        skew = 0; open_at = -1; level["a"] = -1; level["b"] = -1
+        for (i = 1; i <= nev; i++) {
+            level[evside[i]] = evlevel[i]
+            differ = (level["a"] >= 0 && level["b"] >= 0 && level["a"] != level["b"])
+            if (differ && open_at < 0) open_at = ev[i]
+            if (!differ && open_at >= 0) {
+                if (ev[i] - open_at < period / 2 && ev[i] - open_at > skew) skew = ev[i] - open_at
+                open_at = -1
+            }
+        }
         false_flags = 0; missed = 0; agree = 0; differ_reads = 0
         for (k = 2; k <= 7; k++) {
             if (overlap(fall[k - 1] - 1.5e-9, fall[k]) == 0) {
@@ -531,18 +545,17 @@ resync=$(awk -v period="$period_1g" -v n=20 -v half="$HALF" -v glitch="$glitch" 
         glitch_restarts = restarted(glitch, held)
         held_restarts = restarted(held, ref[6] + period / 2)
         if (glitch_restarts < 0 || held_restarts < 0) { print "fail: divider A edges missing around an arm pulse"; exit }
-        worst = -1
-        for (i = 1; i <= nev; i++) {
-            if (ev[i] < ref[2] - period) continue
-            for (j = 1; j <= nck; j++) {
-                d = ev[i] - ck[j]; if (d < 0) d = -d
-                if (worst < 0 || d < worst) worst = d
-            }
+        filter = -1
+        for (j = 1; j <= neqd; j++) {
+            last = -1
+            for (i = 1; i <= neq && eq[i] < eqd[j]; i++) last = eq[i]
+            if (last >= 0 && (filter < 0 || eqd[j] - last < filter)) filter = eqd[j] - last
         }
-        printf "false: %d\nmissed: %d\nreads: %d %d\nglitch: %d\nheld: %d\ncompare_margin_ps: %.1f\n", false_flags, missed, agree, differ_reads, glitch_restarts, held_restarts, 1e12 * worst
+        if (filter < 0) { print "fail: no fall of the compare filter follows a fall of its input"; exit }
+        printf "false: %d\nmissed: %d\nreads: %d %d\nglitch: %d\nheld: %d\nfilter_ps: %.1f\nskew_ps: %.1f\ncompare_margin_ps: %.1f\n", false_flags, missed, agree, differ_reads, glitch_restarts, held_restarts, 1e12 * filter, 1e12 * skew, 1e12 * (filter - skew)
     }' "$RUN/restart_ref.txt" "$RUN/resync_ref_fall.txt" "$RUN/resync_flag.txt" \
        "$RUN/restart_out_a.txt" "$RUN/restart_out_b.txt" "$RUN/resync_fall_a.txt" "$RUN/resync_fall_b.txt" \
-       "$RUN/resync_compare_clock.txt")
+       "$RUN/resync_compare_equal.txt" "$RUN/resync_compare_delayed.txt")
 if grep -q '^fail' <<< "$resync"; then
     echo "divider: resynchronisation run incomplete ($resync)" >&2
     exit 1
@@ -553,7 +566,7 @@ glitch_restarts=$(awk '$1 == "glitch:" { print $2 }' <<< "$resync")
 held_restarts=$(awk '$1 == "held:" { print $2 }' <<< "$resync")
 compare_margin=$(awk '$1 == "compare_margin_ps:" { print $2 }' <<< "$resync")
 echo "divider: $(awk '$1 == "reads:" { print $2 " agreeing and " $3 " differing" }' <<< "$resync") flag reads judged" >&2
-echo "divider: divider output edges at least $compare_margin ps from the compare block's sampling clock" >&2
+echo "divider: the compare block ignores differences shorter than $(awk '$1 == "filter_ps:" { print $2 }' <<< "$resync") ps; the longest skew is $(awk '$1 == "skew_ps:" { print $2 }' <<< "$resync") ps" >&2
 
 cpu_end=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
 echo "divider: $(( (cpu_end - cpu_start) / tick )) CPU-s at $CORNER" >&2
