@@ -223,7 +223,7 @@ wrdata model_divider.txt v(dco_out) v(fb_a)
 EOF
     } > "$RUN/model_divider.sp"
 
-    echo "$tag: divider A at 1 GHz through every modulus, ${stop} ns" >&2
+    echo "$tag: divider A at 1 GHz at N = ${moduli[*]}, ${stop} ns" >&2
     run_deck model_divider.sp
     for slope in rising falling; do
         "$MEAS" edges "$RUN/model_divider.txt" "v(fb_a)" --level "$half" --slope $slope |

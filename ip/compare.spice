@@ -23,8 +23,8 @@ xnxab equal ab xw vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 
 xnxb xw fb_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 $ as nxa
 
 * skew filter
-* A difference sets the flag only once it has lasted as long as this delay line, about 150 ps at
-* ff and 400 ps at ss. Skew between the outputs is a few picoseconds and an upset lasts a whole
+* A difference sets the flag only once it has lasted as long as this delay line, about 180 ps at
+* ff and 340 ps at ss. Skew between the outputs is a few picoseconds and an upset lasts a whole
 * DCO period, so both lie far from it.
 xpd1 d1 equal vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, about 60 ps a stage at tt with its wire
 xnd1 d1 equal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, about 60 ps a stage at tt with its wire
@@ -41,8 +41,8 @@ xnse set equal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xnsd set equal_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * clear edge detector
-* reset_n falls for about the delay line's length after every toggle of clear. clear moves only
-* at REF rate, so this part is still at the DCO rate.
+* reset_n falls for about 400 ps at tt after every toggle of clear. clear moves only at REF rate,
+* so nothing here moves at the DCO rate.
 xpc1 c1 clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, about 60 ps a stage at tt with its wire
 xnc1 c1 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, about 60 ps a stage at tt with its wire
 xpc2 c2 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as pc1

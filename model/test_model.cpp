@@ -50,30 +50,6 @@ Parameters known() {
     return read_parameters(cases + "known.txt");
 }
 
-// Parameter file
-
-void test_parameters() {
-    Parameters p = known();
-    check("corner read", p.corner == "synthetic");
-    near("band 28 at fine 0", p.bands[28].fine0, 0.98e-9, 1e-18);
-    near("band 28 at fine 255", p.bands[28].fine255, 1.02e-9, 1e-18);
-    check("high time at N = 15", p.high_cycles(15) == 7);
-    near("switching point of loop B", p.switch_b, 10 * ps, 1e-18);
-
-    fails("missing file", [] { read_parameters(cases + "no_such_file.txt"); }, "cannot open file");
-    fails("empty file", [] { read_parameters(cases + "empty.txt"); }, "no corner");
-    fails("band missing, then used", [] { read_parameters(cases + "missing_band.txt").period(17, 0, 0, 63); },
-          "band 17 is not in the parameter file");
-    fails("garbled number", [] { read_parameters(cases + "garbled_number.txt"); },
-          "garbled_number.txt:6: '0.5e-1x' is not a number");
-    fails("file cut in a band row", [] { read_parameters(cases + "cut_mid_row.txt"); },
-          "cut_mid_row.txt:30: band needs 3 values, found 2");
-    fails("modulus missing, then used", [] { read_parameters(cases + "missing_modulus.txt").high_cycles(15); },
-          "no divider high time for modulus 15");
-    fails("key missing", [] { read_parameters(cases + "missing_key.txt"); }, "no switch_b_s");
-    fails("band repeated", [] { read_parameters(cases + "repeated_band.txt"); }, "band 5 given twice");
-}
-
 // Partial band and modulus table, as the loop bench writes it
 
 void test_partial() {
@@ -102,6 +78,31 @@ void test_partial() {
     fails("kick band missing", [] { read_parameters(cases + "partial_no_kick_band.txt"); },
           "no band 28, where the kick unit was measured");
     fails("no band at all", [] { read_parameters(cases + "partial_no_band.txt"); }, ": no band");
+}
+
+// Parameter file
+
+void test_parameters() {
+    Parameters p = known();
+    check("corner read", p.corner == "synthetic");
+    near("band 28 at fine 0", p.bands[28].fine0, 0.98e-9, 1e-18);
+    near("band 28 at fine 255", p.bands[28].fine255, 1.02e-9, 1e-18);
+    check("high time at N = 15", p.high_cycles(15) == 7);
+    near("switching point of loop B", p.switch_b, 10 * ps, 1e-18);
+
+    fails("missing file", [] { read_parameters(cases + "no_such_file.txt"); }, "cannot open file");
+    fails("empty file", [] { read_parameters(cases + "empty.txt"); }, "no corner");
+    fails("band missing, then used", [] { read_parameters(cases + "missing_band.txt").period(17, 0, 0, 63); },
+          "band 17 is not in the parameter file");
+    fails("garbled number", [] { read_parameters(cases + "garbled_number.txt"); },
+          "garbled_number.txt:6: '0.5e-1x' is not a number");
+    fails("file cut in a band row", [] { read_parameters(cases + "cut_mid_row.txt"); },
+          "cut_mid_row.txt:30: band needs 3 values, found 2");
+    fails("modulus missing, then used", [] { read_parameters(cases + "missing_modulus.txt").high_cycles(15); },
+          "no divider high time for modulus 15");
+    fails("key missing", [] { read_parameters(cases + "missing_key.txt"); }, "no switch_b_s");
+    fails("band repeated", [] { read_parameters(cases + "repeated_band.txt"); }, "band 5 given twice");
+    test_partial();
 }
 
 // DCO period from the band table, and the edges of a running model
@@ -361,7 +362,7 @@ void test_bench() {
 
 int main(int argc, char** argv) {
     const std::map<std::string, std::function<void()>> groups{
-        {"parameters", test_parameters}, {"partial", test_partial}, {"dco", test_dco},   {"divider", test_divider},
+        {"parameters", test_parameters}, {"dco", test_dco},   {"divider", test_divider},
         {"restart", test_restart},       {"gain", test_gain},             {"bandwidth", test_bandwidth}, {"recovery", test_recovery},
         {"window", test_window},         {"spur", test_spur}, {"lock", test_lock},
         {"bench", test_bench}};
