@@ -148,10 +148,10 @@ alock [lock_d] [lock] lock_view
 
 .save v(refb) v(fb_a) v(fb_b) v(dco_out) v(lock) v(slow) v(fast) v(disagree) v(mismatch) v(xip.arm_a) v(xip.arm_b) v(xip.early_b) v(xip.late_b) i(vdd)
 $EXTRA
-* KLU cuts the run by a fifth against the default sparse solver at this size. Device bypass is
-* off: at ff -55 C it left the DCO 1.7 ps a period fast and drifting by 0.4 ps over 100 ns, because
-* it skips the slow charging of the coarse units' floating bottom plates.
-.options method=trap klu bypass=0
+* KLU cuts the run by a fifth against the default sparse solver at this size. Device bypass is on
+* now that every coarse bottom plate has a DC path. Before that it left the ff -55 C DCO 1.7 ps a
+* period fast and drifting, because it skipped the slow charging of the floating plates.
+.options method=trap klu bypass=$BYPASS
 .control
 tran 1p $stop 0 $TMAX
 EOF
@@ -160,6 +160,9 @@ EOF
 # REF's burst and stream
 # 100 steps a DCO cycle; 200 doubles the CPU time (see doc/failures.md for the step's effect on dj_pp_ps)
 TMAX=${LOOP_TMAX:-10p}
+# device bypass, which LOOP_BYPASS=0 turns off to check what it moves
+BYPASS=${LOOP_BYPASS:-1}
+[ "$BYPASS" = 0 ] || [ "$BYPASS" = 1 ] || { echo "loop: LOOP_BYPASS must be 0 or 1" >&2; exit 1; }
 burst_pwl() {
     # seven 2 ns cycles: rising at 1, 3, ... 13 ns, falling 1 ns later
     local s="0 0"
