@@ -200,17 +200,19 @@ EOF
 }
 half=$HALF
 dco_period() {
-    "$MEAS" period "$RUN/$1.txt" "v(dco_out)" --level "$half" --from 30e-9 | awk '$1 == "period_mean:" {print $2}'
+    "$MEAS" period "$RUN/$1.txt" "v(dco_out)" --level "$half" --from 72e-9 | awk '$1 == "period_mean:" {print $2}'
 }
 
 # Find the locked codes in the deck's own conditions
 # The DCO-only search runs without the dividers, detectors, bit drivers and this deck's step, which
 # moves its frequency by about one kick. One open-loop run of this deck at the search's fine code
 # gives the period, and the integral takes the rest at the search's fine step, with its fraction.
-# The period is read from 30 ns, 16 ns after the DCO starts, once its start-up has settled.
+# The period is read from 72 ns, nearly 60 ns after the DCO starts. At ss it still falls by 0.35 ps
+# (0.7 fine LSB a REF cycle) between 30 ns and 100 ns while its start-up settles, and a period
+# read from 30 ns left the locked run slewing.
 echo "loop: calibration run at fine $fine" >&2
 write_regs $((fine * 256))
-calibration_run cal 58n
+calibration_run cal 110n
 period_cal=$(dco_period cal)
 [ -n "$period_cal" ] || { echo "loop: no DCO period in the calibration run" >&2; exit 1; }
 read -r integral idle step_s < <(awk -v f="$fine" -v p="$period_cal" -v t="$TREF" -v n="$N" -v l="$lsb_ps" 'BEGIN {
