@@ -148,10 +148,10 @@ alock [lock_d] [lock] lock_view
 
 .save v(refb) v(fb_a) v(fb_b) v(dco_out) v(lock) v(slow) v(fast) v(disagree) v(mismatch) v(xip.arm_a) v(xip.arm_b) v(xip.early_b) v(xip.late_b) i(vdd)
 $EXTRA
-* KLU cuts the run by a fifth against the default sparse solver at this size. Device bypass is
-* off: at ff -55 C it left the DCO 1.7 ps a period fast and drifting by 0.4 ps over 100 ns, because
-* it skips the slow charging of the coarse units' floating bottom plates.
-.options method=trap klu bypass=0
+* KLU cuts the run by a fifth against the default sparse solver at this size. Device bypass is on
+* now that every coarse bottom plate has a DC path. Before that it left the ff -55 C DCO 1.7 ps a
+* period fast and drifting, because it skipped the slow charging of the floating plates.
+.options method=trap klu bypass=$BYPASS
 .control
 tran 1p $stop 0 $TMAX
 EOF
@@ -160,6 +160,9 @@ EOF
 # REF's burst and stream
 # 100 steps a DCO cycle; 200 doubles the CPU time (see doc/failures.md for the step's effect on dj_pp_ps)
 TMAX=${LOOP_TMAX:-10p}
+# device bypass, which LOOP_BYPASS=0 turns off to check what it moves
+BYPASS=${LOOP_BYPASS:-1}
+[ "$BYPASS" = 0 ] || [ "$BYPASS" = 1 ] || { echo "loop: LOOP_BYPASS must be 0 or 1" >&2; exit 1; }
 burst_pwl() {
     # seven 2 ns cycles: rising at 1, 3, ... 13 ns, falling 1 ns later
     local s="0 0"
@@ -197,52 +200,39 @@ EOF
 }
 half=$HALF
 dco_period() {
-    "$MEAS" period "$RUN/$1.txt" "v(dco_out)" --level "$half" --from 30e-9 | awk '$1 == "period_mean:" {print $2}'
+    "$MEAS" period "$RUN/$1.txt" "v(dco_out)" --level "$half" --from 72e-9 | awk '$1 == "period_mean:" {print $2}'
 }
 
 # Find the locked codes in the deck's own conditions
 # The DCO-only search runs without the dividers, detectors, bit drivers and this deck's step, which
-# moves its frequency by about one kick. Two open-loop runs of this deck at neighbouring fine codes
-# give the period and the local fine step, and the integral takes the rest as a fraction of an LSB.
-# Each period is read from 30 ns, 16 ns after the DCO starts, once its start-up has settled.
+# moves its frequency by about one kick. One open-loop run of this deck at the search's fine code
+# gives the period, and the integral takes the rest at the search's fine step, with its fraction.
+# The period is read from 72 ns, nearly 60 ns after the DCO starts. At ss it still falls by 0.35 ps
+# (0.7 fine LSB a REF cycle) between 30 ns and 100 ns while its start-up settles, and a period
+# read from 30 ns left the locked run slewing.
 echo "loop: calibration run at fine $fine" >&2
 write_regs $((fine * 256))
-calibration_run cal_codes 45n
-period_first=$(dco_period cal_codes)
-[ -n "$period_first" ] || { echo "loop: no DCO period in the first calibration run" >&2; exit 1; }
-second=$(awk -v f="$fine" -v p="$period_first" -v t="$TREF" -v n="$N" -v l="$lsb_ps" 'BEGIN {
-    code = f + (t / n - p) / (l * 1e-12 / n)
-    next_code = int(code + 0.5)
-    if (next_code == f) next_code = code > f ? f + 1 : f - 1
-    if (next_code < 0 || next_code > 255) exit 1
-    print next_code
-}') || { echo "loop: the locked code falls outside the fine range" >&2; exit 1; }
-
-# Place REF against the first feedback edge after the DCO has settled
-echo "loop: calibration run at fine $second" >&2
-write_regs $((second * 256))
-calibration_run cal 58n
-period_second=$(dco_period cal)
-[ -n "$period_second" ] || { echo "loop: no DCO period in the second calibration run" >&2; exit 1; }
-read -r integral idle step_s < <(awk -v a="$fine" -v pa="$period_first" -v b="$second" -v pb="$period_second" \
-    -v t="$TREF" -v n="$N" 'BEGIN {
-    step = (pb - pa) / (b - a)
+calibration_run cal 110n
+period_cal=$(dco_period cal)
+[ -n "$period_cal" ] || { echo "loop: no DCO period in the calibration run" >&2; exit 1; }
+read -r integral idle step_s < <(awk -v f="$fine" -v p="$period_cal" -v t="$TREF" -v n="$N" -v l="$lsb_ps" 'BEGIN {
+    step = l * 1e-12 / n
     if (step <= 0) exit 1
-    code = b + (t / n - pb) / step
-    v = int(code * 256 + 0.5)
+    v = int((f + (t / n - p) / step) * 256 + 0.5)
     if (v < 0 || v > 65535) exit 1
     print v, int(v / 256), step
 }') || { echo "loop: the fine step is not positive or the code leaves the fine range" >&2; exit 1; }
-echo "loop: DCO period $period_first s at fine $fine and $period_second s at fine $second; integral preset to $integral/256" >&2
+echo "loop: DCO period $period_cal s at fine $fine; integral preset to $integral/256" >&2
 write_regs "$integral"
 
+# Place REF against the first feedback edge after the DCO has settled
 # The locked run's DCO idles at the integral's whole part until REF's stream starts, so the feedback
-# edge moves from where the second run saw it by that code's step over every period since the start.
+# edge moves from where the calibration run saw it by that code's step over every period since the start.
 fb_seen=$("$MEAS" edges "$RUN/cal.txt" "v(fb_a)" --level "$half" --slope rising --from 36e-9 | awk '$1 == "rising_0:" {print $2}')
 ref_delay=$("$MEAS" edges "$RUN/cal.txt" "v(refb)" --level "$half" --slope rising --from 0.5e-9 | awk '$1 == "rising_0:" {print $2 - 1.05e-9}')
 dco_start=$("$MEAS" edges "$RUN/cal.txt" "v(dco_out)" --level "$half" --slope rising --from 0.5e-9 | awk '$1 == "rising_0:" {print $2}')
 [ -n "$fb_seen" ] && [ -n "$ref_delay" ] && [ -n "$dco_start" ] || { echo "loop: calibration found no feedback, REF or DCO edge" >&2; exit 1; }
-fb_edge=$(awk -v f="$fb_seen" -v s="$dco_start" -v p="$period_second" -v d="$((idle - second))" -v st="$step_s" \
+fb_edge=$(awk -v f="$fb_seen" -v s="$dco_start" -v p="$period_cal" -v d="$((idle - fine))" -v st="$step_s" \
     'BEGIN { printf "%.6e", f + (f - s) / p * d * st }')
 t0=$(awk -v f="$fb_edge" -v d="$ref_delay" -v l="$LEAD_PS" 'BEGIN { printf "%.6e", f + l * 1e-12 - d }')
 stop=$(awk -v t0="$t0" -v tref="$TREF" -v c="$CYCLES" 'BEGIN { printf "%.6e", t0 + c * tref + tref / 2 }')
@@ -254,15 +244,9 @@ t_strike=$(awk -v t0="$t0" -v tref="$TREF" -v k="$STRIKE_CYCLE" 'BEGIN { printf 
 strike="* ion strike, a stimulus outside the IP
 istrike xip.xdiva.s0b 0 exp(0 16.25m $t_strike 10p $t_strike 90p)"
 
-# Start the model's block runs beside the locked deck
-# They get their own process group, so that the trap can stop them and their ngspice if the
-# bench ends early.
-echo "loop: model block runs started in the background" >&2
-set -m
-model_parameters loop 2> "$RUN/model_blocks.log" &
-blocks=$!
-set +m
-trap 'kill -- -"$blocks" 2> /dev/null || true' EXIT
+# Measure the blocks for the model's run of this scenario
+# They run before the deck rather than beside it, because they now take about a minute.
+model_parameters loop scenario
 
 echo "loop: locked run, $CYCLES REF cycles, strike at $t_strike s" >&2
 window_from=$(awk -v t0="$t0" -v tref="$TREF" -v c="$CYCLES" 'BEGIN { printf "%.6e", t0 + (c - 16) * tref - tref / 4 }')
@@ -309,15 +293,6 @@ dj=$(awk '$1 == "tie_pp_ps:" {print $2}' <<< "$tie_out")
 current=$(read_value loop.log supply_current)
 [ -n "$held" ] && [ -n "$dj" ] || { echo "loop: a figure could not be measured" >&2; echo "$lock_out $tie_out" >&2; exit 1; }
 [ "$flag_low" -eq 0 ] || held=0
-
-# Wait for the block runs
-if ! wait "$blocks"; then
-    cat "$RUN/model_blocks.log" >&2
-    echo "loop: the model's block runs failed" >&2
-    exit 1
-fi
-trap - EXIT
-cat "$RUN/model_blocks.log" >&2
 
 # Measure the transistors' settling and locked peak to peak on divider A
 dco_period=$(awk -v t="$TREF" -v n="$N" 'BEGIN { print t / n }')

@@ -38,6 +38,8 @@ struct Parameters {
     double dco_period_jitter = 0;
     double detector_noise = 0;
     bool noise_measured() const { return dco_period_jitter > 0 && detector_noise > 0; }
+    // A band that the file lacks stays all zero, and using it throws
+    const Band& band(int coarse) const;
 
     // DCO period at a code, linear in the fine code, the kick counted from hold
     double period(int coarse, int fine, int kick_slow, int kick_fast) const;
