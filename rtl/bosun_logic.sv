@@ -165,6 +165,7 @@ module bosun_logic (
     .move_up        (move_up),
     .move_down      (move_down),
     .move_fail      (move_fail),
+    .long_wait      (n_a <= 5'd12),
     .count_busy     (count_busy),
     .count_done     (count_done),
     .count_edges    (count_edges),

@@ -18,6 +18,7 @@ module bosun_sequencer (
   input  logic        move_up,
   input  logic        move_down,
   input  logic        move_fail,
+  input  logic        long_wait,
   input  logic        count_busy,
   input  logic        count_done,
   input  logic [6:0]  count_edges,
@@ -78,8 +79,11 @@ module bosun_sequencer (
   logic        first_window;
   logic        first_next;
   logic        fail;
-  logic [7:0]  acquire_count;
+  logic [8:0]  acquire_count;
   logic        hopeless;
+  logic        stalled;
+  logic        retried;
+  logic        retried_next;
 
   logic        too_fast;
   logic [5:0]  trial;
@@ -95,9 +99,15 @@ module bosun_sequencer (
   // Fail an acquisition held at a coarse rail's fine extreme for 256 cycles without lock
   // The count cannot tell a band 2 % short of the reference from one that reaches it, so the
   // rail recount can pass a DCO whose range stops short, and only the loop itself shows it.
-  assign hopeless = state == LOOP && !lock && acquire_count == 8'd255
+  assign hopeless = state == LOOP && !lock && acquire_count == 9'd255
                     && ((coarse == 6'd0 && fine_code == 8'd0)
                         || (coarse == 6'd63 && fine_code == 8'd255));
+
+  // Search the fine code again after 512 cycles of acquisition without lock
+  // A fine code tens of codes off makes the loop slip cycles, so it neither locks nor reaches a
+  // rail, and the frequency count is judged only in lock. A pull-in of 50 codes can take 300
+  // cycles. A second stall before lock fails the calibration.
+  assign stalled = state == LOOP && !lock && acquire_count == 9'd511;
 
   assign passed_slow = decision_slow && !decision_fast;
   assign passed_fast = decision_fast && !decision_slow;
@@ -119,8 +129,14 @@ module bosun_sequencer (
   endfunction
 
   // Wait longer as the fine search narrows: W times the bound stays under 4 ns
+  // A restart can leave the feedback almost one DCO period early, and a DCO that is too slow
+  // reads late only once its phase has run past that. At N = 12 and below the period is
+  // 1.67 ns or more and a fine code moves the phase only 5 to 7 ps a cycle, so the waits are
+  // doubled there. W times the bound then stays under about 7 ns, inside the feedback's high time.
   function automatic logic [4:0] wait_cycles(input logic [6:0] size);
-    if (size >= 7'd32)
+    if (long_wait)
+      return size >= 7'd32 ? 5'd8 : 5'd16;
+    else if (size >= 7'd32)
       return 5'd4;
     else if (size == 7'd16)
       return 5'd8;
@@ -141,6 +157,7 @@ module bosun_sequencer (
     first_coarse_next = first_coarse;
     clean_next = clean;
     first_next = first_window;
+    retried_next = retried && !lock;
     count_start = 1'b0;
     integral_load = 1'b0;
     integral_value = INTEGRAL_MID;
@@ -166,6 +183,7 @@ module bosun_sequencer (
         timer_next = 5'd0;
         coarse_next = COARSE_MID;
         integral_load = 1'b1;
+        retried_next = 1'b0;
       end
     end else if (control_write || pinned_loss || (state == LOOP && measuring && count_done
                                                    && clean && count_error)) begin
@@ -175,6 +193,7 @@ module bosun_sequencer (
       integral_load = 1'b1;
       bit_next = 3'd5;
       measuring_next = 1'b0;
+      retried_next = 1'b0;
     end else begin
       case (state)
         WAKE: begin
@@ -282,9 +301,20 @@ module bosun_sequencer (
         end
 
         LOOP: begin
-          if (hopeless) begin
+          if (hopeless || (stalled && retried)) begin
             state_next = FAILED;
             fail = 1'b1;
+          end else if (stalled) begin
+            state_next = FINE;
+            retried_next = 1'b1;
+            neighbour_next = 1'b0;
+            fine_next = 8'd128;
+            offset_next = 7'd64;
+            timer_next = wait_cycles(7'd64);
+            measuring_next = 1'b0;
+            integral_load = 1'b1;
+            integral_value = INTEGRAL_MID;
+            restart = 1'b1;
           end
 
           if (move_up)
@@ -330,7 +360,8 @@ module bosun_sequencer (
       clean <= 1'b0;
       first_window <= 1'b0;
       cal_fail <= 1'b0;
-      acquire_count <= 8'd0;
+      acquire_count <= 9'd0;
+      retried <= 1'b0;
     end else begin
       state <= state_next;
       timer <= timer_next;
@@ -344,12 +375,13 @@ module bosun_sequencer (
       first_coarse <= first_coarse_next;
       clean <= clean_next;
       first_window <= first_next;
+      retried <= retried_next;
 
       // Count the cycles of acquisition in the loop state
       if (state_next != LOOP || lock)
-        acquire_count <= 8'd0;
-      else if (acquire_count != 8'd255)
-        acquire_count <= acquire_count + 8'd1;
+        acquire_count <= 9'd0;
+      else if (acquire_count != 9'd511)
+        acquire_count <= acquire_count + 9'd1;
 
       if (control_write && control_enable && state == OFF)
         cal_fail <= 1'b0;

@@ -33,6 +33,7 @@ module pi_tb;
 
   // Sequencer states in STATUS[7:5]
   localparam int SEARCH = 2;
+  localparam int FINE = 4;
   localparam int LOOP = 6;
   localparam int FAILED = 7;
 
@@ -97,6 +98,7 @@ module pi_tb;
   real dco_coarse_step = 30.0;
   real dco_fine_step = 0.3;
   bit  detecting = 1'b0;
+  bit  slipping = 1'b0;
   int  ref_rises;
   int  fb_align_rise = 0;
 
@@ -196,7 +198,11 @@ module pi_tb;
   initial begin
     forever begin
       @(posedge ref_clk);
-      if (detecting) begin
+      if (slipping) begin
+        #1;
+        slow = ref_rises % 16 < 8;
+        fast = !slow;
+      end else if (detecting) begin
         #1;
         slow = real'(int'(n_a)) * dco_period() < 20000.0;
         fast = real'(int'(n_a)) * dco_period() > 20000.0;
@@ -1068,6 +1074,37 @@ module pi_tb;
     check_value("fine 270 in band 10, band kept", {26'd0, coarse}, 11);
     check(fine_code() >= 168 && fine_code() <= 172,
           $sformatf("fine 270 in band 10, fine code %0d within 2 of 170", fine_code()));
+
+    // Search the fine code again when acquisition slips cycles, and fail on a second stall
+    // Runs of eight decisions of each sign stand for a loop that slips cycles against a fine
+    // code far from the reference, so the loop neither locks nor reaches a rail.
+    $display("pi_tb: stalled acquisition");
+    dco_base = 610.0;
+    cold_start(2000, cycles, arms);
+    check_state(LOOP, "stalled acquisition, after the search");
+    slipping = 1'b1;
+    cycles = 0;
+    do begin
+      tick();
+      cycles++;
+      read_state(state);
+    end while (state !== 3'(FINE) && cycles < 700);
+    check(cycles >= 505 && cycles <= 525,
+          $sformatf("stalled acquisition, fine search again %0d cycles into acquisition", cycles));
+    check_value("stalled acquisition, first stall, cal_fail", {31'd0, cal_fail}, 0);
+    $display("pi_tb: first stall ended %0d cycles into acquisition in band %0d", cycles, coarse);
+    cycles = 0;
+    do begin
+      tick();
+      cycles++;
+      read_state(state);
+    end while (state !== 3'(FAILED) && cycles < 1000);
+    check(cycles >= 560 && cycles <= 760,
+          $sformatf("stalled acquisition, failed %0d cycles after the second search began", cycles));
+    check_value("stalled acquisition, second stall, cal_fail", {31'd0, cal_fail}, 1);
+    check_value("stalled acquisition, second stall, lock", {31'd0, lock}, 0);
+    $display("pi_tb: second stall failed %0d cycles after the second search began", cycles);
+    slipping = 1'b0;
 
     // Recount at fine 0 before failing at coarse 0
     $display("pi_tb: rail recount");

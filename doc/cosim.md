@@ -35,7 +35,7 @@ Writing CONTROL with enable set while the loop is disabled starts it. `dco_en` i
 | 1 wake | DCO enabled at coarse 32 and fine 128 | 10 cycles |
 | 2 band search | six counts of divider A at fine 128 | about 70 cycles a count |
 | 3 recount | one count at the matching fine extreme, after a search that ended at coarse 0 or 63 | about 70 cycles |
-| 4 fine search | six steps of restart, wait and decision, in the band found and, if its code ends above 128, in the next slower one | 70 or 140 cycles |
+| 4 fine search | six steps of restart, wait and decision, in the band found and, if its code ends above 128, in the next slower one | 70 or 140 cycles (86 or 172 at N = 12 and below) |
 | 5 settle | skips the decision of the last restart edge | 1 cycle |
 | 6 loop | acquisition gears, then lock | |
 | 7 failed | calibration failed, `cal_fail` high, DCO left running at the last codes | |
@@ -44,9 +44,11 @@ A cold start runs from state 1 to state 6. With a live divider, wake, band searc
 
 A write to CONTROL with enable set while the loop is running is a write of N. It moves both moduli at once, clears `lock` at the next edge, and restarts the band search at mid band. A loss of frequency in lock does the same.
 
-`cal_fail` is set by a failed rail recount, by an acquisition that cannot reach the reference at a coarse rail, or by a third band move (below). It is cleared only by the next start or by reset.
+`cal_fail` is set by a failed rail recount, by an acquisition that cannot reach the reference at a coarse rail, by a second stalled acquisition, or by a third band move (below). It is cleared only by the next start or by reset.
 
 The rail recount resolves one edge in 64, so a top band up to about 1.6 % short of the reference can pass it. The loop then stays in acquisition with the fine code pinned at the rail's extreme. If the loop state has run 256 cycles without `lock` and the fine code is then at 0 in band 0 or at 255 in band 63, the sequencer moves to the failed state and raises `cal_fail`. A band that reaches the reference locks well within that time, so this rule never fires on it.
+
+An acquisition that runs 512 cycles without `lock` anywhere else is taken as stalled. A fine code 50 or more codes from the target at N = 10 makes the loop slip cycles, and its decisions then average out, so it can neither pull in nor reach a rail. The sequencer then runs the fine search again from fine 128 in the present band, with fresh restarts. A second stall before `lock` is set moves it to the failed state and raises `cal_fail`. A start therefore always ends in `lock` or `cal_fail`. The longest pull-in seen in the model, about 50 codes at tt and N = 10, took about 300 cycles.
 
 ### Band search
 
@@ -60,13 +62,16 @@ The fine search starts at fine 128 with a step of 64. At each step both dividers
 
 | Step | 64 | 32 | 16 | 8 | 4 | 2 |
 |---|---|---|---|---|---|---|
-| W (REF cycles) | 4 | 4 | 8 | 16 | 16 | 16 |
+| W (REF cycles), N = 13 to 20 | 4 | 4 | 8 | 16 | 16 | 16 |
+| W (REF cycles), N = 10 to 12 | 8 | 8 | 16 | 16 | 16 | 16 |
+
+A restart leaves the first feedback edge anywhere from almost one DCO period early to the divider's rise delay late, because the capturing DCO edge can fall anywhere in the period after REF rises. A DCO that is too slow reads late only once its phase has run past that offset, so a short wait can read it as fast. At N = 10 and ss the period is 2 ns and a fine code moves the phase 6.4 ps a cycle, so with the short waits a DCO 57 codes too slow still read fast, the search ended 60 codes off, and the loop never locked. The waits are therefore doubled up to 16 at N = 12 and below, where W times the remaining error stays under about 7 ns.
 
 The count compares within one edge, about 1.6 %, so the band search can judge a band that is up to 1.6 % fast to be slow and end one band too fast, where the target may lie beyond fine 255. The fine search is therefore run a second time in the next slower band when the first code ends above 128 (and the search did not end at coarse 63). A first code at or below 128 keeps its band at once, because the slower band would hold the target a whole step lower or not at all, and a search there reads the wrong sign.
 
 After two searches, the band whose final fine code is nearer 128 is kept, the first on a tie. The first band is also kept when the second code ends at 10 or below. If both codes lie inside 10 to 246, their difference becomes the band step of that boundary (see Band moves).
 
-After the last step the dividers are restarted once more at the kept band and fine code, which lies within 2 LSB of the target, and acquisition starts at 32K.
+After the last step the dividers are restarted once more at the kept band and fine code, which normally lies within a few LSB of the target, and acquisition starts at 32K.
 
 ## Filter
 

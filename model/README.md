@@ -55,12 +55,13 @@ The model bench runs `cold` with loop B's switching point offset by 0, ±10 and 
 
 The logic bench (`tb/logic_bench.sh`) builds the model from the tree's own `rtl/` and closes the loops around it with `tests/cases/model/typical.txt`, so a change in the RTL always reaches it. It prints one line for each case and `failures = N`.
 
-`make test-model` runs the model's tests: known answers for the DCO period, divider counts and restart, tone gain, bandwidth, recovery, worst window and spur, unequal worst cases in both orders, warm starts at N = 10 and 20, the loop bench's run with divider A moved one count either way, which must read back as that shift, and parameter files that are missing, cut or garbled, or carry one noise figure without the other, which must fail. They also run `bosun-model` itself and record three figures, which must lie in a sane range while the rows are judged by the model bench:
+`make test-model` runs the model's tests: known answers for the DCO period, divider counts and restart, tone gain, bandwidth, recovery, worst window and spur, unequal worst cases in both orders, warm starts at N = 10 and 20, the loop bench's run with divider A moved one count either way, which must read back as that shift, and parameter files that are missing, cut or garbled, or carry one noise figure without the other, which must fail. They also run `bosun-model` itself and record four figures, which must lie in a sane range while the rows are judged by the model bench:
 
 | Test | Run | Range |
 |---|---|---|
 | `model.run.transfer_n12` | `transfer` at N = 12 on `typical_assumed_noise.txt` | 2 to 8 MHz |
 | `model.run.cold_ff_offset_15` | `cold` on `ff_m55C_1v89.txt`, pair offset 15 ps, no noise | 5 to 40 us |
 | `model.run.cold_tt_n12_offset` | `cold` at N = 12 on `typical.txt`, pair offset 8.78 ps, no noise | 5 to 40 us |
+| `model.run.cold_ss_n10_seeds` | `cold` at N = 10 on `ss_125C_1v71.txt`, pair offset 0, three noise seeds | 5 to 40 us (lock in every case) |
 
-A run with noise on `typical.txt`, which has no noise figures, must fail. `ff_m55C_1v89.txt` is copied from a model bench run by `tests/cases/model/make_corner.sh`. `typical_assumed_noise.txt` is written by `make_assumed_noise.sh` and carries assumed noise figures (0.5 ps rms a DCO period, 1 ps rms a decision), not measured ones.
+A run with noise on `typical.txt`, which has no noise figures, must fail. `ff_m55C_1v89.txt` and `ss_125C_1v71.txt` are copied from model bench runs by `tests/cases/model/make_corner.sh`. The ss file carries the noise figures of its run, which are estimates from simulated sensitivities and `.noise`. `typical_assumed_noise.txt` is written by `make_assumed_noise.sh` and carries assumed noise figures (0.5 ps rms a DCO period, 1 ps rms a decision), not measured ones.
