@@ -1106,6 +1106,35 @@ module pi_tb;
     $display("pi_tb: second stall failed %0d cycles after the second search began", cycles);
     slipping = 1'b0;
 
+    // Wait twice as long in the fine search at N = 12 and below
+    $display("pi_tb: fine search waits at N = 10");
+    slow = 1'b0;
+    fast = 1'b0;
+    dco_base = 1000.0;
+    write(CONTROL, CONTROL_RESET);
+    ticks(80);
+    write(CONTROL, 16'h0029);
+    fb_align_rise = ref_rises + 3;
+    cycles = 0;
+    arms = 0;
+    sum = 0;
+    do begin
+      tick();
+      cycles++;
+      if (arm_a === 1'b1) begin
+        if (arms >= 1 && arms <= 3)
+          arm_spacing[arms] = cycles - sum;
+        sum = cycles;
+        arms++;
+      end
+      read_state(state);
+    end while (state !== 3'(LOOP) && state !== 3'(FAILED) && cycles < 2000);
+    check_state(LOOP, "N = 10, after the search");
+    check_value("N = 10, cycles to the second restart", arm_spacing[1], 9);
+    check_value("N = 10, cycles to the third restart", arm_spacing[2], 9);
+    check_value("N = 10, cycles to the fourth restart", arm_spacing[3], 17);
+    write(CONTROL, CONTROL_RESET);
+
     // Recount at fine 0 before failing at coarse 0
     $display("pi_tb: rail recount");
     dco_base = 1000.0;
