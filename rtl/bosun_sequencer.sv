@@ -99,7 +99,7 @@ module bosun_sequencer (
   // Fail an acquisition held at a coarse rail's fine extreme for 256 cycles without lock
   // The count cannot tell a band 2 % short of the reference from one that reaches it, so the
   // rail recount can pass a DCO whose range stops short, and only the loop itself shows it.
-  assign hopeless = state == LOOP && !lock && acquire_count == 9'd255
+  assign hopeless = state == LOOP && !lock && acquire_count >= 9'd255
                     && ((coarse == 6'd0 && fine_code == 8'd0)
                         || (coarse == 6'd63 && fine_code == 8'd255));
 
