@@ -46,7 +46,7 @@ A write to CONTROL with enable set while the loop is running is a write of N. It
 
 `cal_fail` is set by a failed rail recount, by an acquisition that cannot reach the reference at a coarse rail, by a second stalled acquisition, or by a third band move (below). It is cleared only by the next start or by reset.
 
-The rail recount resolves one edge in 64, so a top band up to about 1.6 % short of the reference can pass it. The loop then stays in acquisition with the fine code pinned at the rail's extreme. If the loop state has run 256 cycles without `lock` and the fine code is then at 0 in band 0 or at 255 in band 63, the sequencer moves to the failed state and raises `cal_fail`. A band that reaches the reference locks well within that time, so this rule never fires on it.
+The rail recount resolves one edge in 64, so a top band up to about 1.6 % short of the reference can pass it. The loop then stays in acquisition with the fine code pinned at the rail's extreme. If the loop state has run 256 cycles or more without `lock` while the fine code is at 0 in band 0 or at 255 in band 63, the sequencer moves to the failed state and raises `cal_fail`. A band that reaches the reference locks well within that time, so this rule never fires on it.
 
 An acquisition that runs 512 cycles without `lock` anywhere else is taken as stalled. A fine code 50 or more codes from the target at N = 10 makes the loop slip cycles, and its decisions then average out, so it can neither pull in nor reach a rail. The sequencer then runs the fine search again from fine 128 in the present band, with fresh restarts. A second stall before `lock` is set moves it to the failed state and raises `cal_fail`. A start therefore always ends in `lock` or `cal_fail`. The longest pull-in seen in the model, about 50 codes at tt and N = 10, took about 300 cycles.
 
