@@ -217,11 +217,20 @@ dco_sweep_bands() {
         echo "let k = k + 1"
         echo "end"
     done
+    echo "let first = 0"
+    echo "let last = 63"
+    dco_pick_band "$label"
+}
+
+# Emit the choice of the band from the deck's first to last that holds 1 GHz nearest its middle, set
+# code to it and print it under the label $1; the deck quits if no band holds 1 GHz
+dco_pick_band() {
+    local label=$1
     cat <<'DECK'
 let best = -1
 let best_distance = 1e9
-let k = 0
-while k lt 64
+let k = first
+while k le last
 let f_max = 1/period_fine0[k]
 let f_min = 1/period_fine255[k]
 if f_max ge 1e9

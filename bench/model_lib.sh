@@ -39,33 +39,7 @@ DECK
         echo "let k = k + 1"
         echo "end"
     done
-    cat <<'DECK'
-let best = -1
-let best_distance = 1e9
-let k = first
-while k le last
-let f_max = 1/period_fine0[k]
-let f_min = 1/period_fine255[k]
-if f_max ge 1e9
-if f_min le 1e9
-let distance = abs(1e9 - (f_max + f_min)/2)/(f_max - f_min)
-if distance lt best_distance
-let best_distance = distance
-let best = k
-end
-end
-end
-let k = k + 1
-end
-DECK
-    echo "echo \"$label: \$&best\""
-    cat <<'DECK'
-if best lt 0
-echo "no band holds 1 GHz"
-quit 1
-end
-let code = best
-DECK
+    dco_pick_band "$label"
 }
 
 # Run the DCO, divider and detector decks and write $RUN/model_parameters.txt
