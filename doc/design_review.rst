@@ -65,15 +65,18 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - The dividers trigger it through a compare block. Eight mismatching REF cycles raise ``arm``, and
        the restart follows at the next REF rising edge.
      - Loop bench ``resync_cycles``; model strike sweep; compare-block bench
-     - Pending (compare block, resynchronisation logic and strike not built). The divider's restart
-       on ``arm`` is built and benched.
+     - Built: ``ip/compare.spice``, the logic's eight-cycle resynchronisation and the 1.3 pC strike in
+       the locked run. ``resync_cycles`` is 7 at every corner (clean-clone CI run of 6b0ddbd); the
+       divider bench shows no false and no missed compare flag at three corners
    * - 6
      - ``strike_wrong_sign`` judged from the 50 % crossings counts every decision inside the detectors'
        common offset as wrong, with no upset at all.
      - Blocks the strike row falsely
      - Judge divider B's error from its own switching point at that corner, with a 2 ps band.
      - Loop bench wrong-sign count over the pre-strike cycles, which must be 0
-     - Pending (strike not built)
+     - Built: ``bosun-meas switch`` finds divider B's own switching point from its decisions in the
+       locked run. The wrong-sign count is 0 after the strike and 0 before it at every corner
+       (clean-clone CI run of 6b0ddbd)
    * - 7
      - The restart captures the wrong DCO edge when REF reaches the capture flop inside its aperture,
        and both dividers then restart one DCO period early.
@@ -89,7 +92,9 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - Blocks cold start
      - At a coarse rail, recount with fine at the matching extreme before raising ``cal_fail``.
      - Logic bench top band at exactly 1000 MHz; model cold start at N = 10 and 20
-     - Pending (band search not built)
+     - Built: the band search recounts at the fine extreme at a coarse rail; the logic bench's top band
+       at exactly 1000 MHz locks at coarse 0 and its DCO that misses the target raises ``cal_fail``
+       (model)
    * - 9
      - A TSPC divide-by-2 output rises two stages after the clock and falls one stage after it, so its
        duty error alone is 2.2 to 3.7 % at 500 MHz.

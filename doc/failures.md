@@ -233,3 +233,59 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   more than K, and a boost follows every few tens of cycles. A 50 ps tone at 5 MHz after a warm start in
   the boost did this in the logic bench for 250 cycles. The integral step in lock is now a quarter of
   the step before lock, and the boost integrates at it too.
+
+## Coarse plates, kick table and gears at every N
+
+- After a coarse change the DCO period drifted for microseconds. A DCO-only deck across the 31 to 32
+  carry read +4.9 to +5.0 ps at ss and +1.5 to +1.6 ps at ff 200 ns after the change, and coarse 35 to 3
+  was still +4.1 ps a period off at 1 us at ss. An off unit's bottom plate had no DC path, so it clamped
+  through the switch's junction and then drifted. Each bank node now has a minimum PMOS to its ring node,
+  gated by the same coarse line, so an off unit's plate follows the ring with no charge on its MIM. The
+  same decks read 0.00 to 0.03 ps, and the DCO bench checks the carry at every corner.
+- The fast kick half looked 12 to 18 % larger than the slow half at tt. About half of that came from the
+  bench's time step, which followed each run's own period. With one step for the three runs of a case
+  the real gap was 3 to 8 %, and the fast half's PMOS is now 5 nm shorter. The halves agree within about
+  1 % on average at the three corners.
+- K from the kick table was misplaced by up to 12 %, because the kick per DCO period moves by about a
+  quarter across a band's fine range and the bench measured it at fine 128. Each (N, band) case is now
+  measured at its own fine code for 50 × N MHz.
+- A DCO bench window that ran past the end of its run printed the previous window's value, because a
+  failed ngspice measure keeps its old value. Each window now has its own vector, and the bench checks
+  that the fresh window closes before the change.
+- The model could not warm-start at N = 10. It waited a fixed 3 × N × 1.2 ns, as for a DCO near 1 GHz,
+  but the dividers power up at modulus 20, so at 500 MHz divider A's first edge came after the wait had
+  ended. The warm start now runs until divider A has risen twice.
+- The model's bandwidth over every N was 5.18 MHz at tt and 5.62 MHz at ff (N = 12 and 10) with the
+  measured device noise, although it was under 5 MHz at N = 20. The kick per REF cycle is N times the
+  kick per DCO period, and the table gave two units in groups 3 to 5 and three in groups 6 and 7, so K
+  reached 3.9 to 4.5 ps there. The table now gives one unit in groups 0 to 3 and two in groups 4 to 7,
+  and K lies within about 1.6 to 4.0 ps over every N and band at the three corners. No whole number of
+  today's kick units holds 2 to 3.5 ps everywhere (a unit of a quarter would, with wider kick halves).
+- A cold start at tt, N = 12, with loop B's switching point 8.78 ps away locked only at 25.7 us. The 12K
+  boost's overshoot parked the phase between the two switching points, every decision was then a hold,
+  and holds never ended a boost. Three holds in a row now end a boost. At ff with 15 ps the same parked
+  phase gave a lone passed decision every three to five cycles, which the run-of-four rule counted as a
+  run and so stalled the 12K and 4K acquisition gears. The three holds now also clear the run.
+- A testbench band-search case flipped from band 10 to band 11 when cases were added before it, because
+  the count's phase against the testbench's divider model carried over from the earlier cases. Each cold
+  start in the testbench now waits out the running count and realigns the divider model.
+- A cold start at ss, N = 10, with the dividers powering up at counts 7 and 2 and noise seed 2, neither
+  locked nor raised `cal_fail` in 40 us. After a restart the first feedback edge can land almost one
+  DCO period (2 ns at 500 MHz) early, and a 4-cycle wait read a DCO 57 fine codes too slow as too fast.
+  The loop then slipped cycles, the integral ran to its end, and no rule fired because the frequency
+  count is judged only in lock. The fine search waits twice as long at N up to 12, and 512 cycles in the
+  loop without lock rerun the fine search once before `cal_fail` rises.
+
+## Device noise
+
+- The impulse-sensitivity kicks on one node bunched over 7.5 rad, with two at the same phase. Their
+  spacing assumed a 1 ns period, but the DCO ran at 0.9987 ns at 200 steps a cycle against 0.9997 ns at
+  the code search's 50 steps. The kicks are now spaced from the measured period, and each is weighted by
+  half the phase to its neighbours.
+- The DCO was off in the `.noise` operating point, because a pulse source on `en` sits at its first
+  value there. The noise deck uses a DC enable.
+- The detector's `.noise` at its plain DC point meant nothing: with REF high the StrongARM settles with
+  its drains near ground and its input pair in triode. The deck holds both drains at 85 % of VDD and the
+  latch outputs at VDD, the middle of the integration phase.
+- The detector bench's 1 kohm feedback source resistor would have added about 4 nV/√Hz, as much as the
+  input pair. Resistors that stand for sources outside the IP carry `noisy=0` in the noise decks.
