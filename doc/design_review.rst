@@ -5,8 +5,11 @@ The plan was reviewed against the specification before design work began. Each f
 worked case, and the plan was changed to carry its fix. A second reading of the revised plan found five
 more cases (rows 11 to 15), again by working the rules by hand with no simulation. The review of the
 first loop on transistors read its netlists, RTL and waveforms and ran short decks and a phase-only
-model around the RTL (rows 16 to 24), and a reading of those repairs found rows 26 to 30. Row 25 belongs
-to the drawn DCO, and row 27 is folded into row 18. No limit of the specification was eased by any fix.
+model around the RTL (rows 16 to 24), and a reading of those repairs found rows 26 to 30. The review of
+the self-calibrating loop read the DCO netlist, the kick table, the gears, the model and a clean-clone
+sign-off run, and ran the model at every N and short DCO decks across a coarse change (rows 31 to 35).
+Row 25 belongs to the drawn DCO, and row 27 is folded into row 18. No limit of the specification was
+eased by any fix.
 
 The status column says what covers each row today. "Pending" means that the part or run that covers it is
 not built yet, and the row's key stands in ``signoff/pending`` until it is.
@@ -110,9 +113,9 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - Pair measured as divider delay plus detector offset; the loop bench measures only what its
        scenario needs; the loop deck's cost is measured first.
      - CI prints each bench's CPU time; ``loop_cpu_min`` at every corner
-     - Loop bench cut from 34 to 39 CPU-minutes a corner to 17 to 20 (bypass, 132-device divider),
-       still over its 15 CPU-minute budget and listed as ``loop_cpu``; the whole CI run took 24 minutes
-       and about 75 CPU-minutes on 8 cores; pair bench pending
+     - Pair bench built (10 mismatch samples at tt). The loop bench takes 23.6, 22.8 and 25.7
+       CPU-minutes at tt, ss and ff against the plan's 25 (row 35), and the whole CI run 45 minutes on
+       8 cores with 136 CPU-minutes of benches as CI prints them (clean-clone CI run of 305f444)
    * - 11
      - After a write of N = 18 in lock, the dividers slip 2 ns per REF cycle. The detectors' pattern
        repeats every nine cycles with runs of at most seven, the integral averages out, and lock stays
@@ -166,8 +169,9 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        at 1/32 LSB an error over about 30 ps made the loop ring for hundreds of cycles.
      - Model ``bandwidth_mhz`` as the worst over amplitudes; model residual sweep from the 300 ps
        start; DCO bench ``k_table_ps`` held to 2 to 4 ps
-     - Model (fitted to schematic block runs) at 4.1, 4.9 and 4.0 MHz at tt, ss and ff, each set by
-       the 10 ps tone, with lock kept for 11 of 11 residuals at every corner
+     - Model (fitted to schematic block runs) at 4.1, 4.9 and 4.0 MHz at tt, ss and ff at N = 20, each
+       set by the 10 ps tone. Over every N the table gave K up to 4.5 ps and 5.6 MHz, which row 31
+       repairs
    * - 16
      - One bit driver drove ``arm`` and each ``n`` bit for both dividers. A 1.3 pC strike on the ``arm``
        driver's drain 4 ns after REF rises (ss, short deck) lifted ``arm`` to 2.8 V for 300 ps, both
@@ -290,3 +294,77 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - Built and tested on synthetic runs. The loop bench counts 0 at every corner, with 0 before the
        strike (clean-clone CI run of 6b0ddbd). An earlier deck counted 9, 1 and 20 at ss, tt and
        ff while the loop was still settling from its 300 ps start
+   * - 31
+     - K grows away from N = 20. The kick per REF cycle is N times the kick per DCO period, and the
+       table added units in slower bands, so K was 2.9 ps at N = 20 but 3.9 ps at N = 12 at tt and
+       4.4 ps at N = 17 at ff, and the model's bandwidth over every N with the measured device noise
+       reached 5.18 MHz at tt and 5.62 MHz at ff. Every model scenario warm-started at N = 20, and the
+       model could not warm-start at N = 10.
+     - Breaks ``loop_bandwidth`` at N = 10 to 17
+     - The kick table gives one unit in band groups 0 to 3 and two in groups 4 to 7. The model's
+       bandwidth, step and strike runs cover every N from 10 to 20, the bandwidth over three fixed
+       seeds, and the warm start waits for divider A's own edges, so it works at 500 MHz. No whole
+       number of today's units holds the plan's 2 to 3.5 ps in every band at every corner; a unit of a
+       quarter with 8-bit kick halves would.
+     - DCO bench K over every N and band (``kick_k_min_ps``, ``kick_k_max_ps``, ``kick_k_outside``);
+       model bench ``bandwidth_mhz`` over every N; CTest ``model.run.transfer_n12``
+     - Bandwidth met in the model at every N: 4.56, 4.84 and 4.96 MHz at tt, ss and ff (clean-clone CI run of
+       305f444). K spans 1.57 to 3.34, 2.03 to 3.96 and 1.67 to 3.75 ps, so 8, 4 and 9 cases lie outside 2 to 3.5 ps
+       (``kick_over_n`` in ``signoff/pending``)
+   * - 32
+     - Cold start without the pair offset. The row's figure came from a noiseless run with both
+       switching points equal. At tt, N = 12, with 8.78 ps between them, the 12K boost parked the phase
+       between the switching points, every decision was a hold, holds never ended a boost, and lock came
+       at 25.7 us. A cold start at ss, N = 10, never locked, because a 4-cycle fine-search wait read a
+       slow DCO as fast and no rule ended the acquisition.
+     - Breaks ``cold_start_lock``
+     - Three holds in a row end a boost and clear a run in every gear, and holds count toward lock.
+       ``cold_lock_us`` is the worst over every N, 16 power-up counts of the two dividers, loop B's
+       switching point offset by 0, ±10 ps (the specification's pair limit, which bounds every passing
+       pair-bench figure) and ±15 ps, and no noise and three fixed seeds. The fine search waits twice
+       as long at N up to 12, and 512 loop cycles without lock rerun it once before ``cal_fail``.
+     - ``pi_tb`` hold and stall cases; logic bench pair-offset cases; CTest ``model.run.cold_ff_offset_15``,
+       ``model.run.cold_tt_n12_offset`` and ``model.run.cold_ss_n10_seeds``; model bench
+     - Met in the model: 16.82, 16.38 and 18.32 us at tt, ss and ff (clean-clone CI run of 305f444)
+   * - 33
+     - Floating coarse bottom plates. An off unit's plate had no DC path, so after a coarse change the
+       period drifted for microseconds (+4.9 ps at ss and +1.5 ps at ff 200 ns after the 31 to 32
+       carry in a DCO-only deck), and device bypass integrated that charge wrongly in the loop deck.
+     - Breaks DJ and held lock after band moves; cost 23 % of the loop deck
+     - Each bank node has a minimum PMOS to its ring node, gated by the same coarse line, so an off
+       unit's plate follows the ring with no charge on its MIM. Device bypass is back in the loop deck.
+     - DCO bench ``carry_settle_ps`` (31 to 32 and back, 200 ns after the change, against a fresh
+       start, at most 0.1 ps) at every corner; loop bench at ff with and without bypass
+     - Met on the schematic: 0.01, 0.03 and 0.01 ps at tt, ss and ff (clean-clone CI run of 305f444). At ff
+       bypass leaves the DCO 0.22 ps a period fast (998.97 against 999.20 ps at fine 140) with the
+       same fine step, and ``dj_pp_ps`` was 9.65 with it and 7.68 ps without (loop bench runs of
+       bb0b64c)
+   * - 34
+     - Small K against the DCO's own noise. Above about √N × σ = K the loop slews and boosts
+       repeat, and no device-noise figure existed; the bandwidth also moved with the assumed noise.
+     - Put ``jitter_random`` at risk; made ``loop_bandwidth`` rest on a guess
+     - The DCO's period jitter comes from 48 charge kicks in one transient and ``.noise`` at the
+       kicked states, and the detectors' timing noise from ``.noise`` at a decision, at every corner.
+       Every model row that uses noise takes those figures. A boost starts at 4K and rises to 12K after
+       eight boosted decisions; the warm start's boost stays at 12K, because a 4K warm start kept lock
+       for only 3 of 11 preset residuals at ff.
+     - Model bench ``rj_ps`` with its sources (``doc/noise.md``); model locked runs with the measured
+       noise at three corners; ``pi_tb`` boost ladder cases
+     - Estimate met at tt: 3.08, 3.86 and 2.54 ps rms at tt, ss and ff, which includes the loop's own limit cycle
+       (clean-clone CI run of 305f444). The DCO's white period jitter is 0.178, 0.248 and 0.152 ps a period
+       and the detectors' timing noise 0.065, 0.111 and 0.041 ps a decision, so √20 × σ is 0.7 to 1.1 ps,
+       under K
+   * - 35
+     - The loop deck could not reach its CPU budget by tuning alone: 48 to 60 CPU-minutes a corner,
+       CI 74 minutes on 8 cores.
+     - CI over its aim; a 2-core machine would not land
+     - The loop bench's model block runs measure only the bands next to 1 GHz, N = 20 and the detector;
+       one open-loop calibration run, read from 72 to 110 ns once the DCO's start-up in the deck has
+       settled, replaces two; device bypass after row 33; the compare block holds no device clocked at
+       the DCO rate (a difference that outlasts a four-inverter delay sets a static flag).
+     - ``loop_cpu_min`` at every corner in CI; divider bench compare cases at three corners;
+       ``bench/strike_arm.sh`` at ss
+     - 23.6, 22.8 and 25.7 CPU-minutes at tt, ss and ff, so ff is 0.7 over its 25 (``loop_cpu`` in
+       ``signoff/pending``); the whole CI run took 45 minutes on 8 cores with 136 CPU-minutes of benches
+       as CI prints them, the fault reruns not timed (clean-clone CI run of 305f444). It was 48 to 60
+       CPU-minutes a corner and 74 minutes in all before

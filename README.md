@@ -29,57 +29,66 @@ figure.
 
 | Row (specification limit) | tt 25 °C 1.80 V | ss 125 °C 1.71 V | ff −55 °C 1.89 V | Run | Source |
 |---|---|---|---|---|---|
-| DCO lowest frequency, code 63 fine 255 (≤ 500 MHz) | 293.3 | 202.2 | 428.7 | `dco` | schematic |
-| DCO highest frequency, code 0 fine 0 (≥ 1000 MHz) | 1705.2 | 1363.5 | 2142.6 | `dco` | schematic |
-| Least band overlap (≥ 0.333 band) | 0.562 | 0.5188 | 0.6487 | `dco` | schematic |
-| Fine LSB, ps per REF cycle at 1 GHz (plan: about 8 at tt, ≤ 12 at ss) | 8.26 | 10.12 | 6.70 | `dco` | schematic |
-| Kick unit, ps per REF cycle at 1 GHz (plan: ≤ 5 at ss) | 2.87 | 3.60 | 2.50 | `dco` | schematic |
-| Low-gear K from the kick table at the band of 1 GHz, ps | 2.87 | 3.60 | 2.50 | `dco` | schematic |
+| DCO lowest frequency, code 63 fine 255 (≤ 500 MHz) | 292.9 | 201.9 | 428.0 | `dco` | schematic |
+| DCO highest frequency, code 0 fine 0 (≥ 1000 MHz) | 1653.0 | 1313.7 | 2083.8 | `dco` | schematic |
+| Least band overlap (≥ 0.333 band) | 0.516 | 0.481 | 0.584 | `dco` | schematic |
+| Fine LSB, ps per REF cycle at 1 GHz (plan: about 8 at tt, ≤ 12 at ss) | 8.30 | 10.24 | 6.67 | `dco` | schematic |
+| Kick unit, ps per REF cycle at 1 GHz (plan: ≤ 5 at ss) | 3.01 | 3.91 | 2.42 | `dco` | schematic |
+| K from the kick table over every N = 10 to 20 and band, ps (plan: 2 to 3.5) | 1.57 to 3.34 | 2.03 to 3.96 | 1.67 to 3.75 | `dco` | schematic |
+| Period 200 ns after the 31 to 32 carry against a fresh start (plan: ≤ 0.1 ps) | 0.01 | 0.03 | 0.01 | `dco` | schematic |
 | Divider miscounts, N = 10 to 20 at the DCO's top (0) | 0 | 0 | 0 | `divider` | schematic |
-| Restart capture margin at 1 GHz (≥ 200 ps) | 422.8 | 381.6 | 462.6 | `divider` | schematic |
+| Restart capture margin at 1 GHz (≥ 200 ps) | 426.5 | 384.1 | 457.8 | `divider` | schematic |
 | Detector wrong decisions, 5 ps and more (0) | 0 | 0 | 0 | `detector` | schematic |
 | Detector decision delay (≤ 1 ns) | 0.3987 | 0.5705 | 0.2798 | `detector` | schematic |
 | Detector switching point, feedback 50 % before REF 50 %, ps | -1.29 | -2.52 | 1.24 | `detector` | schematic |
 | Pair switching-point difference, worst of 10 mismatch samples (≤ 10 ps) | 8.78 | not run | not run | `pair` (typical only) | schematic |
 | Locked run holds lock (1) | 1 | 1 | 1 | `loop` | schematic |
-| Deterministic jitter, last 16 REF cycles (≤ 80 ps) | 16.79 | 14.35 | 12.49 | `loop` | schematic |
+| Deterministic jitter, last 16 REF cycles (≤ 80 ps) | 14.57 | 17.12 | 5.96 | `loop` | schematic |
 | REF cycles without lock after the strike (0) | 0 | 0 | 0 | `loop` | schematic |
 | Wrong-sign decisions after the strike (0) | 0 | 0 | 0 | `loop` | schematic |
 | Strike to the dividers' joint restart, REF cycles (≤ 10) | 7 | 7 | 7 | `loop` | schematic |
-| Output edge from its pre-strike mean after the strike (≤ 100 ps) | 9.20 | 9.43 | 9.48 | `loop` | schematic |
-| Analog power at 1 GHz (≤ 14 mW with the logic, tt) | 3.96 | 3.23 | 4.90 | `loop` | schematic |
-| Model against transistors, settling from the 300 ps start (≤ 20 %) | 0.0 | 30.0 | 9.1 | `loop` | model and schematic |
-| Model against transistors, locked peak to peak (≤ 20 %) | 13.1 | 59.2 | 2.7 | `loop` | model and schematic |
-| Cold-start lock, worst of N = 10 to 20 and start phases (≤ 20 µs) | 15.96 | 16.14 | 19.28 | `model` | model |
-| Recovery from a 1 ns phase step to 50 ps (≤ 3 µs) | 0.78 | 0.86 | 0.84 | `model` | model |
-| Loop bandwidth, largest over 10 to 50 ps tones (≤ 5 MHz) | 4.47 | 4.84 | 4.05 | `model` | model |
-| Largest spur (stretch, ≤ −35 dBc) | -46.65 | -34.67 | -48.42 | `model` | model |
-| Loop bench CPU time, minutes (plan budget 15) | 53.13 | 48.09 | 59.65 | `loop` | measured |
+| Output edge from its pre-strike mean after the strike (≤ 100 ps) | 10.96 | 11.32 | 5.23 | `loop` | schematic |
+| Analog power at 1 GHz (≤ 14 mW with the logic, tt) | 3.84 | 3.12 | 4.78 | `loop` | schematic |
+| Model against transistors, settling from the 300 ps start (≤ 20 %) | 0.0 | 0.0 | 0.0 | `loop` | model and schematic |
+| Model against transistors, locked peak to peak (≤ 20 %) | 7.8 | 1.7 | 90.1 | `loop` | model and schematic |
+| Cold-start lock, worst case (≤ 20 µs) | 16.82 | 16.38 | 18.32 | `model` | model |
+| Recovery from a 1 ns phase step to 50 ps, worst N (≤ 3 µs) | 1.20 | 1.20 | 1.22 | `model` | model |
+| Loop bandwidth, largest over N = 10 to 20, 10 to 50 ps tones and three seeds (≤ 5 MHz) | 4.56 | 4.84 | 4.96 | `model` | model |
+| Random jitter at 1 GHz, 10 kHz to 25 MHz, estimate (≤ 15 ps rms at tt) | 3.08 | 3.86 | 2.54 | `model` | model, device-noise estimate |
+| Largest spur (stretch, ≤ −35 dBc) | -38.46 | -41.94 | -40.69 | `model` | model |
+| Loop bench CPU time, minutes (plan budget 25) | 23.61 | 22.79 | 25.68 | `loop` | measured |
 
-The logic bench closes the loops around the model at typical and misses none of its 17 cases
+The logic bench closes the loops around the model at typical and misses none of its cases
 (`logic.failures` 0), and the Icarus reset test finds 0 unknown output bits. Every figure in the table and
-in the text below comes from one `.ci/run` on a clean clone of commit 6b0ddbd with an empty `HOME`, which
-ended in SIGNOFF OPEN for both configurations (every failing row is listed in `signoff/pending`) and took
-74 minutes on 8 cores, with 243 CPU-minutes of benches. That is over the 30 minutes the project aims at,
-and over the 200 CPU-minutes that keep CI within two hours on a 2-core machine. The loop bench alone took
-161 CPU-minutes. The three planted faults (the detector's latch inputs swapped, divider B's arm read
-uninverted in the logic, the kick bank's NMOS loads grounded in the DCO) were caught in the same run, the
-last through the model's bandwidth (7.3 to 9.5 MHz).
+in the text below comes from one `.ci/run` on a clean clone of commit 305f444 with an empty `HOME`, which
+took 45 minutes on 8 cores with 136 CPU-minutes of sign-off benches as CI prints them (the fault reruns
+are not timed), and in which the three planted faults
+(the detector's latch inputs swapped, divider B's arm read uninverted in the logic, the kick bank's NMOS
+loads grounded in the DCO) were caught. That run ended in SIGNOFF FAIL on one row, the locked peak-to-peak
+agreement at ff, which is now listed in `signoff/pending` with the rows that are not built yet.
+
+The model rows take the worst of every case their bench runs. Cold start covers every N from 10 to 20,
+16 power-up counts of the two dividers, loop B's switching point offset by 0, ±10 and ±15 ps (10 ps is the
+specification's pair limit, which bounds every passing pair-bench figure), and a noiseless run and three
+fixed noise seeds. Step recovery and the strike sweep cover every N, and the bandwidth covers every N, four
+tone amplitudes and three seeds. Each noisy run uses the device noise that the model bench measures at its
+corner.
 
 The loop bandwidth sets the low-gear kick. The loop is slew-limited, so its widest −3 dB point comes from
-the smallest (10 ps) tone, and a K of 10 to 11.5 ps gave 11 to 13 MHz in the model. The kick table gives
-one kick unit at the band of 1 GHz (2.5 to 3.6 ps), and the acquisition, boost and band-move gears use 4,
-12 and 32 times K. A warm start begins in the boost, so the 300 ps start is pulled in at 12K from the first
-decision and the edges reach REF at cycle 8 to 12. In lock the integral steps 1/128 LSB, a quarter of its
-step before lock, because with this K a larger step made the loop ring for hundreds of cycles after any
-error of more than about 30 ps.
+the smallest (10 ps) tone. The kick per REF cycle is N times the kick per DCO period, so the kick table
+gives one kick unit in band groups 0 to 3 and two in groups 4 to 7. That holds K within about 1.6 to
+4.0 ps at every N and the bandwidth under 5 MHz, with 0.04 MHz of margin at ff. No whole number of today's
+kick units holds the plan's 2 to 3.5 ps in every band (listed as `kick_over_n`). The acquisition and
+band-move gears use 4, 12 and 32 times K. In lock a run of eight same-sign decisions enters a 4K boost,
+which rises to 12K after eight boosted decisions and ends at the first decision of the other sign or after
+three holds in a row. A warm start begins in the 12K boost, so the 300 ps start is pulled in from the first
+decision and the phase settles within 30 ps by cycle 8 to 10. In lock the integral steps 1/128 LSB.
 
-The loop deck runs without device bypass. At ff −55 °C, bypass left the DCO 1.7 ps a period fast and
-drifting by 0.4 ps over the first 100 ns, because it skipped the slow charging of the coarse units'
-floating bottom plates. The warm start's preset was then 0.8 LSB off and the loop was still pulling in when
-the strike came. Without bypass the preset lands within one fine code of the DCO-only search, and the
-locked run settles by cycle 12 at every corner. This costs about 30 % more CPU time (listed as
-`loop_cpu`).
+Each off coarse unit's bottom plate follows its ring node through a minimum PMOS, so the DCO period settles
+within 0.03 ps 200 ns after a coarse change, and the loop deck runs with device bypass again. At ff bypass
+leaves the DCO 0.22 ps a period fast with the same fine step, which the deck's own calibration absorbs
+(998.97 against 999.20 ps at fine 140, and `dj_pp_ps` 9.65 against 7.68 ps, in two loop bench runs of
+commit bb0b64c).
 
 The strike is a 1.3 pC double-exponential current (10 ps rise, 90 ps fall) on the precharged node of
 divider A's bit-0 flip-flop, 5 ns into REF cycle 20. It moves divider A one DCO period late. The compare
@@ -87,24 +96,28 @@ block flags the mismatch, the logic raises both dividers' `arm` after eight mism
 both dividers restart on the same DCO edge 7 REF cycles after the strike at every corner, with `lock`
 high throughout. No passed decision after the strike has the wrong sign, and none before it.
 
-The loop bench runs the model on its own scenario. The model's pull-in follows the transistors' to within
-8 ps at tt and ss and 14 ps at ff, and the two agreement rows are met at tt and ff. At ss the
-model's boost overshoots by 23 ps where the transistors' does by 26 to 28 ps, so the two leave the 30 ps
-settling band three cycles apart (7 against 10), and the model's locked dither swings about 7 ps each side
-where the transistors' swings about 5 ps (17.0 against 10.7 ps peak to peak). Both ss figures are listed in
-`signoff/pending`.
+The loop bench runs the model on its own scenario. Both sides settle at the same cycle at every corner.
+At tt and ss their locked peak to peak agrees within 8 %. At ff the transistors hold a four-cycle dither of
+3.47 ps after the dividers' joint restart, while the model holds the same dither but makes one excursion to
++4.4 ps five cycles after the restart (6.60 ps), so that row is listed in `signoff/pending`.
 
-The deterministic jitter comes from a noiseless run and is not random jitter. No random jitter or phase
-noise figure exists yet. The model bench's bandwidth runs use seeded estimates of 0.5 ps rms a DCO period
-and 1 ps at each detector, which are not yet taken from device noise.
+The deterministic jitter comes from a noiseless run and is not random jitter. The random jitter is an
+estimate: the DCO's phase noise comes from its impulse sensitivity (48 charge kicks in one transient) and
+`.noise` at the kicked states of the cycle, the detectors' timing noise from their `.noise` at a decision,
+and the model carries both through the locked loop with seeded noise. Each figure includes the loop's own
+limit cycle, which is 3.07, 3.29 and 2.07 ps at tt, ss and ff without noise, so the device noise adds
+little. `doc/noise.md` gives the method and each source.
 
 ![DCO tuning curves at the three corners](doc/plots/dco_tuning.png)
 
 ![Locked run at typical, feedback edge against REF for each divider](doc/plots/lock_transient_tt.png)
 
-The two plots are drawn by `doc/plots/plot.py` from the same CI run of commit 6b0ddbd (the DCO bench's
-sweeps and the locked run's phase at tt). Divider A's seven upset cycles after the strike and its restart
-lie a whole DCO period or more off and are left out of the second plot.
+![Phase noise at typical by source, model with the device-noise estimate](doc/plots/phase_noise_tt.png)
+
+The three plots are drawn by `doc/plots/plot.py` from the same CI run of commit 305f444 (the DCO bench's
+sweeps, the locked run's phase at tt and the model bench's jitter spectra at tt). Divider A's seven upset
+cycles after the strike and its restart lie a whole DCO period or more off and are left out of the second
+plot.
 
 ### Crossing corners
 
@@ -125,10 +138,12 @@ outside CI, on the circuits of commit 3c6258a, with `make crossings` (`signoff s
 | Detector decision delay, ns | 0.667 | 0.343 | 0.571 | 0.280 |
 | Detector switching point, ps | 2.01 | −0.18 | −2.52 | 1.24 |
 
-Every row of the specification holds at all four. At ss and −55 °C the DCO bench stops on its own kick
-check: one kick unit there is 4.34 ps per REF cycle, above the 4 ps that the model's bandwidth allows, so
-the loop bandwidth at that crossing is likely above 5 MHz. It is listed under `crossings` in
-`signoff/pending`, with the divide-by-2 and output buffer deck, which has not been run at these corners.
+On those circuits every row of the specification held at all four. At ss and −55 °C the DCO bench
+stopped on its own kick check: one kick unit there was 4.34 ps per REF cycle, above the 4 ps that the
+model's bandwidth allows, so the loop bandwidth at that crossing is likely above 5 MHz. The crossings have
+not been rerun since the coarse plates' DC path, the kick table and the compare block changed. They are
+listed under `crossings` in `signoff/pending`, with the divide-by-2 and output buffer deck, which has not
+been run at these corners.
 
 ## Using it
 
@@ -160,15 +175,17 @@ plots are redrawn by `make plots`, which reruns the DCO bench at three corners a
 The loop bench (`bench/loop.sh`) first finds the DCO codes for 1 GHz at its corner with a short DCO run
 (`bench/dco_codes.sh`). The deck then holds the logic in reset across one REF edge and writes the
 warm-start registers (band, integral, control) on short REF cycles, so that the DCO starts at a known
-instant. Two open-loop runs of the same deck, with REF stopped after those writes, measure the DCO's
-period at two neighbouring fine codes, and the integral is preset with its fraction from them. The second
-run also finds the first feedback edge, and the 50 MHz stream is placed so that REF reaches the detectors
-300 ps after it. K comes from the logic's kick table, which is the same at every corner, and the warm
+instant. One open-loop run of the same deck, with REF stopped after those writes, measures the DCO's
+period at the search's fine code from 72 to 110 ns, once the DCO's start-up in the deck has settled (at ss
+its period still falls by 0.35 ps after 30 ns). The integral is preset with its fraction from that period
+and the search's fine step. The same run finds the first feedback edge, and the 50 MHz stream is placed so
+that REF reaches the detectors 300 ps after it. K comes from the logic's kick table, which is the same at every corner, and the warm
 start begins in the boost. The locked run
 lasts 50 REF cycles, with every analog block as transistors and the logic in `d_cosim`, and a 1.3 pC
 strike on divider A in cycle 20. Every logic output reaches the analog blocks through a kit inverter
 (`bitdrv`), each divider through its own. The deck runs with trapezoidal integration at a 10 ps maximum
-step (100 steps a DCO cycle) and the KLU solver, without device bypass, which at ff −55 °C left the DCO
+step (100 steps a DCO cycle), the KLU solver and device bypass (`LOOP_BYPASS=0` turns it off).
+Bypass was off while the coarse units' bottom plates floated, because at ff −55 °C it then left the DCO
 1.7 ps a period fast and drifting (`doc/failures.md`).
 
 `lock_held` is 1 when both feedback edges stay within 100 ps of REF at the detectors over the last 16
@@ -180,9 +197,11 @@ differs from the one inside the deck by a few picoseconds. `analog_power_mw` is 
 the last 16 cycles, bit drivers and output buffer (into the estimated spine root load) included, logic
 excluded.
 
-The bench also runs the model on the same scenario. While the locked deck runs, the model's block runs
-(`bench/model_lib.sh`, shared with the model bench) measure the DCO bands, kick unit, start-up, divider
-timing and detector switching point at the corner in the background. The model then warm starts at its
+The bench also runs the model on the same scenario. Before the locked deck, the model's block runs
+(`bench/model_lib.sh`, shared with the model bench) measure what that scenario needs at the corner: the
+bands next to 1 GHz, the kick unit and start-up there, divider timing at N = 20 and the detector's
+switching point. The model reads such a partial table and fails if a run needs a band or modulus that it
+lacks. The model then warm starts at its
 own codes for 1 GHz with REF 300 ps behind the feedback, and divider A is moved 5 ns into cycle 20 by as
 many DCO periods as the strike moved it in the transistor run. `bosun-meas settle` measures divider A's
 phase against REF in both runs. A run has settled at the first cycle after which its phase error stays
@@ -196,8 +215,10 @@ divider upset and never counts as phase error. `settle_mismatch_pct` and `pp_mis
 The C++ loop model (`model/`, guide in `model/README.md`) wraps the same RTL through Verilator. The model
 bench (`bench/model.sh`) measures the DCO's band table, kick unit and start-up, the divider's delay and
 duty and each detector's switching point at its corner, writes them to a parameter file in its run
-folder, and runs cold starts over N = 10 to 20, a 1 ns phase step, jitter transfer over 10 to 50 ps tones
-and the locked spectrum. The logic bench (`tb/logic_bench.cpp`) runs the loops closed around the model
+folder. `bench/noise_lib.sh` adds the DCO's period jitter and the detectors' timing noise from device
+noise at the same corner (`doc/noise.md`). The bench then runs cold starts, a 1 ns phase step, jitter
+transfer over 10 to 50 ps tones, the strike sweep and the locked spectrum at every N from 10 to 20, and
+the random jitter at N = 20. The logic bench (`tb/logic_bench.cpp`) runs the loops closed around the model
 with a typical parameter set (`tests/cases/model/typical.txt`, copied from a model bench run by
 `tests/cases/model/make_typical.sh`): cold starts, the top band at exactly 1000 MHz, DCOs that miss the
 target, N written in lock, drift with band moves, decisions at the rail, divider upsets and both duty
@@ -214,7 +235,7 @@ extremes. The logic's registers and sequences are described in `doc/cosim.md`.
 | `model/` | The C++ loop model around the Verilated logic, and its tests |
 | `tb/` | Logic testbench, logic bench around the model, reset test and co-simulation smoke test |
 | `tools/` | The generator of the kit's gm/ID and delay tables |
-| `doc/` | Design review table, failure notes, co-simulation notes, kit tables, plots |
+| `doc/` | Design review table, failure notes, co-simulation notes, the random-jitter estimate, kit tables, plots |
 | `signoff/` | The sign-off configurations (`bosun.toml`, and `dco.toml` for the drawn DCO), the locked limits and the pending list |
 | `tests/cases/` | Test inputs written by the project |
 | `tests/faults/` | Planted test bugs, applied by `signoff` to a copy |

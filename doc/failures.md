@@ -276,6 +276,23 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   count is judged only in lock. The fine search waits twice as long at N up to 12, and 512 cycles in the
   loop without lock rerun the fine search once before `cal_fail` rises.
 
+- With one calibration run and bypass back, the locked run at ss slewed: from cycle 11 every decision was
+  slow, the phase still drifted 4.3 ps a cycle, boosts repeated, and `strike_wrong_sign` was 4 with
+  `dj_pp_ps` 72.4 ps. The DCO in the deck kept speeding up by 0.35 ps a period for about 60 ns after the
+  30 to 58 ns window the period was read from, with bypass and without it, which left the preset 0.7 LSB
+  a REF cycle off. A DCO-only deck at the same codes holds its period within 0.01 ps from 58 ns on, so the
+  slow part comes from the deck's other blocks and is not traced yet. The calibration run now lasts 110 ns
+  and the period is read from 72 ns; the locked run at ss then settles by cycle 8 with no wrong sign.
+- The compare block sampled an XNOR of the divider outputs on every DCO edge, so its flops switched at
+  the DCO rate for the whole run. A difference now sets a static flag once it outlasts a four-inverter
+  delay (178 to 342 ps across the corners, against 1.5 ps of skew between the outputs), and each toggle of
+  `clear` resets it, with no device clocked by the DCO.
+- The locked peak-to-peak agreement at ff read 90.1 % in the CI run of 305f444. Both sides held the same
+  four-cycle dither of about 3 ps after the dividers' joint restart, but the model's phase made one
+  excursion to +4.4 ps five cycles after it, which doubled its 16-cycle figure against the transistors'
+  3.47 ps. The cause is not found yet; the model's own warm-start codes, and so its delta-sigma
+  sequence, are the first lead.
+
 ## Device noise
 
 - The impulse-sensitivity kicks on one node bunched over 7.5 rad, with two at the same phase. Their

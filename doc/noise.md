@@ -22,30 +22,34 @@ The detector deck holds REF high (the latch evaluating) and the divider output a
 
 `bosun-model jitter PARAMETERS --seed S --flicker-corner HZ --spectra FILE` runs four locked runs at N = 20 from a warm start, each of 1000 settling REF cycles and then 2^20 DCO periods (about 1 ms). The DCO gets the white period jitter on every period and, when a corner is given, flicker FM on every REF cycle. Each detector gets its timing noise on every decision. The runs have all noise, the DCO's alone, the detectors' alone and none. The output's time error against an ideal 1 ns grid is taken at every DCO edge, its spectrum found by Welch's method (Hann windows of 2^18 edges, half overlap), and integrated from 10 kHz to 25 MHz. Each run's figure includes the loop's own limit cycle, which is the figure of the run without noise.
 
-The model bench (`bench/model.sh`) runs the decks through `noise_parameters` in `bench/noise_lib.sh` at its corner, appends `dco_period_jitter_s` and `detector_noise_s` to the model's parameter file, and prints `rj_ps`. The DCO's figures, the detector's and the phase noise at 100 kHz, 1 MHz and 10 MHz are logged on standard error. The decks took 70 CPU-seconds at typical, 110 at ss and 146 at ff.
+The model bench (`bench/model.sh`) runs the decks through `noise_parameters` in `bench/noise_lib.sh` at its corner, appends `dco_period_jitter_s` and `detector_noise_s` to the model's parameter file, and prints `rj_ps`. The DCO's figures, the detector's and the phase noise at 100 kHz, 1 MHz and 10 MHz are logged on standard error. The decks took 98 CPU-seconds at typical, 99 at ss and 167 at ff in the CI run of the results below.
 
 ## Results
 
-The figures come from one model bench run at each corner (`signoff sim signoff/bosun.toml model --corner NAME`), on the schematic, with seed 1.
+The figures come from the model bench at each corner in one `.ci/run` on a clean clone of commit 305f444,
+on the schematic, with seed 1.
 
 | Figure | tt 25 °C 1.80 V | ss 125 °C 1.71 V | ff −55 °C 1.89 V |
 |---|---|---|---|
-| Γ rms | 1.262 | 1.431 | 1.235 |
-| Γ dc | 0.105 | 0.063 | 0.159 |
-| White period jitter, rms a DCO period | 0.178 ps | 0.248 ps | 0.152 ps |
-| Corner of the 1/f³ region | 1.16 MHz | 1.00 MHz | 0.96 MHz |
-| L(100 kHz), free-running | −74.0 dBc/Hz | −71.7 dBc/Hz | −76.1 dBc/Hz |
-| L(1 MHz), free-running | −101.6 dBc/Hz | −99.1 dBc/Hz | −103.4 dBc/Hz |
-| L(10 MHz), free-running | −124.5 dBc/Hz | −121.7 dBc/Hz | −126.0 dBc/Hz |
+| Γ rms | 1.280 | 1.428 | 1.211 |
+| Γ dc | 0.132 | 0.101 | 0.144 |
+| White period jitter, rms a DCO period | 0.178 ps | 0.250 ps | 0.151 ps |
+| Corner of the 1/f³ region | 1.11 MHz | 0.97 MHz | 0.95 MHz |
+| L(100 kHz), free-running | −74.2 dBc/Hz | −71.7 dBc/Hz | −76.2 dBc/Hz |
+| L(1 MHz), free-running | −101.7 dBc/Hz | −99.1 dBc/Hz | −103.5 dBc/Hz |
+| L(10 MHz), free-running | −124.5 dBc/Hz | −121.6 dBc/Hz | −126.0 dBc/Hz |
 | Detector timing noise, rms a decision | 0.065 ps | 0.111 ps | 0.041 ps |
-| Random jitter, 10 kHz to 25 MHz, all noise (`rj_ps`) | 2.99 ps | 4.71 ps | 2.79 ps |
-| DCO noise alone | 3.01 ps | 4.82 ps | 2.85 ps |
-| Detector noise alone | 2.55 ps | 4.89 ps | 2.01 ps |
-| Without noise (limit cycle) | 2.54 ps | 4.92 ps | 2.13 ps |
-| Boosted kicks in 2^20 DCO periods, all noise | 0 | 9 | 3 |
+| Random jitter, 10 kHz to 25 MHz, all noise (`rj_ps`) | 3.08 ps | 3.86 ps | 2.54 ps |
+| DCO noise alone | 3.10 ps | 3.88 ps | 2.53 ps |
+| Detector noise alone | 3.06 ps | 3.15 ps | 2.09 ps |
+| Without noise (limit cycle) | 3.07 ps | 3.29 ps | 2.07 ps |
+| Boosted kicks in 2^20 DCO periods, all noise | 1 | 6 | 1 |
 
-The loop's own dither dominates at every corner. At typical the DCO adds about 1.6 ps in quadrature and the detectors about 0.2 ps. At ss the noisy runs come out slightly below the run without noise, because the noise breaks up the limit cycle's tones. Seeds 1 to 5 at typical give 2.99 to 3.04 ps. The specification's limit is 15 ps rms at typical.
+The loop's own dither dominates at every corner, and the device noise adds little to it: at typical the
+run with all noise is within 0.01 ps of the run without. √20 × σ is 0.7 to 1.1 ps, under the low-gear K,
+so the loop tracks the DCO's noise without slewing. The specification's limit is 15 ps rms at typical.
 
 ![Phase noise by source at typical](plots/phase_noise_tt.png)
 
-The plot is drawn by `doc/plots/phase_noise.py` from the spectra of the model bench at typical. `bash doc/plots/make_phase_noise.sh` reruns that bench and redraws it.
+The plot is drawn by `doc/plots/phase_noise.py` from the spectra of the model bench at typical in the same
+CI run. `bash doc/plots/make_phase_noise.sh` reruns that bench and redraws it.

@@ -12,7 +12,7 @@ where T0 and T255 are the band's measured periods at fine 0 and 255 and u(c) is 
 
 Each divider counts DCO rising edges. Its output rises one rise delay after the edge that completes N counts and falls one fall delay after the edge that ends its high time, both measured at 1 GHz. The modulus is taken when a count completes. A divider restarts when its own `arm` was high at two successive DCO edges and REF has risen since the last REF fall: the capturing edge counts as the first, so the next output edge follows N - 1 DCO cycles later.
 
-Each detector samples its divider's output level at REF's rising edge plus its switching point (feedback 50 % against REF 50 %, positive when the feedback is late), so a high level means early. The sampler passes slow when both are early, fast when both are late, and otherwise holds with `disagree`. The compare block looks at both divider outputs on every DCO edge and holds a mismatch until it sees `clear` change, after which its flag is cleared for that cycle.
+Each detector samples its divider's output level at REF's rising edge plus its switching point (feedback 50 % against REF 50 %, positive when the feedback is late), so a high level means early. The sampler passes slow when both are early, fast when both are late, and otherwise holds with `disagree`. The compare block is modelled as a comparison of both divider outputs at every DCO edge, held until it sees `clear` change, after which its flag is cleared for that cycle. The transistor block instead flags a difference that outlasts a short delay line, with no DCO clock, and the two agree because a divider upset always covers at least one DCO edge.
 
 The logic is evaluated at both REF edges and at every divider output edge. Its outputs reach the DCO, the dividers and the compare block one logic delay later (400 ps, a sky130hd flop's clock-to-output). Writes to its registers are applied one at a time at REF falling edges, from the fourth edge after reset.
 
