@@ -113,9 +113,9 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - Pair measured as divider delay plus detector offset; the loop bench measures only what its
        scenario needs; the loop deck's cost is measured first.
      - CI prints each bench's CPU time; ``loop_cpu_min`` at every corner
-     - Pair bench built (10 mismatch samples at tt). The loop bench takes 23.6, 22.8 and 25.7
-       CPU-minutes at tt, ss and ff against the plan's 25 (row 35), and the whole CI run 45 minutes on
-       8 cores with 136 CPU-minutes of benches as CI prints them (clean-clone CI run of 305f444)
+     - Pair bench built (10 mismatch samples at tt). The loop bench takes 16.1, 14.7 and 17.4
+       CPU-minutes at tt, ss and ff against the plan's 25 (row 35), and the whole CI run 35 minutes on
+       8 cores with 98 CPU-minutes of benches as CI prints them (clean-clone CI run of c8fd947)
    * - 11
      - After a write of N = 18 in lock, the dividers slip 2 ns per REF cycle. The detectors' pattern
        repeats every nine cycles with runs of at most seven, the integral averages out, and lock stays
@@ -364,7 +364,8 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        the DCO rate (a difference that outlasts a four-inverter delay sets a static flag).
      - ``loop_cpu_min`` at every corner in CI; divider bench compare cases at three corners;
        ``bench/strike_arm.sh`` at ss
-     - 23.6, 22.8 and 25.7 CPU-minutes at tt, ss and ff, so ff is 0.7 over its 25 (``loop_cpu`` in
-       ``signoff/pending``); the whole CI run took 45 minutes on 8 cores with 136 CPU-minutes of benches
-       as CI prints them, the fault reruns not timed (clean-clone CI run of 305f444). It was 48 to 60
-       CPU-minutes a corner and 74 minutes in all before
+     - Met: 16.1, 14.7 and 17.4 CPU-minutes at tt, ss and ff, and the whole CI run took 35 minutes on
+       8 cores with 98 CPU-minutes of benches as CI prints them, the fault reruns not timed (clean-clone
+       CI run of c8fd947 on an otherwise idle machine; 23.6, 22.8 and 25.7 CPU-minutes and 45 minutes
+       in the run of 305f444 beside other simulations). It was 48 to 60 CPU-minutes a corner and 74
+       minutes in all before

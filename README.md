@@ -56,16 +56,20 @@ figure.
 | Loop bandwidth, largest over N = 10 to 20, 10 to 50 ps tones and three seeds (≤ 5 MHz) | 4.56 | 4.84 | 4.96 | `model` | model |
 | Random jitter at 1 GHz, 10 kHz to 25 MHz, estimate (≤ 15 ps rms at tt) | 3.08 | 3.86 | 2.54 | `model` | model, device-noise estimate |
 | Largest spur (stretch, ≤ −35 dBc) | -38.46 | -41.94 | -40.69 | `model` | model |
-| Loop bench CPU time, minutes (plan budget 25) | 23.61 | 22.79 | 25.68 | `loop` | measured |
+| Loop bench CPU time, minutes (plan budget 25) | 16.13 | 14.66 | 17.36 | `loop` | measured |
 
 The logic bench closes the loops around the model at typical and misses none of its cases
 (`logic.failures` 0), and the Icarus reset test finds 0 unknown output bits. Every figure in the table and
-in the text below comes from one `.ci/run` on a clean clone of commit 305f444 with an empty `HOME`, which
-took 45 minutes on 8 cores with 136 CPU-minutes of sign-off benches as CI prints them (the fault reruns
-are not timed), and in which the three planted faults
-(the detector's latch inputs swapped, divider B's arm read uninverted in the logic, the kick bank's NMOS
-loads grounded in the DCO) were caught. That run ended in SIGNOFF FAIL on one row, the locked peak-to-peak
-agreement at ff, which is now listed in `signoff/pending` with the rows that are not built yet.
+in the text below comes from one `.ci/run` on a clean clone of commit 305f444 with an empty `HOME`, and a
+second run on a clean clone of c8fd947, which changes only documents, printed every figure unchanged. The
+second run, on an otherwise idle machine, took 35 minutes on 8 cores (the project aims at 30) with 98
+CPU-minutes of sign-off benches as CI prints them (the fault reruns are not timed), and the CPU times in the
+table are its own. The first ran beside other simulations and took 45 minutes, with the loop bench at
+23.6, 22.8 and 25.7 CPU-minutes. In both runs the three planted faults (the detector's latch inputs
+swapped, divider B's arm read uninverted in the logic, the kick bank's NMOS loads grounded in the DCO)
+were caught. The first run ended in SIGNOFF FAIL on one row, the locked peak-to-peak agreement at ff,
+which is now listed in `signoff/pending` with the rows that are not built yet, and the second in SIGNOFF
+OPEN for both configurations.
 
 The model rows take the worst of every case their bench runs. Cold start covers every N from 10 to 20,
 16 power-up counts of the two dividers, loop B's switching point offset by 0, ±10 and ±15 ps (10 ps is the
@@ -114,7 +118,7 @@ little. `doc/noise.md` gives the method and each source.
 
 ![Phase noise at typical by source, model with the device-noise estimate](doc/plots/phase_noise_tt.png)
 
-The three plots are drawn by `doc/plots/plot.py` from the same CI run of commit 305f444 (the DCO bench's
+The three plots are drawn by `doc/plots/plot.py` from the CI run of commit 305f444 (the DCO bench's
 sweeps, the locked run's phase at tt and the model bench's jitter spectra at tt). Divider A's seven upset
 cycles after the strike and its restart lie a whole DCO period or more off and are left out of the second
 plot.
