@@ -294,17 +294,6 @@ carry_time() {
     awk -v t="$CARRY_AT" -v d="$1" 'BEGIN { printf "%.6e", t + d }'
 }
 
-# Read one period that a carry deck printed as "carry_label = value"; fail if it is missing
-carry_value() {
-    local log=$1 key=$2 value
-    value=$(awk -v k="$key" '$1 == k && $2 == "=" { v = $3 } END { if (v != "") print v }' "$RUN/$log")
-    if [ -z "$value" ]; then
-        echo "dco: no value for $key in $RUN/$log" >&2
-        exit 1
-    fi
-    echo "$value"
-}
-
 # Step the coarse code across its largest carry in both directions
 # The step is a hundredth of the faster band's period at fine 0, and the run ends 12 slow periods
 # after the last window opens.
@@ -326,13 +315,13 @@ run_deck dco_carry_32.sp
 # Compare each code 200 ns after the change with its own fresh start
 carry_values=()
 for from in 31 32; do
-    fresh_end=$(carry_value "dco_carry_$from.log" carry_fresh_end)
+    fresh_end=$(read_figure "dco_carry_$from.log" carry_fresh_end)
     if ! awk -v e="$fresh_end" -v t="$CARRY_AT" 'BEGIN { exit !(e < t) }'; then
         echo "dco: the fresh window at code $from runs past the change" >&2
         exit 1
     fi
     for label in fresh after_20 after_50 after_100 after_200; do
-        carry_values+=("$(carry_value "dco_carry_$from.log" "carry_$label")")
+        carry_values+=("$(read_figure "dco_carry_$from.log" "carry_$label")")
     done
 done
 printf '%s\n' "${carry_values[@]}" | awk '

@@ -23,9 +23,9 @@ dco_control_sources() {
     done
 }
 
-# Write the circuit: the DCO, its control sources and the next stages on its output
-dco_circuit() {
-    local title=$1 name
+# Emit a DCO deck's title, includes, supplies and enable
+dco_deck_head() {
+    local title=$1
     cat <<DECK
 * $title
 .include $SIGNOFF_HEADER
@@ -40,8 +40,14 @@ Vdco vdd_dco 0 {vdd}
 Ven en_source 0 pulse(0 {vdd} 100p 50p 50p 1 2)
 Ren en_source en 1k
 
-* control lines held at DC levels through the driver's resistance
 DECK
+}
+
+# Write the circuit: the DCO, its control sources and the next stages on its output
+dco_circuit() {
+    local title=$1 name
+    dco_deck_head "$title"
+    echo "* control lines held at DC levels through the driver's resistance"
     dco_control_sources
     cat <<DECK
 
@@ -71,22 +77,8 @@ DECK
 dco_carry_circuit() {
     local title=$1 from=$2 to=$3 at=$4 bit name before after edge_end
     edge_end=$(awk -v t="$at" 'BEGIN { printf "%.6e", t + 50e-12 }')
-    cat <<DECK
-* $title
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.options method=trap
-
-* supplies; the DCO has its own so that its power can be read
-Vsupply vdd 0 {vdd}
-Vdco vdd_dco 0 {vdd}
-
-* enable from a logic-like source, 50 ps edges through 1 kohm
-Ven en_source 0 pulse(0 {vdd} 100p 50p 50p 1 2)
-Ren en_source en 1k
-
-* fine and kick lines held at DC levels through the driver's resistance
-DECK
+    dco_deck_head "$title"
+    echo "* fine and kick lines held at DC levels through the driver's resistance"
     for name in "${DCO_CONTROLS[@]}"; do
         case $name in coarse*) continue ;; esac
         echo "V$name ${name}_source 0 0"

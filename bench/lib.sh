@@ -50,3 +50,14 @@ read_value() {
     fi
     echo "$value"
 }
+
+# Read one figure that a deck or a run printed as "key = value"; fail if it is missing
+read_figure() {
+    local log=$1 key=$2 value
+    value=$(awk -v k="$key" '$1 == k && $2 == "=" { v = $3 } END { if (v != "") print v }' "$RUN/$log")
+    if [ -z "$value" ]; then
+        echo "bench: no value for $key in $RUN/$log" >&2
+        exit 1
+    fi
+    echo "$value"
+}

@@ -311,8 +311,8 @@ if ! "$MODEL" loop "$RUN/model_parameters.txt" --lag "$LEAD_PS" --cycles "$CYCLE
     exit 1
 fi
 grep -v ' phase error ' "$RUN/model_loop.log" | sed 's/^model: /loop: model /' >&2
-model_settle=$(awk '$1 == "settle_cycles" && $2 == "=" {print $3}' "$RUN/model_loop.out")
-model_pp=$(awk '$1 == "pp_phase_ps" && $2 == "=" {print $3}' "$RUN/model_loop.out")
+model_settle=$(read_figure model_loop.out settle_cycles)
+model_pp=$(read_figure model_loop.out pp_phase_ps)
 
 # Compare each figure with the transistors'
 mismatch() {

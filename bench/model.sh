@@ -18,14 +18,6 @@ model_parameters model
 noise_parameters model
 PARAMETERS=$RUN/model_parameters.txt
 
-# Read one figure that a model run printed as "key = value"; fail if it is missing
-figure() {
-    local file=$1 key=$2 value
-    value=$(awk -v k="$key" '$1 == k && $2 == "=" { v = $3 } END { if (v != "") print v }' "$RUN/$file")
-    [ -n "$value" ] || { echo "model: no $key in $RUN/$file" >&2; exit 1; }
-    echo "$value"
-}
-
 # Run the model
 model_run() {
     local output=$1 name=$2
@@ -53,20 +45,20 @@ model_run jitter jitter --seed 1 --flicker-corner "$(read_value noise_dco.result
     --spectra "$RUN/model_jitter_spectra.txt"
 model_end=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
 
-step=$(figure model_step.out step_recovery_us)
-bandwidth=$(figure model_transfer.out bandwidth_mhz)
-spur=$(figure model_locked.out spur_dbc)
-dj=$(figure model_locked.out dj_worst_window_ps)
-rms=$(figure model_locked.out locked_rms_phase_ps)
-boosts=$(figure model_locked.out locked_boosts)
-locked_losses=$(figure model_locked.out locked_losses)
-kept=$(figure model_residual.out residual_lock_kept)
-cases=$(figure model_residual.out residual_cases)
-resync=$(figure model_strike.out strike_resync_cycles)
-strike_phase=$(figure model_strike.out strike_phase_ps)
-strike_losses=$(figure model_strike.out strike_lock_losses)
-cold=$(figure model_cold.out cold_lock_us)
-rj=$(figure model_jitter.out rj_ps)
+step=$(read_figure model_step.out step_recovery_us)
+bandwidth=$(read_figure model_transfer.out bandwidth_mhz)
+spur=$(read_figure model_locked.out spur_dbc)
+dj=$(read_figure model_locked.out dj_worst_window_ps)
+rms=$(read_figure model_locked.out locked_rms_phase_ps)
+boosts=$(read_figure model_locked.out locked_boosts)
+locked_losses=$(read_figure model_locked.out locked_losses)
+kept=$(read_figure model_residual.out residual_lock_kept)
+cases=$(read_figure model_residual.out residual_cases)
+resync=$(read_figure model_strike.out strike_resync_cycles)
+strike_phase=$(read_figure model_strike.out strike_phase_ps)
+strike_losses=$(read_figure model_strike.out strike_lock_losses)
+cold=$(read_figure model_cold.out cold_lock_us)
+rj=$(read_figure model_jitter.out rj_ps)
 
 cpu_end=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
 echo "model: model runs $(( (model_end - model_start) / tick )) CPU-s, bench $(( (cpu_end - cpu_start) / tick )) CPU-s at $CORNER" >&2

@@ -1,6 +1,7 @@
 // Tests of the random jitter estimate
 
 #include "jitter.hpp"
+#include "test_checks.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -10,37 +11,11 @@
 #include <string>
 
 using namespace bosun::model;
+using namespace bosun::model::testing;
 
 namespace {
 
 const double pi = std::acos(-1.0);
-int failures = 0;
-
-void near(const std::string& what, double got, double want, double tolerance) {
-    bool good = std::fabs(got - want) <= tolerance;
-    std::printf("  %-64s %s", what.c_str(), good ? "ok" : "FAILED");
-    if (!good) {
-        std::printf(" (got %.9g, want %.9g)", got, want);
-        ++failures;
-    }
-    std::printf("\n");
-}
-
-void fails(const std::string& what, const std::function<void()>& action, const std::string& message) {
-    bool good = false;
-    std::string text = "no error raised";
-    try {
-        action();
-    } catch (const Error& error) {
-        text = error.what();
-        good = text.find(message) != std::string::npos;
-    }
-    std::printf("  %-64s %s\n", what.c_str(), good ? "ok" : "FAILED");
-    if (!good) {
-        std::printf("    message was: %s\n", text.c_str());
-        ++failures;
-    }
-}
 
 // A 20 ps tone at 1 MHz in band and a 50 ps tone at 60 MHz above it, sampled at 1 GHz
 void test_integration() {
@@ -111,26 +86,7 @@ void test_figures() {
 }  // namespace
 
 int main(int argc, char** argv) {
-    const std::map<std::string, void (*)()> groups = {
+    const std::map<std::string, std::function<void()>> groups = {
         {"integration", test_integration}, {"flicker", test_flicker}, {"figures", test_figures}};
-    std::vector<std::string> chosen(argv + 1, argv + argc);
-    if (chosen.empty())
-        for (const auto& group : groups)
-            chosen.push_back(group.first);
-    for (const auto& name : chosen) {
-        auto group = groups.find(name);
-        if (group == groups.end()) {
-            std::printf("unknown test group %s\n", name.c_str());
-            return 2;
-        }
-        std::printf("%s\n", name.c_str());
-        try {
-            group->second();
-        } catch (const Error& error) {
-            std::printf("  unexpected error: %s FAILED\n", error.what());
-            ++failures;
-        }
-    }
-    std::printf("%d check%s failed\n", failures, failures == 1 ? "" : "s");
-    return failures == 0 ? 0 : 1;
+    return run_groups(groups, argc, argv);
 }

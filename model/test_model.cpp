@@ -2,6 +2,7 @@
 
 #include "analysis.hpp"
 #include "scenarios.hpp"
+#include "test_checks.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -10,41 +11,13 @@
 #include <string>
 
 using namespace bosun::model;
+using namespace bosun::model::testing;
 
 namespace {
 
 const double pi = std::acos(-1.0);
 const double ps = 1e-12;
 const std::string cases = "tests/cases/model/";
-int failures = 0;
-
-void check(const std::string& what, bool good) {
-    std::printf("  %-64s %s\n", what.c_str(), good ? "ok" : "FAILED");
-    if (!good)
-        ++failures;
-}
-
-void near(const std::string& what, double got, double want, double tolerance) {
-    bool good = std::fabs(got - want) <= tolerance;
-    std::printf("  %-64s %s", what.c_str(), good ? "ok" : "FAILED");
-    if (!good) {
-        std::printf(" (got %.9g, want %.9g)", got, want);
-        ++failures;
-    }
-    std::printf("\n");
-}
-
-void fails(const std::string& what, const std::function<void()>& action, const std::string& message) {
-    try {
-        action();
-        check(what + " (no error raised)", false);
-    } catch (const Error& error) {
-        bool good = std::string(error.what()).find(message) != std::string::npos;
-        check(what, good);
-        if (!good)
-            std::printf("    message was: %s\n", error.what());
-    }
-}
 
 Parameters known() {
     return read_parameters(cases + "known.txt");
@@ -402,24 +375,5 @@ int main(int argc, char** argv) {
         {"restart", test_restart},       {"gain", test_gain},             {"bandwidth", test_bandwidth}, {"recovery", test_recovery},
         {"window", test_window},         {"spur", test_spur}, {"lock", test_lock},
         {"bench", test_bench}};
-    for (int i = 1; i < argc; ++i)
-        if (!groups.count(argv[i])) {
-            std::printf("unknown group %s\n", argv[i]);
-            return 2;
-        }
-    for (const auto& [name, test] : groups) {
-        bool wanted = argc == 1;
-        for (int i = 1; i < argc; ++i)
-            wanted = wanted || name == argv[i];
-        if (!wanted)
-            continue;
-        std::printf("%s\n", name.c_str());
-        try {
-            test();
-        } catch (const std::exception& error) {
-            check(std::string("unexpected error: ") + error.what(), false);
-        }
-    }
-    std::printf("%d failed\n", failures);
-    return failures == 0 ? 0 : 1;
+    return run_groups(groups, argc, argv);
 }
