@@ -56,8 +56,8 @@ PY
 }
 
 # List the d_cosim pins
-# d_cosim takes each vector most significant bit first, and the 53-bit output arrives as a low word
-# (bits 31..0) followed by a high word (bits 52..32).
+# d_cosim takes each vector most significant bit first, and the 57-bit output arrives as a low word
+# (bits 31..0) followed by a high word (bits 56..32).
 inputs=(ref_d rst_n slow_d fast_d disagree_d mismatch_d fb_a_d fb_b_d reg_we)
 for i in 0 1 2 3; do inputs+=("reg_addr$i"); done
 for i in $(seq 0 15); do inputs+=("reg_wdata$i"); done
@@ -65,17 +65,17 @@ outputs=(en_d)
 for i in $(seq 0 5); do outputs+=("coarse_d$i"); done
 for i in $(seq 0 14); do outputs+=("fine_therm_d$i"); done
 for i in $(seq 0 3); do outputs+=("fine_bin_d$i"); done
-for i in $(seq 0 5); do outputs+=("kick_slow_d$i"); done
-for i in $(seq 0 5); do outputs+=("kick_fast_d$i"); done
+for i in $(seq 0 7); do outputs+=("kick_slow_d$i"); done
+for i in $(seq 0 7); do outputs+=("kick_fast_d$i"); done
 for i in $(seq 0 4); do outputs+=("n_a_d$i"); done
 for i in $(seq 0 4); do outputs+=("n_b_d$i"); done
 outputs+=(arm_a_d arm_b_d clear_d lock_d cal_fail_d)
-[ ${#inputs[@]} -eq 29 ] && [ ${#outputs[@]} -eq 53 ] || { echo "loop: wrong co-simulation vector widths" >&2; exit 1; }
+[ ${#inputs[@]} -eq 29 ] && [ ${#outputs[@]} -eq 57 ] || { echo "loop: wrong co-simulation vector widths" >&2; exit 1; }
 cosim_in=""
 for ((i = 28; i >= 0; i--)); do cosim_in+=" ${inputs[i]}"; done
 cosim_out=""
 for ((i = 31; i >= 0; i--)); do cosim_out+=" ${outputs[i]}"; done
-for ((i = 52; i >= 32; i--)); do cosim_out+=" ${outputs[i]}"; done
+for ((i = 56; i >= 32; i--)); do cosim_out+=" ${outputs[i]}"; done
 
 # Build the loop deck
 deck_body() {
@@ -105,8 +105,8 @@ xip vdd vss ref_pin en_n
 + $(printf 'coarse_n%d ' $(seq 0 5))
 + $(printf 'fine_therm_n%d ' $(seq 0 14))
 + $(printf 'fine_bin_n%d ' $(seq 0 3))
-+ $(printf 'kick_slow_n%d ' $(seq 0 5))
-+ $(printf 'kick_fast_n%d ' $(seq 0 5))
++ $(printf 'kick_slow_n%d ' $(seq 0 7))
++ $(printf 'kick_fast_n%d ' $(seq 0 7))
 + $(printf 'n_a_n%d ' $(seq 0 4)) arm_a_n $(printf 'n_b_n%d ' $(seq 0 4)) arm_b_n
 + clear_n slow fast disagree mismatch refb fb_a fb_b dco_out clk_out bosun_analog
 
@@ -132,14 +132,14 @@ acosim [$cosim_in] [$cosim_out] logic
 aout [en_d $(printf 'coarse_d%d ' $(seq 0 5))
 + $(printf 'fine_therm_d%d ' $(seq 0 14))
 + $(printf 'fine_bin_d%d ' $(seq 0 3))
-+ $(printf 'kick_slow_d%d ' $(seq 0 5))
-+ $(printf 'kick_fast_d%d ' $(seq 0 5))
++ $(printf 'kick_slow_d%d ' $(seq 0 7))
++ $(printf 'kick_fast_d%d ' $(seq 0 7))
 + $(printf 'n_a_d%d ' $(seq 0 4)) arm_a_d $(printf 'n_b_d%d ' $(seq 0 4)) arm_b_d clear_d]
 + [en_n $(printf 'coarse_n%d ' $(seq 0 5))
 + $(printf 'fine_therm_n%d ' $(seq 0 14))
 + $(printf 'fine_bin_n%d ' $(seq 0 3))
-+ $(printf 'kick_slow_n%d ' $(seq 0 5))
-+ $(printf 'kick_fast_n%d ' $(seq 0 5))
++ $(printf 'kick_slow_n%d ' $(seq 0 7))
++ $(printf 'kick_fast_n%d ' $(seq 0 7))
 + $(printf 'n_a_n%d ' $(seq 0 4)) arm_a_n $(printf 'n_b_n%d ' $(seq 0 4)) arm_b_n clear_n] flop_out
 * a standard-cell flop output, inverted: high level for a 0
 .model flop_out dac_bridge out_low=$VDD out_high=0 out_undef=$HALF t_rise=80p t_fall=80p
