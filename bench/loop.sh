@@ -244,9 +244,9 @@ t_strike=$(awk -v t0="$t0" -v tref="$TREF" -v k="$STRIKE_CYCLE" 'BEGIN { printf 
 strike="* ion strike, a stimulus outside the IP
 istrike xip.xdiva.s0b 0 exp(0 16.25m $t_strike 10p $t_strike 90p)"
 
-# Measure the blocks for the model's run of this scenario
-# They run before the deck rather than beside it, because they now take about a minute.
-model_parameters loop scenario
+# Measure the blocks for the model's run of this scenario beside the locked run
+model_parameters loop scenario &
+blocks_job=$!
 
 echo "loop: locked run, $CYCLES REF cycles, strike at $t_strike s" >&2
 window_from=$(awk -v t0="$t0" -v tref="$TREF" -v c="$CYCLES" 'BEGIN { printf "%.6e", t0 + (c - 16) * tref - tref / 4 }')
@@ -268,6 +268,7 @@ quit
 EOF
 } > "$RUN/loop.sp"
 run_deck loop.sp
+wait "$blocks_job" || { echo "loop: the model's block runs failed" >&2; exit 1; }
 
 # Figures
 lock_out=$("$MEAS" lock "$RUN/loop.txt" "v(refb)" "v(fb_a)" "v(fb_b)" --level "$half" \

@@ -14,20 +14,23 @@ done
 cpu_start=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
 tick=$(getconf CLK_TCK)
 
+# Measure the noise beside the block fits, then add it to their parameters
+noise_parameters model &
+noise_job=$!
 model_parameters model
-noise_parameters model
+wait "$noise_job" || { echo "model: the noise runs failed" >&2; exit 1; }
+cat "$RUN/noise_parameters.txt" >> "$RUN/model_parameters.txt"
 PARAMETERS=$RUN/model_parameters.txt
 
-# Run the model
+# Start one model run in the background
+runs=()
+jobs_started=()
 model_run() {
     local output=$1 name=$2
     shift 2
-    if ! "$MODEL" "$name" "$PARAMETERS" "$@" > "$RUN/model_$output.out" 2> "$RUN/model_$output.log"; then
-        cat "$RUN/model_$output.log" >&2
-        echo "model: the $output run failed" >&2
-        exit 1
-    fi
-    cat "$RUN/model_$output.log" >&2
+    "$MODEL" "$name" "$PARAMETERS" "$@" > "$RUN/model_$output.out" 2> "$RUN/model_$output.log" &
+    jobs_started+=($!)
+    runs+=("$output")
 }
 
 # Run every case at every modulus; each run's figure is the worst of its cases
@@ -43,6 +46,17 @@ model_run strike strike
 model_run cold cold --seeds 3 --pair-offset 0 --pair-offset 10 --pair-offset -10 --pair-offset 15 --pair-offset -15
 model_run jitter jitter --seed 1 --flicker-corner "$(read_value noise_dco.result flicker_corner_hz)" \
     --spectra "$RUN/model_jitter_spectra.txt"
+
+# Wait for every run, and print their logs in order
+failed=0
+for k in "${!runs[@]}"; do
+    if ! wait "${jobs_started[k]}"; then
+        echo "model: the ${runs[k]} run failed" >&2
+        failed=1
+    fi
+    cat "$RUN/model_${runs[k]}.log" >&2
+done
+[ "$failed" -eq 0 ] || exit 1
 model_end=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
 
 step=$(read_figure model_step.out step_recovery_us)

@@ -64,6 +64,17 @@ model_parameters() {
     cpu_start=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$shell/stat)
     tick=$(getconf CLK_TCK)
 
+    # Bisect the detector's switching point beside the DCO and divider runs
+    {
+        echo ".include \"$SIGNOFF_HEADER\""
+        echo ".include \"$SIGNOFF_NETLIST\""
+        echo ".include \"$ROOT/bench/load_inverter.spice\""
+    } > "$RUN/model_cells.inc"
+    cp bench/model_detector.sp "$RUN/model_detector.sp"
+    echo "$tag: bisecting the detector's switching point" >&2
+    run_deck model_detector.sp &
+    local detector_job=$!
+
     # Write the DCO deck: the bands at both fine ends, then the kick and start-up in the band of 1 GHz
     {
         dco_circuit "DCO bands for the loop model at $CORNER"
@@ -241,14 +252,7 @@ EOF
         || { echo "$tag: the divider run is incomplete" >&2; exit 1; }
 
     # Find the detector's switching point, REF 50 % against the feedback 50 %
-    {
-        echo ".include \"$SIGNOFF_HEADER\""
-        echo ".include \"$SIGNOFF_NETLIST\""
-        echo ".include \"$ROOT/bench/load_inverter.spice\""
-    } > "$RUN/model_cells.inc"
-    cp bench/model_detector.sp "$RUN/model_detector.sp"
-    echo "$tag: bisecting the detector's switching point" >&2
-    run_deck model_detector.sp
+    wait "$detector_job" || { echo "$tag: the detector's switching point search failed" >&2; exit 1; }
     switching=$(read_value model_detector.log switch_s)
     bracket=$(read_value model_detector.log bracket_s)
     awk -v b="$bracket" 'BEGIN { exit !(b > 0 && b < 1e-12) }' \

@@ -117,14 +117,13 @@ DECK
     } > "$RUN/noise_dco.sp"
 }
 
-# Run the DCO and detector noise decks and append dco_period_jitter_s and detector_noise_s to
-# $RUN/model_parameters.txt; messages go to standard error under the tag $1
+# Run the DCO and detector noise decks and write dco_period_jitter_s and detector_noise_s to
+# $RUN/noise_parameters.txt; messages go to standard error under the tag $1
 noise_parameters() {
     local tag=$1 codes coarse fine shell cpu_start tick
     shell=$BASHPID
     cpu_start=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$shell/stat)
     tick=$(getconf CLK_TCK)
-    [ -s "$RUN/model_parameters.txt" ] || { echo "$tag: no model_parameters.txt to add the noise to" >&2; exit 1; }
 
     # Find the codes of 1 GHz
     codes=$(bash bench/dco_codes.sh 1000) || { echo "$tag: no DCO codes for 1 GHz" >&2; exit 1; }
@@ -177,7 +176,7 @@ noise_parameters() {
         echo "# DCO and detector noise, estimates from simulated sensitivities and .noise at $CORNER (schematic)"
         echo "dco_period_jitter_s = $jitter"
         echo "detector_noise_s = $detector"
-    } >> "$RUN/model_parameters.txt"
+    } > "$RUN/noise_parameters.txt"
     local cpu_end
     cpu_end=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$shell/stat)
     echo "$tag: noise runs $(( (cpu_end - cpu_start) / tick )) CPU-s at $CORNER" >&2
