@@ -15,9 +15,12 @@ cpu_start=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
 tick=$(getconf CLK_TCK)
 
 # Measure the noise beside the block fits, then add it to their parameters
+# Each runs in its own subshell, so that each counts only its own CPU time.
 noise_parameters model &
 noise_job=$!
-model_parameters model
+model_parameters model &
+blocks_job=$!
+wait "$blocks_job" || { echo "model: the block runs failed" >&2; exit 1; }
 wait "$noise_job" || { echo "model: the noise runs failed" >&2; exit 1; }
 cat "$RUN/noise_parameters.txt" >> "$RUN/model_parameters.txt"
 PARAMETERS=$RUN/model_parameters.txt
