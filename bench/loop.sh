@@ -315,6 +315,18 @@ grep -v ' phase error ' "$RUN/model_loop.log" | sed 's/^model: /loop: model /' >
 model_settle=$(read_figure model_loop.out settle_cycles)
 model_pp=$(read_figure model_loop.out pp_phase_ps)
 
+# Rerun the model with every band moved by -0.1 to +0.1 ps, to show how far the locked peak to
+# peak of one 16-cycle window moves with the fine code's delta-sigma carries
+for step in $(seq -10 10); do
+    awk -v d="$step" '$1 == "band" { printf "band %d %.6e %.6e\n", $2, $3 + d * 1e-14, $4 + d * 1e-14; next } { print }' \
+        "$RUN/model_parameters.txt" > "$RUN/model_offset.txt"
+    "$MODEL" loop "$RUN/model_offset.txt" --lag "$LEAD_PS" --cycles "$CYCLES" --strike-cycle "$STRIKE_CYCLE" \
+        --shift "$divider_shift" 2> /dev/null | awk '$1 == "pp_phase_ps" { print $3 }'
+done > "$RUN/model_pp_spread.txt"
+[ "$(wc -l < "$RUN/model_pp_spread.txt")" -eq 21 ] || { echo "loop: a model run with moved bands failed" >&2; exit 1; }
+sort -g "$RUN/model_pp_spread.txt" | awk '{ v[NR] = $1 } END {
+    printf "loop: model locked peak to peak with every band moved by -0.1 to +0.1 ps: %.2f to %.2f ps, median %.2f ps\n", v[1], v[NR], v[11] }' >&2
+
 # Compare each figure with the transistors'
 mismatch() {
     awk -v m="$1" -v t="$2" 'BEGIN { if (m == "" || !(t > 0)) exit 1; d = m - t; printf "%.1f", 100 * (d < 0 ? -d : d) / t }'
