@@ -22,6 +22,10 @@ HALF=$(awk -v v="$VDD" 'BEGIN{print v/2}')
 cpu_start=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
 tick=$(getconf CLK_TCK)
 
+# Measure the blocks for the model's run of this scenario beside the code search and the locked run
+model_parameters loop scenario &
+blocks_job=$!
+
 # Find the codes for 1 GHz at this corner
 if [[ " $BEHAVIOURAL " == *" dco "* ]]; then
     coarse=13; fine=13; lsb_ps=8
@@ -244,9 +248,6 @@ t_strike=$(awk -v t0="$t0" -v tref="$TREF" -v k="$STRIKE_CYCLE" 'BEGIN { printf 
 strike="* ion strike, a stimulus outside the IP
 istrike xip.xdiva.s0b 0 exp(0 16.25m $t_strike 10p $t_strike 90p)"
 
-# Measure the blocks for the model's run of this scenario beside the locked run
-model_parameters loop scenario &
-blocks_job=$!
 
 echo "loop: locked run, $CYCLES REF cycles, strike at $t_strike s" >&2
 window_from=$(awk -v t0="$t0" -v tref="$TREF" -v c="$CYCLES" 'BEGIN { printf "%.6e", t0 + (c - 16) * tref - tref / 4 }')
