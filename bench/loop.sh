@@ -22,6 +22,9 @@ HALF=$(awk -v v="$VDD" 'BEGIN{print v/2}')
 cpu_start=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
 tick=$(getconf CLK_TCK)
 
+# Stop any run still in the background when the bench stops early
+trap 'kill $(jobs -p) 2> /dev/null || true' EXIT
+
 # Measure the blocks for the model's run of this scenario beside the code search and the locked run
 model_parameters loop scenario &
 blocks_job=$!

@@ -14,6 +14,9 @@ done
 cpu_start=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
 tick=$(getconf CLK_TCK)
 
+# Stop any run still in the background when the bench stops early
+trap 'kill $(jobs -p) 2> /dev/null || true' EXIT
+
 # Measure the noise beside the block fits, then add it to their parameters
 # Each runs in its own subshell, so that each counts only its own CPU time.
 noise_parameters model &
