@@ -3,10 +3,10 @@
 module bosun_cosim (
   input  logic [28:0] digital_in,
   output logic [31:0] digital_out_low,
-  output logic [20:0] digital_out_high
+  output logic [24:0] digital_out_high
 );
 
-  logic [52:0] digital_out;
+  logic [56:0] digital_out;
 
   // The register read port stays out of the co-simulation, which never reads it.
   /* verilator lint_off UNUSEDSIGNAL */
@@ -30,21 +30,21 @@ module bosun_cosim (
     .coarse     (digital_out[6:1]),
     .fine_therm (digital_out[21:7]),
     .fine_bin   (digital_out[25:22]),
-    .kick_slow  (digital_out[31:26]),
-    .kick_fast  (digital_out[37:32]),
-    .n_a        (digital_out[42:38]),
-    .n_b        (digital_out[47:43]),
-    .arm_a      (digital_out[48]),
-    .arm_b      (digital_out[49]),
-    .clear      (digital_out[50]),
-    .lock       (digital_out[51]),
-    .cal_fail   (digital_out[52])
+    .kick_slow  (digital_out[33:26]),
+    .kick_fast  (digital_out[41:34]),
+    .n_a        (digital_out[46:42]),
+    .n_b        (digital_out[51:47]),
+    .arm_a      (digital_out[52]),
+    .arm_b      (digital_out[53]),
+    .clear      (digital_out[54]),
+    .lock       (digital_out[55]),
+    .cal_fail   (digital_out[56])
   );
 
   // Split the outputs at 32 bits
   // The d_cosim shim reads output bits with a 32-bit shift, so a wider port
   // returns wrong values from bit 31 up.
   assign digital_out_low = digital_out[31:0];
-  assign digital_out_high = digital_out[52:32];
+  assign digital_out_high = digital_out[56:32];
 
 endmodule

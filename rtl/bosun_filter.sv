@@ -15,19 +15,19 @@ module bosun_filter (
   output logic [15:0] integral,
   output logic [14:0] fine_therm,
   output logic [3:0]  fine_bin,
-  output logic [5:0]  kick_slow,
-  output logic [5:0]  kick_fast
+  output logic [7:0]  kick_slow,
+  output logic [7:0]  kick_fast
 );
 
   localparam logic [15:0] INTEGRAL_RESET = 16'h8000;
   localparam logic [15:0] INTEGRAL_TOP = 16'hffff;
-  localparam logic [5:0]  KICK_HALF = 6'd63;
+  localparam logic [7:0]  KICK_HALF = 8'd255;
 
   logic [7:0]  fraction_sum;
   logic        pass_slow;
   logic        pass_fast;
   logic [8:0]  kick_wide;
-  logic [5:0]  kick_size;
+  logic [7:0]  kick_size;
   logic [16:0] step_wide;
   logic [16:0] raised;
   logic [16:0] lowered;
@@ -46,6 +46,7 @@ module bosun_filter (
   assign pass_fast = track && decision_fast && !decision_slow;
 
   // Scale the kick by the gear's code, clipped to one kick half
+  // The widest kick is 32 times entry 15 (480), so nine bits hold it before the clip.
   always_comb begin
     case (kick_shift)
       2'd0:    kick_wide = {5'd0, kick_units};
@@ -54,7 +55,7 @@ module bosun_filter (
       default: kick_wide = {kick_units, 5'b00000};
     endcase
   end
-  assign kick_size = kick_wide > {3'd0, KICK_HALF} ? KICK_HALF : kick_wide[5:0];
+  assign kick_size = kick_wide > {1'b0, KICK_HALF} ? KICK_HALF : kick_wide[7:0];
 
   // Integrate with saturation
   assign step_wide = {9'd0, step} << step_shift;
@@ -80,14 +81,14 @@ module bosun_filter (
       fraction_sum <= 8'd0;
       fine_therm <= thermometer(INTEGRAL_RESET[15:12]);
       fine_bin <= INTEGRAL_RESET[11:8];
-      kick_slow <= 6'd0;
+      kick_slow <= 8'd0;
       kick_fast <= KICK_HALF;
     end else begin
       integral <= integral_next;
       fraction_sum <= track ? fraction_next[7:0] : 8'd0;
       fine_therm <= thermometer(fine_code[7:4]);
       fine_bin <= fine_code[3:0];
-      kick_slow <= pass_slow ? kick_size : 6'd0;
+      kick_slow <= pass_slow ? kick_size : 8'd0;
       kick_fast <= pass_fast ? KICK_HALF - kick_size : KICK_HALF;
     end
   end

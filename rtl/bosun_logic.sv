@@ -20,8 +20,8 @@ module bosun_logic (
   output logic [5:0]  coarse,
   output logic [14:0] fine_therm,
   output logic [3:0]  fine_bin,
-  output logic [5:0]  kick_slow,
-  output logic [5:0]  kick_fast,
+  output logic [7:0]  kick_slow,
+  output logic [7:0]  kick_fast,
   output logic [4:0]  n_a,
   output logic [4:0]  n_b,
   output logic        arm_a,
@@ -92,7 +92,7 @@ module bosun_logic (
 
   assign reset_n = reset_sync[1];
 
-  // Select the kick units of the band group
+  // Select the kick table entry of the band group
   assign kick_units = kick_table[4 * coarse[5:3] +: 4];
 
   // Take the gear of a band move from the mover

@@ -32,7 +32,7 @@ $(COSIM_LIB): $(COSIM_SOURCES) $(RTL_HEADERS) rtl/rtl.mk
 	@test -f $(COSIM_DIR)/.so || { tail -30 $(COSIM_DIR)/vlnggen.log; \
 	    echo "cosim: no library built, see $(COSIM_DIR)/vlnggen.log"; exit 1; }
 	@cat $(COSIM_DIR)/_obj_dir/inputs.h $(COSIM_DIR)/_obj_dir/outputs.h | grep VL_DATA \
-	    | tr -d ' \n' | grep -qx 'VL_DATA(,digital_in,28,0)VL_DATA(,digital_out_low,31,0)VL_DATA(,digital_out_high,20,0)' \
+	    | tr -d ' \n' | grep -qx 'VL_DATA(,digital_in,28,0)VL_DATA(,digital_out_low,31,0)VL_DATA(,digital_out_high,24,0)' \
 	    || { echo "cosim: unexpected port order in $(COSIM_DIR)/_obj_dir"; exit 1; }
 	mv $(COSIM_DIR)/.so $(COSIM_LIB)
 	@echo "cosim: built $(COSIM_LIB)"

@@ -24,8 +24,8 @@ outputs=(dco_en)
 for i in $(seq 0 5); do outputs+=("coarse$i"); done
 for i in $(seq 0 14); do outputs+=("fine_therm$i"); done
 for i in $(seq 0 3); do outputs+=("fine_bin$i"); done
-for i in $(seq 0 5); do outputs+=("kick_slow$i"); done
-for i in $(seq 0 5); do outputs+=("kick_fast$i"); done
+for i in $(seq 0 7); do outputs+=("kick_slow$i"); done
+for i in $(seq 0 7); do outputs+=("kick_fast$i"); done
 for i in $(seq 0 4); do outputs+=("n_a$i"); done
 for i in $(seq 0 4); do outputs+=("n_b$i"); done
 outputs+=(arm_a arm_b clear lock cal_fail)
@@ -35,7 +35,7 @@ cosim_in=""
 for ((i = 28; i >= 0; i--)); do cosim_in+=" d_${inputs[i]}"; done
 cosim_out=""
 for ((i = 31; i >= 0; i--)); do cosim_out+=" d_${outputs[i]}"; done
-for ((i = 52; i >= 32; i--)); do cosim_out+=" d_${outputs[i]}"; done
+for ((i = 56; i >= 32; i--)); do cosim_out+=" d_${outputs[i]}"; done
 
 source_pins=""
 for ((i = 1; i <= 28; i++)); do source_pins+=" d_${inputs[i]}"; done
@@ -87,7 +87,7 @@ stimulus=(
 # A row holds edge, dco_en, coarse, fine code, kick_slow, kick_fast, n (both dividers), lock,
 # arm (both dividers), clear and cal_fail, checked 6 ns after that REF fall. The warm start
 # begins in the boost, so the slow decision at fall 10 and the fast one that ends the boost at
-# fall 11 both take 12K, clipped to the 63 units of a kick half. clear toggles at
+# fall 11 both take 12K of entry 6 (72 of the 255 steps of a kick half). clear toggles at
 # every fall from the fifth, once the reset synchroniser has let go. arm rises at the eighth
 # consecutive fall with mismatch high (falls 10 to 17) and at no other. A write of N at fall
 # 18 drops lock at fall 19 and restarts the search at mid band. The cold start from fall 22
@@ -95,21 +95,21 @@ stimulus=(
 # spends 82 cycles on each count: coarse 8 is under trial at fall 300, and the recount at
 # coarse 0 and fine 0 raises cal_fail near fall 665.
 checks=(
-    "2 0 32 128 0 63 20 0 0 0 0"
-    "8 1 42 100 0 63 20 1 0 0 0"
-    "9 1 42 100 0 63 20 1 0 1 0"
-    "10 1 42 101 63 63 20 1 0 0 0"
-    "11 1 42 100 0 0 20 1 0 1 0"
-    "12 1 42 101 0 63 20 1 0 0 0"
-    "16 1 42 101 0 63 20 1 0 0 0"
-    "17 1 42 100 0 63 20 1 1 1 0"
-    "18 1 32 128 0 63 13 1 0 0 0"
-    "19 1 32 128 0 63 13 0 0 1 0"
-    "21 0 32 128 0 63 20 0 0 1 0"
-    "22 1 32 128 0 63 20 0 0 0 0"
-    "300 1 8 128 0 63 20 0 0 0 0"
-    "700 1 0 0 0 63 20 0 0 0 1"
-    "721 0 32 128 0 63 20 0 0 0 0"
+    "2 0 32 128 0 255 20 0 0 0 0"
+    "8 1 42 100 0 255 20 1 0 0 0"
+    "9 1 42 100 0 255 20 1 0 1 0"
+    "10 1 42 101 72 255 20 1 0 0 0"
+    "11 1 42 100 0 183 20 1 0 1 0"
+    "12 1 42 101 0 255 20 1 0 0 0"
+    "16 1 42 101 0 255 20 1 0 0 0"
+    "17 1 42 100 0 255 20 1 1 1 0"
+    "18 1 32 128 0 255 13 1 0 0 0"
+    "19 1 32 128 0 255 13 0 0 1 0"
+    "21 0 32 128 0 255 20 0 0 1 0"
+    "22 1 32 128 0 255 20 0 0 0 0"
+    "300 1 8 128 0 255 20 0 0 0 0"
+    "700 1 0 0 0 255 20 0 0 0 1"
+    "721 0 32 128 0 255 20 0 0 0 0"
 )
 vectors=(en_code coarse_code therm_code bin_code slow_code fast_code n_a_code n_b_code lock_code arm_a_code
          arm_b_code clear_code fail_code)
@@ -148,8 +148,8 @@ tran 50p 14500n
 let coarse_code = $(bus coarse 6)
 let therm_code = $(bus fine_therm 15)
 let bin_code = $(bus fine_bin 4)
-let slow_code = $(bus kick_slow 6)
-let fast_code = $(bus kick_fast 6)
+let slow_code = $(bus kick_slow 8)
+let fast_code = $(bus kick_fast 8)
 let n_a_code = $(bus n_a 5)
 let n_b_code = $(bus n_b 5)
 let en_code = v(dco_en)/$VDD

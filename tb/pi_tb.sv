@@ -27,6 +27,8 @@ module pi_tb;
   localparam logic [3:0] RESYNC = 4'd7;
   localparam logic [3:0] BAND_STEP = 4'd8;
 
+  localparam int KICK_HALF = 255;
+
   localparam logic [15:0] CONTROL_RESET = 16'h0050;
   localparam logic [15:0] WARM_START = 16'h0053;
   localparam logic [15:0] COLD_START = 16'h0051;
@@ -62,8 +64,8 @@ module pi_tb;
   logic [5:0]  coarse;
   logic [14:0] fine_therm;
   logic [3:0]  fine_bin;
-  logic [5:0]  kick_slow;
-  logic [5:0]  kick_fast;
+  logic [7:0]  kick_slow;
+  logic [7:0]  kick_fast;
   logic [4:0]  n_a;
   logic [4:0]  n_b;
   logic        arm_a;
@@ -74,7 +76,7 @@ module pi_tb;
 
   logic [28:0] packed_in;
   logic [31:0] packed_low;
-  logic [20:0] packed_high;
+  logic [24:0] packed_high;
 
   int  passed = 0;
   int  failed = 0;
@@ -358,18 +360,18 @@ module pi_tb;
     fast = 1'b0;
 
     kick = kick_multiple(gear) * kick_units;
-    if (kick > 63)
-      kick = 63;
+    if (kick > KICK_HALF)
+      kick = KICK_HALF;
     expected = int'(start_value) + sign * step_multiple(gear, locked) * step_size;
     if (expected < 0)
       expected = 0;
     if (expected > 65535)
       expected = 65535;
 
-    check_value($sformatf("%s, %s, kick_slow", what, gear_name(gear)), {26'd0, kick_slow},
+    check_value($sformatf("%s, %s, kick_slow", what, gear_name(gear)), {24'd0, kick_slow},
                 sign > 0 ? kick : 0);
-    check_value($sformatf("%s, %s, kick_fast", what, gear_name(gear)), {26'd0, kick_fast},
-                sign < 0 ? 63 - kick : 63);
+    check_value($sformatf("%s, %s, kick_fast", what, gear_name(gear)), {24'd0, kick_fast},
+                sign < 0 ? KICK_HALF - kick : KICK_HALF);
     read(INTEGRAL, end_value);
     check_value($sformatf("%s, %s, integral", what, gear_name(gear)), {16'd0, end_value},
                 expected);
@@ -452,8 +454,8 @@ module pi_tb;
     check_value({what, ", coarse"}, {26'd0, coarse}, 32);
     check_value({what, ", fine_therm"}, {17'd0, fine_therm}, 'h00ff);
     check_value({what, ", fine_bin"}, {28'd0, fine_bin}, 0);
-    check_value({what, ", kick_slow"}, {26'd0, kick_slow}, 0);
-    check_value({what, ", kick_fast"}, {26'd0, kick_fast}, 63);
+    check_value({what, ", kick_slow"}, {24'd0, kick_slow}, 0);
+    check_value({what, ", kick_fast"}, {24'd0, kick_fast}, KICK_HALF);
     check_value({what, ", n_a"}, {27'd0, n_a}, 20);
     check_value({what, ", n_b"}, {27'd0, n_b}, 20);
     check_value({what, ", arm_a"}, {31'd0, arm_a}, 0);
@@ -650,8 +652,8 @@ module pi_tb;
       tick();
       slow = 1'b0;
       fast = 1'b0;
-      check_value($sformatf("group %0d both, kick_slow", group), {26'd0, kick_slow}, 0);
-      check_value($sformatf("group %0d both, kick_fast", group), {26'd0, kick_fast}, 63);
+      check_value($sformatf("group %0d both, kick_slow", group), {24'd0, kick_slow}, 0);
+      check_value($sformatf("group %0d both, kick_fast", group), {24'd0, kick_fast}, KICK_HALF);
       check_register(INTEGRAL, value, $sformatf("group %0d both, INTEGRAL", group));
     end
 
@@ -672,10 +674,17 @@ module pi_tb;
     acquire(6'd63, 16'hffff, 8'hff);
     write(INTEGRAL, 16'hf800);
     decide(1, G8, "top rail in 32K");
-    check_value("32K clipped to the kick half", {26'd0, kick_slow}, 63);
+    check_value("32K clipped to the kick half", {24'd0, kick_slow}, KICK_HALF);
     decide(-1, G8, "off top rail in 32K");
     write(INTEGRAL, 16'h0800);
     decide(-1, G8, "bottom rail in 32K");
+
+    // Pass a kick wider than six bits unclipped on either half
+    acquire(6'd20, 16'h0700, 8'd4);
+    decide(1, G8, "32K of entry 7, slow");
+    check_value("32K of entry 7, kick_slow", {24'd0, kick_slow}, 224);
+    decide(-1, G8, "32K of entry 7, fast");
+    check_value("32K of entry 7, kick_fast", {24'd0, kick_fast}, 31);
 
     // Average the fine code over 256 holds
     $display("pi_tb: delta-sigma average");

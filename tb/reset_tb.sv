@@ -24,8 +24,8 @@ module reset_tb;
   logic [5:0]  coarse;
   logic [14:0] fine_therm;
   logic [3:0]  fine_bin;
-  logic [5:0]  kick_slow;
-  logic [5:0]  kick_fast;
+  logic [7:0]  kick_slow;
+  logic [7:0]  kick_fast;
   logic [4:0]  n_a;
   logic [4:0]  n_b;
   logic        arm_a;
@@ -101,8 +101,8 @@ module reset_tb;
   function automatic int unknown_now();
     return unknown_bits(reg_rdata, 16) + unknown_bits({15'd0, dco_en}, 1)
          + unknown_bits({10'd0, coarse}, 6) + unknown_bits({1'b0, fine_therm}, 15)
-         + unknown_bits({12'd0, fine_bin}, 4) + unknown_bits({10'd0, kick_slow}, 6)
-         + unknown_bits({10'd0, kick_fast}, 6) + unknown_bits({11'd0, n_a}, 5)
+         + unknown_bits({12'd0, fine_bin}, 4) + unknown_bits({8'd0, kick_slow}, 8)
+         + unknown_bits({8'd0, kick_fast}, 8) + unknown_bits({11'd0, n_a}, 5)
          + unknown_bits({11'd0, n_b}, 5) + unknown_bits({15'd0, arm_a}, 1)
          + unknown_bits({15'd0, arm_b}, 1) + unknown_bits({15'd0, clear}, 1)
          + unknown_bits({15'd0, lock}, 1) + unknown_bits({15'd0, cal_fail}, 1);
