@@ -264,7 +264,7 @@ JitterRun locked_jitter(const Parameters& parameters, const NoiseFigures& figure
     run.rms = std::sqrt(integrate(run.spectrum, band_low, band_high));
     run.held = loop.codes().lock && lock_losses(loop.trace().lock, first) == 0;
 
-    // Count kicks of four low-gear units or more after the settling, each a boosted decision
+    // Count kicks of four times the low-gear kick or more after the settling, each a boosted decision
     int smallest = 0;
     for (const auto& kick : loop.trace().kicks)
         if (kick.second != 0 && (smallest == 0 || std::abs(kick.second) < smallest))

@@ -1,6 +1,8 @@
 // Verilated loop logic
 #pragma once
 
+#include "parameters.hpp"
+
 #include <memory>
 
 class Vbosun_logic;
@@ -19,7 +21,7 @@ struct LogicInputs {
 // Outputs decoded to codes; today's logic drives one modulus and one arm for both dividers
 struct Codes {
     bool enable = false;
-    int coarse = 0, fine = 0, kick_slow = 0, kick_fast = 63;
+    int coarse = 0, fine = 0, kick_slow = 0, kick_fast = kick_half;
     int n_a = 20, n_b = 20;
     bool arm_a = false, arm_b = false, clear = false, lock = false, cal_fail = false;
     int reg_rdata = 0;

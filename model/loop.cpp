@@ -163,7 +163,7 @@ void Loop::apply(const Codes& next) {
     if (next.coarse != before.coarse && next.enable)
         record.coarse.emplace_back(time, next.coarse);
     if (next.kick_slow != before.kick_slow || next.kick_fast != before.kick_fast)
-        record.kicks.emplace_back(time, next.kick_slow - (63 - next.kick_fast));
+        record.kicks.emplace_back(time, next.kick_slow - (kick_half - next.kick_fast));
 
     // Start or stop the DCO, or move its next edge to the new period
     if (next.enable && !before.enable) {

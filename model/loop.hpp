@@ -34,6 +34,7 @@ struct Trace {
     std::vector<double> dco_edges;
     std::vector<Transition> lock, cal_fail;
     std::vector<std::pair<double, int>> coarse;
+    // Net kick in code steps, positive slow
     std::vector<std::pair<double, int>> kicks;
     std::vector<double> restarts_a, restarts_b;
     int passed = 0, holds = 0, disagreements = 0;

@@ -27,7 +27,7 @@ double Parameters::kick_unit_at(int coarse) const {
 
 double Parameters::period(int coarse, int fine, int kick_slow, int kick_fast) const {
     const Band& here = band(coarse);
-    double kick = kick_slow - (63 - kick_fast);
+    double kick = kick_slow - (kick_half - kick_fast);
     return here.fine0 + (here.fine255 - here.fine0) * fine / 255.0 + kick_unit_at(coarse) * kick;
 }
 

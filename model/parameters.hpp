@@ -12,6 +12,9 @@ struct Error : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
+// Full code of one kick half, in quarter-unit code steps
+constexpr int kick_half = 255;
+
 // Periods in seconds, one DCO period each
 struct Band {
     double fine0, fine255;
@@ -23,6 +26,7 @@ struct Parameters {
     double logic_delay = 0;
 
     std::array<Band, 64> bands{};
+    // Weight of one kick code step (a quarter unit), seconds a DCO period
     double kick_unit = 0;
     int kick_band = -1;
     double start_delay = 0;

@@ -28,9 +28,9 @@ Parameters known() {
 void test_partial() {
     Parameters p = read_parameters(cases + "partial.txt");
     near("band 29 at fine 255", p.band(29).fine255, 1.03e-9, 1e-18);
-    near("kick unit in band 27", p.kick_unit_at(27), 0.5 * ps, 1e-18);
+    near("kick code step in band 27", p.kick_unit_at(27), 0.125 * ps, 1e-18);
     check("high time at N = 20", p.high_cycles(20) == 10);
-    fails("band 30 used", [&] { p.period(30, 0, 0, 63); }, "band 30 is not in the parameter file");
+    fails("band 30 used", [&] { p.period(30, 0, 0, kick_half); }, "band 30 is not in the parameter file");
     fails("kick unit in band 26", [&] { p.kick_unit_at(26); }, "band 26 is not in the parameter file");
     fails("N = 10 used", [&] { p.high_cycles(10); }, "no divider high time for modulus 10");
 
@@ -65,10 +65,10 @@ void test_parameters() {
 
     fails("missing file", [] { read_parameters(cases + "no_such_file.txt"); }, "cannot open file");
     fails("empty file", [] { read_parameters(cases + "empty.txt"); }, "no corner");
-    fails("band missing, then used", [] { read_parameters(cases + "missing_band.txt").period(17, 0, 0, 63); },
+    fails("band missing, then used", [] { read_parameters(cases + "missing_band.txt").period(17, 0, 0, kick_half); },
           "band 17 is not in the parameter file");
     fails("garbled number", [] { read_parameters(cases + "garbled_number.txt"); },
-          "garbled_number.txt:6: '0.5e-1x' is not a number");
+          "garbled_number.txt:8: '0.125e-1x' is not a number");
     fails("file cut in a band row", [] { read_parameters(cases + "cut_mid_row.txt"); },
           "cut_mid_row.txt:30: band needs 3 values, found 2");
     fails("modulus missing, then used", [] { read_parameters(cases + "missing_modulus.txt").high_cycles(15); },
@@ -95,12 +95,15 @@ void test_parameters() {
 
 void test_dco() {
     Parameters p = known();
-    near("period at fine 0, hold", p.period(28, 0, 0, 63), 0.98e-9, 1e-18);
-    near("period at fine 255, hold", p.period(28, 255, 0, 63), 1.02e-9, 1e-18);
-    near("period at fine 51", p.period(28, 51, 0, 63), 0.988e-9, 1e-18);
-    near("slow kick of 4 units", p.period(28, 0, 4, 63) - p.period(28, 0, 0, 63), 2 * ps, 1e-18);
-    near("fast kick of 4 units", p.period(28, 0, 0, 59) - p.period(28, 0, 0, 63), -2 * ps, 1e-18);
-    near("kick unit scaled by the band's fine range", p.kick_unit_at(0), 0.5 * ps, 1e-18);
+    double hold = p.period(28, 0, 0, kick_half);
+    near("period at fine 0, hold", hold, 0.98e-9, 1e-18);
+    near("period at fine 255, hold", p.period(28, 255, 0, kick_half), 1.02e-9, 1e-18);
+    near("period at fine 51", p.period(28, 51, 0, kick_half), 0.988e-9, 1e-18);
+    near("slow kick of 16 steps", p.period(28, 0, 16, kick_half) - hold, 2 * ps, 1e-18);
+    near("fast kick of 16 steps", p.period(28, 0, 0, kick_half - 16) - hold, -2 * ps, 1e-18);
+    near("slow kick of 200 steps", p.period(28, 0, 200, kick_half) - hold, 25 * ps, 1e-18);
+    near("fast half fully on", p.period(28, 0, 0, 0) - hold, -31.875 * ps, 1e-18);
+    near("kick code step scaled by the band's fine range", p.kick_unit_at(0), 0.125 * ps, 1e-18);
 
     Setting setting = setting_for(p, 1e9);
     check("1 GHz in band 28", setting.coarse == 28);
@@ -113,8 +116,8 @@ void test_dco() {
     const auto& edges = loop.trace().dco_edges;
     check("DCO runs before the stream", edges.size() > 40);
     const Codes& codes = loop.codes();
-    check("preset band applied", codes.coarse == 28 && codes.kick_slow == 0 && codes.kick_fast == 63);
-    double expected = p.period(28, codes.fine, 0, 63);
+    check("preset band applied", codes.coarse == 28 && codes.kick_slow == 0 && codes.kick_fast == kick_half);
+    double expected = p.period(28, codes.fine, 0, kick_half);
     near("DCO period at the applied fine code", edges[20] - edges[19], expected, 1e-18);
     check("stream starts after the divider's edges", first > loop.trace().fb_a_rises.back());
 }
@@ -128,7 +131,7 @@ void test_modulus() {
         Loop loop(p, {}, true);
         double first = warm_start(loop, modulus, 0, 300 * ps);
         const auto& rises = loop.trace().fb_a_rises;
-        double period = p.period(loop.codes().coarse, loop.codes().fine, 0, 63);
+        double period = p.period(loop.codes().coarse, loop.codes().fine, 0, kick_half);
         near(name + "output period of N DCO periods", rises[rises.size() - 1] - rises[rises.size() - 2],
              modulus * period, 1e-15);
         near(name + "DCO within 1 % of N x 50 MHz", period * modulus / p.ref_period, 1, 0.01);
@@ -151,7 +154,7 @@ void test_divider() {
     const auto& rises = loop.trace().fb_a_rises;
     const auto& edges = loop.trace().dco_edges;
     check("divider A has rising edges", rises.size() >= 2);
-    double period = p.period(28, loop.codes().fine, 0, 63);
+    double period = p.period(28, loop.codes().fine, 0, kick_half);
     near("one output period of 20 DCO periods", rises[1] - rises[0], 20 * period, 1e-15);
     double behind = 0;
     for (double edge : edges)

@@ -252,7 +252,7 @@ std::string tone_boost(const Parameters& parameters) {
     double first = warm_start(loop, 20, 0, parameters.switch_a);
     double from = first + 100 * parameters.ref_period;
     loop.run_until(from + 1000 * parameters.ref_period);
-    int smallest = 64, largest = 0;
+    int smallest = kick_half + 1, largest = 0;
     for (const auto& [time, kick] : loop.trace().kicks)
         if (time > first && kick != 0) {
             smallest = std::min(smallest, std::abs(kick));
@@ -260,7 +260,7 @@ std::string tone_boost(const Parameters& parameters) {
                 largest = std::max(largest, std::abs(kick));
         }
     std::string state = describe(loop) + ", kicks of " + std::to_string(smallest) + " to " +
-                        std::to_string(largest) + " units";
+                        std::to_string(largest) + " code steps";
     if (largest >= 4 * smallest)
         return "boost entered: " + state;
     if (!loop.codes().lock || lock_losses(loop.trace().lock, first) > 0)

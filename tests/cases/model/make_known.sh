@@ -9,7 +9,9 @@ cd "$(dirname "$0")"
     echo "ref_period_s = 20e-9"
     echo "logic_delay_s = 400e-12"
     echo "start_delay_s = 200e-12"
-    echo "kick_unit_s = 0.5e-12"
+    echo "# kick_unit_s is the weight of one quarter-unit kick code step, scaled by 1/4 from this set's"
+    echo "# earlier whole-unit figure of 0.5e-12 s"
+    echo "kick_unit_s = 0.125e-12"
     echo "kick_band = 28"
     echo "divider_rise_delay_s = 250e-12"
     echo "divider_fall_delay_s = 200e-12"
@@ -27,7 +29,7 @@ cd "$(dirname "$0")"
 
 # Inputs that must fail
 grep -v '^band 17 ' known.txt > missing_band.txt
-sed 's/^kick_unit_s = 0.5e-12/kick_unit_s = 0.5e-1x/' known.txt > garbled_number.txt
+sed 's/^kick_unit_s = 0.125e-12/kick_unit_s = 0.125e-1x/' known.txt > garbled_number.txt
 head -30 known.txt | sed '$ s/ [^ ]*$//' > cut_mid_row.txt
 grep -v '^divider_high 15 ' known.txt > missing_modulus.txt
 grep -v '^switch_b_s' known.txt > missing_key.txt
