@@ -16,7 +16,7 @@ In the RTL the REF input is named `ref_clk`, because `ref` is a SystemVerilog ke
 
 | Output | Use |
 |---|---|
-| `dco_en`, `coarse[5:0]`, `fine_therm[14:0]`, `fine_bin[3:0]`, `kick_slow[5:0]`, `kick_fast[5:0]` | DCO codes |
+| `dco_en`, `coarse[5:0]`, `fine_therm[14:0]`, `fine_bin[3:0]`, `kick_slow[7:0]`, `kick_fast[7:0]` | DCO codes |
 | `n_a[4:0]`, `arm_a` | divider A's modulus and restart |
 | `n_b[4:0]`, `arm_b` | divider B's modulus and restart |
 | `clear` | toggles at every falling edge to clear the compare block's flag |
@@ -79,11 +79,11 @@ Each cycle the kick bank shows that cycle's decision only.
 
 | Decision | `kick_slow` | `kick_fast` |
 |---|---|---|
-| slow (+1) | kick size | 63 |
-| fast (−1) | 0 | 63 − kick size |
-| hold | 0 | 63 |
+| slow (+1) | kick size | 255 |
+| fast (−1) | 0 | 255 − kick size |
+| hold | 0 | 255 |
 
-The kick size is the gear's multiple of K, clipped to 63. K is the entry of the kick table selected by `coarse[5:3]`. The reset values come from `KICK_TABLE_RESET` in `rtl/bosun_kick_table.svh` and are the same at every corner.
+Each kick half is an 8-bit binary code in which bit i weighs 2^i kick steps. A step is a quarter of the kick unit of the earlier 6-bit halves. The kick size is the gear's multiple of K, clipped to 255. K is the entry of the kick table selected by `coarse[5:3]`, in steps. The reset values come from `KICK_TABLE_RESET` in `rtl/bosun_kick_table.svh` and are the same at every corner.
 
 The integral has 8 integer and 8 fractional bits. A slow decision adds the gear's step and a fast one subtracts it, and the result saturates at 0x0000 and 0xFFFF. While the loop runs, a first-order delta-sigma modulator adds the fraction into an 8-bit accumulator at every falling edge, and the fine code is the integer part plus the carry, clipped to 255. Over any 256 holds the fine code therefore averages the integral exactly. The fine code leaves as `fine_therm[i] = (code[7:4] > i)` and `fine_bin = code[3:0]`. Outside the loop state the accumulator is cleared, the kick is at hold and the fine code is the integer part.
 
@@ -107,11 +107,11 @@ S is the STEP register, whose reset value 2 is 1/128 of a fine LSB.
 
 The integral step in lock is a quarter of the step before lock. While the kick pulls a phase error E back at K a cycle, the integral speeds or slows the DCO by E S / K a cycle (S taken in ps a REF cycle), and once that passes K the loop rings at its own slew limit for hundreds of cycles. With K of 2.5 to 3.6 ps and S of 1/32 LSB that happened from E of about 30 ps, which a boost's overshoot or a 50 ps tone reaches. At 1/128 LSB the bound is 120 to 160 ps. Acquisition and the low gear before lock keep the larger step, so cold start is not slowed.
 
-Only the low gear's K sets the loop bandwidth, because the model's widest -3 dB point comes from the smallest (10 ps) tone, which the low gear tracks. The table therefore gives K of 2 to 4 ps per REF cycle at 1 GHz, one kick unit at every corner. The other gears keep kicks of 4 to 63 units: the acquisition ladder pulls in the error left by the fine search, the band move re-acquires after its integral shift, and the boost catches a phase that low gear cannot follow. Kicks above 63 units are clipped, so 32K is 63 units from a K of 2 units up.
+Only the low gear's K sets the loop bandwidth, because the model's widest -3 dB point comes from the smallest (10 ps) tone, which the low gear tracks. The kick per REF cycle is N times the kick per DCO period, and a band group holds different N at different corners, so the table must keep K between 2 and 3.5 ps per REF cycle at every N from 10 to 20 and every corner. Whole units of the earlier kick bank could not do that, and quarter-unit steps can. The other gears keep kicks of 4 to 32 times K: the acquisition ladder pulls in the error left by the fine search, the band move re-acquires after its integral shift, and the boost catches a phase that low gear cannot follow. Kicks above 255 steps are clipped, so 32K is 255 steps from an entry of 8 up. The 12K gear is never clipped.
 
-A boost from low gear starts at 4K and steps up to 12K after eight boosted decisions of its sign. Holds between them do not count. A boost set off by noise or a small frequency step then overshoots by 4K at most, and a large one still meets 12K before the boost's 16th passed decision drops lock. A boost from low gear pulls in 8K + 8 × 4K + 8 × 12K = 136K (at least 340 ps) before that loss.
+A boost from low gear starts at 4K and steps up to 12K after eight boosted decisions of its sign. Holds between them do not count. A boost set off by noise or a small frequency step then overshoots by 4K at most, and a large one still meets 12K before the boost's 16th passed decision drops lock. A boost from low gear pulls in 8K + 8 × 4K + 8 × 12K = 136K (about 330 ps at the smallest K of the model's warm-start bands, 2.41 ps at ss and N = 17) before that loss.
 
-A warm start begins in the boost at 12K, so that the phase error left by the start is pulled in from the first decision. It does not climb the 4K ladder, because the locked run's 300 ps start must arrive within the boost's 16 passed decisions at every corner with the integral preset up to half an LSB off. With K of 2.5 ps (ff) to 3.6 ps (ss), 16 × 12K is 480 to 690 ps. In the model the warm start at 12K is within 30 ps of REF from cycle 12 at tt, 7 at ss and 10 at ff and keeps lock for every preset from -0.5 to +0.5 LSB. Starting it at 4K, the model lost lock at ff even with an exact preset, and at tt with the preset 0.2 LSB or more low. The first passed decision of a warm start sets the sign of its boost.
+A warm start begins in the boost at 12K, so that the phase error left by the start is pulled in from the first decision. It does not climb the 4K ladder, because the locked run's 300 ps start must arrive within the boost's 16 passed decisions at every corner with the integral preset up to half an LSB off. With K of 2.6 ps (ss) to 3.1 ps (ff) at N = 20, 16 × 12K is 500 to 600 ps. In the model the warm start at 12K settles within 30 ps by cycle 12 at tt, 10 at ss and 8 at ff, and keeps lock for every preset from -0.5 to +0.5 LSB at every N. Starting it at 4K, the model lost lock at ff even with an exact preset, and at tt with the preset 0.2 LSB or more low. The first passed decision of a warm start sets the sign of its boost.
 
 A run is the number of consecutive same-sign passed decisions. A single hold or two neither extends nor breaks it, but three holds in a row clear it in every gear. In acquisition every cycle counts, passed or hold, unless it is a passed decision that makes a run of four or more, which clears the count instead. A run carries across gear changes. Lock is set after 32 cycles in low gear, and holds count toward them. Entering boost restarts that count, and cycles in boost do not add to it.
 
@@ -169,7 +169,7 @@ After a move to a slower band, no move back is made until the fine code has reac
 | `dco_en`, `arm_a`, `arm_b`, `clear`, `lock`, `cal_fail` | 0 |
 | `coarse` | 32 |
 | `fine_therm`, `fine_bin` | 0x00FF, 0 (fine code 128) |
-| `kick_slow`, `kick_fast` | 0, 63 |
+| `kick_slow`, `kick_fast` | 0, 255 |
 | `n_a`, `n_b` | 20 |
 
 ## Clocks
@@ -186,7 +186,7 @@ A write (`reg_we`, `reg_addr`, `reg_wdata`) is captured at the falling edge of R
 | 1 | STATUS | [0] lock, [1] sticky loss of lock, [2] `cal_fail`, [4:3] band-move count, [7:5] sequencer state, [15:8] disagreement count | 0x0000 | read; write 1 to bit 1 to clear the sticky flag, or to bit 8 to clear the disagreement count |
 | 2 | BAND | [5:0] coarse code | 0x0020 | read and write |
 | 3 | INTEGRAL | [15:0] integral, 8.8 | 0x8000 | read and write |
-| 4 | KICK_LOW | [4i+3:4i] K in kick units for `coarse[5:3]` = i, i = 0 to 3 | `KICK_TABLE_RESET[15:0]` | read and write |
+| 4 | KICK_LOW | [4i+3:4i] K in quarter-unit kick steps for `coarse[5:3]` = i, i = 0 to 3 | `KICK_TABLE_RESET[15:0]` | read and write |
 | 5 | KICK_HIGH | the same for i = 4 to 7 | `KICK_TABLE_RESET[31:16]` | read and write |
 | 6 | STEP | [7:0] integral step in lock S, 8.8 | 0x0002 | read and write |
 | 7 | RESYNC | [3:0] resynchronisation threshold, [15:8] resynchronisation count | 0x0008 | read and write; write 1 to bit 8 to clear the count |
@@ -197,7 +197,7 @@ The sticky flag is set whenever `lock` falls while the DCO stays enabled, so dis
 
 ## Co-simulation
 
-In ngspice the logic runs inside `d_cosim` as the Verilator model of `rtl/bosun_cosim.sv`, which has one 29-bit input vector and two output vectors. The outputs are split at 32 bits because the d_cosim shim reads each output bit with a 32-bit shift, so bits 31 and up of a wider port come out wrong. `reg_rdata` is left out. Verilator keeps the declared order of ports of the same width class, and `make cosim` checks the order in the generated header.
+In ngspice the logic runs inside `d_cosim` as the Verilator model of `rtl/bosun_cosim.sv`, which has one 29-bit input vector and two output vectors (32 and 25 bits). The outputs are split at 32 bits because the d_cosim shim reads each output bit with a 32-bit shift, so bits 31 and up of a wider port come out wrong. `reg_rdata` is left out. Verilator keeps the declared order of ports of the same width class, and `make cosim` checks the order in the generated header.
 
 d_cosim takes each vector's pins most significant bit first, in the order `digital_in`, then `digital_out_low`, then `digital_out_high`. The position column below is the index in the d_cosim input or output pin list.
 
@@ -219,14 +219,17 @@ d_cosim takes each vector's pins most significant bit first, in the order `digit
 | `fine_therm[14:0]` | `digital_out_low[21:7]` | outputs 10 to 24, `fine_therm14` first |
 | `fine_bin[3:0]` | `digital_out_low[25:22]` | outputs 6 to 9, `fine_bin3` first |
 | `kick_slow[5:0]` | `digital_out_low[31:26]` | outputs 0 to 5, `kick_slow5` first |
-| `kick_fast[5:0]` | `digital_out_high[5:0]` | outputs 47 to 52, `kick_fast5` first |
-| `n_a[4:0]` | `digital_out_high[10:6]` | outputs 42 to 46, `n_a4` first |
-| `n_b[4:0]` | `digital_out_high[15:11]` | outputs 37 to 41, `n_b4` first |
-| `arm_a` | `digital_out_high[16]` | output 36 |
-| `arm_b` | `digital_out_high[17]` | output 35 |
-| `clear` | `digital_out_high[18]` | output 34 |
-| `lock` | `digital_out_high[19]` | output 33 |
-| `cal_fail` | `digital_out_high[20]` | output 32 |
+| `kick_slow[7:6]` | `digital_out_high[1:0]` | outputs 55 and 56, `kick_slow7` first |
+| `kick_fast[7:0]` | `digital_out_high[9:2]` | outputs 47 to 54, `kick_fast7` first |
+| `n_a[4:0]` | `digital_out_high[14:10]` | outputs 42 to 46, `n_a4` first |
+| `n_b[4:0]` | `digital_out_high[19:15]` | outputs 37 to 41, `n_b4` first |
+| `arm_a` | `digital_out_high[20]` | output 36 |
+| `arm_b` | `digital_out_high[21]` | output 35 |
+| `clear` | `digital_out_high[22]` | output 34 |
+| `lock` | `digital_out_high[23]` | output 33 |
+| `cal_fail` | `digital_out_high[24]` | output 32 |
+
+Note that `kick_slow` straddles the split, so its two top bits are the last two pins of the output list.
 
 `tb/cosim_smoke.sh` writes a complete deck and is the reference for the syntax. Its elements, with the pin lists shortened, are:
 
@@ -235,7 +238,7 @@ aref [ref] [d_ref] ref_adc
 .model ref_adc adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
 astimulus [d_rst_n d_slow ... d_reg_wdata15] stimulus
 .model stimulus d_source input_file="inputs.txt"
-alogic [d_reg_wdata15 ... d_rst_n d_ref] [d_kick_slow5 ... d_dco_en d_cal_fail ... d_kick_fast0] logic
+alogic [d_reg_wdata15 ... d_rst_n d_ref] [d_kick_slow5 ... d_dco_en d_cal_fail ... d_kick_slow6] logic
 .model logic d_cosim simulation="/absolute/path/build/cosim/bosun_cosim.so"
 aout [d_dco_en d_coarse0 ...] [dco_en coarse0 ...] out_dac
 .model out_dac dac_bridge out_low=0 out_high=1.8 out_undef=0.9 input_load=1e-15 t_rise=100p t_fall=100p

@@ -6,9 +6,9 @@ The loop model is an event-driven simulation of the whole PLL in which the logic
 
 The DCO period at coarse code c, fine code F and kick codes (slow, fast) is
 
-    T = T0(c) + (T255(c) - T0(c)) * F / 255 + u(c) * (slow - (63 - fast))
+    T = T0(c) + (T255(c) - T0(c)) * F / 255 + u(c) * (slow - (255 - fast))
 
-where T0 and T255 are the band's measured periods at fine 0 and 255 and u(c) is the kick unit. The kick unit is measured in the band of 1 GHz and scaled to the other bands by their fine range, because the kick and fine banks load the same ring nodes. The fine code is the number of thermometer segments times 16 plus the binary bits. A code change moves the next edge so that the phase already run up is kept. The DCO gives its first edge a start-up delay after `dco_en` is applied.
+where T0 and T255 are the band's measured periods at fine 0 and 255 and u(c) is the weight of one kick code step, a quarter unit. Each kick half counts 0 to 255 steps, and the fast half is fully on at hold. The step is measured in the band of 1 GHz and scaled to the other bands by their fine range, because the kick and fine banks load the same ring nodes. The fine code is the number of thermometer segments times 16 plus the binary bits. A code change moves the next edge so that the phase already run up is kept. The DCO gives its first edge a start-up delay after `dco_en` is applied.
 
 Each divider counts DCO rising edges. Its output rises one rise delay after the edge that completes N counts and falls one fall delay after the edge that ends its high time, both measured at 1 GHz. The modulus is taken when a count completes. A divider restarts when its own `arm` was high at two successive DCO edges and REF has risen since the last REF fall: the capturing edge counts as the first, so the next output edge follows N - 1 DCO cycles later.
 
@@ -28,8 +28,8 @@ The block runs of `bench/model_lib.sh` write `model_parameters.txt` in the run f
 | `ref_period_s = 20e-9` | REF period |
 | `logic_delay_s = S` | logic output delay |
 | `start_delay_s = S` | DCO start-up after `dco_en` |
-| `kick_unit_s = S` | kick unit in seconds a DCO period, in band `kick_band` |
-| `kick_band = C` | band where the kick unit was measured |
+| `kick_unit_s = S` | weight of one kick code step (a quarter unit) in seconds a DCO period, in band `kick_band` |
+| `kick_band = C` | band where the kick step was measured |
 | `band C T0 T255` | periods at fine 0 and 255, all 64 bands |
 | `divider_rise_delay_s`, `divider_fall_delay_s` | divider output delays after a DCO rising edge |
 | `divider_high N H` | output high for H DCO cycles at modulus N, N = 10 to 20 |
@@ -39,7 +39,7 @@ The block runs of `bench/model_lib.sh` write `model_parameters.txt` in the run f
 
 ## Runs
 
-`build/cmake/model/bosun-model RUN PARAMETERS` prints its figures as `name = value` and its progress, with the figure and CPU time of every case, on standard error. Every run except `loop` covers N = 10 to 20 unless `--modulus N` names the moduli (the option can be repeated), and its figure is the worst over all its cases. A warm start takes the band that holds N × 50 MHz nearest its middle, so K per REF cycle (units × N × kick unit) differs from one modulus to the next, and the transfer run logs it. `--seeds K` sets the number of fixed noise seeds (3 by default, counted from `--seed S`), and `--seeds 0` leaves only the noiseless cases.
+`build/cmake/model/bosun-model RUN PARAMETERS` prints its figures as `name = value` and its progress, with the figure and CPU time of every case, on standard error. Every run except `loop` covers N = 10 to 20 unless `--modulus N` names the moduli (the option can be repeated), and its figure is the worst over all its cases. A warm start takes the band that holds N × 50 MHz nearest its middle, so K per REF cycle (table entry × N × kick step) differs from one modulus to the next, and the transfer run logs it. `--seeds K` sets the number of fixed noise seeds (3 by default, counted from `--seed S`), and `--seeds 0` leaves only the noiseless cases.
 
 | Run | Case at each modulus | Figures |
 |---|---|---|
@@ -64,4 +64,4 @@ The logic bench (`tb/logic_bench.sh`) builds the model from the tree's own `rtl/
 | `model.run.cold_tt_n12_offset` | `cold` at N = 12 on `typical.txt`, pair offset 8.78 ps, no noise | 5 to 40 us |
 | `model.run.cold_ss_n10_seeds` | `cold` at N = 10 on `ss_125C_1v71.txt`, pair offset 0, three noise seeds | 5 to 40 us (lock in every case) |
 
-A run with noise on `typical.txt`, which has no noise figures, must fail. `ff_m55C_1v89.txt` and `ss_125C_1v71.txt` are copied from model bench runs by `tests/cases/model/make_corner.sh`. The ss file carries the noise figures of its run, which are estimates from simulated sensitivities and `.noise`. `typical_assumed_noise.txt` is written by `make_assumed_noise.sh` and carries assumed noise figures (0.5 ps rms a DCO period, 1 ps rms a decision), not measured ones.
+A run with noise on `typical.txt`, which has no noise figures, must fail. `ff_m55C_1v89.txt` and `ss_125C_1v71.txt` are copied from model bench runs by `tests/cases/model/make_corner.sh`. The ss file carries the noise figures of its run, which are estimates from simulated sensitivities and `.noise`. `typical_assumed_noise.txt` is written by `make_assumed_noise.sh` and carries assumed noise figures (0.5 ps rms a DCO period, 1 ps rms a decision), not measured ones. In `typical.txt` and both corner files, `kick_unit_s` is the whole-unit figure of the model bench run they were copied from divided by 4, and a comment in each file gives the earlier figure.
