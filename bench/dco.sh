@@ -19,14 +19,40 @@ fi
 table_units=()
 for entry in 0 1 2 3 4 5 6 7; do
     units=$(( (16#$table_hex >> (4 * entry)) & 15 ))
-    # The 12K boost must fit in a 63-unit kick half
-    if [ "$units" -lt 1 ] || [ "$units" -gt 5 ]; then
-        echo "dco: kick table entry $entry is $units units, outside 1 to 5" >&2
+    # Entries are in quarter units. The 12K boost of the largest entry (180 codes) fits in a kick
+    # half, and 32K of an entry above 7 clips at 255 codes, which the acquisition gear allows.
+    if [ "$units" -lt 1 ] || [ "$units" -gt 15 ]; then
+        echo "dco: kick table entry $entry is $units quarter units, outside 1 to 15" >&2
         exit 1
     fi
     table_units+=("$units")
 done
-echo "dco: kick table ${table_units[*]} units for coarse[5:3] = 0 to 7" >&2
+echo "dco: kick table ${table_units[*]} quarter units for coarse[5:3] = 0 to 7" >&2
+
+# Runs that weigh the light kick bits, as name, kick_slow and kick_fast
+WEIGHT_RUNS="hold:0:255 slow1:1:255 slow2:2:255 slow3:3:255 slow4:4:255 slow8:8:255 slow127:127:255
+    slow128:128:255 slow255:255:255 fast254:0:254 fast253:0:253 fast251:0:251 fast247:0:247 fast0:0:0"
+WEIGHT_SKIP=5
+WEIGHT_CYCLES=24
+WEIGHT_STEPS=160
+
+# Emit one weighing run into const.per, on a fixed time step of period_1g / WEIGHT_STEPS
+# Bit 0 moves the period by about 0.04 ps, so the runs share one step and average 24 periods each.
+weight_measure() {
+    local half
+    half=$(awk -v v="$VDD" 'BEGIN { print v / 2 }')
+    dco_apply_codes
+    cat <<DECK
+let tstop = 1e-10 + $((WEIGHT_SKIP + WEIGHT_CYCLES + 4))*period_1g
+let tmax = period_1g/$WEIGHT_STEPS
+save out
+tran \$&tmax \$&tstop 0 \$&tmax
+meas tran t_a when v(out)=$half rise=$((WEIGHT_SKIP + 1))
+meas tran t_b when v(out)=$half rise=$((WEIGHT_SKIP + WEIGHT_CYCLES + 1))
+let const.per = (t_b - t_a)/$WEIGHT_CYCLES
+destroy all
+DECK
+}
 
 # Write the deck
 {
@@ -63,20 +89,17 @@ echo "dco: kick table ${table_units[*]} units for coarse[5:3] = 0 to 7" >&2
     echo 'echo "period_1g_s: $&per"'
     echo 'echo "power_1g_w: $&pwr"'
 
-    # measure the kick gain with all 63 slow units on
-    echo "let kick_slow = 63"
-    dco_measure
-    echo "let kick_slow = 0"
-    echo 'echo "period_slow_s: $&per"'
-
-    # check the largest kick carry, 31 to 32 units, at 400 steps a cycle to resolve a fraction of a unit
-    # The 32-unit line's own ripple makes this the carry most at risk (see bitdrv).
-    for units in 31 32; do
-        echo "let kick_slow = $units"
-        dco_measure 400
-        echo "echo \"carry_$units: \$&per\""
+    # weigh bits 0 to 3 and full scale of each half, and the carries into bits 2 and 7
+    for run in $WEIGHT_RUNS; do
+        IFS=: read -r name slow fast <<< "$run"
+        echo "let kick_slow = $slow"
+        echo "let kick_fast = $fast"
+        weight_measure
+        echo "let weight_$name = per"
+        echo "print weight_$name"
     done
     echo "let kick_slow = 0"
+    echo "let kick_fast = 255"
     echo 'echo "start_max_s: $&t_start_max"'
     dco_control_end
 } > "$RUN/$DECK"
@@ -99,20 +122,66 @@ fine_1g=$(read_value "$LOG" fine_1g)
 lsb_s=$(read_value "$LOG" fine_lsb_s)
 period_1g=$(read_value "$LOG" period_1g_s)
 power_w=$(read_value "$LOG" power_1g_w)
-period_slow=$(read_value "$LOG" period_slow_s)
 start_max=$(read_value "$LOG" start_max_s)
-carry_31=$(read_value "$LOG" carry_31)
-carry_32=$(read_value "$LOG" carry_32)
+weights=()
+for run in $WEIGHT_RUNS; do
+    weights+=("${run%%:*}=$(read_figure "$LOG" "weight_${run%%:*}")")
+done
 if ! [[ "$code_1g" =~ ^[0-9]+$ ]] || [ "$code_1g" -gt 63 ]; then
     echo "dco: code_1g $code_1g is not a coarse code" >&2
     exit 1
 fi
 k_table_units=${table_units[$(( code_1g / 8 ))]}
 
+# Weigh bits 0 to 3 of each half as fractions of its full scale, and check the carries
+# The table's entries use bits 0 to 3 only. Bits 0 and 1 are also printed in quarter units, taking
+# bit 2 as 4.
+weighed=$(printf '%s\n' "${weights[@]}" | awk -F= '
+    { p[$1] = $2 }
+    END {
+        if (length(p) != 14) { print "dco: the weighing runs gave " length(p) " of 14 periods" > "/dev/stderr"; exit 1 }
+        for (name in p) if (p[name] <= 0) { print "dco: weighing run " name " has no period" > "/dev/stderr"; exit 1 }
+        full_s = p["slow255"] - p["hold"]
+        full_f = p["hold"] - p["fast0"]
+        split("1 2 4 8", code, " ")
+        for (i = 1; i <= 4; i++) {
+            slow[i] = p["slow" code[i]] - p["hold"]
+            fast[i] = p["hold"] - p["fast" (255 - code[i])]
+        }
+        if (slow[3] <= 0 || fast[3] <= 0 || full_s <= 0 || full_f <= 0) {
+            print "dco: kick bit 2 or full scale does not move the period" > "/dev/stderr"; exit 1
+        }
+        printf "%.6f:%.6f:%.6f:%.6f %.6f:%.6f:%.6f:%.6f %.6e\n", slow[1] / full_s, slow[2] / full_s, slow[3] / full_s, \
+            slow[4] / full_s, fast[1] / full_f, fast[2] / full_f, fast[3] / full_f, fast[4] / full_f, full_s
+        printf "dco: kick bits 0 to 3 are %.4f, %.4f, %.4f and %.4f ps a period slow, full scale %.3f ps\n", \
+            slow[1] * 1e12, slow[2] * 1e12, slow[3] * 1e12, slow[4] * 1e12, full_s * 1e12 > "/dev/stderr"
+        printf "dco: kick bits 0 to 3 are %.4f, %.4f, %.4f and %.4f ps a period fast, full scale %.3f ps\n", \
+            fast[1] * 1e12, fast[2] * 1e12, fast[3] * 1e12, fast[4] * 1e12, full_f * 1e12 > "/dev/stderr"
+        printf "dco: kick bits 0 and 1 weigh %.3f and %.3f quarter units slow, %.3f and %.3f fast\n", \
+            4 * slow[1] / slow[3], 4 * slow[2] / slow[3], 4 * fast[1] / fast[3], 4 * fast[2] / fast[3] > "/dev/stderr"
+        printf "dco: slow code 3 weighs %.3f quarter units, bits 0 and 1 apart %.3f\n", 4 * (p["slow3"] - p["hold"]) / slow[3], \
+            4 * (slow[1] + slow[2]) / slow[3] > "/dev/stderr"
+        bad = 0
+        split("3:4 127:128", carries, " ")
+        for (i = 1; i <= 2; i++) {
+            split(carries[i], pair, ":")
+            step = p["slow" pair[2]] - p["slow" pair[1]]
+            printf "dco: kick carry %d to %d adds %.4f ps a period\n", pair[1], pair[2], step * 1e12 > "/dev/stderr"
+            if (step <= 0) { printf "dco: kick code %d is not slower than %d\n", pair[2], pair[1] > "/dev/stderr"; bad = 1 }
+        }
+        exit bad
+    }') || { echo "dco: the kick bits fail a check above" >&2; exit 1; }
+read -r fractions_slow fractions_fast full_slow <<< "$weighed"
+if [ -z "${full_slow:-}" ]; then
+    echo "dco: the kick bits could not be weighed" >&2
+    exit 1
+fi
+echo "dco: each weighing run averages $WEIGHT_CYCLES periods at $WEIGHT_STEPS steps a cycle" >&2
+
 # Print the band figures and check monotonicity
 awk -v code_1g="$code_1g" -v fine_1g="$fine_1g" -v lsb="$lsb_s" -v p1g="$period_1g" \
-    -v pw="$power_w" -v ps="$period_slow" -v c31="$carry_31" -v c32="$carry_32" -v start="$start_max" \
-    -v k_units="$k_table_units" '
+    -v pw="$power_w" -v full="$full_slow" -v start="$start_max" -v k_units="$k_table_units" \
+    -v slow_bits="$fractions_slow" -v fast_bits="$fractions_fast" '
     { f[$1, $2] = 1e-6 / $3 }
     END {
         bad = 0
@@ -142,23 +211,28 @@ awk -v code_1g="$code_1g" -v fine_1g="$fine_1g" -v lsb="$lsb_s" -v p1g="$period_
         printf "f_high_mhz = %.2f\n", f[0, 0]
         printf "overlap_min = %.4f\n", overlap
         printf "fine_lsb_ps = %.3f\n", 20 * lsb * 1e12
-        unit = 20 * (ps - p1g) / 63 * 1e12
-        printf "kick_unit_ps = %.3f\n", unit
+        unit = 20 * full / 255 * 1e12
+        split(slow_bits, rs, ":")
+        split(fast_bits, rf, ":")
+        k_1g = 0
+        for (i = 0; i < 4; i++) if (int(k_units / 2 ^ i) % 2) k_1g += rs[i + 1]
+        k_1g *= 20 * full * 1e12
+        printf "kick_unit_ps = %.4f\n", unit
+        printf "kick_bit0_slow_q = %.3f\nkick_bit1_slow_q = %.3f\n", 4 * rs[1] / rs[3], 4 * rs[2] / rs[3]
+        printf "kick_bit0_fast_q = %.3f\nkick_bit1_fast_q = %.3f\n", 4 * rf[1] / rf[3], 4 * rf[2] / rf[3]
         printf "code_1g = %d\n", code_1g
         printf "fine_1g = %d\n", fine_1g
         printf "power_1g_mw = %.3f\n", pw * 1e3
         printf "k_table_units = %d\n", k_units
-        printf "k_table_ps = %.3f\n", k_units * unit
-        printf "dco: kick table entry %d gives %d units, %.2f ps per REF cycle at 1 GHz\n", \
-            int(code_1g / 8), k_units, k_units * unit > "/dev/stderr"
+        printf "k_table_ps = %.3f\n", k_1g
+        printf "dco: kick table entry %d gives %d quarter units, %.2f ps per REF cycle at 1 GHz\n", \
+            int(code_1g / 8), k_units, k_1g > "/dev/stderr"
         if (unit > 5) { print "dco: kick unit above 5 ps per REF cycle" > "/dev/stderr"; bad = 1 }
         # Above 4 ps the 10 ps tone takes the loop bandwidth past 5 MHz. Below 2 ps the 200K that
         # a boost pulls in before lock is lost falls under 400 ps, too close to the 300 ps start.
-        if (k_units * unit < 2 || k_units * unit > 4) {
+        if (k_1g < 2 || k_1g > 4) {
             print "dco: the kick table gives K outside 2 to 4 ps per REF cycle at 1 GHz" > "/dev/stderr"; bad = 1
         }
-        printf "dco: kick carry 31 to 32 adds %.3f ps a period\n", (c32 - c31) * 1e12 > "/dev/stderr"
-        if (c32 <= c31) { print "dco: kick code 32 is not slower than 31" > "/dev/stderr"; bad = 1 }
         if (bad) exit 2
     }' "$RUN/dco_sweep.txt" || { echo "dco: the DCO fails a check above" >&2; exit 1; }
 
@@ -181,7 +255,7 @@ fi
 # Measure both kick halves at every case
 # The three runs of a case share one time step. A step that follows each run's own period moves
 # the period by a few tenths of a picosecond, which made the fast half look up to 10 % larger. Six
-# cycles a run are enough for 63 units.
+# cycles a run are enough for a full-scale step.
 cases=$(wc -l < "$RUN/dco_kick_cases.txt")
 {
     dco_circuit "DCO kick units at $CORNER"
@@ -193,15 +267,15 @@ cases=$(wc -l < "$RUN/dco_kick_cases.txt")
         for run in hold slow fast; do
             echo "let tp = $(awk -v t="$target" 'BEGIN { print 1.1 * t }')"
             case $run in
-                hold) echo "let kick_slow = 0"; echo "let kick_fast = 63" ;;
-                slow) echo "let kick_slow = 63" ;;
+                hold) echo "let kick_slow = 0"; echo "let kick_fast = 255" ;;
+                slow) echo "let kick_slow = 255" ;;
                 fast) echo "let kick_slow = 0"; echo "let kick_fast = 0" ;;
             esac
             dco_measure
             echo "let period_$run = per"
         done
-        echo "let slow_unit = (period_slow - period_hold)/63"
-        echo "let fast_unit = (period_hold - period_fast)/63"
+        echo "let slow_unit = (period_slow - period_hold)/255"
+        echo "let fast_unit = (period_hold - period_fast)/255"
         echo "echo \"kick_case: $n $band $fine \$&period_hold \$&slow_unit \$&fast_unit\""
     done < "$RUN/dco_kick_cases.txt"
     DCO_CYCLES=10
@@ -210,37 +284,52 @@ cases=$(wc -l < "$RUN/dco_kick_cases.txt")
 echo "dco: measuring both kick halves at $cases pairs of N and band at $CORNER" >&2
 run_deck dco_kick.sp
 
-# Print K = units x N x kick per DCO period for every case
+# Print K for every case: N times the period change of the table code
+# A case's table code moves the period by the case's own full-scale step times the code's share of
+# full scale, summed from bits 0 to 3 as weighed in the band of 1 GHz. The large bits lose charge in
+# their drivers, so a share taken as code / 255 reads K about 4 % low.
 {
     printf '%s\n' "${table_units[@]}" | awk '{ print "units", NR - 1, $1 }'
     awk '$1 == "kick_case:" { print "case", $2, $3, $4, $5, $6, $7 }' "$RUN/dco_kick.log"
     echo "expect $cases"
-} | awk '
+} | awk -v slow_bits="$fractions_slow" -v fast_bits="$fractions_fast" '
+    function share(code, bits,    i, sum) {
+        sum = 0
+        for (i = 0; i < 4; i++) if (int(code / 2 ^ i) % 2) sum += bits[i + 1]
+        return sum
+    }
+    BEGIN { split(slow_bits, rs, ":"); split(fast_bits, rf, ":") }
     $1 == "units" { units[$2] = $3 }
     $1 == "case" { count++; n[count] = $2; band[count] = $3; fine[count] = $4; slow[count] = $6; fast[count] = $7 }
     $1 == "expect" { expected = $2 }
     END {
         if (count != expected) { printf "dco: the kick deck measured %d of %d cases\n", count, expected > "/dev/stderr"; exit 1 }
         print "dco: K from the kick table, ps per REF cycle" > "/dev/stderr"
-        print "dco:    N  band  fine  units  slow ps/period  fast ps/period  K slow  K fast" > "/dev/stderr"
+        print "dco:    N  band  fine  code  slow ps/code  fast ps/code  K slow  K fast" > "/dev/stderr"
         outside = 0
         for (i = 1; i <= count; i++) {
             group = int(band[i] / 8)
             if (!(group in units) || slow[i] <= 0 || fast[i] <= 0) {
                 printf "dco: no K for N = %d at band %d\n", n[i], band[i] > "/dev/stderr"; exit 1
             }
-            s = units[group] * n[i] * slow[i] * 1e12
-            f = units[group] * n[i] * fast[i] * 1e12
+            s = share(units[group], rs) * n[i] * slow[i] * 255 * 1e12
+            f = share(units[group], rf) * n[i] * fast[i] * 255 * 1e12
             flag = (s < 2 || s > 3.5 || f < 2 || f > 3.5) ? "  outside 2 to 3.5" : ""
             if (flag != "") outside++
-            printf "dco:   %2d    %2d   %3d    %d       %.4f          %.4f       %.2f    %.2f%s\n", \
+            printf "dco:   %2d    %2d   %3d    %2d     %.5f       %.5f      %.2f    %.2f%s\n", \
                 n[i], band[i], fine[i], units[group], slow[i] * 1e12, fast[i] * 1e12, s, f, flag > "/dev/stderr"
             low = (s < f) ? s : f; high = (s > f) ? s : f
             if (i == 1 || low < k_min) k_min = low
             if (i == 1 || high > k_max) k_max = high
         }
         printf "kick_k_min_ps = %.3f\nkick_k_max_ps = %.3f\nkick_k_outside = %d\n", k_min, k_max, outside
-    }' || { echo "dco: the K table could not be measured" >&2; exit 1; }
+        if (outside) exit 3
+    }' && k_status=0 || k_status=$?
+case $k_status in
+    0) ;;
+    3) echo "dco: the kick table puts K outside 2 to 3.5 ps per REF cycle; the code change check still runs" >&2 ;;
+    *) echo "dco: the K table could not be measured" >&2; exit 1 ;;
+esac
 
 # Write one code change deck: a fresh segment at code $1, then a step to code $2 at CARRY_AT
 # Each window averages 10 periods. The fresh window opens 200 ns after en and the last one 200 ns
@@ -283,7 +372,7 @@ carry_levels() {
         echo "alter Vfine_therm$bit dc = $level"
     done
     for bit in 0 1 2 3; do echo "alter Vfine_bin$bit dc = 0"; done
-    for bit in 0 1 2 3 4 5; do
+    for bit in $(seq 0 7); do
         echo "alter Vkick_slow$bit dc = 0"
         echo "alter Vkick_fast$bit dc = $VDD"
     done
@@ -348,3 +437,8 @@ printf '%s\n' "${carry_values[@]}" | awk '
 
 cpu_end=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
 echo "dco: $(( (cpu_end - cpu_start) / $(getconf CLK_TCK) )) CPU-s at $CORNER" >&2
+
+if [ "$k_status" -ne 0 ]; then
+    echo "dco: the kick table fails K at some N and band, listed above" >&2
+    exit 1
+fi

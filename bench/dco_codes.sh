@@ -70,10 +70,10 @@ DECK
     echo 'echo "period_s: $&per"'
     echo 'echo "lsb_s: $&lsb"'
 
-    # measure the kick gain with all 63 slow units on
-    echo "let kick_slow = 63"
+    # measure the kick gain per code with the slow half at full scale
+    echo "let kick_slow = 255"
     dco_measure
-    echo "let kick = (per - period_fine)/63"
+    echo "let kick = (per - period_fine)/255"
     echo 'echo "kick_s: $&kick"'
     dco_control_end
 } > "$RUN/$DECK"

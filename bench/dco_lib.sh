@@ -4,8 +4,8 @@ DCO_CONTROLS=()
 for bit in 0 1 2 3 4 5; do DCO_CONTROLS+=("coarse$bit"); done
 for bit in $(seq 0 14); do DCO_CONTROLS+=("fine_therm$bit"); done
 for bit in 0 1 2 3; do DCO_CONTROLS+=("fine_bin$bit"); done
-for bit in 0 1 2 3 4 5; do DCO_CONTROLS+=("kick_slow$bit"); done
-for bit in 0 1 2 3 4 5; do DCO_CONTROLS+=("kick_fast$bit"); done
+for bit in $(seq 0 7); do DCO_CONTROLS+=("kick_slow$bit"); done
+for bit in $(seq 0 7); do DCO_CONTROLS+=("kick_fast$bit"); done
 
 # Source resistance of a control line: the on-resistance of bitdrv's PMOS at ss
 DCO_CONTROL_OHMS=150
@@ -109,7 +109,7 @@ let vdd_level = $VDD
 let code = 0
 let fine = 0
 let kick_slow = 0
-let kick_fast = 63
+let kick_fast = 255
 let tp = ${1:-1e-9}
 let per = 0
 let pwr = 0
@@ -138,7 +138,7 @@ dco_apply_codes() {
         echo "let level = (floor(fine/$((1 << bit))) - 2*floor(fine/$((2 << bit))))*vdd_level"
         echo "alter Vfine_bin$bit dc = \$&level"
     done
-    for bit in 0 1 2 3 4 5; do
+    for bit in $(seq 0 7); do
         echo "let level = (floor(kick_slow/$((1 << bit))) - 2*floor(kick_slow/$((2 << bit))))*vdd_level"
         echo "alter Vkick_slow$bit dc = \$&level"
         echo "let level = (floor(kick_fast/$((1 << bit))) - 2*floor(kick_fast/$((2 << bit))))*vdd_level"

@@ -169,7 +169,7 @@ setplot const
 let vdd_level = $VDD
 let half = $HALF
 let kick_slow = 0
-let kick_fast = 63
+let kick_fast = 255
 let top = 0
 let ref_delay = 0
 let out_edge = 0

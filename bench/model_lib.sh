@@ -76,14 +76,14 @@ let tp = 1.2e-9
 DECK
         dco_measure
         echo 'echo "kick_hold_s: $&per"'
-        echo "let kick_slow = 63"
+        echo "let kick_slow = 255"
         dco_measure
         echo 'echo "kick_slow_s: $&per"'
         echo "let kick_slow = 0"
         echo "let kick_fast = 0"
         dco_measure
         echo 'echo "kick_fast_s: $&per"'
-        echo "let kick_fast = 63"
+        echo "let kick_fast = 255"
         echo 'echo "start_max_s: $&t_start_max"'
         dco_control_end
     } > "$RUN/model_dco.sp"
@@ -118,7 +118,7 @@ DECK
         END { f = int(255 * (1e-9 - p0) / (p1 - p0) + 0.5); if (f < 0 || f > 255) exit 1; print f }' "$RUN/model_bands.txt") \
         || { echo "$tag: band $kick_band does not hold 1 GHz" >&2; exit 1; }
     echo "$tag: 1 GHz in band $kick_band near fine $fine_1g; kick $(awk -v h="$kick_hold" -v s="$kick_slow" -v f="$kick_fast" \
-        'BEGIN { printf "%.3f ps slow and %.3f ps fast per DCO period over 63 units", (s - h) * 1e12, (h - f) * 1e12 }')" >&2
+        'BEGIN { printf "%.3f ps slow and %.3f ps fast per DCO period over 255 codes", (s - h) * 1e12, (h - f) * 1e12 }')" >&2
 
     # Spans of 2N + 6 ns at 1 GHz, each ending with one whole output period at its modulus
     span_start=(4)
@@ -183,7 +183,7 @@ set wr_vecnames
 setplot const
 let vdd_level = $VDD
 let kick_slow = 0
-let kick_fast = 63
+let kick_fast = 255
 let code = $kick_band
 let fine = $fine_1g
 EOF
@@ -265,7 +265,7 @@ EOF
         echo "ref_period_s = $tref"
         echo "logic_delay_s = $logic_delay"
         echo "start_delay_s = $start_max"
-        awk -v s="$kick_slow" -v f="$kick_fast" 'BEGIN { printf "kick_unit_s = %.6e\n", (s - f) / 126 }'
+        awk -v s="$kick_slow" -v f="$kick_fast" 'BEGIN { printf "kick_unit_s = %.6e\n", (s - f) / 510 }'
         echo "kick_band = $kick_band"
         awk '{ p[$1, $2] = $3 } END { for (k = 0; k < 64; k++) if ((k, 0) in p) printf "band %d %.6e %.6e\n", k, p[k, 0], p[k, 255] }' "$RUN/model_bands.txt"
         cat "$RUN/model_divider.result"

@@ -137,7 +137,7 @@ let vdd_level = $VDD
 let half = $HALF
 let strike = 0
 let kick_slow = 0
-let kick_fast = 63
+let kick_fast = 255
 let code = $coarse_1g
 let fine = $fine_1g
 EOF

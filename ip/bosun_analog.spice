@@ -8,8 +8,8 @@
 + fine_therm_n0 fine_therm_n1 fine_therm_n2 fine_therm_n3 fine_therm_n4 fine_therm_n5 fine_therm_n6 fine_therm_n7
 + fine_therm_n8 fine_therm_n9 fine_therm_n10 fine_therm_n11 fine_therm_n12 fine_therm_n13 fine_therm_n14
 + fine_bin_n0 fine_bin_n1 fine_bin_n2 fine_bin_n3
-+ kick_slow_n0 kick_slow_n1 kick_slow_n2 kick_slow_n3 kick_slow_n4 kick_slow_n5
-+ kick_fast_n0 kick_fast_n1 kick_fast_n2 kick_fast_n3 kick_fast_n4 kick_fast_n5
++ kick_slow_n0 kick_slow_n1 kick_slow_n2 kick_slow_n3 kick_slow_n4 kick_slow_n5 kick_slow_n6 kick_slow_n7
++ kick_fast_n0 kick_fast_n1 kick_fast_n2 kick_fast_n3 kick_fast_n4 kick_fast_n5 kick_fast_n6 kick_fast_n7
 + n_a_n0 n_a_n1 n_a_n2 n_a_n3 n_a_n4 arm_a_n n_b_n0 n_b_n1 n_b_n2 n_b_n3 n_b_n4 arm_b_n
 + clear_n slow fast disagree mismatch refb fb_a fb_b dco_out clk_out
 
@@ -46,12 +46,16 @@ xdrv_kick_slow2 vdd vss kick_slow_n2 kick_slow2 bitdrv
 xdrv_kick_slow3 vdd vss kick_slow_n3 kick_slow3 bitdrv
 xdrv_kick_slow4 vdd vss kick_slow_n4 kick_slow4 bitdrv
 xdrv_kick_slow5 vdd vss kick_slow_n5 kick_slow5 bitdrv
+xdrv_kick_slow6 vdd vss kick_slow_n6 kick_slow6 bitdrv
+xdrv_kick_slow7 vdd vss kick_slow_n7 kick_slow7 bitdrv
 xdrv_kick_fast0 vdd vss kick_fast_n0 kick_fast0 bitdrv
 xdrv_kick_fast1 vdd vss kick_fast_n1 kick_fast1 bitdrv
 xdrv_kick_fast2 vdd vss kick_fast_n2 kick_fast2 bitdrv
 xdrv_kick_fast3 vdd vss kick_fast_n3 kick_fast3 bitdrv
 xdrv_kick_fast4 vdd vss kick_fast_n4 kick_fast4 bitdrv
 xdrv_kick_fast5 vdd vss kick_fast_n5 kick_fast5 bitdrv
+xdrv_kick_fast6 vdd vss kick_fast_n6 kick_fast6 bitdrv
+xdrv_kick_fast7 vdd vss kick_fast_n7 kick_fast7 bitdrv
 * each divider's modulus and arm come from its own flops and drivers, so one upset moves one divider
 xdrv_n_a0 vdd vss n_a_n0 n_a0 bitdrv
 xdrv_n_a1 vdd vss n_a_n1 n_a1 bitdrv
@@ -73,8 +77,9 @@ xrefbuf vdd vss ref_pin refb refbuf
 * oscillator
 xdco vdd vss en coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
 + fine_therm0 fine_therm1 fine_therm2 fine_therm3 fine_therm4 fine_therm5 fine_therm6 fine_therm7 fine_therm8 fine_therm9 fine_therm10 fine_therm11 fine_therm12 fine_therm13 fine_therm14
-+ fine_bin0 fine_bin1 fine_bin2 fine_bin3 kick_slow0 kick_slow1 kick_slow2 kick_slow3 kick_slow4 kick_slow5
-+ kick_fast0 kick_fast1 kick_fast2 kick_fast3 kick_fast4 kick_fast5 dco_out dco
++ fine_bin0 fine_bin1 fine_bin2 fine_bin3
++ kick_slow0 kick_slow1 kick_slow2 kick_slow3 kick_slow4 kick_slow5 kick_slow6 kick_slow7
++ kick_fast0 kick_fast1 kick_fast2 kick_fast3 kick_fast4 kick_fast5 kick_fast6 kick_fast7 dco_out dco
 
 * feedback dividers, one for each detector
 xdiva vdd vss dco_out refb arm_a n_a0 n_a1 n_a2 n_a3 n_a4 fb_a divider

@@ -4,8 +4,8 @@
 + fine_therm0 fine_therm1 fine_therm2 fine_therm3 fine_therm4 fine_therm5 fine_therm6 fine_therm7
 + fine_therm8 fine_therm9 fine_therm10 fine_therm11 fine_therm12 fine_therm13 fine_therm14
 + fine_bin0 fine_bin1 fine_bin2 fine_bin3
-+ kick_slow0 kick_slow1 kick_slow2 kick_slow3 kick_slow4 kick_slow5
-+ kick_fast0 kick_fast1 kick_fast2 kick_fast3 kick_fast4 kick_fast5 out
++ kick_slow0 kick_slow1 kick_slow2 kick_slow3 kick_slow4 kick_slow5 kick_slow6 kick_slow7
++ kick_fast0 kick_fast1 kick_fast2 kick_fast3 kick_fast4 kick_fast5 kick_fast6 kick_fast7 out
 
 * enable and header
 XENP en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two gates only
@@ -114,37 +114,62 @@ XFB2 fine_bin2 ring1 fine_bin2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=4 ad=
 XFB3 fine_bin3 ring1 fine_bin3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=8 ad=0.06851 as=0.06851 pd=0.7987 ps=0.7987 $ 8 LSB
 
 * kick bank on ring1
-* Even a minimum PMOS gate is 7.3 ps per REF cycle at 1 GHz at ss, so a kick unit is the difference of a
-* PMOS gate and a minimum NMOS gate on the same line. The NMOS channel forms while the line is low and the
-* node high, so raising the line adds the PMOS load and removes the NMOS load.
-* Each line carries both devices' channel charge through its driver (150 ohm at ss), which takes most of
-* a unit off the 32-unit bits, so half of their PMOS are drawn 5 nm longer to keep code 32 above 31.
-XKSP0 kick_slow0 ring1 kick_slow0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42/0.20 less the NMOS below leaves about 3.6 ps per REF cycle at 1 GHz at ss
-XKSN0 kick_slow0 ring1 kick_slow0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum NMOS, the smallest load that forms while the line is low
-XKSP1 kick_slow1 ring1 kick_slow1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=2 ad=0.09135 as=0.09135 pd=1.065 ps=1.065 $ 2 units
-XKSN1 kick_slow1 ring1 kick_slow1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.09135 as=0.09135 pd=1.065 ps=1.065 $ as the PMOS above
-XKSP2 kick_slow2 ring1 kick_slow2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=4 ad=0.07612 as=0.07612 pd=0.8875 ps=0.8875 $ 4 units
-XKSN2 kick_slow2 ring1 kick_slow2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.07612 as=0.07612 pd=0.8875 ps=0.8875 $ as the PMOS above
-XKSP3 kick_slow3 ring1 kick_slow3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=8 ad=0.06851 as=0.06851 pd=0.7987 ps=0.7987 $ 8 units
-XKSN3 kick_slow3 ring1 kick_slow3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.06851 as=0.06851 pd=0.7987 ps=0.7987 $ as the PMOS above
-XKSP4 kick_slow4 ring1 kick_slow4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 units
-XKSN4 kick_slow4 ring1 kick_slow4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ as the PMOS above
-XKSP5A kick_slow5 ring1 kick_slow5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 32 units, in two groups of 16
-XKSP5B kick_slow5 ring1 kick_slow5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.205 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 5 nm longer to make up the charge lost in the line's driver
-XKSN5 kick_slow5 ring1 kick_slow5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.0628 as=0.0628 pd=0.7322 ps=0.7322 $ pairs with both groups above
-XKFP0 kick_fast0 ring1 kick_fast0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit, on at hold; 5 nm shorter than the slow half, which leaves the two units within 2 % of each other at every corner
-XKFN0 kick_fast0 ring1 kick_fast0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the PMOS above
-XKFP1 kick_fast1 ring1 kick_fast1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 m=2 ad=0.09135 as=0.09135 pd=1.065 ps=1.065 $ 2 units, on at hold
-XKFN1 kick_fast1 ring1 kick_fast1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.09135 as=0.09135 pd=1.065 ps=1.065 $ as the PMOS above
-XKFP2 kick_fast2 ring1 kick_fast2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 m=4 ad=0.07612 as=0.07612 pd=0.8875 ps=0.8875 $ 4 units, on at hold
-XKFN2 kick_fast2 ring1 kick_fast2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.07612 as=0.07612 pd=0.8875 ps=0.8875 $ as the PMOS above
-XKFP3 kick_fast3 ring1 kick_fast3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 m=8 ad=0.06851 as=0.06851 pd=0.7987 ps=0.7987 $ 8 units, on at hold
-XKFN3 kick_fast3 ring1 kick_fast3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.06851 as=0.06851 pd=0.7987 ps=0.7987 $ as the PMOS above
-XKFP4 kick_fast4 ring1 kick_fast4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 units, on at hold
-XKFN4 kick_fast4 ring1 kick_fast4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ as the PMOS above
-XKFP5A kick_fast5 ring1 kick_fast5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 32 units, on at hold, in two groups of 16
-XKFP5B kick_fast5 ring1 kick_fast5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 5 nm longer to make up the charge lost in the line's driver
-XKFN5 kick_fast5 ring1 kick_fast5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.0628 as=0.0628 pd=0.7322 ps=0.7322 $ pairs with both groups above
+* A code is a quarter unit. Even a minimum PMOS gate is 7.3 ps per REF cycle at 1 GHz at ss, so a unit
+* (bit 2) is the difference of a PMOS gate and a minimum NMOS gate on the same line. The NMOS channel
+* forms while the line is low and the node high, so raising the line adds the PMOS load and removes the
+* NMOS load. Each line carries both devices' channel charge through its driver (150 ohm at ss), which
+* takes several quarter units off the 128-code bits, so a quarter of their PMOS are drawn 5 nm longer
+* and another quarter 10 nm longer to keep code 128 above 127.
+* The table's entries use bits 0 to 3, so both halves draw those alike. With the slow half's bit 2
+* 5 nm longer, as its larger bits are, its small codes were 4 to 6 % heavier than the fast half's and
+* no table held K at every N.
+* Bits 0 and 1 are each the difference of two NMOS gates, a short one on the line and a long one on a
+* copy of the line from a minimum inverter, so raising the line swaps the short load for the long one.
+* A PMOS less an NMOS, or two PMOS, drift by a third of a quarter unit against bit 2 across corners.
+XKSN0 kick_slow0 ring1 kick_slow0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drawn at 0.17, where a 15 nm step tracks bit 2 better than from 0.15
+XKSM0 kick_slow0_b ring1 kick_slow0_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.185 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 15 nm longer than the device on the line leaves 0.85 to 0.98 of a quarter unit at the three corners
+XKSIP0 kick_slow0_b kick_slow0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
+XKSIN0 kick_slow0_b kick_slow0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
+XKSN1 kick_slow1 ring1 kick_slow1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum NMOS on the line
+XKSM1 kick_slow1_b ring1 kick_slow1_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.185 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 35 nm longer leaves two quarter units within 4 % at the three corners
+XKSIP1 kick_slow1_b kick_slow1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
+XKSIN1 kick_slow1_b kick_slow1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
+XKSP2 kick_slow2 ring1 kick_slow2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit of 4 codes: 0.42/0.195 less the NMOS below leaves about 3.2 ps per REF cycle at 1 GHz at ss
+XKSN2 kick_slow2 ring1 kick_slow2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum NMOS, the smallest load that forms while the line is low
+XKSP3 kick_slow3 ring1 kick_slow3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 m=2 ad=0.09135 as=0.09135 pd=1.065 ps=1.065 $ 8 codes
+XKSN3 kick_slow3 ring1 kick_slow3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.09135 as=0.09135 pd=1.065 ps=1.065 $ as the PMOS above
+XKSP4 kick_slow4 ring1 kick_slow4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=4 ad=0.07612 as=0.07612 pd=0.8875 ps=0.8875 $ 16 codes
+XKSN4 kick_slow4 ring1 kick_slow4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.07612 as=0.07612 pd=0.8875 ps=0.8875 $ as the PMOS above
+XKSP5 kick_slow5 ring1 kick_slow5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=8 ad=0.06851 as=0.06851 pd=0.7987 ps=0.7987 $ 32 codes
+XKSN5 kick_slow5 ring1 kick_slow5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.06851 as=0.06851 pd=0.7987 ps=0.7987 $ as the PMOS above
+XKSP6 kick_slow6 ring1 kick_slow6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 64 codes
+XKSN6 kick_slow6 ring1 kick_slow6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ as the PMOS above
+XKSP7A kick_slow7 ring1 kick_slow7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 128 codes, in groups of 16, 8 and 8
+XKSP7B kick_slow7 ring1 kick_slow7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.205 m=8 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 5 nm longer to make up the charge lost in the line's driver
+XKSP7C kick_slow7 ring1 kick_slow7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.21 m=8 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 10 nm longer for the same reason
+XKSN7 kick_slow7 ring1 kick_slow7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.0628 as=0.0628 pd=0.7322 ps=0.7322 $ pairs with every group above
+XKFN0 kick_fast0 ring1 kick_fast0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drawn at 0.17, where a 15 nm step tracks bit 2 better than from 0.15
+XKFM0 kick_fast0_b ring1 kick_fast0_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.185 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the slow half
+XKFIP0 kick_fast0_b kick_fast0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
+XKFIN0 kick_fast0_b kick_fast0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
+XKFN1 kick_fast1 ring1 kick_fast1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum NMOS on the line
+XKFM1 kick_fast1_b ring1 kick_fast1_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.185 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the slow half
+XKFIP1 kick_fast1_b kick_fast1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
+XKFIN1 kick_fast1_b kick_fast1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
+XKFP2 kick_fast2 ring1 kick_fast2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4 codes, on at hold; as the slow half
+XKFN2 kick_fast2 ring1 kick_fast2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the PMOS above
+XKFP3 kick_fast3 ring1 kick_fast3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 m=2 ad=0.09135 as=0.09135 pd=1.065 ps=1.065 $ 8 codes, on at hold; as the slow half
+XKFN3 kick_fast3 ring1 kick_fast3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.09135 as=0.09135 pd=1.065 ps=1.065 $ as the PMOS above
+XKFP4 kick_fast4 ring1 kick_fast4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 m=4 ad=0.07612 as=0.07612 pd=0.8875 ps=0.8875 $ 16 codes, on at hold; 5 nm shorter than the slow half, which brings the two full scales within 3 % of each other
+XKFN4 kick_fast4 ring1 kick_fast4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.07612 as=0.07612 pd=0.8875 ps=0.8875 $ as the PMOS above
+XKFP5 kick_fast5 ring1 kick_fast5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 m=8 ad=0.06851 as=0.06851 pd=0.7987 ps=0.7987 $ 32 codes, on at hold
+XKFN5 kick_fast5 ring1 kick_fast5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.06851 as=0.06851 pd=0.7987 ps=0.7987 $ as the PMOS above
+XKFP6 kick_fast6 ring1 kick_fast6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 64 codes, on at hold
+XKFN6 kick_fast6 ring1 kick_fast6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ as the PMOS above
+XKFP7A kick_fast7 ring1 kick_fast7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 128 codes, on at hold, in groups of 16, 8 and 8
+XKFP7B kick_fast7 ring1 kick_fast7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=8 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 5 nm longer to make up the charge lost in the line's driver
+XKFP7C kick_fast7 ring1 kick_fast7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.205 m=8 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 10 nm longer for the same reason
+XKFN7 kick_fast7 ring1 kick_fast7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.0628 as=0.0628 pd=0.7322 ps=0.7322 $ pairs with every group above
 
 * output buffer
 XB1P buf ring2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ small load on the ring node
