@@ -34,10 +34,10 @@ WEIGHT_RUNS="hold:0:255 slow1:1:255 slow2:2:255 slow3:3:255 slow4:4:255 slow8:8:
     slow128:128:255 slow255:255:255 fast254:0:254 fast253:0:253 fast251:0:251 fast247:0:247 fast0:0:0"
 WEIGHT_SKIP=5
 WEIGHT_CYCLES=24
-WEIGHT_STEPS=160
+WEIGHT_STEPS=200
 
 # Emit one weighing run into const.per, on a fixed time step of period_1g / WEIGHT_STEPS
-# Bit 0 moves the period by about 0.04 ps, so the runs share one step and average 24 periods each.
+# Bit 0 moves the period by 0.025 to 0.042 ps, so the runs share one step and average 24 periods each.
 weight_measure() {
     local half
     half=$(awk -v v="$VDD" 'BEGIN { print v / 2 }')
