@@ -114,24 +114,24 @@ XFB2 fine_bin2 ring1 fine_bin2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=4 ad=
 XFB3 fine_bin3 ring1 fine_bin3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=8 ad=0.06851 as=0.06851 pd=0.7987 ps=0.7987 $ 8 LSB
 
 * kick bank on ring1
-* A code is a quarter unit. Even a minimum PMOS gate is 7.3 ps per REF cycle at 1 GHz at ss, so a unit
-* (bit 2) is the difference of a PMOS gate and a minimum NMOS gate on the same line. The NMOS channel
-* forms while the line is low and the node high, so raising the line adds the PMOS load and removes the
-* NMOS load. Each line carries both devices' channel charge through its driver (150 ohm at ss), which
-* takes several quarter units off the 128-code bits, so a quarter of their PMOS are drawn 5 nm longer
-* and another quarter 10 nm longer to keep code 128 above 127.
-* The table's entries use bits 0 to 3, so both halves draw those alike. With the slow half's bit 2
-* 5 nm longer, as its larger bits are, its small codes were 4 to 6 % heavier than the fast half's and
-* no table held K at every N.
+* A kick code is a quarter unit, and bit 2 is one unit. Even a minimum PMOS gate is 7.3 ps per REF
+* cycle at 1 GHz at ss, so a unit is the difference of a PMOS gate and a minimum NMOS gate on the same
+* line. The NMOS channel forms while the line is low and the node high, so raising the line adds the
+* PMOS load and removes the NMOS load. Each line carries both devices' channel charge through its
+* driver (150 ohm at ss), which takes several quarter units off the 128-code bits, so a quarter of
+* their PMOS are drawn 5 nm longer and another quarter 10 nm longer to keep code 128 above 127.
+* The table's entries use bits 0 to 3, so the two halves draw those alike. When the slow half's bit 2
+* was 5 nm longer, like its larger bits, its small codes were 4 to 6 % heavier than the fast half's
+* and no table held K at every N.
 * Bits 0 and 1 are each the difference of two NMOS gates, a short one on the line and a long one on a
 * copy of the line from a minimum inverter, so raising the line swaps the short load for the long one.
-* A PMOS less an NMOS, or two PMOS, drift by a third of a quarter unit against bit 2 across corners.
-XKSN0 kick_slow0 ring1 kick_slow0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drawn at 0.17, where a 15 nm step tracks bit 2 better than from 0.15
-XKSM0 kick_slow0_b ring1 kick_slow0_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.185 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 15 nm longer than the device on the line leaves 0.85 to 0.98 of a quarter unit at the three corners
+* A pair of PMOS, or a PMOS less an NMOS, moved by 20 to 30 % against bit 2 across the three corners.
+XKSN0 kick_slow0 ring1 kick_slow0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drawn at 0.17, where a 15 nm step tracks bit 2 across corners better than one from 0.15
+XKSM0 kick_slow0_b ring1 kick_slow0_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.185 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 15 nm longer than the device on the line leaves 0.82 to 1.03 quarter units at the three corners
 XKSIP0 kick_slow0_b kick_slow0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
 XKSIN0 kick_slow0_b kick_slow0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
 XKSN1 kick_slow1 ring1 kick_slow1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum NMOS on the line
-XKSM1 kick_slow1_b ring1 kick_slow1_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.185 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 35 nm longer leaves two quarter units within 4 % at the three corners
+XKSM1 kick_slow1_b ring1 kick_slow1_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.185 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 35 nm longer leaves 2.02 to 2.12 quarter units at the three corners
 XKSIP1 kick_slow1_b kick_slow1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
 XKSIN1 kick_slow1_b kick_slow1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
 XKSP2 kick_slow2 ring1 kick_slow2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit of 4 codes: 0.42/0.195 less the NMOS below leaves about 3.2 ps per REF cycle at 1 GHz at ss
@@ -148,7 +148,7 @@ XKSP7A kick_slow7 ring1 kick_slow7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=16
 XKSP7B kick_slow7 ring1 kick_slow7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.205 m=8 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 5 nm longer to make up the charge lost in the line's driver
 XKSP7C kick_slow7 ring1 kick_slow7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.21 m=8 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 10 nm longer for the same reason
 XKSN7 kick_slow7 ring1 kick_slow7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.0628 as=0.0628 pd=0.7322 ps=0.7322 $ pairs with every group above
-XKFN0 kick_fast0 ring1 kick_fast0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drawn at 0.17, where a 15 nm step tracks bit 2 better than from 0.15
+XKFN0 kick_fast0 ring1 kick_fast0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drawn at 0.17, where a 15 nm step tracks bit 2 across corners better than one from 0.15
 XKFM0 kick_fast0_b ring1 kick_fast0_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.185 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the slow half
 XKFIP0 kick_fast0_b kick_fast0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
 XKFIN0 kick_fast0_b kick_fast0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
