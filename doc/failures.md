@@ -290,8 +290,16 @@ Each entry gives the symptom, its cause and the fix, in the order met.
 - The locked peak-to-peak agreement at ff read 90.1 % in the CI run of 305f444. Both sides held the same
   four-cycle dither of about 3 ps after the dividers' joint restart, but the model's phase made one
   excursion to +4.4 ps five cycles after it, which doubled its 16-cycle figure against the transistors'
-  3.47 ps. The cause is not found yet; the model's own warm-start codes, and so its delta-sigma
-  sequence, are the first lead.
+  3.47 ps. The excursion is a delta-sigma carry of the fine code: the fine code stepped 145 to 146
+  for one REF cycle at cycle 40 (the integral's fraction was about 0.03), and the two cycles of the
+  other sign that followed broke the dither. Warm-starting the model at the transistor run's own preset
+  (coarse 17, integral 37102/256) moved the carry, not away: 7.22 ps. With every band of the model moved
+  by 0.01 ps steps from -0.1 to +0.1 ps, its 16-cycle figure ranged from 4.01 to 13.82 ps (median
+  9.01 ps) at ff, 5.12 to 12.77 ps at tt and 6.13 to 16.43 ps at ss (`bosun-model loop` on the parameter
+  files of the CI run of 08cba61). The transistors gave 3.47, 11.47 and 12.72 ps. Where a carry falls in
+  the last 16 cycles depends on the integral's fraction to about 1/100 of a fine LSB, far finer than the
+  model's DCO fit, so one 16-cycle window on each side agrees or not by chance. The loop bench now prints
+  that spread beside the figure.
 
 ## Device noise
 
@@ -306,3 +314,32 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   latch outputs at VDD, the middle of the integration phase.
 - The detector bench's 1 kohm feedback source resistor would have added about 4 nV/√Hz, as much as the
   input pair. Resistors that stand for sources outside the IP carry `noisy=0` in the noise decks.
+
+## Quarter kick unit
+
+- Whole kick units could not hold K between 2 and 3.5 ps per REF cycle at every N: K per unit at a
+  case ranged over 1.49 to 3.96 ps across the three corners, and cases between 1.75 and 2 ps per unit
+  fail with one unit and with two. The kick unit is now a quarter of the old one, each half has 8 bits,
+  and the table holds quarter units.
+- Light bits built as a PMOS on the line less a PMOS on an inverted copy of the line weighed 0.96 to
+  1.35 quarter units for bit 0 and 1.75 to 2.49 for bit 1 across the corners, and a PMOS 0.15 less an
+  NMOS 0.15 ran the other way (1.83 at ss to 2.38 at ff). Neither tracks the PMOS-less-NMOS unit of the
+  heavier bits. An NMOS on the line less a longer NMOS on the inverted copy tracks it: bit 0 is 0.815 to
+  1.03 and bit 1 2.02 to 2.12 quarter units at the three corners (DCO bench of a2493f3).
+- Code 128 was faster than 127 at ss by about 0.6 quarter unit, because the ripple of the 128-code line
+  through its driver takes about 4.5 quarter units off bit 7. Eight of bit 7's 32 PMOS are now drawn
+  10 nm longer.
+- K taken as full scale times the code over 255 read about 4 % low, because bit 2 is 3.4 to 4.5 % heavier
+  than 4/255 of full scale (the large bits lose charge in their drivers). The DCO bench now weighs the
+  light bits and takes each case's K from the table code's measured share of full scale.
+- With that K the first quarter-unit table failed at ss, N = 16, band 8 (3.59 ps) while tt, N = 15,
+  band 15 read 2.04 ps, a spread in group 1 beyond the 1.75 that 2 to 3.5 ps allows. The slow half's
+  small codes were 4 to 6 % heavier than the fast half's, with their PMOS 5 nm longer. Slow bits 2 and 3
+  are now drawn as the fast half's, and group 1 spans 2.04 to 3.44 ps.
+- With whole units the model's residual warm start at tt kept lock in 117 of 121 cases (N = 11 at -0.5
+  to -0.3 LSB and N = 12 at -0.5 LSB), where K was 1.82 and 1.95 ps. With quarter units K is 2.73 and
+  2.93 ps there and all 121 keep lock (model, `tests/cases/model/typical.txt`).
+- A DCO bench run died with "command not found" on a word from the middle of a line after
+  `bench/dco.sh` was edited while the run was going. Bash reads a script as it runs, so a running
+  script must be replaced by writing a copy and renaming it over the original.
+
