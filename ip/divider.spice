@@ -115,10 +115,10 @@ xnfb fb f vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1
 
 * force, from the window or a restart
 xpfw force fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ about 8 fF of force gates within a quarter period at 2.3 GHz
-xpfr1 fu c1n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.3654 as=0.7308 pd=2.81 ps=5.62 $ restart, two in series, as pfw
+xpfr1 fu c1set vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.3654 as=0.7308 pd=2.81 ps=5.62 $ restart, two in series, as pfw
 xpfr2 force c2 fu vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.3654 pd=5.62 ps=2.81 $ restart, as pfr1
 xnfw force fb fv vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ oai
-xnfr1 fv c1n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ oai
+xnfr1 fv c1set vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ oai
 xnfr2 fv c2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ oai
 
 * output latch
@@ -148,10 +148,10 @@ xpkeep out hold vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.730
 xnset out termb ou vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.3654 pd=5.62 ps=2.81 $ out, as pset
 xnkeep ou hold vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.3654 as=0.7308 pd=2.81 ps=5.62 $ out, as pset
 
-* Restart: while armed is high, the first rising edge of ck that sees ref high raises force until c2
-* follows half a period later. The counter edge in between loads the count that the window would
-* leave, so the next output edge falls n - 1 periods after the capturing edge. In lock the window
-* is already open at that edge and nothing moves.
+* Restart: while armed is high, the first rising edge of ck that sees ref high raises force until ck
+* falls half a period later, when the capture precharges and c2 follows. The counter edge in between
+* loads the count that the window would leave, so the next output edge falls n - 1 periods after the
+* capturing edge. In lock the window is already open at that edge and nothing moves.
 
 * arm filter
 * armed rises on the second rising edge of ck with arm high and falls as soon as arm falls. ck runs
@@ -182,20 +182,47 @@ xng2qck armed ck g2z vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.06
 xng2q g2z g2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ minimum
 
 * restart capture
-* pc1off clears the capture whenever arm is low. Without it, arm falling within half a period of a
-* capture would stop ck with the restart pulse still high and hold the counter in its load state.
-xpc1r c1p ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ first stage nand
-xpc1m c1p armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ first stage nand
-xpc1ck c1a ck c1p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ first stage clock
-xpc1off c1a arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; holds the capture clear while arm is low
-xnc1r c1a ref c1s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 $ first stage nand
-xnc1m c1s armed vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 $ first stage nand
-xpc1pre c1b ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ precharge
-xnc1a c1b c1a c1y vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 $ evaluate
-xnc1ck c1y ck vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 $ evaluate foot
-xpc1q c1n c1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ output, about 5 fF
-xnc1qck c1n ck c1z vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 $ output stage
-xnc1q c1z c1b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 $ output stage
+* A sense amplifier samples ref and armed when ck rises. c1set falls on a capture and raises force
+* directly, and the nand latch holds the decision as c1n through ck low for c2. REF that rises during
+* the evaluation still resolves to one side, because the pair regenerates. A TSPC capture stops part
+* way in that case, and its slow output half loaded the count.
+* Arm low holds the amplifier in precharge and clears the latch. Without it, arm falling within
+* half a period of a capture would stop ck with the restart pulse still high and hold the counter
+* in its load state.
+xpc1r c1a ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand
+xpc1m c1a armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand
+xnc1r c1a ref c1s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 $ nand
+xnc1m c1s armed vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 $ nand
+xpc1t c1t c1a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ capture request, about 2 fF of input gate
+xnc1t c1t c1a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ capture request
+
+* sense amplifier
+xnsack c1w ck vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.3654 pd=5.62 ps=2.81 $ tail, two in series; c1set falls about 80 ps after ck at tt
+xnsarm c1x arm c1w vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.3654 as=0.7308 pd=2.81 ps=5.62 $ tail, as nsack
+xnsat c1u c1t c1x vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ input, capture side
+xnsaa c1v c1a c1x vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ input, clear side
+xnsas c1set c1clr c1u vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ cross-coupled pair
+xnsac c1clr c1set c1v vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ cross-coupled pair
+xpsas c1set c1clr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ cross-coupled pair
+xpsac c1clr c1set vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ cross-coupled pair
+xpsaps c1set ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge, minimum
+xpsapc c1clr ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge, minimum
+xpsapu c1u ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge, clears the last decision from the pair's sources
+xpsapv c1v ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge, as psapu
+xpsaas c1set arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge while arm is low and ck stands high
+xpsaac c1clr arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as psaas
+
+* capture latch
+xplq c1q c1set vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand, minimum; the latch only has to settle before ck rises again
+xplqn c1q c1n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand, minimum; only holds the latch
+xnlq c1q c1set c1r vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ nand, minimum; a clear is not timed
+xnlqn c1r c1n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ nand, minimum
+xnlqa c1q armb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ clears the latch while arm is low; beats plqn about 3 to 1
+xpln c1n c1clr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand, minimum; c1n drives only c2 and c1q
+xplnq c1n c1q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand, minimum
+xnln c1n c1clr c1ln vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ nand, minimum
+xnlnq c1ln c1q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ nand, minimum
+
 xpc2d c2x c1n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 $ delay latch, open while ck is low
 xpc2ck c2 ck c2x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 $ delay latch clock
 xnc2ck c2 ckn c2y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ delay latch clock, minimum
@@ -220,6 +247,9 @@ cwhold hold vss 2f $ wire estimate
 cwseven seven vss 2f $ wire estimate
 cwoddb oddb vss 2f $ wire estimate
 cwc1n c1n vss 2f $ wire estimate
+cwc1set c1set vss 1f $ wire estimate
+cwc1clr c1clr vss 1f $ wire estimate
+cwc1q c1q vss 1f $ wire estimate
 cwc2 c2 vss 2f $ wire estimate
 cwarmb armb vss 2f $ wire estimate
 cwg1b g1b vss 2f $ wire estimate
