@@ -26,12 +26,13 @@ Rarm arm_source arm 1k
 
 * REF phase against the capture clock at the divider (ps, positive when REF comes after ck rises)
 * The fine steps come first, where the DCO has drifted least from the period that the first run
-* measured.
+* measured. At ff the phases beyond 240 ps fall on the other side of the next edge, so the four
+* from -90 to -220 ps give the output delay at every corner.
 .param phase1=4 phase2=6 phase3=8 phase4=10 phase5=12 phase6=14
 .param phase7=16 phase8=18 phase9=20 phase10=22 phase11=24 phase12=26
 .param phase13=28 phase14=30 phase15=32 phase16=34 phase17=36 phase18=38
-.param phase19=40 phase20=-300 phase21=-220 phase22=-150 phase23=-90 phase24=-40
-.param phase25=-15 phase26=60 phase27=120 phase28=200
+.param phase19=40 phase20=-280 phase21=-220 phase22=-190 phase23=-150 phase24=-90
+.param phase25=-40 phase26=-15 phase27=60 phase28=120 phase29=200 phase30=270
 
 * Restart k aims REF at the capture clock edge 27k periods after ck0. The count is near 11 there
 * (bit 3 set), and the next output of the last restart is still 8 periods away.
@@ -68,7 +69,9 @@ Vref ref_source 0 pwl(0 0 {probe} 0 {probe+100p} {vdd} {probe+high} {vdd} {probe
 + {tref(25,phase25)} 0 {tref(25,phase25)+100p} {vdd} {tref(25,phase25)+high} {vdd} {tref(25,phase25)+high+100p} 0
 + {tref(26,phase26)} 0 {tref(26,phase26)+100p} {vdd} {tref(26,phase26)+high} {vdd} {tref(26,phase26)+high+100p} 0
 + {tref(27,phase27)} 0 {tref(27,phase27)+100p} {vdd} {tref(27,phase27)+high} {vdd} {tref(27,phase27)+high+100p} 0
-+ {tref(28,phase28)} 0 {tref(28,phase28)+100p} {vdd} {tref(28,phase28)+high} {vdd} {tref(28,phase28)+high+100p} 0)
++ {tref(28,phase28)} 0 {tref(28,phase28)+100p} {vdd} {tref(28,phase28)+high} {vdd} {tref(28,phase28)+high+100p} 0
++ {tref(29,phase29)} 0 {tref(29,phase29)+100p} {vdd} {tref(29,phase29)+high} {vdd} {tref(29,phase29)+high+100p} 0
++ {tref(30,phase30)} 0 {tref(30,phase30)+100p} {vdd} {tref(30,phase30)+high} {vdd} {tref(30,phase30)+high+100p} 0)
 Rref ref_source ref_pin 50
 Xrefbuf vdd vss ref_pin refb refbuf
 Xref_divider_b vdd vss refb ref_load_b load_inverter wn=0.84 wp=0.84
@@ -102,7 +105,7 @@ echo "restart_period_s: $&period_s"
 alterparam ck0 = $&ck_s
 alterparam period = $&period_s
 alterparam lead = $&lead_s
-let tstop = ck_s + 29*27*period_s
+let tstop = ck_s + 31*27*period_s
 reset
 
 * restart once at every phase
