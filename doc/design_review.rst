@@ -304,13 +304,18 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - The kick table gives one unit in band groups 0 to 3 and two in groups 4 to 7. The model's
        bandwidth, step and strike runs cover every N from 10 to 20, the bandwidth over three fixed
        seeds, and the warm start waits for divider A's own edges, so it works at 500 MHz. No whole
-       number of today's units holds the plan's 2 to 3.5 ps in every band at every corner; a unit of a
-       quarter with 8-bit kick halves would.
+       number of the old units held the plan's 2 to 3.5 ps in every band at every corner, so the kick
+       unit is now a quarter of the old one, each half has 8 bits, and the table holds quarter units. The
+       DCO bench weighs the two light bits and takes each case's K from the table code's measured share of
+       full scale, and fails if any case lies outside 2 to 3.5 ps.
      - DCO bench K over every N and band (``kick_k_min_ps``, ``kick_k_max_ps``, ``kick_k_outside``);
        model bench ``bandwidth_mhz`` over every N; CTest ``model.run.transfer_n12``
-     - Bandwidth met in the model at every N: 4.56, 4.84 and 4.96 MHz at tt, ss and ff (clean-clone CI run of
-       305f444). K spans 1.57 to 3.34, 2.03 to 3.96 and 1.67 to 3.75 ps, so 8, 4 and 9 cases lie outside 2 to 3.5 ps
-       (``kick_over_n`` in ``signoff/pending``)
+     - Met on the DCO schematic and in the model at three corners. Kick halves of 8 bits in quarter units
+       and the table 3, 4, 5, 6, 6, 8, 9, 9 give K of 2.04 to 3.13, 2.16 to 3.44 and 2.32 to 3.34 ps at tt,
+       ss and ff over every N and band, with no case outside 2 to 3.5 ps, and the bandwidth is 4.05, 4.20
+       and 4.42 MHz (clean-clone CI run of 8a447d9). The light bits weigh 0.82 to 1.03 and 2.02 to 2.12
+       quarter units. The ss cold start at N = 19 broke on the new DCO (``cold_start_lock`` in
+       ``signoff/pending``)
    * - 32
      - Cold start without the pair offset. The row's figure came from a noiseless run with both
        switching points equal. At tt, N = 12, with 8.78 ps between them, the 12K boost parked the phase
@@ -364,8 +369,55 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        the DCO rate (a difference that outlasts a four-inverter delay sets a static flag).
      - ``loop_cpu_min`` at every corner in CI; divider bench compare cases at three corners;
        ``bench/strike_arm.sh`` at ss
-     - Met: 16.1, 14.7 and 17.4 CPU-minutes at tt, ss and ff, and the whole CI run took 35 minutes on
-       8 cores with 98 CPU-minutes of benches as CI prints them, the fault reruns not timed (clean-clone
-       CI run of c8fd947 on an otherwise idle machine; 23.6, 22.8 and 25.7 CPU-minutes and 45 minutes
-       in the run of 305f444 beside other simulations). It was 48 to 60 CPU-minutes a corner and 74
-       minutes in all before
+     - Met in the CI run of c8fd947: 16.1, 14.7 and 17.4 CPU-minutes, CI 35 minutes. Missed again after
+       the quarter kick unit and the divider's sense-amplifier capture: 26.8, 24.6 and 28.7 CPU-minutes
+       at tt, ss and ff, and about 50 minutes for the whole run on 8 cores (clean-clone CI run of
+       8a447d9; ``loop_cpu`` in ``signoff/pending``). The model bench now runs its noise decks beside
+       its block fits and its model runs side by side, and the loop bench fits the model's blocks beside
+       its own runs
+
+Found while building
+--------------------
+
+These faults were found by the project's own benches rather than by a review, and are tracked the same
+way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 16 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - B1
+     - The divider's restart capture was a TSPC with no regeneration. With REF 15 ps after the capture
+       clock's edge at tt (the count test's restart in the N = 19 span, on the DCO with the quarter kick
+       unit), its evaluation stopped part way, the restart pulse peaked at 1.38 V after the counter edge,
+       bit 3 was left at 0.73 V, and the count came out 8 DCO periods late.
+     - Breaks ``divider_counts``; any restart at an uncontrolled phase (band search, modulus change)
+     - A sense amplifier samples REF and ``armed`` on the capture edge, its cross-coupled pair settles
+       to one side, and a NAND latch holds the decision through the low half of the clock.
+     - Divider bench ``count_errors`` and ``restart_phase_errors`` (30 REF phases across one DCO
+       period at the top code) at three corners
+     - ``count_errors`` 0 at three corners; 1 of 30 phases at ff still half loads the count (REF
+       13.4 ps after the edge), listed as ``restart_phase`` (clean-clone CI run of 8a447d9)
+   * - B2
+     - On the DCO with the quarter kick unit, the cold start at ss and N = 19 ends its band search in
+       band 3, whose lock point lies near fine 21. Acquisition drives the fine code to its rail, and
+       alternating 32K decisions keep it there until the rerun of the fine search after 512 cycles.
+     - Breaks ``cold_start_lock`` at ss (40 µs)
+     - Not repaired yet
+     - Model bench ``cold_lock_us`` at every corner
+     - Pending (``cold_start_lock``)
+   * - B3
+     - The divider's added capture devices changed the seeded mismatch draws of divider B and the
+       detectors in the pair bench, and the new draws give 18.19 ps in one of ten samples (divider B
+       13.4 ps slower than A). The pair's offset spread is wider than ten samples under 10 ps allow.
+     - Breaks ``pair_offset``
+     - Not repaired yet
+     - Pair bench, ten mismatch samples at tt
+     - Pending (``pair_offset``)
+

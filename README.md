@@ -29,47 +29,45 @@ figure.
 
 | Row (specification limit) | tt 25 °C 1.80 V | ss 125 °C 1.71 V | ff −55 °C 1.89 V | Run | Source |
 |---|---|---|---|---|---|
-| DCO lowest frequency, code 63 fine 255 (≤ 500 MHz) | 292.9 | 201.9 | 428.0 | `dco` | schematic |
-| DCO highest frequency, code 0 fine 0 (≥ 1000 MHz) | 1653.0 | 1313.7 | 2083.8 | `dco` | schematic |
-| Least band overlap (≥ 0.333 band) | 0.516 | 0.481 | 0.584 | `dco` | schematic |
-| Fine LSB, ps per REF cycle at 1 GHz (plan: about 8 at tt, ≤ 12 at ss) | 8.30 | 10.24 | 6.67 | `dco` | schematic |
-| Kick unit, ps per REF cycle at 1 GHz (plan: ≤ 5 at ss) | 3.01 | 3.91 | 2.42 | `dco` | schematic |
-| K from the kick table over every N = 10 to 20 and band, ps (plan: 2 to 3.5) | 1.57 to 3.34 | 2.03 to 3.96 | 1.67 to 3.75 | `dco` | schematic |
-| Period 200 ns after the 31 to 32 carry against a fresh start (plan: ≤ 0.1 ps) | 0.01 | 0.03 | 0.01 | `dco` | schematic |
+| DCO lowest frequency, code 63 fine 255 (≤ 500 MHz) | 292.5 | 201.7 | 427.3 | `dco` | schematic |
+| DCO highest frequency, code 0 fine 0 (≥ 1000 MHz) | 1643.5 | 1306.6 | 2071.6 | `dco` | schematic |
+| Least band overlap (≥ 0.333 band) | 0.514 | 0.478 | 0.583 | `dco` | schematic |
+| Fine LSB, ps per REF cycle at 1 GHz (plan: about 8 at tt, ≤ 12 at ss) | 8.14 | 9.79 | 6.67 | `dco` | schematic |
+| Kick code step (a quarter unit), ps per REF cycle at 1 GHz | 0.680 | 0.811 | 0.610 | `dco` | schematic |
+| K from the kick table over every N = 10 to 20 and band, ps (plan: 2 to 3.5) | 2.04 to 3.13 | 2.16 to 3.44 | 2.32 to 3.34 | `dco` | schematic |
+| Period 200 ns after the 31 to 32 carry against a fresh start (plan: ≤ 0.1 ps) | 0.00 | 0.04 | 0.00 | `dco` | schematic |
 | Divider miscounts, N = 10 to 20 at the DCO's top (0) | 0 | 0 | 0 | `divider` | schematic |
-| Restart capture margin at 1 GHz (≥ 200 ps) | 426.5 | 384.1 | 457.8 | `divider` | schematic |
+| Restart capture margin at 1 GHz (≥ 200 ps) | 433.9 | 392.0 | 465.4 | `divider` | schematic |
+| Restarts not clean, 30 REF phases across a DCO period at the top code (0) | 0 | 0 | 1 | `divider` | schematic |
 | Detector wrong decisions, 5 ps and more (0) | 0 | 0 | 0 | `detector` | schematic |
 | Detector decision delay (≤ 1 ns) | 0.3987 | 0.5705 | 0.2798 | `detector` | schematic |
 | Detector switching point, feedback 50 % before REF 50 %, ps | -1.29 | -2.52 | 1.24 | `detector` | schematic |
-| Pair switching-point difference, worst of 10 mismatch samples (≤ 10 ps) | 8.78 | not run | not run | `pair` (typical only) | schematic |
+| Pair switching-point difference, worst of 10 mismatch samples (≤ 10 ps) | **18.19** | not run | not run | `pair` (typical only) | schematic |
 | Locked run holds lock (1) | 1 | 1 | 1 | `loop` | schematic |
-| Deterministic jitter, last 16 REF cycles (≤ 80 ps) | 14.57 | 17.12 | 5.96 | `loop` | schematic |
+| Deterministic jitter, last 16 REF cycles (≤ 80 ps) | 10.49 | 15.62 | 9.50 | `loop` | schematic |
 | REF cycles without lock after the strike (0) | 0 | 0 | 0 | `loop` | schematic |
 | Wrong-sign decisions after the strike (0) | 0 | 0 | 0 | `loop` | schematic |
 | Strike to the dividers' joint restart, REF cycles (≤ 10) | 7 | 7 | 7 | `loop` | schematic |
-| Output edge from its pre-strike mean after the strike (≤ 100 ps) | 10.96 | 11.32 | 5.23 | `loop` | schematic |
-| Analog power at 1 GHz (≤ 14 mW with the logic, tt) | 3.84 | 3.12 | 4.78 | `loop` | schematic |
-| Model against transistors, settling from the 300 ps start (≤ 20 %) | 0.0 | 0.0 | 0.0 | `loop` | model and schematic |
-| Model against transistors, locked peak to peak (≤ 20 %) | 7.8 | 1.7 | 90.1 | `loop` | model and schematic |
-| Cold-start lock, worst case (≤ 20 µs) | 16.82 | 16.38 | 18.32 | `model` | model |
-| Recovery from a 1 ns phase step to 50 ps, worst N (≤ 3 µs) | 1.20 | 1.20 | 1.22 | `model` | model |
-| Loop bandwidth, largest over N = 10 to 20, 10 to 50 ps tones and three seeds (≤ 5 MHz) | 4.56 | 4.84 | 4.96 | `model` | model |
-| Random jitter at 1 GHz, 10 kHz to 25 MHz, estimate (≤ 15 ps rms at tt) | 3.08 | 3.86 | 2.54 | `model` | model, device-noise estimate |
-| Largest spur (stretch, ≤ −35 dBc) | -38.46 | -41.94 | -40.69 | `model` | model |
-| Loop bench CPU time, minutes (plan budget 25) | 16.13 | 14.66 | 17.36 | `loop` | measured |
+| Output edge from its pre-strike mean after the strike (≤ 100 ps) | 6.11 | 11.39 | 6.02 | `loop` | schematic |
+| Analog power at 1 GHz (≤ 14 mW with the logic, tt) | 3.85 | 3.12 | 4.78 | `loop` | schematic |
+| Model against transistors, settling from the 300 ps start (≤ 20 %) | 0.0 | 9.1 | 0.0 | `loop` | model and schematic |
+| Model against transistors, locked peak to peak (≤ 20 %) | 9.9 | 14.2 | **30.6** | `loop` | model and schematic |
+| Cold-start lock, worst case (≤ 20 µs) | 16.28 | **40.00** | 19.02 | `model` | model |
+| Recovery from a 1 ns phase step to 50 ps, worst N (≤ 3 µs) | 1.18 | 1.38 | 1.12 | `model` | model |
+| Loop bandwidth, largest over N = 10 to 20, 10 to 50 ps tones and three seeds (≤ 5 MHz) | 4.05 | 4.20 | 4.42 | `model` | model |
+| Random jitter at 1 GHz, 10 kHz to 25 MHz, estimate (≤ 15 ps rms at tt) | 3.00 | 3.35 | 2.89 | `model` | model, device-noise estimate |
+| Largest spur (stretch, ≤ −35 dBc) | -38.88 | -37.56 | -40.29 | `model` | model |
+| Loop bench CPU time, minutes (plan budget 25) | **26.84** | 24.64 | **28.67** | `loop` | measured |
 
 The logic bench closes the loops around the model at typical and misses none of its cases
 (`logic.failures` 0), and the Icarus reset test finds 0 unknown output bits. Every figure in the table and
-in the text below comes from one `.ci/run` on a clean clone of commit 305f444 with an empty `HOME`, and a
-second run on a clean clone of c8fd947, which changes only documents, printed every figure unchanged. The
-second run, on an otherwise idle machine, took 35 minutes on 8 cores (the project aims at 30) with 98
-CPU-minutes of sign-off benches as CI prints them (the fault reruns are not timed), and the CPU times in the
-table are its own. The first ran beside other simulations and took 45 minutes, with the loop bench at
-23.6, 22.8 and 25.7 CPU-minutes. In both runs the three planted faults (the detector's latch inputs
-swapped, divider B's arm read uninverted in the logic, the kick bank's NMOS loads grounded in the DCO)
-were caught. The first run ended in SIGNOFF FAIL on one row, the locked peak-to-peak agreement at ff,
-which is now listed in `signoff/pending` with the rows that are not built yet, and the second in SIGNOFF
-OPEN for both configurations.
+in the text below comes from one `.ci/run` on a clean clone of commit 8a447d9 with an empty `HOME`, which
+printed the same figures as the run of af81ddf before it (the two differ only in `signoff/pending` and a comment). The
+run ended in SIGNOFF OPEN for both configurations, with the three planted faults (the detector's latch
+inputs swapped, divider B's arm read uninverted in the logic, the kick bank's NMOS loads grounded in the
+DCO) caught. It took about 50 minutes on 8 cores, against the 30 the project aims at, with about 160
+CPU-minutes of sign-off benches as CI prints them. Bold figures miss their limit and stand in
+`signoff/pending` with their reasons.
 
 The model rows take the worst of every case their bench runs. Cold start covers every N from 10 to 20,
 16 power-up counts of the two dividers, loop B's switching point offset by 0, ±10 and ±15 ps (10 ps is the
@@ -79,14 +77,22 @@ tone amplitudes and three seeds. Each noisy run uses the device noise that the m
 corner.
 
 The loop bandwidth sets the low-gear kick. The loop is slew-limited, so its widest −3 dB point comes from
-the smallest (10 ps) tone. The kick per REF cycle is N times the kick per DCO period, so the kick table
-gives one kick unit in band groups 0 to 3 and two in groups 4 to 7. That holds K within about 1.6 to
-4.0 ps at every N and the bandwidth under 5 MHz, with 0.04 MHz of margin at ff. No whole number of today's
-kick units holds the plan's 2 to 3.5 ps in every band (listed as `kick_over_n`). The acquisition and
-band-move gears use 4, 12 and 32 times K. In lock a run of eight same-sign decisions enters a 4K boost,
-which rises to 12K after eight boosted decisions and ends at the first decision of the other sign or after
-three holds in a row. A warm start begins in the 12K boost, so the 300 ps start is pulled in from the first
-decision and the phase settles within 30 ps by cycle 8 to 10. In lock the integral steps 1/128 LSB.
+the smallest (10 ps) tone. The kick per REF cycle is N times the kick per DCO period, so K must follow
+the band. Each kick half has 8 bits of a quarter of the old kick unit, and the table gives 3, 4, 5, 6, 6,
+8, 9 and 9 quarter units in band groups 0 to 7. The DCO bench weighs the two light bits at each corner
+(0.82 to 1.03 and 2.02 to 2.12 quarter units) and takes each case's K from the table code's measured share
+of full scale. K then lies between 2.04 and 3.44 ps at every N and band at the three corners, and the
+model's bandwidth has 0.6 to 1 MHz of margin. The acquisition and band-move gears use 4, 12 and 32 times
+K, and 32K of the largest entries clips at 255 codes. In lock a run of eight same-sign decisions enters
+a 4K boost, which rises to 12K after eight boosted decisions and ends at the first decision of the other
+sign or after three holds in a row. A warm start begins in the 12K boost, so the 300 ps start is pulled
+in from the first decision and the phase settles within 30 ps by cycle 8 to 10. In lock the integral
+steps 1/128 LSB.
+
+On the new DCO the cold start at ss fails at N = 19: the band search ends in band 3, whose lock point lies
+near fine 21, acquisition drives the fine code to its rail, and only the rerun of the fine search after
+512 cycles reaches band 4 and locks (about 25 µs for 3 of the 16 power-up counts, and one noisy case
+that does not lock within the 40 µs run).
 
 Each off coarse unit's bottom plate follows its ring node through a minimum PMOS, so the DCO period settles
 within 0.03 ps 200 ns after a coarse change, and the loop deck runs with device bypass again. At ff bypass
@@ -100,10 +106,23 @@ block flags the mismatch, the logic raises both dividers' `arm` after eight mism
 both dividers restart on the same DCO edge 7 REF cycles after the strike at every corner, with `lock`
 high throughout. No passed decision after the strike has the wrong sign, and none before it.
 
-The loop bench runs the model on its own scenario. Both sides settle at the same cycle at every corner.
-At tt and ss their locked peak to peak agrees within 8 %. At ff the transistors hold a four-cycle dither of
-3.47 ps after the dividers' joint restart, while the model holds the same dither but makes one excursion to
-+4.4 ps five cycles after the restart (6.60 ps), so that row is listed in `signoff/pending`.
+Each divider captures REF for a restart in a sense amplifier with a NAND latch, which regenerates when REF
+lands close to the capture clock's edge. The TSPC capture it replaces had no regeneration: with REF 15 ps
+after the edge at tt it half cleared counter bit 3 and the count came out 8 DCO periods late. The divider
+bench restarts the divider at 30 REF phases across one DCO period at the top code. At ff one phase (REF
+13.4 ps after the edge) still half loads the count, listed as `restart_phase`.
+
+The loop bench runs the model on its own scenario. Both sides settle within one cycle of each other at
+every corner. The locked peak to peak of one 16-cycle window rests on where the fine code's delta-sigma
+carries fall, which turns on the integral's fraction to about a hundredth of a fine LSB. The loop bench
+therefore also reruns the model with every band moved by −0.1 to +0.1 ps, and the model's figure then
+spans 5.20 to 11.52, 4.31 to 12.29 and 3.76 to 14.86 ps at tt, ss and ff, against the transistors'
+7.48, 10.11 and 6.50 ps. One window on each side agrees within 20 % only by chance, and the row at ff
+(30.6 %) stays listed with its three attempts.
+
+The model bench runs its noise decks beside the block fits and its seven model runs side by side, and the
+loop bench fits the model's blocks beside its own code search and locked run. The CPU time is unchanged,
+and the fault reruns, which run the model bench at three corners two at a time, finish sooner.
 
 The deterministic jitter comes from a noiseless run and is not random jitter. The random jitter is an
 estimate: the DCO's phase noise comes from its impulse sensitivity (48 charge kicks in one transient) and
@@ -119,7 +138,8 @@ little. `doc/noise.md` gives the method and each source.
 ![Phase noise at typical by source, model with the device-noise estimate](doc/plots/phase_noise_tt.png)
 
 The three plots are drawn by `doc/plots/plot.py` from the CI run of commit 305f444 (the DCO bench's
-sweeps, the locked run's phase at tt and the model bench's jitter spectra at tt). Divider A's seven upset
+sweeps, the locked run's phase at tt and the model bench's jitter spectra at tt), on the DCO and kick
+table of that commit, before the quarter kick unit; they are not redrawn yet. Divider A's seven upset
 cycles after the strike and its restart lie a whole DCO period or more off and are left out of the second
 plot.
 
@@ -145,7 +165,7 @@ outside CI, on the circuits of commit 3c6258a, with `make crossings` (`signoff s
 On those circuits every row of the specification held at all four. At ss and −55 °C the DCO bench
 stopped on its own kick check: one kick unit there was 4.34 ps per REF cycle, above the 4 ps that the
 model's bandwidth allows, so the loop bandwidth at that crossing is likely above 5 MHz. The crossings have
-not been rerun since the coarse plates' DC path, the kick table and the compare block changed. They are
+not been rerun since the coarse plates' DC path, the quarter kick unit, the compare block and the divider's restart capture changed. They are
 listed under `crossings` in `signoff/pending`, with the divide-by-2 and output buffer deck, which has not
 been run at these corners.
 
@@ -201,9 +221,9 @@ differs from the one inside the deck by a few picoseconds. `analog_power_mw` is 
 the last 16 cycles, bit drivers and output buffer (into the estimated spine root load) included, logic
 excluded.
 
-The bench also runs the model on the same scenario. Before the locked deck, the model's block runs
-(`bench/model_lib.sh`, shared with the model bench) measure what that scenario needs at the corner: the
-bands next to 1 GHz, the kick unit and start-up there, divider timing at N = 20 and the detector's
+The bench also runs the model on the same scenario. Beside the code search and the locked deck, the
+model's block runs (`bench/model_lib.sh`, shared with the model bench) measure what that scenario needs at
+the corner: the bands next to 1 GHz, the kick code step and start-up there, divider timing at N = 20 and the detector's
 switching point. The model reads such a partial table and fails if a run needs a band or modulus that it
 lacks. The model then warm starts at its
 own codes for 1 GHz with REF 300 ps behind the feedback, and divider A is moved 5 ns into cycle 20 by as
@@ -212,7 +232,8 @@ phase against REF in both runs. A run has settled at the first cycle after which
 within 30 ps of the mean over cycles 15 to 19 until the strike, and its locked peak-to-peak is taken over
 the last 16 cycles. A cycle that lies a whole DCO period off that mean, or has no feedback edge, is a
 divider upset and never counts as phase error. `settle_mismatch_pct` and `pp_mismatch_pct` are
-100 × |model − transistors| / transistors, and both runs' figures are printed on standard error.
+100 × |model − transistors| / transistors, and both runs' figures are printed on standard error, with
+the spread of the model's peak to peak over 21 reruns with every band moved by −0.1 to +0.1 ps.
 
 ## The model and the logic bench
 
