@@ -342,4 +342,41 @@ Each entry gives the symptom, its cause and the fix, in the order met.
 - A DCO bench run died with "command not found" on a word from the middle of a line after
   `bench/dco.sh` was edited while the run was going. Bash reads a script as it runs, so a running
   script must be replaced by writing a copy and renaming it over the original.
+- On the DCO with the quarter kick unit the cold start at ss and N = 19 took about 25 µs for 3 of the 16
+  power-up counts even without noise, and 40 µs (no lock in the run) in one noisy case with loop B offset
+  by -15 ps (model bench, CI run of af81ddf). The band search ends in band 3, whose lock point lies near
+  fine 21. Acquisition drives the fine code to 0 within about 7 µs while 32K kicks alternate in sign, so
+  the gears never step down, and only the rerun of the fine search after 512 cycles moves to band 4 and
+  locks. Not repaired yet.
+
+## Divider restart capture
+
+- With the new DCO the divider bench counted 2 errors at tt: in the N = 19 span the first output after
+  the restart came 8 DCO periods late in both dividers. REF reached the capture 15 ps after the capture
+  clock rose. The TSPC capture's evaluation stopped part way, c1n fell over 300 ps, the restart pulse
+  peaked at 1.38 V after the counter edge, and bit 3 was left at 0.73 V for nanoseconds. The capture is
+  now a sense amplifier whose cross-coupled pair settles to one side, with a NAND latch that holds the
+  decision through the low half of the clock, and the divider bench restarts at 30 REF phases across a
+  DCO period.
+- Keepers on c1b or c1n (five variants) made a late REF still capture, but with a slow, partial restart
+  pulse that failed at tt or ss. A buffer between the sense amplifier and the restart gates made the
+  pulse later and cost margin.
+- At ff one phase, REF 13.4 ps after the edge, still gives a first output 16 periods early. The restart
+  pulse's peak falls from 1.62 to 1.06 V as REF moves from 6.6 to 12.9 ps after the edge, because the
+  amplifier starts late on the clock's slow edge and regenerates slowly with the restart gates on its
+  output. A wider clock driver, a stronger pair, smaller restart gates or a buffer each removed the error
+  in 15-phase runs at ff but left the pulse near 0.9 to 1.5 V, and none was run at every corner.
+- The pair bench's worst offset went from 8.78 to 18.19 ps (sample 2 at tt, CI run of af81ddf). The
+  capture's added devices in divider A shift the seeded mismatch draws of every device after them, so
+  divider B and the detectors got new draws, and in sample 2 divider B is 13.4 ps slower than A. The
+  offset spread of the pair is wider than ten samples under 10 ps allow. Not repaired yet.
+
+## CI time
+
+- The benches do not start in the order of `[[bench]]` in the configuration: with the loop bench listed
+  first it still started 7 minutes after the DCO, detector, divider and pair benches (CI run of
+  af81ddf).
+- The loop bench took 26.8, 24.6 and 28.7 CPU-minutes at tt, ss and ff after the quarter kick unit and
+  the divider's new capture, against 15.8, 14.1 and 16.5 before, and the whole CI run about 50 minutes.
+  Which part costs the time is not measured yet.
 
