@@ -330,7 +330,9 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        as long at N up to 12, and 512 loop cycles without lock rerun it once before ``cal_fail``.
      - ``pi_tb`` hold and stall cases; logic bench pair-offset cases; CTest ``model.run.cold_ff_offset_15``,
        ``model.run.cold_tt_n12_offset`` and ``model.run.cold_ss_n10_seeds``; model bench
-     - Met in the model: 16.82, 16.38 and 18.32 us at tt, ss and ff (clean-clone CI run of 305f444)
+     - Met in the model at 16.82, 16.38 and 18.32 us (clean-clone CI run of 305f444). On the DCO with the
+       quarter kick unit: 16.28 and 19.02 us at tt and ff, and 40 us at ss (clean-clone CI run of
+       8a447d9; row B2 and ``cold_start_lock`` in ``signoff/pending``)
    * - 33
      - Floating coarse bottom plates. An off unit's plate had no DC path, so after a coarse change the
        period drifted for microseconds (+4.9 ps at ss and +1.5 ps at ff 200 ns after the 31 to 32
@@ -340,7 +342,7 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        unit's plate follows the ring with no charge on its MIM. Device bypass is back in the loop deck.
      - DCO bench ``carry_settle_ps`` (31 to 32 and back, 200 ns after the change, against a fresh
        start, at most 0.1 ps) at every corner; loop bench at ff with and without bypass
-     - Met on the schematic: 0.01, 0.03 and 0.01 ps at tt, ss and ff (clean-clone CI run of 305f444). At ff
+     - Met on the schematic: 0.00, 0.04 and 0.00 ps at tt, ss and ff (clean-clone CI run of 8a447d9). At ff
        bypass leaves the DCO 0.22 ps a period fast (998.97 against 999.20 ps at fine 140) with the
        same fine step, and ``dj_pp_ps`` was 9.65 with it and 7.68 ps without (loop bench runs of
        bb0b64c)
@@ -355,8 +357,8 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        for only 3 of 11 preset residuals at ff.
      - Model bench ``rj_ps`` with its sources (``doc/noise.md``); model locked runs with the measured
        noise at three corners; ``pi_tb`` boost ladder cases
-     - Estimate met at tt: 3.08, 3.86 and 2.54 ps rms at tt, ss and ff, which includes the loop's own limit cycle
-       (clean-clone CI run of 305f444). The DCO's white period jitter is 0.178, 0.248 and 0.152 ps a period
+     - Estimate met at tt: 3.00, 3.35 and 2.89 ps rms at tt, ss and ff, which includes the loop's own limit cycle
+       (clean-clone CI run of 8a447d9). The DCO's white period jitter is 0.178, 0.250 and 0.151 ps a period
        and the detectors' timing noise 0.065, 0.111 and 0.041 ps a decision, so √20 × σ is 0.7 to 1.1 ps,
        under K
    * - 35
