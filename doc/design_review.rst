@@ -194,8 +194,10 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        divider output's 50 %.
      - Detector bench ``switch_ps`` at three corners; pair bench ``offset_ps`` with 10 samples at tt;
        loop bench phase table
-     - Fixed: ``switch_ps`` −1.29, −2.52 and +1.24 ps (tt, ss, ff), pair offset at most 8.78 ps over 10
-       samples; the locked runs hold both feedback edges within 100 ps of REF at every corner
+     - Fixed: ``switch_ps`` −1.29, −2.52 and +1.24 ps (tt, ss, ff), and the locked runs hold both
+       feedback edges within 100 ps of REF at every corner. The pair offset was at most 8.78 ps over 10
+       samples until the divider's new capture changed the mismatch draws, and is 18.19 ps on the new
+       draws (row B3)
    * - 18
      - The kick unit was 6.9, 8.7 and 11.3 ps at ff, tt and ss, a spread of 1.64 against 13/8, so no
        whole number of units gave 8 to 13 ps at ff, and the loop bench chose K per corner.
