@@ -410,12 +410,16 @@ way.
        13.4 ps after the edge), listed as ``restart_phase`` (clean-clone CI run of 8a447d9)
    * - B2
      - On the DCO with the quarter kick unit, the cold start at ss and N = 19 ends its band search in
-       band 3, whose lock point lies near fine 21. Acquisition drives the fine code to its rail, and
-       alternating 32K decisions keep it there until the rerun of the fine search after 512 cycles.
+       band 3, which cannot reach the target, because band 4 read 64 edges (64.84 true). The first fine
+       read in band 3 comes after the phase has run past the feedback's high time, so the search goes
+       down, and the slipping loop walks the fine code to its rail until the rerun after 512 cycles.
      - Breaks ``cold_start_lock`` at ss (40 µs)
-     - Not repaired yet
-     - Model bench ``cold_lock_us`` at every corner
-     - Pending (``cold_start_lock``)
+     - The first fine step in the band the count kept always raises the code (branch ``cold-ss``,
+       b757e03), because that band was judged fast at mid code.
+     - Model bench ``cold_lock_us`` at every corner; a ``pi_tb`` case with a detector that reads late
+       while the DCO is more than 1.5 % fast
+     - Pending: 40 µs at ss in the CI run of 8a447d9; 16.06 µs with the fix in the model, not yet
+       through CI (``cold_start_lock``)
    * - B3
      - The divider's added capture devices changed the seeded mismatch draws of divider B and the
        detectors in the pair bench, and the new draws give 18.19 ps in one of ten samples (divider B

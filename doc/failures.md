@@ -344,10 +344,14 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   script must be replaced by writing a copy and renaming it over the original.
 - On the DCO with the quarter kick unit the cold start at ss and N = 19 took about 25 µs for 3 of the 16
   power-up counts even without noise, and 40 µs (no lock in the run) in one noisy case with loop B offset
-  by -15 ps (model bench, CI run of af81ddf). The band search ends in band 3, whose lock point lies near
-  fine 21. Acquisition drives the fine code to 0 within about 7 µs while 32K kicks alternate in sign, so
-  the gears never step down, and only the rerun of the fine search after 512 cycles moves to band 4 and
-  locks. Not repaired yet.
+  by -15 ps (model bench, CI run of af81ddf). Band 3 cannot reach N = 19 (its slowest period is 1.0396 ns
+  against the 1.0526 ns needed), but the count kept it because band 4 read 64 edges (64.84 true). In
+  band 3 at fine 128 the DCO is 76 ps a period fast, so after the restart and the wait the phase had run
+  to -6.39 ns against the feedback's 6.32 ns high time, the first read came out late, and the search
+  lowered the code to 48. The loop then slipped cycles at 32K, its decisions followed the feedback's duty,
+  and the integral walked the fine code to 0 until the rerun after 512 cycles reached band 4. A fix, in
+  which the first fine step in the band the count kept always raises the code, gives 16.06 µs at ss
+  (worst at N = 12) and leaves tt and ff unchanged in the model (b757e03, not yet through CI).
 
 ## Divider restart capture
 
