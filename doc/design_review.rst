@@ -373,10 +373,11 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        the DCO rate (a difference that outlasts a four-inverter delay sets a static flag).
      - ``loop_cpu_min`` at every corner in CI; divider bench compare cases at three corners;
        ``bench/strike_arm.sh`` at ss
-     - Met in the CI run of c8fd947: 16.1, 14.7 and 17.4 CPU-minutes, CI 35 minutes. Missed again after
-       the quarter kick unit and the divider's sense-amplifier capture: 26.8, 24.6 and 28.7 CPU-minutes
-       at tt, ss and ff, and about 50 minutes for the whole run on 8 cores (clean-clone CI run of
-       8a447d9; ``loop_cpu`` in ``signoff/pending``). The model bench now runs its noise decks beside
+     - Met in the CI run of c8fd947: 16.1, 14.7 and 17.4 CPU-minutes, CI 35 minutes. Over again after
+       the quarter kick unit and the divider's sense-amplifier capture: 20.5, 19.9 and 22.0 CPU-minutes
+       at tt, ss and ff and 41 minutes for the whole run on 8 cores (clean-clone CI run of 8a447d9), but
+       26.8, 24.6 and 28.7 in the run of af81ddf with the same figures (``loop_cpu`` in
+       ``signoff/pending``). The model bench now runs its noise decks beside
        its block fits and its model runs side by side, and the loop bench fits the model's blocks beside
        its own runs
 

@@ -57,7 +57,7 @@ figure.
 | Loop bandwidth, largest over N = 10 to 20, 10 to 50 ps tones and three seeds (≤ 5 MHz) | 4.05 | 4.20 | 4.42 | `model` | model |
 | Random jitter at 1 GHz, 10 kHz to 25 MHz, estimate (≤ 15 ps rms at tt) | 3.00 | 3.35 | 2.89 | `model` | model, device-noise estimate |
 | Largest spur (stretch, ≤ −35 dBc) | -38.88 | -37.56 | -40.29 | `model` | model |
-| Loop bench CPU time, minutes (plan budget 25) | **26.84** | 24.64 | **28.67** | `loop` | measured |
+| Loop bench CPU time, minutes (plan budget 25) | 20.45 | 19.92 | 22.03 | `loop` | measured |
 
 The logic bench closes the loops around the model at typical and misses none of its cases
 (`logic.failures` 0), and the Icarus reset test finds 0 unknown output bits. Every figure in the table and
@@ -65,8 +65,11 @@ in the text below comes from one `.ci/run` on a clean clone of commit 8a447d9 wi
 printed the same figures as the run of af81ddf before it (the two differ only in `signoff/pending` and a comment). The
 run ended in SIGNOFF OPEN for both configurations, with the three planted faults (the detector's latch
 inputs swapped, divider B's arm read uninverted in the logic, the kick bank's NMOS loads grounded in the
-DCO) caught. It took about 50 minutes on 8 cores, against the 30 the project aims at, with about 160
-CPU-minutes of sign-off benches as CI prints them. Bold figures miss their limit and stand in
+DCO) caught. It took 41 minutes on 8 cores, against the 30 the project aims at, with 149 CPU-minutes of
+sign-off benches as CI prints them (the fault reruns, 7 minutes, are not timed), and the CPU times in the
+table are its own. The run of af81ddf measured the loop bench at 26.8, 24.6 and 28.7 CPU-minutes with the
+same figures, so the loop bench's CPU time moves by up to a third between runs here. Bold figures miss
+their limit and stand in
 `signoff/pending` with their reasons.
 
 The model rows take the worst of every case their bench runs. Cold start covers every N from 10 to 20,
@@ -124,8 +127,8 @@ spans 5.20 to 11.52, 4.31 to 12.29 and 3.76 to 14.86 ps at tt, ss and ff, agains
 (30.6 %) stays listed with its three attempts.
 
 The model bench runs its noise decks beside the block fits and its seven model runs side by side, and the
-loop bench fits the model's blocks beside its own code search and locked run. The CPU time is unchanged,
-and the fault reruns, which run the model bench at three corners two at a time, finish sooner.
+loop bench fits the model's blocks beside its own code search and locked run. The fault reruns, which run
+the model bench at three corners two at a time, took 412 s against 694 s in the CI run of 08cba61.
 
 The deterministic jitter comes from a noiseless run and is not random jitter. The random jitter is an
 estimate: the DCO's phase noise comes from its impulse sensitivity (48 charge kicks in one transient) and

@@ -381,6 +381,8 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   first it still started 7 minutes after the DCO, detector, divider and pair benches (CI run of
   af81ddf).
 - The loop bench took 26.8, 24.6 and 28.7 CPU-minutes at tt, ss and ff after the quarter kick unit and
-  the divider's new capture, against 15.8, 14.1 and 16.5 before, and the whole CI run about 50 minutes.
-  Which part costs the time is not measured yet.
+  the divider's new capture (CI run of af81ddf), and 20.5, 19.9 and 22.0 in the next run with identical
+  figures (8a447d9), against 15.8, 14.1 and 16.5 before. Which part costs the time is not measured yet,
+  and the CPU time of one bench moves by up to a third between runs on this machine. The whole CI run
+  took 41 minutes.
 
