@@ -143,9 +143,9 @@ limit cycle, which is 2.70, 2.81 and 2.50 ps at tt, ss and ff without noise, so 
 
 ![Phase noise at typical by source, model with the device-noise estimate](doc/plots/phase_noise_tt.png)
 
-The three plots are drawn by `doc/plots/plot.py` from the CI run of commit 305f444 (the DCO bench's
-sweeps, the locked run's phase at tt and the model bench's jitter spectra at tt), on the DCO and kick
-table of that commit, before the quarter kick unit; they are not redrawn yet. Divider A's seven upset
+The three plots are drawn by `doc/plots/plot.py` and `doc/plots/phase_noise.py` from the CI run of
+commit 8a447d9 (the DCO bench's sweeps, the locked run's phase at tt and the model bench's jitter spectra
+at tt). Divider A's seven upset
 cycles after the strike and its restart lie a whole DCO period or more off and are left out of the second
 plot.
 
