@@ -382,7 +382,9 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   af81ddf).
 - The loop bench took 26.8, 24.6 and 28.7 CPU-minutes at tt, ss and ff after the quarter kick unit and
   the divider's new capture (CI run of af81ddf), and 20.5, 19.9 and 22.0 in the next run with identical
-  figures (8a447d9), against 15.8, 14.1 and 16.5 before. Which part costs the time is not measured yet,
-  and the CPU time of one bench moves by up to a third between runs on this machine. The whole CI run
+  figures (8a447d9), against 15.8, 14.1 and 16.5 before. Two loop bench runs at tt side by side took
+  20.18 CPU-minutes on 8a447d9 and 19.41 with the divider of e53d9a6, so most of the rise came with the
+  8-bit kick halves and their local inverters. The CPU time of one bench moves by up to a third between
+  runs on this machine. The whole CI run
   took 41 minutes.
 
