@@ -377,6 +377,10 @@ Each entry gives the symptom, its cause and the fix, in the order met.
 
 ## CI time
 
+- With the noise decks run in the background beside the block fits, the model bench printed 321
+  CPU-s for its block runs at tt, because bash counts a background job's CPU into its parent once the
+  job ends, and the noise job ended first. The block fits and the noise decks now run each in its own
+  subshell, and each counts only its own CPU.
 - The benches do not start in the order of `[[bench]]` in the configuration: with the loop bench listed
   first it still started 7 minutes after the DCO, detector, divider and pair benches (CI run of
   af81ddf).
