@@ -84,6 +84,8 @@ module bosun_sequencer (
   logic        stalled;
   logic        retried;
   logic        retried_next;
+  logic        counted_fast;
+  logic        counted_next;
 
   logic        too_fast;
   logic [5:0]  trial;
@@ -158,6 +160,7 @@ module bosun_sequencer (
     clean_next = clean;
     first_next = first_window;
     retried_next = retried && !lock;
+    counted_next = counted_fast;
     count_start = 1'b0;
     integral_load = 1'b0;
     integral_value = INTEGRAL_MID;
@@ -235,6 +238,7 @@ module bosun_sequencer (
                                                 && trial != 6'd0)) begin
               // Restart both dividers and begin the fine search at mid code
               state_next = FINE;
+              counted_next = state == SEARCH;
               neighbour_next = 1'b0;
               fine_next = 8'd128;
               offset_next = 7'd64;
@@ -251,7 +255,11 @@ module bosun_sequencer (
             timer_next = timer - 5'd1;
           end else begin
             // Step the fine code on the detectors' sign and restart the dividers
-            if (passed_slow)
+            // The first step in the band that the count kept always raises the code, because that
+            // count judged the band fast at mid range. A DCO that ends up beyond fine 255 there can
+            // run past the divider's high time within the wait and read late (ss, N = 19).
+            counted_next = 1'b0;
+            if (counted_fast || passed_slow)
               stepped = fine + {1'b0, offset};
             else if (passed_fast)
               stepped = fine - {1'b0, offset};
@@ -362,6 +370,7 @@ module bosun_sequencer (
       cal_fail <= 1'b0;
       acquire_count <= 9'd0;
       retried <= 1'b0;
+      counted_fast <= 1'b0;
     end else begin
       state <= state_next;
       timer <= timer_next;
@@ -376,6 +385,7 @@ module bosun_sequencer (
       clean <= clean_next;
       first_window <= first_next;
       retried <= retried_next;
+      counted_fast <= counted_next && state_next == FINE;
 
       // Count the cycles of acquisition in the loop state
       if (state_next != LOOP || lock)

@@ -101,6 +101,7 @@ module pi_tb;
   real dco_fine_step = 0.3;
   bit  detecting = 1'b0;
   bit  slipping = 1'b0;
+  bit  far_late = 1'b0;
   int  ref_rises;
   int  fb_align_rise = 0;
 
@@ -204,6 +205,11 @@ module pi_tb;
         #1;
         slow = ref_rises % 16 < 8;
         fast = !slow;
+      end else if (detecting && far_late && real'(int'(n_a)) * dco_period() < 19700.0) begin
+        // Read late once the phase has run past the feedback's high time within the wait
+        #1;
+        slow = 1'b0;
+        fast = 1'b1;
       end else if (detecting) begin
         #1;
         slow = real'(int'(n_a)) * dco_period() < 20000.0;
@@ -1073,6 +1079,23 @@ module pi_tb;
     tick();
     decide(1, G8, "first decision after the search");
     check_value("first decision after the search, lock", {31'd0, lock}, 0);
+
+    // Raise the first fine code in the band the count kept, even when the detectors read fast
+    $display("pi_tb: first fine step in the counted band");
+    detecting = 1'b1;
+    far_late = 1'b1;
+    dco_base = 610.0;
+    cold_start(2000, cycles, arms);
+    check_state(LOOP, "DCO 2 % fast read late");
+    check_value("DCO 2 % fast read late, band found by the count", search_band, 11);
+    check_value("DCO 2 % fast read late, band kept", {26'd0, coarse}, 12);
+    check(fine_code() >= 98 && fine_code() <= 102,
+          $sformatf("DCO 2 %% fast read late, fine code %0d within 2 of 100", fine_code()));
+    check_value("DCO 2 % fast read late, restarts", arms, 13);
+    far_late = 1'b0;
+    detecting = 1'b0;
+    slow = 1'b0;
+    fast = 1'b0;
 
     // Keep the band whose fine code is nearer mid range when the count ends a band too fast
     detecting = 1'b1;

@@ -58,7 +58,7 @@ If the search ends at coarse 63, the slowest band was too fast at fine 128, so t
 
 ### Fine search
 
-The fine search starts at fine 128 with a step of 64. At each step both dividers are restarted (`arm_a` and `arm_b` for one cycle), the logic waits W cycles, and it reads the decision of the Wth REF rising edge after the restart. A slow decision raises the fine code by the step and a fast one lowers it. A hold leaves it. The step then halves. The wait grows as the step shrinks, so that W times the remaining error stays under 4 ns, well inside the shorter half period of the divider output.
+The fine search starts at fine 128 with a step of 64. At each step both dividers are restarted (`arm_a` and `arm_b` for one cycle), the logic waits W cycles, and it reads the decision of the Wth REF rising edge after the restart. A slow decision raises the fine code by the step and a fast one lowers it. A hold leaves it. The step then halves. The first step in the band that the count kept is the exception and always raises the code, because the count has already judged that band fast at mid range. Its decision is not used, because a DCO whose target lies beyond fine 255 there can run past the feedback's high time within the wait and read late (at ss and N = 19 the phase moves 1.45 ns a cycle against a high time of 6.3 ns). The wait grows as the step shrinks, so that W times the remaining error stays under 4 ns, well inside the shorter half period of the divider output.
 
 | Step | 64 | 32 | 16 | 8 | 4 | 2 |
 |---|---|---|---|---|---|---|
@@ -67,7 +67,7 @@ The fine search starts at fine 128 with a step of 64. At each step both dividers
 
 A restart leaves the first feedback edge anywhere from almost one DCO period early to the divider's rise delay late, because the capturing DCO edge can fall anywhere in the period after REF rises. A DCO that is too slow reads late only once its phase has run past that offset, so a short wait can read it as fast. At N = 10 and ss the period is 2 ns and a fine code moves the phase 6.4 ps a cycle, so with the short waits a DCO 57 codes too slow still read fast, the search ended 60 codes off, and the loop never locked. The waits are therefore doubled up to 16 at N = 12 and below, where W times the remaining error stays under about 7 ns.
 
-The count compares within one edge, about 1.6 %, so the band search can judge a band that is up to 1.6 % fast to be slow and end one band too fast, where the target may lie beyond fine 255. The fine search is therefore run a second time in the next slower band when the first code ends above 128 (and the search did not end at coarse 63). A first code at or below 128 keeps its band at once, because the slower band would hold the target a whole step lower or not at all, and a search there reads the wrong sign.
+The count compares within one edge, about 1.6 %, so the band search can judge a band that is up to 1.6 % fast to be slow and end one band too fast, where the target may lie beyond fine 255. The fine search is therefore run a second time in the next slower band when the first code ends above 128 (and the search did not end at coarse 63). A first code at or below 128, which only a search after the rail recount at coarse 0 can give, keeps its band at once, because the slower band would hold the target a whole step lower or not at all, and a search there reads the wrong sign.
 
 After two searches, the band whose final fine code is nearer 128 is kept, the first on a tie. The first band is also kept when the second code ends at 10 or below. If both codes lie inside 10 to 246, their difference becomes the band step of that boundary (see Band moves).
 
@@ -261,6 +261,6 @@ Note the following when you write a deck:
 | `make test-rtl` | lints, runs `tb/pi_tb.sv` in Verilator and in Icarus, runs `tb/cosim_smoke.sh` and the reset test |
 | `make synth-rtl` | synthesizes `bosun_logic` with Yosys (`read_slang`, generic `synth`) and fails on any latch or on a `check` problem |
 
-`tb/pi_tb.sv` checks the outputs cycle by cycle against the rules above, with the co-simulation wrapper running beside the core and compared at every edge. It drives `fb_a` from the reference rate, from a fixed period, or from a DCO model whose period follows the coarse and fine codes (band step 100 LSB, fine range 2.55 band steps), and during the searches it answers like the detectors from the same model. Each cold start waits for the frequency window left running and realigns that model to REF, so the band search's counts do not depend on the cases run before. `tb/cosim_smoke.sh` resets the library in ngspice, makes a warm start through the register port, applies decisions with `mismatch`, `fb_a` and `fb_b` high, arms the dividers after eight mismatching cycles, writes N in lock, and lets a cold start fail with divider A silent. Both print a final `N passed, N failed` line and exit non-zero on any failure.
+`tb/pi_tb.sv` checks the outputs cycle by cycle against the rules above, with the co-simulation wrapper running beside the core and compared at every edge. It drives `fb_a` from the reference rate, from a fixed period, or from a DCO model whose period follows the coarse and fine codes (band step 100 LSB, fine range 2.55 band steps), and during the searches it answers like the detectors from the same model, optionally reading late whenever the DCO is more than 1.5 % fast. Each cold start waits for the frequency window left running and realigns that model to REF, so the band search's counts do not depend on the cases run before. `tb/cosim_smoke.sh` resets the library in ngspice, makes a warm start through the register port, applies decisions with `mismatch`, `fb_a` and `fb_b` high, arms the dividers after eight mismatching cycles, writes N in lock, and lets a cold start fail with divider A silent. Both print a final `N passed, N failed` line and exit non-zero on any failure.
 
 `bench/reset.sh` runs `tb/reset_tb.sv` in Icarus. It releases `rst_n` at six points between REF edges, starts the loop cold, warm or not at all, and samples every output bit twice a cycle for 400 cycles after each release. It prints `unknown_outputs`, the number of X or Z bit samples, and fails if the simulation does not run or if the count saw no unknown output before the first reset.
