@@ -178,10 +178,18 @@ if [ -z "${full_slow:-}" ]; then
 fi
 echo "dco: each weighing run averages $WEIGHT_CYCLES periods at $WEIGHT_STEPS steps a cycle" >&2
 
+# Sum the weighed fractions of full scale that a code's bits 0 to 3 carry
+KICK_SHARE='
+    function share(code, bits,    i, sum) {
+        sum = 0
+        for (i = 0; i < 4; i++) if (int(code / 2 ^ i) % 2) sum += bits[i + 1]
+        return sum
+    }'
+
 # Print the band figures and check monotonicity
 awk -v code_1g="$code_1g" -v fine_1g="$fine_1g" -v lsb="$lsb_s" -v p1g="$period_1g" \
     -v pw="$power_w" -v full="$full_slow" -v start="$start_max" -v k_units="$k_table_units" \
-    -v slow_bits="$fractions_slow" -v fast_bits="$fractions_fast" '
+    -v slow_bits="$fractions_slow" -v fast_bits="$fractions_fast" "$KICK_SHARE"'
     { f[$1, $2] = 1e-6 / $3 }
     END {
         bad = 0
@@ -214,9 +222,7 @@ awk -v code_1g="$code_1g" -v fine_1g="$fine_1g" -v lsb="$lsb_s" -v p1g="$period_
         unit = 20 * full / 255 * 1e12
         split(slow_bits, rs, ":")
         split(fast_bits, rf, ":")
-        k_1g = 0
-        for (i = 0; i < 4; i++) if (int(k_units / 2 ^ i) % 2) k_1g += rs[i + 1]
-        k_1g *= 20 * full * 1e12
+        k_1g = share(k_units, rs) * 20 * full * 1e12
         printf "kick_unit_ps = %.4f\n", unit
         printf "kick_bit0_slow_q = %.3f\nkick_bit1_slow_q = %.3f\n", 4 * rs[1] / rs[3], 4 * rs[2] / rs[3]
         printf "kick_bit0_fast_q = %.3f\nkick_bit1_fast_q = %.3f\n", 4 * rf[1] / rf[3], 4 * rf[2] / rf[3]
@@ -292,12 +298,7 @@ run_deck dco_kick.sp
     printf '%s\n' "${table_units[@]}" | awk '{ print "units", NR - 1, $1 }'
     awk '$1 == "kick_case:" { print "case", $2, $3, $4, $5, $6, $7 }' "$RUN/dco_kick.log"
     echo "expect $cases"
-} | awk -v slow_bits="$fractions_slow" -v fast_bits="$fractions_fast" '
-    function share(code, bits,    i, sum) {
-        sum = 0
-        for (i = 0; i < 4; i++) if (int(code / 2 ^ i) % 2) sum += bits[i + 1]
-        return sum
-    }
+} | awk -v slow_bits="$fractions_slow" -v fast_bits="$fractions_fast" "$KICK_SHARE"'
     BEGIN { split(slow_bits, rs, ":"); split(fast_bits, rf, ":") }
     $1 == "units" { units[$2] = $3 }
     $1 == "case" { count++; n[count] = $2; band[count] = $3; fine[count] = $4; slow[count] = $6; fast[count] = $7 }
