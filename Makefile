@@ -38,10 +38,10 @@ model-bench: all
 signoff: all
 	signoff run signoff/bosun.toml
 
-# The DCO, divider and detector benches at the crossing corners, outside CI
+# The DCO, divider, detector and divide-by-2 benches at the crossing corners, outside CI
 CROSSINGS := ss_m55C_1v71,ff_125C_1v71,ss_125C_1v71_rc_low,ff_m55C_1v89_rc_high
 crossings: all
-	signoff sim bench/crossings.toml dco divider detector --corner $(CROSSINGS) -j 4 --out $(BUILD)/crossings
+	signoff sim bench/crossings.toml dco divider detector div2_duty --corner $(CROSSINGS) -j 4 --out $(BUILD)/crossings
 
 plots: all
 	bash doc/plots/make_plots.sh
