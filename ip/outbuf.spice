@@ -5,7 +5,7 @@
 * skewed first stage
 * The divide-by-2's output falls one stage later than it rises, which stretches its high time. A strong
 * PMOS here answers the falling input faster than the rising one and takes that stage back.
-XP1 s1 in vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 5x the NMOS (balanced is 2x): duty 49.8 to 50.2 % at the three corners, 500 MHz
+XP1 s1 in vdd vdd sky130_fd_pr__pfet_01v8 w=3.1 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ 4.4x the NMOS (balanced is 2x): 49.5 to 50.4 % duty at 500 MHz from ss -55 C to ss 125 C (5x left 49.1 % at ss -55 C)
 XN1 s1 in vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=2.18 ps=2.18 $ weak side; input load about 8 fF on the divide-by-2
 
 * taper of about 3.5 per stage into the spine root
