@@ -104,8 +104,9 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - Blocks spine duty
      - The output buffer's first stage is skewed to cancel it. Duty budget 0.8 % for divider and buffer.
      - Spine bench ``duty_error_pct`` with mismatch; divide-by-2 duty check at each corner
-     - Divide-by-2 and output buffer give 49.8 to 50.2 % duty at 500 MHz at the three corners in a
-       stand-alone deck, run once outside CI; spine bench pending
+     - Divide-by-2 and output buffer give 49.51 to 50.41 % duty at 500 MHz (at most 0.49 % off) at the
+       three sign-off corners and the four crossings, ``div2_duty`` bench of ``bench/crossings.toml``
+       outside CI (commit c00c098); spine bench pending
    * - 10
      - The CI time table left out the pair bench, the divider bench and the fault reruns, about 330
        CPU-minutes against the 120-minute limit on two cores.

@@ -151,29 +151,35 @@ plot.
 
 ### Crossing corners
 
-The DCO, divider and detector benches were run once at the crossings of the specification's ranges,
-outside CI, on the circuits of commit 3c6258a, with `make crossings` (`signoff sim bench/crossings.toml`).
+The DCO, detector and divide-by-2 benches were run once at the crossings of the specification's ranges,
+outside CI, on the circuits of commit c00c098, with `signoff sim bench/crossings.toml` (schematic). The
+divider bench has not been run at the crossings on its current circuit.
 
 | Figure | ss −55 °C 1.71 V | ff 125 °C 1.71 V | ss 125 °C 1.71 V, low R and C | ff −55 °C 1.89 V, high R and C |
 |---|---|---|---|---|
-| DCO lowest frequency, MHz | 195.8 | 350.0 | 276.7 | 313.0 |
-| DCO highest frequency, MHz | 1325.2 | 1756.8 | 1366.3 | 2139.3 |
-| Least band overlap, band | 0.468 | 0.608 | 0.634 | 0.489 |
-| Fine LSB, ps per REF cycle at 1 GHz | 10.03 | 7.47 | 9.69 | 6.71 |
-| K from the kick table, ps per REF cycle at 1 GHz | 4.34 | 2.38 | 3.31 | 2.43 |
-| Divider miscounts | 0 | 0 | 0 | 0 |
-| Divider output high time, % | 33.6 to 67.2 | 33.6 to 67.1 | 33.8 to 67.6 | 33.4 to 66.8 |
-| Restart capture margin, ps | 415.3 | 416.7 | 382.1 | 458.5 |
+| DCO lowest frequency, MHz | 195.33 | 348.70 | 275.70 | 312.26 |
+| DCO highest frequency, MHz | 1287.32 | 1681.09 | 1310.79 | 2067.17 |
+| Least band overlap, band | 0.443 | 0.553 | 0.598 | 0.446 |
+| Fine LSB, ps per REF cycle at 1 GHz | 10.06 | 7.35 | 9.76 | 6.73 |
+| K from the kick table over every N and band, ps per REF cycle | 1.79 to 3.31 | 1.82 to 3.27 | 1.96 to 4.02 | 1.85 to 2.63 |
+| Cases with K outside 2 to 3.5 ps | 2 of 22 | 3 of 33 | 8 of 38 | 3 of 24 |
+| Period 200 ns after the coarse carry 31 to 32, ps from a fresh start | 0.07 | 0.03 | 0.01 | 0.01 |
 | Detector wrong decisions | 0 | 0 | 0 | 0 |
 | Detector decision delay, ns | 0.667 | 0.343 | 0.571 | 0.280 |
 | Detector switching point, ps | 2.01 | −0.18 | −2.52 | 1.24 |
+| Divide-by-2 and output buffer duty at 500 MHz, % | 49.51 | 50.41 | 50.41 | 49.98 |
 
-On those circuits every row of the specification held at all four. At ss and −55 °C the DCO bench
-stopped on its own kick check: one kick unit there was 4.34 ps per REF cycle, above the 4 ps that the
-model's bandwidth allows, so the loop bandwidth at that crossing is likely above 5 MHz. The crossings have
-not been rerun since the coarse plates' DC path, the quarter kick unit, the compare block and the divider's restart capture changed. They are
-listed under `crossings` in `signoff/pending`, with the divide-by-2 and output buffer deck, which has not
-been run at these corners.
+The detector and the divide-by-2 hold every row at all four. The DCO meets its frequency range and band
+overlap at all four, but its bench stops on its own K check at each of them. The band group that indexes
+the kick table moves with the MIM capacitor corner, while the kick per code moves with process and
+temperature. With low R and C at ss and 125 °C, K reaches 4.02 ps at N = 14 in band 16. At the other three
+crossings K falls to 1.79 to 1.85 ps at the slow end of band groups 0, 1 and 4, and at ss and −55 °C the
+two light kick bits weigh only 2.34 quarter units together. The loop bandwidth and pull-in at these
+crossings are therefore not covered by the model's figures, and the crossings stay listed under
+`crossings` in `signoff/pending`.
+
+The divide-by-2 duty deck runs at the three sign-off corners too (`signoff sim bench/crossings.toml
+div2_duty`), and gives 50.04, 50.41 and 49.98 % at tt, ss and ff.
 
 ## Using it
 
@@ -197,7 +203,7 @@ Run every sign-off check at every corner, as CI does:
 
 Other corners of the locked run: `make loop CORNER=ss_125C_1v71` or `CORNER=ff_m55C_1v89`. The datasheet
 plots are redrawn by `make plots`, which reruns the DCO bench at three corners and the loop at typical.
-`make crossings` runs the DCO, divider and detector benches at the four crossing corners of
+`make crossings` runs the DCO, divider, detector and divide-by-2 benches at the four crossing corners of
 `bench/crossings.toml`.
 
 ## How the locked run works

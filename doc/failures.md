@@ -101,7 +101,12 @@ Each entry gives the symptom, its cause and the fix, in the order met.
 
 - The first divide-by-2 and output buffer gave 51.0 to 52.5 % duty at 500 MHz, because the balanced
   first stage did not take back the divide-by-2's extra stage on the falling edge. A first stage of 3.5 um
-  PMOS against 0.7 um NMOS gives 49.8 to 50.2 % at the three corners.
+  PMOS against 0.7 um NMOS gave 49.7 to 50.0 % at the three corners.
+- At ss, −55 °C and 1.71 V that first stage over-corrected and the root's duty was 49.06 %, outside the
+  0.8 % budget of the divide-by-2 and buffer, and every other corner sat at or below 50 %. The
+  divide-by-2's own output is 51.8 to 54.0 % high at 500 MHz there. A 3.1 um PMOS (4.4 times the NMOS)
+  gives 49.51 to 50.41 % at the three sign-off corners and the four crossings (`div2_duty` bench of
+  `bench/crossings.toml`, commit c00c098).
 
 ## Loop deck
 
