@@ -25,14 +25,18 @@ Varm arm_source 0 {vdd}
 Rarm arm_source arm 1k
 
 * REF phase against the capture clock at the divider (ps, positive when REF comes after ck rises)
-* The fine steps come first, where the DCO has drifted least from the period that the first run
-* measured. At ff the phases beyond 240 ps fall on the other side of the next edge, so the four
-* from -90 to -220 ps give the output delay at every corner.
-.param phase1=4 phase2=6 phase3=8 phase4=10 phase5=12 phase6=14
-.param phase7=16 phase8=18 phase9=20 phase10=22 phase11=24 phase12=26
-.param phase13=28 phase14=30 phase15=32 phase16=34 phase17=36 phase18=38
-.param phase19=40 phase20=-280 phase21=-220 phase22=-190 phase23=-150 phase24=-90
-.param phase25=-40 phase26=-15 phase27=60 phase28=120 phase29=200 phase30=270
+* The 1 ps steps come first, where the DCO has drifted least from the period that the first run
+* measured, and cover the window in which the capture changes edge at every corner. At ff the
+* phases beyond 240 ps fall on the other side of the next edge, so the four from -90 to -220 ps
+* give the output delay at every corner.
+.param phase1=-12 phase2=-11 phase3=-10 phase4=-9 phase5=-8 phase6=-7
+.param phase7=-6 phase8=-5 phase9=-4 phase10=-3 phase11=-2 phase12=-1
+.param phase13=0 phase14=1 phase15=2 phase16=3 phase17=4 phase18=5
+.param phase19=6 phase20=7 phase21=8 phase22=9 phase23=10 phase24=11
+.param phase25=12 phase26=13 phase27=14 phase28=-30 phase29=-24 phase30=-18
+.param phase31=18 phase32=24 phase33=30 phase34=-280 phase35=-220 phase36=-190
+.param phase37=-150 phase38=-90 phase39=-55 phase40=45 phase41=60 phase42=120
+.param phase43=200 phase44=270
 
 * Restart k aims REF at the capture clock edge 27k periods after ck0. The count is near 11 there
 * (bit 3 set), and the next output of the last restart is still 8 periods away.
@@ -71,7 +75,21 @@ Vref ref_source 0 pwl(0 0 {probe} 0 {probe+100p} {vdd} {probe+high} {vdd} {probe
 + {tref(27,phase27)} 0 {tref(27,phase27)+100p} {vdd} {tref(27,phase27)+high} {vdd} {tref(27,phase27)+high+100p} 0
 + {tref(28,phase28)} 0 {tref(28,phase28)+100p} {vdd} {tref(28,phase28)+high} {vdd} {tref(28,phase28)+high+100p} 0
 + {tref(29,phase29)} 0 {tref(29,phase29)+100p} {vdd} {tref(29,phase29)+high} {vdd} {tref(29,phase29)+high+100p} 0
-+ {tref(30,phase30)} 0 {tref(30,phase30)+100p} {vdd} {tref(30,phase30)+high} {vdd} {tref(30,phase30)+high+100p} 0)
++ {tref(30,phase30)} 0 {tref(30,phase30)+100p} {vdd} {tref(30,phase30)+high} {vdd} {tref(30,phase30)+high+100p} 0
++ {tref(31,phase31)} 0 {tref(31,phase31)+100p} {vdd} {tref(31,phase31)+high} {vdd} {tref(31,phase31)+high+100p} 0
++ {tref(32,phase32)} 0 {tref(32,phase32)+100p} {vdd} {tref(32,phase32)+high} {vdd} {tref(32,phase32)+high+100p} 0
++ {tref(33,phase33)} 0 {tref(33,phase33)+100p} {vdd} {tref(33,phase33)+high} {vdd} {tref(33,phase33)+high+100p} 0
++ {tref(34,phase34)} 0 {tref(34,phase34)+100p} {vdd} {tref(34,phase34)+high} {vdd} {tref(34,phase34)+high+100p} 0
++ {tref(35,phase35)} 0 {tref(35,phase35)+100p} {vdd} {tref(35,phase35)+high} {vdd} {tref(35,phase35)+high+100p} 0
++ {tref(36,phase36)} 0 {tref(36,phase36)+100p} {vdd} {tref(36,phase36)+high} {vdd} {tref(36,phase36)+high+100p} 0
++ {tref(37,phase37)} 0 {tref(37,phase37)+100p} {vdd} {tref(37,phase37)+high} {vdd} {tref(37,phase37)+high+100p} 0
++ {tref(38,phase38)} 0 {tref(38,phase38)+100p} {vdd} {tref(38,phase38)+high} {vdd} {tref(38,phase38)+high+100p} 0
++ {tref(39,phase39)} 0 {tref(39,phase39)+100p} {vdd} {tref(39,phase39)+high} {vdd} {tref(39,phase39)+high+100p} 0
++ {tref(40,phase40)} 0 {tref(40,phase40)+100p} {vdd} {tref(40,phase40)+high} {vdd} {tref(40,phase40)+high+100p} 0
++ {tref(41,phase41)} 0 {tref(41,phase41)+100p} {vdd} {tref(41,phase41)+high} {vdd} {tref(41,phase41)+high+100p} 0
++ {tref(42,phase42)} 0 {tref(42,phase42)+100p} {vdd} {tref(42,phase42)+high} {vdd} {tref(42,phase42)+high+100p} 0
++ {tref(43,phase43)} 0 {tref(43,phase43)+100p} {vdd} {tref(43,phase43)+high} {vdd} {tref(43,phase43)+high+100p} 0
++ {tref(44,phase44)} 0 {tref(44,phase44)+100p} {vdd} {tref(44,phase44)+high} {vdd} {tref(44,phase44)+high+100p} 0)
 Rref ref_source ref_pin 50
 Xrefbuf vdd vss ref_pin refb refbuf
 Xref_divider_b vdd vss refb ref_load_b load_inverter wn=0.84 wp=0.84
@@ -105,13 +123,13 @@ echo "restart_period_s: $&period_s"
 alterparam ck0 = $&ck_s
 alterparam period = $&period_s
 alterparam lead = $&lead_s
-let tstop = ck_s + 31*27*period_s
+let tstop = ck_s + 45*27*period_s
 reset
 
 * restart once at every phase
-save refb xdiv.ck fb
+save refb xdiv.ck fb xdiv.ckn xdiv.force
 tran 20p $&tstop
-wrdata restart.txt v(refb) v(xdiv.ck) v(fb)
+wrdata restart.txt v(refb) v(xdiv.ck) v(fb) v(xdiv.ckn) v(xdiv.force)
 echo "restart_stop_s: $&tstop"
 .endc
 .end

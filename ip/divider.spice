@@ -8,10 +8,10 @@ xpclkb clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.487
 xnclkb clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 3 fF on the DCO net
 xpckn ckn clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ about 15 fF of counter clock gates and wire at FO3 (fo4 at 0.15)
 xnckn ckn clkb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ about 15 fF of counter clock gates and wire
-xpck ck ckn vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ about 6 fF of capture clock; the extra stage puts REF near mid period
-xpcka ck arm vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ capture clock gate
-xnck ck ckn cku vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1827 pd=3.1 ps=1.55 $ two in series drive about 6 fF like one 0.64 um
-xncka cku arm vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.3654 pd=1.55 ps=3.1 $ capture clock gate
+xpck ck ckn vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ about 12 fF of capture clock in about 30 ps at ff, so the amplifier starts on a sharp edge; the extra stage puts REF near mid period
+xpcka ck arm vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ capture clock gate, as pck
+xnck ck ckn cku vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.3654 pd=5.62 ps=2.81 $ two in series end the restart pulse through the precharge
+xncka cku arm vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.3654 as=0.7308 pd=2.81 ps=5.62 $ capture clock gate, as nck
 
 * The count runs up on rising ckn and is kept as b0, q1, b2, b3, b4 (all inverted but q1). Only
 * bit 0 and the window flop run at the DCO rate; bits 1 to 4 ripple. The terminal is the first odd
@@ -115,8 +115,8 @@ xnfb fb f vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1
 
 * force, from the window or a restart
 xpfw force fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ about 8 fF of force gates within a quarter period at 2.3 GHz
-xpfr1 fu c1set vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.3654 as=0.7308 pd=2.81 ps=5.62 $ restart, two in series, as pfw
-xpfr2 force c2 fu vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.3654 pd=5.62 ps=2.81 $ restart, as pfr1
+xpfr1 fu c1set vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=0.5481 as=1.0962 pd=4.07 ps=8.14 $ restart; with pfr2 raises about 10 fF of force in about 50 ps at ff, ahead of the load edge
+xpfr2 force c2 fu vdd sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 ad=2.1924 as=1.0962 pd=15.7 ps=7.85 $ restart; c2 is still during a capture, so this one is wide and only pfr1 loads the amplifier
 xnfw force fb fv vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ oai
 xnfr1 fv c1set vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ oai
 xnfr2 fv c2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ oai
@@ -183,16 +183,22 @@ xng2q g2z g2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 
 
 * restart capture
 * A sense amplifier samples ref and armed when ck rises. c1set falls on a capture and raises force
-* directly, and the nand latch holds the decision as c1n through ck low for c2. REF that rises during
-* the evaluation still resolves to one side, because the pair regenerates. A TSPC capture stops part
-* way in that case, and its slow output half loaded the count.
+* directly, and the nand latch holds the decision as c1n through ck low for c2.
+* The input nand is clocked and holds c1a while ck is high. A REF that rises after the edge then
+* waits for the next edge instead of turning the pair over part way through its evaluation. With a
+* static nand such a turn left both sides half discharged, c1set fell late and slowly, and the
+* restart pulse half loaded the count. A TSPC capture failed the same way.
 * Arm low holds the amplifier in precharge and clears the latch. Without it, arm falling within
 * half a period of a capture would stop ck with the restart pulse still high and hold the counter
 * in its load state.
-xpc1r c1a ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand
-xpc1m c1a armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand
-xnc1r c1a ref c1s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 $ nand
-xnc1m c1s armed vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 $ nand
+xpc1r c1a ref c1p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clocked nand
+xpc1m c1a armed c1p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clocked nand
+xnc1r c1a ref c1s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1827 pd=3.1 ps=1.55 $ three in series pull c1a down within about 20 ps at ff, so REF before the edge is taken in full
+xnc1m c1s armed c1k vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.1827 pd=1.55 ps=1.55 $ as nc1r
+xnc1ck c1k ckb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.3654 pd=1.55 ps=3.1 $ closes one gate after ck rises, as nc1r
+xpc1ck c1p ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ c1a only has to rise within the low half of ck
+xpckb ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ckb drives only nc1ck
+xnckb ckb ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xpc1t c1t c1a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ capture request, about 2 fF of input gate
 xnc1t c1t c1a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ capture request
 
@@ -205,7 +211,7 @@ xnsas c1set c1clr c1u vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3
 xnsac c1clr c1set c1v vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ cross-coupled pair
 xpsas c1set c1clr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ cross-coupled pair
 xpsac c1clr c1set vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ cross-coupled pair
-xpsaps c1set ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge, minimum
+xpsaps c1set ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge; c1set carries pfr1, and its rise ends the restart pulse
 xpsapc c1clr ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge, minimum
 xpsapu c1u ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge, clears the last decision from the pair's sources
 xpsapv c1v ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge, as psapu
@@ -223,8 +229,8 @@ xplnq c1n c1q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xnln c1n c1clr c1ln vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ nand, minimum
 xnlnq c1ln c1q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ nand, minimum
 
-xpc2d c2x c1n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 $ delay latch, open while ck is low
-xpc2ck c2 ck c2x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 $ delay latch clock
+xpc2d c2x c1n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.3654 pd=1.55 ps=3.1 $ delay latch, open while ck is low; raises the wide pfr2 well before the next load edge at ss
+xpc2ck c2 ck c2x vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1827 pd=3.1 ps=1.55 $ delay latch clock, as pc2d
 xnc2ck c2 ckn c2y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ delay latch clock, minimum
 xnc2d c2y c1n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ delay latch, minimum
 
