@@ -28,6 +28,8 @@ const char* usage =
     "  strike FILE REF FEEDBACK_B DCO LOCK SLOW FAST MISMATCH ARM_A ARM_B --level V --strike T\n"
     "         --dco-period T --switch-b T [--dither T] [--margin-b T]\n"
     "  switch FILE REF FEEDBACK EARLY LATE --level V [--from T] [--to T]\n"
+    "  restart FILE REF CLOCK OUTPUT LOAD FORCE --level V --modulus N --period T --restarts M\n"
+    "          [--tolerance T] [--far T]\n"
     "  isf KICKED REFERENCE KICKS --level V --out TABLE [--states FILE]\n"
     "  phase-noise ISF_TABLE CAPACITANCES FOLDER --vdd V --period T [--top F] [--spectrum FILE]\n"
     "              [--kicks FILE]\n"
@@ -142,6 +144,7 @@ const std::map<std::string, Command> commands = {
     {"settle", {0, {"strike-cycle", "band", "last", "dco-period"}}},
     {"strike", {9, {"level", "strike", "dco-period", "switch-b", "dither", "margin-b"}}},
     {"switch", {4, {"level", "from", "to"}}},
+    {"restart", {5, {"level", "modulus", "period", "restarts", "tolerance", "far"}}},
 };
 
 // Impulse sensitivity from a kicked and a reference run, and phase noise from it and .noise
@@ -458,6 +461,38 @@ int run(const Arguments& args) {
             out.count("undecided_cycles", result.undecided);
             out.count("inconsistent_cycles", result.inconsistent);
             out.count("switch_gaps", result.gaps);
+        } else if (command == "restart") {
+            const auto& v = values;
+            bosun::RestartTrace trace{table.time(), *v[0], *v[1], *v[2], *v[3], *v[4]};
+            bosun::RestartSettings settings{level,
+                                            count_option(args, "modulus"),
+                                            option(args, "period"),
+                                            count_option(args, "restarts"),
+                                            option(args, "tolerance", 25e-12),
+                                            option(args, "far", 80e-12)};
+            auto result = bosun::restart_sweep(trace, settings);
+            const char* outcomes[] = {"none", "this edge", "next edge"};
+            char line[160];
+            for (std::size_t k = 0; k < result.phases.size(); ++k) {
+                const auto& phase = result.phases[k];
+                double first = std::fabs(phase.first) < 5e-3 ? 0.0 : phase.first;
+                std::snprintf(line, sizeof line,
+                              "REF %+.1f ps from the clock, first output %+.2f periods, %s, force %.3f V, %.1f ps over the load%s",
+                              phase.offset * 1e12, first, outcomes[static_cast<int>(phase.outcome)],
+                              phase.peak, phase.overlap * 1e12, phase.wrong ? ", wrong" : "");
+                out.text("restart_" + std::to_string(k + 1), line);
+            }
+            const auto& worst = result.phases[result.worst];
+            out.count("restarts", result.phases.size());
+            out.time("delay", result.delay);
+            out.count("errors", result.errors);
+            out.value("peak_min", worst.peak);
+            out.count("peak_min_restart", result.worst + 1);
+            out.time("peak_min_offset", worst.offset);
+            out.time("peak_min_overlap", worst.overlap);
+            out.time("overlap_min", result.overlap_min);
+            out.time("release_min", result.release_min);
+            out.value("stray_max", result.stray_max);
         }
     } catch (const Error& error) {
         throw Error(table.file + ": " + command + (signals.empty() ? "" : " of " + signals) + ": " +

@@ -147,4 +147,48 @@ struct SwitchPoint {
 
 SwitchPoint switch_point(const std::vector<SwitchCycle>& cycles);
 
+// Divider restarts swept across the capture clock, all on the table's time axis
+struct RestartTrace {
+    const std::vector<double>& time;
+    const std::vector<double>& ref;
+    const std::vector<double>& clock;
+    const std::vector<double>& output;
+    const std::vector<double>& load;
+    const std::vector<double>& force;
+};
+
+// REF edge 0 is a probe; each later one restarts the divider. far is how far from the nearest
+// clock edge a REF edge must lie to have only one clean outcome.
+struct RestartSettings {
+    double level;
+    std::size_t modulus;
+    double period;
+    std::size_t restarts;
+    double tolerance, far;
+};
+
+enum class Outcome { none, this_edge, next_edge };
+
+// Offset is REF minus its nearest clock edge, and first the first output edge after REF less the
+// divider's delay and n - 1 periods from that clock edge, in periods. The pulse is the force
+// pulse of the edge that acted (the nearest edge when none did): its peak, the time it is high
+// while the load clock is high after the load edge, and the time from its fall to the next load
+// edge (infinite when force never rose). Stray is the highest force on the nearest edge when the
+// restart came on the next one.
+struct RestartPhase {
+    double ref, offset, first;
+    Outcome outcome;
+    bool wrong;
+    double peak, overlap, release, stray;
+};
+
+struct RestartSweep {
+    std::vector<RestartPhase> phases;
+    double delay;
+    std::size_t errors, worst;
+    double overlap_min, release_min, stray_max;
+};
+
+RestartSweep restart_sweep(const RestartTrace& trace, const RestartSettings& settings);
+
 }  // namespace bosun

@@ -1,4 +1,4 @@
-// Edge, period, duty, TIE, lock, phase, settling, strike and switching-point measurements
+// Edge, period, duty, TIE, lock, phase, settling, strike, switching-point and restart measurements
 
 #include "meas.hpp"
 
@@ -477,6 +477,118 @@ SwitchPoint switch_point(const std::vector<SwitchCycle>& cycles) {
                     std::to_string(result.inconsistent) + " beyond them (" + counts +
                     "), so no switching point is bracketed");
     return result;
+}
+
+RestartSweep restart_sweep(const RestartTrace& trace, const RestartSettings& settings) {
+    if (!(settings.period > 0) || settings.modulus < 2 || !(settings.tolerance > 0) ||
+        !(settings.far > 0))
+        throw Error("period, tolerance and far must be positive and the modulus at least 2");
+    const double whole = INFINITY;
+    auto rising = [&](const std::vector<double>& value) {
+        return edges(trace.time, value, settings.level, Slope::rising, -whole, whole);
+    };
+    auto falling = [&](const std::vector<double>& value) {
+        return edges(trace.time, value, settings.level, Slope::falling, -whole, whole);
+    };
+    const auto ref = rising(trace.ref);
+    const auto clock = rising(trace.clock);
+    const auto output = rising(trace.output);
+    const auto load_up = rising(trace.load);
+    const auto load_down = falling(trace.load);
+    const auto force_up = rising(trace.force);
+    const auto force_down = falling(trace.force);
+    if (ref.size() != settings.restarts + 1)
+        throw Error(std::to_string(ref.size()) + " REF edges, expected a probe and " +
+                    std::to_string(settings.restarts) + " restarts");
+    auto first_after = [](const std::vector<double>& list, double t) {
+        auto found = std::upper_bound(list.begin(), list.end(), t);
+        return found == list.end() ? NAN : *found;
+    };
+
+    // Place every restart against its nearest clock edge
+    RestartSweep sweep{{}, 0.0, 0, 0, whole, whole, 0.0};
+    std::vector<std::size_t> nearest_edge;
+    std::vector<double> late;
+    std::size_t far = 0;
+    for (std::size_t k = 1; k < ref.size(); ++k) {
+        const std::string which = "restart " + std::to_string(k) + " at " + show(ref[k]) + " s";
+        if (clock.empty())
+            throw Error("no clock edge");
+        std::size_t i = nearest_index(clock, ref[k]);
+        if (i == 0 || i + 2 >= clock.size())
+            throw Error(which + " has no clock edge before it or two after it");
+        double first = first_after(output, ref[k]);
+        if (std::isnan(first))
+            throw Error(which + " has no output edge after it");
+        double offset = ref[k] - clock[i];
+        nearest_edge.push_back(i);
+        late.push_back(first - clock[i] - (settings.modulus - 1) * settings.period);
+        sweep.phases.push_back({ref[k], offset, 0.0, Outcome::none, false, 0.0, 0.0, whole, 0.0});
+        if (offset < -settings.far) {
+            sweep.delay += late.back();
+            ++far;
+        }
+    }
+
+    // Take the divider's delay from the restarts far ahead of their edge
+    if (far < 3)
+        throw Error("fewer than 3 restarts more than " + show(settings.far) + " s ahead of their edge (found " +
+                    std::to_string(far) + ")");
+    sweep.delay /= far;
+    if (sweep.delay < 0 || sweep.delay >= settings.period)
+        throw Error("output " + show(sweep.delay) + " s after the capturing edge plus n - 1 periods, outside one period");
+
+    // Judge each restart and measure the force pulse of the edge that acted
+    for (std::size_t k = 0; k < sweep.phases.size(); ++k) {
+        auto& phase = sweep.phases[k];
+        phase.first = (late[k] - sweep.delay) / settings.period;
+        if (std::fabs(late[k] - sweep.delay) < settings.tolerance)
+            phase.outcome = Outcome::this_edge;
+        else if (std::fabs(late[k] - sweep.delay - settings.period) < settings.tolerance)
+            phase.outcome = Outcome::next_edge;
+        phase.wrong = phase.outcome == Outcome::none ||
+                      (phase.offset < -settings.far && phase.outcome != Outcome::this_edge) ||
+                      (phase.offset > settings.far && phase.outcome != Outcome::next_edge);
+        sweep.errors += phase.wrong;
+
+        std::size_t i = nearest_edge[k] + (phase.outcome == Outcome::next_edge ? 1 : 0);
+        auto peak_in = [&](double from, double to) {
+            double peak = -whole;
+            for (std::size_t j = 0; j < trace.time.size(); ++j)
+                if (trace.time[j] >= from && trace.time[j] < to)
+                    peak = std::max(peak, trace.force[j]);
+            return peak;
+        };
+        phase.peak = peak_in(clock[i], clock[i + 1]);
+        if (phase.outcome == Outcome::next_edge)
+            phase.stray = peak_in(clock[i - 1], clock[i]);
+
+        // Overlap of force high with the load clock high after the load edge
+        double load = first_after(load_up, clock[i]);
+        double load_end = first_after(load_down, load);
+        double next_load = first_after(load_up, load);
+        if (std::isnan(load) || std::isnan(load_end) || std::isnan(next_load))
+            throw Error("restart " + std::to_string(k + 1) + " has no load edge after its clock edge");
+        double rise = -whole;
+        auto before = std::upper_bound(force_up.begin(), force_up.end(), load);
+        if (before != force_up.begin() && *(before - 1) >= clock[i])
+            rise = *(before - 1);
+        else if (before != force_up.end() && *before < load_end)
+            rise = *before;
+        if (rise > -whole) {
+            double fall = first_after(force_down, rise);
+            if (std::isnan(fall))
+                throw Error("restart " + std::to_string(k + 1) + " leaves force high");
+            phase.overlap = std::max(0.0, std::min(fall, load_end) - std::max(rise, load));
+            phase.release = next_load - fall;
+        }
+        if (phase.peak < sweep.phases[sweep.worst].peak)
+            sweep.worst = k;
+        sweep.overlap_min = std::min(sweep.overlap_min, phase.overlap);
+        sweep.release_min = std::min(sweep.release_min, phase.release);
+        sweep.stray_max = std::max(sweep.stray_max, phase.stray);
+    }
+    return sweep;
 }
 
 }  // namespace bosun

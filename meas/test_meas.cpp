@@ -1030,14 +1030,166 @@ void test_phase_noise() {
     fails("a phase outside the cycle", [&] { phase_noise(outside, 1 * ns, 1.8); }, "outside 0 to 2 pi");
 }
 
+// Restart sweep, small enough to write out: a 400 ps capture clock with rising edges from 2 ns,
+// the load clock its complement, modulus 4 and an output 150 ps after n - 1 periods. Restart k
+// aims at clock edge 4 + 8 (k - 1); REF edge 0 is a probe at 1 ns.
+const double restart_period = 400 * ps;
+const std::size_t restart_modulus = 4;
+const double restart_delay = 150 * ps;
+const std::size_t restart_edges = 61;
+const double restart_end = 2 * ns + restart_edges * restart_period;
+
+double restart_clock(std::size_t j) { return 2 * ns + j * restart_period; }
+
+// Outcome 0 acts on the nearest edge, 1 on the next and -1 puts the output half a period off
+struct RestartCase {
+    std::vector<double> offset{-180 * ps, -150 * ps, -120 * ps, -30 * ps, 10 * ps, 30 * ps, 150 * ps};
+    std::vector<int> outcome{0, 0, 0, -1, 1, 1, 0};
+    std::vector<double> peak{vdd, vdd, 1.2, vdd, vdd, 1.4, vdd};
+    std::vector<double> lead{20 * ps, -60 * ps, 20 * ps, 20 * ps, 20 * ps, 20 * ps, 20 * ps};
+    std::vector<double> hold{170 * ps, 250 * ps, 170 * ps, 170 * ps, 170 * ps, 170 * ps, 170 * ps};
+    std::map<std::size_t, double> stray{{5, 0.4}};
+};
+
+const std::vector<std::string> restart_names = {"time", "v(refb)", "v(xdiv.ck)", "v(fb)",
+                                                "v(xdiv.ckn)", "v(xdiv.force)", "v(quiet)"};
+
+// Pulse that crosses vdd / 2 at the given times, or only rises to its peak and falls
+void add_pulse(Corners& corners, double rise, double fall, double peak, double ramp) {
+    double part = std::min(1.0, vdd / 2 / peak);
+    double start = rise - ramp * part;
+    double end = fall - ramp * (1 - part);
+    corners.push_back({on_grid(start), 0.0});
+    corners.push_back({on_grid(start + ramp), peak});
+    corners.push_back({on_grid(end), peak});
+    corners.push_back({on_grid(end + ramp), 0.0});
+}
+
+std::vector<std::vector<double>> build(const RestartCase& run) {
+    std::vector<std::pair<double, double>> ref{{1 * ns, 1.5 * ns}}, clock, load, output;
+    for (std::size_t j = 0; j < restart_edges; ++j) {
+        clock.push_back({restart_clock(j), restart_clock(j) + restart_period / 2});
+        load.push_back({restart_clock(j) + restart_period / 2, restart_clock(j + 1)});
+    }
+    Corners force{{0.0, 0.0}};
+    for (std::size_t k = 0; k < run.offset.size(); ++k) {
+        std::size_t edge = 4 + 8 * k;
+        ref.push_back({restart_clock(edge) + run.offset[k], restart_clock(edge) + run.offset[k] + 1.5 * ns});
+        std::size_t acting = edge + (run.outcome[k] == 1 ? 1 : 0);
+        double first = restart_clock(acting) + (restart_modulus - 1) * restart_period + restart_delay +
+                       (run.outcome[k] == -1 ? restart_period / 2 : 0.0);
+        output.push_back({first, first + 300 * ps});
+        auto stray = run.stray.find(k + 1);
+        if (stray != run.stray.end())
+            add_pulse(force, restart_clock(edge) + 100 * ps, restart_clock(edge) + 200 * ps, stray->second, 40 * ps);
+        double load_edge = restart_clock(acting) + restart_period / 2;
+        add_pulse(force, load_edge - run.lead[k], load_edge + run.hold[k], run.peak[k], 40 * ps);
+    }
+    force.push_back({restart_end, 0.0});
+    std::vector<Corners> signals{intervals(ref, vdd, 60 * ps), intervals(clock, vdd, 30 * ps),
+                                 intervals(output, vdd, 40 * ps), intervals(load, vdd, 30 * ps), force,
+                                 Corners{{0.0, 0.0}}};
+    return sample(signals, restart_end);
+}
+
+struct RestartWaves {
+    std::vector<std::vector<double>> columns;
+
+    RestartTrace trace(std::size_t output = 3) const {
+        const auto& c = columns;
+        return {c[0], c[1], c[2], c[output], c[4], c[5]};
+    }
+};
+
+// The tool's restart inputs: the base case, the same cut off in row 300, and a letter O in the
+// force field of row 200
+std::map<std::string, std::string> restart_files() {
+    std::string good = table_text(restart_names, build(RestartCase{}));
+    return {{"restart.txt", good},
+            {"restart_cut.txt", cut_text(good, 300)},
+            {"restart_garbled.txt", garbled_text(good, 200, 6)}};
+}
+
+const RestartSettings restart_settings{vdd / 2, restart_modulus, restart_period, 7, 25 * ps, 80 * ps};
+
+void test_restart() {
+    RestartWaves waves{build(RestartCase{})};
+    auto base = restart_sweep(waves.trace(), restart_settings);
+    auto phase = [&](std::size_t k) { return base.phases.at(k - 1); };
+
+    // Placement and outcome of each restart
+    check("seven restarts judged", base.phases.size() == 7);
+    near("delay from the three far ahead: 150 ps", base.delay, 150 * ps, 1e-16);
+    near("restart 1 is 180 ps ahead of its edge", phase(1).offset, -180 * ps, 1e-16);
+    near("restart 7 is 150 ps behind its edge", phase(7).offset, 150 * ps, 1e-16);
+    check("restarts 1 to 3 act on their edge",
+          phase(1).outcome == Outcome::this_edge && phase(3).outcome == Outcome::this_edge);
+    check("restarts 5 and 6 act on the next edge",
+          phase(5).outcome == Outcome::next_edge && phase(6).outcome == Outcome::next_edge);
+    near("restart 5's first output one period late", phase(5).first, 1.0, 1e-9);
+    check("restart 4 half a period off: no outcome, wrong", phase(4).outcome == Outcome::none && phase(4).wrong);
+    check("restart 7 far behind but on its edge: wrong", phase(7).wrong);
+    check("two wrong", base.errors == 2);
+
+    // Force pulse of the edge that acted
+    near("restart 1 is high 170 ps over the load", phase(1).overlap, 170 * ps, 0.1 * ps);
+    near("restart 2 rises 60 ps late and is cut by the load's fall", phase(2).overlap, 140 * ps, 0.1 * ps);
+    near("restart 2 falls 150 ps before the next load edge", phase(2).release, 150 * ps, 0.1 * ps);
+    near("restart 6 is measured on the next edge", phase(6).peak, 1.4, 1e-9);
+    near("shortest overlap", base.overlap_min, 140 * ps, 0.1 * ps);
+    near("shortest release", base.release_min, 150 * ps, 0.1 * ps);
+    near("stray force on restart 5's nearest edge", phase(5).stray, 0.4, 1e-9);
+    near("highest stray", base.stray_max, 0.4, 1e-9);
+
+    // Lowest peak first and last
+    check("lowest peak on restart 3", base.worst == 2);
+    near("lowest peak 1.2 V", phase(3).peak, 1.2, 1e-9);
+    RestartCase swapped;
+    swapped.peak = {vdd, vdd, 1.4, vdd, vdd, 1.2, vdd};
+    auto later = restart_sweep(RestartWaves{build(swapped)}.trace(), restart_settings);
+    check("swapped: lowest peak on restart 6", later.worst == 5);
+    near("swapped: lowest peak 1.2 V", later.phases[5].peak, 1.2, 1e-9);
+
+    // A pulse that never reaches half the supply has no overlap
+    RestartCase weak;
+    weak.peak[0] = 0.6;
+    auto faint = restart_sweep(RestartWaves{build(weak)}.trace(), restart_settings);
+    check("a 0.6 V pulse has no overlap and no release",
+          faint.phases[0].overlap == 0 && std::isinf(faint.phases[0].release) && faint.overlap_min == 0);
+
+    // Settings and runs that must fail
+    auto more = restart_settings;
+    more.restarts = 8;
+    fails("one restart fewer than told", [&] { restart_sweep(waves.trace(), more); },
+          "8 REF edges, expected a probe and 8 restarts");
+    fails("no output edge", [&] { restart_sweep(waves.trace(6), restart_settings); },
+          "restart 1 at 3.42e-09 s has no output edge after it");
+    RestartCase near_edge;
+    near_edge.offset[0] = -60 * ps;
+    fails("two restarts far ahead", [&] { restart_sweep(RestartWaves{build(near_edge)}.trace(), restart_settings); },
+          "fewer than 3 restarts more than 8e-11 s ahead of their edge (found 2)");
+    auto no_period = restart_settings;
+    no_period.period = 0;
+    fails("zero period", [&] { restart_sweep(waves.trace(), no_period); }, "must be positive");
+
+    // Check the tool's inputs against their generator
+    for (const auto& [name, text] : restart_files()) {
+        std::ifstream in(std::string(MEAS_CASES) + "/" + name, std::ios::binary);
+        std::ostringstream stored;
+        stored << in.rdbuf();
+        check(name + " matches meas_tests write-restart", in && stored.str() == text);
+    }
+}
+
 int main(int argc, char** argv) {
     const std::map<std::string, void (*)()> groups = {
         {"table", test_table}, {"edges", test_edges}, {"period", test_period}, {"duty", test_duty},
         {"tie", test_tie},     {"lock", test_lock},   {"phase", test_phase},   {"strike", test_strike},
-        {"switch", test_switch}, {"settle", test_settle}, {"isf", test_isf},
+        {"switch", test_switch}, {"settle", test_settle}, {"restart", test_restart}, {"isf", test_isf},
         {"noise_fit", test_noise_fit}, {"phase_noise", test_phase_noise}};
     const std::map<std::string, std::map<std::string, std::string> (*)()> writers = {
-        {"write-strike", strike_files}, {"write-switch", switch_files}};
+        {"write-strike", strike_files}, {"write-switch", switch_files},
+        {"write-restart", restart_files}};
     std::vector<std::string> chosen(argv + 1, argv + argc);
 
     // Write the tool's generated inputs into a folder
