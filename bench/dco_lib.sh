@@ -14,11 +14,14 @@ DCO_CONTROL_OHMS=150
 DCO_SKIP=3
 DCO_CYCLES=10
 
-# Emit a DC source for every DCO control line, behind the bit driver's resistance
+# Emit a DC source for every DCO control line, behind the bit driver's resistance; every line
+# sits at 0 but the fast kick lines, which take the level $1 (0 unless told, {vdd} sets them)
 dco_control_sources() {
-    local name
+    local kick_fast=${1:-0} name level
     for name in "${DCO_CONTROLS[@]}"; do
-        echo "V$name ${name}_source 0 0"
+        level=0
+        case $name in kick_fast*) level=$kick_fast ;; esac
+        echo "V$name ${name}_source 0 $level"
         echo "R$name ${name}_source $name $DCO_CONTROL_OHMS"
     done
 }
@@ -175,8 +178,10 @@ destroy all
 DECK
 }
 
-# Emit the supplies and the DCO driven as in the IP, its output on dco_out
+# Emit the supplies and the DCO driven as in the IP, its output on dco_out, with the fast kick
+# lines at the level $1 (0 unless told)
 dco_driven() {
+    local kick_fast=${1:-0}
     cat <<DECK
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -187,7 +192,7 @@ Ren en_source en 1k
 
 * DCO control lines at DC levels through the bit driver's resistance
 DECK
-    dco_control_sources
+    dco_control_sources "$kick_fast"
     echo "Xdco vdd vss en ${DCO_CONTROLS[*]} dco_out dco"
 }
 

@@ -575,7 +575,7 @@ echo "divider: the compare block ignores differences shorter than $(awk '$1 == "
     echo ".include \"$SIGNOFF_NETLIST\""
     echo ".include \"$ROOT/bench/load_inverter.spice\""
     echo "Vhalf half_node 0 {vdd/2}"
-    dco_driven | sed -E 's/^(Vkick_fast[0-7] kick_fast[0-7]_source 0) 0$/\1 {vdd}/'
+    dco_driven "{vdd}"
 } > "$RUN/restart_circuit.inc"
 cp "$ROOT/bench/divider_restart.sp" "$RUN/divider_restart.sp"
 
@@ -584,64 +584,36 @@ phases=$(awk '$1 == ".param" { for (i = 2; i <= NF; i++) if ($i ~ /^phase[0-9]+=
 echo "divider: restarting at N = 19 and the DCO's top code, REF at $(wc -w <<< "$phases") phases across one period" >&2
 run_deck divider_restart.sp
 restart_period=$(read_value divider_restart.log restart_period_s)
-edges restart.txt "v(refb)" rising > "$RUN/restart_sweep_ref.txt"
-edges restart.txt "v(xdiv.ck)" rising > "$RUN/restart_sweep_clock.txt"
-edges restart.txt "v(fb)" rising > "$RUN/restart_sweep_out.txt"
 
-# Judge every restart
-# A restart captures at the clock edge nearest REF or at the one after it, and its first output
-# edge must fall n - 1 periods plus the divider's own delay after the capturing edge. REF more than
-# 80 ps ahead of that edge must capture on it and REF more than 80 ps behind it on the next. The
-# delay is taken from the phases far ahead of the edge.
-sweep=$(awk -v period="$restart_period" -v n=19 -v phases="$phases" -v tolerance=25e-12 '
-    FILENAME ~ /_ref/ { ref[++nref] = $1; next }
-    FILENAME ~ /_clock/ { ck[++nck] = $1; next }
-    FILENAME ~ /_out/ { out[++nout] = $1; next }
-    function nearest(t,   i, best) {
-        best = -1
-        for (i = 1; i <= nck; i++)
-            if (best < 0 || (ck[i] - t)^2 < (ck[best] - t)^2) best = i
-        return ck[best]
-    }
-    function after(t,   i) {
-        for (i = 1; i <= nout; i++) if (out[i] > t) return out[i]
-        return -1
-    }
-    END {
-        count = split(phases, aim, " ")
-        if (nref != count + 1 || nck < 100 || nout < count) { printf "fail: %d REF, %d clock and %d output edges\n", nref, nck, nout; exit }
-        far = 0
-        for (k = 1; k <= count; k++) {
-            r = ref[k + 1]
-            edge[k] = nearest(r)
-            offset[k] = r - edge[k]
-            first[k] = after(r)
-            if (first[k] < 0) { print "fail: no output after restart " k; exit }
-            late[k] = first[k] - edge[k] - (n - 1) * period
-            if (offset[k] < -80e-12) { delay_sum += late[k]; far++ }
-        }
-        if (far < 3) { print "fail: fewer than 3 phases far ahead of the edge"; exit }
-        delay = delay_sum / far
-        if (delay < 0 || delay >= period) { printf "fail: output %.1f ps after the capturing edge plus n - 1 periods\n", 1e12 * delay; exit }
-        errors = 0
-        for (k = 1; k <= count; k++) {
-            outcome = "none"
-            if ((late[k] - delay)^2 < tolerance^2) outcome = "this edge"
-            if ((late[k] - delay - period)^2 < tolerance^2) outcome = "next edge"
-            wrong = (outcome == "none") || (offset[k] < -80e-12 && outcome != "this edge") || (offset[k] > 80e-12 && outcome != "next edge")
-            errors += wrong
-            printf "phase: %d aimed %+d ps, REF %+.1f ps from ck, first output %+.1f periods, %s%s\n", k, aim[k], 1e12 * offset[k], (late[k] - delay) / period, outcome, wrong ? ", wrong" : ""
-        }
-        printf "delay_ps: %.1f\nerrors: %d\nphases: %d\n", 1e12 * delay, errors, count
-    }' "$RUN/restart_sweep_ref.txt" "$RUN/restart_sweep_clock.txt" "$RUN/restart_sweep_out.txt")
-if grep -q '^fail' <<< "$sweep"; then
-    echo "divider: restart sweep incomplete ($sweep)" >&2
-    exit 1
-fi
-grep '^phase:' <<< "$sweep" | sed 's/^phase: /divider: restart /' >&2
-restart_phase_errors=$(awk '$1 == "errors:" { print $2 }' <<< "$sweep")
-restart_phases=$(awk '$1 == "phases:" { print $2 }' <<< "$sweep")
-echo "divider: $restart_phases restart phases, $restart_phase_errors not clean, output $(awk '$1 == "delay_ps:" { print $2 }' <<< "$sweep") ps after n - 1 periods" >&2
+# Judge every restart and its force pulse
+# A restart acts on the clock edge nearest REF or on the one after it, and its first output edge
+# must fall n - 1 periods plus the divider's own delay after that edge. REF more than 80 ps ahead
+# of the edge must act on it and REF more than 80 ps behind it on the next.
+sweep=$("$MEAS" restart "$RUN/restart.txt" "v(refb)" "v(xdiv.ck)" "v(fb)" "v(xdiv.ckn)" "v(xdiv.force)" \
+    --level "$HALF" --modulus 19 --period "$restart_period" --restarts "$(wc -w <<< "$phases")" \
+    --tolerance 25p --far 80p --ps) || { echo "divider: restart sweep could not be judged" >&2; exit 1; }
+sweep_value() {
+    local value
+    value=$(awk -v k="$1:" '$1 == k { print $2 }' <<< "$sweep")
+    [ -n "$value" ] || { echo "divider: no $1 from the restart sweep" >&2; exit 1; }
+    echo "$value"
+}
+k=0
+for aim in $phases; do
+    k=$((k + 1))
+    line=$(awk -v k="restart_$k:" '$1 == k { sub(/^[^ ]+ /, ""); print }' <<< "$sweep")
+    [ -n "$line" ] || { echo "divider: restart $k missing from the sweep" >&2; exit 1; }
+    printf 'divider: restart %d aimed %+d ps, %s\n' "$k" "$aim" "$line" >&2
+done
+restart_phase_errors=$(sweep_value errors)
+restart_force_min=$(sweep_value peak_min)
+restart_force_overlap=$(sweep_value peak_min_overlap_ps)
+restart_overlap_min=$(sweep_value overlap_min_ps)
+restart_release_min=$(sweep_value release_min_ps)
+restart_stray=$(sweep_value stray_max)
+echo "divider: $(sweep_value restarts) restart phases, $restart_phase_errors not clean, output $(sweep_value delay_ps) ps after n - 1 periods" >&2
+echo "divider: lowest force pulse $restart_force_min V at REF $(sweep_value peak_min_offset_ps) ps, $restart_force_overlap ps over the load" >&2
+echo "divider: force at least $restart_overlap_min ps over the load and $restart_release_min ps clear of the next, $restart_stray V at most on an edge that did not act" >&2
 
 cpu_end=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
 echo "divider: $(( (cpu_end - cpu_start) / tick )) CPU-s at $CORNER" >&2
@@ -657,6 +629,11 @@ echo "glitch_restarts = $glitch_restarts"
 echo "held_restarts = $held_restarts"
 echo "compare_margin_ps = $compare_margin"
 echo "restart_phase_errors = $restart_phase_errors"
+echo "restart_force_min_v = $restart_force_min"
+echo "restart_force_overlap_ps = $restart_force_overlap"
+echo "restart_overlap_min_ps = $restart_overlap_min"
+echo "restart_release_min_ps = $restart_release_min"
+echo "restart_stray_max_v = $restart_stray"
 
 # Fail on a filter or compare fault that no row reads
 if [ "$mismatch_false" != 0 ] || [ "$mismatch_missed" != 0 ] || [ "$glitch_restarts" != 0 ] || [ "$held_restarts" != 1 ]; then

@@ -25,18 +25,20 @@ Varm arm_source 0 {vdd}
 Rarm arm_source arm 1k
 
 * REF phase against the capture clock at the divider (ps, positive when REF comes after ck rises)
-* The 1 ps steps come first, where the DCO has drifted least from the period that the first run
-* measured, and cover the window in which the capture changes edge at every corner. At ff the
-* phases beyond 240 ps fall on the other side of the next edge, so the four from -90 to -220 ps
-* give the output delay at every corner.
-.param phase1=-12 phase2=-11 phase3=-10 phase4=-9 phase5=-8 phase6=-7
-.param phase7=-6 phase8=-5 phase9=-4 phase10=-3 phase11=-2 phase12=-1
-.param phase13=0 phase14=1 phase15=2 phase16=3 phase17=4 phase18=5
-.param phase19=6 phase20=7 phase21=8 phase22=9 phase23=10 phase24=11
-.param phase25=12 phase26=13 phase27=14 phase28=-30 phase29=-24 phase30=-18
-.param phase31=18 phase32=24 phase33=30 phase34=-280 phase35=-220 phase36=-190
-.param phase37=-150 phase38=-90 phase39=-55 phase40=45 phase41=60 phase42=120
-.param phase43=200 phase44=270
+* The 1 ps steps come first, where the DCO has drifted least from the period that the first runs
+* measured, and cover the window in which the capture changes edge at every corner. They climb
+* from -14 ps and fall from +16 ps in turn, because the period moves by a few hundredths of a
+* picosecond with the restarts, and a drift that holds one of the two series in place still lets
+* the other cross the window. At ff the phases beyond 240 ps fall on the other side of the next
+* edge, so the four from -90 to -220 ps give the output delay at every corner.
+.param phase1=-14 phase2=16 phase3=-13 phase4=15 phase5=-12 phase6=14
+.param phase7=-11 phase8=13 phase9=-10 phase10=12 phase11=-9 phase12=11
+.param phase13=-8 phase14=10 phase15=-7 phase16=9 phase17=-6 phase18=8
+.param phase19=-5 phase20=7 phase21=-4 phase22=6 phase23=-3 phase24=5
+.param phase25=-2 phase26=4 phase27=-1 phase28=3 phase29=0 phase30=2
+.param phase31=1 phase32=-30 phase33=-24 phase34=-18 phase35=18 phase36=24
+.param phase37=30 phase38=-280 phase39=-220 phase40=-190 phase41=-150 phase42=-90
+.param phase43=-55 phase44=45 phase45=60 phase46=120 phase47=200 phase48=270
 
 * Restart k aims REF at the capture clock edge 27k periods after ck0. The count is near 11 there
 * (bit 3 set), and the next output of the last restart is still 8 periods away.
@@ -89,7 +91,11 @@ Vref ref_source 0 pwl(0 0 {probe} 0 {probe+100p} {vdd} {probe+high} {vdd} {probe
 + {tref(41,phase41)} 0 {tref(41,phase41)+100p} {vdd} {tref(41,phase41)+high} {vdd} {tref(41,phase41)+high+100p} 0
 + {tref(42,phase42)} 0 {tref(42,phase42)+100p} {vdd} {tref(42,phase42)+high} {vdd} {tref(42,phase42)+high+100p} 0
 + {tref(43,phase43)} 0 {tref(43,phase43)+100p} {vdd} {tref(43,phase43)+high} {vdd} {tref(43,phase43)+high+100p} 0
-+ {tref(44,phase44)} 0 {tref(44,phase44)+100p} {vdd} {tref(44,phase44)+high} {vdd} {tref(44,phase44)+high+100p} 0)
++ {tref(44,phase44)} 0 {tref(44,phase44)+100p} {vdd} {tref(44,phase44)+high} {vdd} {tref(44,phase44)+high+100p} 0
++ {tref(45,phase45)} 0 {tref(45,phase45)+100p} {vdd} {tref(45,phase45)+high} {vdd} {tref(45,phase45)+high+100p} 0
++ {tref(46,phase46)} 0 {tref(46,phase46)+100p} {vdd} {tref(46,phase46)+high} {vdd} {tref(46,phase46)+high+100p} 0
++ {tref(47,phase47)} 0 {tref(47,phase47)+100p} {vdd} {tref(47,phase47)+high} {vdd} {tref(47,phase47)+high+100p} 0
++ {tref(48,phase48)} 0 {tref(48,phase48)+100p} {vdd} {tref(48,phase48)+high} {vdd} {tref(48,phase48)+high+100p} 0)
 Rref ref_source ref_pin 50
 Xrefbuf vdd vss ref_pin refb refbuf
 Xref_divider_b vdd vss refb ref_load_b load_inverter wn=0.84 wp=0.84
@@ -119,11 +125,25 @@ let const.period_s = (ck_last - ck_first)/60
 let const.ck_s = ck_first
 destroy all
 echo "restart_lead_s: $&lead_s"
-echo "restart_period_s: $&period_s"
 alterparam ck0 = $&ck_s
 alterparam period = $&period_s
 alterparam lead = $&lead_s
-let tstop = ck_s + 45*27*period_s
+reset
+
+* measure the period and the clock edge again with the first restarts in place
+* The restarts lengthen the DCO period. At ff a period taken with the probe edge alone was 0.1 ps
+* short and walked the aims 3 ps a restart.
+save xdiv.ck half_node
+tran 20p 70n
+meas tran ck_first when v(xdiv.ck)=v(half_node) rise=20
+meas tran ck_last when v(xdiv.ck)=v(half_node) rise=80
+let const.period_s = (ck_last - ck_first)/60
+let const.ck_s = ck_first
+destroy all
+echo "restart_period_s: $&period_s"
+alterparam ck0 = $&ck_s
+alterparam period = $&period_s
+let tstop = ck_s + 49*27*period_s
 reset
 
 * restart once at every phase
