@@ -188,15 +188,18 @@ xng2q g2z g2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 
 * waits for the next edge instead of turning the pair over part way through its evaluation. With a
 * static nand such a turn left both sides half discharged, c1set fell late and slowly, and the
 * restart pulse half loaded the count. A TSPC capture failed the same way.
+* Only the ref side of the nand is clocked. ck stands high while arm is low, and a held c1a leaked
+* to 0.75 V at ss 125 C, so a strike that lifted arm turned the tail on and the pair captured with
+* armed low. pc1m keeps c1a high whenever armed is low.
 * Arm low holds the amplifier in precharge and clears the latch. Without it, arm falling within
 * half a period of a capture would stop ck with the restart pulse still high and hold the counter
 * in its load state.
 xpc1r c1a ref c1p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clocked nand
-xpc1m c1a armed c1p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clocked nand
+xpc1m c1a armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unclocked, so c1a stays high while armed is low
 xnc1r c1a ref c1s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1827 pd=3.1 ps=1.55 $ three in series pull c1a down within about 20 ps at ff, so REF before the edge is taken in full
 xnc1m c1s armed c1k vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.1827 pd=1.55 ps=1.55 $ as nc1r
 xnc1ck c1k ckb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.3654 pd=1.55 ps=3.1 $ closes one gate after ck rises, as nc1r
-xpc1ck c1p ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ c1a only has to rise within the low half of ck
+xpc1ck c1p ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ c1a only has to rise within the low half of ck, as pc1r
 xpckb ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ckb drives only nc1ck
 xnckb ckb ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xpc1t c1t c1a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ capture request, about 2 fF of input gate
