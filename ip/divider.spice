@@ -8,7 +8,7 @@ xpclkb clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.487
 xnclkb clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 3 fF on the DCO net
 xpckn ckn clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ about 15 fF of counter clock gates and wire at FO3 (fo4 at 0.15)
 xnckn ckn clkb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ about 15 fF of counter clock gates and wire
-xpck ck ckn vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ about 12 fF of capture clock in about 30 ps at ff, so the amplifier starts on a sharp edge; the extra stage puts REF near mid period
+xpck ck ckn vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ about 12 fF of capture clock; the amplifier needs a sharp edge to start on, and the extra stage puts REF near mid period
 xpcka ck arm vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ capture clock gate, as pck
 xnck ck ckn cku vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.3654 pd=5.62 ps=2.81 $ two in series end the restart pulse through the precharge
 xncka cku arm vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.3654 as=0.7308 pd=2.81 ps=5.62 $ capture clock gate, as nck
@@ -115,7 +115,7 @@ xnfb fb f vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1
 
 * force, from the window or a restart
 xpfw force fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ about 8 fF of force gates within a quarter period at 2.3 GHz
-xpfr1 fu c1set vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=0.5481 as=1.0962 pd=4.07 ps=8.14 $ restart; with pfr2 raises about 10 fF of force in about 50 ps at ff, ahead of the load edge
+xpfr1 fu c1set vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=0.5481 as=1.0962 pd=4.07 ps=8.14 $ restart; with pfr2 raises force about 20 ps sooner at ff than two of 2.52 um
 xpfr2 force c2 fu vdd sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 ad=2.1924 as=1.0962 pd=15.7 ps=7.85 $ restart; c2 is still during a capture, so this one is wide and only pfr1 loads the amplifier
 xnfw force fb fv vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ oai
 xnfr1 fv c1set vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ oai
@@ -196,7 +196,7 @@ xng2q g2z g2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 
 * in its load state.
 xpc1r c1a ref c1p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clocked nand
 xpc1m c1a armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unclocked, so c1a stays high while armed is low
-xnc1r c1a ref c1s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1827 pd=3.1 ps=1.55 $ three in series pull c1a down within about 20 ps at ff, so REF before the edge is taken in full
+xnc1r c1a ref c1s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1827 pd=3.1 ps=1.55 $ three in series, wide so that REF before the edge is taken in full
 xnc1m c1s armed c1k vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.1827 pd=1.55 ps=1.55 $ as nc1r
 xnc1ck c1k ckb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.3654 pd=1.55 ps=3.1 $ closes one gate after ck rises, as nc1r
 xpc1ck c1p ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ c1a only has to rise within the low half of ck, as pc1r
