@@ -406,10 +406,12 @@ way.
      - Breaks ``divider_counts``; any restart at an uncontrolled phase (band search, modulus change)
      - A sense amplifier samples REF and ``armed`` on the capture edge, its cross-coupled pair settles
        to one side, and a NAND latch holds the decision through the low half of the clock.
-     - Divider bench ``count_errors`` and ``restart_phase_errors`` (30 REF phases across one DCO
+     - Divider bench ``count_errors`` and ``restart_phase_errors`` (48 REF phases across one DCO
        period at the top code) at three corners
-     - ``count_errors`` 0 at three corners; 1 of 30 phases at ff still half loads the count (REF
-       13.4 ps after the edge), listed as ``restart_phase`` (clean-clone CI run of 8a447d9)
+     - Repaired: ``count_errors`` 0 and ``restart_phase_errors`` 0 of 48 phases at tt, ss and ff
+       (divider bench runs of b723088). The weakest acting restart pulse is 1.42, 1.50 and 1.47 V; a
+       partial pulse of up to 1.35 V can appear on an edge that does not act, and the next edge then
+       reloads in full
    * - B2
      - On the DCO with the quarter kick unit, the cold start at ss and N = 19 ends its band search in
        band 3, which cannot reach the target, because band 4 read 64 edges (64.84 true). The first fine

@@ -115,8 +115,13 @@ high throughout. No passed decision after the strike has the wrong sign, and non
 Each divider captures REF for a restart in a sense amplifier with a NAND latch, which regenerates when REF
 lands close to the capture clock's edge. The TSPC capture it replaces had no regeneration: with REF 15 ps
 after the edge at tt it half cleared counter bit 3 and the count came out 8 DCO periods late. The divider
-bench restarts the divider at 30 REF phases across one DCO period at the top code. At ff one phase (REF
-13.4 ps after the edge) still half loads the count, listed as `restart_phase`.
+bench restarts the divider at 48 REF phases across one DCO period at the top code, with aims 1 ps apart
+near the capture edge, and none half loads the count at tt, ss or ff (divider bench runs of b723088,
+schematic). The REF side of the capture's input NAND is clocked, so a REF that rises after the capture
+edge waits for the next one instead of turning the pair over mid-evaluation. The weakest restart pulse
+that acts is 1.42, 1.50 and 1.47 V at tt, ss and ff and stays above half supply for 124 to 258 ps of the
+load. Near the edge a partial pulse of up to 1.35 V (ss) can still appear on the edge that does not act;
+the next edge then reloads the count in full, and the count comes out right.
 
 The loop bench runs the model on its own scenario. Both sides settle within one cycle of each other at
 every corner. The locked peak to peak of one 16-cycle window rests on where the fine code's delta-sigma

@@ -375,6 +375,20 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   amplifier starts late on the clock's slow edge and regenerates slowly with the restart gates on its
   output. A wider clock driver, a stronger pair, smaller restart gates or a buffer each removed the error
   in 15-phase runs at ff but left the pulse near 0.9 to 1.5 V, and none was run at every corner.
+- The cause was the static input NAND ahead of the amplifier. A REF that rose after ck swapped the
+  amplifier's inputs part way through its evaluation, both sides were left half discharged, c1set fell
+  late and slowly, and the precharge cut the pulse short. The REF side of the NAND is now clocked and
+  holds while ck is high, the ck driver is doubled, and the force pull-up no longer loads the amplifier
+  with its whole width. `restart_phase_errors` is 0 of 48 phases at tt, ss and ff.
+- Driving force from the latch output (c1n) instead of c1set was tried and dropped: c1n fell about 90 ps
+  after c1set and c2 ended the pulse early, so force peaked at 1.2 V at ff and 0.5 to 0.7 V at ss.
+- With the NAND fully clocked, c1a leaked to 0.75 V at ss and 125 C while ck stood high with arm low,
+  and the 1.3 pC arm strike (`bench/strike_arm.sh`) then restarted divider A with armed low. The armed
+  side of the NAND is unclocked again, and no arm or modulus strike moves a divider.
+- At ff the sweep's 1 ps aims landed 7 to 52 ps before the edge and missed the window, because each
+  restart lengthens the DCO period by a few hundredths of a picosecond and the period measured from the
+  probe edge alone was 0.11 ps short. The restart deck measures the period twice and interleaves its
+  aims; a residual walk of 1 to 3 ps a restart remains, so the window is sampled 2 to 6 ps apart.
 - The pair bench's worst offset went from 8.78 to 18.19 ps (sample 2 at tt, CI run of af81ddf). The
   capture's added devices in divider A shift the seeded mismatch draws of every device after them, so
   divider B and the detectors got new draws, and in sample 2 divider B is 13.4 ps slower than A. The
