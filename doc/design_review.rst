@@ -405,7 +405,8 @@ way.
        bit 3 was left at 0.73 V, and the count came out 8 DCO periods late.
      - Breaks ``divider_counts``; any restart at an uncontrolled phase (band search, modulus change)
      - A sense amplifier samples REF and ``armed`` on the capture edge, its cross-coupled pair settles
-       to one side, and a NAND latch holds the decision through the low half of the clock.
+       to one side, and a NAND latch holds the decision through the low half of the clock. The REF side
+       of its input NAND is clocked, so a REF that rises after the edge waits for the next one.
      - Divider bench ``count_errors`` and ``restart_phase_errors`` (48 REF phases across one DCO
        period at the top code) at three corners
      - Repaired: ``count_errors`` 0 and ``restart_phase_errors`` 0 of 48 phases at tt, ss and ff
