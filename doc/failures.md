@@ -410,4 +410,14 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   8-bit kick halves and their local inverters. The CPU time of one bench moves by up to a third between
   runs on this machine. The whole CI run
   took 41 minutes.
+- Cut pieces of the locked deck, profiled with ngspice's own counts (`tools/deck_profile.sh`), traced
+  that rise. The 8-bit kick halves added 26 devices that are evaluated at every iteration and cost about
+  3 % of the locked run by instruction count, with the same time points and iterations as before. The
+  sense-amplifier capture cost about 7 %. The rest is the machine's load, which moves one deck's CPU
+  time by up to a third. The loop bench at tt took 18.12 CPU-minutes on 45e6daa outside CI. The
+  output path (divide-by-2, output buffer and the 250 fF spine root) adds about 5 time points and 5
+  rejected points every DCO cycle, and has done so since it was added (`doc/loop_cpu.md`).
+- The benches ahead of the loop bench in signoff's start order (DCO, detector, divider and the ten pair
+  samples) add up to about 3600 CPU-s, so on 8 cores the loop bench cannot start much before 7
+  minutes, whatever the order of `[[bench]]`.
 
