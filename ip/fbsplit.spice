@@ -3,8 +3,8 @@
 .subckt fbsplit vdd vss in out outb
 
 * complement
-XP outb in vdd vdd sky130_fd_pr__pfet_01v8 w=2.05 l=0.15 ad=0.5945 as=0.5945 pd=4.68 ps=4.68 $ about twice the NMOS keeps the threshold near mid-rail, so the divider's edge rate moves outb little; 2.05 against 0.95 centres the switching point over the corners
-XN outb in vss vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ 3 um of gate in all, about 3.8 fF on the divider (cin 1.26 fF/um), as the complement inverter had
+XP outb in vdd vdd sky130_fd_pr__pfet_01v8 w=2.05 l=0.15 ad=0.5945 as=0.5945 pd=4.68 ps=4.68 $ keeps the threshold near mid-rail against XN, so the divider's edge rate moves outb little; 2.05 centres the switching point over the corners
+XN outb in vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.3 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ the falling outb sets the decision, so XN's threshold spread is most of the split's; 0.95 x 0.15 gave 1.0 ps per sigma, four times the area 0.36 ps at the same W/L and timing; about 7.4 fF on the divider with XP
 
 * true path
 * The gates are always on. Their resistance into the detector's pair and the wire sets out's
