@@ -6,8 +6,8 @@
 * ck stops high while arm is low, so the capture flop sits still between restarts.
 xpclkb clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 3 fF on the DCO net with nclkb, as the DCO bench assumes (cin_ff_per_um at 0.15); only the falling DCO edge goes through it
 xnclkb clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ takes most of the 3 fF, because the rising DCO edge goes through it; at 0.84 um its threshold spread alone moved the output edge 1.95 ps per sigma
-xpckn ckn clkb vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14 $ about 17 fF of counter clock gates and wire at FO3 (fo4 at 0.15); rising ckn starts the output edge, 0.5 ps per sigma against 0.84 at 2.52 um
-xnckn ckn clkb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ about 15 fF of counter clock gates and wire
+xpckn ckn clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ about 16 fF of counter clock gates and wire at FO3 (fo4 at 0.15); 3.78 um matches better, but its earlier ckn edge left the restart too little time at the top of ff and every restart phase failed
+xnckn ckn clkb vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ falling ckn raises ck, so 2.52 um gives the restart back the time from its capture to the loading counter edge that the faster rising path took; at 1.26 um REF 11 ps after ck half loaded the count at tt
 xpck ck ckn vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ about 6 fF of capture clock; the extra stage puts REF near mid period
 xpcka ck arm vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ capture clock gate
 xnck ck ckn cku vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1827 pd=3.1 ps=1.55 $ two in series drive about 6 fF like one 0.64 um
@@ -104,9 +104,9 @@ xnt3n td3 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 p
 xnt4 term b4 td4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ minimum
 xnt4n td4 n4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ minimum
 xptpre termb ckn vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ precharge
-xnta termb term tv vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.3654 pd=5.62 ps=2.81 $ three 2.52 um in series pull termb down in about 55 ps, before b0 rising drags s0a down
-xnt0 tv s0a tw vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.3654 as=0.3654 pd=2.81 ps=2.81 $ as nta; s0a sags once b0 rises, and at 1.68 um this gate moved the output edge 0.7 ps per sigma
-xntck tw ckn vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.3654 as=0.7308 pd=2.81 ps=5.62 $ evaluate foot, as nta
+xnta termb term tv vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.3654 pd=5.62 ps=2.81 $ with nt0 and ntck, pulls termb down in about 55 ps, before b0 rising drags s0a down
+xnt0 tv s0a tw vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.2436 pd=1.97 ps=1.97 $ s0a sags once b0 rises, and 2.52 um on it miscounted N = 10, 12 and 13 at the top of ff; the faster stack around it keeps its spread small
+xntck tw ckn vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.3654 as=0.7308 pd=2.81 ps=5.62 $ evaluate foot, as nta; rising ckn starts the fall, 1.16 ps per sigma at 1.68 um
 xptq f termb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ window, about 4 fF
 xntqck f ckn tx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 $ output stage
 xntq tx termb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 $ output stage
