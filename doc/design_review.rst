@@ -430,7 +430,11 @@ way.
        detectors in the pair bench, and the new draws give 18.19 ps in one of ten samples (divider B
        13.4 ps slower than A). The pair's offset spread is wider than ten samples under 10 ps allow.
      - Breaks ``pair_offset``
-     - Not repaired yet
-     - Pair bench, ten mismatch samples at tt
-     - Pending (``pair_offset``)
+     - The devices that set the spread were found by shifting each by its own threshold sigma: the
+       divider clock buffer's NMOS, the window stack, the output set PMOS, the split's complement NMOS
+       and the detector latch. Each is resized for matching, and the split's NMOS and the latch are drawn
+       at L = 0.3.
+     - Pair bench, ten mismatch samples at tt; 30 samples outside CI
+     - Repaired: 5.67 ps worst of ten samples (1.64 ps sigma) on the merged dividers (pair bench run of
+       677b1d2, schematic); 3.07 ps rms over 30 samples before the restart capture's change
 

@@ -392,7 +392,30 @@ Each entry gives the symptom, its cause and the fix, in the order met.
 - The pair bench's worst offset went from 8.78 to 18.19 ps (sample 2 at tt, CI run of af81ddf). The
   capture's added devices in divider A shift the seeded mismatch draws of every device after them, so
   divider B and the detectors got new draws, and in sample 2 divider B is 13.4 ps slower than A. The
-  offset spread of the pair is wider than ten samples under 10 ps allow. Not repaired yet.
+  offset spread of the pair is wider than ten samples under 10 ps allow.
+
+## Pair offset
+
+- Over 30 mismatch samples at tt the pair's offset was 5.56 ps rms (divider delay 2.77 ps and detector
+  lead 2.78 ps rms a loop). Shifting one device at a time by its own threshold sigma (the kit's
+  mismatch is threshold only, 3.356 mV um for NMOS and 5.856 mV um for PMOS over the square root of the
+  area) showed minimum-area devices on slow edges: the divider clock buffer's NMOS (1.95 ps per sigma),
+  the window stack's clocked foot (1.16), the output set PMOS (1.10), the split's complement NMOS (1.69)
+  and the detector latch NMOS (0.66 each). The clock buffer now gives the rising DCO edge the larger
+  device at the same 3 fF input, the window stack and the output set PMOS are wider, the split's NMOS
+  has four times the area at the same W/L, and the latch NMOS are drawn at L = 0.3. That gave 3.07 ps
+  rms over 30 samples, 7.82 ps at worst (pair bench runs of 85792f0, schematic).
+- With the window stack's s0a gate at 2.52 um as well, the divider counted N = 10, 12 and 13 one period
+  long at the top code at ff, because the extra gate load on s0a and the faster clock buffer together
+  moved bit 0's sample. That gate stays at 1.68 um.
+- With ckn's PMOS at 3.78 um, every restart phase at ff loaded a wrong count, because the earlier ckn
+  edge shortened the time from the capture to the counter edge that loads the count. It stays at
+  2.52 um, and ckn's NMOS is doubled so that ck rises early enough; at 1.26 um, REF 10.8 ps after ck at
+  tt loaded a count 16 periods off.
+- With only the split's NMOS at L = 0.3, ff read +5.41 ps with 3 wrong decisions in the detector bench,
+  because an NMOS at L = 0.3 against a PMOS at L = 0.15 shifts the balance between corners. Together
+  with the latch at L = 0.3 the switching point spans −3.82 to +3.18 ps over the three corners (it was
+  −2.52 to +1.24), so the −5 ps case at ss is now 1.2 ps from flipping.
 
 ## CI time
 
