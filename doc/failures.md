@@ -404,7 +404,9 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   and the detector latch NMOS (0.66 each). The clock buffer now gives the rising DCO edge the larger
   device at the same 3 fF input, the window stack and the output set PMOS are wider, the split's NMOS
   has four times the area at the same W/L, and the latch NMOS are drawn at L = 0.3. That gave 3.07 ps
-  rms over 30 samples, 7.82 ps at worst (pair bench runs of 85792f0, schematic).
+  rms over 30 samples, 7.82 ps at worst (pair bench runs of 85792f0, schematic). With the clocked
+  restart capture merged in, the ten samples that CI runs give 5.67 ps at worst (pair bench run of
+  677b1d2).
 - With the window stack's s0a gate at 2.52 um as well, the divider counted N = 10, 12 and 13 one period
   long at the top code at ff, because the extra gate load on s0a and the faster clock buffer together
   moved bit 0's sample. That gate stays at 1.68 um.
