@@ -419,12 +419,11 @@ way.
        read in band 3 comes after the phase has run past the feedback's high time, so the search goes
        down, and the slipping loop walks the fine code to its rail until the rerun after 512 cycles.
      - Breaks ``cold_start_lock`` at ss (40 µs)
-     - The first fine step in the band the count kept always raises the code (branch ``cold-ss``,
-       b757e03), because that band was judged fast at mid code.
+     - The first fine step in the band the count kept always raises the code, because that band was
+       judged fast at mid code.
      - Model bench ``cold_lock_us`` at every corner; a ``pi_tb`` case with a detector that reads late
        while the DCO is more than 1.5 % fast
-     - Pending: 40 µs at ss in the CI run of 8a447d9; 16.06 µs with the fix in the model, not yet
-       through CI (``cold_start_lock``)
+     - Repaired: 16.18, 15.64 and 19.42 µs at tt, ss and ff (model bench runs of 677b1d2, model)
    * - B3
      - The divider's added capture devices changed the seeded mismatch draws of divider B and the
        detectors in the pair bench, and the new draws give 18.19 ps in one of ten samples (divider B

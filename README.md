@@ -92,13 +92,12 @@ sign or after three holds in a row. A warm start begins in the 12K boost, so the
 in from the first decision and the phase settles within 30 ps by cycle 8 to 10. In lock the integral
 steps 1/128 LSB.
 
-On the new DCO the cold start at ss fails at N = 19. The band search ends in band 3, which cannot reach
-the target (its slowest period is 1.0396 ns against the 1.0526 ns needed), because band 4 read 64 edges
-in the count (64.84 true). The first fine read in band 3 then comes late, because the phase has run past
-the feedback's high time within the wait, so the search ends at fine 48 and the slipping loop walks the
-fine code to 0 until the rerun after 512 cycles reaches band 4 (about 25 µs for 3 of the 16 power-up
-counts, and one noisy case that does not lock within the 40 µs run). A repair in the fine search is
-tested in the model but has not been through CI yet.
+At ss and N = 19 the band search can end in band 3, which cannot reach the target (its slowest period is
+1.0396 ns against the 1.0526 ns needed), because band 4 read 64 edges in the count (64.84 true). The
+phase then runs past the feedback's high time within the fine search's first wait, and its first read
+comes out late. The first fine step in the band that the count kept therefore always raises the code,
+because that band was judged fast at mid code. Without it one noisy case did not lock within the 40 µs
+run.
 
 Each off coarse unit's bottom plate follows its ring node through a minimum PMOS, so the DCO period settles
 within 0.03 ps 200 ns after a coarse change, and the loop deck runs with device bypass again. At ff bypass

@@ -356,7 +356,8 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   lowered the code to 48. The loop then slipped cycles at 32K, its decisions followed the feedback's duty,
   and the integral walked the fine code to 0 until the rerun after 512 cycles reached band 4. A fix, in
   which the first fine step in the band the count kept always raises the code, gives 16.06 µs at ss
-  (worst at N = 12) and leaves tt and ff unchanged in the model (b757e03, not yet through CI).
+  (worst at N = 12) and leaves tt and ff unchanged in the model. With it, and the dividers of 677b1d2,
+  the model bench gives 16.18, 15.64 and 19.42 µs at tt, ss and ff.
 
 ## Divider restart capture
 
