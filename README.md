@@ -37,40 +37,38 @@ figure.
 | K from the kick table over every N = 10 to 20 and band, ps (plan: 2 to 3.5) | 2.04 to 3.13 | 2.16 to 3.44 | 2.32 to 3.34 | `dco` | schematic |
 | Period 200 ns after the 31 to 32 carry against a fresh start (plan: ≤ 0.1 ps) | 0.00 | 0.04 | 0.00 | `dco` | schematic |
 | Divider miscounts, N = 10 to 20 at the DCO's top (0) | 0 | 0 | 0 | `divider` | schematic |
-| Restart capture margin at 1 GHz (≥ 200 ps) | 433.9 | 392.0 | 465.4 | `divider` | schematic |
-| Restarts not clean, 30 REF phases across a DCO period at the top code (0) | 0 | 0 | 1 | `divider` | schematic |
+| Restart capture margin at 1 GHz (≥ 200 ps) | 492.9 | 469.5 | 486.6 | `divider` | schematic |
+| Restarts not clean, 48 REF phases across a DCO period at the top code (0) | 0 | 0 | 0 | `divider` | schematic |
 | Detector wrong decisions, 5 ps and more (0) | 0 | 0 | 0 | `detector` | schematic |
-| Detector decision delay (≤ 1 ns) | 0.3987 | 0.5705 | 0.2798 | `detector` | schematic |
-| Detector switching point, feedback 50 % before REF 50 %, ps | -1.29 | -2.52 | 1.24 | `detector` | schematic |
-| Pair switching-point difference, worst of 10 mismatch samples (≤ 10 ps) | **18.19** | not run | not run | `pair` (typical only) | schematic |
+| Detector decision delay (≤ 1 ns) | 0.4315 | 0.6419 | 0.3379 | `detector` | schematic |
+| Detector switching point, feedback 50 % before REF 50 %, ps | -0.97 | -3.82 | 3.18 | `detector` | schematic |
+| Pair switching-point difference, worst of 10 mismatch samples (≤ 10 ps) | 5.67 | not run | not run | `pair` (typical only) | schematic |
 | Locked run holds lock (1) | 1 | 1 | 1 | `loop` | schematic |
-| Deterministic jitter, last 16 REF cycles (≤ 80 ps) | 10.49 | 15.62 | 9.50 | `loop` | schematic |
+| Deterministic jitter, last 16 REF cycles (≤ 80 ps) | 11.69 | 14.03 | 12.15 | `loop` | schematic |
 | REF cycles without lock after the strike (0) | 0 | 0 | 0 | `loop` | schematic |
 | Wrong-sign decisions after the strike (0) | 0 | 0 | 0 | `loop` | schematic |
 | Strike to the dividers' joint restart, REF cycles (≤ 10) | 7 | 7 | 7 | `loop` | schematic |
-| Output edge from its pre-strike mean after the strike (≤ 100 ps) | 6.11 | 11.39 | 6.02 | `loop` | schematic |
-| Analog power at 1 GHz (≤ 14 mW with the logic, tt) | 3.85 | 3.12 | 4.78 | `loop` | schematic |
-| Model against transistors, settling from the 300 ps start (≤ 20 %) | 0.0 | 9.1 | 0.0 | `loop` | model and schematic |
-| Model against transistors, locked peak to peak (≤ 20 %) | 9.9 | 14.2 | **30.6** | `loop` | model and schematic |
-| Cold-start lock, worst case (≤ 20 µs) | 16.28 | **40.00** | 19.02 | `model` | model |
-| Recovery from a 1 ns phase step to 50 ps, worst N (≤ 3 µs) | 1.18 | 1.38 | 1.12 | `model` | model |
-| Loop bandwidth, largest over N = 10 to 20, 10 to 50 ps tones and three seeds (≤ 5 MHz) | 4.05 | 4.20 | 4.42 | `model` | model |
-| Random jitter at 1 GHz, 10 kHz to 25 MHz, estimate (≤ 15 ps rms at tt) | 3.00 | 3.35 | 2.89 | `model` | model, device-noise estimate |
-| Largest spur (stretch, ≤ −35 dBc) | -38.88 | -37.56 | -40.29 | `model` | model |
-| Loop bench CPU time, minutes (plan budget 25) | 20.45 | 19.92 | 22.03 | `loop` | measured |
+| Output edge from its pre-strike mean after the strike (≤ 100 ps) | 13.14 | 8.14 | 8.19 | `loop` | schematic |
+| Analog power at 1 GHz (≤ 14 mW with the logic, tt) | 3.90 | 3.17 | 4.84 | `loop` | schematic |
+| Model against transistors, settling from the 300 ps start (≤ 20 %) | **25.0** | 9.1 | 0.0 | `loop` | model and schematic |
+| Model against transistors, locked peak to peak (≤ 20 %) | 10.3 | 9.5 | 0.3 | `loop` | model and schematic |
+| Cold-start lock, worst case (≤ 20 µs) | 16.18 | 15.64 | 19.42 | `model` | model |
+| Recovery from a 1 ns phase step to 50 ps, worst N (≤ 3 µs) | 1.18 | 1.16 | 1.14 | `model` | model |
+| Loop bandwidth, largest over N = 10 to 20, 10 to 50 ps tones and three seeds (≤ 5 MHz) | 4.04 | 4.28 | 4.44 | `model` | model |
+| Random jitter at 1 GHz, 10 kHz to 25 MHz, estimate (≤ 15 ps rms at tt) | 2.99 | 3.37 | 2.88 | `model` | model, device-noise estimate |
+| Largest spur (stretch, ≤ −35 dBc) | -38.87 | -37.50 | -40.37 | `model` | model |
+| Loop bench CPU time, minutes (plan budget 25) | 11.10 | 10.24 | 12.57 | `loop` | measured |
 
 The logic bench closes the loops around the model at typical and misses none of its cases
 (`logic.failures` 0), and the Icarus reset test finds 0 unknown output bits. Every figure in the table and
-in the text below comes from one `.ci/run` on a clean clone of commit 8a447d9 with an empty `HOME`, which
-printed the same figures as the run of af81ddf before it (the two differ only in `signoff/pending` and a comment). The
-run ended in SIGNOFF OPEN for both configurations, with the three planted faults (the detector's latch
-inputs swapped, divider B's arm read uninverted in the logic, the kick bank's NMOS loads grounded in the
-DCO) caught. It took 41 minutes on 8 cores, against the 30 the project aims at, with 149 CPU-minutes of
-sign-off benches as CI prints them (the fault reruns, 7 minutes, are not timed), and the CPU times in the
-table are its own. The run of af81ddf measured the loop bench at 26.8, 24.6 and 28.7 CPU-minutes with the
-same figures, so the loop bench's CPU time moves by up to a third between runs here. Bold figures miss
-their limit and stand in
-`signoff/pending` with their reasons.
+in the text below comes from one `.ci/run` on a clean clone of commit 2a1a01e with an empty `HOME`, unless
+the text names another run. The run ended in SIGNOFF OPEN for both configurations, with the three planted
+faults (the detector's latch inputs swapped, divider B's arm read uninverted in the logic, the kick bank's
+NMOS loads grounded in the DCO) caught. It took 24.5 minutes on 8 cores, with about 86 CPU-minutes of
+sign-off benches as CI prints them (the fault reruns, 6 minutes, are not timed), and the CPU times in the
+table are its own. The same DCO bench took 277 CPU-s at tt in this run and 459 CPU-s in the run of
+8a447d9, so CPU times here move by up to a factor of two with the machine's load. Bold figures miss their
+limit and stand in `signoff/pending` with their reasons.
 
 The model rows take the worst of every case their bench runs. Cold start covers every N from 10 to 20,
 16 power-up counts of the two dividers, loop B's switching point offset by 0, ±10 and ±15 ps (10 ps is the
@@ -89,7 +87,7 @@ model's bandwidth has 0.6 to 1 MHz of margin. The acquisition and band-move gear
 K, and 32K of the largest entries clips at 255 codes. In lock a run of eight same-sign decisions enters
 a 4K boost, which rises to 12K after eight boosted decisions and ends at the first decision of the other
 sign or after three holds in a row. A warm start begins in the 12K boost, so the 300 ps start is pulled
-in from the first decision and the phase settles within 30 ps by cycle 8 to 10. In lock the integral
+in from the first decision and the phase settles within 30 ps by cycle 8 to 12. In lock the integral
 steps 1/128 LSB.
 
 At ss and N = 19 the band search can end in band 3, which cannot reach the target (its slowest period is
@@ -115,24 +113,37 @@ Each divider captures REF for a restart in a sense amplifier with a NAND latch, 
 lands close to the capture clock's edge. The TSPC capture it replaces had no regeneration: with REF 15 ps
 after the edge at tt it half cleared counter bit 3 and the count came out 8 DCO periods late. The divider
 bench restarts the divider at 48 REF phases across one DCO period at the top code, with aims 1 ps apart
-near the capture edge, and none half loads the count at tt, ss or ff (divider bench runs of b723088,
-schematic). The REF side of the capture's input NAND is clocked, so a REF that rises after the capture
-edge waits for the next one instead of turning the pair over mid-evaluation. The weakest restart pulse
-that acts is 1.42, 1.50 and 1.47 V at tt, ss and ff and stays above half supply for 124 to 258 ps of the
-load. Near the edge a partial pulse of up to 1.35 V (ss) can still appear on the edge that does not act;
-the next edge then reloads the count in full, and the count comes out right.
+near the capture edge, and none half loads the count at tt, ss or ff. The REF side of the capture's
+input NAND is clocked, so a REF that rises after the capture edge waits for the next one instead of
+turning the pair over mid-evaluation. The weakest restart pulse that acts peaks at 1.35, 1.43 and 1.30 V
+at tt, ss and ff and stays above half supply for 140, 226 and 99 ps of the load. Near the edge a partial
+pulse of up to 1.29 V (ss) can still appear on the edge that does not act; the next edge then reloads
+the count in full, and the count comes out right.
 
-The loop bench runs the model on its own scenario. Both sides settle within one cycle of each other at
-every corner. The locked peak to peak of one 16-cycle window rests on where the fine code's delta-sigma
-carries fall, which turns on the integral's fraction to about a hundredth of a fine LSB. The loop bench
-therefore also reruns the model with every band moved by −0.1 to +0.1 ps, and the model's figure then
-spans 5.20 to 11.52, 4.31 to 12.29 and 3.76 to 14.86 ps at tt, ss and ff, against the transistors'
-7.48, 10.11 and 6.50 ps. One window on each side agrees within 20 % only by chance, and the row at ff
-(30.6 %) stays listed with its three attempts.
+The two loops' switching points differ by 5.67 ps at worst over the ten mismatch samples at tt (1.64 ps
+sigma). Shifting one device at a time by its own threshold sigma showed that the spread came from
+minimum-area devices on slow edges: the divider clock buffer's NMOS, the window stack's clocked foot, the
+output set PMOS, the split's complement NMOS and the detector latch. Each is now sized for matching, and
+the split's NMOS and the latch are drawn at L = 0.3, which cuts the divider delay at tt from 264 to 229
+ps. The detector's switching point now spans −3.82 to +3.18 ps over the three corners, so the bench's
+5 ps case at ss decides right with 1.2 ps to spare.
+
+The loop bench runs the model on its own scenario. At ss and ff both sides settle within one cycle of
+each other, but at tt the model settles at cycle 9 and the transistors at cycle 12. The model pulls in
+faster (35 against 33 ps a cycle in the 12K boost, and 12.4 against 5.3 ps in the first cycle), because
+it takes the kick as linear in the code while the fast half's code 48 acts like 43.9 codes on
+transistors. It crosses zero at +18.5 ps, whereas the transistors cross at +1.3 ps, just short of their
+switching point, boost once more and overshoot to +39 ps. The row stands in `signoff/pending`. The locked
+peak to peak of one 16-cycle window rests on where the fine code's delta-sigma carries fall, which turns
+on the integral's fraction to about a hundredth of a fine LSB. The loop bench therefore also reruns the
+model with every band moved by −0.1 to +0.1 ps, and the model's figure then spans 5.54 to 11.51, 4.96 to
+12.27 and 5.33 to 12.11 ps at tt, ss and ff, against the transistors' 8.27, 9.51 and 7.54 ps. The row is
+met at every corner in this run (10.3, 9.5 and 0.3 %), but one window on each side agrees within 20 %
+partly by chance.
 
 The model bench runs its noise decks beside the block fits and its seven model runs side by side, and the
 loop bench fits the model's blocks beside its own code search and locked run. The fault reruns, which run
-the model bench at three corners two at a time, took 412 s against 694 s in the CI run of 08cba61.
+the model bench at three corners two at a time, took 342 s against 694 s in the CI run of 08cba61.
 
 The deterministic jitter comes from a noiseless run and is not random jitter. The random jitter is an
 estimate: the DCO's phase noise comes from its impulse sensitivity (48 charge kicks in one transient) and
@@ -148,7 +159,7 @@ limit cycle, which is 2.70, 2.81 and 2.50 ps at tt, ss and ff without noise, so 
 ![Phase noise at typical by source, model with the device-noise estimate](doc/plots/phase_noise_tt.png)
 
 The three plots are drawn by `doc/plots/plot.py` and `doc/plots/phase_noise.py` from the CI run of
-commit 8a447d9 (the DCO bench's sweeps, the locked run's phase at tt and the model bench's jitter spectra
+commit 2a1a01e (the DCO bench's sweeps, the locked run's phase at tt and the model bench's jitter spectra
 at tt). Divider A's seven upset
 cycles after the strike and its restart lie a whole DCO period or more off and are left out of the second
 plot.
