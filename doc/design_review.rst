@@ -360,7 +360,7 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        noise at three corners; ``pi_tb`` boost ladder cases
      - Estimate met at tt: 2.99, 3.37 and 2.88 ps rms at tt, ss and ff, which includes the loop's own limit cycle
        (clean-clone CI run of 2a1a01e). The DCO's white period jitter is 0.178, 0.250 and 0.151 ps a period
-       and the detectors' timing noise 0.065, 0.111 and 0.041 ps a decision, so √20 × σ is 0.7 to 1.1 ps,
+       and the detectors' timing noise 0.064, 0.107 and 0.056 ps a decision, so √20 × σ is 0.7 to 1.1 ps,
        under K
    * - 35
      - The loop deck could not reach its CPU budget by tuning alone: 48 to 60 CPU-minutes a corner,
