@@ -444,8 +444,8 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   output path (divide-by-2, output buffer and the 250 fF spine root) adds about 5 time points and 5
   rejected points every DCO cycle, and has done so since it was added (`doc/loop_cpu.md`).
 - The benches ahead of the loop bench in signoff's start order (DCO, detector, divider and the ten pair
-  samples) add up to about 3600 CPU-s, so on 8 cores the loop bench cannot start much before 7
-  minutes, whatever the order of `[[bench]]`.
+  samples) took about 3600 CPU-s in the CI run of 8a447d9, so on 8 cores the loop bench could not start
+  much before 7 minutes, whatever the order of `[[bench]]`.
 - The clean-clone CI run of 2a1a01e took 24.5 minutes, with the loop bench at 11.1, 10.2 and 12.6
   CPU-minutes and the unchanged DCO bench at 277 CPU-s at tt against 459 in the run of 8a447d9. The
   same work costs up to twice the CPU time when the machine is loaded, so one run's CPU figures say
