@@ -445,3 +445,13 @@ way.
      - Loop bench ``settle_mismatch_pct`` at three corners
      - Pending: 25.0, 9.1 and 0.0 % at tt, ss and ff (clean-clone CI run of 2a1a01e;
        ``model_settle_agreement`` in ``signoff/pending``)
+   * - B5
+     - The pair-offset resize gave the divider clock buffer's rising DCO edge a 1.68 um NMOS and left
+       its PMOS at 0.84 um. At ss, −55 °C and 1.71 V (a crossing, outside CI) both dividers count every
+       modulus from 10 to 20 one DCO period long at the DCO's top code, 1287 MHz.
+     - Breaks ``divider_counts`` at a corner inside the specification's range
+     - Not repaired yet. Swapping the two devices back counts right there but undoes the NMOS's
+       matching; a 1.68 um PMOS beside the 1.68 um NMOS adds about 1 fF on the DCO net
+     - Divider bench at the four crossings (``make crossings``)
+     - Pending: 62 errors at ss −55 °C 1.71 V, 0 at the other crossings and at the three sign-off
+       corners (``crossings`` in ``signoff/pending``)

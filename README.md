@@ -168,7 +168,8 @@ plot.
 
 The DCO, detector and divide-by-2 benches were run once at the crossings of the specification's ranges,
 outside CI, on the circuits of commit c00c098, with `signoff sim bench/crossings.toml` (schematic). The
-divider bench has not been run at the crossings on its current circuit.
+divider and detector benches were run again on the circuits of 2a1a01e, and their rows below come from
+that run.
 
 | Figure | ss −55 °C 1.71 V | ff 125 °C 1.71 V | ss 125 °C 1.71 V, low R and C | ff −55 °C 1.89 V, high R and C |
 |---|---|---|---|---|
@@ -179,10 +180,20 @@ divider bench has not been run at the crossings on its current circuit.
 | K from the kick table over every N and band, ps per REF cycle | 1.79 to 3.31 | 1.82 to 3.27 | 1.96 to 4.02 | 1.85 to 2.63 |
 | Cases with K outside 2 to 3.5 ps | 2 of 22 | 3 of 33 | 8 of 38 | 3 of 24 |
 | Period 200 ns after the coarse carry 31 to 32, ps from a fresh start | 0.07 | 0.03 | 0.01 | 0.01 |
+| Divider miscounts, N = 10 to 20 at the DCO's top code, both dividers | **62** | 0 | 0 | 0 |
+| Restart capture margin, ps | 484.2 | 481.7 | 468.9 | 488.7 |
+| Restarts not clean, 48 REF phases | 0 | 0 | 0 | 0 |
 | Detector wrong decisions | 0 | 0 | 0 | 0 |
-| Detector decision delay, ns | 0.667 | 0.343 | 0.571 | 0.280 |
-| Detector switching point, ps | 2.01 | −0.18 | −2.52 | 1.24 |
+| Detector decision delay, ns | 0.662 | 0.399 | 0.642 | 0.338 |
+| Detector switching point, ps | 0.77 | 1.12 | −3.82 | 3.18 |
 | Divide-by-2 and output buffer duty at 500 MHz, % | 49.51 | 50.41 | 50.41 | 49.98 |
+
+At ss, −55 °C and 1.71 V both dividers count every modulus one DCO period long at the DCO's top code
+(1287 MHz). The pair-offset resize gave the clock buffer's rising DCO edge the larger device and left
+its PMOS at 0.84 um, so at this corner the falling DCO edge reaches ckn late. The circuits before the
+resize count right there, and so does the current divider with the clock buffer's two devices swapped
+back (divider bench runs outside CI). Whether the divider also miscounts at 1 GHz at this corner has not
+been run. The divider is listed under `crossings` in `signoff/pending`.
 
 The detector and the divide-by-2 hold every row at all four. The DCO meets its frequency range and band
 overlap at all four, but its bench stops on its own K check at each of them. The band group that indexes
