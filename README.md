@@ -190,9 +190,10 @@ that run.
 
 At ss, −55 °C and 1.71 V both dividers count every modulus one DCO period long at the DCO's top code
 (1287 MHz). The pair-offset resize gave the clock buffer's rising DCO edge the larger device and left
-its PMOS at 0.84 um, so at this corner the falling DCO edge reaches ckn late. The circuits before the
+its PMOS at 0.84 um. The circuits before the
 resize count right there, and so does the current divider with the clock buffer's two devices swapped
-back (divider bench runs outside CI). Whether the divider also miscounts at 1 GHz at this corner has not
+back (divider bench runs outside CI), which points at the falling DCO edge's path through that PMOS;
+the waveforms have not been read yet. Whether the divider also miscounts at 1 GHz at this corner has not
 been run. The divider is listed under `crossings` in `signoff/pending`.
 
 The detector and the divide-by-2 hold every row at all four. The DCO meets its frequency range and band

@@ -422,8 +422,8 @@ Each entry gives the symptom, its cause and the fix, in the order met.
 - At the crossing ss, −55 °C and 1.71 V, outside CI, both dividers then counted every modulus one DCO
   period long at the DCO's top code (62 errors, circuits of 2a1a01e). The pair-offset resize caused it:
   the divider with only the restart capture's change counts right there, and so does the current one
-  with the clock buffer's devices swapped back to a 1.68 um PMOS and a 0.84 um NMOS. With the PMOS at
-  0.84 um the falling DCO edge reaches ckn late at that corner. Putting the window stack's NMOS back to
+  with the clock buffer's devices swapped back to a 1.68 um PMOS and a 0.84 um NMOS, which points at
+  the falling DCO edge's path through the 0.84 um PMOS; the waveforms have not been read. Putting the window stack's NMOS back to
   1.68 um left 14 errors, and ckn's NMOS back to 1.26 um left 56. Not repaired yet.
 
 ## CI time
