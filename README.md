@@ -149,7 +149,7 @@ The deterministic jitter comes from a noiseless run and is not random jitter. Th
 estimate: the DCO's phase noise comes from its impulse sensitivity (48 charge kicks in one transient) and
 `.noise` at the kicked states of the cycle, the detectors' timing noise from their `.noise` at a decision,
 and the model carries both through the locked loop with seeded noise. Each figure includes the loop's own
-limit cycle, which is 2.70, 2.81 and 2.50 ps at tt, ss and ff without noise, so the device noise adds
+limit cycle, which is 2.69, 2.86 and 2.50 ps at tt, ss and ff without noise, so the device noise adds
 0.3 to 0.5 ps. `doc/noise.md` gives the method and each source.
 
 ![DCO tuning curves at the three corners](doc/plots/dco_tuning.png)
