@@ -451,7 +451,8 @@ way.
        modulus from 10 to 20 one DCO period long at the DCO's top code, 1287 MHz.
      - Breaks ``divider_counts`` at a corner inside the specification's range
      - Not repaired yet. Swapping the two devices back counts right there but undoes the NMOS's
-       matching; a 1.68 um PMOS beside the 1.68 um NMOS adds about 1 fF on the DCO net
+       matching. A 1.26 um PMOS beside the 1.68 um NMOS counts right there and keeps the pair offset at
+       5.32 ps over ten samples (runs outside CI), with about 0.5 fF more on the DCO net
      - Divider bench at the four crossings (``make crossings``)
      - Pending: 62 errors at ss −55 °C 1.71 V, 0 at the other crossings and at the three sign-off
        corners (``crossings`` in ``signoff/pending``)

@@ -424,7 +424,9 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   the divider with only the restart capture's change counts right there, and so does the current one
   with the clock buffer's devices swapped back to a 1.68 um PMOS and a 0.84 um NMOS, which points at
   the falling DCO edge's path through the 0.84 um PMOS; the waveforms have not been read. Putting the window stack's NMOS back to
-  1.68 um left 14 errors, and ckn's NMOS back to 1.26 um left 56. Not repaired yet.
+  1.68 um left 14 errors, and ckn's NMOS back to 1.26 um left 56. A 1.68 um or 1.26 um PMOS beside the
+  1.68 um NMOS counts right at that corner and keeps the pair offset at 5.01 or 5.32 ps over the ten
+  samples (divider and pair bench runs outside CI, not yet merged).
 
 ## CI time
 
