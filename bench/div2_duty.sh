@@ -27,26 +27,29 @@ echo "div2_duty: running $DECK" >&2
 run_deck "$DECK"
 [ -s "$RUN/$WAVES" ] || { echo "div2_duty: the deck wrote no $WAVES" >&2; exit 1; }
 
-# Read one figure from bosun-meas
+# Run one bosun-meas command on a column and keep its output
 measure() {
-    local command=$1 column=$2 key=$3 result value
-    if ! result=$("$MEAS" "$command" "$RUN/$WAVES" "$column" --level "$half" --from "$FROM"); then
-        echo "div2_duty: bosun-meas $command failed on $column" >&2
-        exit 1
-    fi
-    value=$(awk -v k="$key:" '$1 == k { print $2 }' <<< "$result")
-    if [ -z "$value" ]; then
-        echo "div2_duty: bosun-meas $command gave no $key for $column" >&2
-        exit 1
-    fi
-    echo "$value"
+    local command=$1 column=$2
+    "$MEAS" "$command" "$RUN/$WAVES" "$column" --level "$half" --from "$FROM" \
+        || { echo "div2_duty: bosun-meas $command failed on $column" >&2; exit 1; }
+}
+
+# Read one figure from a kept output
+value() {
+    local found
+    found=$(awk -v k="$2:" '$1 == k { print $2 }' <<< "$1")
+    [ -n "$found" ] || { echo "div2_duty: bosun-meas gave no $2" >&2; exit 1; }
+    echo "$found"
 }
 
 half=$(awk -v v="$VDD" 'BEGIN { print v / 2 }')
+root_period=$(measure period "v(root)")
+root_duty=$(measure duty "v(root)")
+half_duty=$(measure duty "v(half)")
 
 # Check that the root runs at half the clock
-period=$(measure period "v(root)" period_mean)
-cycles=$(measure duty "v(root)" cycles)
+period=$(value "$root_period" period_mean)
+cycles=$(value "$root_duty" cycles)
 echo "div2_duty: root period $(awk -v p="$period" 'BEGIN { printf "%.2f", p * 1e12 }') ps over $cycles cycles" >&2
 if ! awk -v p="$period" -v t=$OUTPUT_PERIOD 'BEGIN { d = p - t; if (d < 0) d = -d; exit !(d < 0.01 * t) }'; then
     echo "div2_duty: the root period is $period s, not $OUTPUT_PERIOD s" >&2
@@ -58,13 +61,13 @@ if [ "$cycles" -lt 19 ]; then
 fi
 
 # Log the divide-by-2's own duty
-half_mean=$(measure duty "v(half)" duty_mean)
+half_mean=$(value "$half_duty" duty_mean)
 echo "div2_duty: divide-by-2 output alone $(awk -v d="$half_mean" 'BEGIN { printf "%.2f", 100 * d }') %" >&2
 
 # Print the figures
-mean=$(measure duty "v(root)" duty_mean)
-low=$(measure duty "v(root)" duty_min)
-high=$(measure duty "v(root)" duty_max)
+mean=$(value "$root_duty" duty_mean)
+low=$(value "$root_duty" duty_min)
+high=$(value "$root_duty" duty_max)
 awk -v m="$mean" -v a="$low" -v b="$high" 'BEGIN {
     e = a < 0.5 ? 0.5 - a : a - 0.5
     f = b < 0.5 ? 0.5 - b : b - 0.5
