@@ -428,6 +428,16 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   1.68 um NMOS counts right at that corner and keeps the pair offset at 5.01 or 5.32 ps over the ten
   samples (divider and pair bench runs outside CI, not yet merged).
 
+## Model against the locked run
+
+- After the pair-offset resize the loop bench at tt settled at cycle 12 on transistors and at cycle 9 in
+  the model (25 %, CI run of 2a1a01e). The transistors' pull-in crossed zero at +1.3 ps, just short of
+  their switching point, so the boost ran one more cycle and overshot to +39 ps. The model pulls in
+  faster (35 against 33 ps a cycle at 12K, 12.4 against 5.3 ps in the first cycle), because it takes
+  the kick as linear in the code while the fast half's code 48 acts like 43.9 codes. With the clock
+  buffer candidate of branch divider-cold the settling agrees (0 %) but the peak to peak reads 28 %, so
+  both rows turn on one trajectory. Not repaired yet.
+
 ## CI time
 
 - With the noise decks run in the background beside the block fits, the model bench printed 321
