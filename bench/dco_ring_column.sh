@@ -8,7 +8,7 @@ OUT=${OUT:-$ROOT/build/dco_ring_column}
 KIT=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined
 EXTRACTED=$ROOT/build/extracted/dco_ring_column.spice
 CORNERS="tt_25C_1v80 ss_125C_1v71"
-CIRCUITS="bare estimate extracted"
+CIRCUITS="bare estimate extracted high_c"
 CODES="0 1"
 cd "$ROOT"
 
@@ -16,6 +16,9 @@ cd "$ROOT"
 echo "dco_ring_column: drawing and extracting"
 python3 layout/dco.py --out build/gds/dco_ring_column.gds
 signoff extract layout/dco_ring_column.toml dco_ring_column --out build/signoff/dco_ring_column
+
+# Extract again in Magic's high-C style, because signoff extracts at nominal C for every corner
+python3 layout/extract_high_c.py dco_ring_column --signoff build/signoff/dco_ring_column
 
 # Write the models, temperature and supply of a corner
 write_corner() {
@@ -56,6 +59,7 @@ write_dut() {
             echo ".include $ROOT/bench/dco_ring_column_estimate.spice"
             core=dco_ring_column_estimate ;;
         extracted) echo ".include $EXTRACTED" ;;
+        high_c) echo ".include ${EXTRACTED%.spice}_high_c.spice" ;;
     esac
     local ports="vdd vss en coarse3 ring1 ring2 ring3 bank1_3 bank2_3 bank3_3"
     printf '.subckt dco_ring_column_dut %s\nXcore %s %s\n.ends\n' "$ports" "$ports" "$core"
@@ -81,14 +85,20 @@ run_case() {
     echo "dco_ring_column: $corner $circuit coarse3=$code $(awk '$1 == "f_mhz" { print $3 }' "$dir/ring.log") MHz"
 }
 
-# Sum the extracted capacitance on each node, to vss and to every net
+# Sum the extracted capacitance on each node: to vss, to ring nodes, and to every net
 echo
-echo "Extracted wiring capacitance (fF)"
-printf '%-8s %8s %8s\n' node to_vss total
+echo "Extracted wiring capacitance (fF), nominal and high-C"
+printf '%-8s %8s %8s %8s %8s %8s %8s\n' node to_vss to_ring total hc_vss hc_ring hc_total
 for node in ring1 ring2 ring3 bank1_3 bank2_3 bank3_3; do
     awk -v n="$node" '$1 ~ /^Cw/ && ($2 == n || $3 == n) {
-            total += $4; if ($2 == "vss" || $3 == "vss") vss += $4 }
-        END { printf "%-8s %8.2f %8.2f\n", n, vss * 1e15, total * 1e15 }' "$EXTRACTED"
+            k = FILENAME ~ /_high_c/ ? 2 : 1
+            total[k] += $4
+            if ($2 == "vss" || $3 == "vss") vss[k] += $4
+            other = $2 == n ? $3 : $2
+            if (other ~ /^ring/) ring[k] += $4 }
+        END { printf "%-8s %8.2f %8.2f %8.2f %8.2f %8.2f %8.2f\n", n, vss[1] * 1e15, ring[1] * 1e15,
+            total[1] * 1e15, vss[2] * 1e15, ring[2] * 1e15, total[2] * 1e15 }' \
+        "$EXTRACTED" "${EXTRACTED%.spice}_high_c.spice"
 done
 echo
 
@@ -97,23 +107,34 @@ export -f run_case write_corner write_dut
 export ROOT OUT KIT EXTRACTED
 for corner in $CORNERS; do
     for circuit in $CIRCUITS; do
+        [ "$circuit" = high_c ] && [ "$corner" = tt_25C_1v80 ] && continue
         for code in $CODES; do
             echo "$corner $circuit $code"
         done
     done
 done | xargs -P 2 -L 1 bash -c 'run_case "$@"' _
 
-# Tabulate
+# Tabulate in MHz; high_c is the high-C extraction, at ss only
 echo
-printf '%-14s %-8s %10s %10s %10s %12s %12s\n' corner units bare estimate extracted est/bare extr/est
+printf '%-14s %-6s %9s %9s %9s %9s %9s %9s %9s\n' \
+    corner units bare estimate extracted high_c est/bare extr/est hc/est
 for corner in $CORNERS; do
     for code in $CODES; do
         row=()
         for circuit in $CIRCUITS; do
-            row+=("$(awk '$1 == "f_mhz" { print $3 }' "$OUT/$corner/${circuit}_$code/ring.log")")
+            log=$OUT/$corner/${circuit}_$code/ring.log
+            if [ -f "$log" ]; then
+                row+=("$(awk '$1 == "f_mhz" { print $3 }' "$log")")
+            else
+                row+=(0)
+            fi
         done
         units=off; [ "$code" = 1 ] && units=on
-        awk -v c="$corner" -v u="$units" -v a="${row[0]}" -v b="${row[1]}" -v x="${row[2]}" 'BEGIN {
-            printf "%-14s %-8s %10.1f %10.1f %10.1f %12.3f %12.3f\n", c, u, a, b, x, b / a, x / b }'
+        awk -v c="$corner" -v u="$units" -v a="${row[0]}" -v b="${row[1]}" -v x="${row[2]}" -v h="${row[3]}" '
+            BEGIN {
+                printf "%-14s %-6s %9.1f %9.1f %9.1f", c, u, a, b, x
+                if (h > 0) printf " %9.1f", h; else printf " %9s", "-"
+                printf " %9.3f %9.3f", b / a, x / b
+                if (h > 0) printf " %9.3f\n", h / b; else printf " %9s\n", "-" }'
     done
 done

@@ -41,11 +41,13 @@ WELL_ENCLOSURE = 0.18
 UNIT = 2.15
 PLATE_ENCLOSURE = 0.14
 PLATE = UNIT + 2 * PLATE_ENCLOSURE
-UNIT_PITCH = 3.65  # capm.11 keeps every capm 1.34 um from the next plate
+# Separate plates need capm 1.34 um from the next plate (capm.11); a shared plate needs only capm.2a
+UNIT_PITCH = {False: 3.65, True: 3.0}
 COLUMNS = 8
 ROWS = 8
 
 # Floorplan
+# The return track is kept 1.5 um below the ring tracks. At 0.5 um it coupled 3.6 fF to each.
 STAGE_PITCH = 31.0
 ARRAY_OFFSET = 0.5
 PMOS_ROW = 5.4
@@ -54,12 +56,12 @@ VRING_RAIL = (5.7, 6.0)
 VDD_RAIL = (6.25, 6.75)
 ENABLE_LINE = (7.2, 7.5)
 RETURN_TRACK = (8.0, 8.5)
-RING_TRACK = (9.0, 9.5)
-VSS_BUS = (10.0, 10.4)
-COARSE_BUS = (10.7, 11.0)
-VDD_BUS = (11.3, 11.7)
-FOLLOWER_ROW = 13.4
-UNIT_ROW = 15.3
+RING_TRACK = (10.0, 10.5)
+VSS_BUS = (11.0, 11.4)
+COARSE_BUS = (11.7, 12.0)
+VDD_BUS = (12.3, 12.7)
+FOLLOWER_ROW = 14.4
+UNIT_ROW = 16.3
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -114,20 +116,20 @@ class Mos:
         cell = self.cell
         w = width
 
-        # diffusion and implants
+        # Draw diffusion and implants
         rect(cell, DIFF, 0, 0, self.diff_width, w)
         source_implant, tap_implant = (NSDM, PSDM) if kind == "n" else (PSDM, NSDM)
         rect(cell, source_implant, -IMPLANT_ENCLOSURE, -IMPLANT_ENCLOSURE,
              self.diff_width + IMPLANT_ENCLOSURE, w + IMPLANT_ENCLOSURE)
 
-        # gates and their bar
+        # Draw the gates and their bar
         bar = (w + 0.15, w + 0.48)
         for index in range(fingers):
             x = end + index * pitch
             rect(cell, POLY, x, -GATE_EXTENSION, x + length, bar[0])
         rect(cell, POLY, -0.53, bar[0], end + (fingers - 1) * pitch + length, bar[1])
 
-        # gate contact
+        # Contact the gate bar
         rect(cell, LICON, -0.45, w + 0.23, -0.28, w + 0.40)
         rect(cell, NPC, -0.55, w + 0.13, -0.18, w + 0.50)
         rect(cell, LI, -0.53, w + 0.23, -0.20, w + 0.40)
@@ -135,7 +137,7 @@ class Mos:
         rect(cell, MET1, -0.545, w + 0.14, -0.195, w + 0.49)
         self.gate = (-0.37, w + 0.315)
 
-        # source and drain strips
+        # Strap sources down and drains up
         licons = contact_row(DIFF_END, w - DIFF_END, CONTACT, 2 * CONTACT)
         li_bottom = licons[0] - CONTACT / 2 - 0.08
         li_top = licons[-1] + CONTACT / 2 + 0.08
@@ -161,7 +163,7 @@ class Mos:
         last_source = DIFF_END + (fingers if fingers % 2 == 0 else fingers - 1) * pitch
         rect(cell, MET1, DIFF_END - 0.03, self.source_bus[0], last_source + CONTACT + 0.03, self.source_bus[1])
 
-        # body tap under the source bus
+        # Tap the body under the source bus
         rect(cell, TAP, 0, -1.3, self.diff_width, -0.89)
         rect(cell, tap_implant, -IMPLANT_ENCLOSURE, -1.3 - IMPLANT_ENCLOSURE,
              self.diff_width + IMPLANT_ENCLOSURE, -0.89 + IMPLANT_ENCLOSURE)
@@ -220,23 +222,27 @@ class Placed:
         return self.x + self.mos.diff_width
 
 
-def unit_column(top, x, y, track, switch, follower, vss_x, coarse_x, bank):
+def unit_column(top, x, y, track, switch, follower, vss_x, coarse_x, bank, shared):
     """One column of ROWS units with their switches and plate-follower, plate (0, 0) at (x, y)."""
+    pitch = UNIT_PITCH[shared]
     strap = (x + PLATE - 0.5, x + PLATE)
     strap_x = x + PLATE - 0.25
-    top_row = y + (ROWS - 1) * UNIT_PITCH
+    top_row = y + (ROWS - 1) * pitch
 
-    # ring node strip over the top plates
+    # Run the ring node over the top plates
     rect(top, MET4, x + PLATE / 2 - 0.5, track[0], x + PLATE / 2 + 0.5, top_row + PLATE)
 
-    # bank node strap down the plate edges
-    rect(top, MET3, strap[0], y - 0.65, strap[1], top_row + UNIT_PITCH - 0.35)
+    # Join the bank node with a strap, or draw one plate under the column
+    if shared:
+        rect(top, MET3, x, y - 0.75, x + PLATE, top_row + pitch - 0.35)
+    else:
+        rect(top, MET3, strap[0], y - 0.65, strap[1], top_row + pitch - 0.35)
     pin(top, MET3, bank, strap[0], top_row + PLATE - 1.0, strap[1], top_row + PLATE - 0.5)
 
     for row in range(ROWS):
-        base = y + row * UNIT_PITCH
+        base = y + row * pitch
 
-        # plate, top plate and its contacts
+        # Draw the unit and its top-plate vias
         rect(top, MET3, x, base, x + PLATE, base + PLATE)
         rect(top, CAPM, x + PLATE_ENCLOSURE, base + PLATE_ENCLOSURE,
              x + PLATE - PLATE_ENCLOSURE, base + PLATE - PLATE_ENCLOSURE)
@@ -244,18 +250,18 @@ def unit_column(top, x, y, track, switch, follower, vss_x, coarse_x, bank):
             for dy in (-0.2, 0.2):
                 square(top, VIA3, x + PLATE / 2 + dx, base + PLATE / 2 + dy, 0.2)
 
-        # switch under the plate
+        # Place its switch under the plate
         device = switch.place(top, x + 1.0, base + 1.4)
         rect(top, MET1, vss_x - 0.16, base + 0.05, x + 1.0, base + 1.1)
         via_stack(top, vss_x, base + 0.575, 1, 2)
         via_stack(top, coarse_x, device.gate[1], 1, 2)
         rect(top, MET1, device.right - 0.3, device.drain_y - 0.15, strap[1] - 0.08, device.drain_y + 0.15)
         via_stack(top, strap_x, device.drain_y, 1, 2)
-        gap = base + PLATE + (UNIT_PITCH - PLATE) / 2
+        gap = base + PLATE + (pitch - PLATE) / 2
         rect(top, MET2, strap[0], device.drain_y - 0.16, strap[1], gap + 0.2)
         via_stack(top, strap_x, gap, 2, 3)
 
-    # plate-follower below the column, source on the ring node, body on the vdd bus
+    # Place the plate-follower below the column
     device = follower.place(top, x + 1.0, y - (UNIT_ROW - FOLLOWER_ROW))
     via_stack(top, coarse_x, device.gate[1], 1, 2)
     rect(top, MET1, device.right - 0.3, device.drain_y - 0.15, strap[1] - 0.08, device.drain_y + 0.15)
@@ -267,14 +273,14 @@ def unit_column(top, x, y, track, switch, follower, vss_x, coarse_x, bank):
     body = device.span(*follower.body_bus)
     rect(top, MET1, x + 1.0, VDD_BUS[0], device.right, body[1])
 
-    # column lines down to the buses
+    # Drop the column lines to the buses
     rect(top, MET2, vss_x - 0.16, VSS_BUS[0], vss_x + 0.16, top_row + 1.2)
     rect(top, MET2, coarse_x - 0.15, COARSE_BUS[0], coarse_x + 0.15, top_row + 2.4)
     via_stack(top, vss_x, sum(VSS_BUS) / 2, 1, 2)
     via_stack(top, coarse_x, sum(COARSE_BUS) / 2, 1, 2)
 
 
-def build():
+def build(shared):
     library = gdstk.Library("dco", unit=1e-6, precision=5e-9)
     top = library.new_cell("dco_ring_column")
 
@@ -290,15 +296,15 @@ def build():
         library.add(mos.cell)
 
     ring_right = 2 * STAGE_PITCH + ring_p.diff_width
-    array_right = 2 * STAGE_PITCH + ARRAY_OFFSET + COLUMNS * UNIT_PITCH
+    array_right = 2 * STAGE_PITCH + ARRAY_OFFSET + COLUMNS * UNIT_PITCH[shared]
     supply_x = ring_right + 2.6
 
-    # supply rails
+    # Lay the supply rails
     rect(top, MET1, -6.2, VSS_RAIL[0], supply_x + 0.3, VSS_RAIL[1])
     rect(top, MET1, -4.2, VRING_RAIL[0], ring_right, VRING_RAIL[1])
     rect(top, MET1, -12.0, VDD_RAIL[0], supply_x + 1.3, VDD_RAIL[1])
 
-    # ring stages
+    # Place the ring stages
     stages = []
     for index in range(3):
         x = index * STAGE_PITCH
@@ -307,7 +313,7 @@ def build():
         rect(top, MET1, x - 0.545, nmos.gate[1] - 0.175, x - 0.195, pmos.gate[1] + 0.175)
         stages.append((nmos, pmos))
 
-    # enable inverter
+    # Place the enable inverter
     enable_x = -6.0
     enable_nmos = enable_n.place(top, enable_x, 0)
     enable_pmos = enable_p.place(top, enable_x, PMOS_ROW, mirror=True)
@@ -316,7 +322,7 @@ def build():
     rect(top, MET1, enable_b_x, enable_nmos.drain_y - 0.15, enable_b_x + 0.3, enable_pmos.drain_y + 0.15)
     pin(top, MET1, "en", enable_x - 0.545, enable_nmos.gate[1] + 0.5, enable_x - 0.195, enable_nmos.gate[1] + 1.0)
 
-    # header, drain up to the ring supply
+    # Place the header and tie its drain to vring
     header_x = -12.0
     head = header.place(top, header_x, PMOS_ROW, mirror=True)
     drop_x = head.right - 0.3
@@ -326,21 +332,21 @@ def build():
     rect(top, MET3, drop_x - 0.25, sum(VRING_RAIL) / 2 - 0.25, -3.95, sum(VRING_RAIL) / 2 + 0.25)
     via_stack(top, -3.95, sum(VRING_RAIL) / 2, 1, 3)
 
-    # ring supply drain while disabled
+    # Place the vring discharge device
     drain = hold.place(top, -3.0, 0)
     drain_x = drain.drain_x
     via_stack(top, drain_x, drain.drain_y, 1, 2)
     rect(top, MET2, drain_x - 0.16, drain.drain_y, drain_x + 0.16, sum(VRING_RAIL) / 2)
     via_stack(top, drain_x, sum(VRING_RAIL) / 2, 1, 2)
 
-    # ring2 hold beside stage 2
+    # Place the ring2 hold beside stage 2
     keep_x = STAGE_PITCH + ring_p.diff_width + 1.5
     keep = hold.place(top, keep_x, 0)
     stage2_drain = stages[1][0].drain_y
     rect(top, MET1, keep.drain_x - 0.15, keep.drain_y - 0.15, keep.drain_x + 0.15, stage2_drain + 0.15)
     rect(top, MET1, STAGE_PITCH + ring_p.diff_width - 0.5, stage2_drain - 0.15, keep.drain_x + 0.15, stage2_drain + 0.15)
 
-    # enable_b line to the header and both holds
+    # Route en_b to the header and both holds
     rect(top, MET3, head.gate[0] - 0.25, ENABLE_LINE[0], keep.gate[0] + 0.25, ENABLE_LINE[1])
     line_y = sum(ENABLE_LINE) / 2
     for x, y in (head.gate, drain.gate, keep.gate, (enable_b_x + 0.15, enable_nmos.drain_y + 1.2)):
@@ -348,7 +354,7 @@ def build():
         rect(top, MET2, x - 0.16, y, x + 0.16, line_y)
         via_stack(top, x, line_y, 2, 3)
 
-    # ring routing
+    # Route the ring
     tracks = {0: RING_TRACK, 1: RING_TRACK, 2: RETURN_TRACK}
     spans = {
         0: (ARRAY_OFFSET, STAGE_PITCH - 0.12),
@@ -371,7 +377,7 @@ def build():
         rect(top, MET2, in_x - 0.16, in_y, in_x + 0.16, sum(track) / 2)
         via_stack(top, in_x, sum(track) / 2, 2, 4)
 
-    # column buses
+    # Lay the column buses
     rect(top, MET1, ARRAY_OFFSET - 0.3, VSS_BUS[0], array_right, VSS_BUS[1])
     rect(top, MET1, ARRAY_OFFSET - 0.3, COARSE_BUS[0], array_right, COARSE_BUS[1])
     rect(top, MET1, ARRAY_OFFSET - 0.3, VDD_BUS[0], array_right, VDD_BUS[1])
@@ -383,10 +389,11 @@ def build():
     pin(top, MET1, "vss", -5.5, VSS_RAIL[0], -4.5, VSS_RAIL[1])
     pin(top, MET1, "vdd", -11.0, VDD_RAIL[0], -10.0, VDD_RAIL[1])
 
-    # one column of coarse units per ring node
+    # Draw one column of coarse units per ring node
     for index in range(3):
         x = index * STAGE_PITCH + ARRAY_OFFSET
-        unit_column(top, x, UNIT_ROW, tracks[index], switch, follower, x + 0.1, x + 0.65, f"bank{index + 1}_3")
+        unit_column(top, x, UNIT_ROW, tracks[index], switch, follower, x + 0.1, x + 0.65,
+                    f"bank{index + 1}_3", shared)
 
     return library
 
@@ -394,11 +401,12 @@ def build():
 def main():
     parser = argparse.ArgumentParser(description="Write the DCO's GDS")
     parser.add_argument("--out", default="build/gds/dco_ring_column.gds")
+    parser.add_argument("--shared-plate", action="store_true", help="one bottom plate for each column")
     args = parser.parse_args()
     path = pathlib.Path(args.out)
     path.parent.mkdir(parents=True, exist_ok=True)
     print(f"dco: drawing {path}")
-    library = build()
+    library = build(args.shared_plate)
     library.write_gds(str(path))
     top = library["dco_ring_column"]
     (x0, y0), (x1, y1) = top.bounding_box()
