@@ -4,8 +4,8 @@
 
 * clock buffer
 * ck stops high while arm is low, so the capture flop sits still between restarts.
-xpclkb clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 3 fF on the DCO net with nclkb, as the DCO bench assumes (cin_ff_per_um at 0.15); only the falling DCO edge goes through it
-xnclkb clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ takes most of the 3 fF, because the rising DCO edge goes through it; at 0.84 um its threshold spread alone moved the output edge 1.95 ps per sigma
+xpclkb clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ the falling DCO edge starts ckn's low half, in which every precharge recovers; at 0.84 um that half lost about 85 ps, termb did not recover and every modulus counted one period long at the top of ss -55 C 1.71 V. About 3.7 fF on the DCO net with nclkb (cin_ff_per_um at 0.15), inside the 3 um of gate that the DCO bench puts on each clock input
+xnclkb clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ the larger device, because the rising DCO edge goes through it; at 0.84 um its threshold spread alone moved the output edge 1.95 ps per sigma
 xpckn ckn clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ about 19 fF of counter clock gates, the capture clock driver and wire at FO3 (fo4 at 0.15); 3.78 um matches better, but its earlier ckn edge left the restart too little time at the top of ff and every restart phase failed
 xnckn ckn clkb vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ falling ckn raises ck, so 2.52 um gives the restart back the time from its capture to the loading counter edge that the faster rising path took; at 1.26 um REF 11 ps after ck half loaded the count at tt
 xpck ck ckn vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ about 12 fF of capture clock; the amplifier needs a sharp edge to start on, and the extra stage puts REF near mid period
@@ -103,7 +103,7 @@ xnt3 term b3 td3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 p
 xnt3n td3 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ minimum
 xnt4 term b4 td4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ minimum
 xnt4n td4 n4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ minimum
-xptpre termb ckn vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ precharge
+xptpre termb ckn vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ precharge; termb must be back high by the closing edge or f stays up and force misses bit 0's next toggle. 0.64 um did so up to about 1.33 GHz at ss -55 C, 1.26 um beyond 1.8 GHz
 xnta termb term tv vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.3654 pd=5.62 ps=2.81 $ with nt0 and ntck, pulls termb down in about 55 ps, before b0 rising drags s0a down
 xnt0 tv s0a tw vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.2436 pd=1.97 ps=1.97 $ s0a sags once b0 rises, and 2.52 um on it miscounted N = 10, 12 and 13 at the top of ff; the faster stack around it keeps its spread small
 xntck tw ckn vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.3654 as=0.7308 pd=2.81 ps=5.62 $ evaluate foot, as nta; rising ckn starts the fall, 1.16 ps per sigma at 1.68 um
