@@ -217,19 +217,30 @@ dco_period() {
 # The period is read from 72 ns, nearly 60 ns after the DCO starts. At ss it still falls by 0.35 ps
 # (0.7 fine LSB a REF cycle) between 30 ns and 100 ns while its start-up settles, and a period
 # read from 30 ns left the locked run slewing.
-echo "loop: calibration run at fine $fine" >&2
-write_regs $((fine * 256))
-calibration_run cal 110n
-period_cal=$(dco_period cal)
-[ -n "$period_cal" ] || { echo "loop: no DCO period in the calibration run" >&2; exit 1; }
-read -r integral idle step_s < <(awk -v f="$fine" -v p="$period_cal" -v t="$TREF" -v n="$N" -v l="$lsb_ps" 'BEGIN {
-    step = l * 1e-12 / n
-    if (step <= 0) exit 1
-    v = int((f + (t / n - p) / step) * 256 + 0.5)
-    if (v < 0 || v > 65535) exit 1
-    print v, int(v / 256), step
-}') || { echo "loop: the fine step is not positive or the code leaves the fine range" >&2; exit 1; }
-echo "loop: DCO period $period_cal s at fine $fine; integral preset to $integral/256" >&2
+# A second run at the preset's own whole code takes the fine bank's carries out of the preset. At tt
+# the step from fine 159 to 160 is 0.36 ps a period against 0.41 ps for its neighbours, and a preset
+# taken across it left the DCO 0.13 LSB fast.
+preset_from() {
+    awk -v f="$1" -v p="$2" -v t="$TREF" -v n="$N" -v l="$lsb_ps" 'BEGIN {
+        step = l * 1e-12 / n
+        if (step <= 0) exit 1
+        v = int((f + (t / n - p) / step) * 256 + 0.5)
+        if (v < 0 || v > 65535) exit 1
+        print v, int(v / 256), step
+    }'
+}
+for pass in search whole; do
+    echo "loop: calibration run at fine $fine" >&2
+    write_regs $((fine * 256))
+    calibration_run cal 110n
+    period_cal=$(dco_period cal)
+    [ -n "$period_cal" ] || { echo "loop: no DCO period in the calibration run" >&2; exit 1; }
+    read -r integral idle step_s < <(preset_from "$fine" "$period_cal") \
+        || { echo "loop: the fine step is not positive or the code leaves the fine range" >&2; exit 1; }
+    echo "loop: DCO period $period_cal s at fine $fine; integral preset to $integral/256" >&2
+    [ "$idle" -ne "$fine" ] || break
+    [ "$pass" = whole ] || fine=$idle
+done
 write_regs "$integral"
 
 # Place REF against the first feedback edge after the DCO has settled
