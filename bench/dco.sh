@@ -32,27 +32,6 @@ echo "dco: kick table ${table_units[*]} quarter units for coarse[5:3] = 0 to 7" 
 # Runs that weigh the light kick bits, as name, kick_slow and kick_fast
 WEIGHT_RUNS="hold:0:255 slow1:1:255 slow2:2:255 slow3:3:255 slow4:4:255 slow8:8:255 slow127:127:255
     slow128:128:255 slow255:255:255 fast254:0:254 fast253:0:253 fast251:0:251 fast247:0:247 fast0:0:0"
-WEIGHT_SKIP=5
-WEIGHT_CYCLES=24
-WEIGHT_STEPS=200
-
-# Emit one weighing run into const.per, on a fixed time step of period_1g / WEIGHT_STEPS
-# Bit 0 moves the period by 0.025 to 0.042 ps, so the runs share one step and average 24 periods each.
-weight_measure() {
-    local half
-    half=$(awk -v v="$VDD" 'BEGIN { print v / 2 }')
-    dco_apply_codes
-    cat <<DECK
-let tstop = 1e-10 + $((WEIGHT_SKIP + WEIGHT_CYCLES + 4))*period_1g
-let tmax = period_1g/$WEIGHT_STEPS
-save out
-tran \$&tmax \$&tstop 0 \$&tmax
-meas tran t_a when v(out)=$half rise=$((WEIGHT_SKIP + 1))
-meas tran t_b when v(out)=$half rise=$((WEIGHT_SKIP + WEIGHT_CYCLES + 1))
-let const.per = (t_b - t_a)/$WEIGHT_CYCLES
-destroy all
-DECK
-}
 
 # Write the deck
 {
@@ -94,7 +73,7 @@ DECK
         IFS=: read -r name slow fast <<< "$run"
         echo "let kick_slow = $slow"
         echo "let kick_fast = $fast"
-        weight_measure
+        dco_weigh
         echo "let weight_$name = per"
         echo "print weight_$name"
     done
@@ -176,7 +155,7 @@ if [ -z "${full_slow:-}" ]; then
     echo "dco: the kick bits could not be weighed" >&2
     exit 1
 fi
-echo "dco: each weighing run averages $WEIGHT_CYCLES periods at $WEIGHT_STEPS steps a cycle" >&2
+echo "dco: each weighing run averages $DCO_WEIGH_CYCLES periods at $DCO_WEIGH_STEPS steps a cycle" >&2
 
 # Sum the weighed fractions of full scale that a code's bits 0 to 3 carry
 KICK_SHARE='

@@ -178,6 +178,68 @@ destroy all
 DECK
 }
 
+# Weighing runs: settle cycles skipped, cycles averaged, time steps a cycle
+DCO_WEIGH_SKIP=5
+DCO_WEIGH_CYCLES=24
+DCO_WEIGH_STEPS=200
+
+# Emit one weighing run into const.per, on a fixed time step of period_1g / DCO_WEIGH_STEPS
+# Kick bit 0 moves the period by 0.025 to 0.042 ps, so every run of a set shares one step and
+# averages 24 periods. A step that follows each run's own period moves the period by more than that.
+dco_weigh() {
+    local half
+    half=$(awk -v v="$VDD" 'BEGIN { print v / 2 }')
+    dco_apply_codes
+    cat <<DECK
+let tstop = 1e-10 + $((DCO_WEIGH_SKIP + DCO_WEIGH_CYCLES + 4))*period_1g
+let tmax = period_1g/$DCO_WEIGH_STEPS
+save out
+tran \$&tmax \$&tstop 0 \$&tmax
+meas tran t_a when v(out)=$half rise=$((DCO_WEIGH_SKIP + 1))
+meas tran t_b when v(out)=$half rise=$((DCO_WEIGH_SKIP + DCO_WEIGH_CYCLES + 1))
+let const.per = (t_b - t_a)/$DCO_WEIGH_CYCLES
+destroy all
+DECK
+}
+
+# Write the circuit of a toggling kick: every line at DC for coarse $2, fine $3 and hold, but slow
+# kick bits 4 and 5 (a 12K boost's 48 codes), which their bit drivers raise at $4 seconds and then
+# toggle every $5 seconds, $6 times in all, each from an 80 ps logic edge as the loop deck's flops give
+toggle_lines="kick_slow4 kick_slow5"
+dco_toggle_circuit() {
+    local title=$1 code=$2 fine=$3 first=$4 interval=$5 count=$6 name level bit k pwl high
+    dco_deck_head "$title"
+    echo "* lines at DC through the driver's resistance"
+    for name in "${DCO_CONTROLS[@]}"; do
+        case " $toggle_lines " in *" $name "*) continue ;; esac
+        case $name in
+            coarse*) bit=${name#coarse}; level=$(( code >> bit & 1 )) ;;
+            fine_therm*) bit=${name#fine_therm}; level=$(( fine / 16 > bit ? 1 : 0 )) ;;
+            fine_bin*) bit=${name#fine_bin}; level=$(( fine >> bit & 1 )) ;;
+            kick_fast*) level=1 ;;
+            *) level=0 ;;
+        esac
+        echo "V$name ${name}_source 0 {$level*vdd}"
+        echo "R$name ${name}_source $name $DCO_CONTROL_OHMS"
+    done
+    echo
+    echo "* toggled lines through their bit drivers, which invert"
+    pwl=$(awk -v t="$first" -v d="$interval" -v n="$count" 'BEGIN {
+        printf "0 {vdd}"
+        for (k = 0; k < n; k++) {
+            a = (k % 2 == 0) ? "{vdd}" : "0"; b = (k % 2 == 0) ? "0" : "{vdd}"
+            printf " %.6e %s %.6e %s", t + k * d, a, t + k * d + 80e-12, b
+        }
+    }')
+    for name in $toggle_lines; do
+        echo "V${name}_in ${name}_in 0 pwl($pwl)"
+        echo "X${name}_driver vdd 0 ${name}_in $name bitdrv"
+    done
+    echo
+    echo "Xdco vdd_dco 0 en ${DCO_CONTROLS[*]} out dco"
+    dco_loads
+}
+
 # Emit the supplies and the DCO driven as in the IP, its output on dco_out, with the fast kick
 # lines at the level $1 (0 unless told)
 dco_driven() {

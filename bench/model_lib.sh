@@ -56,7 +56,7 @@ model_parameters() {
     [ "$scope" = full ] || moduli=(20)
     # six cycles a band are enough for the table and keep the sweep within its CPU share
     local DCO_CYCLES=6
-    local half cpu_start cpu_blocks tick fine rows kick_band kick_hold kick_slow kick_fast start_max
+    local half cpu_start cpu_blocks tick fine rows kick_band kick_slow kick_fast start_max run name slow fast
     local fine_1g span_start stop bit k value previous slope switching bracket
     # the shell that runs this, which is a subshell when it runs in the background
     local shell=$BASHPID
@@ -81,19 +81,24 @@ model_parameters() {
         dco_control_begin 1e-9
         dco_measure
         if [ "$scope" = full ]; then dco_sweep_bands kick_band; else dco_sweep_near kick_band; fi
+        # weigh each kick bit alone at the fine code for 1 GHz in that band
         cat <<'DECK'
-let fine = 128
+let fine = floor(255*(1e-9 - period_fine0[code])/(period_fine255[code] - period_fine0[code]) + 0.5)
+let fine = fine*(fine ge 0) - (fine gt 255)*(fine - 255)
 let tp = 1.2e-9
 DECK
         dco_measure
-        echo 'echo "kick_hold_s: $&per"'
-        echo "let kick_slow = 255"
-        dco_measure
-        echo 'echo "kick_slow_s: $&per"'
+        echo "let period_1g = per"
+        for run in hold:0:255 $(for bit in 0 1 2 3 4 5 6 7; do
+            echo "slow$bit:$((1 << bit)):255 fast$bit:0:$((255 - (1 << bit)))"; done); do
+            IFS=: read -r name slow fast <<< "$run"
+            echo "let kick_slow = $slow"
+            echo "let kick_fast = $fast"
+            dco_weigh
+            echo "let kick_weight_$name = per"
+            echo "print kick_weight_$name"
+        done
         echo "let kick_slow = 0"
-        echo "let kick_fast = 0"
-        dco_measure
-        echo 'echo "kick_fast_s: $&per"'
         echo "let kick_fast = 255"
         echo 'echo "start_max_s: $&t_start_max"'
         dco_control_end
@@ -118,9 +123,19 @@ DECK
             || { echo "$tag: the sweep gave $rows whole bands near 1 GHz" >&2; exit 1; }
     fi
     kick_band=$(read_value model_dco.log kick_band)
-    kick_hold=$(read_value model_dco.log kick_hold_s)
-    kick_slow=$(read_value model_dco.log kick_slow_s)
-    kick_fast=$(read_value model_dco.log kick_fast_s)
+    # Take each kick bit's weight from hold, seconds a DCO period
+    awk '$1 ~ /^kick_weight_/ && $2 == "=" { p[substr($1, 13)] = $3 }
+        END {
+            if (!(p["hold"] > 0)) exit 1
+            for (bit = 0; bit < 8; bit++) {
+                if (!(p["slow" bit] > 0) || !(p["fast" bit] > 0)) exit 1
+                printf "kick_bit slow %d %.6e\n", bit, p["slow" bit] - p["hold"]
+                printf "kick_bit fast %d %.6e\n", bit, p["hold"] - p["fast" bit]
+            }
+        }' "$RUN/model_dco.log" > "$RUN/model_kick_bits.txt" \
+        || { echo "$tag: the kick weighing runs are incomplete" >&2; exit 1; }
+    kick_slow=$(awk '$2 == "slow" { s += $4 } END { printf "%.6e", s }' "$RUN/model_kick_bits.txt")
+    kick_fast=$(awk '$2 == "fast" { s += $4 } END { printf "%.6e", s }' "$RUN/model_kick_bits.txt")
     start_max=$(read_value model_dco.log start_max_s)
     kick_band=$(awk -v b="$kick_band" 'BEGIN { printf "%d", b }')
 
@@ -128,8 +143,35 @@ DECK
     fine_1g=$(awk -v band="$kick_band" '$1 == band && $2 == 0 { p0 = $3 } $1 == band && $2 == 255 { p1 = $3 }
         END { f = int(255 * (1e-9 - p0) / (p1 - p0) + 0.5); if (f < 0 || f > 255) exit 1; print f }' "$RUN/model_bands.txt") \
         || { echo "$tag: band $kick_band does not hold 1 GHz" >&2; exit 1; }
-    echo "$tag: 1 GHz in band $kick_band near fine $fine_1g; kick $(awk -v h="$kick_hold" -v s="$kick_slow" -v f="$kick_fast" \
-        'BEGIN { printf "%.3f ps slow and %.3f ps fast per DCO period over 255 codes", (s - h) * 1e12, (h - f) * 1e12 }')" >&2
+    echo "$tag: 1 GHz in band $kick_band near fine $fine_1g; kick bits sum to $(awk -v s="$kick_slow" -v f="$kick_fast" \
+        'BEGIN { printf "%.3f ps slow and %.3f ps fast per DCO period", s * 1e12, f * 1e12 }')" >&2
+
+    # Toggle a 12K boost's two slow kick lines at 17 phases of the DCO period beside the divider run
+    # A line's edge injects charge into the ring, which moves the next edge by up to several
+    # picoseconds with a sign that depends on where in the period the edge falls.
+    local period_hold toggle_first toggle_interval glitch_job
+    period_hold=$(awk '$1 == "kick_weight_hold" && $2 == "=" { print $3 }' "$RUN/model_dco.log")
+    [ -n "$period_hold" ] || { echo "$tag: no period at hold" >&2; exit 1; }
+    toggle_first=30e-9
+    toggle_interval=$(awk -v p="$period_hold" 'BEGIN { printf "%.6e", (6 + 1 / 17) * p }')
+    {
+        dco_toggle_circuit "DCO kick line toggles at $CORNER" "$kick_band" "$fine_1g" "$toggle_first" "$toggle_interval" 17
+        awk -v t="$toggle_first" -v d="$toggle_interval" -v p="$period_hold" 'BEGIN {
+            printf ".control\nset num_threads=1\ntran %.6e %.6e 0 %.6e\n", p / 200, t + 18 * d + 2e-9, p / 200 }'
+        cat <<EOF
+set wr_singlescale
+set wr_vecnames
+wrdata model_glitch.txt v(out)
+quit
+.endc
+.end
+EOF
+    } > "$RUN/model_glitch.sp"
+    awk -v t="$toggle_first" -v d="$toggle_interval" 'BEGIN { for (k = 0; k < 17; k++) printf "%.6e\n", t + k * d }' \
+        > "$RUN/model_glitch_switches.txt"
+    echo "$tag: toggling the 12K kick lines at 17 phases in band $kick_band" >&2
+    run_deck model_glitch.sp &
+    glitch_job=$!
 
     # Spans of 2N + 6 ns at 1 GHz, each ending with one whole output period at its modulus
     span_start=(4)
@@ -251,6 +293,16 @@ EOF
         }' "$RUN/model_dco_edges.txt" "$RUN/model_fb_rising.txt" "$RUN/model_fb_falling.txt" > "$RUN/model_divider.result" \
         || { echo "$tag: the divider run is incomplete" >&2; exit 1; }
 
+    # Take each toggle's edge shift per code of lines that rise, 48 codes up at even toggles
+    wait "$glitch_job" || { echo "$tag: the kick toggle run failed" >&2; exit 1; }
+    "$MEAS" glitch "$RUN/model_glitch.txt" "v(out)" "$RUN/model_glitch_switches.txt" --level "$half" \
+        --out "$RUN/model_glitch_table.txt" > /dev/null || { echo "$tag: the kick toggles could not be measured" >&2; exit 1; }
+    awk 'NR > 1 { printf "kick_glitch %.4f %.6e\n", $3, $4 / ($1 % 2 == 0 ? 48 : -48) }' "$RUN/model_glitch_table.txt" \
+        | sort -g -k2 > "$RUN/model_glitch_lines.txt"
+    [ "$(wc -l < "$RUN/model_glitch_lines.txt")" -eq 17 ] || { echo "$tag: the kick toggles gave no 17 shifts" >&2; exit 1; }
+    echo "$tag: a 48-code kick line edge shifts the output by $(awk '{ g = $3 * 48e12; if (NR == 1 || g < lo) lo = g
+        if (NR == 1 || g > hi) hi = g } END { printf "%.2f to %.2f", lo, hi }' "$RUN/model_glitch_lines.txt") ps over the period" >&2
+
     # Find the detector's switching point, REF 50 % against the feedback 50 %
     wait "$detector_job" || { echo "$tag: the detector's switching point search failed" >&2; exit 1; }
     switching=$(read_value model_detector.log switch_s)
@@ -269,8 +321,10 @@ EOF
         echo "ref_period_s = $tref"
         echo "logic_delay_s = $logic_delay"
         echo "start_delay_s = $start_max"
-        awk -v s="$kick_slow" -v f="$kick_fast" 'BEGIN { printf "kick_unit_s = %.6e\n", (s - f) / 510 }'
+        awk -v s="$kick_slow" -v f="$kick_fast" 'BEGIN { printf "kick_unit_s = %.6e\n", (s + f) / 510 }'
         echo "kick_band = $kick_band"
+        cat "$RUN/model_kick_bits.txt"
+        cat "$RUN/model_glitch_lines.txt"
         awk '{ p[$1, $2] = $3 } END { for (k = 0; k < 64; k++) if ((k, 0) in p) printf "band %d %.6e %.6e\n", k, p[k, 0], p[k, 255] }' "$RUN/model_bands.txt"
         cat "$RUN/model_divider.result"
         echo "switch_a_s = $switching"

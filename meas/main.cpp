@@ -31,6 +31,7 @@ const char* usage =
     "  restart FILE REF CLOCK OUTPUT LOAD FORCE --level V --modulus N --period T --restarts M\n"
     "          [--tolerance T] [--far T]\n"
     "  isf KICKED REFERENCE KICKS --level V --out TABLE [--states FILE]\n"
+    "  glitch FILE COLUMN SWITCHES --level V --out TABLE\n"
     "  phase-noise ISF_TABLE CAPACITANCES FOLDER --vdd V --period T [--top F] [--spectrum FILE]\n"
     "              [--kicks FILE]\n"
     "Numbers take the SPICE scale suffixes f p n u m. --ps prints times in picoseconds.\n";
@@ -292,12 +293,54 @@ int run_noise(const Arguments& args, const Printer& out) {
     return 0;
 }
 
+// Each code switch's shift of an oscillator's rising edges, one row a switch
+int run_glitch(const Arguments& args, const Printer& out) {
+    if (args.positional.size() != 3)
+        throw Usage("glitch takes a file, a column and a file of switch times");
+    for (const auto& entry : args.options)
+        if (entry.first != "level" && entry.first != "out")
+            throw Usage("glitch has no option --" + entry.first);
+    auto found = args.options.find("out");
+    if (found == args.options.end())
+        throw Usage("glitch needs --out");
+    const std::string& table_path = found->second;
+    const double level = option(args, "level");
+    const double whole = std::numeric_limits<double>::infinity();
+
+    const auto table = bosun::read_table(args.positional[0]);
+    std::vector<double> switches;
+    for (const auto& row : bosun::read_rows(args.positional[2], 1, false))
+        switches.push_back(row[0]);
+    std::vector<bosun::SwitchShift> result;
+    try {
+        auto rising = bosun::edges(table.time(), table.column(args.positional[1]), level, Slope::rising, -whole, whole);
+        result = bosun::switch_shifts(rising, switches);
+    } catch (const Error& error) {
+        throw Error(table.file + ": glitch of " + args.positional[1] + ": " + error.what());
+    }
+
+    std::ofstream file(table_path);
+    file << "index time phase shift period_before period_after\n";
+    char row[200];
+    for (const auto& line : result) {
+        std::snprintf(row, sizeof row, "%zu %.9e %.6f %.6e %.9e %.9e\n", line.index, line.time, line.phase,
+                      line.shift, line.period_before, line.period_after);
+        file << row;
+    }
+    if (!file.flush())
+        throw Error("cannot write " + table_path);
+    out.count("switches", result.size());
+    return 0;
+}
+
 int run(const Arguments& args) {
     const Printer out(args.picoseconds);
     const double whole = std::numeric_limits<double>::infinity();
     const std::string& command = args.command;
     if (command == "isf" || command == "phase-noise")
         return run_noise(args, out);
+    if (command == "glitch")
+        return run_glitch(args, out);
 
     // Check the command line before reading anything
     auto known = commands.find(command);

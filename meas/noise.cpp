@@ -59,6 +59,68 @@ std::vector<std::vector<double>> read_rows(const std::string& path, std::size_t 
     return rows;
 }
 
+std::vector<SwitchShift> switch_shifts(const std::vector<double>& rising, const std::vector<double>& switches) {
+    if (switches.size() < 2)
+        throw Error("fewer than two switches");
+    for (std::size_t k = 1; k < switches.size(); ++k)
+        if (!(switches[k] > switches[k - 1]))
+            throw Error("switch " + std::to_string(k) + " is not later than the one before");
+    if (rising.size() < 4)
+        throw Error("fewer than four rising edges");
+
+    // Take a rough period from the median interval
+    std::vector<double> intervals;
+    for (std::size_t i = 1; i < rising.size(); ++i)
+        intervals.push_back(rising[i] - rising[i - 1]);
+    std::nth_element(intervals.begin(), intervals.begin() + intervals.size() / 2, intervals.end());
+    const double rough = intervals[intervals.size() / 2];
+
+    // Fit each run between switches to a line in the edge index
+    struct Line {
+        double start, period;
+    };
+    const double spacing = switches[1] - switches[0];
+    auto fit = [&](double from, double to) {
+        double n = 0, sx = 0, sy = 0, sxx = 0, sxy = 0;
+        for (std::size_t i = 0; i < rising.size(); ++i)
+            if (rising[i] >= from && rising[i] <= to) {
+                double x = double(i), y = rising[i] - rising.front();
+                n += 1;
+                sx += x;
+                sy += y;
+                sxx += x * x;
+                sxy += x * y;
+            }
+        if (n < 3)
+            throw Error("fewer than three edges between " + std::to_string(from) + " and " + std::to_string(to) + " s");
+        double period = (n * sxy - sx * sy) / (n * sxx - sx * sx);
+        return Line{rising.front() + (sy - period * sx) / n, period};
+    };
+    std::vector<Line> lines;
+    lines.push_back(fit(switches.front() - spacing, switches.front() - 0.3 * rough));
+    for (std::size_t k = 0; k < switches.size(); ++k) {
+        double end = k + 1 < switches.size() ? switches[k + 1] - 0.3 * rough : switches[k] + spacing;
+        lines.push_back(fit(switches[k] + 1.5 * rough, end));
+    }
+    if (rising.back() < switches.back() + spacing - rough)
+        throw Error("the run ends before the last switch's interval does");
+
+    // Meet each switch's edge index from both sides
+    std::vector<SwitchShift> result;
+    for (std::size_t k = 0; k < switches.size(); ++k) {
+        const Line& before = lines[k];
+        const Line& after = lines[k + 1];
+        double index = (switches[k] - before.start) / before.period;
+        auto edge = std::upper_bound(rising.begin(), rising.end(), switches[k]);
+        if (edge == rising.begin())
+            throw Error("no edge before switch " + std::to_string(k));
+        double since = switches[k] - *(edge - 1);
+        result.push_back({k, switches[k], std::fmod(since / before.period, 1.0),
+                          after.start + after.period * index - switches[k], before.period, after.period});
+    }
+    return result;
+}
+
 Isf impulse_sensitivity(const std::vector<double>& kicked, const std::vector<double>& reference,
                         const std::vector<Kick>& kicks) {
     if (kicks.empty())

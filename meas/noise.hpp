@@ -35,6 +35,19 @@ struct Isf {
 Isf impulse_sensitivity(const std::vector<double>& kicked, const std::vector<double>& reference,
                         const std::vector<Kick>& kicks);
 
+// A code switch's shift of an oscillator's rising edges
+struct SwitchShift {
+    std::size_t index;
+    double time, phase, shift, period_before, period_after;
+};
+
+// Between switches the edges are fitted to a line in their index, from 1.5 periods after a switch
+// to 0.3 periods before the next. A switch's shift is how much later than the line before it the
+// line after it places the edge at the switch's own index, so a period change alone shifts
+// nothing. The phase is the switch's place after the last edge before it, from 0 to 1 of the
+// period. The runs before the first switch and after the last are as long as the first interval.
+std::vector<SwitchShift> switch_shifts(const std::vector<double>& rising, const std::vector<double>& switches);
+
 // White and flicker parts of a current noise density, S(f) = white + flicker / f in A^2/Hz,
 // fitted in relative error to the points at or below top
 struct NoiseFit {

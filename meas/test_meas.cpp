@@ -968,6 +968,38 @@ void test_isf() {
     fails("kicks closer than two periods", [&] { impulse_sensitivity(kicked, reference, close); }, "no edge between");
 }
 
+// Code switches that change the period and shift the edges
+void test_glitch() {
+    // 1 ns, then 1.002 ns from 10.45 ns with the edges 3 ps late, then 1 ns from 20.7 ns 1 ps early
+    std::vector<double> rising;
+    double edge = 0.2 * ns, period = 1 * ns;
+    std::vector<double> switches{10.45 * ns, 20.7 * ns};
+    std::size_t next = 0;
+    while (edge < 32 * ns) {
+        rising.push_back(edge);
+        double step = period;
+        if (next < switches.size() && edge + period > switches[next]) {
+            double done = (switches[next] - edge) / period;
+            period = next == 0 ? 1.002 * ns : 1 * ns;
+            step = switches[next] - edge + (1 - done) * period + (next == 0 ? 3 * ps : -1 * ps);
+            ++next;
+        }
+        edge += step;
+    }
+    auto result = switch_shifts(rising, switches);
+    check("two switches", result.size() == 2);
+    near("first switch 3 ps late", result[0].shift, 3 * ps, 1e-16);
+    near("second switch 1 ps early", result[1].shift, -1 * ps, 1e-16);
+    near("period after the first switch", result[0].period_after, 1.002 * ns, 1e-18);
+    near("first switch a quarter into its period", result[0].phase, 0.25, 1e-6);
+
+    // One switch, switches out of order and a run too short to fit must fail
+    fails("one switch", [&] { switch_shifts(rising, {10.45 * ns}); }, "fewer than two switches");
+    fails("switches out of order", [&] { switch_shifts(rising, {20.7 * ns, 10.45 * ns}); }, "is not later");
+    fails("switches too close", [&] { switch_shifts(rising, {10.45 * ns, 11.45 * ns, 20.7 * ns}); },
+          "fewer than three edges");
+}
+
 // White and flicker parts of a synthetic density, and densities that can't be fitted
 void test_noise_fit() {
     std::vector<double> frequency, density;
@@ -1186,7 +1218,7 @@ int main(int argc, char** argv) {
         {"table", test_table}, {"edges", test_edges}, {"period", test_period}, {"duty", test_duty},
         {"tie", test_tie},     {"lock", test_lock},   {"phase", test_phase},   {"strike", test_strike},
         {"switch", test_switch}, {"settle", test_settle}, {"restart", test_restart}, {"isf", test_isf},
-        {"noise_fit", test_noise_fit}, {"phase_noise", test_phase_noise}};
+        {"glitch", test_glitch}, {"noise_fit", test_noise_fit}, {"phase_noise", test_phase_noise}};
     const std::map<std::string, std::map<std::string, std::string> (*)()> writers = {
         {"write-strike", strike_files}, {"write-switch", switch_files},
         {"write-restart", restart_files}};

@@ -2,6 +2,7 @@
 
 #include "loop.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <string>
 
@@ -181,6 +182,10 @@ void Loop::apply(const Codes& next) {
     } else if (running && (next.coarse != before.coarse || next.fine != before.fine ||
                            next.kick_slow != before.kick_slow || next.kick_fast != before.kick_fast)) {
         retime();
+        double glitch = fit.kick_glitch(next.coarse, fraction, before.kick_slow, before.kick_fast, next.kick_slow,
+                                        next.kick_fast);
+        if (glitch != 0)
+            delay_output(glitch);
     }
 }
 
@@ -226,8 +231,9 @@ void Loop::dco_edge(long edge_generation) {
 void Loop::delay_output(double delay) {
     if (!running)
         throw Error("output phase step with the DCO stopped");
+    // A code change's glitch can pull the next edge in past the present time; it then falls now
     segment_start += delay;
-    schedule_edge(next_edge + delay);
+    schedule_edge(std::max(next_edge + delay, time));
 }
 
 void Loop::scale_periods(double factor) {

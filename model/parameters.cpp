@@ -2,6 +2,7 @@
 
 #include "parameters.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <set>
@@ -18,17 +19,63 @@ const Band& Parameters::band(int coarse) const {
 }
 
 double Parameters::kick_unit_at(int coarse) const {
-    // The kick and fine banks load the same ring nodes, so the kick unit is scaled from the band
-    // where it was measured by each band's fine range.
+    return kick_unit * kick_scale(coarse);
+}
+
+double Parameters::kick_from_hold(int kick_slow, int kick_fast) const {
+    if (!kick_bits_measured())
+        return kick_unit * (kick_slow - (kick_half - kick_fast));
+    // A slow bit that is set adds its weight, a fast bit that is clear takes its weight away
+    double kick = 0;
+    for (int bit = 0; bit < 8; ++bit) {
+        if (kick_slow >> bit & 1)
+            kick += kick_slow_bits[bit];
+        if (!(kick_fast >> bit & 1))
+            kick -= kick_fast_bits[bit];
+    }
+    return kick;
+}
+
+double Parameters::kick_scale(int coarse) const {
     const Band& here = band(coarse);
     const Band& measured = band(kick_band);
-    return kick_unit * (here.fine255 - here.fine0) / (measured.fine255 - measured.fine0);
+    return (here.fine255 - here.fine0) / (measured.fine255 - measured.fine0);
 }
 
 double Parameters::period(int coarse, int fine, int kick_slow, int kick_fast) const {
     const Band& here = band(coarse);
-    double kick = kick_slow - (kick_half - kick_fast);
-    return here.fine0 + (here.fine255 - here.fine0) * fine / 255.0 + kick_unit_at(coarse) * kick;
+    return here.fine0 + (here.fine255 - here.fine0) * fine / 255.0 + kick_scale(coarse) * kick_from_hold(kick_slow, kick_fast);
+}
+
+double Parameters::kick_glitch(int coarse, double phase, int slow_before, int fast_before, int slow_after,
+                               int fast_after) const {
+    if (kick_glitch_table.empty())
+        return 0;
+
+    // Count the codes of lines that rise less those that fall, both halves alike
+    int codes = 0;
+    for (int bit = 0; bit < 8; ++bit) {
+        codes += ((slow_after >> bit & 1) - (slow_before >> bit & 1)) << bit;
+        codes += ((fast_after >> bit & 1) - (fast_before >> bit & 1)) << bit;
+    }
+    if (codes == 0)
+        return 0;
+
+    // Interpolate the table around the period, which wraps from its last phase to its first
+    phase -= std::floor(phase);
+    const auto& table = kick_glitch_table;
+    auto above = std::upper_bound(table.begin(), table.end(), phase,
+                                  [](double value, const std::pair<double, double>& row) { return value < row.first; });
+    const auto& high = above == table.end() ? table.front() : *above;
+    const auto& low = above == table.begin() ? table.back() : *(above - 1);
+    double span = high.first - low.first;
+    double into = phase - low.first;
+    if (span <= 0)
+        span += 1;
+    if (into < 0)
+        into += 1;
+    double per_code = low.second + (high.second - low.second) * into / span;
+    return kick_scale(coarse) * per_code * codes;
 }
 
 int Parameters::high_cycles(int modulus) const {
@@ -70,6 +117,7 @@ Parameters read_parameters(const std::string& path) {
     Parameters result;
     std::set<std::string> seen;
     std::set<int> bands_seen;
+    std::set<std::string> kick_bits_seen;
     std::string line;
     int number_of_line = 0;
 
@@ -106,6 +154,31 @@ Parameters read_parameters(const std::string& path) {
             result.bands[code] = {number(where, fields[2]), number(where, fields[3])};
             if (!(result.bands[code].fine0 > 0) || !(result.bands[code].fine255 > result.bands[code].fine0))
                 throw Error(where + ": band " + fields[1] + " needs 0 < period at fine 0 < period at fine 255");
+            continue;
+        }
+        if (key == "kick_bit") {
+            expect(4);
+            if (fields[1] != "slow" && fields[1] != "fast")
+                throw Error(where + ": kick half '" + fields[1] + "' is neither slow nor fast");
+            int bit = whole(where, fields[2]);
+            if (bit < 0 || bit > 7)
+                throw Error(where + ": kick bit " + fields[2] + " is out of 0..7");
+            if (!kick_bits_seen.insert(fields[1] + fields[2]).second)
+                throw Error(where + ": kick bit " + fields[1] + " " + fields[2] + " given twice");
+            double weight = number(where, fields[3]);
+            if (!(weight > 0))
+                throw Error(where + ": kick bit " + fields[1] + " " + fields[2] + " does not move the period");
+            (fields[1] == "slow" ? result.kick_slow_bits : result.kick_fast_bits)[bit] = weight;
+            continue;
+        }
+        if (key == "kick_glitch") {
+            expect(3);
+            double phase = number(where, fields[1]);
+            if (!(phase >= 0 && phase < 1))
+                throw Error(where + ": kick glitch phase " + fields[1] + " is out of 0 to 1");
+            if (!result.kick_glitch_table.empty() && !(phase > result.kick_glitch_table.back().first))
+                throw Error(where + ": kick glitch phase " + fields[1] + " is not above the one before");
+            result.kick_glitch_table.emplace_back(phase, number(where, fields[2]));
             continue;
         }
         if (key == "divider_high") {
@@ -171,6 +244,10 @@ Parameters read_parameters(const std::string& path) {
     if (!(result.ref_period > 0) || !(result.kick_unit > 0) || !(result.start_delay >= 0) ||
         !(result.logic_delay >= 0) || !(result.divider_rise_delay > 0) || !(result.divider_fall_delay > 0))
         throw Error(path + ": a period, delay or kick unit is not positive");
+    if (!kick_bits_seen.empty() && kick_bits_seen.size() != 16)
+        throw Error(path + ": " + std::to_string(kick_bits_seen.size()) + " of 16 kick bits given; give every bit of both halves or none");
+    if (result.kick_glitch_table.size() == 1)
+        throw Error(path + ": one kick glitch phase; give two or more, or none");
     if (seen.count("dco_period_jitter_s") != seen.count("detector_noise_s"))
         throw Error(path + ": dco_period_jitter_s and detector_noise_s must be given together");
     return result;

@@ -105,6 +105,34 @@ void test_dco() {
     near("fast half fully on", p.period(28, 0, 0, 0) - hold, -31.875 * ps, 1e-18);
     near("kick code step scaled by the band's fine range", p.kick_unit_at(0), 0.125 * ps, 1e-18);
 
+    // Kick bits weighed one by one
+    Parameters weighed = read_parameters(cases + "known_kick_bits.txt");
+    check("kick bits read", weighed.kick_bits_measured() && !p.kick_bits_measured());
+    double weighed_hold = weighed.period(28, 0, 0, kick_half);
+    near("hold unchanged by the bit weights", weighed_hold, 0.98e-9, 1e-18);
+    near("slow code 48 from bits 4 and 5", weighed.period(28, 0, 48, kick_half) - weighed_hold, 46 * 0.125 * ps, 1e-18);
+    near("fast code 48 from bits 4 and 5", weighed.period(28, 0, 0, kick_half - 48) - weighed_hold, -47 * 0.125 * ps, 1e-18);
+    near("slow code 3 from bits 0 and 1", weighed.period(28, 0, 3, kick_half) - weighed_hold, 3 * 0.125 * ps, 1e-18);
+    near("bit weights scaled by the band's fine range", weighed.period(0, 0, 48, kick_half) - weighed.period(0, 0, 0, kick_half),
+         46 * 0.125 * ps, 1e-18);
+    fails("one kick bit missing", [] { read_parameters(cases + "kick_bits_one_short.txt"); }, "15 of 16 kick bits given");
+    fails("kick bit repeated", [] { read_parameters(cases + "kick_bit_repeated.txt"); }, "kick bit slow 3 given twice");
+
+    // Kick line glitches against the phase at which the lines switch
+    Parameters glitchy = read_parameters(cases + "known_glitch.txt");
+    near("no glitch without a table", p.kick_glitch(28, 0.1, 0, kick_half, 48, kick_half), 0, 1e-18);
+    near("slow lines up at 0.1", glitchy.kick_glitch(28, 0.1, 0, kick_half, 48, kick_half), -4.8 * ps, 1e-18);
+    near("slow lines up at 1.1, a period later", glitchy.kick_glitch(28, 1.1, 0, kick_half, 48, kick_half), -4.8 * ps, 1e-18);
+    near("slow lines up midway between the rows", glitchy.kick_glitch(28, 0.35, 0, kick_half, 48, kick_half), 0, 1e-18);
+    near("slow lines up at 0, across the wrap", glitchy.kick_glitch(28, 0, 0, kick_half, 48, kick_half), -0.06 * 48 * ps, 1e-18);
+    near("a boost's exit, both halves down, at 0.1", glitchy.kick_glitch(28, 0.1, 48, kick_half, 0, kick_half - 48),
+         9.6 * ps, 1e-18);
+    near("a low-gear flip, bit 2 up in both halves, at 0.6", glitchy.kick_glitch(28, 0.6, 0, kick_half - 4, 4, kick_half),
+         0.8 * ps, 1e-18);
+    fails("one glitch phase", [] { read_parameters(cases + "glitch_one_phase.txt"); }, "one kick glitch phase");
+    fails("glitch phases out of order", [] { read_parameters(cases + "glitch_out_of_order.txt"); },
+          "kick glitch phase 0.1 is not above the one before");
+
     Setting setting = setting_for(p, 1e9);
     check("1 GHz in band 28", setting.coarse == 28);
     near("1 GHz at fine 127.5", setting.fine, 127.5, 1e-6);

@@ -40,3 +40,19 @@ grep -v '^switch_b_s' known.txt > missing_key.txt
 { cat known.txt; echo "dco_period_jitter_s = 0.5e-12"; echo "detector_noise_s = 1e-12"; } > known_noise.txt
 { cat known.txt; echo "dco_period_jitter_s = 0.5e-12"; } > noise_one_key.txt
 { cat known.txt; echo "dco_period_jitter_s = 0"; echo "detector_noise_s = 1e-12"; } > noise_zero.txt
+
+# Kick bits weighed one by one: bit 5 of the slow half weighs 30 codes and of the fast half 31
+{
+    cat known.txt
+    for bit in 0 1 2 3 4 5 6 7; do
+        awk -v b="$bit" 'BEGIN { w = 2 ^ b; if (b == 5) w = 30; printf "kick_bit slow %d %.6e\n", b, w * 0.125e-12 }'
+        awk -v b="$bit" 'BEGIN { w = 2 ^ b; if (b == 5) w = 31; printf "kick_bit fast %d %.6e\n", b, w * 0.125e-12 }'
+    done
+} > known_kick_bits.txt
+grep -v '^kick_bit fast 7 ' known_kick_bits.txt > kick_bits_one_short.txt
+{ cat known_kick_bits.txt; echo "kick_bit slow 3 1e-12"; } > kick_bit_repeated.txt
+
+# Kick line glitches against the DCO phase: -0.1 ps a code at 0.1 of the period, +0.1 ps at 0.6
+{ cat known.txt; echo "kick_glitch 0.1 -0.1e-12"; echo "kick_glitch 0.6 0.1e-12"; } > known_glitch.txt
+{ cat known.txt; echo "kick_glitch 0.1 -0.1e-12"; } > glitch_one_phase.txt
+{ cat known.txt; echo "kick_glitch 0.6 0.1e-12"; echo "kick_glitch 0.1 -0.1e-12"; } > glitch_out_of_order.txt

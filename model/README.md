@@ -8,7 +8,9 @@ The DCO period at coarse code c, fine code F and kick codes (slow, fast) is
 
     T = T0(c) + (T255(c) - T0(c)) * F / 255 + u(c) * (slow - (255 - fast))
 
-where T0 and T255 are the band's measured periods at fine 0 and 255 and u(c) is the weight of one kick code step, a quarter unit. Each kick half counts 0 to 255 steps, and the fast half is fully on at hold. The step is measured in the band of 1 GHz and scaled to the other bands by their fine range, because the kick and fine banks load the same ring nodes. The fine code is the number of thermometer segments times 16 plus the binary bits. A code change moves the next edge so that the phase already run up is kept. The DCO gives its first edge a start-up delay after `dco_en` is applied.
+where T0 and T255 are the band's measured periods at fine 0 and 255 and u(c) is the weight of one kick code step, a quarter unit. Each kick half counts 0 to 255 steps, and the fast half is fully on at hold. The step is measured in the band of 1 GHz and scaled to the other bands by their fine range, because the kick and fine banks load the same ring nodes. When the parameter file gives each kick bit's own weight, the kick term is instead the sum of the weights of the slow bits that are set less those of the fast bits that are clear, scaled the same way.
+
+Each kick line's edge also moves the next output edge at once, because the line's devices inject their channel and overlap charge into the ring node. The shift is g(φ) times the codes of the lines that rise less those that fall, over both halves, where φ is the DCO phase (0 to 1 of the period after an output edge) at which the code is applied. g is measured at 17 phases in the band of 1 GHz and interpolated around the period. At a low-gear flip both halves' bit 2 lines move the same way, so their shifts add, while a 12K boost's entry moves only the slow half's lines. The fine code is the number of thermometer segments times 16 plus the binary bits. A code change moves the next edge so that the phase already run up is kept. The DCO gives its first edge a start-up delay after `dco_en` is applied.
 
 Each divider counts DCO rising edges. Its output rises one rise delay after the edge that completes N counts and falls one fall delay after the edge that ends its high time, both measured at 1 GHz. The modulus is taken when a count completes. A divider restarts when its own `arm` was high at two successive DCO edges and REF has risen since the last REF fall: the capturing edge counts as the first, so the next output edge follows N - 1 DCO cycles later.
 
@@ -30,6 +32,8 @@ The block runs of `bench/model_lib.sh` write `model_parameters.txt` in the run f
 | `start_delay_s = S` | DCO start-up after `dco_en` |
 | `kick_unit_s = S` | weight of one kick code step (a quarter unit) in seconds a DCO period, in band `kick_band` |
 | `kick_band = C` | band where the kick step was measured |
+| `kick_bit slow\|fast B S` | weight of kick bit B of one half alone, in seconds a DCO period, in band `kick_band` (optional, all 16 or none) |
+| `kick_glitch PHASE S` | output edge shift per code of kick lines that rise, in seconds, when they switch at that DCO phase (optional, two or more rows in rising phase) |
 | `band C T0 T255` | periods at fine 0 and 255, all 64 bands |
 | `divider_rise_delay_s`, `divider_fall_delay_s` | divider output delays after a DCO rising edge |
 | `divider_high N H` | output high for H DCO cycles at modulus N, N = 10 to 20 |
