@@ -56,6 +56,13 @@ module bosun_gears (
   logic       hold_end;
   gear_t      gear_down;
 
+  // Hold a gear of acquisition while a run shows the phase still slewing
+  // The K gear takes the low gear's kick and step, and its own limit cycle, with the fine code's
+  // dither of several K, gives runs of four and more. A run of four there held one cold start at ss
+  // in acquisition for 6 us, so that gear steps down unless a run reaches the low gear's boost run.
+  logic [3:0] run_limit;
+  assign run_limit = gear == ACQUIRE_1K ? RUN_TOP : 4'd4;
+
   // Track the run of same-sign passed decisions
   assign passed = decision_slow ^ decision_fast;
   assign same_sign = decision_slow == run_slow;
@@ -180,7 +187,7 @@ module bosun_gears (
       end else begin
         case (gear)
           ACQUIRE_32K, ACQUIRE_12K, ACQUIRE_4K, ACQUIRE_1K: begin
-            if (passed && run_next >= 4'd4) begin
+            if (passed && run_next >= run_limit) begin
               cycle_count <= 3'd0;
             end else if (cycle_count == 3'd7) begin
               cycle_count <= 3'd0;

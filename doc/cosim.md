@@ -113,7 +113,7 @@ A boost from low gear starts at 4K and steps up to 12K after eight boosted decis
 
 A warm start begins in the boost at 12K, so that the phase error left by the start is pulled in from the first decision. It does not climb the 4K ladder, because the locked run's 300 ps start must arrive within the boost's 16 passed decisions at every corner with the integral preset up to half an LSB off. With K of 2.6 ps (ss) to 3.1 ps (ff) at N = 20, 16 × 12K is 500 to 600 ps. In the model the warm start at 12K settles within 30 ps by cycle 12 at tt, 10 at ss and 8 at ff, and keeps lock for every preset from -0.5 to +0.5 LSB at every N. Starting it at 4K, the model lost lock at ff even with an exact preset, and at tt with the preset 0.2 LSB or more low. The first passed decision of a warm start sets the sign of its boost.
 
-A run is the number of consecutive same-sign passed decisions. A single hold or two neither extends nor breaks it, but three holds in a row clear it in every gear. In acquisition every cycle counts, passed or hold, unless it is a passed decision that makes a run of four or more, which clears the count instead. A run carries across gear changes. Lock is set after 32 cycles in low gear, and holds count toward them. Entering boost restarts that count, and cycles in boost do not add to it.
+A run is the number of consecutive same-sign passed decisions. A single hold or two neither extends nor breaks it, but three holds in a row clear it in every gear. In acquisition every cycle counts, passed or hold, unless it is a passed decision that makes a run of four or more, which clears the count instead. In the K gear the run must reach eight, the low gear's boost run, because that gear has the low gear's kick and step, and its own limit cycle with the fine code's dither gives runs of four and more: with a run of four there, a cold start at ss and N = 13 stayed in the K gear for 6 µs. A run carries across gear changes. Lock is set after 32 cycles in low gear, and holds count toward them. Entering boost restarts that count, and cycles in boost do not add to it.
 
 Three holds in a row also end a boost, in either of its gears. A hold means the phase sits between the two switching points (or within the detectors' noise of one), which is where the boost should leave it. Without this rule a boost whose overshoot parked the phase between switching points 8.78 ps apart saw nothing but holds, never ended, and kept `lock` low for 9 µs. Three is the shortest run that does not end boosts early: the 300 ps warm start gives no hold until it is within 30 ps of REF, while with one or two holds the model ended boosts near a switching point that the residual frequency error still needed, and the later excursions grew. Clearing the run on the same three holds matters in acquisition too, because a phase parked between the switching points gives a lone passed decision of one sign every three to five cycles, and those made runs of four that held the acquisition ladder for microseconds.
 
