@@ -8,6 +8,10 @@ first loop on transistors read its netlists, RTL and waveforms and ran short dec
 model around the RTL (rows 16 to 24), and a reading of those repairs found rows 26 to 30. The review of
 the self-calibrating loop read the DCO netlist, the kick table, the gears, the model and a clean-clone
 sign-off run, and ran the model at every N and short DCO decks across a coarse change (rows 31 to 35).
+The review of the calibrated loop at every N read the DCO with its plate paths, the compare block, the
+divider's restart capture, the kick table and the crossing records, and ran the DCO with estimated
+bottom plates, the model with the kick step scaled to the crossings' K and the divider at the cold slow
+crossing (rows 36 to 38).
 Row 25 belongs to the drawn DCO, and row 27 is folded into row 18. No limit of the specification was
 eased by any fix.
 
@@ -379,6 +383,51 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        capture about 7 % (``doc/loop_cpu.md``). The model bench now runs its noise decks beside
        its block fits and its model runs side by side, and the loop bench fits the model's blocks beside
        its own runs
+   * - 36
+     - The schematic carries none of the coarse bank's bottom-plate capacitance, and the kit's MIM
+       model has none. One 2.15 um unit's met3 plate is 0.47 fF (0.56 fF high-C), 29.6 fF a ring node
+       for 63 units. DCO at ss 125 °C 1.71 V, code 0, fine 0: 1304.6 MHz as built, 1090.9 with the
+       plates, 1000.8 with the plates and 15 fF more routing a node.
+     - Breaks ``dco_drawn_high_end`` and the loop at ss once the DCO is extracted
+     - The schematic carries every unit's bottom plate at each corner's C variant, the bank and gate
+       wiring and the ring routing, and reaches at least 1.2 GHz at ss with them. The estimate is
+       checked against an extracted ring with one column of units, and the DCO is resized if they
+       differ by more than 10 %.
+     - DCO bench with the estimates at three corners; ``bench/dco_ring_column.sh`` (the ring with one
+       column of coarse bit 3, drawn by ``layout/dco.py`` and extracted by ``signoff extract``)
+     - Open. The drawn ring with one column matches its schematic and has no DRC error. It extracts
+       10.5 % slower than its schematic with the plate figure and 15 fF a ring node at tt (2821 against
+       3153 MHz, units off) and 15.7 % slower against a high-C extraction at ss, because the bank node
+       carries about 1.2 fF a unit of strap and switch wiring under the plates and the ring's return
+       wire adds 7 fF. A resize candidate with switches beside shared plates passes the DCO bench at the
+       three corners but is not merged, because its lighter bank estimate has not been checked against
+       a column drawn that way (``doc/failures.md``)
+   * - 37
+     - The kick table cannot hold K at the crossings: the band group that indexes it moves with the MIM
+       corner, while a MOS-gate kick moves with the ring's drive. K spans 1.79 to 4.02 ps over the four
+       crossings. Model on the ss parameters at N = 14: 5.35 to 5.49 MHz at K = 4.02 ps; 102 of 121
+       warm starts keep lock at K = 1.79 ps.
+     - Breaks ``loop_bandwidth`` and warm-start lock at crossings inside the specification's ranges
+     - K follows the MIM corner as the band index does, through a kick element that tracks the MIM or
+       a table entry scaled by the band step in fine LSB. A quarter kick code step is about 15 aF on ring1
+       (0.034 ps of a 1 ns period at tt), under a hundredth of the smallest MIM, so the scaling goes
+       into the logic, which does not hold up the drawing.
+     - DCO bench K over N at the four crossings; model ``transfer`` and ``residual`` on parameter files
+       fitted at two crossings
+     - Pending: not built (``crossings`` in ``signoff/pending``)
+   * - 38
+     - At ss −55 °C 1.71 V both dividers count every modulus one DCO period long at the top code
+       (1286.4 MHz, 62 errors), and the resized DCO raises the top at every corner.
+     - Breaks ``divider_counts`` at a crossing inside the specification's range
+     - The divider counts right up to the DCO's top at every corner and crossing, with the pair offset
+       under 10 ps.
+     - Divider bench at three corners and the four crossings; pair bench at tt
+     - Repaired on the present DCO: the clock buffer's PMOS and the termb precharge are 1.26 um.
+       ``count_errors`` and ``restart_phase_errors`` are 0 at the three corners and four crossings, the
+       capture margin is 424.2 ps or more, and the pair offset is 5.01 ps at worst over ten samples
+       (divider and pair bench runs of 80b1b97, schematic). Driven faster than the DCO at ss −55 °C the
+       divider counts right up to 1818 MHz (runs outside the benches). The divider bench is to be rerun
+       on the resized DCO
 
 Found while building
 --------------------
@@ -441,18 +490,31 @@ way.
        the 12K boost, 12.4 against 5.3 ps in the first cycle), crosses at +18.5 ps and settles at cycle 9.
        The model takes the kick as linear in the code, but the fast half's code 48 acts like 43.9 codes.
      - Breaks ``model_settle_agreement`` at tt (25 %)
-     - Not repaired yet; the model would carry the kick codes' measured weights
+     - The model carries each kick bit's weight and the kick lines' charge glitch against the DCO
+       phase, both from its block runs, and the loop bench calibrates a second time at the preset's own
+       whole code, clear of the fine bank's thermometer carries (three attempts in ``doc/failures.md``)
      - Loop bench ``settle_mismatch_pct`` at three corners
-     - Pending: 25.0, 9.1 and 0.0 % at tt, ss and ff (clean-clone CI run of 2a1a01e;
-       ``model_settle_agreement`` in ``signoff/pending``)
+     - Repaired at tt: settling at cycle 9 in both (0 %) and 6.4 % in locked peak to peak (loop bench
+       run of 53fdb37, model and schematic)
    * - B5
      - The pair-offset resize gave the divider clock buffer's rising DCO edge a 1.68 um NMOS and left
        its PMOS at 0.84 um. At ss, −55 °C and 1.71 V (a crossing, outside CI) both dividers count every
        modulus from 10 to 20 one DCO period long at the DCO's top code, 1287 MHz.
      - Breaks ``divider_counts`` at a corner inside the specification's range
-     - Not repaired yet. Swapping the two devices back counts right there but undoes the NMOS's
-       matching. A 1.26 um PMOS beside the 1.68 um NMOS counts right there and keeps the pair offset at
-       5.32 ps over ten samples (runs outside CI), with about 0.5 fF more on the DCO net
+     - The slow falling-edge path shortened ckn's low half, and the termb precharge could not recover
+       within it. The clock buffer's PMOS and the termb precharge are both 1.26 um (row 38).
      - Divider bench at the four crossings (``make crossings``)
-     - Pending: 62 errors at ss −55 °C 1.71 V, 0 at the other crossings and at the three sign-off
-       corners (``crossings`` in ``signoff/pending``)
+     - Repaired: 0 errors at the four crossings and the three sign-off corners (divider bench runs of
+       80b1b97)
+   * - B6
+     - With the kick lines' charge glitch in the model, a noiseless cold start at ss and N = 13 sat in
+       the K gear of acquisition from 13 to 20 µs in 2 of 16 power-up counts (20.56 µs against 14.4 µs).
+       That gear has the low gear's kick and step, and its limit cycle gives runs of four, each of which
+       restarted the gear's eight-cycle count.
+     - Breaks ``cold_start_lock`` at ss
+     - The K gear steps down unless a run reaches eight, the low gear's boost run; the larger gears keep
+       the run of four
+     - Model bench ``cold_lock_us`` at three corners; ``pi_tb`` gear ladder (a run of eight holds the
+       K gear, a run of five does not)
+     - Repaired: the same start locks at 14.4 µs (model, ss parameters of the model bench run of
+       53fdb37)

@@ -97,6 +97,34 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   so the line's source resistance sets part of the load. The bench now drives every line through the bit
   driver's resistance.
 
+## DCO estimates against extraction
+
+- The ring with one column of coarse bit 3 (eight 2.15 um units on each ring node, a switch under each
+  unit's own plate, the ring tracks and buses drawn the full width of three 8 x 8 arrays) was drawn by
+  `layout/dco.py` and extracted by `signoff extract`. It matches its schematic, and Magic and the
+  kit's KLayout deck find no DRC error. With the column off it runs 10.5 % slower than its schematic
+  with one plate figure a unit (0.4715 fF typical, 0.5568 fF high-C) and 15 fF a ring node at tt
+  (2821 against 3153 MHz), 9.6 % slower at ss, and 15.7 % slower at ss against an extraction in
+  Magic's high-C style (`bench/dco_ring_column.sh`, schematic and extracted layout). With the column
+  on, the gap is 5 % and 9 %. The plate figure itself is right (a lone unit extracts to 0.4715 fF),
+  but each bank node also carries about 1.2 fF a unit of strap, switch, coarse and vss wiring under the
+  plates, Magic counts about 0.5 fF a unit from the met4 top-plate strap to the met3 plate through the
+  MIM, and the ring's return wire adds about 7 fF. An estimate with those terms matches the extraction
+  within 1.3 %. Note that `signoff extract` uses nominal capacitance at every corner.
+- A resize was tried on a branch and not merged. With every unit's plate, 0.1 fF a unit of bank strap,
+  6 fF more ring routing and 18 fF each of fine and kick gate wiring on ring1, all scaled by the
+  corner's C variant (the kit's `sw_fox_cap`), f_high at ss fell from 1306.6 to 1026.2 MHz and one
+  square plate per bit cut the fine range to 1.70 coarse steps. The candidate had the ring NMOS at
+  L = 0.15 and 9.2 um, the PMOS at 18.4 um, a 60 um header, 2.5 um MIM units with 0.6 um switches and
+  one plate per row of up to eight units, 0.62/0.25 fine units, the kick bits' copy-line NMOS 25 and
+  55 nm longer than the line's, and kick table group 3 at 5 quarter units. Its DCO bench passed at
+  the three corners (f_high 1291, 1699 and 2224 MHz, f_low 228, 327 and 469 MHz, fine LSB 10.2, 9.05
+  and 7.88 ps, K 2.15 to 3.48 ps) and gave 1172.6 MHz at ss -55 C 1.71 V. It was not merged, because
+  its bank-node estimate (0.1 fF a unit, switches beside the plates) has not been checked against a
+  column drawn that way, the drawn column above carries twelve times as much, the shorter ring NMOS
+  raises flicker noise that the noise decks have not measured, and every loop and model row would need
+  rerunning on it.
+
 ## Output path
 
 - The first divide-by-2 and output buffer gave 51.0 to 52.5 % duty at 500 MHz, because the balanced
@@ -427,16 +455,77 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   1.68 um left 14 errors, and ckn's NMOS back to 1.26 um left 56. A 1.68 um or 1.26 um PMOS beside the
   1.68 um NMOS counts right at that corner and keeps the pair offset at 5.01 or 5.32 ps over the ten
   samples (divider and pair bench runs outside CI, not yet merged).
+- The waveforms at that crossing (top code, 777 ps a period, N = 10) showed the cause. The falling DCO
+  edge reached clkb 123 ps after the DCO and the rising one 39 ps, so ckn was low for only 289 ps. The
+  termb precharge (0.64 um) ran only while ckn was low and reached 0.91 V by the window's closing edge,
+  so f sagged to 1.1 V instead of falling, force stayed high through the next low half of ckn and held
+  bit 0, and every period came out N + 1. The clock buffer's PMOS and the termb precharge are now both
+  1.26 um. Either alone left too little margin: driven from a clock source faster than the DCO at that
+  crossing (N = 10, runs outside the benches), the divider counted right up to 1111 MHz before, 1316 MHz
+  with the PMOS alone, 1538 MHz with the precharge alone and 1818 MHz with both. The divider bench then
+  counts right at the three sign-off corners and the four crossings, and the pair offset is 5.01 ps at
+  worst over the ten samples at tt (divider and pair bench runs of 80b1b97). The capture margin at tt
+  fell from 492.9 to 457.5 ps.
 
 ## Model against the locked run
 
 - After the pair-offset resize the loop bench at tt settled at cycle 12 on transistors and at cycle 9 in
   the model (25 %, CI run of 2a1a01e). The transistors' pull-in crossed zero at +1.3 ps, just short of
   their switching point, so the boost ran one more cycle and overshot to +39 ps. The model pulls in
-  faster (35 against 33 ps a cycle at 12K, 12.4 against 5.3 ps in the first cycle), because it takes
-  the kick as linear in the code while the fast half's code 48 acts like 43.9 codes. With the clock
+  faster (35 against 33 ps a cycle at 12K, 12.4 against 5.3 ps in the first cycle). With the clock
   buffer candidate of branch divider-cold the settling agrees (0 %) but the peak to peak reads 28 %, so
-  both rows turn on one trajectory. Not repaired yet.
+  both rows turn on one trajectory.
+- Attempt 1: the model carries each kick bit's own weight, each weighed alone over 24 periods at a
+  fixed step of a two-hundredth of the period in the band of 1 GHz, as the DCO bench weighs its light
+  bits. The bits are close to binary: at tt the fast half's code 48 weighs 47.0 codes and the slow
+  half's 48.9. The 43.9 codes quoted before came from runs whose time step followed each run's own
+  period. The model still settled at cycle 9 against 12 (loop bench run at tt on the circuits of
+  2a1a01e, whose weights were printed to 10 fs; the model rerun on the weights printed in full also
+  settled at 9, with 8.86 ps of locked peak to peak against 8.27).
+- Cycle by cycle the 12K pull-in then agreed within 0.4 ps a cycle (33.3 against 32.9 ps, cycles 2 to
+  10). What was left was the first cycle and the preset. The transistors' preset came from one
+  calibration run at the DCO-only search's fine code 159 and the search's mean step. The fine bank's
+  step from 159 to 160, across a thermometer carry, is 0.363 ps a period against 0.407 to 0.410 for its
+  neighbours (DCO-only runs at a fixed step, tt), so the preset at 161.5 left the DCO about 0.13 LSB
+  fast. In the model a preset 0.2 LSB low alone moves settling from cycle 9 to 13.
+- Attempt 2: the loop bench calibrates a second time at the preset's own whole code, which moved the
+  tt preset from 41345 to 41366/256. The transistors then settled at cycle 9 like the model (0 %), but
+  the locked peak to peak read 11.64 ps against 8.86 ps in the model (23.9 %).
+- The first cycle still differed by 7 ps. A kick line's edge injects the charge of its devices into
+  ring1 and moves the next output edge at once. Raising the slow half's bits 4 and 5 (a 12K boost's 48
+  codes) through their bit drivers moved it by -5.4 ps in a DCO-only run, and lowering them by +5.3 ps.
+  The shift follows the DCO phase at which the lines switch: at 17 phases it spans -5.70 to +3.52 ps
+  (tt). At a boost's exit both halves' lines fall, and the loop's code instant sits where the shift
+  has the other sign, so the transistors turned at once where the model, without the shift, ran on.
+- Attempt 3: the model applies that shift, measured at 17 phases in its block runs, at every kick
+  change at the DCO phase of the change. With the divider's new clock buffer (80b1b97) the loop bench
+  at tt settles at cycle 9 in both (0 %) and reads 7.92 against 7.45 ps of locked peak to peak
+  (6.4 %, loop bench run of 53fdb37). The two trajectories agree within 5 ps from the first cycle to
+  cycle 16, through the boost's exit and undershoot.
+- On the same commit the loop bench at ss and ff settled with the model too (cycle 10 and 8 in both),
+  but the locked peak to peak read 14.4 % at ss and 63.5 % at ff (7.54 ps in the model against
+  4.61 ps on transistors). The 2-pass calibration had moved the transistors' locked fraction of the
+  fine LSB, and the model locked at its own fraction, about 1 ps a period away on the DCO-only band
+  table. Over the 22 cycles after the joint restart at ff the two spans agree (about 7.8 against
+  8.4 ps), so the 16-cycle window decides by where single excursions fall.
+- The model's bands are now moved onto the deck's DCO at the last calibration code (0.73, 0.96 and
+  0.05 ps at tt, ss and ff), so the model locks at the deck's fraction. With that alone ff read 6.22
+  against 4.61 ps (35 %, model rerun on the runs of 53fdb37). The model's detectors also take the
+  switching point that divider B's decisions show in the deck (1.70, 5.47 and -1.31 ps), because the
+  detector's block run, with other edges, gives -1.91, 0.54 and -4.46 ps. With both, the model rerun
+  on those runs read 8.36, 8.00 and 3.98 ps against 7.45, 8.94 and 4.61 ps, and settled at cycle 9,
+  11 and 9 against 9, 10 and 8. The loop bench on e62a44a gives the same: settling 0, 10 and 12.5 %
+  and locked peak to peak 12.3, 10.5 and 13.7 % at tt, ss and ff. Note that the switching point
+  comes from the same transistor run that the model is compared with, from divider B's decisions
+  after cycle 15.
+
+- With the kick lines' glitch in the model, one noiseless cold start at ss and N = 13 took 20.56 µs in
+  2 of 16 power-up counts, against 14.4 µs for the rest (model bench run at ss of 53fdb37). From
+  13 µs the loop sat in the K gear of acquisition, passing a decision every cycle with no boost, and
+  only stepped down to the low gear at 20 µs. That gear has the low gear's kick and integral step,
+  and its limit cycle, with the fine code's dither of several K, gives runs of four and more, each of
+  which restarted the eight-cycle count. The K gear now steps down unless a run reaches eight, the
+  low gear's boost run. The same start then locks at 14.4 µs.
 
 ## CI time
 
