@@ -492,10 +492,14 @@ way.
      - Breaks ``model_settle_agreement`` at tt (25 %)
      - The model carries each kick bit's weight and the kick lines' charge glitch against the DCO
        phase, both from its block runs, and the loop bench calibrates a second time at the preset's own
-       whole code, clear of the fine bank's thermometer carries (three attempts in ``doc/failures.md``)
+       whole code, clear of the fine bank's thermometer carries. The locked peak to peak then follows
+       the fraction of the fine LSB at which each side locks, so the model's bands are moved onto the
+       deck's DCO at the calibration code and its switching points onto divider B's in the deck
+       (``doc/failures.md``)
      - Loop bench ``settle_mismatch_pct`` at three corners
-     - Repaired at tt: settling at cycle 9 in both (0 %) and 6.4 % in locked peak to peak (loop bench
-       run of 53fdb37, model and schematic)
+     - Repaired: settling 0, 10 and 12.5 % and locked peak to peak 12.3, 10.5 and 13.7 % at tt, ss
+       and ff, with the model's bands and switching points moved onto the deck's own (loop bench runs
+       of e62a44a, model and schematic)
    * - B5
      - The pair-offset resize gave the divider clock buffer's rising DCO edge a 1.68 um NMOS and left
        its PMOS at 0.84 um. At ss, −55 °C and 1.71 V (a crossing, outside CI) both dividers count every
