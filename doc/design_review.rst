@@ -318,8 +318,8 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        model bench ``bandwidth_mhz`` over every N; CTest ``model.run.transfer_n12``
      - Met on the DCO schematic and in the model at three corners. Kick halves of 8 bits in quarter units
        and the table 3, 4, 5, 6, 6, 8, 9, 9 give K of 2.04 to 3.13, 2.16 to 3.44 and 2.32 to 3.34 ps at tt,
-       ss and ff over every N and band, with no case outside 2 to 3.5 ps, and the bandwidth is 4.04, 4.28
-       and 4.44 MHz (clean-clone CI run of 2a1a01e). The light bits weigh 0.82 to 1.03 and 2.02 to 2.12
+       ss and ff over every N and band, with no case outside 2 to 3.5 ps (clean-clone CI run of 2a1a01e), and
+       the bandwidth is 3.91, 3.96 and 4.40 MHz (clean-clone CI run of 54c033f). The light bits weigh 0.82 to 1.03 and 2.02 to 2.12
        quarter units. At the four crossing corners, outside CI, K spans 1.79 to 4.02 ps and the DCO bench
        stops on this check (``crossings`` in ``signoff/pending``)
    * - 32
@@ -336,8 +336,8 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        as long at N up to 12, and 512 loop cycles without lock rerun it once before ``cal_fail``.
      - ``pi_tb`` hold and stall cases; logic bench pair-offset cases; CTest ``model.run.cold_ff_offset_15``,
        ``model.run.cold_tt_n12_offset`` and ``model.run.cold_ss_n10_seeds``; model bench
-     - Met in the model at 16.18, 15.64 and 19.42 us at tt, ss and ff (clean-clone CI run of 2a1a01e),
-       after the repair of row B2
+     - Met in the model at 16.14, 15.92 and 19.14 us at tt, ss and ff (clean-clone CI run of 54c033f),
+       after the repairs of rows B2 and B6
    * - 33
      - Floating coarse bottom plates. An off unit's plate had no DC path, so after a coarse change the
        period drifted for microseconds (+4.9 ps at ss and +1.5 ps at ff 200 ns after the 31 to 32
@@ -362,8 +362,8 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        for only 3 of 11 preset residuals at ff.
      - Model bench ``rj_ps`` with its sources (``doc/noise.md``); model locked runs with the measured
        noise at three corners; ``pi_tb`` boost ladder cases
-     - Estimate met at tt: 2.99, 3.37 and 2.88 ps rms at tt, ss and ff, which includes the loop's own limit cycle
-       (clean-clone CI run of 2a1a01e). The DCO's white period jitter is 0.178, 0.250 and 0.151 ps a period
+     - Estimate met at tt: 2.81, 3.26 and 2.74 ps rms at tt, ss and ff, which includes the loop's own limit cycle
+       (clean-clone CI run of 54c033f). The DCO's white period jitter is 0.178, 0.250 and 0.151 ps a period
        and the detectors' timing noise 0.064, 0.107 and 0.056 ps a decision, so √20 × σ is 0.7 to 1.1 ps,
        under K
    * - 35
@@ -376,8 +376,10 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        the DCO rate (a difference that outlasts a four-inverter delay sets a static flag).
      - ``loop_cpu_min`` at every corner in CI; divider bench compare cases at three corners;
        ``bench/strike_arm.sh`` at ss
-     - Met: 11.1, 10.2 and 12.6 CPU-minutes at tt, ss and ff, and 24.5 minutes for the whole run on 8
-       cores (clean-clone CI run of 2a1a01e). The same circuits' benches took up to twice that CPU in
+     - Met: 16.8, 15.2 and 18.4 CPU-minutes at tt, ss and ff, and 32.7 minutes for the whole run on 8
+       cores (clean-clone CI run of 54c033f), over the 30 minutes aimed at; the loop bench calibrates
+       twice and the model's block runs weigh each kick bit and toggle the kick lines. The run of 2a1a01e
+       took 11.1, 10.2 and 12.6 CPU-minutes and 24.5 minutes. The same circuits' benches took up to twice that CPU in
        other runs on this machine (20.5, 19.9 and 22.0 CPU-minutes in the run of 8a447d9). Profiled
        pieces of the locked deck show the 8-bit kick halves costing about 3 % and the sense-amplifier
        capture about 7 % (``doc/loop_cpu.md``). The model bench now runs its noise decks beside

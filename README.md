@@ -37,38 +37,38 @@ figure.
 | K from the kick table over every N = 10 to 20 and band, ps (plan: 2 to 3.5) | 2.04 to 3.13 | 2.16 to 3.44 | 2.32 to 3.34 | `dco` | schematic |
 | Period 200 ns after the 31 to 32 carry against a fresh start (plan: ≤ 0.1 ps) | 0.00 | 0.04 | 0.00 | `dco` | schematic |
 | Divider miscounts, N = 10 to 20 at the DCO's top (0) | 0 | 0 | 0 | `divider` | schematic |
-| Restart capture margin at 1 GHz (≥ 200 ps) | 492.9 | 469.5 | 486.6 | `divider` | schematic |
+| Restart capture margin at 1 GHz (≥ 200 ps) | 457.5 | 424.5 | 484.0 | `divider` | schematic |
 | Restarts not clean, 48 REF phases across a DCO period at the top code (0) | 0 | 0 | 0 | `divider` | schematic |
 | Detector wrong decisions, 5 ps and more (0) | 0 | 0 | 0 | `detector` | schematic |
 | Detector decision delay (≤ 1 ns) | 0.4315 | 0.6419 | 0.3379 | `detector` | schematic |
 | Detector switching point, feedback 50 % before REF 50 %, ps | -0.97 | -3.82 | 3.18 | `detector` | schematic |
-| Pair switching-point difference, worst of 10 mismatch samples (≤ 10 ps) | 5.67 | not run | not run | `pair` (typical only) | schematic |
+| Pair switching-point difference, worst of 10 mismatch samples (≤ 10 ps) | 5.01 | not run | not run | `pair` (typical only) | schematic |
 | Locked run holds lock (1) | 1 | 1 | 1 | `loop` | schematic |
-| Deterministic jitter, last 16 REF cycles (≤ 80 ps) | 11.69 | 14.03 | 12.15 | `loop` | schematic |
+| Deterministic jitter, last 16 REF cycles (≤ 80 ps) | 11.92 | 12.22 | 10.51 | `loop` | schematic |
 | REF cycles without lock after the strike (0) | 0 | 0 | 0 | `loop` | schematic |
 | Wrong-sign decisions after the strike (0) | 0 | 0 | 0 | `loop` | schematic |
 | Strike to the dividers' joint restart, REF cycles (≤ 10) | 7 | 7 | 7 | `loop` | schematic |
-| Output edge from its pre-strike mean after the strike (≤ 100 ps) | 13.14 | 8.14 | 8.19 | `loop` | schematic |
-| Analog power at 1 GHz (≤ 14 mW with the logic, tt) | 3.90 | 3.17 | 4.84 | `loop` | schematic |
-| Model against transistors, settling from the 300 ps start (≤ 20 %) | **25.0** | 9.1 | 0.0 | `loop` | model and schematic |
-| Model against transistors, locked peak to peak (≤ 20 %) | 10.3 | 9.5 | 0.3 | `loop` | model and schematic |
-| Cold-start lock, worst case (≤ 20 µs) | 16.18 | 15.64 | 19.42 | `model` | model |
-| Recovery from a 1 ns phase step to 50 ps, worst N (≤ 3 µs) | 1.18 | 1.16 | 1.14 | `model` | model |
-| Loop bandwidth, largest over N = 10 to 20, 10 to 50 ps tones and three seeds (≤ 5 MHz) | 4.04 | 4.28 | 4.44 | `model` | model |
-| Random jitter at 1 GHz, 10 kHz to 25 MHz, estimate (≤ 15 ps rms at tt) | 2.99 | 3.37 | 2.88 | `model` | model, device-noise estimate |
-| Largest spur (stretch, ≤ −35 dBc) | -38.87 | -37.50 | -40.37 | `model` | model |
-| Loop bench CPU time, minutes (plan budget 25) | 11.10 | 10.24 | 12.57 | `loop` | measured |
+| Output edge from its pre-strike mean after the strike (≤ 100 ps) | 7.85 | 7.58 | 6.99 | `loop` | schematic |
+| Analog power at 1 GHz (≤ 14 mW with the logic, tt) | 3.91 | 3.18 | 4.85 | `loop` | schematic |
+| Model against transistors, settling from the 300 ps start (≤ 20 %) | 0.0 | 10.0 | 12.5 | `loop` | model and schematic |
+| Model against transistors, locked peak to peak (≤ 20 %) | 12.3 | 10.5 | 13.7 | `loop` | model and schematic |
+| Cold-start lock, worst case (≤ 20 µs) | 16.14 | 15.92 | 19.14 | `model` | model |
+| Recovery from a 1 ns phase step to 50 ps, worst N (≤ 3 µs) | 1.28 | 1.54 | 1.20 | `model` | model |
+| Loop bandwidth, largest over N = 10 to 20, 10 to 50 ps tones and three seeds (≤ 5 MHz) | 3.91 | 3.96 | 4.40 | `model` | model |
+| Random jitter at 1 GHz, 10 kHz to 25 MHz, estimate (≤ 15 ps rms at tt) | 2.81 | 3.26 | 2.74 | `model` | model, device-noise estimate |
+| Largest spur (stretch, ≤ −35 dBc) | -39.13 | -37.45 | -39.37 | `model` | model |
+| Loop bench CPU time, minutes (plan budget 25) | 16.79 | 15.22 | 18.37 | `loop` | measured |
 
 The logic bench closes the loops around the model at typical and misses none of its cases
 (`logic.failures` 0), and the Icarus reset test finds 0 unknown output bits. Every figure in the table and
-in the text below comes from one `.ci/run` on a clean clone of commit 2a1a01e with an empty `HOME`, unless
+in the text below comes from one `.ci/run` on a clean clone of commit 54c033f with an empty `HOME`, unless
 the text names another run. The run ended in SIGNOFF OPEN for both configurations, with the three planted
 faults (the detector's latch inputs swapped, divider B's arm read uninverted in the logic, the kick bank's
-NMOS loads grounded in the DCO) caught. It took 24.5 minutes on 8 cores, with about 86 CPU-minutes of
-sign-off benches as CI prints them (the fault reruns, 6 minutes, are not timed), and the CPU times in the
-table are its own. The same DCO bench took 277 CPU-s at tt in this run and 459 CPU-s in the run of
-8a447d9, so CPU times here move by up to a factor of two with the machine's load. Bold figures miss their
-limit and stand in `signoff/pending` with their reasons.
+NMOS loads grounded in the DCO) caught. It took 32.7 minutes on 8 cores, with about 111 CPU-minutes of
+sign-off benches as CI prints them (the fault reruns, 8.9 minutes, are not timed), and the CPU times in
+the table are its own. The DCO bench took 275 CPU-s at tt in this run and 459 CPU-s in the run of
+8a447d9 on the same circuit, so CPU times here move by up to a factor of two with the machine's load.
+Every row in the table meets its limit.
 
 The model rows take the worst of every case their bench runs. Cold start covers every N from 10 to 20,
 16 power-up counts of the two dividers, loop B's switching point offset by 0, ±10 and ±15 ps (10 ps is the
@@ -83,12 +83,14 @@ the band. Each kick half has 8 bits of a quarter of the old kick unit, and the t
 8, 9 and 9 quarter units in band groups 0 to 7. The DCO bench weighs the two light bits at each corner
 (0.82 to 1.03 and 2.02 to 2.12 quarter units) and takes each case's K from the table code's measured share
 of full scale. K then lies between 2.04 and 3.44 ps at every N and band at the three corners, and the
-model's bandwidth has 0.6 to 1 MHz of margin. The acquisition and band-move gears use 4, 12 and 32 times
+model's bandwidth has 0.6 to 1.1 MHz of margin. The acquisition and band-move gears use 4, 12 and 32 times
 K, and 32K of the largest entries clips at 255 codes. In lock a run of eight same-sign decisions enters
 a 4K boost, which rises to 12K after eight boosted decisions and ends at the first decision of the other
 sign or after three holds in a row. A warm start begins in the 12K boost, so the 300 ps start is pulled
-in from the first decision and the phase settles within 30 ps by cycle 8 to 12. In lock the integral
-steps 1/128 LSB.
+in from the first decision and the phase settles within 30 ps by cycle 8 to 10. In lock the integral
+steps 1/128 LSB. The K gear of acquisition has the low gear's kick and step, and steps down to the low
+gear unless a run of eight shows the phase still slewing. With a run of four there, as in the larger
+gears, the loop's own limit cycle held one cold start at ss and N = 13 in that gear for 6 µs.
 
 At ss and N = 19 the band search can end in band 3, which cannot reach the target (its slowest period is
 1.0396 ns against the 1.0526 ns needed), because band 4 read 64 edges in the count (64.84 true). The
@@ -128,29 +130,35 @@ the split's NMOS and the latch are drawn at L = 0.3, which cuts the divider dela
 ps. The detector's switching point now spans −3.82 to +3.18 ps over the three corners, so the bench's
 5 ps case at ss decides right with 1.2 ps to spare.
 
-The loop bench runs the model on its own scenario. At ss and ff both sides settle within one cycle of
-each other, but at tt the model settles at cycle 9 and the transistors at cycle 12. The model pulls in
-faster (35 against 33 ps a cycle in the 12K boost, and 12.4 against 5.3 ps in the first cycle), because
-it takes the kick as linear in the code while the fast half's code 48 acts like 43.9 codes on
-transistors. It crosses zero at +18.5 ps, whereas the transistors cross at +1.3 ps, just short of their
-switching point, boost once more and overshoot to +39 ps. The row stands in `signoff/pending`. The locked
-peak to peak of one 16-cycle window rests on where the fine code's delta-sigma carries fall, which turns
-on the integral's fraction to about a hundredth of a fine LSB. The loop bench therefore also reruns the
-model with every band moved by −0.1 to +0.1 ps, and the model's figure then spans 5.54 to 11.51, 4.96 to
-12.27 and 5.33 to 12.11 ps at tt, ss and ff, against the transistors' 8.27, 9.51 and 7.54 ps. The row is
-met at every corner in this run (10.3, 9.5 and 0.3 %), but one window on each side agrees within 20 %
-partly by chance.
+The loop bench runs the model on its own scenario. The model carries each kick bit's own weight and the
+shift that each kick line's edge gives the next output edge, because the line's devices inject their
+charge into the ring. That shift follows the DCO phase at which the line switches, and for a 12K boost's
+two lines it spans −5.70 to +3.52, −6.50 to +5.11 and −5.17 to +2.56 ps over the period at tt, ss and ff.
+Without it the model pulled in 7 ps further in the first cycle and ran past the boost's exit, where the
+transistors turned at once. The deck is calibrated twice, the second time at the preset's own whole
+code, because the fine bank's thermometer carries step by up to a tenth of an LSB less than their
+neighbours, and a preset taken across one left the DCO 0.13 LSB fast at tt. Before the model runs, its
+bands are moved onto the deck's DCO at the calibration code (0.73, 0.96 and 0.05 ps a period) and its
+switching points onto divider B's in the deck (1.70, 5.47 and −1.31 ps, against −1.91, 0.54 and −4.46 ps
+from the detector's block run), so both sides lock at the same fraction of the fine LSB. Note that this
+switching point is read from divider B's decisions in the same run that the model is compared with. The
+model then settles at cycle 9, 11 and 9 against 9, 10 and 8, and at tt its pull-in follows the
+transistors within 5 ps from the first cycle to cycle 16. The locked peak to peak of one 16-cycle window
+rests on where single excursions of the limit cycle fall. The loop bench therefore also reruns the model
+with every band moved by −0.1 to +0.1 ps, and the model's figure then spans 4.50 to 10.97, 4.25 to 13.53
+and 3.98 to 10.87 ps at tt, ss and ff, against the transistors' 7.45, 8.94 and 4.61 ps.
 
 The model bench runs its noise decks beside the block fits and its seven model runs side by side, and the
 loop bench fits the model's blocks beside its own code search and locked run. The fault reruns, which run
-the model bench at three corners two at a time, took 342 s against 694 s in the CI run of 08cba61.
+the model bench at three corners two at a time, took 534 s, against 342 s in the CI run of 2a1a01e, because
+the model's block runs now also weigh each kick bit and toggle the kick lines at 17 phases.
 
 The deterministic jitter comes from a noiseless run and is not random jitter. The random jitter is an
 estimate: the DCO's phase noise comes from its impulse sensitivity (48 charge kicks in one transient) and
 `.noise` at the kicked states of the cycle, the detectors' timing noise from their `.noise` at a decision,
 and the model carries both through the locked loop with seeded noise. Each figure includes the loop's own
-limit cycle, which is 2.69, 2.86 and 2.50 ps at tt, ss and ff without noise, so the device noise adds
-0.3 to 0.5 ps. `doc/noise.md` gives the method and each source.
+limit cycle, which is 2.50, 2.85 and 2.67 ps at tt, ss and ff without noise, so the device noise adds
+0.1 to 0.4 ps. `doc/noise.md` gives the method and each source.
 
 ![DCO tuning curves at the three corners](doc/plots/dco_tuning.png)
 
@@ -159,7 +167,7 @@ limit cycle, which is 2.69, 2.86 and 2.50 ps at tt, ss and ff without noise, so 
 ![Phase noise at typical by source, model with the device-noise estimate](doc/plots/phase_noise_tt.png)
 
 The three plots are drawn by `doc/plots/plot.py` and `doc/plots/phase_noise.py` from the CI run of
-commit 2a1a01e (the DCO bench's sweeps, the locked run's phase at tt and the model bench's jitter spectra
+commit 54c033f (the DCO bench's sweeps, the locked run's phase at tt and the model bench's jitter spectra
 at tt). Divider A's seven upset
 cycles after the strike and its restart lie a whole DCO period or more off and are left out of the second
 plot.
@@ -168,8 +176,8 @@ plot.
 
 The DCO, detector and divide-by-2 benches were run once at the crossings of the specification's ranges,
 outside CI, on the circuits of commit c00c098, with `signoff sim bench/crossings.toml` (schematic). The
-divider and detector benches were run again on the circuits of 2a1a01e, and their rows below come from
-that run.
+detector bench was run again on the circuits of 2a1a01e and the divider bench on those of 80b1b97, and
+their rows below come from those runs.
 
 | Figure | ss −55 °C 1.71 V | ff 125 °C 1.71 V | ss 125 °C 1.71 V, low R and C | ff −55 °C 1.89 V, high R and C |
 |---|---|---|---|---|
@@ -180,23 +188,20 @@ that run.
 | K from the kick table over every N and band, ps per REF cycle | 1.79 to 3.31 | 1.82 to 3.27 | 1.96 to 4.02 | 1.85 to 2.63 |
 | Cases with K outside 2 to 3.5 ps | 2 of 22 | 3 of 33 | 8 of 38 | 3 of 24 |
 | Period 200 ns after the coarse carry 31 to 32, ps from a fresh start | 0.07 | 0.03 | 0.01 | 0.01 |
-| Divider miscounts, N = 10 to 20 at the DCO's top code, both dividers | **62** | 0 | 0 | 0 |
-| Restart capture margin, ps | 484.2 | 481.7 | 468.9 | 488.7 |
+| Divider miscounts, N = 10 to 20 at the DCO's top code, both dividers | 0 | 0 | 0 | 0 |
+| Restart capture margin, ps | 454.2 | 452.5 | 424.2 | 483.1 |
 | Restarts not clean, 48 REF phases | 0 | 0 | 0 | 0 |
 | Detector wrong decisions | 0 | 0 | 0 | 0 |
 | Detector decision delay, ns | 0.662 | 0.399 | 0.642 | 0.338 |
 | Detector switching point, ps | 0.77 | 1.12 | −3.82 | 3.18 |
 | Divide-by-2 and output buffer duty at 500 MHz, % | 49.51 | 50.41 | 50.41 | 49.98 |
 
-At ss, −55 °C and 1.71 V both dividers count every modulus one DCO period long at the DCO's top code
-(1287 MHz). The pair-offset resize gave the clock buffer's rising DCO edge the larger device and left
-its PMOS at 0.84 um. The circuits before the
-resize count right there, and so does the current divider with the clock buffer's two devices swapped
-back (divider bench runs outside CI), which points at the falling DCO edge's path through that PMOS;
-the waveforms have not been read yet. Whether the divider also miscounts at 1 GHz at this corner has not
-been run. The divider is listed under `crossings` in `signoff/pending`.
+At ss, −55 °C and 1.71 V both dividers used to count every modulus one DCO period long at the DCO's top
+code (1287 MHz). The clock buffer's 0.84 um PMOS delayed the falling DCO edge, which shortened ckn's low
+half, and the termb precharge then could not recover within it. Both devices are now 1.26 um, and driven
+faster than the DCO at that crossing the divider counts right up to 1818 MHz (runs outside the benches).
 
-The detector and the divide-by-2 hold every row at all four. The DCO meets its frequency range and band
+The divider, the detector and the divide-by-2 hold every row at all four. The DCO meets its frequency range and band
 overlap at all four, but its bench stops on its own K check at each of them. The band group that indexes
 the kick table moves with the MIM capacitor corner, while the kick per code moves with process and
 temperature. With low R and C at ss and 125 °C, K reaches 4.02 ps at N = 14 in band 16. At the other three
@@ -238,11 +243,12 @@ plots are redrawn by `make plots`, which reruns the DCO bench at three corners a
 The loop bench (`bench/loop.sh`) first finds the DCO codes for 1 GHz at its corner with a short DCO run
 (`bench/dco_codes.sh`). The deck then holds the logic in reset across one REF edge and writes the
 warm-start registers (band, integral, control) on short REF cycles, so that the DCO starts at a known
-instant. One open-loop run of the same deck, with REF stopped after those writes, measures the DCO's
+instant. An open-loop run of the same deck, with REF stopped after those writes, measures the DCO's
 period at the search's fine code from 72 to 110 ns, once the DCO's start-up in the deck has settled (at ss
 its period still falls by 0.35 ps after 30 ns). The integral is preset with its fraction from that period
-and the search's fine step. The same run finds the first feedback edge, and the 50 MHz stream is placed so
-that REF reaches the detectors 300 ps after it. K comes from the logic's kick table, which is the same at every corner, and the warm
+and the search's fine step, and a second run at the preset's own whole code repeats the step, so that no
+thermometer carry of the fine bank lies between the code measured and the preset. The last run finds the
+first feedback edge, and the 50 MHz stream is placed so that REF reaches the detectors 300 ps after it. K comes from the logic's kick table, which is the same at every corner, and the warm
 start begins in the boost. The locked run
 lasts 50 REF cycles, with every analog block as transistors and the logic in `d_cosim`, and a 1.3 pC
 strike on divider A in cycle 20. Every logic output reaches the analog blocks through a kit inverter
@@ -262,10 +268,11 @@ excluded.
 
 The bench also runs the model on the same scenario. Beside the code search and the locked deck, the
 model's block runs (`bench/model_lib.sh`, shared with the model bench) measure what that scenario needs at
-the corner: the bands next to 1 GHz, the kick code step and start-up there, divider timing at N = 20 and the detector's
-switching point. The model reads such a partial table and fails if a run needs a band or modulus that it
-lacks. The model then warm starts at its
-own codes for 1 GHz with REF 300 ps behind the feedback, and divider A is moved 5 ns into cycle 20 by as
+the corner: the bands next to 1 GHz, each kick bit's weight, the kick lines' edge shift at 17 phases and
+the start-up there, divider timing at N = 20 and the detector's switching point. The model reads such a
+partial table and fails if a run needs a band or modulus that it lacks. Its bands are then moved onto the
+deck's DCO at the last calibration code and its switching points onto divider B's in the deck. The model
+warm starts at its own codes for 1 GHz with REF 300 ps behind the feedback, and divider A is moved 5 ns into cycle 20 by as
 many DCO periods as the strike moved it in the transistor run. `bosun-meas settle` measures divider A's
 phase against REF in both runs. A run has settled at the first cycle after which its phase error stays
 within 30 ps of the mean over cycles 15 to 19 until the strike, and its locked peak-to-peak is taken over
@@ -277,9 +284,9 @@ the spread of the model's peak to peak over 21 reruns with every band moved by �
 ## The model and the logic bench
 
 The C++ loop model (`model/`, guide in `model/README.md`) wraps the same RTL through Verilator. The model
-bench (`bench/model.sh`) measures the DCO's band table, kick unit and start-up, the divider's delay and
-duty and each detector's switching point at its corner, writes them to a parameter file in its run
-folder. `bench/noise_lib.sh` adds the DCO's period jitter and the detectors' timing noise from device
+bench (`bench/model.sh`) measures the DCO's band table, each kick bit's weight, the kick lines' edge
+shift against the DCO phase and the start-up, the divider's delay and duty and each detector's switching
+point at its corner, and writes them to a parameter file in its run folder. `bench/noise_lib.sh` adds the DCO's period jitter and the detectors' timing noise from device
 noise at the same corner (`doc/noise.md`). The bench then runs cold starts, a 1 ns phase step, jitter
 transfer over 10 to 50 ps tones, the strike sweep and the locked spectrum at every N from 10 to 20, and
 the random jitter at N = 20. The logic bench (`tb/logic_bench.cpp`) runs the loops closed around the model
@@ -293,6 +300,7 @@ extremes. The logic's registers and sequences are described in `doc/cosim.md`.
 | Folder | Contents |
 |---|---|
 | `ip/` | One hand-written SPICE subcircuit per block, and `bosun_analog.spice`, the loop's analog top level |
+| `layout/` | The DCO's gdstk script, which draws the ring with one column of coarse units so far, with its schematic, configuration and guide |
 | `rtl/` | The loop logic in SystemVerilog and its co-simulation wrapper |
 | `bench/` | The sign-off benches (bash and ngspice), and `behav/`, the behavioural blocks used to bring the loop up |
 | `meas/` | C++ measurements (edges, period, duty, TIE, lock figure, phase, settling, strike figures, switching point) and their tests |

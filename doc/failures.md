@@ -557,4 +557,7 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   CPU-minutes and the unchanged DCO bench at 277 CPU-s at tt against 459 in the run of 8a447d9. The
   same work costs up to twice the CPU time when the machine is loaded, so one run's CPU figures say
   little about a change of a few percent.
-
+- The clean-clone CI run of 54c033f took 32.7 minutes on 8 cores against 24.5 for 2a1a01e, over the 30
+  minutes aimed at. The loop bench took 16.8, 15.2 and 18.4 CPU-minutes (second calibration run) and the
+  fault reruns 534 s against 342 s, because the model's block runs now also weigh each kick bit and
+  toggle the kick lines at 17 phases, and the model bench runs at three corners for the DCO fault.

@@ -22,11 +22,11 @@ The detector deck holds REF high (the latch evaluating) and the divider output a
 
 `bosun-model jitter PARAMETERS --seed S --flicker-corner HZ --spectra FILE` runs four locked runs at N = 20 from a warm start, each of 1000 settling REF cycles and then 2^20 DCO periods (about 1 ms). The DCO gets the white period jitter on every period and, when a corner is given, flicker FM on every REF cycle. Each detector gets its timing noise on every decision. The runs have all noise, the DCO's alone, the detectors' alone and none. The output's time error against an ideal 1 ns grid is taken at every DCO edge, its spectrum found by Welch's method (Hann windows of 2^18 edges, half overlap), and integrated from 10 kHz to 25 MHz. Each run's figure includes the loop's own limit cycle, which is the figure of the run without noise.
 
-The model bench (`bench/model.sh`) runs the decks through `noise_parameters` in `bench/noise_lib.sh` at its corner, appends `dco_period_jitter_s` and `detector_noise_s` to the model's parameter file, and prints `rj_ps`. The DCO's figures, the detector's and the phase noise at 100 kHz, 1 MHz and 10 MHz are logged on standard error. The decks took 83 CPU-seconds at typical, 77 at ss and 132 at ff in the CI run of the results below, beside the bench's block fits.
+The model bench (`bench/model.sh`) runs the decks through `noise_parameters` in `bench/noise_lib.sh` at its corner, appends `dco_period_jitter_s` and `detector_noise_s` to the model's parameter file, and prints `rj_ps`. The DCO's figures, the detector's and the phase noise at 100 kHz, 1 MHz and 10 MHz are logged on standard error. The decks took 87 CPU-seconds at typical, 83 at ss and 138 at ff in the CI run of the results below, beside the bench's block fits.
 
 ## Results
 
-The figures come from the model bench at each corner in one `.ci/run` on a clean clone of commit 2a1a01e,
+The figures come from the model bench at each corner in one `.ci/run` on a clean clone of commit 54c033f,
 on the schematic, with seed 1.
 
 | Figure | tt 25 °C 1.80 V | ss 125 °C 1.71 V | ff −55 °C 1.89 V |
@@ -39,14 +39,15 @@ on the schematic, with seed 1.
 | L(1 MHz), free-running | −101.7 dBc/Hz | −99.0 dBc/Hz | −103.5 dBc/Hz |
 | L(10 MHz), free-running | −124.5 dBc/Hz | −121.6 dBc/Hz | −126.0 dBc/Hz |
 | Detector timing noise, rms a decision | 0.064 ps | 0.107 ps | 0.056 ps |
-| Random jitter, 10 kHz to 25 MHz, all noise (`rj_ps`) | 2.99 ps | 3.37 ps | 2.88 ps |
-| DCO noise alone | 3.01 ps | 3.39 ps | 2.90 ps |
-| Detector noise alone | 2.72 ps | 2.77 ps | 2.52 ps |
-| Without noise (limit cycle) | 2.69 ps | 2.86 ps | 2.50 ps |
-| Boosted kicks in 2^20 DCO periods, all noise | 0 | 42 | 0 |
+| Random jitter, 10 kHz to 25 MHz, all noise (`rj_ps`) | 2.81 ps | 3.26 ps | 2.74 ps |
+| DCO noise alone | 2.81 ps | 3.31 ps | 2.75 ps |
+| Detector noise alone | 2.65 ps | 2.80 ps | 2.64 ps |
+| Without noise (limit cycle) | 2.50 ps | 2.85 ps | 2.67 ps |
+| Boosted kicks in 2^20 DCO periods, all noise | 0 | 39 | 0 |
 
-The loop's own dither dominates at every corner, and the device noise adds 0.3 to 0.5 ps to it. At ss
-the DCO's noise now sets off 42 boosts in the run, because the low-gear K there is three quarter units. √20 × σ is 0.7 to 1.1 ps, under the low-gear K,
+The loop's own dither dominates at every corner, and the device noise adds 0.1 to 0.4 ps to it. The model
+now carries the kick lines' edge shift as well (`model/README.md`). At ss
+the DCO's noise sets off 39 boosts in the run, because the low-gear K there is three quarter units. √20 × σ is 0.7 to 1.1 ps, under the low-gear K,
 so the loop tracks the DCO's noise without slewing. The specification's limit is 15 ps rms at typical.
 
 ![Phase noise by source at typical](plots/phase_noise_tt.png)
