@@ -205,9 +205,9 @@ DECK
 # Write the circuit of a toggling kick: every line at DC for coarse $2, fine $3 and hold, but slow
 # kick bits 4 and 5 (a 12K boost's 48 codes), which their bit drivers raise at $4 seconds and then
 # toggle every $5 seconds, $6 times in all, each from an 80 ps logic edge as the loop deck's flops give
-toggle_lines="kick_slow4 kick_slow5"
 dco_toggle_circuit() {
-    local title=$1 code=$2 fine=$3 first=$4 interval=$5 count=$6 name level bit k pwl high
+    local title=$1 code=$2 fine=$3 first=$4 interval=$5 count=$6 name level bit pwl
+    local toggle_lines="kick_slow4 kick_slow5"
     dco_deck_head "$title"
     echo "* lines at DC through the driver's resistance"
     for name in "${DCO_CONTROLS[@]}"; do

@@ -319,21 +319,26 @@ transistor_settle=$(awk '$1 == "settle_cycles:" {print $2}' <<< "$settle_out")
 transistor_pp=$(awk '$1 == "pp_ps:" {print $2}' <<< "$settle_out")
 divider_shift=$(awk '$1 == "divider_shift:" {print $2}' <<< "$settle_out")
 
+# Move every band of a model parameter file by $1 seconds, to standard output
+shift_bands() {
+    awk -v d="$1" '$1 == "band" { printf "band %d %.6e %.6e\n", $2, $3 + d, $4 + d; next } { print }' "$2"
+}
+
 # Move the model's bands onto this deck's DCO at the last calibration code, and its detectors onto
 # this deck's switching point
 # The block runs drive the DCO alone, whose period differs from this deck's at the same codes by up
-# to about 1 ps (0.05 to 0.96 ps at the three corners). Left there,
-# the model locks at another fraction of the fine LSB than the transistors, and its delta-sigma
-# pattern and locked peak to peak follow that fraction.
+# to about 1 ps (0.05 to 0.96 ps at the three corners). Left there, the model locks at another
+# fraction of the fine LSB than the transistors, and its delta-sigma pattern and locked peak to peak
+# follow that fraction.
 anchor=$(awk -v band="$coarse" -v f="$fine" -v p="$period_cal" '$1 == "band" && $2 == band {
     printf "%.6e", p - ($3 + ($4 - $3) * f / 255); found = 1 } END { exit !found }' "$RUN/model_parameters.txt") \
     || { echo "loop: the model's bands lack band $coarse, where the deck was calibrated" >&2; exit 1; }
 # The detectors' switching point is taken from divider B's decisions here as well, because the
 # detector's block run sees other edges and differs from it by 3 to 5 ps. Both loops are drawn
 # alike, so divider A's is taken to be the same.
-awk -v d="$anchor" -v s="$switch_b" '$1 == "band" { printf "band %d %.6e %.6e\n", $2, $3 + d, $4 + d; next }
+shift_bands "$anchor" "$RUN/model_parameters.txt" | awk -v s="$switch_b" '
     $1 == "switch_a_s" || $1 == "switch_b_s" { printf "%s = %.6e\n", $1, s * 1e-12; next } { print }' \
-    "$RUN/model_parameters.txt" > "$RUN/model_anchored.txt"
+    > "$RUN/model_anchored.txt"
 echo "loop: the model's bands moved by $(awk -v d="$anchor" 'BEGIN { printf "%.3f", d * 1e12 }') ps onto the deck's DCO at coarse $coarse, fine $fine, and its switching points to $switch_b ps" >&2
 
 # Run the model on the same scenario, with divider A moved as the strike moved it here
@@ -350,8 +355,7 @@ model_pp=$(read_figure model_loop.out pp_phase_ps)
 # Rerun the model with every band moved by -0.1 to +0.1 ps, to show how far the locked peak to
 # peak of one 16-cycle window moves with the fine code's delta-sigma carries
 for step in $(seq -10 10); do
-    awk -v d="$step" '$1 == "band" { printf "band %d %.6e %.6e\n", $2, $3 + d * 1e-14, $4 + d * 1e-14; next } { print }' \
-        "$RUN/model_anchored.txt" > "$RUN/model_offset.txt"
+    shift_bands "${step}e-14" "$RUN/model_anchored.txt" > "$RUN/model_offset.txt"
     "$MODEL" loop "$RUN/model_offset.txt" --lag "$LEAD_PS" --cycles "$CYCLES" --strike-cycle "$STRIKE_CYCLE" \
         --shift "$divider_shift" 2> /dev/null | awk '$1 == "pp_phase_ps" { print $3 }'
 done > "$RUN/model_pp_spread.txt"

@@ -84,6 +84,7 @@ model_parameters() {
         # weigh each kick bit alone at the fine code for 1 GHz in that band
         cat <<'DECK'
 let fine = floor(255*(1e-9 - period_fine0[code])/(period_fine255[code] - period_fine0[code]) + 0.5)
+echo "kick_fine: $&fine"
 let fine = fine*(fine ge 0) - (fine gt 255)*(fine - 255)
 let tp = 1.2e-9
 DECK
@@ -139,9 +140,9 @@ DECK
     start_max=$(read_value model_dco.log start_max_s)
     kick_band=$(awk -v b="$kick_band" 'BEGIN { printf "%d", b }')
 
-    # Find the fine code for 1 GHz in that band from the two ends
-    fine_1g=$(awk -v band="$kick_band" '$1 == band && $2 == 0 { p0 = $3 } $1 == band && $2 == 255 { p1 = $3 }
-        END { f = int(255 * (1e-9 - p0) / (p1 - p0) + 0.5); if (f < 0 || f > 255) exit 1; print f }' "$RUN/model_bands.txt") \
+    # Take the fine code for 1 GHz in that band, where the deck weighed the kick bits
+    fine_1g=$(read_value model_dco.log kick_fine)
+    fine_1g=$(awk -v f="$fine_1g" 'BEGIN { if (f < 0 || f > 255 || f != int(f)) exit 1; printf "%d", f }') \
         || { echo "$tag: band $kick_band does not hold 1 GHz" >&2; exit 1; }
     echo "$tag: 1 GHz in band $kick_band near fine $fine_1g; kick bits sum to $(awk -v s="$kick_slow" -v f="$kick_fast" \
         'BEGIN { printf "%.3f ps slow and %.3f ps fast per DCO period", s * 1e12, f * 1e12 }')" >&2

@@ -472,9 +472,9 @@ Each entry gives the symptom, its cause and the fix, in the order met.
 - After the pair-offset resize the loop bench at tt settled at cycle 12 on transistors and at cycle 9 in
   the model (25 %, CI run of 2a1a01e). The transistors' pull-in crossed zero at +1.3 ps, just short of
   their switching point, so the boost ran one more cycle and overshot to +39 ps. The model pulls in
-  faster (35 against 33 ps a cycle at 12K, 12.4 against 5.3 ps in the first cycle). With the clock
-  buffer candidate of branch divider-cold the settling agrees (0 %) but the peak to peak reads 28 %, so
-  both rows turn on one trajectory.
+  faster (35 against 33 ps a cycle at 12K, 12.4 against 5.3 ps in the first cycle). With the divider
+  clock buffer's PMOS at 1.26 um alone (a candidate run outside CI) the settling agreed (0 %) but the
+  peak to peak read 28 %, so both rows turned on one trajectory.
 - Attempt 1: the model carries each kick bit's own weight, each weighed alone over 24 periods at a
   fixed step of a two-hundredth of the period in the band of 1 GHz, as the DCO bench weighs its light
   bits. The bits are close to binary: at tt the fast half's code 48 weighs 47.0 codes and the slow
