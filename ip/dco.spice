@@ -7,6 +7,12 @@
 + kick_slow0 kick_slow1 kick_slow2 kick_slow3 kick_slow4 kick_slow5 kick_slow6 kick_slow7
 + kick_fast0 kick_fast1 kick_fast2 kick_fast3 kick_fast4 kick_fast5 kick_fast6 kick_fast7 out
 
+* capacitance corner of the wire estimates
+* The kit sets sw_fox_cap to 0.81, 1 or 1.19 at its low, nominal and high C corners. It picks Magic's
+* met3 figures for the bottom plates (styles lrlc, nominal and hrhc) and scales the other estimates.
+.param plate_area = {sw_fox_cap > 1.1 ? 16.3e-18 : sw_fox_cap < 0.9 ? 10.2e-18 : 12.37e-18}
+.param plate_edge = {sw_fox_cap > 1.1 ? 47.38e-18 : sw_fox_cap < 0.9 ? 36.05e-18 : 40.99e-18}
+
 * enable and header
 XENP en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two gates only
 XENN en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives two gates only
@@ -24,70 +30,113 @@ XRN3 ring1 ring3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 m=4 ad=0.3625 as=0.36
 CW1 ring1 vss 15f $ wire load estimate
 CW2 ring2 vss 15f $ wire load estimate
 CW3 ring3 vss 15f $ wire load estimate
+CR1 ring1 vss {5e-15*sw_fox_cap} $ routing to its array: 30 um of met2 at 0.1 fF/um and a 25 um met4 spine along the array at 0.08 fF/um
+CR2 ring2 vss {5e-15*sw_fox_cap} $ as ring1, with the inverters placed between the three arrays
+CR3 ring3 vss {5e-15*sw_fox_cap} $ as ring1
 
 * coarse bank on ring1
 * Each bank node has a minimum PMOS to its ring node, gated by the same coarse line. An off unit's
 * bottom plate then follows the ring with no charge on its MIM, as it does after enable, instead of
 * floating behind an open switch and drifting for microseconds after a code change. The PMOS conducts
 * while the ring node is high, and an on unit's plate is held at vss with its PMOS off.
+* The units of a bit share one met3 bottom plate, on a pitch of the unit plus the 0.84 um MIM spacing,
+* and the plate reaches 0.14 um past the outer units. An off unit's plate sits behind a MIM about 20
+* times larger, so the kit's MIM model, which has no bottom plate, misses a load of nearly the whole
+* plate on the ring node.
 XC1_0 ring1 bank1_0 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit of 10.6 fF at tt; 63 units per stage set the range
 XS1_0 bank1_0 coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ one switch per unit keeps the steps equal; ron x unit is 30 ps at ss (ron_nfet, 0.15)
 XT1_0 bank1_0 coarse0 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: 10 kohm at ss (ron_pfet, 0.15) brings 32 units to the ring level in about 4 ns; off while its unit is on
+CP1_0 bank1_0 vss {plate_area*2.43*2.43 + plate_edge*9.72} $ one met3 plate under the bit's 1 unit, 2.43 x 2.43 um with nothing drawn under it
+CB1_0 bank1_0 vss {0.37e-15*sw_fox_cap} $ li and met1 strap along 1 switch drain at 0.7 um pitch and a 3 um run to the plate, 3.7 um at 0.1 fF/um
 XC1_1 ring1 bank1_1 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=2 $ 2 units
 XS1_1 bank1_1 coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=2 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 2 unit switches
 XT1_1 bank1_1 coarse1 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0; one device per bank node, not per unit, keeps its 0.5 fF of junction off the ring
+CP1_1 bank1_1 vss {plate_area*5.42*2.43 + plate_edge*15.70} $ one met3 plate under the bit's 2 units, 5.42 x 2.43 um with nothing drawn under it
+CB1_1 bank1_1 vss {0.44e-15*sw_fox_cap} $ li and met1 strap along 2 switch drains at 0.7 um pitch and a 3 um run to the plate, 4.4 um at 0.1 fF/um
 XC1_2 ring1 bank1_2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=4 $ 4 units
 XS1_2 bank1_2 coarse2 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=4 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 4 unit switches
 XT1_2 bank1_2 coarse2 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0; one device per bank node, not per unit, keeps its 0.5 fF of junction off the ring
+CP1_2 bank1_2 vss {plate_area*5.42*5.42 + plate_edge*21.68} $ one met3 plate under the bit's 4 units, 5.42 x 5.42 um with nothing drawn under it
+CB1_2 bank1_2 vss {0.58e-15*sw_fox_cap} $ li and met1 strap along 4 switch drains at 0.7 um pitch and a 3 um run to the plate, 5.8 um at 0.1 fF/um
 XC1_3 ring1 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=8 $ 8 units
 XS1_3 bank1_3 coarse3 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=8 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 8 unit switches
 XT1_3 bank1_3 coarse3 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0; one device per bank node, not per unit, keeps its 0.5 fF of junction off the ring
+CP1_3 bank1_3 vss {plate_area*11.4*5.42 + plate_edge*33.64} $ one met3 plate under the bit's 8 units, 11.4 x 5.42 um with nothing drawn under it
+CB1_3 bank1_3 vss {0.86e-15*sw_fox_cap} $ li and met1 strap along 8 switch drains at 0.7 um pitch and a 3 um run to the plate, 8.6 um at 0.1 fF/um
 XC1_4 ring1 bank1_4 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=16 $ 16 units
 XS1_4 bank1_4 coarse4 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=16 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 16 unit switches
 XT1_4 bank1_4 coarse4 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0; one device per bank node, not per unit, keeps its 0.5 fF of junction off the ring
+CP1_4 bank1_4 vss {plate_area*11.4*11.4 + plate_edge*45.60} $ one met3 plate under the bit's 16 units, 11.4 x 11.4 um with nothing drawn under it
+CB1_4 bank1_4 vss {1.42e-15*sw_fox_cap} $ li and met1 strap along 16 switch drains at 0.7 um pitch and a 3 um run to the plate, 14.2 um at 0.1 fF/um
 XC1_5 ring1 bank1_5 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=32 $ 32 units
 XS1_5 bank1_5 coarse5 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=32 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 32 unit switches
 XT1_5 bank1_5 coarse5 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0; one device per bank node, not per unit, keeps its 0.5 fF of junction off the ring
+CP1_5 bank1_5 vss {plate_area*23.36*11.4 + plate_edge*69.52} $ one met3 plate under the bit's 32 units, 23.36 x 11.4 um with nothing drawn under it
+CB1_5 bank1_5 vss {2.54e-15*sw_fox_cap} $ li and met1 strap along 32 switch drains at 0.7 um pitch and a 3 um run to the plate, 25.4 um at 0.1 fF/um
 
 * coarse bank on ring2
 XC2_0 ring2 bank2_0 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ 1 unit
 XS2_0 bank2_0 coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 1 unit switch
 XT2_0 bank2_0 coarse0 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
+CP2_0 bank2_0 vss {plate_area*2.43*2.43 + plate_edge*9.72} $ as on ring1
+CB2_0 bank2_0 vss {0.37e-15*sw_fox_cap} $ as on ring1
 XC2_1 ring2 bank2_1 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=2 $ 2 units
 XS2_1 bank2_1 coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=2 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 2 unit switches
 XT2_1 bank2_1 coarse1 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
+CP2_1 bank2_1 vss {plate_area*5.42*2.43 + plate_edge*15.70} $ as on ring1
+CB2_1 bank2_1 vss {0.44e-15*sw_fox_cap} $ as on ring1
 XC2_2 ring2 bank2_2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=4 $ 4 units
 XS2_2 bank2_2 coarse2 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=4 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 4 unit switches
 XT2_2 bank2_2 coarse2 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
+CP2_2 bank2_2 vss {plate_area*5.42*5.42 + plate_edge*21.68} $ as on ring1
+CB2_2 bank2_2 vss {0.58e-15*sw_fox_cap} $ as on ring1
 XC2_3 ring2 bank2_3 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=8 $ 8 units
 XS2_3 bank2_3 coarse3 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=8 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 8 unit switches
 XT2_3 bank2_3 coarse3 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
+CP2_3 bank2_3 vss {plate_area*11.4*5.42 + plate_edge*33.64} $ as on ring1
+CB2_3 bank2_3 vss {0.86e-15*sw_fox_cap} $ as on ring1
 XC2_4 ring2 bank2_4 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=16 $ 16 units
 XS2_4 bank2_4 coarse4 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=16 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 16 unit switches
 XT2_4 bank2_4 coarse4 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
+CP2_4 bank2_4 vss {plate_area*11.4*11.4 + plate_edge*45.60} $ as on ring1
+CB2_4 bank2_4 vss {1.42e-15*sw_fox_cap} $ as on ring1
 XC2_5 ring2 bank2_5 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=32 $ 32 units
 XS2_5 bank2_5 coarse5 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=32 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 32 unit switches
 XT2_5 bank2_5 coarse5 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
+CP2_5 bank2_5 vss {plate_area*23.36*11.4 + plate_edge*69.52} $ as on ring1
+CB2_5 bank2_5 vss {2.54e-15*sw_fox_cap} $ as on ring1
 
 * coarse bank on ring3
 XC3_0 ring3 bank3_0 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ 1 unit
 XS3_0 bank3_0 coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 1 unit switch
 XT3_0 bank3_0 coarse0 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
+CP3_0 bank3_0 vss {plate_area*2.43*2.43 + plate_edge*9.72} $ as on ring1
+CB3_0 bank3_0 vss {0.37e-15*sw_fox_cap} $ as on ring1
 XC3_1 ring3 bank3_1 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=2 $ 2 units
 XS3_1 bank3_1 coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=2 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 2 unit switches
 XT3_1 bank3_1 coarse1 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
+CP3_1 bank3_1 vss {plate_area*5.42*2.43 + plate_edge*15.70} $ as on ring1
+CB3_1 bank3_1 vss {0.44e-15*sw_fox_cap} $ as on ring1
 XC3_2 ring3 bank3_2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=4 $ 4 units
 XS3_2 bank3_2 coarse2 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=4 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 4 unit switches
 XT3_2 bank3_2 coarse2 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
+CP3_2 bank3_2 vss {plate_area*5.42*5.42 + plate_edge*21.68} $ as on ring1
+CB3_2 bank3_2 vss {0.58e-15*sw_fox_cap} $ as on ring1
 XC3_3 ring3 bank3_3 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=8 $ 8 units
 XS3_3 bank3_3 coarse3 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=8 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 8 unit switches
 XT3_3 bank3_3 coarse3 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
+CP3_3 bank3_3 vss {plate_area*11.4*5.42 + plate_edge*33.64} $ as on ring1
+CB3_3 bank3_3 vss {0.86e-15*sw_fox_cap} $ as on ring1
 XC3_4 ring3 bank3_4 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=16 $ 16 units
 XS3_4 bank3_4 coarse4 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=16 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 16 unit switches
 XT3_4 bank3_4 coarse4 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
+CP3_4 bank3_4 vss {plate_area*11.4*11.4 + plate_edge*45.60} $ as on ring1
+CB3_4 bank3_4 vss {1.42e-15*sw_fox_cap} $ as on ring1
 XC3_5 ring3 bank3_5 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=32 $ 32 units
 XS3_5 bank3_5 coarse5 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=32 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 32 unit switches
 XT3_5 bank3_5 coarse5 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
+CP3_5 bank3_5 vss {plate_area*23.36*11.4 + plate_edge*69.52} $ as on ring1
+CB3_5 bank3_5 vss {2.54e-15*sw_fox_cap} $ as on ring1
 
 * fine bank on ring1
 * A unit is a PMOS gate on the ring node with source and drain on its control line. A high line lets
@@ -112,6 +161,7 @@ XFB0 fine_bin0 ring1 fine_bin0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12
 XFB1 fine_bin1 ring1 fine_bin1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=2 ad=0.09135 as=0.09135 pd=1.065 ps=1.065 $ 2 LSB
 XFB2 fine_bin2 ring1 fine_bin2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=4 ad=0.07612 as=0.07612 pd=0.8875 ps=0.8875 $ 4 LSB
 XFB3 fine_bin3 ring1 fine_bin3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=8 ad=0.06851 as=0.06851 pd=0.7987 ps=0.7987 $ 8 LSB
+CFW ring1 vss {18e-15*sw_fox_cap} $ gate wiring of 255 fingers: a poly bar shared by two rows, endcaps and a met1 spine, 0.07 fF a finger
 
 * kick bank on ring1
 * A kick code is a quarter unit, and bit 2 is one unit. Even a minimum PMOS gate is 7.3 ps per REF
@@ -170,6 +220,52 @@ XKFP7A kick_fast7 ring1 kick_fast7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 m=
 XKFP7B kick_fast7 ring1 kick_fast7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=8 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 5 nm longer to make up the charge lost in the line's driver
 XKFP7C kick_fast7 ring1 kick_fast7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.205 m=8 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 10 nm longer for the same reason
 XKFN7 kick_fast7 ring1 kick_fast7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.0628 as=0.0628 pd=0.7322 ps=0.7322 $ pairs with every group above
+CKW ring1 vss {18e-15*sw_fox_cap} $ gate wiring of the two halves' 260 fingers, as the fine bank
+
+* control line wiring
+* Each line runs about 20 um of met2 from the port and straps its fingers' diffusion. A coarse line also
+* crosses the three arrays and carries the poly gates of its switches.
+CLC0 coarse0 vss {8e-15*sw_fox_cap}
+CLC1 coarse1 vss {8e-15*sw_fox_cap}
+CLC2 coarse2 vss {9e-15*sw_fox_cap}
+CLC3 coarse3 vss {10e-15*sw_fox_cap}
+CLC4 coarse4 vss {11e-15*sw_fox_cap}
+CLC5 coarse5 vss {15e-15*sw_fox_cap}
+CLFT0 fine_therm0 vss {3e-15*sw_fox_cap}
+CLFT1 fine_therm1 vss {3e-15*sw_fox_cap}
+CLFT2 fine_therm2 vss {3e-15*sw_fox_cap}
+CLFT3 fine_therm3 vss {3e-15*sw_fox_cap}
+CLFT4 fine_therm4 vss {3e-15*sw_fox_cap}
+CLFT5 fine_therm5 vss {3e-15*sw_fox_cap}
+CLFT6 fine_therm6 vss {3e-15*sw_fox_cap}
+CLFT7 fine_therm7 vss {3e-15*sw_fox_cap}
+CLFT8 fine_therm8 vss {3e-15*sw_fox_cap}
+CLFT9 fine_therm9 vss {3e-15*sw_fox_cap}
+CLFT10 fine_therm10 vss {3e-15*sw_fox_cap}
+CLFT11 fine_therm11 vss {3e-15*sw_fox_cap}
+CLFT12 fine_therm12 vss {3e-15*sw_fox_cap}
+CLFT13 fine_therm13 vss {3e-15*sw_fox_cap}
+CLFT14 fine_therm14 vss {3e-15*sw_fox_cap}
+CLFB0 fine_bin0 vss {2e-15*sw_fox_cap}
+CLFB1 fine_bin1 vss {2e-15*sw_fox_cap}
+CLFB2 fine_bin2 vss {2e-15*sw_fox_cap}
+CLFB3 fine_bin3 vss {2e-15*sw_fox_cap}
+CLKS0 kick_slow0 vss {2e-15*sw_fox_cap}
+CLKS1 kick_slow1 vss {2e-15*sw_fox_cap}
+CLKS2 kick_slow2 vss {2e-15*sw_fox_cap}
+CLKS3 kick_slow3 vss {2e-15*sw_fox_cap}
+CLKS4 kick_slow4 vss {3e-15*sw_fox_cap}
+CLKS5 kick_slow5 vss {3e-15*sw_fox_cap}
+CLKS6 kick_slow6 vss {4e-15*sw_fox_cap}
+CLKS7 kick_slow7 vss {5e-15*sw_fox_cap}
+CLKF0 kick_fast0 vss {2e-15*sw_fox_cap}
+CLKF1 kick_fast1 vss {2e-15*sw_fox_cap}
+CLKF2 kick_fast2 vss {2e-15*sw_fox_cap}
+CLKF3 kick_fast3 vss {2e-15*sw_fox_cap}
+CLKF4 kick_fast4 vss {3e-15*sw_fox_cap}
+CLKF5 kick_fast5 vss {3e-15*sw_fox_cap}
+CLKF6 kick_fast6 vss {4e-15*sw_fox_cap}
+CLKF7 kick_fast7 vss {5e-15*sw_fox_cap}
 
 * output buffer
 XB1P buf ring2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ small load on the ring node
