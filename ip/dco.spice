@@ -16,23 +16,23 @@
 * enable and header
 XENP en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two gates only
 XENN en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives two gates only
-XHDR vring en_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=8 ad=0.8156 as=0.8156 pd=5.951 ps=5.951 $ 40 um drops about 0.1 V at 1 GHz, a light starve
+XHDR vring en_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=12 ad=0.8156 as=0.8156 pd=5.951 ps=5.951 $ 60 um, a light starve that still leaves f_high at ss above 1.2 GHz with the wire estimates
 XDIS ring2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: holds ring2 and out low while disabled, so the buffer draws no crowbar current and start-up begins from one state
 XVDIS vring en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drains the ring supply while disabled, so every ring node and coarse bottom plate start at 0 V; a unit left charged across its MIM bleeds off through its open switch for microseconds and pulls the frequency
 
 * ring
-XRP1 ring2 ring1 vring vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=8 ad=0.3262 as=0.3262 pd=2.576 ps=2.576 $ 16 um at L = 0.15: at 0.3 f_high at ss falls under 1 GHz; ron_pfet is 4.4 x ron_nfet (delay.csv)
-XRN1 ring2 ring1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 m=4 ad=0.3625 as=0.3625 pd=2.862 ps=2.862 $ 8 um at L = 0.3 for flicker noise; sets the capacitance per stage and so the LSB in ps
-XRP2 ring3 ring2 vring vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=8 ad=0.3262 as=0.3262 pd=2.576 ps=2.576 $ as stage 1
-XRN2 ring3 ring2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 m=4 ad=0.3625 as=0.3625 pd=2.862 ps=2.862 $ as stage 1
-XRP3 ring1 ring3 vring vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=8 ad=0.3262 as=0.3262 pd=2.576 ps=2.576 $ as stage 1
-XRN3 ring1 ring3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 m=4 ad=0.3625 as=0.3625 pd=2.862 ps=2.862 $ as stage 1
+XRP1 ring2 ring1 vring vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 m=8 ad=0.3751 as=0.3751 pd=2.913 ps=2.913 $ 18.4 um at L = 0.15, twice the NMOS, as ron_pfet is 4.4 x ron_nfet (delay.csv)
+XRN1 ring2 ring1 vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 m=4 ad=0.4169 as=0.4169 pd=3.237 ps=3.237 $ 9.2 um at L = 0.15, because at L = 0.3 the ring with its estimated wiring reached only 1.16 GHz at ss even 25 % wider
+XRP2 ring3 ring2 vring vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 m=8 ad=0.3751 as=0.3751 pd=2.913 ps=2.913 $ as stage 1
+XRN2 ring3 ring2 vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 m=4 ad=0.4169 as=0.4169 pd=3.237 ps=3.237 $ as stage 1
+XRP3 ring1 ring3 vring vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 m=8 ad=0.3751 as=0.3751 pd=2.913 ps=2.913 $ as stage 1
+XRN3 ring1 ring3 vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 m=4 ad=0.4169 as=0.4169 pd=3.237 ps=3.237 $ as stage 1
 CW1 ring1 vss 15f $ wire load estimate
 CW2 ring2 vss 15f $ wire load estimate
 CW3 ring3 vss 15f $ wire load estimate
-CR1 ring1 vss {5e-15*sw_fox_cap} $ routing to its array: 30 um of met2 at 0.1 fF/um and a 25 um met4 spine along the array at 0.08 fF/um
-CR2 ring2 vss {5e-15*sw_fox_cap} $ as ring1, with the inverters placed between the three arrays
-CR3 ring3 vss {5e-15*sw_fox_cap} $ as ring1
+CR1 ring1 vss {6e-15*sw_fox_cap} $ routing to its array: 30 um of met2 at 0.1 fF/um and a 40 um met4 spine along the array at 0.08 fF/um
+CR2 ring2 vss {6e-15*sw_fox_cap} $ as ring1, with the inverters placed between the three arrays
+CR3 ring3 vss {6e-15*sw_fox_cap} $ as ring1
 
 * coarse bank on ring1
 * Each bank node has a minimum PMOS to its ring node, gated by the same coarse line. An off unit's
@@ -43,124 +43,124 @@ CR3 ring3 vss {5e-15*sw_fox_cap} $ as ring1
 * and the plate reaches 0.14 um past the outer units. An off unit's plate sits behind a MIM about 20
 * times larger, so the kit's MIM model, which has no bottom plate, misses a load of nearly the whole
 * plate on the ring node.
-XC1_0 ring1 bank1_0 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ unit of 10.6 fF at tt; 63 units per stage set the range
-XS1_0 bank1_0 coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ one switch per unit keeps the steps equal; ron x unit is 30 ps at ss (ron_nfet, 0.15)
+XC1_0 ring1 bank1_0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit of 14 fF at tt, and 63 units per stage reach 500 MHz at ff with about 6 % to spare
+XS1_0 bank1_0 coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ one switch per unit keeps the steps equal, ron x unit is 30 ps at ss (ron_nfet, 0.15)
 XT1_0 bank1_0 coarse0 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: 10 kohm at ss (ron_pfet, 0.15) brings 32 units to the ring level in about 4 ns; off while its unit is on
-CP1_0 bank1_0 vss {plate_area*2.43*2.43 + plate_edge*9.72} $ one met3 plate under the bit's 1 unit, 2.43 x 2.43 um with nothing drawn under it
-CB1_0 bank1_0 vss {0.37e-15*sw_fox_cap} $ li and met1 strap along 1 switch drain at 0.7 um pitch and a 3 um run to the plate, 3.7 um at 0.1 fF/um
-XC1_1 ring1 bank1_1 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=2 $ 2 units
-XS1_1 bank1_1 coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=2 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 2 unit switches
+CP1_0 bank1_0 vss {plate_area*2.78*2.78 + plate_edge*11.12} $ one met3 plate under the bit's 1 unit in a row, 2.78 x 2.78 um
+CB1_0 bank1_0 vss {0.1e-15*sw_fox_cap} $ via stack from the plate to each switch drain below its edge and 1 um of li, 0.1 fF a unit
+XC1_1 ring1 bank1_1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=2 $ 2 units
+XS1_1 bank1_1 coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 2 unit switches
 XT1_1 bank1_1 coarse1 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0; one device per bank node, not per unit, keeps its 0.5 fF of junction off the ring
-CP1_1 bank1_1 vss {plate_area*5.42*2.43 + plate_edge*15.70} $ one met3 plate under the bit's 2 units, 5.42 x 2.43 um with nothing drawn under it
-CB1_1 bank1_1 vss {0.44e-15*sw_fox_cap} $ li and met1 strap along 2 switch drains at 0.7 um pitch and a 3 um run to the plate, 4.4 um at 0.1 fF/um
-XC1_2 ring1 bank1_2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=4 $ 4 units
-XS1_2 bank1_2 coarse2 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=4 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 4 unit switches
+CP1_1 bank1_1 vss {plate_area*6.12*2.78 + plate_edge*17.80} $ one met3 plate under the bit's 2 units in a row, 6.12 x 2.78 um
+CB1_1 bank1_1 vss {0.2e-15*sw_fox_cap} $ as bit 0, for each unit
+XC1_2 ring1 bank1_2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=4 $ 4 units
+XS1_2 bank1_2 coarse2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=4 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 4 unit switches
 XT1_2 bank1_2 coarse2 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0; one device per bank node, not per unit, keeps its 0.5 fF of junction off the ring
-CP1_2 bank1_2 vss {plate_area*5.42*5.42 + plate_edge*21.68} $ one met3 plate under the bit's 4 units, 5.42 x 5.42 um with nothing drawn under it
-CB1_2 bank1_2 vss {0.58e-15*sw_fox_cap} $ li and met1 strap along 4 switch drains at 0.7 um pitch and a 3 um run to the plate, 5.8 um at 0.1 fF/um
-XC1_3 ring1 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=8 $ 8 units
-XS1_3 bank1_3 coarse3 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=8 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 8 unit switches
+CP1_2 bank1_2 vss {plate_area*12.80*2.78 + plate_edge*31.16} $ one met3 plate under the bit's 4 units in a row, 12.80 x 2.78 um
+CB1_2 bank1_2 vss {0.4e-15*sw_fox_cap} $ as bit 0, for each unit
+XC1_3 ring1 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=8 $ 8 units
+XS1_3 bank1_3 coarse3 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 8 unit switches
 XT1_3 bank1_3 coarse3 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0; one device per bank node, not per unit, keeps its 0.5 fF of junction off the ring
-CP1_3 bank1_3 vss {plate_area*11.4*5.42 + plate_edge*33.64} $ one met3 plate under the bit's 8 units, 11.4 x 5.42 um with nothing drawn under it
-CB1_3 bank1_3 vss {0.86e-15*sw_fox_cap} $ li and met1 strap along 8 switch drains at 0.7 um pitch and a 3 um run to the plate, 8.6 um at 0.1 fF/um
-XC1_4 ring1 bank1_4 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=16 $ 16 units
-XS1_4 bank1_4 coarse4 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=16 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 16 unit switches
+CP1_3 bank1_3 vss {plate_area*26.16*2.78 + plate_edge*57.88} $ one met3 plate under the bit's 8 units in a row, 26.16 x 2.78 um
+CB1_3 bank1_3 vss {0.8e-15*sw_fox_cap} $ as bit 0, for each unit
+XC1_4 ring1 bank1_4 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=16 $ 16 units
+XS1_4 bank1_4 coarse4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=16 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 16 unit switches
 XT1_4 bank1_4 coarse4 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0; one device per bank node, not per unit, keeps its 0.5 fF of junction off the ring
-CP1_4 bank1_4 vss {plate_area*11.4*11.4 + plate_edge*45.60} $ one met3 plate under the bit's 16 units, 11.4 x 11.4 um with nothing drawn under it
-CB1_4 bank1_4 vss {1.42e-15*sw_fox_cap} $ li and met1 strap along 16 switch drains at 0.7 um pitch and a 3 um run to the plate, 14.2 um at 0.1 fF/um
-XC1_5 ring1 bank1_5 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=32 $ 32 units
-XS1_5 bank1_5 coarse5 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=32 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 32 unit switches
+CP1_4 bank1_4 vss {2*(plate_area*26.16*2.78 + plate_edge*57.88)} $ 2 met3 plates of 8 units in a row, 26.16 x 2.78 um each
+CB1_4 bank1_4 vss {1.6e-15*sw_fox_cap} $ as bit 0, for each unit
+XC1_5 ring1 bank1_5 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=32 $ 32 units
+XS1_5 bank1_5 coarse5 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=32 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 32 unit switches
 XT1_5 bank1_5 coarse5 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0; one device per bank node, not per unit, keeps its 0.5 fF of junction off the ring
-CP1_5 bank1_5 vss {plate_area*23.36*11.4 + plate_edge*69.52} $ one met3 plate under the bit's 32 units, 23.36 x 11.4 um with nothing drawn under it
-CB1_5 bank1_5 vss {2.54e-15*sw_fox_cap} $ li and met1 strap along 32 switch drains at 0.7 um pitch and a 3 um run to the plate, 25.4 um at 0.1 fF/um
+CP1_5 bank1_5 vss {4*(plate_area*26.16*2.78 + plate_edge*57.88)} $ 4 met3 plates of 8 units in a row, 26.16 x 2.78 um each
+CB1_5 bank1_5 vss {3.2e-15*sw_fox_cap} $ as bit 0, for each unit
 
 * coarse bank on ring2
-XC2_0 ring2 bank2_0 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ 1 unit
-XS2_0 bank2_0 coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 1 unit switch
+XC2_0 ring2 bank2_0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 1 unit
+XS2_0 bank2_0 coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 1 unit switch
 XT2_0 bank2_0 coarse0 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP2_0 bank2_0 vss {plate_area*2.43*2.43 + plate_edge*9.72} $ as on ring1
-CB2_0 bank2_0 vss {0.37e-15*sw_fox_cap} $ as on ring1
-XC2_1 ring2 bank2_1 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=2 $ 2 units
-XS2_1 bank2_1 coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=2 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 2 unit switches
+CP2_0 bank2_0 vss {plate_area*2.78*2.78 + plate_edge*11.12} $ as on ring1
+CB2_0 bank2_0 vss {0.1e-15*sw_fox_cap} $ as on ring1
+XC2_1 ring2 bank2_1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=2 $ 2 units
+XS2_1 bank2_1 coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 2 unit switches
 XT2_1 bank2_1 coarse1 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP2_1 bank2_1 vss {plate_area*5.42*2.43 + plate_edge*15.70} $ as on ring1
-CB2_1 bank2_1 vss {0.44e-15*sw_fox_cap} $ as on ring1
-XC2_2 ring2 bank2_2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=4 $ 4 units
-XS2_2 bank2_2 coarse2 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=4 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 4 unit switches
+CP2_1 bank2_1 vss {plate_area*6.12*2.78 + plate_edge*17.80} $ as on ring1
+CB2_1 bank2_1 vss {0.2e-15*sw_fox_cap} $ as on ring1
+XC2_2 ring2 bank2_2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=4 $ 4 units
+XS2_2 bank2_2 coarse2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=4 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 4 unit switches
 XT2_2 bank2_2 coarse2 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP2_2 bank2_2 vss {plate_area*5.42*5.42 + plate_edge*21.68} $ as on ring1
-CB2_2 bank2_2 vss {0.58e-15*sw_fox_cap} $ as on ring1
-XC2_3 ring2 bank2_3 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=8 $ 8 units
-XS2_3 bank2_3 coarse3 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=8 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 8 unit switches
+CP2_2 bank2_2 vss {plate_area*12.80*2.78 + plate_edge*31.16} $ as on ring1
+CB2_2 bank2_2 vss {0.4e-15*sw_fox_cap} $ as on ring1
+XC2_3 ring2 bank2_3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=8 $ 8 units
+XS2_3 bank2_3 coarse3 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 8 unit switches
 XT2_3 bank2_3 coarse3 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP2_3 bank2_3 vss {plate_area*11.4*5.42 + plate_edge*33.64} $ as on ring1
-CB2_3 bank2_3 vss {0.86e-15*sw_fox_cap} $ as on ring1
-XC2_4 ring2 bank2_4 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=16 $ 16 units
-XS2_4 bank2_4 coarse4 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=16 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 16 unit switches
+CP2_3 bank2_3 vss {plate_area*26.16*2.78 + plate_edge*57.88} $ as on ring1
+CB2_3 bank2_3 vss {0.8e-15*sw_fox_cap} $ as on ring1
+XC2_4 ring2 bank2_4 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=16 $ 16 units
+XS2_4 bank2_4 coarse4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=16 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 16 unit switches
 XT2_4 bank2_4 coarse4 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP2_4 bank2_4 vss {plate_area*11.4*11.4 + plate_edge*45.60} $ as on ring1
-CB2_4 bank2_4 vss {1.42e-15*sw_fox_cap} $ as on ring1
-XC2_5 ring2 bank2_5 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=32 $ 32 units
-XS2_5 bank2_5 coarse5 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=32 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 32 unit switches
+CP2_4 bank2_4 vss {2*(plate_area*26.16*2.78 + plate_edge*57.88)} $ as on ring1
+CB2_4 bank2_4 vss {1.6e-15*sw_fox_cap} $ as on ring1
+XC2_5 ring2 bank2_5 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=32 $ 32 units
+XS2_5 bank2_5 coarse5 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=32 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 32 unit switches
 XT2_5 bank2_5 coarse5 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP2_5 bank2_5 vss {plate_area*23.36*11.4 + plate_edge*69.52} $ as on ring1
-CB2_5 bank2_5 vss {2.54e-15*sw_fox_cap} $ as on ring1
+CP2_5 bank2_5 vss {4*(plate_area*26.16*2.78 + plate_edge*57.88)} $ as on ring1
+CB2_5 bank2_5 vss {3.2e-15*sw_fox_cap} $ as on ring1
 
 * coarse bank on ring3
-XC3_0 ring3 bank3_0 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ 1 unit
-XS3_0 bank3_0 coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 1 unit switch
+XC3_0 ring3 bank3_0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 1 unit
+XS3_0 bank3_0 coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 1 unit switch
 XT3_0 bank3_0 coarse0 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP3_0 bank3_0 vss {plate_area*2.43*2.43 + plate_edge*9.72} $ as on ring1
-CB3_0 bank3_0 vss {0.37e-15*sw_fox_cap} $ as on ring1
-XC3_1 ring3 bank3_1 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=2 $ 2 units
-XS3_1 bank3_1 coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=2 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 2 unit switches
+CP3_0 bank3_0 vss {plate_area*2.78*2.78 + plate_edge*11.12} $ as on ring1
+CB3_0 bank3_0 vss {0.1e-15*sw_fox_cap} $ as on ring1
+XC3_1 ring3 bank3_1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=2 $ 2 units
+XS3_1 bank3_1 coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 2 unit switches
 XT3_1 bank3_1 coarse1 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP3_1 bank3_1 vss {plate_area*5.42*2.43 + plate_edge*15.70} $ as on ring1
-CB3_1 bank3_1 vss {0.44e-15*sw_fox_cap} $ as on ring1
-XC3_2 ring3 bank3_2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=4 $ 4 units
-XS3_2 bank3_2 coarse2 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=4 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 4 unit switches
+CP3_1 bank3_1 vss {plate_area*6.12*2.78 + plate_edge*17.80} $ as on ring1
+CB3_1 bank3_1 vss {0.2e-15*sw_fox_cap} $ as on ring1
+XC3_2 ring3 bank3_2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=4 $ 4 units
+XS3_2 bank3_2 coarse2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=4 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 4 unit switches
 XT3_2 bank3_2 coarse2 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP3_2 bank3_2 vss {plate_area*5.42*5.42 + plate_edge*21.68} $ as on ring1
-CB3_2 bank3_2 vss {0.58e-15*sw_fox_cap} $ as on ring1
-XC3_3 ring3 bank3_3 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=8 $ 8 units
-XS3_3 bank3_3 coarse3 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=8 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 8 unit switches
+CP3_2 bank3_2 vss {plate_area*12.80*2.78 + plate_edge*31.16} $ as on ring1
+CB3_2 bank3_2 vss {0.4e-15*sw_fox_cap} $ as on ring1
+XC3_3 ring3 bank3_3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=8 $ 8 units
+XS3_3 bank3_3 coarse3 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 8 unit switches
 XT3_3 bank3_3 coarse3 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP3_3 bank3_3 vss {plate_area*11.4*5.42 + plate_edge*33.64} $ as on ring1
-CB3_3 bank3_3 vss {0.86e-15*sw_fox_cap} $ as on ring1
-XC3_4 ring3 bank3_4 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=16 $ 16 units
-XS3_4 bank3_4 coarse4 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=16 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 16 unit switches
+CP3_3 bank3_3 vss {plate_area*26.16*2.78 + plate_edge*57.88} $ as on ring1
+CB3_3 bank3_3 vss {0.8e-15*sw_fox_cap} $ as on ring1
+XC3_4 ring3 bank3_4 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=16 $ 16 units
+XS3_4 bank3_4 coarse4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=16 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 16 unit switches
 XT3_4 bank3_4 coarse4 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP3_4 bank3_4 vss {plate_area*11.4*11.4 + plate_edge*45.60} $ as on ring1
-CB3_4 bank3_4 vss {1.42e-15*sw_fox_cap} $ as on ring1
-XC3_5 ring3 bank3_5 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 m=32 $ 32 units
-XS3_5 bank3_5 coarse5 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 m=32 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ 32 unit switches
+CP3_4 bank3_4 vss {2*(plate_area*26.16*2.78 + plate_edge*57.88)} $ as on ring1
+CB3_4 bank3_4 vss {1.6e-15*sw_fox_cap} $ as on ring1
+XC3_5 ring3 bank3_5 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=32 $ 32 units
+XS3_5 bank3_5 coarse5 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=32 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 32 unit switches
 XT3_5 bank3_5 coarse5 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP3_5 bank3_5 vss {plate_area*23.36*11.4 + plate_edge*69.52} $ as on ring1
-CB3_5 bank3_5 vss {2.54e-15*sw_fox_cap} $ as on ring1
+CP3_5 bank3_5 vss {4*(plate_area*26.16*2.78 + plate_edge*57.88)} $ as on ring1
+CB3_5 bank3_5 vss {3.2e-15*sw_fox_cap} $ as on ring1
 
 * fine bank on ring1
 * A unit is a PMOS gate on the ring node with source and drain on its control line. A high line lets
 * the channel form while the node is low, a low line keeps it depleted. The fine and kick banks sit on
 * one stage only, which keeps them to a third of the devices.
-XFT0 fine_therm0 ring1 fine_therm0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB; the 0.42/0.25 unit gives 8.3 ps per REF cycle at 1 GHz at tt, 10.1 at ss
-XFT1 fine_therm1 ring1 fine_therm1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
-XFT2 fine_therm2 ring1 fine_therm2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
-XFT3 fine_therm3 ring1 fine_therm3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
-XFT4 fine_therm4 ring1 fine_therm4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
-XFT5 fine_therm5 ring1 fine_therm5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
-XFT6 fine_therm6 ring1 fine_therm6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
-XFT7 fine_therm7 ring1 fine_therm7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
-XFT8 fine_therm8 ring1 fine_therm8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
-XFT9 fine_therm9 ring1 fine_therm9 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
-XFT10 fine_therm10 ring1 fine_therm10 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
-XFT11 fine_therm11 ring1 fine_therm11 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
-XFT12 fine_therm12 ring1 fine_therm12 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
-XFT13 fine_therm13 ring1 fine_therm13 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
-XFT14 fine_therm14 ring1 fine_therm14 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 16 LSB
-XFB0 fine_bin0 ring1 fine_bin0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 LSB
-XFB1 fine_bin1 ring1 fine_bin1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=2 ad=0.09135 as=0.09135 pd=1.065 ps=1.065 $ 2 LSB
-XFB2 fine_bin2 ring1 fine_bin2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=4 ad=0.07612 as=0.07612 pd=0.8875 ps=0.8875 $ 4 LSB
-XFB3 fine_bin3 ring1 fine_bin3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 m=8 ad=0.06851 as=0.06851 pd=0.7987 ps=0.7987 $ 8 LSB
+XFT0 fine_therm0 ring1 fine_therm0 vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.25 m=16 ad=0.09552 as=0.09552 pd=0.9669 ps=0.9669 $ 16 LSB, the 0.62/0.25 unit gives 10.2 ps per REF cycle at 1 GHz at ss and keeps the fine range above 2 coarse steps at every carry
+XFT1 fine_therm1 ring1 fine_therm1 vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.25 m=16 ad=0.09552 as=0.09552 pd=0.9669 ps=0.9669 $ 16 LSB
+XFT2 fine_therm2 ring1 fine_therm2 vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.25 m=16 ad=0.09552 as=0.09552 pd=0.9669 ps=0.9669 $ 16 LSB
+XFT3 fine_therm3 ring1 fine_therm3 vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.25 m=16 ad=0.09552 as=0.09552 pd=0.9669 ps=0.9669 $ 16 LSB
+XFT4 fine_therm4 ring1 fine_therm4 vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.25 m=16 ad=0.09552 as=0.09552 pd=0.9669 ps=0.9669 $ 16 LSB
+XFT5 fine_therm5 ring1 fine_therm5 vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.25 m=16 ad=0.09552 as=0.09552 pd=0.9669 ps=0.9669 $ 16 LSB
+XFT6 fine_therm6 ring1 fine_therm6 vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.25 m=16 ad=0.09552 as=0.09552 pd=0.9669 ps=0.9669 $ 16 LSB
+XFT7 fine_therm7 ring1 fine_therm7 vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.25 m=16 ad=0.09552 as=0.09552 pd=0.9669 ps=0.9669 $ 16 LSB
+XFT8 fine_therm8 ring1 fine_therm8 vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.25 m=16 ad=0.09552 as=0.09552 pd=0.9669 ps=0.9669 $ 16 LSB
+XFT9 fine_therm9 ring1 fine_therm9 vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.25 m=16 ad=0.09552 as=0.09552 pd=0.9669 ps=0.9669 $ 16 LSB
+XFT10 fine_therm10 ring1 fine_therm10 vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.25 m=16 ad=0.09552 as=0.09552 pd=0.9669 ps=0.9669 $ 16 LSB
+XFT11 fine_therm11 ring1 fine_therm11 vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.25 m=16 ad=0.09552 as=0.09552 pd=0.9669 ps=0.9669 $ 16 LSB
+XFT12 fine_therm12 ring1 fine_therm12 vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.25 m=16 ad=0.09552 as=0.09552 pd=0.9669 ps=0.9669 $ 16 LSB
+XFT13 fine_therm13 ring1 fine_therm13 vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.25 m=16 ad=0.09552 as=0.09552 pd=0.9669 ps=0.9669 $ 16 LSB
+XFT14 fine_therm14 ring1 fine_therm14 vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.25 m=16 ad=0.09552 as=0.09552 pd=0.9669 ps=0.9669 $ 16 LSB
+XFB0 fine_bin0 ring1 fine_bin0 vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.25 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 $ 1 LSB
+XFB1 fine_bin1 ring1 fine_bin1 vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.25 m=2 ad=0.1348 as=0.1348 pd=1.365 ps=1.365 $ 2 LSB
+XFB2 fine_bin2 ring1 fine_bin2 vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.25 m=4 ad=0.1123 as=0.1123 pd=1.137 ps=1.137 $ 4 LSB
+XFB3 fine_bin3 ring1 fine_bin3 vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.25 m=8 ad=0.1011 as=0.1011 pd=1.024 ps=1.024 $ 8 LSB
 CFW ring1 vss {18e-15*sw_fox_cap} $ gate wiring of 255 fingers: a poly bar shared by two rows, endcaps and a met1 spine, 0.07 fF a finger
 
 * kick bank on ring1
@@ -176,12 +176,12 @@ CFW ring1 vss {18e-15*sw_fox_cap} $ gate wiring of 255 fingers: a poly bar share
 * Bits 0 and 1 are each the difference of two NMOS gates, a short one on the line and a long one on a
 * copy of the line from a minimum inverter, so raising the line swaps the short load for the long one.
 * A pair of PMOS, or a PMOS less an NMOS, moved by 20 to 30 % against bit 2 across the three corners.
-XKSN0 kick_slow0 ring1 kick_slow0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drawn at 0.17, where a 15 nm step tracks bit 2 across corners better than one from 0.15
-XKSM0 kick_slow0_b ring1 kick_slow0_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.185 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 15 nm longer than the device on the line leaves 0.82 to 1.03 quarter units at the three corners
+XKSN0 kick_slow0 ring1 kick_slow0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drawn at 0.17, where a short step tracks bit 2 across corners better than one from 0.15
+XKSM0 kick_slow0_b ring1 kick_slow0_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 20 nm longer than the device on the line leaves 0.88 quarter units at ss
 XKSIP0 kick_slow0_b kick_slow0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
 XKSIN0 kick_slow0_b kick_slow0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
 XKSN1 kick_slow1 ring1 kick_slow1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum NMOS on the line
-XKSM1 kick_slow1_b ring1 kick_slow1_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.185 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 35 nm longer leaves 2.02 to 2.12 quarter units at the three corners
+XKSM1 kick_slow1_b ring1 kick_slow1_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.205 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 55 nm longer leaves 2.15 quarter units at ss
 XKSIP1 kick_slow1_b kick_slow1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
 XKSIN1 kick_slow1_b kick_slow1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
 XKSP2 kick_slow2 ring1 kick_slow2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit of 4 codes: 0.42/0.195 less the NMOS below leaves about 3.2 ps per REF cycle at 1 GHz at ss
@@ -198,12 +198,12 @@ XKSP7A kick_slow7 ring1 kick_slow7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=16
 XKSP7B kick_slow7 ring1 kick_slow7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.205 m=8 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 5 nm longer to make up the charge lost in the line's driver
 XKSP7C kick_slow7 ring1 kick_slow7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.21 m=8 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 10 nm longer for the same reason
 XKSN7 kick_slow7 ring1 kick_slow7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.0628 as=0.0628 pd=0.7322 ps=0.7322 $ pairs with every group above
-XKFN0 kick_fast0 ring1 kick_fast0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drawn at 0.17, where a 15 nm step tracks bit 2 across corners better than one from 0.15
-XKFM0 kick_fast0_b ring1 kick_fast0_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.185 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the slow half
+XKFN0 kick_fast0 ring1 kick_fast0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drawn at 0.17, where a short step tracks bit 2 across corners better than one from 0.15
+XKFM0 kick_fast0_b ring1 kick_fast0_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the slow half
 XKFIP0 kick_fast0_b kick_fast0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
 XKFIN0 kick_fast0_b kick_fast0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
 XKFN1 kick_fast1 ring1 kick_fast1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum NMOS on the line
-XKFM1 kick_fast1_b ring1 kick_fast1_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.185 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the slow half
+XKFM1 kick_fast1_b ring1 kick_fast1_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.205 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the slow half
 XKFIP1 kick_fast1_b kick_fast1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
 XKFIN1 kick_fast1_b kick_fast1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
 XKFP2 kick_fast2 ring1 kick_fast2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4 codes, on at hold; as the slow half
