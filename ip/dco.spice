@@ -177,11 +177,11 @@ CFW ring1 vss {18e-15*sw_fox_cap} $ gate wiring of 255 fingers: a poly bar share
 * copy of the line from a minimum inverter, so raising the line swaps the short load for the long one.
 * A pair of PMOS, or a PMOS less an NMOS, moved by 20 to 30 % against bit 2 across the three corners.
 XKSN0 kick_slow0 ring1 kick_slow0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drawn at 0.17, where a short step tracks bit 2 across corners better than one from 0.15
-XKSM0 kick_slow0_b ring1 kick_slow0_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 20 nm longer than the device on the line leaves 0.88 quarter units at ss
+XKSM0 kick_slow0_b ring1 kick_slow0_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.195 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 25 nm longer than the device on the line leaves 0.95 to 1.11 quarter units at the three corners
 XKSIP0 kick_slow0_b kick_slow0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
 XKSIN0 kick_slow0_b kick_slow0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
 XKSN1 kick_slow1 ring1 kick_slow1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum NMOS on the line
-XKSM1 kick_slow1_b ring1 kick_slow1_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.205 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 55 nm longer leaves 2.15 quarter units at ss
+XKSM1 kick_slow1_b ring1 kick_slow1_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.205 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 55 nm longer leaves 2.13 to 2.23 quarter units at the three corners
 XKSIP1 kick_slow1_b kick_slow1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
 XKSIN1 kick_slow1_b kick_slow1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
 XKSP2 kick_slow2 ring1 kick_slow2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit of 4 codes: 0.42/0.195 less the NMOS below leaves about 3.2 ps per REF cycle at 1 GHz at ss
@@ -199,7 +199,7 @@ XKSP7B kick_slow7 ring1 kick_slow7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.205 m=
 XKSP7C kick_slow7 ring1 kick_slow7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.21 m=8 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 10 nm longer for the same reason
 XKSN7 kick_slow7 ring1 kick_slow7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.0628 as=0.0628 pd=0.7322 ps=0.7322 $ pairs with every group above
 XKFN0 kick_fast0 ring1 kick_fast0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drawn at 0.17, where a short step tracks bit 2 across corners better than one from 0.15
-XKFM0 kick_fast0_b ring1 kick_fast0_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the slow half
+XKFM0 kick_fast0_b ring1 kick_fast0_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.195 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the slow half
 XKFIP0 kick_fast0_b kick_fast0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
 XKFIN0 kick_fast0_b kick_fast0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
 XKFN1 kick_fast1 ring1 kick_fast1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum NMOS on the line
