@@ -16,7 +16,7 @@
 * enable and header
 XENP en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two gates only
 XENN en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives two gates only
-XHDR vring en_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=12 ad=0.8156 as=0.8156 pd=5.951 ps=5.951 $ 60 um, a light starve that still leaves f_high at ss above 1.2 GHz with the wire estimates
+XHDR vring en_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=12 ad=0.7854 as=0.7854 pd=5.731 ps=5.731 $ 60 um, a light starve that still leaves f_high at ss above 1.2 GHz with the wire estimates
 XDIS ring2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: holds ring2 and out low while disabled, so the buffer draws no crowbar current and start-up begins from one state
 XVDIS vring en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drains the ring supply while disabled, so every ring node and coarse bottom plate start at 0 V; a unit left charged across its MIM bleeds off through its open switch for microseconds and pulls the frequency
 
@@ -39,10 +39,12 @@ CR3 ring3 vss {6e-15*sw_fox_cap} $ as ring1
 * bottom plate then follows the ring with no charge on its MIM, as it does after enable, instead of
 * floating behind an open switch and drifting for microseconds after a code change. The PMOS conducts
 * while the ring node is high, and an on unit's plate is held at vss with its PMOS off.
-* The units of a bit share one met3 bottom plate, on a pitch of the unit plus the 0.84 um MIM spacing,
-* and the plate reaches 0.14 um past the outer units. An off unit's plate sits behind a MIM about 20
-* times larger, so the kit's MIM model, which has no bottom plate, misses a load of nearly the whole
-* plate on the ring node.
+* The units of a bit sit in rows of up to 8 on one met3 bottom plate per row, on a pitch of the unit
+* plus the 0.84 um MIM spacing, and the plate reaches 0.14 um past the outer units. An off unit's plate
+* sits behind a MIM about 20 times larger, so nearly all of it loads the ring node, and the kit's MIM
+* model has no bottom plate. Rows keep the plate per unit within a few percent from bit to bit. With
+* one square plate per bit, the larger bits had less plate per unit and the fine range fell to 1.7
+* coarse steps at the 31 to 32 carry at ss.
 XC1_0 ring1 bank1_0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit of 14 fF at tt, and 63 units per stage reach 500 MHz at ff with about 6 % to spare
 XS1_0 bank1_0 coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ one switch per unit keeps the steps equal, ron x unit is 30 ps at ss (ron_nfet, 0.15)
 XT1_0 bank1_0 coarse0 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: 10 kohm at ss (ron_pfet, 0.15) brings 32 units to the ring level in about 4 ns; off while its unit is on
@@ -164,7 +166,7 @@ XFB3 fine_bin3 ring1 fine_bin3 vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.25 m=8 ad=
 CFW ring1 vss {18e-15*sw_fox_cap} $ gate wiring of 255 fingers: a poly bar shared by two rows, endcaps and a met1 spine, 0.07 fF a finger
 
 * kick bank on ring1
-* A kick code is a quarter unit, and bit 2 is one unit. Even a minimum PMOS gate is 7.3 ps per REF
+* A kick code is a quarter unit, and bit 2 is one unit. Even a minimum PMOS gate is over 7 ps per REF
 * cycle at 1 GHz at ss, so a unit is the difference of a PMOS gate and a minimum NMOS gate on the same
 * line. The NMOS channel forms while the line is low and the node high, so raising the line adds the
 * PMOS load and removes the NMOS load. Each line carries both devices' channel charge through its
@@ -181,10 +183,10 @@ XKSM0 kick_slow0_b ring1 kick_slow0_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.195
 XKSIP0 kick_slow0_b kick_slow0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
 XKSIN0 kick_slow0_b kick_slow0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
 XKSN1 kick_slow1 ring1 kick_slow1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum NMOS on the line
-XKSM1 kick_slow1_b ring1 kick_slow1_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.205 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 55 nm longer leaves 2.13 to 2.23 quarter units at the three corners
+XKSM1 kick_slow1_b ring1 kick_slow1_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.205 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 55 nm longer leaves 2.12 to 2.23 quarter units at the three corners
 XKSIP1 kick_slow1_b kick_slow1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
 XKSIN1 kick_slow1_b kick_slow1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drives one small gate
-XKSP2 kick_slow2 ring1 kick_slow2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit of 4 codes: 0.42/0.195 less the NMOS below leaves about 3.2 ps per REF cycle at 1 GHz at ss
+XKSP2 kick_slow2 ring1 kick_slow2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit of 4 codes: 0.42/0.195 less the NMOS below leaves about 3.6 ps per REF cycle at 1 GHz at ss
 XKSN2 kick_slow2 ring1 kick_slow2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum NMOS, the smallest load that forms while the line is low
 XKSP3 kick_slow3 ring1 kick_slow3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 m=2 ad=0.09135 as=0.09135 pd=1.065 ps=1.065 $ 8 codes
 XKSN3 kick_slow3 ring1 kick_slow3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.09135 as=0.09135 pd=1.065 ps=1.065 $ as the PMOS above
