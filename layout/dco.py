@@ -36,32 +36,57 @@ DIFF_END = 0.06
 GATE_EXTENSION = 0.13
 IMPLANT_ENCLOSURE = 0.125
 WELL_ENCLOSURE = 0.18
-
-# Unit capacitor
-UNIT = 2.15
 PLATE_ENCLOSURE = 0.14
-PLATE = UNIT + 2 * PLATE_ENCLOSURE
-# Separate plates need capm 1.34 um from the next plate (capm.11); a shared plate needs only capm.2a
-UNIT_PITCH = {False: 3.65, True: 3.0}
-COLUMNS = 8
-ROWS = 8
+CAPM_SPACING = 0.84
+# Keep the ring's via pads 1.34 um from capm, as Magic requires of unrelated met3 (capm.11)
+PLATE_CLEARANCE = 1.25
+
+SCHEMATIC = pathlib.Path(__file__).resolve().parent.parent / "ip" / "dco.spice"
+
+
+def read_sizes(path):
+    """w, l and m of every instance line in a SPICE file, by instance name."""
+    sizes = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if not fields or not fields[0].startswith("X"):
+            continue
+        values = dict(field.split("=", 1) for field in fields if "=" in field)
+        if "w" in values and "l" in values:
+            sizes[fields[0]] = (float(values["w"]), float(values["l"]), int(values.get("m", 1)))
+    return sizes
+
+
+# Device sizes of the DCO schematic
+SIZES = read_sizes(SCHEMATIC)
+UNIT, _, ROW_UNITS = SIZES["XC1_3"]
+UNIT_PITCH = UNIT + CAPM_SPACING
+PLATE_WIDTH = (ROW_UNITS - 1) * UNIT_PITCH + UNIT + 2 * PLATE_ENCLOSURE
+PLATE_HEIGHT = UNIT + 2 * PLATE_ENCLOSURE
+SWITCH_WIDTH = SIZES["XS1_3"][0]
+FOLLOWER_WIDTH = SIZES["XT1_3"][0]
 
 # Floorplan
+# The inverters share one drain bus row, and the rails and tracks above follow the PMOS row.
 # The return track is kept 1.5 um below the ring tracks. At 0.5 um it coupled 3.6 fF to each.
 STAGE_PITCH = 31.0
 ARRAY_OFFSET = 0.5
-PMOS_ROW = 5.4
+PMOS_ROW = SIZES["XRN1"][0] + SIZES["XRP1"][0] + 1.4
 VSS_RAIL = (-1.35, -0.3)
-VRING_RAIL = (5.7, 6.0)
-VDD_RAIL = (6.25, 6.75)
-ENABLE_LINE = (7.2, 7.5)
-RETURN_TRACK = (8.0, 8.5)
-RING_TRACK = (10.0, 10.5)
-VSS_BUS = (11.0, 11.4)
-COARSE_BUS = (11.7, 12.0)
-VDD_BUS = (12.3, 12.7)
-FOLLOWER_ROW = 14.4
-UNIT_ROW = 16.3
+VRING_RAIL = (PMOS_ROW + 0.3, PMOS_ROW + 0.6)
+VDD_RAIL = (PMOS_ROW + 0.85, PMOS_ROW + 1.35)
+ENABLE_LINE = (PMOS_ROW + 1.8, PMOS_ROW + 2.1)
+RETURN_TRACK = (PMOS_ROW + 2.6, PMOS_ROW + 3.1)
+RING_TRACK = (PMOS_ROW + 4.6, PMOS_ROW + 5.1)
+
+# Unit row above each ring track, its switches and follower above the plate, drains down
+PLATE_ROW = RING_TRACK[1] + PLATE_CLEARANCE
+SWITCH_ROW = PLATE_ROW + PLATE_HEIGHT + SWITCH_WIDTH + 1.1
+FOLLOWER_ROW = SWITCH_ROW - SWITCH_WIDTH + FOLLOWER_WIDTH
+DRAIN_VIAS = PLATE_ROW + PLATE_HEIGHT + 0.25
+COARSE_LINE = (SWITCH_ROW - 0.45, SWITCH_ROW - 0.15)
+VSS_LINE = (SWITCH_ROW + 1.35, SWITCH_ROW + 1.75)
+VDD_LINE = (SWITCH_ROW + 2.05, SWITCH_ROW + 2.45)
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -222,87 +247,94 @@ class Placed:
         return self.x + self.mos.diff_width
 
 
-def unit_column(top, x, y, track, switch, follower, vss_x, coarse_x, bank, shared):
-    """One column of ROWS units with their switches and plate-follower, plate (0, 0) at (x, y)."""
-    pitch = UNIT_PITCH[shared]
-    strap = (x + PLATE - 0.5, x + PLATE)
-    strap_x = x + PLATE - 0.25
-    top_row = y + (ROWS - 1) * pitch
+def gate_line(top, device):
+    """Take a switch gate up to the coarse line over the channels."""
+    x, y = device.gate
+    line_y = sum(COARSE_LINE) / 2
+    rect(top, MET1, x - 0.175, y, x + 0.175, line_y)
+    via_stack(top, x, line_y, 1, 2)
 
-    # Run the ring node over the top plates
-    rect(top, MET4, x + PLATE / 2 - 0.5, track[0], x + PLATE / 2 + 0.5, top_row + PLATE)
 
-    # Join the bank node with a strap, or draw one plate under the column
-    if shared:
-        rect(top, MET3, x, y - 0.75, x + PLATE, top_row + pitch - 0.35)
-    else:
-        rect(top, MET3, strap[0], y - 0.65, strap[1], top_row + pitch - 0.35)
-    pin(top, MET3, bank, strap[0], top_row + PLATE - 1.0, strap[1], top_row + PLATE - 0.5)
+def unit_row(top, x, switch, follower, bank):
+    """A row of units on one bottom plate with its switches and plate-follower; returns its right edge."""
+    plate_top = PLATE_ROW + PLATE_HEIGHT
 
-    for row in range(ROWS):
-        base = y + row * pitch
+    # Draw the shared bottom plate
+    rect(top, MET3, x, PLATE_ROW, x + PLATE_WIDTH, plate_top)
+    pin(top, MET3, bank, x + 0.3, PLATE_ROW + 1.1, x + 0.8, PLATE_ROW + 1.6)
 
-        # Draw the unit and its top-plate vias
-        rect(top, MET3, x, base, x + PLATE, base + PLATE)
-        rect(top, CAPM, x + PLATE_ENCLOSURE, base + PLATE_ENCLOSURE,
-             x + PLATE - PLATE_ENCLOSURE, base + PLATE - PLATE_ENCLOSURE)
+    for index in range(ROW_UNITS):
+        left = x + PLATE_ENCLOSURE + index * UNIT_PITCH
+        middle = left + UNIT / 2
+
+        # Draw the unit
+        rect(top, CAPM, left, PLATE_ROW + PLATE_ENCLOSURE, left + UNIT, plate_top - PLATE_ENCLOSURE)
+
+        # Contact the top plate at its edge next to the ring track
+        # A stub that reaches only the first vias keeps met4 off the rest of the unit, where Magic
+        # counts it against the bottom plate as if capm were not between them.
+        via_y = PLATE_ROW + 2 * PLATE_ENCLOSURE + 0.1
         for dx in (-0.2, 0.2):
-            for dy in (-0.2, 0.2):
-                square(top, VIA3, x + PLATE / 2 + dx, base + PLATE / 2 + dy, 0.2)
+            square(top, VIA3, middle + dx, via_y, 0.2)
+        rect(top, MET4, middle - 0.365, RING_TRACK[0], middle + 0.365, via_y + 0.165)
 
-        # Place its switch under the plate
-        device = switch.place(top, x + 1.0, base + 1.4)
-        rect(top, MET1, vss_x - 0.16, base + 0.05, x + 1.0, base + 1.1)
-        via_stack(top, vss_x, base + 0.575, 1, 2)
-        via_stack(top, coarse_x, device.gate[1], 1, 2)
-        rect(top, MET1, device.right - 0.3, device.drain_y - 0.15, strap[1] - 0.08, device.drain_y + 0.15)
-        via_stack(top, strap_x, device.drain_y, 1, 2)
-        gap = base + PLATE + (pitch - PLATE) / 2
-        rect(top, MET2, strap[0], device.drain_y - 0.16, strap[1], gap + 0.2)
-        via_stack(top, strap_x, gap, 2, 3)
+        # Place its switch beside the plate, drain down onto the plate edge
+        device = switch.place(top, middle - switch.diff_width / 2, SWITCH_ROW, mirror=True)
+        via_stack(top, device.drain_x, DRAIN_VIAS, 1, 3)
+        gate_line(top, device)
 
-    # Place the plate-follower below the column
-    device = follower.place(top, x + 1.0, y - (UNIT_ROW - FOLLOWER_ROW))
-    via_stack(top, coarse_x, device.gate[1], 1, 2)
-    rect(top, MET1, device.right - 0.3, device.drain_y - 0.15, strap[1] - 0.08, device.drain_y + 0.15)
-    via_stack(top, strap_x, device.drain_y, 1, 2)
-    rect(top, MET2, strap[0], device.drain_y - 0.16, strap[1], y - 0.3)
-    via_stack(top, strap_x, y - 0.5, 2, 3)
-    rect(top, MET1, x + 1.0, device.source_y - 0.15, x + PLATE / 2 + 0.16, device.source_y + 0.15)
-    via_stack(top, x + PLATE / 2, device.source_y, 1, 4)
-    body = device.span(*follower.body_bus)
-    rect(top, MET1, x + 1.0, VDD_BUS[0], device.right, body[1])
+    # Place the plate-follower past the end of the plate
+    follower_x = x + PLATE_WIDTH + 1.0
+    device = follower.place(top, follower_x, FOLLOWER_ROW, mirror=True)
+    gate_line(top, device)
+    via_stack(top, device.drain_x, DRAIN_VIAS, 1, 3)
+    rect(top, MET3, x + PLATE_WIDTH - 0.5, plate_top, device.drain_x + 0.25, plate_top + 0.5)
 
-    # Drop the column lines to the buses
-    rect(top, MET2, vss_x - 0.16, VSS_BUS[0], vss_x + 0.16, top_row + 1.2)
-    rect(top, MET2, coarse_x - 0.15, COARSE_BUS[0], coarse_x + 0.15, top_row + 2.4)
-    via_stack(top, vss_x, sum(VSS_BUS) / 2, 1, 2)
-    via_stack(top, coarse_x, sum(COARSE_BUS) / 2, 1, 2)
+    # Tie its source to the ring track
+    source_x = follower_x + DIFF_END + CONTACT / 2
+    via_stack(top, source_x, device.source_y, 1, 4)
+    rect(top, MET4, source_x - 0.25, RING_TRACK[0], source_x + 0.25, device.source_y + 0.25)
+
+    # Bridge its body over the vss line to vdd
+    body_x = follower_x + follower.diff_width - 0.22
+    body_y = sum(device.span(*follower.body_bus)) / 2
+    via_stack(top, body_x, body_y, 1, 2)
+    rect(top, MET2, body_x - 0.16, body_y, body_x + 0.16, sum(VDD_LINE) / 2)
+    via_stack(top, body_x, sum(VDD_LINE) / 2, 1, 2)
+
+    return follower_x + follower.diff_width + WELL_ENCLOSURE
 
 
-def build(shared):
+def build():
     library = gdstk.Library("dco", unit=1e-6, precision=5e-9)
     top = library.new_cell("dco_ring_column")
 
-    ring_n = Mos("dco_ring_nmos", "n", 2.0, 0.3, 4, tied=True)
-    ring_p = Mos("dco_ring_pmos", "p", 2.0, 0.15, 8)
-    header = Mos("dco_header", "p", 5.0, 0.15, 8, tied=True)
-    enable_p = Mos("dco_enable_pmos", "p", 1.0, 0.15, 1, tied=True)
-    enable_n = Mos("dco_enable_nmos", "n", 0.5, 0.15, 1, tied=True)
-    hold = Mos("dco_hold_nmos", "n", 0.42, 0.15, 1, tied=True)
-    switch = Mos("dco_unit_switch", "n", 0.44, 0.15, 1, tied=True)
-    follower = Mos("dco_plate_follower", "p", 0.42, 0.15, 1)
+    ring_n = Mos("dco_ring_nmos", "n", *SIZES["XRN1"], tied=True)
+    ring_p = Mos("dco_ring_pmos", "p", *SIZES["XRP1"])
+    header = Mos("dco_header", "p", *SIZES["XHDR"], tied=True)
+    enable_p = Mos("dco_enable_pmos", "p", *SIZES["XENP"], tied=True)
+    enable_n = Mos("dco_enable_nmos", "n", *SIZES["XENN"], tied=True)
+    hold = Mos("dco_hold_nmos", "n", *SIZES["XDIS"], tied=True)
+    switch = Mos("dco_unit_switch", "n", *SIZES["XS1_3"][:2], 1, tied=True)
+    follower = Mos("dco_plate_follower", "p", *SIZES["XT1_3"])
     for mos in (ring_n, ring_p, header, enable_p, enable_n, hold, switch, follower):
         library.add(mos.cell)
 
+    # Draw one row of coarse units on each ring node
+    row_right = 0.0
+    for index in range(3):
+        x = index * STAGE_PITCH + ARRAY_OFFSET
+        row_right = unit_row(top, x, switch, follower, f"bank{index + 1}_3")
+    array_right = row_right + 0.5
     ring_right = 2 * STAGE_PITCH + ring_p.diff_width
-    array_right = 2 * STAGE_PITCH + ARRAY_OFFSET + COLUMNS * UNIT_PITCH[shared]
-    supply_x = ring_right + 2.6
+    supply_x = array_right + 1.0
 
     # Lay the supply rails
+    enable_x = -6.0
+    header_x = enable_x - 2.27 - header.diff_width
     rect(top, MET1, -6.2, VSS_RAIL[0], supply_x + 0.3, VSS_RAIL[1])
     rect(top, MET1, -4.2, VRING_RAIL[0], ring_right, VRING_RAIL[1])
-    rect(top, MET1, -12.0, VDD_RAIL[0], supply_x + 1.3, VDD_RAIL[1])
+    rect(top, MET1, header_x, VDD_RAIL[0], supply_x + 1.3, VDD_RAIL[1])
 
     # Place the ring stages
     stages = []
@@ -314,7 +346,6 @@ def build(shared):
         stages.append((nmos, pmos))
 
     # Place the enable inverter
-    enable_x = -6.0
     enable_nmos = enable_n.place(top, enable_x, 0)
     enable_pmos = enable_p.place(top, enable_x, PMOS_ROW, mirror=True)
     rect(top, MET1, enable_x - 0.545, enable_nmos.gate[1] - 0.175, enable_x - 0.195, enable_pmos.gate[1] + 0.175)
@@ -323,7 +354,6 @@ def build(shared):
     pin(top, MET1, "en", enable_x - 0.545, enable_nmos.gate[1] + 0.5, enable_x - 0.195, enable_nmos.gate[1] + 1.0)
 
     # Place the header and tie its drain to vring
-    header_x = -12.0
     head = header.place(top, header_x, PMOS_ROW, mirror=True)
     drop_x = head.right - 0.3
     rect(top, MET1, drop_x - 0.16, head.drain_y - 0.15, head.right, head.drain_y + 0.15)
@@ -355,16 +385,17 @@ def build(shared):
         via_stack(top, x, line_y, 2, 3)
 
     # Route the ring
+    # ring3 returns to stage 1 on its own track and rises to the ring track level over its row.
+    return_x = 2 * STAGE_PITCH + ring_p.drain_span[1] - 0.3
     tracks = {0: RING_TRACK, 1: RING_TRACK, 2: RETURN_TRACK}
     spans = {
         0: (ARRAY_OFFSET, STAGE_PITCH - 0.12),
         1: (STAGE_PITCH + ARRAY_OFFSET, 2 * STAGE_PITCH - 0.12),
-        2: (-0.62, array_right),
+        2: (-0.62, return_x + 0.25),
     }
     for index in range(3):
         track = tracks[index]
         rect(top, MET4, spans[index][0], track[0], spans[index][1], track[1])
-        pin(top, MET4, f"ring{index + 1}", spans[index][1] - 1.5, track[0], spans[index][1] - 0.5, track[1])
         nmos, _ = stages[index]
         out_x = nmos.x + ring_p.drain_span[1] - 0.3
         via_stack(top, out_x, nmos.drain_y, 1, 2)
@@ -376,24 +407,22 @@ def build(shared):
         via_stack(top, in_x, in_y, 1, 2)
         rect(top, MET2, in_x - 0.16, in_y, in_x + 0.16, sum(track) / 2)
         via_stack(top, in_x, sum(track) / 2, 2, 4)
+    rect(top, MET4, return_x - 0.25, RETURN_TRACK[0], return_x + 0.25, RING_TRACK[1])
+    rect(top, MET4, 2 * STAGE_PITCH + ARRAY_OFFSET, RING_TRACK[0], array_right, RING_TRACK[1])
+    for index, right in ((1, spans[0][1]), (2, spans[1][1]), (3, array_right)):
+        pin(top, MET4, f"ring{index}", right - 1.5, RING_TRACK[0], right - 0.5, RING_TRACK[1])
 
-    # Lay the column buses
-    rect(top, MET1, ARRAY_OFFSET - 0.3, VSS_BUS[0], array_right, VSS_BUS[1])
-    rect(top, MET1, ARRAY_OFFSET - 0.3, COARSE_BUS[0], array_right, COARSE_BUS[1])
-    rect(top, MET1, ARRAY_OFFSET - 0.3, VDD_BUS[0], array_right, VDD_BUS[1])
-    pin(top, MET1, "coarse3", array_right - 1.5, COARSE_BUS[0], array_right - 0.5, COARSE_BUS[1])
-    for x, rail, bus in ((supply_x, VSS_RAIL, VSS_BUS), (supply_x + 1.0, VDD_RAIL, VDD_BUS)):
+    # Lay the row lines and join them to the rails past the last row
+    rect(top, MET2, ARRAY_OFFSET - 0.3, COARSE_LINE[0], array_right, COARSE_LINE[1])
+    rect(top, MET1, ARRAY_OFFSET - 0.3, VSS_LINE[0], supply_x + 0.3, VSS_LINE[1])
+    rect(top, MET1, ARRAY_OFFSET - 0.3, VDD_LINE[0], supply_x + 1.3, VDD_LINE[1])
+    pin(top, MET2, "coarse3", array_right - 1.5, COARSE_LINE[0], array_right - 0.5, COARSE_LINE[1])
+    for x, rail, line in ((supply_x, VSS_RAIL, VSS_LINE), (supply_x + 1.0, VDD_RAIL, VDD_LINE)):
         via_stack(top, x, sum(rail) / 2, 1, 2)
-        rect(top, MET2, x - 0.16, sum(rail) / 2, x + 0.16, sum(bus) / 2)
-        via_stack(top, x, sum(bus) / 2, 1, 2)
+        rect(top, MET2, x - 0.16, sum(rail) / 2, x + 0.16, sum(line) / 2)
+        via_stack(top, x, sum(line) / 2, 1, 2)
     pin(top, MET1, "vss", -5.5, VSS_RAIL[0], -4.5, VSS_RAIL[1])
-    pin(top, MET1, "vdd", -11.0, VDD_RAIL[0], -10.0, VDD_RAIL[1])
-
-    # Draw one column of coarse units per ring node
-    for index in range(3):
-        x = index * STAGE_PITCH + ARRAY_OFFSET
-        unit_column(top, x, UNIT_ROW, tracks[index], switch, follower, x + 0.1, x + 0.65,
-                    f"bank{index + 1}_3", shared)
+    pin(top, MET1, "vdd", header_x + 1.0, VDD_RAIL[0], header_x + 2.0, VDD_RAIL[1])
 
     return library
 
@@ -401,12 +430,11 @@ def build(shared):
 def main():
     parser = argparse.ArgumentParser(description="Write the DCO's GDS")
     parser.add_argument("--out", default="build/gds/dco_ring_column.gds")
-    parser.add_argument("--shared-plate", action="store_true", help="one bottom plate for each column")
     args = parser.parse_args()
     path = pathlib.Path(args.out)
     path.parent.mkdir(parents=True, exist_ok=True)
-    print(f"dco: drawing {path}")
-    library = build(args.shared_plate)
+    print(f"dco: drawing {path} with the sizes of {SCHEMATIC.name}")
+    library = build()
     library.write_gds(str(path))
     top = library["dco_ring_column"]
     (x0, y0), (x1, y1) = top.bounding_box()
