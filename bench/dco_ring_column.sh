@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# DCO ring with one coarse column: schematic, estimate and extraction
+# DCO ring with one coarse row: schematic, estimate and extraction
 
 set -euo pipefail
 
@@ -22,10 +22,10 @@ python3 layout/extract_high_c.py dco_ring_column --signoff build/signoff/dco_rin
 
 # Write the models, temperature and supply of a corner
 write_corner() {
-    local corner=$1 fet rc res cap temp vdd plate
+    local corner=$1 fet rc res cap temp vdd
     case $corner in
-        tt_25C_1v80) fet=tt; res=nom; cap=nom; rc=res_typical__cap_typical; temp=25; vdd=1.8; plate=0.4715f ;;
-        ss_125C_1v71) fet=ss; res=high; cap=high; rc=res_high__cap_high; temp=125; vdd=1.71; plate=0.5568f ;;
+        tt_25C_1v80) fet=tt; res=nom; cap=nom; rc=res_typical__cap_typical; temp=25; vdd=1.8 ;;
+        ss_125C_1v71) fet=ss; res=high; cap=high; rc=res_high__cap_high; temp=125; vdd=1.71 ;;
         *) echo "dco_ring_column: unknown corner $corner" >&2; exit 1 ;;
     esac
     cat <<CORNER
@@ -45,7 +45,7 @@ write_corner() {
 .include $KIT/rescap/$rc.spice
 .include $KIT/rescap/${rc}__lin.spice
 .temp $temp
-.param vdd=$vdd plate_unit=$plate
+.param vdd=$vdd
 CORNER
 }
 

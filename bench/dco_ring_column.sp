@@ -1,6 +1,6 @@
-* DCO ring with one coarse column, frequency
+* DCO ring with one coarse row, frequency
 
-* corner.spice holds the kit's models, .temp and the params vdd and plate_unit;
+* corner.spice holds the kit's models (with sw_fox_cap), .temp and the param vdd;
 * dut.spice defines dco_ring_column_dut as the schematic, the estimate or the extraction
 .include corner.spice
 .include dut.spice

@@ -1,17 +1,30 @@
-* DCO ring with one coarse column, estimated wiring
+* DCO ring with one coarse row, estimated wiring
 
-* plate_unit is one unit's bottom plate to substrate at the corner's C variant:
-* 0.4715 fF typical and 0.5568 fF high-C for a 2.43 um met3 plate
+* The lines below are the estimate lines of ip/dco.spice that fall on this circuit: the ring wiring,
+* and the plate and drain vias of bit 3's row on each ring node. Copy them again when they change there.
 .subckt dco_ring_column_estimate vdd vss en coarse3 ring1 ring2 ring3 bank1_3 bank2_3 bank3_3
 Xcore vdd vss en coarse3 ring1 ring2 ring3 bank1_3 bank2_3 bank3_3 dco_ring_column
 
-* ring routing
+* capacitance corner of the wire estimates
+.param plate_area = {sw_fox_cap > 1.1 ? 16.3e-18 : sw_fox_cap < 0.9 ? 10.2e-18 : 12.37e-18}
+.param plate_edge = {sw_fox_cap > 1.1 ? 47.38e-18 : sw_fox_cap < 0.9 ? 36.05e-18 : 40.99e-18}
+
+* ring
 CW1 ring1 vss 15f
 CW2 ring2 vss 15f
 CW3 ring3 vss 15f
+CR1 ring1 vss {6e-15*sw_fox_cap}
+CR2 ring2 vss {6e-15*sw_fox_cap}
+CR3 ring3 vss {6e-15*sw_fox_cap}
 
-* bottom plates of the eight units on each node
-CP1 bank1_3 vss {8*plate_unit}
-CP2 bank2_3 vss {8*plate_unit}
-CP3 bank3_3 vss {8*plate_unit}
+* bit 3 on each ring node
+CP1_3 bank1_3 vss {plate_area*26.16*2.78 + plate_edge*57.88}
+CB1_3 bank1_3 vss {0.8e-15*sw_fox_cap}
+CP2_3 bank2_3 vss {plate_area*26.16*2.78 + plate_edge*57.88}
+CB2_3 bank2_3 vss {0.8e-15*sw_fox_cap}
+CP3_3 bank3_3 vss {plate_area*26.16*2.78 + plate_edge*57.88}
+CB3_3 bank3_3 vss {0.8e-15*sw_fox_cap}
+
+* coarse line
+CLC3 coarse3 vss {10e-15*sw_fox_cap}
 .ends dco_ring_column_estimate
