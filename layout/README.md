@@ -35,7 +35,7 @@ The GDS is written to `build/gds/dco_ring_column.gds` and the extracted netlist 
 
     signoff run layout/dco_ring_column.toml --only drc
 
-Both must report no violation, and Netgen must match the circuits uniquely (its report is in `build/signoff/dco_ring_column/cells/dco_ring_column/netgen.out`).
+Both must report no violation, and Netgen must match the circuits uniquely. Its report is `build/signoff/dco_ring_column/cells/dco_ring_column/netgen.out`, which the DRC run deletes, so run the extraction after it.
 
 ## Ports
 
