@@ -53,4 +53,4 @@ Both must report no violation, and Netgen must match the circuits uniquely. Its 
 
 At ss the script also extracts in Magic's high-C style (`layout/extract_high_c.py`), because signoff extracts at nominal C for every corner. Compare the ss estimate with the high-C extraction, since both use the high-C variant. The script prints each node's extracted capacitance before the runs, and each run is written to its own folder under `build/dco_ring_column/` (set `OUT` to keep runs apart), where you can open its `ring.sp` in ngspice.
 
-Note that Magic counts the coupling from met4 to the met3 bottom plate through the MIM, as if capm did not shield it. The short stubs keep this and the plate's fringe to the ring track to about 0.25 fF a unit (0.34 fF in the high-C style). Magic also extracts about 20 % less drain junction on each ring node than the `ad` and `pd` figures of `ip/dco.spice`, so the extraction with its wiring capacitors removed runs 1 to 3 % faster than the bare schematic.
+Note that Magic counts the coupling from met4 to the met3 bottom plate through the MIM, as if capm did not shield it. The short stubs keep this and the plate's fringe to the ring track to about 0.25 fF a unit (0.34 fF in the high-C style). Magic also extracts about 15 % less drain junction on each ring node than the `ad` and `pd` figures of `ip/dco.spice`, so the extraction with its wiring capacitors removed runs 1 to 3 % faster than the bare schematic.
