@@ -16,23 +16,23 @@
 * enable and header
 XENP en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two gates only
 XENN en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives two gates only
-XHDR vring en_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=12 ad=0.7854 as=0.7854 pd=5.731 ps=5.731 $ 60 um, a light starve that still leaves f_high at ss above 1.2 GHz with the wire estimates
+XHDR vring en_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=20 ad=0.7854 as=0.7854 pd=5.731 ps=5.731 $ 100 um: at 60 um f_high at ss was 1154 MHz with the drawn row's bank wiring, a 4.5 % loss in the header
 XDIS ring2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: holds ring2 and out low while disabled, so the buffer draws no crowbar current and start-up begins from one state
 XVDIS vring en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: drains the ring supply while disabled, so every ring node and coarse bottom plate start at 0 V; a unit left charged across its MIM bleeds off through its open switch for microseconds and pulls the frequency
 
 * ring
-XRP1 ring2 ring1 vring vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 m=8 ad=0.3751 as=0.3751 pd=2.913 ps=2.913 $ 18.4 um at L = 0.15, twice the NMOS, as ron_pfet is 4.4 x ron_nfet (delay.csv)
-XRN1 ring2 ring1 vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 m=4 ad=0.4169 as=0.4169 pd=3.237 ps=3.237 $ 9.2 um at L = 0.15, because at L = 0.3 the ring with its estimated wiring reached only 1.16 GHz at ss even 25 % wider
-XRP2 ring3 ring2 vring vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 m=8 ad=0.3751 as=0.3751 pd=2.913 ps=2.913 $ as stage 1
-XRN2 ring3 ring2 vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 m=4 ad=0.4169 as=0.4169 pd=3.237 ps=3.237 $ as stage 1
-XRP3 ring1 ring3 vring vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 m=8 ad=0.3751 as=0.3751 pd=2.913 ps=2.913 $ as stage 1
-XRN3 ring1 ring3 vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 m=4 ad=0.4169 as=0.4169 pd=3.237 ps=3.237 $ as stage 1
+XRP1 ring2 ring1 vring vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 m=8 ad=0.3914 as=0.3914 pd=3.013 ps=3.013 $ 19.2 um at L = 0.15, twice the NMOS, as ron_pfet is 4.4 x ron_nfet (delay.csv)
+XRN1 ring2 ring1 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 m=4 ad=0.4351 as=0.4351 pd=3.337 ps=3.337 $ 9.6 um at L = 0.15, because at L = 0.3 the ring with its estimated wiring reached only 1.16 GHz at ss even 25 % wider; 4 % over 9.2 um lifts f_high at ss over 1.2 GHz with 2.6 um units
+XRP2 ring3 ring2 vring vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 m=8 ad=0.3914 as=0.3914 pd=3.013 ps=3.013 $ as stage 1
+XRN2 ring3 ring2 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 m=4 ad=0.4351 as=0.4351 pd=3.337 ps=3.337 $ as stage 1
+XRP3 ring1 ring3 vring vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 m=8 ad=0.3914 as=0.3914 pd=3.013 ps=3.013 $ as stage 1
+XRN3 ring1 ring3 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 m=4 ad=0.4351 as=0.4351 pd=3.337 ps=3.337 $ as stage 1
 CW1 ring1 vss 15f $ wire load estimate
 CW2 ring2 vss 15f $ wire load estimate
 CW3 ring3 vss 15f $ wire load estimate
-CR1 ring1 vss {6e-15*sw_fox_cap} $ routing to its array: 30 um of met2 at 0.1 fF/um and a 40 um met4 spine along the array at 0.08 fF/um
-CR2 ring2 vss {6e-15*sw_fox_cap} $ as ring1, with the inverters placed between the three arrays
-CR3 ring3 vss {6e-15*sw_fox_cap} $ as ring1
+CR1 ring1 vss {10e-15*sw_fox_cap} $ routing to its array: 30 um of met2 at 0.1 fF/um and an 87 um met4 spine along ten rows of 8.7 um at 0.08 fF/um
+CR2 ring2 vss {10e-15*sw_fox_cap} $ as ring1, with the inverters placed between the three arrays
+CR3 ring3 vss {10e-15*sw_fox_cap} $ as ring1
 
 * coarse bank on ring1
 * Each bank node has a minimum PMOS to its ring node, gated by the same coarse line. An off unit's
@@ -45,100 +45,118 @@ CR3 ring3 vss {6e-15*sw_fox_cap} $ as ring1
 * model has no bottom plate. Rows keep the plate per unit within a few percent from bit to bit. With
 * one square plate per bit, the larger bits had less plate per unit and the fine range fell to 1.7
 * coarse steps at the 31 to 32 carry at ss.
-XC1_0 ring1 bank1_0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ unit of 14 fF at tt, and 63 units per stage reach 500 MHz at ff with about 6 % to spare
+XC1_0 ring1 bank1_0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ unit of 15.5 fF at tt: 63 units per stage reach 500 MHz at ff with 5 % to spare, and the fine range still spans 2.2 band steps at ss
 XS1_0 bank1_0 coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ one switch per unit keeps the steps equal, ron x unit is 30 ps at ss (ron_nfet, 0.15)
 XT1_0 bank1_0 coarse0 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: 10 kohm at ss (ron_pfet, 0.15) brings 32 units to the ring level in about 4 ns; off while its unit is on
-CP1_0 bank1_0 vss {plate_area*2.78*2.78 + plate_edge*11.12} $ one met3 plate under the bit's 1 unit in a row, 2.78 x 2.78 um
-CB1_0 bank1_0 vss {0.1e-15*sw_fox_cap} $ via stack from the plate to each switch drain below its edge and 1 um of li, 0.1 fF a unit
-XC1_1 ring1 bank1_1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=2 $ 2 units
+CP1_0 bank1_0 vss {plate_area*2.88*2.88 + plate_edge*11.52} $ one met3 plate under the bit's 1 unit in a row, 2.88 x 2.88 um
+CB1_0 bank1_0 vss {0.4e-15*sw_fox_cap} $ drain via stack, li and the switch's gate overlap and line crossing, 0.4 fF a unit (drawn row, extracted)
+CC1_0 ring1 bank1_0 {0.25e-15*sw_fox_cap} $ stub and plate fringe to the ring track, 0.25 fF a unit (drawn row, extracted)
+XC1_1 ring1 bank1_1 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=2 $ 2 units
 XS1_1 bank1_1 coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 2 unit switches
 XT1_1 bank1_1 coarse1 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0; one device per bank node, not per unit, keeps its 0.5 fF of junction off the ring
-CP1_1 bank1_1 vss {plate_area*6.12*2.78 + plate_edge*17.80} $ one met3 plate under the bit's 2 units in a row, 6.12 x 2.78 um
-CB1_1 bank1_1 vss {0.2e-15*sw_fox_cap} $ as bit 0, for each unit
-XC1_2 ring1 bank1_2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=4 $ 4 units
+CP1_1 bank1_1 vss {plate_area*6.32*2.88 + plate_edge*18.40} $ one met3 plate under the bit's 2 units in a row, 6.32 x 2.88 um
+CB1_1 bank1_1 vss {0.8e-15*sw_fox_cap} $ as bit 0, for each unit
+CC1_1 ring1 bank1_1 {0.5e-15*sw_fox_cap} $ as bit 0, for each unit
+XC1_2 ring1 bank1_2 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=4 $ 4 units
 XS1_2 bank1_2 coarse2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=4 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 4 unit switches
 XT1_2 bank1_2 coarse2 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0; one device per bank node, not per unit, keeps its 0.5 fF of junction off the ring
-CP1_2 bank1_2 vss {plate_area*12.80*2.78 + plate_edge*31.16} $ one met3 plate under the bit's 4 units in a row, 12.80 x 2.78 um
-CB1_2 bank1_2 vss {0.4e-15*sw_fox_cap} $ as bit 0, for each unit
-XC1_3 ring1 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=8 $ 8 units
+CP1_2 bank1_2 vss {plate_area*13.20*2.88 + plate_edge*32.16} $ one met3 plate under the bit's 4 units in a row, 13.20 x 2.88 um
+CB1_2 bank1_2 vss {1.6e-15*sw_fox_cap} $ as bit 0, for each unit
+CC1_2 ring1 bank1_2 {1e-15*sw_fox_cap} $ as bit 0, for each unit
+XC1_3 ring1 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=8 $ 8 units
 XS1_3 bank1_3 coarse3 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 8 unit switches
 XT1_3 bank1_3 coarse3 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0; one device per bank node, not per unit, keeps its 0.5 fF of junction off the ring
-CP1_3 bank1_3 vss {plate_area*26.16*2.78 + plate_edge*57.88} $ one met3 plate under the bit's 8 units in a row, 26.16 x 2.78 um
-CB1_3 bank1_3 vss {0.8e-15*sw_fox_cap} $ as bit 0, for each unit
-XC1_4 ring1 bank1_4 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=16 $ 16 units
+CP1_3 bank1_3 vss {plate_area*26.96*2.88 + plate_edge*59.68} $ one met3 plate under the bit's 8 units in a row, 26.96 x 2.88 um
+CB1_3 bank1_3 vss {3.2e-15*sw_fox_cap} $ as bit 0, for each unit
+CC1_3 ring1 bank1_3 {2e-15*sw_fox_cap} $ as bit 0, for each unit
+XC1_4 ring1 bank1_4 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=16 $ 16 units
 XS1_4 bank1_4 coarse4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=16 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 16 unit switches
 XT1_4 bank1_4 coarse4 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0; one device per bank node, not per unit, keeps its 0.5 fF of junction off the ring
-CP1_4 bank1_4 vss {2*(plate_area*26.16*2.78 + plate_edge*57.88)} $ 2 met3 plates of 8 units in a row, 26.16 x 2.78 um each
-CB1_4 bank1_4 vss {1.6e-15*sw_fox_cap} $ as bit 0, for each unit
-XC1_5 ring1 bank1_5 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=32 $ 32 units
+CP1_4 bank1_4 vss {2*(plate_area*26.96*2.88 + plate_edge*59.68)} $ 2 met3 plates of 8 units in a row, 26.96 x 2.88 um each
+CB1_4 bank1_4 vss {6.4e-15*sw_fox_cap} $ as bit 0, for each unit
+CC1_4 ring1 bank1_4 {4e-15*sw_fox_cap} $ as bit 0, for each unit
+XC1_5 ring1 bank1_5 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=32 $ 32 units
 XS1_5 bank1_5 coarse5 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=32 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 32 unit switches
 XT1_5 bank1_5 coarse5 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0; one device per bank node, not per unit, keeps its 0.5 fF of junction off the ring
-CP1_5 bank1_5 vss {4*(plate_area*26.16*2.78 + plate_edge*57.88)} $ 4 met3 plates of 8 units in a row, 26.16 x 2.78 um each
-CB1_5 bank1_5 vss {3.2e-15*sw_fox_cap} $ as bit 0, for each unit
+CP1_5 bank1_5 vss {4*(plate_area*26.96*2.88 + plate_edge*59.68)} $ 4 met3 plates of 8 units in a row, 26.96 x 2.88 um each
+CB1_5 bank1_5 vss {12.8e-15*sw_fox_cap} $ as bit 0, for each unit
+CC1_5 ring1 bank1_5 {8e-15*sw_fox_cap} $ as bit 0, for each unit
 
 * coarse bank on ring2
-XC2_0 ring2 bank2_0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 1 unit
+XC2_0 ring2 bank2_0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 1 unit
 XS2_0 bank2_0 coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 1 unit switch
 XT2_0 bank2_0 coarse0 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP2_0 bank2_0 vss {plate_area*2.78*2.78 + plate_edge*11.12} $ as on ring1
-CB2_0 bank2_0 vss {0.1e-15*sw_fox_cap} $ as on ring1
-XC2_1 ring2 bank2_1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=2 $ 2 units
+CP2_0 bank2_0 vss {plate_area*2.88*2.88 + plate_edge*11.52} $ as on ring1
+CB2_0 bank2_0 vss {0.4e-15*sw_fox_cap} $ as on ring1
+CC2_0 ring2 bank2_0 {0.25e-15*sw_fox_cap} $ as on ring1
+XC2_1 ring2 bank2_1 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=2 $ 2 units
 XS2_1 bank2_1 coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 2 unit switches
 XT2_1 bank2_1 coarse1 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP2_1 bank2_1 vss {plate_area*6.12*2.78 + plate_edge*17.80} $ as on ring1
-CB2_1 bank2_1 vss {0.2e-15*sw_fox_cap} $ as on ring1
-XC2_2 ring2 bank2_2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=4 $ 4 units
+CP2_1 bank2_1 vss {plate_area*6.32*2.88 + plate_edge*18.40} $ as on ring1
+CB2_1 bank2_1 vss {0.8e-15*sw_fox_cap} $ as on ring1
+CC2_1 ring2 bank2_1 {0.5e-15*sw_fox_cap} $ as on ring1
+XC2_2 ring2 bank2_2 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=4 $ 4 units
 XS2_2 bank2_2 coarse2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=4 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 4 unit switches
 XT2_2 bank2_2 coarse2 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP2_2 bank2_2 vss {plate_area*12.80*2.78 + plate_edge*31.16} $ as on ring1
-CB2_2 bank2_2 vss {0.4e-15*sw_fox_cap} $ as on ring1
-XC2_3 ring2 bank2_3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=8 $ 8 units
+CP2_2 bank2_2 vss {plate_area*13.20*2.88 + plate_edge*32.16} $ as on ring1
+CB2_2 bank2_2 vss {1.6e-15*sw_fox_cap} $ as on ring1
+CC2_2 ring2 bank2_2 {1e-15*sw_fox_cap} $ as on ring1
+XC2_3 ring2 bank2_3 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=8 $ 8 units
 XS2_3 bank2_3 coarse3 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 8 unit switches
 XT2_3 bank2_3 coarse3 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP2_3 bank2_3 vss {plate_area*26.16*2.78 + plate_edge*57.88} $ as on ring1
-CB2_3 bank2_3 vss {0.8e-15*sw_fox_cap} $ as on ring1
-XC2_4 ring2 bank2_4 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=16 $ 16 units
+CP2_3 bank2_3 vss {plate_area*26.96*2.88 + plate_edge*59.68} $ as on ring1
+CB2_3 bank2_3 vss {3.2e-15*sw_fox_cap} $ as on ring1
+CC2_3 ring2 bank2_3 {2e-15*sw_fox_cap} $ as on ring1
+XC2_4 ring2 bank2_4 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=16 $ 16 units
 XS2_4 bank2_4 coarse4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=16 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 16 unit switches
 XT2_4 bank2_4 coarse4 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP2_4 bank2_4 vss {2*(plate_area*26.16*2.78 + plate_edge*57.88)} $ as on ring1
-CB2_4 bank2_4 vss {1.6e-15*sw_fox_cap} $ as on ring1
-XC2_5 ring2 bank2_5 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=32 $ 32 units
+CP2_4 bank2_4 vss {2*(plate_area*26.96*2.88 + plate_edge*59.68)} $ as on ring1
+CB2_4 bank2_4 vss {6.4e-15*sw_fox_cap} $ as on ring1
+CC2_4 ring2 bank2_4 {4e-15*sw_fox_cap} $ as on ring1
+XC2_5 ring2 bank2_5 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=32 $ 32 units
 XS2_5 bank2_5 coarse5 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=32 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 32 unit switches
 XT2_5 bank2_5 coarse5 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP2_5 bank2_5 vss {4*(plate_area*26.16*2.78 + plate_edge*57.88)} $ as on ring1
-CB2_5 bank2_5 vss {3.2e-15*sw_fox_cap} $ as on ring1
+CP2_5 bank2_5 vss {4*(plate_area*26.96*2.88 + plate_edge*59.68)} $ as on ring1
+CB2_5 bank2_5 vss {12.8e-15*sw_fox_cap} $ as on ring1
+CC2_5 ring2 bank2_5 {8e-15*sw_fox_cap} $ as on ring1
 
 * coarse bank on ring3
-XC3_0 ring3 bank3_0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 1 unit
+XC3_0 ring3 bank3_0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 1 unit
 XS3_0 bank3_0 coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 1 unit switch
 XT3_0 bank3_0 coarse0 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP3_0 bank3_0 vss {plate_area*2.78*2.78 + plate_edge*11.12} $ as on ring1
-CB3_0 bank3_0 vss {0.1e-15*sw_fox_cap} $ as on ring1
-XC3_1 ring3 bank3_1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=2 $ 2 units
+CP3_0 bank3_0 vss {plate_area*2.88*2.88 + plate_edge*11.52} $ as on ring1
+CB3_0 bank3_0 vss {0.4e-15*sw_fox_cap} $ as on ring1
+CC3_0 ring3 bank3_0 {0.25e-15*sw_fox_cap} $ as on ring1
+XC3_1 ring3 bank3_1 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=2 $ 2 units
 XS3_1 bank3_1 coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 2 unit switches
 XT3_1 bank3_1 coarse1 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP3_1 bank3_1 vss {plate_area*6.12*2.78 + plate_edge*17.80} $ as on ring1
-CB3_1 bank3_1 vss {0.2e-15*sw_fox_cap} $ as on ring1
-XC3_2 ring3 bank3_2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=4 $ 4 units
+CP3_1 bank3_1 vss {plate_area*6.32*2.88 + plate_edge*18.40} $ as on ring1
+CB3_1 bank3_1 vss {0.8e-15*sw_fox_cap} $ as on ring1
+CC3_1 ring3 bank3_1 {0.5e-15*sw_fox_cap} $ as on ring1
+XC3_2 ring3 bank3_2 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=4 $ 4 units
 XS3_2 bank3_2 coarse2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=4 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 4 unit switches
 XT3_2 bank3_2 coarse2 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP3_2 bank3_2 vss {plate_area*12.80*2.78 + plate_edge*31.16} $ as on ring1
-CB3_2 bank3_2 vss {0.4e-15*sw_fox_cap} $ as on ring1
-XC3_3 ring3 bank3_3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=8 $ 8 units
+CP3_2 bank3_2 vss {plate_area*13.20*2.88 + plate_edge*32.16} $ as on ring1
+CB3_2 bank3_2 vss {1.6e-15*sw_fox_cap} $ as on ring1
+CC3_2 ring3 bank3_2 {1e-15*sw_fox_cap} $ as on ring1
+XC3_3 ring3 bank3_3 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=8 $ 8 units
 XS3_3 bank3_3 coarse3 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 8 unit switches
 XT3_3 bank3_3 coarse3 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP3_3 bank3_3 vss {plate_area*26.16*2.78 + plate_edge*57.88} $ as on ring1
-CB3_3 bank3_3 vss {0.8e-15*sw_fox_cap} $ as on ring1
-XC3_4 ring3 bank3_4 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=16 $ 16 units
+CP3_3 bank3_3 vss {plate_area*26.96*2.88 + plate_edge*59.68} $ as on ring1
+CB3_3 bank3_3 vss {3.2e-15*sw_fox_cap} $ as on ring1
+CC3_3 ring3 bank3_3 {2e-15*sw_fox_cap} $ as on ring1
+XC3_4 ring3 bank3_4 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=16 $ 16 units
 XS3_4 bank3_4 coarse4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=16 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 16 unit switches
 XT3_4 bank3_4 coarse4 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP3_4 bank3_4 vss {2*(plate_area*26.16*2.78 + plate_edge*57.88)} $ as on ring1
-CB3_4 bank3_4 vss {1.6e-15*sw_fox_cap} $ as on ring1
-XC3_5 ring3 bank3_5 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=32 $ 32 units
+CP3_4 bank3_4 vss {2*(plate_area*26.96*2.88 + plate_edge*59.68)} $ as on ring1
+CB3_4 bank3_4 vss {6.4e-15*sw_fox_cap} $ as on ring1
+CC3_4 ring3 bank3_4 {4e-15*sw_fox_cap} $ as on ring1
+XC3_5 ring3 bank3_5 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=32 $ 32 units
 XS3_5 bank3_5 coarse5 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=32 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 32 unit switches
 XT3_5 bank3_5 coarse5 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP3_5 bank3_5 vss {4*(plate_area*26.16*2.78 + plate_edge*57.88)} $ as on ring1
-CB3_5 bank3_5 vss {3.2e-15*sw_fox_cap} $ as on ring1
+CP3_5 bank3_5 vss {4*(plate_area*26.96*2.88 + plate_edge*59.68)} $ as on ring1
+CB3_5 bank3_5 vss {12.8e-15*sw_fox_cap} $ as on ring1
+CC3_5 ring3 bank3_5 {8e-15*sw_fox_cap} $ as on ring1
 
 * fine bank on ring1
 * A unit is a PMOS gate on the ring node with source and drain on its control line. A high line lets
