@@ -111,19 +111,36 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   plates, Magic counts about 0.5 fF a unit from the met4 top-plate strap to the met3 plate through the
   MIM, and the ring's return wire adds about 7 fF. An estimate with those terms matches the extraction
   within 1.3 %. Note that `signoff extract` uses nominal capacitance at every corner.
-- A resize was tried on a branch and not merged. With every unit's plate, 0.1 fF a unit of bank strap,
-  6 fF more ring routing and 18 fF each of fine and kick gate wiring on ring1, all scaled by the
-  corner's C variant (the kit's `sw_fox_cap`), f_high at ss fell from 1306.6 to 1026.2 MHz and one
-  square plate per bit cut the fine range to 1.70 coarse steps. The candidate had the ring NMOS at
-  L = 0.15 and 9.2 um, the PMOS at 18.4 um, a 60 um header, 2.5 um MIM units with 0.6 um switches and
-  one plate per row of up to eight units, 0.62/0.25 fine units, the kick bits' copy-line NMOS 25 and
-  55 nm longer than the line's, and kick table group 3 at 5 quarter units. Its DCO bench passed at
-  the three corners (f_high 1291, 1699 and 2224 MHz, f_low 228, 327 and 469 MHz, fine LSB 10.2, 9.05
-  and 7.88 ps, K 2.15 to 3.48 ps) and gave 1172.6 MHz at ss -55 C 1.71 V. It was not merged, because
-  its bank-node estimate (0.1 fF a unit, switches beside the plates) has not been checked against a
-  column drawn that way, the drawn column above carries twelve times as much, the shorter ring NMOS
-  raises flicker noise that the noise decks have not measured, and every loop and model row would need
-  rerunning on it.
+- The DCO was resized for the estimate. With every unit's plate, 0.1 fF a unit of bank strap, 6 fF
+  more ring routing and 18 fF each of fine and kick gate wiring on ring1, all scaled by the corner's C
+  variant (the kit's `sw_fox_cap`), f_high at ss fell from 1306.6 to 1026.2 MHz, and one square plate
+  per bit cut the fine range to 1.70 coarse steps. The ring NMOS went to L = 0.15, the units to
+  2.5 um with 0.6 um switches beside one met3 plate per row of up to eight units, and the header to
+  60 um. That DCO reached 1291 MHz at ss (DCO bench, schematic).
+- The ring with one row of eight 2.5 um units on each node, drawn in that style (switches beside the
+  plate, one via stack each to its edge, met4 stubs to the first vias of each top plate), extracted
+  within 3 % of that estimate at tt and ss, but only because errors cancelled. Each bank node carried
+  about 0.4 fF a unit beyond its plate against the estimate's 0.1 fF (1.6 fF of the row's 6.8 fF to
+  the coarse line inside the switches, 0.4 fF to the enable line, the rest via stacks and drain
+  wiring), and 0.25 fF a unit from the stubs and the plate's fringe to the ring track. The ring
+  wiring of this partial cell was below the 21 fF estimate, which must also cover a spine through
+  ten rows. With those two terms and an 87 um spine in `ip/dco.spice`, f_high at ss fell to
+  1153.9 MHz. A 100 um header (1206 MHz) and then 2.6 um units with the ring NMOS at 9.6 um and the
+  PMOS at 19.2 um gave 1235.5 MHz at ss, 475.2 MHz f_low at ff and a least band overlap of 0.55 at ss
+  (DCO bench runs on 48afdd1, schematic). The drawn ring and row at those sizes extract within 1.0 %
+  of the schematic with the same terms at tt, and within 2.7 % of a high-C extraction at ss
+  (`bench/dco_ring_column.sh` on 48afdd1, extracted layout). The estimate there gives the cell one
+  row's 3.7 fF of spine. In that run the bare schematic with the row on at ss, which has no wiring
+  at all, swung only about 0.1 V around mid-rail at 3.6 GHz and died out, so its measure failed and
+  the script stopped before its table. The schematic with the estimate and both extractions swing
+  rail to rail.
+
+| Corner | Row | Schematic with estimate, MHz | Extracted, nominal C | Extracted, high C |
+|---|---|---|---|---|
+| tt_25C_1v80 | off | 4612.0 | 4654.7 (+0.9 %) | |
+| tt_25C_1v80 | on | 2399.6 | 2424.3 (+1.0 %) | |
+| ss_125C_1v71 | off | 3541.5 | 3652.6 (+3.1 %) | 3445.7 (-2.7 %) |
+| ss_125C_1v71 | on | 2142.4 | 2204.2 (+2.9 %) | 2088.7 (-2.5 %) |
 
 ## Output path
 
