@@ -397,13 +397,15 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        differ by more than 10 %.
      - DCO bench with the estimates at three corners; ``bench/dco_ring_column.sh`` (the ring with one
        column of coarse bit 3, drawn by ``layout/dco.py`` and extracted by ``signoff extract``)
-     - Open. The drawn ring with one column matches its schematic and has no DRC error. It extracts
-       10.5 % slower than its schematic with the plate figure and 15 fF a ring node at tt (2821 against
-       3153 MHz, units off) and 15.7 % slower against a high-C extraction at ss, because the bank node
-       carries about 1.2 fF a unit of strap and switch wiring under the plates and the ring's return
-       wire adds 7 fF. A resize candidate with switches beside shared plates passes the DCO bench at the
-       three corners but is not merged, because its lighter bank estimate has not been checked against
-       a column drawn that way (``doc/failures.md``)
+     - Repaired in the schematic. The bank nodes carry every plate at the corner's C variant and the
+       drain, line and ring coupling that the drawn row showed (0.4 and 0.25 fF a unit), the ring an
+       87 um spine, and ring1 the fine and kick gate wiring. The DCO has a 100 um header, a 9.6 um ring
+       NMOS at L = 0.15 and 2.6 um units in rows of eight on one plate, and reaches 1235.5 MHz at ss
+       and 475.2 MHz at ff (DCO bench runs on 48afdd1, schematic). Its ring and one row of units,
+       drawn by ``layout/dco.py`` at those sizes, extract within 1.0 % of the schematic with the same
+       estimate at tt and within 2.7 % of a high-C extraction at ss (``bench/dco_ring_column.sh`` on
+       48afdd1, extracted layout). The earlier drawing, with each switch under its own plate, had
+       extracted 10.5 % and 15.7 % slower than its estimate (``doc/failures.md``)
    * - 37
      - The kick table cannot hold K at the crossings: the band group that indexes it moves with the MIM
        corner, while a MOS-gate kick moves with the ring's drive. K spans 1.79 to 4.02 ps over the four
