@@ -6,7 +6,7 @@ cd "$(dirname "$0")/.."
 OUT=${SIGNOFF_DIR:-build/reset_tb}
 mkdir -p "$OUT"
 SOURCES="tb/reset_tb.sv rtl/bosun_logic.sv rtl/bosun_regs.sv rtl/bosun_sequencer.sv rtl/bosun_counter.sv
-         rtl/bosun_gears.sv rtl/bosun_mover.sv rtl/bosun_filter.sv rtl/bosun_resync.sv"
+         rtl/bosun_gears.sv rtl/bosun_mover.sv rtl/bosun_kick.sv rtl/bosun_filter.sv rtl/bosun_resync.sv"
 
 echo "reset: compiling" >&2
 # The RTL inherits the testbench's timescale, so that warning is off.

@@ -1,10 +1,21 @@
 // Kick table reset values
 
-// Low-gear kick in quarter units for each group of eight bands, entry i in bits 4i+3..4i, indexed
-// by coarse[5:3]. Groups 0 to 7 take 3, 4, 5, 5, 6, 8, 9 and 9 quarter units, which hold K within
-// 2.15 to 3.48 ps per REF cycle at every N from 10 to 20 and every band at the three corners (DCO
-// bench, schematic with estimated wiring). Group 3 takes 5 since the DCO was resized for its wire
-// estimates, because 6 reached 3.86 ps at ff and N = 19. Half units cannot hold group 2, whose K
-// spans about 1.9 to 2.7 ps at 4 quarter units and 2.9 to 4.2 ps at 6.
+// The low-gear kick is picked by the switched load in fine LSB, coarse x step + fine, where the
+// step is the coarse step that the logic measured, less the excess of a carry boundary. The load
+// follows the MIM corner, so the entry does too. Group g starts at 512 g - 116 LSB, and every load
+// from 3468 LSB up is in group 7.
+// Groups 0 to 7 take 3, 3, 4, 5, 6, 7, 8 and 9 quarter units, which hold K within 2 to 3.5 ps per
+// REF cycle at every N from 10 to 20 and every band at the three sign-off corners and the four
+// crossings (DCO bench, schematic with estimated wiring), with the step up to 5 LSB off.
 
-localparam logic [31:0] KICK_TABLE_RESET = 32'h9986_5543;
+localparam logic [31:0] KICK_TABLE_RESET = 32'h9876_5433;
+localparam int          KICK_LOAD_OFFSET = 116;
+localparam int          KICK_GROUP_SHIFT = 9;
+
+// Step reset value, 76 LSB at 8 fractional bits, the typical step of the bands that hold 1 GHz
+localparam logic [15:0] KICK_STEP_RESET = 16'h4c00;
+
+// Excess step of a boundary in fine LSB by the trailing ones of its lower band, 0 to 5
+// A carry switches the larger units' extra plate and wiring in, which adds about the same LSB at
+// every corner, so it is taken off before the step scales the load.
+localparam logic [47:0] KICK_CARRY_EXCESS = {8'd16, 8'd14, 8'd12, 8'd8, 8'd4, 8'd0};

@@ -38,6 +38,7 @@ module bosun_logic (
   logic        band_write;
   logic        integral_write;
   logic        step_write;
+  logic        kick_step_write;
   logic [31:0] kick_table;
   logic [7:0]  step;
   logic [3:0]  resync_threshold;
@@ -55,7 +56,7 @@ module bosun_logic (
   logic        enter_warm;
   logic [2:0]  state_code;
   logic        step_learn;
-  logic [2:0]  step_group;
+  logic [5:0]  step_band;
   logic [15:0] step_value;
 
   logic [1:0]  kick_shift;
@@ -76,6 +77,10 @@ module bosun_logic (
   logic [1:0]  move_count;
   logic        move_fail;
   logic [15:0] band_step;
+  logic        settle_learn;
+  logic [5:0]  settle_band;
+  logic [15:0] settle_step;
+  logic [15:0] kick_step;
 
   logic        integral_load;
   logic [15:0] integral_value;
@@ -91,9 +96,6 @@ module bosun_logic (
   end
 
   assign reset_n = reset_sync[1];
-
-  // Select the kick table entry of the band group
-  assign kick_units = kick_table[4 * coarse[5:3] +: 4];
 
   // Take the gear of a band move from the mover
   assign filter_kick_shift = moving ? move_kick_shift : kick_shift;
@@ -125,11 +127,13 @@ module bosun_logic (
     .coarse           (coarse),
     .integral         (integral),
     .band_step        (band_step),
+    .kick_step        (kick_step),
     .reg_rdata        (reg_rdata),
     .control_write    (control_write),
     .band_write       (band_write),
     .integral_write   (integral_write),
     .step_write       (step_write),
+    .kick_step_write  (kick_step_write),
     .n_a              (n_a),
     .n_b              (n_b),
     .kick_table       (kick_table),
@@ -179,7 +183,7 @@ module bosun_logic (
     .enter_warm     (enter_warm),
     .cal_fail       (cal_fail),
     .step_learn     (step_learn),
-    .step_group     (step_group),
+    .step_band      (step_band),
     .step_value     (step_value),
     .state_code     (state_code)
   );
@@ -216,7 +220,7 @@ module bosun_logic (
     .step_write      (step_write),
     .step_data       (reg_wdata),
     .step_learn      (step_learn),
-    .step_group      (step_group),
+    .step_group      (step_band[5:3]),
     .step_value      (step_value),
     .move_up         (move_up),
     .move_down       (move_down),
@@ -226,7 +230,26 @@ module bosun_logic (
     .move_step_shift (move_step_shift),
     .move_count      (move_count),
     .move_fail       (move_fail),
-    .band_step       (band_step)
+    .band_step       (band_step),
+    .settle_learn    (settle_learn),
+    .settle_band     (settle_band),
+    .settle_step     (settle_step)
+  );
+
+  // Pick the kick from the load that the measured step implies
+  bosun_kick kick (
+    .ref_clk    (ref_clk),
+    .reset_n    (reset_n),
+    .coarse     (coarse),
+    .fine       (integral[15:8]),
+    .kick_table (kick_table),
+    .learn      (settle_learn || step_learn),
+    .learn_band (settle_learn ? settle_band : step_band),
+    .learn_step (settle_learn ? settle_step : step_value),
+    .write      (kick_step_write),
+    .write_data (reg_wdata),
+    .kick_step  (kick_step),
+    .kick_units (kick_units)
   );
 
   bosun_filter filter (

@@ -24,7 +24,10 @@ module bosun_mover (
   output logic [3:0]  move_step_shift,
   output logic [1:0]  move_count,
   output logic        move_fail,
-  output logic [15:0] band_step
+  output logic [15:0] band_step,
+  output logic        settle_learn,
+  output logic [5:0]  settle_band,
+  output logic [15:0] settle_step
 );
 
   localparam logic [2:0]  STAGE_LAST = 3'd3;
@@ -53,7 +56,7 @@ module bosun_mover (
   logic        block_up;
   logic        block_down;
   logic        moved_up;
-  logic [2:0]  step_index;
+  logic [5:0]  boundary_band;
   logic [15:0] integral_before;
   logic [15:0] settled_step;
 
@@ -98,6 +101,13 @@ module bosun_mover (
 
   assign move_fail = (move_up || move_down) && move_count == 2'd2;
 
+  // Report a plausible settled step with its boundary, for the kick too
+  assign settle_learn = active && !(move_up || move_down) && moving && !mismatch && stage_done
+                        && stage == STAGE_LAST && !step_write && settled_step >= STEP_LOW
+                        && settled_step < STEP_HIGH;
+  assign settle_band = boundary_band;
+  assign settle_step = settled_step;
+
   // Re-acquire on a ladder of gears after the shift
   // A reset or learned step can be 30 LSB off, over 200 ps per REF cycle. The first stage
   // integrates 2 LSB a decision, which takes that out before the phase passes 2 ns, and the
@@ -132,7 +142,7 @@ module bosun_mover (
       block_up <= 1'b0;
       block_down <= 1'b0;
       moved_up <= 1'b0;
-      step_index <= 3'd0;
+      boundary_band <= 6'd0;
       integral_before <= 16'h0000;
     end else begin
       // Take a step measured by the fine search, if it is plausible, or a register write
@@ -161,7 +171,7 @@ module bosun_mover (
         block_down <= move_up;
         block_up <= move_down;
         moved_up <= move_up;
-        step_index <= move_up ? coarse[5:3] : group_below;
+        boundary_band <= move_up ? coarse : coarse - 6'd1;
         integral_before <= integral;
       end else begin
         // Walk the ladder, then keep the settled step if it is plausible
@@ -181,8 +191,8 @@ module bosun_mover (
 
           if (stage_done && stage == STAGE_LAST) begin
             moving <= 1'b0;
-            if (!step_write && settled_step >= STEP_LOW && settled_step < STEP_HIGH)
-              steps[step_index] <= settled_step;
+            if (settle_learn)
+              steps[boundary_band[5:3]] <= settled_step;
           end else if (move_timer == 8'd255) begin
             moving <= 1'b0;
           end else if (stage_done) begin

@@ -16,11 +16,13 @@ module bosun_regs (
   input  logic [5:0]  coarse,
   input  logic [15:0] integral,
   input  logic [15:0] band_step,
+  input  logic [15:0] kick_step,
   output logic [15:0] reg_rdata,
   output logic        control_write,
   output logic        band_write,
   output logic        integral_write,
   output logic        step_write,
+  output logic        kick_step_write,
   output logic [4:0]  n_a,
   output logic [4:0]  n_b,
   output logic [31:0] kick_table,
@@ -28,7 +30,10 @@ module bosun_regs (
   output logic [3:0]  resync_threshold
 );
 
+  // The header also holds the constants of the kick lookup.
+  /* verilator lint_off UNUSEDPARAM */
   `include "bosun_kick_table.svh"
+  /* verilator lint_on UNUSEDPARAM */
 
   localparam logic [3:0] ADDR_CONTROL = 4'd0;
   localparam logic [3:0] ADDR_STATUS = 4'd1;
@@ -39,6 +44,7 @@ module bosun_regs (
   localparam logic [3:0] ADDR_STEP = 4'd6;
   localparam logic [3:0] ADDR_RESYNC = 4'd7;
   localparam logic [3:0] ADDR_BAND_STEP = 4'd8;
+  localparam logic [3:0] ADDR_KICK_STEP = 4'd9;
   localparam logic [4:0] N_RESET = 5'd20;
 
   logic        enable;
@@ -63,6 +69,7 @@ module bosun_regs (
   assign integral_write = reg_we && reg_addr == ADDR_INTEGRAL;
   assign resync_write = reg_we && reg_addr == ADDR_RESYNC;
   assign step_write = reg_we && reg_addr == ADDR_BAND_STEP;
+  assign kick_step_write = reg_we && reg_addr == ADDR_KICK_STEP;
 
   assign kick_table = {kick_high, kick_low};
   assign n_a = modulus_a;
@@ -137,6 +144,7 @@ module bosun_regs (
       ADDR_STEP:      reg_rdata = {8'd0, step};
       ADDR_RESYNC:    reg_rdata = {resync_count, 4'd0, resync_threshold};
       ADDR_BAND_STEP: reg_rdata = band_step;
+      ADDR_KICK_STEP: reg_rdata = kick_step;
       default:        reg_rdata = 16'd0;
     endcase
   end

@@ -32,7 +32,7 @@ module bosun_sequencer (
   output logic        enter_warm,
   output logic        cal_fail,
   output logic        step_learn,
-  output logic [2:0]  step_group,
+  output logic [5:0]  step_band,
   output logic [15:0] step_value,
   output logic [2:0]  state_code
 );
@@ -54,6 +54,7 @@ module bosun_sequencer (
   localparam logic [6:0]  TARGET = 7'd64;
   localparam logic [7:0]  FINE_LOW = 8'd10;
   localparam logic [7:0]  FINE_HIGH = 8'd246;
+  localparam logic [7:0]  FINE_RAISE = 8'd80;
 
   state_t      state;
   state_t      state_next;
@@ -68,6 +69,8 @@ module bosun_sequencer (
   logic [5:0]  coarse_next;
   logic        neighbour;
   logic        neighbour_next;
+  logic        faster;
+  logic        faster_next;
   logic [7:0]  first_fine;
   logic [7:0]  first_fine_next;
   logic [5:0]  first_coarse;
@@ -155,6 +158,7 @@ module bosun_sequencer (
     coarse_next = coarse;
     measuring_next = measuring;
     neighbour_next = neighbour;
+    faster_next = faster;
     first_fine_next = first_fine;
     first_coarse_next = first_coarse;
     clean_next = clean;
@@ -168,7 +172,7 @@ module bosun_sequencer (
     enter_warm = 1'b0;
     fail = 1'b0;
     step_learn = 1'b0;
-    step_group = first_coarse[5:3];
+    step_band = faster ? coarse : first_coarse;
     step_value = 16'h0000;
     stepped = fine;
 
@@ -240,6 +244,7 @@ module bosun_sequencer (
               state_next = FINE;
               counted_next = state == SEARCH;
               neighbour_next = 1'b0;
+              faster_next = 1'b0;
               fine_next = 8'd128;
               offset_next = 7'd64;
               timer_next = wait_cycles(7'd64);
@@ -267,25 +272,39 @@ module bosun_sequencer (
             offset_next = offset >> 1;
             timer_next = wait_cycles(offset >> 1);
 
-            // Search the next slower band too, if the target may lie nearer its mid range
-            // The count's quantisation can leave the search one band too fast, with the target
-            // beyond fine 255. A first code at or below mid range keeps its band, because the
-            // slower band would hold the target a whole step lower or not at all, and there its
-            // search reads the wrong sign. Otherwise the band whose code is nearer mid range is
-            // kept, the first on a tie, and a difference of two codes inside the range is the
-            // band step.
-            if (offset == 7'd2 && !neighbour && coarse != 6'd63 && stepped > 8'd128) begin
+            // Search a neighbour band too, and learn the band step from the two codes
+            // The slower band is searched after a first code above mid range, and the faster one
+            // otherwise, so every search measures the step that scales the kick. The faster band
+            // holds the target a whole step higher, so its first step is raised when the first
+            // code is at or above FINE_RAISE: its code is then above mid range, because every
+            // step is over 50 LSB, and its DCO at mid code runs fast enough to read late within
+            // the wait. The slower band's first step follows the detectors, as before. The band
+            // whose code is nearer mid range is kept, the first on a tie, and a difference of two
+            // codes inside the range is the band step. At a coarse rail, where there is no such
+            // neighbour, the first band is kept without a step.
+            if (offset == 7'd2 && !neighbour
+                && (stepped > 8'd128 ? coarse != 6'd63 : coarse != 6'd0)) begin
               neighbour_next = 1'b1;
+              faster_next = stepped <= 8'd128;
               first_fine_next = stepped;
               first_coarse_next = coarse;
-              coarse_next = coarse + 6'd1;
+              coarse_next = stepped > 8'd128 ? coarse + 6'd1 : coarse - 6'd1;
+              counted_next = stepped <= 8'd128 && stepped >= FINE_RAISE;
               fine_next = 8'd128;
               offset_next = 7'd64;
               timer_next = wait_cycles(7'd64);
             end else if (offset == 7'd2) begin
               state_next = SETTLE;
               neighbour_next = 1'b0;
-              if (neighbour) begin
+              faster_next = 1'b0;
+              if (neighbour && faster) begin
+                step_learn = first_fine > FINE_LOW && stepped < FINE_HIGH && stepped > first_fine;
+                step_value = {stepped - first_fine, 8'h00};
+                if (stepped >= FINE_HIGH || off_mid(first_fine) <= off_mid(stepped)) begin
+                  coarse_next = first_coarse;
+                  fine_next = first_fine;
+                end
+              end else if (neighbour) begin
                 step_learn = first_fine < FINE_HIGH && stepped > FINE_LOW && first_fine > stepped;
                 step_value = {first_fine - stepped, 8'h00};
                 if (stepped <= FINE_LOW || off_mid(first_fine) <= off_mid(stepped)) begin
@@ -316,6 +335,7 @@ module bosun_sequencer (
             state_next = FINE;
             retried_next = 1'b1;
             neighbour_next = 1'b0;
+            faster_next = 1'b0;
             fine_next = 8'd128;
             offset_next = 7'd64;
             timer_next = wait_cycles(7'd64);
@@ -363,6 +383,7 @@ module bosun_sequencer (
       coarse <= COARSE_MID;
       measuring <= 1'b0;
       neighbour <= 1'b0;
+      faster <= 1'b0;
       first_fine <= 8'd128;
       first_coarse <= COARSE_MID;
       clean <= 1'b0;
@@ -380,6 +401,7 @@ module bosun_sequencer (
       coarse <= coarse_next;
       measuring <= measuring_next;
       neighbour <= neighbour_next;
+      faster <= faster_next;
       first_fine <= first_fine_next;
       first_coarse <= first_coarse_next;
       clean <= clean_next;

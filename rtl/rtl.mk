@@ -2,7 +2,7 @@
 
 BUILD ?= build
 RTL_SOURCES := rtl/bosun_logic.sv rtl/bosun_regs.sv rtl/bosun_sequencer.sv rtl/bosun_counter.sv \
-    rtl/bosun_gears.sv rtl/bosun_mover.sv rtl/bosun_filter.sv rtl/bosun_resync.sv
+    rtl/bosun_gears.sv rtl/bosun_mover.sv rtl/bosun_kick.sv rtl/bosun_filter.sv rtl/bosun_resync.sv
 RTL_HEADERS := rtl/bosun_kick_table.svh
 COSIM_SOURCES := rtl/bosun_cosim.sv $(RTL_SOURCES)
 COSIM_DIR := $(BUILD)/cosim

@@ -26,6 +26,7 @@ module pi_tb;
   localparam logic [3:0] STEP = 4'd6;
   localparam logic [3:0] RESYNC = 4'd7;
   localparam logic [3:0] BAND_STEP = 4'd8;
+  localparam logic [3:0] KICK_STEP = 4'd9;
 
   localparam int KICK_HALF = 255;
 
@@ -299,6 +300,18 @@ module pi_tb;
     check_value({what, ", sequencer state"}, {29'd0, state}, expected);
   endtask
 
+  // Pick the table entry of the switched load, coarse x step + fine, as the logic does
+  function automatic int table_entry(input logic [5:0] band, input logic [7:0] fine,
+                                     input logic [15:0] step, input logic [31:0] table_value);
+    int load;
+    int group;
+    load = (int'(band) * int'(step)) / 256 + int'(fine);
+    group = (load + KICK_LOAD_OFFSET) >> KICK_GROUP_SHIFT;
+    if (group > 7)
+      group = 7;
+    return int'(table_value[4 * group +: 4]);
+  endfunction
+
   function automatic int kick_multiple(input int gear);
     case (gear)
       G8, MOVE_PULL, MOVE_8K: return 32;
@@ -417,6 +430,7 @@ module pi_tb;
   // Disable, load codes and start warm in lock, in the boost
   task automatic warm_start_boost(input logic [5:0] band, input logic [15:0] integral,
                                   input logic [15:0] units, input logic [7:0] step);
+    logic [15:0] kick_step;
     write(CONTROL, CONTROL_RESET);
     write(BAND, {10'd0, band});
     write(INTEGRAL, integral);
@@ -425,7 +439,8 @@ module pi_tb;
     write(STEP, {8'd0, step});
     write(STATUS, 16'h0102);
     write(CONTROL, WARM_START);
-    kick_units = int'(units[4 * band[4:3] +: 4]);
+    read(KICK_STEP, kick_step);
+    kick_units = table_entry(band, integral[15:8], kick_step, {units, units});
     step_size = int'(step);
     last_sign = 0;
   endtask
@@ -478,7 +493,8 @@ module pi_tb;
     check_register(STEP, 16'd2, {what, ", STEP"});
     check_register(RESYNC, 16'd8, {what, ", RESYNC"});
     check_register(BAND_STEP, 16'h5800, {what, ", BAND_STEP"});
-    for (int address = 9; address < 16; address++)
+    check_register(KICK_STEP, KICK_STEP_RESET, {what, ", KICK_STEP"});
+    for (int address = 10; address < 16; address++)
       check_register(4'(address), 16'd0, $sformatf("%s, register %0d", what, address));
   endtask
 
@@ -578,6 +594,9 @@ module pi_tb;
     check_register(BAND_STEP, 16'h4a80, "BAND_STEP of group 2");
     write(BAND, 16'h0009);
     check_register(BAND_STEP, 16'h6400, "BAND_STEP of group 1");
+    write(KICK_STEP, 16'h5a3c);
+    check_register(KICK_STEP, 16'h5a3c, "KICK_STEP");
+    check_register(BAND_STEP, 16'h6400, "BAND_STEP of group 1 after a KICK_STEP write");
     write(CONTROL, 16'hffac);
     check_register(CONTROL, 16'h002c, "CONTROL");
     check_value("CONTROL, n_a", {27'd0, n_a}, 11);
@@ -585,7 +604,7 @@ module pi_tb;
     check_value("CONTROL, dco_en", {31'd0, dco_en}, 0);
     write(STATUS, 16'hfffd);
     check_register(STATUS, 16'h0000, "STATUS");
-    for (int address = 9; address < 16; address++) begin
+    for (int address = 10; address < 16; address++) begin
       write(4'(address), 16'hffff);
       check_register(4'(address), 16'd0, $sformatf("register %0d", address));
     end
@@ -594,6 +613,7 @@ module pi_tb;
     write(RESYNC, 16'h0008);
     write(BAND, 16'h0011);
     write(BAND_STEP, 16'h5000);
+    write(KICK_STEP, KICK_STEP_RESET);
     fb_mode = FB_REF;
 
     // Start warm from the band and integral registers
@@ -612,7 +632,7 @@ module pi_tb;
     check_value("warm start, n_b", {27'd0, n_b}, 20);
     check_register(STATUS, 16'h00c1, "warm start, STATUS");
     check_register(INTEGRAL, 16'h5a40, "warm start, INTEGRAL");
-    kick_units = 6;
+    kick_units = table_entry(6'd42, 8'h5a, KICK_STEP_RESET, 32'h8765_4321);
     step_size = 2;
     last_sign = 0;
     // Leave the warm start's boost after three holds, as a start in phase does
@@ -644,8 +664,10 @@ module pi_tb;
 
     // Show each decision on the kick bank in every band group
     $display("pi_tb: kick outputs");
+    // A step of 64 LSB puts band 8g + 3 at fine 128 in load group g.
     warm_start(6'd42, 16'h8000, 16'h4321, 8'd2);
     write(KICK_HIGH, 16'h8765);
+    write(KICK_STEP, 16'h4000);
     for (int group = 0; group < 8; group++) begin
       write(BAND, 16'(group * 8 + 3));
       kick_units = group + 1;
@@ -662,6 +684,39 @@ module pi_tb;
       check_value($sformatf("group %0d both, kick_fast", group), {24'd0, kick_fast}, KICK_HALF);
       check_register(INTEGRAL, value, $sformatf("group %0d both, INTEGRAL", group));
     end
+
+    // Pick the entry by the switched load, which grows with the measured step
+    $display("pi_tb: kick step");
+    write(BAND, 16'd4);
+    write(INTEGRAL, 16'h8b00);
+    kick_units = 1;
+    decide(1, LOW, "band 4, step 64, fine 139, load 395");
+    decide(-1, LOW, "band 4, step 64, fine 139, load 395");
+    write(INTEGRAL, 16'h8c00);
+    kick_units = 2;
+    decide(1, LOW, "band 4, step 64, fine 140, load 396");
+    decide(-1, LOW, "band 4, step 64, fine 140, load 396");
+    write(KICK_STEP, 16'h3000);
+    kick_units = 1;
+    decide(1, LOW, "band 4, step 48, fine 140");
+    write(INTEGRAL, 16'h8b00);
+    write(KICK_STEP, 16'h5000);
+    kick_units = 2;
+    decide(1, LOW, "band 4, step 80, fine 139");
+    decide(-1, LOW, "band 4, step 80, fine 139");
+    write(KICK_STEP, 16'h403f);
+    kick_units = 1;
+    decide(1, LOW, "band 4, step 64.246, fine 139, load 395.98");
+    write(KICK_STEP, 16'h4040);
+    kick_units = 2;
+    decide(1, LOW, "band 4, step 64.25, fine 139, load 396");
+    write(BAND, 16'd63);
+    write(INTEGRAL, 16'hff00);
+    write(KICK_STEP, 16'hc000);
+    kick_units = 8;
+    decide(-1, LOW, "band 63, step 192, fine 255, last group");
+    check_value("kick step, lock", {31'd0, lock}, 1);
+    write(KICK_STEP, KICK_STEP_RESET);
 
     // Saturate the integral at both rails, at the coarse rails where no band move is made
     $display("pi_tb: saturation");
@@ -686,7 +741,7 @@ module pi_tb;
     decide(-1, G8, "bottom rail in 32K");
 
     // Pass a kick wider than six bits unclipped on either half
-    acquire(6'd20, 16'h0700, 8'd4);
+    acquire(6'd20, 16'h7000, 8'd4);
     decide(1, G8, "32K of entry 7, slow");
     check_value("32K of entry 7, kick_slow", {24'd0, kick_slow}, 224);
     decide(-1, G8, "32K of entry 7, fast");
@@ -1068,6 +1123,11 @@ module pi_tb;
     read(BAND_STEP, value);
     check(value >= 16'h6000 && value <= 16'h6800,
           $sformatf("fine 200 in band 11, learned band step %04x within 4 LSB of 100", value));
+    // Band 11 ends in two ones, so the kick step is the band step less their excess.
+    read(KICK_STEP, value);
+    sum = 100 - int'(KICK_CARRY_EXCESS[16 +: 8]);
+    check(int'(value[15:8]) >= sum - 4 && int'(value[15:8]) <= sum + 4,
+          $sformatf("fine 200 in band 11, kick step %04x within 4 LSB of %0d", value, sum));
     check(cycles < 700, $sformatf("fine 200 in band 11, search took %0d cycles", cycles));
     $display("pi_tb: band and fine search in %0d REF cycles", cycles);
     detecting = 1'b0;
@@ -1137,6 +1197,48 @@ module pi_tb;
     check_value("stalled acquisition, second stall, lock", {31'd0, lock}, 0);
     $display("pi_tb: second stall failed %0d cycles after the second search began", cycles);
     slipping = 1'b0;
+
+    // Search the faster band after a first code below mid range
+    // A stall's second search has no count to raise its first step, so in band 12 it ends near
+    // fine 100, searches band 11 and keeps band 12.
+    $display("pi_tb: faster neighbour band");
+    cold_start(2000, cycles, arms);
+    check_state(LOOP, "faster neighbour, after the search");
+    slipping = 1'b1;
+    cycles = 0;
+    do begin
+      tick();
+      cycles++;
+      read_state(state);
+    end while (state !== 3'(FINE) && cycles < 700);
+    slipping = 1'b0;
+    cycles = 0;
+    arms = 0;
+    do begin
+      tick();
+      cycles++;
+      if (arm_a === 1'b1) begin
+        if (arms == 6)
+          search_band = int'(coarse);
+        arms++;
+      end
+      read_state(state);
+    end while (state !== 3'(LOOP) && cycles < 700);
+    check_state(LOOP, "faster neighbour");
+    check_value("faster neighbour, band searched second", search_band, 11);
+    check_value("faster neighbour, band kept", {26'd0, coarse}, 12);
+    check(fine_code() >= 98 && fine_code() <= 102,
+          $sformatf("faster neighbour, fine code %0d within 2 of 100", fine_code()));
+    check_value("faster neighbour, restarts", arms, 12);
+    read(KICK_STEP, value);
+    sum = 100 - int'(KICK_CARRY_EXCESS[16 +: 8]);
+    check(int'(value[15:8]) >= sum - 4 && int'(value[15:8]) <= sum + 4,
+          $sformatf("faster neighbour, kick step %04x within 4 LSB of %0d", value, sum));
+    detecting = 1'b0;
+    slow = 1'b0;
+    fast = 1'b0;
+    write(CONTROL, CONTROL_RESET);
+    detecting = 1'b1;
 
     // Wait twice as long in the fine search at N = 12 and below
     $display("pi_tb: fine search waits at N = 10");
@@ -1253,6 +1355,7 @@ module pi_tb;
     settled_step = 16'hd700 - value;
     decide(1, LOW, "after the move");
     check_register(BAND_STEP, settled_step, "settled step");
+    check_register(KICK_STEP, settled_step, "settled step, KICK_STEP, no carry below band 21");
     check(settled_step != 16'h5000, "settled step differs from the shift");
     half_step = {1'b0, settled_step[15:9]};
     write(INTEGRAL, {half_step + 8'd1, 8'h00});
