@@ -9,9 +9,11 @@ LOG=dco_sweep.log
 TABLE=rtl/bosun_kick_table.svh
 cpu_start=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
 
-# Read the kick table's reset values
-table_hex=$(sed -n "s/^ *localparam logic \[31:0\] KICK_TABLE_RESET = 32'h\([0-9A-Fa-f_]*\);.*$/\1/p" \
-    "$ROOT/$TABLE" 2>/dev/null | tr -d _) || true
+# Read the kick table's reset values and the constants that pick its group
+read_constant() {
+    sed -n "s/^ *localparam .* $1 = \(.*\);.*$/\1/p" "$ROOT/$TABLE" 2>/dev/null
+}
+table_hex=$(read_constant KICK_TABLE_RESET | sed "s/^32'h//" | tr -d _) || true
 if ! [[ "$table_hex" =~ ^[0-9A-Fa-f]{8}$ ]]; then
     echo "dco: no 32-bit KICK_TABLE_RESET in $TABLE" >&2
     exit 1
@@ -27,7 +29,15 @@ for entry in 0 1 2 3 4 5 6 7; do
     fi
     table_units+=("$units")
 done
-echo "dco: kick table ${table_units[*]} quarter units for coarse[5:3] = 0 to 7" >&2
+load_offset=$(read_constant KICK_LOAD_OFFSET)
+group_shift=$(read_constant KICK_GROUP_SHIFT)
+carry_excess=$(read_constant KICK_CARRY_EXCESS | tr -d "{} " | sed "s/8'd//g" \
+    | awk -F, '{ for (i = NF; i >= 1; i--) printf "%s%s", $i, (i > 1 ? ":" : "\n") }')
+if ! [[ "$load_offset" =~ ^[0-9]+$ && "$group_shift" =~ ^[0-9]+$ && "$carry_excess" =~ ^([0-9]+:){5}[0-9]+$ ]]; then
+    echo "dco: no KICK_LOAD_OFFSET, KICK_GROUP_SHIFT or six KICK_CARRY_EXCESS values in $TABLE" >&2
+    exit 1
+fi
+echo "dco: kick table ${table_units[*]} quarter units for load groups 0 to 7, group (load + $load_offset) >> $group_shift, carry excess $carry_excess LSB" >&2
 
 # Runs that weigh the light kick bits, as name, kick_slow and kick_fast
 WEIGHT_RUNS="hold:0:255 slow1:1:255 slow2:2:255 slow3:3:255 slow4:4:255 slow8:8:255 slow127:127:255
@@ -110,7 +120,6 @@ if ! [[ "$code_1g" =~ ^[0-9]+$ ]] || [ "$code_1g" -gt 63 ]; then
     echo "dco: code_1g $code_1g is not a coarse code" >&2
     exit 1
 fi
-k_table_units=${table_units[$(( code_1g / 8 ))]}
 
 # Weigh bits 0 to 3 of each half as fractions of its full scale, and check the carries
 # The table's entries use bits 0 to 3 only. Bits 0 and 1 are also printed in quarter units, taking
@@ -165,12 +174,32 @@ KICK_SHARE='
         return sum
     }'
 
+# Pick the table group as the logic does, from the step that a fine search learns at the boundary
+# above band low, the target period and the fine code. The step is whole codes of the slower band,
+# less the carry excess of the lower band's trailing ones, and the sweep array p holds each band's
+# periods at fine 0 and 255.
+KICK_GROUP='
+    function fine_at(band, period) { return 255 * (period - p[band, 0]) / (p[band, 255] - p[band, 0]) }
+    function learned_step(low, period,    ones, excess) {
+        for (ones = 0; ones < 5 && int(low / 2 ^ ones) % 2; ones++) ;
+        split(carry, excess, ":")
+        return int(fine_at(low, period) - fine_at(low + 1, period) + 0.5) - excess[ones + 1]
+    }
+    function kick_group(band, fine, step,    group) {
+        group = int((band * step + fine + offset) / 2 ^ shift)
+        return group > 7 ? 7 : group
+    }'
+
 # Print the band figures and check monotonicity
 awk -v code_1g="$code_1g" -v fine_1g="$fine_1g" -v lsb="$lsb_s" -v p1g="$period_1g" \
-    -v pw="$power_w" -v full="$full_slow" -v start="$start_max" -v k_units="$k_table_units" \
-    -v slow_bits="$fractions_slow" -v fast_bits="$fractions_fast" "$KICK_SHARE"'
-    { f[$1, $2] = 1e-6 / $3 }
+    -v pw="$power_w" -v full="$full_slow" -v start="$start_max" -v table="${table_units[*]}" \
+    -v carry="$carry_excess" -v offset="$load_offset" -v shift="$group_shift" \
+    -v slow_bits="$fractions_slow" -v fast_bits="$fractions_fast" "$KICK_SHARE$KICK_GROUP"'
+    { f[$1, $2] = 1e-6 / $3; p[$1, $2] = $3 }
     END {
+        split(table, units, " ")
+        k_group = kick_group(code_1g, fine_1g, learned_step(code_1g < 63 ? code_1g : 62, 1e-9))
+        k_units = units[k_group + 1]
         bad = 0
         for (k = 0; k < 64; k++) {
             if (f[k, 255] >= f[k, 0]) { printf "dco: fine bank not slower at code %d\n", k > "/dev/stderr"; bad = 1 }
@@ -211,7 +240,7 @@ awk -v code_1g="$code_1g" -v fine_1g="$fine_1g" -v lsb="$lsb_s" -v p1g="$period_
         printf "k_table_units = %d\n", k_units
         printf "k_table_ps = %.3f\n", k_1g
         printf "dco: kick table entry %d gives %d quarter units, %.2f ps per REF cycle at 1 GHz\n", \
-            int(code_1g / 8), k_units, k_1g > "/dev/stderr"
+            k_group, k_units, k_1g > "/dev/stderr"
         if (unit > 5) { print "dco: kick unit above 5 ps per REF cycle" > "/dev/stderr"; bad = 1 }
         # Above 4 ps the 10 ps tone takes the loop bandwidth past 5 MHz. Below 2 ps the 200K that
         # a boost pulls in before lock is lost falls under 400 ps, too close to the 300 ps start.
@@ -272,35 +301,45 @@ run_deck dco_kick.sp
 # Print K for every case: N times the period change of the table code
 # A case's table code moves the period by the case's own full-scale step times the code's share of
 # full scale, summed from bits 0 to 3 as weighed in the band of 1 GHz. The large bits lose charge in
-# their drivers, so a share taken as code / 255 reads K about 4 % low.
+# their drivers, so a share taken as code / 255 reads K about 4 % low. The logic can have learned the
+# step at either boundary of the band, from a fine search that took the neighbour or from a band
+# move, so K is taken at both, and a band at a coarse rail has only the one.
 {
     printf '%s\n' "${table_units[@]}" | awk '{ print "units", NR - 1, $1 }'
+    awk '{ print "sweep", $1, $2, $3 }' "$RUN/dco_sweep.txt"
     awk '$1 == "kick_case:" { print "case", $2, $3, $4, $5, $6, $7 }' "$RUN/dco_kick.log"
     echo "expect $cases"
-} | awk -v slow_bits="$fractions_slow" -v fast_bits="$fractions_fast" "$KICK_SHARE"'
+} | awk -v slow_bits="$fractions_slow" -v fast_bits="$fractions_fast" -v carry="$carry_excess" \
+    -v offset="$load_offset" -v shift="$group_shift" "$KICK_SHARE$KICK_GROUP"'
     BEGIN { split(slow_bits, rs, ":"); split(fast_bits, rf, ":") }
     $1 == "units" { units[$2] = $3 }
+    $1 == "sweep" { p[$2, $3] = $4 }
     $1 == "case" { count++; n[count] = $2; band[count] = $3; fine[count] = $4; slow[count] = $6; fast[count] = $7 }
     $1 == "expect" { expected = $2 }
     END {
         if (count != expected) { printf "dco: the kick deck measured %d of %d cases\n", count, expected > "/dev/stderr"; exit 1 }
-        print "dco: K from the kick table, ps per REF cycle" > "/dev/stderr"
-        print "dco:    N  band  fine  code  slow ps/code  fast ps/code  K slow  K fast" > "/dev/stderr"
+        print "dco: K from the kick table, ps per REF cycle, at the step learned below and above the band" > "/dev/stderr"
+        print "dco:    N  band  fine  step  load  code  slow ps/code  fast ps/code  K slow  K fast" > "/dev/stderr"
         outside = 0
+        first = 1
         for (i = 1; i <= count; i++) {
-            group = int(band[i] / 8)
-            if (!(group in units) || slow[i] <= 0 || fast[i] <= 0) {
-                printf "dco: no K for N = %d at band %d\n", n[i], band[i] > "/dev/stderr"; exit 1
+            if (slow[i] <= 0 || fast[i] <= 0) { printf "dco: no K for N = %d at band %d\n", n[i], band[i] > "/dev/stderr"; exit 1 }
+            for (low = band[i] - 1; low <= band[i]; low++) {
+                if (low < 0 || low > 62) continue
+                step = learned_step(low, 1 / (50e6 * n[i]))
+                group = kick_group(band[i], fine[i], step)
+                s = share(units[group], rs) * n[i] * slow[i] * 255 * 1e12
+                f = share(units[group], rf) * n[i] * fast[i] * 255 * 1e12
+                flag = (s < 2 || s > 3.5 || f < 2 || f > 3.5) ? "  outside 2 to 3.5" : ""
+                if (flag != "") outside++
+                printf "dco:   %2d    %2d   %3d   %3d  %4d    %2d     %.5f       %.5f      %.2f    %.2f%s\n", \
+                    n[i], band[i], fine[i], step, band[i] * step + fine[i], units[group], slow[i] * 1e12, \
+                    fast[i] * 1e12, s, f, flag > "/dev/stderr"
+                lowest = (s < f) ? s : f; highest = (s > f) ? s : f
+                if (first || lowest < k_min) k_min = lowest
+                if (first || highest > k_max) k_max = highest
+                first = 0
             }
-            s = share(units[group], rs) * n[i] * slow[i] * 255 * 1e12
-            f = share(units[group], rf) * n[i] * fast[i] * 255 * 1e12
-            flag = (s < 2 || s > 3.5 || f < 2 || f > 3.5) ? "  outside 2 to 3.5" : ""
-            if (flag != "") outside++
-            printf "dco:   %2d    %2d   %3d    %2d     %.5f       %.5f      %.2f    %.2f%s\n", \
-                n[i], band[i], fine[i], units[group], slow[i] * 1e12, fast[i] * 1e12, s, f, flag > "/dev/stderr"
-            low = (s < f) ? s : f; high = (s > f) ? s : f
-            if (i == 1 || low < k_min) k_min = low
-            if (i == 1 || high > k_max) k_max = high
         }
         printf "kick_k_min_ps = %.3f\nkick_k_max_ps = %.3f\nkick_k_outside = %d\n", k_min, k_max, outside
         if (outside) exit 3
