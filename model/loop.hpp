@@ -42,7 +42,7 @@ struct Trace {
 
 // Register map of the logic
 struct Registers {
-    static constexpr int control = 0, status = 1, band = 2, integral = 3;
+    static constexpr int control = 0, status = 1, band = 2, integral = 3, band_step = 8, kick_step = 9;
     static int control_word(bool enable, bool warm, int modulus) {
         return (enable ? 1 : 0) | (warm ? 2 : 0) | (modulus << 2);
     }

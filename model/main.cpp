@@ -390,7 +390,8 @@ struct BenchOptions {
 int bench(const Parameters& parameters, const BenchOptions& options) {
     Timer timer;
     Loop loop(parameters);
-    double first = options.coarse < 0 ? warm_start(loop, 20, 0, options.lag)
+    // Keep the reset kick step, as the transistor deck's register writes do
+    double first = options.coarse < 0 ? warm_start(loop, 20, 0, options.lag, false)
                                       : warm_start_at(loop, 20, options.coarse, options.integral, options.lag);
     int coarse = loop.codes().coarse;
     auto points = bench_run(loop, first, options.cycles, options.strike_cycle, options.shift);

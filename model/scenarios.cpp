@@ -38,27 +38,46 @@ Setting setting_for(const Parameters& parameters, double frequency) {
     return best;
 }
 
-double warm_start(Loop& loop, int modulus, double residual, double lag) {
+int learned_step(const Parameters& parameters, int coarse, double period) {
+    int lower = coarse % 2 == 0 ? coarse : coarse - 1;
+    if (lower + 1 > 63)
+        return -1;
+    const Band& fast = parameters.bands[lower];
+    const Band& slow = parameters.bands[lower + 1];
+    if (fast.fine0 <= 0 || slow.fine0 <= 0)
+        return -1;
+
+    // Take the fine code of each band at the period, extended past its ends where needed
+    double fine_fast = 255 * (period - fast.fine0) / (fast.fine255 - fast.fine0);
+    double fine_slow = 255 * (period - slow.fine0) / (slow.fine255 - slow.fine0);
+    return static_cast<int>(std::lround(fine_fast - fine_slow)) * 256;
+}
+
+double warm_start(Loop& loop, int modulus, double residual, double lag, bool restore_step) {
     const Parameters& parameters = loop.parameters();
     Setting setting = setting_for(parameters, modulus / parameters.ref_period);
     int integral = static_cast<int>(std::lround((setting.fine + residual) * 256));
-    return warm_start_at(loop, modulus, setting.coarse, std::clamp(integral, 0, 0xffff), lag);
+    int step = restore_step ? learned_step(parameters, setting.coarse, parameters.ref_period / modulus) : -1;
+    return warm_start_at(loop, modulus, setting.coarse, std::clamp(integral, 0, 0xffff), lag, step);
 }
 
-double warm_start_at(Loop& loop, int modulus, int coarse, int integral, double lag) {
+double warm_start_at(Loop& loop, int modulus, int coarse, int integral, double lag, int kick_step) {
     const Parameters& parameters = loop.parameters();
 
     // Write the registers during a burst of short REF cycles; the last write enables the loop,
     // which then first acts at the stream's first falling edge
     const double burst_period = 2e-9;
-    loop.reference_burst(1e-9, 6, burst_period);
+    const int burst = kick_step < 0 ? 6 : 7;
+    loop.reference_burst(1e-9, burst, burst_period);
     loop.write(Registers::band, coarse);
     loop.write(Registers::integral, integral);
+    if (kick_step >= 0)
+        loop.write(Registers::kick_step, kick_step);
     loop.write(Registers::control, Registers::control_word(true, true, modulus));
 
     // Let divider A rise twice, then place REF against the next feedback edge. The dividers
     // power up at N = 20, so the first output takes 20 periods, which is 40 ns at 500 MHz.
-    loop.run_until(1e-9 + 6 * burst_period + parameters.start_delay + parameters.logic_delay);
+    loop.run_until(1e-9 + burst * burst_period + parameters.start_delay + parameters.logic_delay);
     const auto& edges = loop.trace().fb_a_rises;
     const double give_up = loop.now() + 2e-6;
     while (edges.size() < 2 && loop.now() < give_up)

@@ -19,12 +19,17 @@ Noise measured_noise(const Parameters& parameters, unsigned long seed);
 // Band that holds the frequency nearest its middle, and the exact fine code there
 Setting setting_for(const Parameters& parameters, double frequency);
 
-// Warm start at the codes of lock plus a residual in fine LSB, REF placed `lag` after a
-// feedback edge; returns the first REF edge of the stream
-double warm_start(Loop& loop, int modulus, double residual, double lag);
+// Coarse step in fine LSB (8.8) that a fine search learns next to the band at the period, from
+// the boundary whose lower band is even, which has no carry excess; -1 if that band is missing
+int learned_step(const Parameters& parameters, int coarse, double period);
 
-// Warm start at a given band and integral (8.8 fine code)
-double warm_start_at(Loop& loop, int modulus, int coarse, int integral, double lag);
+// Warm start at the codes of lock plus a residual in fine LSB, REF placed `lag` after a
+// feedback edge; returns the first REF edge of the stream. With restore_step the kick step is
+// written back as a previous lock would have learned it.
+double warm_start(Loop& loop, int modulus, double residual, double lag, bool restore_step = true);
+
+// Warm start at a given band and integral (8.8 fine code), and kick step when not negative
+double warm_start_at(Loop& loop, int modulus, int coarse, int integral, double lag, int kick_step = -1);
 
 // The loop bench's run from a warm start whose stream begins at `first`: divider A moved by
 // `shift` DCO periods (positive late) 5 ns into REF cycle strike_cycle, up to REF cycle

@@ -4,7 +4,9 @@
 #include "scenarios.hpp"
 #include "test_checks.hpp"
 
+#include <algorithm>
 #include <cmath>
+#include <cstdlib>
 #include <cstdio>
 #include <functional>
 #include <map>
@@ -371,6 +373,67 @@ void test_lock() {
     std::printf("    worst of the last 16: %.1f ps\n", worst / ps);
 }
 
+// Kick entry picked by the switched load, which follows the measured coarse step
+
+// Smallest kick code after `from`, the low gear's entry
+int low_gear_entry(const Loop& loop, double from) {
+    int smallest = 0;
+    for (const auto& [time, kick] : loop.trace().kicks)
+        if (time >= from && kick != 0 && (smallest == 0 || std::abs(kick) < smallest))
+            smallest = std::abs(kick);
+    return smallest;
+}
+
+// Table entry of the load, with the header's offset of 116 LSB and groups of 512
+int table_entry(int table, int coarse, int fine, int kick_step) {
+    int load = coarse * kick_step / 256 + fine;
+    int group = std::min((load + 116) >> 9, 7);
+    return (table >> (4 * group)) & 15;
+}
+
+void test_kick() {
+    // Take the step at the boundary whose lower band is even, from evenly spaced bands
+    Parameters even = known();
+    for (int code = 0; code < 64; ++code)
+        even.bands[code] = {1e-9 + code * 30 * ps, 1e-9 + code * 30 * ps + 255 * 0.3 * ps};
+    check("step next to band 10", learned_step(even, 10, 1.35e-9) == 100 * 256);
+    check("step next to band 11", learned_step(even, 11, 1.35e-9) == 100 * 256);
+    even.bands[11] = {};
+    check("no step without band 11", learned_step(even, 10, 1.35e-9) == -1);
+
+    // Restore the step at a warm start, and pick the entry from the load it implies
+    Parameters p = read_parameters(cases + "ss_125C_1v71_rc_low.txt");
+    const int modulus = 14;
+    Setting setting = setting_for(p, modulus / p.ref_period);
+    int step = learned_step(p, setting.coarse, p.ref_period / modulus);
+    check("step learned at the crossing", step > 40 * 256 && step < 90 * 256);
+    Loop loop(p);
+    double first = warm_start(loop, modulus, 0, p.switch_a);
+    loop.run_until(first + 300 * p.ref_period);
+    int table = loop.read(5) << 16 | loop.read(4);
+    int kick_step = loop.read(Registers::kick_step);
+    check("kick step written back", kick_step == step);
+    int entry = low_gear_entry(loop, first + 200 * p.ref_period);
+    int fine = static_cast<int>(std::lround(setting.fine));
+    check("entry of the load group", entry == table_entry(table, setting.coarse, fine, kick_step) ||
+                                         entry == table_entry(table, setting.coarse, fine + 1, kick_step) ||
+                                         entry == table_entry(table, setting.coarse, fine - 1, kick_step));
+    std::printf("    band %d, fine %d, step %.1f LSB: entry %d\n", setting.coarse, fine, kick_step / 256.0, entry);
+
+    // A larger step, as at a high-C MIM corner, gives a larger entry in the same band
+    Loop larger(p);
+    first = warm_start_at(larger, modulus, setting.coarse, fine * 256, p.switch_a, step * 3 / 2);
+    larger.run_until(first + 300 * p.ref_period);
+    int larger_entry = low_gear_entry(larger, first + 200 * p.ref_period);
+    check("larger step, larger entry", larger_entry > entry);
+    std::printf("    step %.1f LSB: entry %d\n", larger.read(Registers::kick_step) / 256.0, larger_entry);
+
+    // Keep the reset step in the loop bench's warm start, as the transistor deck does
+    Loop bench(p);
+    warm_start(bench, 20, 0, 300 * ps, false);
+    check("reset step without the write", bench.read(Registers::kick_step) == 0x4c00);
+}
+
 // The loop bench's scenario, with divider A upset either way
 
 void test_bench() {
@@ -405,6 +468,6 @@ int main(int argc, char** argv) {
         {"parameters", test_parameters}, {"dco", test_dco},   {"divider", test_divider}, {"modulus", test_modulus},
         {"restart", test_restart},       {"gain", test_gain},             {"bandwidth", test_bandwidth}, {"recovery", test_recovery},
         {"window", test_window},         {"spur", test_spur}, {"lock", test_lock},
-        {"bench", test_bench}};
+        {"bench", test_bench},           {"kick", test_kick}};
     return run_groups(groups, argc, argv);
 }
