@@ -40,7 +40,7 @@ Writing CONTROL with enable set while the loop is disabled starts it. `dco_en` i
 | 6 loop | acquisition gears, then lock | |
 | 7 failed | calibration failed, `cal_fail` high, DCO left running at the last codes | |
 
-A cold start runs from state 1 to state 6. With a live divider, wake, band search and both fine searches take about 580 REF cycles (11.6 µs), and about 70 cycles less when one fine search is enough. A warm start goes straight to the loop state in the 12K boost with `lock` set, from the coarse code in BAND and the integral in INTEGRAL, so you write those two first while the loop is disabled. K then comes from the kick table. Clearing enable returns to the off state from any state, and the gear returns to 32K and `lock` clears at the following edge.
+A cold start runs from state 1 to state 6. With a live divider, wake, band search and both fine searches take about 580 REF cycles (11.6 µs), and about 70 cycles less when one fine search is enough, which happens only at a coarse rail. A warm start goes straight to the loop state in the 12K boost with `lock` set, from the coarse code in BAND and the integral in INTEGRAL, so you write those two first while the loop is disabled. K then comes from the kick table at the load of BAND, INTEGRAL and KICK_STEP (see Kick table), so you also write back the KICK_STEP that you read after an earlier lock. Clearing enable returns to the off state from any state, and the gear returns to 32K and `lock` clears at the following edge.
 
 A write to CONTROL with enable set while the loop is running is a write of N. It moves both moduli at once, clears `lock` at the next edge, and restarts the band search at mid band. A loss of frequency in lock does the same.
 
@@ -67,9 +67,9 @@ The fine search starts at fine 128 with a step of 64. At each step both dividers
 
 A restart leaves the first feedback edge anywhere from almost one DCO period early to the divider's rise delay late, because the capturing DCO edge can fall anywhere in the period after REF rises. A DCO that is too slow reads late only once its phase has run past that offset, so a short wait can read it as fast. At N = 10 and ss the period is 2 ns and a fine code moves the phase 6.4 ps a cycle, so with the short waits a DCO 57 codes too slow still read fast, the search ended 60 codes off, and the loop never locked. The waits are therefore doubled up to 16 at N = 12 and below, where W times the remaining error stays under about 7 ns.
 
-The count compares within one edge, about 1.6 %, so the band search can judge a band that is up to 1.6 % fast to be slow and end one band too fast, where the target may lie beyond fine 255. The fine search is therefore run a second time in the next slower band when the first code ends above 128 (and the search did not end at coarse 63). A first code at or below 128, which only a search after the rail recount at coarse 0 can give, keeps its band at once, because the slower band would hold the target a whole step lower or not at all, and a search there reads the wrong sign.
+The count compares within one edge, about 1.6 %, so the band search can judge a band that is up to 1.6 % fast to be slow and end one band too fast, where the target may lie beyond fine 255. The fine search is therefore run a second time in a neighbour band, which also measures the band step that the kick table needs. A first code above 128 searches the next slower band. After the count the first code always ends there, because its first step is raised. A first code at or below 128, which only a search after a stall or after the rail recount can give, searches the next faster band instead, because the slower band would hold the target a whole step lower or not at all, and a search there reads the wrong sign. The faster band holds the target a whole step higher. Its first step is raised when the first code is 80 or more, since every band step is over 50 LSB and a DCO whose target lies far above mid range can run past the feedback's high time within the wait. No second search is made when the neighbour would lie beyond coarse 0 or 63.
 
-After two searches, the band whose final fine code is nearer 128 is kept, the first on a tie. The first band is also kept when the second code ends at 10 or below. If both codes lie inside 10 to 246, their difference becomes the band step of that boundary (see Band moves).
+After two searches, the band whose final fine code is nearer 128 is kept, the first on a tie. The first band is also kept when the second code ends at 10 or below (slower band) or at 246 or above (faster band). If both codes lie inside 10 to 246, their difference becomes the band step of that boundary (see Band moves) and, less the boundary's carry excess, the kick step (see Kick table).
 
 After the last step the dividers are restarted once more at the kept band and fine code, which normally lies within a few LSB of the target, and acquisition starts at 32K.
 
@@ -83,7 +83,7 @@ Each cycle the kick bank shows that cycle's decision only.
 | fast (−1) | 0 | 255 − kick size |
 | hold | 0 | 255 |
 
-Each kick half is an 8-bit binary code in which bit i weighs 2^i kick steps. A step is a quarter of the kick unit of the earlier 6-bit halves. The kick size is the gear's multiple of K, clipped to 255. K is the entry of the kick table selected by `coarse[5:3]`, in steps. The reset values come from `KICK_TABLE_RESET` in `rtl/bosun_kick_table.svh` and are the same at every corner.
+Each kick half is an 8-bit binary code in which bit i weighs 2^i kick steps. A step is a quarter of the kick unit of the earlier 6-bit halves. The kick size is the gear's multiple of K, clipped to 255. K is an entry of the kick table, in steps (see Kick table).
 
 The integral has 8 integer and 8 fractional bits. A slow decision adds the gear's step and a fast one subtracts it, and the result saturates at 0x0000 and 0xFFFF. While the loop runs, a first-order delta-sigma modulator adds the fraction into an 8-bit accumulator at every falling edge, and the fine code is the integer part plus the carry, clipped to 255. Over any 256 holds the fine code therefore averages the integral exactly. The fine code leaves as `fine_therm[i] = (code[7:4] > i)` and `fine_bin = code[3:0]`. Outside the loop state the accumulator is cleared, the kick is at hold and the fine code is the integer part.
 
@@ -136,7 +136,7 @@ In the loop state the edge counter runs back to back windows of 64 REF cycles. A
 
 ### Band moves
 
-In lock and in low gear, the coarse code moves one band when the fine code comes within half a band step of either end. A fine code at or above 255 − s/2 moves to the next slower band and lowers the integral by s. A fine code at or below s/2 moves to the next faster band and raises it by s. No move is made from coarse 63 up or from coarse 0 down. The logic keeps a step s for each group of eight bands, stored at the lower band of its boundary. The reset values below are the mean band steps of the model fits at tt, ss and ff. Measured steps span 76 to 120 LSB over bands and corners, so a reset value can be about 15 LSB off. The fine search measures the step of the boundary it straddles when both of its codes lie inside the range. The BAND_STEP register reads and writes the entry of the group that holds the current band.
+In lock and in low gear, the coarse code moves one band when the fine code comes within half a band step of either end. A fine code at or above 255 − s/2 moves to the next slower band and lowers the integral by s. A fine code at or below s/2 moves to the next faster band and raises it by s. No move is made from coarse 63 up or from coarse 0 down. The logic keeps a step s for each group of eight bands, stored at the lower band of its boundary. The reset values below are the mean band steps of the model fits at tt, ss and ff. Measured steps span 76 to 120 LSB over bands and corners, so a reset value can be about 15 LSB off. The fine search measures the step of the boundary it straddles when both of its codes lie inside the range. The BAND_STEP register reads and writes the entry of the group that holds the current band. A settled step, less its boundary's carry excess, also becomes the kick step. A write to BAND_STEP does not.
 
 | Group (bands) | 0 (0–7) | 1 (8–15) | 2 (16–23) | 3 (24–31) | 4 (32–39) | 5 (40–47) | 6 (48–55) | 7 (56–63) |
 |---|---|---|---|---|---|---|---|---|
@@ -176,6 +176,27 @@ After a move to a slower band, no move back is made until the fine code has reac
 
 The logic has two clocks: REF, on its falling edge, and divider A's output, on its rising edge, which clocks only the edge counter. The two are asynchronous. The window flag enters divider A's domain through two flops and returns through two flops on REF, and the 7-bit count is read on REF only after the returning flag has fallen, when the count no longer changes. A timing run must therefore treat every path between the two domains as asynchronous. Reset reaches the counter's flops asynchronously as well, which is safe because they hold their reset values until a window opens.
 
+## Kick table
+
+K per REF cycle is T_REF C_kick / C_total, so the entry must follow the ring's total load. The band code alone does not give that load, because a coarse unit is a MIM while the kick and the fine bank are MOS gates, and their ratio moves with the MIM corner. The logic therefore picks the entry by the switched load in fine LSB,
+
+    load = coarse × kick step + fine code,
+
+where the kick step is the band step in fine LSB that the logic has measured, less the carry excess of its boundary, and the fine code is the integral's integer part. The entry is that of group min(7, (load + 116) / 512), rounded down, so group g starts at 512 g − 116 LSB. KICK_LOW and KICK_HIGH hold the eight entries, and `rtl/bosun_kick_table.svh` holds their reset values and the constants. The reset values are the same at every corner, so this is a self-calibration and not a trim.
+
+| Group | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Load from, LSB | 0 | 396 | 908 | 1420 | 1932 | 2444 | 2956 | 3468 |
+| Reset entry, quarter units | 3 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+
+The kick step is taken from every plausible step that the logic measures (16 to 192 LSB): the fine search's two codes and the settled integral of a band move in lock. A carry boundary measures a larger step, because the switched-in units bring their own plate and wiring, and that excess is about the same number of LSB at every corner. It is taken off by the number of trailing ones of the boundary's lower band.
+
+| Trailing ones of the lower band | 0 | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|---|
+| Excess, LSB | 0 | 4 | 8 | 12 | 14 | 16 |
+
+Until a step has been measured, the kick step keeps its reset value of 76 LSB (0x4C00), the typical step of the bands that hold 1 GHz. Every cold start that does not end at a coarse rail measures it. The DCO bench checks K at every band that holds each N from 10 to 20, with the step that a fine search would learn at either boundary of the band.
+
 ## Registers
 
 A write (`reg_we`, `reg_addr`, `reg_wdata`) is captured at the falling edge of REF. `reg_rdata` follows `reg_addr` combinationally.
@@ -186,12 +207,13 @@ A write (`reg_we`, `reg_addr`, `reg_wdata`) is captured at the falling edge of R
 | 1 | STATUS | [0] lock, [1] sticky loss of lock, [2] `cal_fail`, [4:3] band-move count, [7:5] sequencer state, [15:8] disagreement count | 0x0000 | read; write 1 to bit 1 to clear the sticky flag, or to bit 8 to clear the disagreement count |
 | 2 | BAND | [5:0] coarse code | 0x0020 | read and write |
 | 3 | INTEGRAL | [15:0] integral, 8.8 | 0x8000 | read and write |
-| 4 | KICK_LOW | [4i+3:4i] K in quarter-unit kick steps for `coarse[5:3]` = i, i = 0 to 3 | `KICK_TABLE_RESET[15:0]` | read and write |
+| 4 | KICK_LOW | [4i+3:4i] K in quarter-unit kick steps for load group i, i = 0 to 3 | `KICK_TABLE_RESET[15:0]` | read and write |
 | 5 | KICK_HIGH | the same for i = 4 to 7 | `KICK_TABLE_RESET[31:16]` | read and write |
 | 6 | STEP | [7:0] integral step in lock S, 8.8 | 0x0002 | read and write |
 | 7 | RESYNC | [3:0] resynchronisation threshold, [15:8] resynchronisation count | 0x0008 | read and write; write 1 to bit 8 to clear the count |
 | 8 | BAND_STEP | [15:0] band step of the current group, 8.8 LSB | by group, 0x5800 at band 32 (see Band moves) | read and write |
-| 9 to 15 | none | | 0x0000 | reads 0 |
+| 9 | KICK_STEP | [15:0] kick step, 8.8 LSB (see Kick table) | `KICK_STEP_RESET`, 0x4C00 | read and write |
+| 10 to 15 | none | | 0x0000 | reads 0 |
 
 The sticky flag is set whenever `lock` falls while the DCO stays enabled, so disabling the loop does not set it. The disagreement count adds one for each cycle with `disagree` high while the DCO is enabled, and the resynchronisation count adds one for each arming by `mismatch`. Both saturate at 255. A write to BAND or INTEGRAL takes effect in any state and overrides the sequencer for that cycle.
 
@@ -248,7 +270,7 @@ Each row of the d_source file is a time and one state per pin, for example `92ns
 
 Note the following when you write a deck:
 - Verilator is two-state and starts with every register at 0, and an `rst_n` that is low from time 0 is no edge. The reset therefore takes effect at the first falling edge of REF, and the outputs are 0 until then.
-- A warm start needs reset at the first falling edge, `rst_n` released before the second, writes to BAND, INTEGRAL and CONTROL (enable, warm start and N) at the fourth, fifth and sixth, and the loop acts from the seventh. K comes from the kick table's reset values.
+- A warm start needs reset at the first falling edge, `rst_n` released before the second, writes to BAND, INTEGRAL and CONTROL (enable, warm start and N) at the fourth, fifth and sixth, and the loop acts from the seventh. K comes from the kick table's reset values at the reset kick step.
 - `fb_a` must reach the logic for the frequency count. If it stays low in lock, the second window after a warm start reads 0 and drops lock, about 160 cycles after the start.
 - The shim keeps the previous outputs in a static table, so load the library in one d_cosim instance per ngspice process.
 

@@ -16,6 +16,8 @@ Each divider counts DCO rising edges. Its output rises one rise delay after the 
 
 Each detector samples its divider's output level at REF's rising edge plus its switching point (feedback 50 % against REF 50 %, positive when the feedback is late), so a high level means early. The sampler passes slow when both are early, fast when both are late, and otherwise holds with `disagree`. The compare block is modelled as a comparison of both divider outputs at every DCO edge, held until it sees `clear` change, after which its flag is cleared for that cycle. The transistor block instead flags a difference that outlasts a short delay line, with no DCO clock, and the two agree because a divider upset always covers at least one DCO edge.
 
+The logic picks the low-gear kick itself, as the RTL does: the entry of the kick table's group of the switched load, coarse × kick step + fine code in fine LSB, where the kick step is the band step that the logic measured, less its boundary's carry excess (`doc/cosim.md`, Kick table). A warm start writes the kick step back, as software does with the value it read after an earlier lock. The model takes it from the parameter file as the fine search would measure it: the difference of the fine codes of the target period in the two bands of the boundary next to the warm start's band whose lower band is even, which has no carry excess, rounded to whole LSB.
+
 The logic is evaluated at both REF edges and at every divider output edge. Its outputs reach the DCO, the dividers and the compare block one logic delay later (400 ps, a sky130hd flop's clock-to-output). Writes to its registers are applied one at a time at REF falling edges, from the fourth edge after reset.
 
 Device noise enters as a Gaussian error on every DCO period and a Gaussian error on every detector's sampling instant, each with its own fixed seed. Both rms figures are read from the parameter file, where the noise runs write them from device noise. A run with noise fails when the file has no noise figures, because it never falls back on an assumed value.
@@ -43,7 +45,7 @@ The block runs of `bench/model_lib.sh` write `model_parameters.txt` in the run f
 
 ## Runs
 
-`build/cmake/model/bosun-model RUN PARAMETERS` prints its figures as `name = value` and its progress, with the figure and CPU time of every case, on standard error. Every run except `loop` covers N = 10 to 20 unless `--modulus N` names the moduli (the option can be repeated), and its figure is the worst over all its cases. A warm start takes the band that holds N × 50 MHz nearest its middle, so K per REF cycle (table entry × N × kick step) differs from one modulus to the next, and the transfer run logs it. `--seeds K` sets the number of fixed noise seeds (3 by default, counted from `--seed S`), and `--seeds 0` leaves only the noiseless cases.
+`build/cmake/model/bosun-model RUN PARAMETERS` prints its figures as `name = value` and its progress, with the figure and CPU time of every case, on standard error. Every run except `loop` covers N = 10 to 20 unless `--modulus N` names the moduli (the option can be repeated), and its figure is the worst over all its cases. A warm start takes the band that holds N × 50 MHz nearest its middle and writes back the kick step, so K per REF cycle (table entry × N × kick code step) differs from one modulus to the next, and the transfer run logs it. `--seeds K` sets the number of fixed noise seeds (3 by default, counted from `--seed S`), and `--seeds 0` leaves only the noiseless cases.
 
 | Run | Case at each modulus | Figures |
 |---|---|---|
@@ -53,13 +55,13 @@ The block runs of `bench/model_lib.sh` write `model_parameters.txt` in the run f
 | `residual` | warm starts with the integral preset -0.5 to +0.5 LSB off, REF 300 ps behind the feedback, 50 cycles | `residual_lock_kept` of `residual_cases` |
 | `strike` | divider A upset by -3, -1, +1 and +3 counts in lock, at four points of four successive REF cycles | `strike_resync_cycles` (upset to restart), `strike_phase_ps` (divider B against REF, from its mean over five cycles before), `strike_lock_losses` |
 | `cold` | cold start from 16 power-up counts (each divider at 0, N/4, N/2 and 3N/4), 40 us, at each `--pair-offset PS` of loop B's switching point (repeatable, 0 by default), without noise and with device noise for each seed | `cold_lock_us`, the slowest; a run without lock counts as 40 us |
-| `loop` | the loop bench's run at N = 20: warm start at the model's own codes for 1 GHz (or `--coarse` and `--integral`, 8.8), REF `--lag` ps (300) behind the feedback, divider A moved `--shift` DCO periods (0, positive late) 5 ns into REF cycle `--strike-cycle` (20), REF cycles 0 to `--cycles` (50) | `settle_cycles` and `pp_phase_ps` as `bosun-meas settle` measures them, `lock_losses`; the phase error of every cycle on standard error |
+| `loop` | the loop bench's run at N = 20: warm start at the model's own codes for 1 GHz (or `--coarse` and `--integral`, 8.8) with the reset kick step, as the transistor deck writes no KICK_STEP, REF `--lag` ps (300) behind the feedback, divider A moved `--shift` DCO periods (0, positive late) 5 ns into REF cycle `--strike-cycle` (20), REF cycles 0 to `--cycles` (50) | `settle_cycles` and `pp_phase_ps` as `bosun-meas settle` measures them, `lock_losses`; the phase error of every cycle on standard error |
 
 The model bench runs `cold` with loop B's switching point offset by 0, ±10 and ±15 ps. The 10 ps case is the specification's limit for the pair offset, which bounds every pair bench result that passes, because the model bench cannot read the pair bench's own figure.
 
 The logic bench (`tb/logic_bench.sh`) builds the model from the tree's own `rtl/` and closes the loops around it with `tests/cases/model/typical.txt`, so a change in the RTL always reaches it. It prints one line for each case and `failures = N`.
 
-`make test-model` runs the model's tests: known answers for the DCO period, divider counts and restart, tone gain, bandwidth, recovery, worst window and spur, unequal worst cases in both orders, warm starts at N = 10 and 20, the loop bench's run with divider A moved one count either way, which must read back as that shift, and parameter files that are missing, cut or garbled, or carry one noise figure without the other, which must fail. They also run `bosun-model` itself and record four figures, which must lie in a sane range while the rows are judged by the model bench:
+`make test-model` runs the model's tests: known answers for the DCO period, divider counts and restart, tone gain, bandwidth, recovery, worst window and spur, unequal worst cases in both orders, warm starts at N = 10 and 20, the kick step written back at a warm start and the entry of its load group, a larger entry for a larger step in the same band, the loop bench's run with divider A moved one count either way, which must read back as that shift, and parameter files that are missing, cut or garbled, or carry one noise figure without the other, which must fail. They also run `bosun-model` itself and record figures, which must lie in a sane range while the rows are judged by the model bench, and check the kick at two crossings against the specification's bandwidth and warm-start lock:
 
 | Test | Run | Range |
 |---|---|---|
@@ -67,5 +69,7 @@ The logic bench (`tb/logic_bench.sh`) builds the model from the tree's own `rtl/
 | `model.run.cold_ff_offset_15` | `cold` on `ff_m55C_1v89.txt`, pair offset 15 ps, no noise | 5 to 40 us |
 | `model.run.cold_tt_n12_offset` | `cold` at N = 12 on `typical.txt`, pair offset 8.78 ps, no noise | 5 to 40 us |
 | `model.run.cold_ss_n10_seeds` | `cold` at N = 10 on `ss_125C_1v71.txt`, pair offset 0, three noise seeds | 5 to 40 us (lock in every case) |
+| `model.run.transfer_ss_125C_1v71_rc_low_n14`, `model.run.transfer_ss_m55C_1v71_n14` | `transfer` at N = 14 on the crossing file, ten noise seeds | 2 to 5 MHz |
+| `model.run.residual_ss_125C_1v71_rc_low`, `model.run.residual_ss_m55C_1v71` | `residual` over every N on the crossing file | lock kept in all 121 cases |
 
-A run with noise on `typical.txt`, which has no noise figures, must fail. `ff_m55C_1v89.txt` and `ss_125C_1v71.txt` are copied from model bench runs by `tests/cases/model/make_corner.sh`. The ss file carries the noise figures of its run, which are estimates from simulated sensitivities and `.noise`. `typical_assumed_noise.txt` is written by `make_assumed_noise.sh` and carries assumed noise figures (0.5 ps rms a DCO period, 1 ps rms a decision), not measured ones. In `typical.txt` and both corner files, `kick_unit_s` is the whole-unit figure of the model bench run they were copied from divided by 4, and a comment in each file gives the earlier figure.
+A run with noise on `typical.txt`, which has no noise figures, must fail. `ff_m55C_1v89.txt`, `ss_125C_1v71.txt` and the crossing files `ss_125C_1v71_rc_low.txt` and `ss_m55C_1v71.txt` are copied from model bench runs by `tests/cases/model/make_corner.sh`. Each crossing file comes from `signoff sim bench/crossings.toml model --corner NAME` and carries the noise figures of its run. The ss file carries the noise figures of its run, which are estimates from simulated sensitivities and `.noise`. `typical_assumed_noise.txt` is written by `make_assumed_noise.sh` and carries assumed noise figures (0.5 ps rms a DCO period, 1 ps rms a decision), not measured ones. In `typical.txt` and both corner files, `kick_unit_s` is the whole-unit figure of the model bench run they were copied from divided by 4, and a comment in each file gives the earlier figure.
