@@ -273,15 +273,14 @@ module bosun_sequencer (
             timer_next = wait_cycles(offset >> 1);
 
             // Search a neighbour band too, and learn the band step from the two codes
-            // The slower band is searched after a first code above mid range, and the faster one
-            // otherwise, so every search measures the step that scales the kick. The faster band
-            // holds the target a whole step higher, so its first step is raised when the first
-            // code is at or above FINE_RAISE: its code is then above mid range, because every
-            // step is over 50 LSB, and its DCO at mid code runs fast enough to read late within
-            // the wait. The slower band's first step follows the detectors, as before. The band
-            // whose code is nearer mid range is kept, the first on a tie, and a difference of two
-            // codes inside the range is the band step. At a coarse rail, where there is no such
-            // neighbour, the first band is kept without a step.
+            // After a first code above mid range the slower band is searched, and otherwise the
+            // faster one, because the slower band would hold the target a whole step lower or not
+            // at all and its search would read the wrong sign. A first code of FINE_RAISE or more
+            // puts the target above mid range in the faster band, since every step exceeds 50 LSB,
+            // so that band's first step is raised: at mid code its phase can run past the
+            // feedback's high time within the wait. The band whose code is nearer mid range is
+            // kept, the first on a tie, and a difference of two codes inside the range is the band
+            // step. A coarse rail has no neighbour to search.
             if (offset == 7'd2 && !neighbour
                 && (stepped > 8'd128 ? coarse != 6'd63 : coarse != 6'd0)) begin
               neighbour_next = 1'b1;
