@@ -384,10 +384,10 @@ int low_gear_entry(const Loop& loop, double from) {
     return smallest;
 }
 
-// Table entry of the load, with the header's offset of 116 LSB and groups of 512
+// Table entry of the load, with the header's offset of 259 LSB and groups of 512
 int table_entry(int table, int coarse, int fine, int kick_step) {
     int load = coarse * kick_step / 256 + fine;
-    int group = std::min((load + 116) >> 9, 7);
+    int group = std::min((load + 259) >> 9, 7);
     return (table >> (4 * group)) & 15;
 }
 
@@ -431,7 +431,7 @@ void test_kick() {
     // Keep the reset step in the loop bench's warm start, as the transistor deck does
     Loop bench(p);
     warm_start(bench, 20, 0, 300 * ps, false);
-    check("reset step without the write", bench.read(Registers::kick_step) == 0x4c00);
+    check("reset step without the write", bench.read(Registers::kick_step) == 0x5300);
 }
 
 // The loop bench's scenario, with divider A upset either way

@@ -664,12 +664,12 @@ module pi_tb;
 
     // Show each decision on the kick bank in every band group
     $display("pi_tb: kick outputs");
-    // A step of 64 LSB puts band 8g + 3 at fine 128 in load group g.
+    // A step of 64 LSB puts band 8g + 1 at fine 128 in load group g.
     warm_start(6'd42, 16'h8000, 16'h4321, 8'd2);
     write(KICK_HIGH, 16'h8765);
     write(KICK_STEP, 16'h4000);
     for (int group = 0; group < 8; group++) begin
-      write(BAND, 16'(group * 8 + 3));
+      write(BAND, 16'(group * 8 + 1));
       kick_units = group + 1;
       decide(1, LOW, $sformatf("group %0d slow", group));
       decide(-1, LOW, $sformatf("group %0d fast", group));
@@ -688,28 +688,30 @@ module pi_tb;
     // Pick the entry by the switched load, which grows with the measured step
     $display("pi_tb: kick step");
     write(BAND, 16'd4);
-    write(INTEGRAL, 16'h8b00);
+    write(KICK_STEP, 16'h2000);
+    write(INTEGRAL, 16'h7c00);
     kick_units = 1;
-    decide(1, LOW, "band 4, step 64, fine 139, load 395");
-    decide(-1, LOW, "band 4, step 64, fine 139, load 395");
-    write(INTEGRAL, 16'h8c00);
+    decide(1, LOW, "band 4, step 32, fine 124, load 252");
+    decide(-1, LOW, "band 4, step 32, fine 124, load 252");
+    write(INTEGRAL, 16'h7d00);
     kick_units = 2;
-    decide(1, LOW, "band 4, step 64, fine 140, load 396");
-    decide(-1, LOW, "band 4, step 64, fine 140, load 396");
-    write(KICK_STEP, 16'h3000);
+    decide(1, LOW, "band 4, step 32, fine 125, load 253");
+    decide(-1, LOW, "band 4, step 32, fine 125, load 253");
+    write(KICK_STEP, 16'h1800);
     kick_units = 1;
-    decide(1, LOW, "band 4, step 48, fine 140");
-    write(INTEGRAL, 16'h8b00);
-    write(KICK_STEP, 16'h5000);
+    decide(1, LOW, "band 4, step 24, fine 125");
+    write(INTEGRAL, 16'h7c00);
+    write(KICK_STEP, 16'h2800);
     kick_units = 2;
-    decide(1, LOW, "band 4, step 80, fine 139");
-    decide(-1, LOW, "band 4, step 80, fine 139");
-    write(KICK_STEP, 16'h403f);
+    decide(1, LOW, "band 4, step 40, fine 124");
+    decide(-1, LOW, "band 4, step 40, fine 124");
+    write(INTEGRAL, 16'h7b00);
+    write(KICK_STEP, 16'h207f);
     kick_units = 1;
-    decide(1, LOW, "band 4, step 64.246, fine 139, load 395.98");
-    write(KICK_STEP, 16'h4040);
+    decide(1, LOW, "band 4, step 32.496, fine 123, load 252.98");
+    write(KICK_STEP, 16'h2080);
     kick_units = 2;
-    decide(1, LOW, "band 4, step 64.25, fine 139, load 396");
+    decide(1, LOW, "band 4, step 32.5, fine 123, load 253");
     write(BAND, 16'd63);
     write(INTEGRAL, 16'hff00);
     write(KICK_STEP, 16'hc000);
@@ -741,7 +743,7 @@ module pi_tb;
     decide(-1, G8, "bottom rail in 32K");
 
     // Pass a kick wider than six bits unclipped on either half
-    acquire(6'd20, 16'h7000, 8'd4);
+    acquire(6'd18, 16'h7000, 8'd4);
     decide(1, G8, "32K of entry 7, slow");
     check_value("32K of entry 7, kick_slow", {24'd0, kick_slow}, 224);
     decide(-1, G8, "32K of entry 7, fast");

@@ -182,7 +182,7 @@ K per REF cycle is T_REF C_kick / C_total, so the entry must follow the ring's t
 
     load = coarse × kick step + fine code,
 
-where the kick step is the band step in fine LSB that the logic has measured, less the carry excess of its boundary, and the fine code is the integral's integer part. The entry is that of group min(7, (load + 116) / 512), rounded down, so group g starts at 512 g − 116 LSB. KICK_LOW and KICK_HIGH hold the eight entries, and `rtl/bosun_kick_table.svh` holds their reset values and the constants. The reset values are the same at every corner, so this is a self-calibration and not a trim.
+where the kick step is the band step in fine LSB that the logic has measured, less the carry excess of its boundary, and the fine code is the integral's integer part. The entry is that of group min(7, (load + 259) / 512), rounded down, so group g starts at 512 g − 259 LSB. KICK_LOW and KICK_HIGH hold the eight entries, and `rtl/bosun_kick_table.svh` holds their reset values and the constants. The reset values are the same at every corner, so this is a self-calibration and not a trim.
 
 | Group | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -195,7 +195,7 @@ The kick step is taken from every plausible step that the logic measures (16 to 
 |---|---|---|---|---|---|---|
 | Excess, LSB | 0 | 4 | 8 | 12 | 14 | 16 |
 
-Until a step has been measured, the kick step keeps its reset value of 76 LSB (0x4C00), the typical step of the bands that hold 1 GHz. Every cold start that does not end at a coarse rail measures it. The DCO bench checks K at every band that holds each N from 10 to 20, with the step that a fine search would learn at either boundary of the band.
+Until a step has been measured, the kick step keeps its reset value of 83 LSB (0x5300), the step of the bands that hold 1 GHz at tt. Every cold start that does not end at a coarse rail measures it. The DCO bench checks K at every band that holds each N from 10 to 20, with the step that a fine search would learn at either boundary of the band.
 
 ## Registers
 
@@ -212,7 +212,7 @@ A write (`reg_we`, `reg_addr`, `reg_wdata`) is captured at the falling edge of R
 | 6 | STEP | [7:0] integral step in lock S, 8.8 | 0x0002 | read and write |
 | 7 | RESYNC | [3:0] resynchronisation threshold, [15:8] resynchronisation count | 0x0008 | read and write; write 1 to bit 8 to clear the count |
 | 8 | BAND_STEP | [15:0] band step of the current group, 8.8 LSB | by group, 0x5800 at band 32 (see Band moves) | read and write |
-| 9 | KICK_STEP | [15:0] kick step, 8.8 LSB (see Kick table) | `KICK_STEP_RESET`, 0x4C00 | read and write |
+| 9 | KICK_STEP | [15:0] kick step, 8.8 LSB (see Kick table) | `KICK_STEP_RESET`, 0x5300 | read and write |
 | 10 to 15 | none | | 0x0000 | reads 0 |
 
 The sticky flag is set whenever `lock` falls while the DCO stays enabled, so disabling the loop does not set it. The disagreement count adds one for each cycle with `disagree` high while the DCO is enabled, and the resynchronisation count adds one for each arming by `mismatch`. Both saturate at 255. A write to BAND or INTEGRAL takes effect in any state and overrides the sequencer for that cycle.

@@ -404,6 +404,25 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   (worst at N = 12) and leaves tt and ff unchanged in the model. With it, and the dividers of 677b1d2,
   the model bench gives 16.18, 15.64 and 19.42 µs at tt, ss and ff.
 
+## Kick across the MIM corner
+
+- The kick table was indexed by coarse[5:3], and the band that holds a frequency moves with the MIM
+  corner while the kick's MOS gates move only with the ring's drive. At the crossings K spanned 1.79 to
+  4.02 ps. An index of the code times the measured band step over its reset value, in groups of eight
+  bands, could not hold K even with exact steps: in offline checks on the DCO bench's sweeps, one
+  group needed 3 quarter units at effective band 9 (ss 125 C with low R and C, band 11) and 4 at 11.6
+  (ss -55 C, band 8). At a fixed N the entry needed follows the whole switched load, not the band.
+- The entry is now picked by the switched load in fine LSB, coarse x step + fine, in groups of 512 LSB,
+  where the step is the band step that the fine search and the band moves measure. Without the fine
+  code, or with each carry boundary's extra 4 to 16 LSB left in the step, the window for the 3 to 4
+  threshold shrank to a few LSB and no table held a step error of 3 LSB.
+- The table fitted on the first resized DCO (offset 116 LSB, 32'h9876_5433, reset step 76 LSB) put K at
+  1.96 ps at ff 125 C 1.71 V for N = 18 in band 18 on the DCO with 2.6 um units (DCO bench, schematic).
+  Refitted on that DCO's sweeps at the three corners and four crossings, an offset of 259 LSB with
+  3, 3, 4, 5, 6, 7, 8 and 10 quarter units holds K with the learned step up to 4 LSB off, and the
+  reset step is the 83 LSB of the bands that hold 1 GHz at tt. The tightest case is 2.02 ps at
+  ff 125 C 1.71 V, N = 19, band 16.
+
 ## Divider restart capture
 
 - With the new DCO the divider bench counted 2 errors at tt: in the N = 19 span the first output after
