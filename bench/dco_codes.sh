@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # DCO codes for a target frequency
-# Usage: bash bench/dco_codes.sh TARGET_MHZ, under signoff; prints coarse, fine, lsb_ps and kick_ps
+# Usage: bash bench/dco_codes.sh TARGET_MHZ, under signoff; prints coarse, fine, lsb_ps, kick_ps and
+# the band step in fine LSB between the two codes nearest the target
 
 source bench/lib.sh
 source bench/dco_lib.sh
@@ -70,6 +71,11 @@ DECK
     echo 'echo "period_s: $&per"'
     echo 'echo "lsb_s: $&lsb"'
 
+    # give the band step between the two neighbours in fine LSB, as a fine search learns it
+    echo "let band_step = (period_high - period_low)/lsb"
+    echo 'echo "band_step_lsb: $&band_step"'
+    echo 'echo "band_step_low: $&low"'
+
     # measure the kick gain per code with the slow half at full scale
     echo "let kick_slow = 255"
     dco_measure
@@ -86,9 +92,12 @@ fine=$(read_value "$LOG" fine)
 period=$(read_value "$LOG" period_s)
 lsb=$(read_value "$LOG" lsb_s)
 kick=$(read_value "$LOG" kick_s)
+band_step=$(read_value "$LOG" band_step_lsb)
+band_low=$(read_value "$LOG" band_step_low)
 
 # Check the result and report it
-awk -v c="$coarse" -v f="$fine" -v p="$period" -v l="$lsb" -v k="$kick" -v t="$TARGET_MHZ" 'BEGIN {
+awk -v c="$coarse" -v f="$fine" -v p="$period" -v l="$lsb" -v k="$kick" -v t="$TARGET_MHZ" \
+    -v s="$band_step" -v b="$band_low" 'BEGIN {
     mhz = 1e-6 / p
     printf "dco_codes: coarse %d, fine %d gives %.2f MHz\n", c, f, mhz > "/dev/stderr"
     if (l <= 0 || k <= 0) { print "dco_codes: the fine or kick gain is not positive" > "/dev/stderr"; exit 1 }
@@ -97,5 +106,7 @@ awk -v c="$coarse" -v f="$fine" -v p="$period" -v l="$lsb" -v k="$kick" -v t="$T
     }
     # one REF cycle is target / 50 MHz DCO periods
     n = t / 50
+    if (!(s > 0)) { print "dco_codes: the band step is not positive" > "/dev/stderr"; exit 1 }
     printf "coarse: %d\nfine: %d\nlsb_ps: %.3f\nkick_ps: %.3f\n", c, f, n * l * 1e12, n * k * 1e12
+    printf "band_step_lsb: %.2f\nband_step_low: %d\n", s, b
 }'

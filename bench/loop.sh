@@ -31,26 +31,39 @@ blocks_job=$!
 
 # Find the codes for 1 GHz at this corner
 if [[ " $BEHAVIOURAL " == *" dco "* ]]; then
-    coarse=13; fine=13; lsb_ps=8
+    coarse=13; fine=13; lsb_ps=8; band_step=83; band_low=12
 else
     echo "loop: searching the DCO codes for 1 GHz" >&2
     codes=$(bash bench/dco_codes.sh 1000)
     coarse=$(awk '$1 == "coarse:" {print $2}' <<< "$codes")
     fine=$(awk '$1 == "fine:" {print $2}' <<< "$codes")
     lsb_ps=$(awk '$1 == "lsb_ps:" {print $2}' <<< "$codes")
-    [ -n "$coarse" ] && [ -n "$fine" ] && [ -n "$lsb_ps" ] || { echo "loop: no codes for 1 GHz" >&2; exit 1; }
+    band_step=$(awk '$1 == "band_step_lsb:" {print $2}' <<< "$codes")
+    band_low=$(awk '$1 == "band_step_low:" {print $2}' <<< "$codes")
+    [ -n "$coarse" ] && [ -n "$fine" ] && [ -n "$lsb_ps" ] && [ -n "$band_step" ] && [ -n "$band_low" ] \
+        || { echo "loop: no codes for 1 GHz" >&2; exit 1; }
 fi
-echo "loop: coarse $coarse, fine $fine, fine LSB $lsb_ps ps a REF cycle; K from the logic's reset table" >&2
+
+# Restore the kick step as a previous lock would have learned it
+# The logic takes the carry excess of the lower band's trailing ones off a step it learns, and a
+# register write is taken as it stands, so the excess comes off here.
+excess=$(sed -n "s/^ *localparam logic \[47:0\] KICK_CARRY_EXCESS = {\(.*\)};.*$/\1/p" "$ROOT/rtl/bosun_kick_table.svh" \
+    | tr -d " " | sed "s/8'd//g" | awk -F, -v low="$band_low" '{
+        for (ones = 0; ones < 5 && int(low / 2 ^ ones) % 2; ones++) ;
+        print $(NF - ones) }')
+[[ "$excess" =~ ^[0-9]+$ ]] || { echo "loop: no KICK_CARRY_EXCESS in rtl/bosun_kick_table.svh" >&2; exit 1; }
+kick_step=$(awk -v s="$band_step" -v e="$excess" 'BEGIN { print int(s - e + 0.5) * 256 }')
+echo "loop: coarse $coarse, fine $fine, fine LSB $lsb_ps ps a REF cycle; band step $band_step LSB above band $band_low, kick step $((kick_step / 256)) LSB restored" >&2
 
 # Write the warm-start register sequence
-# REF runs seven 2 ns cycles first: the first falling edge sees reset, the next two release the logic's
-# reset synchroniser, one is idle, and three carry BAND, INTEGRAL and CONTROL. The DCO then starts
-# at a known instant, and the 50 MHz stream can be placed freely against the feedback edge.
+# REF runs eight 2 ns cycles first: the first falling edge sees reset, the next two release the logic's
+# reset synchroniser, one is idle, and four carry BAND, INTEGRAL, KICK_STEP and CONTROL. The DCO then
+# starts at a known instant, and the 50 MHz stream can be placed freely against the feedback edge.
 write_regs() {
-    python3 - "$RUN/regs.txt" "$coarse" "$1" "$N" <<'PY'
+    python3 - "$RUN/regs.txt" "$coarse" "$1" "$N" "$kick_step" <<'PY'
 import sys
-path, coarse, integral, n = sys.argv[1], int(sys.argv[2]), int(sys.argv[3]), int(sys.argv[4])
-writes = [(2, coarse), (3, integral), (0, 1 | 2 | (n << 2))]
+path, coarse, integral, n, kick_step = sys.argv[1], int(sys.argv[2]), int(sys.argv[3]), int(sys.argv[4]), int(sys.argv[5])
+writes = [(2, coarse), (3, integral), (9, kick_step), (0, 1 | 2 | (n << 2))]
 def row(t, rst, we, addr, data):
     bits = [rst, we] + [(addr >> i) & 1 for i in range(4)] + [(data >> i) & 1 for i in range(16)]
     return f"{t:.4e} " + " ".join(f"{b}s" for b in bits)
@@ -171,9 +184,9 @@ TMAX=${LOOP_TMAX:-10p}
 BYPASS=${LOOP_BYPASS:-1}
 [ "$BYPASS" = 0 ] || [ "$BYPASS" = 1 ] || { echo "loop: LOOP_BYPASS must be 0 or 1" >&2; exit 1; }
 burst_pwl() {
-    # seven 2 ns cycles: rising at 1, 3, ... 13 ns, falling 1 ns later
+    # eight 2 ns cycles: rising at 1, 3, ... 15 ns, falling 1 ns later
     local s="0 0"
-    for k in 0 1 2 3 4 5 6; do
+    for k in 0 1 2 3 4 5 6 7; do
         local r=$((1 + 2 * k))
         s="$s ${r}n 0 ${r}.1n {vdd} $((r + 1))n {vdd} $((r + 1)).1n 0"
     done
@@ -342,7 +355,7 @@ shift_bands "$anchor" "$RUN/model_parameters.txt" | awk -v s="$switch_b" '
 echo "loop: the model's bands moved by $(awk -v d="$anchor" 'BEGIN { printf "%.3f", d * 1e12 }') ps onto the deck's DCO at coarse $coarse, fine $fine, and its switching points to $switch_b ps" >&2
 
 # Run the model on the same scenario, with divider A moved as the strike moved it here
-if ! "$MODEL" loop "$RUN/model_anchored.txt" --lag "$LEAD_PS" --cycles "$CYCLES" --strike-cycle "$STRIKE_CYCLE" \
+if ! "$MODEL" loop "$RUN/model_anchored.txt" --kick-step "$kick_step" --lag "$LEAD_PS" --cycles "$CYCLES" --strike-cycle "$STRIKE_CYCLE" \
     --shift "$divider_shift" > "$RUN/model_loop.out" 2> "$RUN/model_loop.log"; then
     cat "$RUN/model_loop.log" >&2
     echo "loop: the model's run failed" >&2
@@ -356,7 +369,7 @@ model_pp=$(read_figure model_loop.out pp_phase_ps)
 # peak of one 16-cycle window moves with the fine code's delta-sigma carries
 for step in $(seq -10 10); do
     shift_bands "${step}e-14" "$RUN/model_anchored.txt" > "$RUN/model_offset.txt"
-    "$MODEL" loop "$RUN/model_offset.txt" --lag "$LEAD_PS" --cycles "$CYCLES" --strike-cycle "$STRIKE_CYCLE" \
+    "$MODEL" loop "$RUN/model_offset.txt" --kick-step "$kick_step" --lag "$LEAD_PS" --cycles "$CYCLES" --strike-cycle "$STRIKE_CYCLE" \
         --shift "$divider_shift" 2> /dev/null | awk '$1 == "pp_phase_ps" { print $3 }'
 done > "$RUN/model_pp_spread.txt"
 [ "$(wc -l < "$RUN/model_pp_spread.txt")" -eq 21 ] || { echo "loop: a model run with moved bands failed" >&2; exit 1; }

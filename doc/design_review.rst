@@ -418,7 +418,16 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        into the logic, which does not hold up the drawing.
      - DCO bench K over N at the four crossings; model ``transfer`` and ``residual`` on parameter files
        fitted at two crossings
-     - Pending: not built (``crossings`` in ``signoff/pending``)
+     - Repaired in the logic. The entry is picked by the switched load in fine LSB, the coarse code
+       times the kick step plus the fine code, in groups of 512 LSB. The kick step is the band step
+       that the fine search and the band moves measure, less the extra LSB of a carry boundary
+       (``rtl/bosun_kick.sv``), and a warm start restores it (register KICK_STEP). K lies in 2.02 to
+       3.44 ps at every N and band with the step learned at either boundary, at the three corners and
+       the four crossings (DCO bench runs on 421b157, schematic). On parameter files fitted at ss
+       125 °C with low R and C and at ss −55 °C 1.71 V (``tests/cases/model/``), ``transfer
+       --modulus 14 --seeds 10`` gives 4.454 and 3.605 MHz, the model bench's worst over N 4.558 and
+       4.223 MHz, and ``residual`` keeps lock in 121 of 121 warm starts and 11 of 11 at N = 20 at both
+       (model, fits of the model bench runs on 421b157)
    * - 38
      - At ss −55 °C 1.71 V both dividers count every modulus one DCO period long at the top code
        (1286.4 MHz, 62 errors), and the resized DCO raises the top at every corner.
@@ -426,12 +435,13 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - The divider counts right up to the DCO's top at every corner and crossing, with the pair offset
        under 10 ps.
      - Divider bench at three corners and the four crossings; pair bench at tt
-     - Repaired on the present DCO: the clock buffer's PMOS and the termb precharge are 1.26 um.
-       ``count_errors`` and ``restart_phase_errors`` are 0 at the three corners and four crossings, the
-       capture margin is 424.2 ps or more, and the pair offset is 5.01 ps at worst over ten samples
-       (divider and pair bench runs of 80b1b97, schematic). Driven faster than the DCO at ss −55 °C the
-       divider counts right up to 1818 MHz (runs outside the benches). The divider bench is to be rerun
-       on the resized DCO
+     - Repaired: the clock buffer's PMOS and the termb precharge are 1.26 um. On the resized DCO
+       ``count_errors`` and ``restart_phase_errors`` are 0 at ss and ff and at the four crossings,
+       up to DCO tops of 1144 to 2189 MHz, and the capture margin is 420.4 ps or more (divider bench
+       runs on 8f31016, schematic). The restart deck now takes the DCO period over four whole counts
+       after the DCO has settled, because at ss the period read from the first 65 ns was 0.2 ps long
+       and walked its aims out of the window. The pair offset is 5.01 ps at worst over ten samples
+       (pair bench runs of 80b1b97; the pair bench holds no DCO)
 
 Found while building
 --------------------

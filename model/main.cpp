@@ -382,7 +382,7 @@ int strike(const Parameters& parameters, const Cases& cases) {
 // The loop bench's scenario: a warm start at the model's own codes for 1 GHz unless codes are
 // given, REF `lag` behind the feedback, and divider A upset in the strike cycle
 struct BenchOptions {
-    int coarse = -1, integral = -1;
+    int coarse = -1, integral = -1, kick_step = -1;
     double lag = 300 * ps;
     int cycles = 50, strike_cycle = 20, shift = 0;
 };
@@ -390,9 +390,15 @@ struct BenchOptions {
 int bench(const Parameters& parameters, const BenchOptions& options) {
     Timer timer;
     Loop loop(parameters);
-    // Keep the reset kick step, as the transistor deck's register writes do
-    double first = options.coarse < 0 ? warm_start(loop, 20, 0, options.lag, false)
-                                      : warm_start_at(loop, 20, options.coarse, options.integral, options.lag);
+    // Write the kick step only when given, as the transistor deck's register writes do
+    double first;
+    if (options.coarse < 0) {
+        Setting setting = setting_for(parameters, 20 / parameters.ref_period);
+        int integral = std::clamp(static_cast<int>(std::lround(setting.fine * 256)), 0, 0xffff);
+        first = warm_start_at(loop, 20, setting.coarse, integral, options.lag, options.kick_step);
+    } else {
+        first = warm_start_at(loop, 20, options.coarse, options.integral, options.lag, options.kick_step);
+    }
     int coarse = loop.codes().coarse;
     auto points = bench_run(loop, first, options.cycles, options.strike_cycle, options.shift);
     for (std::size_t k = 0; k < points.size(); ++k)
@@ -420,7 +426,7 @@ int usage() {
                  "usage: bosun-model step|transfer|locked|residual|strike|cold PARAMETERS [--modulus N]...\n"
                  "                        [--seeds K] [--seed S] [--pair-offset PS]...\n"
                  "       bosun-model jitter PARAMETERS [--seed S] [--flicker-corner HZ] [--spectra FILE]\n"
-                 "       bosun-model loop PARAMETERS [--coarse C --integral I] [--lag PS] [--cycles N]\n"
+                 "       bosun-model loop PARAMETERS [--coarse C --integral I] [--kick-step S] [--lag PS] [--cycles N]\n"
                  "                        [--strike-cycle K] [--shift COUNTS]\n");
     return 2;
 }
@@ -455,6 +461,8 @@ int main(int argc, char** argv) {
                 options.lag = std::stod(argv[++i]) * ps;
             else if (option == "--coarse")
                 options.coarse = std::stoi(argv[++i]);
+            else if (option == "--kick-step")
+                options.kick_step = std::stoi(argv[++i], nullptr, 0);
             else if (option == "--integral")
                 options.integral = std::stoi(argv[++i], nullptr, 0);
             else if (option == "--cycles")
@@ -499,7 +507,7 @@ int main(int argc, char** argv) {
             bool own_codes = options.coarse < 0 && options.integral < 0;
             bool given_codes = options.coarse >= 0 && options.coarse <= 63 && options.integral >= 0 &&
                                options.integral <= 0xffff;
-            if (!(own_codes || given_codes) || options.strike_cycle < 5 || options.cycles < options.strike_cycle + 16)
+            if (!(own_codes || given_codes) || options.kick_step < -1 || options.kick_step > 0xffff || options.strike_cycle < 5 || options.cycles < options.strike_cycle + 16)
                 return usage();
             return bench(parameters, options);
         }

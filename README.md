@@ -174,41 +174,34 @@ plot.
 
 ### Crossing corners
 
-The DCO, detector and divide-by-2 benches were run once at the crossings of the specification's ranges,
-outside CI, on the circuits of commit c00c098, with `signoff sim bench/crossings.toml` (schematic). The
-detector bench was run again on the circuits of 2a1a01e and the divider bench on those of 80b1b97, and
-their rows below come from those runs.
+The DCO, divider, detector and divide-by-2 benches were run once at the crossings of the specification's
+ranges, outside CI, with `signoff sim bench/crossings.toml` (schematic). The DCO rows come from runs of
+commit 421b157 (the DCO of 48afdd1 with the kick table refitted), the divider rows from runs of 8f31016,
+the detector rows from runs of 2a1a01e and the divide-by-2 row from runs of c00c098. Neither the
+detector nor the divide-by-2 has changed since.
 
 | Figure | ss −55 °C 1.71 V | ff 125 °C 1.71 V | ss 125 °C 1.71 V, low R and C | ff −55 °C 1.89 V, high R and C |
 |---|---|---|---|---|
-| DCO lowest frequency, MHz | 195.33 | 348.70 | 275.70 | 312.26 |
-| DCO highest frequency, MHz | 1287.32 | 1681.09 | 1310.79 | 2067.17 |
-| Least band overlap, band | 0.443 | 0.553 | 0.598 | 0.446 |
-| Fine LSB, ps per REF cycle at 1 GHz | 10.06 | 7.35 | 9.76 | 6.73 |
-| K from the kick table over every N and band, ps per REF cycle | 1.79 to 3.31 | 1.82 to 3.27 | 1.96 to 4.02 | 1.85 to 2.63 |
-| Cases with K outside 2 to 3.5 ps | 2 of 22 | 3 of 33 | 8 of 38 | 3 of 24 |
-| Period 200 ns after the coarse carry 31 to 32, ps from a fresh start | 0.07 | 0.03 | 0.01 | 0.01 |
+| DCO lowest frequency, MHz | 211.76 | 409.54 | 313.01 | 350.42 |
+| DCO highest frequency, MHz | 1143.97 | 1862.67 | 1383.50 | 1947.81 |
+| Least band overlap, band | 0.458 | 0.658 | 0.648 | 0.555 |
+| Fine LSB, ps per REF cycle at 1 GHz | 8.90 | 8.32 | 9.55 | 7.17 |
+| K from the kick table over every N and band, ps per REF cycle | 2.21 to 2.85 | 2.02 to 3.16 | 2.29 to 3.44 | 2.36 to 3.15 |
+| Cases with K outside 2 to 3.5 ps, at the step learned at either boundary | 0 of 44 | 0 of 88 | 0 of 84 | 0 of 62 |
+| Period 200 ns after the coarse carry 31 to 32, ps from a fresh start | 0.01 | 0.01 | 0.01 | 0.01 |
 | Divider miscounts, N = 10 to 20 at the DCO's top code, both dividers | 0 | 0 | 0 | 0 |
-| Restart capture margin, ps | 454.2 | 452.5 | 424.2 | 483.1 |
+| Restart capture margin, ps | 460.2 | 446.1 | 420.4 | 474.4 |
 | Restarts not clean, 48 REF phases | 0 | 0 | 0 | 0 |
 | Detector wrong decisions | 0 | 0 | 0 | 0 |
 | Detector decision delay, ns | 0.662 | 0.399 | 0.642 | 0.338 |
 | Detector switching point, ps | 0.77 | 1.12 | −3.82 | 3.18 |
 | Divide-by-2 and output buffer duty at 500 MHz, % | 49.51 | 50.41 | 50.41 | 49.98 |
 
-At ss, −55 °C and 1.71 V both dividers used to count every modulus one DCO period long at the DCO's top
-code (1287 MHz). The clock buffer's 0.84 um PMOS delayed the falling DCO edge, which shortened ckn's low
-half, and the termb precharge then could not recover within it. Both devices are now 1.26 um, and driven
-faster than the DCO at that crossing the divider counts right up to 1818 MHz (runs outside the benches).
-
-The divider, the detector and the divide-by-2 hold every row at all four. The DCO meets its frequency range and band
-overlap at all four, but its bench stops on its own K check at each of them. The band group that indexes
-the kick table moves with the MIM capacitor corner, while the kick per code moves with process and
-temperature. With low R and C at ss and 125 °C, K reaches 4.02 ps at N = 14 in band 16. At the other three
-crossings K falls to 1.79 to 1.85 ps at the slow end of band groups 0, 1 and 4, and at ss and −55 °C the
-two light kick bits weigh only 2.34 quarter units together. The loop bandwidth and pull-in at these
-crossings are therefore not covered by the model's figures, and the crossings stay listed under
-`crossings` in `signoff/pending`.
+Every block holds its rows at all four. The kick table's entry is picked by the switched load in fine
+LSB, the coarse code times the band step that the logic measured plus the fine code, so the entry
+follows the MIM capacitor corner as the band does. With the table indexed by the band alone, K had
+spanned 1.79 to 4.02 ps over the four. At ss, −55 °C and 1.71 V the fine range covers 1.85 band steps
+(overlap 0.458), less than the two steps of the plan but above the specification's third of a band.
 
 The divide-by-2 duty deck runs at the three sign-off corners too (`signoff sim bench/crossings.toml
 div2_duty`), and gives 50.04, 50.41 and 49.98 % at tt, ss and ff.

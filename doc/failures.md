@@ -459,6 +459,13 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   divider B and the detectors got new draws, and in sample 2 divider B is 13.4 ps slower than A. The
   offset spread of the pair is wider than ten samples under 10 ps allow.
 
+- On the DCO with 2.6 um units the restart sweep at ss could not be judged: only 2 of the restarts
+  meant to land 90 to 280 ps ahead of their edge did so. The deck aims each restart from a DCO period
+  read between edges 20 and 80 of a short first run, and the DCO's period was still settling then
+  (809.02 ps over the first 100 periods, 808.40 ps after). The 0.2 ps error walked the aims about
+  6 ps a restart, 200 ps by the far phases. Both first runs now read the period over four whole
+  counts from edge 77 (divider bench, ss_125C_1v71, schematic).
+
 ## Pair offset
 
 - Over 30 mismatch samples at tt the pair's offset was 5.56 ps rms (divider delay 2.77 ps and detector
