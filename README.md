@@ -24,8 +24,8 @@ co-simulated with the transistors through ngspice's `d_cosim` and Verilator.
 
 Every figure below comes from the schematic (transistors with junction areas and estimated wire loads,
 no layout) or from the C++ loop model fitted at each corner to schematic block runs, as its source
-column says. Nothing is drawn or extracted yet. The run column names the sign-off bench that printed each
-figure.
+column says. Only the DCO's ring with one row of units is drawn and extracted, to check the schematic's
+wire estimate (`layout/README.md`). The run column names the sign-off bench that printed each figure.
 
 | Row (specification limit) | tt 25 °C 1.80 V | ss 125 °C 1.71 V | ff −55 °C 1.89 V | Run | Source |
 |---|---|---|---|---|---|
@@ -79,11 +79,15 @@ corner.
 
 The loop bandwidth sets the low-gear kick. The loop is slew-limited, so its widest −3 dB point comes from
 the smallest (10 ps) tone. The kick per REF cycle is N times the kick per DCO period, so K must follow
-the band. Each kick half has 8 bits of a quarter of the old kick unit, and the table gives 3, 4, 5, 6, 6,
-8, 9 and 9 quarter units in band groups 0 to 7. The DCO bench weighs the two light bits at each corner
-(0.82 to 1.03 and 2.02 to 2.12 quarter units) and takes each case's K from the table code's measured share
-of full scale. K then lies between 2.04 and 3.44 ps at every N and band at the three corners, and the
-model's bandwidth has 0.6 to 1.1 MHz of margin. The acquisition and band-move gears use 4, 12 and 32 times
+the band. Each kick half has 8 bits of a quarter of the old kick unit. The logic picks the table's entry
+by the switched load in fine LSB, the coarse code times the kick step plus the fine code, in groups of 512
+LSB from 259 LSB below zero, and the table gives 3, 3, 4, 5, 6, 7, 8 and 10 quarter units in load groups 0
+to 7. The kick step is the band step that the fine search and the band moves measure, less the extra LSB
+that a carry boundary shows, so the load follows the MIM capacitor corner as the band does. A warm start
+restores it from register KICK_STEP, and its reset value is the 83 LSB of the bands that hold 1 GHz at tt.
+The DCO bench weighs the two light bits at each corner and takes each case's K from the table code's
+measured share of full scale, with the step learned at either boundary of the case's band. K then lies
+between 2.02 and 3.44 ps at every N and band at the three corners and the four crossings. The acquisition and band-move gears use 4, 12 and 32 times
 K, and 32K of the largest entries clips at 255 codes. In lock a run of eight same-sign decisions enters
 a 4K boost, which rises to 12K after eight boosted decisions and ends at the first decision of the other
 sign or after three holds in a row. A warm start begins in the 12K boost, so the 300 ps start is pulled
@@ -235,14 +239,16 @@ plots are redrawn by `make plots`, which reruns the DCO bench at three corners a
 
 The loop bench (`bench/loop.sh`) first finds the DCO codes for 1 GHz at its corner with a short DCO run
 (`bench/dco_codes.sh`). The deck then holds the logic in reset across one REF edge and writes the
-warm-start registers (band, integral, control) on short REF cycles, so that the DCO starts at a known
-instant. An open-loop run of the same deck, with REF stopped after those writes, measures the DCO's
+warm-start registers (band, integral, kick step, control) on short REF cycles, so that the DCO starts at
+a known instant. The kick step is the band step between the two codes nearest 1 GHz in the code search,
+less the carry excess that the logic would take off, as a previous lock would have learned it. An open-loop run of the same deck, with REF stopped after those writes, measures the DCO's
 period at the search's fine code from 72 to 110 ns, once the DCO's start-up in the deck has settled (at ss
 its period still falls by 0.35 ps after 30 ns). The integral is preset with its fraction from that period
 and the search's fine step, and a second run at the preset's own whole code repeats the step, so that no
 thermometer carry of the fine bank lies between the code measured and the preset. The last run finds the
-first feedback edge, and the 50 MHz stream is placed so that REF reaches the detectors 300 ps after it. K comes from the logic's kick table, which is the same at every corner, and the warm
-start begins in the boost. The locked run
+first feedback edge, and the 50 MHz stream is placed so that REF reaches the detectors 300 ps after it.
+K comes from the logic's kick table, which is the same at every corner, at the restored kick step, and
+the warm start begins in the boost. The locked run
 lasts 50 REF cycles, with every analog block as transistors and the logic in `d_cosim`, and a 1.3 pC
 strike on divider A in cycle 20. Every logic output reaches the analog blocks through a kit inverter
 (`bitdrv`), each divider through its own. The deck runs with trapezoidal integration at a 10 ps maximum
@@ -265,7 +271,8 @@ the corner: the bands next to 1 GHz, each kick bit's weight, the kick lines' edg
 the start-up there, divider timing at N = 20 and the detector's switching point. The model reads such a
 partial table and fails if a run needs a band or modulus that it lacks. Its bands are then moved onto the
 deck's DCO at the last calibration code and its switching points onto divider B's in the deck. The model
-warm starts at its own codes for 1 GHz with REF 300 ps behind the feedback, and divider A is moved 5 ns into cycle 20 by as
+warm starts at its own codes for 1 GHz with the deck's kick step and REF 300 ps behind the feedback,
+and divider A is moved 5 ns into cycle 20 by as
 many DCO periods as the strike moved it in the transistor run. `bosun-meas settle` measures divider A's
 phase against REF in both runs. A run has settled at the first cycle after which its phase error stays
 within 30 ps of the mean over cycles 15 to 19 until the strike, and its locked peak-to-peak is taken over

@@ -270,7 +270,7 @@ Each row of the d_source file is a time and one state per pin, for example `92ns
 
 Note the following when you write a deck:
 - Verilator is two-state and starts with every register at 0, and an `rst_n` that is low from time 0 is no edge. The reset therefore takes effect at the first falling edge of REF, and the outputs are 0 until then.
-- A warm start needs reset at the first falling edge, `rst_n` released before the second, writes to BAND, INTEGRAL and CONTROL (enable, warm start and N) at the fourth, fifth and sixth, and the loop acts from the seventh. K comes from the kick table's reset values at the reset kick step.
+- A warm start needs reset at the first falling edge, `rst_n` released before the second, writes to BAND, INTEGRAL, KICK_STEP and CONTROL (enable, warm start and N) at the fourth to seventh, and the loop acts from the eighth. K comes from the kick table's reset values at the written kick step. Without the KICK_STEP write the loop acts from the seventh, at the reset kick step.
 - `fb_a` must reach the logic for the frequency count. If it stays low in lock, the second window after a warm start reads 0 and drops lock, about 160 cycles after the start.
 - The shim keeps the previous outputs in a static table, so load the library in one d_cosim instance per ngspice process.
 

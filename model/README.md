@@ -55,7 +55,7 @@ The block runs of `bench/model_lib.sh` write `model_parameters.txt` in the run f
 | `residual` | warm starts with the integral preset -0.5 to +0.5 LSB off, REF 300 ps behind the feedback, 50 cycles | `residual_lock_kept` of `residual_cases` |
 | `strike` | divider A upset by -3, -1, +1 and +3 counts in lock, at four points of four successive REF cycles | `strike_resync_cycles` (upset to restart), `strike_phase_ps` (divider B against REF, from its mean over five cycles before), `strike_lock_losses` |
 | `cold` | cold start from 16 power-up counts (each divider at 0, N/4, N/2 and 3N/4), 40 us, at each `--pair-offset PS` of loop B's switching point (repeatable, 0 by default), without noise and with device noise for each seed | `cold_lock_us`, the slowest; a run without lock counts as 40 us |
-| `loop` | the loop bench's run at N = 20: warm start at the model's own codes for 1 GHz (or `--coarse` and `--integral`, 8.8) with the reset kick step, as the transistor deck writes no KICK_STEP, REF `--lag` ps (300) behind the feedback, divider A moved `--shift` DCO periods (0, positive late) 5 ns into REF cycle `--strike-cycle` (20), REF cycles 0 to `--cycles` (50) | `settle_cycles` and `pp_phase_ps` as `bosun-meas settle` measures them, `lock_losses`; the phase error of every cycle on standard error |
+| `loop` | the loop bench's run at N = 20: warm start at the model's own codes for 1 GHz (or `--coarse` and `--integral`, 8.8) with the kick step `--kick-step` (8.8) written as the transistor deck writes it, or the reset step without it, REF `--lag` ps (300) behind the feedback, divider A moved `--shift` DCO periods (0, positive late) 5 ns into REF cycle `--strike-cycle` (20), REF cycles 0 to `--cycles` (50) | `settle_cycles` and `pp_phase_ps` as `bosun-meas settle` measures them, `lock_losses`; the phase error of every cycle on standard error |
 
 The model bench runs `cold` with loop B's switching point offset by 0, ±10 and ±15 ps. The 10 ps case is the specification's limit for the pair offset, which bounds every pair bench result that passes, because the model bench cannot read the pair bench's own figure.
 
