@@ -294,6 +294,17 @@ module pi_tb;
     state = reg_rdata[7:5];
   endtask
 
+  // Tick until the sequencer reaches a state, for at most limit cycles
+  task automatic run_to_state(input logic [2:0] target, input int limit, output int cycles);
+    logic [2:0] state;
+    cycles = 0;
+    do begin
+      tick();
+      cycles++;
+      read_state(state);
+    end while (state !== target && cycles < limit);
+  endtask
+
   task automatic check_state(input int expected, input string what);
     logic [2:0] state;
     read_state(state);
@@ -1177,22 +1188,12 @@ module pi_tb;
     cold_start(2000, cycles, arms);
     check_state(LOOP, "stalled acquisition, after the search");
     slipping = 1'b1;
-    cycles = 0;
-    do begin
-      tick();
-      cycles++;
-      read_state(state);
-    end while (state !== 3'(FINE) && cycles < 700);
+    run_to_state(3'(FINE), 700, cycles);
     check(cycles >= 505 && cycles <= 525,
           $sformatf("stalled acquisition, fine search again %0d cycles into acquisition", cycles));
     check_value("stalled acquisition, first stall, cal_fail", {31'd0, cal_fail}, 0);
     $display("pi_tb: first stall ended %0d cycles into acquisition in band %0d", cycles, coarse);
-    cycles = 0;
-    do begin
-      tick();
-      cycles++;
-      read_state(state);
-    end while (state !== 3'(FAILED) && cycles < 1000);
+    run_to_state(3'(FAILED), 1000, cycles);
     check(cycles >= 560 && cycles <= 760,
           $sformatf("stalled acquisition, failed %0d cycles after the second search began", cycles));
     check_value("stalled acquisition, second stall, cal_fail", {31'd0, cal_fail}, 1);
@@ -1207,12 +1208,7 @@ module pi_tb;
     cold_start(2000, cycles, arms);
     check_state(LOOP, "faster neighbour, after the search");
     slipping = 1'b1;
-    cycles = 0;
-    do begin
-      tick();
-      cycles++;
-      read_state(state);
-    end while (state !== 3'(FINE) && cycles < 700);
+    run_to_state(3'(FINE), 700, cycles);
     slipping = 1'b0;
     cycles = 0;
     arms = 0;
@@ -1291,12 +1287,7 @@ module pi_tb;
     cold_start(2000, cycles, arms);
     check_state(LOOP, "top band 1.5 % short, after the search");
     check_value("top band 1.5 % short, coarse", {26'd0, coarse}, 0);
-    cycles = 0;
-    do begin
-      tick();
-      cycles++;
-      read_state(state);
-    end while (state !== 3'(FAILED) && cycles < 400);
+    run_to_state(3'(FAILED), 400, cycles);
     check(cycles >= 255 && cycles <= 300,
           $sformatf("top band 1.5 %% short, failed %0d cycles into acquisition", cycles));
     check_value("top band 1.5 % short, cal_fail", {31'd0, cal_fail}, 1);
