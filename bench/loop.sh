@@ -259,7 +259,9 @@ write_regs "$integral"
 # Place REF against the first feedback edge after the DCO has settled
 # The locked run's DCO idles at the integral's whole part until REF's stream starts, so the feedback
 # edge moves from where the calibration run saw it by that code's step over every period since the start.
-fb_seen=$("$MEAS" edges "$RUN/cal.txt" "v(fb_a)" --level "$half" --slope rising --from 36e-9 | awk '$1 == "rising_0:" {print $2}')
+# The DCO's period still falls by 0.6 ps between 27 and 77 ns at tt, so the stream starts after 72 ns,
+# where the calibration period is read. From 36 ns the first cycle ran 5 ps slow against the model.
+fb_seen=$("$MEAS" edges "$RUN/cal.txt" "v(fb_a)" --level "$half" --slope rising --from 72e-9 | awk '$1 == "rising_0:" {print $2}')
 ref_delay=$("$MEAS" edges "$RUN/cal.txt" "v(refb)" --level "$half" --slope rising --from 0.5e-9 | awk '$1 == "rising_0:" {print $2 - 1.05e-9}')
 dco_start=$("$MEAS" edges "$RUN/cal.txt" "v(dco_out)" --level "$half" --slope rising --from 0.5e-9 | awk '$1 == "rising_0:" {print $2}')
 [ -n "$fb_seen" ] && [ -n "$ref_delay" ] && [ -n "$dco_start" ] || { echo "loop: calibration found no feedback, REF or DCO edge" >&2; exit 1; }

@@ -246,7 +246,8 @@ period at the search's fine code from 72 to 110 ns, once the DCO's start-up in t
 its period still falls by 0.35 ps after 30 ns). The integral is preset with its fraction from that period
 and the search's fine step, and a second run at the preset's own whole code repeats the step, so that no
 thermometer carry of the fine bank lies between the code measured and the preset. The last run finds the
-first feedback edge, and the 50 MHz stream is placed so that REF reaches the detectors 300 ps after it.
+first feedback edge after 72 ns, once the DCO's start-up has settled, and the 50 MHz stream is placed so
+that REF reaches the detectors 300 ps after it.
 K comes from the logic's kick table, which is the same at every corner, at the restored kick step, and
 the warm start begins in the boost. The locked run
 lasts 50 REF cycles, with every analog block as transistors and the logic in `d_cosim`, and a 1.3 pC

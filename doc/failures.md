@@ -570,6 +570,16 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   which restarted the eight-cycle count. The K gear now steps down unless a run reaches eight, the
   low gear's boost run. The same start then locks at 14.4 µs.
 
+- On the DCO with 2.6 um units and its restored kick step, the loop bench at ff settled at cycle 8 on
+  transistors and at 11 in the model while the deck ran at the reset kick step (37.5 %), because the
+  reset step of 83 LSB put the ff load in the next group and K at about 3.2 ps, where the model's boost
+  pulled in 1.2 ps a cycle slower than the transistors and crossed zero a cycle late. The deck now
+  writes KICK_STEP as a previous lock would have learned it, and the model runs with the same value.
+  With the extra write the REF stream started from the feedback edge at 36.5 ns, where the DCO was
+  still 0.2 to 0.3 ps a period slower than the calibration period read from 72 ns, and at tt the
+  deck's first cycle moved 5.6 ps more than the model's (settling 11.1 %, peak to peak 36.3 %). The
+  stream now starts from the first feedback edge after 72 ns.
+
 ## CI time
 
 - With the noise decks run in the background beside the block fits, the model bench printed 321
