@@ -356,8 +356,19 @@ shift_bands "$anchor" "$RUN/model_parameters.txt" | awk -v s="$switch_b" '
     > "$RUN/model_anchored.txt"
 echo "loop: the model's bands moved by $(awk -v d="$anchor" 'BEGIN { printf "%.3f", d * 1e12 }') ps onto the deck's DCO at coarse $coarse, fine $fine, and its switching points to $switch_b ps" >&2
 
+# Start the model from the transistors' own initial phase error
+# The model places REF from its fitted delays, which left its first phase 1.5 to 5.9 ps off the
+# deck's at the three corners. A first run at the nominal lag gives that offset, and the phase of
+# the first cycle moves one for one with the lag.
+deck_first=$(awk 'NR == 2 { printf "%.3f", $2 * 1e12 }' "$RUN/phase_a.txt")
+model_first=$("$MODEL" loop "$RUN/model_anchored.txt" --kick-step "$kick_step" --lag "$LEAD_PS" --cycles "$CYCLES" \
+    --strike-cycle "$STRIKE_CYCLE" --shift "$divider_shift" 2>&1 > /dev/null | awk '$2 == "cycle" && $3 == 0 { print $6 }')
+[ -n "$deck_first" ] && [ -n "$model_first" ] || { echo "loop: no first phase error from the deck or the model" >&2; exit 1; }
+model_lag=$(awk -v l="$LEAD_PS" -v m="$model_first" -v d="$deck_first" 'BEGIN { printf "%.3f", l + m - d }')
+echo "loop: first phase error $deck_first ps in the transistors and $model_first ps in the model at a $LEAD_PS ps lag; the model runs at $model_lag ps" >&2
+
 # Run the model on the same scenario, with divider A moved as the strike moved it here
-if ! "$MODEL" loop "$RUN/model_anchored.txt" --kick-step "$kick_step" --lag "$LEAD_PS" --cycles "$CYCLES" --strike-cycle "$STRIKE_CYCLE" \
+if ! "$MODEL" loop "$RUN/model_anchored.txt" --kick-step "$kick_step" --lag "$model_lag" --cycles "$CYCLES" --strike-cycle "$STRIKE_CYCLE" \
     --shift "$divider_shift" > "$RUN/model_loop.out" 2> "$RUN/model_loop.log"; then
     cat "$RUN/model_loop.log" >&2
     echo "loop: the model's run failed" >&2
@@ -371,7 +382,7 @@ model_pp=$(read_figure model_loop.out pp_phase_ps)
 # peak of one 16-cycle window moves with the fine code's delta-sigma carries
 for step in $(seq -10 10); do
     shift_bands "${step}e-14" "$RUN/model_anchored.txt" > "$RUN/model_offset.txt"
-    "$MODEL" loop "$RUN/model_offset.txt" --kick-step "$kick_step" --lag "$LEAD_PS" --cycles "$CYCLES" --strike-cycle "$STRIKE_CYCLE" \
+    "$MODEL" loop "$RUN/model_offset.txt" --kick-step "$kick_step" --lag "$model_lag" --cycles "$CYCLES" --strike-cycle "$STRIKE_CYCLE" \
         --shift "$divider_shift" 2> /dev/null | awk '$1 == "pp_phase_ps" { print $3 }'
 done > "$RUN/model_pp_spread.txt"
 [ "$(wc -l < "$RUN/model_pp_spread.txt")" -eq 21 ] || { echo "loop: a model run with moved bands failed" >&2; exit 1; }

@@ -272,8 +272,9 @@ the corner: the bands next to 1 GHz, each kick bit's weight, the kick lines' edg
 the start-up there, divider timing at N = 20 and the detector's switching point. The model reads such a
 partial table and fails if a run needs a band or modulus that it lacks. Its bands are then moved onto the
 deck's DCO at the last calibration code and its switching points onto divider B's in the deck. The model
-warm starts at its own codes for 1 GHz with the deck's kick step and REF 300 ps behind the feedback,
-and divider A is moved 5 ns into cycle 20 by as
+warm starts at its own codes for 1 GHz with the deck's kick step, from the transistors' own first phase
+error: a first model run at a 300 ps lag gives the model's first phase, and the lag is moved by its
+difference from the deck's (1.5 to 5.9 ps). Divider A is moved 5 ns into cycle 20 by as
 many DCO periods as the strike moved it in the transistor run. `bosun-meas settle` measures divider A's
 phase against REF in both runs. A run has settled at the first cycle after which its phase error stays
 within 30 ps of the mean over cycles 15 to 19 until the strike, and its locked peak-to-peak is taken over

@@ -580,6 +580,15 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   deck's first cycle moved 5.6 ps more than the model's (settling 11.1 %, peak to peak 36.3 %). The
   stream now starts from the first feedback edge after 72 ns.
 
+- With the stream started after 72 ns, the model still began 2.3 ps further behind than the transistors
+  at tt, 5.9 ps at ss and 1.5 ps ahead at ff, because it places REF from its own fitted delays. At tt
+  it then crossed zero 5.6 ps behind, overshot 7 ps less, and its 16-cycle window read 7.56 against
+  11.30 ps (33.1 %). The model now starts from the deck's own first phase error, as the
+  specification's settling comparison asks. On the same deck runs that gives 10.85 against 11.30 ps
+  at tt, 8.81 against 10.40 ps at ss and 7.35 against 6.77 ps at ff, and settling at cycle 10, 11 and
+  9 against 10, 12 and 9 (`bosun-model loop` on the parameter files of the loop bench runs of
+  37dfbdf).
+
 ## CI time
 
 - With the noise decks run in the background beside the block fits, the model bench printed 321
