@@ -397,13 +397,15 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        differ by more than 10 %.
      - DCO bench with the estimates at three corners; ``bench/dco_ring_column.sh`` (the ring with one
        column of coarse bit 3, drawn by ``layout/dco.py`` and extracted by ``signoff extract``)
-     - Open. The drawn ring with one column matches its schematic and has no DRC error. It extracts
-       10.5 % slower than its schematic with the plate figure and 15 fF a ring node at tt (2821 against
-       3153 MHz, units off) and 15.7 % slower against a high-C extraction at ss, because the bank node
-       carries about 1.2 fF a unit of strap and switch wiring under the plates and the ring's return
-       wire adds 7 fF. A resize candidate with switches beside shared plates passes the DCO bench at the
-       three corners but is not merged, because its lighter bank estimate has not been checked against
-       a column drawn that way (``doc/failures.md``)
+     - Repaired in the schematic. The bank nodes carry every plate at the corner's C variant and the
+       drain, line and ring coupling that the drawn row showed (0.4 and 0.25 fF a unit), the ring an
+       87 um spine, and ring1 the fine and kick gate wiring. The DCO has a 100 um header, a 9.6 um ring
+       NMOS at L = 0.15 and 2.6 um units in rows of eight on one plate, and reaches 1235.5 MHz at ss
+       and 475.2 MHz at ff (DCO bench runs on 48afdd1, schematic). Its ring and one row of units,
+       drawn by ``layout/dco.py`` at those sizes, extract within 1.0 % of the schematic with the same
+       estimate at tt and within 2.7 % of a high-C extraction at ss (``bench/dco_ring_column.sh`` on
+       48afdd1, extracted layout). The earlier drawing, with each switch under its own plate, had
+       extracted 10.5 % and 15.7 % slower than its estimate (``doc/failures.md``)
    * - 37
      - The kick table cannot hold K at the crossings: the band group that indexes it moves with the MIM
        corner, while a MOS-gate kick moves with the ring's drive. K spans 1.79 to 4.02 ps over the four
@@ -416,7 +418,16 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        into the logic, which does not hold up the drawing.
      - DCO bench K over N at the four crossings; model ``transfer`` and ``residual`` on parameter files
        fitted at two crossings
-     - Pending: not built (``crossings`` in ``signoff/pending``)
+     - Repaired in the logic. The entry is picked by the switched load in fine LSB, the coarse code
+       times the kick step plus the fine code, in groups of 512 LSB. The kick step is the band step
+       that the fine search and the band moves measure, less the extra LSB of a carry boundary
+       (``rtl/bosun_kick.sv``), and a warm start restores it (register KICK_STEP). K lies in 2.02 to
+       3.44 ps at every N and band with the step learned at either boundary, at the three corners and
+       the four crossings (DCO bench runs on 421b157, schematic). On parameter files fitted at ss
+       125 °C with low R and C and at ss −55 °C 1.71 V (``tests/cases/model/``), ``transfer
+       --modulus 14 --seeds 10`` gives 4.454 and 3.605 MHz, the model bench's worst over N 4.558 and
+       4.223 MHz, and ``residual`` keeps lock in 121 of 121 warm starts and 11 of 11 at N = 20 at both
+       (model, fits of the model bench runs on 421b157)
    * - 38
      - At ss −55 °C 1.71 V both dividers count every modulus one DCO period long at the top code
        (1286.4 MHz, 62 errors), and the resized DCO raises the top at every corner.
@@ -424,12 +435,13 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - The divider counts right up to the DCO's top at every corner and crossing, with the pair offset
        under 10 ps.
      - Divider bench at three corners and the four crossings; pair bench at tt
-     - Repaired on the present DCO: the clock buffer's PMOS and the termb precharge are 1.26 um.
-       ``count_errors`` and ``restart_phase_errors`` are 0 at the three corners and four crossings, the
-       capture margin is 424.2 ps or more, and the pair offset is 5.01 ps at worst over ten samples
-       (divider and pair bench runs of 80b1b97, schematic). Driven faster than the DCO at ss −55 °C the
-       divider counts right up to 1818 MHz (runs outside the benches). The divider bench is to be rerun
-       on the resized DCO
+     - Repaired: the clock buffer's PMOS and the termb precharge are 1.26 um. On the resized DCO
+       ``count_errors`` and ``restart_phase_errors`` are 0 at ss and ff and at the four crossings,
+       up to DCO tops of 1144 to 2189 MHz, and the capture margin is 420.4 ps or more (divider bench
+       runs on 8f31016, schematic). The restart deck now takes the DCO period over four whole counts
+       after the DCO has settled, because at ss the period read from the first 65 ns was 0.2 ps long
+       and walked its aims out of the window. The pair offset is 5.01 ps at worst over ten samples
+       (pair bench runs of 80b1b97; the pair bench holds no DCO)
 
 Found while building
 --------------------

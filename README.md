@@ -24,8 +24,8 @@ co-simulated with the transistors through ngspice's `d_cosim` and Verilator.
 
 Every figure below comes from the schematic (transistors with junction areas and estimated wire loads,
 no layout) or from the C++ loop model fitted at each corner to schematic block runs, as its source
-column says. Nothing is drawn or extracted yet. The run column names the sign-off bench that printed each
-figure.
+column says. Only the DCO's ring with one row of units is drawn and extracted, to check the schematic's
+wire estimate (`layout/README.md`). The run column names the sign-off bench that printed each figure.
 
 | Row (specification limit) | tt 25 °C 1.80 V | ss 125 °C 1.71 V | ff −55 °C 1.89 V | Run | Source |
 |---|---|---|---|---|---|
@@ -79,11 +79,15 @@ corner.
 
 The loop bandwidth sets the low-gear kick. The loop is slew-limited, so its widest −3 dB point comes from
 the smallest (10 ps) tone. The kick per REF cycle is N times the kick per DCO period, so K must follow
-the band. Each kick half has 8 bits of a quarter of the old kick unit, and the table gives 3, 4, 5, 6, 6,
-8, 9 and 9 quarter units in band groups 0 to 7. The DCO bench weighs the two light bits at each corner
-(0.82 to 1.03 and 2.02 to 2.12 quarter units) and takes each case's K from the table code's measured share
-of full scale. K then lies between 2.04 and 3.44 ps at every N and band at the three corners, and the
-model's bandwidth has 0.6 to 1.1 MHz of margin. The acquisition and band-move gears use 4, 12 and 32 times
+the band. Each kick half has 8 bits of a quarter of the old kick unit. The logic picks the table's entry
+by the switched load in fine LSB, the coarse code times the kick step plus the fine code, in groups of 512
+LSB from 259 LSB below zero, and the table gives 3, 3, 4, 5, 6, 7, 8 and 10 quarter units in load groups 0
+to 7. The kick step is the band step that the fine search and the band moves measure, less the extra LSB
+that a carry boundary shows, so the load follows the MIM capacitor corner as the band does. A warm start
+restores it from register KICK_STEP, and its reset value is the 83 LSB of the bands that hold 1 GHz at tt.
+The DCO bench weighs the two light bits at each corner and takes each case's K from the table code's
+measured share of full scale, with the step learned at either boundary of the case's band. K then lies
+between 2.02 and 3.44 ps at every N and band at the three corners and the four crossings. The acquisition and band-move gears use 4, 12 and 32 times
 K, and 32K of the largest entries clips at 255 codes. In lock a run of eight same-sign decisions enters
 a 4K boost, which rises to 12K after eight boosted decisions and ends at the first decision of the other
 sign or after three holds in a row. A warm start begins in the 12K boost, so the 300 ps start is pulled
@@ -174,41 +178,34 @@ plot.
 
 ### Crossing corners
 
-The DCO, detector and divide-by-2 benches were run once at the crossings of the specification's ranges,
-outside CI, on the circuits of commit c00c098, with `signoff sim bench/crossings.toml` (schematic). The
-detector bench was run again on the circuits of 2a1a01e and the divider bench on those of 80b1b97, and
-their rows below come from those runs.
+The DCO, divider, detector and divide-by-2 benches were run once at the crossings of the specification's
+ranges, outside CI, with `signoff sim bench/crossings.toml` (schematic). The DCO rows come from runs of
+commit 421b157 (the DCO of 48afdd1 with the kick table refitted), the divider rows from runs of 8f31016,
+the detector rows from runs of 2a1a01e and the divide-by-2 row from runs of c00c098. Neither the
+detector nor the divide-by-2 has changed since.
 
 | Figure | ss −55 °C 1.71 V | ff 125 °C 1.71 V | ss 125 °C 1.71 V, low R and C | ff −55 °C 1.89 V, high R and C |
 |---|---|---|---|---|
-| DCO lowest frequency, MHz | 195.33 | 348.70 | 275.70 | 312.26 |
-| DCO highest frequency, MHz | 1287.32 | 1681.09 | 1310.79 | 2067.17 |
-| Least band overlap, band | 0.443 | 0.553 | 0.598 | 0.446 |
-| Fine LSB, ps per REF cycle at 1 GHz | 10.06 | 7.35 | 9.76 | 6.73 |
-| K from the kick table over every N and band, ps per REF cycle | 1.79 to 3.31 | 1.82 to 3.27 | 1.96 to 4.02 | 1.85 to 2.63 |
-| Cases with K outside 2 to 3.5 ps | 2 of 22 | 3 of 33 | 8 of 38 | 3 of 24 |
-| Period 200 ns after the coarse carry 31 to 32, ps from a fresh start | 0.07 | 0.03 | 0.01 | 0.01 |
+| DCO lowest frequency, MHz | 211.76 | 409.54 | 313.01 | 350.42 |
+| DCO highest frequency, MHz | 1143.97 | 1862.67 | 1383.50 | 1947.81 |
+| Least band overlap, band | 0.458 | 0.658 | 0.648 | 0.555 |
+| Fine LSB, ps per REF cycle at 1 GHz | 8.90 | 8.32 | 9.55 | 7.17 |
+| K from the kick table over every N and band, ps per REF cycle | 2.21 to 2.85 | 2.02 to 3.16 | 2.29 to 3.44 | 2.36 to 3.15 |
+| Cases with K outside 2 to 3.5 ps, at the step learned at either boundary | 0 of 44 | 0 of 88 | 0 of 84 | 0 of 62 |
+| Period 200 ns after the coarse carry 31 to 32, ps from a fresh start | 0.01 | 0.01 | 0.01 | 0.01 |
 | Divider miscounts, N = 10 to 20 at the DCO's top code, both dividers | 0 | 0 | 0 | 0 |
-| Restart capture margin, ps | 454.2 | 452.5 | 424.2 | 483.1 |
+| Restart capture margin, ps | 460.2 | 446.1 | 420.4 | 474.4 |
 | Restarts not clean, 48 REF phases | 0 | 0 | 0 | 0 |
 | Detector wrong decisions | 0 | 0 | 0 | 0 |
 | Detector decision delay, ns | 0.662 | 0.399 | 0.642 | 0.338 |
 | Detector switching point, ps | 0.77 | 1.12 | −3.82 | 3.18 |
 | Divide-by-2 and output buffer duty at 500 MHz, % | 49.51 | 50.41 | 50.41 | 49.98 |
 
-At ss, −55 °C and 1.71 V both dividers used to count every modulus one DCO period long at the DCO's top
-code (1287 MHz). The clock buffer's 0.84 um PMOS delayed the falling DCO edge, which shortened ckn's low
-half, and the termb precharge then could not recover within it. Both devices are now 1.26 um, and driven
-faster than the DCO at that crossing the divider counts right up to 1818 MHz (runs outside the benches).
-
-The divider, the detector and the divide-by-2 hold every row at all four. The DCO meets its frequency range and band
-overlap at all four, but its bench stops on its own K check at each of them. The band group that indexes
-the kick table moves with the MIM capacitor corner, while the kick per code moves with process and
-temperature. With low R and C at ss and 125 °C, K reaches 4.02 ps at N = 14 in band 16. At the other three
-crossings K falls to 1.79 to 1.85 ps at the slow end of band groups 0, 1 and 4, and at ss and −55 °C the
-two light kick bits weigh only 2.34 quarter units together. The loop bandwidth and pull-in at these
-crossings are therefore not covered by the model's figures, and the crossings stay listed under
-`crossings` in `signoff/pending`.
+Every block holds its rows at all four. The kick table's entry is picked by the switched load in fine
+LSB, the coarse code times the band step that the logic measured plus the fine code, so the entry
+follows the MIM capacitor corner as the band does. With the table indexed by the band alone, K had
+spanned 1.79 to 4.02 ps over the four. At ss, −55 °C and 1.71 V the fine range covers 1.85 band steps
+(overlap 0.458), less than the two steps of the plan but above the specification's third of a band.
 
 The divide-by-2 duty deck runs at the three sign-off corners too (`signoff sim bench/crossings.toml
 div2_duty`), and gives 50.04, 50.41 and 49.98 % at tt, ss and ff.
@@ -242,14 +239,17 @@ plots are redrawn by `make plots`, which reruns the DCO bench at three corners a
 
 The loop bench (`bench/loop.sh`) first finds the DCO codes for 1 GHz at its corner with a short DCO run
 (`bench/dco_codes.sh`). The deck then holds the logic in reset across one REF edge and writes the
-warm-start registers (band, integral, control) on short REF cycles, so that the DCO starts at a known
-instant. An open-loop run of the same deck, with REF stopped after those writes, measures the DCO's
+warm-start registers (band, integral, kick step, control) on short REF cycles, so that the DCO starts at
+a known instant. The kick step is the band step between the two codes nearest 1 GHz in the code search,
+less the carry excess that the logic would take off, as a previous lock would have learned it. An open-loop run of the same deck, with REF stopped after those writes, measures the DCO's
 period at the search's fine code from 72 to 110 ns, once the DCO's start-up in the deck has settled (at ss
 its period still falls by 0.35 ps after 30 ns). The integral is preset with its fraction from that period
 and the search's fine step, and a second run at the preset's own whole code repeats the step, so that no
 thermometer carry of the fine bank lies between the code measured and the preset. The last run finds the
-first feedback edge, and the 50 MHz stream is placed so that REF reaches the detectors 300 ps after it. K comes from the logic's kick table, which is the same at every corner, and the warm
-start begins in the boost. The locked run
+first feedback edge after 72 ns, once the DCO's start-up has settled, and the 50 MHz stream is placed so
+that REF reaches the detectors 300 ps after it.
+K comes from the logic's kick table, which is the same at every corner, at the restored kick step, and
+the warm start begins in the boost. The locked run
 lasts 50 REF cycles, with every analog block as transistors and the logic in `d_cosim`, and a 1.3 pC
 strike on divider A in cycle 20. Every logic output reaches the analog blocks through a kit inverter
 (`bitdrv`), each divider through its own. The deck runs with trapezoidal integration at a 10 ps maximum
@@ -272,7 +272,9 @@ the corner: the bands next to 1 GHz, each kick bit's weight, the kick lines' edg
 the start-up there, divider timing at N = 20 and the detector's switching point. The model reads such a
 partial table and fails if a run needs a band or modulus that it lacks. Its bands are then moved onto the
 deck's DCO at the last calibration code and its switching points onto divider B's in the deck. The model
-warm starts at its own codes for 1 GHz with REF 300 ps behind the feedback, and divider A is moved 5 ns into cycle 20 by as
+warm starts at its own codes for 1 GHz with the deck's kick step, from the transistors' own first phase
+error: a first model run at a 300 ps lag gives the model's first phase, and the lag is moved by its
+difference from the deck's (1.5 to 5.9 ps). Divider A is moved 5 ns into cycle 20 by as
 many DCO periods as the strike moved it in the transistor run. `bosun-meas settle` measures divider A's
 phase against REF in both runs. A run has settled at the first cycle after which its phase error stays
 within 30 ps of the mean over cycles 15 to 19 until the strike, and its locked peak-to-peak is taken over

@@ -111,19 +111,36 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   plates, Magic counts about 0.5 fF a unit from the met4 top-plate strap to the met3 plate through the
   MIM, and the ring's return wire adds about 7 fF. An estimate with those terms matches the extraction
   within 1.3 %. Note that `signoff extract` uses nominal capacitance at every corner.
-- A resize was tried on a branch and not merged. With every unit's plate, 0.1 fF a unit of bank strap,
-  6 fF more ring routing and 18 fF each of fine and kick gate wiring on ring1, all scaled by the
-  corner's C variant (the kit's `sw_fox_cap`), f_high at ss fell from 1306.6 to 1026.2 MHz and one
-  square plate per bit cut the fine range to 1.70 coarse steps. The candidate had the ring NMOS at
-  L = 0.15 and 9.2 um, the PMOS at 18.4 um, a 60 um header, 2.5 um MIM units with 0.6 um switches and
-  one plate per row of up to eight units, 0.62/0.25 fine units, the kick bits' copy-line NMOS 25 and
-  55 nm longer than the line's, and kick table group 3 at 5 quarter units. Its DCO bench passed at
-  the three corners (f_high 1291, 1699 and 2224 MHz, f_low 228, 327 and 469 MHz, fine LSB 10.2, 9.05
-  and 7.88 ps, K 2.15 to 3.48 ps) and gave 1172.6 MHz at ss -55 C 1.71 V. It was not merged, because
-  its bank-node estimate (0.1 fF a unit, switches beside the plates) has not been checked against a
-  column drawn that way, the drawn column above carries twelve times as much, the shorter ring NMOS
-  raises flicker noise that the noise decks have not measured, and every loop and model row would need
-  rerunning on it.
+- The DCO was resized for the estimate. With every unit's plate, 0.1 fF a unit of bank strap, 6 fF
+  more ring routing and 18 fF each of fine and kick gate wiring on ring1, all scaled by the corner's C
+  variant (the kit's `sw_fox_cap`), f_high at ss fell from 1306.6 to 1026.2 MHz, and one square plate
+  per bit cut the fine range to 1.70 coarse steps. The ring NMOS went to L = 0.15, the units to
+  2.5 um with 0.6 um switches beside one met3 plate per row of up to eight units, and the header to
+  60 um. That DCO reached 1291 MHz at ss (DCO bench, schematic).
+- The ring with one row of eight 2.5 um units on each node, drawn in that style (switches beside the
+  plate, one via stack each to its edge, met4 stubs to the first vias of each top plate), extracted
+  within 3 % of that estimate at tt and ss, but only because errors cancelled. Each bank node carried
+  about 0.4 fF a unit beyond its plate against the estimate's 0.1 fF (1.6 fF of the row's 6.8 fF to
+  the coarse line inside the switches, 0.4 fF to the enable line, the rest via stacks and drain
+  wiring), and 0.25 fF a unit from the stubs and the plate's fringe to the ring track. The ring
+  wiring of this partial cell was below the 21 fF estimate, which must also cover a spine through
+  ten rows. With those two terms and an 87 um spine in `ip/dco.spice`, f_high at ss fell to
+  1153.9 MHz. A 100 um header (1206 MHz) and then 2.6 um units with the ring NMOS at 9.6 um and the
+  PMOS at 19.2 um gave 1235.5 MHz at ss, 475.2 MHz f_low at ff and a least band overlap of 0.55 at ss
+  (DCO bench runs on 48afdd1, schematic). The drawn ring and row at those sizes extract within 1.0 %
+  of the schematic with the same terms at tt, and within 2.7 % of a high-C extraction at ss
+  (`bench/dco_ring_column.sh` on 48afdd1, extracted layout). The estimate there gives the cell one
+  row's 3.7 fF of spine. In that run the bare schematic with the row on at ss, which has no wiring
+  at all, swung only about 0.1 V around mid-rail at 3.6 GHz and died out, so its measure failed and
+  the script stopped before its table. The schematic with the estimate and both extractions swing
+  rail to rail.
+
+| Corner | Row | Schematic with estimate, MHz | Extracted, nominal C | Extracted, high C |
+|---|---|---|---|---|
+| tt_25C_1v80 | off | 4612.0 | 4654.7 (+0.9 %) | |
+| tt_25C_1v80 | on | 2399.6 | 2424.3 (+1.0 %) | |
+| ss_125C_1v71 | off | 3541.5 | 3652.6 (+3.1 %) | 3445.7 (-2.7 %) |
+| ss_125C_1v71 | on | 2142.4 | 2204.2 (+2.9 %) | 2088.7 (-2.5 %) |
 
 ## Output path
 
@@ -387,6 +404,25 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   (worst at N = 12) and leaves tt and ff unchanged in the model. With it, and the dividers of 677b1d2,
   the model bench gives 16.18, 15.64 and 19.42 µs at tt, ss and ff.
 
+## Kick across the MIM corner
+
+- The kick table was indexed by coarse[5:3], and the band that holds a frequency moves with the MIM
+  corner while the kick's MOS gates move only with the ring's drive. At the crossings K spanned 1.79 to
+  4.02 ps. An index of the code times the measured band step over its reset value, in groups of eight
+  bands, could not hold K even with exact steps: in offline checks on the DCO bench's sweeps, one
+  group needed 3 quarter units at effective band 9 (ss 125 C with low R and C, band 11) and 4 at 11.6
+  (ss -55 C, band 8). At a fixed N the entry needed follows the whole switched load, not the band.
+- The entry is now picked by the switched load in fine LSB, coarse x step + fine, in groups of 512 LSB,
+  where the step is the band step that the fine search and the band moves measure. Without the fine
+  code, or with each carry boundary's extra 4 to 16 LSB left in the step, the window for the 3 to 4
+  threshold shrank to a few LSB and no table held a step error of 3 LSB.
+- The table fitted on the first resized DCO (offset 116 LSB, 32'h9876_5433, reset step 76 LSB) put K at
+  1.96 ps at ff 125 C 1.71 V for N = 18 in band 18 on the DCO with 2.6 um units (DCO bench, schematic).
+  Refitted on that DCO's sweeps at the three corners and four crossings, an offset of 259 LSB with
+  3, 3, 4, 5, 6, 7, 8 and 10 quarter units holds K with the learned step up to 4 LSB off, and the
+  reset step is the 83 LSB of the bands that hold 1 GHz at tt. The tightest case is 2.02 ps at
+  ff 125 C 1.71 V, N = 19, band 16.
+
 ## Divider restart capture
 
 - With the new DCO the divider bench counted 2 errors at tt: in the N = 19 span the first output after
@@ -422,6 +458,13 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   capture's added devices in divider A shift the seeded mismatch draws of every device after them, so
   divider B and the detectors got new draws, and in sample 2 divider B is 13.4 ps slower than A. The
   offset spread of the pair is wider than ten samples under 10 ps allow.
+
+- On the DCO with 2.6 um units the restart sweep at ss could not be judged: only 2 of the restarts
+  meant to land 90 to 280 ps ahead of their edge did so. The deck aims each restart from a DCO period
+  read between edges 20 and 80 of a short first run, and the DCO's period was still settling then
+  (809.02 ps over the first 100 periods, 808.40 ps after). The 0.2 ps error walked the aims about
+  6 ps a restart, 200 ps by the far phases. Both first runs now read the period over four whole
+  counts from edge 77 (divider bench, ss_125C_1v71, schematic).
 
 ## Pair offset
 
@@ -526,6 +569,25 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   and its limit cycle, with the fine code's dither of several K, gives runs of four and more, each of
   which restarted the eight-cycle count. The K gear now steps down unless a run reaches eight, the
   low gear's boost run. The same start then locks at 14.4 µs.
+
+- On the DCO with 2.6 um units and its restored kick step, the loop bench at ff settled at cycle 8 on
+  transistors and at 11 in the model while the deck ran at the reset kick step (37.5 %), because the
+  reset step of 83 LSB put the ff load in the next group and K at about 3.2 ps, where the model's boost
+  pulled in 1.2 ps a cycle slower than the transistors and crossed zero a cycle late. The deck now
+  writes KICK_STEP as a previous lock would have learned it, and the model runs with the same value.
+  With the extra write the REF stream started from the feedback edge at 36.5 ns, where the DCO was
+  still 0.2 to 0.3 ps a period slower than the calibration period read from 72 ns, and at tt the
+  deck's first cycle moved 5.6 ps more than the model's (settling 11.1 %, peak to peak 36.3 %). The
+  stream now starts from the first feedback edge after 72 ns.
+
+- With the stream started after 72 ns, the model still began 2.3 ps further behind than the transistors
+  at tt, 5.9 ps at ss and 1.5 ps ahead at ff, because it places REF from its own fitted delays. At tt
+  it then crossed zero 5.6 ps behind, overshot 7 ps less, and its 16-cycle window read 7.56 against
+  11.30 ps (33.1 %). The model now starts from the deck's own first phase error, as the
+  specification's settling comparison asks. On the same deck runs that gives 10.85 against 11.30 ps
+  at tt, 8.81 against 10.40 ps at ss and 7.35 against 6.77 ps at ff, and settling at cycle 10, 11 and
+  9 against 10, 12 and 9 (`bosun-model loop` on the parameter files of the loop bench runs of
+  37dfbdf).
 
 ## CI time
 
