@@ -376,9 +376,11 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        the DCO rate (a difference that outlasts a four-inverter delay sets a static flag).
      - ``loop_cpu_min`` at every corner in CI; divider bench compare cases at three corners;
        ``bench/strike_arm.sh`` at ss
-     - Met: 16.8, 15.2 and 18.4 CPU-minutes at tt, ss and ff, and 32.7 minutes for the whole run on 8
-       cores (clean-clone CI run of 54c033f), over the 30 minutes aimed at; the loop bench calibrates
-       twice and the model's block runs weigh each kick bit and toggle the kick lines. The run of 2a1a01e
+     - Met: 20.1, 17.7 and 21.6 CPU-minutes at tt, ss and ff, and 38.2 minutes for the whole run on 8
+       cores (clean-clone CI run of 0ead0e7), over the 30 minutes aimed at; the resized DCO, the
+       divider's longer restart deck and the later start of REF's stream all add time. The run of
+       54c033f took 16.8, 15.2 and 18.4 CPU-minutes and 32.7 minutes; its loop bench calibrates twice
+       and the model's block runs weigh each kick bit and toggle the kick lines. The run of 2a1a01e
        took 11.1, 10.2 and 12.6 CPU-minutes and 24.5 minutes. The same circuits' benches took up to twice that CPU in
        other runs on this machine (20.5, 19.9 and 22.0 CPU-minutes in the run of 8a447d9). Profiled
        pieces of the locked deck show the 8-bit kick halves costing about 3 % and the sense-amplifier
@@ -436,12 +438,12 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        under 10 ps.
      - Divider bench at three corners and the four crossings; pair bench at tt
      - Repaired: the clock buffer's PMOS and the termb precharge are 1.26 um. On the resized DCO
-       ``count_errors`` and ``restart_phase_errors`` are 0 at ss and ff and at the four crossings,
-       up to DCO tops of 1144 to 2189 MHz, and the capture margin is 420.4 ps or more (divider bench
-       runs on 8f31016, schematic). The restart deck now takes the DCO period over four whole counts
+       ``count_errors`` and ``restart_phase_errors`` are 0 at the three corners (clean-clone CI run of
+       0ead0e7) and at the four crossings (divider bench runs on 8f31016), up to DCO tops of 1144 to
+       2189 MHz, and the capture margin is 420.4 ps or more (schematic). The restart deck now takes the DCO period over four whole counts
        after the DCO has settled, because at ss the period read from the first 65 ns was 0.2 ps long
        and walked its aims out of the window. The pair offset is 5.01 ps at worst over ten samples
-       (pair bench runs of 80b1b97; the pair bench holds no DCO)
+       (pair bench in the CI run of 0ead0e7)
 
 Found while building
 --------------------

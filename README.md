@@ -29,45 +29,46 @@ wire estimate (`layout/README.md`). The run column names the sign-off bench that
 
 | Row (specification limit) | tt 25 °C 1.80 V | ss 125 °C 1.71 V | ff −55 °C 1.89 V | Run | Source |
 |---|---|---|---|---|---|
-| DCO lowest frequency, code 63 fine 255 (≤ 500 MHz) | 292.5 | 201.7 | 427.3 | `dco` | schematic |
-| DCO highest frequency, code 0 fine 0 (≥ 1000 MHz) | 1643.5 | 1306.6 | 2071.6 | `dco` | schematic |
-| Least band overlap (≥ 0.333 band) | 0.514 | 0.478 | 0.583 | `dco` | schematic |
-| Fine LSB, ps per REF cycle at 1 GHz (plan: about 8 at tt, ≤ 12 at ss) | 8.14 | 9.79 | 6.67 | `dco` | schematic |
-| Kick code step (a quarter unit), ps per REF cycle at 1 GHz | 0.680 | 0.811 | 0.610 | `dco` | schematic |
-| K from the kick table over every N = 10 to 20 and band, ps (plan: 2 to 3.5) | 2.04 to 3.13 | 2.16 to 3.44 | 2.32 to 3.34 | `dco` | schematic |
-| Period 200 ns after the 31 to 32 carry against a fresh start (plan: ≤ 0.1 ps) | 0.00 | 0.04 | 0.00 | `dco` | schematic |
+| DCO lowest frequency, code 63 fine 255 (≤ 500 MHz) | 331.6 | 231.2 | 475.2 | `dco` | schematic |
+| DCO highest frequency, code 0 fine 0 (≥ 1000 MHz) | 1650.8 | 1235.5 | 2188.7 | `dco` | schematic |
+| Least band overlap (≥ 0.333 band) | 0.605 | 0.551 | 0.676 | `dco` | schematic |
+| Fine LSB, ps per REF cycle at 1 GHz (plan: about 8 at tt, ≤ 12 at ss) | 8.31 | 9.41 | 7.17 | `dco` | schematic |
+| Kick code step (a quarter unit), ps per REF cycle at 1 GHz | 0.653 | 0.773 | 0.554 | `dco` | schematic |
+| K from the kick table over every N = 10 to 20 and band, ps (plan: 2 to 3.5) | 2.22 to 3.13 | 2.34 to 3.40 | 2.36 to 3.13 | `dco` | schematic |
+| Period 200 ns after the 31 to 32 carry against a fresh start (plan: ≤ 0.1 ps) | 0.01 | 0.00 | 0.01 | `dco` | schematic |
 | Divider miscounts, N = 10 to 20 at the DCO's top (0) | 0 | 0 | 0 | `divider` | schematic |
-| Restart capture margin at 1 GHz (≥ 200 ps) | 457.5 | 424.5 | 484.0 | `divider` | schematic |
+| Restart capture margin at 1 GHz (≥ 200 ps) | 450.7 | 424.4 | 468.6 | `divider` | schematic |
 | Restarts not clean, 48 REF phases across a DCO period at the top code (0) | 0 | 0 | 0 | `divider` | schematic |
 | Detector wrong decisions, 5 ps and more (0) | 0 | 0 | 0 | `detector` | schematic |
 | Detector decision delay (≤ 1 ns) | 0.4315 | 0.6419 | 0.3379 | `detector` | schematic |
 | Detector switching point, feedback 50 % before REF 50 %, ps | -0.97 | -3.82 | 3.18 | `detector` | schematic |
 | Pair switching-point difference, worst of 10 mismatch samples (≤ 10 ps) | 5.01 | not run | not run | `pair` (typical only) | schematic |
 | Locked run holds lock (1) | 1 | 1 | 1 | `loop` | schematic |
-| Deterministic jitter, last 16 REF cycles (≤ 80 ps) | 11.92 | 12.22 | 10.51 | `loop` | schematic |
+| Deterministic jitter, last 16 REF cycles (≤ 80 ps) | 13.93 | 13.17 | 11.35 | `loop` | schematic |
 | REF cycles without lock after the strike (0) | 0 | 0 | 0 | `loop` | schematic |
 | Wrong-sign decisions after the strike (0) | 0 | 0 | 0 | `loop` | schematic |
 | Strike to the dividers' joint restart, REF cycles (≤ 10) | 7 | 7 | 7 | `loop` | schematic |
-| Output edge from its pre-strike mean after the strike (≤ 100 ps) | 7.85 | 7.58 | 6.99 | `loop` | schematic |
-| Analog power at 1 GHz (≤ 14 mW with the logic, tt) | 3.91 | 3.18 | 4.85 | `loop` | schematic |
-| Model against transistors, settling from the 300 ps start (≤ 20 %) | 0.0 | 10.0 | 12.5 | `loop` | model and schematic |
-| Model against transistors, locked peak to peak (≤ 20 %) | 12.3 | 10.5 | 13.7 | `loop` | model and schematic |
-| Cold-start lock, worst case (≤ 20 µs) | 16.14 | 15.92 | 19.14 | `model` | model |
-| Recovery from a 1 ns phase step to 50 ps, worst N (≤ 3 µs) | 1.28 | 1.54 | 1.20 | `model` | model |
-| Loop bandwidth, largest over N = 10 to 20, 10 to 50 ps tones and three seeds (≤ 5 MHz) | 3.91 | 3.96 | 4.40 | `model` | model |
-| Random jitter at 1 GHz, 10 kHz to 25 MHz, estimate (≤ 15 ps rms at tt) | 2.81 | 3.26 | 2.74 | `model` | model, device-noise estimate |
-| Largest spur (stretch, ≤ −35 dBc) | -39.13 | -37.45 | -39.37 | `model` | model |
-| Loop bench CPU time, minutes (plan budget 25) | 16.79 | 15.22 | 18.37 | `loop` | measured |
+| Output edge from its pre-strike mean after the strike (≤ 100 ps) | 9.06 | 10.40 | 7.13 | `loop` | schematic |
+| Analog power at 1 GHz (≤ 14 mW with the logic, tt) | 5.26 | 4.19 | 6.60 | `loop` | schematic |
+| Model against transistors, settling from the transistors' 300 ps start (≤ 20 %) | 0.0 | 8.3 | 0.0 | `loop` | model and schematic |
+| Model against transistors, locked peak to peak (≤ 20 %) | 4.0 | 15.3 | 8.6 | `loop` | model and schematic |
+| Cold-start lock, worst case (≤ 20 µs) | 16.58 | 15.64 | 18.12 | `model` | model |
+| Recovery from a 1 ns phase step to 50 ps, worst N (≤ 3 µs) | 1.18 | 1.36 | 1.40 | `model` | model |
+| Loop bandwidth, largest over N = 10 to 20, 10 to 50 ps tones and three seeds (≤ 5 MHz) | 4.28 | 4.47 | 4.56 | `model` | model |
+| Random jitter at 1 GHz, 10 kHz to 25 MHz, estimate (≤ 15 ps rms at tt) | 3.49 | 3.74 | 2.48 | `model` | model, device-noise estimate |
+| Largest spur (stretch, ≤ −35 dBc) | -38.76 | -37.79 | -43.92 | `model` | model |
+| Loop bench CPU time, minutes (plan budget 25) | 20.12 | 17.66 | 21.61 | `loop` | measured |
 
 The logic bench closes the loops around the model at typical and misses none of its cases
 (`logic.failures` 0), and the Icarus reset test finds 0 unknown output bits. Every figure in the table and
-in the text below comes from one `.ci/run` on a clean clone of commit 54c033f with an empty `HOME`, unless
+in the text below comes from one `.ci/run` on a clean clone of commit 0ead0e7 with an empty `HOME`, unless
 the text names another run. The run ended in SIGNOFF OPEN for both configurations, with the three planted
 faults (the detector's latch inputs swapped, divider B's arm read uninverted in the logic, the kick bank's
-NMOS loads grounded in the DCO) caught. It took 32.7 minutes on 8 cores, with about 111 CPU-minutes of
-sign-off benches as CI prints them (the fault reruns, 8.9 minutes, are not timed), and the CPU times in
-the table are its own. The DCO bench took 275 CPU-s at tt in this run and 459 CPU-s in the run of
-8a447d9 on the same circuit, so CPU times here move by up to a factor of two with the machine's load.
+NMOS loads grounded in the DCO) caught. It took 38.2 minutes on 8 cores, with about 135 CPU-minutes of
+sign-off benches as CI prints them (the fault reruns, 10.2 minutes, are not timed), and the CPU times in
+the table are its own. The resized DCO draws about 1.3 mW more than the one before it at tt, and its
+benches and the loop deck take longer with it. CPU times here move by up to a factor of two with the
+machine's load.
 Every row in the table meets its limit.
 
 The model rows take the worst of every case their bench runs. Cold start covers every N from 10 to 20,
@@ -103,6 +104,14 @@ comes out late. The first fine step in the band that the count kept therefore al
 because that band was judged fast at mid code. Without it one noisy case did not lock within the 40 µs
 run.
 
+The DCO's schematic carries estimated layout parasitics at each corner's C variant: every unit's met3
+bottom plate, 0.4 fF a unit of drain and line wiring and 0.25 fF a unit of coupling to its ring node, an
+87 um spine on each ring node, and the fine and kick gate wiring. The ring with one row of eight units on
+each node, drawn by `layout/dco.py`, extracts within 1.0 % of that estimate at tt and within 2.7 % of a
+high-C extraction at ss (`bench/dco_ring_column.sh` on 48afdd1). With the estimate, a 100 um header, a
+9.6 um ring NMOS at L = 0.15 and 2.6 um units in rows of eight on one plate, the DCO reaches 1235.5 MHz at
+ss.
+
 Each off coarse unit's bottom plate follows its ring node through a minimum PMOS, so the DCO period settles
 within 0.03 ps 200 ns after a coarse change, and the loop deck runs with device bypass again. At ff bypass
 leaves the DCO 0.22 ps a period fast with the same fine step, which the deck's own calibration absorbs
@@ -136,21 +145,22 @@ ps. The detector's switching point now spans −3.82 to +3.18 ps over the three 
 
 The loop bench runs the model on its own scenario. The model carries each kick bit's own weight and the
 shift that each kick line's edge gives the next output edge, because the line's devices inject their
-charge into the ring. That shift follows the DCO phase at which the line switches, and for a 12K boost's
-two lines it spans −5.70 to +3.52, −6.50 to +5.11 and −5.17 to +2.56 ps over the period at tt, ss and ff.
+charge into the ring. That shift follows the DCO phase at which the line switches, and for a 48-code
+kick line it spans −4.27 to +1.87, −4.97 to +2.61 and −3.88 to +1.44 ps over the period at tt, ss and ff.
 Without it the model pulled in 7 ps further in the first cycle and ran past the boost's exit, where the
 transistors turned at once. The deck is calibrated twice, the second time at the preset's own whole
 code, because the fine bank's thermometer carries step by up to a tenth of an LSB less than their
 neighbours, and a preset taken across one left the DCO 0.13 LSB fast at tt. Before the model runs, its
-bands are moved onto the deck's DCO at the calibration code (0.73, 0.96 and 0.05 ps a period) and its
-switching points onto divider B's in the deck (1.70, 5.47 and −1.31 ps, against −1.91, 0.54 and −4.46 ps
-from the detector's block run), so both sides lock at the same fraction of the fine LSB. Note that this
+bands are moved onto the deck's DCO at the calibration code (0.02, 0.01 and −0.32 ps a period) and its
+switching points onto divider B's in the deck (2.25, 5.71 and −1.48 ps), so both sides lock at the same
+fraction of the fine LSB. The model also starts from the deck's own first phase error, which its own
+placement of REF missed by −2.3, −5.9 and +1.5 ps. Note that this
 switching point is read from divider B's decisions in the same run that the model is compared with. The
-model then settles at cycle 9, 11 and 9 against 9, 10 and 8, and at tt its pull-in follows the
-transistors within 5 ps from the first cycle to cycle 16. The locked peak to peak of one 16-cycle window
+model then settles at cycle 10, 11 and 9 against 10, 12 and 9, and at tt its pull-in follows the
+transistors within 5 ps from the first cycle to cycle 10. The locked peak to peak of one 16-cycle window
 rests on where single excursions of the limit cycle fall. The loop bench therefore also reruns the model
-with every band moved by −0.1 to +0.1 ps, and the model's figure then spans 4.50 to 10.97, 4.25 to 13.53
-and 3.98 to 10.87 ps at tt, ss and ff, against the transistors' 7.45, 8.94 and 4.61 ps.
+with every band moved by −0.1 to +0.1 ps, and the model's figure then spans 3.01 to 12.57, 4.86 to 13.44
+and 4.35 to 12.14 ps at tt, ss and ff, against the transistors' 11.30, 10.40 and 6.77 ps.
 
 The model bench runs its noise decks beside the block fits and its seven model runs side by side, and the
 loop bench fits the model's blocks beside its own code search and locked run. The fault reruns, which run
@@ -161,8 +171,8 @@ The deterministic jitter comes from a noiseless run and is not random jitter. Th
 estimate: the DCO's phase noise comes from its impulse sensitivity (48 charge kicks in one transient) and
 `.noise` at the kicked states of the cycle, the detectors' timing noise from their `.noise` at a decision,
 and the model carries both through the locked loop with seeded noise. Each figure includes the loop's own
-limit cycle, which is 2.50, 2.85 and 2.67 ps at tt, ss and ff without noise, so the device noise adds
-0.1 to 0.4 ps. `doc/noise.md` gives the method and each source.
+limit cycle, which is 3.14, 3.37 and 1.96 ps at tt, ss and ff without noise, so the device noise adds
+0.35 to 0.52 ps. With the ring NMOS at L = 0.15 the DCO's flicker corner is 1.5 to 1.7 MHz and its white period jitter 0.15 to 0.20 ps. `doc/noise.md` gives the method and each source.
 
 ![DCO tuning curves at the three corners](doc/plots/dco_tuning.png)
 
@@ -171,7 +181,7 @@ limit cycle, which is 2.50, 2.85 and 2.67 ps at tt, ss and ff without noise, so 
 ![Phase noise at typical by source, model with the device-noise estimate](doc/plots/phase_noise_tt.png)
 
 The three plots are drawn by `doc/plots/plot.py` and `doc/plots/phase_noise.py` from the CI run of
-commit 54c033f (the DCO bench's sweeps, the locked run's phase at tt and the model bench's jitter spectra
+commit 0ead0e7 (the DCO bench's sweeps, the locked run's phase at tt and the model bench's jitter spectra
 at tt). Divider A's seven upset
 cycles after the strike and its restart lie a whole DCO period or more off and are left out of the second
 plot.

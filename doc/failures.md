@@ -623,3 +623,7 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   minutes aimed at. The loop bench took 16.8, 15.2 and 18.4 CPU-minutes (second calibration run) and the
   fault reruns 534 s against 342 s, because the model's block runs now also weigh each kick bit and
   toggle the kick lines at 17 phases, and the model bench runs at three corners for the DCO fault.
+- The clean-clone CI run of 0ead0e7 took 38.2 minutes, with the loop bench at 20.1, 17.7 and 21.6
+  CPU-minutes and about 135 CPU-minutes of benches in all. The resized DCO has a wider ring and header
+  and larger units, the divider's restart deck reads the period over a longer first run, and REF's
+  stream in the loop deck starts 40 ns later.

@@ -26,29 +26,30 @@ The model bench (`bench/model.sh`) runs the decks through `noise_parameters` in 
 
 ## Results
 
-The figures come from the model bench at each corner in one `.ci/run` on a clean clone of commit 54c033f,
-on the schematic, with seed 1.
+The figures come from the model bench at each corner in one `.ci/run` on a clean clone of commit 0ead0e7,
+on the schematic, with seed 1. The free-running L(f) rows are worked from the period jitter and the corner.
 
 | Figure | tt 25 °C 1.80 V | ss 125 °C 1.71 V | ff −55 °C 1.89 V |
 |---|---|---|---|
-| Γ rms | 1.277 | 1.427 | 1.208 |
-| Γ dc | 0.127 | 0.096 | 0.141 |
-| White period jitter, rms a DCO period | 0.178 ps | 0.250 ps | 0.151 ps |
-| Corner of the 1/f³ region | 1.12 MHz | 0.98 MHz | 0.96 MHz |
-| L(100 kHz), free-running | −74.1 dBc/Hz | −71.7 dBc/Hz | −76.2 dBc/Hz |
-| L(1 MHz), free-running | −101.7 dBc/Hz | −99.0 dBc/Hz | −103.5 dBc/Hz |
-| L(10 MHz), free-running | −124.5 dBc/Hz | −121.6 dBc/Hz | −126.0 dBc/Hz |
+| Γ rms | 1.321 | 1.398 | 1.261 |
+| Γ dc | 0.231 | 0.203 | 0.224 |
+| White period jitter, rms a DCO period | 0.159 ps | 0.200 ps | 0.148 ps |
+| Corner of the 1/f³ region | 1.72 MHz | 1.51 MHz | 1.53 MHz |
+| L(100 kHz), free-running | −73.4 dBc/Hz | −71.9 dBc/Hz | −74.5 dBc/Hz |
+| L(1 MHz), free-running | −101.6 dBc/Hz | −100.0 dBc/Hz | −102.5 dBc/Hz |
+| L(10 MHz), free-running | −125.3 dBc/Hz | −123.4 dBc/Hz | −126.0 dBc/Hz |
 | Detector timing noise, rms a decision | 0.064 ps | 0.107 ps | 0.056 ps |
-| Random jitter, 10 kHz to 25 MHz, all noise (`rj_ps`) | 2.81 ps | 3.26 ps | 2.74 ps |
-| DCO noise alone | 2.81 ps | 3.31 ps | 2.75 ps |
-| Detector noise alone | 2.65 ps | 2.80 ps | 2.64 ps |
-| Without noise (limit cycle) | 2.50 ps | 2.85 ps | 2.67 ps |
-| Boosted kicks in 2^20 DCO periods, all noise | 0 | 39 | 0 |
+| Random jitter, 10 kHz to 25 MHz, all noise (`rj_ps`) | 3.49 ps | 3.74 ps | 2.48 ps |
+| DCO noise alone | 3.51 ps | 3.74 ps | 2.49 ps |
+| Detector noise alone | 3.11 ps | 3.37 ps | 1.93 ps |
+| Without noise (limit cycle) | 3.14 ps | 3.37 ps | 1.96 ps |
+| Boosted kicks in 2^20 DCO periods, all noise | 9 | 12 | 0 |
 
-The loop's own dither dominates at every corner, and the device noise adds 0.1 to 0.4 ps to it. The model
-now carries the kick lines' edge shift as well (`model/README.md`). At ss
-the DCO's noise sets off 39 boosts in the run, because the low-gear K there is three quarter units. √20 × σ is 0.7 to 1.1 ps, under the low-gear K,
-so the loop tracks the DCO's noise without slewing. The specification's limit is 15 ps rms at typical.
+The loop's own dither dominates at every corner, and the device noise adds 0.35 to 0.52 ps to it. The
+model carries the kick lines' edge shift as well (`model/README.md`). The DCO's noise sets off 9 boosts
+in the run at tt and 12 at ss. √20 × σ is 0.7 to 0.9 ps, under the low-gear K, so the loop tracks the
+DCO's noise without slewing. The ring NMOS is at L = 0.15 since the DCO was resized for its wire
+estimates, and the corner of the 1/f³ region rose from about 1 MHz to 1.5 to 1.7 MHz with it. The specification's limit is 15 ps rms at typical.
 
 ![Phase noise by source at typical](plots/phase_noise_tt.png)
 
