@@ -10,10 +10,7 @@ TABLE=rtl/bosun_kick_table.svh
 cpu_start=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
 
 # Read the kick table's reset values and the constants that pick its group
-read_constant() {
-    sed -n "s/^ *localparam .* $1 = \(.*\);.*$/\1/p" "$ROOT/$TABLE" 2>/dev/null
-}
-table_hex=$(read_constant KICK_TABLE_RESET | sed "s/^32'h//" | tr -d _) || true
+table_hex=$(kick_constant KICK_TABLE_RESET | sed "s/^32'h//" | tr -d _) || true
 if ! [[ "$table_hex" =~ ^[0-9A-Fa-f]{8}$ ]]; then
     echo "dco: no 32-bit KICK_TABLE_RESET in $TABLE" >&2
     exit 1
@@ -29,10 +26,9 @@ for entry in 0 1 2 3 4 5 6 7; do
     fi
     table_units+=("$units")
 done
-load_offset=$(read_constant KICK_LOAD_OFFSET)
-group_shift=$(read_constant KICK_GROUP_SHIFT)
-carry_excess=$(read_constant KICK_CARRY_EXCESS | tr -d "{} " | sed "s/8'd//g" \
-    | awk -F, '{ for (i = NF; i >= 1; i--) printf "%s%s", $i, (i > 1 ? ":" : "\n") }')
+load_offset=$(kick_constant KICK_LOAD_OFFSET)
+group_shift=$(kick_constant KICK_GROUP_SHIFT)
+carry_excess=$(kick_carry_excess)
 if ! [[ "$load_offset" =~ ^[0-9]+$ && "$group_shift" =~ ^[0-9]+$ && "$carry_excess" =~ ^([0-9]+:){5}[0-9]+$ ]]; then
     echo "dco: no KICK_LOAD_OFFSET, KICK_GROUP_SHIFT or six KICK_CARRY_EXCESS values in $TABLE" >&2
     exit 1

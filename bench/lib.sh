@@ -61,3 +61,14 @@ read_figure() {
     fi
     echo "$value"
 }
+
+# Print a constant of the kick table header as written there
+kick_constant() {
+    sed -n "s/^ *localparam .* $1 = \(.*\);.*$/\1/p" "$ROOT/rtl/bosun_kick_table.svh" 2>/dev/null
+}
+
+# Print the carry excess of the kick step in LSB by trailing ones, 0 to 5, joined by colons
+kick_carry_excess() {
+    kick_constant KICK_CARRY_EXCESS | tr -d "{} " | sed "s/8'd//g" \
+        | awk -F, 'NF == 6 { for (i = NF; i >= 1; i--) printf "%s%s", $i, (i > 1 ? ":" : "\n") }'
+}

@@ -47,10 +47,9 @@ fi
 # Restore the kick step as a previous lock would have learned it
 # The logic takes the carry excess of the lower band's trailing ones off a step it learns, and a
 # register write is taken as it stands, so the excess comes off here.
-excess=$(sed -n "s/^ *localparam logic \[47:0\] KICK_CARRY_EXCESS = {\(.*\)};.*$/\1/p" "$ROOT/rtl/bosun_kick_table.svh" \
-    | tr -d " " | sed "s/8'd//g" | awk -F, -v low="$band_low" '{
-        for (ones = 0; ones < 5 && int(low / 2 ^ ones) % 2; ones++) ;
-        print $(NF - ones) }')
+excess=$(kick_carry_excess | awk -F: -v low="$band_low" '{
+    for (ones = 0; ones < 5 && int(low / 2 ^ ones) % 2; ones++) ;
+    print $(ones + 1) }')
 [[ "$excess" =~ ^[0-9]+$ ]] || { echo "loop: no KICK_CARRY_EXCESS in rtl/bosun_kick_table.svh" >&2; exit 1; }
 kick_step=$(awk -v s="$band_step" -v e="$excess" 'BEGIN { print int(s - e + 0.5) * 256 }')
 echo "loop: coarse $coarse, fine $fine, fine LSB $lsb_ps ps a REF cycle; band step $band_step LSB above band $band_low, kick step $((kick_step / 256)) LSB restored" >&2
