@@ -61,8 +61,10 @@ module bosun_mover (
   logic [15:0] settled_step;
 
   // Start each group from its typical step
-  // The values are the mean band steps of the tt, ss and ff model fits in fine LSB of the slower
-  // band. They span 76 to 120 LSB over bands and corners, so a reset value is within 15 LSB.
+  // The values are the mean band steps of the tt, ss and ff model fits of the DCO before its
+  // resize, in fine LSB of the slower band. The resized DCO's steps span 62 to 108 LSB over the
+  // bands of 500 to 1000 MHz at those corners, so a reset value can be up to 32 LSB off. The
+  // ladder below was sized for 30.
   function automatic logic [15:0] step_reset(input int group);
     case (group)
       0:       return 16'h6f00;

@@ -136,7 +136,7 @@ In the loop state the edge counter runs back to back windows of 64 REF cycles. A
 
 ### Band moves
 
-In lock and in low gear, the coarse code moves one band when the fine code comes within half a band step of either end. A fine code at or above 255 − s/2 moves to the next slower band and lowers the integral by s. A fine code at or below s/2 moves to the next faster band and raises it by s. No move is made from coarse 63 up or from coarse 0 down. The logic keeps a step s for each group of eight bands, stored at the lower band of its boundary. The reset values below are the mean band steps of the model fits at tt, ss and ff. Measured steps span 76 to 120 LSB over bands and corners, so a reset value can be about 15 LSB off. The fine search measures the step of the boundary it straddles when both of its codes lie inside the range. The BAND_STEP register reads and writes the entry of the group that holds the current band. A settled step, less its boundary's carry excess, also becomes the kick step. A write to BAND_STEP does not.
+In lock and in low gear, the coarse code moves one band when the fine code comes within half a band step of either end. A fine code at or above 255 − s/2 moves to the next slower band and lowers the integral by s. A fine code at or below s/2 moves to the next faster band and raises it by s. No move is made from coarse 63 up or from coarse 0 down. The logic keeps a step s for each group of eight bands, stored at the lower band of its boundary. The reset values below are the mean band steps of the model fits at tt, ss and ff of the DCO before its resize. The resized DCO's steps span 62 to 108 LSB over the bands of 500 to 1000 MHz at those corners (DCO bench sweeps of the CI run of 0ead0e7), so a reset value can be up to 32 LSB off, against the 30 LSB that the re-acquisition ladder was sized for. The fine search measures the step of the boundary it straddles when both of its codes lie inside the range. The BAND_STEP register reads and writes the entry of the group that holds the current band. A settled step, less its boundary's carry excess, also becomes the kick step. A write to BAND_STEP does not.
 
 | Group (bands) | 0 (0–7) | 1 (8–15) | 2 (16–23) | 3 (24–31) | 4 (32–39) | 5 (40–47) | 6 (48–55) | 7 (56–63) |
 |---|---|---|---|---|---|---|---|---|
