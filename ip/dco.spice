@@ -290,7 +290,7 @@ CLKF7 kick_fast7 vss {5e-15*sw_fox_cap}
 * output buffer
 XB1P buf ring2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ small load on the ring node
 XB1N buf ring2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ small load on the ring node
-XB2P out buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2 ad=0.87 as=0.87 pd=6.435 ps=6.435 $ 60-110 ps edges (10-90 %) into 30 fF of wire and four clock inputs
+XB2P out buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 60-110 ps edges (10-90 %) into 30 fF of wire and four clock inputs; four 2 um fingers fit the drawn N and P row
 XB2N out buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 ad=0.435 as=0.435 pd=3.435 ps=3.435 $ 60-110 ps edges (10-90 %) into 30 fF of wire and four clock inputs
 CWO out vss 30f $ wire load estimate
 

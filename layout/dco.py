@@ -69,8 +69,9 @@ FOLLOWER_WIDTH = SIZES["XT1_3"][0]
 # Floorplan
 # The inverters share one drain bus row, and the rails and tracks above follow the PMOS row.
 # The return track is kept 1.5 um below the ring tracks. At 0.5 um it coupled 3.6 fF to each.
-STAGE_PITCH = 31.0
-ARRAY_OFFSET = 0.5
+STAGE_PITCH = 32.0
+ARRAY_OFFSET = 1.3
+SPINE = (0.3, 0.8)
 PMOS_ROW = SIZES["XRN1"][0] + SIZES["XRP1"][0] + 1.4
 VSS_RAIL = (-1.35, -0.3)
 VRING_RAIL = (PMOS_ROW + 0.3, PMOS_ROW + 0.6)
@@ -79,7 +80,7 @@ ENABLE_LINE = (PMOS_ROW + 1.8, PMOS_ROW + 2.1)
 RETURN_TRACK = (PMOS_ROW + 2.6, PMOS_ROW + 3.1)
 RING_TRACK = (PMOS_ROW + 4.6, PMOS_ROW + 5.1)
 
-# Unit row above each ring track, its switches and follower above the plate, drains down
+# Unit rows above each ring track, switches and follower above the plate, drains down
 PLATE_ROW = RING_TRACK[1] + PLATE_CLEARANCE
 SWITCH_ROW = PLATE_ROW + PLATE_HEIGHT + SWITCH_WIDTH + 1.1
 FOLLOWER_ROW = SWITCH_ROW - SWITCH_WIDTH + FOLLOWER_WIDTH
@@ -87,6 +88,20 @@ DRAIN_VIAS = PLATE_ROW + PLATE_HEIGHT + 0.25
 COARSE_LINE = (SWITCH_ROW - 0.45, SWITCH_ROW - 0.15)
 VSS_LINE = (SWITCH_ROW + 1.35, SWITCH_ROW + 1.75)
 VDD_LINE = (SWITCH_ROW + 2.05, SWITCH_ROW + 2.45)
+ROW_PITCH = 9.0
+
+# Rows of each bank from the ring upward, as (bit, row of that bit)
+ROWS = [(5, 0), (5, 1), (5, 2), (5, 3), (4, 0), (4, 1), (3, 0), (2, 0), (1, 0), (0, 0)]
+
+# Vertical straps past the third array
+STRAP_X = 2 * STAGE_PITCH + 32.0
+STRAP_PITCH = 1.0
+VSS_STRAP = STRAP_X + 6.5
+VDD_STRAP = STRAP_X + 7.7
+
+# Output buffer past the third stage
+BUFFER_X = 2 * STAGE_PITCH + 6.0
+BUFFER_GAP = 3.0
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -247,67 +262,167 @@ class Placed:
         return self.x + self.mos.diff_width
 
 
-def gate_line(top, device):
-    """Take a switch gate up to the coarse line over the channels."""
+def gate_line(top, device, dy):
+    """Take a switch gate up to its row's coarse line over the channels."""
     x, y = device.gate
-    line_y = sum(COARSE_LINE) / 2
+    line_y = sum(COARSE_LINE) / 2 + dy
     rect(top, MET1, x - 0.175, y, x + 0.175, line_y)
     via_stack(top, x, line_y, 1, 2)
 
 
-def unit_row(top, x, switch, follower, bank):
-    """A row of units on one bottom plate with its switches and plate-follower; returns its right edge."""
-    plate_top = PLATE_ROW + PLATE_HEIGHT
+def unit_row(top, x, dy, units, switch, follower):
+    """A row of units on one bottom plate with their switches, and the bit's follower if given.
+
+    Returns the right end that the row's ring track must reach and the x of its last drain via.
+    """
+    plate_row = PLATE_ROW + dy
+    plate_top = plate_row + PLATE_HEIGHT
+    plate_width = (units - 1) * UNIT_PITCH + UNIT + 2 * PLATE_ENCLOSURE
 
     # Draw the shared bottom plate
-    rect(top, MET3, x, PLATE_ROW, x + PLATE_WIDTH, plate_top)
-    pin(top, MET3, bank, x + 0.3, PLATE_ROW + 1.1, x + 0.8, PLATE_ROW + 1.6)
+    rect(top, MET3, x, plate_row, x + plate_width, plate_top)
 
-    for index in range(ROW_UNITS):
+    for index in range(units):
         left = x + PLATE_ENCLOSURE + index * UNIT_PITCH
         middle = left + UNIT / 2
 
         # Draw the unit
-        rect(top, CAPM, left, PLATE_ROW + PLATE_ENCLOSURE, left + UNIT, plate_top - PLATE_ENCLOSURE)
+        rect(top, CAPM, left, plate_row + PLATE_ENCLOSURE, left + UNIT, plate_top - PLATE_ENCLOSURE)
 
         # Contact the top plate at its edge next to the ring track
         # A stub that reaches only the first vias keeps met4 off the rest of the unit, where Magic
         # counts it against the bottom plate as if capm were not between them.
-        via_y = PLATE_ROW + 2 * PLATE_ENCLOSURE + 0.1
+        via_y = plate_row + 2 * PLATE_ENCLOSURE + 0.1
         for dx in (-0.2, 0.2):
             square(top, VIA3, middle + dx, via_y, 0.2)
-        rect(top, MET4, middle - 0.365, RING_TRACK[0], middle + 0.365, via_y + 0.165)
+        rect(top, MET4, middle - 0.365, RING_TRACK[0] + dy, middle + 0.365, via_y + 0.165)
 
         # Place its switch beside the plate, drain down onto the plate edge
-        device = switch.place(top, middle - switch.diff_width / 2, SWITCH_ROW, mirror=True)
-        via_stack(top, device.drain_x, DRAIN_VIAS, 1, 3)
-        gate_line(top, device)
+        device = switch.place(top, middle - switch.diff_width / 2, SWITCH_ROW + dy, mirror=True)
+        drain_x = device.drain_x
+        via_stack(top, drain_x, DRAIN_VIAS + dy, 1, 3)
+        gate_line(top, device, dy)
+
+    track_right = middle + 0.365
+    if follower is None:
+        return track_right, drain_x
 
     # Place the plate-follower past the end of the plate
-    follower_x = x + PLATE_WIDTH + 1.0
-    device = follower.place(top, follower_x, FOLLOWER_ROW, mirror=True)
-    gate_line(top, device)
-    via_stack(top, device.drain_x, DRAIN_VIAS, 1, 3)
-    rect(top, MET3, x + PLATE_WIDTH - 0.5, plate_top, device.drain_x + 0.25, plate_top + 0.5)
+    follower_x = x + plate_width + 1.0
+    device = follower.place(top, follower_x, FOLLOWER_ROW + dy, mirror=True)
+    gate_line(top, device, dy)
+    via_stack(top, device.drain_x, DRAIN_VIAS + dy, 1, 3)
+    rect(top, MET3, x + plate_width - 0.5, plate_top, device.drain_x + 0.25, plate_top + 0.5)
 
     # Tie its source to the ring track
     source_x = follower_x + DIFF_END + CONTACT / 2
     via_stack(top, source_x, device.source_y, 1, 4)
-    rect(top, MET4, source_x - 0.25, RING_TRACK[0], source_x + 0.25, device.source_y + 0.25)
+    rect(top, MET4, source_x - 0.25, RING_TRACK[0] + dy, source_x + 0.25, device.source_y + 0.25)
 
     # Bridge its body over the vss line to vdd
     body_x = follower_x + follower.diff_width - 0.22
     body_y = sum(device.span(*follower.body_bus)) / 2
     via_stack(top, body_x, body_y, 1, 2)
-    rect(top, MET2, body_x - 0.16, body_y, body_x + 0.16, sum(VDD_LINE) / 2)
-    via_stack(top, body_x, sum(VDD_LINE) / 2, 1, 2)
+    rect(top, MET2, body_x - 0.16, body_y, body_x + 0.16, sum(VDD_LINE) / 2 + dy)
+    via_stack(top, body_x, sum(VDD_LINE) / 2 + dy, 1, 2)
 
-    return follower_x + follower.diff_width + WELL_ENCLOSURE
+    return source_x + 0.25, drain_x
+
+
+def coarse_banks(top, switch, follower):
+    """Ten unit rows over each ring node, joined by a met4 spine; returns each bottom track's right end."""
+    rights = []
+    for node in range(3):
+        x = node * STAGE_PITCH + ARRAY_OFFSET
+        top_dy = (len(ROWS) - 1) * ROW_PITCH
+        rect(top, MET4, node * STAGE_PITCH + SPINE[0], RING_TRACK[0],
+             node * STAGE_PITCH + SPINE[1], RING_TRACK[1] + top_dy)
+        last_drain = {}
+        for row, (bit, part) in enumerate(ROWS):
+            dy = row * ROW_PITCH
+            units = min(8, 2 ** bit)
+            right, drain_x = unit_row(top, x, dy, units, switch, follower if part == 0 else None)
+            if row == 0:
+                rights.append(right)
+            else:
+                rect(top, MET4, node * STAGE_PITCH + SPINE[0], RING_TRACK[0] + dy, right, RING_TRACK[1] + dy)
+
+            # Join the plates of one bit at their right ends
+            plate_width = (units - 1) * UNIT_PITCH + UNIT + 2 * PLATE_ENCLOSURE
+            if part == 0:
+                label(top, MET3, f"bank{node + 1}_{bit}", x + 0.55, PLATE_ROW + dy + 1.35)
+            else:
+                below = DRAIN_VIAS + last_drain[bit][1] - 0.25
+                rect(top, MET3, drain_x - 0.25, below, x + plate_width, PLATE_ROW + dy + 0.5)
+            last_drain[bit] = (drain_x, dy)
+    return rights
+
+
+def row_lines(top):
+    """Each row's coarse, vss and vdd lines, and the straps that join them past the third array."""
+    line_left = ARRAY_OFFSET - 0.3
+    coarse_ys = {}
+    for row, (bit, _) in enumerate(ROWS):
+        dy = row * ROW_PITCH
+        strap_x = STRAP_X + bit * STRAP_PITCH
+        coarse_y = sum(COARSE_LINE) / 2 + dy
+        rect(top, MET2, line_left, COARSE_LINE[0] + dy, strap_x + 0.25, COARSE_LINE[1] + dy)
+        via_stack(top, strap_x, coarse_y, 2, 3)
+        coarse_ys.setdefault(bit, []).append(coarse_y)
+        rect(top, MET1, line_left, VSS_LINE[0] + dy, VSS_STRAP + 0.3, VSS_LINE[1] + dy)
+        via_stack(top, VSS_STRAP, sum(VSS_LINE) / 2 + dy, 1, 3)
+        rect(top, MET1, line_left, VDD_LINE[0] + dy, VDD_STRAP + 0.3, VDD_LINE[1] + dy)
+        via_stack(top, VDD_STRAP, sum(VDD_LINE) / 2 + dy, 1, 3)
+
+    # Label each coarse port on its strap
+    for bit, ys in coarse_ys.items():
+        strap_x = STRAP_X + bit * STRAP_PITCH
+        rect(top, MET3, strap_x - 0.25, min(ys) - 0.25, strap_x + 0.25, max(ys) + 0.25)
+        pin(top, MET3, f"coarse{bit}", strap_x - 0.25, min(ys) - 0.25, strap_x + 0.25, max(ys) + 0.25)
+
+    # Run the supply straps down to the rails
+    top_dy = (len(ROWS) - 1) * ROW_PITCH
+    for x, rail, line in ((VSS_STRAP, VSS_RAIL, VSS_LINE), (VDD_STRAP, VDD_RAIL, VDD_LINE)):
+        via_stack(top, x, sum(rail) / 2, 1, 3)
+        rect(top, MET3, x - 0.25, sum(rail) / 2 - 0.25, x + 0.25, sum(line) / 2 + top_dy + 0.25)
+
+
+def output_buffer(top, first_n, first_p, second_n, second_p, ring2_at):
+    """Two inverters from ring2 to out past the third stage."""
+    x = BUFFER_X
+    stages = []
+    for nmos_cell, pmos_cell in ((first_n, first_p), (second_n, second_p)):
+        nmos = nmos_cell.place(top, x, 0)
+        pmos = pmos_cell.place(top, x, PMOS_ROW, mirror=True)
+        rect(top, MET1, x - 0.545, nmos.gate[1] - 0.175, x - 0.195, pmos.gate[1] + 0.175)
+        stages.append((nmos, pmos))
+        x += BUFFER_GAP
+
+    # Bring ring2 across on met3 at the drain level
+    (first_nmos, first_pmos), (second_nmos, second_pmos) = stages
+    ring2_x, ring2_y = ring2_at
+    via_stack(top, ring2_x, ring2_y, 2, 3)
+    gate_x = first_nmos.gate[0]
+    rect(top, MET3, ring2_x - 0.25, ring2_y - 0.25, gate_x + 0.25, ring2_y + 0.25)
+    rect(top, MET1, gate_x - 0.175, first_pmos.gate[1], gate_x + 0.175, ring2_y + 0.25)
+    via_stack(top, gate_x, ring2_y, 1, 3)
+
+    # Join the first drains to the second gates
+    drain_left = first_nmos.x + first_n.drain_span[0]
+    buf_y = (first_nmos.drain_y + first_pmos.drain_y) / 2
+    rect(top, MET1, drain_left, first_nmos.drain_y - 0.15, first_nmos.x + first_n.drain_span[1], first_pmos.drain_y + 0.15)
+    rect(top, MET1, drain_left, buf_y - 0.15, second_nmos.gate[0], buf_y + 0.15)
+
+    # Join the second drains to out
+    out_left = second_nmos.x + second_n.drain_span[0]
+    rect(top, MET1, out_left, second_nmos.drain_y - 0.15, out_left + 0.23, second_pmos.drain_y + 0.15)
+    pin(top, MET1, "out", out_left, second_nmos.drain_y + 0.15, out_left + 0.23, second_pmos.drain_y - 0.15)
+    return second_pmos.right
 
 
 def build():
     library = gdstk.Library("dco", unit=1e-6, precision=5e-9)
-    top = library.new_cell("dco_ring_column")
+    top = library.new_cell("dco")
 
     ring_n = Mos("dco_ring_nmos", "n", *SIZES["XRN1"], tied=True)
     ring_p = Mos("dco_ring_pmos", "p", *SIZES["XRP1"])
@@ -317,24 +432,25 @@ def build():
     hold = Mos("dco_hold_nmos", "n", *SIZES["XDIS"], tied=True)
     switch = Mos("dco_unit_switch", "n", *SIZES["XS1_3"][:2], 1, tied=True)
     follower = Mos("dco_plate_follower", "p", *SIZES["XT1_3"])
-    for mos in (ring_n, ring_p, header, enable_p, enable_n, hold, switch, follower):
+    first_n = Mos("dco_buffer1_nmos", "n", *SIZES["XB1N"], tied=True)
+    first_p = Mos("dco_buffer1_pmos", "p", *SIZES["XB1P"], tied=True)
+    second_n = Mos("dco_buffer2_nmos", "n", *SIZES["XB2N"], tied=True)
+    second_p = Mos("dco_buffer2_pmos", "p", *SIZES["XB2P"], tied=True)
+    for mos in (ring_n, ring_p, header, enable_p, enable_n, hold, switch, follower,
+                first_n, first_p, second_n, second_p):
         library.add(mos.cell)
 
-    # Draw one row of coarse units on each ring node
-    row_right = 0.0
-    for index in range(3):
-        x = index * STAGE_PITCH + ARRAY_OFFSET
-        row_right = unit_row(top, x, switch, follower, f"bank{index + 1}_3")
-    array_right = row_right + 0.5
+    # Draw the coarse banks and their lines
+    rights = coarse_banks(top, switch, follower)
+    row_lines(top)
     ring_right = 2 * STAGE_PITCH + ring_p.diff_width
-    supply_x = array_right + 1.0
 
     # Lay the supply rails
     enable_x = -6.0
     header_x = enable_x - 2.27 - header.diff_width
-    rect(top, MET1, -6.2, VSS_RAIL[0], supply_x + 0.3, VSS_RAIL[1])
+    rect(top, MET1, -6.2, VSS_RAIL[0], VSS_STRAP + 0.3, VSS_RAIL[1])
     rect(top, MET1, -4.2, VRING_RAIL[0], ring_right, VRING_RAIL[1])
-    rect(top, MET1, header_x, VDD_RAIL[0], supply_x + 1.3, VDD_RAIL[1])
+    rect(top, MET1, header_x, VDD_RAIL[0], VDD_STRAP + 0.3, VDD_RAIL[1])
 
     # Place the ring stages
     stages = []
@@ -389,8 +505,8 @@ def build():
     return_x = 2 * STAGE_PITCH + ring_p.drain_span[1] - 0.3
     tracks = {0: RING_TRACK, 1: RING_TRACK, 2: RETURN_TRACK}
     spans = {
-        0: (ARRAY_OFFSET, STAGE_PITCH - 0.12),
-        1: (STAGE_PITCH + ARRAY_OFFSET, 2 * STAGE_PITCH - 0.12),
+        0: (SPINE[0], STAGE_PITCH - 0.12),
+        1: (STAGE_PITCH + SPINE[0], 2 * STAGE_PITCH - 0.12),
         2: (-0.62, return_x + 0.25),
     }
     for index in range(3):
@@ -408,19 +524,13 @@ def build():
         rect(top, MET2, in_x - 0.16, in_y, in_x + 0.16, sum(track) / 2)
         via_stack(top, in_x, sum(track) / 2, 2, 4)
     rect(top, MET4, return_x - 0.25, RETURN_TRACK[0], return_x + 0.25, RING_TRACK[1])
-    rect(top, MET4, 2 * STAGE_PITCH + ARRAY_OFFSET, RING_TRACK[0], array_right, RING_TRACK[1])
-    for index, right in ((1, spans[0][1]), (2, spans[1][1]), (3, array_right)):
-        pin(top, MET4, f"ring{index}", right - 1.5, RING_TRACK[0], right - 0.5, RING_TRACK[1])
+    rect(top, MET4, 2 * STAGE_PITCH + SPINE[0], RING_TRACK[0], rights[2], RING_TRACK[1])
+    for index, right in ((1, spans[0][1]), (2, spans[1][1]), (3, rights[2])):
+        label(top, MET4, f"ring{index}", right - 1.0, sum(RING_TRACK) / 2)
 
-    # Lay the row lines and join them to the rails past the last row
-    rect(top, MET2, ARRAY_OFFSET - 0.3, COARSE_LINE[0], array_right, COARSE_LINE[1])
-    rect(top, MET1, ARRAY_OFFSET - 0.3, VSS_LINE[0], supply_x + 0.3, VSS_LINE[1])
-    rect(top, MET1, ARRAY_OFFSET - 0.3, VDD_LINE[0], supply_x + 1.3, VDD_LINE[1])
-    pin(top, MET2, "coarse3", array_right - 1.5, COARSE_LINE[0], array_right - 0.5, COARSE_LINE[1])
-    for x, rail, line in ((supply_x, VSS_RAIL, VSS_LINE), (supply_x + 1.0, VDD_RAIL, VDD_LINE)):
-        via_stack(top, x, sum(rail) / 2, 1, 2)
-        rect(top, MET2, x - 0.16, sum(rail) / 2, x + 0.16, sum(line) / 2)
-        via_stack(top, x, sum(line) / 2, 1, 2)
+    # Buffer ring2 to out from stage 3's input
+    output_buffer(top, first_n, first_p, second_n, second_p, (stages[2][0].gate[0], stages[2][0].drain_y))
+
     pin(top, MET1, "vss", -5.5, VSS_RAIL[0], -4.5, VSS_RAIL[1])
     pin(top, MET1, "vdd", header_x + 1.0, VDD_RAIL[0], header_x + 2.0, VDD_RAIL[1])
 
@@ -429,14 +539,14 @@ def build():
 
 def main():
     parser = argparse.ArgumentParser(description="Write the DCO's GDS")
-    parser.add_argument("--out", default="build/gds/dco_ring_column.gds")
+    parser.add_argument("--out", default="build/gds/dco.gds")
     args = parser.parse_args()
     path = pathlib.Path(args.out)
     path.parent.mkdir(parents=True, exist_ok=True)
     print(f"dco: drawing {path} with the sizes of {SCHEMATIC.name}")
     library = build()
     library.write_gds(str(path))
-    top = library["dco_ring_column"]
+    top = library["dco"]
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"dco: {x1 - x0:.1f} x {y1 - y0:.1f} um")
 
