@@ -4,9 +4,9 @@ BUILD := build
 CMAKE_BUILD := $(BUILD)/cmake
 CORNER ?= tt_25C_1v80
 
-.PHONY: all meas model test test-meas test-model loop model-bench signoff crossings plots clean
+.PHONY: all meas model gds test test-meas test-model loop model-bench signoff crossings plots clean
 
-all: meas cosim
+all: meas cosim gds
 
 # C++ measurements and the loop model around the Verilated logic
 meas:
@@ -14,6 +14,14 @@ meas:
 	cmake --build $(CMAKE_BUILD) -j 4
 
 model: meas
+
+# DCO layout, drawn by its gdstk script
+DCO_GDS := $(BUILD)/gds/dco.gds
+
+gds: $(DCO_GDS)
+
+$(DCO_GDS): layout/dco.py ip/dco.spice
+	python3 layout/dco.py --out $@
 
 # Every CTest test: the measurements and the model
 test-meas: meas
