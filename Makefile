@@ -3,8 +3,9 @@
 BUILD := build
 CMAKE_BUILD := $(BUILD)/cmake
 CORNER ?= tt_25C_1v80
+PYTHON_EXE ?= python3
 
-.PHONY: all meas model gds test test-meas test-model loop model-bench signoff crossings plots clean
+.PHONY: all meas model gds layout-plot test test-meas test-model loop model-bench signoff crossings plots clean
 
 all: meas cosim gds
 
@@ -51,8 +52,12 @@ CROSSINGS := ss_m55C_1v71,ff_125C_1v71,ss_125C_1v71_rc_low,ff_m55C_1v89_rc_high
 crossings: all
 	signoff sim bench/crossings.toml dco divider detector div2_duty --corner $(CROSSINGS) -j 4 --out $(BUILD)/crossings
 
-plots: all
+plots: all layout-plot
 	bash doc/plots/make_plots.sh
+
+# The DCO's layout in the kit's colours, through KLayout's Python module
+layout-plot: gds
+	$(PYTHON_EXE) layout/plot.py $(DCO_GDS) --out doc/plots/dco_layout.png
 
 clean:
 	rm -rf $(BUILD)
