@@ -76,9 +76,9 @@ CL1 load1 0 4f
 CL2 load2 0 4f
 
 * 8 ps steps
-* The run is long enough for 16 cycles down to about 700 MHz, so that it also serves the extracted
-* DCO, which can run well below the schematic. 8 ps is at least 50 steps a cycle up to 2.5 GHz.
-.tran 8p 25n 0 8p
+* The run holds 16 cycles down to about 550 MHz, so that it also serves the extracted DCO, which
+* can run at under half the schematic's frequency. 8 ps is at least 50 steps a cycle up to 2.5 GHz.
+.tran 8p 32n 0 8p
 .save v(out)
 
 * average 10 cycles after 5 to settle
