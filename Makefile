@@ -3,10 +3,11 @@
 BUILD := build
 CMAKE_BUILD := $(BUILD)/cmake
 CORNER ?= tt_25C_1v80
+PYTHON_EXE ?= python3
 
-.PHONY: all meas model test test-meas test-model loop model-bench signoff crossings plots clean
+.PHONY: all meas model gds layout-plot test test-meas test-model loop model-bench signoff crossings plots clean
 
-all: meas cosim
+all: meas cosim gds
 
 # C++ measurements and the loop model around the Verilated logic
 meas:
@@ -14,6 +15,14 @@ meas:
 	cmake --build $(CMAKE_BUILD) -j 4
 
 model: meas
+
+# DCO layout, drawn by its gdstk script
+DCO_GDS := $(BUILD)/gds/dco.gds
+
+gds: $(DCO_GDS)
+
+$(DCO_GDS): layout/dco.py ip/dco.spice
+	python3 layout/dco.py --out $@
 
 # Every CTest test: the measurements and the model
 test-meas: meas
@@ -43,8 +52,12 @@ CROSSINGS := ss_m55C_1v71,ff_125C_1v71,ss_125C_1v71_rc_low,ff_m55C_1v89_rc_high
 crossings: all
 	signoff sim bench/crossings.toml dco divider detector div2_duty --corner $(CROSSINGS) -j 4 --out $(BUILD)/crossings
 
-plots: all
+plots: all layout-plot
 	bash doc/plots/make_plots.sh
+
+# The DCO's layout in the kit's colours, through KLayout's Python module
+layout-plot: gds
+	$(PYTHON_EXE) layout/plot.py $(DCO_GDS) --out doc/plots/dco_layout.png
 
 clean:
 	rm -rf $(BUILD)
