@@ -123,7 +123,9 @@ def contact_row(start, stop, size, pitch):
     """Centres of as many cuts of `size` at `pitch` as fit between start and stop."""
     count = max(1, int(math.floor((stop - start - size) / pitch + 1e-9)) + 1)
     span = (count - 1) * pitch
-    middle = (start + stop) / 2
+    # Snap the middle to the 5 nm grid. A device whose width is an odd number of 5 nm steps (one
+    # finger at L = 0.195 um) would otherwise get tap cuts 2.5 nm off the grid.
+    middle = round((start + stop) / 2 / 0.005) * 0.005
     return [middle - span / 2 + index * pitch for index in range(count)]
 
 
