@@ -89,6 +89,22 @@ VSS_LINE = (SWITCH_ROW + 1.35, SWITCH_ROW + 1.75)
 VDD_LINE = (SWITCH_ROW + 2.05, SWITCH_ROW + 2.45)
 
 
+# Fine and kick banks, below the ring
+# The kick NMOS row is mirrored, so its taps face the region's top edge and its drains meet the kick
+# PMOS drains on one met1 track. Each PMOS row has its own well, 1.27 um from the next.
+BANK_LEFT = -17.3
+BANK_GAP = 0.7
+KICK_NMOS_ROW = -4.0
+KICK_PMOS_ROW = KICK_NMOS_ROW - 2.5
+FINE_ROWS = (KICK_PMOS_ROW - 3.6, KICK_PMOS_ROW - 7.2)
+KICK_DRAIN_TRACK = (KICK_PMOS_ROW + 1.1, KICK_PMOS_ROW + 1.4)
+KICK_LINE_TRACK = KICK_PMOS_ROW + 0.25
+LEAD_TOP = -2.5
+RING1_LEAD_X = 15.0
+VSS_LEAD_X = -5.0
+VDD_LEAD_X = -18.5
+
+
 def rect(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
                              layer=layer[0], datatype=layer[1]))
@@ -427,6 +443,135 @@ def build():
     pin(top, MET1, "vdd", header_x + 1.0, VDD_RAIL[0], header_x + 2.0, VDD_RAIL[1])
 
     return library
+
+
+def strap(top, device):
+    """Join a load's source and drain buses at its right end; returns the strap."""
+    mos = device.mos
+    right = device.right - 0.03
+    source = device.span(*mos.source_bus)
+    drain = device.span(*mos.drain_bus)
+    rect(top, MET1, device.x + DIFF_END - 0.03, source[0], right, source[1])
+    rect(top, MET1, device.x + mos.drain_span[0], drain[0], right, drain[1])
+    low, high = min(source[0], drain[0]), max(source[1], drain[1])
+    rect(top, MET1, right - 0.2, low, right, high)
+    return right - 0.2, low, right, high
+
+
+def ring_line(top, gates):
+    """Run a met2 line over a row's gate pads, with a via on each."""
+    xs = [x for x, _ in gates]
+    y = gates[0][1]
+    for x in xs:
+        via_stack(top, x, y, 1, 2)
+    rect(top, MET2, min(xs) - 0.185, y - 0.185, max(xs) + 0.185, y + 0.185)
+
+
+def fine_and_kick_banks(top, library):
+    cells = {}
+
+    def device(kind, name, tied=False):
+        width, length, fingers = SIZES[name]
+        key = (kind, width, length, fingers, tied)
+        if key not in cells:
+            cell_name = f"dco_bank_{kind}mos_{width * 1000:.0f}_{length * 1000:.0f}_{fingers}"
+            cells[key] = Mos(cell_name + ("_tied" if tied else ""), kind, width, length, fingers, tied=tied)
+            library.add(cells[key].cell)
+        return cells[key]
+
+    # Keep the inverters at the row ends, clear of the PMOS ring1 line
+    halves = (
+        ("kick_slow", "XKS", (0, 1, 2, 3, 4, 5, 6, 7)),
+        ("kick_fast", "XKF", (2, 3, 4, 5, 6, 7, 0, 1)),
+    )
+    nmos_gates, pmos_gates = [], []
+    x = BANK_LEFT
+    for half, prefix, bits in halves:
+        for bit in bits:
+            line = f"{half}{bit}"
+            if bit < 2:
+                # Place the inverter, the load on line_b and the load on the line
+                inverter = device("n", f"{prefix}IN{bit}", tied=True).place(top, x, KICK_NMOS_ROW, mirror=True)
+                device("p", f"{prefix}IP{bit}", tied=True).place(top, x, KICK_PMOS_ROW)
+                copy = device("n", f"{prefix}M{bit}").place(top, inverter.right + BANK_GAP, KICK_NMOS_ROW, mirror=True)
+                strap(top, copy)
+                load = device("n", f"{prefix}N{bit}").place(top, copy.right + BANK_GAP, KICK_NMOS_ROW, mirror=True)
+                load_strap = strap(top, load)
+                pin(top, MET1, line, *load_strap)
+                nmos_gates += [copy.gate, load.gate]
+
+                # Join the inverter drains to line_b
+                rect(top, MET1, x + inverter.mos.drain_span[0], KICK_DRAIN_TRACK[0],
+                     copy.right - 0.03, KICK_DRAIN_TRACK[1])
+
+                # Take the line to the inverter gates
+                # It crosses in met2 over the empty PMOS row, because the drain track blocks met1.
+                gate_x, gate_y = inverter.gate
+                rect(top, MET1, gate_x - 0.175, KICK_LINE_TRACK - 0.16, gate_x + 0.175, gate_y)
+                via_stack(top, gate_x, KICK_LINE_TRACK, 1, 2)
+                drop_x = load.right - 0.19
+                rect(top, MET1, drop_x - 0.16, KICK_LINE_TRACK - 0.16, load.right - 0.03, load_strap[1])
+                via_stack(top, drop_x, KICK_LINE_TRACK, 1, 2)
+                rect(top, MET2, gate_x, KICK_LINE_TRACK - 0.15, drop_x, KICK_LINE_TRACK + 0.15)
+                x = load.right + 1.0
+            else:
+                # Place the PMOS groups over the NMOS
+                column = x
+                groups = [f"{prefix}P7A", f"{prefix}P7B", f"{prefix}P7C"] if bit == 7 else [f"{prefix}P{bit}"]
+                for name in groups:
+                    load = device("p", name).place(top, x, KICK_PMOS_ROW)
+                    load_strap = strap(top, load)
+                    pmos_gates.append(load.gate)
+                    x = load.right + BANK_GAP
+                nmos = device("n", f"{prefix}N{bit}").place(top, column, KICK_NMOS_ROW, mirror=True)
+                strap(top, nmos)
+                pin(top, MET1, line, *load_strap)
+                nmos_gates.append(nmos.gate)
+
+                # Join the column's drains
+                right = max(load.right, nmos.right)
+                rect(top, MET1, column + nmos.mos.drain_span[0], KICK_DRAIN_TRACK[0],
+                     right - 0.03, KICK_DRAIN_TRACK[1])
+                x = right + BANK_GAP
+
+    # Lay the kick gate lines, rails and well
+    kick_right = x - BANK_GAP
+    ring_line(top, nmos_gates)
+    ring_line(top, pmos_gates)
+    rect(top, MET1, BANK_LEFT, KICK_NMOS_ROW + 0.85, kick_right, KICK_NMOS_ROW + 1.35)
+    rect(top, MET1, VDD_LEAD_X - 0.16, KICK_PMOS_ROW - 1.35, kick_right, KICK_PMOS_ROW - 0.85)
+    rect(top, NWELL, BANK_LEFT - WELL_ENCLOSURE, KICK_PMOS_ROW - 1.3 - WELL_ENCLOSURE,
+         kick_right + WELL_ENCLOSURE, KICK_PMOS_ROW + SIZES["XKSP2"][0] + WELL_ENCLOSURE)
+
+    # Place the fine loads
+    names = [f"XFT{index}" for index in range(15)] + [f"XFB{index}" for index in range(4)]
+    lines = [f"fine_therm{index}" for index in range(15)] + [f"fine_bin{index}" for index in range(4)]
+    for row_y, members in ((FINE_ROWS[0], range(0, 8)), (FINE_ROWS[1], range(8, 19))):
+        x = BANK_LEFT
+        gates = []
+        for index in members:
+            load = device("p", names[index]).place(top, x, row_y)
+            pin(top, MET1, lines[index], *strap(top, load))
+            gates.append(load.gate)
+            x = load.right + BANK_GAP
+
+        # Lay the row's gate line, rail and well
+        row_right = x - BANK_GAP
+        ring_line(top, gates)
+        rect(top, MET1, VDD_LEAD_X - 0.16, row_y - 1.35, row_right, row_y - 0.85)
+        rect(top, NWELL, BANK_LEFT - WELL_ENCLOSURE, row_y - 1.3 - WELL_ENCLOSURE,
+             row_right + WELL_ENCLOSURE, row_y + load.mos.width + WELL_ENCLOSURE)
+
+    # Bring out vdd and vss
+    for row_y in (KICK_PMOS_ROW,) + FINE_ROWS:
+        via_stack(top, VDD_LEAD_X, row_y - 1.1, 1, 2)
+    rect(top, MET2, VDD_LEAD_X - 0.2, FINE_ROWS[1] - 1.285, VDD_LEAD_X + 0.2, LEAD_TOP)
+    via_stack(top, VSS_LEAD_X, KICK_NMOS_ROW + 1.1, 1, 2)
+    rect(top, MET2, VSS_LEAD_X - 0.2, KICK_NMOS_ROW + 0.915, VSS_LEAD_X + 0.2, LEAD_TOP)
+
+    # Join the four gate lines on the ring1 lead
+    lowest_line = gates[0][1]
+    rect(top, MET2, RING1_LEAD_X - 0.2, lowest_line - 0.185, RING1_LEAD_X + 0.2, LEAD_TOP)
 
 
 def main():
