@@ -9,6 +9,9 @@ Vsupply vdd 0 {vdd}
 Ven en_source 0 pulse(0 {vdd} 100p 50p 50p 1 2)
 Ren en_source en 1k
 
+* the line driver of the level above, which is not part of the DCO
+.include $ROOT/ip/bitdrv.spice
+
 * control lines through their bit drivers
 * A bitdrv inverts, so an input tied to vdd holds its line low and one tied to ground holds it high.
 * coarse code 0
@@ -74,6 +77,9 @@ XLP2 load2 out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.435 as=0.435 
 XLN2 load2 out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.2175 as=0.2175 pd=1.935 ps=1.935
 CL1 load1 0 4f
 CL2 load2 0 4f
+
+* wire to the next stages, an estimate of the undrawn level above
+Cwire out 0 30f
 
 * 8 ps steps
 * The run holds 16 cycles down to about 550 MHz, so that it also serves the extracted DCO, which

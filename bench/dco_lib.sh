@@ -72,6 +72,9 @@ XLN2 load2 out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.2175 as=0.2175 pd
 CL1 load1 0 4f
 CL2 load2 0 4f
 
+* wire from the DCO to its next stages, an estimate of the undrawn level above
+Cwire out 0 30f
+
 DECK
 }
 
@@ -256,6 +259,7 @@ Ren en_source en 1k
 DECK
     dco_control_sources "$kick_fast"
     echo "Xdco vdd vss en ${DCO_CONTROLS[*]} dco_out dco"
+    echo "Cwire_dco dco_out vss 30f"
 }
 
 # Emit a sweep of every coarse code at both fine ends, then set code to the band that holds 1 GHz

@@ -80,6 +80,7 @@ xdco vdd vss en coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
 + fine_bin0 fine_bin1 fine_bin2 fine_bin3
 + kick_slow0 kick_slow1 kick_slow2 kick_slow3 kick_slow4 kick_slow5 kick_slow6 kick_slow7
 + kick_fast0 kick_fast1 kick_fast2 kick_fast3 kick_fast4 kick_fast5 kick_fast6 kick_fast7 dco_out dco
+Cwire_dco dco_out vss 30f $ wire from the DCO to the dividers, compare and divide-by-2, an estimate
 
 * feedback dividers, one for each detector
 xdiva vdd vss dco_out refb arm_a n_a0 n_a1 n_a2 n_a3 n_a4 fb_a divider

@@ -7,12 +7,6 @@
 + kick_slow0 kick_slow1 kick_slow2 kick_slow3 kick_slow4 kick_slow5 kick_slow6 kick_slow7
 + kick_fast0 kick_fast1 kick_fast2 kick_fast3 kick_fast4 kick_fast5 kick_fast6 kick_fast7 out
 
-* capacitance corner of the wire estimates
-* The kit sets sw_fox_cap to 0.81, 1 or 1.19 at its low, nominal and high C corners. It picks Magic's
-* met3 figures for the bottom plates (styles lrlc, nominal and hrhc) and scales the other estimates.
-.param plate_area = {sw_fox_cap > 1.1 ? 16.3e-18 : sw_fox_cap < 0.9 ? 10.2e-18 : 12.37e-18}
-.param plate_edge = {sw_fox_cap > 1.1 ? 47.38e-18 : sw_fox_cap < 0.9 ? 36.05e-18 : 40.99e-18}
-
 * enable and header
 XENP en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two gates only
 XENN en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives two gates only
@@ -27,12 +21,6 @@ XRP2 ring3 ring2 vring vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 m=8 ad=0.3914 as
 XRN2 ring3 ring2 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 m=4 ad=0.4351 as=0.4351 pd=3.337 ps=3.337 $ as stage 1
 XRP3 ring1 ring3 vring vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 m=8 ad=0.3914 as=0.3914 pd=3.013 ps=3.013 $ as stage 1
 XRN3 ring1 ring3 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 m=4 ad=0.4351 as=0.4351 pd=3.337 ps=3.337 $ as stage 1
-CW1 ring1 vss 15f $ wire load estimate
-CW2 ring2 vss 15f $ wire load estimate
-CW3 ring3 vss 15f $ wire load estimate
-CR1 ring1 vss {10e-15*sw_fox_cap} $ routing to its array: 30 um of met2 at 0.1 fF/um and an 87 um met4 spine along ten rows of 8.7 um at 0.08 fF/um
-CR2 ring2 vss {10e-15*sw_fox_cap} $ as ring1, with the inverters placed between the three arrays
-CR3 ring3 vss {10e-15*sw_fox_cap} $ as ring1
 
 * coarse bank on ring1
 * Each bank node has a minimum PMOS to its ring node, gated by the same coarse line. An off unit's
@@ -41,122 +29,69 @@ CR3 ring3 vss {10e-15*sw_fox_cap} $ as ring1
 * while the ring node is high, and an on unit's plate is held at vss with its PMOS off.
 * The units of a bit sit in rows of up to 8 on one met3 bottom plate per row, on a pitch of the unit
 * plus the 0.84 um MIM spacing, and the plate reaches 0.14 um past the outer units. An off unit's plate
-* sits behind a MIM about 20 times larger, so nearly all of it loads the ring node, and the kit's MIM
-* model has no bottom plate. Rows keep the plate per unit within a few percent from bit to bit. With
+* sits behind a MIM about 20 times larger, so nearly all of it loads the ring node. The kit's MIM model
+* has no bottom plate, and the plates, wiring and junctions come from the drawn layout's extraction
+* (layout/dco.py). Rows keep the plate per unit within a few percent from bit to bit. With
 * one square plate per bit, the larger bits had less plate per unit and the fine range fell to 1.7
 * coarse steps at the 31 to 32 carry at ss.
 XC1_0 ring1 bank1_0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ unit of 15.5 fF at tt: 63 units per stage reach 500 MHz at ff with 5 % to spare, and the fine range still spans 2.2 band steps at ss
 XS1_0 bank1_0 coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ one switch per unit keeps the steps equal, ron x unit is 30 ps at ss (ron_nfet, 0.15)
 XT1_0 bank1_0 coarse0 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: 10 kohm at ss (ron_pfet, 0.15) brings 32 units to the ring level in about 4 ns; off while its unit is on
-CP1_0 bank1_0 vss {plate_area*2.88*2.88 + plate_edge*11.52} $ one met3 plate under the bit's 1 unit in a row, 2.88 x 2.88 um
-CB1_0 bank1_0 vss {0.4e-15*sw_fox_cap} $ drain via stack, li and the switch's gate overlap and line crossing, 0.4 fF a unit (drawn row, extracted)
-CC1_0 ring1 bank1_0 {0.25e-15*sw_fox_cap} $ stub and plate fringe to the ring track, 0.25 fF a unit (drawn row, extracted)
 XC1_1 ring1 bank1_1 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=2 $ 2 units
 XS1_1 bank1_1 coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 2 unit switches
 XT1_1 bank1_1 coarse1 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0; one device per bank node, not per unit, keeps its 0.5 fF of junction off the ring
-CP1_1 bank1_1 vss {plate_area*6.32*2.88 + plate_edge*18.40} $ one met3 plate under the bit's 2 units in a row, 6.32 x 2.88 um
-CB1_1 bank1_1 vss {0.8e-15*sw_fox_cap} $ as bit 0, for each unit
-CC1_1 ring1 bank1_1 {0.5e-15*sw_fox_cap} $ as bit 0, for each unit
 XC1_2 ring1 bank1_2 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=4 $ 4 units
 XS1_2 bank1_2 coarse2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=4 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 4 unit switches
 XT1_2 bank1_2 coarse2 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0; one device per bank node, not per unit, keeps its 0.5 fF of junction off the ring
-CP1_2 bank1_2 vss {plate_area*13.20*2.88 + plate_edge*32.16} $ one met3 plate under the bit's 4 units in a row, 13.20 x 2.88 um
-CB1_2 bank1_2 vss {1.6e-15*sw_fox_cap} $ as bit 0, for each unit
-CC1_2 ring1 bank1_2 {1e-15*sw_fox_cap} $ as bit 0, for each unit
 XC1_3 ring1 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=8 $ 8 units
 XS1_3 bank1_3 coarse3 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 8 unit switches
 XT1_3 bank1_3 coarse3 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0; one device per bank node, not per unit, keeps its 0.5 fF of junction off the ring
-CP1_3 bank1_3 vss {plate_area*26.96*2.88 + plate_edge*59.68} $ one met3 plate under the bit's 8 units in a row, 26.96 x 2.88 um
-CB1_3 bank1_3 vss {3.2e-15*sw_fox_cap} $ as bit 0, for each unit
-CC1_3 ring1 bank1_3 {2e-15*sw_fox_cap} $ as bit 0, for each unit
 XC1_4 ring1 bank1_4 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=16 $ 16 units
 XS1_4 bank1_4 coarse4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=16 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 16 unit switches
 XT1_4 bank1_4 coarse4 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0; one device per bank node, not per unit, keeps its 0.5 fF of junction off the ring
-CP1_4 bank1_4 vss {2*(plate_area*26.96*2.88 + plate_edge*59.68)} $ 2 met3 plates of 8 units in a row, 26.96 x 2.88 um each
-CB1_4 bank1_4 vss {6.4e-15*sw_fox_cap} $ as bit 0, for each unit
-CC1_4 ring1 bank1_4 {4e-15*sw_fox_cap} $ as bit 0, for each unit
 XC1_5 ring1 bank1_5 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=32 $ 32 units
 XS1_5 bank1_5 coarse5 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=32 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 32 unit switches
 XT1_5 bank1_5 coarse5 ring1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0; one device per bank node, not per unit, keeps its 0.5 fF of junction off the ring
-CP1_5 bank1_5 vss {4*(plate_area*26.96*2.88 + plate_edge*59.68)} $ 4 met3 plates of 8 units in a row, 26.96 x 2.88 um each
-CB1_5 bank1_5 vss {12.8e-15*sw_fox_cap} $ as bit 0, for each unit
-CC1_5 ring1 bank1_5 {8e-15*sw_fox_cap} $ as bit 0, for each unit
 
 * coarse bank on ring2
 XC2_0 ring2 bank2_0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 1 unit
 XS2_0 bank2_0 coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 1 unit switch
 XT2_0 bank2_0 coarse0 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP2_0 bank2_0 vss {plate_area*2.88*2.88 + plate_edge*11.52} $ as on ring1
-CB2_0 bank2_0 vss {0.4e-15*sw_fox_cap} $ as on ring1
-CC2_0 ring2 bank2_0 {0.25e-15*sw_fox_cap} $ as on ring1
 XC2_1 ring2 bank2_1 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=2 $ 2 units
 XS2_1 bank2_1 coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 2 unit switches
 XT2_1 bank2_1 coarse1 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP2_1 bank2_1 vss {plate_area*6.32*2.88 + plate_edge*18.40} $ as on ring1
-CB2_1 bank2_1 vss {0.8e-15*sw_fox_cap} $ as on ring1
-CC2_1 ring2 bank2_1 {0.5e-15*sw_fox_cap} $ as on ring1
 XC2_2 ring2 bank2_2 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=4 $ 4 units
 XS2_2 bank2_2 coarse2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=4 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 4 unit switches
 XT2_2 bank2_2 coarse2 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP2_2 bank2_2 vss {plate_area*13.20*2.88 + plate_edge*32.16} $ as on ring1
-CB2_2 bank2_2 vss {1.6e-15*sw_fox_cap} $ as on ring1
-CC2_2 ring2 bank2_2 {1e-15*sw_fox_cap} $ as on ring1
 XC2_3 ring2 bank2_3 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=8 $ 8 units
 XS2_3 bank2_3 coarse3 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 8 unit switches
 XT2_3 bank2_3 coarse3 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP2_3 bank2_3 vss {plate_area*26.96*2.88 + plate_edge*59.68} $ as on ring1
-CB2_3 bank2_3 vss {3.2e-15*sw_fox_cap} $ as on ring1
-CC2_3 ring2 bank2_3 {2e-15*sw_fox_cap} $ as on ring1
 XC2_4 ring2 bank2_4 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=16 $ 16 units
 XS2_4 bank2_4 coarse4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=16 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 16 unit switches
 XT2_4 bank2_4 coarse4 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP2_4 bank2_4 vss {2*(plate_area*26.96*2.88 + plate_edge*59.68)} $ as on ring1
-CB2_4 bank2_4 vss {6.4e-15*sw_fox_cap} $ as on ring1
-CC2_4 ring2 bank2_4 {4e-15*sw_fox_cap} $ as on ring1
 XC2_5 ring2 bank2_5 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=32 $ 32 units
 XS2_5 bank2_5 coarse5 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=32 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 32 unit switches
 XT2_5 bank2_5 coarse5 ring2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP2_5 bank2_5 vss {4*(plate_area*26.96*2.88 + plate_edge*59.68)} $ as on ring1
-CB2_5 bank2_5 vss {12.8e-15*sw_fox_cap} $ as on ring1
-CC2_5 ring2 bank2_5 {8e-15*sw_fox_cap} $ as on ring1
 
 * coarse bank on ring3
 XC3_0 ring3 bank3_0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 1 unit
 XS3_0 bank3_0 coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 1 unit switch
 XT3_0 bank3_0 coarse0 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP3_0 bank3_0 vss {plate_area*2.88*2.88 + plate_edge*11.52} $ as on ring1
-CB3_0 bank3_0 vss {0.4e-15*sw_fox_cap} $ as on ring1
-CC3_0 ring3 bank3_0 {0.25e-15*sw_fox_cap} $ as on ring1
 XC3_1 ring3 bank3_1 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=2 $ 2 units
 XS3_1 bank3_1 coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 2 unit switches
 XT3_1 bank3_1 coarse1 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP3_1 bank3_1 vss {plate_area*6.32*2.88 + plate_edge*18.40} $ as on ring1
-CB3_1 bank3_1 vss {0.8e-15*sw_fox_cap} $ as on ring1
-CC3_1 ring3 bank3_1 {0.5e-15*sw_fox_cap} $ as on ring1
 XC3_2 ring3 bank3_2 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=4 $ 4 units
 XS3_2 bank3_2 coarse2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=4 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 4 unit switches
 XT3_2 bank3_2 coarse2 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP3_2 bank3_2 vss {plate_area*13.20*2.88 + plate_edge*32.16} $ as on ring1
-CB3_2 bank3_2 vss {1.6e-15*sw_fox_cap} $ as on ring1
-CC3_2 ring3 bank3_2 {1e-15*sw_fox_cap} $ as on ring1
 XC3_3 ring3 bank3_3 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=8 $ 8 units
 XS3_3 bank3_3 coarse3 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 8 unit switches
 XT3_3 bank3_3 coarse3 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP3_3 bank3_3 vss {plate_area*26.96*2.88 + plate_edge*59.68} $ as on ring1
-CB3_3 bank3_3 vss {3.2e-15*sw_fox_cap} $ as on ring1
-CC3_3 ring3 bank3_3 {2e-15*sw_fox_cap} $ as on ring1
 XC3_4 ring3 bank3_4 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=16 $ 16 units
 XS3_4 bank3_4 coarse4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=16 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 16 unit switches
 XT3_4 bank3_4 coarse4 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP3_4 bank3_4 vss {2*(plate_area*26.96*2.88 + plate_edge*59.68)} $ as on ring1
-CB3_4 bank3_4 vss {6.4e-15*sw_fox_cap} $ as on ring1
-CC3_4 ring3 bank3_4 {4e-15*sw_fox_cap} $ as on ring1
 XC3_5 ring3 bank3_5 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 m=32 $ 32 units
 XS3_5 bank3_5 coarse5 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=32 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 32 unit switches
 XT3_5 bank3_5 coarse5 ring3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as on ring1
-CP3_5 bank3_5 vss {4*(plate_area*26.96*2.88 + plate_edge*59.68)} $ as on ring1
-CB3_5 bank3_5 vss {12.8e-15*sw_fox_cap} $ as on ring1
-CC3_5 ring3 bank3_5 {8e-15*sw_fox_cap} $ as on ring1
 
 * fine bank on ring1
 * A unit is a PMOS gate on the ring node with source and drain on its control line. A high line lets
@@ -181,7 +116,6 @@ XFB0 fine_bin0 ring1 fine_bin0 vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.25 ad=0.17
 XFB1 fine_bin1 ring1 fine_bin1 vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.25 m=2 ad=0.1348 as=0.1348 pd=1.365 ps=1.365 $ 2 LSB
 XFB2 fine_bin2 ring1 fine_bin2 vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.25 m=4 ad=0.1123 as=0.1123 pd=1.137 ps=1.137 $ 4 LSB
 XFB3 fine_bin3 ring1 fine_bin3 vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.25 m=8 ad=0.1011 as=0.1011 pd=1.024 ps=1.024 $ 8 LSB
-CFW ring1 vss {18e-15*sw_fox_cap} $ gate wiring of 255 fingers: a poly bar shared by two rows, endcaps and a met1 spine, 0.07 fF a finger
 
 * kick bank on ring1
 * A kick code is a quarter unit, and bit 2 is one unit. Even a minimum PMOS gate is over 7 ps per REF
@@ -240,58 +174,11 @@ XKFP7A kick_fast7 ring1 kick_fast7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 m=
 XKFP7B kick_fast7 ring1 kick_fast7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=8 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 5 nm longer to make up the charge lost in the line's driver
 XKFP7C kick_fast7 ring1 kick_fast7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.205 m=8 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 10 nm longer for the same reason
 XKFN7 kick_fast7 ring1 kick_fast7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.0628 as=0.0628 pd=0.7322 ps=0.7322 $ pairs with every group above
-CKW ring1 vss {18e-15*sw_fox_cap} $ gate wiring of the two halves' 260 fingers, as the fine bank
-
-* control line wiring
-* Each line runs about 20 um of met2 from the port and straps its fingers' diffusion. A coarse line also
-* crosses the three arrays and carries the poly gates of its switches.
-CLC0 coarse0 vss {8e-15*sw_fox_cap}
-CLC1 coarse1 vss {8e-15*sw_fox_cap}
-CLC2 coarse2 vss {9e-15*sw_fox_cap}
-CLC3 coarse3 vss {10e-15*sw_fox_cap}
-CLC4 coarse4 vss {11e-15*sw_fox_cap}
-CLC5 coarse5 vss {15e-15*sw_fox_cap}
-CLFT0 fine_therm0 vss {3e-15*sw_fox_cap}
-CLFT1 fine_therm1 vss {3e-15*sw_fox_cap}
-CLFT2 fine_therm2 vss {3e-15*sw_fox_cap}
-CLFT3 fine_therm3 vss {3e-15*sw_fox_cap}
-CLFT4 fine_therm4 vss {3e-15*sw_fox_cap}
-CLFT5 fine_therm5 vss {3e-15*sw_fox_cap}
-CLFT6 fine_therm6 vss {3e-15*sw_fox_cap}
-CLFT7 fine_therm7 vss {3e-15*sw_fox_cap}
-CLFT8 fine_therm8 vss {3e-15*sw_fox_cap}
-CLFT9 fine_therm9 vss {3e-15*sw_fox_cap}
-CLFT10 fine_therm10 vss {3e-15*sw_fox_cap}
-CLFT11 fine_therm11 vss {3e-15*sw_fox_cap}
-CLFT12 fine_therm12 vss {3e-15*sw_fox_cap}
-CLFT13 fine_therm13 vss {3e-15*sw_fox_cap}
-CLFT14 fine_therm14 vss {3e-15*sw_fox_cap}
-CLFB0 fine_bin0 vss {2e-15*sw_fox_cap}
-CLFB1 fine_bin1 vss {2e-15*sw_fox_cap}
-CLFB2 fine_bin2 vss {2e-15*sw_fox_cap}
-CLFB3 fine_bin3 vss {2e-15*sw_fox_cap}
-CLKS0 kick_slow0 vss {2e-15*sw_fox_cap}
-CLKS1 kick_slow1 vss {2e-15*sw_fox_cap}
-CLKS2 kick_slow2 vss {2e-15*sw_fox_cap}
-CLKS3 kick_slow3 vss {2e-15*sw_fox_cap}
-CLKS4 kick_slow4 vss {3e-15*sw_fox_cap}
-CLKS5 kick_slow5 vss {3e-15*sw_fox_cap}
-CLKS6 kick_slow6 vss {4e-15*sw_fox_cap}
-CLKS7 kick_slow7 vss {5e-15*sw_fox_cap}
-CLKF0 kick_fast0 vss {2e-15*sw_fox_cap}
-CLKF1 kick_fast1 vss {2e-15*sw_fox_cap}
-CLKF2 kick_fast2 vss {2e-15*sw_fox_cap}
-CLKF3 kick_fast3 vss {2e-15*sw_fox_cap}
-CLKF4 kick_fast4 vss {3e-15*sw_fox_cap}
-CLKF5 kick_fast5 vss {3e-15*sw_fox_cap}
-CLKF6 kick_fast6 vss {4e-15*sw_fox_cap}
-CLKF7 kick_fast7 vss {5e-15*sw_fox_cap}
 
 * output buffer
 XB1P buf ring2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ small load on the ring node
 XB1N buf ring2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ small load on the ring node
 XB2P out buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 60-110 ps edges (10-90 %) into 30 fF of wire and four clock inputs; four 2 um fingers fit the drawn N and P row
 XB2N out buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 ad=0.435 as=0.435 pd=3.435 ps=3.435 $ 60-110 ps edges (10-90 %) into 30 fF of wire and four clock inputs
-CWO out vss 30f $ wire load estimate
 
 .ends dco

@@ -546,6 +546,16 @@ def build():
     for index, right in ((1, spans[0][1]), (2, spans[1][1]), (3, rights[2])):
         label(top, MET4, f"ring{index}", right - 1.0, sum(RING_TRACK) / 2)
 
+    # Draw the fine and kick banks below the ring and bring up ring1 and the supplies
+    fine_and_kick_banks(top, library)
+    rect(top, MET2, RING1_LEAD_X - 0.2, LEAD_TOP, RING1_LEAD_X + 0.2, sum(RING_TRACK) / 2)
+    via_stack(top, RING1_LEAD_X, sum(RING_TRACK) / 2, 2, 4)
+    rect(top, MET2, VSS_LEAD_X - 0.2, LEAD_TOP, VSS_LEAD_X + 0.2, sum(VSS_RAIL) / 2)
+    via_stack(top, VSS_LEAD_X, sum(VSS_RAIL) / 2, 1, 2)
+    rect(top, MET2, VDD_LEAD_X - 0.2, LEAD_TOP, VDD_LEAD_X + 0.2, sum(VDD_RAIL) / 2)
+    rect(top, MET1, VDD_LEAD_X - 0.3, VDD_RAIL[0], header_x, VDD_RAIL[1])
+    via_stack(top, VDD_LEAD_X, sum(VDD_RAIL) / 2, 1, 2)
+
     # Buffer ring2 to out from stage 3's input
     output_buffer(top, first_n, first_p, second_n, second_p, (stages[2][0].gate[0], stages[2][0].drain_y))
 
