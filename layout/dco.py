@@ -579,12 +579,12 @@ def strap(top, device):
 
 
 def ring_line(top, gates):
-    """Run a met2 line over a row's gate pads, with a via on each."""
+    """Run a narrow met3 line over a row's gate pads, with a via stack on each."""
     xs = [x for x, _ in gates]
     y = gates[0][1]
     for x in xs:
-        via_stack(top, x, y, 1, 2)
-    rect(top, MET2, min(xs) - 0.185, y - 0.185, max(xs) + 0.185, y + 0.185)
+        via_stack(top, x, y, 1, 3)
+    rect(top, MET3, min(xs) - 0.25, y - 0.15, max(xs) + 0.25, y + 0.15)
 
 
 def fine_and_kick_banks(top, library):
@@ -690,8 +690,12 @@ def fine_and_kick_banks(top, library):
     rect(top, MET2, VSS_LEAD_X - 0.2, KICK_NMOS_ROW + 0.915, VSS_LEAD_X + 0.2, LEAD_TOP)
 
     # Join the four gate lines on the ring1 lead
+    # The lines and the lead are met3 at minimum width. In met2 they put 17 fF more on ring1, and 37 fF
+    # more in the high-C extraction.
     lowest_line = gates[0][1]
-    rect(top, MET2, RING1_LEAD_X - 0.2, lowest_line - 0.185, RING1_LEAD_X + 0.2, LEAD_TOP)
+    rect(top, MET3, RING1_LEAD_X - 0.15, lowest_line - 0.25, RING1_LEAD_X + 0.15, LEAD_TOP - 0.3)
+    via_stack(top, RING1_LEAD_X, LEAD_TOP - 0.3, 2, 3)
+    rect(top, MET2, RING1_LEAD_X - 0.2, LEAD_TOP - 0.55, RING1_LEAD_X + 0.2, LEAD_TOP)
 
 
 def main():
