@@ -5,9 +5,9 @@ CMAKE_BUILD := $(BUILD)/cmake
 CORNER ?= tt_25C_1v80
 PYTHON_EXE ?= python3
 
-.PHONY: all meas model gds layout-plot test test-meas test-model loop model-bench signoff crossings plots clean
+.PHONY: all meas model gds extracted layout-plot test test-meas test-model loop model-bench signoff crossings plots clean
 
-all: meas cosim gds
+all: meas cosim gds extracted
 
 # C++ measurements and the loop model around the Verilated logic
 meas:
@@ -23,6 +23,15 @@ gds: $(DCO_GDS)
 
 $(DCO_GDS): layout/dco.py ip/dco.spice
 	python3 layout/dco.py --out $@
+
+# DCO extraction that the benches simulate: Magic's, through signoff, with its parallel devices merged
+DCO_EXTRACTED := $(BUILD)/extracted/dco_merged.spice
+
+extracted: $(DCO_EXTRACTED)
+
+$(DCO_EXTRACTED): $(DCO_GDS) layout/merge_parallel.py
+	signoff extract signoff/dco.toml dco --out $(BUILD)/signoff/dco_extract
+	python3 layout/merge_parallel.py $(BUILD)/extracted/dco.spice $@
 
 # Every CTest test: the measurements and the model
 test-meas: meas
