@@ -30,7 +30,7 @@ DCO_EXTRACTED := $(BUILD)/extracted/dco_merged.spice
 extracted: $(DCO_EXTRACTED)
 
 $(DCO_EXTRACTED): $(DCO_GDS) layout/merge_parallel.py
-	signoff extract signoff/dco.toml dco --out $(BUILD)/signoff/dco_extract
+	signoff extract layout/dco.toml dco --out $(BUILD)/signoff/dco_extract
 	python3 layout/merge_parallel.py $(BUILD)/extracted/dco.spice $@
 
 # Every CTest test: the measurements and the model
