@@ -312,7 +312,7 @@ extremes. The logic's registers and sequences are described in `doc/cosim.md`.
 | Folder | Contents |
 |---|---|
 | `ip/` | One hand-written SPICE subcircuit per block, and `bosun_analog.spice`, the loop's analog top level |
-| `layout/` | The DCO's gdstk script, which draws the ring with one column of coarse units so far, with its schematic, configuration and guide |
+| `layout/` | The DCO's gdstk script, the parallel-device merge of its extraction, the high-C extraction, the layout plot and its guide |
 | `rtl/` | The loop logic in SystemVerilog and its co-simulation wrapper |
 | `bench/` | The sign-off benches (bash and ngspice), and `behav/`, the behavioural blocks used to bring the loop up |
 | `meas/` | C++ measurements (edges, period, duty, TIE, lock figure, phase, settling, strike figures, switching point) and their tests |

@@ -142,6 +142,28 @@ Each entry gives the symptom, its cause and the fix, in the order met.
 | ss_125C_1v71 | off | 3541.5 | 3652.6 (+3.1 %) | 3445.7 (-2.7 %) |
 | ss_125C_1v71 | on | 2142.4 | 2204.2 (+2.9 %) | 2088.7 (-2.5 %) |
 
+## Drawn DCO
+
+- The whole DCO, drawn by `layout/dco.py` and extracted by signoff, ran 14.9 %, 9.8 % and 19.5 % slower
+  at its top code than the schematic with the wire estimates: 1405.6, 1116.6 and 1762.5 MHz at tt, ss and
+  ff against 1652.2, 1237.3 and 2188.4 MHz (`bench/dco_high.sp` in `signoff run signoff/dco.toml` on
+  7558344, extracted layout, and on the schematic before the estimates were removed). ring1 carried
+  177 fF of wiring and coupling against the 61 fF estimated for it, and ring2 and ring3 58 and 63 fF
+  against 41 fF. Most of ring1's excess is the fine and kick banks' wiring: the poly gate bars over the
+  wells and the substrate, four met2 gate lines of about 90 um over the bank rows, and their coupling to
+  the held fine and kick lines. The gate lines and their lead were moved to minimum-width met3, which
+  took 17 fF off ring1 and raised f_high at ss to 1130.2 MHz (run of 4c52191). The gap stays under 20 %
+  at every corner, so the DCO was not resized.
+- signoff extracts at nominal capacitance at every corner. In Magic's high-C style
+  (`layout/extract_high_c.py`) ring1 carries 250 fF, and the DCO ran at 997.2 MHz at ss with the met2
+  gate lines, under the 1000 MHz limit. With the met3 lines it runs at 1022.0 MHz against 1128.1 MHz
+  with the nominal extraction in the same run of the ss deck (tree of 4c52191, extracted layout).
+- The extracted DCO has 987 devices, one for each finger and unit, against about 200 lines with `m` in
+  the schematic. The DCO bench's band sweep took over 20 minutes a corner with it and `bench/dco_high.sp`
+  took 64 s of CPU at ss. The Makefile now merges devices that share every net, w and l into one with
+  `m` (`layout/merge_parallel.py`), which keeps each group's junction area and perimeter and gives 141
+  devices. The merged netlist gives the same f_high (1114.61 MHz at ss in both) in 11.9 s.
+
 ## Output path
 
 - The first divide-by-2 and output buffer gave 51.0 to 52.5 % duty at 500 MHz, because the balanced
