@@ -183,7 +183,7 @@ EOF
     dco_apply_codes
     cat <<EOF
 save dco_out
-tran 20p 12n
+tran 20p 18n
 meas tran top_a when v(dco_out)=\$&half rise=3
 meas tran top_b when v(dco_out)=\$&half rise=13
 let const.top = (top_b - top_a)/10
