@@ -117,9 +117,10 @@ let ck_s = 0
 * measure the buffer delay, the period and a capture clock edge with the probe edge alone
 * The DCO's period settles over its first 80 ns after enable. At ss with 2.6 um units a period taken
 * from edge 20 was 0.2 ps long and walked the aims 6 ps a restart. Both runs take it over four
-* whole counts from edge 77, which keeps the count at the first aim where edge 20 left it.
+* whole counts from edge 77, which keeps the count at the first aim where edge 20 left it. 170 ns
+* holds edge 153 down to about 950 MHz, below the extracted DCO's top at ss, -55 C and 1.71 V.
 save refb xdiv.ck half_node
-tran 20p 140n
+tran 20p 170n
 meas tran probe_refb when v(refb)=v(half_node) rise=1
 meas tran ck_first when v(xdiv.ck)=v(half_node) rise=77
 meas tran ck_last when v(xdiv.ck)=v(half_node) rise=153
@@ -137,7 +138,7 @@ reset
 * The restarts lengthen the DCO period. At ff a period taken with the probe edge alone was 0.1 ps
 * short and walked the aims 3 ps a restart.
 save xdiv.ck half_node
-tran 20p 140n
+tran 20p 170n
 meas tran ck_first when v(xdiv.ck)=v(half_node) rise=77
 meas tran ck_last when v(xdiv.ck)=v(half_node) rise=153
 let const.period_s = (ck_last - ck_first)/76
