@@ -12,7 +12,7 @@ The review of the calibrated loop at every N read the DCO with its plate paths, 
 divider's restart capture, the kick table and the crossing records, and ran the DCO with estimated
 bottom plates, the model with the kick step scaled to the crossings' K and the divider at the cold slow
 crossing (rows 36 to 38).
-Row 25 belongs to the drawn DCO, and row 27 is folded into row 18. No limit of the specification was
+Row 25 was closed with the drawn DCO, and row 27 is folded into row 18. No limit of the specification was
 eased by any fix.
 
 The status column says what covers each row today. "Pending" means that the part or run that covers it is
@@ -265,6 +265,22 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - Model bench at three corners
      - Done: 15.2, 20.8 and 11.6 ps (tt, ss, ff; model, noise off). On transistors the last 16 cycles
        give 16.8, 14.4 and 12.5 ps (loop bench, clean-clone CI run of 6b0ddbd)
+   * - 25
+     - The drawn DCO will miss 1 GHz at ss. Its schematic top was 1450 MHz at ss, and an extracted ring
+       runs at 0.45 to 0.8 of its bare schematic, so 653 to 1160 MHz.
+     - Breaks ``dco_high_end`` after layout
+     - Estimated layout parasitics in the schematic (row 36), at least 1.45 GHz at ss with them, a
+       narrower coarse range. Then the drawing, with the estimates removed and the benches on its
+       extraction.
+     - ``dco_drawn_high_end`` in ``signoff run signoff/dco.toml`` (``bench/dco_high.sp`` on the extracted
+       DCO at three corners); the DCO, divider, model and loop benches of ``signoff/bosun.toml`` on the
+       same extraction
+     - Done. The whole DCO is drawn by ``layout/dco.py`` (14,221 um²), DRC clean in Magic and the
+       kit's KLayout deck, LVS matched. Extracted, it runs at 1420.1, 1130.2 and 1785.9 MHz at its top
+       code at tt, ss and ff (``signoff run signoff/dco.toml`` on 4c52191, extracted layout), 10 to 20 %
+       under the schematic with the estimates (``doc/failures.md``). signoff extracts at nominal
+       capacitance at every corner; in Magic's high-C style the top at ss is 1022.0 MHz, 2.2 % over the
+       limit (``layout/extract_high_c.py``, same layout)
    * - 26
      - Fine search read the wrong sign when the phase built over its wait passed the divider's shorter
        half period.
@@ -407,7 +423,8 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        drawn by ``layout/dco.py`` at those sizes, extract within 1.0 % of the schematic with the same
        estimate at tt and within 2.7 % of a high-C extraction at ss (``bench/dco_ring_column.sh`` on
        48afdd1, extracted layout). The earlier drawing, with each switch under its own plate, had
-       extracted 10.5 % and 15.7 % slower than its estimate (``doc/failures.md``)
+       extracted 10.5 % and 15.7 % slower than its estimate (``doc/failures.md``). The estimates left the
+       schematic when the whole DCO was drawn, and the benches now simulate its extraction (row 25)
    * - 37
      - The kick table cannot hold K at the crossings: the band group that indexes it moves with the MIM
        corner, while a MOS-gate kick moves with the ring's drive. K spans 1.79 to 4.02 ps over the four

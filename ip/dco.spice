@@ -123,7 +123,7 @@ XFB3 fine_bin3 ring1 fine_bin3 vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.25 m=8 ad=
 * line. The NMOS channel forms while the line is low and the node high, so raising the line adds the
 * PMOS load and removes the NMOS load. Each line carries both devices' channel charge through its
 * driver (150 ohm at ss), which takes several quarter units off the 128-code bits, so a quarter of
-* their PMOS are drawn 5 nm longer and another quarter 15 nm longer to keep code 128 above 127.
+* their PMOS are drawn 5 nm longer and another quarter 10 nm longer to keep code 128 above 127.
 * The table's entries use bits 0 to 3, so the two halves draw those alike. When the slow half's bit 2
 * was 5 nm longer, like its larger bits, its small codes were 4 to 6 % heavier than the fast half's
 * and no table held K at every N.
@@ -150,7 +150,7 @@ XKSP6 kick_slow6 ring1 kick_slow6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=16 
 XKSN6 kick_slow6 ring1 kick_slow6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ as the PMOS above
 XKSP7A kick_slow7 ring1 kick_slow7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 128 codes, in groups of 16, 8 and 8
 XKSP7B kick_slow7 ring1 kick_slow7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.205 m=8 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 5 nm longer to make up the charge lost in the line's driver
-XKSP7C kick_slow7 ring1 kick_slow7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.215 m=8 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 15 nm longer for the same reason; at 10 nm the extracted DCO lost 0.012 ps a period at the 127 to 128 carry at ff, 125 C, 1.71 V
+XKSP7C kick_slow7 ring1 kick_slow7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.21 m=8 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 10 nm longer for the same reason
 XKSN7 kick_slow7 ring1 kick_slow7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.0628 as=0.0628 pd=0.7322 ps=0.7322 $ pairs with every group above
 XKFN0 kick_fast0 ring1 kick_fast0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drawn at 0.17, where a short step tracks bit 2 across corners better than one from 0.15
 XKFM0 kick_fast0_b ring1 kick_fast0_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.195 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the slow half
@@ -172,7 +172,7 @@ XKFP6 kick_fast6 ring1 kick_fast6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 m=1
 XKFN6 kick_fast6 ring1 kick_fast6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ as the PMOS above
 XKFP7A kick_fast7 ring1 kick_fast7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.195 m=16 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 128 codes, on at hold, in groups of 16, 8 and 8
 XKFP7B kick_fast7 ring1 kick_fast7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 m=8 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 5 nm longer to make up the charge lost in the line's driver
-XKFP7C kick_fast7 ring1 kick_fast7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.21 m=8 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 15 nm longer, as the slow half
+XKFP7C kick_fast7 ring1 kick_fast7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.205 m=8 ad=0.06471 as=0.06471 pd=0.7544 ps=0.7544 $ 10 nm longer for the same reason
 XKFN7 kick_fast7 ring1 kick_fast7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.0628 as=0.0628 pd=0.7322 ps=0.7322 $ pairs with every group above
 
 * output buffer

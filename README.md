@@ -186,36 +186,51 @@ at tt). Divider A's seven upset
 cycles after the strike and its restart lie a whole DCO period or more off and are left out of the second
 plot.
 
+### DCO layout
+
+The DCO is drawn by `layout/dco.py` and measures 122.8 x 115.8 um, 14,221 um² (`dco.area_um2` of
+`signoff run signoff/dco.toml`). It is DRC clean in Magic's full rules and the kit's KLayout deck and
+matches `ip/dco.spice` in Netgen. The three ring stages run along the bottom of three arrays of ten coarse
+unit rows, one array on each ring node, with the output buffer past the third stage and the fine and kick
+banks in four rows below. Every bench of the loop simulates its extraction, with parallel fingers and
+units merged (`layout/merge_parallel.py`). `layout/README.md` describes the floorplan.
+
+![DCO layout](doc/plots/dco_layout.png)
+
 ### Crossing corners
 
 The DCO, divider, detector and divide-by-2 benches were run once at the crossings of the specification's
-ranges, outside CI, with `signoff sim bench/crossings.toml` (schematic). The DCO rows come from runs of
-commit 421b157 (the DCO of 48afdd1 with the kick table refitted), the divider rows from runs of 8f31016,
-the detector rows from runs of 2a1a01e and the divide-by-2 row from runs of c00c098. Neither the
-detector nor the divide-by-2 has changed since.
+ranges, outside CI, with `signoff sim bench/crossings.toml`. The DCO and divider benches simulate the
+extracted DCO: the DCO rows come from runs of b0f2e68 and the divider rows from runs of 61ea4d8. The
+detector rows come from runs of 2a1a01e and the divide-by-2 row from runs of c00c098 (schematic), and
+neither block has changed since.
 
 | Figure | ss −55 °C 1.71 V | ff 125 °C 1.71 V | ss 125 °C 1.71 V, low R and C | ff −55 °C 1.89 V, high R and C |
 |---|---|---|---|---|
-| DCO lowest frequency, MHz | 211.76 | 409.54 | 313.01 | 350.42 |
-| DCO highest frequency, MHz | 1143.97 | 1862.67 | 1383.50 | 1947.81 |
-| Least band overlap, band | 0.458 | 0.658 | 0.648 | 0.555 |
-| Fine LSB, ps per REF cycle at 1 GHz | 8.90 | 8.32 | 9.55 | 7.17 |
-| K from the kick table over every N and band, ps per REF cycle | 2.21 to 2.85 | 2.02 to 3.16 | 2.29 to 3.44 | 2.36 to 3.15 |
-| Cases with K outside 2 to 3.5 ps, at the step learned at either boundary | 0 of 44 | 0 of 88 | 0 of 84 | 0 of 62 |
-| Period 200 ns after the coarse carry 31 to 32, ps from a fresh start | 0.01 | 0.01 | 0.01 | 0.01 |
-| Divider miscounts, N = 10 to 20 at the DCO's top code, both dividers | 0 | 0 | 0 | 0 |
-| Restart capture margin, ps | 460.2 | 446.1 | 420.4 | 474.4 |
-| Restarts not clean, 48 REF phases | 0 | 0 | 0 | 0 |
-| Detector wrong decisions | 0 | 0 | 0 | 0 |
-| Detector decision delay, ns | 0.662 | 0.399 | 0.642 | 0.338 |
-| Detector switching point, ps | 0.77 | 1.12 | −3.82 | 3.18 |
-| Divide-by-2 and output buffer duty at 500 MHz, % | 49.51 | 50.41 | 50.41 | 49.98 |
+| DCO lowest frequency, MHz (extracted) | 206.35 | 390.79 | 298.50 | 341.53 |
+| DCO highest frequency, MHz (extracted) | 1035.64 | 1530.43 | 1139.79 | 1769.42 |
+| Least band overlap, band (extracted) | 0.432 | 0.634 | 0.622 | 0.529 |
+| Fine LSB, ps per REF cycle at 1 GHz (extracted) | 8.69 | 7.53 | 8.51 | 6.93 |
+| K from the kick table over every N and band, ps per REF cycle (extracted) | 2.13 to 2.71 | 1.78 to 2.94 | 2.11 to 3.08 | 2.08 to 2.91 |
+| Cases with K outside 2 to 3.5 ps, at the step learned at either boundary (extracted) | 0 of 42 | 11 of 82 | 0 of 76 | 0 of 60 |
+| Period 200 ns after the coarse carry 31 to 32, ps from a fresh start (extracted) | 0.04 | 0.01 | 0.03 | 0.01 |
+| Divider miscounts, N = 10 to 20 at the DCO's top code, both dividers (extracted DCO) | 0 | 0 | 0 | 0 |
+| Restart capture margin, ps (extracted DCO) | 461.9 | 450.0 | 429.1 | 485.0 |
+| Restarts not clean, 48 REF phases (extracted DCO) | 0 | 0 | 0 | 0 |
+| Detector wrong decisions (schematic) | 0 | 0 | 0 | 0 |
+| Detector decision delay, ns (schematic) | 0.662 | 0.399 | 0.642 | 0.338 |
+| Detector switching point, ps (schematic) | 0.77 | 1.12 | −3.82 | 3.18 |
+| Divide-by-2 and output buffer duty at 500 MHz, % (schematic) | 49.51 | 50.41 | 50.41 | 49.98 |
 
-Every block holds its rows at all four. The kick table's entry is picked by the switched load in fine
-LSB, the coarse code times the band step that the logic measured plus the fine code, so the entry
-follows the MIM capacitor corner as the band does. With the table indexed by the band alone, K had
-spanned 1.79 to 4.02 ps over the four. At ss, −55 °C and 1.71 V the fine range covers 1.85 band steps
-(overlap 0.458), less than the two steps of the plan but above the specification's third of a band.
+Two cases stand in `signoff/pending`. At ff, 125 °C and 1.71 V the kick table's K falls to 1.78 ps in 11
+cases of load group 2, under the plan's 2 ps, and the DCO bench stops there; its figures in that column
+were printed before the check. At ss, −55 °C and 1.71 V the DCO's top end is 1035.6 MHz with the nominal
+wiring that signoff extracts, but 934.4 MHz with Magic's high-C wiring (`layout/extract_high_c.py` in the
+same deck), under the specification's 1000 MHz. Every other figure holds at all four. The kick table's
+entry is picked by the switched load in fine LSB, the coarse code times the band step that the logic
+measured plus the fine code, so the entry follows the MIM capacitor corner as the band does. At ss,
+−55 °C and 1.71 V the fine range covers 1.76 band steps (overlap 0.432), less than the two steps of the
+plan but above the specification's third of a band.
 
 The divide-by-2 duty deck runs at the three sign-off corners too (`signoff sim bench/crossings.toml
 div2_duty`), and gives 50.04, 50.41 and 49.98 % at tt, ss and ff.

@@ -164,6 +164,22 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   `m` (`layout/merge_parallel.py`), which keeps each group's junction area and perimeter and gives 141
   devices. The merged netlist gives the same f_high (1114.61 MHz at ss in both) in 11.9 s.
 
+- The crossings on the extracted DCO (`signoff sim bench/crossings.toml`, extracted layout of b0f2e68)
+  found the top end thinnest at ss, −55 °C and 1.71 V: 1035.6 MHz with signoff's nominal-C wiring, and
+  934.4 MHz after swapping in the high-C extraction (`layout/extract_high_c.py`) in the same deck. At that
+  supply the ring is slower cold than hot. It stands in `signoff/pending` until the DCO is resized for it.
+- At the same crossings the DCO bench stopped twice. At ff, 125 °C and 1.71 V kick code 128 came out
+  0.012 ps a period faster than 127, because the bit-7 PMOS make up too little of the charge that the
+  line drivers lose there. Drawing the longest quarter of those PMOS 15 nm over the base length instead of
+  10 nm made the carry add 0.019 ps there and 0.05 to 0.22 ps elsewhere (DCO bench runs of b0f2e68,
+  extracted layout), but the clean-clone CI run of 61ea4d8 then put the model's locked peak-to-peak
+  agreement at 23.8 % at tt, over the 20 % limit, against 15.8 % in a loop bench run of the same
+  extraction before the change. The change was taken back, and the carry stands in `signoff/pending`.
+  With it, that crossing also put the kick table's K at 1.78 to 2.06 ps in 11 of 82 cases of load group
+  2, under the plan's 2 ps, which stands in `signoff/pending` too. The divider bench read the DCO's top
+  period over 13 rises in 12 ns and its restart deck over 153 in 140 ns, which a DCO near 1 GHz does not
+  reach; both runs are longer now.
+
 ## Output path
 
 - The first divide-by-2 and output buffer gave 51.0 to 52.5 % duty at 500 MHz, because the balanced
