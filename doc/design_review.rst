@@ -276,11 +276,12 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        DCO at three corners); the DCO, divider, model and loop benches of ``signoff/bosun.toml`` on the
        same extraction
      - Done. The whole DCO is drawn by ``layout/dco.py`` (14,221 um²), DRC clean in Magic and the
-       kit's KLayout deck, LVS matched. Extracted, it runs at 1420.1, 1130.2 and 1785.9 MHz at its top
-       code at tt, ss and ff (``signoff run signoff/dco.toml`` on 4c52191, extracted layout), 10 to 20 %
-       under the schematic with the estimates (``doc/failures.md``). signoff extracts at nominal
-       capacitance at every corner; in Magic's high-C style the top at ss is 1022.0 MHz, 2.2 % over the
-       limit (``layout/extract_high_c.py``, same layout)
+       kit's KLayout deck, LVS matched. Extracted, it runs at 1423.8, 1130.2 and 1785.9 MHz at its top
+       code at tt, ss and ff (``signoff run signoff/dco.toml`` in the clean-clone CI run of 6a2345f,
+       extracted layout), 10 to 20 % under the schematic with the estimates (``doc/failures.md``).
+       signoff extracts at nominal capacitance at every corner. With Magic's high-C wiring
+       (``layout/extract_high_c.py``) the top is 1022.0 MHz at ss, 125 °C, but 934.4 MHz at the ss,
+       −55 °C, 1.71 V crossing, which stands in ``signoff/pending`` as ``crossing_dco_top_high_c``
    * - 26
      - Fine search read the wrong sign when the phase built over its wait passed the divider's shorter
        half period.

@@ -22,54 +22,62 @@ co-simulated with the transistors through ngspice's `d_cosim` and Verilator.
 ```
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads,
-no layout) or from the C++ loop model fitted at each corner to schematic block runs, as its source
-column says. Only the DCO's ring with one row of units is drawn and extracted, to check the schematic's
-wire estimate (`layout/README.md`). The run column names the sign-off bench that printed each figure.
+The DCO is drawn, and every bench simulates its extracted layout. The other analog blocks are simulated
+from their schematics (transistors with junction areas and estimated wire loads), and the model rows come
+from the C++ loop model fitted at each corner to those block runs, as the source column says. The run
+column names the sign-off bench that printed each figure.
 
 | Row (specification limit) | tt 25 °C 1.80 V | ss 125 °C 1.71 V | ff −55 °C 1.89 V | Run | Source |
 |---|---|---|---|---|---|
-| DCO lowest frequency, code 63 fine 255 (≤ 500 MHz) | 331.6 | 231.2 | 475.2 | `dco` | schematic |
-| DCO highest frequency, code 0 fine 0 (≥ 1000 MHz) | 1650.8 | 1235.5 | 2188.7 | `dco` | schematic |
-| Least band overlap (≥ 0.333 band) | 0.605 | 0.551 | 0.676 | `dco` | schematic |
-| Fine LSB, ps per REF cycle at 1 GHz (plan: about 8 at tt, ≤ 12 at ss) | 8.31 | 9.41 | 7.17 | `dco` | schematic |
-| Kick code step (a quarter unit), ps per REF cycle at 1 GHz | 0.653 | 0.773 | 0.554 | `dco` | schematic |
-| K from the kick table over every N = 10 to 20 and band, ps (plan: 2 to 3.5) | 2.22 to 3.13 | 2.34 to 3.40 | 2.36 to 3.13 | `dco` | schematic |
-| Period 200 ns after the 31 to 32 carry against a fresh start (plan: ≤ 0.1 ps) | 0.01 | 0.00 | 0.01 | `dco` | schematic |
-| Divider miscounts, N = 10 to 20 at the DCO's top (0) | 0 | 0 | 0 | `divider` | schematic |
-| Restart capture margin at 1 GHz (≥ 200 ps) | 450.7 | 424.4 | 468.6 | `divider` | schematic |
-| Restarts not clean, 48 REF phases across a DCO period at the top code (0) | 0 | 0 | 0 | `divider` | schematic |
+| DCO lowest frequency, code 63 fine 255 (≤ 500 MHz) | 320.07 | 225.32 | 453.12 | `dco` | extracted DCO |
+| DCO highest frequency, code 0 fine 0 (≥ 1000 MHz) | 1422.44 | 1128.32 | 1785.66 | `dco` | extracted DCO |
+| Drawn DCO's highest frequency, `signoff/dco.toml` (≥ 1000 MHz) | 1423.8 | 1130.19 | 1785.94 | `dco` of `dco.toml` | extracted DCO |
+| Least band overlap (≥ 0.333 band) | 0.568 | 0.509 | 0.645 | `dco` | extracted DCO |
+| Fine LSB, ps per REF cycle at 1 GHz (plan: about 8 at tt, ≤ 12 at ss) | 7.81 | 8.47 | 6.88 | `dco` | extracted DCO |
+| Kick code step (a quarter unit), ps per REF cycle at 1 GHz | 0.619 | 0.684 | 0.542 | `dco` | extracted DCO |
+| K from the kick table over every N = 10 to 20 and band, ps (plan: 2 to 3.5) | 2.05 to 2.89 | 2.14 to 3.22 | 2.03 to 2.91 | `dco` | extracted DCO |
+| Period 200 ns after the 31 to 32 carry against a fresh start (plan: ≤ 0.1 ps) | 0.00 | 0.02 | 0.01 | `dco` | extracted DCO |
+| Divider miscounts, N = 10 to 20 at the DCO's top (0) | 0 | 0 | 0 | `divider` | schematic, extracted DCO |
+| Restart capture margin at 1 GHz (≥ 200 ps) | 458.7 | 432.0 | 478.6 | `divider` | schematic, extracted DCO |
 | Detector wrong decisions, 5 ps and more (0) | 0 | 0 | 0 | `detector` | schematic |
 | Detector decision delay (≤ 1 ns) | 0.4315 | 0.6419 | 0.3379 | `detector` | schematic |
-| Detector switching point, feedback 50 % before REF 50 %, ps | -0.97 | -3.82 | 3.18 | `detector` | schematic |
 | Pair switching-point difference, worst of 10 mismatch samples (≤ 10 ps) | 5.01 | not run | not run | `pair` (typical only) | schematic |
-| Locked run holds lock (1) | 1 | 1 | 1 | `loop` | schematic |
-| Deterministic jitter, last 16 REF cycles (≤ 80 ps) | 13.93 | 13.17 | 11.35 | `loop` | schematic |
-| REF cycles without lock after the strike (0) | 0 | 0 | 0 | `loop` | schematic |
-| Wrong-sign decisions after the strike (0) | 0 | 0 | 0 | `loop` | schematic |
-| Strike to the dividers' joint restart, REF cycles (≤ 10) | 7 | 7 | 7 | `loop` | schematic |
-| Output edge from its pre-strike mean after the strike (≤ 100 ps) | 9.06 | 10.40 | 7.13 | `loop` | schematic |
-| Analog power at 1 GHz (≤ 14 mW with the logic, tt) | 5.26 | 4.19 | 6.60 | `loop` | schematic |
-| Model against transistors, settling from the transistors' 300 ps start (≤ 20 %) | 0.0 | 8.3 | 0.0 | `loop` | model and schematic |
-| Model against transistors, locked peak to peak (≤ 20 %) | 4.0 | 15.3 | 8.6 | `loop` | model and schematic |
-| Cold-start lock, worst case (≤ 20 µs) | 16.58 | 15.64 | 18.12 | `model` | model |
-| Recovery from a 1 ns phase step to 50 ps, worst N (≤ 3 µs) | 1.18 | 1.36 | 1.40 | `model` | model |
-| Loop bandwidth, largest over N = 10 to 20, 10 to 50 ps tones and three seeds (≤ 5 MHz) | 4.28 | 4.47 | 4.56 | `model` | model |
-| Random jitter at 1 GHz, 10 kHz to 25 MHz, estimate (≤ 15 ps rms at tt) | 3.49 | 3.74 | 2.48 | `model` | model, device-noise estimate |
-| Largest spur (stretch, ≤ −35 dBc) | -38.76 | -37.79 | -43.92 | `model` | model |
-| Loop bench CPU time, minutes (plan budget 25) | 20.12 | 17.66 | 21.61 | `loop` | measured |
+| Locked run holds lock (1) | 1 | 1 | 1 | `loop` | schematic, extracted DCO |
+| Deterministic jitter, last 16 REF cycles (≤ 80 ps) | 8.70 | 13.56 | 10.47 | `loop` | schematic, extracted DCO |
+| REF cycles without lock after the strike (0) | 0 | 0 | 0 | `loop` | schematic, extracted DCO |
+| Wrong-sign decisions after the strike (0) | 0 | 0 | 0 | `loop` | schematic, extracted DCO |
+| Strike to the dividers' joint restart, REF cycles (≤ 10) | 7 | 7 | 7 | `loop` | schematic, extracted DCO |
+| Output edge from its pre-strike mean after the strike (≤ 100 ps) | 8.07 | 8.91 | 7.67 | `loop` | schematic, extracted DCO |
+| Analog power at 1 GHz (≤ 14 mW with the logic, tt) | 5.27 | | | `loop` | schematic, extracted DCO |
+| Model against transistors, settling from the transistors' 300 ps start (≤ 20 %) | 0.0 | 7.7 | 0.0 | `loop` | model and transistors |
+| Model against transistors, locked peak to peak (≤ 20 %) | 15.8 | **53.8, missed** | 8.7 | `loop` | model and transistors |
+| Cold-start lock, worst case (≤ 20 µs) | 16.44 | 15.92 | 19.20 | `model` | model |
+| Recovery from a 1 ns phase step to 50 ps, worst N (≤ 3 µs) | 1.34 | 1.28 | 1.26 | `model` | model |
+| Loop bandwidth, largest over N = 10 to 20, 10 to 50 ps tones and three seeds (≤ 5 MHz) | 4.10 | 3.86 | 4.17 | `model` | model |
+| Random jitter at 1 GHz, 10 kHz to 25 MHz, estimate (≤ 15 ps rms at tt) | 2.62 | 2.83 | 2.48 | `model` | model, device-noise estimate |
+| Largest spur (stretch, ≤ −35 dBc) | −39.43 | −41.01 | −38.54 | `model` | model |
+| Loop bench CPU time, minutes (plan budget 25) | 17.86 | 16.33 | 18.81 | `loop` | measured |
 
 The logic bench closes the loops around the model at typical and misses none of its cases
 (`logic.failures` 0), and the Icarus reset test finds 0 unknown output bits. Every figure in the table and
-in the text below comes from one `.ci/run` on a clean clone of commit 0ead0e7 with an empty `HOME`, unless
-the text names another run. The run ended in SIGNOFF OPEN for both configurations, with the three planted
-faults (the detector's latch inputs swapped, divider B's arm read uninverted in the logic, the kick bank's
-NMOS loads grounded in the DCO) caught. It took 38.2 minutes on 8 cores, with about 135 CPU-minutes of
-sign-off benches as CI prints them (the fault reruns, 10.2 minutes, are not timed), and the CPU times in
-the table are its own. The resized DCO draws about 1.3 mW more than the one before it at tt, and its
-benches and the loop deck take longer with it. CPU times here move by up to a factor of two with the
-machine's load.
-Every row in the table meets its limit.
+in the text below comes from one `.ci/run` on a clean clone of commit 6a2345f with an empty `HOME`, unless
+the text names another run. The run ended in SIGNOFF FAIL for `bosun.toml`, on the locked peak-to-peak
+agreement at ss alone, and SIGNOFF PASS for `dco.toml` (DRC, LVS, the extracted top end at three corners
+and the layout fault). It caught all four planted faults: the detector's latch inputs swapped, divider B's
+arm read uninverted in the logic, the kick bank's cancelling NMOS left out of the DCO's drawing and
+schematic, and the via stacks under the coarse switch drains stopped at met2 in the drawing (LVS). It took
+35.2 minutes on 8 cores, over the 30 minutes aimed at, with about 129 CPU-minutes of sign-off benches as
+CI prints them (the fault reruns, 9.2 minutes, are not timed), and the CPU times in the table are its own.
+CPU times here move by up to a factor of two with the machine's load.
+
+The locked peak-to-peak agreement misses at ss. The model's one 16-cycle window read 4.35 ps against 9.42
+ps on transistors, and with every band moved by −0.1 to +0.1 ps the model reads 4.32 to 10.17 ps there,
+because where a fine-code carry falls in the window turns on the integral's fraction to a hundredth of an
+LSB (`doc/failures.md`). The row now stands in `signoff/pending` with its figure, and CI then ends in
+SIGNOFF OPEN for `bosun.toml`. Every other row in the table meets its limit.
+
+Analog power and random jitter are judged at typical only. The ss and ff columns of the random-jitter row
+are printed by the model bench but not judged.
 
 The model rows take the worst of every case their bench runs. Cold start covers every N from 10 to 20,
 16 power-up counts of the two dividers, loop B's switching point offset by 0, ±10 and ±15 ps (10 ps is the
@@ -88,8 +96,9 @@ that a carry boundary shows, so the load follows the MIM capacitor corner as the
 restores it from register KICK_STEP, and its reset value is the 83 LSB of the bands that hold 1 GHz at tt.
 The DCO bench weighs the two light bits at each corner and takes each case's K from the table code's
 measured share of full scale, with the step learned at either boundary of the case's band. K then lies
-between 2.02 and 3.44 ps at every N and band at the three corners and the four crossings. The acquisition and band-move gears use 4, 12 and 32 times
-K, and 32K of the largest entries clips at 255 codes. In lock a run of eight same-sign decisions enters
+between 2.03 and 3.22 ps at every N and band at the three corners, and between 2.07 and 3.08 ps at three
+of the four crossings; at ff, 125 °C and 1.71 V it falls to 1.78 ps (crossing table below). The
+acquisition and band-move gears use 4, 12 and 32 times K, and 32K of the largest entries clips at 255 codes. In lock a run of eight same-sign decisions enters
 a 4K boost, which rises to 12K after eight boosted decisions and ends at the first decision of the other
 sign or after three holds in a row. A warm start begins in the 12K boost, so the 300 ps start is pulled
 in from the first decision and the phase settles within 30 ps by cycle 8 to 10. In lock the integral
@@ -104,13 +113,12 @@ comes out late. The first fine step in the band that the count kept therefore al
 because that band was judged fast at mid code. Without it one noisy case did not lock within the 40 µs
 run.
 
-The DCO's schematic carries estimated layout parasitics at each corner's C variant: every unit's met3
-bottom plate, 0.4 fF a unit of drain and line wiring and 0.25 fF a unit of coupling to its ring node, an
-87 um spine on each ring node, and the fine and kick gate wiring. The ring with one row of eight units on
-each node, drawn by `layout/dco.py`, extracts within 1.0 % of that estimate at tt and within 2.7 % of a
-high-C extraction at ss (`bench/dco_ring_column.sh` on 48afdd1). With the estimate, a 100 um header, a
-9.6 um ring NMOS at L = 0.15 and 2.6 um units in rows of eight on one plate, the DCO reaches 1235.5 MHz at
-ss.
+The DCO was sized with estimated layout parasitics in its schematic (every unit's met3 bottom plate, drain,
+line and ring wiring, and the fine and kick gate wiring), which reached 1235.5 MHz at ss. Drawn whole and
+extracted, it runs 10 to 20 % slower than that estimate, mostly from the fine and kick banks' gate wiring
+on ring1, and reaches 1130.2 MHz at ss. signoff extracts at nominal capacitance at every corner. With
+Magic's high-C wiring the top end is 1022.0 MHz at ss, 125 °C and 934.4 MHz at ss, −55 °C (1.71 V), under
+the specification's 1000 MHz at that crossing, which stands in `signoff/pending` (`doc/failures.md`).
 
 Each off coarse unit's bottom plate follows its ring node through a minimum PMOS, so the DCO period settles
 within 0.03 ps 200 ns after a coarse change, and the loop deck runs with device bypass again. At ff bypass
@@ -181,7 +189,7 @@ limit cycle, which is 3.14, 3.37 and 1.96 ps at tt, ss and ff without noise, so 
 ![Phase noise at typical by source, model with the device-noise estimate](doc/plots/phase_noise_tt.png)
 
 The three plots are drawn by `doc/plots/plot.py` and `doc/plots/phase_noise.py` from the CI run of
-commit 0ead0e7 (the DCO bench's sweeps, the locked run's phase at tt and the model bench's jitter spectra
+commit 6a2345f (the DCO bench's sweeps, the locked run's phase at tt and the model bench's jitter spectra
 at tt). Divider A's seven upset
 cycles after the strike and its restart lie a whole DCO period or more off and are left out of the second
 plot.
@@ -201,19 +209,20 @@ units merged (`layout/merge_parallel.py`). `layout/README.md` describes the floo
 
 The DCO, divider, detector and divide-by-2 benches were run once at the crossings of the specification's
 ranges, outside CI, with `signoff sim bench/crossings.toml`. The DCO and divider benches simulate the
-extracted DCO: the DCO rows come from runs of b0f2e68 and the divider rows from runs of 61ea4d8. The
-detector rows come from runs of 2a1a01e and the divide-by-2 row from runs of c00c098 (schematic), and
-neither block has changed since.
+extracted DCO: the DCO rows come from runs of 6a2345f and the divider rows from runs of 61ea4d8, whose DCO
+is the same. The detector rows come from runs of 2a1a01e and the divide-by-2 row from runs of c00c098
+(schematic), and neither block has changed since.
 
 | Figure | ss −55 °C 1.71 V | ff 125 °C 1.71 V | ss 125 °C 1.71 V, low R and C | ff −55 °C 1.89 V, high R and C |
 |---|---|---|---|---|
-| DCO lowest frequency, MHz (extracted) | 206.35 | 390.79 | 298.50 | 341.53 |
-| DCO highest frequency, MHz (extracted) | 1035.64 | 1530.43 | 1139.79 | 1769.42 |
-| Least band overlap, band (extracted) | 0.432 | 0.634 | 0.622 | 0.529 |
-| Fine LSB, ps per REF cycle at 1 GHz (extracted) | 8.69 | 7.53 | 8.51 | 6.93 |
-| K from the kick table over every N and band, ps per REF cycle (extracted) | 2.13 to 2.71 | 1.78 to 2.94 | 2.11 to 3.08 | 2.08 to 2.91 |
-| Cases with K outside 2 to 3.5 ps, at the step learned at either boundary (extracted) | 0 of 42 | 11 of 82 | 0 of 76 | 0 of 60 |
-| Period 200 ns after the coarse carry 31 to 32, ps from a fresh start (extracted) | 0.04 | 0.01 | 0.03 | 0.01 |
+| DCO lowest frequency, MHz (extracted) | 206.39 | 390.79 * | 298.52 | 341.54 |
+| DCO highest frequency, MHz (extracted) | 1035.79 | 1530.43 * | 1139.95 | 1769.67 |
+| Least band overlap, band (extracted) | 0.432 | 0.634 * | 0.622 | 0.529 |
+| Fine LSB, ps per REF cycle at 1 GHz (extracted) | 8.69 | 7.53 * | 8.51 | 6.93 |
+| Kick code 128 against 127, ps a period slower (extracted) | 0.174 | −0.012 | 0.018 | 0.057 |
+| K from the kick table over every N and band, ps per REF cycle (extracted) | 2.10 to 2.71 | 1.78 to 2.94 * | 2.11 to 3.08 | 2.07 to 2.90 |
+| Cases with K outside 2 to 3.5 ps, at the step learned at either boundary (extracted) | 0 of 42 | 11 of 82 * | 0 of 76 | 0 of 60 |
+| Period 200 ns after the coarse carry 31 to 32, ps from a fresh start (extracted) | 0.05 | 0.01 * | 0.01 | 0.01 |
 | Divider miscounts, N = 10 to 20 at the DCO's top code, both dividers (extracted DCO) | 0 | 0 | 0 | 0 |
 | Restart capture margin, ps (extracted DCO) | 461.9 | 450.0 | 429.1 | 485.0 |
 | Restarts not clean, 48 REF phases (extracted DCO) | 0 | 0 | 0 | 0 |
@@ -222,15 +231,17 @@ neither block has changed since.
 | Detector switching point, ps (schematic) | 0.77 | 1.12 | −3.82 | 3.18 |
 | Divide-by-2 and output buffer duty at 500 MHz, % (schematic) | 49.51 | 50.41 | 50.41 | 49.98 |
 
-Two cases stand in `signoff/pending`. At ff, 125 °C and 1.71 V the kick table's K falls to 1.78 ps in 11
-cases of load group 2, under the plan's 2 ps, and the DCO bench stops there; its figures in that column
-were printed before the check. At ss, −55 °C and 1.71 V the DCO's top end is 1035.6 MHz with the nominal
-wiring that signoff extracts, but 934.4 MHz with Magic's high-C wiring (`layout/extract_high_c.py` in the
-same deck), under the specification's 1000 MHz. Every other figure holds at all four. The kick table's
-entry is picked by the switched load in fine LSB, the coarse code times the band step that the logic
-measured plus the fine code, so the entry follows the MIM capacitor corner as the band does. At ss,
-−55 °C and 1.71 V the fine range covers 1.76 band steps (overlap 0.432), less than the two steps of the
-plan but above the specification's third of a band.
+At ff, 125 °C and 1.71 V kick code 128 comes out faster than 127, and the DCO bench stops at that check.
+The figures marked * come from a run of b0f2e68, whose DCO differs only in a quarter of each kick half's
+bit-7 PMOS, drawn 5 nm longer, which passed that check; that change was taken back (`doc/failures.md`).
+In that run the kick table's K fell to 1.78 ps in 11 cases of load group 2, under the plan's 2 ps. At ss,
+−55 °C and 1.71 V the DCO's top end is 1035.8 MHz with the nominal wiring that signoff extracts, but
+934.4 MHz with Magic's high-C wiring (`layout/extract_high_c.py` in the same deck), under the
+specification's 1000 MHz. Both cases stand in `signoff/pending`. Every other figure holds at all four.
+The kick table's entry is picked by the switched load in fine LSB, the coarse code times the band step
+that the logic measured plus the fine code, so the entry follows the MIM capacitor corner as the band
+does. At ss, −55 °C and 1.71 V the fine range covers 1.76 band steps (overlap 0.432), less than the two
+steps of the plan but above the specification's third of a band.
 
 The divide-by-2 duty deck runs at the three sign-off corners too (`signoff sim bench/crossings.toml
 div2_duty`), and gives 50.04, 50.41 and 49.98 % at tt, ss and ff.

@@ -180,6 +180,13 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   period over 13 rises in 12 ns and its restart deck over 153 in 140 ns, which a DCO near 1 GHz does not
   reach; both runs are longer now.
 
+- On the extracted DCO the model's locked peak-to-peak agreement read 23.8 % at tt in the CI run of
+  61ea4d8 (with the 15 nm bit-7 quarter) and 53.8 % at ss in the run of 6a2345f (without it), where the
+  model's one 16-cycle window gave 4.35 ps against 9.42 ps on transistors. The same bench moved every
+  model band by −0.1 to +0.1 ps and got 4.32 to 10.17 ps (median 8.37) at ss, so the window turns on
+  where a fine-code carry falls, as in the notes on the model against the locked run below. Settling
+  agrees within 7.7 %. The row stands in `signoff/pending` with its figure.
+
 ## Output path
 
 - The first divide-by-2 and output buffer gave 51.0 to 52.5 % duty at 500 MHz, because the balanced
