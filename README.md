@@ -73,8 +73,9 @@ CPU times here move by up to a factor of two with the machine's load.
 The locked peak-to-peak agreement misses at ss. The model's one 16-cycle window read 4.35 ps against 9.42
 ps on transistors, and with every band moved by −0.1 to +0.1 ps the model reads 4.32 to 10.17 ps there,
 because where a fine-code carry falls in the window turns on the integral's fraction to a hundredth of an
-LSB (`doc/failures.md`). The row now stands in `signoff/pending` with its figure, and CI then ends in
-SIGNOFF OPEN for `bosun.toml`. Every other row in the table meets its limit.
+LSB (`doc/failures.md`). The row now stands in `signoff/pending` with its figure. The clean-clone CI run
+of 746010f, with that row listed, repeated every figure of the table, ended in SIGNOFF OPEN for
+`bosun.toml` and SIGNOFF PASS for `dco.toml`, caught all four faults and took 37.3 minutes. Every other row in the table meets its limit.
 
 Analog power and random jitter are judged at typical only. The ss and ff columns of the random-jitter row
 are printed by the model bench but not judged.

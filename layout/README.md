@@ -36,7 +36,7 @@ Then check and extract from the project's root:
     signoff run signoff/dco.toml
     signoff extract signoff/dco.toml dco
 
-The run checks DRC in Magic's full rules and in the kit's KLayout deck, matches the layout to `ip/dco.spice` in Netgen, and runs `bench/dco_high.sp` on the extraction at the three corners. The extracted netlist is written to `build/extracted/dco.spice`. The plot above comes from `make layout-plot`, which runs `layout/plot.py` with `$PYTHON_EXE`.
+The run checks DRC in Magic's full rules and in the kit's KLayout deck, matches the layout to `ip/dco.spice` in Netgen, and runs `bench/dco_high.sp` on the extraction at the three corners. The extracted netlist is written to `build/extracted/dco.spice`, and `make extracted` merges its parallel fingers and units into `build/extracted/dco_merged.spice` (`layout/merge_parallel.py`), the netlist that both configurations simulate. `layout/dco.toml` is the layout-only configuration that the Makefile extracts through, since `signoff/dco.toml` names the merged netlist. The plot above comes from `make layout-plot`, which runs `layout/plot.py` with `$PYTHON_EXE`.
 
 At ss, `layout/extract_high_c.py` extracts in Magic's high-C style, because signoff extracts at nominal C at every corner.
 
@@ -55,4 +55,4 @@ The ring nodes (ring1 to ring3, met4) and the bottom plates (bank1_0 to bank3_5,
 
 ## Extracted wiring
 
-In the extraction of commit 7558344, ring1 carries 177 fF of wiring and coupling, against 58 and 63 fF on ring2 and ring3. The fine and kick gate lines add most of the difference: 64 fF to vss, 29 fF to vdd and 54 fF to the fine and kick lines, which are held by their drivers. Note that Magic counts the coupling from met4 to the met3 bottom plate through the MIM, as if capm did not shield it. The short stubs keep this and the plate's fringe to the ring track to about 0.25 fF a unit.
+In the extraction of commit 7558344, ring1 carries 177 fF of wiring and coupling, against 58 and 63 fF on ring2 and ring3. The fine and kick gate lines add most of the difference: 64 fF to vss, 29 fF to vdd and 54 fF to the fine and kick lines, which are held by their drivers. The gate lines were then moved from met2 to minimum-width met3, which took 17 fF off ring1 (37 fF in Magic's high-C style). Note that Magic counts the coupling from met4 to the met3 bottom plate through the MIM, as if capm did not shield it. The short stubs keep this and the plate's fringe to the ring track to about 0.25 fF a unit.
