@@ -26,7 +26,7 @@ def read_capacitors(path, prefix):
 def main():
     parser = argparse.ArgumentParser(description="Rewrite a signoff extraction with Magic's high-C wiring")
     parser.add_argument("cell")
-    parser.add_argument("--signoff", default="build/signoff/dco_ring_column",
+    parser.add_argument("--signoff", default="build/signoff/dco_extract",
                         help="the --out folder of signoff extract")
     parser.add_argument("--style", default="ngspice(hrhc)")
     args = parser.parse_args()

@@ -187,6 +187,16 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   where a fine-code carry falls, as in the notes on the model against the locked run below. Settling
   agrees within 7.7 %. The row stands in `signoff/pending` with its figure.
 
+- With `extracted` set, `signoff extract signoff/dco.toml dco` refuses to run until the merged netlist
+  exists, so a clean `make all` could not make it. The Makefile extracts through `layout/dco.toml`, which
+  has the layout alone. In the CI run of 61ea4d8 the kick fault's patch no longer applied, because the
+  bit-7 change had edited its context lines in `ip/dco.spice`. It applies again since that change was
+  taken back; a change near a fault's context must be followed by a dry run of its patch.
+- At the ss corner the extracted ring1, which carries the fine and kick banks, swings only 0.06 to
+  1.47 V at the top code against a ring supply of about 1.65 V, while `out` swings rail to rail
+  (`bench/dco_high.sp` of the CI run of 746010f, extracted layout). The node's extra 115 fF of bank
+  wiring is the load that a resize for the top end's margin must take off first.
+
 ## Output path
 
 - The first divide-by-2 and output buffer gave 51.0 to 52.5 % duty at 500 MHz, because the balanced
