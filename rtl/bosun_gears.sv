@@ -11,6 +11,8 @@ module bosun_gears (
   input  logic       moving,
   input  logic       pinned,
   input  logic       coarse_rail,
+  input  logic [4:0] modulus,
+  input  logic [3:0] kick_units,
   output logic [1:0] kick_shift,
   output logic [3:0] step_shift,
   output logic       lock,
@@ -18,14 +20,17 @@ module bosun_gears (
   output logic       pinned_loss
 );
 
-  typedef enum logic [2:0] {
+  typedef enum logic [3:0] {
     ACQUIRE_32K,
     ACQUIRE_12K,
     ACQUIRE_4K,
     ACQUIRE_1K,
     LOW_GEAR,
     BOOST_4K,
-    BOOST_12K
+    BOOST_12K,
+    PULL_32K,
+    SETTLE_12K,
+    SETTLE_4K
   } gear_t;
 
   localparam logic [3:0] RUN_TOP = 4'd8;
@@ -38,6 +43,9 @@ module bosun_gears (
   // point that the residual frequency error still needs.
   localparam logic [2:0] HOLD_RUN = 3'd3;
 
+  // A second pull-in this soon after the first drops lock
+  localparam logic [7:0] PULL_WINDOW = 8'd128;
+
   gear_t      gear;
   logic       run_slow;
   logic [3:0] run_length;
@@ -47,14 +55,25 @@ module bosun_gears (
   logic [2:0] hold_count;
   logic [4:0] frame_count;
   logic [4:0] pinned_count;
+  logic [10:0] moved;
+  logic [7:0] pull_age;
 
   logic       passed;
   logic       same_sign;
   logic [3:0] run_next;
   logic       boost_loss;
   logic       boosting;
+  logic       settling;
   logic       hold_end;
   gear_t      gear_down;
+  logic [5:0] gear_multiple;
+  logic [5:0] pull_multiple;
+  logic [11:0] moved_sum;
+  logic [10:0] moved_next;
+  logic [10:0] moved_limit;
+  logic       pull_start;
+  logic       pull_loss;
+  logic       repeat_loss;
 
   // Hold a gear of acquisition while a run shows the phase still slewing
   // The K gear takes the low gear's kick and step, and its own limit cycle, with the fine code's
@@ -81,12 +100,84 @@ module bosun_gears (
       run_next = run_length + 4'd1;
   end
 
-  // Find the two losses that the gears judge
-  // The 16th passed decision of one boost, or a fine code pinned for 16 cycles of a 32-cycle
-  // frame away from the coarse rails. The pinned loss sends the sequencer back to band search.
+  // Weigh each gear's kick in K
+  // A 32K kick clips at one kick half (255 codes) from eight units up, so it counts as the
+  // whole K that fit.
+  always_comb begin
+    case (kick_units)
+      4'd8:    pull_multiple = 6'd31;
+      4'd9:    pull_multiple = 6'd28;
+      4'd10:   pull_multiple = 6'd25;
+      4'd11:   pull_multiple = 6'd23;
+      4'd12:   pull_multiple = 6'd21;
+      4'd13:   pull_multiple = 6'd19;
+      4'd14:   pull_multiple = 6'd18;
+      4'd15:   pull_multiple = 6'd17;
+      default: pull_multiple = 6'd32;
+    endcase
+
+    case (gear)
+      ACQUIRE_32K, PULL_32K:              gear_multiple = pull_multiple;
+      ACQUIRE_12K, BOOST_12K, SETTLE_12K: gear_multiple = 6'd12;
+      ACQUIRE_4K, BOOST_4K, SETTLE_4K:    gear_multiple = 6'd4;
+      default:                            gear_multiple = 6'd1;
+    endcase
+  end
+
+  // Add up the kick of the run, in K
+  assign moved_sum = {1'b0, moved} + {6'd0, gear_multiple};
+
+  always_comb begin
+    if (hold_end)
+      moved_next = 11'd0;
+    else if (!passed)
+      moved_next = moved;
+    else if (!same_sign || run_length == 4'd0)
+      moved_next = {5'd0, gear_multiple};
+    else if (moved_sum[11])
+      moved_next = 11'h7ff;
+    else
+      moved_next = moved_sum[10:0];
+  end
+
+  // Limit a pull-in to one DCO period at N, in K
+  // Each entry is 1.1 x 20 ns / (N x 2.03 ps) plus two 32K kicks, rounded up. K is at least
+  // 2.03 ps at every N and corner, so a one-period phase step lands before the limit, with 10 %
+  // for a slow 32K that the kick bank's static offset shortens and two kicks for the loop's
+  // delay. At the largest K of 3.5 ps the limit is about two periods.
+  always_comb begin
+    case (modulus)
+      5'd10:   moved_limit = 11'd1148;
+      5'd11:   moved_limit = 11'd1050;
+      5'd12:   moved_limit = 11'd968;
+      5'd13:   moved_limit = 11'd898;
+      5'd14:   moved_limit = 11'd839;
+      5'd15:   moved_limit = 11'd787;
+      5'd16:   moved_limit = 11'd742;
+      5'd17:   moved_limit = 11'd702;
+      5'd18:   moved_limit = 11'd667;
+      5'd19:   moved_limit = 11'd635;
+      5'd20:   moved_limit = 11'd606;
+      default: moved_limit = modulus < 5'd10 ? 11'd1148 : 11'd606;
+    endcase
+  end
+
+  // Find the losses that the gears judge
+  // Before lock the 16th passed decision of a boost returns to acquisition. In lock it starts a
+  // 32K pull-in, because a strike on a DCO node steps the phase by up to one DCO period and
+  // leaves the frequency alone. A frequency error that the count cannot see shows as a
+  // pull-in that runs past one period, or as a train of pull-ins as the detectors' sign flips,
+  // so lock drops on either. A fine code pinned for 16 cycles of a 32-cycle frame away from the
+  // coarse rails sends the sequencer back to band search.
   assign boosting = gear == BOOST_4K || gear == BOOST_12K;
-  assign boost_loss = active && !mismatch && !moving && boosting && passed && same_sign
+  assign settling = gear == SETTLE_12K || gear == SETTLE_4K;
+  assign pull_start = active && !mismatch && !moving && lock && passed && same_sign
+                      && ((boosting && boost_count == 4'd15) || (settling && run_next == RUN_TOP));
+  assign boost_loss = active && !mismatch && !moving && !lock && boosting && passed && same_sign
                       && boost_count == 4'd15;
+  assign repeat_loss = pull_start && pull_age < PULL_WINDOW;
+  assign pull_loss = active && !mismatch && !moving && lock && gear == PULL_32K && passed
+                     && same_sign && run_length != 4'd0 && moved_next > moved_limit;
   assign pinned_loss = active && !mismatch && !moving && lock && !coarse_rail && pinned
                        && pinned_count == 5'd15;
 
@@ -99,15 +190,16 @@ module bosun_gears (
   // integral gains more than one K while the proportional kick pulls a phase error E back rings
   // for hundreds of cycles once E passes K*K/S, which at S of 1/32 LSB is only 30 ps at tt. At
   // 1/128 LSB it is 120 to 160 ps, above a boost's overshoot. Acquisition keeps its steps, so cold
-  // start is unchanged. The two boost gears share the 4K and 12K codes with acquisition. During a
-  // band move the filter takes the mover's ladder instead.
+  // start is unchanged. The boost, the pull-in and its ladder share the 4K, 12K and 32K codes
+  // with acquisition. During a band move the filter takes the mover's ladder instead.
   always_comb begin
     case (gear)
       ACQUIRE_32K: begin kick_shift = 2'd3; step_shift = 4'd6; end
       ACQUIRE_12K: begin kick_shift = 2'd2; step_shift = 4'd4; end
       ACQUIRE_4K:  begin kick_shift = 2'd1; step_shift = 4'd3; end
-      BOOST_4K:    begin kick_shift = 2'd1; step_shift = 4'd0; end
-      BOOST_12K:   begin kick_shift = 2'd2; step_shift = 4'd0; end
+      BOOST_4K, SETTLE_4K:   begin kick_shift = 2'd1; step_shift = 4'd0; end
+      BOOST_12K, SETTLE_12K: begin kick_shift = 2'd2; step_shift = 4'd0; end
+      PULL_32K:    begin kick_shift = 2'd3; step_shift = 4'd0; end
       ACQUIRE_1K:  begin kick_shift = 2'd0; step_shift = 4'd2; end
       default:     begin kick_shift = 2'd0; step_shift = lock ? 4'd0 : 4'd2; end
     endcase
@@ -119,6 +211,7 @@ module bosun_gears (
       ACQUIRE_32K: gear_down = ACQUIRE_12K;
       ACQUIRE_12K: gear_down = ACQUIRE_4K;
       ACQUIRE_4K:  gear_down = ACQUIRE_1K;
+      SETTLE_12K:  gear_down = SETTLE_4K;
       default:     gear_down = LOW_GEAR;
     endcase
   end
@@ -138,6 +231,8 @@ module bosun_gears (
       hold_count <= 3'd0;
       frame_count <= 5'd0;
       pinned_count <= 5'd0;
+      moved <= 11'd0;
+      pull_age <= PULL_WINDOW;
     end else if (!active) begin
       // Start a warm start's boost at 12K, not at 4K like a boost from low gear. The 300 ps
       // start must arrive within the 16 passed decisions a boost may last. From 4K the loop
@@ -154,15 +249,21 @@ module bosun_gears (
       hold_count <= 3'd0;
       frame_count <= 5'd0;
       pinned_count <= 5'd0;
+      moved <= 11'd0;
+      pull_age <= PULL_WINDOW;
     end else if (moving) begin
       if (!mismatch) begin
         run_length <= 4'd0;
+        moved <= 11'd0;
         hold_count <= 3'd0;
         frame_count <= 5'd0;
         pinned_count <= 5'd0;
       end
     end else if (!mismatch) begin
       run_length <= run_next;
+      moved <= moved_next;
+      if (pull_age != PULL_WINDOW)
+        pull_age <= pull_age + 8'd1;
       if (passed) begin
         run_slow <= decision_slow;
         hold_count <= 3'd0;
@@ -178,15 +279,18 @@ module bosun_gears (
 
       if (pinned_loss) begin
         lock <= 1'b0;
-      end else if (boost_loss) begin
+      end else if (boost_loss || repeat_loss || pull_loss) begin
         gear <= ACQUIRE_32K;
         lock <= 1'b0;
         cycle_count <= 3'd0;
         lock_count <= 5'd0;
         boost_count <= 4'd0;
+      end else if (pull_start) begin
+        gear <= PULL_32K;
+        pull_age <= 8'd0;
       end else begin
         case (gear)
-          ACQUIRE_32K, ACQUIRE_12K, ACQUIRE_4K, ACQUIRE_1K: begin
+          ACQUIRE_32K, ACQUIRE_12K, ACQUIRE_4K, ACQUIRE_1K, SETTLE_12K, SETTLE_4K: begin
             if (passed && run_next >= run_limit) begin
               cycle_count <= 3'd0;
             end else if (cycle_count == 3'd7) begin
@@ -207,6 +311,14 @@ module bosun_gears (
               lock <= 1'b1;
             end else begin
               lock_count <= lock_count + 5'd1;
+            end
+          end
+
+          // Step down through 12K and 4K once the pull-in has crossed, with lock held
+          PULL_32K: begin
+            if ((passed && !same_sign && run_length != 4'd0) || hold_end) begin
+              gear <= SETTLE_12K;
+              cycle_count <= 3'd0;
             end
           end
 

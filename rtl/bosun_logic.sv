@@ -199,6 +199,8 @@ module bosun_logic (
     .moving        (moving),
     .pinned        (pinned),
     .coarse_rail   (coarse_rail),
+    .modulus       (n_a),
+    .kick_units    (kick_units),
     .kick_shift    (kick_shift),
     .step_shift    (step_shift),
     .lock          (lock),

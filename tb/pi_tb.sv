@@ -16,6 +16,9 @@ module pi_tb;
   localparam int MOVE_8K = 8;
   localparam int MOVE_4K = 9;
   localparam int BOOST_4K = 10;
+  localparam int PULL = 11;
+  localparam int SETTLE = 12;
+  localparam int SETTLE_4K = 13;
 
   localparam logic [3:0] CONTROL = 4'd0;
   localparam logic [3:0] STATUS = 4'd1;
@@ -325,9 +328,9 @@ module pi_tb;
 
   function automatic int kick_multiple(input int gear);
     case (gear)
-      G8, MOVE_PULL, MOVE_8K: return 32;
-      G4, BOOST, MOVE_4K:     return 12;
-      G2, MOVE, BOOST_4K:     return 4;
+      G8, MOVE_PULL, MOVE_8K, PULL: return 32;
+      G4, BOOST, MOVE_4K, SETTLE:   return 12;
+      G2, MOVE, BOOST_4K, SETTLE_4K: return 4;
       default:                return 1;
     endcase
   endfunction
@@ -354,11 +357,27 @@ module pi_tb;
       LOW:     return "low gear";
       BOOST:   return "boost at 12K";
       BOOST_4K: return "boost at 4K";
+      PULL:    return "pull-in at 32K";
+      SETTLE:  return "pull-in ladder at 12K";
+      SETTLE_4K: return "pull-in ladder at 4K";
       MOVE_PULL: return "band move at 8K and 64 S";
       MOVE_8K: return "band move at 8K";
       MOVE_4K: return "band move at 4K";
       default: return "band move at 2K";
     endcase
+  endfunction
+
+  // Kick that a pull-in may add up before lock falls, in K: one DCO period at N at the least K
+  // of 2.03 ps, with 10 % and two 32K kicks to spare
+  function automatic int pull_limit(input int modulus);
+    int n;
+    n = modulus < 10 ? 10 : modulus > 20 ? 20 : modulus;
+    return int'($ceil(1.1 * 20000.0 / (n * 2.03))) + 64;
+  endfunction
+
+  // A 32K kick in K, clipped to one kick half
+  function automatic int pull_multiple(input int units);
+    return 32 * units > KICK_HALF ? KICK_HALF / units : 32;
   endfunction
 
   function automatic logic [7:0] fraction_case(input int k);
@@ -438,9 +457,10 @@ module pi_tb;
     hold(8, MOVE, what);
   endtask
 
-  // Disable, load codes and start warm in lock, in the boost
-  task automatic warm_start_boost(input logic [5:0] band, input logic [15:0] integral,
-                                  input logic [15:0] units, input logic [7:0] step);
+  // Disable, load codes and start warm in lock, in the boost, at the control word's N
+  task automatic warm_start_control(input logic [5:0] band, input logic [15:0] integral,
+                                    input logic [15:0] units, input logic [7:0] step,
+                                    input logic [15:0] control);
     logic [15:0] kick_step;
     write(CONTROL, CONTROL_RESET);
     write(BAND, {10'd0, band});
@@ -449,11 +469,16 @@ module pi_tb;
     write(KICK_HIGH, units);
     write(STEP, {8'd0, step});
     write(STATUS, 16'h0102);
-    write(CONTROL, WARM_START);
+    write(CONTROL, control);
     read(KICK_STEP, kick_step);
     kick_units = table_entry(band, integral[15:8], kick_step, {units, units});
     step_size = int'(step);
     last_sign = 0;
+  endtask
+
+  task automatic warm_start_boost(input logic [5:0] band, input logic [15:0] integral,
+                                  input logic [15:0] units, input logic [7:0] step);
+    warm_start_control(band, integral, units, step, WARM_START);
   endtask
 
   // Start warm and leave the boost for the low gear with two opposite decisions, the first away
@@ -467,16 +492,36 @@ module pi_tb;
     decide(-first, BOOST, "warm start boost ended");
   endtask
 
-  // Reach 32K acquisition from a warm start through a boost that lasts 16 passed decisions
-  // The run of 24 carries on into acquisition, so the next decision of its sign restarts the
+  // Run a run of eight into a boost of sixteen, which steps up to the pull-in with lock held
+  task automatic run_to_pull(input int sign, input string what);
+    fresh_run(sign, LOW);
+    same(8, sign, LOW, {what, ", run into boost"});
+    same(8, sign, BOOST_4K, {what, ", boost"});
+    same(8, sign, BOOST, {what, ", boost"});
+    check_value({what, ", boost of sixteen, lock"}, {31'd0, lock}, 1);
+  endtask
+
+  // Pull in up to the limit of one DCO period, keeping lock, from a run that has added `moved`
+  task automatic pull_to_limit(input int sign, input int moved, input string what);
+    int count;
+    count = 0;
+    while (moved + pull_multiple(kick_units) <= pull_limit(int'(n_a))) begin
+      decide(sign, PULL, what);
+      moved += pull_multiple(kick_units);
+      count++;
+    end
+    check_value($sformatf("%s, pull-in of %0d at the limit, lock", what, count), {31'd0, lock}, 1);
+  endtask
+
+  // Reach 32K acquisition from a warm start through a pull-in that runs past one DCO period
+  // The run carries on into acquisition, so the next decision of its sign restarts the
   // step-down count.
   task automatic acquire(input logic [5:0] band, input logic [15:0] units, input logic [7:0] step);
     warm_start(band, 16'h8000, units, step);
-    fresh_run(1, LOW);
-    same(8, 1, LOW, "run into boost");
-    same(8, 1, BOOST_4K, "boost to loss");
-    same(8, 1, BOOST, "boost to loss");
-    check_value("boost of sixteen, lock", {31'd0, lock}, 0);
+    run_to_pull(1, "to acquisition");
+    pull_to_limit(1, 136, "to acquisition");
+    decide(1, PULL, "to acquisition, pull-in past one period");
+    check_value("pull-in past one period, lock", {31'd0, lock}, 0);
   endtask
 
   task automatic check_reset_values(input string what);
@@ -853,20 +898,24 @@ module pi_tb;
     decide(1, BOOST_4K, "period 16 ended");
     check_value("square patterns, lock", {31'd0, lock}, 1);
 
-    // Lose lock when a boost lasts sixteen passed decisions
-    $display("pi_tb: loss of lock on a long boost");
+    // Step up to a pull-in when a boost lasts sixteen passed decisions, and lose lock when the
+    // pull-in passes one DCO period
+    $display("pi_tb: loss of lock on a long pull-in");
     write(STATUS, 16'h0002);
     fresh_run(-1, LOW);
     same(8, -1, LOW, "run into boost");
     same(8, -1, BOOST_4K, "boost");
     hold(2, BOOST, "boost hold");
     same(7, -1, BOOST, "boost");
-    check_value("boost of fifteen, lock", {31'd0, lock}, 1);
-    check_register(STATUS, 16'h00c1, "boost of fifteen, STATUS");
     decide(-1, BOOST, "boost of sixteen");
-    check_value("boost of sixteen, lock", {31'd0, lock}, 0);
+    check_value("boost of sixteen, lock", {31'd0, lock}, 1);
+    check_register(STATUS, 16'h00c1, "boost of sixteen, STATUS");
+    pull_to_limit(-1, 136, "long pull-in");
+    check_register(STATUS, 16'h00c1, "pull-in at the limit, STATUS");
+    decide(-1, PULL, "pull-in past one period");
+    check_value("pull-in past one period, lock", {31'd0, lock}, 0);
     tick();
-    check_register(STATUS, 16'h00c2, "boost of sixteen, STATUS");
+    check_register(STATUS, 16'h00c2, "pull-in past one period, STATUS");
     decide(-1, G8, "after loss of lock");
     decide(1, G8, "after loss of lock");
     write(STATUS, 16'h0100);
@@ -889,18 +938,101 @@ module pi_tb;
     decide(-1, LOW, "after the 12K boost");
     check_value("after the ladder, lock", {31'd0, lock}, 1);
 
-    // Keep the warm start's boost at 12K and drop lock at its 16th passed decision
+    // Keep the warm start's boost at 12K and step up to the pull-in at its 16th passed decision
     $display("pi_tb: warm start boost at 12K");
     warm_start_boost(6'd20, 16'h8000, 16'h2222, 8'd2);
     same(10, -1, BOOST, "warm start boost");
     decide(1, BOOST, "warm start boost ended");
     decide(1, LOW, "after the warm start boost");
     warm_start_boost(6'd20, 16'h8000, 16'h2222, 8'd2);
-    same(15, -1, BOOST, "long warm start boost");
-    check_value("warm start boost of fifteen, lock", {31'd0, lock}, 1);
-    decide(-1, BOOST, "warm start boost of sixteen");
-    check_value("warm start boost of sixteen, lock", {31'd0, lock}, 0);
-    decide(-1, G8, "after the warm start boost of sixteen");
+    same(16, -1, BOOST, "long warm start boost");
+    check_value("warm start boost of sixteen, lock", {31'd0, lock}, 1);
+    pull_to_limit(-1, 16 * 12, "warm start pull-in");
+    decide(-1, PULL, "warm start pull-in past one period");
+    check_value("warm start pull-in past one period, lock", {31'd0, lock}, 0);
+    decide(-1, G8, "after the warm start pull-in");
+
+    // Step a pull-in down through 12K and 4K with lock held once it has crossed
+    $display("pi_tb: pull-in ladder");
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd2);
+    run_to_pull(1, "ladder");
+    same(5, 1, PULL, "ladder, pull-in");
+    decide(-1, PULL, "ladder, pull-in crossed");
+    alternate(3, SETTLE, "ladder at 12K");
+    hold(1, SETTLE, "ladder hold at 12K");
+    same(3, last_sign > 0 ? -1 : 1, SETTLE, "ladder at 12K, run of three");
+    decide(last_sign > 0 ? -1 : 1, SETTLE, "ladder at 12K, eighth counted cycle");
+    same(4, last_sign > 0 ? -1 : 1, SETTLE_4K, "ladder at 4K, run of four restarts the count");
+    alternate(7, SETTLE_4K, "ladder at 4K");
+    decide(last_sign > 0 ? -1 : 1, SETTLE_4K, "ladder at 4K, eighth counted cycle");
+    check_value("after the pull-in ladder, lock", {31'd0, lock}, 1);
+    alternate(4, LOW, "after the pull-in ladder");
+
+    // End a pull-in on three holds
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd2);
+    run_to_pull(-1, "holds");
+    decide(-1, PULL, "holds, pull-in");
+    hold(3, PULL, "holds in the pull-in");
+    alternate(8, SETTLE, "holds, ladder at 12K");
+    alternate(8, SETTLE_4K, "holds, ladder at 4K");
+    decide(last_sign > 0 ? -1 : 1, LOW, "holds, after the ladder");
+    check_value("pull-in ended by holds, lock", {31'd0, lock}, 1);
+
+    // Lose lock at a second pull-in from the ladder within 128 cycles of the first
+    $display("pi_tb: second pull-in");
+    warm_start(6'd20, 16'h8000, 16'h2222, 8'd2);
+    run_to_pull(1, "second from the ladder");
+    decide(1, PULL, "second from the ladder, pull-in");
+    decide(-1, PULL, "second from the ladder, pull-in crossed");
+    same(7, 1, SETTLE, "second from the ladder, run of seven");
+    check_value("run of seven in the ladder, lock", {31'd0, lock}, 1);
+    decide(1, SETTLE, "second from the ladder, run of eight");
+    check_value("run of eight in the ladder, lock", {31'd0, lock}, 0);
+    decide(1, G8, "after the second pull-in");
+
+    // Lose lock at a second pull-in from a boost 128 cycles after the first, and keep it one
+    // cycle later. The holds in low gear clear the run, so the second boost starts afresh.
+    for (int late = 0; late < 2; late++) begin
+      warm_start(6'd20, 16'h8000, 16'h2222, 8'd2);
+      run_to_pull(1, "second from a boost, first");
+      decide(-1, PULL, "second from a boost, first crossed");
+      alternate(8, SETTLE, "second from a boost, ladder at 12K");
+      alternate(8, SETTLE_4K, "second from a boost, ladder at 4K");
+      hold(87 + late, LOW, "second from a boost, low gear");
+      same(8, -1, LOW, "second from a boost, run into boost");
+      same(8, -1, BOOST_4K, "second from a boost, boost");
+      same(7, -1, BOOST, "second from a boost, boost");
+      check_value($sformatf("second pull-in %0d cycles after the first, boost of fifteen, lock",
+                            128 + late), {31'd0, lock}, 1);
+      decide(-1, BOOST, "second from a boost, boost of sixteen");
+      check_value($sformatf("second pull-in %0d cycles after the first, lock", 128 + late),
+                  {31'd0, lock}, late);
+      decide(-1, late == 1 ? PULL : G8, "after the second pull-in from a boost");
+    end
+
+    // Return to acquisition from a boost of sixteen before lock
+    acquire(6'd20, 16'h2222, 8'd4);
+    alternate(8, G8, "before lock, ladder 32K");
+    alternate(8, G4, "before lock, ladder 12K");
+    alternate(8, G2, "before lock, ladder 4K");
+    alternate(8, G1, "before lock, ladder 1K");
+    fresh_run(1, LOW);
+    same(8, 1, LOW, "before lock, run into boost");
+    same(8, 1, BOOST_4K, "before lock, boost");
+    same(8, 1, BOOST, "before lock, boost");
+    check_value("before lock, boost of sixteen, lock", {31'd0, lock}, 0);
+    decide(1, G8, "before lock, after the boost of sixteen");
+
+    // Count a clipped 32K as the K that fit, and allow more of it at N = 10
+    $display("pi_tb: pull-in limit at N = 10");
+    warm_start_control(6'd20, 16'h8000, 16'haaaa, 8'd2, 16'h002b);
+    check_value("N = 10 warm start, n_a", {27'd0, n_a}, 10);
+    decide(-1, BOOST, "N = 10 warm start boost");
+    decide(1, BOOST, "N = 10 warm start boost ended");
+    run_to_pull(1, "N = 10");
+    pull_to_limit(1, 136, "N = 10");
+    decide(1, PULL, "N = 10, pull-in past one period");
+    check_value("N = 10, pull-in past one period, lock", {31'd0, lock}, 0);
 
     // End a boost on three holds in a row, and start the next run afresh
     $display("pi_tb: boost ended by holds");
