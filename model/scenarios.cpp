@@ -115,4 +115,12 @@ void cold_start(Loop& loop, int modulus, double first_rise) {
     loop.write(Registers::control, Registers::control_word(true, false, modulus));
 }
 
+void dco_phase_step(Loop& loop, double periods) {
+    loop.delay_output(periods * loop.dco_period());
+}
+
+void frequency_step(Loop& loop, double error) {
+    loop.scale_periods(1 + error / loop.parameters().ref_period);
+}
+
 }  // namespace bosun::model

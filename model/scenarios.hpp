@@ -39,4 +39,12 @@ std::vector<bosun::PhasePoint> bench_run(Loop& loop, double first, int cycles, i
 // Cold start from reset with the REF stream from first_rise
 void cold_start(Loop& loop, int modulus, double first_rise);
 
+// Output phase step of a number of DCO periods at the present time, positive late, as a strike on
+// a DCO node gives
+void dco_phase_step(Loop& loop, double periods);
+
+// Frequency step from the present time: every DCO period scaled so that N of them at lock miss
+// REF by `error` a REF cycle, positive slow
+void frequency_step(Loop& loop, double error);
+
 }  // namespace bosun::model

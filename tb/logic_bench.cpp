@@ -300,6 +300,130 @@ std::string wrong_warm_start(const Parameters& parameters) {
     return "";
 }
 
+// Every kick weight of the parameters times a factor
+Parameters kick_scaled(const Parameters& parameters, double factor) {
+    Parameters result = parameters;
+    result.kick_unit *= factor;
+    for (double& bit : result.kick_slow_bits)
+        bit *= factor;
+    for (double& bit : result.kick_fast_bits)
+        bit *= factor;
+    for (auto& [phase, shift] : result.kick_glitch_table)
+        shift *= factor;
+    return result;
+}
+
+// Low-gear K of a locked run from its smallest kick after `from`, seconds a REF cycle
+double low_gear_k(const Loop& loop, int modulus, double from) {
+    int steps = 0;
+    for (const auto& [time, kick] : loop.trace().kicks)
+        if (time >= from && kick != 0 && (steps == 0 || std::abs(kick) < steps))
+            steps = std::abs(kick);
+    return steps * modulus * loop.parameters().kick_unit_at(loop.codes().coarse);
+}
+
+// A strike on a DCO node in lock: one DCO period of phase in either direction must leave lock
+// set and settle within 50 ps of the phase before the step in 1.5 us. With `smallest_k` the kick
+// is scaled to 2.03 ps a REF cycle, the least that the kick table gives.
+std::string period_step(const Parameters& parameters, int modulus, bool smallest_k) {
+    Parameters fit = parameters;
+    if (smallest_k) {
+        Loop probe(parameters);
+        double first = warm_start(probe, modulus, 0, parameters.switch_a);
+        probe.run_until(first + 300 * parameters.ref_period);
+        double k = low_gear_k(probe, modulus, first + 100 * parameters.ref_period);
+        if (k <= 0)
+            return "no low-gear kick to scale";
+        fit = kick_scaled(parameters, 2.03 * ps / k);
+    }
+    for (double periods : {1.0, -1.0}) {
+        Loop loop(fit);
+        double first = warm_start(loop, modulus, 0, fit.switch_a);
+        loop.run_until(first + 300 * fit.ref_period);
+        double stepped = loop.now();
+        double k = low_gear_k(loop, modulus, first + 100 * fit.ref_period);
+        dco_phase_step(loop, periods);
+        loop.run_until(stepped + 10 * us);
+
+        auto errors = phase_errors(loop.trace().ref_rises, loop.trace().fb_a_rises, fit.switch_a, fit.ref_period);
+        double centre = mean_error(errors, stepped - 100 * fit.ref_period, stepped);
+        double recovery = 10 * us;
+        try {
+            recovery = recovery_time(errors, stepped, centre, 50 * ps);
+        } catch (const Error&) {
+        }
+        char text[120];
+        std::snprintf(text, sizeof text, "step %+.0f period, K %.2f ps, settled in %.2f us, ", periods, k / ps,
+                      recovery / us);
+        std::string state = text + describe(loop);
+        if (lock_losses(loop.trace().lock, first) > 0)
+            return "lock fell: " + state;
+        if (recovery > 1.5 * us)
+            return "not settled in 1.5 us: " + state;
+        std::fprintf(stderr, "logic-bench: %s\n", state.c_str());
+    }
+    return "";
+}
+
+// Time from `from` to the first fall of lock, or -1
+double lock_fall(const Loop& loop, double from) {
+    for (const Transition& change : loop.trace().lock)
+        if (change.time > from && !change.level)
+            return change.time - from;
+    return -1;
+}
+
+// A frequency error in lock that the 64-cycle count may not see: lock must fall within 2.5 us
+// for every error of 40 to 400 ps a REF cycle, either way
+std::string frequency_loss(const Parameters& parameters, int modulus) {
+    double slowest = 0;
+    std::string worst;
+    for (double error : {40, 70, 100, 150, 200, 250, 300, 350, 400})
+        for (double sign : {1.0, -1.0}) {
+            Loop loop(parameters);
+            double first = warm_start(loop, modulus, 0, parameters.switch_a);
+            loop.run_until(first + 300 * parameters.ref_period);
+            double stepped = loop.now();
+            frequency_step(loop, sign * error * ps);
+            loop.run_until(stepped + 2.5 * us);
+            double fall = lock_fall(loop, stepped);
+            char text[80];
+            std::snprintf(text, sizeof text, "%+.0f ps a REF cycle, ", sign * error);
+            if (fall < 0)
+                return "lock held 2.5 us at " + std::string(text) + describe(loop);
+            if (fall > slowest) {
+                slowest = fall;
+                worst = text;
+            }
+        }
+    std::fprintf(stderr, "logic-bench: slowest fall of lock %.2f us, at %s\n", slowest / us,
+                 worst.substr(0, worst.size() - 2).c_str());
+    return "";
+}
+
+// Warm start at a band off the codes of lock: lock must fall within 2.5 us, and at N = 10 a band
+// is under the 312 ps a REF cycle that the frequency count can see
+std::string band_off(const Parameters& parameters, int modulus, int bands) {
+    Setting setting = setting_for(parameters, modulus / parameters.ref_period);
+    int coarse = setting.coarse + bands;
+    if (coarse < 0 || coarse > 63)
+        return "no band " + std::to_string(coarse);
+    int integral = static_cast<int>(std::lround(setting.fine * 256));
+    Loop loop(parameters);
+    double first = warm_start_at(loop, modulus, coarse, integral, parameters.switch_a,
+                                 learned_step(parameters, setting.coarse, parameters.ref_period / modulus));
+    double error = modulus * (parameters.period(coarse, integral >> 8, 0, kick_half) - parameters.ref_period / modulus);
+    loop.run_until(first + 2.5 * us);
+    double fall = lock_fall(loop, first);
+    char text[120];
+    std::snprintf(text, sizeof text, "band %d for %d, %+.0f ps a REF cycle, ", coarse, setting.coarse, error / ps);
+    std::string state = text + describe(loop);
+    if (fall < 0)
+        return "lock held 2.5 us: " + state;
+    std::fprintf(stderr, "logic-bench: %slock fell after %.2f us\n", text, fall / us);
+    return "";
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -338,6 +462,15 @@ int main(int argc, char** argv) {
         {"30 % divider duty at N = 10", [](const Parameters& p) { return duty(p, 0.3, 10); }},
         {"70 % divider duty at N = 10", [](const Parameters& p) { return duty(p, 0.7, 10); }},
         {"warm start 10 % off", wrong_warm_start},
+        {"one-period phase step at N = 10", [](const Parameters& p) { return period_step(p, 10, false); }},
+        {"one-period phase step at N = 20", [](const Parameters& p) { return period_step(p, 20, false); }},
+        {"one-period phase step at N = 10, K 2.03 ps", [](const Parameters& p) { return period_step(p, 10, true); }},
+        {"one-period phase step at N = 20, K 2.03 ps", [](const Parameters& p) { return period_step(p, 20, true); }},
+        {"warm start one band fast at N = 10", [](const Parameters& p) { return band_off(p, 10, -1); }},
+        {"warm start one band slow at N = 10", [](const Parameters& p) { return band_off(p, 10, 1); }},
+        {"warm start three bands fast at N = 20", [](const Parameters& p) { return band_off(p, 20, -3); }},
+        {"frequency errors of 40 to 400 ps at N = 10", [](const Parameters& p) { return frequency_loss(p, 10); }},
+        {"frequency errors of 40 to 400 ps at N = 20", [](const Parameters& p) { return frequency_loss(p, 20); }},
     };
 
     int failures = 0;

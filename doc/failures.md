@@ -313,6 +313,14 @@ Each entry gives the symptom, its cause and the fix, in the order met.
 - A pi_tb case at coarse 63 found `lock` still set after 160 cycles, because the edge counter was still
   busy with a window from the case before. The test now disables the loop and waits before its warm
   start. A count in flight at a warm start delays the first judged window by up to 64 cycles.
+- A one-period phase step at N = 10 with K scaled to 2.03 ps dropped lock 0.8 µs into the pull-in,
+  with the phase still 690 ps out. The table of pull-in limits had no entry for N = 10, which fell to the
+  default of N = 20 (606 K against 1148 K). N = 10 now has its own entry.
+- A warm start three bands fast at N = 20 (2.6 ns a REF cycle) keeps `lock` for 2.85 µs, over the
+  logic bench's 2.5 µs. The error slips the divider's level past REF every few cycles, so the decisions
+  never form a run of eight and neither pull-in rule acts, and the 64-cycle count first judges a window
+  that ends about 140 cycles after the start. The gears before the pull-in rules gave the same 2.85 µs.
+  The case stays in the logic bench as a listed miss.
 
 ## Loop gain
 
