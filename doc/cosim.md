@@ -102,14 +102,23 @@ S is the STEP register, whose reset value 2 is 1/128 of a fine LSB.
 | Low gear, before lock | K | 4 S | boost at 4K on a run of eight |
 | Low gear, in lock | K | S | boost at 4K on a run of eight |
 | Boost at 4K | 4K | S | boost at 12K after eight boosted decisions, low gear as at 12K |
-| Boost at 12K | 12K | S | low gear on the first passed decision of the other sign or on three holds in a row |
+| Boost at 12K | 12K | S | low gear on the first passed decision of the other sign or on three holds in a row; in lock, pull-in at its 16th passed decision |
+| Pull-in | 32K | S | ladder at 12K on the first passed decision of the other sign or on three holds in a row |
+| Ladder at 12K | 12K | S | ladder at 4K after eight counted cycles; pull-in on a run of eight |
+| Ladder at 4K | 4K | S | low gear after eight counted cycles; pull-in on a run of eight |
 | Band move | 32K to 4K | 256 S to 8 S | low gear after four stages (see Band moves) |
 
 The integral step in lock is a quarter of the step before lock. While the kick pulls a phase error E back at K a cycle, the integral speeds or slows the DCO by E S / K a cycle (S taken in ps a REF cycle), and once that passes K the loop rings at its own slew limit for hundreds of cycles. With K of 2.5 to 3.6 ps and S of 1/32 LSB that happened from E of about 30 ps, which a boost's overshoot or a 50 ps tone reaches. At 1/128 LSB the bound is 120 to 160 ps. Acquisition and the low gear before lock keep the larger step, so cold start is not slowed.
 
 Only the low gear's K sets the loop bandwidth, because the model's widest -3 dB point comes from the smallest (10 ps) tone, which the low gear tracks. The kick per REF cycle is N times the kick per DCO period, and a band group holds different N at different corners, so the table must keep K between 2 and 3.5 ps per REF cycle at every N from 10 to 20 and every corner. Whole units of the earlier kick bank could not do that, and quarter-unit steps can. The other gears keep kicks of 4 to 32 times K: the acquisition ladder pulls in the error left by the fine search, the band move re-acquires after its integral shift, and the boost catches a phase that low gear cannot follow. Kicks above 255 steps are clipped, so 32K is 255 steps from an entry of 8 up. The 12K gear is never clipped.
 
-A boost from low gear starts at 4K and steps up to 12K after eight boosted decisions of its sign. Holds between them do not count. A boost set off by noise or a small frequency step then overshoots by 4K at most, and a large one still meets 12K before the boost's 16th passed decision drops lock. A boost from low gear pulls in 8K + 8 × 4K + 8 × 12K = 136K (about 330 ps at the smallest K of the model's warm-start bands, 2.41 ps at ss and N = 17) before that loss.
+A boost from low gear starts at 4K and steps up to 12K after eight boosted decisions of its sign. Holds between them do not count. A boost set off by noise or a small frequency step then overshoots by 4K at most, and a large one still meets 12K before the boost's 16th passed decision. A boost from low gear pulls in 8K + 8 × 4K + 8 × 12K = 136K (about 330 ps at the smallest K of the model's warm-start bands, 2.41 ps at ss and N = 17) by then. Before lock that decision returns the loop to acquisition at 32K.
+
+In lock the boost's 16th passed decision starts a pull-in at 32K instead, with `lock` held and the lock integral step, because a strike on a DCO node steps the phase by up to one DCO period (2 ns at N = 10) and leaves the frequency alone. The run's kicks are added up in K from its first decision, a clipped 32K counting as the whole K that fit in 255 steps (25 at an entry of 10). Lock drops when that sum passes the limit of N in the table below, which a one-period step at the least K of 2.03 ps stays under with 10 % and two 32K kicks to spare. A pull-in that crosses ends on a passed decision of the other sign or on three holds, and the ladder at 12K and 4K brings the loop back to low gear, stepping down as acquisition does. A run of eight in the ladder, or a 16th boosted decision, starts another pull-in, and lock drops if that comes within 128 REF cycles of the previous one. A frequency error that the count cannot see (under 312 ps a REF cycle) flips the detectors' sign before a pull-in has moved one period when it is large, and so gives a train of pull-ins, while a strike gives one.
+
+| N | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Pull-in limit, K | 1148 | 1050 | 968 | 898 | 839 | 787 | 742 | 702 | 667 | 635 | 606 |
 
 A warm start begins in the boost at 12K, so that the phase error left by the start is pulled in from the first decision. It does not climb the 4K ladder, because the locked run's 300 ps start must arrive within the boost's 16 passed decisions at every corner with the integral preset up to half an LSB off. With K of 2.6 ps (ss) to 3.1 ps (ff) at N = 20, 16 × 12K is 500 to 600 ps. In the model the warm start at 12K settles within 30 ps by cycle 12 at tt, 10 at ss and 8 at ff, and keeps lock for every preset from -0.5 to +0.5 LSB at every N. Starting it at 4K, the model lost lock at ff even with an exact preset, and at tt with the preset 0.2 LSB or more low. The first passed decision of a warm start sets the sign of its boost.
 
@@ -119,11 +128,12 @@ Three holds in a row also end a boost, in either of its gears. A hold means the 
 
 A decision is handled in the gear in force at the start of its cycle, and a gear change applies from the next decision. The eighth counted cycle is still kicked in the old gear, the ninth boosted decision is the first at 12K, and the decision that ends a boost still gets that boost's kick.
 
-Lock is lost in four ways:
+Lock is lost in five ways:
 
 | Loss | Then |
 |---|---|
-| the 16th passed decision of one boost (a run of 24) | acquisition at 32K |
+| a pull-in whose run has added up more K than the limit of N | acquisition at 32K |
+| a second pull-in within 128 REF cycles of the first | acquisition at 32K |
 | a clean frequency count in lock outside 64 ± 1 | band search |
 | a fine code pinned (integral below 0x0100 or from 0xFF00) on 16 cycles of a 32-cycle frame, away from coarse 0 and 63 | band search |
 | a write of N | band search |
