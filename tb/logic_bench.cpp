@@ -347,6 +347,7 @@ std::string period_step(const Parameters& parameters, int modulus, bool smallest
 
         auto errors = phase_errors(loop.trace().ref_rises, loop.trace().fb_a_rises, fit.switch_a, fit.ref_period);
         double centre = mean_error(errors, stepped - 100 * fit.ref_period, stepped);
+        // A phase that never stays within 50 ps keeps the run's length as its figure
         double recovery = 10 * us;
         try {
             recovery = recovery_time(errors, stepped, centre, 50 * ps);
