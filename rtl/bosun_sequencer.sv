@@ -181,10 +181,12 @@ module bosun_sequencer (
     end else if (control_write && state == OFF) begin
       // Start warm in lock from the registers, or cold from mid band
       if (control_warm) begin
+        // Judge the first window, because a warm start leaves the dividers running and a wrong
+        // band must drop lock within about 90 cycles.
         state_next = LOOP;
         enter_warm = 1'b1;
         measuring_next = 1'b0;
-        first_next = 1'b1;
+        first_next = 1'b0;
       end else begin
         state_next = WAKE;
         timer_next = 5'd0;

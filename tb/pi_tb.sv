@@ -1217,9 +1217,10 @@ module pi_tb;
       tick();
       cycles++;
     end
-    // A window left running by the previous start may delay the first one.
-    check(cycles >= 130 && cycles <= 220,
-          $sformatf("count 7 %% low, lock lost after %0d cycles, expected the second window", cycles));
+    // A warm start judges its first window. A window left running by the previous start may
+    // delay it by up to 64 cycles.
+    check(cycles >= 64 && cycles <= 150,
+          $sformatf("count 7 %% low, lock lost after %0d cycles, expected the first window", cycles));
     tick();
     check_state(SEARCH, "count 7 % low");
     check_register(STATUS, 16'h0042, "count 7 % low, STATUS");

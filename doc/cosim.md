@@ -142,7 +142,7 @@ While `mismatch` is high the gear, the run and every count of the gears (the cou
 
 ### Frequency count in lock
 
-In the loop state the edge counter runs back to back windows of 64 REF cycles. A window is judged only if `lock` was set, no band move was under way and `mismatch` stayed low for the whole window, and the first window after a start is never judged. At coarse 0 and 63 the pinned rule is off, so there a pinned fine code drops lock only through the count.
+In the loop state the edge counter runs back to back windows of 64 REF cycles. A window is judged only if `lock` was set, no band move was under way and `mismatch` stayed low for the whole window, and the first window after a cold start's divider restart is never judged. A warm start leaves the dividers running, so its first window is judged, and a warm start in a wrong band drops lock within about 90 cycles. At coarse 0 and 63 the pinned rule is off, so there a pinned fine code drops lock only through the count.
 
 ### Band moves
 

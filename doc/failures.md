@@ -320,7 +320,8 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   logic bench's 2.5 µs. The error slips the divider's level past REF every few cycles, so the decisions
   never form a run of eight and neither pull-in rule acts, and the 64-cycle count first judges a window
   that ends about 140 cycles after the start. The gears before the pull-in rules gave the same 2.85 µs.
-  The case stays in the logic bench as a listed miss.
+  The first window after a warm start was never judged, although a warm start does not restart the
+  dividers. It is judged now, and lock falls after 1.43 µs.
 
 ## Loop gain
 
