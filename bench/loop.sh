@@ -338,8 +338,7 @@ shift_bands() {
     awk -v d="$1" '$1 == "band" { printf "band %d %.6e %.6e\n", $2, $3 + d, $4 + d; next } { print }' "$2"
 }
 
-# Move the model's bands onto this deck's DCO at the last calibration code, and its detectors onto
-# this deck's switching point
+# Move the model's bands onto this deck's DCO at the last calibration code
 # The block runs drive the DCO alone, whose period differs from this deck's at the same codes by up
 # to about 1 ps (0.05 to 0.96 ps at the three corners). Left there, the model locks at another
 # fraction of the fine LSB than the transistors, and its delta-sigma pattern and locked peak to peak
@@ -347,13 +346,15 @@ shift_bands() {
 anchor=$(awk -v band="$coarse" -v f="$fine" -v p="$period_cal" '$1 == "band" && $2 == band {
     printf "%.6e", p - ($3 + ($4 - $3) * f / 255); found = 1 } END { exit !found }' "$RUN/model_parameters.txt") \
     || { echo "loop: the model's bands lack band $coarse, where the deck was calibrated" >&2; exit 1; }
-# The detectors' switching point is taken from divider B's decisions here as well, because the
-# detector's block run sees other edges and differs from it by 3 to 5 ps. Both loops are drawn
-# alike, so divider A's is taken to be the same.
-shift_bands "$anchor" "$RUN/model_parameters.txt" | awk -v s="$switch_b" '
-    $1 == "switch_a_s" || $1 == "switch_b_s" { printf "%s = %.6e\n", $1, s * 1e-12; next } { print }' \
-    > "$RUN/model_anchored.txt"
-echo "loop: the model's bands moved by $(awk -v d="$anchor" 'BEGIN { printf "%.3f", d * 1e12 }') ps onto the deck's DCO at coarse $coarse, fine $fine, and its switching points to $switch_b ps" >&2
+shift_bands "$anchor" "$RUN/model_parameters.txt" > "$RUN/model_anchored.txt"
+echo "loop: the model's bands moved by $(awk -v d="$anchor" 'BEGIN { printf "%.3f", d * 1e12 }') ps onto the deck's DCO at coarse $coarse, fine $fine" >&2
+
+# Show the model's switching points from the block run beside divider B's in this deck
+# The model keeps the block run's, so that none of its parameters is fitted on the run it is judged
+# against. Divider B's serves only the strike measurement above.
+awk -v b="$switch_b" '$1 == "switch_a_s" { a = $3 * 1e12 } $1 == "switch_b_s" { m = $3 * 1e12 }
+    END { printf "loop: switching points, block run A %.2f ps and B %.2f ps, divider B in the deck %.2f ps, B block run less deck %.2f ps\n", a, m, b, m - b }' \
+    "$RUN/model_anchored.txt" >&2
 
 # Start the model from the transistors' own initial phase error
 # The model places REF from its fitted delays, which left its first phase 1.5 to 5.9 ps off the

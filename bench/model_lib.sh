@@ -57,21 +57,22 @@ model_parameters() {
     # six cycles a band are enough for the table and keep the sweep within its CPU share
     local DCO_CYCLES=6
     local half cpu_start cpu_blocks tick fine rows kick_band kick_slow kick_fast start_max run name slow fast
-    local fine_1g span_start stop bit k value previous slope switching bracket
+    local fine_1g span_start stop bit k value previous slope switch_a switch_b bracket side
     # the shell that runs this, which is a subshell when it runs in the background
     local shell=$BASHPID
     half=$(awk -v v="$VDD" 'BEGIN { print v / 2 }')
     cpu_start=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$shell/stat)
     tick=$(getconf CLK_TCK)
 
-    # Bisect the detector's switching point beside the DCO and divider runs
+    # Bisect both detectors' switching points beside the DCO and divider runs
+    # The deck runs both loops' dividers, splits and detectors behind the REF buffer, as in the loop.
     {
         echo ".include \"$SIGNOFF_HEADER\""
         echo ".include \"$SIGNOFF_NETLIST\""
         echo ".include \"$ROOT/bench/load_inverter.spice\""
     } > "$RUN/model_cells.inc"
     cp bench/model_detector.sp "$RUN/model_detector.sp"
-    echo "$tag: bisecting the detector's switching point" >&2
+    echo "$tag: bisecting both detectors' switching points behind the dividers and the REF buffer" >&2
     run_deck model_detector.sp &
     local detector_job=$!
 
@@ -304,12 +305,23 @@ EOF
     echo "$tag: a 48-code kick line edge shifts the output by $(awk '{ g = $3 * 48e12; if (NR == 1 || g < lo) lo = g
         if (NR == 1 || g > hi) hi = g } END { printf "%.2f to %.2f", lo, hi }' "$RUN/model_glitch_lines.txt") ps over the period" >&2
 
-    # Find the detector's switching point, REF 50 % against the feedback 50 %
-    wait "$detector_job" || { echo "$tag: the detector's switching point search failed" >&2; exit 1; }
-    switching=$(read_value model_detector.log switch_s)
-    bracket=$(read_value model_detector.log bracket_s)
-    awk -v b="$bracket" 'BEGIN { exit !(b > 0 && b < 1e-12) }' \
-        || { echo "$tag: the switching point search ended with a bracket of $bracket s" >&2; exit 1; }
+    # Take each loop's switching point, the feedback's 50 % after REF's 50 % at the detectors
+    wait "$detector_job" || { echo "$tag: the switching point search failed" >&2; exit 1; }
+    awk -v tag="$tag" '$1 == "probe:" { printf "%s: switching run %d, feedback A %.2f ps after REF, early %d; B %.2f ps, early %d\n", tag, $2, $3, $4, $5, $6 }' \
+        "$RUN/model_detector.log" >&2
+    [ "$(read_value model_detector.log step_apart)" = 0 ] \
+        || { echo "$tag: the dividers' first edges are whole DCO periods apart" >&2; exit 1; }
+    [ "$(read_value model_detector.log found)" = 1 ] && [ "$(read_value model_detector.log inverted)" = 0 ] \
+        || { echo "$tag: a detector did not flip within 150 ps of divider A's edge, or flipped both ways" >&2; exit 1; }
+    [ "$(read_value model_detector.log unclear)" = 0 ] \
+        || { echo "$tag: a detector was undecided 1.5 ns after REF" >&2; exit 1; }
+    for side in a b; do
+        bracket=$(read_value model_detector.log bracket_${side}_s)
+        awk -v b="$bracket" 'BEGIN { exit !(b > 0 && b < 1e-12) }' \
+            || { echo "$tag: loop $side's switching point search ended with a bracket of $bracket s" >&2; exit 1; }
+    done
+    switch_a=$(read_value model_detector.log switch_a_s)
+    switch_b=$(read_value model_detector.log switch_b_s)
 
     cpu_blocks=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$shell/stat)
     echo "$tag: block runs $(( (cpu_blocks - cpu_start) / tick )) CPU-s at $CORNER" >&2
@@ -328,8 +340,8 @@ EOF
         cat "$RUN/model_glitch_lines.txt"
         awk '{ p[$1, $2] = $3 } END { for (k = 0; k < 64; k++) if ((k, 0) in p) printf "band %d %.6e %.6e\n", k, p[k, 0], p[k, 255] }' "$RUN/model_bands.txt"
         cat "$RUN/model_divider.result"
-        echo "switch_a_s = $switching"
-        echo "switch_b_s = $switching"
+        echo "switch_a_s = $switch_a"
+        echo "switch_b_s = $switch_b"
     } > "$RUN/model_parameters.txt"
     awk '/divider_high|delay|switch/' "$RUN/model_parameters.txt" | sed "s/^/$tag: /" >&2
 }
