@@ -298,17 +298,19 @@ Bypass was off while the coarse units' bottom plates floated, because at ff âˆ’5
 cycles and the logic's `lock` stays high throughout. `dj_pp_ps` is the peak-to-peak time-interval error of
 the DCO's rising edges against an ideal 1 ns grid over the same 16 cycles. The strike figures come from
 `bosun-meas strike`. Divider B's own switching point, against which its error is judged, is found by
-`bosun-meas switch` from detector B's decisions over the settled run, because the detector bench's figure
-differs from the one inside the deck by a few picoseconds. `analog_power_mw` is the IP's supply power over
+`bosun-meas switch` from detector B's decisions over the settled run, because a block run's figure
+differs from the one inside the deck by a few picoseconds. Only the strike figures use it. `analog_power_mw` is the IP's supply power over
 the last 16 cycles, bit drivers and output buffer (into the estimated spine root load) included, logic
 excluded.
 
 The bench also runs the model on the same scenario. Beside the code search and the locked deck, the
 model's block runs (`bench/model_lib.sh`, shared with the model bench) measure what that scenario needs at
 the corner: the bands next to 1 GHz, each kick bit's weight, the kick lines' edge shift at 17 phases and
-the start-up there, divider timing at N = 20 and the detector's switching point. The model reads such a
+the start-up there, divider timing at N = 20 and both detectors' switching points. The model reads such a
 partial table and fails if a run needs a band or modulus that it lacks. Its bands are then moved onto the
-deck's DCO at the last calibration code and its switching points onto divider B's in the deck. The model
+deck's DCO at the last calibration code. Its switching points stay those of the block run, and never come
+from the locked run that the model is compared with. The bench prints them beside divider B's from
+`bosun-meas switch`, with their difference. The model
 warm starts at its own codes for 1 GHz with the deck's kick step, from the transistors' own first phase
 error: a first model run at a 300 ps lag gives the model's first phase, and the lag is moved by its
 difference from the deck's (1.5 to 5.9 ps). Divider A is moved 5 ns into cycle 20 by as
@@ -325,7 +327,12 @@ the spread of the model's peak to peak over 21 reruns with every band moved by â
 The C++ loop model (`model/`, guide in `model/README.md`) wraps the same RTL through Verilator. The model
 bench (`bench/model.sh`) measures the DCO's band table, each kick bit's weight, the kick lines' edge
 shift against the DCO phase and the start-up, the divider's delay and duty and each detector's switching
-point at its corner, and writes them to a parameter file in its run folder. `bench/noise_lib.sh` adds the DCO's period jitter and the detectors' timing noise from device
+point at its corner, and writes them to a parameter file in its run folder. The switching points come from
+a run of both loops as they are built: a DCO-like clock through a copy of the DCO's output buffer drives
+both dividers, whose outputs reach the detectors through their splits, with the compare block and the
+logic's inputs on them, and REF comes through the REF buffer to both detectors and both dividers.
+REF is moved by bisection until each detector flips, and the switching point is the feedback's 50 %
+crossing after REF's 50 % crossing at the detectors, as the model counts it. `bench/noise_lib.sh` adds the DCO's period jitter and the detectors' timing noise from device
 noise at the same corner (`doc/noise.md`). The bench then runs cold starts, a 1 ns phase step, jitter
 transfer over 10 to 50 ps tones, the strike sweep and the locked spectrum at every N from 10 to 20, and
 the random jitter at N = 20. The logic bench (`tb/logic_bench.cpp`) runs the loops closed around the model

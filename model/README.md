@@ -39,7 +39,7 @@ The block runs of `bench/model_lib.sh` write `model_parameters.txt` in the run f
 | `band C T0 T255` | periods at fine 0 and 255, all 64 bands |
 | `divider_rise_delay_s`, `divider_fall_delay_s` | divider output delays after a DCO rising edge |
 | `divider_high N H` | output high for H DCO cycles at modulus N, N = 10 to 20 |
-| `switch_a_s`, `switch_b_s` | switching point of each loop |
+| `switch_a_s`, `switch_b_s` | switching point of each loop, from a block run of both loops' dividers, splits and detectors behind the REF buffer |
 | `dco_period_jitter_s` | white period jitter of the DCO, rms per period (optional, needed by every run with noise) |
 | `detector_noise_s` | input-referred timing noise of a detector, rms per decision (optional, given with the other) |
 
