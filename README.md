@@ -160,11 +160,15 @@ Without it the model pulled in 7 ps further in the first cycle and ran past the 
 transistors turned at once. The deck is calibrated twice, the second time at the preset's own whole
 code, because the fine bank's thermometer carries step by up to a tenth of an LSB less than their
 neighbours, and a preset taken across one left the DCO 0.13 LSB fast at tt. Before the model runs, its
-bands are moved onto the deck's DCO at the calibration code (0.02, 0.01 and −0.32 ps a period) and its
-switching points onto divider B's in the deck (2.25, 5.71 and −1.48 ps), so both sides lock at the same
-fraction of the fine LSB. The model also starts from the deck's own first phase error, which its own
-placement of REF missed by −2.3, −5.9 and +1.5 ps. Note that this
-switching point is read from divider B's decisions in the same run that the model is compared with. The
+bands are moved onto the deck's DCO at the calibration code (0.02, 0.01 and −0.32 ps a period), so both
+sides lock at the same fraction of the fine LSB. Its switching points come from the block run of both
+loops behind the REF buffer, and at tt they are 4.04 ps against 1.94 ps for divider B inside the deck.
+The model also starts from the deck's own first phase error, which its own placement of REF missed by
+−2.3, −5.9 and +1.5 ps with divider B's switching point from the deck, and by −4.0 ps at tt with the
+block run's. A switching point moved
+alike in both loops therefore moves only the model's lag. At tt the model's locked peak to peak is 5.49
+ps with the block run's switching point, with divider B's from the deck and with the earlier detector
+run's (−1.91 ps, a PWL edge through 1 kΩ and an inverter). The
 model then settles at cycle 10, 11 and 9 against 10, 12 and 9, and at tt its pull-in follows the
 transistors within 5 ps from the first cycle to cycle 10. The locked peak to peak of one 16-cycle window
 rests on where single excursions of the limit cycle fall. The loop bench therefore also reruns the model
