@@ -308,6 +308,7 @@ tie_out=$("$MEAS" tie "$RUN/loop.txt" "v(dco_out)" --level "$half" --period "$(a
 "$MEAS" phase "$RUN/loop.txt" "v(refb)" "v(fb_b)" --level "$half" --from "$t0" --out "$RUN/phase_b.txt" > /dev/null
 # Find divider B's own switching point from its detector's decisions over the settled run
 # Divider B is not struck, so every one of its cycles shows where its detector flips in this deck.
+# The strike figures judge divider B's error against it, and the model never reads it.
 settled_from=$(awk -v t0="$t0" -v tref="$TREF" 'BEGIN { printf "%.6e", t0 + 15 * tref - tref / 4 }')
 switch_out=$("$MEAS" switch "$RUN/loop.txt" "v(refb)" "v(fb_b)" early_b late_b --level "$half" --from "$settled_from" --ps) \
     || { echo "loop: divider B's switching point could not be found" >&2; exit 1; }
