@@ -162,7 +162,8 @@ code, because the fine bank's thermometer carries step by up to a tenth of an LS
 neighbours, and a preset taken across one left the DCO 0.13 LSB fast at tt. Before the model runs, its
 bands are moved onto the deck's DCO at the calibration code (0.02, 0.01 and −0.32 ps a period), so both
 sides lock at the same fraction of the fine LSB. Its switching points come from the block run of both
-loops behind the REF buffer, and at tt they are 4.04 ps against 1.94 ps for divider B inside the deck.
+loops behind the REF buffer, and at tt they are 4.04 ps against 1.94 ps for divider B inside the deck
+(8.18 and −1.52 ps for loop A at ss and ff).
 The model also starts from the deck's own first phase error, which its own placement of REF missed by
 −2.3, −5.9 and +1.5 ps with divider B's switching point from the deck, and by −4.0 ps at tt with the
 block run's. A switching point moved
