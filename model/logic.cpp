@@ -4,8 +4,13 @@
 
 #include "Vbosun_logic.h"
 #include "verilated.h"
+#ifdef BOSUN_LOGIC_TRACE
+#include "verilated_vcd_c.h"
+#endif
 
 #include <bitset>
+#include <cmath>
+#include <cstdint>
 
 namespace bosun::model {
 
@@ -38,15 +43,69 @@ bool Codes::operator==(const Codes& other) const {
            lock == other.lock && cal_fail == other.cal_fail && reg_rdata == other.reg_rdata;
 }
 
+// VCD of the logic, in picoseconds from the first evaluation it sees
+// The VCD takes one dump per instant, and the model evaluates several times at one instant, so
+// each instant is written once the next one begins. OpenSTA divides toggles by the VCD's last
+// time, so the dump starts at 0.
+#ifdef BOSUN_LOGIC_TRACE
+struct Logic::Recorder {
+    VerilatedVcdC vcd;
+    double origin = -1;
+    std::uint64_t held_time = 0;
+    bool held = false;
+
+    void advance(double time) {
+        if (origin < 0)
+            origin = time;
+        auto now = static_cast<std::uint64_t>(std::llround((time - origin) / 1e-12));
+        if (held && now > held_time)
+            vcd.dump(held_time);
+        held_time = now;
+        held = true;
+    }
+    ~Recorder() {
+        if (held)
+            vcd.dump(held_time);
+        vcd.close();
+    }
+};
+#else
+struct Logic::Recorder {};
+#endif
+
 Logic::Logic() : context(std::make_unique<VerilatedContext>()) {
+#ifdef BOSUN_LOGIC_TRACE
+    context->traceEverOn(true);
+#endif
     core = std::make_unique<Vbosun_logic>(context.get(), "bosun_logic");
 }
 
 Logic::~Logic() {
+    recorder.reset();
     core->final();
 }
 
-Codes Logic::evaluate(const LogicInputs& inputs) {
+#ifdef BOSUN_LOGIC_TRACE
+void Logic::trace(const std::string& path) {
+    recorder = std::make_unique<Recorder>();
+    core->trace(&recorder->vcd, 99);
+    recorder->vcd.open(path.c_str());
+    if (!recorder->vcd.isOpen())
+        throw Error("cannot open " + path);
+}
+#else
+void Logic::trace(const std::string&) {
+    throw Error("the logic was built without VCD tracing (BOSUN_LOGIC_TRACE)");
+}
+#endif
+
+Codes Logic::evaluate(const LogicInputs& inputs, double time) {
+#ifdef BOSUN_LOGIC_TRACE
+    if (recorder)
+        recorder->advance(time);
+#else
+    (void)time;
+#endif
     core->ref_clk = inputs.ref;
     core->rst_n = inputs.rst_n;
     core->fb_a = inputs.fb_a;

@@ -4,6 +4,7 @@
 #include "parameters.hpp"
 
 #include <memory>
+#include <string>
 
 class Vbosun_logic;
 class VerilatedContext;
@@ -37,11 +38,18 @@ public:
     Logic(const Logic&) = delete;
     Logic& operator=(const Logic&) = delete;
 
-    Codes evaluate(const LogicInputs& inputs);
+    // `time` in seconds places the evaluation in a VCD once trace() has opened one
+    Codes evaluate(const LogicInputs& inputs, double time = 0);
+
+    // Dump every net to a VCD from now on; needs a build with BOSUN_LOGIC_TRACE
+    void trace(const std::string& path);
 
 private:
+    struct Recorder;
+
     std::unique_ptr<VerilatedContext> context;
     std::unique_ptr<Vbosun_logic> core;
+    std::unique_ptr<Recorder> recorder;
 };
 
 }  // namespace bosun::model

@@ -138,16 +138,16 @@ void Loop::write(int address, int data) {
 int Loop::read(int address) {
     int before = inputs.reg_addr;
     inputs.reg_addr = address;
-    int value = logic.evaluate(inputs).reg_rdata;
+    int value = logic.evaluate(inputs, time).reg_rdata;
     inputs.reg_addr = before;
-    logic.evaluate(inputs);
+    logic.evaluate(inputs, time);
     return value;
 }
 
 // Logic
 
 void Loop::evaluate() {
-    Codes next = logic.evaluate(inputs);
+    Codes next = logic.evaluate(inputs, time);
     if (next == evaluated)
         return;
     evaluated = next;

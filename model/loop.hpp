@@ -8,6 +8,7 @@
 #include <functional>
 #include <queue>
 #include <random>
+#include <string>
 #include <utility>
 #include <vector>
 
@@ -60,6 +61,9 @@ public:
 
     void run_until(double time);
     void run_cycles(int cycles);
+
+    // Dump the logic's nets to a VCD from now on
+    void trace_logic(const std::string& path) { logic.trace(path); }
 
     // Disturbances at the present time
     void delay_output(double delay);

@@ -300,16 +300,42 @@ std::string wrong_warm_start(const Parameters& parameters) {
     return "";
 }
 
+// Dump the logic over `cycles` REF cycles of lock at N = 20, after a cold start
+// The flow's power run reads this VCD. Lock must hold over the whole dump, so that the
+// activity is that of the locked loop.
+int locked_vcd(const Parameters& parameters, const std::string& path, int cycles) {
+    Loop loop(parameters);
+    cold_start(loop, 20, 5e-9);
+    loop.run_until(20 * us);
+    if (!loop.codes().lock || loop.codes().cal_fail) {
+        std::fprintf(stderr, "logic-bench: no lock in 20 us for the VCD: %s\n", describe(loop).c_str());
+        return 1;
+    }
+    double from = loop.now();
+    loop.trace_logic(path);
+    loop.run_until(from + cycles * parameters.ref_period);
+    if (!loop.codes().lock || lock_losses(loop.trace().lock, from) > 0) {
+        std::fprintf(stderr, "logic-bench: lock fell during the VCD: %s\n", describe(loop).c_str());
+        return 1;
+    }
+    std::fprintf(stderr, "logic-bench: %d locked REF cycles from %.3f us in %s: %s\n", cycles, from / us,
+                 path.c_str(), describe(loop).c_str());
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
-    if (argc != 2) {
-        std::fprintf(stderr, "usage: logic-bench PARAMETERS\n");
+    bool vcd = argc == 4 || argc == 6;
+    if (!(argc == 2 || (vcd && std::string(argv[2]) == "--vcd" && (argc == 4 || std::string(argv[4]) == "--cycles")))) {
+        std::fprintf(stderr, "usage: logic-bench PARAMETERS [--vcd FILE [--cycles N]]\n");
         return 2;
     }
     Parameters parameters;
     try {
         parameters = read_parameters(argv[1]);
+        if (vcd)
+            return locked_vcd(parameters, argv[3], argc == 6 ? std::stoi(argv[5]) : 2000);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "logic-bench: %s\n", error.what());
         return 1;
