@@ -5,7 +5,7 @@ CMAKE_BUILD := $(BUILD)/cmake
 CORNER ?= tt_25C_1v80
 PYTHON_EXE ?= python3
 
-.PHONY: all meas model gds extracted layout-plot test test-meas test-model loop model-bench signoff crossings plots clean
+.PHONY: all meas model gds extracted layout-plot test test-meas test-model loop model-bench flow signoff crossings plots clean
 
 all: meas cosim gds extracted
 
@@ -52,6 +52,10 @@ loop: all
 # The model bench at one corner: block fits, then the model's runs
 model-bench: all
 	signoff sim signoff/bosun.toml model --corner $(CORNER) --out $(BUILD)/model/$(CORNER)
+
+# The logic through the stock OpenROAD flow, in build/flow
+flow:
+	bash flow/run.sh
 
 signoff: all
 	signoff run signoff/bosun.toml
