@@ -682,3 +682,22 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   CPU-minutes and about 135 CPU-minutes of benches in all. The resized DCO has a wider ring and header
   and larger units, the divider's restart deck reads the period over a longer first run, and REF's
   stream in the loop deck starts 40 ns later.
+
+## Stock flow
+
+- The flow's first SDC picked the decision ports with `get_clocks -of_objects`, which OpenSTA does not
+  know, and stopped at `1_synth`. The ports are now named.
+- With the register bus 4 ns after REF's rising edge the routed logic missed setup at slow by 1.00 ns,
+  from `reg_addr` through the integral's load select and the thermometer decoder into
+  `filter.fine_therm`. The bus now arrives at 2 ns, which the host's integration must meet, as the
+  flow's guide says.
+- Detailed routing at `PLACE_DENSITY = 0.60` took 10.9 minutes of a 15.6-minute flow, with 2998
+  violations (mostly met1 shorts) after its first pass. At 0.50 it took 6.6 minutes and also ended
+  with none.
+- `read_vcd` annotated only the 102 port bits, because the flattened netlist names no pin after the
+  RTL's inner nets, and the power rested on OpenSTA's propagation alone. `flow/register_activity.py`
+  now sets the activity of each flop that synthesis named after a register bit of the VCD.
+- `set_power_activity -density` reads transitions per library time unit (ns), not per second, and the
+  first per-flop activity gave 117 mW. The script now gives `-activity` per REF cycle with `-clock`.
+- OpenSTA 3 has scenes in place of corners, so `sta::find_corner` is gone: the power is read with
+  `sta::find_scene`.
