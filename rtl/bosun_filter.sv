@@ -4,6 +4,7 @@ module bosun_filter (
   input  logic        ref_clk,
   input  logic        reset_n,
   input  logic        track,
+  input  logic        lock,
   input  logic        decision_slow,
   input  logic        decision_fast,
   input  logic [3:0]  kick_units,
@@ -12,6 +13,7 @@ module bosun_filter (
   input  logic [3:0]  step_shift,
   input  logic        load,
   input  logic [15:0] load_value,
+  input  logic [15:0] kick_ratio,
   output logic [15:0] integral,
   output logic [14:0] fine_therm,
   output logic [3:0]  fine_bin,
@@ -24,6 +26,8 @@ module bosun_filter (
   localparam logic [7:0]  KICK_HALF = 8'd255;
 
   logic [7:0]  fraction_sum;
+  logic [15:0] offset_sum;
+  logic        locked;
   logic        pass_slow;
   logic        pass_fast;
   logic [8:0]  kick_wide;
@@ -35,6 +39,11 @@ module bosun_filter (
   logic [8:0]  fraction_next;
   logic        carry;
   logic [7:0]  fine_code;
+  logic [23:0] offset_exact;
+  logic [16:0] offset_next;
+  logic [8:0]  offset;
+  logic [9:0]  slow_wide;
+  logic [7:0]  slow_code;
 
   // Compare rather than convert, so that an unknown level stays unknown in simulation
   function automatic logic [14:0] thermometer(input logic [3:0] level);
@@ -68,27 +77,42 @@ module bosun_filter (
                        : pass_fast ? (lowered[16] ? 16'h0000 : lowered[15:0])
                        : integral;
 
-  // Dither the fine LSB from the fraction
+  // Dither the fine LSB from the fraction outside lock
+  assign locked = track && lock;
   assign fraction_next = {1'b0, fraction_sum} + {1'b0, integral_next[7:0]};
-  assign carry = track && fraction_next[8];
+  assign carry = track && !locked && fraction_next[8];
   assign fine_code = carry && integral_next[15:8] != 8'hff ? integral_next[15:8] + 8'd1
                                                           : integral_next[15:8];
+
+  // Carry the fraction on the slow kick half in lock
+  // The ratio is kick codes per fine LSB in 8.8, so the product's top byte is whole kick codes
+  // and the two bytes below it are dithered. The offset follows integral_next, so a load or a band
+  // move takes its new fraction in the same cycle.
+  assign offset_exact = integral_next[7:0] * kick_ratio;
+  assign offset_next = {1'b0, offset_sum} + {1'b0, offset_exact[15:0]};
+  assign offset = locked ? {1'b0, offset_exact[23:16]} + {8'd0, offset_next[16]} : 9'd0;
+
+  // Add a slow kick on top of the offset, clipped to the half
+  assign slow_wide = {1'b0, offset} + (pass_slow ? {2'b00, kick_size} : 10'd0);
+  assign slow_code = slow_wide > {2'b00, KICK_HALF} ? KICK_HALF : slow_wide[7:0];
 
   // Register the codes at REF fall
   always_ff @(negedge ref_clk or negedge reset_n) begin
     if (!reset_n) begin
       integral <= INTEGRAL_RESET;
       fraction_sum <= 8'd0;
+      offset_sum <= 16'd0;
       fine_therm <= thermometer(INTEGRAL_RESET[15:12]);
       fine_bin <= INTEGRAL_RESET[11:8];
       kick_slow <= 8'd0;
       kick_fast <= KICK_HALF;
     end else begin
       integral <= integral_next;
-      fraction_sum <= track ? fraction_next[7:0] : 8'd0;
+      fraction_sum <= track && !locked ? fraction_next[7:0] : 8'd0;
+      offset_sum <= locked ? offset_next[15:0] : 16'd0;
       fine_therm <= thermometer(fine_code[7:4]);
       fine_bin <= fine_code[3:0];
-      kick_slow <= pass_slow ? kick_size : 8'd0;
+      kick_slow <= slow_code;
       kick_fast <= pass_fast ? KICK_HALF - kick_size : KICK_HALF;
     end
   end

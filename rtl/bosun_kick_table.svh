@@ -22,3 +22,8 @@ localparam logic [15:0] KICK_STEP_RESET = 16'h5300;
 // A carry switches the larger units' extra plate and wiring in, which adds about the same LSB at
 // every corner, so it is taken off before the step scales the load.
 localparam logic [47:0] KICK_CARRY_EXCESS = {8'd16, 8'd14, 8'd12, 8'd8, 8'd4, 8'd0};
+
+// Fine LSB in kick codes, 8.8, that carries the integral's fraction on the slow half in lock
+// Both banks are MOS gates on ring1, so the ratio reads 12.4 to 12.7 at the three corners and
+// needs no trim. A 5 % error leaves a step of 0.05 LSB where the fine code carries.
+localparam logic [15:0] KICK_RATIO_RESET = 16'h0c80;

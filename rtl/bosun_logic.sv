@@ -43,6 +43,7 @@ module bosun_logic (
   logic [7:0]  step;
   logic [3:0]  resync_threshold;
   logic [3:0]  kick_units;
+  logic [15:0] kick_ratio;
 
   logic        count_start;
   logic        count_busy;
@@ -138,7 +139,8 @@ module bosun_logic (
     .n_b              (n_b),
     .kick_table       (kick_table),
     .step             (step),
-    .resync_threshold (resync_threshold)
+    .resync_threshold (resync_threshold),
+    .kick_ratio       (kick_ratio)
   );
 
   bosun_counter counter (
@@ -256,6 +258,7 @@ module bosun_logic (
     .ref_clk       (ref_clk),
     .reset_n       (reset_n),
     .track         (running),
+    .lock          (lock),
     .decision_slow (slow),
     .decision_fast (fast),
     .kick_units    (kick_units),
@@ -264,6 +267,7 @@ module bosun_logic (
     .step_shift    (filter_step_shift),
     .load          (integral_load),
     .load_value    (integral_value),
+    .kick_ratio    (kick_ratio),
     .integral      (integral),
     .fine_therm    (fine_therm),
     .fine_bin      (fine_bin),

@@ -27,7 +27,8 @@ module bosun_regs (
   output logic [4:0]  n_b,
   output logic [31:0] kick_table,
   output logic [7:0]  step,
-  output logic [3:0]  resync_threshold
+  output logic [3:0]  resync_threshold,
+  output logic [15:0] kick_ratio
 );
 
   // The header also holds the constants of the kick lookup.
@@ -45,6 +46,7 @@ module bosun_regs (
   localparam logic [3:0] ADDR_RESYNC = 4'd7;
   localparam logic [3:0] ADDR_BAND_STEP = 4'd8;
   localparam logic [3:0] ADDR_KICK_STEP = 4'd9;
+  localparam logic [3:0] ADDR_KICK_RATIO = 4'd10;
   localparam logic [4:0] N_RESET = 5'd20;
 
   logic        enable;
@@ -86,6 +88,7 @@ module bosun_regs (
       kick_high <= KICK_TABLE_RESET[31:16];
       step <= 8'd2;  // S, the integral step in lock: 2/256 = 1/128 LSB
       resync_threshold <= 4'd8;
+      kick_ratio <= KICK_RATIO_RESET;
     end else if (reg_we) begin
       case (reg_addr)
         ADDR_CONTROL: begin
@@ -98,6 +101,7 @@ module bosun_regs (
         ADDR_KICK_HIGH: kick_high <= reg_wdata;
         ADDR_STEP:      step <= reg_wdata[7:0];
         ADDR_RESYNC:    resync_threshold <= reg_wdata[3:0];
+        ADDR_KICK_RATIO: kick_ratio <= reg_wdata;
         default: ;
       endcase
     end
@@ -145,6 +149,7 @@ module bosun_regs (
       ADDR_RESYNC:    reg_rdata = {resync_count, 4'd0, resync_threshold};
       ADDR_BAND_STEP: reg_rdata = band_step;
       ADDR_KICK_STEP: reg_rdata = kick_step;
+      ADDR_KICK_RATIO: reg_rdata = kick_ratio;
       default:        reg_rdata = 16'd0;
     endcase
   end

@@ -88,7 +88,9 @@ stimulus=(
 # arm (both dividers), clear and cal_fail, checked 6 ns after that REF fall. The warm start
 # begins in the boost, so the slow decision at fall 10 and the fast one that ends the boost at
 # fall 11 both take 12K of the table's entry 7, which holds 8 (96 of the 255 steps of a kick
-# half): band 42 at the reset kick step of 83 LSB and fine 100 is a load of 3586 LSB. clear toggles at
+# half): band 42 at the reset kick step of 83 LSB and fine 100 is a load of 3586 LSB. In lock the
+# fine code stays at 100 and the fraction 1/2 rides on the slow half as 6.25 codes at the reset
+# ratio, 7 at every fourth fall from fall 12, under the kicks too. clear toggles at
 # every fall from the fifth, once the reset synchroniser has let go. arm rises at the eighth
 # consecutive fall with mismatch high (falls 10 to 17) and at no other. A write of N at fall
 # 18 drops lock at fall 19 and restarts the search at mid band. The cold start from fall 22
@@ -98,12 +100,12 @@ stimulus=(
 checks=(
     "2 0 32 128 0 255 20 0 0 0 0"
     "8 1 42 100 0 255 20 1 0 0 0"
-    "9 1 42 100 0 255 20 1 0 1 0"
-    "10 1 42 101 96 255 20 1 0 0 0"
-    "11 1 42 100 0 159 20 1 0 1 0"
-    "12 1 42 101 0 255 20 1 0 0 0"
-    "16 1 42 101 0 255 20 1 0 0 0"
-    "17 1 42 100 0 255 20 1 1 1 0"
+    "9 1 42 100 6 255 20 1 0 1 0"
+    "10 1 42 100 102 255 20 1 0 0 0"
+    "11 1 42 100 6 159 20 1 0 1 0"
+    "12 1 42 100 7 255 20 1 0 0 0"
+    "16 1 42 100 7 255 20 1 0 0 0"
+    "17 1 42 100 6 255 20 1 1 1 0"
     "18 1 32 128 0 255 13 1 0 0 0"
     "19 1 32 128 0 255 13 0 0 1 0"
     "21 0 32 128 0 255 20 0 0 1 0"

@@ -27,6 +27,7 @@ module pi_tb;
   localparam logic [3:0] RESYNC = 4'd7;
   localparam logic [3:0] BAND_STEP = 4'd8;
   localparam logic [3:0] KICK_STEP = 4'd9;
+  localparam logic [3:0] KICK_RATIO = 4'd10;
 
   localparam int KICK_HALF = 255;
 
@@ -87,6 +88,7 @@ module pi_tb;
   int  kick_units = 1;
   int  step_size = 2;
   int  last_sign = 0;
+  int  kick_ratio = int'(KICK_RATIO_RESET);
   int  arm_spacing[16];
   int  search_band = -1;
   logic [15:0] settled_step;
@@ -374,6 +376,26 @@ module pi_tb;
     endcase
   endfunction
 
+  // Check the slow half against a kick on top of the fraction's offset in lock
+  // The offset is the fraction times KICK_RATIO in whole kick codes. Its remainder is dithered,
+  // so one code more is also right whenever there is a remainder.
+  task automatic check_slow_half(input string what, input int kick, input logic [7:0] fraction,
+                                 input bit locked);
+    int product;
+    int expected;
+    bit dithered;
+    product = locked ? int'(fraction) * kick_ratio : 0;
+    expected = kick + product / 65536;
+    dithered = product % 65536 != 0;
+    if (expected > KICK_HALF)
+      expected = KICK_HALF;
+    check((^kick_slow) !== 1'bx && (int'(kick_slow) == expected
+                                     || (dithered && expected < KICK_HALF
+                                         && int'(kick_slow) == expected + 1)),
+          $sformatf("%s, kick_slow is %0d, expected %0d%s", what, kick_slow, expected,
+                    dithered && expected < KICK_HALF ? " or one more" : ""));
+  endtask
+
   // Apply one decision (+1 slow, -1 fast, 0 hold) and check kick and integral
   task automatic decide(input int sign, input int gear, input string what);
     logic [15:0] start_value;
@@ -381,6 +403,8 @@ module pi_tb;
     int kick;
     int expected;
     bit locked;
+    logic [2:0] state;
+    read_state(state);
     read(INTEGRAL, start_value);
     locked = lock;
     slow = sign > 0;
@@ -398,11 +422,11 @@ module pi_tb;
     if (expected > 65535)
       expected = 65535;
 
-    check_value($sformatf("%s, %s, kick_slow", what, gear_name(gear)), {24'd0, kick_slow},
-                sign > 0 ? kick : 0);
+    read(INTEGRAL, end_value);
+    check_slow_half($sformatf("%s, %s", what, gear_name(gear)), sign > 0 ? kick : 0,
+                    end_value[7:0], locked && state == 3'(LOOP));
     check_value($sformatf("%s, %s, kick_fast", what, gear_name(gear)), {24'd0, kick_fast},
                 sign < 0 ? KICK_HALF - kick : KICK_HALF);
-    read(INTEGRAL, end_value);
     check_value($sformatf("%s, %s, integral", what, gear_name(gear)), {16'd0, end_value},
                 expected);
     if (sign != 0)
@@ -505,7 +529,8 @@ module pi_tb;
     check_register(RESYNC, 16'd8, {what, ", RESYNC"});
     check_register(BAND_STEP, 16'h5800, {what, ", BAND_STEP"});
     check_register(KICK_STEP, KICK_STEP_RESET, {what, ", KICK_STEP"});
-    for (int address = 10; address < 16; address++)
+    check_register(KICK_RATIO, KICK_RATIO_RESET, {what, ", KICK_RATIO"});
+    for (int address = 11; address < 16; address++)
       check_register(4'(address), 16'd0, $sformatf("%s, register %0d", what, address));
   endtask
 
@@ -608,6 +633,8 @@ module pi_tb;
     write(KICK_STEP, 16'h5a3c);
     check_register(KICK_STEP, 16'h5a3c, "KICK_STEP");
     check_register(BAND_STEP, 16'h6400, "BAND_STEP of group 1 after a KICK_STEP write");
+    write(KICK_RATIO, 16'hc3a5);
+    check_register(KICK_RATIO, 16'hc3a5, "KICK_RATIO");
     write(CONTROL, 16'hffac);
     check_register(CONTROL, 16'h002c, "CONTROL");
     check_value("CONTROL, n_a", {27'd0, n_a}, 11);
@@ -615,7 +642,7 @@ module pi_tb;
     check_value("CONTROL, dco_en", {31'd0, dco_en}, 0);
     write(STATUS, 16'hfffd);
     check_register(STATUS, 16'h0000, "STATUS");
-    for (int address = 10; address < 16; address++) begin
+    for (int address = 11; address < 16; address++) begin
       write(4'(address), 16'hffff);
       check_register(4'(address), 16'd0, $sformatf("register %0d", address));
     end
@@ -625,6 +652,7 @@ module pi_tb;
     write(BAND, 16'h0011);
     write(BAND_STEP, 16'h5000);
     write(KICK_STEP, KICK_STEP_RESET);
+    write(KICK_RATIO, KICK_RATIO_RESET);
     fb_mode = FB_REF;
 
     // Start warm from the band and integral registers
@@ -647,9 +675,13 @@ module pi_tb;
     step_size = 2;
     last_sign = 0;
     // Leave the warm start's boost after three holds, as a start in phase does
+    // In lock the fine code is the integer part, and the fraction 1/4 rides on the slow half as
+    // 3.125 kick codes.
     for (int i = 1; i <= 8; i++) begin
       hold(1, i <= 3 ? BOOST : LOW, "warm start hold");
-      check_fine($sformatf("warm start hold %0d", i), i % 4 == 0 ? 91 : 90);
+      check_fine($sformatf("warm start hold %0d", i), 90);
+      check_value($sformatf("warm start hold %0d, kick_slow", i), {24'd0, kick_slow},
+                  i == 8 ? 4 : 3);
     end
     decide(-1, LOW, "warm start in phase, first pass");
     alternate(4, LOW, "warm start pass");
@@ -691,7 +723,7 @@ module pi_tb;
       tick();
       slow = 1'b0;
       fast = 1'b0;
-      check_value($sformatf("group %0d both, kick_slow", group), {24'd0, kick_slow}, 0);
+      check_slow_half($sformatf("group %0d both", group), 0, value[7:0], 1'b1);
       check_value($sformatf("group %0d both, kick_fast", group), {24'd0, kick_fast}, KICK_HALF);
       check_register(INTEGRAL, value, $sformatf("group %0d both, INTEGRAL", group));
     end
@@ -760,30 +792,189 @@ module pi_tb;
     decide(-1, G8, "32K of entry 7, fast");
     check_value("32K of entry 7, kick_fast", {24'd0, kick_fast}, 31);
 
-    // Average the fine code over 256 holds
-    $display("pi_tb: delta-sigma average");
-    warm_start(6'd63, 16'h6400, 16'h2222, 8'd2);
+    // Average the fine code over 256 cycles out of lock
+    // STEP 0 keeps the integral still through slow decisions at 32K, whose runs hold the gear.
+    $display("pi_tb: delta-sigma average out of lock");
     for (int k = 0; k < 8; k++) begin
       logic [7:0] whole;
       logic [7:0] fraction;
       int stray;
       whole = k == 7 ? 8'hff : 8'd100;
       fraction = fraction_case(k);
+      acquire(6'd20, 16'h2222, 8'd0);
       write(INTEGRAL, {whole, fraction});
       sum = 0;
       stray = 0;
       for (int i = 0; i < 256; i++) begin
-        tick();
+        decide(1, G8, $sformatf("integral %02x.%02x out of lock", whole, fraction));
         sum += fine_code();
         if (fine_code() != int'(whole) && fine_code() != int'(whole) + 1)
           stray++;
       end
-      check_value($sformatf("integral %02x.%02x, fine code sum over 256", whole, fraction), sum,
+      check_value($sformatf("integral %02x.%02x out of lock, fine code sum over 256", whole,
+                            fraction), sum,
                   whole == 8'hff ? 256 * 255 : 256 * int'(whole) + int'(fraction));
-      check_value($sformatf("integral %02x.%02x, codes off the two nearest", whole, fraction),
-                  stray, 0);
+      check_value($sformatf("integral %02x.%02x out of lock, codes off the two nearest", whole,
+                            fraction), stray, 0);
+      check_value($sformatf("integral %02x.%02x out of lock, lock", whole, fraction),
+                  {31'd0, lock}, 0);
     end
-    check_value("after dithering, lock", {31'd0, lock}, 1);
+
+    // Hold the fine code at the integer part in lock and average the offset over 256 holds
+    // The offset's dither keeps a 16-bit remainder, so 256 holds sum to within one code of the
+    // exact product.
+    $display("pi_tb: fraction on the slow half in lock");
+    warm_start(6'd63, 16'h6400, 16'h2222, 8'd2);
+    for (int k = 0; k < 8; k++) begin
+      logic [7:0] whole;
+      logic [7:0] fraction;
+      int stray;
+      real exact;
+      whole = k == 7 ? 8'hff : 8'd100;
+      fraction = fraction_case(k);
+      write(INTEGRAL, {whole, fraction});
+      sum = 0;
+      stray = 0;
+      for (int i = 0; i < 256; i++) begin
+        decide(0, LOW, $sformatf("integral %02x.%02x in lock", whole, fraction));
+        sum += int'(kick_slow);
+        if (fine_code() != int'(whole))
+          stray++;
+      end
+      exact = real'(fraction) * real'(kick_ratio) / 256.0;
+      check(real'(sum) > exact - 1.0 && real'(sum) < exact + 1.0,
+            $sformatf("integral %02x.%02x in lock, kick_slow sum over 256 is %0d, expected %.2f",
+                      whole, fraction, sum, exact));
+      check_value($sformatf("integral %02x.%02x in lock, fine codes off the integer part", whole,
+                            fraction), stray, 0);
+    end
+    check_value("after the offset average, lock", {31'd0, lock}, 1);
+
+    // Keep the offset on the slow half at hold, under a slow kick and under a fast kick
+    // Fraction 1/2 is 6.25 kick codes at the reset ratio.
+    $display("pi_tb: kick halves with the offset");
+    warm_start(6'd20, 16'h6480, 16'h5555, 8'd2);
+    for (int i = 0; i < 4; i++) begin
+      hold(1, LOW, "offset at hold");
+      check_value("offset at hold, kick_fast", {24'd0, kick_fast}, KICK_HALF);
+      decide(1, LOW, "offset under a slow kick");
+      check(int'(kick_slow) >= 6 + kick_units, "offset under a slow kick, offset kept");
+      decide(-1, LOW, "offset under a fast kick");
+      check(int'(kick_slow) >= 6, "offset under a fast kick, offset kept");
+      check_value("offset under a fast kick, kick_fast", {24'd0, kick_fast},
+                  KICK_HALF - kick_units);
+    end
+    fresh_run(1, LOW);
+    same(8, 1, LOW, "offset, run into boost");
+    same(2, 1, BOOST_4K, "offset under a boost");
+    decide(-1, BOOST_4K, "offset under a fast boost");
+
+    // Follow an integral write with the offset in the same cycle
+    for (int k = 0; k < 8; k++) begin
+      write(INTEGRAL, {8'h64, fraction_case(k)});
+      check_slow_half($sformatf("offset after a write of 64.%02x", fraction_case(k)), 0,
+                      fraction_case(k), 1'b1);
+      decide(0, LOW, $sformatf("offset after a write of 64.%02x, hold", fraction_case(k)));
+    end
+
+    // Take a new ratio at once
+    write(KICK_RATIO, 16'h1000);
+    kick_ratio = 'h1000;
+    write(INTEGRAL, 16'h64c0);
+    check_value("ratio 16, fraction 3/4, kick_slow", {24'd0, kick_slow}, 12);
+    decide(1, LOW, "ratio 16, fraction 3/4");
+    decide(-1, LOW, "ratio 16, fraction 3/4");
+
+    // Clip the slow half at 255 with a large offset under a slow kick
+    write(KICK_RATIO, 16'hff00);
+    kick_ratio = 'hff00;
+    write(INTEGRAL, 16'h64fd);
+    check_slow_half("offset 252, hold", 0, 8'hfd, 1'b1);
+    decide(1, LOW, "offset 254 under a slow kick");
+    check_value("offset 254 under a slow kick, kick_slow", {24'd0, kick_slow}, KICK_HALF);
+    decide(-1, LOW, "offset 252 under a fast kick");
+    check(int'(kick_slow) >= 252, "offset 252 under a fast kick, offset kept");
+    write(KICK_RATIO, KICK_RATIO_RESET);
+    kick_ratio = int'(KICK_RATIO_RESET);
+
+    // Follow the integral's new fraction at a band move and through its re-acquisition
+    write(BAND_STEP, 16'h5040);
+    write(INTEGRAL, 16'hd7c0);
+    check_value("before the move, kick_slow", {24'd0, kick_slow}, 9);
+    tick();
+    check_value("fraction moved, coarse", {26'd0, coarse}, 21);
+    check_register(INTEGRAL, 16'h8780, "fraction moved, INTEGRAL");
+    check_slow_half("fraction moved", 0, 8'h80, 1'b1);
+    fresh_run(1, MOVE_PULL);
+    same(4, 1, MOVE_PULL, "fraction moved, run");
+    alternate(8, MOVE_PULL, "fraction moved, 32K and 256 S");
+    alternate(8, MOVE_8K, "fraction moved, 32K");
+    alternate(8, MOVE_4K, "fraction moved, 12K");
+    alternate(8, MOVE, "fraction moved, 4K");
+    decide(1, LOW, "after the fraction moved");
+    check_value("after the fraction moved, lock", {31'd0, lock}, 1);
+
+    // Hold the slow half at 0 out of lock, at hold and under a fast kick
+    acquire(6'd20, 16'h5555, 8'd4);
+    write(INTEGRAL, 16'h6480);
+    decide(0, G8, "out of lock, hold");
+    check_value("out of lock, hold, kick_slow", {24'd0, kick_slow}, 0);
+    decide(-1, G8, "out of lock, fast");
+    check_value("out of lock, fast, kick_slow", {24'd0, kick_slow}, 0);
+    decide(1, G8, "out of lock, slow");
+    check_value("out of lock, slow, kick_slow", {24'd0, kick_slow}, 32 * kick_units);
+
+    // Keep the mean frequency across lock rising and falling
+    // With STEP 0 the integral stays at 64.a7 through the gears and the boost. The code is read as
+    // fine LSB plus the slow half's offset over the ratio, and each window's mean must lie
+    // within 1/32 LSB of the integral.
+    $display("pi_tb: mean code across lock changes");
+    begin
+      real mean_before;
+      real mean_after;
+      real target;
+      int count;
+      acquire(6'd20, 16'h2222, 8'd0);
+      write(INTEGRAL, 16'h64a7);
+      target = real'(16'h64a7) / 256.0;
+      mean_before = 0.0;
+      count = 0;
+      while (lock !== 1'b1 && count < 200) begin
+        decide(0, lock ? LOW : G8, "holds to lock");
+        if (lock !== 1'b1) begin
+          mean_before += real'(fine_code()) + real'(kick_slow) * 256.0 / real'(kick_ratio);
+          count++;
+        end
+      end
+      check_value("holds to lock, lock", {31'd0, lock}, 1);
+      mean_before /= real'(count);
+      mean_after = 0.0;
+      for (int i = 0; i < 256; i++) begin
+        hold(1, LOW, "holds after lock");
+        mean_after += real'(fine_code()) + real'(kick_slow) * 256.0 / real'(kick_ratio);
+      end
+      mean_after /= 256.0;
+      $display("pi_tb: integral %.4f LSB, mean %.4f over %0d cycles before lock, %.4f after",
+               target, mean_before, count, mean_after);
+      check(mean_before > target - 1.0 / 32 && mean_before < target + 1.0 / 32,
+            $sformatf("mean before lock %.4f, integral %.4f", mean_before, target));
+      check(mean_after > target - 1.0 / 32 && mean_after < target + 1.0 / 32,
+            $sformatf("mean after lock %.4f, integral %.4f", mean_after, target));
+      fresh_run(1, LOW);
+      same(8, 1, LOW, "lock falling, run into boost");
+      same(8, 1, BOOST_4K, "lock falling, boost");
+      same(8, 1, BOOST, "lock falling, boost");
+      check_value("lock falling, lock", {31'd0, lock}, 0);
+      mean_after = 0.0;
+      for (int i = 0; i < 64; i++) begin
+        decide(0, G8, "holds after the loss");
+        mean_after += real'(fine_code()) + real'(kick_slow) * 256.0 / real'(kick_ratio);
+      end
+      mean_after /= 64.0;
+      $display("pi_tb: mean %.4f over 64 cycles after the loss", mean_after);
+      check(mean_after > target - 1.0 / 32 && mean_after < target + 1.0 / 32,
+            $sformatf("mean after the loss %.4f, integral %.4f", mean_after, target));
+    end
 
     // Step down the acquisition gears, holds counting
     $display("pi_tb: gear ladder");
