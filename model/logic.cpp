@@ -3,6 +3,7 @@
 #include "logic.hpp"
 
 #include "Vbosun_logic.h"
+#include "Vbosun_logic___024root.h"
 #include "verilated.h"
 
 #include <bitset>
@@ -33,7 +34,8 @@ bool arm_b(const Core& core, long) { return core.arm; }
 
 bool Codes::operator==(const Codes& other) const {
     return enable == other.enable && coarse == other.coarse && fine == other.fine &&
-           kick_slow == other.kick_slow && kick_fast == other.kick_fast && n_a == other.n_a &&
+           kick_slow == other.kick_slow && kick_fast == other.kick_fast && kick_offset == other.kick_offset &&
+           n_a == other.n_a &&
            n_b == other.n_b && arm_a == other.arm_a && arm_b == other.arm_b && clear == other.clear &&
            lock == other.lock && cal_fail == other.cal_fail && reg_rdata == other.reg_rdata;
 }
@@ -42,12 +44,16 @@ Logic::Logic() : context(std::make_unique<VerilatedContext>()) {
     core = std::make_unique<Vbosun_logic>(context.get(), "bosun_logic");
 }
 
+// Point the thread at this model's context before the model goes, because the model's scopes
+// unregister from the thread's context and another model's may be current or already gone
 Logic::~Logic() {
+    Verilated::threadContextp(context.get());
     core->final();
+    core.reset();
 }
 
 Codes Logic::evaluate(const LogicInputs& inputs) {
-    core->ref_clk = inputs.ref;
+    bool falling = core->ref_clk && !inputs.ref;
     core->rst_n = inputs.rst_n;
     core->fb_a = inputs.fb_a;
     core->fb_b = inputs.fb_b;
@@ -58,6 +64,15 @@ Codes Logic::evaluate(const LogicInputs& inputs) {
     core->reg_we = inputs.reg_we;
     core->reg_addr = inputs.reg_addr & 0xf;
     core->reg_wdata = inputs.reg_wdata & 0xffff;
+
+    // Read the offset that a REF fall is about to register, with the new inputs but REF still high
+    if (falling) {
+        core->eval();
+        kick_offset = core->rootp->bosun_logic__DOT__filter__DOT__offset;
+    }
+    if (!inputs.rst_n)
+        kick_offset = 0;
+    core->ref_clk = inputs.ref;
     core->eval();
 
     // Count the thermometer segments, each 16 LSB of load
@@ -67,6 +82,7 @@ Codes Logic::evaluate(const LogicInputs& inputs) {
     codes.fine = 16 * static_cast<int>(std::bitset<15>(core->fine_therm).count()) + core->fine_bin;
     codes.kick_slow = core->kick_slow;
     codes.kick_fast = core->kick_fast;
+    codes.kick_offset = kick_offset;
     codes.n_a = modulus_a(*core, 0);
     codes.n_b = modulus_b(*core, 0);
     codes.arm_a = arm_a(*core, 0);

@@ -22,6 +22,7 @@ struct LogicInputs {
 struct Codes {
     bool enable = false;
     int coarse = 0, fine = 0, kick_slow = 0, kick_fast = kick_half;
+    int kick_offset = 0;  // the part of kick_slow that carries the integral's fraction in lock
     int n_a = 20, n_b = 20;
     bool arm_a = false, arm_b = false, clear = false, lock = false, cal_fail = false;
     int reg_rdata = 0;
@@ -42,6 +43,7 @@ public:
 private:
     std::unique_ptr<VerilatedContext> context;
     std::unique_ptr<Vbosun_logic> core;
+    int kick_offset = 0;
 };
 
 }  // namespace bosun::model

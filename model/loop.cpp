@@ -163,8 +163,11 @@ void Loop::apply(const Codes& next) {
         record.cal_fail.push_back({time, next.cal_fail});
     if (next.coarse != before.coarse && next.enable)
         record.coarse.emplace_back(time, next.coarse);
-    if (next.kick_slow != before.kick_slow || next.kick_fast != before.kick_fast)
-        record.kicks.emplace_back(time, next.kick_slow - (kick_half - next.kick_fast));
+    // Record the decision's kick without the slow half's offset
+    int kick_before = before.kick_slow - before.kick_offset - (kick_half - before.kick_fast);
+    int kick_next = next.kick_slow - next.kick_offset - (kick_half - next.kick_fast);
+    if (kick_next != kick_before)
+        record.kicks.emplace_back(time, kick_next);
 
     // Start or stop the DCO, or move its next edge to the new period
     if (next.enable && !before.enable) {

@@ -34,7 +34,7 @@ struct Trace {
     std::vector<double> dco_edges;
     std::vector<Transition> lock, cal_fail;
     std::vector<std::pair<double, int>> coarse;
-    // Net kick in code steps, positive slow
+    // Decision kick in code steps, positive slow, without the slow half's offset
     std::vector<std::pair<double, int>> kicks;
     std::vector<double> restarts_a, restarts_b;
     int passed = 0, holds = 0, disagreements = 0;
@@ -42,7 +42,8 @@ struct Trace {
 
 // Register map of the logic
 struct Registers {
-    static constexpr int control = 0, status = 1, band = 2, integral = 3, band_step = 8, kick_step = 9;
+    static constexpr int control = 0, status = 1, band = 2, integral = 3, band_step = 8, kick_step = 9,
+                         kick_ratio = 10;
     static int control_word(bool enable, bool warm, int modulus) {
         return (enable ? 1 : 0) | (warm ? 2 : 0) | (modulus << 2);
     }

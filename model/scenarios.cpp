@@ -61,18 +61,20 @@ double warm_start(Loop& loop, int modulus, double residual, double lag, bool res
     return warm_start_at(loop, modulus, setting.coarse, std::clamp(integral, 0, 0xffff), lag, step);
 }
 
-double warm_start_at(Loop& loop, int modulus, int coarse, int integral, double lag, int kick_step) {
+double warm_start_at(Loop& loop, int modulus, int coarse, int integral, double lag, int kick_step, int kick_ratio) {
     const Parameters& parameters = loop.parameters();
 
     // Write the registers during a burst of short REF cycles; the last write enables the loop,
     // which then first acts at the stream's first falling edge
     const double burst_period = 2e-9;
-    const int burst = kick_step < 0 ? 6 : 7;
+    const int burst = 6 + (kick_step >= 0) + (kick_ratio >= 0);
     loop.reference_burst(1e-9, burst, burst_period);
     loop.write(Registers::band, coarse);
     loop.write(Registers::integral, integral);
     if (kick_step >= 0)
         loop.write(Registers::kick_step, kick_step);
+    if (kick_ratio >= 0)
+        loop.write(Registers::kick_ratio, kick_ratio);
     loop.write(Registers::control, Registers::control_word(true, true, modulus));
 
     // Let divider A rise twice, then place REF against the next feedback edge. The dividers

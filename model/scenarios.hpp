@@ -28,8 +28,10 @@ int learned_step(const Parameters& parameters, int coarse, double period);
 // written back as a previous lock would have learned it.
 double warm_start(Loop& loop, int modulus, double residual, double lag, bool restore_step = true);
 
-// Warm start at a given band and integral (8.8 fine code), and kick step when not negative
-double warm_start_at(Loop& loop, int modulus, int coarse, int integral, double lag, int kick_step = -1);
+// Warm start at a given band and integral (8.8 fine code), and kick step and kick ratio when not
+// negative
+double warm_start_at(Loop& loop, int modulus, int coarse, int integral, double lag, int kick_step = -1,
+                     int kick_ratio = -1);
 
 // The loop bench's run from a warm start whose stream begins at `first`: divider A moved by
 // `shift` DCO periods (positive late) 5 ns into REF cycle strike_cycle, up to REF cycle

@@ -131,6 +131,14 @@ void test_dco() {
          9.6 * ps, 1e-18);
     near("a low-gear flip, bit 2 up in both halves, at 0.6", glitchy.kick_glitch(28, 0.6, 0, kick_half - 4, 4, kick_half),
          0.8 * ps, 1e-18);
+    // The offset's binary carry 7 to 8 switches four lines but changes the area by one code
+    near("offset carry 7 to 8 at 0.1", glitchy.kick_glitch(28, 0.1, 7, kick_half, 8, kick_half), -0.1 * ps, 1e-18);
+    near("offset kept under a fast kick of 4 at 0.1", glitchy.kick_glitch(28, 0.1, 6, kick_half, 6, kick_half - 4),
+         0.4 * ps, 1e-18);
+    near("offset 6 to 7 under a fast kick of 4 at 0.1", glitchy.kick_glitch(28, 0.1, 6, kick_half, 7, kick_half - 4),
+         0.3 * ps, 1e-18);
+    near("slow kick of 4 on the offset at 0.1", glitchy.kick_glitch(28, 0.1, 6, kick_half, 10, kick_half), -0.4 * ps,
+         1e-18);
     fails("one glitch phase", [] { read_parameters(cases + "glitch_one_phase.txt"); }, "one kick glitch phase");
     fails("glitch phases out of order", [] { read_parameters(cases + "glitch_out_of_order.txt"); },
           "kick glitch phase 0.1 is not above the one before");
@@ -371,6 +379,30 @@ void test_lock() {
         worst = std::max(worst, std::fabs(errors[k].error));
     check("last 16 phase errors within 50 ps", worst < 50 * ps);
     std::printf("    worst of the last 16: %.1f ps\n", worst / ps);
+
+    // In lock the fraction rides on the slow half, and the trace keeps the decision's kick apart
+    Parameters typical = read_parameters(cases + "typical.txt");
+    Loop held(typical);
+    first = warm_start(held, 20, 0.5, typical.switch_a);
+    held.run_until(first + 300 * typical.ref_period);
+    int integral = held.read(Registers::integral);
+    int ratio = held.read(Registers::kick_ratio);
+    int whole = (integral & 0xff) * ratio >> 16;
+    const Codes& codes = held.codes();
+    check("lock held with the fraction on the slow half", codes.lock && lock_losses(held.trace().lock, first) == 0);
+    check("offset from the fraction and the ratio", codes.kick_offset == whole || codes.kick_offset == whole + 1);
+    check("fine code at the integral's integer part", codes.fine == integral >> 8);
+    int smallest = 0;
+    for (const auto& [time, kick] : held.trace().kicks)
+        if (time > first && kick != 0 && (smallest == 0 || std::abs(kick) < smallest))
+            smallest = std::abs(kick);
+    bool whole_kicks = smallest > 0;
+    for (const auto& [time, kick] : held.trace().kicks)
+        if (time > first && kick != 0 && std::abs(kick) % smallest != 0)
+            whole_kicks = false;
+    check("every kick a multiple of the low gear's", whole_kicks);
+    std::printf("    integral %.3f LSB, offset %d codes at ratio %.2f, low-gear kick %d codes\n", integral / 256.0,
+                codes.kick_offset, ratio / 256.0, smallest);
 }
 
 // Kick entry picked by the switched load, which follows the measured coarse step
@@ -439,9 +471,18 @@ void test_kick() {
 void test_bench() {
     Parameters p = known();
     const double dco_period = p.ref_period / 20;
+
+    // Write the set's own fine LSB in kick codes, 1.25, because the reset ratio is the DCO's 12.5
+    // and would put ten times the fraction on the slow half
+    const Band& kick_band = p.band(p.kick_band);
+    int ratio = static_cast<int>(std::lround(256 * (kick_band.fine255 - kick_band.fine0) / 255 / p.kick_unit));
+    Setting setting = setting_for(p, 20 / p.ref_period);
+    int integral = static_cast<int>(std::lround(setting.fine * 256));
+    int step = learned_step(p, setting.coarse, p.ref_period / 20);
     for (int shift : {0, 1, -1}) {
         Loop loop(p);
-        double first = warm_start(loop, 20, 0, 300 * ps);
+        double first = warm_start_at(loop, 20, setting.coarse, integral, 300 * ps, step, ratio);
+        check("set's own ratio written", loop.read(Registers::kick_ratio) == ratio);
         auto points = bench_run(loop, first, 50, 20, shift);
         bosun::Settle settle = bosun::settle(points, {20, 30 * ps, 16, dco_period});
         std::string name = "shift " + std::to_string(shift) + ": ";
