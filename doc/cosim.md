@@ -75,19 +75,23 @@ After the last step the dividers are restarted once more at the kept band and fi
 
 ## Filter
 
-Each cycle the kick bank shows that cycle's decision only.
+Each cycle the kick bank shows that cycle's decision on top of the offset, which is 0 outside lock.
 
 | Decision | `kick_slow` | `kick_fast` |
 |---|---|---|
-| slow (+1) | kick size | 255 |
-| fast (−1) | 0 | 255 − kick size |
-| hold | 0 | 255 |
+| slow (+1) | offset + kick size, clipped to 255 | 255 |
+| fast (−1) | offset | 255 − kick size |
+| hold | offset | 255 |
 
 Each kick half is an 8-bit binary code in which bit i weighs 2^i kick steps. A step is a quarter of the kick unit of the earlier 6-bit halves. The kick size is the gear's multiple of K, clipped to 255. K is an entry of the kick table, in steps (see Kick table).
 
-The integral has 8 integer and 8 fractional bits. A slow decision adds the gear's step and a fast one subtracts it, and the result saturates at 0x0000 and 0xFFFF. While the loop runs, a first-order delta-sigma modulator adds the fraction into an 8-bit accumulator at every falling edge, and the fine code is the integer part plus the carry, clipped to 255. Over any 256 holds the fine code therefore averages the integral exactly. The fine code leaves as `fine_therm[i] = (code[7:4] > i)` and `fine_bin = code[3:0]`. Outside the loop state the accumulator is cleared, the kick is at hold and the fine code is the integer part.
+The integral has 8 integer and 8 fractional bits. A slow decision adds the gear's step and a fast one subtracts it, and the result saturates at 0x0000 and 0xFFFF. The fine code leaves as `fine_therm[i] = (code[7:4] > i)` and `fine_bin = code[3:0]`.
 
-A register write to INTEGRAL, a sequencer load or a band move replaces the decision of its cycle.
+In lock the fine code is the integer part, and the fraction is carried on the slow kick half instead. The fraction times KICK_RATIO, the fine LSB in kick steps, gives the offset in 8.16 kick steps. Its integer part is held on the slow half, and a first-order delta-sigma modulator with a 16-bit accumulator adds one step whenever its remainder carries. The offset stays on the slow half under a fast kick too, because dropping it would make a fast kick K plus the offset and raise the loop's bandwidth. The fine bank and the kick bank are both MOS-gate loads on ring1, so a fine LSB is 12.4 to 12.7 kick steps at the three corners, and the reset ratio of 12.5 (0x0C80) needs no trim. An error of 5 % in the ratio leaves a step of 0.05 LSB where the fine code carries, far below K.
+
+Outside lock, while the loop runs, a first-order delta-sigma modulator adds the fraction into an 8-bit accumulator at every falling edge, and the fine code is the integer part plus the carry, clipped to 255. Over any 256 cycles the fine code therefore averages the integral exactly. Each accumulator is cleared while the other is in use. When `lock` rises or falls, the mean load therefore moves only by the ratio's error and the kick bits' departure from binary weights. With the slow bits weighed at tt in the loop bench's block runs, that is at most 0.04 LSB (0.31 ps per REF cycle at 1 GHz) at any fraction. Outside the loop state both accumulators are cleared, the kick is at hold and the fine code is the integer part.
+
+A register write to INTEGRAL, a sequencer load or a band move replaces the decision of its cycle. The offset is taken from the new integral in that same cycle, so it never lags a load or a move.
 
 ## Gears and lock
 
@@ -213,7 +217,8 @@ A write (`reg_we`, `reg_addr`, `reg_wdata`) is captured at the falling edge of R
 | 7 | RESYNC | [3:0] resynchronisation threshold, [15:8] resynchronisation count | 0x0008 | read and write; write 1 to bit 8 to clear the count |
 | 8 | BAND_STEP | [15:0] band step of the current group, 8.8 LSB | by group, 0x5800 at band 32 (see Band moves) | read and write |
 | 9 | KICK_STEP | [15:0] kick step, 8.8 LSB (see Kick table) | `KICK_STEP_RESET`, 0x5300 | read and write |
-| 10 to 15 | none | | 0x0000 | reads 0 |
+| 10 | KICK_RATIO | [15:0] fine LSB in kick steps, 8.8 (see Filter) | `KICK_RATIO_RESET`, 0x0C80 | read and write |
+| 11 to 15 | none | | 0x0000 | reads 0 |
 
 The sticky flag is set whenever `lock` falls while the DCO stays enabled, so disabling the loop does not set it. The disagreement count adds one for each cycle with `disagree` high while the DCO is enabled, and the resynchronisation count adds one for each arming by `mismatch`. Both saturate at 255. A write to BAND or INTEGRAL takes effect in any state and overrides the sequencer for that cycle.
 
