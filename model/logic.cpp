@@ -3,6 +3,7 @@
 #include "logic.hpp"
 
 #include "Vbosun_logic.h"
+#include "Vbosun_logic___024root.h"
 #include "verilated.h"
 #ifdef BOSUN_LOGIC_TRACE
 #include "verilated_vcd_c.h"
@@ -38,7 +39,8 @@ bool arm_b(const Core& core, long) { return core.arm; }
 
 bool Codes::operator==(const Codes& other) const {
     return enable == other.enable && coarse == other.coarse && fine == other.fine &&
-           kick_slow == other.kick_slow && kick_fast == other.kick_fast && n_a == other.n_a &&
+           kick_slow == other.kick_slow && kick_fast == other.kick_fast && kick_offset == other.kick_offset &&
+           n_a == other.n_a &&
            n_b == other.n_b && arm_a == other.arm_a && arm_b == other.arm_b && clear == other.clear &&
            lock == other.lock && cal_fail == other.cal_fail && reg_rdata == other.reg_rdata;
 }
@@ -80,9 +82,13 @@ Logic::Logic() : context(std::make_unique<VerilatedContext>()) {
     core = std::make_unique<Vbosun_logic>(context.get(), "bosun_logic");
 }
 
+// Point the thread at this model's context before the model goes, because the model's scopes
+// unregister from the thread's context and another model's may be current or already gone
 Logic::~Logic() {
+    Verilated::threadContextp(context.get());
     recorder.reset();
     core->final();
+    core.reset();
 }
 
 #ifdef BOSUN_LOGIC_TRACE
@@ -106,7 +112,7 @@ Codes Logic::evaluate(const LogicInputs& inputs, double time) {
 #else
     (void)time;
 #endif
-    core->ref_clk = inputs.ref;
+    bool falling = core->ref_clk && !inputs.ref;
     core->rst_n = inputs.rst_n;
     core->fb_a = inputs.fb_a;
     core->fb_b = inputs.fb_b;
@@ -117,6 +123,15 @@ Codes Logic::evaluate(const LogicInputs& inputs, double time) {
     core->reg_we = inputs.reg_we;
     core->reg_addr = inputs.reg_addr & 0xf;
     core->reg_wdata = inputs.reg_wdata & 0xffff;
+
+    // Read the offset that a REF fall is about to register, with the new inputs but REF still high
+    if (falling) {
+        core->eval();
+        kick_offset = core->rootp->bosun_logic__DOT__filter__DOT__offset;
+    }
+    if (!inputs.rst_n)
+        kick_offset = 0;
+    core->ref_clk = inputs.ref;
     core->eval();
 
     // Count the thermometer segments, each 16 LSB of load
@@ -126,6 +141,7 @@ Codes Logic::evaluate(const LogicInputs& inputs, double time) {
     codes.fine = 16 * static_cast<int>(std::bitset<15>(core->fine_therm).count()) + core->fine_bin;
     codes.kick_slow = core->kick_slow;
     codes.kick_fast = core->kick_fast;
+    codes.kick_offset = kick_offset;
     codes.n_a = modulus_a(*core, 0);
     codes.n_b = modulus_b(*core, 0);
     codes.arm_a = arm_a(*core, 0);
