@@ -1005,10 +1005,9 @@ module pi_tb;
             $sformatf("mean before lock %.4f, integral %.4f", mean_before, target));
       check(mean_after > target - 1.0 / 32 && mean_after < target + 1.0 / 32,
             $sformatf("mean after lock %.4f, integral %.4f", mean_after, target));
-      fresh_run(1, LOW);
-      same(8, 1, LOW, "lock falling, run into boost");
-      same(8, 1, BOOST_4K, "lock falling, boost");
-      same(8, 1, BOOST, "lock falling, boost");
+      run_to_pull(1, "lock falling");
+      pull_to_limit(1, 136, "lock falling");
+      decide(1, PULL, "lock falling, pull-in past one period");
       check_value("lock falling, lock", {31'd0, lock}, 0);
       mean_after = 0.0;
       for (int i = 0; i < 64; i++) begin
