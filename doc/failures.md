@@ -644,6 +644,20 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   9 against 10, 12 and 9 (`bosun-model loop` on the parameter files of the loop bench runs of
   37dfbdf).
 
+- Attempt 4: in lock the integral's fraction rides on the slow kick half as a static offset of whole
+  kick codes (the fraction times KICK_RATIO, 12.5 at reset), only the remainder below one code is
+  dithered, and the fine code stays at the integral's integer part. The fine LSB's dither at every REF
+  cycle, 7 to 9 ps per REF cycle against K of 2 to 3.5 ps, had set most of the locked peak to peak, so
+  one 16-cycle window turned on where a fine carry fell. Loop bench (schematic blocks, extracted DCO),
+  tt on 38dd1ae and ss and ff on ef70e08, which has the same logic: locked peak to peak of divider A
+  4.71, 3.99 and 5.02 ps on transistors against 4.49, 4.47 and 4.70 ps in the model (4.7, 12.1 and
+  6.3 %), settling 0, 7.7 and 0 %, and `dj_pp_ps` 7.37, 6.88 and 7.92 ps at tt, ss and ff. With every
+  band moved by -0.1 to +0.1 ps the model's window now spans 4.01 to 5.54, 3.70 to 4.91 and 4.02 to
+  5.53 ps, against 4.1 to 10.9 ps at tt and 4.32 to 10.17 ps at ss before. The model bench at tt on
+  ef70e08 reads 1.83 ps of random jitter (2.62 before) and 4.42 MHz of bandwidth at N = 13, the widest
+  N (4.10 MHz before). Its worst 16-cycle window over 2100 noiseless locked cycles is 10.65 ps, also at
+  N = 13, and 5.80 ps at N = 20.
+
 ## CI time
 
 - With the noise decks run in the background beside the block fits, the model bench printed 321
