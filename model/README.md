@@ -12,7 +12,7 @@ where T0 and T255 are the band's measured periods at fine 0 and 255 and u(c) is 
 
 Each kick line's edge also moves the next output edge at once, because the line's devices inject their channel and overlap charge into the ring node. The shift is g(φ) times the codes of the lines that rise less those that fall, over both halves, where φ is the DCO phase (0 to 1 of the period after an output edge) at which the code is applied. g is measured at 17 phases in the band of 1 GHz and interpolated around the period. At a low-gear flip both halves' bit 2 lines move the same way, so their shifts add, while a 12K boost's entry moves only the slow half's lines. The fine code is the number of thermometer segments times 16 plus the binary bits. A code change moves the next edge so that the phase already run up is kept. The DCO gives its first edge a start-up delay after `dco_en` is applied.
 
-In lock the slow half also carries the integral's fraction as an offset of a few codes (`doc/cosim.md`, Filter), which the model prices like any other slow code: each bit at its own weight, and a change of the offset by one code, such as the carry from 7 to 8, shifts the next edge by one code's g. The run's record of kicks holds each decision's kick without that offset, which the model reads from the logic just before the REF fall that registers it.
+In lock the slow half also carries the integral's fraction as an offset of a few codes (Loop logic and its co-simulation, Filter), which the model prices like any other slow code: each bit at its own weight, and a change of the offset by one code, such as the carry from 7 to 8, shifts the next edge by one code's g. The run's record of kicks holds each decision's kick without that offset, which the model reads from the logic just before the REF fall that registers it.
 
 Each divider counts DCO rising edges. Its output rises one rise delay after the edge that completes N counts and falls one fall delay after the edge that ends its high time, both measured at 1 GHz. The modulus is taken when a count completes. A divider restarts when its own `arm` was high at two successive DCO edges and REF has risen since the last REF fall: the capturing edge counts as the first, so the next output edge follows N - 1 DCO cycles later.
 
