@@ -81,14 +81,19 @@ module bosun_filter (
   assign locked = track && lock;
   assign fraction_next = {1'b0, fraction_sum} + {1'b0, integral_next[7:0]};
   assign carry = track && !locked && fraction_next[8];
-  assign fine_code = carry && integral_next[15:8] != 8'hff ? integral_next[15:8] + 8'd1
-                                                          : integral_next[15:8];
+  assign fine_code = locked ? (load ? load_value[15:8] : integral[15:8])
+                   : carry && integral_next[15:8] != 8'hff ? integral_next[15:8] + 8'd1
+                   : integral_next[15:8];
 
   // Carry the fraction on the slow kick half in lock
   // The ratio is kick codes per fine LSB in 8.8, so the product's top byte is whole kick codes
-  // and the two bytes below it are dithered. The offset follows integral_next, so a load or a band
-  // move takes its new fraction in the same cycle.
-  assign offset_exact = integral_next[7:0] * kick_ratio;
+  // and the two bytes below it are dithered. The product is taken from the registered integral,
+  // because from integral_next it would sit on the half-cycle path from the decisions. In lock the
+  // fine code therefore follows the registered integral too, so that a carry reaches both codes in
+  // the same cycle, and the integral's steps of 1/128 LSB reach the DCO one REF cycle late. A load
+  // reaches the fine code at once, because a band move changes the coarse code in the same cycle,
+  // and its fraction reaches the offset a cycle later.
+  assign offset_exact = integral[7:0] * kick_ratio;
   assign offset_next = {1'b0, offset_sum} + {1'b0, offset_exact[15:0]};
   assign offset = locked ? {1'b0, offset_exact[23:16]} + {8'd0, offset_next[16]} : 9'd0;
 

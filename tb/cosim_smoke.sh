@@ -93,7 +93,8 @@ stimulus=(
 # ratio, 7 at every fourth fall from fall 12, under the kicks too. clear toggles at
 # every fall from the fifth, once the reset synchroniser has let go. arm rises at the eighth
 # consecutive fall with mismatch high (falls 10 to 17) and at no other. A write of N at fall
-# 18 drops lock at fall 19 and restarts the search at mid band. The cold start from fall 22
+# 18 drops lock at fall 19 and restarts the search at mid band, and at fall 18 the slow half
+# still carries the old fraction, which reaches the offset a cycle after a load. The cold start from fall 22
 # waits for the frequency window left running in lock, which ends at fall 89, and then
 # spends 82 cycles on each count: coarse 8 is under trial at fall 300, and the recount at
 # coarse 0 and fine 0 raises cal_fail near fall 665.
@@ -106,7 +107,7 @@ checks=(
     "12 1 42 100 7 255 20 1 0 0 0"
     "16 1 42 100 7 255 20 1 0 0 0"
     "17 1 42 100 6 255 20 1 1 1 0"
-    "18 1 32 128 0 255 13 1 0 0 0"
+    "18 1 32 128 6 255 13 1 0 0 0"
     "19 1 32 128 0 255 13 0 0 1 0"
     "21 0 32 128 0 255 20 0 0 1 0"
     "22 1 32 128 0 255 20 0 0 0 0"

@@ -441,9 +441,10 @@ module pi_tb;
     if (expected > 65535)
       expected = 65535;
 
+    // The offset follows the integral of the cycle before the decision
     read(INTEGRAL, end_value);
     check_slow_half($sformatf("%s, %s", what, gear_name(gear)), sign > 0 ? kick : 0,
-                    end_value[7:0], locked && state == 3'(LOOP));
+                    start_value[7:0], locked && state == 3'(LOOP));
     check_value($sformatf("%s, %s, kick_fast", what, gear_name(gear)), {24'd0, kick_fast},
                 sign < 0 ? KICK_HALF - kick : KICK_HALF);
     check_value($sformatf("%s, %s, integral", what, gear_name(gear)), {16'd0, end_value},
@@ -914,9 +915,10 @@ module pi_tb;
     same(2, 1, BOOST_4K, "offset under a boost");
     decide(-1, BOOST_4K, "offset under a fast boost");
 
-    // Follow an integral write with the offset in the same cycle
+    // Follow an integral write with the offset one cycle later
     for (int k = 0; k < 8; k++) begin
       write(INTEGRAL, {8'h64, fraction_case(k)});
+      tick();
       check_slow_half($sformatf("offset after a write of 64.%02x", fraction_case(k)), 0,
                       fraction_case(k), 1'b1);
       decide(0, LOW, $sformatf("offset after a write of 64.%02x, hold", fraction_case(k)));
@@ -926,6 +928,7 @@ module pi_tb;
     write(KICK_RATIO, 16'h1000);
     kick_ratio = 'h1000;
     write(INTEGRAL, 16'h64c0);
+    tick();
     check_value("ratio 16, fraction 3/4, kick_slow", {24'd0, kick_slow}, 12);
     decide(1, LOW, "ratio 16, fraction 3/4");
     decide(-1, LOW, "ratio 16, fraction 3/4");
@@ -934,6 +937,7 @@ module pi_tb;
     write(KICK_RATIO, 16'hff00);
     kick_ratio = 'hff00;
     write(INTEGRAL, 16'h64fd);
+    tick();
     check_slow_half("offset 252, hold", 0, 8'hfd, 1'b1);
     decide(1, LOW, "offset 254 under a slow kick");
     check_value("offset 254 under a slow kick, kick_slow", {24'd0, kick_slow}, KICK_HALF);
@@ -944,12 +948,14 @@ module pi_tb;
 
     // Follow the integral's new fraction at a band move and through its re-acquisition
     write(BAND_STEP, 16'h5040);
+    // The move's own cycle still carries the written fraction, and the decisions after it check
+    // the moved one.
     write(INTEGRAL, 16'hd7c0);
-    check_value("before the move, kick_slow", {24'd0, kick_slow}, 9);
     tick();
     check_value("fraction moved, coarse", {26'd0, coarse}, 21);
     check_register(INTEGRAL, 16'h8780, "fraction moved, INTEGRAL");
-    check_slow_half("fraction moved", 0, 8'h80, 1'b1);
+    check_value("fraction moved, fine code", fine_code(), 'h87);
+    check_slow_half("fraction moved, cycle of the move", 0, 8'hc0, 1'b1);
     fresh_run(1, MOVE_PULL);
     same(4, 1, MOVE_PULL, "fraction moved, run");
     alternate(8, MOVE_PULL, "fraction moved, 32K and 256 S");
