@@ -63,6 +63,13 @@ module bosun_kick (
   assign group_wide = (load + LOAD_OFFSET) >> KICK_GROUP_SHIFT;
   assign group = group_wide > 16'd7 ? 3'd7 : group_wide[2:0];
 
-  assign kick_units = kick_table[4 * group +: 4];
+  // Register the entry, because the product above and the gears' kick sum behind it do not fit in
+  // one REF cycle at the slow corner. The kick follows a change of group one cycle late.
+  always_ff @(negedge ref_clk or negedge reset_n) begin
+    if (!reset_n)
+      kick_units <= KICK_TABLE_RESET[3:0];
+    else
+      kick_units <= kick_table[4 * group +: 4];
+  end
 
 endmodule

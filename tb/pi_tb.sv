@@ -752,6 +752,7 @@ module pi_tb;
     check_value("after disable, dco_en", {31'd0, dco_en}, 0);
 
     // Show each decision on the kick bank in every band group
+    // The entry is registered, so each change of load group is held for a cycle before a decision.
     $display("pi_tb: kick outputs");
     // A step of 64 LSB puts band 8g + 1 at fine 128 in load group g.
     warm_start(6'd42, 16'h8000, 16'h4321, 8'd2);
@@ -759,6 +760,7 @@ module pi_tb;
     write(KICK_STEP, 16'h4000);
     for (int group = 0; group < 8; group++) begin
       write(BAND, 16'(group * 8 + 1));
+      tick();
       kick_units = group + 1;
       decide(1, LOW, $sformatf("group %0d slow", group));
       decide(-1, LOW, $sformatf("group %0d fast", group));
@@ -779,31 +781,38 @@ module pi_tb;
     write(BAND, 16'd4);
     write(KICK_STEP, 16'h2000);
     write(INTEGRAL, 16'h7c00);
+    tick();
     kick_units = 1;
     decide(1, LOW, "band 4, step 32, fine 124, load 252");
     decide(-1, LOW, "band 4, step 32, fine 124, load 252");
     write(INTEGRAL, 16'h7d00);
+    tick();
     kick_units = 2;
     decide(1, LOW, "band 4, step 32, fine 125, load 253");
     decide(-1, LOW, "band 4, step 32, fine 125, load 253");
     write(KICK_STEP, 16'h1800);
+    tick();
     kick_units = 1;
     decide(1, LOW, "band 4, step 24, fine 125");
     write(INTEGRAL, 16'h7c00);
     write(KICK_STEP, 16'h2800);
+    tick();
     kick_units = 2;
     decide(1, LOW, "band 4, step 40, fine 124");
     decide(-1, LOW, "band 4, step 40, fine 124");
     write(INTEGRAL, 16'h7b00);
     write(KICK_STEP, 16'h207f);
+    tick();
     kick_units = 1;
     decide(1, LOW, "band 4, step 32.496, fine 123, load 252.98");
     write(KICK_STEP, 16'h2080);
+    tick();
     kick_units = 2;
     decide(1, LOW, "band 4, step 32.5, fine 123, load 253");
     write(BAND, 16'd63);
     write(INTEGRAL, 16'hff00);
     write(KICK_STEP, 16'hc000);
+    tick();
     kick_units = 8;
     decide(-1, LOW, "band 63, step 192, fine 255, last group");
     check_value("kick step, lock", {31'd0, lock}, 1);
