@@ -11,7 +11,10 @@ sign-off run, and ran the model at every N and short DCO decks across a coarse c
 The review of the calibrated loop at every N read the DCO with its plate paths, the compare block, the
 divider's restart capture, the kick table and the crossing records, and ran the DCO with estimated
 bottom plates, the model with the kick step scaled to the crossings' K and the divider at the cold slow
-crossing (rows 36 to 38).
+crossing (rows 36 to 38). The review of the drawn DCO read the loop bench, the strike judge and the
+layout notes, and ran the extracted DCO at the slow, cold corner with changed wiring and drive, two
+DCO-node strikes in the locked loop deck, and the model with the switching point of each block bench;
+a decision-level sketch of the revised gear rules followed (rows 39 to 44).
 Row 25 was closed with the drawn DCO, and row 27 is folded into row 18. No limit of the specification was
 eased by any fix.
 
@@ -462,6 +465,71 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        after the DCO has settled, because at ss the period read from the first 65 ns was 0.2 ps long
        and walked its aims out of the window. The pair offset is 5.01 ps at worst over ten samples
        (pair bench in the CI run of 0ead0e7)
+
+   * - 39
+     - The drawn DCO misses 1 GHz at the slow, cold corner with slow wiring. ss −55 °C 1.71 V: 936.3 MHz
+       with Magic's high-C extraction, 1037.1 MHz with the nominal one. ring1 carries 161 fF of wiring
+       (213 fF high-C) against 58 and 63 fF on the other nodes. A stage driving ring1 1.5 times wider
+       reaches 1069.5 MHz but moves f_low at ff −55 °C 1.89 V from 453.5 to 503.5 MHz.
+     - Breaks ``dco_high_end`` at a corner inside the specification's ranges, which no sign-off row
+       sees, because signoff extracts at nominal C
+     - Fine and kick banks beside the stage that drives ring1, with short gate lines; at least 1030 MHz
+       at ss −55 °C 1.71 V high-C and at most 485 MHz at ff −55 °C 1.89 V low-C
+     - DCO bench on the high-C and low-C extractions, as rows of ``bench/crossings.toml``
+     - Pending: ``crossing_dco_top_high_c`` in ``signoff/pending``
+   * - 40
+     - The locked peak to peak of one 16-cycle window is a chance figure. The same netlists on two
+       machines gave ``pp_mismatch_pct`` of 15.8, 53.8 and 8.7 % and of 20.9, 1.5 and 32.0 % at tt, ss
+       and ff. The fine LSB's dither at the REF rate (7 to 9 ps per REF cycle against K of 2 to 3.5 ps)
+       set most of the window. The model's switching point was read from divider B's decisions in the
+       run that it is compared with.
+     - ``model_pp_agreement`` passes or fails by machine
+     - In lock the integral's fraction rides on the slow kick half as a static offset (register
+       KICK_RATIO), and only its remainder below one kick code is dithered. The model's switching
+       point comes from a block run of the divider's own output stage, split and detector, with REF
+       through the REF buffer.
+     - Loop bench at three corners, with the model window's spread over band moves of ±0.1 ps
+     - STATUS40
+   * - 41
+     - A DCO strike drops lock. In the locked loop deck at tt, 2.8 pC on ring1 steps divider A by
+       +600 ps and 3.7 pC on an off plate by +294 ps; both runs end a boost of 16 decisions with the
+       phase still out, and ``lock`` falls.
+     - The single-event sweep would show lock lost on a pure phase step
+     - A boost of 16 passed decisions in lock steps up to a 32K pull-in with ``lock`` held, followed by
+       a 12K and 4K ladder. Lock drops when the pull-in has moved more than one DCO period at the
+       current N (a limit in K units for each N, for K down to 2.03 ps) or at a second pull-in within
+       128 REF cycles (row 43).
+     - Logic bench: one-period phase steps at N = 10 and 20, at the table's K and at K scaled to
+       2.03 ps; ``pi_tb`` pull-in and ladder cases; the single-event sweep's DCO strikes
+     - STATUS41
+   * - 42
+     - The strike judge zeroes its grid with DCO edges after the strike: it averages over
+       [ref[s−5], ref[s]), and the strike comes 5 ns after ref[s]. On a ring1 strike the zero moved
+       84.6 ps and the step read 517 ps against about 600 ps.
+     - Harmless on the 1.3 pC divider strike; makes the sweep's DCO rows wrong
+     - Only edges before the strike time
+     - ``bosun-meas strike`` test with a synthetic step 5 ns after a REF edge
+     - Pending with the single-event sweep (``see_sweep`` in ``signoff/pending``)
+   * - 43
+     - The first form of row 41 hides a frequency loss. At N = 10 an error above about 200 ps per REF
+       cycle flips the detector's sign before a pull-in has moved one period, while the 64-cycle count
+       reads 64 ± 1 for any error under 312 ps per REF cycle. A sketch at −300 ps per REF cycle gave 85
+       pull-ins in 60 µs with ``lock`` high until 252 µs.
+     - ``lock`` high while the loop slips cycles
+     - Lock drops at a second 32K pull-in within 128 REF cycles
+     - Logic bench: a warm start one band off at N = 10, frequency errors of 40 to 400 ps per REF
+       cycle at N = 10 and 20, and a warm start three bands fast at N = 20
+     - STATUS43
+   * - 44
+     - A fast kick would drop the fraction's offset: with the slow half at 0 under a fast kick, a fast
+       kick becomes K plus the offset. At tt, fraction 1/2, an offset of 6 codes makes a fast kick of
+       6.2 ps, and a sketch put the bandwidth at 5.0 to 5.5 MHz with an offset of 4 codes.
+     - Breaks ``loop_bandwidth`` and brings back row 40
+     - The slow half holds the offset in every state: the offset alone at hold and under a fast kick,
+       the offset plus the kick under a slow kick, saturating at 255
+     - ``pi_tb`` kick halves at hold, slow, fast and saturation, in and out of lock; model bench
+       bandwidth at every N
+     - STATUS44
 
 Found while building
 --------------------

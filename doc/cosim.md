@@ -91,7 +91,7 @@ In lock the fine code is the integer part, and the fraction is carried on the sl
 
 Outside lock, while the loop runs, a first-order delta-sigma modulator adds the fraction into an 8-bit accumulator at every falling edge, and the fine code is the integer part plus the carry, clipped to 255. Over any 256 cycles the fine code therefore averages the integral exactly. Each accumulator is cleared while the other is in use. When `lock` rises or falls, the mean load therefore moves only by the ratio's error and the kick bits' departure from binary weights. With the slow bits weighed at tt in the loop bench's block runs, that is at most 0.04 LSB (0.31 ps per REF cycle at 1 GHz) at any fraction. Outside the loop state both accumulators are cleared, the kick is at hold and the fine code is the integer part.
 
-A register write to INTEGRAL, a sequencer load or a band move replaces the decision of its cycle. The offset is taken from the new integral in that same cycle, so it never lags a load or a move.
+A register write to INTEGRAL, a sequencer load or a band move replaces the decision of its cycle. In lock the offset and the fine code are taken from the registered integral, which keeps the offset's multiplier off the half-cycle path from the decisions, so the integral's steps of 1/128 LSB reach the DCO one REF cycle late. A load reaches the fine code in its own cycle, because a band move changes the coarse code in that cycle too, and its fraction reaches the offset one cycle later.
 
 ## Gears and lock
 
@@ -196,7 +196,7 @@ K per REF cycle is T_REF C_kick / C_total, so the entry must follow the ring's t
 
     load = coarse × kick step + fine code,
 
-where the kick step is the band step in fine LSB that the logic has measured, less the carry excess of its boundary, and the fine code is the integral's integer part. The entry is that of group min(7, (load + 259) / 512), rounded down, so group g starts at 512 g − 259 LSB. KICK_LOW and KICK_HIGH hold the eight entries, and `rtl/bosun_kick_table.svh` holds their reset values and the constants. The reset values are the same at every corner, so this is a self-calibration and not a trim.
+where the kick step is the band step in fine LSB that the logic has measured, less the carry excess of its boundary, and the fine code is the integral's integer part. The entry is that of group min(7, (load + 259) / 512), rounded down, so group g starts at 512 g − 259 LSB. KICK_LOW and KICK_HIGH hold the eight entries, and `rtl/bosun_kick_table.svh` holds their reset values and the constants. The reset values are the same at every corner, so this is a self-calibration and not a trim. The entry is registered, so K follows a change of load group one REF cycle late.
 
 | Group | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|

@@ -724,3 +724,11 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   first per-flop activity gave 117 mW. The script now gives `-activity` per REF cycle with `-clock`.
 - OpenSTA 3 has scenes in place of corners, so `sta::find_corner` is gone: the power is read with
   `sta::find_scene`.
+- With the fraction's offset taken from `integral_next`, an 8 by 16 multiplier sat on the half-cycle
+  path from the decisions, and the flow's timing-driven placement reported a worst slack of −14.0 ns
+  (flow bench on 78653dd, stopped before routing). The product now comes from the registered integral,
+  and in lock the fine code does too, so that a carry reaches both codes in the same cycle.
+- The routed logic of 98bf0e0 then missed setup at slow by 4.99 ns, from `sequencer.coarse` through the
+  kick lookup's load product, the table's entry and the gears' pull-in sum into `gears.pull_age`, all
+  in one REF cycle. The table's entry is now a register, and the kick follows a change of load group one
+  cycle late.
