@@ -13,6 +13,8 @@ module bosun_filter (
   input  logic [3:0]  step_shift,
   input  logic        load,
   input  logic [15:0] load_value,
+  input  logic        move,
+  input  logic [15:0] move_value,
   input  logic [15:0] kick_ratio,
   output logic [15:0] integral,
   output logic [14:0] fine_therm,
@@ -36,6 +38,7 @@ module bosun_filter (
   logic [16:0] raised;
   logic [16:0] lowered;
   logic [15:0] integral_next;
+  logic [15:0] stepped_next;
   logic [8:0]  fraction_next;
   logic        carry;
   logic [7:0]  fine_code;
@@ -71,19 +74,22 @@ module bosun_filter (
   assign raised = {1'b0, integral} + step_wide;
   assign lowered = {1'b0, integral} - step_wide;
 
-  // A load replaces the decision of its cycle.
-  assign integral_next = load ? load_value
-                       : pass_slow ? (raised[16] ? INTEGRAL_TOP : raised[15:0])
-                       : pass_fast ? (lowered[16] ? 16'h0000 : lowered[15:0])
-                       : integral;
+  // A load or a band move replaces the decision of its cycle.
+  assign stepped_next = load ? load_value
+                      : pass_slow ? (raised[16] ? INTEGRAL_TOP : raised[15:0])
+                      : pass_fast ? (lowered[16] ? 16'h0000 : lowered[15:0])
+                      : integral;
+  assign integral_next = !load && move ? move_value : stepped_next;
 
   // Dither the fine LSB from the fraction outside lock
   assign locked = track && lock;
-  assign fraction_next = {1'b0, fraction_sum} + {1'b0, integral_next[7:0]};
+  // Band moves come only in lock, so the dither leaves them out. That keeps the mover's
+  // decision, which follows the dividers' mismatch of the same cycle, off the carry's path.
+  assign fraction_next = {1'b0, fraction_sum} + {1'b0, stepped_next[7:0]};
   assign carry = track && !locked && fraction_next[8];
-  assign fine_code = locked ? (load ? load_value[15:8] : integral[15:8])
-                   : carry && integral_next[15:8] != 8'hff ? integral_next[15:8] + 8'd1
-                   : integral_next[15:8];
+  assign fine_code = locked ? (load ? load_value[15:8] : move ? move_value[15:8] : integral[15:8])
+                   : carry && stepped_next[15:8] != 8'hff ? stepped_next[15:8] + 8'd1
+                   : stepped_next[15:8];
 
   // Carry the fraction on the slow kick half in lock
   // The ratio is kick codes per fine LSB in 8.8, so the product's top byte is whole kick codes

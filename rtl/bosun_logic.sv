@@ -106,11 +106,9 @@ module bosun_logic (
   assign pinned = integral[15:8] == 8'h00 || integral[15:8] == 8'hff;
   assign coarse_rail = coarse == 6'd0 || coarse == 6'd63;
 
-  // Load the integral from a register write, the sequencer or a band move, in that order
-  assign integral_load = integral_write || sequencer_load || move_up || move_down;
-  assign integral_value = integral_write ? reg_wdata
-                        : sequencer_load ? sequencer_value
-                        : move_integral;
+  // Load the integral from a register write or the sequencer, ahead of a band move
+  assign integral_load = integral_write || sequencer_load;
+  assign integral_value = integral_write ? reg_wdata : sequencer_value;
 
   bosun_regs registers (
     .ref_clk          (ref_clk),
@@ -269,6 +267,8 @@ module bosun_logic (
     .step_shift    (filter_step_shift),
     .load          (integral_load),
     .load_value    (integral_value),
+    .move          (move_up || move_down),
+    .move_value    (move_integral),
     .kick_ratio    (kick_ratio),
     .integral      (integral),
     .fine_therm    (fine_therm),
