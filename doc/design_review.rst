@@ -489,7 +489,11 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        point comes from a block run of the divider's own output stage, split and detector, with REF
        through the REF buffer.
      - Loop bench at three corners, with the model window's spread over band moves of ±0.1 ps
-     - STATUS40
+     - Repaired: ``pp_mismatch_pct`` 14.6, 9.1 and 6.6 % and ``dj_pp_ps`` 7.54, 6.85 and 7.88 ps at tt,
+       ss and ff; the model's window spans 3.42 to 5.49, 3.54 to 5.31 and 4.08 to 5.44 ps over band
+       moves of ±0.1 ps, against 4.77, 4.23 and 5.39 ps on transistors (clean-clone CI run of ef7a491,
+       schematic blocks and extracted DCO). The window is still one 16-cycle window of the limit
+       cycle, and its figure moves from one machine to another
    * - 41
      - A DCO strike drops lock. In the locked loop deck at tt, 2.8 pC on ring1 steps divider A by
        +600 ps and 3.7 pC on an off plate by +294 ps; both runs end a boost of 16 decisions with the
@@ -501,7 +505,9 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        128 REF cycles (row 43).
      - Logic bench: one-period phase steps at N = 10 and 20, at the table's K and at K scaled to
        2.03 ps; ``pi_tb`` pull-in and ladder cases; the single-event sweep's DCO strikes
-     - STATUS41
+     - Repaired in the logic: one-period steps at N = 10 and 20 keep ``lock`` and settle within
+       0.62 to 1.04 µs in the logic bench, also at K scaled to 2.03 ps (clean-clone CI run of ef7a491,
+       model). The DCO-node strikes on transistors wait for the single-event sweep (``see_sweep``)
    * - 42
      - The strike judge zeroes its grid with DCO edges after the strike: it averages over
        [ref[s−5], ref[s]), and the strike comes 5 ns after ref[s]. On a ring1 strike the zero moved
@@ -519,7 +525,9 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
      - Lock drops at a second 32K pull-in within 128 REF cycles
      - Logic bench: a warm start one band off at N = 10, frequency errors of 40 to 400 ps per REF
        cycle at N = 10 and 20, and a warm start three bands fast at N = 20
-     - STATUS43
+     - Repaired: lock falls within 0.57 and 0.77 µs one band off at N = 10, within 1.27 µs for every
+       error of 40 to 400 ps per REF cycle at N = 10 and 20, and within 1.43 µs three bands fast at
+       N = 20, once a warm start's first count window is judged (logic bench, model)
    * - 44
      - A fast kick would drop the fraction's offset: with the slow half at 0 under a fast kick, a fast
        kick becomes K plus the offset. At tt, fraction 1/2, an offset of 6 codes makes a fast kick of
@@ -529,7 +537,8 @@ not built yet, and the row's key stands in ``signoff/pending`` until it is.
        the offset plus the kick under a slow kick, saturating at 255
      - ``pi_tb`` kick halves at hold, slow, fast and saturation, in and out of lock; model bench
        bandwidth at every N
-     - STATUS44
+     - Repaired: ``pi_tb`` checks the slow half in every state; the model's widest bandwidth over
+       every N is 4.39, 3.84 and 4.14 MHz at tt, ss and ff (clean-clone CI run of ef7a491, model)
 
 Found while building
 --------------------

@@ -43,39 +43,47 @@ column names the sign-off bench that printed each figure.
 | Detector decision delay (≤ 1 ns) | 0.4315 | 0.6419 | 0.3379 | `detector` | schematic |
 | Pair switching-point difference, worst of 10 mismatch samples (≤ 10 ps) | 5.01 | not run | not run | `pair` (typical only) | schematic |
 | Locked run holds lock (1) | 1 | 1 | 1 | `loop` | schematic, extracted DCO |
-| Deterministic jitter, last 16 REF cycles (≤ 80 ps) | 8.70 | 13.56 | 10.47 | `loop` | schematic, extracted DCO |
+| Deterministic jitter, last 16 REF cycles (≤ 80 ps) | 7.54 | 6.85 | 7.88 | `loop` | schematic, extracted DCO |
 | REF cycles without lock after the strike (0) | 0 | 0 | 0 | `loop` | schematic, extracted DCO |
 | Wrong-sign decisions after the strike (0) | 0 | 0 | 0 | `loop` | schematic, extracted DCO |
 | Strike to the dividers' joint restart, REF cycles (≤ 10) | 7 | 7 | 7 | `loop` | schematic, extracted DCO |
-| Output edge from its pre-strike mean after the strike (≤ 100 ps) | 8.07 | 8.91 | 7.67 | `loop` | schematic, extracted DCO |
+| Output edge from its pre-strike mean after the strike (≤ 100 ps) | 4.04 | 4.76 | 5.56 | `loop` | schematic, extracted DCO |
 | Analog power at 1 GHz (≤ 14 mW with the logic, tt) | 5.27 | | | `loop` | schematic, extracted DCO |
 | Model against transistors, settling from the transistors' 300 ps start (≤ 20 %) | 0.0 | 7.7 | 0.0 | `loop` | model and transistors |
-| Model against transistors, locked peak to peak (≤ 20 %) | 15.8 | **53.8, missed** | 8.7 | `loop` | model and transistors |
-| Cold-start lock, worst case (≤ 20 µs) | 16.44 | 15.92 | 19.20 | `model` | model |
-| Recovery from a 1 ns phase step to 50 ps, worst N (≤ 3 µs) | 1.34 | 1.28 | 1.26 | `model` | model |
-| Loop bandwidth, largest over N = 10 to 20, 10 to 50 ps tones and three seeds (≤ 5 MHz) | 4.10 | 3.86 | 4.17 | `model` | model |
-| Random jitter at 1 GHz, 10 kHz to 25 MHz, estimate (≤ 15 ps rms at tt) | 2.62 | 2.83 | 2.48 | `model` | model, device-noise estimate |
-| Largest spur (stretch, ≤ −35 dBc) | −39.43 | −41.01 | −38.54 | `model` | model |
-| Loop bench CPU time, minutes (plan budget 25) | 17.86 | 16.33 | 18.81 | `loop` | measured |
+| Model against transistors, locked peak to peak (≤ 20 %) | 14.6 | 9.1 | 6.6 | `loop` | model and transistors |
+| Cold-start lock, worst case (≤ 20 µs) | 16.40 | 15.86 | 19.24 | `model` | model |
+| Recovery from a 1 ns phase step to 50 ps, worst N (≤ 3 µs) | 0.74 | 0.78 | 0.74 | `model` | model |
+| Loop bandwidth, largest over N = 10 to 20, 10 to 50 ps tones and three seeds (≤ 5 MHz) | 4.39 | 3.84 | 4.14 | `model` | model |
+| Random jitter at 1 GHz, 10 kHz to 25 MHz, estimate (≤ 15 ps rms at tt) | 1.79 | 1.90 | 1.60 | `model` | model, device-noise estimate |
+| Largest spur (stretch, ≤ −35 dBc) | −45.33 | −46.57 | −45.53 | `model` | model |
+| Loop bench CPU time, minutes (plan budget 25) | 22.86 | 22.08 | 24.53 | `loop` | measured |
+| Logic setup slack, worst of slow and fast, 5 % derate (≥ 0 ns) | 0.266 | | | `flow` | routed logic |
+| Logic hold slack, worst of slow and fast, 5 % derate (≥ 0 ns) | 0.109 | | | `flow` | routed logic |
+| Routing violations after detailed routing (0) | 0 | | | `flow` | routed logic |
+| Logic power at 50 MHz, locked-run activity (≤ 14 mW, tt) | 3.29 | | | `flow` | routed logic |
+| Analog and logic power at 1 GHz (≤ 14 mW, tt) | 8.57 | | | goal of `loop` and `flow` | schematic, extracted DCO, routed logic |
 
 The logic bench closes the loops around the model at typical and misses none of its cases
 (`logic.failures` 0), and the Icarus reset test finds 0 unknown output bits. Every figure in the table and
-in the text below comes from one `.ci/run` on a clean clone of commit 6a2345f with an empty `HOME`, unless
-the text names another run. The run ended in SIGNOFF FAIL for `bosun.toml`, on the locked peak-to-peak
-agreement at ss alone, and SIGNOFF PASS for `dco.toml` (DRC, LVS, the extracted top end at three corners
-and the layout fault). It caught all four planted faults: the detector's latch inputs swapped, divider B's
-arm read uninverted in the logic, the kick bank's cancelling NMOS left out of the DCO's drawing and
-schematic, and the via stacks under the coarse switch drains stopped at met2 in the drawing (LVS). It took
-35.2 minutes on 8 cores, over the 30 minutes aimed at, with about 129 CPU-minutes of sign-off benches as
-CI prints them (the fault reruns, 9.2 minutes, are not timed), and the CPU times in the table are its own.
-CPU times here move by up to a factor of two with the machine's load.
+in the text below comes from one `.ci/run` on a clean clone of commit ef7a491 with an empty `HOME`, unless
+the text names another run. Every row in the table meets its limit. The run ended in SIGNOFF FAIL for
+`bosun.toml` only because `signoff/pending` still listed the locked peak-to-peak agreement, which now
+passes at every corner, and because the spine is not built yet; the agreement's row was then taken off the
+list. `dco.toml` ended in SIGNOFF PASS (DRC, LVS, the extracted top end at three corners and the layout
+fault). The run caught all four planted faults: the detector's latch inputs swapped, divider B's arm read
+uninverted in the logic, the kick bank's cancelling NMOS left out of the DCO's drawing and schematic, and
+the via stacks under the coarse switch drains stopped at met2 in the drawing (LVS). It took 42.1 minutes
+on 8 cores, over the 30 minutes aimed at, with about 182 CPU-minutes of sign-off benches as CI prints
+them (the fault reruns, 7.7 minutes, are not timed). A stand-alone run of the stock flow shared the
+machine during it, so its CPU times, which the table gives, are high. CPU times here move by up to a
+factor of two with the machine's load.
 
-The locked peak-to-peak agreement misses at ss. The model's one 16-cycle window read 4.35 ps against 9.42
-ps on transistors, and with every band moved by −0.1 to +0.1 ps the model reads 4.32 to 10.17 ps there,
-because where a fine-code carry falls in the window turns on the integral's fraction to a hundredth of an
-LSB (`doc/failures.md`). The row now stands in `signoff/pending` with its figure. The clean-clone CI run
-of 746010f, with that row listed, repeated every figure of the table, ended in SIGNOFF OPEN for
-`bosun.toml` and SIGNOFF PASS for `dco.toml`, caught all four faults and took 37.3 minutes. Every other row in the table meets its limit.
+The loop's window figures (`dj_pp_ps` and the locked peak to peak behind `pp_mismatch_pct`) rest on one
+16-cycle window of the bang-bang limit cycle, and they move from one machine to another: with the fine
+LSB still dithered in lock, the same netlists gave `pp_mismatch_pct` of 15.8, 53.8 and 8.7 % here (CI run
+of 6a2345f) and 20.9, 1.5 and 32.0 % on another machine (a clean clone of 8a67e00). In lock the
+integral's fraction now rides on the kick bank instead (below), and the model's window over band moves
+of ±0.1 ps narrowed from 4.32 to 10.17 ps to 3.54 to 5.31 ps at ss.
 
 Analog power and random jitter are judged at typical only. The ss and ff columns of the random-jitter row
 are printed by the model bench but not judged.
@@ -101,9 +109,16 @@ between 2.03 and 3.22 ps at every N and band at the three corners, and between 2
 of the four crossings; at ff, 125 °C and 1.71 V it falls to 1.78 ps (crossing table below). The
 acquisition and band-move gears use 4, 12 and 32 times K, and 32K of the largest entries clips at 255 codes. In lock a run of eight same-sign decisions enters
 a 4K boost, which rises to 12K after eight boosted decisions and ends at the first decision of the other
-sign or after three holds in a row. A warm start begins in the 12K boost, so the 300 ps start is pulled
+sign or after three holds in a row. A boost that lasts 16 passed decisions steps up to a 32K pull-in with
+`lock` held, because a strike on a DCO node steps the phase by up to one DCO period and leaves the
+frequency alone. Lock drops when the pull-in has moved more than one DCO period at the current N, or at a
+second pull-in within 128 REF cycles, which is how a frequency error that the 64-cycle count cannot see
+shows itself. In the logic bench one-period steps at N = 10 and 20 keep lock and settle within 0.62 to
+1.04 µs, and frequency errors of 40 to 400 ps per REF cycle drop lock within 1.27 µs. A warm start begins in the 12K boost, so the 300 ps start is pulled
 in from the first decision and the phase settles within 30 ps by cycle 8 to 10. In lock the integral
-steps 1/128 LSB. The K gear of acquisition has the low gear's kick and step, and steps down to the low
+steps 1/128 LSB, and its fraction rides on the slow kick half as a static offset of whole kick codes (the
+fraction times register KICK_RATIO, 12.5 kick codes to a fine LSB at reset), held under every kick, with
+only the remainder below one code dithered. Outside lock the fine LSB is dithered as before. The K gear of acquisition has the low gear's kick and step, and steps down to the low
 gear unless a run of eight shows the phase still slewing. With a run of four there, as in the larger
 gears, the loop's own limit cycle held one cold start at ss and N = 13 in that gear for 6 µs.
 
@@ -167,26 +182,25 @@ loops behind the REF buffer, and at tt they are 4.04 ps against 1.94 ps for divi
 The model also starts from the deck's own first phase error, which its own placement of REF missed by
 −2.3, −5.9 and +1.5 ps with divider B's switching point from the deck, and by −4.0 ps at tt with the
 block run's. A switching point moved
-alike in both loops therefore moves only the model's lag. At tt the model's locked peak to peak is 5.49
-ps with the block run's switching point, with divider B's from the deck and with the earlier detector
-run's (−1.91 ps, a PWL edge through 1 kΩ and an inverter). The
-model then settles at cycle 10, 11 and 9 against 10, 12 and 9, and at tt its pull-in follows the
+alike in both loops therefore moves only the model's lag. Before the fraction moved onto the kick bank,
+the model's locked peak to peak at tt was 5.49 ps with the block run's switching point, with divider B's
+from the deck and with the earlier detector run's (−1.91 ps, a PWL edge through 1 kΩ and an inverter), in
+loop bench runs of 78b1d37. The model now settles at cycle 10, 12 and 9 against 10, 13 and 9, and at tt its pull-in follows the
 transistors within 5 ps from the first cycle to cycle 10. The locked peak to peak of one 16-cycle window
 rests on where single excursions of the limit cycle fall. The loop bench therefore also reruns the model
-with every band moved by −0.1 to +0.1 ps, and the model's figure then spans 3.01 to 12.57, 4.86 to 13.44
-and 4.35 to 12.14 ps at tt, ss and ff, against the transistors' 11.30, 10.40 and 6.77 ps.
+with every band moved by −0.1 to +0.1 ps, and the model's figure then spans 3.42 to 5.49, 3.54 to 5.31
+and 4.08 to 5.44 ps at tt, ss and ff, against the transistors' 4.77, 4.23 and 5.39 ps.
 
 The model bench runs its noise decks beside the block fits and its seven model runs side by side, and the
 loop bench fits the model's blocks beside its own code search and locked run. The fault reruns, which run
-the model bench at three corners two at a time, took 534 s, against 342 s in the CI run of 2a1a01e, because
-the model's block runs now also weigh each kick bit and toggle the kick lines at 17 phases.
+the model bench at three corners two at a time, took 462 s.
 
 The deterministic jitter comes from a noiseless run and is not random jitter. The random jitter is an
 estimate: the DCO's phase noise comes from its impulse sensitivity (48 charge kicks in one transient) and
 `.noise` at the kicked states of the cycle, the detectors' timing noise from their `.noise` at a decision,
 and the model carries both through the locked loop with seeded noise. Each figure includes the loop's own
-limit cycle, which is 3.14, 3.37 and 1.96 ps at tt, ss and ff without noise, so the device noise adds
-0.35 to 0.52 ps. With the ring NMOS at L = 0.15 the DCO's flicker corner is 1.5 to 1.7 MHz and its white period jitter 0.15 to 0.20 ps. `doc/noise.md` gives the method and each source.
+limit cycle, which is 1.37, 1.82 and 1.19 ps at tt, ss and ff without noise, so the device noise adds
+0.09 to 0.42 ps. With the ring NMOS at L = 0.15 the DCO's flicker corner is 1.5 to 1.7 MHz and its white period jitter 0.15 to 0.20 ps. `doc/noise.md` gives the method and each source.
 
 ![DCO tuning curves at the three corners](doc/plots/dco_tuning.png)
 
@@ -195,7 +209,7 @@ limit cycle, which is 3.14, 3.37 and 1.96 ps at tt, ss and ff without noise, so 
 ![Phase noise at typical by source, model with the device-noise estimate](doc/plots/phase_noise_tt.png)
 
 The three plots are drawn by `doc/plots/plot.py` and `doc/plots/phase_noise.py` from the CI run of
-commit 6a2345f (the DCO bench's sweeps, the locked run's phase at tt and the model bench's jitter spectra
+commit ef7a491 (the DCO bench's sweeps, the locked run's phase at tt and the model bench's jitter spectra
 at tt). Divider A's seven upset
 cycles after the strike and its restart lie a whole DCO period or more off and are left out of the second
 plot.
@@ -210,6 +224,17 @@ banks in four rows below. Every bench of the loop simulates its extraction, with
 units merged (`layout/merge_parallel.py`). `layout/README.md` describes the floorplan.
 
 ![DCO layout](doc/plots/dco_layout.png)
+
+### Routed logic
+
+The loop logic (`bosun_logic`) goes through the stock OpenROAD flow for sky130hd with slow and fast
+repair and a 5 % derate (`flow/run.sh`, bench `flow`). In the CI run of ef7a491 it routed to 5,743 cells
+on a core of 112,650 um² with no violation, met setup by 0.266 ns and hold by 0.109 ns, and took 16.1
+minutes wall and 26 CPU-minutes. Its power at typical, 3.29 mW at 50 MHz, comes from OpenSTA with the
+activity of 2,000 locked REF cycles of the logic bench at N = 20, matched to the routed netlist's ports
+and named flops. The slow corner is the kit's ss 100 °C 1.60 V Liberty and the fast one ff −40 °C 1.95 V,
+since the kit has none at 125 °C, 1.71 V or −55 °C, 1.89 V. The register bus must arrive 2 ns after
+REF's rising edge, which the host's integration must meet.
 
 ### Crossing corners
 
@@ -262,6 +287,11 @@ Run the locked loop at the typical corner, which prints `lock_held`, `dj_pp_ps`,
 deck's CPU time:
 
     make loop
+
+Take the loop logic through the kit's stock OpenROAD flow (`flow/README.md`), which prints its routed
+slack, routing violations and locked-run power:
+
+    make flow
 
 Run the project's own tests (the C++ measurements and the model under CTest, the logic testbench in
 Verilator and Icarus, the reset test and the co-simulation smoke test in ngspice):
@@ -353,6 +383,7 @@ extremes. The logic's registers and sequences are described in `doc/cosim.md`.
 | `ip/` | One hand-written SPICE subcircuit per block, and `bosun_analog.spice`, the loop's analog top level |
 | `layout/` | The DCO's gdstk script, the parallel-device merge of its extraction, the high-C extraction, the layout plot and its guide |
 | `rtl/` | The loop logic in SystemVerilog and its co-simulation wrapper |
+| `flow/` | The logic's stock OpenROAD flow script, its configuration, constraints and power report |
 | `bench/` | The sign-off benches (bash and ngspice), and `behav/`, the behavioural blocks used to bring the loop up |
 | `meas/` | C++ measurements (edges, period, duty, TIE, lock figure, phase, settling, strike figures, switching point) and their tests |
 | `model/` | The C++ loop model around the Verilated logic, and its tests |

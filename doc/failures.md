@@ -666,6 +666,15 @@ Each entry gives the symptom, its cause and the fix, in the order met.
   ef70e08 reads 1.83 ps of random jitter (2.62 before) and 4.42 MHz of bandwidth at N = 13, the widest
   N (4.10 MHz before). Its worst 16-cycle window over 2100 noiseless locked cycles is 10.65 ps, also at
   N = 13, and 5.80 ps at N = 20.
+  The row had passed or failed by machine: with the fine LSB dithered in lock the same netlists gave
+  15.8, 53.8 and 8.7 % in the clean-clone CI run of 6a2345f here, and 20.9, 1.5 and 32.0 % (`dj_pp_ps`
+  12.08, 13.72 and 9.87 ps) on a clean clone of 8a67e00 on another machine. With the offset taken from
+  the registered integral, the kick table's entry registered and the model's switching points from the
+  block run, the clean-clone CI run of ef7a491 read 14.6, 9.1 and 6.6 % (4.07 against 4.77, 4.61
+  against 4.23 and 5.03 against 5.39 ps), settling 0, 7.7 and 0 %, and `dj_pp_ps` 7.54, 6.85 and 7.88 ps.
+  The model's window over band moves of ±0.1 ps spans 3.42 to 5.49, 3.54 to 5.31 and 4.08 to 5.44 ps, so
+  the row is met at every corner, but one 16-cycle window is still a chance figure of the limit cycle
+  and can read up to about 28 % off the transistors at tt on another machine.
 
 ## CI time
 

@@ -39,19 +39,28 @@ on the schematic, with seed 1. The free-running L(f) rows are worked from the pe
 | L(1 MHz), free-running | −101.6 dBc/Hz | −100.0 dBc/Hz | −102.5 dBc/Hz |
 | L(10 MHz), free-running | −125.3 dBc/Hz | −123.4 dBc/Hz | −126.0 dBc/Hz |
 | Detector timing noise, rms a decision | 0.064 ps | 0.107 ps | 0.056 ps |
-| Random jitter, 10 kHz to 25 MHz, all noise (`rj_ps`) | 3.49 ps | 3.74 ps | 2.48 ps |
-| DCO noise alone | 3.51 ps | 3.74 ps | 2.49 ps |
-| Detector noise alone | 3.11 ps | 3.37 ps | 1.93 ps |
-| Without noise (limit cycle) | 3.14 ps | 3.37 ps | 1.96 ps |
-| Boosted kicks in 2^20 DCO periods, all noise | 9 | 12 | 0 |
 
-The loop's own dither dominates at every corner, and the device noise adds 0.35 to 0.52 ps to it. The
-model carries the kick lines' edge shift as well (`model/README.md`). The DCO's noise sets off 9 boosts
-in the run at tt and 12 at ss. √20 × σ is 0.7 to 0.9 ps, under the low-gear K, so the loop tracks the
+The locked loop's figures below come from the model bench in the clean-clone CI run of ef7a491, whose
+DCO is the extracted layout and whose logic carries the integral's fraction on the kick bank in lock.
+Its device figures are close to those above: 0.162, 0.202 and 0.153 ps of white period jitter, corners
+of 1.92, 1.49 and 1.52 MHz, and 0.064, 0.107 and 0.056 ps of detector noise at tt, ss and ff.
+
+| Figure, model with the device-noise estimate | tt 25 °C 1.80 V | ss 125 °C 1.71 V | ff −55 °C 1.89 V |
+|---|---|---|---|
+| Random jitter, 10 kHz to 25 MHz, all noise (`rj_ps`) | 1.79 ps | 1.90 ps | 1.60 ps |
+| DCO noise alone | 1.82 ps | 1.93 ps | 1.61 ps |
+| Detector noise alone | 1.37 ps | 1.67 ps | 1.17 ps |
+| Without noise (limit cycle) | 1.37 ps | 1.82 ps | 1.19 ps |
+| Boosted kicks in 2^20 DCO periods, all noise | 2 | 29 | 1 |
+
+The loop's own limit cycle and the DCO's noise are of about the same size, and the device noise adds
+0.09 to 0.42 ps to the limit cycle. With the fine LSB dithered in lock (CI run of 0ead0e7) the limit
+cycle alone was 3.14, 3.37 and 1.96 ps. The model carries the kick lines' edge shift as well
+(`model/README.md`). The DCO's noise sets off 2 boosts in the run at tt and 29 at ss. √20 × σ is 0.7 to 0.9 ps, under the low-gear K, so the loop tracks the
 DCO's noise without slewing. The ring NMOS is at L = 0.15 since the DCO was resized for its wire
 estimates, and the corner of the 1/f³ region rose from about 1 MHz to 1.5 to 1.7 MHz with it. The specification's limit is 15 ps rms at typical.
 
 ![Phase noise by source at typical](plots/phase_noise_tt.png)
 
-The plot is drawn by `doc/plots/phase_noise.py` from the spectra of the model bench at typical in the same
-CI run. `bash doc/plots/make_phase_noise.sh` reruns that bench and redraws it.
+The plot is drawn by `doc/plots/phase_noise.py` from the spectra of the model bench at typical in the CI
+run of ef7a491. `bash doc/plots/make_phase_noise.sh` reruns that bench and redraws it.
