@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cmath>
 #include <complex>
+#include <cstdlib>
 #include <string>
 
 namespace bosun::model {
@@ -258,6 +259,14 @@ int lock_losses(const std::vector<Transition>& lock, double from) {
     for (const Transition& change : lock)
         losses += !change.level && change.time >= from;
     return losses;
+}
+
+double low_gear_k(const Loop& loop, int modulus, double from) {
+    int steps = 0;
+    for (const auto& [time, kick] : loop.trace().kicks)
+        if (time >= from && kick != 0 && (steps == 0 || std::abs(kick) < steps))
+            steps = std::abs(kick);
+    return steps * modulus * loop.parameters().kick_unit_at(loop.codes().coarse);
 }
 
 }  // namespace bosun::model

@@ -53,4 +53,7 @@ double lock_time(const std::vector<Transition>& lock, double from);
 // Falls of lock after `from`
 int lock_losses(const std::vector<Transition>& lock, double from);
 
+// Low-gear K of a locked run from its smallest kick after `from`, seconds a REF cycle
+double low_gear_k(const Loop& loop, int modulus, double from);
+
 }  // namespace bosun::model

@@ -42,15 +42,6 @@ unsigned long case_seed(unsigned long seed, int modulus, int index) {
     return seed * 1000003UL + modulus * 1000UL + index;
 }
 
-// Read the low-gear K of a locked run from its smallest kick, in seconds per REF cycle
-double low_gear_k(const Loop& loop, int modulus, double from) {
-    int steps = 0;
-    for (const auto& [time, kick] : loop.trace().kicks)
-        if (time >= from && kick != 0 && (steps == 0 || std::abs(kick) < steps))
-            steps = std::abs(kick);
-    return steps * modulus * loop.parameters().kick_unit_at(loop.codes().coarse);
-}
-
 // Count entries into a kick larger than the low gear's after `from`
 int boosts(const Loop& loop, double from) {
     int smallest = 0;

@@ -313,15 +313,6 @@ Parameters kick_scaled(const Parameters& parameters, double factor) {
     return result;
 }
 
-// Low-gear K of a locked run from its smallest kick after `from`, seconds a REF cycle
-double low_gear_k(const Loop& loop, int modulus, double from) {
-    int steps = 0;
-    for (const auto& [time, kick] : loop.trace().kicks)
-        if (time >= from && kick != 0 && (steps == 0 || std::abs(kick) < steps))
-            steps = std::abs(kick);
-    return steps * modulus * loop.parameters().kick_unit_at(loop.codes().coarse);
-}
-
 // A strike on a DCO node in lock: one DCO period of phase in either direction must leave lock
 // set and settle within 50 ps of the phase before the step in 1.5 us. With `smallest_k` the kick
 // is scaled to 2.03 ps a REF cycle, the least that the kick table gives.
