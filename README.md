@@ -76,7 +76,9 @@ the via stacks under the coarse switch drains stopped at met2 in the drawing (LV
 on 8 cores, over the 30 minutes aimed at, with about 182 CPU-minutes of sign-off benches as CI prints
 them (the fault reruns, 7.7 minutes, are not timed). A stand-alone run of the stock flow shared the
 machine during it, so its CPU times, which the table gives, are high. CPU times here move by up to a
-factor of two with the machine's load.
+factor of two with the machine's load. The clean-clone CI run of 4e7f0fb, with that row off the list,
+repeated every figure of the table, ended in SIGNOFF OPEN for `bosun.toml` (the spine alone) and SIGNOFF
+PASS for `dco.toml`, caught all four faults and took 42.7 minutes.
 
 The loop's window figures (`dj_pp_ps` and the locked peak to peak behind `pp_mismatch_pct`) rest on one
 16-cycle window of the bang-bang limit cycle, and they move from one machine to another: with the fine
