@@ -200,8 +200,8 @@ where the kick step is the band step in fine LSB that the logic has measured, le
 
 | Group | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Load from, LSB | 0 | 396 | 908 | 1420 | 1932 | 2444 | 2956 | 3468 |
-| Reset entry, quarter units | 3 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+| Load from, LSB | 0 | 253 | 765 | 1277 | 1789 | 2301 | 2813 | 3325 |
+| Reset entry, quarter units | 3 | 3 | 4 | 5 | 6 | 7 | 8 | 10 |
 
 The kick step is taken from every plausible step that the logic measures (16 to 192 LSB): the fine search's two codes and the settled integral of a band move in lock. A carry boundary measures a larger step, because the switched-in units bring their own plate and wiring, and that excess is about the same number of LSB at every corner. It is taken off by the number of trailing ones of the boundary's lower band.
 
