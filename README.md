@@ -78,7 +78,13 @@ them (the fault reruns, 7.7 minutes, are not timed). A stand-alone run of the st
 machine during it, so its CPU times, which the table gives, are high. CPU times here move by up to a
 factor of two with the machine's load. The clean-clone CI run of 4e7f0fb, with that row off the list,
 repeated every figure of the table, ended in SIGNOFF OPEN for `bosun.toml` (the spine alone) and SIGNOFF
-PASS for `dco.toml`, caught all four faults and took 42.7 minutes.
+PASS for `dco.toml`, caught all four faults and took 42.7 minutes. The clean-clone CI run of 8274bfd gave the
+same worst-corner figure for every row that signoff reports and the same verdicts, and caught all four
+faults, but on a slower host: 35 ns of the typical locked deck took 52 to 85 CPU-s there against 20.4 in
+the loop deck CPU note, the run took 100.6 minutes, its loop bench 60.2, 57.7 and 66.0 CPU-minutes at tt,
+ss and ff, and its benches about 510 CPU-minutes as CI prints them. On that host the divider bench at
+ff took 54 minutes beside the other benches, past signoff's 30-minute time-out, so `bosun.toml` sets
+patience 2.
 
 The loop's window figures (`dj_pp_ps` and the locked peak to peak behind `pp_mismatch_pct`) rest on one
 16-cycle window of the bang-bang limit cycle, and they move from one machine to another: with the fine
